@@ -1,0 +1,67 @@
+# boltmodepll
+
+CELLS := vco_core vco_buf div23_cml cml2cmos div23_tspc div2_tspc refbuf pfd cp lpf bias clkout
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIG := signoff/boltmodepll.toml
+CORNER ?= typ
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+
+.PHONY: all netlist test vco divider bias lock_tr signoff pending check-corner check-mode check-n \
+	loop model budget layout datasheet clean
+
+all: netlist
+
+# leaf netlists from the schematics
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/netlist build/xschem-home/.xschem
+	@echo "netlist $*"
+	@HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile xschem/xschemrc \
+		--tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $< \
+		> build/netlist/$*.xschem.log 2>&1 || { cat build/netlist/$*.xschem.log; exit 1; }
+	@grep -qi "^\.subckt $* " $@ || { echo "no .subckt $* in $@"; exit 1; }
+
+# argument checks
+check-corner:
+	@case "$(CORNER)" in typ|slow|fast) ;; \
+	*) echo "CORNER=$(CORNER) is not a corner: use typ, slow or fast"; exit 2;; esac
+
+check-mode:
+	@case "$(MODE)" in ""|0|1|2) ;; \
+	*) echo "MODE=$(MODE) is not a mode: use 0, 1 or 2"; exit 2;; esac
+
+check-n:
+	@case "$(N)" in ""|29|30) ;; \
+	*) echo "N=$(N) is not a loop modulus: use 29 or 30"; exit 2;; esac
+
+# benches through signoff sim
+vco: check-corner check-mode netlist
+	signoff sim $(CONFIG) vco --corner $(CORNER) $(if $(MODE),--at mode=$(MODE))
+
+divider: check-corner netlist
+	signoff sim $(CONFIG) divider --corner $(CORNER)
+
+bias: check-corner netlist
+	signoff sim $(CONFIG) bias --corner $(CORNER)
+
+lock_tr: check-corner check-n netlist
+	signoff sim $(CONFIG) lock_tr --corner $(CORNER) $(if $(N),--at n=$(N))
+
+# parts not built yet
+loop model budget layout datasheet: check-corner check-n
+	@echo "make $@: not built yet, see signoff/pending"; exit 1
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build
