@@ -6,15 +6,26 @@ CONFIG := signoff/boltmodepll.toml
 CORNER ?= typ
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
-PYTHON ?= python3
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON := $(VENV)/bin/python3
 
-.PHONY: all netlist test vco divider bias lock_tr signoff pending check-corner check-mode check-n \
+.PHONY: all setup check netlist test vco divider bias lock_tr signoff pending check-corner check-mode check-n \
 	loop model budget layout datasheet clean
 
 all: netlist
 
+# Python environment for the bench scripts
+setup: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	@echo "setting up $(VENV)"
+	@python3 -m venv $(VENV)
+	@$(VENV)/bin/pip install -q -r requirements.txt
+	@touch $@
+
 # leaf netlists from the schematics
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) setup
 
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/netlist build/xschem-home/.xschem
@@ -58,9 +69,16 @@ test: netlist
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist
-	signoff run $(CONFIG)
+	@for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		echo "signoff run $$config"; signoff run $$config || exit 1; \
+	done
+
+# the project's tests, then sign-off, then the open items
+check: test signoff pending
 
 pending:
+	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
 clean:

@@ -1,6 +1,7 @@
 """Waveform reading, edge times and frequency."""
 
 import pathlib
+import warnings
 
 import numpy as np
 
@@ -15,10 +16,14 @@ def read_wrdata(path, names):
     if not path.exists():
         raise WaveformError(f"{path} is missing")
     try:
-        data = np.loadtxt(path, ndmin=2)
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise WaveformError(f"{path} is garbled: {error}")
-    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
+    if data.shape[0] < 2:
+        raise WaveformError(f"{path} holds {data.shape[0]} rows, too few for a waveform")
+    if data.shape[1] != 2 * len(names):
         raise WaveformError(f"{path} has {data.shape[1]} columns for {len(names)} vectors")
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path} holds a value that is not finite")

@@ -1,0 +1,107 @@
+"""Divider bench."""
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from boltmodepll import spice
+from boltmodepll.counting import count_error, cycle_counts
+from boltmodepll.waves import WaveformError, read_wrdata
+
+MODULI = (16, 29, 30, 31)
+START_PERIODS = 2
+MEASURED_PERIODS = 6
+STEPS_PER_CYCLE = 50
+
+
+def subcircuits(ctx):
+    text = ctx.netlist.read_text().lower()
+    return {name for name in ("clkout", "div2_tspc") if f".subckt {name} " in text}
+
+
+def deck(ctx, modulus, frequency, present):
+    period = 1 / frequency
+    stop = (START_PERIODS + MEASURED_PERIODS + 0.5) * modulus * period
+    step = period / STEPS_PER_CYCLE
+    bits = [(modulus - 16) >> k & 1 for k in range(4)]
+    lines = [f"* divider bench, N = {modulus}, {frequency / 1e9:.2f} GHz", ctx.include_lines("mmd.spice"),
+             ".options method=trap", ".global sub!",
+             "vsup vdd 0 {vdd}", "vgnd vss 0 0", "vsub sub! 0 0", ""]
+
+    # bias on from the start, unused outputs into diode loads like their blocks
+    lines += ["vbias_off bias_off 0 0", "xbias_en bias_en bias_off vdd vss sg13g2_inv_1",
+              "xbias bias_en ib_xc ib_gm ib_buf ib_cml iref vmid vdd vss bias",
+              "xload_xc ib_xc ib_xc vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
+              "xload_gm ib_gm ib_gm vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
+              "xload_ref iref iref vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1", ""]
+
+    # oscillator-like clock through 50 ohm into the real buffer
+    lines += [f"vsrc_p src_p 0 sin(0.9 0.35 {frequency:g})", f"vsrc_n src_n 0 sin(0.9 -0.35 {frequency:g})",
+              "rsrc_p src_p inp 50", "rsrc_n src_n inn 50",
+              "xbuf inp inn ckp ckn ib_buf vdd vss vco_buf"]
+    if "clkout" in present:
+        lines += ["xclkout ckp ckn clk_out vdd vss clkout", "cspine clk_out 0 200f"]
+    else:
+        lines += ["cclkout_estimate_p ckp 0 10f", "cclkout_estimate_n ckn 0 10f"]
+    lines.append("")
+
+    # logic-driven controls through kit inverters
+    for k, bit in enumerate(bits):
+        lines += [f"vp{k}_in p{k}_in 0 {{vdd*{1 - bit}}}", f"xp{k} p{k} p{k}_in vdd vss sg13g2_inv_1"]
+    lines += ["ven_in en_in 0 0", "xen en en_in vdd vss sg13g2_inv_1",
+              "xmmd ckp ckn p0 p1 p2 p3 fb ib_cml en vdd vss mmd", ""]
+
+    # feedback loads: the halver and the detector input
+    if "div2_tspc" in present:
+        lines.append("xhalver fb fbclk vdd vss div2_tspc")
+    else:
+        lines.append("chalver_estimate fb 0 4f")
+    lines += ["cpfd_estimate fb 0 3f", "",
+              f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+              ".control", "run", "wrdata waves.txt v(ckp) v(ckn) v(fb)", ".endc", ".end", ""]
+    return "\n".join(lines), period
+
+
+def count(ctx, modulus, frequency, present):
+    text, period = deck(ctx, modulus, frequency, present)
+    folder = ctx.folder / f"n{modulus}_{frequency / 1e6:.0f}mhz"
+    spice.run(text, folder, name="divider")
+    waves = read_wrdata(folder / "waves.txt", ["ckp", "ckn", "fb"])
+    counts = cycle_counts(waves["time"], waves["ckp"] - waves["ckn"], 0.0, waves["fb"], ctx.vdd / 2,
+                          start=START_PERIODS * modulus * period)
+    if counts.size < MEASURED_PERIODS - 2:
+        raise WaveformError(f"only {counts.size} periods counted for N = {modulus}")
+    return counts
+
+
+def main():
+    ctx = spice.context()
+    frequency = spice.parameter("fin_mhz", 6600) * 1e6
+    present = subcircuits(ctx)
+    for name in ("clkout", "div2_tspc"):
+        if name not in present:
+            print(f"{name} not in the netlist: an estimated capacitance stands in", flush=True)
+
+    # count every modulus
+    counts = {}
+    for modulus in MODULI:
+        counts[modulus] = count(ctx, modulus, frequency, present)
+        print(f"N = {modulus} at {frequency / 1e9:.2f} GHz ({ctx.corner}): counted "
+              + " ".join(str(c) for c in counts[modulus]), flush=True)
+
+    error = count_error(counts)
+    if round(frequency) == round(6.6e9):
+        print(f"count_error = {error}")
+    elif round(frequency) == round(7.2e9):
+        print(f"count_error_7g2 = {error}")
+    else:
+        print(f"count_error_{frequency / 1e6:.0f}mhz = {error}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, WaveformError, OSError) as error:
+        print(f"divider bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,12 @@
+* Multi-modulus divider, N = 16 + 8 p3 + 4 p2 + 2 p1 + p0
+
+.subckt mmd ckp ckn p0 p1 p2 p3 fb ib en vdd vss
+* CML first cell at the oscillator rate
+xcell0 ckp ckn p0 mod1 out0p out0n mod0 ib vdd vss div23_cml
+xconv out0p out0n clk1 en vdd vss cml2cmos
+
+* TSPC cells; the second one's modout is the feedback edge
+xcell1 clk1 p1 fb clk2 mod1 vdd vss div23_tspc
+xcell2 clk2 p2 mod3 clk3 fb vdd vss div23_tspc
+xcell3 clk3 p3 vdd clk4 mod3 vdd vss div23_tspc
+.ends mmd

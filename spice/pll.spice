@@ -1,0 +1,28 @@
+* Whole PLL
+
+.subckt pll ref_in clk_out clk fbclk vctrl bias_en vco_en ring_a ring_b p0 p1 p2 p3
++ code3 code2 code1 code0 hold preset vdd vss
+
+* reference path
+xrefbuf ref_in ref vdd vss refbuf
+xrefhalf ref clk vdd vss div2_tspc
+
+* detector, pump and filter
+xpfd ref fb up upb dn dnb vdd vss pfd
+xcp up upb dn dnb code3 code2 code1 code0 hold preset vmid iref vctrl vdd vss cp
+xlpf vctrl vss lpf
+
+* oscillator and its buffer
+xvco p1p p1n vctrl ring_a ring_b ib_xc ib_gm vco_en vdd vss vco
+xvcobuf p1p p1n ckp ckn ib_buf vdd vss vco_buf
+
+* feedback divider and counter clock
+xmmd ckp ckn p0 p1 p2 p3 fb ib_cml vco_en vdd vss mmd
+xfbhalf fb fbclk vdd vss div2_tspc
+
+* output clock
+xclkout ckp ckn clk_out vdd vss clkout
+
+* currents and references
+xbias bias_en ib_xc ib_gm ib_buf ib_cml iref vmid vdd vss bias
+.ends pll

@@ -1,0 +1,74 @@
+"""Tests of the divider cycle counting."""
+
+import numpy as np
+import pytest
+
+from boltmodepll.counting import count_error, cycle_counts
+from boltmodepll.waves import WaveformError
+
+PERIOD = 1 / 6.6e9
+
+
+def square(time, edges, width):
+    """Rail-level pulses of the given width starting at each edge."""
+    value = np.zeros_like(time)
+    for edge in edges:
+        value[(time >= edge) & (time < edge + width)] = 1.2
+    return value
+
+
+def divided_pulses(time, moduli, delay=0.3 * PERIOD):
+    edges, cycle = [], 0
+    for modulus in moduli:
+        edges.append(cycle * PERIOD + delay)
+        cycle += modulus
+    return square(time, edges, 3 * PERIOD)
+
+
+@pytest.fixture
+def time():
+    return np.arange(0, 400 * PERIOD, PERIOD / 50)
+
+
+def test_counts_known_moduli(time):
+    print("counting a clock divided by 29, 30, 29, 31")
+    clock = np.sin(2 * np.pi * time / PERIOD)
+    counts = cycle_counts(time, clock, 0.0, divided_pulses(time, [29, 30, 29, 31, 29]), 0.6)
+    assert list(counts) == [29, 30, 29, 31]
+
+
+def test_falling_edges_do_not_count(time):
+    print("a wide pulse counts once per rising edge")
+    clock = np.sin(2 * np.pi * time / PERIOD)
+    divided = square(time, [10 * PERIOD, 40 * PERIOD, 70 * PERIOD], 14.5 * PERIOD)
+    assert list(cycle_counts(time, clock, 0.0, divided, 0.6)) == [30, 30]
+
+
+def test_start_drops_early_edges(time):
+    print("edges before the start are left out")
+    clock = np.sin(2 * np.pi * time / PERIOD)
+    divided = divided_pulses(time, [16, 16, 30, 30, 30])
+    counts = cycle_counts(time, clock, 0.0, divided, 0.6, start=20 * PERIOD)
+    assert list(counts) == [30, 30]
+
+
+def test_error_takes_the_worst_in_both_orders():
+    print("worst miscount over moduli")
+    assert count_error({29: [29, 29, 31], 30: [30, 29]}) == 2
+    assert count_error({30: [30, 29], 29: [31, 29, 29]}) == 2
+    assert count_error({16: [16], 31: [31, 31]}) == 0
+    assert count_error({16: [15], 31: [33]}) == 2
+
+
+def test_missing_input_fails(time):
+    print("missing or garbled inputs fail")
+    clock = np.sin(2 * np.pi * time / PERIOD)
+    with pytest.raises(WaveformError):
+        cycle_counts(time, clock, 0.0, np.zeros_like(time), 0.6)
+    with pytest.raises(WaveformError):
+        count_error({29: []})
+    with pytest.raises(WaveformError):
+        count_error({})
+    stopped = np.where(time < 100 * PERIOD, clock, -1.0)
+    with pytest.raises(WaveformError):
+        cycle_counts(time, stopped, 0.0, divided_pulses(time, [30] * 6), 0.6)

@@ -1,0 +1,123 @@
+"""Oscillator bench parsing and figures."""
+
+import importlib.util
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("vco_bench", ROOT / "benches" / "vco.py")
+vco = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(vco)
+
+
+def test_spice_numbers():
+    assert vco.spice_number("0.5n") == pytest.approx(0.5e-9)
+    assert vco.spice_number("30f") == pytest.approx(30e-15)
+    assert vco.spice_number("6e9") == pytest.approx(6e9)
+    assert vco.spice_number("2meg") == pytest.approx(2e6)
+    assert vco.spice_number("1m") == pytest.approx(1e-3)
+    assert vco.spice_number("-0.25") == pytest.approx(-0.25)
+    for garbled in ("", "n5", "1..2", "abc"):
+        with pytest.raises(vco.BenchError):
+            vco.spice_number(garbled)
+
+
+def test_transformer_parameters_from_the_project_file():
+    values = vco.subckt_parameters(vco.TRANSFORMER.read_text(), "transformer")
+    assert values["l1"] == pytest.approx(1e-9)
+    assert values["la"] == pytest.approx(0.5e-9)
+    assert 0.06 <= values["kp"] ** 2 <= 0.10
+    assert values["k12"] == 0
+    assert values["q"] == 10
+
+
+def test_subckt_parameters_continuations_and_failures():
+    text = "* x\n.subckt coil a b l1=2n\n+ kp=0.3 q=8\nL1 a b {l1}\n.ends\n"
+    assert vco.subckt_parameters(text, "coil") == pytest.approx({"l1": 2e-9, "kp": 0.3, "q": 8})
+    with pytest.raises(vco.BenchError):
+        vco.subckt_parameters(text, "transformer")
+    with pytest.raises(vco.BenchError):
+        vco.subckt_parameters(".subckt coil a b\n.ends\n", "coil")
+
+
+def extraction_log(b11=2 * math.pi * vco.F_EXTRACT * 800e-15, drop=None):
+    omega = 2 * math.pi * vco.F_EXTRACT
+    lines = ["Doing analysis at TEMP = 27.000000",
+             f"primary 0.25 {b11:.6e}",
+             f"secondary 0.25 -1.5e-3 {omega * 450e-15:.6e}",
+             f"vctrl 0.25 {-2 * math.pi * vco.F_VCTRL * 600e-15:.6e}",
+             f"ring_on {-1 / 0.4:.6e}",
+             f"ring_off {omega * 500e-15:.6e}"]
+    return "\n".join(line for line in lines if drop is None or not line.startswith(drop))
+
+
+def test_extraction_known_values():
+    points, r_on, c_off = vco.extracted_values(extraction_log(), [0.25])
+    assert points[0.25]["c1"] == pytest.approx(800e-15, rel=1e-5)
+    assert points[0.25]["c2"] == pytest.approx(450e-15, rel=1e-5)
+    assert points[0.25]["gm_pair"] == pytest.approx(-1.5e-3)
+    assert points[0.25]["c_vctrl"] == pytest.approx(600e-15, rel=1e-5)
+    assert r_on == pytest.approx(0.4, rel=1e-5)
+    assert c_off == pytest.approx(500e-15, rel=1e-5)
+
+
+@pytest.mark.parametrize("drop", ["primary", "secondary", "vctrl", "ring_on", "ring_off"])
+def test_extraction_missing_line_fails(drop):
+    with pytest.raises(vco.BenchError):
+        vco.extracted_values(extraction_log(drop=drop), [0.25])
+
+
+def test_extraction_garbled_and_wrong_sign_fail():
+    with pytest.raises(vco.BenchError):
+        vco.extracted_values(extraction_log().replace("ring_off", "ring_off x"), [0.25])
+    with pytest.raises(vco.BenchError):
+        vco.extracted_values(extraction_log().replace(f"ring_on {-1 / 0.4:.6e}", "ring_on 2.5"), [0.25])
+
+
+def test_overlap_smallest_of_adjacent_pairs_in_both_orders():
+    assert vco.overlap({0: (5.3e9, 5.8e9), 1: (5.6e9, 6.1e9), 2: (5.9e9, 6.5e9)}) == pytest.approx(0.2e9)
+    assert vco.overlap({0: (5.3e9, 5.8e9), 1: (5.5e9, 6.0e9), 2: (5.9e9, 6.5e9)}) == pytest.approx(0.1e9)
+    assert vco.overlap({0: (5.3e9, 5.8e9), 1: (5.9e9, 6.1e9), 2: (5.9e9, 6.5e9)}) == pytest.approx(-0.1e9)
+    with pytest.raises(vco.BenchError):
+        vco.overlap({0: (5.3e9, 5.8e9), 2: (5.9e9, 6.5e9)})
+
+
+def test_peak_gain_takes_the_steepest_step_either_sign():
+    vctrl = [0.25, 0.5, 0.75]
+    assert vco.peak_gain(vctrl, [5.0e9, 5.1e9, 5.4e9]) == pytest.approx(1.2e9)
+    assert vco.peak_gain(vctrl, [5.0e9, 5.3e9, 5.4e9]) == pytest.approx(1.2e9)
+    assert vco.peak_gain(vctrl, [5.4e9, 5.1e9, 5.0e9]) == pytest.approx(1.2e9)
+    with pytest.raises(vco.BenchError):
+        vco.peak_gain([0.5, 0.25], [5.0e9, 5.1e9])
+
+
+def write_waves(path, frequency, amplitude, stop=7e-9):
+    time = np.arange(0, stop, 2e-12)
+    p = 1.2 + amplitude / 2 * np.sin(2 * np.pi * frequency * time)
+    n = 1.2 - amplitude / 2 * np.sin(2 * np.pi * frequency * time)
+    columns = []
+    for wave in (p, n, np.full_like(time, 1.2), np.full_like(time, 1.2)):
+        columns += [time, wave]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_measure_known_frequency_and_swing(tmp_path):
+    write_waves(tmp_path / "w.dat", 5.8e9, 0.6)
+    frequency, swing, secondary = vco.measure(tmp_path / "w.dat")
+    assert frequency == pytest.approx(5.8e9, rel=1e-3)
+    assert swing == pytest.approx(0.6, rel=1e-2)
+    assert secondary == pytest.approx(0.0, abs=1e-9)
+
+
+def test_measure_fails_without_oscillation_or_file(tmp_path):
+    write_waves(tmp_path / "w.dat", 5.8e9, 0.01)
+    with pytest.raises(vco.BenchError):
+        vco.measure(tmp_path / "w.dat")
+    with pytest.raises(vco.waves.WaveformError):
+        vco.measure(tmp_path / "missing.dat")
+    (tmp_path / "bad.dat").write_text("0 1.2 x\n")
+    with pytest.raises(vco.waves.WaveformError):
+        vco.measure(tmp_path / "bad.dat")

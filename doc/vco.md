@@ -1,0 +1,86 @@
+# Oscillator
+
+The oscillator is vco_core (xschem/vco_core.sch) on the transformer model (spice/transformer.spice), joined in spice/vco.spice with both centre taps on vdd. Its bands are the lower, primary-dominant root of the coupled tanks in three ring states: both rings open (mode 0), ring A shorted (mode 1) and both shorted (mode 2).
+
+## Transformer
+
+Each winding is two halves around its centre tap, coupled with khalf = 0.6 as in a symmetric spiral. Each half has L/(2(1 + khalf)), so the whole winding has L, and each ring couples to each half with kp·√((1 + khalf)/2), which is kp to the whole winding. Series resistance gives Q = 10 at 6 GHz; the shunt capacitors are the coil's capacitance to substrate.
+
+| Parameter | Value | Note |
+|---|---|---|
+| l1, l2 | 1 nH | primary and secondary, whole winding |
+| la, lb | 0.5 nH | rings |
+| kp | 0.27 (kp² = 0.073) | ring A to both windings +kp; ring B to the primary +kp, to the secondary −kp |
+| k12 | 0 | no direct primary-secondary coupling; rings not coupled to each other |
+| khalf | 0.6 | between the halves of a winding |
+| q, fq | 10 at 6 GHz | series R: 3.77 Ω per winding, 1.88 Ω per ring |
+| c1sub, c2sub | 30 fF | each end of a winding to vss |
+| casub, cbsub | 15 fF | each end of a ring to vss |
+
+kp² was lowered from 0.08 to 0.073 because mode 2 sat too far above mode 1: the overlap of modes 1 and 2 at the slow corner rose from 64 to 117 MHz in the predictions and to 97 MHz measured, while mode 2 still reaches 6.39 GHz at slow.
+
+## Core
+
+| Device | Size | Reason |
+|---|---|---|
+| MXP, MXN | 64/0.13 µm, 16 fingers | cross-coupled pair, about 2.6 times the 2.7 to 3.9 mS the modes need; minimum length keeps the tank capacitance low |
+| MTAIL, MDXC | 30 × 4/0.26 µm from one unit | 3 mA tail from ib_xc (100 µA) |
+| MGP, MGN | 8/0.26 µm | gm pair, secondary gates, primary drains, 0.5 mA from ib_gm (20 × 25 µA) |
+| MVPH, MVNH, MVPL, MVNL | 18 × 2/0.5 µm each, rfmode=1 | varactors, two banks a side |
+| CCPH, CCNH, CCPL, CCNL | cmim 28 × 28 µm (1.18 pF) | varactor coupling |
+| RGPH … RGNL | rppd 0.5 × 40 µm (21 kΩ) | varactor gate bias |
+| RTOP, RMID, RBOT | rppd 0.5 µm wide, 3.6, 14.5 and 40 µm | bank biases 1.085 V and 0.793 V at vdd = 1.2 V, 38 µA |
+| C1 | cmim 18 × 18 µm (0.49 pF) across the primary | sets the mode-0 centre |
+| C2 | cmim 17 × 17 µm (0.43 pF) across the secondary | secondary about 1.3 times above the primary |
+| MSA, MSB | 1600/0.13 µm, 320 fingers | ring switches, gate on ring_a / ring_b |
+| RAP, RAN, RBP, RBN | rppd 0.5 × 20 µm (10.5 kΩ) | hold each ring at vss |
+
+The varactor gates are AC-coupled and biased below vdd because with the gates on the tank the steep part of the C-V curve fell near vctrl = 0.75 V. Two equal banks with biases 0.29 V apart spread the transition across the control window and keep the peak gain near 1.4 GHz/V. The divider ratio tracks vdd, as does the window's top.
+
+A floating ring has no DC path, and the operating point left it near 1.1 V with its switch almost off; the 10.5 kΩ resistors to vss fix the ring at 0 V. The gm pair's polarity was chosen so that in mode 1 it lowers the conductance the lower root needs (2.9 instead of 3.5 mS at typ).
+
+en low pulls both mirror gates to vss and opens the bias divider.
+
+## Switches
+
+| Corner | r_on | c_off across the ring | Shorted-ring Q | Open-ring resonance |
+|---|---|---|---|---|
+| typ | 0.388 Ω | 511 fF | 8.3 | 9.96 GHz |
+| slow | 0.532 Ω | 524 fF | 7.8 | 9.83 GHz |
+| fast | 0.329 Ω | 508 fF | 8.5 | 9.99 GHz |
+
+c_off includes the ring's own capacitance to substrate. Both aims (Q of at least 8, resonance above 9 GHz) are met at typ and fast; at slow the Q is 7.8, 2.5% short.
+
+## Measured curves
+
+Run by `signoff sim signoff/boltmodepll.toml vco --corner CORNER` with the real bias, vco_buf, div23_cml and clkout. Each point starts from a 100 mV kick on the primary, runs 7 ns with 3 ps steps and is measured over the last 2 ns. The predictions use the core's small-signal capacitances from an AC run at each vctrl, the switch's r_on and c_off, and the gm pair's transconductance.
+
+| Corner | Mode 0 (GHz) | Mode 1 (GHz) | Mode 2 (GHz) | Overlap 0-1, 1-2 (MHz) | Peak gain (GHz/V) |
+|---|---|---|---|---|---|
+| typ | 5.398 to 5.906 | 5.604 to 6.123 | 5.947 to 6.631 | 302, 176 | 1.39 |
+| slow | 5.295 to 5.715 | 5.490 to 5.920 | 5.822 to 6.395 | 225, 97 | 1.30 |
+| fast | 5.504 to 6.081 | 5.724 to 6.312 | 6.084 to 6.867 | 357, 228 | 1.58 |
+
+The measured frequency runs 0.3 to 1.6% above the det(Ypas + Yact) prediction, most at the low end of the window. The prediction takes the varactors' small-signal capacitance, while the swing of 0.3 to 0.8 V averages the C-V curve over a wider span. The unequal-tank form lies within 1% of the measured curves; the equal-tank form misses mode 1 by about 4% because the secondary sits 1.3 times higher.
+
+Started from a kick on the secondary alone, every mode at every corner oscillated on the lower root, with the secondary swinging 0.15 to 0.18 V in mode 1 and nearly nothing in modes 0 and 2, where the secondary is decoupled.
+
+The varactors put 1.05 to 1.15 pF on vctrl at 10 MHz (largest over the window), against the 0.7 pF the loop filter was sized for.
+
+## Temperature
+
+Mode 1 at the tt process and vdd = 1.2 V was simulated at −40, 27 and 125 °C with the same bench (SIGNOFF_MODE=1, headers of the tt corner with .temp changed).
+
+| Temperature | Range (GHz) | vctrl at 6.0 GHz |
+|---|---|---|
+| −40 °C | 5.583 to 6.144 | 0.643 V |
+| 27 °C | 5.604 to 6.123 | 0.658 V |
+| 125 °C | 5.608 to 6.063 | 0.747 V |
+
+A loop locked at 6.0 GHz at 27 °C moves vctrl by −15 mV when cooled to −40 °C and by +89 mV when heated to 125 °C, and it keeps 0.15 V to the top of the window at 125 °C.
+
+## Open points
+
+- Phase noise is not measured in this bench.
+- The predictions should take the varactors' large-signal capacitance to come within 1% at the low end of the window.
+- The secondary-dominant root is not listed by the mode solver, so the secondary-kick check compares against the lower root only.
