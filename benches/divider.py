@@ -20,7 +20,49 @@ def subcircuits(ctx):
     return {name for name in ("clkout", "div2_tspc") if f".subckt {name} " in text}
 
 
-def deck(ctx, modulus, frequency, present):
+def bias_nodes(ctx):
+    """Internal nets of the bias subcircuit, from its netlist."""
+    nodes, inside = set(), False
+    ports = []
+    for line in ctx.netlist.read_text().lower().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "bias"]:
+            inside, ports = True, words[2:]
+        elif inside and words and words[0] == ".ends":
+            break
+        elif inside and words and words[0].startswith("x"):
+            nets = [w for w in words[1:] if "=" not in w][:-1]
+            nodes.update(n for n in nets if n not in ports and n != "sub!")
+    if not ports:
+        raise spice.SimulationError(f"no bias subcircuit in {ctx.netlist}")
+    return sorted(nodes)
+
+
+def settle_bias(ctx):
+    """Ramp the supply with the bias enabled and return its settled node voltages for .nodeset."""
+    nodes = ["ib_xc", "ib_gm", "ib_buf", "ib_cml", "iref", "vmid", "bias_en"] + [f"xbias.{n}" for n in bias_nodes(ctx)]
+    text = "\n".join([
+        "* divider bench, bias start", ctx.include_lines(), ".options method=trap", ".global sub!",
+        "vsup vdd 0 pwl(0 0 10n {vdd})", "vgnd vss 0 0", "vsub sub! 0 0",
+        "vbias_off bias_off 0 0", "xbias_en bias_en bias_off vdd vss sg13g2_inv_1",
+        "xbias bias_en ib_xc ib_gm ib_buf ib_cml iref vmid vdd vss bias",
+        *BIAS_LOADS,
+        ".tran 0.2n 1u 0 0.5n", ".control", "run",
+        "wrdata bias.txt " + " ".join(f"v({n})" for n in nodes), ".endc", ".end", ""])
+    folder = ctx.folder / "bias_start"
+    spice.run(text, folder, name="bias")
+    waves = read_wrdata(folder / "bias.txt", nodes)
+    return {n: waves[n][-1] for n in nodes}
+
+
+BIAS_LOADS = ["xload_xc ib_xc ib_xc vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
+              "xload_gm ib_gm ib_gm vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
+              "xload_ref iref iref vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
+              "xload_buf ib_buf ib_buf vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
+              "xload_cml ib_cml ib_cml vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=4"]
+
+
+def deck(ctx, modulus, frequency, present, settled):
     period = 1 / frequency
     stop = (START_PERIODS + MEASURED_PERIODS + 0.5) * modulus * period
     step = period / STEPS_PER_CYCLE
@@ -31,10 +73,14 @@ def deck(ctx, modulus, frequency, present):
 
     # bias on from the start, unused outputs into diode loads like their blocks
     lines += ["vbias_off bias_off 0 0", "xbias_en bias_en bias_off vdd vss sg13g2_inv_1",
-              "xbias bias_en ib_xc ib_gm ib_buf ib_cml iref vmid vdd vss bias",
-              "xload_xc ib_xc ib_xc vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
-              "xload_gm ib_gm ib_gm vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
-              "xload_ref iref iref vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1", ""]
+              "xbias bias_en ib_xc ib_gm ib_buf ib_cml iref vmid vdd vss bias", *BIAS_LOADS[:3]]
+
+    # the bias has a zero-current state too, so the operating point starts from the settled one
+    lines += [".nodeset " + " ".join(f"v({n})={v:.5f}" for n, v in settled.items())]
+
+    # the TSPC chain's dynamic loops leave the operating point undecided, so start its clocks low
+    lines += [".nodeset " + " ".join(f"v({n})=0" for n in ("xmmd.clk1", "xmmd.clk2", "xmmd.clk3", "xmmd.clk4",
+                                                          "xmmd.mod1", "xmmd.mod3", "fb")), ""]
 
     # oscillator-like clock through 50 ohm into the real buffer
     lines += [f"vsrc_p src_p 0 sin(0.9 0.35 {frequency:g})", f"vsrc_n src_n 0 sin(0.9 -0.35 {frequency:g})",
@@ -63,8 +109,8 @@ def deck(ctx, modulus, frequency, present):
     return "\n".join(lines), period
 
 
-def count(ctx, modulus, frequency, present):
-    text, period = deck(ctx, modulus, frequency, present)
+def count(ctx, modulus, frequency, present, settled):
+    text, period = deck(ctx, modulus, frequency, present, settled)
     folder = ctx.folder / f"n{modulus}_{frequency / 1e6:.0f}mhz"
     spice.run(text, folder, name="divider")
     waves = read_wrdata(folder / "waves.txt", ["ckp", "ckn", "fb"])
@@ -83,10 +129,12 @@ def main():
         if name not in present:
             print(f"{name} not in the netlist: an estimated capacitance stands in", flush=True)
 
-    # count every modulus
+    # settle the bias, then count every modulus
+    settled = settle_bias(ctx)
+    print(f"bias settled: ib_cml at {settled['ib_cml']:.3f} V, ib_buf at {settled['ib_buf']:.3f} V", flush=True)
     counts = {}
     for modulus in MODULI:
-        counts[modulus] = count(ctx, modulus, frequency, present)
+        counts[modulus] = count(ctx, modulus, frequency, present, settled)
         print(f"N = {modulus} at {frequency / 1e9:.2f} GHz ({ctx.corner}): counted "
               + " ".join(str(c) for c in counts[modulus]), flush=True)
 

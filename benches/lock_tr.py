@@ -20,12 +20,12 @@ MAX_STEP = 3.3e-12
 WINDOW_LOW = 0.25
 WINDOW_HEADROOM = 0.30
 SWEEP_POINTS = 5
-SWEEP_STOP = 14e-9
-SWEEP_MEASURE = 6e-9
+SWEEP_STOP = 8e-9
+SWEEP_MEASURE = 5e-9
 PRE_STOP = 24e-9
 PRE_SETTLED = 14e-9
 RELEASE_LEAD = 1e-9
-MAIN_AFTER = 1.35e-6
+MAIN_AFTER = 1.2e-6
 CP_CODE = 8
 START_KICK = 0.02
 SPINE_LOAD = 200e-15
@@ -181,18 +181,8 @@ def choose_mode(bench, target, low, high):
     return best, ranges[best]
 
 
-def main():
-    stand_ins = parse_arguments()
-    context = spice.context()
-    n = spice.parameter("n", 30, {29, 30})
-    mode = spice.parameter("mode", None, set(MODES))
-    target = n * REFERENCE
-    low, high = WINDOW_LOW, context.vdd - WINDOW_HEADROOM
-    print(f"lock_tr: corner {context.corner}, modulus {n}, "
-          f"target {target / 1e9:.3f} GHz, stand-ins: {', '.join(stand_ins) or 'none'}", flush=True)
-    bench = Bench(context, stand_ins, n)
-
-    # mode and tuning curve
+def tune(bench, mode, target, low, high):
+    """Lock voltage and oscillator gain from a sweep of the control window in hold."""
     if mode is None:
         mode, ends = choose_mode(bench, target, low, high)
     else:
@@ -208,11 +198,13 @@ def main():
     vlock = curve.voltage_for(target)
     gain = curve.gain(vlock)
     print(f"lock_tr: lock voltage {vlock:.4f} V, oscillator gain {gain / 1e9:.3f} GHz/V", flush=True)
+    return mode, vlock, gain
 
-    # pre-run in hold for the feedback edges
+
+def align(bench, mode, vlock, half):
+    """Pre-run in hold: time of the step, reference delay that puts it there, starting frequency."""
     pre_delay = 3e-9
     data, _ = bench.run("pre", mode, vlock, PRE_STOP, pre_delay, PRE)
-    half = context.vdd / 2
     fb_edges = waves.crossings(data["time"], data["fb"], half, "rise")
     ref_edges = waves.crossings(data["time"], data["ref"], half, "rise")
     late_fb = fb_edges[fb_edges >= PRE_SETTLED]
@@ -228,12 +220,14 @@ def main():
     # The detector keeps the order of the first edges it saw, so the reference train starts
     # in the first period: its first edge then precedes the first feedback edge.
     ref_delay = (pre_delay + shift) % PERIOD
-    t_apply = t_fb - STEP_ERROR
     print(f"lock_tr: feedback edge at {t_fb * 1e9:.4f} ns, oscillator at {start_frequency / 1e9:.5f} GHz, "
           f"reference moved by {shift * 1e12:.1f} ps", flush=True)
+    return t_fb - STEP_ERROR, ref_delay, start_frequency
 
-    # main run from the phase step
-    stop = t_apply + MAIN_AFTER
+
+def step_response(bench, mode, vlock, t_apply, ref_delay, half, after=MAIN_AFTER):
+    """Main run from the step; phase error from the reference edge at the step onwards."""
+    stop = t_apply + after
     print(f"lock_tr: main run to {stop * 1e6:.3f} us at steps of {MAX_STEP * 1e12:.1f} ps or less", flush=True)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     data, log = bench.run("main", mode, vlock, stop, ref_delay, MAIN, hold_release=t_apply - RELEASE_LEAD)
@@ -247,16 +241,33 @@ def main():
         raise phase.PhaseError(f"the detector holds up or down just before the step at {t_apply * 1e9:.3f} ns, "
                                f"so it does not see the reference leading")
     t, error = phase.error_series(ref_edges, fb_edges)
-    after = t >= t_apply - 20e-12
-    t, error = t[after], error[after]
+    after_step = t >= t_apply - 20e-12
+    t, error = t[after_step], error[after_step]
     if t.size == 0 or abs(t[0] - t_apply) > 20e-12:
         raise phase.PhaseError(f"no reference edge at the step, {t_apply * 1e9:.3f} ns")
-    settled = phase.settle_time(t, error, TOLERANCE, HOLD)
-    final = data["vctrl"][-1]
+    vctrl = np.interp(t, data["time"], data["vctrl"])
+    np.savetxt(bench.context.folder / "phase_error.txt", np.column_stack([t - t_apply, error, vctrl]),
+               header="time from step (s), feedback minus reference (s), vctrl (V)")
     print(f"lock_tr: error {error[0] * 1e12:.1f} ps at the step, {error[-1] * 1e12:.2f} ps at the end, "
-          f"vctrl ends at {final:.4f} V", flush=True)
-    np.savetxt(context.folder / "phase_error.txt", np.column_stack([t - t_apply, error]),
-               header="time from step (s), feedback minus reference (s)")
+          f"vctrl ends at {data['vctrl'][-1]:.4f} V", flush=True)
+    return t, error, log
+
+
+def main():
+    stand_ins = parse_arguments()
+    context = spice.context()
+    n = spice.parameter("n", 30, {29, 30})
+    mode = spice.parameter("mode", None, set(MODES))
+    target = n * REFERENCE
+    half = context.vdd / 2
+    print(f"lock_tr: corner {context.corner}, modulus {n}, "
+          f"target {target / 1e9:.3f} GHz, stand-ins: {', '.join(stand_ins) or 'none'}", flush=True)
+    bench = Bench(context, stand_ins, n)
+
+    mode, vlock, _ = tune(bench, mode, target, WINDOW_LOW, context.vdd - WINDOW_HEADROOM)
+    t_apply, ref_delay, start_frequency = align(bench, mode, vlock, half)
+    t, error, log = step_response(bench, mode, vlock, t_apply, ref_delay, half)
+    settled = phase.settle_time(t, error, TOLERANCE, HOLD)
 
     print(f"settle_ns = {(settled - t_apply) * 1e9:.2f}")
     print(f"initial_error_ps = {error[0] * 1e12:.2f}")

@@ -469,7 +469,7 @@ C {lab_pin.sym} 2120 1300 0 0 {name=l116 sig_type=std_logic lab=vdd}
 T {PMOS pair, feedback side} 2160 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=MNLA
 l=2u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -479,10 +479,10 @@ C {lab_pin.sym} 20 1530 0 0 {name=l117 sig_type=std_logic lab=oa}
 C {lab_pin.sym} -20 1560 0 0 {name=l118 sig_type=std_logic lab=oa}
 C {lab_pin.sym} 20 1590 0 0 {name=l119 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1560 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {mirror load, diode side; L = 2u for output resistance} 60 1600 0 0 0.2 0.2 {}
+T {mirror load; 2u/2u puts oa near og, which cancels the systematic offset} 60 1600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 1560 0 0 {name=MNLB
 l=2u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -20,7 +20,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=gp}
-T {19 fF, halves the tank swing at the gate and blocks its vdd common mode} 60 40 0 0 0.2 0.2 {}
+T {19 fF: cuts the tank swing at the gate to a third and blocks its vdd common mode} 60 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=CCN
 model=cap_cmim
 w=3.6u
@@ -91,7 +91,7 @@ C {lab_pin.sym} 20 230 0 0 {name=l13 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 260 0 0 {name=l14 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 20 290 0 0 {name=l15 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 260 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {20 um pair switches 2 mA fully from a 0.3 V gate swing} 60 300 0 0 0.2 0.2 {}
+T {20 um pair switches 2 mA fully from 0.45 V pk-pk at the gate} 60 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 260 0 0 {name=MNN
 l=0.13u
 w=20u

@@ -55,7 +55,7 @@ C {lab_pin.sym} 2220 -30 0 0 {name=l_MXP_d sig_type=std_logic lab=p1p}
 C {lab_pin.sym} 2180 0 0 0 {name=l_MXP_g sig_type=std_logic lab=p1n}
 C {lab_pin.sym} 2220 30 0 0 {name=l_MXP_s sig_type=std_logic lab=tail}
 C {lab_pin.sym} 2220 0 0 0 {name=l_MXP_b sig_type=std_logic lab=vss}
-T {MXP: cross-coupled pair: gm about 2.6 times the 3.9 mS the weakest mode needs; minimum length keeps the tank capacitance low} 2140 60 0 0 0.15 0.15 {}
+T {MXP: cross-coupled pair: 24 um barely started, 64 um starts every mode at every corner; minimum length keeps the tank capacitance low} 2140 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MXN l=0.13u w=64u ng=16 m=1 model=sg13_lv_nmos}
 C {lab_pin.sym} 220 270 0 0 {name=l_MXN_d sig_type=std_logic lab=p1n}
 C {lab_pin.sym} 180 300 0 0 {name=l_MXN_g sig_type=std_logic lab=p1p}

@@ -23,7 +23,7 @@ kp² was lowered from 0.08 to 0.073 because mode 2 sat too far above mode 1: the
 
 | Device | Size | Reason |
 |---|---|---|
-| MXP, MXN | 64/0.13 µm, 16 fingers | cross-coupled pair, about 2.6 times the 2.7 to 3.9 mS the modes need; minimum length keeps the tank capacitance low |
+| MXP, MXN | 64/0.13 µm, 16 fingers | cross-coupled pair; the modes need 2.6 to 4.1 mS by the mode solver, and 64 µm starts every mode at every corner; minimum length keeps the tank capacitance low |
 | MTAIL, MDXC | 30 × 4/0.26 µm from one unit | 3 mA tail from ib_xc (100 µA) |
 | MGP, MGN | 8/0.26 µm | gm pair, secondary gates, primary drains, 0.5 mA from ib_gm (20 × 25 µA) |
 | MVPH, MVNH, MVPL, MVNL | 18 × 2/0.5 µm each, rfmode=1 | varactors, two banks a side |
@@ -37,7 +37,7 @@ kp² was lowered from 0.08 to 0.073 because mode 2 sat too far above mode 1: the
 
 The varactor gates are AC-coupled and biased below vdd because with the gates on the tank the steep part of the C-V curve fell near vctrl = 0.75 V. Two equal banks with biases 0.29 V apart spread the transition across the control window and keep the peak gain near 1.4 GHz/V. The divider ratio tracks vdd, as does the window's top.
 
-A floating ring has no DC path, and the operating point left it near 1.1 V with its switch almost off; the 10.5 kΩ resistors to vss fix the ring at 0 V. The gm pair's polarity was chosen so that in mode 1 it lowers the conductance the lower root needs (2.9 instead of 3.5 mS at typ).
+A floating ring has no DC path, and the operating point left it near 1.1 V with its switch almost off; the 10.5 kΩ resistors to vss fix the ring at 0 V. The gm pair's polarity was chosen so that in mode 1 it lowers the conductance the lower root needs, rather than raising it.
 
 en low pulls both mirror gates to vss and opens the bias divider.
 
@@ -53,17 +53,19 @@ c_off includes the ring's own capacitance to substrate. Both aims (Q of at least
 
 ## Measured curves
 
-Run by `signoff sim signoff/boltmodepll.toml vco --corner CORNER` with the real bias, vco_buf, div23_cml and clkout. Each point starts from a 100 mV kick on the primary, runs 7 ns with 3 ps steps and is measured over the last 2 ns. The predictions use the core's small-signal capacitances from an AC run at each vctrl, the switch's r_on and c_off, and the gm pair's transconductance.
+Run by benches/vco.py at each corner with the real bias, vco_buf, div23_cml and clkout, the buffer loaded by the clock inputs of div23_cml and clkout, and clkout by 200 fF of spine. Each point starts from a 100 mV kick on the primary, runs 7 ns with 3 ps steps and is measured over the last 2 ns. The predictions use the core's small-signal capacitances from an AC run at each vctrl, the switch's r_on and c_off, and the gm pair's transconductance.
 
 | Corner | Mode 0 (GHz) | Mode 1 (GHz) | Mode 2 (GHz) | Overlap 0-1, 1-2 (MHz) | Peak gain (GHz/V) |
 |---|---|---|---|---|---|
-| typ | 5.398 to 5.906 | 5.604 to 6.123 | 5.947 to 6.631 | 302, 176 | 1.39 |
-| slow | 5.295 to 5.715 | 5.490 to 5.920 | 5.822 to 6.395 | 225, 97 | 1.30 |
-| fast | 5.504 to 6.081 | 5.724 to 6.312 | 6.084 to 6.867 | 357, 228 | 1.58 |
+| typ | 5.398 to 5.905 | 5.604 to 6.122 | 5.947 to 6.631 | 301, 175 | 1.39 |
+| slow | 5.293 to 5.712 | 5.488 to 5.917 | 5.820 to 6.392 | 224, 97 | 1.29 |
+| fast | 5.506 to 6.082 | 5.727 to 6.314 | 6.088 to 6.871 | 355, 226 | 1.58 |
+
+The locked rows read fmin_ghz 5.398, 5.293 and 5.506 (at most 5.76), fmax_ghz 6.631, 6.392 and 6.871 (at least 6.04) and overlap_mhz 175, 97 and 226 (at least 0) at typ, slow and fast. One corner of the bench takes 4.5 to 5.3 CPU-minutes.
 
 The measured frequency runs 0.3 to 1.6% above the det(Ypas + Yact) prediction, most at the low end of the window. The prediction takes the varactors' small-signal capacitance, while the swing of 0.3 to 0.8 V averages the C-V curve over a wider span. The unequal-tank form lies within 1% of the measured curves; the equal-tank form misses mode 1 by about 4% because the secondary sits 1.3 times higher.
 
-Started from a kick on the secondary alone, every mode at every corner oscillated on the lower root, with the secondary swinging 0.15 to 0.18 V in mode 1 and nearly nothing in modes 0 and 2, where the secondary is decoupled.
+Started from a kick on the secondary alone, every mode at every corner oscillated on the lower root, with the secondary swinging 0.17 to 0.18 V in mode 1 and nearly nothing in modes 0 and 2, where the secondary is decoupled.
 
 The varactors put 1.05 to 1.15 pF on vctrl at 10 MHz (largest over the window), against the 0.7 pF the loop filter was sized for.
 
@@ -73,11 +75,11 @@ Mode 1 at the tt process and vdd = 1.2 V was simulated at −40, 27 and 125 °C 
 
 | Temperature | Range (GHz) | vctrl at 6.0 GHz |
 |---|---|---|
-| −40 °C | 5.583 to 6.144 | 0.643 V |
-| 27 °C | 5.604 to 6.123 | 0.658 V |
-| 125 °C | 5.608 to 6.063 | 0.747 V |
+| −40 °C | 5.584 to 6.143 | 0.643 V |
+| 27 °C | 5.604 to 6.122 | 0.658 V |
+| 125 °C | 5.608 to 6.062 | 0.748 V |
 
-A loop locked at 6.0 GHz at 27 °C moves vctrl by −15 mV when cooled to −40 °C and by +89 mV when heated to 125 °C, and it keeps 0.15 V to the top of the window at 125 °C.
+A loop locked at 6.0 GHz at 27 °C moves vctrl by −15 mV when cooled to −40 °C and by +90 mV when heated to 125 °C, and it keeps 0.15 V to the top of the window at 125 °C.
 
 ## Open points
 
