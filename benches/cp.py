@@ -215,7 +215,13 @@ def parse_points(log, count):
                     break
             if not match:
                 raise spice.SimulationError("a DC point printed no vctrl current")
-            values.append(float(match.group(1)))
+            try:
+                value = float(match.group(1))
+            except ValueError:
+                raise spice.SimulationError(f"a DC point printed {match.group(1)!r}")
+            if not np.isfinite(value):
+                raise spice.SimulationError("a DC point printed a current that is not finite")
+            values.append(value)
     if len(values) != count:
         raise spice.SimulationError(f"{len(values)} DC points read, {count} expected")
     return values
@@ -293,10 +299,10 @@ def detector_run(context):
     # split the run into the three phase settings, skipping the first cycles of each
     results = {}
     for index, name in enumerate(("aligned", "ref_leads", "fb_leads")):
-        start = first + (index * third + SKIP) * PERIOD - PERIOD / 4
-        stop_window = first + (index + 1) * third * PERIOD - PERIOD / 4
-        up = pulses(time, data["up"], half, start - PERIOD / 4, stop_window)
-        down = pulses(time, data["dn"], half, start - PERIOD / 4, stop_window)
+        start = first + (index * third + SKIP) * PERIOD - PERIOD / 2
+        stop_window = first + (index + 1) * third * PERIOD - PERIOD / 2
+        up = pulses(time, data["up"], half, start, stop_window)
+        down = pulses(time, data["dn"], half, start, stop_window)
         results[name] = (up, down)
 
     # complements: each upb fall against the up rise nearest to it

@@ -4,7 +4,7 @@ This note covers the reference buffer (refbuf), the phase-frequency detector (pf
 
 ## refbuf
 
-Two inverters square the 200 MHz reference. The first (1u/2u) keeps the input load small and the second (2u/4u) drives the pfd ref input and the div2_tspc clock.
+Two inverters (4 transistors) square the 200 MHz reference. The first (1u/2u) keeps the input load small and the second (2u/4u) drives the pfd ref input and the div2_tspc clock.
 
 ## pfd
 
@@ -47,18 +47,19 @@ The zero at 1/(2πRC1) is 0.44 MHz, well below the 4 MHz bandwidth. With the var
 
 ## Measured figures
 
-The cp bench was simulated on the schematics (netlists from `make netlist`) at each corner. It took about 2.5 minutes a corner on one core. Currents are operating points with vctrl held by a bench source and every control bit driven by a kit inverter. The reset pulse is the overlap of up and dn when ref and fb arrive together, and the leakage is the worst vctrl current with hold high at code 15.
+The cp bench was simulated on the schematics (netlists from `make netlist`) through `signoff sim` at each corner, with the bench added to a copy of the configuration. It took about 2.5 minutes a corner on one core. Currents are operating points with vctrl held by a bench source and every control bit driven by a kit inverter. The mismatch is the worst over codes 1, 8 and 15 at vctrl = 0.25 V, 0.55 V and vdd − 0.30 V. The reset pulse is the overlap of up and dn when ref and fb arrive together, and the leakage is the worst vctrl current with hold high at code 15.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| icp_up_ua, code 8, vctrl 0.55 V | 40.54 | 35.11 | TBD |
-| icp_dn_ua, code 8, vctrl 0.55 V | 40.30 | 35.01 | TBD |
-| mismatch_pct, worst over codes 1, 8, 15 and the window | 2.49 | 3.33 | TBD |
-| leak_na | 0.39 | TBD | TBD |
-| reset_ps | 108.9 | TBD | TBD |
-| complement_skew_ps | 15.5 | TBD | TBD |
-| preset_mv, 1.5 µs of preset from 0.25 V | −4.3 | TBD | TBD |
-| preset_early_mv, after 160 ns | −31.3 | TBD | TBD |
+| iref from the bias block (µA) | 20.15 | 17.37 | 23.60 |
+| icp_up_ua, code 8, vctrl 0.55 V | 40.80 | 35.11 | 48.04 |
+| icp_dn_ua, code 8, vctrl 0.55 V | 40.57 | 35.01 | 47.48 |
+| mismatch_pct | 2.48 | 3.33 | 2.84 |
+| leak_na | −0.39 | 15.3 | −0.42 |
+| reset_ps | 108.9 | 139.5 | 85.1 |
+| complement_skew_ps | −15.5 | −24.5 | −11.9 |
+| preset_mv, after 1.5 µs of preset from 0.25 V | −4.3 | −7.2 | −2.1 |
+| preset_early_mv, after 160 ns | −31.3 | −38.1 | −24.1 |
 
 The pump current follows iref (vmid / R_ref), so it is lower at the slow corner, where the resistors are 10% high, and higher at the fast corner. The product with the filter's R moves only with vdd.
 
@@ -66,6 +67,6 @@ With ref leading by 300 ps, up is wider than dn by 274 ps at typical, and with f
 
 ## Limits and open points
 
-- In preset the amplifier drives vctrl directly, but vz follows through R·C1 (363 ns). After the 160 ns preset of the start-up sequence, vctrl is about 30 mV below vmid and vz is still about 200 mV away. Preset must therefore stay high through the mode search (about 1.5 µs in all), after which vctrl is within 5 mV of vmid.
-- The reset pulse margins are about 6 ps at each end of the range, from the detector alone on a 15 fF load. They come from schematics with estimated wire loads and need to be checked again after extraction.
+- In preset the amplifier drives vctrl directly, but vz follows through R·C1 (363 ns). After the 160 ns preset of the start-up sequence, vctrl is 24 to 38 mV below vmid and vz is still about 200 mV away. Preset must therefore stay high through the mode search (about 1.5 µs in all), after which vctrl is within 8 mV of vmid.
+- The reset pulse has 10 ps of margin at the slow corner and 5 ps at the fast corner. These margins come from schematics with estimated wire loads and must be checked again after extraction.
 - The bench has no mismatch samples yet. Mismatch of the unit devices adds to the systematic up/down figures above.

@@ -1,0 +1,41 @@
+# Loop integration
+
+## Loop parameters
+
+| Quantity | Value |
+|---|---|
+| Reference | 200 MHz |
+| Modulus | N = 30 (6.0 GHz); p = N − 16 on p3..p0 |
+| Pump current | code 9, 45 µA (see below) |
+| Filter | R 11 kΩ (rppd), C1 33 pF (cap_cmim), C2 0.4 pF plus about 0.7 pF of varactor on vctrl |
+| Filter zero, pole | 438 kHz, 13.6 MHz |
+| Oscillator gain at lock, typical | 0.90 GHz/V in mode 1 at 0.676 V (transistors) |
+| Crossover, phase margin | 2.3 MHz and 70° at 40 µA and 1 GHz/V (linear model) |
+
+The pump code is 9 rather than 8. The oscillator gain measured at the typical lock voltage is 0.90 GHz/V, so 45 µA keeps the product of pump current and gain at the planned 40 µA at 1 GHz/V.
+
+## The lock_tr bench
+
+benches/lock_tr.py runs the whole PLL (spice/pll.spice) with every block as transistors. Every control bit of the PLL comes from an sg13g2_inv_1 driven by a bench source. The reference is a 200 MHz pulse with 50 ps edges through 50 Ω, and clk_out drives 200 fF of spine.
+
+1. Tuning. With hold high and both filter nodes (xlpf.vz and vctrl) set by .ic, the PLL runs for 8 ns at each vctrl. The frequency comes from the last 5 ns of the differential tank voltage. Both ends of the control window (0.25 V and vdd − 0.30 V) are measured in each mode, and the mode whose range holds N × 200 MHz nearest its centre is chosen, unless SIGNOFF_MODE names one. Three more points give five across the window. boltmodepll.tuning fits a monotone cubic through them and gives the lock voltage and the gain there. The loop never starts from vmid.
+2. Alignment. A 24 ns run at the lock voltage, still in hold, gives the first feedback edge after 14 ns at the pfd fb input. The reference is then delayed so that its edge at the pfd ref input comes 250 ps before that feedback edge. The reference train starts in the first period, so the detector sees a reference edge first. The oscillator frequency over the 6 ns before that edge is the starting frequency.
+3. Step. The same deck is run with hold released 1 ns before the step and stopped 1.2 µs after it, with steps of 3.3 ps or less and trap integration. Only ref, fb, vctrl, up and dn are saved. The run fails if up or dn is high just before the step.
+4. Figures. boltmodepll.phase pairs each reference edge with its nearest feedback edge. settle_ns is the time from the step after which the error stays within 10 ps to the end, and the run fails unless the error has held for 300 ns. The bench also prints initial_error_ps, freq_error_mhz (starting frequency minus N × 200 MHz), lock_v, cpu_s (ngspice's total analysis time of the main run, which it takes from getrusage) and steps (its transient time points).
+
+`--stand-in BLOCK,...` replaces blocks by the models in spice/behavioural/ for bring-up. Those models are scaffolding, not part of the IP, and the signoff bench never uses them.
+
+## Results at typical
+
+| Run | Blocks | Figures |
+|---|---|---|
+| Behavioural loop, 1 GHz/V, 40 µA | all stand-ins | settle_ns = 665.0, initial_error_ps = 250.0, freq_error_mhz = 0.0, 467 260 steps, 468 s of CPU |
+| Tuning and alignment | all transistors | modes span 5.396 to 5.899, 5.602 to 6.117 and 5.947 to 6.628 GHz; mode 1 chosen; lock_v = 0.6757, 0.90 GHz/V; starting frequency 6.00184 GHz, so freq_error_mhz = 1.84 |
+| Main run | all transistors | not run to the end: about 16 ms of CPU a time point, so about 100 CPU-minutes for 1.2 µs |
+
+## Block swaps
+
+| Blocks as transistors | Outcome |
+|---|---|
+| none | locks; settles in 665 ns |
+| all | oscillator, divider chain and reference path work in hold; feedback edges reach the detector at 200 MHz |
