@@ -214,6 +214,13 @@ def align(bench, mode, vlock, half):
     t_fb = late_fb[0]
     start_frequency = waves.differential_frequency(data["time"], data["p1p"], data["p1n"],
                                                    start=PRE_SETTLED - 6e-9, stop=t_fb)
+    # check the modulus before aligning on the divider's edges
+    counted = fb_edges[fb_edges >= PRE_SETTLED - 6e-9]
+    if counted.size < 2:
+        raise phase.PhaseError(f"pre-run: {counted.size} feedback edges after {(PRE_SETTLED - 6e-9) * 1e9:.0f} ns")
+    modulus = start_frequency * np.mean(np.diff(counted))
+    if round(modulus) != bench.n:
+        raise phase.PhaseError(f"pre-run: the divider divides by {modulus:.2f}, not {bench.n}")
     nearest_ref = ref_edges[np.argmin(np.abs(ref_edges - t_fb))]
     shift = (t_fb - STEP_ERROR) - nearest_ref
 

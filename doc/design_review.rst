@@ -134,3 +134,47 @@ First review
      - Resistor term 0.45 ps; total 0.8 ps against 1.5 ps.
      - Pending: ``budget`` (every term printed; a known-answer test of
        white resistor noise through the closed loop).
+
+Second review
+-------------
+
+A second reading of the plan and the specification found two more cases. Both
+concern the mode search and the trim in the control logic, which is not built
+yet, so each stands in ``signoff/pending`` with the rule that the logic must
+follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 28 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - A mode chosen at one temperature has no reserve for drift after
+       lock. At -40 °C and 1.14 V a chip whose mode reads within a count of
+       N = 30 locks near the top of the mode, and warming to 125 °C then
+       pushes vctrl past the pump's window. In the first-cut oscillator the
+       mode-1 lock voltage for 6.0 GHz moves from 0.643 V at -40 °C to
+       0.748 V at 125 °C (tt, 1.2 V, ``vco`` bench, schematic), a drift of
+       105 mV against a window that ends 0.30 V below vdd.
+     - high
+     - The search must choose the mode whose lock voltage keeps at least
+       the temperature and supply drift to both window edges, and the
+       overlap of adjacent modes must exceed that drift.
+     - Pending: ``mode_reserve`` (a bench that selects the mode at one
+       temperature end and locks at the other).
+   * - S2
+     - The search count is too coarse for the trim. At N = 30 one count in
+       64 clk cycles is 94 MHz, so a reading covers 0 to 187 MHz of offset,
+       over which the oscillator gain falls from its peak to about half.
+       A start that reads one count high trims the pump for the wrong gain,
+       and the bandwidth can fall below 2.5 MHz.
+     - medium
+     - After the mode is chosen, count again over 128 clk cycles on both
+       fbclk edges and trim from that count; judge the bandwidth row at the
+       worst reading the count allows.
+     - Pending: ``trim_resolution`` (logic bench and model at the worst
+       reading).

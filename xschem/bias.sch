@@ -69,7 +69,7 @@ C {sg13g2_pr/rppd.sym} 1680 0 0 0 {name=RS
 w=1e-6
 l=20.5e-6
 model=rppd
-body=sub!
+body=vss
 spiceprefix=X
 b=0
 m=1
@@ -272,163 +272,43 @@ C {lab_pin.sym} 400 780 0 0 {name=l76 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 440 750 0 0 {name=l77 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 780 0 0 {name=l78 sig_type=std_logic lab=vdd}
 T {divider switch, 0.2% of the string} 480 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 780 0 0 {name=RD1
+C {sg13g2_pr/rppd.sym} 840 780 0 0 {name=RDT
 w=1e-6
-l=20e-6
+l=140e-6
 model=rppd
-body=sub!
+body=vss
 spiceprefix=X
 b=0
 m=1
 }
 C {lab_pin.sym} 840 750 0 0 {name=l79 sig_type=std_logic lab=dtop}
-C {lab_pin.sym} 840 810 0 0 {name=l80 sig_type=std_logic lab=dv1}
-T {divider segment, 6 of 13 below vmid gives 0.46 vdd} 900 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 780 0 0 {name=RD2
+C {lab_pin.sym} 840 810 0 0 {name=l80 sig_type=std_logic lab=vmid}
+T {7 units of 20u above vmid; one contact pair instead of seven puts vmid 0.14% high} 900 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 780 0 0 {name=RDM
 w=1e-6
-l=20e-6
+l=60e-6
 model=rppd
-body=sub!
+body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1260 750 0 0 {name=l81 sig_type=std_logic lab=dv1}
-C {lab_pin.sym} 1260 810 0 0 {name=l82 sig_type=std_logic lab=dv2}
-T {divider segment, 6 of 13 below vmid gives 0.46 vdd} 1320 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 780 0 0 {name=RD3
+C {lab_pin.sym} 1260 750 0 0 {name=l81 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 1260 810 0 0 {name=l82 sig_type=std_logic lab=db3}
+T {3 units between vmid and the half-vmid tap} 1320 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1680 780 0 0 {name=RDB
 w=1e-6
-l=20e-6
+l=60e-6
 model=rppd
-body=sub!
+body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1680 750 0 0 {name=l83 sig_type=std_logic lab=dv2}
-C {lab_pin.sym} 1680 810 0 0 {name=l84 sig_type=std_logic lab=dv3}
-T {divider segment, 6 of 13 below vmid gives 0.46 vdd} 1740 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 780 0 0 {name=RD4
-w=1e-6
-l=20e-6
-model=rppd
-body=sub!
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 2100 750 0 0 {name=l85 sig_type=std_logic lab=dv3}
-C {lab_pin.sym} 2100 810 0 0 {name=l86 sig_type=std_logic lab=dv4}
-T {divider segment, 6 of 13 below vmid gives 0.46 vdd} 2160 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1040 0 0 {name=RD5
-w=1e-6
-l=20e-6
-model=rppd
-body=sub!
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 0 1010 0 0 {name=l87 sig_type=std_logic lab=dv4}
-C {lab_pin.sym} 0 1070 0 0 {name=l88 sig_type=std_logic lab=dv5}
-T {divider segment, 6 of 13 below vmid gives 0.46 vdd} 60 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 1040 0 0 {name=RD6
-w=1e-6
-l=20e-6
-model=rppd
-body=sub!
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 420 1010 0 0 {name=l89 sig_type=std_logic lab=dv5}
-C {lab_pin.sym} 420 1070 0 0 {name=l90 sig_type=std_logic lab=dv6}
-T {divider segment, 6 of 13 below vmid gives 0.46 vdd} 480 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 1040 0 0 {name=RD7
-w=1e-6
-l=20e-6
-model=rppd
-body=sub!
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 840 1010 0 0 {name=l91 sig_type=std_logic lab=dv6}
-C {lab_pin.sym} 840 1070 0 0 {name=l92 sig_type=std_logic lab=vmid}
-T {divider segment, 6 of 13 below vmid gives 0.46 vdd} 900 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 1040 0 0 {name=RD8
-w=1e-6
-l=20e-6
-model=rppd
-body=sub!
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 1260 1010 0 0 {name=l93 sig_type=std_logic lab=vmid}
-C {lab_pin.sym} 1260 1070 0 0 {name=l94 sig_type=std_logic lab=db1}
-T {divider segment, 6 of 13 below vmid gives 0.46 vdd} 1320 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 1040 0 0 {name=RD9
-w=1e-6
-l=20e-6
-model=rppd
-body=sub!
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 1680 1010 0 0 {name=l95 sig_type=std_logic lab=db1}
-C {lab_pin.sym} 1680 1070 0 0 {name=l96 sig_type=std_logic lab=db2}
-T {divider segment, 6 of 13 below vmid gives 0.46 vdd} 1740 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 1040 0 0 {name=RD10
-w=1e-6
-l=20e-6
-model=rppd
-body=sub!
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 2100 1010 0 0 {name=l97 sig_type=std_logic lab=db2}
-C {lab_pin.sym} 2100 1070 0 0 {name=l98 sig_type=std_logic lab=db3}
-T {divider segment, 6 of 13 below vmid gives 0.46 vdd} 2160 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1300 0 0 {name=RD11
-w=1e-6
-l=20e-6
-model=rppd
-body=sub!
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 0 1270 0 0 {name=l99 sig_type=std_logic lab=db3}
-C {lab_pin.sym} 0 1330 0 0 {name=l100 sig_type=std_logic lab=db4}
-T {divider segment, 6 of 13 below vmid gives 0.46 vdd} 60 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 1300 0 0 {name=RD12
-w=1e-6
-l=20e-6
-model=rppd
-body=sub!
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 420 1270 0 0 {name=l101 sig_type=std_logic lab=db4}
-C {lab_pin.sym} 420 1330 0 0 {name=l102 sig_type=std_logic lab=db5}
-T {divider segment, 6 of 13 below vmid gives 0.46 vdd} 480 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 1300 0 0 {name=RD13
-w=1e-6
-l=20e-6
-model=rppd
-body=sub!
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 840 1270 0 0 {name=l103 sig_type=std_logic lab=db5}
-C {lab_pin.sym} 840 1330 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {divider segment, 6 of 13 below vmid gives 0.46 vdd} 900 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1300 0 0 {name=MPT
+C {lab_pin.sym} 1680 750 0 0 {name=l83 sig_type=std_logic lab=db3}
+C {lab_pin.sym} 1680 810 0 0 {name=l84 sig_type=std_logic lab=vss}
+T {3 units below the tap, equal to RDM so db3 is vmid/2 exactly} 1740 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 780 0 0 {name=MPT
 l=1u
 w=10u
 ng=1
@@ -436,12 +316,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1280 1330 0 0 {name=l105 sig_type=std_logic lab=ts}
-C {lab_pin.sym} 1240 1300 0 0 {name=l106 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 1280 1270 0 0 {name=l107 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 1300 0 0 {name=l108 sig_type=std_logic lab=vdd}
-T {amplifier tail, one core unit (25 uA)} 1320 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1300 0 0 {name=MPA
+C {lab_pin.sym} 2120 810 0 0 {name=l85 sig_type=std_logic lab=ts}
+C {lab_pin.sym} 2080 780 0 0 {name=l86 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 2120 750 0 0 {name=l87 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 780 0 0 {name=l88 sig_type=std_logic lab=vdd}
+T {amplifier tail, one core unit (25 uA)} 2160 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MPA
 l=1u
 w=20u
 ng=1
@@ -449,12 +329,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 1330 0 0 {name=l109 sig_type=std_logic lab=oa}
-C {lab_pin.sym} 1660 1300 0 0 {name=l110 sig_type=std_logic lab=db3}
-C {lab_pin.sym} 1700 1270 0 0 {name=l111 sig_type=std_logic lab=ts}
-C {lab_pin.sym} 1700 1300 0 0 {name=l112 sig_type=std_logic lab=vdd}
-T {PMOS pair: its 0.28 V input needs no NMOS threshold} 1740 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1300 0 0 {name=MPB
+C {lab_pin.sym} 20 1070 0 0 {name=l89 sig_type=std_logic lab=oa}
+C {lab_pin.sym} -20 1040 0 0 {name=l90 sig_type=std_logic lab=db3}
+C {lab_pin.sym} 20 1010 0 0 {name=l91 sig_type=std_logic lab=ts}
+C {lab_pin.sym} 20 1040 0 0 {name=l92 sig_type=std_logic lab=vdd}
+T {PMOS pair: its 0.28 V input needs no NMOS threshold} 60 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1040 0 0 {name=MPB
 l=1u
 w=20u
 ng=1
@@ -462,12 +342,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 1330 0 0 {name=l113 sig_type=std_logic lab=og}
-C {lab_pin.sym} 2080 1300 0 0 {name=l114 sig_type=std_logic lab=x}
-C {lab_pin.sym} 2120 1270 0 0 {name=l115 sig_type=std_logic lab=ts}
-C {lab_pin.sym} 2120 1300 0 0 {name=l116 sig_type=std_logic lab=vdd}
-T {PMOS pair, feedback side} 2160 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=MNLA
+C {lab_pin.sym} 440 1070 0 0 {name=l93 sig_type=std_logic lab=og}
+C {lab_pin.sym} 400 1040 0 0 {name=l94 sig_type=std_logic lab=x}
+C {lab_pin.sym} 440 1010 0 0 {name=l95 sig_type=std_logic lab=ts}
+C {lab_pin.sym} 440 1040 0 0 {name=l96 sig_type=std_logic lab=vdd}
+T {PMOS pair, feedback side} 480 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1040 0 0 {name=MNLA
 l=2u
 w=2u
 ng=1
@@ -475,12 +355,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1530 0 0 {name=l117 sig_type=std_logic lab=oa}
-C {lab_pin.sym} -20 1560 0 0 {name=l118 sig_type=std_logic lab=oa}
-C {lab_pin.sym} 20 1590 0 0 {name=l119 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1560 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {mirror load; 2u/2u puts oa near og, which cancels the systematic offset} 60 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1560 0 0 {name=MNLB
+C {lab_pin.sym} 860 1010 0 0 {name=l97 sig_type=std_logic lab=oa}
+C {lab_pin.sym} 820 1040 0 0 {name=l98 sig_type=std_logic lab=oa}
+C {lab_pin.sym} 860 1070 0 0 {name=l99 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 860 1040 0 0 {name=l100 sig_type=std_logic lab=vss}
+T {mirror load; 2u/2u puts oa near og, which cancels the systematic offset} 900 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1040 0 0 {name=MNLB
 l=2u
 w=2u
 ng=1
@@ -488,22 +368,22 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 440 1530 0 0 {name=l121 sig_type=std_logic lab=og}
-C {lab_pin.sym} 400 1560 0 0 {name=l122 sig_type=std_logic lab=oa}
-C {lab_pin.sym} 440 1590 0 0 {name=l123 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 440 1560 0 0 {name=l124 sig_type=std_logic lab=vss}
-T {mirror load, output side} 480 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 1560 0 0 {name=CC
+C {lab_pin.sym} 1280 1010 0 0 {name=l101 sig_type=std_logic lab=og}
+C {lab_pin.sym} 1240 1040 0 0 {name=l102 sig_type=std_logic lab=oa}
+C {lab_pin.sym} 1280 1070 0 0 {name=l103 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 1040 0 0 {name=l104 sig_type=std_logic lab=vss}
+T {mirror load, output side} 1320 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 1040 0 0 {name=CC
 model=cap_cmim
 w=18u
 l=18u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 840 1530 0 0 {name=l125 sig_type=std_logic lab=og}
-C {lab_pin.sym} 840 1590 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {0.5 pF compensation of the follower loop} 900 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1560 0 0 {name=MNF
+C {lab_pin.sym} 1680 1010 0 0 {name=l105 sig_type=std_logic lab=og}
+C {lab_pin.sym} 1680 1070 0 0 {name=l106 sig_type=std_logic lab=vss}
+T {0.5 pF compensation of the follower loop} 1740 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1040 0 0 {name=MNF
 l=0.5u
 w=20u
 ng=1
@@ -511,12 +391,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1280 1530 0 0 {name=l127 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1240 1560 0 0 {name=l128 sig_type=std_logic lab=og}
-C {lab_pin.sym} 1280 1590 0 0 {name=l129 sig_type=std_logic lab=x}
-C {lab_pin.sym} 1280 1560 0 0 {name=l130 sig_type=std_logic lab=vss}
-T {wide follower, keeps og near the load diode voltage} 1320 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1560 0 0 {name=MPD
+C {lab_pin.sym} 2120 1010 0 0 {name=l107 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2080 1040 0 0 {name=l108 sig_type=std_logic lab=og}
+C {lab_pin.sym} 2120 1070 0 0 {name=l109 sig_type=std_logic lab=x}
+C {lab_pin.sym} 2120 1040 0 0 {name=l110 sig_type=std_logic lab=vss}
+T {wide follower, keeps og near the load diode voltage} 2160 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MPD
 l=2u
 w=40u
 ng=1
@@ -524,12 +404,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 1590 0 0 {name=l131 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1660 1560 0 0 {name=l132 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1700 1530 0 0 {name=l133 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1700 1560 0 0 {name=l134 sig_type=std_logic lab=vdd}
-T {iref mirror diode, L = 2u for matching} 1740 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1560 0 0 {name=MPO
+C {lab_pin.sym} 20 1330 0 0 {name=l111 sig_type=std_logic lab=pd}
+C {lab_pin.sym} -20 1300 0 0 {name=l112 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 20 1270 0 0 {name=l113 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1300 0 0 {name=l114 sig_type=std_logic lab=vdd}
+T {iref mirror diode, L = 2u for matching} 60 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1300 0 0 {name=MPO
 l=2u
 w=40u
 ng=1
@@ -537,284 +417,204 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 1590 0 0 {name=l135 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 2080 1560 0 0 {name=l136 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 2120 1530 0 0 {name=l137 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2120 1560 0 0 {name=l138 sig_type=std_logic lab=vdd}
-T {iref mirror output, same as the diode} 2160 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1820 0 0 {name=RR1
+C {lab_pin.sym} 440 1330 0 0 {name=l115 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 400 1300 0 0 {name=l116 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 440 1270 0 0 {name=l117 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 440 1300 0 0 {name=l118 sig_type=std_logic lab=vdd}
+T {iref mirror output, same as the diode} 480 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 1300 0 0 {name=RR1
 w=1e-6
 l=10.4e-6
 model=rppd
-body=sub!
+body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 0 1790 0 0 {name=l139 sig_type=std_logic lab=x}
-C {lab_pin.sym} 0 1850 0 0 {name=l140 sig_type=std_logic lab=dr1}
-T {half of R_ref: 5 filter-resistor segments (w 1u, l 10.4u) under vmid/2} 60 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 1820 0 0 {name=RR2
+C {lab_pin.sym} 840 1270 0 0 {name=l119 sig_type=std_logic lab=x}
+C {lab_pin.sym} 840 1330 0 0 {name=l120 sig_type=std_logic lab=dr1}
+T {half of R_ref: 5 filter-resistor segments (w 1u, l 10.4u) under vmid/2} 900 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 1300 0 0 {name=RR2
 w=1e-6
 l=10.4e-6
 model=rppd
-body=sub!
+body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 420 1790 0 0 {name=l141 sig_type=std_logic lab=dr1}
-C {lab_pin.sym} 420 1850 0 0 {name=l142 sig_type=std_logic lab=dr2}
-T {half of R_ref: 5 filter-resistor segments (w 1u, l 10.4u) under vmid/2} 480 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 1820 0 0 {name=RR3
+C {lab_pin.sym} 1260 1270 0 0 {name=l121 sig_type=std_logic lab=dr1}
+C {lab_pin.sym} 1260 1330 0 0 {name=l122 sig_type=std_logic lab=dr2}
+T {half of R_ref: 5 filter-resistor segments (w 1u, l 10.4u) under vmid/2} 1320 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1680 1300 0 0 {name=RR3
 w=1e-6
 l=10.4e-6
 model=rppd
-body=sub!
+body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 840 1790 0 0 {name=l143 sig_type=std_logic lab=dr2}
-C {lab_pin.sym} 840 1850 0 0 {name=l144 sig_type=std_logic lab=dr3}
-T {half of R_ref: 5 filter-resistor segments (w 1u, l 10.4u) under vmid/2} 900 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 1820 0 0 {name=RR4
+C {lab_pin.sym} 1680 1270 0 0 {name=l123 sig_type=std_logic lab=dr2}
+C {lab_pin.sym} 1680 1330 0 0 {name=l124 sig_type=std_logic lab=dr3}
+T {half of R_ref: 5 filter-resistor segments (w 1u, l 10.4u) under vmid/2} 1740 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 1300 0 0 {name=RR4
 w=1e-6
 l=10.4e-6
 model=rppd
-body=sub!
+body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1260 1790 0 0 {name=l145 sig_type=std_logic lab=dr3}
-C {lab_pin.sym} 1260 1850 0 0 {name=l146 sig_type=std_logic lab=dr4}
-T {half of R_ref: 5 filter-resistor segments (w 1u, l 10.4u) under vmid/2} 1320 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 1820 0 0 {name=RR5
+C {lab_pin.sym} 2100 1270 0 0 {name=l125 sig_type=std_logic lab=dr3}
+C {lab_pin.sym} 2100 1330 0 0 {name=l126 sig_type=std_logic lab=dr4}
+T {half of R_ref: 5 filter-resistor segments (w 1u, l 10.4u) under vmid/2} 2160 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1560 0 0 {name=RR5
 w=1e-6
 l=10.4e-6
 model=rppd
-body=sub!
+body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1680 1790 0 0 {name=l147 sig_type=std_logic lab=dr4}
-C {lab_pin.sym} 1680 1850 0 0 {name=l148 sig_type=std_logic lab=vss}
-T {half of R_ref: 5 filter-resistor segments (w 1u, l 10.4u) under vmid/2} 1740 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 1820 0 0 {name=CW1
+C {lab_pin.sym} 0 1530 0 0 {name=l127 sig_type=std_logic lab=dr4}
+C {lab_pin.sym} 0 1590 0 0 {name=l128 sig_type=std_logic lab=vss}
+T {half of R_ref: 5 filter-resistor segments (w 1u, l 10.4u) under vmid/2} 60 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 420 1560 0 0 {name=CW1
 model=cparasitic
 C=2f
 spiceprefix=X
 }
-C {lab_pin.sym} 2100 1790 0 0 {name=l149 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 420 1530 0 0 {name=l129 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 420 1590 0 0 {name=l130 sig_type=std_logic lab=vss}
+T {estimated wire load} 480 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 840 1560 0 0 {name=CW2
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {lab_pin.sym} 840 1530 0 0 {name=l131 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 840 1590 0 0 {name=l132 sig_type=std_logic lab=vss}
+T {estimated wire load} 900 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 1560 0 0 {name=CW3
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 1530 0 0 {name=l133 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1260 1590 0 0 {name=l134 sig_type=std_logic lab=vss}
+T {estimated wire load} 1320 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1680 1560 0 0 {name=CW4
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {lab_pin.sym} 1680 1530 0 0 {name=l135 sig_type=std_logic lab=rs}
+C {lab_pin.sym} 1680 1590 0 0 {name=l136 sig_type=std_logic lab=vss}
+T {estimated wire load} 1740 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 1560 0 0 {name=CW5
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {lab_pin.sym} 2100 1530 0 0 {name=l137 sig_type=std_logic lab=su}
+C {lab_pin.sym} 2100 1590 0 0 {name=l138 sig_type=std_logic lab=vss}
+T {estimated wire load} 2160 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1820 0 0 {name=CW6
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {lab_pin.sym} 0 1790 0 0 {name=l139 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 0 1850 0 0 {name=l140 sig_type=std_logic lab=vss}
+T {estimated wire load} 60 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 420 1820 0 0 {name=CW7
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {lab_pin.sym} 420 1790 0 0 {name=l141 sig_type=std_logic lab=og}
+C {lab_pin.sym} 420 1850 0 0 {name=l142 sig_type=std_logic lab=vss}
+T {estimated wire load} 480 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 840 1820 0 0 {name=CW8
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {lab_pin.sym} 840 1790 0 0 {name=l143 sig_type=std_logic lab=oa}
+C {lab_pin.sym} 840 1850 0 0 {name=l144 sig_type=std_logic lab=vss}
+T {estimated wire load} 900 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 1820 0 0 {name=CW9
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 1790 0 0 {name=l145 sig_type=std_logic lab=ts}
+C {lab_pin.sym} 1260 1850 0 0 {name=l146 sig_type=std_logic lab=vss}
+T {estimated wire load} 1320 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1680 1820 0 0 {name=CW10
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {lab_pin.sym} 1680 1790 0 0 {name=l147 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1680 1850 0 0 {name=l148 sig_type=std_logic lab=vss}
+T {estimated wire load} 1740 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 1820 0 0 {name=CW11
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {lab_pin.sym} 2100 1790 0 0 {name=l149 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 2100 1850 0 0 {name=l150 sig_type=std_logic lab=vss}
 T {estimated wire load} 2160 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2080 0 0 {name=CW2
+C {sg13g2_pr/cap_cpara.sym} 0 2080 0 0 {name=CW12
 model=cparasitic
 C=2f
 spiceprefix=X
 }
-C {lab_pin.sym} 0 2050 0 0 {name=l151 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 0 2050 0 0 {name=l151 sig_type=std_logic lab=dtop}
 C {lab_pin.sym} 0 2110 0 0 {name=l152 sig_type=std_logic lab=vss}
 T {estimated wire load} 60 2120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 2080 0 0 {name=CW3
+C {sg13g2_pr/cap_cpara.sym} 420 2080 0 0 {name=CW13
 model=cparasitic
 C=2f
 spiceprefix=X
 }
-C {lab_pin.sym} 420 2050 0 0 {name=l153 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 420 2050 0 0 {name=l153 sig_type=std_logic lab=db3}
 C {lab_pin.sym} 420 2110 0 0 {name=l154 sig_type=std_logic lab=vss}
 T {estimated wire load} 480 2120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 2080 0 0 {name=CW4
+C {sg13g2_pr/cap_cpara.sym} 840 2080 0 0 {name=CW14
 model=cparasitic
 C=2f
 spiceprefix=X
 }
-C {lab_pin.sym} 840 2050 0 0 {name=l155 sig_type=std_logic lab=rs}
+C {lab_pin.sym} 840 2050 0 0 {name=l155 sig_type=std_logic lab=dr1}
 C {lab_pin.sym} 840 2110 0 0 {name=l156 sig_type=std_logic lab=vss}
 T {estimated wire load} 900 2120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 2080 0 0 {name=CW5
+C {sg13g2_pr/cap_cpara.sym} 1260 2080 0 0 {name=CW15
 model=cparasitic
 C=2f
 spiceprefix=X
 }
-C {lab_pin.sym} 1260 2050 0 0 {name=l157 sig_type=std_logic lab=su}
+C {lab_pin.sym} 1260 2050 0 0 {name=l157 sig_type=std_logic lab=dr2}
 C {lab_pin.sym} 1260 2110 0 0 {name=l158 sig_type=std_logic lab=vss}
 T {estimated wire load} 1320 2120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 2080 0 0 {name=CW6
+C {sg13g2_pr/cap_cpara.sym} 1680 2080 0 0 {name=CW16
 model=cparasitic
 C=2f
 spiceprefix=X
 }
-C {lab_pin.sym} 1680 2050 0 0 {name=l159 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 1680 2050 0 0 {name=l159 sig_type=std_logic lab=dr3}
 C {lab_pin.sym} 1680 2110 0 0 {name=l160 sig_type=std_logic lab=vss}
 T {estimated wire load} 1740 2120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 2080 0 0 {name=CW7
+C {sg13g2_pr/cap_cpara.sym} 2100 2080 0 0 {name=CW17
 model=cparasitic
 C=2f
 spiceprefix=X
 }
-C {lab_pin.sym} 2100 2050 0 0 {name=l161 sig_type=std_logic lab=og}
+C {lab_pin.sym} 2100 2050 0 0 {name=l161 sig_type=std_logic lab=dr4}
 C {lab_pin.sym} 2100 2110 0 0 {name=l162 sig_type=std_logic lab=vss}
 T {estimated wire load} 2160 2120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2340 0 0 {name=CW8
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 0 2310 0 0 {name=l163 sig_type=std_logic lab=oa}
-C {lab_pin.sym} 0 2370 0 0 {name=l164 sig_type=std_logic lab=vss}
-T {estimated wire load} 60 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 2340 0 0 {name=CW9
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 420 2310 0 0 {name=l165 sig_type=std_logic lab=ts}
-C {lab_pin.sym} 420 2370 0 0 {name=l166 sig_type=std_logic lab=vss}
-T {estimated wire load} 480 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 2340 0 0 {name=CW10
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 840 2310 0 0 {name=l167 sig_type=std_logic lab=x}
-C {lab_pin.sym} 840 2370 0 0 {name=l168 sig_type=std_logic lab=vss}
-T {estimated wire load} 900 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 2340 0 0 {name=CW11
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 1260 2310 0 0 {name=l169 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1260 2370 0 0 {name=l170 sig_type=std_logic lab=vss}
-T {estimated wire load} 1320 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 2340 0 0 {name=CW12
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 1680 2310 0 0 {name=l171 sig_type=std_logic lab=dtop}
-C {lab_pin.sym} 1680 2370 0 0 {name=l172 sig_type=std_logic lab=vss}
-T {estimated wire load} 1740 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 2340 0 0 {name=CW13
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 2100 2310 0 0 {name=l173 sig_type=std_logic lab=dv1}
-C {lab_pin.sym} 2100 2370 0 0 {name=l174 sig_type=std_logic lab=vss}
-T {estimated wire load} 2160 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2600 0 0 {name=CW14
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 0 2570 0 0 {name=l175 sig_type=std_logic lab=dv2}
-C {lab_pin.sym} 0 2630 0 0 {name=l176 sig_type=std_logic lab=vss}
-T {estimated wire load} 60 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 2600 0 0 {name=CW15
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 420 2570 0 0 {name=l177 sig_type=std_logic lab=dv3}
-C {lab_pin.sym} 420 2630 0 0 {name=l178 sig_type=std_logic lab=vss}
-T {estimated wire load} 480 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 2600 0 0 {name=CW16
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 840 2570 0 0 {name=l179 sig_type=std_logic lab=dv4}
-C {lab_pin.sym} 840 2630 0 0 {name=l180 sig_type=std_logic lab=vss}
-T {estimated wire load} 900 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 2600 0 0 {name=CW17
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 1260 2570 0 0 {name=l181 sig_type=std_logic lab=dv5}
-C {lab_pin.sym} 1260 2630 0 0 {name=l182 sig_type=std_logic lab=vss}
-T {estimated wire load} 1320 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 2600 0 0 {name=CW18
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 1680 2570 0 0 {name=l183 sig_type=std_logic lab=dv6}
-C {lab_pin.sym} 1680 2630 0 0 {name=l184 sig_type=std_logic lab=vss}
-T {estimated wire load} 1740 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 2600 0 0 {name=CW19
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 2100 2570 0 0 {name=l185 sig_type=std_logic lab=db1}
-C {lab_pin.sym} 2100 2630 0 0 {name=l186 sig_type=std_logic lab=vss}
-T {estimated wire load} 2160 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2860 0 0 {name=CW20
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 0 2830 0 0 {name=l187 sig_type=std_logic lab=db2}
-C {lab_pin.sym} 0 2890 0 0 {name=l188 sig_type=std_logic lab=vss}
-T {estimated wire load} 60 2900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 2860 0 0 {name=CW21
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 420 2830 0 0 {name=l189 sig_type=std_logic lab=db3}
-C {lab_pin.sym} 420 2890 0 0 {name=l190 sig_type=std_logic lab=vss}
-T {estimated wire load} 480 2900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 2860 0 0 {name=CW22
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 840 2830 0 0 {name=l191 sig_type=std_logic lab=db4}
-C {lab_pin.sym} 840 2890 0 0 {name=l192 sig_type=std_logic lab=vss}
-T {estimated wire load} 900 2900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 2860 0 0 {name=CW23
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 1260 2830 0 0 {name=l193 sig_type=std_logic lab=db5}
-C {lab_pin.sym} 1260 2890 0 0 {name=l194 sig_type=std_logic lab=vss}
-T {estimated wire load} 1320 2900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 2860 0 0 {name=CW24
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 1680 2830 0 0 {name=l195 sig_type=std_logic lab=dr1}
-C {lab_pin.sym} 1680 2890 0 0 {name=l196 sig_type=std_logic lab=vss}
-T {estimated wire load} 1740 2900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 2860 0 0 {name=CW25
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 2100 2830 0 0 {name=l197 sig_type=std_logic lab=dr2}
-C {lab_pin.sym} 2100 2890 0 0 {name=l198 sig_type=std_logic lab=vss}
-T {estimated wire load} 2160 2900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 3120 0 0 {name=CW26
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 0 3090 0 0 {name=l199 sig_type=std_logic lab=dr3}
-C {lab_pin.sym} 0 3150 0 0 {name=l200 sig_type=std_logic lab=vss}
-T {estimated wire load} 60 3160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 3120 0 0 {name=CW27
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 420 3090 0 0 {name=l201 sig_type=std_logic lab=dr4}
-C {lab_pin.sym} 420 3150 0 0 {name=l202 sig_type=std_logic lab=vss}
-T {estimated wire load} 480 3160 0 0 0.2 0.2 {}

@@ -17,9 +17,9 @@ fb is the modout of the second TSPC cell. Every modout rises once per division p
 
 ## Cells
 
-div23_cml has four CML latches with rppd loads, fed by a mirror of ib_cml. The prescaler loop (l1, l2) carries 0.6 mA a latch with 850 Ω loads, and the end-of-cycle latches (l3, l4) 0.3 mA with 1.67 kΩ loads, 1.8 mA in all. The swallow is a differential pair on l4 stacked between the track clock device and l1's input pair; the modin and p gates are rail-level, so they force their latch through a device twice the track width. modout is l3's positive output, at CML level and unused in the chain.
+div23_cml has four CML latches with rppd loads, fed by a mirror of ib_cml. The prescaler loop (l1, l2) carries 0.6 mA per latch with 850 Ω loads, and the end-of-cycle latches (l3, l4) 0.3 mA with 1.67 kΩ loads, 1.8 mA in all. The swallow is a differential pair on l4 stacked between the track clock device and l1's input pair; the modin and p gates are rail-level, so they force their latch through a device twice the track width. modout is l3's positive output, at CML level and unused in the chain.
 
-cml2cmos is an NMOS pair with a PMOS mirror load and two inverters. en switches its tail and pulls the amplifier node high when low, so no current flows.
+cml2cmos is an NMOS pair with a PMOS mirror load and two inverters. en switches its tail and, when low, pulls the amplifier node high so that no current flows.
 
 div23_tspc uses three edge-triggered TSPC flops (Yuan-Svensson form) with the cell logic in each first stage: out is sampled on the clock's rising edge from nand(out, sb), modout on the rising edge from modin and not out, and sb on the falling edge from nand(modout, p). out is the complement of the latch model's output, so each cell clocks the next on the right edge. div2_tspc is one TSPC flop with its output fed back.
 
@@ -33,13 +33,32 @@ div23_tspc uses three edge-triggered TSPC flops (Yuan-Svensson form) with the ce
 
 ## Results
 
-The bench benches/divider.py drives a 6.6 GHz sine through 50 Ω into vco_buf, takes the CML current from the bias block, sets the p bits and en through sg13g2_inv_1 cells, and counts the input cycles between fb rising edges for N = 16, 29, 30 and 31, after two start-up periods.
+The bench benches/divider.py drives a 6.6 GHz sine (0.9 V common mode, 0.35 V amplitude a side) through 50 Ω into vco_buf, takes the CML current from the bias block, sets the p bits and en through sg13g2_inv_1 cells, and counts the input cycles between fb rising edges for N = 16, 29, 30 and 31 after two start-up periods. A coarse supply-ramp run settles the bias first, and its node voltages go into the counting runs as .nodeset. clkout and div2_tspc load the chain when the netlist holds them; otherwise estimated capacitances stand in and the bench says so.
 
-| Run | Corner | Result |
-|---|---|---|
-| divider bench, 6.6 GHz | typ | see the table below |
-| div23_cml alone, sine clock, p = 0 and 1 | typ | divides by 2 and 3 up to 8 GHz; 9 GHz by 2 only |
-| div23_cml alone | slow | divides by 2 and 3 at 6.5 and 7.0 GHz |
-| div23_cml alone | fast | divides by 2 and 3 at 7.2 and 8.5 GHz |
-| cml2cmos after div23_cml | typ | follows up to 4 GHz (8 GHz input), not at 4.5 GHz |
-| cml2cmos after div23_cml | slow | misses edges at 3.25 GHz |
+| Modulus | Counted at typ, 6.6 GHz |
+|---|---|
+| 16 | 16 16 16 16 16 |
+| 29 | 29 29 29 29 29 29 |
+| 30 | 28 28 28 28 28 28 |
+| 31 | 29 29 29 29 29 29 |
+
+count_error = 2 at the typical corner (signoff sim, bench divider, 8 min 45 s of CPU). The slow and fast corners were not run with these sizes.
+
+The missing two cycles are the first TSPC cell's swallow (p1). Its swallow flop samples modout on the falling clock edge and its output sb must reach the out flop before the next rising edge, half a cycle later. At 3.3 GHz sb falls about 50 ps too late, so the cell never divides by 3; the later cells, at lower rates, swallow correctly. Wider devices in the swallow flop did not close the gap in a short run.
+
+Runs of div23_cml alone (sine clock, ideal 100 µA into ib, cml2cmos as load), with the sizes above:
+
+| Corner | Input | Divide by 2 | Divide by 3 |
+|---|---|---|---|
+| typ | 6.6 GHz | yes | yes |
+| typ | 8.0 GHz | yes | yes |
+| slow | 6.5 and 7.0 GHz | yes | no, the output swing is about 0.25 V |
+
+cml2cmos follows the CML cell at typ up to 4 GHz (8 GHz input) and not at 4.5 GHz. At slow it misses edges at 3.25 GHz.
+
+## Open
+
+- The first TSPC cell's swallow path at 3.3 GHz and above (count_error = 2 at typ).
+- div23_cml divide-by-3 at the slow corner, and the 7.2 GHz fast-corner run for count_error_7g2.
+- cml2cmos at the slow corner.
+- The cell draws 1.8 mA, not the 1.5 mA budget, because the full-rate latches need 0.6 mA to settle.

@@ -6,20 +6,20 @@
 |---|---|
 | Reference | 200 MHz |
 | Modulus | N = 30 (6.0 GHz); p = N − 16 on p3..p0 |
-| Pump current | code 9, 45 µA (see below) |
+| Pump current | code 8, 40 µA |
 | Filter | R 11 kΩ (rppd), C1 33 pF (cap_cmim), C2 0.4 pF plus about 0.7 pF of varactor on vctrl |
 | Filter zero, pole | 438 kHz, 13.6 MHz |
 | Oscillator gain at lock, typical | 0.90 GHz/V in mode 1 at 0.676 V (transistors) |
 | Crossover, phase margin | 2.3 MHz and 70° at 40 µA and 1 GHz/V (linear model) |
 
-The pump code is 9 rather than 8. The oscillator gain measured at the typical lock voltage is 0.90 GHz/V, so 45 µA keeps the product of pump current and gain at the planned 40 µA at 1 GHz/V.
+The pump code stays at 8. The oscillator gain measured at the typical lock voltage is 0.90 GHz/V, 10% below the planned 1 GHz/V, which is inside the ±20% that the trim allows; code 9 would restore the product, but a pre-run with code 9 ran about three times slower than with code 8 and was not finished, so it is not used yet.
 
 ## The lock_tr bench
 
 benches/lock_tr.py runs the whole PLL (spice/pll.spice) with every block as transistors. Every control bit of the PLL comes from an sg13g2_inv_1 driven by a bench source. The reference is a 200 MHz pulse with 50 ps edges through 50 Ω, and clk_out drives 200 fF of spine.
 
 1. Tuning. With hold high and both filter nodes (xlpf.vz and vctrl) set by .ic, the PLL runs for 8 ns at each vctrl. The frequency comes from the last 5 ns of the differential tank voltage. Both ends of the control window (0.25 V and vdd − 0.30 V) are measured in each mode, and the mode whose range holds N × 200 MHz nearest its centre is chosen, unless SIGNOFF_MODE names one. Three more points give five across the window. boltmodepll.tuning fits a monotone cubic through them and gives the lock voltage and the gain there. The loop never starts from vmid.
-2. Alignment. A 24 ns run at the lock voltage, still in hold, gives the first feedback edge after 14 ns at the pfd fb input. The reference is then delayed so that its edge at the pfd ref input comes 250 ps before that feedback edge. The reference train starts in the first period, so the detector sees a reference edge first. The oscillator frequency over the 6 ns before that edge is the starting frequency.
+2. Alignment. A 24 ns run at the lock voltage, still in hold, gives the first feedback edge after 14 ns at the pfd fb input. The run fails unless the feedback period times the oscillator frequency rounds to N. The reference is then delayed so that its edge at the pfd ref input comes 250 ps before that feedback edge. The reference train starts in the first period, so the detector sees a reference edge first. The oscillator frequency over the 6 ns before that edge is the starting frequency.
 3. Step. The same deck is run with hold released 1 ns before the step and stopped 1.2 µs after it, with steps of 3.3 ps or less and trap integration. Only ref, fb, vctrl, up and dn are saved. The run fails if up or dn is high just before the step.
 4. Figures. boltmodepll.phase pairs each reference edge with its nearest feedback edge. settle_ns is the time from the step after which the error stays within 10 ps to the end, and the run fails unless the error has held for 300 ns. The bench also prints initial_error_ps, freq_error_mhz (starting frequency minus N × 200 MHz), lock_v, cpu_s (ngspice's total analysis time of the main run, which it takes from getrusage) and steps (its transient time points).
 
@@ -31,11 +31,14 @@ benches/lock_tr.py runs the whole PLL (spice/pll.spice) with every block as tran
 |---|---|---|
 | Behavioural loop, 1 GHz/V, 40 µA | all stand-ins | settle_ns = 665.0, initial_error_ps = 250.0, freq_error_mhz = 0.0, 467 260 steps, 468 s of CPU |
 | Tuning and alignment | all transistors | modes span 5.396 to 5.899, 5.602 to 6.117 and 5.947 to 6.628 GHz; mode 1 chosen; lock_v = 0.6757, 0.90 GHz/V; starting frequency 6.00184 GHz, so freq_error_mhz = 1.84 |
-| Main run | all transistors | not run to the end: about 16 ms of CPU a time point, so about 100 CPU-minutes for 1.2 µs |
+| Short step run, 60 ns after the step | all transistors | the divider divides by 28.01, not 30 (feedback period 4.661 ns at 6.0024 GHz); the detector and pump answer with DN and vctrl falls from 0.676 V to 0.48 V, the right sign for a fast feedback; 23 342 time points, 583 s of CPU |
+| Main run | all transistors | not run: about 16 to 25 ms of CPU a time point, so 100 to 150 CPU-minutes for 1.2 µs, and the divider's modulus must be right first |
 
 ## Block swaps
 
 | Blocks as transistors | Outcome |
 |---|---|
 | none | locks; settles in 665 ns |
-| all | oscillator, divider chain and reference path work in hold; feedback edges reach the detector at 200 MHz |
+| all | oscillator, divider chain and reference path run in hold, but the feedback comes at 214 MHz (modulus 28 with p = 14); closed, the loop pulls vctrl down as it should for that error and cannot lock at 6.0 GHz |
+
+The other one-at-a-time swaps (detector, pump with bias, filter, reference path and divider alone, each with the other blocks as stand-ins) were not run within the time given to this block.
