@@ -10,7 +10,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(VENV)/bin/python3
 
-.PHONY: all setup check netlist test vco divider bias lock_tr signoff pending check-corner check-mode check-n \
+.PHONY: all setup check netlist test vco divider bias cp lock_tr signoff pending check-corner check-mode check-n \
 	loop model budget layout datasheet clean
 
 all: netlist
@@ -57,6 +57,9 @@ divider: check-corner netlist
 
 bias: check-corner netlist
 	signoff sim $(CONFIG) bias --corner $(CORNER)
+
+cp: check-corner netlist
+	signoff sim $(CONFIG) cp --corner $(CORNER)
 
 lock_tr: check-corner check-n netlist
 	signoff sim $(CONFIG) lock_tr --corner $(CORNER) $(if $(N),--at n=$(N))

@@ -13,6 +13,7 @@ MODULI = (16, 29, 30, 31)
 START_PERIODS = 2
 MEASURED_PERIODS = 6
 STEPS_PER_CYCLE = 50
+SOURCE_MEAN = 0.9
 
 
 def subcircuits(ctx):
@@ -20,13 +21,13 @@ def subcircuits(ctx):
     return {name for name in ("clkout", "div2_tspc") if f".subckt {name} " in text}
 
 
-def bias_nodes(ctx):
-    """Internal nets of the bias subcircuit, from its netlist."""
+def internal_nodes(ctx, cell):
+    """Internal nets of one subcircuit, from its netlist."""
     nodes, inside = set(), False
     ports = []
     for line in ctx.netlist.read_text().lower().splitlines():
         words = line.split()
-        if words[:2] == [".subckt", "bias"]:
+        if words[:2] == [".subckt", cell]:
             inside, ports = True, words[2:]
         elif inside and words and words[0] == ".ends":
             break
@@ -34,19 +35,22 @@ def bias_nodes(ctx):
             nets = [w for w in words[1:] if "=" not in w][:-1]
             nodes.update(n for n in nets if n not in ports and n != "sub!")
     if not ports:
-        raise spice.SimulationError(f"no bias subcircuit in {ctx.netlist}")
+        raise spice.SimulationError(f"no {cell} subcircuit in {ctx.netlist}")
     return sorted(nodes)
 
 
 def settle_bias(ctx):
-    """Ramp the supply with the bias enabled and return its settled node voltages for .nodeset."""
-    nodes = ["ib_xc", "ib_gm", "ib_buf", "ib_cml", "iref", "vmid", "bias_en"] + [f"xbias.{n}" for n in bias_nodes(ctx)]
+    """Ramp the supply with the bias and clock buffer and return their settled node voltages."""
+    nodes = ["ib_xc", "ib_gm", "ib_buf", "ib_cml", "iref", "vmid", "bias_en"] + [f"xbias.{n}" for n in internal_nodes(ctx, "bias")]
+    nodes += ["inp", "inn", "ckp", "ckn"] + [f"xbuf.{n}" for n in internal_nodes(ctx, "vco_buf")]
     text = "\n".join([
         "* divider bench, bias start", ctx.include_lines(), ".options method=trap", ".global sub!",
         "vsup vdd 0 pwl(0 0 10n {vdd})", "vgnd vss 0 0", "vsub sub! 0 0",
         "vbias_off bias_off 0 0", "xbias_en bias_en bias_off vdd vss sg13g2_inv_1",
         "xbias bias_en ib_xc ib_gm ib_buf ib_cml iref vmid vdd vss bias",
-        *BIAS_LOADS,
+        *BIAS_LOADS[:3], BIAS_LOADS[4],
+        f"vsrc_p src_p 0 {SOURCE_MEAN}", f"vsrc_n src_n 0 {SOURCE_MEAN}", "rsrc_p src_p inp 50", "rsrc_n src_n inn 50",
+        "xbuf inp inn ckp ckn ib_buf vdd vss vco_buf",
         ".tran 0.2n 1u 0 0.5n", ".control", "run",
         "wrdata bias.txt " + " ".join(f"v({n})" for n in nodes), ".endc", ".end", ""])
     folder = ctx.folder / "bias_start"
@@ -59,7 +63,7 @@ BIAS_LOADS = ["xload_xc ib_xc ib_xc vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
               "xload_gm ib_gm ib_gm vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
               "xload_ref iref iref vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
               "xload_buf ib_buf ib_buf vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
-              "xload_cml ib_cml ib_cml vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=4"]
+              "xload_cml ib_cml ib_cml vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1"]
 
 
 def deck(ctx, modulus, frequency, present, settled):
@@ -75,15 +79,16 @@ def deck(ctx, modulus, frequency, present, settled):
     lines += ["vbias_off bias_off 0 0", "xbias_en bias_en bias_off vdd vss sg13g2_inv_1",
               "xbias bias_en ib_xc ib_gm ib_buf ib_cml iref vmid vdd vss bias", *BIAS_LOADS[:3]]
 
-    # the bias has a zero-current state too, so the operating point starts from the settled one
-    lines += [".nodeset " + " ".join(f"v({n})={v:.5f}" for n, v in settled.items())]
+    # start from the settled bias and buffer without an operating point, which fails at the slow corner
+    lines += [".ic " + " ".join(f"v({n})={v:.5f}" for n, v in settled.items())]
+    lines += [".ic " + " ".join(f"v(xmmd.xcell0.{n})={settled['ib_cml']:.5f}" for n in ("kp", "kn"))]
 
-    # the TSPC chain's dynamic loops leave the operating point undecided, so start its clocks low
-    lines += [".nodeset " + " ".join(f"v({n})=0" for n in ("xmmd.clk1", "xmmd.clk2", "xmmd.clk3", "xmmd.clk4",
-                                                          "xmmd.mod1", "xmmd.mod3", "fb")), ""]
+    # start the TSPC chain with its clocks low
+    lines += [".ic " + " ".join(f"v({n})=0" for n in ("xmmd.clk1", "xmmd.clk2", "xmmd.clk3", "xmmd.clk4",
+                                                     "xmmd.mod1", "xmmd.mod3", "fb")), ""]
 
     # oscillator-like clock through 50 ohm into the real buffer
-    lines += [f"vsrc_p src_p 0 sin(0.9 0.35 {frequency:g})", f"vsrc_n src_n 0 sin(0.9 -0.35 {frequency:g})",
+    lines += [f"vsrc_p src_p 0 sin({SOURCE_MEAN} 0.35 {frequency:g})", f"vsrc_n src_n 0 sin({SOURCE_MEAN} -0.35 {frequency:g})",
               "rsrc_p src_p inp 50", "rsrc_n src_n inn 50",
               "xbuf inp inn ckp ckn ib_buf vdd vss vco_buf"]
     if "clkout" in present:
@@ -104,7 +109,7 @@ def deck(ctx, modulus, frequency, present, settled):
     else:
         lines.append("chalver_estimate fb 0 4f")
     lines += ["cpfd_estimate fb 0 3f", "",
-              f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+              f".tran {step:.4g} {stop:.4g} 0 {step:.4g} uic",
               ".control", "run", "wrdata waves.txt v(ckp) v(ckn) v(fb)", ".endc", ".end", ""]
     return "\n".join(lines), period
 

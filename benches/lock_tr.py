@@ -33,6 +33,8 @@ SPINE_LOAD = 200e-15
 BLOCKS = ("vco", "mmd", "refbuf", "pfd", "cp", "lpf", "bias", "vco_buf", "clkout", "div2_tspc")
 LEVELS = {"vco": ["transformer.spice", "vco.spice"], "mmd": ["mmd.spice"]}
 
+CONTROL_PORTS = ("bias_en", "vco_en", "ring_a", "ring_b", "p0", "p1", "p2", "p3",
+                 "code3", "code2", "code1", "code0", "hold", "preset")
 MODES = (0, 1, 2)
 RINGS = {0: (0, 0), 1: (1, 0), 2: (1, 1)}
 
@@ -40,7 +42,10 @@ DECK = """lock_tr {title}
 {includes}
 .global sub!
 vsub sub! 0 0
-.option method=trap
+
+* Newton from the initial guess can run into NaN in the dynamic divider loops;
+* gmin stepping alone finds the operating point.
+.option method=trap noopiter
 
 vsupply vdd 0 {{vdd}}
 
@@ -51,8 +56,7 @@ rref ref_src ref_in 50
 * control bits through kit inverters
 {controls}
 
-xpll ref_in clk_out clk fbclk vctrl bias_en vco_en ring_a ring_b p0 p1 p2 p3
-+ code3 code2 code1 code0 hold preset vdd 0 pll
+xpll ref_in clk_out clk fbclk vctrl {control_ports} vdd 0 pll
 
 * loads: output spine, logic clock and counter clock inputs
 xspine clk_out 0 cparasitic c={spine}
@@ -98,16 +102,26 @@ def include_lines(context, stand_ins):
 
 
 def control_lines(levels, hold_release=None):
-    """Each control bit is a kit inverter driven by a bench source of the opposite level."""
+    """Kit inverters drive the control bits: hold has its own, the static bits share one per level."""
     lines = []
-    for name, level in levels.items():
-        if name == "hold" and hold_release is not None:
-            source = f"pwl(0 0 {hold_release:.6e} 0 {hold_release + 50e-12:.6e} {{vdd}})"
-        else:
-            source = "{vdd}" if not level else "0"
-        lines.append(f"vdrive_{name} drive_{name} 0 {source}")
-        lines.append(f"xdrive_{name} {name} drive_{name} vdd 0 sg13g2_inv_1")
+    if hold_release is None:
+        lines.append("vdrive_hold drive_hold 0 " + ("0" if levels["hold"] else "{vdd}"))
+    else:
+        lines.append(f"vdrive_hold drive_hold 0 pwl(0 0 {hold_release:.6e} 0 {hold_release + 50e-12:.6e} {{vdd}})")
+    lines.append("xdrive_hold hold drive_hold vdd 0 sg13g2_inv_1")
+
+    # tie the static bits to the two shared drivers
+    lines.append("vdrive_high drive_high 0 0")
+    lines.append("xdrive_high static_high drive_high vdd 0 sg13g2_inv_1")
+    lines.append("vdrive_low drive_low 0 {vdd}")
+    lines.append("xdrive_low static_low drive_low vdd 0 sg13g2_inv_1")
     return "\n".join(lines)
+
+
+def control_ports(levels):
+    """Nodes on the pll's control ports, in its port order."""
+    return " ".join("hold" if name == "hold" else ("static_high" if levels[name] else "static_low")
+                    for name in CONTROL_PORTS)
 
 
 def levels_for(n, mode):
@@ -133,6 +147,7 @@ class Bench:
         deck = DECK.format(
             title=name, includes=self.includes, ref_delay=f"{ref_delay:.6e}", ref_high=f"{PERIOD / 2 - 50e-12:.6e}",
             period=f"{PERIOD:.6e}", controls=control_lines(levels_for(self.n, mode), hold_release),
+            control_ports=control_ports(levels_for(self.n, mode)),
             spine=f"{SPINE_LOAD:.3e}", vlock=f"{vlock:.5f}", kick=self.kick, stop=f"{stop:.6e}",
             max_step=f"{max_step:.3e}", saves=" ".join(vectors.values()), data=f"{name}.dat",
             vectors=" ".join(vectors.values()))

@@ -42,10 +42,10 @@ C {lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=a_u}
 C {lab_pin.sym} 1220 -30 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
 T {4u: restores b through RB, wide so RB sets the time} 1240 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=RBu w=0.5u l=2.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=RBu w=0.5u l=3.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -30 0 0 {name=l21 sig_type=std_logic lab=bp_u}
 C {lab_pin.sym} 1500 30 0 0 {name=l22 sig_type=std_logic lab=b_u}
-T {0.5u x 2.2u, 1.3 kohm: RC with the load of b spreads less over the corners than a gate, sized for a reset pulse of 88 to 145 ps} 1540 45 0 0 0.15 0.15 {}
+T {0.5u x 3.2u, 1.8 kohm: RC with the load of b spreads less over the corners than a gate, sized for a reset pulse of 85 to 143 ps} 1540 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MNB1u l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l23 sig_type=std_logic lab=b_u}
 C {lab_pin.sym} 1780 0 0 0 {name=l24 sig_type=std_logic lab=ref}
@@ -70,18 +70,18 @@ C {lab_pin.sym} 280 250 0 0 {name=l36 sig_type=std_logic lab=b_u}
 C {lab_pin.sym} 320 220 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 250 0 0 {name=l38 sig_type=std_logic lab=vdd}
 T {2u: fast rise starts the reset} 340 295 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MNPu l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MNPu l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 220 0 0 {name=l39 sig_type=std_logic lab=p_u}
 C {lab_pin.sym} 580 250 0 0 {name=l40 sig_type=std_logic lab=b_u}
 C {lab_pin.sym} 620 280 0 0 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 250 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {2u: first output stage, fast enough to pass the shortest pulse} 640 295 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 250 0 0 {name=MPPu l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {3u: first output stage; as wide as its PMOS, so it trips early on the slow restore of b and ends the pulse sooner} 640 295 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 250 0 0 {name=MPPu l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 280 0 0 {name=l43 sig_type=std_logic lab=p_u}
 C {lab_pin.sym} 880 250 0 0 {name=l44 sig_type=std_logic lab=b_u}
 C {lab_pin.sym} 920 220 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 250 0 0 {name=l46 sig_type=std_logic lab=vdd}
-T {4u: twice the NMOS} 940 295 0 0 0.15 0.15 {}
+T {3u: equal to the NMOS, see MNP} 940 295 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 250 0 0 {name=MNQu l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 220 0 0 {name=l47 sig_type=std_logic lab=upb}
 C {lab_pin.sym} 1180 250 0 0 {name=l48 sig_type=std_logic lab=p_u}
@@ -136,10 +136,10 @@ C {lab_pin.sym} 1180 500 0 0 {name=l80 sig_type=std_logic lab=a_d}
 C {lab_pin.sym} 1220 470 0 0 {name=l81 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 500 0 0 {name=l82 sig_type=std_logic lab=vdd}
 T {4u: restores b through RB, wide so RB sets the time} 1240 545 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1500 500 0 0 {name=RBd w=0.5u l=2.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 500 0 0 {name=RBd w=0.5u l=3.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 470 0 0 {name=l83 sig_type=std_logic lab=bp_d}
 C {lab_pin.sym} 1500 530 0 0 {name=l84 sig_type=std_logic lab=b_d}
-T {0.5u x 2.2u, 1.3 kohm: RC with the load of b spreads less over the corners than a gate, sized for a reset pulse of 88 to 145 ps} 1540 545 0 0 0.15 0.15 {}
+T {0.5u x 3.2u, 1.8 kohm: RC with the load of b spreads less over the corners than a gate, sized for a reset pulse of 85 to 143 ps} 1540 545 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 500 0 0 {name=MNB1d l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 470 0 0 {name=l85 sig_type=std_logic lab=b_d}
 C {lab_pin.sym} 1780 500 0 0 {name=l86 sig_type=std_logic lab=fb}
@@ -164,18 +164,18 @@ C {lab_pin.sym} 280 750 0 0 {name=l98 sig_type=std_logic lab=b_d}
 C {lab_pin.sym} 320 720 0 0 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 750 0 0 {name=l100 sig_type=std_logic lab=vdd}
 T {2u: fast rise starts the reset} 340 795 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 750 0 0 {name=MNPd l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 750 0 0 {name=MNPd l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 720 0 0 {name=l101 sig_type=std_logic lab=p_d}
 C {lab_pin.sym} 580 750 0 0 {name=l102 sig_type=std_logic lab=b_d}
 C {lab_pin.sym} 620 780 0 0 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 750 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {2u: first output stage, fast enough to pass the shortest pulse} 640 795 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 750 0 0 {name=MPPd l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {3u: first output stage; as wide as its PMOS, so it trips early on the slow restore of b and ends the pulse sooner} 640 795 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 750 0 0 {name=MPPd l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 780 0 0 {name=l105 sig_type=std_logic lab=p_d}
 C {lab_pin.sym} 880 750 0 0 {name=l106 sig_type=std_logic lab=b_d}
 C {lab_pin.sym} 920 720 0 0 {name=l107 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 750 0 0 {name=l108 sig_type=std_logic lab=vdd}
-T {4u: twice the NMOS} 940 795 0 0 0.15 0.15 {}
+T {3u: equal to the NMOS, see MNP} 940 795 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 750 0 0 {name=MNQd l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 720 0 0 {name=l109 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 1180 750 0 0 {name=l110 sig_type=std_logic lab=p_d}
