@@ -79,7 +79,8 @@ def deck(ctx, modulus, frequency, present, settled):
     lines += ["vbias_off bias_off 0 0", "xbias_en bias_en bias_off vdd vss sg13g2_inv_1",
               "xbias bias_en ib_xc ib_gm ib_buf ib_cml iref vmid vdd vss bias", *BIAS_LOADS[:3]]
 
-    # start from the settled bias and buffer without an operating point, which fails at the slow corner
+    # hold the settled bias and buffer nodes during the operating point, which fails at the slow corner with
+    # .nodeset alone; .ic without uic pins them for the operating point only
     lines += [".ic " + " ".join(f"v({n})={v:.5f}" for n, v in settled.items())]
     lines += [".ic " + " ".join(f"v(xmmd.xcell0.{n})={settled['ib_cml']:.5f}" for n in ("kp", "kn"))]
 
@@ -109,7 +110,7 @@ def deck(ctx, modulus, frequency, present, settled):
     else:
         lines.append("chalver_estimate fb 0 4f")
     lines += ["cpfd_estimate fb 0 3f", "",
-              f".tran {step:.4g} {stop:.4g} 0 {step:.4g} uic",
+              f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
               ".control", "run", "wrdata waves.txt v(ckp) v(ckn) v(fb)", ".endc", ".end", ""]
     return "\n".join(lines), period
 

@@ -19,9 +19,9 @@ This note covers three leaf cells: `bias`, which supplies every analog block, `v
 
 A beta multiplier (MN1, MN2 with K = 4, Rs = rppd 1 µm × 20.5 µm) sets 25 µA per PMOS unit (10 µm / 1 µm). The outputs are whole units of the same PMOS: four for each 100 µA output and one for `ib_gm`. A weak inverter senses the NMOS gate and, while it is low and en is high, pulls the PMOS gate down to start the loop. With en low, clamps hold the PMOS gates at vdd and the NMOS gate at ground, and the divider switch opens.
 
-vmid comes from a string of 13 equal rppd segments (1 µm × 20 µm), 6 of them below vmid. Its 3/13 tap is half of vmid. The pump reference forces that tap across five segments of the filter resistor's unit (1 µm × 10.4 µm, 2.76 kΩ each), so iref = (vmid/2)/(R_ref/2) with R_ref = 10 segments = 27.6 kΩ. Icp·R then moves only with vdd, as fault R9 of the "Design review of the boltmodepll plan" requires. The half-scale version keeps 0.3 V across the NMOS follower at the slow corner, which the full-scale version did not. A PMOS-input amplifier drives the follower, and its NMOS loads (2 µm / 2 µm) put the diode side near the output voltage, which removes the systematic offset. A 0.5 pF capacitor on the follower gate compensates the loop. A PMOS mirror of 40 µm / 2 µm copies the follower current to `iref`.
+vmid comes from a string of 13 equal units of 1 µm × 20 µm, 6 of them below vmid, drawn as three rppd: 140 µm above vmid, and 60 µm from vmid to the 3/13 tap and from the tap to ground. The tap is half of vmid, since its two segments are equal. The string has one contact pair a segment instead of one a unit, which puts vmid 0.13 to 0.15% high over the resistor corners (35 Ω a contact against 260 Ω/sq). The pump reference forces that tap across five segments of the filter resistor's unit (1 µm × 10.4 µm, 2.76 kΩ each), so iref = (vmid/2)/(R_ref/2) with R_ref = 10 segments = 27.6 kΩ. Icp·R then moves only with vdd, as fault R9 of the "Design review of the boltmodepll plan" requires. The half-scale version keeps 0.3 V across the NMOS follower at the slow corner, which the full-scale version did not. A PMOS-input amplifier drives the follower, and its NMOS loads (2 µm / 2 µm) put the diode side near the output voltage, which removes the systematic offset. A 0.5 pF capacitor on the follower gate compensates the loop. A PMOS mirror of 40 µm / 2 µm copies the follower current to `iref`.
 
-The bias has 27 MOS devices, 19 rppd segments and one cap_cmim. At typ it draws 458 µA from vdd, of which 345 µA is the sourced output current.
+Every rppd has its body on vss. The bias has 27 MOS devices, 9 rppd and one cap_cmim; the string was 13 rppd before. At typ it draws 458 µA from vdd, of which 345 µA is the sourced output current.
 
 ### Results
 
@@ -29,9 +29,9 @@ Run with `signoff sim signoff/boltmodepll.toml bias --corner <corner>`. The benc
 
 | Corner | start_ns | ib_xc µA | ib_gm µA | ib_buf µA | ib_cml µA | iref µA | vmid V | iref_ratio | iref_replica_ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | 59.0 | 100.2 | 25.0 | 100.2 | 100.2 | 20.06 | 0.5521 | 1.002 | 0.996 |
-| slow | 54.6 | 118.4 | 29.5 | 118.4 | 118.4 | 17.28 | 0.5241 | 0.909 | 1.010 |
-| fast | 59.6 | 95.1 | 23.8 | 95.1 | 95.1 | 23.50 | 0.5801 | 1.117 | 0.995 |
+| typ | 63.2 | 100.2 | 25.0 | 100.2 | 100.2 | 20.09 | 0.5528 | 1.002 | 0.996 |
+| slow | 54.5 | 118.4 | 29.5 | 118.4 | 118.4 | 17.29 | 0.5247 | 0.909 | 1.010 |
+| fast | 60.6 | 95.1 | 23.8 | 95.1 | 95.1 | 23.54 | 0.5810 | 1.117 | 0.995 |
 
 The ib_* currents move from ×0.95 to ×1.18 over the corners. iref follows vmid / R_ref to within 1% at every corner, and its spread against the typical R_ref (0.91 to 1.12) is the resistor corner that the filter resistor shares.
 
