@@ -43,9 +43,10 @@ DECK = """lock_tr {title}
 .global sub!
 vsub sub! 0 0
 
-* Newton from the initial guess can run into NaN in the dynamic divider loops;
-* gmin stepping alone finds the operating point.
-.option method=trap noopiter
+* The dynamic divider and detector nodes leave the operating point without a DC path,
+* and Newton from the initial guess can run into NaN there. A 1 Gohm shunt on every node
+* (under 1 nA on vctrl) and gmin stepping alone find it.
+.option method=trap noopiter rshunt=1e9
 
 vsupply vdd 0 {{vdd}}
 

@@ -3,7 +3,10 @@
 .subckt mmd ckp ckn p0 p1 p2 p3 fb ib en vdd vss
 * CML first cell at the oscillator rate
 xcell0 ckp ckn p0 mod1 out0p out0n mod0 ib vdd vss div23_cml
-xconv out0p out0n clk1 en vdd vss cml2cmos
+
+* take clk1 from the inverted CML output, so that mod1 returns inside cell 0's sampling
+* window; with out0p driving it, p0 was never swallowed
+xconv out0n out0p clk1 en vdd vss cml2cmos
 
 * TSPC cells; the second one's modout is the feedback edge
 xcell1 clk1 p1 fb clk2 mod1 vdd vss div23_tspc

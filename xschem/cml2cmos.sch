@@ -12,7 +12,7 @@ C {iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MTAIL
 l=0.13u
-w=2u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -22,7 +22,7 @@ C {lab_pin.sym} 20 370 0 0 {name=l1 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 400 0 0 {name=l2 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 430 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {tail switched by en: 2 um with a full-rail gate gives 0.4 mA or more at the slow corner} 40 440 0 0 0.15 0.15 {}
+T {tail switched by en: 3 um with a full-rail gate gives 0.55 mA at the slow corner} 40 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 400 0 0 {name=MINP
 l=0.13u
 w=4u
@@ -51,7 +51,7 @@ C {lab_pin.sym} 660 400 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {input pair, other side} 680 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 400 0 0 {name=MPMD
 l=0.13u
-w=8u
+w=6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -61,10 +61,10 @@ C {lab_pin.sym} 980 430 0 0 {name=l13 sig_type=std_logic lab=mir}
 C {lab_pin.sym} 940 400 0 0 {name=l14 sig_type=std_logic lab=mir}
 C {lab_pin.sym} 980 370 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 400 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {mirror diode: 8 um keeps the PMOS overdrive and the mirror pole low at the slow corner} 1000 440 0 0 0.15 0.15 {}
+T {mirror diode: 6 um, a balance of PMOS overdrive and mirror-pole delay; wider or narrower skews the duty at the slow corner} 1000 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 400 0 0 {name=MPMO
 l=0.13u
-w=8u
+w=6u
 ng=1
 m=1
 model=sg13_lv_pmos

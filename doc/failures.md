@@ -1,0 +1,88 @@
+# Design failures
+
+Each entry is a design that did not work when it was simulated, with its cause and the fix. Entries marked open are not fixed yet and also stand in signoff/pending.
+
+## Oscillator
+
+- Rings did not short in modes 1 and 2 (bands moved under 0.5%). The floating ring had no DC path, so the operating point left it near 1.1 V and the switch had almost no gate drive. Fix: a 10.5 kohm rppd from each ring end to vss; the ring then sits at 0 V and the switch sees the full vdd.
+- With the varactor gates on the tank (DC at vdd), the steep part of the C-V curve fell near vctrl = 0.75 V, leaving the lower half of the control window nearly flat and 2.2 GHz/V at the top. Fix: varactors AC-coupled through cmim with their gates biased from an rppd divider below vdd.
+- One varactor bank still gave a 2.5 GHz/V peak in mode 2, because the curve stays steep over about 0.2 V. Fix: two equal banks with gate biases 0.29 V apart, which spreads the transition over the window (peak 1.39 GHz/V at typ, 1.58 at fast).
+- A 24 um cross-coupled pair at 1.5 mA a side barely cancelled the tank loss (swing under 0.25 V, still growing after 16 ns): its overdrive was near 0.3 V. Fix: 64 um, which starts every mode at every corner.
+- With kp^2 = 0.08 mode 2 sat 8% above mode 1 and their overlap at the slow corner was only 64 MHz (predicted). Fix: kp^2 = 0.073, which lowers mode 2 and also reduces the open rings' pull on modes 0 and 1; slow overlap 97 MHz measured.
+
+## Mode predictions
+
+- Ring reduction with the thesis sign. Analysis and Design of Multi-Port Oscillators for mm-Wave Imaging Systems, eq. 3.14, adds the reflected term, which gives L(1 + kp^2) as in its Table 3.1. A terminated ring carries V = -Z_L I, so the reduction is Z11 - Z12 (Z22 + Z_L)^-1 Z21; with the minus sign a shorted ring gives L(1 - kp^2) and a test catches the plus sign.
+- Root search hit a pole. Scanning Im(G) with G = det(Y)/Y22 made brentq converge on a zero of Y22 (NaN in the lossless case). The scan now uses Im(det(Y) conj(Y22)), which has the sign of Im(G) and no poles, and skips zeros where Y22 vanishes.
+- Secondary root lost at weak coupling. Without loss and with |k| below about 0.03, the root sits within about k^2 of a zero of Y22, inside one grid step, and the two sign changes cancelled (74 of 900 random cases). The grid is now split just either side of each zero of Im(Y22); all 900 cases then match eq. 3.10 to 1e-9.
+- Spurious third root. Strongly coupled lossy transformers (k12 near 0.3, Q = 30) gave a real-G solution between the two modes at large G where a mode returns to the left half-plane. The growth rate d(Re s)/dG is now taken from Y22 / (d det / ds), checked against Newton tracking of the natural frequency, and roots with negative growth are dropped.
+
+## Bias and oscillator buffer
+
+- iref amplifier offset: the first 5-transistor amplifier (PMOS loads 4u/1u) put x 18 mV below vmid, so iref came out 2.5% low. Its output sits 0.35 V above the diode side and the narrow loads ran at the edge of saturation, so their output resistance was low. Loads of 16u/2u (0.1 V overdrive) brought iref to within 0.1% of vmid / R_ref at typ.
+- Beta multiplier current against Rs: the core current in this range falls nearly as 1/Rs, not 1/Rs^2 (moderate inversion), so the first 7 um resistor gave 3.7 times the target. Rs was set by simulation: rppd w 1u, l 20.5u for 25 uA per unit.
+- iref follower out of headroom: with vmid forced across R_ref by an NMOS follower, the follower's drain sat only 10 to 60 mV above its source at the slow corner (PMOS diode Vsg 0.62 V at 1.14 V), the amplifier output went to the rail and iref came out 3% low. Forcing vmid/2 (the 3/13 tap of the same divider) across half of R_ref with a PMOS-input amplifier left 0.3 V on the follower; iref is within 1% of vmid / R_ref at all three corners.
+- clkout, inverter chain at 6 GHz: an AC-coupled self-biased inverter chain does not grow a 0.4 V swing at 6 GHz (a fanout-1 stage gains about 1.2 at mid-rail overdrive with Vth near 0.5 V), and DC-coupled stages drift off their trip point until the output sticks. vco_buf was changed to AC-coupled inputs with a 0.92 V gate bias for 0.67 V per side, and two complementary inverter paths with quarter-strength cross-coupling hold each other at 50% duty (typ and fast).
+- clkout cross-coupling latches at the slow corner: at ss, 125 C, 1.14 V a fanout-1 inverter delay is 32 ps, so the 0.7 V input is no longer amplified at 6 GHz and the cross-coupled pairs latch; clk_out stops. Weaker or fewer cross-couplers and fully AC-coupled chains were tried: the latter toggles at slow (45% duty) but with only 0.15 V of swing. Open.
+- clkout duty-cycle loop: an integrating loop from clk_out back to the first stage's bias limit-cycled at 160 MHz while the chain gain was marginal, and settled at 35 to 40% duty when slowed down; dropped in favour of the cross-coupled paths.
+
+## Output buffer
+
+- First cut under the real divider load: with the real `div23_cml` on the `vco_buf` outputs (instead of an equivalent clock pair) the buffer swing falls to 0.49 V per side at typ, and the cross-coupled inverter paths stop at typ as well as at slow (clk_out stuck high). Fix: two AC-coupled CML gain stages ahead of the inverters, so the first inverter sees 0.6 to 0.7 V.
+- Inverter speed at the slow corner: an 11-stage fanout-1 ring gives 36.5 ps a stage at ss, 125 C, 1.14 V (26 ps at typ), a self-biased fanout-1 inverter has unity gain at 5.7 GHz, and a 6.4 GHz rail-to-rail square into a fanout-2 taper is lost after two stages. No inverter chain amplifies at 6 GHz there, so the slow output stays at about 0.3 V peak-to-peak; only the CML stages give gain. Open.
+- Bazes self-biased amplifier as the converter: its output sat at 0.66 to 1.01 V at slow with 0.35 V of swing (the PMOS tail out-pulled the NMOS tail under large drive). Dropped.
+- DC-coupled CML pre-amplifier: with the input common mode at 0.64 V (slow) the tail node fell to 0.1 V and the pair carried 0.7 mA instead of 2 mA. Fix: AC-couple the inputs (150 fF) and bias the gates at 0.9 vdd.
+- One CML stage straight into the driver: 0.3 to 0.37 V on the spine for 6 mW, because the 36/18 driver needs more than 1 V at its gate. Replaced by a second CML stage and a three-inverter taper.
+- Every stage AC-coupled with the cross-couplers kept: the cross-coupled inverters still latch, and the coupling capacitors turn the latch into a 400 MHz relaxation oscillation at slow. Dropped the cross-coupling.
+- Complementary CML pre-drivers (NMOS pair for the driver PMOS, PMOS pair for the driver NMOS): nothing sets the output DC level, and clk_out sat at vdd at slow and typ. Dropped.
+- Slow settling of the self-bias: 20 kohm feedback resistors with 0.7 pF coupling capacitors took over 15 ns to settle at slow, and 10 ns runs showed a drifting duty (60% falling to 42%). Feedback resistors cut to 5.2 kohm, and duty is measured after 15 ns or more.
+
+## Divider chain
+
+- div23_cml, swallow input: a swallow transistor in parallel with the track pair, weighted 2.5:1, did not force the latch. A CML low level (0.85 to 0.9 V) still conducts against a track-pair source near 0.3 V, so the latch sat balanced and never toggled. Fix: the swallow is a differential pair (l4p, l4n) stacked between the track clock device and the input pair.
+- div23_cml, latch gain: 2 um pairs at 0.5 mA ran with about 0.4 V overdrive, so the hold pair's loop gain was below 1 and the outputs stayed near mid-swing. Fix: 6 um pairs, 14 um clock devices (the tail keeps about 0.2 V with the clock common mode near 0.9 V) and 0.6 mA in the full-rate latches.
+- cml2cmos: a diff pair with a PMOS mirror load misses edges at 3.25 GHz in the slow corner. A cap_cmim-coupled inverter self-biased by an rppd (20 and 100 kohm tried) was worse: after each divide-by-3 cycle its second stage stayed short of the rails and two clock edges were lost (N = 29 counted 33 at typ). The mirror-load version is kept; the slow corner stays open.
+- div23_tspc, swallow at 3.3 GHz: the swallow flop samples modout on the falling edge and sb must reach the out flop's first stage before the next rising edge. In the first TSPC cell sb falls about 50 ps after that edge (the PMOS-stack evaluation of the falling-edge flop is slow), so p1 is ignored and N = 30 and 31 count 28 and 29. Wider swallow-flop devices did not help; open. A likely fix is an NMOS-evaluated rising-edge flop on an inverted clock, or taking the swallow from a latch as in the CML cell.
+- divider bench, operating point: the bias block's zero-current state and the TSPC chain's dynamic loops left ngspice without an operating point. Fix: a coarse supply-ramp run settles the bias first and its node voltages go in as .nodeset, with the TSPC clocks and modout nets set low by .nodeset.
+- div23 chain, which modout is fb: a latch-level model with delays showed the first TSPC cell's modout can glitch when its latches are slow, while the second cell's modout stays clean. fb is therefore the second TSPC cell's modout (rising once per period, about 4 input cycles wide).
+- div23_tspc, swallow flop on an inverted clock (NMOS-evaluated rising-edge flop after a clock inverter) was also tried in a short N = 30 run: the first TSPC cell still did not swallow, so the fault is not only the PMOS-stack delay. The cell-level timing of modout, sb and out around the swallow edge needs a closer look at 3.3 GHz.
+
+## CML divider cell and converter
+
+- div23_cml, tail sources under a DC-coupled clock: vco_buf's outputs sit at about 0.71 V common mode at the slow corner, so the clock devices left the tail mirrors about 0.1 V and the cell drew 1.29 mA instead of 1.8 mA, with 0.23 V of output swing. Fix: the clock is coupled through cap_cmim and biased from the ib_cml diode through rppd, and the clock devices are the current sources (no tail device), which frees one level of headroom.
+- div23_cml, rail-level force devices in parallel with the L3 and L4 data pairs: their 6 um drains loaded modout and l4p, and the swallow signal l4 barely crossed zero at 6.5 GHz slow. Fix: a complementary pair of rail-gated switches under each data pair (4 um pass, 2 um force), so the force device gets the whole track current and can be small.
+- div23_cml, level shift of l4 (a shared rppd above the L4 loads) for the stacked swallow pair: no gain at 7 GHz slow, since the clock device under L1 already ran near 0.1 V; dropped.
+- div23_cml, smaller loads in L3 and L4 (0.33 V swing instead of 0.4 V) for speed: divide-by-3 failed at 7 GHz slow, the latch gain was too low. Kept at 0.4 V.
+- div23_cml, 1.5 mA at typ: scaling the clock devices by 0.82 gave 1.55 mA at typ but 1.29 mA at slow, and divide-by-3 failed at 6.6 GHz slow. The cell stays at 1.8 mA typ (1.53 mA slow).
+- cml2cmos, output inverter too small for the first TSPC cell at 3.3 GHz slow (clk1 peaked at 0.45 V with a 4/2 um inverter). Fix: 8/4 um output inverter, 4/2 um first inverter, 8 um PMOS mirror, 2 um tail.
+
+## Detector, pump and filter
+
+- PFD reset through a NAND and three output inverters gave a 315 ps reset pulse. The gates here take 40 to 60 ps each with their wire loads, and the loop had six of them. Fix: the reset AND is a series NMOS stack on each armed node, gated by a dedicated reset inverter on each side, so the loop is three stages.
+- A short reset pulse never reached the outputs. A weak first output stage (0.5u/1u) loaded by both output paths ate pulses of about 120 ps, so up stayed low while b pulsed. Fix: the first output stage is 2u/4u and b drives only it and the reset inverter.
+- A gate-only reset loop cannot hold 80 to 150 ps at every corner. Its delay moves by 0.72 to 1.42 of typical (ratio 1.96 against the 1.875 that the range allows). Fix: b is restored through a 1.3 kohm rppd from a wide PMOS, so part of the pulse is an RC that moves only about 10%; the bench now gives 85 ps (fast), 109 ps (typical) and 140 ps (slow). A resistor placed on the reset-stack gates instead added a whole extra node and about 45 ps, so it was dropped.
+- Uncascoded NMOS sinks moved 25% over the control window. sg13_lv_nmos output conductance stays high even at L = 4 um. Fix: each 5 uA unit is a self-cascoded pair (3u/2u under 24u/0.5u) that stays within 3% from 0.25 V up, at 0.2 V of drain at the slow corner.
+- Sink compliance at 0.25 V failed at the slow corner (+8.5% mismatch). The first unit (1u/2u under 8u/0.5u) and 4u steering switch left too little headroom at 125 C. Fix: three times wider units and an 8u NMOS steering switch; mismatch 3.3%.
+- Hold leaked 100 nA at the slow corner with dn high. The off sinks (gate at 0 V, 360 um of 0.5 um channel) leak through the on steering switch at 125 C. Fix: hold also opens every code switch (NAND of the code bit and not hold), which stacks two off devices; 15 nA.
+
+## Instance count of pump, detector, bias and filter
+
+- cp, shared lower half for the iref diode and the pbias copy: at typ the units run in weak inversion (iref pin 0.37 V), so the upper halves' DIBL decides the split. The copy, with 0.45 V of drain against 0.18 V, took about a quarter more than iref, and every pump current came out 20% high. Fix: the pbias copy is a plain 3u/2u x4 device of its own.
+- cp, one code switch per bit shared by the up and dn arrays: an idle bit's floating source joined the two arrays' middle nodes through its two lower halves, and current passed between them. At slow, code 1 dn fell 10% at vctrl = 0.25 V (mismatch 17%). Fix: each array has its own code switches.
+- cp, shared upper half made 48u/1u: its middle node sat 0.32 V up at code 1 at slow, and the dn array left saturation at vctrl = 0.25 V. Fix: kept 24u/0.5u, which holds code 1 within 2.7% there.
+- cp, hold by one means: pulling the array gates alone left about 100 nA at 125 C, and opening a foot switch alone left 250 to 380 nA. Fix: both, 21 nA worst at slow. That is still above the previous 15 nA; it is drain junction leakage of the up mirror output, and a head switch or a pull-up on the mirror gate did not change it. A narrower mirror (10u/3u) took it from 29 to 21 nA.
+- pfd, complement taken from the middle inverter instead of a pass-gate branch: the first stage lost the load that slowed its rising edge, and the reset pulse rose to 175 ps at slow (limit 150). Resizing the output stages alone kept the slow/fast ratio near 1.75. Fix: 3u/3u first stage (low threshold on the slow restore of b) and RB 1.8 kohm (0.5u x 3.2u), giving 85 to 143 ps.
+
+## Loop
+
+- Behavioural PFD stopped at the operating point (convergence at the clear node). Cause: the flip-flops' constant data input came from an adc_bridge on vdd, which is low while the operating point ramps the sources, and the AND-gate reset loop never settled. Fix: constant levels from d_pullup and d_pulldown, and ic=0 on the flip-flops.
+- First closed-loop run pulled vctrl down (oscillator slowed) after a step that made the feedback lag by 250 ps. Cause: the reference train started 5 ns after the first feedback edge, so the detector had a pending DN and saw the feedback leading by 4.75 ns, not lagging by 0.25 ns. Fix: the reference train starts within the first period, so its first edge comes before the first feedback edge; the bench now fails if UP or DN is high just before the step.
+- The whole transistor PLL costs about 16 ms of CPU a time point at 3.3 ps steps (matrix load is 90% of it: some 400 PSP transistors and 60 rppd), so a 1.2 us lock run is about 400 000 points, near 100 CPU-minutes, not the 10 to 25 planned. Fix not found within the block's time: the lock_tr bench needs about 150 minutes in signoff, or fewer devices on the fast nodes.
+- Whole transistor loop ran away after the step: feedback period 4.661 ns at 6.0024 GHz, so the transistor mmd divided by 28 with p3..p0 = 1110 (N = 30 expected); the loop answered correctly with DN and vctrl fell from 0.676 V to 0.48 V in 60 ns. Cause is in the divider chain (not found here). The bench now fails in its pre-run when feedback period times oscillator frequency does not round to N.
+- A hold-mode pre-run with pump code 9 (code0 high) ran about three times slower than with code 8 and was stopped after 8 CPU-minutes. Cause not found; code 8 is kept.
+
+## Integration
+
+- Whole-loop run time: the transistor PLL costs about 16 ms of CPU a time point at 3.3 ps steps (some 450 device instances at about 9 us per PSP or r3_cmc evaluation and 3 Newton iterations a point), so a 1.2 us lock run took near 100 CPU-minutes against the 10 to 25 planned. Fix: fewer instances in the pump, detector, bias, filter, output buffer and TSPC cells (multipliers are free), shared kit-inverter drivers for the static control bits, and a main run sized to the settling it must show.
+- Whole-loop operating point: Newton from the initial guess ran into NaN in the dynamic divider loops (trouble at every node, sweep at 0.25 V in mode 1). Fix: .option noopiter, so that gmin stepping alone finds the operating point (6 s).
+- Modulus in the loop: with p = 14 and p = 13 the transistor divider divided by 28 in the whole PLL, so the pre-run check stopped the bench before any closed-loop run. The first TSPC cell never divided by 3, and in the loop the CML cell did not either. Fix: in the divider chain redesign (see the divider entries).
