@@ -29,30 +29,52 @@ The swallow is a 4 µm differential pair on l4 between l1's track clock device a
 
 cml2cmos is an NMOS pair (4 µm) with a PMOS mirror load (6 µm) and two inverters (4/2 µm, then 8/4 µm into the first TSPC cell's clock). The tail is a 3 µm device gated by en, so the current follows the corner: 0.55 mA at slow, 0.8 mA at typ, 1.1 mA at fast. When en is low, a small PMOS pulls the amplifier node high so that no inverter idles at mid-rail. The mirror width sets the duty cycle at the slow corner: 8 µm stretched the high phase of the divide-by-3 output to 2.7 of 3 input cycles, 4 µm lost the divide-by-2 output, and 6 µm gives 2.2 of 3 and 0.6 of 2.
 
-div23_tspc uses three edge-triggered TSPC flops (Yuan-Svensson form) with the cell logic in each first stage: out is sampled on the clock's rising edge from nand(out, sb), modout on the rising edge from modin and not out, and sb on the falling edge from nand(modout, p). out is the complement of the latch model's output, so each cell clocks the next on the right edge. div2_tspc is one TSPC flop with its output fed back.
+div23_tspc has two rising-edge TSPC flops (Yuan-Svensson form) and a static swallow gate, 25 MOS in all. The out flop samples nand(out, sb) with sb = nand(modout, p). modout changes just after a rising edge, so sb has the whole cycle to reach the out flop; the earlier cell took sb from a falling-edge flop and left it half a cycle, which was too short at 3.3 GHz. The modout flop samples modin and not out. Its first stage is a clocked inverter of out, and modin gates the precharged second stage in series with that inverter's output. modin rises only after this cell's out (the next cell's clock) has risen and the inverter output has fallen, so the evaluation never sees a false high; modin falls one next-cell delay after the edge that samples it, which is the hold margin. As before, out rises at the edge where modout rises, each modout is one clock wide, and the last cell's modin is tied high.
+
+| div23_tspc stage | Devices | Widths (all 0.13 µm long) |
+|---|---|---|
+| out flop, first stage | nand(out, sb), clocked pull-up | PMOS 2 µm, NMOS 1 µm |
+| out flop, second and third stage | precharge, evaluate stack, C2MOS output | 1 µm, 1.5 µm, 3 µm / 2 µm |
+| swallow gate | nand(modout, p) | 1 µm |
+| modout flop, first stage | clocked inverter of out | 1.5 µm / 0.8 µm |
+| modout flop, second stage | precharge, evaluate stack of modin, inverter output and ck | 1 µm, 2 µm |
+| modout flop, third stage | C2MOS output | 1.5 µm / 1 µm |
+
+The cell presents about 12 µm of gate to its clock. div2_tspc is one TSPC flop with its output fed back.
 
 | Cell | MOS | Notes |
 |---|---|---|
 | div23_cml | 35 | plus 2 cap_cmim and 6 rppd; 1.8 mA at typical |
 | cml2cmos | 10 | 4 µm pair, 0.8 mA tail at typical |
-| div23_tspc | 35 | 1 to 3 µm, one schematic for all three cells |
-| mmd total | 150 | with 35 per div23_tspc |
+| div23_tspc | 25 | 0.8 to 3 µm, one schematic for all three cells |
+| mmd total | 120 | with 25 per div23_tspc |
 | div2_tspc | 9 | |
 
 ## Results
 
 The bench benches/divider.py drives a 6.6 GHz sine (0.9 V common mode, 0.35 V amplitude a side) through 50 Ω into vco_buf, takes the CML current from the bias block, sets the p bits and en through sg13g2_inv_1 cells, and counts the input cycles between fb rising edges for N = 16, 29, 30 and 31 after two start-up periods. A coarse supply-ramp run settles the bias and vco_buf (its inputs at the sine's 0.9 V mean) first. Their node voltages, the CML cell's clock bias nodes at ib_cml's voltage and the TSPC clocks at 0 V go into the counting runs as .ic without uic, which holds them for the operating point only: with .nodeset alone the operating point failed at the slow corner for N = 29, with the old CML cell as well. clkout and div2_tspc load the chain when the netlist holds them; otherwise estimated capacitances stand in and the bench says so.
 
-| Modulus | Counted at typ, 6.6 GHz |
-|---|---|
-| 16 | 16 16 16 16 16 |
-| 29 | 29 29 29 29 29 29 |
-| 30 | 28 28 28 28 28 28 |
-| 31 | 29 29 29 29 29 29 |
+With the 25-MOS div23_tspc, the inverted clk1 and the netlists as they stand, the bench's script was run with each corner's header from a private folder rather than through signoff sim:
 
-count_error = 2 at the typical corner (signoff sim, bench divider, 8 min 45 s of CPU). The slow and fast corners were not run with these sizes.
+| Modulus | Counted at typ, 6.6 GHz | Counted at fast, 6.6 GHz |
+|---|---|---|
+| 16 | 16 16 16 16 16 | 16 16 16 16 16 |
+| 29 | 29 29 29 29 29 29 | 29 29 29 29 29 29 |
+| 30 | 30 30 30 30 30 30 | 30 30 30 30 30 30 |
+| 31 | 31 31 31 31 31 31 | 31 31 31 31 31 31 |
 
-The missing two cycles are the first TSPC cell's swallow (p1). Its swallow flop samples modout on the falling clock edge and its output sb must reach the out flop before the next rising edge, half a cycle later. At 3.3 GHz sb falls about 50 ps too late, so the cell never divides by 3; the later cells, at lower rates, swallow correctly. Wider devices in the swallow flop did not close the gap in a short run.
+count_error = 0 at typ (4 min 24 s of CPU) and at fast (4 min 41 s). At the slow corner the same script counted N = 16 as 3 13 8 5 11 16 16 and N = 29 as 32 34 30 34 34, then failed on N = 30 because the clock ran out before the last divided edge, so the slow corner has no count_error yet. With the earlier 35-MOS cell, N = 30 and 31 counted 28 and 29 at typ because its swallow flop left sb half a cycle.
+
+Runs of three div23_tspc cells alone show the first cell's limit. The clock comes from a 50 Ω pulse source with 50 ps edges through sg13g2_inv_1 and sg13g2_inv_4; the first cell's modout drives an inverter the size of the CML cell's modin input, and the second cell's modout drives a div2_tspc and 3 fF as fb does. N = 8 + p1 + 2 p2 + 4 p3 is counted from the second cell's modout over five or six periods: N = 8 divides the first cell by 2 only, N = 9 adds one divide by 3 a period.
+
+| Corner | First-cell clock | N = 8 | N = 9 |
+|---|---|---|---|
+| typ | 3.3, 3.6, 4.2 GHz | right | right |
+| fast | 3.6, 4.5, 5.0 GHz | right | right |
+| slow | 2.8, 3.0 GHz | right | right |
+| slow | 3.3 GHz | 8 10 8 2 8 8 | 10 10 9 10 |
+
+Higher clocks were not tried at typ and fast. At the slow corner and 3.3 GHz the precharged nodes reach only about 0.9 V and out swings 0.1 to 1.1 V, so modout falls late and the first cell sometimes swallows twice.
 
 clk1 is taken from the inverted CML output (out0n on the converter's positive input). With out0p, the first TSPC cell's modout (1.7 input cycles wide) overlapped the one l3 track phase that could capture it for only about 40 ps: modout of cell 0 peaked at 0.99 V instead of 1.2 V, l4 never switched, and at typ N = 29 and 31 counted 28 and 30 (count_error = 1, signoff sim, bench divider, run before the change). Inverting clk1 moves the pulse by one input cycle relative to cell 0's state, so that a whole track phase falls inside it.
 
@@ -90,8 +112,7 @@ The highest working input is therefore 6.8 GHz at the slow corner, set by cml2cm
 
 ## Open
 
-- The first TSPC cell's swallow path at 3.3 GHz and above (count_error = 2 at typ).
-- The first TSPC cell's modout at the slow corner: it never rises at 3.3 GHz, so no cell swallows (count_error = 7).
+- div23_tspc at the slow corner: the first cell works to 3.0 GHz, short of the 3.3 GHz the bench needs at 6.6 GHz input (3.25 GHz in the plan), and the bench fails there.
 - Signoff runs of the divider bench with the inverted clk1: count_error at typ and count_error_7g2 at fast. Cell 0 samples mod1 with a margin of well under one input cycle, since the pulse is only 1.7 cycles wide; a modout pulse of two full cycles from the first TSPC cell would widen it.
 - div23_cml draws 1.81 mA at typ, not the 1.5 mA budget. Its current comes from the clock devices and grows with the clock swing and the corner (1.53 mA at slow); 0.82 times the clock widths gave 1.55 mA at typ but only 1.29 mA at slow, where divide-by-3 then failed at 6.6 GHz.
 - cml2cmos sets the slow-corner limit (6.8 GHz input) and distorts the duty cycle there; its tail current is not from the bias block and spans 0.55 to 1.1 mA over the corners.
