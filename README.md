@@ -20,7 +20,33 @@ Every leaf cell is an xschem schematic of sg13_lv devices, the kit's rppd resist
 
 ## Results
 
-RESULTS_TABLE
+Each figure comes from the schematic (transistor level with estimated wire loads) and names its bench. The bench runs are `signoff sim signoff/boltmodepll.toml BENCH --corner CORNER` on the commit that carries this table, and `signoff run` in CI repeats them.
+
+| Row (limit) | typ | slow | fast | Bench |
+|---|---|---|---|---|
+| tuning_low, lowest frequency (at most 5.76 GHz) | 5.398 GHz | 5.294 GHz | 5.507 GHz | vco |
+| tuning_high, highest frequency (at least 6.04 GHz) | 6.633 GHz | 6.394 GHz | 6.872 GHz | vco |
+| mode_overlap, smallest adjacent overlap (at least 0) | 175 MHz | 97 MHz | 226 MHz | vco |
+| divider_count, miscount at 6.6 GHz (at most 0) | 0 | fails (open) | 0 | divider |
+| bias_start, bias within 5% (at most 500 ns) | 63 ns | 55 ns | 61 ns | bias |
+| lock_typ, whole transistor loop settling (at most 1000 ns) | see below | not run | not run | lock_tr |
+
+Other figures of the same runs:
+
+| Figure | typ | slow | fast | Bench |
+|---|---|---|---|---|
+| mode 0, 1, 2 ranges over vctrl 0.25 V to vdd - 0.30 V | 5.40-5.91, 5.60-6.12, 5.95-6.63 GHz | 5.29-5.71, 5.49-5.92, 5.82-6.39 GHz | 5.51-6.08, 5.73-6.31, 6.09-6.87 GHz | vco |
+| peak oscillator gain | 1.39 GHz/V | 1.29 GHz/V | 1.58 GHz/V | vco |
+| varactor capacitance on vctrl | 1100 fF | 1054 fF | 1148 fF | vco |
+| pump current at code 8, up / down | 40.6 / 40.6 µA | 35.1 / 35.3 µA | 47.2 / 47.0 µA | cp |
+| worst up/down mismatch over the window | 2.5% | 3.1% | 2.4% | cp |
+| pump leakage in hold | 0.6 nA | 21 nA | 1.0 nA | cp |
+| detector reset pulse (80 to 150 ps) | 109 ps | 143 ps | 85 ps | cp |
+| pump unit reference iref | 20.1 µA | 17.3 µA | 23.5 µA | bias |
+
+The lock_tr bench runs the whole PLL with every analog block as transistors at the typical corner, N = 30. It measures the oscillator's tuning in hold, sets both filter nodes by .ic to the lock voltage of the chosen mode, aligns the reference 250 ps ahead of a feedback edge and releases the pump, then runs 1.2 µs with steps of 3.3 ps or less. It prints settle_ns, the error at the step, the oscillator's frequency error at the start, the lock voltage, and the main run's CPU time and time-point count. Row lock_typ is judged only at the typical corner, as the specification allows.
+
+The slow-corner miss of divider_count and every row not built yet are listed, with their reasons, in `signoff/pending`.
 
 Figures marked "schematic" come from transistor-level simulation of the schematics with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. No figure here comes from a model.
 

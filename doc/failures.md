@@ -54,7 +54,17 @@ Each entry is a design that did not work when it was simulated, with its cause a
 - div23_cml, level shift of l4 (a shared rppd above the L4 loads) for the stacked swallow pair: no gain at 7 GHz slow, since the clock device under L1 already ran near 0.1 V; dropped.
 - div23_cml, smaller loads in L3 and L4 (0.33 V swing instead of 0.4 V) for speed: divide-by-3 failed at 7 GHz slow, the latch gain was too low. Kept at 0.4 V.
 - div23_cml, 1.5 mA at typ: scaling the clock devices by 0.82 gave 1.55 mA at typ but 1.29 mA at slow, and divide-by-3 failed at 6.6 GHz slow. The cell stays at 1.8 mA typ (1.53 mA slow).
-- cml2cmos, output inverter too small for the first TSPC cell at 3.3 GHz slow (clk1 peaked at 0.45 V with a 4/2 um inverter). Fix: 8/4 um output inverter, 4/2 um first inverter, 8 um PMOS mirror, 2 um tail.
+- cml2cmos, output inverter too small for the first TSPC cell at 3.3 GHz slow (clk1 peaked at 0.45 V with a 4/2 um inverter). Fix: 8/4 um output inverter and 4/2 um first inverter (the mirror and tail were then resized for the duty cycle, below).
+- cml2cmos, duty cycle at the slow corner: with an 8 um PMOS mirror the divide-by-3 output stayed high for 2.7 of 3 input cycles (a 45 ps low phase for the first TSPC cell), because the mirror diode turns off slowly and its gate averages the input. A 4 um mirror, a skewed first inverter or a 10 kohm rppd across the mirror diode each lost the divide-by-2 output at 6.6 GHz. Fix: 6 um mirror with a 3 um tail (0.55 mA at slow): 2.2 of 3 and 0.6 of 2 cycles high.
+- divider bench, operating point at the slow corner: N = 29 failed its operating point with .nodeset hints (with the old CML cell too), and so did noopiter, more gmin and source steps, and rshunt. A start with uic and .ic left the AC-coupled nodes far off (the clock bias of the CML cell rose to 1.4 V and took 12 ns to return) and fb stuck for 80 cycles. Fix: the settle run also holds vco_buf, and its node voltages go in as .ic without uic, which pins them for the operating point only.
+- mmd, clk1 polarity: with clk1 from out0p, the first TSPC cell's modout (modin of cell 0) rose about 1.2 input cycles after cell 0's output edge and lasted 1.7 cycles, so l3 never captured it and p0 was never swallowed (typ: N = 29 and 31 counted 28 and 30). Fix: clk1 from the inverted CML output (converter inputs swapped in mmd.spice); typ 6.6 GHz and fast 7.2 GHz then counted every modulus right.
+
+## TSPC divider cells
+
+- div23_tspc, mirrored cell (out held low on the swallow, modout = modin and out): modin is then sampled one clock after the next cell's clock edge, so the next cell's clock-to-output plus its modout flop must fit in one 3.3 GHz cycle. modin fell too late at typ and the first cell swallowed twice (N = 9 counted 10 in a three-cell run). Fix: keep modout = modin and not out, which samples modin two clocks after that edge with the next cell's delay as hold margin.
+- div23_tspc, modout flop with nor(modinb, out) in the first stage: the three-PMOS stack could not raise its node within the ck-low half at the slow corner (0.68 V at the sampling edge), so the first cell never swallowed at 3.3 GHz. Fix: the first stage is a clocked inverter of out, and modin gates the precharged second stage; modin can only rise after out has risen and the inverter output has fallen, so the evaluation sees no false high. This also removed the modin inverter.
+- div23_tspc, wider devices at the slow corner (first-stage pull-ups 3 to 4 um, output 5 to 6 um): the toggle got slower, not faster, because the cell clocks the next copy of itself and every width adds to its own load; the precharged nodes then stayed at 0.8 V. Not fixed; the slow corner at 3.3 GHz stays open.
+- Three-cell run, operating point: with the clock source starting low and any p = 1 past the first cell, the operating point went to NaN (every stage-3 output floats while ck is low). Starting the clock high converged. The divider bench's own start-up handled it at typ and fast.
 
 ## Detector, pump and filter
 
@@ -83,6 +93,6 @@ Each entry is a design that did not work when it was simulated, with its cause a
 
 ## Integration
 
-- Whole-loop run time: the transistor PLL costs about 16 ms of CPU a time point at 3.3 ps steps (some 450 device instances at about 9 us per PSP or r3_cmc evaluation and 3 Newton iterations a point), so a 1.2 us lock run took near 100 CPU-minutes against the 10 to 25 planned. Fix: fewer instances in the pump, detector, bias, filter, output buffer and TSPC cells (multipliers are free), shared kit-inverter drivers for the static control bits, and a main run sized to the settling it must show.
-- Whole-loop operating point: Newton from the initial guess ran into NaN in the dynamic divider loops (trouble at every node, sweep at 0.25 V in mode 1). Fix: .option noopiter, so that gmin stepping alone finds the operating point (6 s).
-- Modulus in the loop: with p = 14 and p = 13 the transistor divider divided by 28 in the whole PLL, so the pre-run check stopped the bench before any closed-loop run. The first TSPC cell never divided by 3, and in the loop the CML cell did not either. Fix: in the divider chain redesign (see the divider entries).
+- Whole-loop run time: the transistor PLL cost about 16 ms of CPU a time point at 3.3 ps steps (some 450 device instances at about 9 us per PSP or r3_cmc evaluation, 3 Newton iterations a point), so a 1.2 us lock run took near 100 CPU-minutes against the 10 to 25 planned. Fix: fewer instances in the pump, detector, bias, filter, output buffer and TSPC cells (m and ng multipliers are free) and one kit-inverter driver for each level of the static control bits, about 350 instances in all. The run is still well over the plan's estimate; its CPU time is in the README.
+- Whole-loop operating point: Newton from the initial guess ran into NaN in the dynamic divider loops, and with gmin stepping alone the operating point still failed once the divider cells changed. Fix: .option noopiter rshunt=1e9, a 1 Gohm shunt on every node (under 1 nA on vctrl), which found the operating point in about 3 s in every sweep.
+- Modulus in the loop: with p = 14 and p = 13 the first-cut divider divided by 28 in the whole PLL at 5.8 and 6.0 GHz, and the pre-run check stopped the bench before any closed-loop run. The first TSPC cell never divided by 3 and the CML cell never swallowed p0. Fix: the TSPC and CML redesigns above; the chain then counts right at typ and fast.
