@@ -29,7 +29,7 @@ Each figure comes from the schematic (transistor level with estimated wire loads
 | mode_overlap, smallest adjacent overlap (at least 0) | 175 MHz | 97 MHz | 226 MHz | vco |
 | divider_count, miscount at 6.6 GHz (at most 0) | 0 | fails (open) | 0 | divider |
 | bias_start, bias within 5% (at most 500 ns) | 63 ns | 55 ns | 61 ns | bias |
-| lock_typ, whole transistor loop settling (at most 1000 ns) | see below | not run | not run | lock_tr |
+| lock_typ, whole transistor loop settling (at most 1000 ns) | fails (open) | not run | not run | lock_tr |
 
 Other figures of the same runs:
 
@@ -45,6 +45,8 @@ Other figures of the same runs:
 | pump unit reference iref | 20.1 µA | 17.3 µA | 23.5 µA | bias |
 
 The lock_tr bench runs the whole PLL with every analog block as transistors at the typical corner, N = 30. It measures the oscillator's tuning in hold, sets both filter nodes by .ic to the lock voltage of the chosen mode, aligns the reference 250 ps ahead of a feedback edge and releases the pump, then runs 1.2 µs with steps of 3.3 ps or less. It prints settle_ns, the error at the step, the oscillator's frequency error at the start, the lock voltage, and the main run's CPU time and time-point count. Row lock_typ is judged only at the typical corner, as the specification allows.
+
+In the `signoff run` of CI on the commit before this table was filled in (the same circuits and benches), lock_tr chose mode 1, found the lock voltage at 0.669 V (0.886 GHz/V) and started the oscillator at 5.99696 GHz, 3.0 MHz below 6.0 GHz. The loop then did not lock. The pump gives no current after hold is released, because its hold switch is a PMOS that cannot pass the 0.4 V iref gate voltage onto the current arrays, so the phase error grew by about 3 ps a cycle until a cycle slipped at 808 ns and the bench stopped. The main run took 4164 s of ngspice CPU time for 371 618 time points (11.2 ms a point, about 350 device instances), one thread. The fix, an NMOS pass device gated by holdb, was simulated for 330 ns of the whole loop, where the error rose to a 660 ps peak while the pump came up and then fell to 144 ps, shrinking by about a sixth every 20 ns. It is not applied yet, because only a whole lock_tr run can judge it. lock_typ therefore stands in `signoff/pending`. N = 29 was not run.
 
 The slow-corner miss of divider_count and every row not built yet are listed, with their reasons, in `signoff/pending`.
 
@@ -66,7 +68,7 @@ Run the tests, then `signoff run` on each configuration in `signoff/`, then prin
 make check
 ```
 
-`.ci/run` installs what it needs and calls `make check`.
+`.ci/run` installs what it needs and calls `make check`. A whole CI run takes about 80 minutes on this machine, most of it the lock_tr bench on one core; the other benches run beside it.
 
 ## Sign-off
 

@@ -96,3 +96,4 @@ Each entry is a design that did not work when it was simulated, with its cause a
 - Whole-loop run time: the transistor PLL cost about 16 ms of CPU a time point at 3.3 ps steps (some 450 device instances at about 9 us per PSP or r3_cmc evaluation, 3 Newton iterations a point), so a 1.2 us lock run took near 100 CPU-minutes against the 10 to 25 planned. Fix: fewer instances in the pump, detector, bias, filter, output buffer and TSPC cells (m and ng multipliers are free) and one kit-inverter driver for each level of the static control bits, about 350 instances in all. The run is still well over the plan's estimate; its CPU time is in the README.
 - Whole-loop operating point: Newton from the initial guess ran into NaN in the dynamic divider loops, and with gmin stepping alone the operating point still failed once the divider cells changed. Fix: .option noopiter rshunt=1e9, a 1 Gohm shunt on every node (under 1 nA on vctrl), which found the operating point in about 3 s in every sweep.
 - Modulus in the loop: with p = 14 and p = 13 the first-cut divider divided by 28 in the whole PLL at 5.8 and 6.0 GHz, and the pre-run check stopped the bench before any closed-loop run. The first TSPC cell never divided by 3 and the CML cell never swallowed p0. Fix: the TSPC and CML redesigns above; the chain then counts right at typ and fast.
+- Pump dead after hold release, in the first whole-loop run (typ, N = 30, 1.2 us): the phase error grew by about 3 ps a cycle with up pulses up to 3.4 ns wide, and vctrl drifted down. The array gates (ng) stayed at 0 V: hold passed the iref gate voltage (about 0.4 V) onto them through a PMOS, which cannot pass a level that low, and the cp bench never saw it because its operating point was solved with hold already low. Open. The fix is an NMOS pass device gated by holdb: in a 330 ns run of the whole loop with it, the array gates reached 0.36 V about 100 ns after the release and the error fell from a 660 ps peak to 144 ps, shrinking by about a sixth every 20 ns. It is not applied yet, because the lock_tr run that must judge it takes about 70 CPU-minutes and did not finish; the cp bench must also gain a transient release of hold.

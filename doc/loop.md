@@ -7,7 +7,7 @@
 | Reference | 200 MHz |
 | Modulus | N = 30 (6.0 GHz); p = N − 16 on p3..p0 |
 | Pump current | code 8, 40 µA |
-| Filter | R 11 kΩ (rppd), C1 33 pF (cap_cmim), C2 0.4 pF plus about 0.7 pF of varactor on vctrl |
+| Filter | R 11 kΩ (four rppd segments of R_ref's unit), C1 33 pF (cap_cmim), C2 0.4 pF, and 1.05 to 1.15 pF of varactor on vctrl (vco bench), against the 0.7 pF the filter was sized for |
 | Filter zero, pole | 438 kHz, 13.6 MHz |
 | Oscillator gain at lock, typical | 0.90 GHz/V in mode 1 at 0.676 V (transistors) |
 | Crossover, phase margin | 2.3 MHz and 70° at 40 µA and 1 GHz/V (linear model) |
@@ -16,7 +16,7 @@ The pump code stays at 8. The oscillator gain measured at the typical lock volta
 
 ## The lock_tr bench
 
-benches/lock_tr.py runs the whole PLL (spice/pll.spice) with every block as transistors. Every control bit of the PLL comes from an sg13g2_inv_1 driven by a bench source. The reference is a 200 MHz pulse with 50 ps edges through 50 Ω, and clk_out drives 200 fF of spine.
+benches/lock_tr.py runs the whole PLL (spice/pll.spice) with every block as transistors. Every control bit of the PLL comes from an sg13g2_inv_1 driven by a bench source: hold has its own, and the static bits share one inverter for each level. The operating point is found with gmin stepping and a 1 GΩ shunt on every node (.option noopiter rshunt=1e9), because Newton from the initial guess ran into NaN in the dynamic divider and detector nodes. The reference is a 200 MHz pulse with 50 ps edges through 50 Ω, and clk_out drives 200 fF of spine.
 
 1. Tuning. With hold high and both filter nodes (xlpf.vz and vctrl) set by .ic, the PLL runs for 8 ns at each vctrl. The frequency comes from the last 5 ns of the differential tank voltage. Both ends of the control window (0.25 V and vdd − 0.30 V) are measured in each mode, and the mode whose range holds N × 200 MHz nearest its centre is chosen, unless SIGNOFF_MODE names one. Three more points give five across the window. boltmodepll.tuning fits a monotone cubic through them and gives the lock voltage and the gain there. The loop never starts from vmid.
 2. Alignment. A 24 ns run at the lock voltage, still in hold, gives the first feedback edge after 14 ns at the pfd fb input. The run fails unless the feedback period times the oscillator frequency rounds to N. The reference is then delayed so that its edge at the pfd ref input comes 250 ps before that feedback edge. The reference train starts in the first period, so the detector sees a reference edge first. The oscillator frequency over the 6 ns before that edge is the starting frequency.
@@ -32,7 +32,8 @@ benches/lock_tr.py runs the whole PLL (spice/pll.spice) with every block as tran
 | Behavioural loop, 1 GHz/V, 40 µA | all stand-ins | settle_ns = 665.0, initial_error_ps = 250.0, freq_error_mhz = 0.0, 467 260 steps, 468 s of CPU |
 | Tuning and alignment | all transistors | modes span 5.396 to 5.899, 5.602 to 6.117 and 5.947 to 6.628 GHz; mode 1 chosen; lock_v = 0.6757, 0.90 GHz/V; starting frequency 6.00184 GHz, so freq_error_mhz = 1.84 |
 | Short step run, 60 ns after the step | all transistors | the divider divides by 28.01, not 30 (feedback period 4.661 ns at 6.0024 GHz); the detector and pump answer with DN and vctrl falls from 0.676 V to 0.48 V, the right sign for a fast feedback; 23 342 time points, 583 s of CPU |
-| Main run | all transistors | not run: about 16 to 25 ms of CPU a time point, so 100 to 150 CPU-minutes for 1.2 µs, and the divider's modulus must be right first |
+| Main run, after the divider and pump changes | all transistors | lock voltage 0.669 V (0.886 GHz/V), start at 5.99696 GHz; no lock: the pump gives no current after hold is released (its hold switch is a PMOS that cannot pass the 0.4 V iref gate voltage), the error grows about 3 ps a cycle and a cycle slips at 808 ns; 371 618 time points, 4164 s of CPU (signoff run in CI) |
+| 330 ns of the same run with the hold switch an NMOS on holdb | all transistors | the array gates reach 0.36 V about 100 ns after the release; the error peaks at 660 ps, then falls to 144 ps at 322 ns, by about a sixth every 20 ns (design run, not a bench) |
 
 ## Block swaps
 
@@ -41,4 +42,4 @@ benches/lock_tr.py runs the whole PLL (spice/pll.spice) with every block as tran
 | none | locks; settles in 665 ns |
 | all | oscillator, divider chain and reference path run in hold, but the feedback comes at 214 MHz (modulus 28 with p = 14); closed, the loop pulls vctrl down as it should for that error and cannot lock at 6.0 GHz |
 
-The other one-at-a-time swaps (detector, pump with bias, filter, reference path and divider alone, each with the other blocks as stand-ins) were not run within the time given to this block.
+The other one-at-a-time swaps (detector, pump with bias, filter, reference path and divider alone, each with the other blocks as stand-ins) were not run.

@@ -81,5 +81,6 @@ With ref leading by 300 ps, up is wider than dn by 264 ps at typical, and with f
 
 - In preset the amplifier drives vctrl directly, but vz follows through R·C1 (363 ns). After the 160 ns preset of the start-up sequence, vctrl is 24 to 38 mV below vmid and vz is still about 200 mV away. Preset must therefore stay high through the mode search (about 1.5 µs in all), after which vctrl is within 8 mV of vmid.
 - The reset pulse has 7 ps of margin at the slow corner and 5 ps at the fast corner. These margins come from schematics with estimated wire loads and must be checked again after extraction.
+- The pump does not come out of hold. MPH, a PMOS with its gate on hold, must pass the iref gate voltage (about 0.4 V at typ) onto the array gates, and a PMOS cannot pass a level that low, so the array gates stay at 0 V and the pump gives no current. The bench solves its operating points with hold already low, so it never showed this; the first whole-loop run did. The fix is an NMOS pass device gated by holdb, which was simulated for 330 ns of the whole loop (the array gates reach 0.36 V about 100 ns after the release and the loop corrects) but is not applied yet, because the whole lock_tr run that must judge it takes about 70 CPU-minutes. A transient release of hold must be added to the bench.
 - The up mirror's gate node carries about 900 µm² of PMOS gate. After hold is released or the code changes, the up current settles with the diode's gm, estimated at about 80 ns at code 1 and 10 ns at code 8. This was not simulated.
 - The bench has no mismatch samples yet. Mismatch of the unit devices adds to the systematic up/down figures above.
