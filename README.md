@@ -20,7 +20,7 @@ Every leaf cell is an xschem schematic of sg13_lv devices, the kit's rppd resist
 
 ## Results
 
-Each figure comes from the schematic (transistor level with estimated wire loads) and names its bench. The bench runs are `signoff sim signoff/boltmodepll.toml BENCH --corner CORNER` on the commit that carries this table, and `signoff run` in CI repeats them.
+Each figure comes from the schematic (transistor level with estimated wire loads) and names its bench. They come from `signoff run` in CI (`.ci/run` in a fresh clone) on commit 226f5da, whose circuits and benches are those of this commit, except the pump figures, which come from `signoff sim signoff/boltmodepll.toml cp` on the same circuits because no row uses that bench yet. `signoff sim signoff/boltmodepll.toml BENCH --corner CORNER` repeats any of them.
 
 | Row (limit) | typ | slow | fast | Bench |
 |---|---|---|---|---|
@@ -46,7 +46,7 @@ Other figures of the same runs:
 
 The lock_tr bench runs the whole PLL with every analog block as transistors at the typical corner, N = 30. It measures the oscillator's tuning in hold, sets both filter nodes by .ic to the lock voltage of the chosen mode, aligns the reference 250 ps ahead of a feedback edge and releases the pump, then runs 1.2 µs with steps of 3.3 ps or less. It prints settle_ns, the error at the step, the oscillator's frequency error at the start, the lock voltage, and the main run's CPU time and time-point count. Row lock_typ is judged only at the typical corner, as the specification allows.
 
-In the `signoff run` of CI on the commit before this table was filled in (the same circuits and benches), lock_tr chose mode 1, found the lock voltage at 0.669 V (0.886 GHz/V) and started the oscillator at 5.99696 GHz, 3.0 MHz below 6.0 GHz. The loop then did not lock. The pump gives no current after hold is released, because its hold switch is a PMOS that cannot pass the 0.4 V iref gate voltage onto the current arrays, so the phase error grew by about 3 ps a cycle until a cycle slipped at 808 ns and the bench stopped. The main run took 4164 s of ngspice CPU time for 371 618 time points (11.2 ms a point, about 350 device instances), one thread. The fix, an NMOS pass device gated by holdb, was simulated for 330 ns of the whole loop, where the error rose to a 660 ps peak while the pump came up and then fell to 144 ps, shrinking by about a sixth every 20 ns. It is not applied yet, because only a whole lock_tr run can judge it. lock_typ therefore stands in `signoff/pending`. N = 29 was not run.
+In that run lock_tr chose mode 1, found the lock voltage at 0.669 V (0.886 GHz/V) and started the oscillator at 5.99696 GHz, 3.0 MHz below 6.0 GHz. The loop then did not lock. The pump gives no current after hold is released, because its hold switch is a PMOS that cannot pass the 0.4 V iref gate voltage onto the current arrays, so the phase error grew by about 3 ps a cycle until a cycle slipped at 808 ns and the bench stopped. The main run took 4164 s of ngspice CPU time for 371 618 time points (11.2 ms a point, about 350 device instances), one thread. The fix, an NMOS pass device gated by holdb, was simulated for 330 ns of the whole loop, where the error rose to a 660 ps peak while the pump came up and then fell to 144 ps, shrinking by about a sixth every 20 ns. It is not applied yet, because only a whole lock_tr run can judge it. lock_typ therefore stands in `signoff/pending`. N = 29 was not run.
 
 The slow-corner miss of divider_count and every row not built yet are listed, with their reasons, in `signoff/pending`.
 
