@@ -1,6 +1,7 @@
 """Closed-loop lock bench."""
 
 import argparse
+import math
 import pathlib
 import re
 import resource
@@ -22,13 +23,23 @@ WINDOW_HEADROOM = 0.30
 SWEEP_POINTS = 5
 SWEEP_STOP = 8e-9
 SWEEP_MEASURE = 5e-9
-PRE_STOP = 24e-9
-PRE_SETTLED = 14e-9
-RELEASE_LEAD = 1e-9
-MAIN_AFTER = 1.2e-6
+EDGE = 50e-12
 CP_CODE = 8
 START_KICK = 0.02
 SPINE_LOAD = 200e-15
+
+# pre-run and step
+PRE_DELAY = 3e-9
+PRE_SETTLED = 14e-9
+ALIGNED_CYCLES = 6
+PRE_STOP = PRE_SETTLED + (ALIGNED_CYCLES + 2) * PERIOD
+RELEASE_LEAD = 20e-9
+
+# main run length after the step
+SETTLE_LIMIT = 1000e-9
+STOP_MARGIN = 20e-9
+CEILING = SETTLE_LIMIT + HOLD + STOP_MARGIN
+SEGMENT = 50e-9
 
 BLOCKS = ("vco", "mmd", "refbuf", "pfd", "cp", "lpf", "bias", "vco_buf", "clkout", "div2_tspc")
 LEVELS = {"vco": ["transformer.spice", "vco.spice"], "mmd": ["mmd.spice"]}
@@ -51,7 +62,7 @@ vsub sub! 0 0
 vsupply vdd 0 {{vdd}}
 
 * reference: CMOS levels, 50 ps edges, 50 ohm source
-vref ref_src 0 pulse(0 {{vdd}} {ref_delay} 50p 50p {ref_high} {period})
+{reference}
 rref ref_src ref_in 50
 
 * control bits through kit inverters
@@ -68,15 +79,17 @@ xfbclk_load fbclk_load fbclk vdd 0 sg13g2_inv_1
 .ic v(xpll.xlpf.vz)={vlock} v(vctrl)={vlock}{kick}
 
 .tran 1p {stop} 0 {max_step}
-.control
+{control}
+.end
+"""
+
+BATCH = """.control
 save {saves}
 run
 rusage time
 rusage tranpoints
-wrdata {data} {vectors}
-.endc
-.end
-"""
+wrdata {data} {saves}
+.endc"""
 
 
 def parse_arguments():
@@ -100,6 +113,51 @@ def include_lines(context, stand_ins):
             lines += [f".include {spice.ROOT / 'spice' / name}" for name in files]
     lines.append(f".include {spice.ROOT / 'spice' / 'pll.spice'}")
     return "\n".join(lines)
+
+
+def pulse_reference(delay):
+    """200 MHz reference whose first edge starts rising at delay."""
+    return (f"vref ref_src 0 pulse(0 {{vdd}} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
+            f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})")
+
+
+def pwl_reference(rises):
+    """Reference with its rising edges centred on the given times, each high for half a reference period."""
+    rises = np.asarray(rises, dtype=float)
+    if rises.ndim != 1 or rises.size == 0 or not np.all(np.isfinite(rises)):
+        raise phase.PhaseError("the reference needs one or more finite edge times")
+    if rises[0] < EDGE or np.any(np.diff(rises) < PERIOD / 2 + 2 * EDGE):
+        raise phase.PhaseError("reference edges must start after one edge time and leave room for the high half")
+    points = [(0.0, "0")]
+    for rise in rises:
+        points += [(rise - EDGE / 2, "0"), (rise + EDGE / 2, "{vdd}"),
+                   (rise + PERIOD / 2 - EDGE / 2, "{vdd}"), (rise + PERIOD / 2 + EDGE / 2, "0")]
+    pairs = [f"{time:.9e} {value}" for time, value in points]
+    lines = ["vref ref_src 0 pwl("]
+    lines += ["+ " + " ".join(pairs[index:index + 4]) for index in range(0, len(pairs), 4)]
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+def reference_plan(fb_edges, delay, after=CEILING):
+    """Step time at the detector and the source's rising edges for the main run.
+
+    The reference sits on the last ALIGNED_CYCLES feedback edges of fb_edges before the final
+    one, then leads that final edge by STEP_ERROR and runs at the reference period for after.
+    delay is the reference path's delay from the source to the detector.
+    """
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if fb_edges.ndim != 1 or fb_edges.size < ALIGNED_CYCLES + 1:
+        raise phase.PhaseError(f"{fb_edges.size} feedback edges to plan the reference, "
+                               f"need {ALIGNED_CYCLES + 1}")
+    if not np.all(np.isfinite(fb_edges)) or np.any(np.diff(fb_edges) <= 0) or not 0 <= delay < PERIOD:
+        raise phase.PhaseError("feedback edges must increase and the path delay must lie within a period")
+    if after <= 0:
+        raise phase.PhaseError("the reference must run on after the step")
+    aligned = fb_edges[-ALIGNED_CYCLES - 1:-1]
+    t_step = fb_edges[-1] - STEP_ERROR
+    stepped = t_step + PERIOD * np.arange(math.ceil(after / PERIOD) + 1)
+    return t_step, np.concatenate([aligned, stepped]) - delay
 
 
 def control_lines(levels, hold_release=None):
@@ -144,21 +202,31 @@ class Bench:
         self.kick = "" if "vco" in stand_ins else \
             f" v(xpll.p1p)={context.vdd + START_KICK:.4f} v(xpll.p1n)={context.vdd - START_KICK:.4f}"
 
-    def run(self, name, mode, vlock, stop, ref_delay, vectors, hold_release=None, max_step=MAX_STEP):
-        deck = DECK.format(
-            title=name, includes=self.includes, ref_delay=f"{ref_delay:.6e}", ref_high=f"{PERIOD / 2 - 50e-12:.6e}",
-            period=f"{PERIOD:.6e}", controls=control_lines(levels_for(self.n, mode), hold_release),
-            control_ports=control_ports(levels_for(self.n, mode)),
-            spine=f"{SPINE_LOAD:.3e}", vlock=f"{vlock:.5f}", kick=self.kick, stop=f"{stop:.6e}",
-            max_step=f"{max_step:.3e}", saves=" ".join(vectors.values()), data=f"{name}.dat",
-            vectors=" ".join(vectors.values()))
+    def deck(self, name, mode, vlock, stop, reference, control, hold_release=None, max_step=MAX_STEP):
+        levels = levels_for(self.n, mode)
+        return DECK.format(
+            title=name, includes=self.includes, reference=reference,
+            controls=control_lines(levels, hold_release), control_ports=control_ports(levels),
+            spine=f"{SPINE_LOAD:.3e}", vlock=f"{vlock:.5f}", kick=self.kick, stop=f"{stop:.9e}",
+            max_step=f"{max_step:.3e}", control=control)
+
+    def run(self, name, mode, vlock, stop, reference, vectors, hold_release=None, max_step=MAX_STEP):
+        """Batch run to stop; returns the saved vectors and the log."""
+        control = BATCH.format(saves=" ".join(vectors.values()), data=f"{name}.dat")
+        deck = self.deck(name, mode, vlock, stop, reference, control, hold_release, max_step)
         log = spice.run(deck, self.context.folder, name)
         data = waves.read_wrdata(self.context.folder / f"{name}.dat", list(vectors))
         return data, log
 
+    def session(self, name, mode, vlock, stop, reference, vectors, hold_release=None):
+        """Interactive run to stop, paused and resumed by the caller."""
+        control = ".save " + " ".join(vectors.values())
+        deck = self.deck(name, mode, vlock, stop, reference, control, hold_release)
+        return spice.Session(deck, self.context.folder, name)
+
     def oscillator_frequency(self, mode, vctrl):
         name = f"sweep_m{mode}_{vctrl * 1000:.0f}mv"
-        data, _ = self.run(name, mode, vctrl, SWEEP_STOP, 1e-9, OSCILLATOR, max_step=MAX_STEP)
+        data, _ = self.run(name, mode, vctrl, SWEEP_STOP, pulse_reference(1e-9), OSCILLATOR)
         return waves.differential_frequency(data["time"], data["p1p"], data["p1n"],
                                             start=SWEEP_STOP - SWEEP_MEASURE)
 
@@ -218,62 +286,112 @@ def tune(bench, mode, target, low, high):
 
 
 def align(bench, mode, vlock, half):
-    """Pre-run in hold: time of the step, reference delay that puts it there, starting frequency."""
-    pre_delay = 3e-9
-    data, _ = bench.run("pre", mode, vlock, PRE_STOP, pre_delay, PRE)
+    """Pre-run in hold: step time, reference edges for the main run and the starting frequency."""
+    data, _ = bench.run("pre", mode, vlock, PRE_STOP, pulse_reference(PRE_DELAY), PRE)
     fb_edges = waves.crossings(data["time"], data["fb"], half, "rise")
     ref_edges = waves.crossings(data["time"], data["ref"], half, "rise")
-    late_fb = fb_edges[fb_edges >= PRE_SETTLED]
-    if late_fb.size == 0 or ref_edges.size == 0:
-        raise phase.PhaseError(f"pre-run: {fb_edges.size} feedback and {ref_edges.size} reference edges, "
-                               f"none usable after {PRE_SETTLED * 1e9:.0f} ns")
-    t_fb = late_fb[0]
+    settled = fb_edges[fb_edges >= PRE_SETTLED][:ALIGNED_CYCLES + 1]
+    late_ref = ref_edges[ref_edges >= PRE_SETTLED]
+    if settled.size < ALIGNED_CYCLES + 1 or late_ref.size < 2:
+        raise phase.PhaseError(f"pre-run: {settled.size} feedback and {late_ref.size} reference edges "
+                               f"after {PRE_SETTLED * 1e9:.0f} ns, need {ALIGNED_CYCLES + 1} and 2")
     start_frequency = waves.differential_frequency(data["time"], data["p1p"], data["p1n"],
-                                                   start=PRE_SETTLED - 6e-9, stop=t_fb)
+                                                   start=settled[0], stop=settled[-1])
+
     # check the modulus before aligning on the divider's edges
-    counted = fb_edges[fb_edges >= PRE_SETTLED - 6e-9]
-    if counted.size < 2:
-        raise phase.PhaseError(f"pre-run: {counted.size} feedback edges after {(PRE_SETTLED - 6e-9) * 1e9:.0f} ns")
-    modulus = start_frequency * np.mean(np.diff(counted))
+    modulus = start_frequency * np.mean(np.diff(settled))
     if round(modulus) != bench.n:
         raise phase.PhaseError(f"pre-run: the divider divides by {modulus:.2f}, not {bench.n}")
-    nearest_ref = ref_edges[np.argmin(np.abs(ref_edges - t_fb))]
-    shift = (t_fb - STEP_ERROR) - nearest_ref
 
-    # The detector keeps the order of the first edges it saw, so the reference train starts
-    # in the first period: its first edge then precedes the first feedback edge.
-    ref_delay = (pre_delay + shift) % PERIOD
-    print(f"lock_tr: feedback edge at {t_fb * 1e9:.4f} ns, oscillator at {start_frequency / 1e9:.5f} GHz, "
-          f"reference moved by {shift * 1e12:.1f} ps", flush=True)
-    return t_fb - STEP_ERROR, ref_delay, start_frequency
+    # reference path delay
+    delays = (late_ref - PRE_DELAY - EDGE / 2) % PERIOD
+    delay = float(np.median(delays))
+
+    # Until the first aligned reference edge the detector sees feedback edges alone and holds dn.
+    # That edge clears it two cycles before the release, so the pump starts from an idle detector.
+    t_step, rises = reference_plan(settled, delay)
+    print(f"lock_tr: feedback edges every {np.mean(np.diff(settled)) * 1e9:.4f} ns, oscillator at "
+          f"{start_frequency / 1e9:.5f} GHz, reference path delay {delay * 1e12:.1f} ps "
+          f"(spread {np.ptp(delays) * 1e12:.2f} ps), step at {t_step * 1e9:.4f} ns", flush=True)
+    return t_step, rises, start_frequency
 
 
-def step_response(bench, mode, vlock, t_apply, ref_delay, half, after=MAIN_AFTER):
-    """Main run from the step; phase error from the reference edge at the step onwards."""
-    stop = t_apply + after
-    print(f"lock_tr: main run to {stop * 1e6:.3f} us at steps of {MAX_STEP * 1e12:.1f} ps or less", flush=True)
+def check_step(data, t_step, half):
+    """The detector must be idle just before the step and see the reference leading just after it."""
+    before = np.searchsorted(data["time"], t_step - EDGE)
+    if data["dn"][before] > half or data["up"][before] > half:
+        raise phase.PhaseError(f"the detector holds up or down just before the step at {t_step * 1e9:.3f} ns, "
+                               f"so it is not idle at zero phase error")
+    leading = np.searchsorted(data["time"], t_step + 0.8 * STEP_ERROR)
+    if data["up"][leading] < half or data["dn"][leading] > half:
+        raise phase.PhaseError(f"the detector does not see the reference leading at the step: up "
+                               f"{data['up'][leading]:.2f} V, dn {data['dn'][leading]:.2f} V "
+                               f"{0.8 * STEP_ERROR * 1e12:.0f} ps after it")
+
+
+def phase_error(data, t_step, half):
+    """Phase error before the step and from the reference edge at the step onwards."""
+    ref_edges = waves.crossings(data["time"], data["ref"], half, "rise")
+    fb_edges = waves.crossings(data["time"], data["fb"], half, "rise")
+    t, error = phase.error_series(ref_edges, fb_edges)
+    after_step = t >= t_step - 20e-12
+    if not np.any(after_step) or abs(t[after_step][0] - t_step) > 20e-12:
+        raise phase.PhaseError(f"no reference edge at the step, {t_step * 1e9:.3f} ns")
+    return (t[~after_step], error[~after_step]), (t[after_step], error[after_step])
+
+
+def step_response(bench, mode, vlock, t_step, rises, half):
+    """Main run in segments until the error has settled and held, or to the ceiling."""
+    ceiling = t_step + CEILING
+    segments = math.ceil((ceiling - t_step) / SEGMENT)
+    print(f"lock_tr: main run with hold released at {(t_step - RELEASE_LEAD) * 1e9:.3f} ns, "
+          f"to {ceiling * 1e6:.3f} us at most in {segments} segments, "
+          f"steps of {MAX_STEP * 1e12:.1f} ps or less", flush=True)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    data, log = bench.run("main", mode, vlock, stop, ref_delay, MAIN, hold_release=t_apply - RELEASE_LEAD)
+    cpu = 0.0
+    with bench.session("main", mode, vlock, ceiling, pwl_reference(rises), MAIN,
+                       hold_release=t_step - RELEASE_LEAD) as session:
+        for index in range(1, segments + 1):
+            stop = t_step + index * SEGMENT
+            ended = session.advance(None if index == segments else stop)
+            path = session.write_data("main.dat", MAIN.values())
+            data = waves.read_wrdata(path, list(MAIN))
+            reached = ceiling if ended else stop
+            if data["time"][-1] < reached - MAX_STEP:
+                raise spice.SimulationError(f"{path} ends at {data['time'][-1] * 1e9:.3f} ns, "
+                                            f"short of {reached * 1e9:.3f} ns")
+
+            # ngspice's analysis time runs on over the segments, so its last value is the total.
+            total = cpu_seconds("\n".join(session.command("rusage time")))
+            if total < cpu:
+                raise spice.SimulationError(f"ngspice's analysis time fell from {cpu:.1f} to {total:.1f} s")
+            cpu = total
+            points = time_points("\n".join(session.command("rusage tranpoints")))
+
+            # check the start once, then the settling
+            before, (t, error) = phase_error(data, t_step, half)
+            if index == 1:
+                check_step(data, t_step, half)
+                if before[1].size == 0:
+                    raise phase.PhaseError("no reference edge reached the detector before the step")
+                print(f"lock_tr: error before the step {np.mean(before[1]) * 1e12:.2f} ps on average, "
+                      f"{np.max(np.abs(before[1])) * 1e12:.2f} ps at worst over {before[1].size} edges",
+                      flush=True)
+            done = phase.has_settled(t, error, TOLERANCE, HOLD)
+            print(f"lock_tr: segment {index} to {data['time'][-1] * 1e9:.1f} ns, error {error[-1] * 1e12:.2f} ps, "
+                  f"{cpu:.1f} s of CPU{', settled' if done else ''}", flush=True)
+            if done or ended:
+                break
     child = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"lock_tr: main run took {child.ru_utime + child.ru_stime - used.ru_utime - used.ru_stime:.1f} s "
           f"of CPU by the operating system's count", flush=True)
-    ref_edges = waves.crossings(data["time"], data["ref"], half, "rise")
-    fb_edges = waves.crossings(data["time"], data["fb"], half, "rise")
-    before = np.searchsorted(data["time"], t_apply - 50e-12)
-    if data["dn"][before] > half or data["up"][before] > half:
-        raise phase.PhaseError(f"the detector holds up or down just before the step at {t_apply * 1e9:.3f} ns, "
-                               f"so it does not see the reference leading")
-    t, error = phase.error_series(ref_edges, fb_edges)
-    after_step = t >= t_apply - 20e-12
-    t, error = t[after_step], error[after_step]
-    if t.size == 0 or abs(t[0] - t_apply) > 20e-12:
-        raise phase.PhaseError(f"no reference edge at the step, {t_apply * 1e9:.3f} ns")
+
     vctrl = np.interp(t, data["time"], data["vctrl"])
-    np.savetxt(bench.context.folder / "phase_error.txt", np.column_stack([t - t_apply, error, vctrl]),
+    np.savetxt(bench.context.folder / "phase_error.txt", np.column_stack([t - t_step, error, vctrl]),
                header="time from step (s), feedback minus reference (s), vctrl (V)")
     print(f"lock_tr: error {error[0] * 1e12:.1f} ps at the step, {error[-1] * 1e12:.2f} ps at the end, "
           f"vctrl ends at {data['vctrl'][-1]:.4f} V", flush=True)
-    return t, error, log
+    return t, error, data["time"][-1], cpu, points
 
 
 def main():
@@ -288,16 +406,17 @@ def main():
     bench = Bench(context, stand_ins, n)
 
     mode, vlock, _ = tune(bench, mode, target, WINDOW_LOW, context.vdd - WINDOW_HEADROOM)
-    t_apply, ref_delay, start_frequency = align(bench, mode, vlock, half)
-    t, error, log = step_response(bench, mode, vlock, t_apply, ref_delay, half)
+    t_step, rises, start_frequency = align(bench, mode, vlock, half)
+    t, error, main_stop, cpu, points = step_response(bench, mode, vlock, t_step, rises, half)
     settled = phase.settle_time(t, error, TOLERANCE, HOLD)
 
-    print(f"settle_ns = {(settled - t_apply) * 1e9:.2f}")
+    print(f"settle_ns = {(settled - t_step) * 1e9:.2f}")
     print(f"initial_error_ps = {error[0] * 1e12:.2f}")
     print(f"freq_error_mhz = {(start_frequency - target) / 1e6:.3f}")
     print(f"lock_v = {vlock:.4f}")
-    print(f"cpu_s = {cpu_seconds(log):.1f}")
-    print(f"steps = {time_points(log)}")
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"steps = {points}")
+    print(f"main_stop_ns = {main_stop * 1e9:.2f}")
 
 
 if __name__ == "__main__":

@@ -53,6 +53,27 @@ def error_series(ref_edges, fb_edges):
     return ref, error
 
 
+def _settled_since(t, error, tolerance, hold):
+    """Time after which |error| stays within tolerance to the end, or None if the last point is outside."""
+    t = np.asarray(t, dtype=float)
+    error = np.asarray(error, dtype=float)
+    if t.ndim != 1 or t.shape != error.shape or t.size < 2:
+        raise PhaseError("time and error must be equal series of two points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(error))):
+        raise PhaseError("a time or error is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise PhaseError("times do not increase")
+    if tolerance <= 0 or hold < 0:
+        raise PhaseError("tolerance must be positive and hold not negative")
+
+    outside = np.nonzero(np.abs(error) > tolerance)[0]
+    if outside.size == 0:
+        return t[0]
+    if outside[-1] == t.size - 1:
+        return None
+    return t[outside[-1] + 1]
+
+
 def settle_time(t, error, tolerance=10e-12, hold=300e-9):
     """Time after which |error| stays within tolerance to the end of the record.
 
@@ -61,27 +82,23 @@ def settle_time(t, error, tolerance=10e-12, hold=300e-9):
     """
     t = np.asarray(t, dtype=float)
     error = np.asarray(error, dtype=float)
-    if t.ndim != 1 or t.shape != error.shape or t.size < 2:
-        raise PhaseError("time and error must be equal series of two points or more")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(error))):
-        raise PhaseError("a time or error is not finite")
-    if tolerance <= 0 or hold < 0:
-        raise PhaseError("tolerance must be positive and hold not negative")
-
-    outside = np.nonzero(np.abs(error) > tolerance)[0]
-    if outside.size == 0:
-        start = t[0]
-    elif outside[-1] == t.size - 1:
+    start = _settled_since(t, error, tolerance, hold)
+    if start is None:
         raise PhaseError(f"error {error[-1] * 1e12:.1f} ps at the end is outside "
                          f"{tolerance * 1e12:.1f} ps: never settled")
-    else:
-        start = t[outside[-1] + 1]
 
     held = t[-1] - start
     if held < hold:
         raise PhaseError(f"settled at {start * 1e9:.1f} ns but held only {held * 1e9:.1f} ns "
                          f"of the {hold * 1e9:.1f} ns needed")
     return start
+
+
+def has_settled(t, error, tolerance=10e-12, hold=300e-9):
+    """True once |error| has stayed within tolerance for hold or longer up to the end of the record."""
+    t = np.asarray(t, dtype=float)
+    start = _settled_since(t, error, tolerance, hold)
+    return start is not None and t[-1] - start >= hold
 
 
 def count_per_cycle(ref_edges, osc_edges):

@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -79,26 +80,155 @@ osdi '{osdi}/mosvar.osdi'
 """
 
 
-def run(deck, folder, name="run", timeout=None):
-    """Write a deck into folder, run ngspice in batch mode on one thread, return the log text."""
+def _prepare(deck, folder, name):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=OSDI))
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck)
-    log_path = folder / f"{name}.log"
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
+    return deck_path, env
+
+
+def fatal_lines(lines):
+    """Lines of an ngspice log that mean the run cannot be trusted."""
+    return [line for line in lines
+            if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
+            or "timestep too small" in line.lower() or "could not find" in line.lower()]
+
+
+def run(deck, folder, name="run", timeout=None):
+    """Write a deck into folder, run ngspice in batch mode on one thread, return the log text."""
+    deck_path, env = _prepare(deck, folder, name)
+    log_path = deck_path.with_suffix(".log")
     try:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=env,
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, env=env,
                                 capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{deck_path} ran past {timeout} s")
     log = result.stdout + result.stderr
     log_path.write_text(log)
-    fatal = [line for line in log.splitlines()
-             if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
-             or "timestep too small" in line.lower() or "could not find" in line.lower()]
+    fatal = fatal_lines(log.splitlines())
     if result.returncode != 0 or fatal:
         raise SimulationError(f"ngspice failed on {deck_path} (see {log_path}): "
                               + "; ".join(fatal[:3]))
     return log
+
+
+# Interactive commands report some failures without an error prefix. A bare "failed" is
+# not one of them: gmin stepping prints it and then goes on to a good operating point.
+COMMAND_FAILURES = ("no such", "' failed", "pperror", "due to error", "not available")
+PROMPT = re.compile(r"^(ngspice \d+ -> )+")
+
+
+class Session:
+    """ngspice in pipe mode (-p) on one thread, driven one command at a time.
+
+    Each command is followed by an echo of a numbered marker, and its answer is every line
+    up to that marker. The whole exchange goes to NAME.log in the run folder.
+    """
+
+    def __init__(self, deck, folder, name="session"):
+        self.deck_path, env = _prepare(deck, folder, name)
+        self.log_path = self.deck_path.with_suffix(".log")
+        self.log = self.log_path.open("w")
+        self.count = 0
+        self.started = False
+        self.ended = False
+        self.process = subprocess.Popen(["ngspice", "-p", self.deck_path.name], cwd=self.deck_path.parent,
+                                        env=env, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+
+        # check the load
+        try:
+            fatal = fatal_lines(self._exchange(""))
+            if fatal:
+                self._fail("loading", fatal)
+        except SimulationError:
+            self.__exit__(SimulationError, None, None)
+            raise
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        if kind is None:
+            self.close()
+        else:
+            self.process.kill()
+            self.process.wait()
+            self.log.close()
+        return False
+
+    def _fail(self, text, lines):
+        raise SimulationError(f"ngspice failed on {text!r} in {self.deck_path} (see {self.log_path}): "
+                              + "; ".join(line.strip() for line in lines[:3]))
+
+    def _exchange(self, text):
+        self.count += 1
+        marker = f"command_done_{self.count}"
+        try:
+            self.process.stdin.write(f"{text}\necho {marker}\n" if text else f"echo {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"ngspice had stopped before {text or 'the load'!r} (see {self.log_path})")
+        answer = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            self.log.flush()
+            text_only = PROMPT.sub("", line.strip())
+            if text_only == marker:
+                return answer
+            if text_only != f"echo {marker}":
+                answer.append(line.rstrip("\n"))
+        raise SimulationError(f"ngspice stopped during {text or 'the load'!r} (see {self.log_path})")
+
+    def command(self, text):
+        """Send one command and return the lines of its answer; any failure raises."""
+        answer = self._exchange(text)
+        fatal = fatal_lines(answer) + [line for line in answer
+                                       if any(word in line.lower() for word in COMMAND_FAILURES)]
+        if fatal:
+            self._fail(text, fatal)
+        return answer
+
+    def advance(self, stop=None):
+        """Run or resume the transient until just past stop, or to its end; True once it has ended."""
+        if self.ended:
+            raise SimulationError(f"the transient of {self.deck_path} has already ended")
+        self.command("delete all")
+        if stop is not None:
+            self.command(f"stop when time > {stop:.9e}")
+        action = "resume" if self.started else "run"
+        answer = self.command(action)
+        self.started = True
+
+        # ngspice reports a stop by its condition and the end by the row count.
+        paused = [line for line in answer if "condition met: stop" in line]
+        finished = [line for line in answer if line.strip().startswith("No. of Data Rows")]
+        if paused and not finished and stop is not None:
+            return False
+        if finished and not paused:
+            self.ended = True
+            return True
+        self._fail(action, ["neither a stop nor the end in its answer"] + answer[-2:])
+
+    def write_data(self, path, vectors):
+        """Write vectors with wrdata into path, relative to the run folder."""
+        path = self.deck_path.parent / path
+        path.unlink(missing_ok=True)
+        self.command(f"wrdata {path.name} {' '.join(vectors)}")
+        if not path.exists():
+            raise SimulationError(f"ngspice wrote no {path} (see {self.log_path})")
+        return path
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            for line in self.process.stdout:
+                self.log.write(line)
+        code = self.process.wait()
+        self.log.close()
+        if code != 0:
+            raise SimulationError(f"ngspice ended with code {code} (see {self.log_path})")

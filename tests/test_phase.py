@@ -92,6 +92,33 @@ def test_settle_time_garbled_raises():
         phase.settle_time([0.0, 1.0], [0.0, np.inf])
 
 
+def test_has_settled_needs_the_whole_hold():
+    print("250 ps decaying with 100 ns: inside 10 ps from 325 ns")
+    assert not phase.has_settled(*decaying(stop=600e-9), 10e-12, 300e-9)
+    assert phase.has_settled(*decaying(stop=650e-9), 10e-12, 300e-9)
+
+
+def test_has_settled_uses_magnitude():
+    t, error = decaying(stop=600e-9)
+    assert not phase.has_settled(t, -error, 10e-12, 300e-9)
+    t, error = decaying(stop=650e-9)
+    assert phase.has_settled(t, -error, 10e-12, 300e-9)
+
+
+def test_has_settled_late_excursion_restarts_hold():
+    t, error = decaying(stop=800e-9)
+    assert phase.has_settled(t, error)
+    error[-20] = -15e-12
+    assert not phase.has_settled(t, error)
+
+
+def test_has_settled_bad_input_raises():
+    for t, error in (([], []), ([0.0, 1e-9], [0.0]), ([0.0, 1e-9], [0.0, np.nan]),
+                     ([1e-9, 0.0], [0.0, 0.0])):
+        with pytest.raises(phase.PhaseError):
+            phase.has_settled(t, error)
+
+
 def test_count_per_cycle_known_ratio():
     ref = np.arange(11) * PERIOD + 0.1e-9
     osc = np.arange(0, 60 * 30) / 6.0e9

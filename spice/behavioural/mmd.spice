@@ -1,7 +1,9 @@
 * Behavioural multi-modulus divider
-* Fixed modulus n from a parameter; the p inputs are not read.
+* Fixed modulus from mmd_n; the p inputs are not read.
 
-.subckt mmd ckp ckn p0 p1 p2 p3 fb ib en vdd vss n=30 delay=150p
+.param mmd_n=30 mmd_delay=150p
+
+.subckt mmd ckp ckn p0 p1 p2 p3 fb ib en vdd vss
 
 * differential clock to a digital edge
 bdiff diff vss v=v(ckp,ckn)
@@ -10,7 +12,7 @@ adiff [diff] [clk_d] slicer
 
 * count and convert
 acount clk_d fb_d counter
-.model counter d_fdiv(div_factor={n} high_cycles={floor(n/2)} i_count=0 rise_delay={delay} fall_delay={delay})
+.model counter d_fdiv(div_factor={mmd_n} high_cycles={floor(mmd_n/2)} i_count=0 rise_delay={mmd_delay} fall_delay={mmd_delay})
 aout [fb_d] [fb] driver
 .model driver dac_bridge(out_low=0 out_high=1.2 t_rise=30p t_fall=30p)
 rib ib vss 10k

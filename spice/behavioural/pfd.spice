@@ -1,7 +1,9 @@
 * Behavioural phase-frequency detector
 * Two flip-flops cleared together through a 100 ps AND gate.
 
-.subckt pfd ref fb up upb dn dnb vdd vss reset_delay=100p
+.param pfd_reset_delay=100p
+
+.subckt pfd ref fb up upb dn dnb vdd vss
 
 * inputs to digital
 ain [ref fb] [ref_d fb_d] slicer
@@ -12,7 +14,7 @@ aup one_d ref_d zero_d clear_d up_d upb_d flop
 adn one_d fb_d zero_d clear_d dn_d dnb_d flop
 .model flop d_dff(ic=0 clk_delay=20p set_delay=20p reset_delay=20p rise_delay=10p fall_delay=10p)
 aclear [up_d dn_d] clear_d gate
-.model gate d_and(rise_delay={reset_delay} fall_delay=20p)
+.model gate d_and(rise_delay={pfd_reset_delay} fall_delay=20p)
 aone one_d high
 .model high d_pullup
 azero zero_d low
