@@ -1,5 +1,6 @@
 """Charge pump and detector bench."""
 
+import concurrent.futures
 import pathlib
 import re
 import sys
@@ -7,15 +8,15 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from boltmodepll import spice, waves  # noqa: E402
+from boltmodepll import phase, spice, waves  # noqa: E402
 
 CODES = (1, 8, 15)
 TARGET_UA = 40.0
 WINDOW_LOW = 0.25
-WINDOW_MID = 0.55
 WINDOW_HEADROOM = 0.30
 PERIOD = 5e-9
 EDGE = 50e-12
+FIRST = 2e-9
 OFFSET = 300e-12
 CYCLES = 12
 SKIP = 1
@@ -23,6 +24,28 @@ PRESET_START = 5e-9
 PRESET_TIME = 1.5e-6
 PRESET_EARLY = 160e-9
 PRESET_FROM = 0.25
+WORKERS = 3
+
+# release from hold
+RELEASE_CYCLES = 2
+RELEASE_LEAD = 1e-9
+RELEASE_RUN = 30e-9
+RELEASE_FINAL = 5e-9
+RELEASE_TOLERANCE = 0.05
+
+# leakage in hold
+LEAK_LEAD = 300e-12
+LEAK_SKIP = 2
+LEAK_CYCLES = 6
+
+# static offset
+# doc/vco.md gives the 6.0 GHz lock voltage at the typical corner only, so slow and fast
+# take the middle of their control windows.
+LOCK_VCTRL = {"typ": 0.67, "slow": 0.545, "fast": 0.605}
+OFFSET_CODE = 8
+OFFSET_SKEWS = (-30e-12, 0.0, 30e-12)
+OFFSET_SKIP = 3
+OFFSET_CYCLES = 5
 
 COMMON = """{includes}
 .global sub!
@@ -47,7 +70,7 @@ xd_cml ib_cml ib_cml 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
 DC_DECK = """charge pump currents
 {common}
 vm_iref iref iref_cp 0
-xcp up upb dn dnb code3 code2 code1 code0 hold preset vmid iref_cp vctrl vdd 0 cp
+xcp up upb dn dnb code3 code2 code1 code0 preset vmid iref_cp vctrl vdd 0 cp
 vctrl vctrl 0 {window_low}
 
 .options method=trap
@@ -60,27 +83,30 @@ print v(vmid) i(vm_iref)
 .end
 """
 
-PFD_DECK = """detector and pump transient
-{common}
-* reference and feedback clocks through 50 ohm, fb through a kit inverter
-vref_src ref_src 0 pwl({ref_pwl})
+LOOP = """* reference and feedback through identical paths, each loaded by a div2_tspc clock input
+vref_src ref_src 0 {ref_source}
 rref ref_src ref_in 50
 xrefbuf ref_in ref vdd 0 refbuf
-vfb_src fb_src 0 pwl({fb_pwl})
-rfb fb_src fb_in 50
-xinv_fb fb fb_in vdd 0 sg13g2_inv_1
-
-* the second refbuf load stands in for the div2_tspc clock input
 xload_ref1 nc_ref1 ref vdd 0 sg13g2_inv_1
 xload_ref2 nc_ref2 ref vdd 0 sg13g2_inv_1
+vfb_src fb_src 0 {fb_source}
+rfb fb_src fb_in 50
+xfbbuf fb_in fb vdd 0 refbuf
+xload_fb1 nc_fb1 fb vdd 0 sg13g2_inv_1
+xload_fb2 nc_fb2 fb vdd 0 sg13g2_inv_1
 
-xpfd ref fb up upb dn dnb vdd 0 pfd
+xpfd ref fb hold up upb dn dnb vdd 0 pfd
 * lockdet inputs
 xload_up nc_up up vdd 0 sg13g2_inv_1
 xload_dn nc_dn dn vdd 0 sg13g2_inv_1
 
-xcp up upb dn dnb code3 code2 code1 code0 hold preset vmid iref vctrl vdd 0 cp
+xcp up upb dn dnb code3 code2 code1 code0 preset vmid iref vctrl vdd 0 cp
 xlpf vctrl 0 lpf
+"""
+
+PFD_DECK = """detector and pump transient
+{common}
+{loop}
 .ic v(vctrl)={window_mid} v(xlpf.vz)={window_mid}
 
 .options method=trap
@@ -88,6 +114,22 @@ xlpf vctrl 0 lpf
 .control
 run
 wrdata pfd.dat v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(vctrl)
+.endc
+.end
+"""
+
+# The filter stays on vctrl, but the source holds it, so it draws no current once the
+# operating point has charged it.
+HELD_DECK = """{title}
+{common}
+{loop}
+vctrl vctrl 0 {vctrl}
+
+.options method=trap
+.tran {step} {stop} 0 {step}
+.control
+run
+wrdata {name}.dat {vectors}
 .endc
 .end
 """
@@ -104,7 +146,7 @@ xinv_dn dn logic_dn vdd 0 sg13g2_inv_1
 vlogic_dnb logic_dnb 0 0
 xinv_dnb dnb logic_dnb vdd 0 sg13g2_inv_1
 
-xcp up upb dn dnb code3 code2 code1 code0 hold preset vmid iref vctrl vdd 0 cp
+xcp up upb dn dnb code3 code2 code1 code0 preset vmid iref vctrl vdd 0 cp
 xlpf vctrl 0 lpf
 .ic v(vctrl)={preset_from} v(xlpf.vz)={preset_from}
 
@@ -116,6 +158,12 @@ wrdata preset.dat v(vctrl) v(vmid) v(xlpf.vz) v(preset)
 .endc
 .end
 """
+
+
+def window_points(vdd):
+    """Bottom, middle and top of the control window."""
+    top = round(vdd - WINDOW_HEADROOM, 4)
+    return WINDOW_LOW, round((WINDOW_LOW + top) / 2, 4), top
 
 
 def control_lines(levels, vdd):
@@ -131,9 +179,15 @@ def control_lines(levels, vdd):
     return "\n".join(lines)
 
 
-def clock_pwl(edges, vdd, invert=False, stop=None):
+def code_levels(code, **others):
+    levels = {f"code{bit}": (code >> bit) & 1 for bit in (3, 2, 1, 0)}
+    levels.update(others)
+    return levels
+
+
+def clock_pwl(edges, vdd, stop=None):
     """Piecewise-linear clock with EDGE-long ramps starting at each rise and fall time."""
-    low, high = (vdd, 0.0) if invert else (0.0, vdd)
+    low, high = 0.0, vdd
     points = [(0.0, low)]
     level = low
     for time, rising in edges:
@@ -154,6 +208,10 @@ def clock_edges(first, offsets):
         edges.append((rise, True))
         edges.append((rise + PERIOD / 2, False))
     return edges
+
+
+def clock_source(offsets, vdd, stop):
+    return f"pwl({clock_pwl(clock_edges(FIRST, offsets), vdd, stop=stop)})"
 
 
 def mismatch_pct(up, down):
@@ -202,6 +260,95 @@ def widths(pulse_list):
     return np.array([fall - rise for rise, fall in pulse_list])
 
 
+def _series(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise waves.WaveformError("time and value must be equal series of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise waves.WaveformError("a time or value is not finite")
+    if np.any(np.diff(time) < 0):
+        raise waves.WaveformError("time runs backwards")
+    return time, value
+
+
+def charge_per_cycle(time, current, start, cycles, period=PERIOD):
+    """Charge of current over `cycles` whole periods from start, divided by the number of cycles."""
+    time, current = _series(time, current)
+    if cycles != int(cycles) or cycles < 1:
+        raise waves.WaveformError(f"{cycles} cycles: need a whole number of one or more")
+    stop = start + cycles * period
+    if start < time[0] or stop > time[-1]:
+        raise waves.WaveformError(f"the record ({time[0]:.4e} to {time[-1]:.4e} s) does not cover "
+                                  f"{start:.4e} to {stop:.4e} s")
+
+    # integrate with the ends interpolated
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    i = np.concatenate([[np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]])
+    return float(np.trapezoid(i, t)) / int(cycles)
+
+
+def zero_crossing(x, y):
+    """Fit a line to y against x; return the x at which it crosses zero, its slope and its value at x = 0."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or np.unique(x).size < 2:
+        raise waves.WaveformError("a line needs two or more points at different x")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise waves.WaveformError("a point of the fit is not finite")
+    slope, intercept = np.polyfit(x, y, 1)
+    span = abs(slope) * np.ptp(x)
+    if not span > 1e-9 * np.max(np.abs(y)):
+        raise waves.WaveformError("the fitted line is flat and crosses zero nowhere")
+    return float(-intercept / slope), float(slope), float(intercept)
+
+
+def release_time(time, current, start, final_span, tolerance=RELEASE_TOLERANCE):
+    """Time from start until current is and stays within tolerance of its mean over the last final_span."""
+    time, current = _series(time, current)
+    end = time[-1]
+    if final_span <= 0 or not time[0] <= start < end - final_span:
+        raise waves.WaveformError(f"start at {start:.4e} s and a final span of {final_span:.4e} s "
+                                  f"do not fit a record ending at {end:.4e} s")
+
+    # final value
+    tail = time >= end - final_span
+    final = float(np.trapezoid(current[tail], time[tail]) / (time[tail][-1] - time[tail][0]))
+    if final == 0.0:
+        raise waves.WaveformError("the final current is zero")
+    excess = np.abs(current - final) - tolerance * abs(final)
+
+    # last excursion outside the band
+    outside = np.nonzero((time >= start) & (excess > 0))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if time[last] >= end - final_span:
+        raise waves.WaveformError(f"the current leaves the {tolerance:.0%} band at {time[last]:.4e} s, "
+                                  "inside the final span")
+    t0, t1 = time[last], time[last + 1]
+    e0, e1 = excess[last], excess[last + 1]
+    return float(t0 + e0 * (t1 - t0) / (e0 - e1) - start)
+
+
+def group_skew(time, ref, fb, level, start, stop):
+    """Mean of fb minus ref rising edge times for the reference edges within [start, stop)."""
+    ref_rises = waves.crossings(time, ref, level, "rise")
+    fb_rises = waves.crossings(time, fb, level, "rise")
+    ref_rises = ref_rises[(ref_rises >= start) & (ref_rises < stop)]
+    if ref_rises.size < 2 or fb_rises.size < 1:
+        raise waves.WaveformError(f"{ref_rises.size} reference and {fb_rises.size} feedback edges "
+                                  f"from {start:.4e} to {stop:.4e} s")
+    try:
+        paired, skew = phase.error_series(ref_rises, fb_rises)
+    except phase.PhaseError as error:
+        raise waves.WaveformError(str(error))
+    if paired.size != ref_rises.size:
+        raise waves.WaveformError(f"{ref_rises.size - paired.size} reference edges have no feedback edge")
+    return float(np.mean(skew))
+
+
 def parse_points(log, count):
     """Values printed after each 'point' marker of the DC deck, in order."""
     values = []
@@ -239,128 +386,235 @@ def check_bias(log):
         raise spice.SimulationError(f"iref is {iref * 1e6:.2f} uA, the bias did not start")
 
 
-def dc_currents(context, window):
-    """Up, down and hold currents into the vctrl source at each code and window point."""
-    vdd = context.vdd
-    levels = {"code3": 0, "code2": 0, "code1": 0, "code0": 0, "hold": 0, "preset": 0,
-              "up": 0, "upb": 1, "dn": 0, "dnb": 1}
-    cases = []
-    for code in CODES:
-        for state in ("up", "dn"):
-            cases += [(code, state, 0, v) for v in window]
-    cases += [(15, state, 1, v) for state in ("up", "dn", "idle") for v in window]
+class Bench:
+    """Decks of one corner, each run in its own folder on one ngspice thread."""
 
-    # alter each kit inverter input and take an operating point
-    steps = []
-    for code, state, hold, vctrl in cases:
-        bits = {f"code{b}": (code >> b) & 1 for b in range(4)}
-        bits.update(hold=hold, up=int(state == "up"), upb=int(state != "up"),
-                    dn=int(state == "dn"), dnb=int(state != "dn"))
-        for name, level in bits.items():
-            steps.append(f"alter vlogic_{name} dc = {0.0 if level else vdd}")
-        steps.append(f"alter vctrl dc = {vctrl:.4f}")
-        steps.append("op")
-        steps.append("echo point")
-        steps.append("print i(vctrl)")
-    deck = DC_DECK.format(common=COMMON.format(includes=context.include_lines(),
-                                               controls=control_lines(levels, vdd)),
-                          window_low=window[0], steps="\n".join(steps))
-    log = spice.run(deck, context.folder, "dc", timeout=600)
-    check_bias(log)
+    def __init__(self, context):
+        self.context = context
+        self.vdd = context.vdd
+        self.window = window_points(context.vdd)
+        self.decks = {}
+        self.vectors = {}
+        self.dc_cases = []
 
-    # up current flows into the vctrl source, down current out of it
-    values = dict(zip(cases, parse_points(log, len(cases))))
-    up = {(c, v): values[(c, "up", 0, v)] for c in CODES for v in window}
-    down = {(c, v): -values[(c, "dn", 0, v)] for c in CODES for v in window}
-    leak = [values[(15, s, 1, v)] for s in ("up", "dn", "idle") for v in window]
-    return up, down, leak
+    def common(self, levels):
+        return COMMON.format(includes=self.context.include_lines(), controls=control_lines(levels, self.vdd))
 
+    def loop(self, ref_offsets, fb_offsets, stop):
+        """Detector, pump and filter on two clocks; None for a clock that stays low."""
+        sources = [clock_source(offsets, self.vdd, stop) if offsets is not None else "0"
+                   for offsets in (ref_offsets, fb_offsets)]
+        return LOOP.format(ref_source=sources[0], fb_source=sources[1])
 
-def detector_run(context):
-    """ref and fb aligned, then ref leading, then fb leading, with the pump and filter attached."""
-    vdd = context.vdd
-    third = CYCLES // 3
-    ref_offsets = [0.0] * CYCLES
-    fb_offsets = [0.0] * third + [OFFSET] * third + [-OFFSET] * third
-    first = 2e-9
-    stop = first + CYCLES * PERIOD
-    levels = {"code3": 1, "code2": 0, "code1": 0, "code0": 0, "hold": 0, "preset": 0}
-    deck = PFD_DECK.format(
-        common=COMMON.format(includes=context.include_lines(), controls=control_lines(levels, vdd)),
-        ref_pwl=clock_pwl(clock_edges(first, ref_offsets), vdd, stop=stop),
-        fb_pwl=clock_pwl(clock_edges(first, fb_offsets), vdd, invert=True, stop=stop),
-        window_mid=WINDOW_MID, stop=stop)
-    spice.run(deck, context.folder, "pfd", timeout=900)
-    data = waves.read_wrdata(context.folder / "pfd.dat",
-                             ["ref", "fb", "up", "upb", "dn", "dnb", "vctrl"])
-    time = data["time"]
-    half = vdd / 2
+    def add_held(self, name, title, levels, ref_offsets, fb_offsets, vctrl, stop, step, vectors):
+        """A transient with vctrl held by a source."""
+        self.decks[name] = HELD_DECK.format(
+            title=title, common=self.common(levels), loop=self.loop(ref_offsets, fb_offsets, stop),
+            vctrl=f"{vctrl:.4f}", stop=f"{stop:.6e}", step=step, name=name,
+            vectors=" ".join(f"v({v})" if v != "ivctrl" else "i(vctrl)" for v in vectors))
+        self.vectors[name] = vectors
 
-    # split the run into the three phase settings, skipping the first cycles of each
-    results = {}
-    for index, name in enumerate(("aligned", "ref_leads", "fb_leads")):
-        start = first + (index * third + SKIP) * PERIOD - PERIOD / 2
-        stop_window = first + (index + 1) * third * PERIOD - PERIOD / 2
-        up = pulses(time, data["up"], half, start, stop_window)
-        down = pulses(time, data["dn"], half, start, stop_window)
-        results[name] = (up, down)
+    def add_dc(self):
+        """Up and down currents into the vctrl source at each code and window point."""
+        levels = code_levels(0, preset=0, up=0, upb=1, dn=0, dnb=1)
+        self.dc_cases = [(code, state, v) for code in CODES for state in ("up", "dn") for v in self.window]
 
-    # complements: each upb fall against the up rise nearest to it
-    skews = []
-    for true, complement in (("up", "upb"), ("dn", "dnb")):
-        rises = waves.crossings(time, data[true], half, "rise")
-        falls = waves.crossings(time, data[complement], half, "fall")
-        if rises.size == 0 or falls.size == 0:
-            raise waves.WaveformError(f"{true} or {complement} never switched")
-        for rise in rises:
-            skews.append(falls[np.argmin(np.abs(falls - rise))] - rise)
-    return results, np.array(skews)
+        # alter each kit inverter input and take an operating point
+        steps = []
+        for code, state, vctrl in self.dc_cases:
+            bits = code_levels(code, up=int(state == "up"), upb=int(state != "up"),
+                               dn=int(state == "dn"), dnb=int(state != "dn"))
+            for name, level in bits.items():
+                steps.append(f"alter vlogic_{name} dc = {0.0 if level else self.vdd}")
+            steps.append(f"alter vctrl dc = {vctrl:.4f}")
+            steps.append("op")
+            steps.append("echo point")
+            steps.append("print i(vctrl)")
+        self.decks["dc"] = DC_DECK.format(common=self.common(levels), window_low=self.window[0],
+                                          steps="\n".join(steps))
 
+    def add_detector(self):
+        """ref and fb aligned, then ref leading, then fb leading, with the pump and filter attached."""
+        third = CYCLES // 3
+        fb_offsets = [0.0] * third + [OFFSET] * third + [-OFFSET] * third
+        stop = FIRST + CYCLES * PERIOD
+        self.decks["pfd"] = PFD_DECK.format(
+            common=self.common(code_levels(8, hold=0, preset=0)),
+            loop=self.loop([0.0] * CYCLES, fb_offsets, stop),
+            window_mid=self.window[1], stop=f"{stop:.6e}")
 
-def preset_run(context):
-    vdd = context.vdd
-    stop = PRESET_START + PRESET_TIME
-    levels = {"code3": 1, "code2": 0, "code1": 0, "code0": 0, "hold": 0,
-              "preset": f"0 {vdd} {PRESET_START:.4e} {vdd} {PRESET_START + EDGE:.4e} 0"}
-    controls = control_lines(levels, vdd)
-    deck = PRESET_DECK.format(common=COMMON.format(includes=context.include_lines(), controls=controls),
-                              preset_from=PRESET_FROM, stop=stop)
-    spice.run(deck, context.folder, "preset", timeout=600)
-    data = waves.read_wrdata(context.folder / "preset.dat", ["vctrl", "vmid", "vz", "preset"])
-    if data["time"][-1] < stop * 0.999:
-        raise spice.SimulationError("preset run stopped early")
-    if data["preset"][-1] < vdd / 2:
-        raise spice.SimulationError("preset never rose")
-    error = data["vctrl"] - data["vmid"]
-    early = float(np.interp(PRESET_START + PRESET_EARLY, data["time"], error))
-    return float(error[-1]), early, float(data["vz"][-1] - data["vmid"][-1])
+    def add_preset(self):
+        stop = PRESET_START + PRESET_TIME
+        preset = f"0 {self.vdd} {PRESET_START:.4e} {self.vdd} {PRESET_START + EDGE:.4e} 0"
+        self.decks["preset"] = PRESET_DECK.format(common=self.common(code_levels(8, preset=preset)),
+                                                  preset_from=PRESET_FROM, stop=stop)
+
+    def add_release(self):
+        """Hold falls ahead of a reference edge while fb stays low, so up rises and stays high."""
+        release = FIRST + RELEASE_CYCLES * PERIOD - RELEASE_LEAD
+        stop = release + RELEASE_RUN
+        cycles = int(np.ceil((stop - FIRST) / PERIOD)) + 1
+        hold = f"0 0 {release:.6e} 0 {release + EDGE:.6e} {self.vdd}"
+        self.add_held("release", "release from hold", code_levels(8, hold=hold, preset=0),
+                      [0.0] * cycles, None, self.window[1], stop, "2p", ["hold", "up", "ivctrl"])
+
+    def add_leak(self):
+        """Hold high with both clocks running and ref leading, at each window point."""
+        cycles = LEAK_SKIP + LEAK_CYCLES + 1
+        stop = FIRST + cycles * PERIOD
+        for index, vctrl in enumerate(self.window):
+            self.add_held(f"leak{index}", "pump leakage in hold", code_levels(15, hold=1, preset=0),
+                          [0.0] * cycles, [LEAK_LEAD] * cycles, vctrl, stop, "5p", ["ref", "ivctrl"])
+
+    def add_offset(self):
+        """One run for each skew of fb against ref, at the lock voltage."""
+        if self.context.corner not in LOCK_VCTRL:
+            raise spice.SimulationError(f"no lock voltage for corner {self.context.corner}")
+        cycles = OFFSET_SKIP + OFFSET_CYCLES + 1
+        stop = FIRST + cycles * PERIOD
+        for index, skew in enumerate(OFFSET_SKEWS):
+            self.add_held(f"offset{index}", "static offset", code_levels(OFFSET_CODE, hold=0, preset=0),
+                          [0.0] * cycles, [skew] * cycles, LOCK_VCTRL[self.context.corner], stop, "1p",
+                          ["ref", "fb", "up", "dn", "ivctrl"])
+
+    def run(self):
+        """Run every deck, up to WORKERS at a time; return the logs."""
+        def one(name):
+            log = spice.run(self.decks[name], self.context.folder / name, name)
+            print(f"  {name} run done", flush=True)
+            return log
+
+        print(f"  {len(self.decks)} runs: {', '.join(self.decks)}", flush=True)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            futures = {name: pool.submit(one, name) for name in self.decks}
+        return {name: future.result() for name, future in futures.items()}
+
+    def data(self, name, vectors=None):
+        return waves.read_wrdata(self.context.folder / name / f"{name}.dat", vectors or self.vectors[name])
+
+    def dc_currents(self, log):
+        """Up and down currents keyed by (code, vctrl)."""
+        check_bias(log)
+        values = dict(zip(self.dc_cases, parse_points(log, len(self.dc_cases))))
+
+        # up current flows into the vctrl source, down current out of it
+        up = {(c, v): values[(c, "up", v)] for c in CODES for v in self.window}
+        down = {(c, v): -values[(c, "dn", v)] for c in CODES for v in self.window}
+        return up, down
+
+    def detector(self):
+        data = self.data("pfd", ["ref", "fb", "up", "upb", "dn", "dnb", "vctrl"])
+        time = data["time"]
+        half = self.vdd / 2
+        third = CYCLES // 3
+
+        # split the run into the three phase settings, skipping the first cycles of each
+        results = {}
+        for index, name in enumerate(("aligned", "ref_leads", "fb_leads")):
+            start = FIRST + (index * third + SKIP) * PERIOD - PERIOD / 2
+            stop = FIRST + (index + 1) * third * PERIOD - PERIOD / 2
+            up = pulses(time, data["up"], half, start, stop)
+            down = pulses(time, data["dn"], half, start, stop)
+            results[name] = (up, down)
+
+        # complements: each upb fall against the up rise nearest to it
+        skews = []
+        for true, complement in (("up", "upb"), ("dn", "dnb")):
+            rises = waves.crossings(time, data[true], half, "rise")
+            falls = waves.crossings(time, data[complement], half, "fall")
+            if rises.size == 0 or falls.size == 0:
+                raise waves.WaveformError(f"{true} or {complement} never switched")
+            for rise in rises:
+                skews.append(falls[np.argmin(np.abs(falls - rise))] - rise)
+        return results, np.array(skews)
+
+    def preset(self):
+        stop = PRESET_START + PRESET_TIME
+        data = self.data("preset", ["vctrl", "vmid", "vz", "preset"])
+        if data["time"][-1] < stop * 0.999:
+            raise spice.SimulationError("preset run stopped early")
+        if data["preset"][-1] < self.vdd / 2:
+            raise spice.SimulationError("preset never rose")
+        error = data["vctrl"] - data["vmid"]
+        early = float(np.interp(PRESET_START + PRESET_EARLY, data["time"], error))
+        return float(error[-1]), early, float(data["vz"][-1] - data["vmid"][-1])
+
+    def release(self):
+        """Time from hold falling at the detector to the up current within its band, and to up rising."""
+        data = self.data("release")
+        time = data["time"]
+        half = self.vdd / 2
+        falls = waves.crossings(time, data["hold"], half, "fall")
+        if falls.size != 1:
+            raise waves.WaveformError(f"hold fell {falls.size} times, once expected")
+        rises = waves.crossings(time, data["up"], half, "rise")
+        rises = rises[rises > falls[0]]
+        if rises.size == 0:
+            raise waves.WaveformError("up never rose after the release")
+        if data["up"][-1] < half:
+            raise waves.WaveformError("up fell again with no feedback edge")
+        final = np.mean(data["ivctrl"][time >= time[-1] - RELEASE_FINAL])
+        if final <= 0:
+            raise waves.WaveformError(f"the current into vctrl after the release is {final * 1e6:.2f} uA")
+        settled = release_time(time, data["ivctrl"], falls[0], RELEASE_FINAL)
+        return settled, rises[0] - falls[0], final
+
+    def leak(self):
+        """Average current into the vctrl source over whole reference cycles, at each window point."""
+        result = []
+        for index in range(len(self.window)):
+            data = self.data(f"leak{index}")
+            start = FIRST + LEAK_SKIP * PERIOD - PERIOD / 2
+            charge = charge_per_cycle(data["time"], data["ivctrl"], start, LEAK_CYCLES)
+            result.append(charge / PERIOD)
+        return result
+
+    def offset(self):
+        """Charge per cycle at each skew measured at the detector inputs."""
+        skews, charges = [], []
+        for index in range(len(OFFSET_SKEWS)):
+            data = self.data(f"offset{index}")
+            start = FIRST + OFFSET_SKIP * PERIOD - PERIOD / 2
+            stop = start + OFFSET_CYCLES * PERIOD
+            skews.append(group_skew(data["time"], data["ref"], data["fb"], self.vdd / 2, start, stop))
+            charges.append(charge_per_cycle(data["time"], data["ivctrl"], start, OFFSET_CYCLES))
+        return np.array(skews), np.array(charges)
 
 
 def main():
     context = spice.context()
     vdd = context.vdd
-    window = (WINDOW_LOW, WINDOW_MID, round(vdd - WINDOW_HEADROOM, 4))
-    print(f"cp bench at {context.corner}, vdd {vdd} V, {context.temp} C", flush=True)
+    bench = Bench(context)
+    window = bench.window
+    print(f"cp bench at {context.corner}, vdd {vdd} V, {context.temp} C, "
+          f"window {', '.join(f'{v} V' for v in window)}", flush=True)
+
+    # decks
+    bench.add_dc()
+    bench.add_detector()
+    bench.add_preset()
+    bench.add_release()
+    bench.add_leak()
+    bench.add_offset()
+    logs = bench.run()
 
     # pump currents from operating points
-    print("  operating points: codes 1, 8, 15, window " + ", ".join(f"{v} V" for v in window), flush=True)
-    up, down, leak = dc_currents(context, window)
+    up, down = bench.dc_currents(logs["dc"])
     worst = 0.0
     for code in CODES:
         ups = [up[(code, v)] for v in window]
         downs = [down[(code, v)] for v in window]
-        errors = mismatch_pct(ups, downs)
         print(f"  code {code:2d}: up " + " ".join(f"{i * 1e6:7.3f}" for i in ups)
-              + " uA, down " + " ".join(f"{i * 1e6:7.3f}" for i in downs)
-              + " uA, mismatch " + " ".join(f"{e:+.2f}" for e in errors) + " %", flush=True)
+              + " uA, down " + " ".join(f"{i * 1e6:7.3f}" for i in downs) + " uA", flush=True)
+        errors = mismatch_pct(ups, downs)
+        print("           mismatch " + " ".join(f"{e:+.2f}" for e in errors) + " %", flush=True)
         worst = worst_magnitude([worst, worst_magnitude(errors)])
     nearest = min(CODES, key=lambda c: abs(5.0 * c - TARGET_UA))
-    up_nominal = up[(nearest, WINDOW_MID)] * 1e6
-    down_nominal = down[(nearest, WINDOW_MID)] * 1e6
+    up_nominal = up[(nearest, window[1])] * 1e6
+    down_nominal = down[(nearest, window[1])] * 1e6
 
     # detector reset pulse and sign
-    print("  detector transient", flush=True)
-    results, skews = detector_run(context)
+    results, skews = bench.detector()
     reset = overlaps(*results["aligned"])
     lead_up = widths(results["ref_leads"][0]) - widths(results["ref_leads"][1])
     lead_down = widths(results["fb_leads"][1]) - widths(results["fb_leads"][0])
@@ -370,17 +624,38 @@ def main():
     print(f"  fb leads by {OFFSET * 1e12:.0f} ps: dn minus up width {np.mean(lead_down) * 1e12:.1f} ps", flush=True)
 
     # preset onto the filter
-    print(f"  preset for {PRESET_TIME * 1e9:.0f} ns from vctrl = {PRESET_FROM} V", flush=True)
-    preset_error, preset_early, vz_error = preset_run(context)
-    print(f"  vctrl - vmid after {PRESET_EARLY * 1e9:.0f} ns: {preset_early * 1e3:.1f} mV, "
-          f"vz - vmid at the end: {vz_error * 1e3:.1f} mV", flush=True)
+    preset_error, preset_early, vz_error = bench.preset()
+    print(f"  preset from {PRESET_FROM} V: vctrl - vmid after {PRESET_EARLY * 1e9:.0f} ns "
+          f"{preset_early * 1e3:.1f} mV, vz - vmid at {PRESET_TIME * 1e9:.0f} ns {vz_error * 1e3:.1f} mV",
+          flush=True)
+
+    # release from hold
+    release, wait, final = bench.release()
+    print(f"  release at vctrl {window[1]} V: up rises {wait * 1e9:.3f} ns after hold falls, "
+          f"current within {RELEASE_TOLERANCE:.0%} of {final * 1e6:.2f} uA after {release * 1e9:.3f} ns",
+          flush=True)
+
+    # leakage in hold
+    leak = bench.leak()
+    print("  hold with ref leading: " + ", ".join(f"{i * 1e9:+.3f} nA at {v} V" for i, v in zip(leak, window)),
+          flush=True)
+
+    # static offset
+    offset_skews, charges = bench.offset()
+    for skew, charge in zip(offset_skews, charges):
+        print(f"  skew at the detector {skew * 1e12:+7.2f} ps: {charge * 1e15:+.4f} fC a cycle", flush=True)
+    offset, gain, charge_zero = zero_crossing(offset_skews, charges)
+    if gain <= 0:
+        raise waves.WaveformError(f"charge falls as fb lags more ({gain * 1e6:.2f} uA): the detector's sign is wrong")
+    residual = charges - (gain * offset_skews + charge_zero)
+    print(f"  lock voltage {LOCK_VCTRL[context.corner]} V, code {OFFSET_CODE}, "
+          f"largest residual of the fit {np.max(np.abs(residual)) * 1e15:.4f} fC", flush=True)
 
     print(f"icp_code = {nearest}")
     print(f"icp_up_ua = {up_nominal:.3f}")
     print(f"icp_dn_ua = {down_nominal:.3f}")
     print(f"icp_ratio = {(up_nominal + down_nominal) / 2 / (5.0 * nearest):.4f}")
     print(f"mismatch_pct = {worst:.3f}")
-    print(f"leak_na = {worst_magnitude(leak) * 1e9:.3f}")
     print(f"reset_ps = {np.mean(reset) * 1e12:.1f}")
     print(f"reset_min_ps = {reset.min() * 1e12:.1f}")
     print(f"reset_max_ps = {reset.max() * 1e12:.1f}")
@@ -389,6 +664,11 @@ def main():
     print(f"complement_skew_ps = {worst_magnitude(skews) * 1e12:.1f}")
     print(f"preset_mv = {preset_error * 1e3:.2f}")
     print(f"preset_early_mv = {preset_early * 1e3:.2f}")
+    print(f"release_ns = {release * 1e9:.3f}")
+    print(f"hold_leak_na = {abs(worst_magnitude(leak)) * 1e9:.3f}")
+    print(f"offset_ps = {offset * 1e12:.2f}")
+    print(f"charge_fc = {charge_zero * 1e15:.4f}")
+    print(f"offset_gain_ua = {gain * 1e6:.2f}")
 
 
 if __name__ == "__main__":

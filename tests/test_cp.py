@@ -77,12 +77,158 @@ def test_parse_points_rejects_missing_or_garbled():
 def test_clock_pwl_levels_and_order():
     edges = cp.clock_edges(1e-9, [0.0, 100e-12])
     assert [round(t * 1e12) for t, _ in edges] == [1000, 3500, 6100, 8600]
-    text = cp.clock_pwl(edges, 1.2, invert=True, stop=12e-9)
+    text = cp.clock_pwl(edges, 1.2, stop=12e-9)
     values = np.array(text.split(), dtype=float).reshape(-1, 2)
     assert np.all(np.diff(values[:, 0]) > 0)
-    assert values[0, 1] == 1.2 and values[2, 1] == 0.0
+    assert values[0, 1] == 0.0 and values[2, 1] == 1.2
 
 
 def test_parse_points_rejects_nan():
     with pytest.raises(spice.SimulationError):
         cp.parse_points("point\ni(vctrl) = nan\n", 1)
+
+
+def pump_current(time, base, height, width, first=1e-9):
+    """base plus a pulse of height and width at first + k * PERIOD."""
+    phase_in_cycle = np.mod(time - first, cp.PERIOD)
+    return base + np.where((time >= first) & (phase_in_cycle < width), height, 0.0)
+
+
+def test_charge_per_cycle_known_pulses():
+    print("10 uA steady plus 40 uA for 200 ps a cycle: 58 fC a cycle")
+    time = np.linspace(0, 40e-9, 400001)
+    current = pump_current(time, 10e-6, 40e-6, 200e-12)
+    start = 1e-9 + 2.3e-9
+    assert cp.charge_per_cycle(time, current, start, 4) == pytest.approx(58e-15, rel=2e-3)
+    assert cp.charge_per_cycle(time, -current, start, 4) == pytest.approx(-58e-15, rel=2e-3)
+    assert cp.charge_per_cycle(time, current, start, 1) == pytest.approx(58e-15, rel=2e-3)
+
+
+def test_charge_per_cycle_interpolates_window_ends():
+    print("a ramp on a coarse grid, window ends between points")
+    time = np.linspace(0, 20e-9, 11)
+    current = time * 1e3
+    charge = cp.charge_per_cycle(time, current, 1e-9, 2, period=5e-9)
+    assert charge == pytest.approx(0.5 * 1e3 * (11e-9 ** 2 - 1e-9 ** 2) / 2, rel=1e-9)
+
+
+def test_charge_per_cycle_rejects_bad_input():
+    time = np.linspace(0, 20e-9, 2001)
+    current = np.full_like(time, 1e-6)
+    with pytest.raises(waves.WaveformError):
+        cp.charge_per_cycle(time, current, 1e-9, 4)
+    with pytest.raises(waves.WaveformError):
+        cp.charge_per_cycle(time, current, -1e-9, 1)
+    with pytest.raises(waves.WaveformError):
+        cp.charge_per_cycle(time, current, 1e-9, 0)
+    with pytest.raises(waves.WaveformError):
+        cp.charge_per_cycle(time, current, 1e-9, 1.5)
+    with pytest.raises(waves.WaveformError):
+        cp.charge_per_cycle(time, current[:-1], 1e-9, 1)
+    garbled = current.copy()
+    garbled[500] = np.nan
+    with pytest.raises(waves.WaveformError):
+        cp.charge_per_cycle(time, garbled, 1e-9, 1)
+
+
+def test_zero_crossing_of_a_known_line():
+    print("charge = 40 uA * (skew - 4.7 ps), in both orders and with the sign swapped")
+    skew = np.array([-30e-12, 0.0, 30e-12])
+    charge = 40e-6 * (skew - 4.7e-12)
+    for x, y in ((skew, charge), (skew[::-1], charge[::-1])):
+        offset, slope, at_zero = cp.zero_crossing(x, y)
+        assert offset == pytest.approx(4.7e-12, rel=1e-6)
+        assert slope == pytest.approx(40e-6, rel=1e-6)
+        assert at_zero == pytest.approx(-0.188e-15, rel=1e-6)
+    offset, slope, at_zero = cp.zero_crossing(skew, -charge)
+    assert offset == pytest.approx(4.7e-12, rel=1e-6)
+    assert slope == pytest.approx(-40e-6, rel=1e-6)
+    assert cp.zero_crossing(skew, 40e-6 * (skew + 4.7e-12))[0] == pytest.approx(-4.7e-12, rel=1e-6)
+
+
+def test_zero_crossing_rejects_bad_points():
+    with pytest.raises(waves.WaveformError):
+        cp.zero_crossing([1e-12], [1e-16])
+    with pytest.raises(waves.WaveformError):
+        cp.zero_crossing([1e-12, 1e-12], [1e-16, 2e-16])
+    with pytest.raises(waves.WaveformError):
+        cp.zero_crossing([-30e-12, 0.0, 30e-12], [1e-16, 1e-16, 1e-16])
+    with pytest.raises(waves.WaveformError):
+        cp.zero_crossing([-30e-12, 0.0, 30e-12], [0.0, 0.0, 0.0])
+    with pytest.raises(waves.WaveformError):
+        cp.zero_crossing([-30e-12, 0.0, 30e-12], [1e-16, np.nan, 2e-16])
+    with pytest.raises(waves.WaveformError):
+        cp.zero_crossing([-30e-12, 0.0], [1e-16, 2e-16, 3e-16])
+
+
+def exponential_release(time, current, start, tau):
+    return np.where(time > start, current * (1 - np.exp(-(time - start) / tau)), 0.0)
+
+
+def test_release_time_of_an_exponential():
+    print("40 uA rising with 1 ns from 2 ns, measured from 1.5 ns: 0.5 + ln 20 ns")
+    time = np.linspace(0, 30e-9, 30001)
+    expected = 0.5e-9 + 1e-9 * np.log(20)
+    for sign in (1, -1):
+        current = exponential_release(time, sign * 40e-6, 2e-9, 1e-9)
+        assert cp.release_time(time, current, 1.5e-9, 5e-9) == pytest.approx(expected, abs=2e-12)
+    current = exponential_release(time, 40e-6, 2e-9, 2e-9)
+    assert cp.release_time(time, current, 1.5e-9, 5e-9) == pytest.approx(0.5e-9 + 2e-9 * np.log(20), abs=2e-12)
+
+
+def test_release_time_counts_a_late_excursion():
+    print("settled at 3 ns, a spike at 12 ns: settled only after the spike")
+    time = np.linspace(0, 30e-9, 30001)
+    current = exponential_release(time, 40e-6, 2e-9, 0.3e-9)
+    current[(time >= 12e-9) & (time < 12.2e-9)] = 60e-6
+    assert cp.release_time(time, current, 1e-9, 5e-9) == pytest.approx(11.2e-9, abs=2e-12)
+
+
+def test_release_time_rejects_bad_records():
+    time = np.linspace(0, 30e-9, 3001)
+    with pytest.raises(waves.WaveformError):
+        cp.release_time(time, np.zeros_like(time), 1e-9, 5e-9)
+    with pytest.raises(waves.WaveformError):
+        cp.release_time(time, time * 1e3, 1e-9, 5e-9)
+    current = exponential_release(time, 40e-6, 2e-9, 1e-9)
+    with pytest.raises(waves.WaveformError):
+        cp.release_time(time, current, 26e-9, 5e-9)
+    with pytest.raises(waves.WaveformError):
+        cp.release_time(time, current, 1e-9, 0.0)
+    with pytest.raises(waves.WaveformError):
+        cp.release_time(time[:-1], current, 1e-9, 5e-9)
+    current[2000] = np.nan
+    with pytest.raises(waves.WaveformError):
+        cp.release_time(time, current, 1e-9, 5e-9)
+
+
+def clock(time, first, period=5e-9):
+    return np.where((time >= first) & (np.mod(time - first, period) < period / 2), 1.2, 0.0)
+
+
+def test_group_skew_sign_and_size():
+    print("fb 20 ps after ref, then 20 ps before it")
+    time = np.linspace(0, 40e-9, 400001)
+    ref = clock(time, 2e-9)
+    assert cp.group_skew(time, ref, clock(time, 2.02e-9), 0.6, 6e-9, 30e-9) == pytest.approx(20e-12, abs=0.2e-12)
+    assert cp.group_skew(time, ref, clock(time, 1.98e-9), 0.6, 6e-9, 30e-9) == pytest.approx(-20e-12, abs=0.2e-12)
+
+
+def test_group_skew_needs_every_feedback_edge():
+    time = np.linspace(0, 40e-9, 40001)
+    ref = clock(time, 2e-9)
+    fb = clock(time, 2e-9)
+    fb[(time > 16e-9) & (time < 20e-9)] = 0.0
+    with pytest.raises(waves.WaveformError):
+        cp.group_skew(time, ref, fb, 0.6, 6e-9, 30e-9)
+    with pytest.raises(waves.WaveformError):
+        cp.group_skew(time, ref, np.zeros_like(time), 0.6, 6e-9, 30e-9)
+
+
+def test_lock_voltage_within_each_window():
+    for corner, settings in spice.CORNERS.items():
+        low, middle, top = cp.window_points(settings["vdd"])
+        print(f"{corner}: window {low} to {top} V, lock voltage {cp.LOCK_VCTRL[corner]} V")
+        assert low < middle < top
+        assert low <= cp.LOCK_VCTRL[corner] <= top
+    assert cp.window_points(1.2) == (0.25, 0.575, 0.9)

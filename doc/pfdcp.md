@@ -8,42 +8,60 @@ Two inverters (4 transistors) square the 200 MHz reference. The first (1u/2u) ke
 
 ## pfd
 
-The detector is a precharged (dynamic) design, one half for ref and up and one for fb and dn. In each half an armed node `a` is precharged while the clock is low. The rising clock edge then discharges the dynamic node `b` through two series NMOS, and `up` (or `dn`) rises. A reset inverter on each side drives a two-NMOS stack on both armed nodes, so once both sides have fired the armed nodes fall and `b` is restored. The armed node stays low until its clock falls, so a clock that is still high cannot set the output again.
+| Port | Direction | Function |
+|---|---|---|
+| ref, fb | input | reference and feedback clocks, compared on their rising edges |
+| hold | input | active high, parks the detector in reset |
+| up, upb | output | up pulse and its complement |
+| dn, dnb | output | down pulse and its complement |
+| vdd, vss | supply | |
 
-The reset pulse must stay between 80 and 150 ps at every corner. A loop of gates alone moves from 0.72 to 1.42 of its typical delay over the corners, which is wider than that range allows. `b` is therefore restored through a 1.8 kΩ rppd (0.5 µm × 3.2 µm) from a wide PMOS, so that a good part of the pulse is an RC delay that moves by about 10% only.
+The detector is a precharged (dynamic) design, one half for ref and up and one for fb and dn. In each half an armed node `a` is precharged while the clock is low. The rising clock edge then discharges the dynamic node `b` through two series NMOS, and `up` (or `dn`) rises. An inverter on `b` drives node `x`, which blocks the precharge while its half has fired. The armed node stays low until its clock falls, so a clock that is still high cannot set the output again.
 
-The first output stage on `b` is 3u/3u. Its equal widths put its threshold low, so it trips early on the slow restore of `b`, and with the rppd it sets the pulse length. It drives a 3u/6u inverter whose output is the complement (`upb`, `dnb`), and a 2u/4u inverter after that gives the true output. The complement therefore switches one stage ahead of the true output, 22 to 45 ps earlier over the corners.
+Each half's `x` also passes through two small inverters (0.5u/1u) to `xd`. The two `xd` nodes drive a two-NMOS reset stack on each armed node, so once both halves have fired, and after the delay of those inverters, the armed nodes fall. `b` is then restored from a 4u PMOS through a one-square rppd (0.5 µm × 0.5 µm).
 
-An earlier version took the complement through a pass gate that stood in for one inverter delay. Without it, the output chain's rise and fall delays differ by about 20 ps more at typical, all of it gate delay. With the old first stage (2u/4u) and 1.3 kΩ, the pulse grew to 175 ps at the slow corner, and resizing the stages alone kept the slow-to-fast ratio near 1.75, which left about 4 ps of margin at each end. The longer rppd and the 3u/3u first stage bring the ratio back to 1.68.
+An inverter (2u/4u) on `b` feeds the output splitter. One branch is a transmission gate (0.5u/1u) that is always on, the other an inverter (1u/2u), and each drives a 3u/6u output inverter, which gives `upb` and `up`. Both outputs are therefore two stages from `b`, and the pass gate stands in for the inverter's delay. The complement switches after the true output, by at most 19 ps at typ (21 ps slow, 13 ps fast).
 
-The cell has 30 transistors and two rppd.
+Hold (active high) parks the detector in reset. A PMOS in series with each precharge path opens and an NMOS holds each armed node low, so `b` stays restored and up and dn stay low whatever the clocks do. Both pump currents then flow into the pump's dump node, and vctrl sees only the off leakage of the output switches. When hold falls, each armed node precharges as soon as its clock is low, and the next rising edge sets the output. No bias node has to recharge, so the pump gives its full current from that first edge.
+
+The reset pulse must stay between 80 and 150 ps at every corner. It is 198 ps at typ, 280 ps at slow and 141 ps at fast, so it misses that range at typ and slow. Its slow-to-fast ratio of 1.98 is close to the 1.96 that doc/failures.md gives for a loop of gates alone, since the one-square rppd adds little RC delay to the restore of `b`.
+
+The cell has 50 transistors and two rppd.
 
 ## cp
 
-The pump takes its unit current from the 20 µA that the bias block sources into the iref pin. There, four self-cascoded units form the diode. The pump has 5 µA units, binary weighted by code0 to code3 (5 to 75 µA). Since iref is vmid across an rppd of the filter's unit, Icp·R moves only with vdd.
+| Port | Direction | Function |
+|---|---|---|
+| up, upb, dn, dnb | input | steering from the pfd |
+| code3 to code0 | input | pump current, 5 µA a step (5 to 75 µA) |
+| preset | input | active high, drives vctrl to vmid |
+| vmid | input | mid-supply reference from the bias block |
+| iref | bidirectional | 20 µA unit reference sourced by the bias block into the pump's diode |
+| vctrl | bidirectional | pump output onto the loop filter |
+| vdd, vss | supply | |
 
-Two NMOS arrays of these units carry the same code. The dn array sinks the down current from the steering node `tdn`. The up array feeds the diode of a 1:1 PMOS mirror, whose output is the up current. The PMOS side therefore needs no code switches and no inverted code bits. Each array has one code switch per bit at the foot of its lower halves and one wide upper half shared by all bits. Both arrays move alike with the code, so the sharing changes the gain per code a little but not the up/down balance.
+The pump takes its unit current from the 20 µA that the bias block sources into the iref pin. There, four self-cascoded units form the diode. The pump has 5 µA units, binary weighted by code0 to code3. Since iref is vmid across an rppd of the filter's unit, Icp·R moves only with vdd.
+
+Two NMOS arrays of these units carry the same code. Their gates connect straight to iref, so both currents flow at all times and the pump has no hold input. The dn array sinks the down current from the steering node `tdn`. The up array feeds the diode of a 1:1 PMOS mirror, whose output `tup` gives the up current. The PMOS side therefore needs no code switches and no inverted code bits. Each array has its own code switch per bit at the foot of its lower halves and one wide upper half shared by all bits.
 
 | Part | Size | Reason |
 |---|---|---|
 | NMOS unit, lower half | 3u/2u per unit | in weak inversion at typ, the iref pin sits near 0.37 V |
 | NMOS upper half | 24u/0.5u × 4 (diode), × 15 (each array) | one device per array, shared by the bits |
-| code switches | 8u per unit, one per array | under 1 mV of drop, so the iref diode needs no copy of them |
-| foot switch | 2u × 64 | under 1 mV at 150 µA, opens in hold |
-| up mirror | PMOS 10u/3u × 15, diode 10.09u/3u × 15 | 3u long for output resistance in weak inversion; the diode is 0.9% wider, see below |
-| steering switches | NMOS 8u, PMOS 8u | 75 µA with 15 to 20 mV of drop |
-| dump amplifier | NMOS pair 10u/0.5u and PMOS pair 20u/0.5u, 100 µA tails | complementary inputs follow vctrl from 0.25 V to vdd − 0.30 V |
+| code switches | 8u/0.13u per unit, one set per array | under 1 mV of drop, so the iref diode needs no copy of them |
+| up mirror | PMOS 1.2u/0.36u × 15, diode and output alike | 13 µm² of gate on the mirror node |
+| steering switches | NMOS 8u/0.13u, PMOS 8u/0.13u | one pair for each polarity |
+| dump amplifier | NMOS pair 10u/0.5u, PMOS pair 20u/0.5u | complementary inputs follow vctrl from 0.25 V to vdd − 0.30 V |
+| amplifier tails | NMOS 3u/2u × 20 on iref, PMOS 8u/2u × 20 on a diode fed by NMOS 3u/2u × 4 | 100 µA each |
 | dump capacitor | cap_cmim 25u × 25u, 0.94 pF | holds the dump node within 8 mV through a 75 µA pulse of 100 ps |
 
-The up array's drain is the mirror diode, about 0.8 V, while the dn array's drain follows vctrl. That gives the up current a systematic excess of 1.2 to 1.8% at code 1 in mid-window. Making the mirror diode 0.9% wider than its output cancels about half of it.
+Each array has its own code switches. With one switch shared by both arrays, an idle bit's two lower halves joined the arrays' middle nodes through its floating source, and current passed from one array to the other.
 
-Each array has its own code switches. With one switch shared by both arrays, an idle bit's two lower halves joined the arrays' middle nodes through its floating source, and current passed from one array to the other. At the slow corner that moved the code 1 current by 5% or more.
+Each polarity is steered by two switches. When up is low the up current flows into the dump node, and when dn is low the dn current is drawn from it. The dump amplifier is a single-stage OTA with an NMOS and a PMOS input pair in parallel, connected as a unity-gain buffer, which holds the dump node near vctrl. The current sources therefore see about the same drain voltage whichever way they are steered. When the dump node carries the code 8 down current alone at typ, the amplifier holds it 50 mV below vctrl at 0.25 V and 150 mV below at 0.9 V.
 
-Each polarity is steered by two switches. When up is low the up current flows into the dump node, and when dn is low the dn current is drawn from it. The dump amplifier is a single-stage OTA with an NMOS and a PMOS input pair in parallel, connected as a unity-gain buffer, which holds the dump node at vctrl. The current sources therefore see the same drain voltage whichever way they are steered, and no charge is shared at switching. The amplifier's tails run from iref directly, so the amplifier stays on in hold.
+Preset (active high) switches the amplifier input from vctrl to vmid and closes a single NMOS from the dump node onto vctrl, which drives the filter to vmid. A single NMOS also passes vmid, which lies below vdd/2 at every corner. The vctrl input keeps a transmission gate, because it must follow vctrl across the whole window.
 
-Hold (active high) pulls the gates of both arrays to ground and opens the foot switch below all the code switches. Either step alone leaves 100 to 380 nA at 125 °C. Preset (active high) switches the amplifier input from vctrl to vmid and closes a single NMOS from the dump node onto vctrl, which drives the filter to vmid. A single NMOS also passes vmid, which lies below vdd/2 at every corner. The vctrl input keeps a transmission gate, because it must follow vctrl across the whole window.
-
-The cell has 49 transistor instances (262 with multipliers) and one cap_cmim. The previous version had 81, with PMOS units and code switches per bit and a gate per bit for hold.
+The cell has 44 transistor instances (194 with multipliers) and one cap_cmim.
 
 ## lpf
 
@@ -57,30 +75,50 @@ R is 11.0 kΩ at typical (9.8 kΩ fast, 12.3 kΩ slow). The zero at 1/(2πRC1) i
 
 ## Measured figures
 
-The cp bench was simulated on the schematics (netlists from `make netlist`) through `signoff sim` at each corner. It took about 3 minutes a corner on one core. Currents are operating points with vctrl held by a bench source and every control bit driven by a kit inverter. The mismatch is the worst over codes 1, 8 and 15 at vctrl = 0.25 V, 0.55 V and vdd − 0.30 V. The reset pulse is the overlap of up and dn when ref and fb arrive together, and the leakage is the worst vctrl current with hold high at code 15.
+Every figure in this section comes from the cp bench (benches/cp.py) on the schematics of refbuf, pfd, cp, lpf and bias, one `signoff sim signoff/boltmodepll.toml cp --corner CORNER` run at each of typ, slow and fast. The detector, pump, filter and bias are transistors throughout, and every control bit comes from a kit inverter. A run makes ten ngspice decks and runs up to three at a time, each on one thread. The ten runs of a corner add up to 9 to 11 minutes, and with three at a time a corner takes about 4 minutes.
+
+The bench measures the following.
+
+- Pump currents are operating points with vctrl held by a bench source, at codes 1, 8 and 15 and at the bottom, middle and top of the control window (0.25 V, the middle, vdd − 0.30 V). The middle is 0.575 V at typ, 0.545 V at slow and 0.605 V at fast. The mismatch is the worst over those nine points.
+- The detector runs with ref and fb through identical paths (50 Ω, a refbuf and two kit inverters of load each), first aligned, then with ref leading by 300 ps, then with fb leading by 300 ps, on the pump and a floating filter. The reset pulse is the overlap of up and dn when the inputs are aligned.
+- For release_ns, hold falls through its kit inverter 1 ns before a reference edge, with fb held low and vctrl held at the middle of the window. up rises at that edge and stays high. The figure is the time from hold's 50% crossing at the pfd pin until the current into the vctrl source stays within 5% of its mean over the last 5 ns of a 30 ns run. A release at another phase of the reference waits up to one more period for its edge.
+- For hold_leak_na, hold is high at code 15 while both clocks run with ref leading by 300 ps. The current into the vctrl source is averaged over six reference cycles at each of the three window points, and the worst magnitude is printed.
+- For offset_ps, ref and fb arrive through the identical paths at code 8 with hold low and vctrl held at the lock voltage. Each of three runs holds fb at one skew against ref (−30, 0 and +30 ps at the sources), skips three cycles and integrates the vctrl current over the next five whole reference periods. A line fitted to the charge per cycle against the skew measured at the pfd inputs gives offset_ps (the fb-minus-ref skew of zero charge, positive when fb lags), charge_fc (the charge per cycle at zero skew, positive into vctrl) and offset_gain_ua (the slope). Steps are 1 ps. The lock voltage is 0.67 V at typ, where the lock_tr bench found mode 1 at 6.0 GHz (0.669 V). doc/vco.md gives no 6.0 GHz lock voltage at the slow and fast corners, so those take the middle of the window.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
 | iref from the bias block (µA) | 20.18 | 17.39 | 23.64 |
-| icp_up_ua, code 8, vctrl 0.55 V | 40.58 | 35.13 | 47.21 |
-| icp_dn_ua, code 8, vctrl 0.55 V | 40.64 | 35.25 | 47.03 |
-| mismatch_pct | −2.48 | 3.12 | −2.43 |
-| leak_na | 0.59 | 21.4 | 0.95 |
-| reset_ps | 109.1 | 142.7 | 85.2 |
-| complement_skew_ps | −31.7 | −44.9 | −22.5 |
-| preset_mv, after 1.5 µs of preset from 0.25 V | −4.3 | −6.7 | −2.4 |
-| preset_early_mv, after 160 ns | −25.4 | −31.7 | −19.7 |
+| icp_up_ua, code 8, middle of the window | 41.49 | 35.68 | 49.17 |
+| icp_dn_ua, code 8, middle of the window | 41.03 | 35.47 | 47.93 |
+| mismatch_pct | −6.78 | 6.92 | 8.73 |
+| reset_ps | 197.6 | 279.9 | 141.3 |
+| complement_skew_ps | 18.8 | 21.2 | 12.6 |
+| ref_lead_ps, up minus dn width with ref 300 ps ahead | 300.6 | 300.3 | 300.4 |
+| fb_lead_ps, dn minus up width with fb 300 ps ahead | 303.2 | 303.2 | 303.1 |
+| preset_mv, after 1.5 µs of preset from 0.25 V | −3.66 | −6.19 | −1.47 |
+| preset_early_mv, after 160 ns | −24.7 | −31.1 | −18.8 |
+| release_ns (at most 10 ns) | 1.431 | 1.606 | 1.307 |
+| hold_leak_na (at most 50 nA at slow) | 0.051 | 1.040 | 0.115 |
+| offset_ps | +1.78 | +8.48 | −2.07 |
+| charge_fc | −0.083 | −0.347 | +0.122 |
+| offset_gain_ua | 47.0 | 40.9 | 58.9 |
+| lock voltage for the offset (V) | 0.67 | 0.545 | 0.605 |
 
 The pump current follows iref (vmid / R_ref), so it is lower at the slow corner, where the resistors are 10% high, and higher at the fast corner. The product with the filter's R moves only with vdd.
 
-The worst mismatch is at code 1 and vctrl = 0.25 V at slow (+3.1%), and at code 15 and the top of the window at typ and fast (−2.5%). The leakage at slow is the drain junction leakage of the up mirror output (150 µm of PMOS drain on `tup`) at 125 °C; a head switch in series with the mirror did not change it. The previous version leaked 15 nA there.
+The up current falls toward the top of the window while the down current stays nearly flat. At typ and code 8 it drops by 6% from the middle to the top, where the mirror output works at 0.28 V of source-drain voltage against 0.50 V on its diode. The worst mismatch is therefore at the ends of the window, +6.5 to +8.7% at code 1 and 0.25 V, and −6.5 to −6.8% at code 15 and vdd − 0.30 V.
 
-With ref leading by 300 ps, up is wider than dn by 264 ps at typical, and with fb leading dn is wider by 352 ps. The difference is the skew between the two bench input paths (refbuf against one kit inverter), not the detector.
+With identical input paths, the difference of the up and dn widths follows the input skew to within 3.2 ps either way.
+
+In release_ns, up rises 1.24 ns (typ), 1.34 ns (slow) and 1.17 ns (fast) after hold falls, most of it the wait for the reference edge. The pump current then comes within 5% in 0.14 to 0.27 ns.
+
+The residual of the offset fit is under 0.025 fC at every corner. offset_gain_ua is 14 to 21% above the mean code 8 pump current in the middle of the window at the same corner. The offset depends on the edge rates at the detector inputs, not only on the skew of their 50% crossings. A design run of the same typ deck with one kit inverter of load on fb instead of two gave +4.7 ps. In the loop, fb comes from the divider's last TSPC stage, so the loop's offset will differ from these figures by a few ps.
 
 ## Limits and open points
 
-- In preset the amplifier drives vctrl directly, but vz follows through R·C1 (363 ns). After the 160 ns preset of the start-up sequence, vctrl is 24 to 38 mV below vmid and vz is still about 200 mV away. Preset must therefore stay high through the mode search (about 1.5 µs in all), after which vctrl is within 8 mV of vmid.
-- The reset pulse has 7 ps of margin at the slow corner and 5 ps at the fast corner. These margins come from schematics with estimated wire loads and must be checked again after extraction.
-- The pump does not come out of hold. MPH, a PMOS with its gate on hold, must pass the iref gate voltage (about 0.4 V at typ) onto the array gates, and a PMOS cannot pass a level that low, so the array gates stay at 0 V and the pump gives no current. The bench solves its operating points with hold already low, so it never showed this; the first whole-loop run did. The fix is an NMOS pass device gated by holdb, which was simulated for 330 ns of the whole loop (the array gates reach 0.36 V about 100 ns after the release and the loop corrects) but is not applied yet, because the whole lock_tr run that must judge it takes about 70 CPU-minutes. A transient release of hold must be added to the bench.
-- The up mirror's gate node carries about 900 µm² of PMOS gate. After hold is released or the code changes, the up current settles with the diode's gm, estimated at about 80 ns at code 1 and 10 ns at code 8. This was not simulated.
-- The bench has no mismatch samples yet. Mismatch of the unit devices adds to the systematic up/down figures above.
+- The reset pulse misses the 80 to 150 ps range at typ (198 ps) and slow (280 ps). The slow-to-fast ratio of 1.98 also leaves no room for the range, which allows 1.875.
+- The mismatch reaches 8.7% at the ends of the window (fast, code 1, 0.25 V). The up mirror's drop toward the top of the window is the larger part.
+- In preset the amplifier drives vctrl directly, but vz follows through R·C1 (363 ns). After the 160 ns preset of the start-up sequence, vctrl is 19 to 31 mV below vmid. Preset must therefore stay high through the mode search (about 1.5 µs in all), after which vctrl is within 7 mV of vmid.
+- release_ns is measured at one phase of the reference only, with hold falling 1 ns before an edge.
+- offset_ps refers to two inputs of equal edge rate. The loop's own offset needs the divider's output stage on the fb input.
+- The bench has no mismatch samples yet. Mismatch of the unit devices adds to the systematic up/down figures and to the offset above.
