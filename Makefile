@@ -11,7 +11,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(VENV)/bin/python3
 
 .PHONY: all setup check netlist test vco divider bias cp lock_tr signoff pending check-corner check-mode check-n \
-	loop model budget layout datasheet clean
+	loop model budget layout datasheet schematics clean
 
 all: netlist
 
@@ -34,6 +34,13 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 		--tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $< \
 		> build/netlist/$*.xschem.log 2>&1 || { cat build/netlist/$*.xschem.log; exit 1; }
 	@grep -qi "^\.subckt $* " $@ || { echo "no .subckt $* in $@"; exit 1; }
+
+# pfd and cp sheets from their generators in tools/schematics
+schematics:
+	@echo "schematic pfd"
+	@python3 tools/schematics/pfd_gen.py xschem/pfd.sch
+	@echo "schematic cp"
+	@python3 tools/schematics/cp_gen.py xschem/cp.sch
 
 # argument checks
 check-corner:

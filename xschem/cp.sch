@@ -18,6 +18,7 @@ C {iopin.sym} 60 700 0 1 {name=p10 lab=iref}
 C {iopin.sym} 5260 300 0 0 {name=p11 lab=vctrl}
 C {iopin.sym} 60 0 0 1 {name=p12 lab=vdd}
 C {iopin.sym} 60 940 0 1 {name=p13 lab=vss}
+T {Placed by tools/schematics/cp_gen.py, which is the source to edit} 60 -200 0 0 0.3 0.3 {}
 N 60 0 5060 0 {}
 N 60 940 5060 940 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 760 0 0 {name=MNUR l=0.5u w=24u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
@@ -63,10 +64,10 @@ C {lab_wire.sym} 1090 450 0 0 {name=l6 sig_type=std_logic lab=pbias}
 C {sg13g2_pr/cap_cpara.sym} 1150 480 0 0 {name=CW1 model=cparasitic C=4f spiceprefix=X}
 N 1150 510 1150 940 {}
 T {8u/2u x4: PMOS diode for the
-amplifier tail} 1070 270 0 0 0.15 0.15 {}
+amplifier tails} 1070 270 0 0 0.15 0.15 {}
 T {3u/2u x4: about 20 uA into the
 PMOS diode, only the amplifier
-tail depends on it} 1070 600 0 0 0.15 0.15 {}
+tails depend on it} 1070 600 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2750 100 0 0 {name=MPD l=0.36u w=1.2u ng=1 m=15 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3110 100 0 0 {name=MPO l=0.36u w=1.2u ng=1 m=15 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2750 240 0 0 {name=MNUU l=0.5u w=24u ng=1 m=15 model=sg13_lv_nmos spiceprefix=X}
@@ -184,8 +185,8 @@ N 1420 670 1300 670 {}
 C {lab_wire.sym} 1480 670 0 0 {name=l33 sig_type=std_logic lab=nu}
 C {sg13g2_pr/cap_cpara.sym} 1300 700 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
 N 1300 730 1300 940 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3410 240 0 0 {name=MPSO l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3810 240 0 0 {name=MPSD l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3410 240 0 0 {name=MPSO l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3810 240 0 0 {name=MPSD l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3410 480 0 0 {name=MNSO l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3810 480 0 0 {name=MNSD l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3130 130 3130 170 {}
@@ -216,10 +217,10 @@ N 3430 480 3510 480 {}
 C {lab_pin.sym} 3510 480 0 1 {name=l44 sig_type=std_logic lab=vss}
 N 3830 480 3910 480 {}
 C {lab_pin.sym} 3910 480 0 1 {name=l45 sig_type=std_logic lab=vss}
-T {8u: 75 uA with about 20 mV
-drop, the source has headroom
-to spare} 3560 215 0 0 0.15 0.15 {}
-T {8u: equal to MPSO} 3960 215 0 0 0.15 0.15 {}
+T {4u: narrower than the NMOS
+switches, so the up and down
+charge per cycle balance} 3560 215 0 0 0.15 0.15 {}
+T {4u: equal to MPSO} 3960 215 0 0 0.15 0.15 {}
 T {8u: 75 uA with about 15 mV
 drop at the slow corner, keeps
 the sink compliant at 0.25 V} 3560 455 0 0 0.15 0.15 {}
@@ -340,157 +341,6 @@ N 3430 670 3310 670 {}
 C {lab_wire.sym} 3490 670 0 0 {name=l74 sig_type=std_logic lab=nd}
 C {sg13g2_pr/cap_cpara.sym} 3310 700 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
 N 3310 730 3310 940 {}
-N 60 1200 5060 1200 {}
-N 60 1840 5060 1840 {}
-C {lab_pin.sym} 60 1200 0 0 {name=l75 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 60 1840 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1460 0 0 {name=MPP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1580 0 0 {name=MNP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 420 1490 420 1550 {}
-N 380 1460 360 1460 {}
-N 360 1460 360 1580 {}
-N 360 1580 380 1580 {}
-N 360 1520 300 1520 {}
-C {lab_pin.sym} 300 1520 0 0 {name=l77 sig_type=std_logic lab=preset}
-N 420 1430 420 1200 {}
-N 420 1610 420 1840 {}
-N 420 1460 500 1460 {}
-C {lab_pin.sym} 500 1460 0 1 {name=l78 sig_type=std_logic lab=vdd}
-N 420 1580 500 1580 {}
-C {lab_pin.sym} 500 1580 0 1 {name=l79 sig_type=std_logic lab=vss}
-N 420 1520 700 1520 {}
-C {lab_pin.sym} 700 1520 0 1 {name=l80 sig_type=std_logic lab=presetb}
-C {sg13g2_pr/cap_cpara.sym} 600 1550 0 0 {name=CW24 model=cparasitic C=2f spiceprefix=X}
-N 600 1580 600 1840 {}
-T {0.5u/1u: static control
-inverter, PMOS twice the NMOS} 550 1400 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1470 0 0 {name=MPP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1570 0 0 {name=MNP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1120 1500 1120 1540 {}
-N 1120 1440 1120 1410 {}
-N 1120 1410 1000 1410 {}
-N 1000 1410 1000 1630 {}
-N 1000 1630 1120 1630 {}
-N 1120 1630 1120 1600 {}
-N 1000 1520 940 1520 {}
-C {lab_pin.sym} 940 1520 0 0 {name=l81 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1080 1470 0 0 {name=l82 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 1080 1570 0 0 {name=l83 sig_type=std_logic lab=presetb}
-N 1120 1470 1200 1470 {}
-C {lab_pin.sym} 1200 1470 0 1 {name=l84 sig_type=std_logic lab=vdd}
-N 1120 1570 1200 1570 {}
-C {lab_pin.sym} 1200 1570 0 1 {name=l85 sig_type=std_logic lab=vss}
-T {2u: PMOS half for the top of
-the window} 1240 1415 0 0 0.15 0.15 {}
-T {1u: amplifier input follows
-vctrl, gate load only} 1240 1600 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1650 0 0 {name=MNP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1620 1620 1620 1520 {}
-N 1620 1680 1620 1720 {}
-C {lab_pin.sym} 1620 1720 0 0 {name=l86 sig_type=std_logic lab=vmid}
-C {lab_pin.sym} 1580 1650 0 0 {name=l87 sig_type=std_logic lab=preset}
-N 1620 1650 1700 1650 {}
-C {lab_pin.sym} 1700 1650 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {1u: NMOS alone passes vmid,
-below vdd/2 at every corner,
-onto a gate} 1740 1630 0 0 0.15 0.15 {}
-N 1120 1520 2410 1520 {}
-C {lab_wire.sym} 1500 1520 0 0 {name=l89 sig_type=std_logic lab=ain}
-C {sg13g2_pr/cap_cpara.sym} 1800 1550 0 0 {name=CW21 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1800 1580 0 0 {name=l90 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2470 1300 0 1 {name=MPLA l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2830 1300 0 0 {name=MPLB l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2430 1520 0 0 {name=MNIA l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2870 1520 0 1 {name=MNIB l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2630 1700 0 0 {name=MNTN l=2u w=3u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
-N 2450 1270 2450 1200 {}
-N 2850 1270 2850 1200 {}
-N 2490 1300 2810 1300 {}
-N 2450 1330 2450 1490 {}
-N 2450 1360 2650 1360 {}
-N 2650 1360 2650 1300 {}
-N 2850 1330 2850 1490 {}
-N 2450 1550 2450 1600 {}
-N 2450 1600 2850 1600 {}
-N 2850 1600 2850 1550 {}
-N 2650 1670 2650 1600 {}
-N 2650 1730 2650 1840 {}
-C {lab_pin.sym} 2610 1700 0 0 {name=l91 sig_type=std_logic lab=iref}
-N 2450 1300 2370 1300 {}
-C {lab_pin.sym} 2370 1300 0 0 {name=l92 sig_type=std_logic lab=vdd}
-N 2850 1300 2930 1300 {}
-C {lab_pin.sym} 2930 1300 0 1 {name=l93 sig_type=std_logic lab=vdd}
-N 2450 1520 2850 1520 {}
-C {lab_pin.sym} 2630 1520 0 1 {name=l94 sig_type=std_logic lab=vss}
-N 2650 1700 2730 1700 {}
-C {lab_pin.sym} 2730 1700 0 1 {name=l95 sig_type=std_logic lab=vss}
-N 2450 1360 2290 1360 {}
-C {lab_wire.sym} 2390 1360 0 0 {name=l96 sig_type=std_logic lab=xa}
-C {sg13g2_pr/cap_cpara.sym} 2290 1390 0 0 {name=CW20 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2290 1420 0 0 {name=l97 sig_type=std_logic lab=vss}
-N 2450 1600 2290 1600 {}
-C {lab_wire.sym} 2390 1600 0 0 {name=l98 sig_type=std_logic lab=tn}
-C {sg13g2_pr/cap_cpara.sym} 2290 1630 0 0 {name=CW19 model=cparasitic C=2f spiceprefix=X}
-N 2290 1660 2290 1840 {}
-T {10u/1u: mirror load of the
-NMOS pair, 1u for matching} 2030 1260 0 0 0.15 0.15 {}
-T {10u/1u: matches MPLA} 2990 1260 0 0 0.15 0.15 {}
-T {10u/0.5u: near weak
-inversion so the pair
-works from 0.45 V} 2030 1450 0 0 0.15 0.15 {}
-T {10u/0.5u: matches MNIA,
-output side} 2940 1490 0 0 0.15 0.15 {}
-T {3u/2u x20: about 100 uA
-NMOS-pair tail, its exact
-value does not matter} 2800 1700 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3630 1280 0 0 {name=MPTP l=2u w=8u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3430 1420 0 0 {name=MPIB l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3870 1420 0 1 {name=MPIA l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3470 1660 0 1 {name=MNLB l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3830 1660 0 0 {name=MNLA l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3650 1250 3650 1200 {}
-N 3650 1310 3650 1340 {}
-N 3450 1390 3450 1340 {}
-N 3450 1340 3850 1340 {}
-N 3850 1340 3850 1390 {}
-N 3450 1450 3450 1630 {}
-N 3850 1450 3850 1630 {}
-N 3490 1660 3810 1660 {}
-N 3850 1600 3650 1600 {}
-N 3650 1600 3650 1660 {}
-N 3450 1690 3450 1840 {}
-N 3850 1690 3850 1840 {}
-C {lab_pin.sym} 3610 1280 0 0 {name=l99 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 3890 1420 0 1 {name=l100 sig_type=std_logic lab=ain}
-N 3650 1280 3730 1280 {}
-C {lab_pin.sym} 3730 1280 0 1 {name=l101 sig_type=std_logic lab=vdd}
-N 3450 1420 3850 1420 {}
-C {lab_pin.sym} 3630 1420 0 1 {name=l102 sig_type=std_logic lab=vdd}
-N 3450 1660 3370 1660 {}
-C {lab_pin.sym} 3370 1660 0 0 {name=l103 sig_type=std_logic lab=vss}
-N 3850 1660 3930 1660 {}
-C {lab_pin.sym} 3930 1660 0 1 {name=l104 sig_type=std_logic lab=vss}
-N 3850 1340 4010 1340 {}
-C {lab_wire.sym} 3950 1340 0 0 {name=l105 sig_type=std_logic lab=tp}
-C {sg13g2_pr/cap_cpara.sym} 4010 1370 0 0 {name=CW22 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 4010 1400 0 0 {name=l106 sig_type=std_logic lab=vss}
-N 3850 1600 4010 1600 {}
-C {lab_wire.sym} 3950 1600 0 0 {name=l107 sig_type=std_logic lab=ya}
-C {sg13g2_pr/cap_cpara.sym} 4010 1630 0 0 {name=CW23 model=cparasitic C=2f spiceprefix=X}
-N 4010 1660 4010 1840 {}
-T {8u/2u x20: 100 uA PMOS-pair
-tail} 3800 1230 0 0 0.15 0.15 {}
-T {20u/0.5u: matches MPIA,
-output side} 3150 1350 0 0 0.15 0.15 {}
-T {20u/0.5u: PMOS pair takes
-over below about 0.55 V} 4110 1410 0 0 0.15 0.15 {}
-T {5u/1u: matches MNLA} 3150 1650 0 0 0.15 0.15 {}
-T {5u/1u: mirror load of the
-PMOS pair} 4110 1650 0 0 0.15 0.15 {}
-N 2850 1460 3450 1460 {}
-N 2890 1460 2890 1520 {}
-N 3410 1460 3410 1420 {}
-C {lab_wire.sym} 3150 1460 0 0 {name=l108 sig_type=std_logic lab=dump}
 T {iref diode} 340 640 0 0 0.4 0.4 {layer=4}
 T {pbias} 890 200 0 0 0.4 0.4 {layer=4}
 T {up array} 1340 970 0 0 0.4 0.4 {layer=4}
@@ -498,7 +348,364 @@ T {up mirror} 2690 -80 0 0 0.4 0.4 {layer=4}
 T {steering switches} 3350 -80 0 0 0.4 0.4 {layer=4}
 T {dn array} 3350 970 0 0 0.4 0.4 {layer=4}
 T {preset onto the dump node} 4170 230 0 0 0.4 0.4 {layer=4}
-T {preset control} 340 1120 0 0 0.4 0.4 {layer=4}
-T {amplifier input} 940 1120 0 0 0.4 0.4 {layer=4}
-T {dump amplifier, NMOS pair} 2390 1120 0 0 0.4 0.4 {layer=4}
-T {dump amplifier, PMOS pair} 3390 1120 0 0 0.4 0.4 {layer=4}
+N 60 1300 5020 1300 {}
+N 60 2100 5020 2100 {}
+C {lab_pin.sym} 60 1300 0 0 {name=l75 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 60 2100 0 0 {name=l76 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1650 0 0 {name=MPP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1750 0 0 {name=MNP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 420 1680 420 1720 {}
+N 420 1620 420 1590 {}
+N 420 1590 300 1590 {}
+N 300 1590 300 1810 {}
+N 300 1810 420 1810 {}
+N 420 1810 420 1780 {}
+N 300 1700 240 1700 {}
+C {lab_pin.sym} 240 1700 0 0 {name=l77 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 380 1650 0 0 {name=l78 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 380 1750 0 0 {name=l79 sig_type=std_logic lab=presetb}
+N 420 1650 500 1650 {}
+C {lab_pin.sym} 500 1650 0 1 {name=l80 sig_type=std_logic lab=vdd}
+N 420 1750 500 1750 {}
+C {lab_pin.sym} 500 1750 0 1 {name=l81 sig_type=std_logic lab=vss}
+T {2u: PMOS half for the top of
+the window} 540 1595 0 0 0.15 0.15 {}
+T {1u: amplifier input follows
+vctrl, gate load only} 540 1780 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1830 0 0 {name=MNP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 920 1800 920 1700 {}
+N 920 1860 920 1900 {}
+C {lab_pin.sym} 920 1900 0 0 {name=l82 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 880 1830 0 0 {name=l83 sig_type=std_logic lab=preset}
+N 920 1830 1000 1830 {}
+C {lab_pin.sym} 1000 1830 0 1 {name=l84 sig_type=std_logic lab=vss}
+T {1u: NMOS alone passes vmid,
+below vdd/2 at every corner,
+onto a gate} 1040 1810 0 0 0.15 0.15 {}
+N 420 1700 1240 1700 {}
+C {lab_wire.sym} 800 1700 0 0 {name=l85 sig_type=std_logic lab=ain}
+C {lab_pin.sym} 1240 1700 0 1 {name=l86 sig_type=std_logic lab=ain}
+C {sg13g2_pr/cap_cpara.sym} 1100 1730 0 0 {name=CW21 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1100 1760 0 0 {name=l87 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1410 0 1 {name=MPLAB l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2280 1410 0 0 {name=MPLBB l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 1740 0 0 {name=MNAB l=1u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 1740 0 1 {name=MNBB l=1u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2030 1880 0 0 {name=MNTB l=2u w=3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2030 1990 0 0 {name=MNEB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1800 1380 1800 1300 {}
+N 2300 1380 2300 1300 {}
+N 1840 1410 2260 1410 {}
+N 1800 1470 2050 1470 {}
+N 2050 1470 2050 1410 {}
+N 1800 1440 1800 1710 {}
+N 2300 1440 2300 1710 {}
+N 1800 1770 1800 1820 {}
+N 1800 1820 2300 1820 {}
+N 2300 1820 2300 1770 {}
+N 1800 1410 1720 1410 {}
+C {lab_pin.sym} 1720 1410 0 0 {name=l88 sig_type=std_logic lab=vdd}
+N 2300 1410 2380 1410 {}
+C {lab_pin.sym} 2380 1410 0 1 {name=l89 sig_type=std_logic lab=vdd}
+N 1800 1740 2300 1740 {}
+C {lab_pin.sym} 2030 1740 0 1 {name=l90 sig_type=std_logic lab=vss}
+N 2050 1850 2050 1820 {}
+N 2050 1910 2050 1960 {}
+C {lab_wire.sym} 2050 1935 0 0 {name=l91 sig_type=std_logic lab=tbe}
+N 2050 2020 2050 2100 {}
+C {lab_pin.sym} 2010 1880 0 0 {name=l92 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 2010 1990 0 0 {name=l93 sig_type=std_logic lab=presetb}
+N 2050 1880 2130 1880 {}
+C {lab_pin.sym} 2130 1880 0 1 {name=l94 sig_type=std_logic lab=vss}
+N 2050 1990 2130 1990 {}
+C {lab_pin.sym} 2130 1990 0 1 {name=l95 sig_type=std_logic lab=vss}
+N 1800 1500 1640 1500 {}
+C {lab_wire.sym} 1740 1500 0 0 {name=l96 sig_type=std_logic lab=xb}
+C {sg13g2_pr/cap_cpara.sym} 1640 1530 0 0 {name=CWxb model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1640 1560 0 0 {name=l97 sig_type=std_logic lab=vss}
+N 1800 1820 1640 1820 {}
+C {lab_wire.sym} 1740 1820 0 0 {name=l98 sig_type=std_logic lab=tb}
+C {sg13g2_pr/cap_cpara.sym} 1640 1850 0 0 {name=CWtb model=cparasitic C=2f spiceprefix=X}
+N 1640 1880 1640 2100 {}
+T {12u/1u: mirror load at the
+same current density as MPOB,
+so the diode node and gb sit
+at the same voltage and the
+pair has no systematic offset} 1330 1350 0 0 0.15 0.15 {}
+T {12u/1u: matches MPLAB} 2070 1330 0 0 0.15 0.15 {}
+T {20u/1u: NMOS input pair with
+dump on the diode side, long
+channel so the drain voltage
+difference across the pair
+moves the offset little} 1330 1700 0 0 0.15 0.15 {}
+T {20u/1u: matches MNAB,
+ain on the output side} 2070 1620 0 0 0.15 0.15 {}
+T {3u/2u x4: 20 uA tail of the
+NMOS pair from iref} 2230 1860 0 0 0.15 0.15 {}
+T {2u: turns the NMOS pair tail
+off in preset} 2230 1970 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1760 1740 0 0 {name=l99 sig_type=std_logic lab=dump}
+C {lab_pin.sym} 2340 1740 0 1 {name=l100 sig_type=std_logic lab=ain}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3030 1380 0 0 {name=MPEB l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3030 1470 0 0 {name=MPTB l=2u w=8u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2780 1600 0 0 {name=MPBB l=1u w=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3320 1600 0 1 {name=MPAB l=1u w=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2820 1940 0 1 {name=MNLBB l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3280 1940 0 0 {name=MNLAB l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3050 1350 3050 1300 {}
+N 3050 1410 3050 1440 {}
+C {lab_wire.sym} 3050 1425 0 0 {name=l101 sig_type=std_logic lab=pbe}
+N 3050 1500 3050 1530 {}
+C {lab_pin.sym} 3010 1380 0 0 {name=l102 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 3010 1470 0 0 {name=l103 sig_type=std_logic lab=pbias}
+N 3050 1380 3130 1380 {}
+C {lab_pin.sym} 3130 1380 0 1 {name=l104 sig_type=std_logic lab=vdd}
+N 3050 1470 3130 1470 {}
+C {lab_pin.sym} 3130 1470 0 1 {name=l105 sig_type=std_logic lab=vdd}
+N 2800 1570 2800 1530 {}
+N 2800 1530 3300 1530 {}
+N 3300 1530 3300 1570 {}
+N 2800 1630 2800 1910 {}
+N 3300 1630 3300 1910 {}
+N 2840 1940 3260 1940 {}
+N 3300 1860 3050 1860 {}
+N 3050 1860 3050 1940 {}
+N 2800 1970 2800 2100 {}
+N 3300 1970 3300 2100 {}
+N 2800 1600 3300 1600 {}
+C {lab_pin.sym} 3030 1600 0 1 {name=l106 sig_type=std_logic lab=vdd}
+N 2800 1940 2720 1940 {}
+C {lab_pin.sym} 2720 1940 0 0 {name=l107 sig_type=std_logic lab=vss}
+N 3300 1940 3380 1940 {}
+C {lab_pin.sym} 3380 1940 0 1 {name=l108 sig_type=std_logic lab=vss}
+N 3300 1770 3420 1770 {}
+C {lab_wire.sym} 3380 1770 0 0 {name=l109 sig_type=std_logic lab=yb}
+C {sg13g2_pr/cap_cpara.sym} 3420 1800 0 0 {name=CWyb model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3420 1830 0 0 {name=l110 sig_type=std_logic lab=vss}
+T {4u: turns the PMOS pair tail
+off in preset} 3230 1350 0 0 0.15 0.15 {}
+T {8u/2u x4: 20 uA tail of the
+PMOS pair from pbias} 3230 1450 0 0 0.15 0.15 {}
+T {40u/1u: matches MPAB,
+ain on the output side} 2840 1680 0 0 0.15 0.15 {}
+T {40u/1u: PMOS input pair for
+the low end of the control
+window, dump on the diode side} 3340 1640 0 0 0.15 0.15 {}
+T {1u/4u: matches MNLAB} 2840 1980 0 0 0.15 0.15 {}
+T {1u/4u: mirror load with a high
+Vgs, so its drain sits near gb} 3360 1980 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2760 1600 0 0 {name=l111 sig_type=std_logic lab=ain}
+C {lab_pin.sym} 3340 1600 0 1 {name=l112 sig_type=std_logic lab=dump}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3720 1600 0 1 {name=MPSB l=1u w=40u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+N 3300 1530 3920 1530 {}
+N 3700 1570 3700 1530 {}
+N 3700 1630 3700 2100 {}
+C {lab_pin.sym} 3740 1600 0 1 {name=l113 sig_type=std_logic lab=vmid}
+N 3700 1600 3620 1600 {}
+C {lab_pin.sym} 3620 1600 0 0 {name=l114 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 3820 1530 0 0 {name=l115 sig_type=std_logic lab=pb}
+C {sg13g2_pr/cap_cpara.sym} 3920 1560 0 0 {name=CWpb model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3920 1590 0 0 {name=l116 sig_type=std_logic lab=vss}
+T {40u/1u x2: steers the PMOS
+pair's tail away above vmid,
+so only the NMOS pair works
+there} 3740 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2530 1450 0 0 {name=MPGB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2550 1420 2550 1300 {}
+N 2550 1480 2550 1670 {}
+C {lab_pin.sym} 2510 1450 0 0 {name=l117 sig_type=std_logic lab=presetb}
+N 2550 1450 2630 1450 {}
+C {lab_pin.sym} 2630 1450 0 1 {name=l118 sig_type=std_logic lab=vdd}
+N 2300 1670 2800 1670 {}
+C {lab_wire.sym} 2450 1670 0 0 {name=l119 sig_type=std_logic lab=gb}
+C {sg13g2_pr/cap_cpara.sym} 2670 1700 0 0 {name=CWgb model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2670 1730 0 0 {name=l120 sig_type=std_logic lab=vss}
+T {1u: holds gb at vdd in
+preset so the output
+stage is off} 2570 1520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4580 1450 0 0 {name=MPOB l=1u w=12u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4580 1880 0 0 {name=MNOB l=2u w=3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4580 1990 0 0 {name=MNEO l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4600 1420 4600 1300 {}
+N 4600 1480 4600 1750 {}
+N 4600 1750 4600 1850 {}
+N 4600 1910 4600 1960 {}
+C {lab_wire.sym} 4600 1935 0 0 {name=l121 sig_type=std_logic lab=obe}
+N 4600 2020 4600 2100 {}
+C {lab_pin.sym} 4560 1880 0 0 {name=l122 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 4560 1990 0 0 {name=l123 sig_type=std_logic lab=presetb}
+N 4600 1450 4680 1450 {}
+C {lab_pin.sym} 4680 1450 0 1 {name=l124 sig_type=std_logic lab=vdd}
+N 4600 1880 4680 1880 {}
+C {lab_pin.sym} 4680 1880 0 1 {name=l125 sig_type=std_logic lab=vss}
+N 4600 1990 4680 1990 {}
+C {lab_pin.sym} 4680 1990 0 1 {name=l126 sig_type=std_logic lab=vss}
+N 4200 1450 4300 1450 {}
+N 4300 1450 4560 1450 {}
+C {lab_pin.sym} 4200 1450 0 0 {name=l127 sig_type=std_logic lab=gb}
+C {sg13g2_pr/rppd.sym} 4300 1560 0 0 {name=RZB w=1u l=6.5u model=rppd body=vss spiceprefix=X b=0 m=1 value=1.75k}
+C {sg13g2_pr/cap_cmim.sym} 4300 1700 0 0 {name=CCB model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+N 4300 1450 4300 1530 {}
+N 4300 1590 4300 1640 {}
+N 4300 1640 4300 1670 {}
+C {lab_wire.sym} 4300 1640 0 0 {name=l128 sig_type=std_logic lab=zb}
+N 4300 1730 4300 1750 {}
+N 4300 1750 4600 1750 {}
+N 4600 1750 4800 1750 {}
+C {lab_pin.sym} 4800 1750 0 1 {name=l129 sig_type=std_logic lab=dump}
+T {1u x 6.5u, about 1.7 kohm:
+moves the Miller zero out} 4050 1520 0 0 0.15 0.15 {}
+T {36u x 36u, about 1.9 pF: Miller
+compensation with RZB, about 45
+degrees of margin into the 1 pF
+on dump} 3980 1770 0 0 0.15 0.15 {}
+T {12u/1u x4: output stage, 40 uA} 4780 1420 0 0 0.15 0.15 {}
+T {3u/2u x8: 40 uA output sink
+from iref} 4780 1860 0 0 0.15 0.15 {}
+T {4u: turns the output sink
+off in preset} 4780 1970 0 0 0.15 0.15 {}
+T {amplifier input} 240 1220 0 0 0.4 0.4 {layer=4}
+T {dump buffer} 1330 1120 0 0 0.5 0.5 {layer=4}
+T {NMOS pair} 1740 1220 0 0 0.4 0.4 {layer=4}
+T {summing node} 2450 1220 0 0 0.4 0.4 {layer=4}
+T {PMOS pair} 2740 1220 0 0 0.4 0.4 {layer=4}
+T {output stage} 4200 1220 0 0 0.4 0.4 {layer=4}
+N 60 2400 3800 2400 {}
+N 60 3200 3800 3200 {}
+C {lab_pin.sym} 60 2400 0 0 {name=l130 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 60 3200 0 0 {name=l131 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2740 0 0 {name=MPP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2860 0 0 {name=MNP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 420 2770 420 2830 {}
+N 380 2740 360 2740 {}
+N 360 2740 360 2860 {}
+N 360 2860 380 2860 {}
+N 360 2800 300 2800 {}
+C {lab_pin.sym} 300 2800 0 0 {name=l132 sig_type=std_logic lab=preset}
+N 420 2710 420 2400 {}
+N 420 2890 420 3200 {}
+N 420 2740 500 2740 {}
+C {lab_pin.sym} 500 2740 0 1 {name=l133 sig_type=std_logic lab=vdd}
+N 420 2860 500 2860 {}
+C {lab_pin.sym} 500 2860 0 1 {name=l134 sig_type=std_logic lab=vss}
+N 420 2800 700 2800 {}
+C {lab_pin.sym} 700 2800 0 1 {name=l135 sig_type=std_logic lab=presetb}
+C {sg13g2_pr/cap_cpara.sym} 600 2830 0 0 {name=CW24 model=cparasitic C=2f spiceprefix=X}
+N 600 2860 600 3200 {}
+T {0.5u/1u: static control
+inverter, PMOS twice the NMOS} 550 2680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 2510 0 1 {name=MPLA l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2280 2510 0 0 {name=MPLB l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 2840 0 0 {name=MNIA l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 2840 0 1 {name=MNIB l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2030 2980 0 0 {name=MNTN l=2u w=3u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2030 3090 0 0 {name=MNTE l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1800 2480 1800 2400 {}
+N 2300 2480 2300 2400 {}
+N 1840 2510 2260 2510 {}
+N 1800 2570 2050 2570 {}
+N 2050 2570 2050 2510 {}
+N 1800 2540 1800 2810 {}
+N 2300 2540 2300 2810 {}
+N 1800 2870 1800 2920 {}
+N 1800 2920 2300 2920 {}
+N 2300 2920 2300 2870 {}
+N 1800 2510 1720 2510 {}
+C {lab_pin.sym} 1720 2510 0 0 {name=l136 sig_type=std_logic lab=vdd}
+N 2300 2510 2380 2510 {}
+C {lab_pin.sym} 2380 2510 0 1 {name=l137 sig_type=std_logic lab=vdd}
+N 1800 2840 2300 2840 {}
+C {lab_pin.sym} 2030 2840 0 1 {name=l138 sig_type=std_logic lab=vss}
+N 2050 2950 2050 2920 {}
+N 2050 3010 2050 3060 {}
+C {lab_wire.sym} 2050 3035 0 0 {name=l139 sig_type=std_logic lab=te}
+N 2050 3120 2050 3200 {}
+C {lab_pin.sym} 2010 2980 0 0 {name=l140 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 2010 3090 0 0 {name=l141 sig_type=std_logic lab=preset}
+N 2050 2980 2130 2980 {}
+C {lab_pin.sym} 2130 2980 0 1 {name=l142 sig_type=std_logic lab=vss}
+N 2050 3090 2130 3090 {}
+C {lab_pin.sym} 2130 3090 0 1 {name=l143 sig_type=std_logic lab=vss}
+N 1800 2600 1640 2600 {}
+C {lab_wire.sym} 1740 2600 0 0 {name=l144 sig_type=std_logic lab=xa}
+C {sg13g2_pr/cap_cpara.sym} 1640 2630 0 0 {name=CW20 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1640 2660 0 0 {name=l145 sig_type=std_logic lab=vss}
+N 1800 2920 1640 2920 {}
+C {lab_wire.sym} 1740 2920 0 0 {name=l146 sig_type=std_logic lab=tn}
+C {sg13g2_pr/cap_cpara.sym} 1640 2950 0 0 {name=CW19 model=cparasitic C=2f spiceprefix=X}
+N 1640 2980 1640 3200 {}
+T {10u/1u: mirror load of the
+NMOS pair, 1u for matching} 1330 2450 0 0 0.15 0.15 {}
+T {10u/1u: matches MPLA} 2070 2430 0 0 0.15 0.15 {}
+T {10u/0.5u: near weak inversion
+so the pair works from 0.45 V} 1330 2800 0 0 0.15 0.15 {}
+T {10u/0.5u: matches MNIA,
+output side} 2070 2720 0 0 0.15 0.15 {}
+T {3u/2u x20: about 100 uA
+NMOS-pair tail, its exact
+value does not matter} 2230 2960 0 0 0.15 0.15 {}
+T {4u: runs the one-stage
+amplifier only in preset,
+where it drives the filter
+to vmid} 2230 3070 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1760 2840 0 0 {name=l147 sig_type=std_logic lab=ain}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3030 2480 0 0 {name=MPTE l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3030 2570 0 0 {name=MPTP l=2u w=8u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2780 2700 0 0 {name=MPIB l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3320 2700 0 1 {name=MPIA l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2820 3040 0 1 {name=MNLB l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3280 3040 0 0 {name=MNLA l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3050 2450 3050 2400 {}
+N 3050 2510 3050 2540 {}
+C {lab_wire.sym} 3050 2525 0 0 {name=l148 sig_type=std_logic lab=tpe}
+N 3050 2600 3050 2630 {}
+C {lab_pin.sym} 3010 2480 0 0 {name=l149 sig_type=std_logic lab=presetb}
+C {lab_pin.sym} 3010 2570 0 0 {name=l150 sig_type=std_logic lab=pbias}
+N 3050 2480 3130 2480 {}
+C {lab_pin.sym} 3130 2480 0 1 {name=l151 sig_type=std_logic lab=vdd}
+N 3050 2570 3130 2570 {}
+C {lab_pin.sym} 3130 2570 0 1 {name=l152 sig_type=std_logic lab=vdd}
+N 2800 2670 2800 2630 {}
+N 2800 2630 3300 2630 {}
+N 3300 2630 3300 2670 {}
+N 2800 2730 2800 3010 {}
+N 3300 2730 3300 3010 {}
+N 2840 3040 3260 3040 {}
+N 3300 2960 3050 2960 {}
+N 3050 2960 3050 3040 {}
+N 2800 3070 2800 3200 {}
+N 3300 3070 3300 3200 {}
+N 2800 2700 3300 2700 {}
+C {lab_pin.sym} 3030 2700 0 1 {name=l153 sig_type=std_logic lab=vdd}
+N 2800 3040 2720 3040 {}
+C {lab_pin.sym} 2720 3040 0 0 {name=l154 sig_type=std_logic lab=vss}
+N 3300 3040 3380 3040 {}
+C {lab_pin.sym} 3380 3040 0 1 {name=l155 sig_type=std_logic lab=vss}
+N 3300 2870 3420 2870 {}
+C {lab_wire.sym} 3380 2870 0 0 {name=l156 sig_type=std_logic lab=ya}
+C {sg13g2_pr/cap_cpara.sym} 3420 2900 0 0 {name=CW23 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3420 2930 0 0 {name=l157 sig_type=std_logic lab=vss}
+T {8u: PMOS side of the preset
+enable} 3230 2450 0 0 0.15 0.15 {}
+T {8u/2u x20: 100 uA PMOS-pair
+tail} 3230 2550 0 0 0.15 0.15 {}
+T {20u/0.5u: matches MPIA,
+output side} 2840 2780 0 0 0.15 0.15 {}
+T {20u/0.5u: PMOS pair takes over
+below about 0.55 V} 3340 2740 0 0 0.15 0.15 {}
+T {5u/1u: matches MNLA} 2840 3080 0 0 0.15 0.15 {}
+T {5u/1u: mirror load of the PMOS
+pair} 3360 3080 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3340 2700 0 1 {name=l158 sig_type=std_logic lab=ain}
+N 3300 2630 3460 2630 {}
+C {lab_wire.sym} 3400 2630 0 0 {name=l159 sig_type=std_logic lab=tp}
+C {sg13g2_pr/cap_cpara.sym} 3460 2660 0 0 {name=CW22 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3460 2690 0 0 {name=l160 sig_type=std_logic lab=vss}
+N 2300 2770 2800 2770 {}
+N 2340 2840 2340 2770 {}
+N 2760 2700 2760 2770 {}
+C {lab_wire.sym} 2550 2770 0 0 {name=l161 sig_type=std_logic lab=dump}
+T {preset control} 340 2320 0 0 0.4 0.4 {layer=4}
+T {preset amplifier} 1330 2220 0 0 0.5 0.5 {layer=4}
+T {NMOS pair} 1740 2320 0 0 0.4 0.4 {layer=4}
+T {PMOS pair} 2740 2320 0 0 0.4 0.4 {layer=4}

@@ -13,6 +13,7 @@ C {opin.sym} 3350 1570 0 0 {name=p5 lab=dn}
 C {opin.sym} 3350 1230 0 0 {name=p6 lab=dnb}
 C {iopin.sym} 60 0 0 1 {name=p7 lab=vdd}
 C {iopin.sym} 60 600 0 1 {name=p8 lab=vss}
+T {Placed by tools/schematics/pfd_gen.py, which is the source to edit} 1300 -160 0 0 0.3 0.3 {}
 N 60 0 3260 0 {}
 N 60 600 1400 600 {}
 N 2100 260 3260 260 {}
@@ -59,12 +60,12 @@ N 320 215 500 215 {}
 C {lab_wire.sym} 440 215 0 0 {name=l16 sig_type=std_logic lab=pa_u}
 C {sg13g2_pr/cap_cpara.sym} 500 245 0 0 {name=CW0 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 500 275 0 0 {name=l17 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 350 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 500 380 0 0 {name=l18 sig_type=std_logic lab=vss}
 N 320 425 500 425 {}
-C {lab_wire.sym} 440 425 0 0 {name=l19 sig_type=std_logic lab=na_u}
+C {lab_wire.sym} 440 425 0 0 {name=l18 sig_type=std_logic lab=na_u}
 C {sg13g2_pr/cap_cpara.sym} 500 455 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 500 485 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 485 0 0 {name=l19 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 500 350 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 500 380 0 0 {name=l20 sig_type=std_logic lab=vss}
 N 320 320 1220 320 {}
 C {lab_wire.sym} 840 320 0 0 {name=l21 sig_type=std_logic lab=a_u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 420 0 0 {name=MNHu l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -74,7 +75,7 @@ C {lab_pin.sym} 880 420 0 0 {name=l22 sig_type=std_logic lab=hold}
 N 920 420 1000 420 {}
 C {lab_pin.sym} 1000 420 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 170 0 0 {name=MPBu l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1320 260 0 0 {name=RBu w=0.5u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1320 260 0 0 {name=RBu w=0.5u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 value=397}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 380 0 0 {name=MNB1u l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 470 0 0 {name=MNB2u l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1320 140 1320 0 {}
@@ -96,12 +97,12 @@ N 1320 215 1500 215 {}
 C {lab_wire.sym} 1440 215 0 0 {name=l28 sig_type=std_logic lab=bp_u}
 C {sg13g2_pr/cap_cpara.sym} 1500 245 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1500 275 0 0 {name=l29 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 350 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1500 380 0 0 {name=l30 sig_type=std_logic lab=vss}
 N 1320 425 1500 425 {}
-C {lab_wire.sym} 1440 425 0 0 {name=l31 sig_type=std_logic lab=nb_u}
+C {lab_wire.sym} 1440 425 0 0 {name=l30 sig_type=std_logic lab=nb_u}
 C {sg13g2_pr/cap_cpara.sym} 1500 455 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1500 485 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1500 485 0 0 {name=l31 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1500 350 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1500 380 0 0 {name=l32 sig_type=std_logic lab=vss}
 N 1320 320 2060 320 {}
 C {lab_wire.sym} 2020 320 0 0 {name=l33 sig_type=std_logic lab=b_u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 70 0 0 {name=MPPu l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -120,8 +121,8 @@ N 2120 130 2470 130 {}
 C {lab_wire.sym} 2450 130 0 0 {name=l36 sig_type=std_logic lab=p_u}
 C {sg13g2_pr/cap_cpara.sym} 2300 160 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
 N 2300 190 2300 260 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2550 80 0 0 {name=MPTu l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2550 180 0 0 {name=MNTu l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2550 80 0 0 {name=MPTu l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2550 180 0 0 {name=MNTu l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2570 110 2570 150 {}
 N 2570 50 2570 20 {}
 N 2570 20 2470 20 {}
@@ -135,8 +136,8 @@ N 2570 80 2650 80 {}
 C {lab_pin.sym} 2650 80 0 1 {name=l39 sig_type=std_logic lab=vdd}
 N 2570 180 2650 180 {}
 C {lab_pin.sym} 2650 180 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2550 410 0 0 {name=MPLu l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2550 530 0 0 {name=MNLu l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2550 410 0 0 {name=MPLu l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2550 530 0 0 {name=MNLu l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2570 440 2570 500 {}
 N 2530 410 2510 410 {}
 N 2510 410 2510 530 {}
@@ -147,8 +148,8 @@ N 2570 410 2650 410 {}
 C {lab_pin.sym} 2650 410 0 1 {name=l41 sig_type=std_logic lab=vdd}
 N 2570 530 2650 530 {}
 C {lab_pin.sym} 2650 530 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 70 0 0 {name=MPFu l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 190 0 0 {name=MNFu l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 70 0 0 {name=MPFu l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 190 0 0 {name=MNFu l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3020 100 3020 160 {}
 N 2980 70 2960 70 {}
 N 2960 70 2960 190 {}
@@ -159,8 +160,8 @@ N 3020 70 3100 70 {}
 C {lab_pin.sym} 3100 70 0 1 {name=l43 sig_type=std_logic lab=vdd}
 N 3020 190 3100 190 {}
 C {lab_pin.sym} 3100 190 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 410 0 0 {name=MPGu l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 530 0 0 {name=MNGu l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 410 0 0 {name=MPGu l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 530 0 0 {name=MNGu l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3020 440 3020 500 {}
 N 2980 410 2960 410 {}
 N 2960 410 2960 530 {}
@@ -253,16 +254,19 @@ the active edge} 1600 360 0 0 0.15 0.15 {}
 T {1.5u: matches MNB1} 1600 450 0 0 0.15 0.15 {}
 T {2u/4u: p inverter driving the
 splitter} 2260 60 0 0 0.15 0.15 {}
-T {0.5u/1u: always-on transmission
-gate, in-phase copy of p with about
-one inverter's delay} 2710 40 0 0 0.15 0.15 {}
-T {1u/2u: inverted copy of p, sized
+T {1u/2u: always-on transmission gate,
+in-phase copy of p with about one
+inverter's delay, wide enough to
+drive the 4u/8u final inverter} 2710 40 0 0 0.15 0.15 {}
+T {2u/4u: inverted copy of p, sized
 with the transmission gate so that
-both copies switch together} 2710 400 0 0 0.15 0.15 {}
-T {3u/6u: identical final inverters, so
+both copies switch together into the
+final inverters} 2710 400 0 0 0.15 0.15 {}
+T {4u/8u: identical final inverters, so
 up/upb and dn/dnb are complementary
 pairs aligned in time, each driving
-one 8 um switch gate} 3160 40 0 0 0.15 0.15 {}
+one steering switch gate with fast
+edges} 3160 40 0 0 0.15 0.15 {}
 T {0.5u/2u: reset inverter, light load
 on the dynamic node, wide PMOS so a
 fast rise starts the reset} 2260 720 0 0 0.15 0.15 {}
@@ -272,7 +276,7 @@ before reset, so both outputs end
 together whichever input came first} 2710 700 0 0 0.15 0.15 {}
 T {0.5u/1u: second half of the reset
 delay} 3160 720 0 0 0.15 0.15 {}
-T {3u/6u: same as MNF/MPF} 3160 380 0 0 0.15 0.15 {}
+T {4u/8u: same as MNF/MPF} 3160 380 0 0 0.15 0.15 {}
 T {up half, from ref} 60 -170 0 0 0.5 0.5 {layer=4}
 T {arming stack} 240 -70 0 0 0.4 0.4 {layer=4}
 T {b node and its restore path} 1240 -70 0 0 0.4 0.4 {layer=4}
@@ -328,12 +332,12 @@ N 320 1315 500 1315 {}
 C {lab_wire.sym} 440 1315 0 0 {name=l76 sig_type=std_logic lab=pa_d}
 C {sg13g2_pr/cap_cpara.sym} 500 1345 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 500 1375 0 0 {name=l77 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 1450 0 0 {name=CW10 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 500 1480 0 0 {name=l78 sig_type=std_logic lab=vss}
 N 320 1525 500 1525 {}
-C {lab_wire.sym} 440 1525 0 0 {name=l79 sig_type=std_logic lab=na_d}
+C {lab_wire.sym} 440 1525 0 0 {name=l78 sig_type=std_logic lab=na_d}
 C {sg13g2_pr/cap_cpara.sym} 500 1555 0 0 {name=CW11 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 500 1585 0 0 {name=l80 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 1585 0 0 {name=l79 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 500 1450 0 0 {name=CW10 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 500 1480 0 0 {name=l80 sig_type=std_logic lab=vss}
 N 320 1420 1220 1420 {}
 C {lab_wire.sym} 840 1420 0 0 {name=l81 sig_type=std_logic lab=a_d}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1520 0 0 {name=MNHd l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -343,7 +347,7 @@ C {lab_pin.sym} 880 1520 0 0 {name=l82 sig_type=std_logic lab=hold}
 N 920 1520 1000 1520 {}
 C {lab_pin.sym} 1000 1520 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1270 0 0 {name=MPBd l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1320 1360 0 0 {name=RBd w=0.5u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1320 1360 0 0 {name=RBd w=0.5u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 value=397}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1480 0 0 {name=MNB1d l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1570 0 0 {name=MNB2d l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1320 1240 1320 1100 {}
@@ -365,12 +369,12 @@ N 1320 1315 1500 1315 {}
 C {lab_wire.sym} 1440 1315 0 0 {name=l88 sig_type=std_logic lab=bp_d}
 C {sg13g2_pr/cap_cpara.sym} 1500 1345 0 0 {name=CW12 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1500 1375 0 0 {name=l89 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 1450 0 0 {name=CW13 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1500 1480 0 0 {name=l90 sig_type=std_logic lab=vss}
 N 1320 1525 1500 1525 {}
-C {lab_wire.sym} 1440 1525 0 0 {name=l91 sig_type=std_logic lab=nb_d}
+C {lab_wire.sym} 1440 1525 0 0 {name=l90 sig_type=std_logic lab=nb_d}
 C {sg13g2_pr/cap_cpara.sym} 1500 1555 0 0 {name=CW14 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1500 1585 0 0 {name=l92 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1500 1585 0 0 {name=l91 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1500 1450 0 0 {name=CW13 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1500 1480 0 0 {name=l92 sig_type=std_logic lab=vss}
 N 1320 1420 2060 1420 {}
 C {lab_wire.sym} 2020 1420 0 0 {name=l93 sig_type=std_logic lab=b_d}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1170 0 0 {name=MPPd l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -389,8 +393,8 @@ N 2120 1230 2470 1230 {}
 C {lab_wire.sym} 2450 1230 0 0 {name=l96 sig_type=std_logic lab=p_d}
 C {sg13g2_pr/cap_cpara.sym} 2300 1260 0 0 {name=CW15 model=cparasitic C=2f spiceprefix=X}
 N 2300 1290 2300 1360 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2550 1180 0 0 {name=MPTd l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2550 1280 0 0 {name=MNTd l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2550 1180 0 0 {name=MPTd l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2550 1280 0 0 {name=MNTd l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2570 1210 2570 1250 {}
 N 2570 1150 2570 1120 {}
 N 2570 1120 2470 1120 {}
@@ -404,8 +408,8 @@ N 2570 1180 2650 1180 {}
 C {lab_pin.sym} 2650 1180 0 1 {name=l99 sig_type=std_logic lab=vdd}
 N 2570 1280 2650 1280 {}
 C {lab_pin.sym} 2650 1280 0 1 {name=l100 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2550 1510 0 0 {name=MPLd l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2550 1630 0 0 {name=MNLd l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2550 1510 0 0 {name=MPLd l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2550 1630 0 0 {name=MNLd l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2570 1540 2570 1600 {}
 N 2530 1510 2510 1510 {}
 N 2510 1510 2510 1630 {}
@@ -416,8 +420,8 @@ N 2570 1510 2650 1510 {}
 C {lab_pin.sym} 2650 1510 0 1 {name=l101 sig_type=std_logic lab=vdd}
 N 2570 1630 2650 1630 {}
 C {lab_pin.sym} 2650 1630 0 1 {name=l102 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1170 0 0 {name=MPFd l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1290 0 0 {name=MNFd l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1170 0 0 {name=MPFd l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1290 0 0 {name=MNFd l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3020 1200 3020 1260 {}
 N 2980 1170 2960 1170 {}
 N 2960 1170 2960 1290 {}
@@ -428,8 +432,8 @@ N 3020 1170 3100 1170 {}
 C {lab_pin.sym} 3100 1170 0 1 {name=l103 sig_type=std_logic lab=vdd}
 N 3020 1290 3100 1290 {}
 C {lab_pin.sym} 3100 1290 0 1 {name=l104 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1510 0 0 {name=MPGd l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1630 0 0 {name=MNGd l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1510 0 0 {name=MPGd l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1630 0 0 {name=MNGd l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3020 1540 3020 1600 {}
 N 2980 1510 2960 1510 {}
 N 2960 1510 2960 1630 {}
@@ -522,16 +526,19 @@ the active edge} 1600 1460 0 0 0.15 0.15 {}
 T {1.5u: matches MNB1} 1600 1550 0 0 0.15 0.15 {}
 T {2u/4u: p inverter driving the
 splitter} 2260 1160 0 0 0.15 0.15 {}
-T {0.5u/1u: always-on transmission
-gate, in-phase copy of p with about
-one inverter's delay} 2710 1140 0 0 0.15 0.15 {}
-T {1u/2u: inverted copy of p, sized
+T {1u/2u: always-on transmission gate,
+in-phase copy of p with about one
+inverter's delay, wide enough to
+drive the 4u/8u final inverter} 2710 1140 0 0 0.15 0.15 {}
+T {2u/4u: inverted copy of p, sized
 with the transmission gate so that
-both copies switch together} 2710 1500 0 0 0.15 0.15 {}
-T {3u/6u: identical final inverters, so
+both copies switch together into the
+final inverters} 2710 1500 0 0 0.15 0.15 {}
+T {4u/8u: identical final inverters, so
 up/upb and dn/dnb are complementary
 pairs aligned in time, each driving
-one 8 um switch gate} 3160 1140 0 0 0.15 0.15 {}
+one steering switch gate with fast
+edges} 3160 1140 0 0 0.15 0.15 {}
 T {0.5u/2u: reset inverter, light load
 on the dynamic node, wide PMOS so a
 fast rise starts the reset} 2260 1820 0 0 0.15 0.15 {}
@@ -541,7 +548,7 @@ before reset, so both outputs end
 together whichever input came first} 2710 1800 0 0 0.15 0.15 {}
 T {0.5u/1u: second half of the reset
 delay} 3160 1820 0 0 0.15 0.15 {}
-T {3u/6u: same as MNF/MPF} 3160 1480 0 0 0.15 0.15 {}
+T {4u/8u: same as MNF/MPF} 3160 1480 0 0 0.15 0.15 {}
 T {down half, from fb} 60 930 0 0 0.5 0.5 {layer=4}
 T {arming stack} 240 1030 0 0 0.4 0.4 {layer=4}
 T {b node and its restore path} 1240 1030 0 0 0.4 0.4 {layer=4}
