@@ -178,3 +178,130 @@ follow.
        worst reading the count allows.
      - Pending: ``trim_resolution`` (logic bench and model at the worst
        reading).
+
+Review of the first loop
+------------------------
+
+The first whole-loop run was read again as a designer would, with a check run
+of ``lock_tr`` at typ with the hold switch mended, and the logic and model
+plans were recomputed with the first cut's measured figures. Each row below is
+one finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 28 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The pump's hold switch was a PMOS passing the 0.4 V array gate
+       voltage, so after hold fell the pump gave no current and the loop
+       drifted until a cycle slipped. An NMOS pass device would still leave
+       the 4 pF gate node to recharge from 20 µA for about 100 ns at every
+       release.
+     - high
+     - Hold no longer touches the pump. It parks the detector in reset, so
+       both pump currents keep flowing into the dump node and the array
+       gates stay on iref; a release waits only for the next reference
+       edge.
+     - ``cp`` bench at every corner: ``release_ns`` (hold released in a
+       transient) and ``hold_leak_na``; ``lock_tr`` at typ.
+   * - V2
+     - clkout swings 0.21 to 0.97 V at typ and 0.45 to 0.68 V at slow on
+       the 200 fF spine, so it is a rail clock only at fast, and the duty
+       row alone does not show it.
+     - medium
+     - Print the swing as a share of vdd beside the duty; stretch row
+       ``output_swing`` at 90% of vdd.
+     - Pending: ``duty_cycle`` and ``output_swing`` (the loop bench's ten
+       transistor cycles are not built yet).
+   * - V3
+     - lock_tr took 4164 s of CPU for 1.2 µs (11 ms a time point), not the
+       planned 10 to 25 minutes, and CI took 76 minutes.
+     - medium
+     - lock_tr releases the pump 20 ns before the step, with the reference
+       aligned to the feedback until then, and stops once the error has
+       stayed within 10 ps for 300 ns or at the step plus 1320 ns.
+     - ``lock_tr`` prints ``main_stop_ns`` and ``cpu_s``; the README gives
+       the CPU time of the CI run.
+   * - V4
+     - The cold-start budget charged the trim 0.05 µs, but its 128-cycle
+       recount takes 1.28 µs, so slow at N = 30 needs 5.3 µs against 5 µs.
+     - high
+     - The first window in the predicted mode is 128 cycles with a decision
+       at 64; the chosen mode's count sets the trim; the bias wait is 15
+       cycles. Budget 4.6 µs.
+     - Pending: ``cold_start`` (model at every corner, N = 29 and 30).
+   * - V5
+     - One count at vmid is 94 MHz (106 mV of vctrl), so a count cannot
+       judge the 105 mV of temperature reserve: a good mode can be rejected
+       and a mode 14 mV from the window edge accepted.
+     - high
+     - A window comparator (vwin) shows the reserve on vctrl after
+       settling; the logic changes mode once before locked rises if vctrl
+       lies outside it, and only sets a status bit after lock.
+     - Pending: ``vwin``, ``pll_ctrl`` and ``mode_reserve``.
+   * - V6
+     - 64 reference cycles of phase_ok within ±40 ps leave 11.6 ps of error
+       at typ and 15.9 ps at slow, so the model's 10 ps check fails, and the
+       100 MHz logic samples only every other reference cycle.
+     - medium
+     - lockdet holds a failing cycle through the next; locked needs 64 clk
+       cycles (128 reference cycles); the model checks the error within
+       10 ps of its settled value.
+     - Pending: ``lockdet`` and ``cold_start`` (model).
+   * - V7
+     - With the oscillator railed 46 or 70 MHz short, the running count
+       difference reaches 2 before the 3 µs timer, so lol restarts the
+       search in the same mode forever and no_mode never rises.
+     - medium
+     - Before the first lock in a mode, a failure moves to the next-nearest
+       mode that reaches the target, and a failure there sets no_mode.
+     - Pending: ``logic_cases`` (oscillator capped 46 and 70 MHz short).
+   * - V8
+     - The recount on both fbclk edges used one window synchronised on
+       rising edges, so the falling-edge count always equalled the rising
+       one: the resolution was 1/128, not 1/256.
+     - low
+     - Each edge's counter has its own window synchroniser; the trim's
+       ±20% is derived again from 1/256.
+     - Pending: ``trim_resolution`` (logic bench with the start phase
+       swept).
+   * - V9
+     - At slow the divider chain miscounts every modulus at 6.6 GHz, and
+       its first TSPC cell tops out near a 3.0 GHz clock, below the
+       6.39 GHz that mode 2 reaches there.
+     - high
+     - The chain must divide every modulus up to 5% above the highest mode
+       frequency at each corner; the first TSPC cell's swallow timing is
+       simulated at slow on its own first.
+     - Pending: ``divider_count`` at slow and ``divider_margin``.
+   * - V10
+     - With the hold switch mended and nothing else changed, the loop at
+       typ locks but holds the feedback 18.4 to 19.2 ps behind the
+       reference, so lock_tr's error never comes within 10 ps. The up
+       current followed upb, one stage ahead of up, and the output chain's
+       rise and fall delays differed by about 20 ps.
+     - high
+     - Both steering pairs are driven by aligned complementary pairs (a
+       transmission-gate and an inverter branch from the same node into
+       identical final inverters); a reset delay lets both b nodes
+       discharge fully, so both pulses end together; a two-stage buffer
+       holds dump within 1.5 mV of vctrl over most of the window; 4 um
+       PMOS steering switches; fb squared by a copy of refbuf so both
+       detector inputs see the same edge.
+     - ``cp`` bench ``offset_ps`` and ``charge_fc`` (net charge per cycle
+       at zero skew) at every corner; ``lock_tr`` at typ (error at the
+       end of the run). ``static_error_ps`` with mismatch is pending
+       (``static_phase_error``).
+   * - V11
+     - vctrl carries 26.5 mV at 12 GHz, the tank's second harmonic through
+       the varactors, with only C2's 0.4 pF beside them.
+     - low
+     - Put part of C2 at the varactors' vctrl pin, within the C2 the loop
+       model counts, and report the ripple at 2f0.
+     - Pending: ``control_ripple`` (not changed yet; the loop bench that
+       prints the ripple is not built).

@@ -8,8 +8,8 @@ xrefbuf ref_in ref vdd vss refbuf
 xrefhalf ref clk vdd vss div2_tspc
 
 * detector, pump and filter
-xpfd ref fb up upb dn dnb vdd vss pfd
-xcp up upb dn dnb code3 code2 code1 code0 hold preset vmid iref vctrl vdd vss cp
+xpfd ref fb hold up upb dn dnb vdd vss pfd
+xcp up upb dn dnb code3 code2 code1 code0 preset vmid iref vctrl vdd vss cp
 xlpf vctrl vss lpf
 
 * oscillator and its buffer
@@ -17,7 +17,10 @@ xvco p1p p1n vctrl ring_a ring_b ib_xc ib_gm vco_en vdd vss vco
 xvcobuf p1p p1n ckp ckn ib_buf vdd vss vco_buf
 
 * feedback divider and counter clock
-xmmd ckp ckn p0 p1 p2 p3 fb ib_cml vco_en vdd vss mmd
+* The divider's modout edge is slow (about 60 ps, 20 to 80%), so it is squared by a
+* copy of refbuf and both detector inputs see the same edge and the same load.
+xmmd ckp ckn p0 p1 p2 p3 fbm ib_cml vco_en vdd vss mmd
+xfbbuf fbm fb vdd vss refbuf
 xfbhalf fb fbclk vdd vss div2_tspc
 
 * output clock

@@ -68,8 +68,8 @@ amplifier tails} 1070 270 0 0 0.15 0.15 {}
 T {3u/2u x4: about 20 uA into the
 PMOS diode, only the amplifier
 tails depend on it} 1070 600 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2750 100 0 0 {name=MPD l=0.36u w=1.2u ng=1 m=15 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3110 100 0 0 {name=MPO l=0.36u w=1.2u ng=1 m=15 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2750 100 0 0 {name=MPD l=0.75u w=2.5u ng=1 m=15 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3110 100 0 0 {name=MPO l=0.75u w=2.5u ng=1 m=15 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2750 240 0 0 {name=MNUU l=0.5u w=24u ng=1 m=15 model=sg13_lv_nmos spiceprefix=X}
 N 2770 70 2770 0 {}
 N 3130 70 3130 0 {}
@@ -91,9 +91,9 @@ C {lab_pin.sym} 3210 100 0 1 {name=l10 sig_type=std_logic lab=vdd}
 N 2770 240 2850 240 {}
 C {lab_pin.sym} 2850 240 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2730 240 0 0 {name=l12 sig_type=std_logic lab=iref}
-T {1.2u/0.36u x15: small drain on the switch
-node tup so that a difference between dump
-and vctrl moves little charge, diode and
+T {2.5u/0.75u x15: a small drain on the switch
+node tup, and long enough to hold the up
+current within 4% over the window, diode and
 output matched} 3260 30 0 0 0.15 0.15 {}
 T {24u/0.5u x15: upper half shared by the
 up array, wider than the running units

@@ -229,8 +229,8 @@ def main_band():
                            'on it', width=30)
 
     # up mirror and its cascode
-    mpd = sheet.pmos('MPD', MIRROR, 100, '1.2u', '0.36u', m=15)
-    mpo = sheet.pmos('MPO', MIRROR_OUT, 100, '1.2u', '0.36u', m=15)
+    mpd = sheet.pmos('MPD', MIRROR, 100, '2.5u', '0.75u', m=15)
+    mpo = sheet.pmos('MPO', MIRROR_OUT, 100, '2.5u', '0.75u', m=15)
     mnuu = sheet.nmos('MNUU', MIRROR, 240, '24u', '0.5u', m=15)
     sheet.wire(mpd['top'], (MIRROR + 20, 0))
     sheet.wire(mpo['top'], (MIRROR_OUT + 20, 0))
@@ -243,8 +243,8 @@ def main_band():
     bulk(mpo, 'vdd')
     bulk(mnuu, 'vss')
     sheet.label(*mnuu['g'], 'iref')
-    text(MIRROR_OUT + 150, 30, '1.2u/0.36u x15: small drain on the switch node tup so that a difference '
-                               'between dump and vctrl moves little charge, diode and output matched', width=44)
+    text(MIRROR_OUT + 150, 30, '2.5u/0.75u x15: a small drain on the switch node tup, and long enough to hold '
+                               'the up current within 4% over the window, diode and output matched', width=44)
     text(MIRROR + 150, 225, '24u/0.5u x15: upper half shared by the up array, wider than the running units '
                             'at low codes, as in the dn array', width=40)
 

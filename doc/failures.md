@@ -75,6 +75,18 @@ Each entry is a design that did not work when it was simulated, with its cause a
 - Sink compliance at 0.25 V failed at the slow corner (+8.5% mismatch). The first unit (1u/2u under 8u/0.5u) and 4u steering switch left too little headroom at 125 C. Fix: three times wider units and an 8u NMOS steering switch; mismatch 3.3%.
 - Hold leaked 100 nA at the slow corner with dn high. The off sinks (gate at 0 V, 360 um of 0.5 um channel) leak through the on steering switch at 125 C. Fix: hold also opens every code switch (NAND of the code bit and not hold), which stacks two off devices; 15 nA.
 
+## Static offset of detector and pump
+
+Each figure below is the skew of fb against ref at the detector inputs at which the pump's net charge per reference cycle is zero (design runs of a detector, pump and bias deck with vctrl held by a source at 0.67 V and code 8, schematic, typ unless named). The first cut gave 26.4 ps in that deck and held 18.4 to 19.2 ps in the whole loop.
+
+- Output chain one stage apart: upb, which steers the up current, came from the second inverter after b and dn from the third, so the two steering pairs switched about 30 ps apart and their gate feedthrough into vctrl did not cancel. Fix: each side splits p into an in-phase copy through an always-on transmission gate and an inverted copy through an inverter of matched delay, and identical final inverters make up/upb and dn/dnb, so all four switch gates move together.
+- The splitter alone, driven straight from p, gave triangular pulses (p peaked at 0.82 V) and a -25.6 ps offset: the transmission gate cannot drive an 8 um switch gate. Fix: the splitter drives only the final inverters.
+- The later input's side ended its pulse up to 34 ps early. Its b node had not finished discharging when reset began, so it was restored from a higher level, the widths changed by 2.3 times the input skew and the offset moved with every size (-67 to +42 ps). Fix: the reset stack is driven through two inverters from x, so both b nodes reach ground before reset, and RB is cut to 0.5u x 0.5u so b returns from any level at the same rate. The detector gain then came back to 44 to 47 uA for 40 uA of pump current.
+- Dump amplifier offset: the two one-stage amplifiers in parallel (NMOS and PMOS input) held dump -10.5 mV from vctrl at 0.67 V, +13 mV at 0.3 V and -43 mV at 0.85 V (operating points, typ), because each input pair sees a drain-voltage difference of about 0.2 V and each pushes against the other near the ends of its input range. Every millivolt moved the offset by 2.2 to 2.9 ps (charge sharing on the switch nodes tup and tdn, about 130 fF). Longer channels, wider loads and steering the PMOS pair's tail at vmid left the offset near -7 mV at 0.67 V. Fix: a two-stage buffer holds dump in normal operation (NMOS and PMOS input pairs summed at one high-impedance node, the PMOS pair's tail steered away above vmid, a PMOS common-source output matched in current density to the NMOS pair's load, Miller capacitor with a series rppd); the one-stage pair now runs only in preset, where it drives the filter. dump - vctrl is within 1.5 mV from 0.35 to 0.80 V at typ, slow and fast.
+- Source-switched sinks (switch between the array and the cascode, so vctrl never sees a switched node) were tried to remove the charge sharing on the dn side. The 360 um cascode's source node then took about 1.5 ns to discharge from 40 uA, the dn pulses spread over the whole period and the offset went to -73 ps. Dropped.
+- PMOS steering switches of 8 um left -5.5 ps with the new buffer, 16 um gave -12.4 ps and 4 um -0.4 ps; half-size dummy switches on vctrl changed nothing, so charge injection is not the cause. The switches are 4 um.
+- Slow feedback edge in the loop: the divider's modout rises in about 63 ps (20 to 80%) against 23 ps for the reference after refbuf, and the detector input trips near 0.8 V, so the loop settled about 10 ps away from the deck's offset (about -5 ps in the loop for +4.7 ps in the deck). Fix: fb passes through a copy of refbuf in spice/pll.spice, so both inputs see the same edge and load, and the deck drives fb the same way.
+
 ## Instance count of pump, detector, bias and filter
 
 - cp, shared lower half for the iref diode and the pbias copy: at typ the units run in weak inversion (iref pin 0.37 V), so the upper halves' DIBL decides the split. The copy, with 0.45 V of drain against 0.18 V, took about a quarter more than iref, and every pump current came out 20% high. Fix: the pbias copy is a plain 3u/2u x4 device of its own.
@@ -96,4 +108,4 @@ Each entry is a design that did not work when it was simulated, with its cause a
 - Whole-loop run time: the transistor PLL cost about 16 ms of CPU a time point at 3.3 ps steps (some 450 device instances at about 9 us per PSP or r3_cmc evaluation, 3 Newton iterations a point), so a 1.2 us lock run took near 100 CPU-minutes against the 10 to 25 planned. Fix: fewer instances in the pump, detector, bias, filter, output buffer and TSPC cells (m and ng multipliers are free) and one kit-inverter driver for each level of the static control bits, about 350 instances in all. The run is still well over the plan's estimate; its CPU time is in the README.
 - Whole-loop operating point: Newton from the initial guess ran into NaN in the dynamic divider loops, and with gmin stepping alone the operating point still failed once the divider cells changed. Fix: .option noopiter rshunt=1e9, a 1 Gohm shunt on every node (under 1 nA on vctrl), which found the operating point in about 3 s in every sweep.
 - Modulus in the loop: with p = 14 and p = 13 the first-cut divider divided by 28 in the whole PLL at 5.8 and 6.0 GHz, and the pre-run check stopped the bench before any closed-loop run. The first TSPC cell never divided by 3 and the CML cell never swallowed p0. Fix: the TSPC and CML redesigns above; the chain then counts right at typ and fast.
-- Pump dead after hold release, in the first whole-loop run (typ, N = 30, 1.2 us): the phase error grew by about 3 ps a cycle with up pulses up to 3.4 ns wide, and vctrl drifted down. The array gates (ng) stayed at 0 V: hold passed the iref gate voltage (about 0.4 V) onto them through a PMOS, which cannot pass a level that low, and the cp bench never saw it because its operating point was solved with hold already low. Open. The fix is an NMOS pass device gated by holdb: in a 330 ns run of the whole loop with it, the array gates reached 0.36 V about 100 ns after the release and the error fell from a 660 ps peak to 144 ps, shrinking by about a sixth every 20 ns. It is not applied yet, because the lock_tr run that must judge it takes about 70 CPU-minutes and did not finish; the cp bench must also gain a transient release of hold.
+- Pump dead after hold release, in the first whole-loop run (typ, N = 30, 1.2 us): the phase error grew by about 3 ps a cycle with up pulses up to 3.4 ns wide, and vctrl drifted down. The array gates (ng) stayed at 0 V: hold passed the iref gate voltage (about 0.4 V) onto them through a PMOS, which cannot pass a level that low, and the cp bench never saw it because its operating point was solved with hold already low. An NMOS pass device gated by holdb restarted the pump in a 330 ns run of the whole loop, but the array gates then took about 100 ns to recharge from 20 uA at every release. Fix: hold no longer touches the pump. It parks the detector in reset (a series PMOS opens each precharge path and an NMOS pulls each armed node low), so both pump currents keep flowing into the dump node, the array gates stay on iref, and a release waits for nothing but the next reference edge. The cp bench releases hold in a transient.
