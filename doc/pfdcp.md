@@ -20,7 +20,7 @@ The detector is a precharged (dynamic) design, one half for ref and up and one f
 
 Each half's `x` also passes through two small inverters (0.5u/1u) to `xd`. The two `xd` nodes drive a two-NMOS reset stack on each armed node, so once both halves have fired, and after the delay of those inverters, the armed nodes fall. `b` is then restored from a 4u PMOS through a one-square rppd (0.5 µm × 0.5 µm).
 
-An inverter (2u/4u) on `b` feeds the output splitter. One branch is a transmission gate (0.5u/1u) that is always on, the other an inverter (1u/2u), and each drives a 3u/6u output inverter, which gives `upb` and `up`. Both outputs are therefore two stages from `b`, and the pass gate stands in for the inverter's delay. The complement switches after the true output, by at most 19 ps at typ (21 ps slow, 13 ps fast).
+An inverter (2u/4u) on `b` feeds the output splitter. One branch is a transmission gate (1u/2u) that is always on, the other an inverter (2u/4u), and each drives a 4u/8u output inverter, which gives `upb` and `up` (`dnb` and `dn` in the other half). All four outputs are therefore two stages from `b`, the pass gate stands in for the inverter's delay, and the four steering switches of the pump move together. The widths of the splitter set the static offset of detector and pump together with the pump's steering switches (doc/failures.md).
 
 Hold (active high) parks the detector in reset. A PMOS in series with each precharge path opens and an NMOS holds each armed node low, so `b` stays restored and up and dn stay low whatever the clocks do. Both pump currents then flow into the pump's dump node, and vctrl sees only the off leakage of the output switches. When hold falls, each armed node precharges as soon as its clock is low, and the next rising edge sets the output. No bias node has to recharge, so the pump gives its full current from that first edge.
 
@@ -49,19 +49,19 @@ Two NMOS arrays of these units carry the same code. Their gates connect straight
 | NMOS unit, lower half | 3u/2u per unit | in weak inversion at typ, the iref pin sits near 0.37 V |
 | NMOS upper half | 24u/0.5u × 4 (diode), × 15 (each array) | one device per array, shared by the bits |
 | code switches | 8u/0.13u per unit, one set per array | under 1 mV of drop, so the iref diode needs no copy of them |
-| up mirror | PMOS 1.2u/0.36u × 15, diode and output alike | 13 µm² of gate on the mirror node |
-| steering switches | NMOS 8u/0.13u, PMOS 8u/0.13u | one pair for each polarity |
-| dump amplifier | NMOS pair 10u/0.5u, PMOS pair 20u/0.5u | complementary inputs follow vctrl from 0.25 V to vdd − 0.30 V |
-| amplifier tails | NMOS 3u/2u × 20 on iref, PMOS 8u/2u × 20 on a diode fed by NMOS 3u/2u × 4 | 100 µA each |
-| dump capacitor | cap_cmim 25u × 25u, 0.94 pF | holds the dump node within 8 mV through a 75 µA pulse of 100 ps |
+| up mirror | PMOS 2.5u/0.75u × 15, diode and output alike | a small drain on `tup`, and the up current within 4% over the window |
+| steering switches | NMOS 8u/0.13u, PMOS 4u/0.13u | one pair for each polarity; the PMOS width balances the up and down charge per cycle |
+| dump buffer | NMOS pair 20u/1u on 20 µA, PMOS pair 40u/1u on 20 µA steered off above vmid, PMOS output 12u/1u × 4 on a 40 µA sink, Miller 1.9 pF with 1.75 kΩ | holds dump within 1.5 mV of vctrl from 0.35 to 0.80 V at every corner |
+| preset amplifier | NMOS pair 10u/0.5u, PMOS pair 20u/0.5u, tails of 100 µA | runs only in preset, where it drives the filter to vmid |
+| dump capacitor | cap_cmim 25u × 25u, 0.94 pF | holds the dump node through a 75 µA pulse of 100 ps |
 
 Each array has its own code switches. With one switch shared by both arrays, an idle bit's two lower halves joined the arrays' middle nodes through its floating source, and current passed from one array to the other.
 
-Each polarity is steered by two switches. When up is low the up current flows into the dump node, and when dn is low the dn current is drawn from it. The dump amplifier is a single-stage OTA with an NMOS and a PMOS input pair in parallel, connected as a unity-gain buffer, which holds the dump node near vctrl. The current sources therefore see about the same drain voltage whichever way they are steered. When the dump node carries the code 8 down current alone at typ, the amplifier holds it 50 mV below vctrl at 0.25 V and 150 mV below at 0.9 V.
+Each polarity is steered by two switches. When up is low the up current flows into the dump node, and when dn is low the dn current is drawn from it. The switch nodes `tup` and `tdn` carry about 130 fF, so any difference between dump and vctrl is charge that moves onto vctrl at every steering edge, 2.2 to 2.9 ps of static offset for each millivolt. The dump node is therefore held by a two-stage buffer in normal operation. Its NMOS and PMOS input pairs sum their mirror outputs at one high-impedance node `gb`, which drives a PMOS common-source output onto dump. The NMOS pair's load runs at the same current density as the output device, so its diode node and `gb` sit at the same voltage and the pair has no systematic offset. The PMOS pair works at the low end of the window, and its tail is steered away above vmid so that it does not pull against the NMOS pair there. A 1.9 pF Miller capacitor with a 1.75 kΩ rppd in series compensates the buffer into the 1 pF on dump. In operating points with the pump idle, dump is within 1.5 mV of vctrl from 0.35 to 0.80 V at typ, slow and fast, and within 8.6 mV at the window's ends (design runs, schematic).
 
-Preset (active high) switches the amplifier input from vctrl to vmid and closes a single NMOS from the dump node onto vctrl, which drives the filter to vmid. A single NMOS also passes vmid, which lies below vdd/2 at every corner. The vctrl input keeps a transmission gate, because it must follow vctrl across the whole window.
+Preset (active high) switches the amplifier input from vctrl to vmid and closes a single NMOS from the dump node onto vctrl, which drives the filter to vmid. The two-stage buffer cannot drive the filter's 33 pF stably, so in preset it is turned off (its tails and output sink open, `gb` pulled to vdd) and a one-stage amplifier with NMOS and PMOS input pairs of 100 µA each drives dump instead. Outside preset the one-stage amplifier's tails are open. A single NMOS passes vmid, which lies below vdd/2 at every corner. The vctrl input keeps a transmission gate, because it must follow vctrl across the whole window.
 
-The cell has 44 transistor instances (194 with multipliers) and one cap_cmim.
+The cell has 63 transistor instances (230 with multipliers), one rppd and two cap_cmim.
 
 ## lpf
 
