@@ -75,7 +75,7 @@ R is 11.0 kΩ at typical (9.8 kΩ fast, 12.3 kΩ slow). The zero at 1/(2πRC1) i
 
 ## Measured figures
 
-Every figure in this section comes from the cp bench (benches/cp.py) on the schematics of refbuf, pfd, cp, lpf and bias, one `signoff sim signoff/boltmodepll.toml cp --corner CORNER` run at each of typ, slow and fast. The detector, pump, filter and bias are transistors throughout, and every control bit comes from a kit inverter. A run makes ten ngspice decks and runs up to three at a time, each on one thread. The ten runs of a corner add up to 9 to 11 minutes, and with three at a time a corner takes about 4 minutes.
+Every figure in this section comes from the cp bench (benches/cp.py) on the schematics of refbuf, pfd, cp, lpf and bias, one `signoff sim signoff/boltmodepll.toml cp --corner CORNER` run at each of typ, slow and fast on the circuits of commit 674881b. The detector, pump, filter and bias are transistors throughout, and every control bit comes from a kit inverter. A run makes ten ngspice decks and runs up to three at a time, each on one thread. The ten runs of a corner add up to 9 to 11 minutes, and with three at a time a corner takes about 4 minutes.
 
 The bench measures the following.
 
@@ -88,37 +88,37 @@ The bench measures the following.
 | Figure | typ | slow | fast |
 |---|---|---|---|
 | iref from the bias block (µA) | 20.18 | 17.39 | 23.64 |
-| icp_up_ua, code 8, middle of the window | 41.49 | 35.68 | 49.17 |
+| icp_up_ua, code 8, middle of the window | 41.23 | 35.52 | 48.64 |
 | icp_dn_ua, code 8, middle of the window | 41.03 | 35.47 | 47.93 |
-| mismatch_pct | −6.78 | 6.92 | 8.73 |
-| reset_ps | 197.6 | 279.9 | 141.3 |
-| complement_skew_ps | 18.8 | 21.2 | 12.6 |
-| ref_lead_ps, up minus dn width with ref 300 ps ahead | 300.6 | 300.3 | 300.4 |
-| fb_lead_ps, dn minus up width with fb 300 ps ahead | 303.2 | 303.2 | 303.1 |
-| preset_mv, after 1.5 µs of preset from 0.25 V | −3.66 | −6.19 | −1.47 |
-| preset_early_mv, after 160 ns | −24.7 | −31.1 | −18.8 |
-| release_ns (at most 10 ns) | 1.431 | 1.606 | 1.307 |
-| hold_leak_na (at most 50 nA at slow) | 0.051 | 1.040 | 0.115 |
-| offset_ps | +1.78 | +8.48 | −2.07 |
-| charge_fc | −0.083 | −0.347 | +0.122 |
-| offset_gain_ua | 47.0 | 40.9 | 58.9 |
+| mismatch_pct | −4.98 | −5.39 | +5.36 |
+| reset_ps | 191.5 | 274.2 | 137.1 |
+| complement_skew_ps | 14.4 | 16.7 | 9.6 |
+| ref_lead_ps, up minus dn width with ref 300 ps ahead | 302.9 | 303.0 | 302.5 |
+| fb_lead_ps, dn minus up width with fb 300 ps ahead | 304.5 | 304.7 | 304.0 |
+| preset_mv, after 1.5 µs of preset from 0.25 V | −3.31 | −5.88 | −1.20 |
+| preset_early_mv, after 160 ns | −26.1 | −32.6 | −20.1 |
+| release_ns (at most 10 ns) | 8.75 | 1.61 | 6.05 |
+| hold_leak_na (at most 50 nA at slow) | 0.101 | 0.712 | 0.258 |
+| offset_ps (at most 5 ps) | −0.93 | +2.82 | −1.72 |
+| charge_fc | +0.045 | −0.117 | +0.104 |
+| offset_gain_ua | 48.4 | 41.4 | 60.7 |
 | lock voltage for the offset (V) | 0.67 | 0.545 | 0.605 |
 
 The pump current follows iref (vmid / R_ref), so it is lower at the slow corner, where the resistors are 10% high, and higher at the fast corner. The product with the filter's R moves only with vdd.
 
-The up current falls toward the top of the window while the down current stays nearly flat. At typ and code 8 it drops by 6% from the middle to the top, where the mirror output works at 0.28 V of source-drain voltage against 0.50 V on its diode. The worst mismatch is therefore at the ends of the window, +6.5 to +8.7% at code 1 and 0.25 V, and −6.5 to −6.8% at code 15 and vdd − 0.30 V.
+The up current falls toward the top of the window while the down current stays nearly flat, because the mirror output works at a smaller source-drain voltage than its diode there. The worst mismatch is at the ends of the window and reaches 5.4% at slow and fast.
 
 With identical input paths, the difference of the up and dn widths follows the input skew to within 3.2 ps either way.
 
-In release_ns, up rises 1.24 ns (typ), 1.34 ns (slow) and 1.17 ns (fast) after hold falls, most of it the wait for the reference edge. The pump current then comes within 5% in 0.14 to 0.27 ns.
+In release_ns, up rises about 1.2 ns after hold falls, which is the wait for the reference edge, and the current is then within a few per cent at once. At typ and fast it then wanders by about 5% for several ns (39.3 to 41.7 µA at typ), because the release moves the whole up current off the dump node at once and the dump buffer recovers from that 40 µA step over about 15 ns, coupling through its input pairs onto vctrl. The figure stays below 10 ns at every corner, but only by 1.25 ns at typ.
 
-The residual of the offset fit is under 0.025 fC at every corner. offset_gain_ua is 14 to 21% above the mean code 8 pump current in the middle of the window at the same corner. The offset depends on the edge rates at the detector inputs, not only on the skew of their 50% crossings. A design run of the same typ deck with one kit inverter of load on fb instead of two gave +4.7 ps. In the loop, fb comes from the divider's last TSPC stage, so the loop's offset will differ from these figures by a few ps.
+offset_gain_ua is 16 to 26% above the mean code 8 pump current in the middle of the window at the same corner. The offset depends on the edge rates at the detector inputs, not only on the skew of their 50% crossings. A design run of the same typ deck with one kit inverter of load on fb instead of two moved it by about 3 ps. In the loop, fb passes through a copy of refbuf (spice/pll.spice) and carries the same div2_tspc load as ref, so the bench and the loop see the same input edges.
 
 ## Limits and open points
 
-- The reset pulse misses the 80 to 150 ps range at typ (198 ps) and slow (280 ps). The slow-to-fast ratio of 1.98 also leaves no room for the range, which allows 1.875.
-- The mismatch reaches 8.7% at the ends of the window (fast, code 1, 0.25 V). The up mirror's drop toward the top of the window is the larger part.
+- The reset pulse misses the 80 to 150 ps range at typ (192 ps) and slow (274 ps). The two reset-delay inverters that let both b nodes discharge before reset make it longer than in the first cut. The slow-to-fast ratio of 2.0 also leaves no room for the range, which allows 1.875. A longer pulse scales the static error that pump mismatch causes.
+- The mismatch reaches 5.4% at the ends of the window at slow and fast, against 5% planned. The up mirror's drop toward the top of the window is the larger part.
+- release_ns is 8.75 ns at typ against 10 ns, set by the dump buffer's recovery from a full 40 µA step.
 - In preset the amplifier drives vctrl directly, but vz follows through R·C1 (363 ns). After the 160 ns preset of the start-up sequence, vctrl is 19 to 31 mV below vmid. Preset must therefore stay high through the mode search (about 1.5 µs in all), after which vctrl is within 7 mV of vmid.
 - release_ns is measured at one phase of the reference only, with hold falling 1 ns before an edge.
-- offset_ps refers to two inputs of equal edge rate. The loop's own offset needs the divider's output stage on the fb input.
 - The bench has no mismatch samples yet. Mismatch of the unit devices adds to the systematic up/down figures and to the offset above.
