@@ -38,7 +38,8 @@ While the main run goes on, the bench prints the error and the CPU time after ea
 | Main run, after the divider and pump changes | all transistors | lock voltage 0.669 V (0.886 GHz/V), start at 5.99696 GHz; no lock: the pump gives no current after hold is released (its hold switch is a PMOS that cannot pass the 0.4 V iref gate voltage), the error grows about 3 ps a cycle and a cycle slips at 808 ns; 371 618 time points, 4164 s of CPU (signoff run in CI) |
 | 330 ns of the same run with the hold switch an NMOS on holdb | all transistors | the array gates reach 0.36 V about 100 ns after the release; the error peaks at 660 ps, then falls to 144 ps at 322 ns, by about a sixth every 20 ns (design run, not a bench) |
 | lock_tr with hold in the detector and the balanced output chain, before the dump buffer and without the feedback buffer | all transistors | locks: settle_ns = 780, error 2.2 ps at the end, lock_v = 0.6673 (0.911 GHz/V), freq_error_mhz = −9.72, main_stop_ns = 1147.5, 350 301 steps, 2634 s of CPU (signoff sim, design run) |
-| lock_tr with the dump buffer and the feedback buffer, up mirror 1.2u/0.36u | all transistors | error 236.6 ps 50 ns after the step, 23.5 ps at 500 ns, 5.4 ps at 800 ns (signoff sim, design run) |
+| lock_tr with the dump buffer and the feedback buffer, up mirror 1.2u/0.36u | all transistors | locks: settle_ns = 660, lock_v = 0.6691, freq_error_mhz = −7.95, main_stop_ns = 1047.6, 319 800 steps, 2658 s of CPU (signoff sim, design run) |
+| lock_tr on the final detector and pump (up mirror 2.5u/0.75u) | all transistors | locks: settle_ns = 710, error 3.4 ps at the end, lock_v = 0.6691, freq_error_mhz = −7.95, main_stop_ns = 1097.6, 335 058 steps, 2844 s of CPU (signoff sim, design run on the circuits of commit 674881b) |
 
 ## Block swaps
 
