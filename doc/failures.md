@@ -85,7 +85,7 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
 - Dump amplifier offset: the two one-stage amplifiers in parallel (NMOS and PMOS input) held dump -10.5 mV from vctrl at 0.67 V, +13 mV at 0.3 V and -43 mV at 0.85 V (operating points, typ), because each input pair sees a drain-voltage difference of about 0.2 V and each pushes against the other near the ends of its input range. Every millivolt moved the offset by 2.2 to 2.9 ps (charge sharing on the switch nodes tup and tdn, about 130 fF). Longer channels, wider loads and steering the PMOS pair's tail at vmid left the offset near -7 mV at 0.67 V. Fix: a two-stage buffer holds dump in normal operation (NMOS and PMOS input pairs summed at one high-impedance node, the PMOS pair's tail steered away above vmid, a PMOS common-source output matched in current density to the NMOS pair's load, Miller capacitor with a series rppd); the one-stage pair now runs only in preset, where it drives the filter. dump - vctrl is within 1.5 mV from 0.35 to 0.80 V at typ, slow and fast.
 - Source-switched sinks (switch between the array and the cascode, so vctrl never sees a switched node) were tried to remove the charge sharing on the dn side. The 360 um cascode's source node then took about 1.5 ns to discharge from 40 uA, the dn pulses spread over the whole period and the offset went to -73 ps. Dropped.
 - PMOS steering switches of 8 um left -5.5 ps with the new buffer, 16 um gave -12.4 ps and 4 um -0.4 ps; half-size dummy switches on vctrl changed nothing, so charge injection is not the cause. The switches are 4 um.
-- Slow feedback edge in the loop: the divider's modout rises in about 63 ps (20 to 80%) against 23 ps for the reference after refbuf, and the detector input trips near 0.8 V, so the loop settled about 10 ps away from the deck's offset (about -5 ps in the loop for +4.7 ps in the deck). Fix: fb passes through a copy of refbuf in spice/pll.spice, so both inputs see the same edge and load, and the deck drives fb the same way.
+- Unequal detector inputs: in the loop the divider's modout rises in about 63 ps (20 to 80%) against 23 ps for the reference after refbuf, while the offset deck drove both inputs through refbuf, so the deck did not describe the loop, and a design run of the deck with one kit inverter of load on fb instead of two moved the offset by about 3 ps. Fix: fb passes through a copy of refbuf in spice/pll.spice and carries the same div2_tspc load as ref, so both inputs see the same edge and load in the loop and in the cp bench. The whole loop then ended its run 3.4 ps from zero against -0.93 ps in the cp bench (lock_tr and cp at typ); before the change, with the earlier pump, it ended 2.2 ps from zero against +1.8 ps.
 
 ## Instance count of pump, detector, bias and filter
 
