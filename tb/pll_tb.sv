@@ -1,0 +1,622 @@
+// PLL model testbench
+`timescale 1ns/1fs
+
+module pll_tb;
+
+  logic       rst_n;
+  logic [3:0] addr;
+  logic [7:0] wdata;
+  logic       we;
+  logic       re;
+  wire  [7:0] rdata;
+  wire        locked;
+  wire        lol;
+  wire        no_mode;
+
+  pll_model dut (
+    .rst_n(rst_n), .addr(addr), .wdata(wdata), .we(we), .re(re), .rdata(rdata),
+    .locked(locked), .lol(lol), .no_mode(no_mode)
+  );
+
+  string case_name;
+  int    failures;
+  int    checks;
+  real   period_ns;
+
+  // Scenario options
+  function automatic real option(string name, real fallback);
+    real value;
+    string pattern;
+    pattern = {name, "=%f"};
+    if ($value$plusargs(pattern, value)) return value;
+    return fallback;
+  endfunction
+
+  function automatic int mode_now();
+    return (dut.ring_a === 1'b1 ? 1 : 0) + (dut.ring_b === 1'b1 ? 1 : 0);
+  endfunction
+
+  task automatic check(bit condition, string what);
+    checks++;
+    if (!condition) failures++;
+    $display("check %s %s %s", case_name, condition ? "pass" : "FAIL", what);
+  endtask
+
+  // Force the controls of a closed loop
+  // The step scenario bypasses pll_ctrl, which is held in reset while its outputs are forced here.
+  // Icarus evaluates a forced expression only once, so every forced value is a plain variable.
+  logic       forced_one;
+  logic       forced_zero;
+  logic       forced_ring_a;
+  logic       forced_ring_b;
+  logic       forced_hold;
+  logic [3:0] forced_p;
+  logic [3:0] forced_code;
+
+  task force_closed(input int n, input int mode, input int code);
+    forced_one = 1'b1;
+    forced_zero = 1'b0;
+    forced_ring_a = mode >= 1;
+    forced_ring_b = mode >= 2;
+    forced_p = n - 16;
+    forced_code = code;
+    forced_hold = 1'b1;
+    force dut.bias_en = forced_one;
+    force dut.bias_ready = forced_one;
+    force dut.vco_en = forced_one;
+    force dut.ring_a = forced_ring_a;
+    force dut.ring_b = forced_ring_b;
+    force dut.p = forced_p;
+    force dut.cp_code = forced_code;
+    force dut.preset = forced_zero;
+    force dut.cp_hold = forced_hold;
+  endtask
+
+  // Phase step from lock
+  // The reference follows the fb edges until the step, as in the transistor run, then leads the
+  // next expected fb edge by the error and keeps the nominal period.
+  logic ref_drive;
+  bit   following;
+
+  always @(posedge dut.fb)
+    if (following) begin
+      ref_drive = 1'b1;
+      ref_drive <= #(0.5 * period_ns) 1'b0;
+    end
+
+  task automatic run_step();
+    int  n;
+    int  code;
+    int  mode;
+    int  lead;
+    int  release_lead;
+    int  cycles;
+    real vctrl;
+    real error_s;
+    real last_fb_ns;
+    real step_ns;
+
+    n = $rtoi(option("n", 30));
+    mode = $rtoi(option("mode", -1));
+    code = $rtoi(option("code", -1));
+    vctrl = option("vctrl", -1.0);
+    error_s = option("error", 250.0e-12);
+    cycles = $rtoi(option("cycles", 300));
+    lead = $rtoi(option("lead", 6));
+    release_lead = $rtoi(option("release_lead", 4));
+    if (mode < 0 || mode > 2 || code < 1 || code > 15 || vctrl < 0.0)
+      $fatal(1, "step: give +mode=0..2 +code=1..15 +vctrl=V");
+
+    rst_n = 1'b0;
+    ref_drive = 1'b0;
+    force dut.ref_clk = ref_drive;
+    force_closed(n, mode, code);
+    dut.u_filter.preload(vctrl, vctrl);
+    dut.u_divider.threshold = n;
+    following = 1'b1;
+
+    // Align, then release hold before the step
+    @(posedge dut.fb);
+    $display("step start n %0d mode %0d code %0d vctrl %.6f freq_error_hz %.6e", n, mode, code, vctrl,
+             dut.freq - n * 1.0e9 / period_ns);
+    repeat (lead - release_lead - 1) @(posedge dut.fb);
+    forced_hold = 1'b0;
+    repeat (release_lead) @(posedge dut.fb);
+    last_fb_ns = $realtime;
+    following = 1'b0;
+
+    // Lead the next fb edge by the error
+    step_ns = last_fb_ns + period_ns - error_s * 1.0e9;
+    fork
+      forever begin
+        #(step_ns - $realtime);
+        ref_drive = 1'b1;
+        ref_drive <= #(0.5 * period_ns) 1'b0;
+        step_ns = step_ns + period_ns;
+      end
+      begin
+        @(dut.entries);
+        $display("step at %.6e", last_fb_ns * 1.0e-9 + period_ns * 1.0e-9 - error_s);
+        repeat (cycles) begin
+          @(dut.entries);
+          if (dut.error_valid)
+            $display("edge %.9e %.6e %.6f", dut.edge_s, dut.error_s, dut.edge_vctrl);
+          else
+            $display("edge %.9e none %.6f", dut.edge_s, dut.edge_vctrl);
+        end
+      end
+    join_any
+    disable fork;
+  endtask
+
+  // Register bus
+  logic [7:0] read_value;
+
+  task automatic write_register(input logic [3:0] address, input logic [7:0] data);
+    @(negedge dut.clk);
+    addr = address;
+    wdata = data;
+    we = 1'b1;
+    @(negedge dut.clk);
+    we = 1'b0;
+  endtask
+
+  task automatic read_register(input logic [3:0] address);
+    @(negedge dut.clk);
+    addr = address;
+    re = 1'b1;
+    @(negedge dut.clk);
+    re = 1'b0;
+    @(negedge dut.clk);
+    read_value = rdata;
+  endtask
+
+  // Reference running difference
+  // clk rising edges minus fbclk rising edges since the loop closed, sampled 2.5 ns after each fbclk
+  // edge. In lock every clk edge lies within a few ps of an fbclk edge or 5 ns from it, so the
+  // sample never races the halvers.
+  int clk_rises;
+  int fbclk_rises;
+  int reference_baseline;
+  int reference_running;
+  bit baseline_pending;
+
+  always @(posedge dut.clk) clk_rises++;
+
+  always @(posedge dut.fbclk) begin
+    fbclk_rises++;
+    #(0.5 * period_ns);
+    if (baseline_pending) begin
+      reference_baseline = clk_rises - fbclk_rises;
+      baseline_pending = 1'b0;
+    end
+    reference_running = clk_rises - fbclk_rises - reference_baseline;
+  end
+
+  always @(negedge dut.cp_hold) baseline_pending = 1'b1;
+
+  // Record the status history of a case
+  real released_ns;
+  real locked_rise_ns;
+  real lol_rise_ns;
+  real no_mode_rise_ns;
+  int  locked_rises;
+  int  locked_falls;
+  int  closures;
+  int  closure_modes [16];
+  real closure_freq;
+  real lock_error_s;
+  bit  lock_error_valid;
+  int  lock_mode;
+  int  lock_code;
+  int  lock_p;
+  real lock_vctrl;
+
+  task automatic clear_history();
+    baseline_pending = 1'b0;
+    reference_baseline = 0;
+    locked_rise_ns = -1.0;
+    lol_rise_ns = -1.0;
+    no_mode_rise_ns = -1.0;
+    locked_rises = 0;
+    locked_falls = 0;
+    closures = 0;
+    lock_error_valid = 1'b0;
+  endtask
+
+  always @(posedge locked) begin
+    locked_rises++;
+    if (locked_rise_ns < 0.0) begin
+      locked_rise_ns = $realtime;
+      lock_error_s = dut.error_s;
+      lock_error_valid = dut.error_valid;
+      lock_mode = mode_now();
+      lock_code = dut.cp_code;
+      lock_p = dut.p;
+      lock_vctrl = dut.vctrl;
+    end
+  end
+
+  always @(negedge locked)
+    if (locked_rises > 0) locked_falls++;
+
+  always @(posedge lol)
+    if (lol_rise_ns < 0.0) lol_rise_ns = $realtime;
+
+  always @(posedge no_mode)
+    if (no_mode_rise_ns < 0.0) no_mode_rise_ns = $realtime;
+
+  // Count loop closures and the mode of each
+  always @(negedge dut.cp_hold) begin
+    closure_freq = dut.freq;
+    if (closures < 16) closure_modes[closures] = mode_now();
+    closures++;
+  end
+
+  function automatic real since_release_us(real time_ns);
+    return (time_ns - released_ns) * 1.0e-3;
+  endfunction
+
+  function automatic string when(real time_ns);
+    if (time_ns < 0.0) return "never";
+    return $sformatf("%.3f us", since_release_us(time_ns));
+  endfunction
+
+  // Reset, release and set N
+  task automatic start(input int n);
+    clear_history();
+    rst_n = 1'b0;
+    #30;
+    @(negedge dut.clk);
+    rst_n = 1'b1;
+    released_ns = $realtime;
+
+    // Write N once the registers are out of their synchronised reset
+    if (n != 30) begin
+      repeat (4) @(posedge dut.clk);
+      write_register(4'h0, n - 16);
+    end
+  endtask
+
+  task automatic run_until(real time_ns);
+    if (time_ns > $realtime) #(time_ns - $realtime);
+  endtask
+
+  task automatic wait_locked(real limit_ns);
+    while (locked !== 1'b1 && $realtime < limit_ns) @(posedge dut.clk);
+  endtask
+
+  task automatic wait_no_mode(real limit_ns);
+    while (no_mode !== 1'b1 && $realtime < limit_ns) @(posedge dut.clk);
+  endtask
+
+  // Settled phase error over the last quarter of settle entries
+  real settled_error_s;
+  int  settled_count;
+
+  task automatic settle(int cycles);
+    real sum;
+    int  used;
+    sum = 0.0;
+    used = 0;
+    for (int k = 0; k < cycles; k++) begin
+      @(dut.entries);
+      if (k >= cycles - cycles / 4 && dut.error_valid) begin
+        sum = sum + dut.error_s;
+        used++;
+      end
+    end
+    settled_count = used;
+    settled_error_s = used > 0 ? sum / used : 0.0;
+  endtask
+
+  // Cold start for the wrapper, prints results and checks nothing
+  task automatic run_cold();
+    int  n;
+    real limit_ns;
+    int  settle_cycles;
+    n = $rtoi(option("n", 30));
+    limit_ns = option("limit_cycles", 4000) * period_ns;
+    settle_cycles = $rtoi(option("settle_cycles", 400));
+    start(n);
+    wait_locked(released_ns + limit_ns);
+    if (locked === 1'b1) begin
+      settle(settle_cycles);
+      $display("result lock_s %.6e", (locked_rise_ns - released_ns) * 1.0e-9);
+      $display("result mode %0d", lock_mode);
+      $display("result code %0d", lock_code);
+      if (lock_error_valid) $display("result error_at_lock_s %.6e", lock_error_s);
+      else $display("result error_at_lock_s none");
+      if (settled_count > 0) $display("result settled_error_s %.6e", settled_error_s);
+      else $display("result settled_error_s none");
+      $display("result locked_falls %0d", locked_falls);
+    end else begin
+      $display("result lock_s none");
+      $display("result mode %0d", mode_now());
+      $display("result code %0d", dut.cp_code);
+      $display("result error_at_lock_s none");
+      $display("result settled_error_s none");
+      $display("result locked_falls 0");
+    end
+    $display("result no_mode %0d", no_mode === 1'b1);
+    $display("result lol %0d", lol === 1'b1);
+  endtask
+
+  // Cold start to lock, at typical parameters
+  task automatic case_cold(int n);
+    real difference_ps;
+    start(n);
+    wait_locked(released_ns + 20000.0);
+    check(locked === 1'b1, "locked rose within 20 us");
+    if (locked !== 1'b1) return;
+    $display("info %s locked at %.3f us in mode %0d code %0d at %.4f V", case_name,
+             since_release_us(locked_rise_ns), lock_mode, lock_code, lock_vctrl);
+    check(lock_p == n - 16, $sformatf("p is N-16 at lock (%0d)", lock_p));
+    check(since_release_us(locked_rise_ns) <= 5.0,
+          $sformatf("locked within 5 us (%.3f us)", since_release_us(locked_rise_ns)));
+    settle(400);
+    difference_ps = (lock_error_s - settled_error_s) * 1.0e12;
+    check(lock_error_valid && settled_count > 0 && difference_ps <= 10.0 && difference_ps >= -10.0,
+          $sformatf("phase error at lock %.2f ps within 10 ps of settled %.2f ps",
+                    lock_error_s * 1.0e12, settled_error_s * 1.0e12));
+    check(locked_falls == 0 && lol !== 1'b1 && no_mode !== 1'b1, "locked held 2 us, no lol, no no_mode");
+  endtask
+
+  // Oscillator capped short of the target in every mode
+  task automatic case_capped(int n, real short_hz, bit expect_second_mode);
+    dut.u_oscillator.retune();
+    dut.u_oscillator.cap_hz = n * 200.0e6 - short_hz;
+    dut.u_oscillator.retune();
+    start(n);
+    run_until(released_ns + 15000.0);
+    $display("info %s closures %0d, lol at %s, no_mode at %s", case_name, closures,
+             when(lol_rise_ns), when(no_mode_rise_ns));
+    check(locked_rises == 0, "locked never rose in 15 us");
+    check((no_mode_rise_ns >= 0.0 && since_release_us(no_mode_rise_ns) <= 12.0)
+          || (lol_rise_ns >= 0.0 && since_release_us(lol_rise_ns) <= 12.0), "lol or no_mode within 12 us");
+    check(no_mode === 1'b1 && dut.cp_hold === 1'b1, "no_mode set and the loop parked at 15 us");
+    if (expect_second_mode)
+      check(closures >= 2 && closure_modes[1] != closure_modes[0],
+            $sformatf("failure moved to another mode (modes %0d then %0d)", closure_modes[0], closure_modes[1]));
+  endtask
+
+  // Bands x 1.025, lock at N = 29, then a write of p = 14
+  task automatic case_rewrite();
+    real write_ns;
+    for (int mode = 0; mode < 3; mode++) dut.u_oscillator.scale[mode] = 1.025;
+    dut.u_oscillator.retune();
+    start(29);
+    wait_locked(released_ns + 10000.0);
+    check(locked === 1'b1, $sformatf("locked at N=29 (mode %0d)", lock_mode));
+    if (locked !== 1'b1) return;
+    write_register(4'h0, 8'd14);
+    write_ns = $realtime;
+    clear_history();
+    repeat (4) @(posedge dut.clk);
+    check(locked !== 1'b1 && dut.preset === 1'b1, "the write of p cleared locked and restarted preset");
+    wait_locked(write_ns + 10000.0);
+    check(locked === 1'b1 && (locked_rise_ns - write_ns) * 1.0e-3 <= 5.0,
+          $sformatf("locked again within 5 us of the write (%.3f us)", (locked_rise_ns - write_ns) * 1.0e-3));
+    check(lock_mode == 1 && dut.p === 4'd14, $sformatf("relocked in mode 1 at p=14 (mode %0d)", lock_mode));
+  endtask
+
+  // Bands x 0.98 at N = 30, near the slow corner's curves
+  // The reset table predicts mode 1, which cannot reach 6.0 GHz here, so the midpoint must move to
+  // mode 2, which locks near 0.40 V with its reserve.
+  task automatic case_slow_bands();
+    for (int mode = 0; mode < 3; mode++) dut.u_oscillator.scale[mode] = 0.98;
+    dut.u_oscillator.retune();
+    start(30);
+    wait_locked(released_ns + 10000.0);
+    $display("info %s closures %0d (first in mode %0d), locked at %s in mode %0d, no_mode at %s", case_name,
+             closures, closure_modes[0], when(locked_rise_ns), lock_mode, when(no_mode_rise_ns));
+    check(locked === 1'b1 && since_release_us(locked_rise_ns) <= 5.0,
+          $sformatf("locked within 5 us (%s)", when(locked_rise_ns)));
+    check(closures >= 1 && closure_modes[0] == 2 && lock_mode == 2, "closed and locked in mode 2");
+    check(locked === 1'b1 && dut.in_lo === 1'b1 && dut.in_hi === 1'b1, "vctrl inside the vwin window at lock");
+  endtask
+
+  // Bands x 0.91 at N = 30, where calibration cannot succeed
+  task automatic case_no_mode();
+    real band_scale;
+    band_scale = option("band_scale", 0.91);
+    for (int mode = 0; mode < 3; mode++) dut.u_oscillator.scale[mode] = band_scale;
+    dut.u_oscillator.retune();
+    start(30);
+    run_until(released_ns + 10000.0);
+    $display("info %s no_mode at %s, closures %0d, locked rises %0d, vctrl %.4f V at lock", case_name,
+             when(no_mode_rise_ns), closures, locked_rises, lock_vctrl);
+    check(locked_rises == 0, "locked low for 10 us");
+    check(no_mode === 1'b1, "no_mode set at 10 us");
+  endtask
+
+  // fbclk held low from reset
+  task automatic case_fbclk_low();
+    forced_zero = 1'b0;
+    force dut.fbclk = forced_zero;
+    start(30);
+    wait_no_mode(released_ns + 3000.0);
+    run_until(released_ns + 3000.0);
+    check(no_mode_rise_ns >= 0.0 && since_release_us(no_mode_rise_ns) <= 3.0,
+          $sformatf("no_mode within 3 us (%s)", when(no_mode_rise_ns)));
+    check(locked_rises == 0, "locked never rose");
+    release dut.fbclk;
+  endtask
+
+  // Divider stalled after lock
+  task automatic case_fbclk_stop();
+    real stop_ns;
+    start(30);
+    wait_locked(released_ns + 10000.0);
+    check(locked === 1'b1, "locked before the stall");
+    if (locked !== 1'b1) return;
+    #(20.0 * period_ns);
+    dut.u_divider.stall = 1'b1;
+    stop_ns = $realtime;
+    run_until(stop_ns + 500.0);
+    check(lol_rise_ns >= stop_ns && locked !== 1'b1,
+          $sformatf("lol and locked low within 0.5 us of the stall (lol at %s)", when(lol_rise_ns)));
+    dut.u_divider.stall = 1'b0;
+  endtask
+
+  // Drop fb pulses one at a time after lock
+  // Each dropped pulse loses one fb cycle, half an fbclk cycle. lol must stay low while the reference
+  // difference is within 1 and rise in the interval in which it reaches 2.
+  task automatic case_slip();
+    int drops;
+    bit reached;
+    start(30);
+    wait_locked(released_ns + 10000.0);
+    check(locked === 1'b1, "locked before the first drop");
+    if (locked !== 1'b1) return;
+    #(20.0 * period_ns);
+    $display("info %s reference difference %0d at lock", case_name, reference_running);
+    reached = 1'b0;
+    drops = 0;
+    while (!reached && drops < 8) begin
+      dut.u_divider.drop = 1;
+      drops++;
+      #1000;
+      $display("info %s drop %0d: reference difference %0d, lol %b, locked %b", case_name, drops,
+               reference_running, lol, locked);
+      if (reference_running >= 2 || reference_running <= -2) begin
+        reached = 1'b1;
+        check(lol === 1'b1 && lol_rise_ns >= $realtime - 1000.0 && locked !== 1'b1,
+              $sformatf("lol rose and locked fell in the interval where the difference reached %0d",
+                        reference_running));
+      end else begin
+        check(lol !== 1'b1 && locked === 1'b1,
+              $sformatf("no lol with the difference at %0d after %0d drops", reference_running, drops));
+        if (lol === 1'b1) reached = 1'b1;
+      end
+    end
+    check(reached, "the difference reached 2 within 8 drops (bench sanity)");
+  endtask
+
+  // Drift the curves by 105 mV of lock voltage while locked
+  task automatic case_drift();
+    int  mode;
+    int  code;
+    int  closures_at_lock;
+    bit  window_out;
+    start(29);
+    wait_locked(released_ns + 10000.0);
+    check(locked === 1'b1, "locked before the drift");
+    if (locked !== 1'b1) return;
+    mode = mode_now();
+    code = dut.cp_code;
+    closures_at_lock = closures;
+    for (int step = 1; step <= 105; step++) begin
+      #80;
+      dut.u_oscillator.retune();
+      dut.u_oscillator.shift_v = -1.0e-3 * step;
+      dut.u_oscillator.retune();
+    end
+    #1000;
+    read_register(4'h1);
+    window_out = read_value[3];
+    $display("info %s vctrl %.4f V, in_lo %b, status %b", case_name, dut.vctrl, dut.in_lo, read_value);
+    check(dut.in_lo === 1'b0, "vctrl left the vwin window (bench sanity)");
+    check(window_out === 1'b1, "window_out set");
+    check(locked_falls == 0 && locked === 1'b1 && lol !== 1'b1, "locked held, no lol");
+    check(mode_now() == mode && dut.cp_code === code && closures == closures_at_lock
+          && dut.cp_hold === 1'b0 && dut.preset === 1'b0, "mode, code and loop unchanged");
+  endtask
+
+  // First mode lacks the reserve
+  // Mode 1's gain is tilted to 0.4 about vmid, so its count at vmid is unchanged but it locks
+  // at N = 29 near 0.32 V, below vwin_lo.
+  task automatic case_reserve();
+    dut.u_oscillator.gain[1] = 0.4;
+    dut.u_oscillator.retune();
+    start(29);
+    wait_locked(released_ns + 15000.0);
+    $display("info %s closures %0d (modes %0d, %0d), locked at %s in mode %0d", case_name, closures,
+             closure_modes[0], closure_modes[1], when(locked_rise_ns), lock_mode);
+    check(locked === 1'b1, "locked rose");
+    check(closures >= 2 && closure_modes[0] == 1, "the first closure was in mode 1, then another");
+    check(lock_mode == 0 && locked_rises == 1, "locked rose only in mode 0");
+    check(dut.in_lo === 1'b1 && dut.in_hi === 1'b1, "vctrl inside the vwin window at lock");
+  endtask
+
+  // Trim count over swept start phases
+  // The filter starts at vmid, so the oscillator runs at exactly f(vmid) during the count.
+  task automatic case_trim_phase();
+    int  phases;
+    int  reading;
+    int  gain0;
+    int  slope;
+    int  expected_code;
+    int  delta;
+    int  code_gain;
+    real ideal;
+    real worst;
+    real vmid_v;
+    phases = 16;
+    worst = 0.0;
+    vmid_v = model_params::get("vmid");
+    for (int k = 0; k < phases; k++) begin
+      rst_n = 1'b0;
+      #30;
+      dut.u_filter.preload(vmid_v, vmid_v);
+      dut.u_divider.threshold = dut.phase + 16.0 + 60.0 * k / phases;
+      start(30);
+      while (closures == 0 && $realtime < released_ns + 5000.0) @(posedge dut.clk);
+      read_register(4'h3);
+      reading = read_value + 128;
+      ideal = 256.0 * closure_freq / (30 * 200.0e6);
+      if ((reading - ideal > worst) || (ideal - reading > worst))
+        worst = reading > ideal ? reading - ideal : ideal - reading;
+      read_register(4'h7 + closure_modes[0]);
+      gain0 = read_value;
+      read_register(4'hA + closure_modes[0]);
+      slope = $signed(read_value);
+      delta = 30 * (256 - reading);
+      code_gain = 512 * gain0 + slope * delta;
+      expected_code = 1;
+      for (int j = 1; j <= 14; j++)
+        if (code_gain > 0 && (2 * j + 1) * 150 * code_gain <= 5897216 * 30) expected_code++;
+      if (code_gain <= 0) expected_code = 15;
+      check(closures > 0 && (reading - ideal) <= 1.0 && (ideal - reading) <= 1.0,
+            $sformatf("phase %0d: count %0d within one of %.2f", k, reading, ideal));
+      check(dut.cp_code == expected_code,
+            $sformatf("phase %0d: code %0d follows the trim rule (%0d)", k, dut.cp_code, expected_code));
+    end
+    $display("info %s worst count error %.2f", case_name, worst);
+  endtask
+
+  initial begin
+    period_ns = 1.0e9 / model_params::get("ref_hz");
+    failures = 0;
+    checks = 0;
+    addr = 4'd0;
+    wdata = 8'd0;
+    we = 1'b0;
+    re = 1'b0;
+    rst_n = 1'b0;
+    if (!$value$plusargs("case=%s", case_name))
+      $fatal(1, "pll_tb: give +case=NAME");
+    #0;
+    if (case_name == "step") run_step();
+    else if (case_name == "cold") run_cold();
+    else if (case_name == "cold_n30") case_cold(30);
+    else if (case_name == "cold_n29") case_cold(29);
+    else if (case_name == "capped_46") case_capped(30, 46.0e6, 1'b0);
+    else if (case_name == "capped_70") case_capped(30, 70.0e6, 1'b0);
+    else if (case_name == "next_mode") case_capped(29, 46.0e6, 1'b1);
+    else if (case_name == "rewrite_p") case_rewrite();
+    else if (case_name == "slow_bands") case_slow_bands();
+    else if (case_name == "no_mode") case_no_mode();
+    else if (case_name == "fbclk_low") case_fbclk_low();
+    else if (case_name == "fbclk_stop") case_fbclk_stop();
+    else if (case_name == "slip") case_slip();
+    else if (case_name == "drift") case_drift();
+    else if (case_name == "reserve") case_reserve();
+    else if (case_name == "trim_phase") case_trim_phase();
+    else $fatal(1, "pll_tb: unknown case %s", case_name);
+    $display("case %s failures %0d checks %0d", case_name, failures, checks);
+    $display("done");
+    $finish;
+  end
+
+endmodule

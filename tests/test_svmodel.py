@@ -1,0 +1,188 @@
+"""Tests of the real-number model and its wrapper."""
+
+import math
+import pathlib
+import subprocess
+
+import numpy as np
+import pytest
+from scipy.linalg import expm
+
+from boltmodepll import svmodel
+
+BLOCKS_TB = svmodel.ROOT / "tb" / "blocks_tb.sv"
+
+
+def read_params(path):
+    values = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        fields = line.split("#")[0].split()
+        if fields:
+            values[fields[0]] = float(fields[1])
+    return values
+
+
+@pytest.fixture(scope="module")
+def blocks(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("blocks")
+    image = folder / "blocks_tb.vvp"
+    files = [svmodel.MODEL / name for name in ("params.sv", "filter.sv", "oscillator.sv", "divider.sv")]
+    command = ["iverilog", "-g2012", "-s", "blocks_tb", "-o", str(image)] + [str(f) for f in files]
+    subprocess.run(command + [str(BLOCKS_TB)], check=True)
+    return image
+
+
+def run_blocks(image, **plusargs):
+    command = ["vvp", "-n", str(image), f"+params={svmodel.TYPICAL}"]
+    command += [f"+{name}={value}" for name, value in plusargs.items()]
+    result = subprocess.run(command, capture_output=True, text=True, check=True)
+    assert "done" in result.stdout.splitlines()
+    return result.stdout.splitlines()
+
+
+def filter_reference(params, times, current, conductance, target):
+    """vctrl from the matrix exponential of the filter's state equations, started at rest at 0 V."""
+    r1, c1 = params["r1"], params["c1"]
+    c2 = params["c2"] + params["cvar"]
+    system = np.array([
+        [-(1 / r1 + conductance) / c2, 1 / (r1 * c2), (current + conductance * target) / c2],
+        [1 / (r1 * c1), -1 / (r1 * c1), 0.0],
+        [0.0, 0.0, 0.0],
+    ])
+    return np.array([(expm(system * t) @ np.array([0.0, 0.0, 1.0]))[0] for t in times])
+
+
+def samples(lines):
+    data = np.array([[float(x) for x in line.split()[1:]] for line in lines if line.startswith("sample")])
+    assert len(data) == 40
+    return data[:, 0], data[:, 1]
+
+
+def test_filter_current_step(blocks):
+    print("filter: 40 uA into the filter at rest")
+    params = read_params(svmodel.TYPICAL)
+    times, vctrl = samples(run_blocks(blocks, case="filter", current=40e-6))
+    expected = filter_reference(params, times, 40e-6, 0.0, 0.0)
+    assert np.allclose(vctrl, expected, rtol=1e-6, atol=1e-9)
+    # The step through C2 alone would be five times steeper at 10 ns
+    assert 0.19 < vctrl[0] < 0.21
+
+
+def test_filter_preset_drive(blocks):
+    print("filter: preset conductance toward vmid")
+    params = read_params(svmodel.TYPICAL)
+    conductance = 1 / 1.5e3
+    times, vctrl = samples(run_blocks(blocks, case="filter", conductance=conductance, target=0.552))
+    expected = filter_reference(params, times, 0.0, conductance, 0.552)
+    assert np.allclose(vctrl, expected, rtol=1e-6, atol=1e-9)
+    assert vctrl[-1] < 0.552
+
+
+def test_divider_period_follows_the_curve(blocks):
+    print("divider: fb period against N / f(vctrl)")
+    params = read_params(svmodel.TYPICAL)
+    volts = [params[f"m1_v{i}"] for i in range(int(params["m1_points"]))]
+    hertz = [params[f"m1_f{i}"] for i in range(int(params["m1_points"]))]
+    for n in (29, 30):
+        lines = run_blocks(blocks, case="divider", mode=1, n=n, vctrl=0.6)
+        edges = np.array([float(line.split()[1]) for line in lines if line.startswith("fb ")])
+        period = np.diff(edges[2:])
+        assert np.allclose(period, n / np.interp(0.6, volts, hertz), rtol=1e-6)
+
+
+def test_step_corrects_with_the_right_sign(tmp_path):
+    print("step: 250 ps from lock at typ, mode 1, code 8")
+    result = svmodel.run(svmodel.TYPICAL, "step", 30, tmp_path, mode=1, code=8, vctrl=0.669, cycles=200)
+    time, error, vctrl = result["time_s"], result["error_s"], result["vctrl_V"]
+    assert len(time) == 200
+    first = np.argmin(np.abs(time))
+    assert abs(error[first] - 250e-12) < 2e-12
+    # fb lags, so the loop raises vctrl and the error decays
+    assert vctrl[first + 10] > vctrl[first] + 5e-3
+    assert abs(error[-1]) < 20e-12
+    assert abs(result["freq_error_hz"]) < 1e6
+
+
+def test_cold_start_locks(tmp_path):
+    print("cold: reset release to lock at typ, N = 30")
+    result = svmodel.run(svmodel.TYPICAL, "cold", 30, tmp_path)
+    assert 1e-6 < result["lock_s"] < 5e-6
+    assert result["mode"] == 1 and 1 <= result["code"] <= 15
+    assert not result["no_mode"] and not result["lol"]
+    assert abs(result["error_at_lock_s"] - result["settled_error_s"]) < 10e-12
+
+
+COLD_LINES = ["result lock_s 3.7e-06", "result mode 1", "result code 11", "result error_at_lock_s 2e-12",
+              "result settled_error_s -1e-12", "result locked_falls 0", "result no_mode 0",
+              "result lol 0", "done"]
+
+
+def test_parse_cold_known_answer():
+    result = svmodel.parse_cold(COLD_LINES)
+    assert result["lock_s"] == 3.7e-6 and result["mode"] == 1 and result["code"] == 11
+    assert result["no_mode"] is False
+
+
+def test_parse_cold_without_lock():
+    lines = [line.replace("3.7e-06", "none") for line in COLD_LINES]
+    assert svmodel.parse_cold(lines)["lock_s"] is None
+
+
+@pytest.mark.parametrize("broken", [
+    [line for line in COLD_LINES if "settled" not in line],
+    [line.replace("11", "eleven") for line in COLD_LINES],
+    [line.replace("result mode 1", "result mode 1.5") for line in COLD_LINES],
+    COLD_LINES + ["result lock_s"],
+    [line.replace("3.7e-06", "nan") for line in COLD_LINES],
+])
+def test_parse_cold_rejects_garbled_output(broken):
+    with pytest.raises(svmodel.ModelError):
+        svmodel.parse_cold(broken)
+
+
+STEP_LINES = ["step start n 30 mode 1 code 8 vctrl 0.669000 freq_error_hz 1.9e+02", "step at 3.5e-08",
+              "edge 3.0e-08 0.0 0.669", "edge 3.5e-08 2.5e-10 0.669", "edge 4.0e-08 none 0.670", "done"]
+
+
+def test_parse_step_known_answer():
+    result = svmodel.parse_step(STEP_LINES, 3)
+    assert np.allclose(result["time_s"], [-5e-9, 0.0, 5e-9])
+    assert result["error_s"][1] == 2.5e-10 and math.isnan(result["error_s"][2])
+
+
+@pytest.mark.parametrize("broken", [
+    STEP_LINES[:-2] + ["done"],
+    [line for line in STEP_LINES if not line.startswith("step at")],
+    STEP_LINES[:2] + ["edge 3.0e-08 0.0"] + STEP_LINES[3:],
+    [line.replace("0.670", "high") for line in STEP_LINES],
+])
+def test_parse_step_rejects_garbled_output(broken):
+    with pytest.raises(svmodel.ModelError):
+        svmodel.parse_step(broken, 3)
+
+
+def test_garbled_parameter_file_fails_the_run(tmp_path):
+    text = svmodel.TYPICAL.read_text().replace("cvar 1.10e-12", "cvar about one picofarad")
+    params = tmp_path / "garbled.params"
+    params.write_text(text)
+    with pytest.raises(svmodel.ModelError, match="vvp failed"):
+        svmodel.run(params, "cold", 30, tmp_path / "run")
+
+
+def test_missing_parameter_fails_the_run(tmp_path):
+    params = tmp_path / "short.params"
+    params.write_text("".join(line + "\n" for line in svmodel.TYPICAL.read_text().splitlines()
+                              if not line.startswith("lockdet_window")))
+    with pytest.raises(svmodel.ModelError, match="lockdet_window"):
+        svmodel.run(params, "cold", 30, tmp_path / "run")
+
+
+def test_bad_requests_raise(tmp_path):
+    with pytest.raises(svmodel.ModelError):
+        svmodel.run(svmodel.TYPICAL, "warm", 30, tmp_path)
+    with pytest.raises(svmodel.ModelError):
+        svmodel.run(svmodel.TYPICAL, "step", 30, tmp_path, code=8, vctrl=0.669)
+    with pytest.raises(svmodel.ModelError):
+        svmodel.run(tmp_path / "absent.params", "cold", 30, tmp_path)
+    with pytest.raises(svmodel.ModelError):
+        svmodel.run(svmodel.TYPICAL, "cold", 40, tmp_path)

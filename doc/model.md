@@ -1,0 +1,141 @@
+# Real-number model
+
+The real-number model replaces every analog block of boltmodepll by its fitted behaviour and runs the real control logic (rtl/pll_ctrl.sv) inside it. The blocks are event-driven SystemVerilog modules in model/, one block a file, that pass real numbers between them. Icarus 13 (iverilog -g2012) runs them. A cold start to lock takes about 1.5 s of CPU, and the whole logic bench about 50 s.
+
+The oscillator works in the phase domain and makes no 6 GHz edges. Its phase advances by the integral of f(vctrl), and the divider's edge is scheduled when that phase crosses its next multiple of the modulus. The loop filter is solved in closed form between events, so the run's events follow the 200 MHz reference and the detector's pulses.
+
+## Blocks
+
+| File | Module | Behaviour |
+|---|---|---|
+| model/params.sv | model_params | reads the parameter file given by +params=FILE |
+| model/reference.sv | model_reference | 200 MHz reference, first rising edge at 2.5 ns |
+| model/halver.sv | model_halver | TSPC divide-by-two, 30 ps, for clk from the reference and fbclk from fb |
+| model/bias.sv | model_bias | ready bias_start after bias_en rises, low at once when it falls |
+| model/oscillator.sv | model_oscillator | piecewise-linear f(vctrl) of the selected mode, held flat beyond the curve's ends, zero unless vco_en and the bias are up |
+| model/divider.sv | model_divider | modulus 16 + p, taken at each output edge, output delayed by div_delay, a pulse four input cycles wide |
+| model/pfd.sv | model_pfd | precharged detector, both outputs reset pfd_reset after the later edge, pfd_offset as a delay on one input, parked in reset by cp_hold |
+| model/pump.sv | model_pump | up and down currents per code, leakage, preset through the dump amplifier's resistance |
+| model/filter.sv | model_filter | R1 in series with C1, with C2 plus cvar on vctrl, solved exactly between events |
+| model/lockdet.sv | model_lockdet | phase_ok from each pulse pair, a failing cycle held through the next |
+| model/vwin.sv | model_vwin | in_lo above vwin_lo and in_hi below vwin_hi, both low without the bias |
+| model/phase_monitor.sv | model_phase_monitor | phase error and vctrl at each reference edge |
+| model/pll_model.sv | pll_model | the blocks joined around pll_ctrl |
+
+A mode is the number of shorted rings, so ring_b alone acts as mode 1, because either ring alone gives the same pair of roots.
+
+Above div_fmax the divider stops swallowing and divides by 16, which is a simplification of the erratic counts that the divider bench shows at its limit. The count is decided at each output edge from the frequency at that moment.
+
+The detector's static skew pfd_offset is the fb-minus-ref skew at which the net charge per cycle is zero, positive when fb lags. The model delays the reference input by it when it is positive and the fb input when it is negative. An edge that arrives while the detector is in reset is lost, as in the precharged circuit. The lock detector judges each pulse pair when both pulses have ended. Both end together at the reset, so their width difference is the skew of their starts, which is compared with lockdet_window. A reference edge with no completed pair since the last one is a failing cycle.
+
+In preset the dump amplifier drives vctrl toward vmid through preset_r (1.5 kΩ unless the file gives it), which reproduces the cp bench's preset error of −26 mV after 160 ns at typ. Each pump current stops within 0.1 V of its rail. Leakage flows at all times.
+
+The filter is solved as follows. Without the preset conductance the charge on C1 plus C2 grows linearly with the current while vctrl − vz relaxes with the time constant R1·C1·C2/(C1 + C2). With it, both eigenvalues of the two-node system are real and negative, and the matrix exponential is taken in closed form. The filter publishes vctrl at every event and every 0.25 ns while it moves (every 2 ns at rest), and the oscillator integrates its phase between those samples by the trapezoid rule. The divider predicts its crossing from the latest phase and frequency and predicts again at each sample, so an fb edge is placed within about 0.1 ps.
+
+## Parameters
+
+The parameter file is plain text, one `name value` pair a line in SI units, with `#` comments. Every other line must read as a name and a number, or the run stops. A key that a block needs and does not find stops the run too.
+
+| Key | Unit | Meaning |
+|---|---|---|
+| ref_hz, vdd | Hz, V | reference frequency and supply |
+| m0_points to m2_points | | number K of points of each mode's curve (2 to 32) |
+| m*M*_v*i*, m*M*_f*i* | V, Hz | point i of mode M, vctrl increasing |
+| cvar, r1, c1, c2 | F, Ω, F, F | varactor capacitance on vctrl and the filter as built |
+| icp_up_*k*, icp_dn_*k* | A | pump currents at code k = 1 to 15 |
+| leak | A | current into vctrl at all times, positive charges vctrl |
+| pfd_reset, pfd_offset | s | reset overlap and static skew of the detector |
+| div_delay, div_fmax | s, Hz | divider delay and highest correctly divided input |
+| lockdet_window | s | largest pulse-width difference that keeps phase_ok high |
+| vwin_lo, vwin_hi, vmid | V | window comparator thresholds and the preset voltage |
+| bias_start | s | bias start-up time |
+| preset_r | Ω | optional, dump amplifier resistance in preset |
+
+model/typ.params holds the typical corner. It is written by hand from the first-cut figures in doc/vco.md, doc/pfdcp.md and doc/divider.md, and its first line says so. Its curves take each mode's measured ends at typ and the shape of mode 1 drawn through its 6.0 GHz lock point (0.669 V, lock_tr), scaled to modes 0 and 2. The divider delay of 350 ps and the lock detector window of 40 ps are estimates. Replace the file with the fitted typical one (boltmodepll.fit.params_file) once the fit runs, and rerun the logic bench.
+
+## Scenarios
+
+boltmodepll.svmodel.run(params_path, scenario, n, folder, **options) compiles the model, rtl/ and tb/pll_tb.sv into folder and runs one scenario there. It raises ModelError when the compiler or simulator fails, when a parameter is missing or garbled, or when a result line is missing or cannot be read.
+
+| Scenario | Options | Returns |
+|---|---|---|
+| cold | limit_cycles (4000 reference cycles), settle_cycles (400) | lock_s, mode, code, no_mode, lol, locked_falls, error_at_lock_s, settled_error_s |
+| step | mode, code, vctrl (required), error_s (250 ps), cycles (300), lead (6), release_lead (4) | time_s, error_s, vctrl_V (arrays, one entry per reference edge), step_s, freq_error_hz |
+
+In the cold scenario the model starts with every node at 0 V. rst_n is released after 30 ns, and for N other than 30 the bench writes p four clk cycles later, because a write in the first two cycles after the release is lost in the register block's synchronised reset. lock_s is the time from the release to the rise of locked, or None when locked does not rise within limit_cycles. The run then goes on for settle_cycles, and settled_error_s is the mean phase error over the last quarter of them. error_at_lock_s is the phase error of the reference edge before locked rose. A phase error is the fb edge time minus the reference edge time at the detector inputs, positive when fb lags.
+
+The step scenario bypasses pll_ctrl. It holds the logic in reset and forces its outputs from the testbench to the given mode, code and p, with the bias up and preset low. Both filter nodes start at vctrl. As in the lock_tr bench, the reference follows the fb edges for `lead` cycles, hold is released `release_lead` cycles before the step, and the next reference edge then comes error_s ahead of the next fb edge, after which the reference keeps its nominal period. time_s is measured from the step, so the first entry (at −5 ns) is the last aligned edge. An entry without an fb edge within half a period of its reference edge has NaN for its error.
+
+Results with model/typ.params (model, hand-written parameters):
+
+| Run | Result |
+|---|---|
+| cold, N = 30 | locked 3.705 µs after release, mode 1, code 11, vctrl 0.669 V, error 2.08 ps at lock and −1.86 ps settled |
+| cold, N = 29 | locked 2.875 µs after release, mode 1, code 12, vctrl 0.450 V, error 2.83 ps at lock and −1.85 ps settled |
+| step, N = 30, mode 1, code 8, 0.669 V | 249.9 ps after the step, undershoot to −40.5 ps, within 10 ps from 805 ns on |
+| step, N = 30, mode 1, code 11, 0.669 V | 244.5 ps, undershoot to −34.6 ps, within 10 ps from 680 ns on |
+
+## Logic bench
+
+benches/logic.py (signoff bench logic) compiles the model with rtl/ and tb/pll_tb.sv once and runs each case with +case=NAME on model/typ.params. Each case checks its own expected outcome and time and prints a `check` line for every check and an `info` line with what it saw. The bench prints `failures` (failed checks over all cases) and `cases` (cases that ran). It exits non-zero without figures when a case cannot run. Run it with:
+
+```
+signoff sim signoff/boltmodepll.toml logic --out build/logic
+```
+
+Failure cases change the model through knobs that only a testbench sets: each mode's scale and gain (tilted about vmid), a shift along vctrl, a frequency cap, and the divider's stall and dropped pulses. fbclk held low is a force on the net.
+
+| Case | Covers | Stimulus | Expected |
+|---|---|---|---|
+| cold_n30 | V6 | cold start, N = 30 | locked within 5 µs, p = 14, error at lock within 10 ps of settled, locked held 2 µs without lol or no_mode |
+| cold_n29 | V6 | cold start, N = 29 | as cold_n30 with p = 13 |
+| capped_46 | R5 | every mode capped 46 MHz below 6.0 GHz | locked never in 15 µs, lol or no_mode within 12 µs, no_mode and hold at 15 µs |
+| capped_70 | R5 | capped 70 MHz below 6.0 GHz | as capped_46 |
+| next_mode | V7 | capped 46 MHz below 5.8 GHz, N = 29 | as capped_46, and the second closure in another mode |
+| rewrite_p | R7 | bands × 1.025, lock at N = 29, then p = 14 | locked at N = 29, the write clears locked and restarts preset, locked again within 5 µs in mode 1 |
+| slow_bands | V4 | bands × 0.98, N = 30, near the slow corner's curves | the midpoint leaves mode 1, locked within 5 µs in mode 2, vctrl inside the window |
+| no_mode | R7 | bands × 0.91, N = 30 | locked low for 10 µs and no_mode set (calibration cannot succeed) |
+| fbclk_low | R8 | fbclk held low from reset | no_mode within 3 µs, locked never |
+| fbclk_stop | R8 | divider stalled 100 ns after lock | lol and locked low within 0.5 µs |
+| slip | R5 | one fb pulse dropped at a time after lock, 1 µs apart | no lol while the running difference is within 1, lol and locked low in the interval where it reaches 2 |
+| drift | V5 | curves shifted 105 mV along vctrl over 8.4 µs while locked at N = 29 | vctrl leaves the window, window_out set, locked held, no lol, mode, code and loop unchanged |
+| reserve | V5 | mode 1's gain tilted to 0.4 about vmid at N = 29, so it locks near 0.32 V | first closure in mode 1, locked only in mode 0, vctrl inside the window at lock |
+| trim_phase | V8 | 16 start phases of fbclk over one period, filter started at vmid | each 128-cycle count (register 0x3) within one count of 256 f(vmid) / (N × 200 MHz), and each code by the trim rule of doc/logic.md |
+
+The slip case keeps its own running difference, clk rising edges minus fbclk rising edges since the loop closed, sampled 2.5 ns after each fbclk edge. In lock every clk edge lies within a few ps of an fbclk edge or 5 ns from it, so the sample never races the halvers. A dropped pulse loses one fb cycle, which is half an fbclk cycle.
+
+Results on the RTL in rtl/ with model/typ.params (model, hand-written parameters, `benches/logic.py` run directly):
+
+| Case | Result |
+|---|---|
+| cold_n30 | pass, locked at 3.705 µs in mode 1, code 11 |
+| cold_n29 | pass, locked at 2.875 µs in mode 1, code 12 |
+| capped_46 | pass, lol at 3.12 µs, two closures, no_mode at 7.04 µs |
+| capped_70 | pass, lol at 2.72 µs, two closures, no_mode at 5.31 µs |
+| next_mode | pass, lol at 3.28 µs, two closures, no_mode at 6.20 µs |
+| rewrite_p | pass |
+| slow_bands | fails all three checks: no_mode at 2.5 µs, the loop never closed |
+| no_mode | fails both checks: mode 2 × 0.91 reaches 6.0 GHz at 0.7934 V, 1.6 mV inside vwin_hi, and locks |
+| fbclk_low | pass |
+| fbclk_stop | pass |
+| slip | pass, difference 1 at lock and after the first drop, lol after the second |
+| drift | pass, vctrl at 0.345 V after the drift |
+| reserve | pass, locked at 7.17 µs in mode 0 |
+| trim_phase | pass, worst count error 0.60 |
+
+That gives failures = 5 and cases = 14 (`signoff sim signoff/boltmodepll.toml logic`, 39 s).
+
+The slow_bands case fails in the logic. After the midpoint correctly leaves mode 1, mode 2 reads 6.205 GHz at vmid, and the second count is judged with the reserve. The table's gain (1048 MHz/V) then puts the lock point exactly at the reserve limit, so the logic sets no_mode. In the model mode 2 locks at 0.40 V, 45 mV inside vwin_lo. doc/logic.md asks only that a second mode reach the target in the window, and with that test (tried on a copy of rtl/) the case locks at 4.375 µs in mode 2 while every other result stays the same.
+
+The no_mode case fails because of the hand-written curves, whose mode 2 is steep up to 0.78 V. With the first cut's linear curves the lock point would lie near 0.86 V, outside the reserve window. With the bands × 0.905 and × 0.90 instead (`+band_scale=`), the RTL sets no_mode after 5.6 and 4.1 µs. The case stays in as it is and must be judged again on the fitted typical curves.
+
+Each of these slips, applied to a copy of rtl/, makes the bench fail: lol taken at a difference of 3 (slip), the falling-edge counter fed from the rising-edge window synchroniser (trim_phase), the counter's timeout never taken (fbclk_low), locked after 16 cycles of phase_ok instead of 64 (cold_n30 and cold_n29, error at lock 19 to 20 ps), and the reserve check skipped (reserve).
+
+## What the model leaves out
+
+- Noise of any kind. Every edge is exact, so the model gives no jitter.
+- Pump mismatch over vctrl. The currents are those of the file at every vctrl, up to the 0.1 V compliance limit.
+- The oscillator's amplitude and start-up. A mode change or enable takes effect at once, with continuous phase.
+- The divider's erratic counts above div_fmax, which become a division by 16.
+- Metastability. The halvers and the logic see clean edges with fixed delays.
+- Varactor capacitance that moves with vctrl, and any ripple at the oscillator's harmonics.
