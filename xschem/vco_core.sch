@@ -124,6 +124,10 @@ C {sg13g2_pr/cap_cmim.sym} 2200 600 0 0 {name=CCNH model=cap_cmim w=28e-6 l=28e-
 C {lab_pin.sym} 2200 570 0 0 {name=l_CCNH_p sig_type=std_logic lab=p1n}
 C {lab_pin.sym} 2200 630 0 0 {name=l_CCNH_m sig_type=std_logic lab=vgnh}
 T {CCNH: matches CCPH} 2140 660 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2600 600 0 0 {name=CV2 model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 570 0 0 {name=l_CV2_p sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 2600 630 0 0 {name=l_CV2_m sig_type=std_logic lab=vss}
+T {CV2: 0.30 pF of the loop filter's C2 at the varactors' vctrl pin, so that their 2f0 current returns here and not along the vctrl wire. lpf keeps the other 0.10 pF} 2540 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 200 900 0 0 {name=CCPL model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 870 0 0 {name=l_CCPL_p sig_type=std_logic lab=p1p}
 C {lab_pin.sym} 200 930 0 0 {name=l_CCPL_m sig_type=std_logic lab=vgpl}

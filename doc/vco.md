@@ -28,6 +28,7 @@ kp² was lowered from 0.08 to 0.073 because mode 2 sat too far above mode 1: the
 | MGP, MGN | 8/0.26 µm | gm pair, secondary gates, primary drains, 0.5 mA from ib_gm (20 × 25 µA) |
 | MVPH, MVNH, MVPL, MVNL | 18 × 2/0.5 µm each, rfmode=1 | varactors, two banks a side |
 | CCPH, CCNH, CCPL, CCNL | cmim 28 × 28 µm (1.18 pF) | varactor coupling |
+| CV2 | cmim 14.1 × 14.1 µm (0.30 pF), vctrl to vss | the larger part of the loop filter's C2, at the varactors' vctrl pin |
 | RGPH … RGNL | rppd 0.5 × 40 µm (21 kΩ) | varactor gate bias |
 | RTOP, RMID, RBOT | rppd 0.5 µm wide, 3.6, 14.5 and 40 µm | bank biases 1.085 V and 0.793 V at vdd = 1.2 V, 38 µA |
 | C1 | cmim 18 × 18 µm (0.49 pF) across the primary | sets the mode-0 centre |
@@ -40,6 +41,18 @@ The varactor gates are AC-coupled and biased below vdd because with the gates on
 A floating ring has no DC path, and the operating point left it near 1.1 V with its switch almost off; the 10.5 kΩ resistors to vss fix the ring at 0 V. The gm pair's polarity was chosen so that in mode 1 it lowers the conductance the lower root needs, rather than raising it.
 
 en low pulls both mirror gates to vss and opens the bias divider.
+
+The varactors draw a current at twice the oscillation frequency (2f0) from vctrl, because the two sides' currents cancel at f0 but add at 2f0. CV2 returns that current at the varactors instead of along the vctrl wire to the pump and the filter. It is 0.30 pF of the 0.40 pF C2 that the loop model counts, and lpf keeps the other 0.10 pF at the pump output. In the schematic both capacitors sit on the one vctrl net, so the split changes no simulated figure. It matters once the layout adds the wire's resistance and inductance between them, as the last three rows of the table show with an estimated wire of 5 Ω and 0.5 nH from the pump and filter to the varactors. That wire is in no netlist. With C2 whole at the pump, the wire's 0.5 nH and the 0.4 pF resonate near 11 GHz and the pump end carries more 2f0 ripple than the varactors. With the split, the 2f0 current in the wire falls about sixfold.
+
+| Run | 2f0 on vctrl at the pump | 2f0 at the varactor pin |
+|---|---|---|
+| schematic, C2 0.40 pF in lpf | 26.6 mV | same net |
+| schematic, 0.10 pF in lpf and 0.30 pF as CV2 | 26.7 mV | same net |
+| estimated wire, C2 0.40 pF in lpf | 62.0 mV | 17.0 mV |
+| estimated wire, 0.10 pF in lpf and 0.30 pF as CV2 | 37.9 mV | 24.9 mV |
+| estimated wire, all 0.40 pF at the varactors | 28.3 mV | 26.6 mV |
+
+Each row is a 20 ns hold run of the whole transistor PLL at typ (mode 1, vctrl 0.669 V, pump code 8, design runs on the schematics), with the amplitude of the 2f0 component taken over the last 10 ns. Without the wire, vctrl swings 62 mV peak to peak.
 
 ## Switches
 
@@ -67,7 +80,7 @@ The measured frequency runs 0.3 to 1.6% above the det(Ypas + Yact) prediction, m
 
 Started from a kick on the secondary alone, every mode at every corner oscillated on the lower root, with the secondary swinging 0.17 to 0.18 V in mode 1 and nearly nothing in modes 0 and 2, where the secondary is decoupled.
 
-The varactors put 1.05 to 1.15 pF on vctrl at 10 MHz (largest over the window), against the 0.7 pF the loop filter was sized for.
+The varactors put 1.05 to 1.15 pF on vctrl at 10 MHz (largest over the window), against the 0.7 pF the loop filter was sized for. These runs predate CV2, which adds its 0.30 pF to the same measurement.
 
 ## Temperature
 
