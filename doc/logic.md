@@ -1,0 +1,182 @@
+# Control logic
+
+pll_ctrl starts the PLL, picks the oscillator mode, trims the pump current and watches the lock. It is synthesisable SystemVerilog in rtl/, clocked by clk (the reference halved, 100 MHz). The halved feedback fbclk clocks only the frequency counters and the cycle-slip monitor. rst_n clears every flop asynchronously and is released through a two-flop synchroniser on clk. The fbclk side takes its reset from that synchronised clk-side reset through its own synchroniser. fbclk is stopped during reset (vco_en is low), so this gives the fbclk flops a reset edge even when rst_n is low from power-up, and a stopped fbclk leaves only its own counters in reset.
+
+| File | Module | Contents |
+|---|---|---|
+| rtl/pll_ctrl.sv | pll_ctrl | top, input synchronisers, reset synchronisers |
+| rtl/ctrl_sequencer.sv | ctrl_sequencer | start-up, search, trim, closure, reserve check, lock and failure paths |
+| rtl/ctrl_registers.sv | ctrl_registers | register bus and the reset values of the table |
+| rtl/mode_math.sv | mode_math | gain at lock (after four pipeline stages) and reach of a mode (after eight) |
+| rtl/trim_search.sv | trim_search | pump code from the gain at lock, a four-step binary search |
+| rtl/freq_counter.sv | freq_counter | both-edge fbclk counter with window synchronisers, toggle handshake and timeout |
+| rtl/slip_monitor.sv | slip_monitor | running clk/fbclk cycle difference |
+| rtl/sync_bits.sv | sync_bits | two-flop synchroniser |
+| rtl/reset_sync.sv | reset_sync | asynchronous assert, synchronised release |
+
+## Ports
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| clk | in | 1 | logic clock, 100 MHz |
+| fbclk | in | 1 | feedback halved, 100 MHz in lock, counter only |
+| rst_n | in | 1 | asynchronous reset, active low |
+| phase_ok | in | 1 | from lockdet, synchronised inside |
+| in_lo, in_hi | in | 1 | from vwin, synchronised inside |
+| addr, wdata | in | 4, 8 | register address and write data |
+| we, re | in | 1 | register write and read strobes, sampled on clk |
+| rdata | out | 8 | read data, registered, valid the cycle after re |
+| bias_en | out | 1 | bias enable, high once reset is released |
+| vco_en | out | 1 | oscillator, divider and buffer enable, high once the bias wait is over |
+| ring_a, ring_b | out | 1 | mode select: 00 mode 0, 10 mode 1, 11 mode 2 |
+| p | out | 4 | divider modulus, N − 16 |
+| cp_code | out | 4 | pump current in 5 µA steps (1 to 15) |
+| cp_hold | out | 1 | both pump currents off |
+| preset | out | 1 | dump amplifier drives vctrl to vmid |
+| locked | out | 1 | lock flag |
+| lol | out | 1 | loss of lock, sticky |
+| no_mode | out | 1 | no mode reaches the target, loop parked |
+
+Every output is a flop with a defined reset value, so none is unknown after reset.
+
+## Registers
+
+Writes take effect on the clk edge where we is high. Because the reset release is synchronised, a write is accepted from the third clk cycle after rst_n rises. A read returns the addressed register on rdata one cycle after re.
+
+| Address | Name | Bits | Reset | Meaning |
+|---|---|---|---|---|
+| 0x0 | p | 3:0 | 14 | divider modulus N − 16. A write restarts preset, search and trim |
+| 0x1 | control (write) | 0 | | 1 restarts preset, search and trim |
+| | | 1 | | 1 clears the sticky flags lol and window_out |
+| 0x1 | status (read) | 0 | 0 | locked |
+| | | 1 | 0 | lol (sticky) |
+| | | 2 | 0 | no_mode |
+| | | 3 | 0 | window_out (sticky): vctrl left the vwin window while locked |
+| | | 4 | 0 | in_lo, synchronised |
+| | | 5 | 0 | in_hi, synchronised |
+| | | 7:6 | 0 | mode in use |
+| 0x2 | code (read) | 3:0 | 8 | cp_code in use |
+| | | 5:4 | 0 | modes tried in the present search (0 to 3) |
+| 0x3 | count (read) | 7:0 | 0 | last 128-cycle both-edge count minus 128, clipped to 0..255 (128 at the target) |
+| 0x4, 0x5, 0x6 | f0[0..2] | 7:0 | 67, 83, 117 | frequency of mode 0, 1, 2 at vmid: 4800 MHz + 12.5 MHz × value |
+| 0x7, 0x8, 0x9 | gain0[0..2] | 7:0 | 96, 100, 131 | gain K0 of mode 0, 1, 2 at vmid: 8 MHz/V × value |
+| 0xA, 0xB, 0xC | slope[0..2] | 7:0 signed | 0, 26, 0 | gain slope K1 of mode 0, 1, 2: 2 MHz/V × value per 100 MHz above vmid |
+| 0xD | span_up | 7:0 | 174 | control window above vmid, vdd − 0.30 V − vmid: 2 mV × value |
+| 0xE | span_down | 7:0 | 151 | control window below vmid, vmid − 0.25 V: 2 mV × value |
+| 0xF | reserve | 7:0 | 53 | reserve kept from each window edge: 2 mV × value |
+
+The reset values of addresses 0x4 to 0xF are localparams at the top of rtl/ctrl_registers.sv. They come from the first-cut typical figures: the modes span 5.40 to 5.90, 5.60 to 6.12 and 5.95 to 6.63 GHz linearly over 0.25 to 0.90 V, vmid is 0.552 V, and mode 1 has 0.886 GHz/V at its 6.0 GHz lock point. The slopes of modes 0 and 2 are 0 because the first cut gives no gain change for them. Replace all of them with the fitted typical table (the typ model run prints it).
+
+## Arithmetic
+
+All decisions use integers in the frequency unit u = 100/128 MHz (0.78125 MHz), in which the target N × 200 MHz is 256 N, a 128-cycle both-edge count c stands for N c, and the table frequency is f0u = 6144 + 16 f0. The offset of a mode from the target is
+
+- from the table: Δ = 256 N − 6144 − 16 f0
+- from a 128-cycle both-edge count c: Δ = N (256 − c)
+- from a 64-cycle both-edge count h: Δ = N (256 − 2 h)
+
+The gain at lock, in units of 1/64 MHz/V, is G = 512 K0 + K1 Δ, with K0 and K1 the register values of the mode. The mean gain between vmid and the lock point, in units of 1/128 MHz/V, is S = 1024 K0 + K1 Δ.
+
+A mode reaches the target within a span s (in 2 mV units) when S > 0 and 50000 |Δ| ≤ S s. The span is span_up when Δ ≥ 0 and span_down when Δ < 0. It reaches the target in the window when this holds with s = span, and with reserve when it holds with s = span − reserve (0 if negative). The test is the trapezoid rule on a gain that moves linearly with frequency.
+
+## Trim rule
+
+The pump code aims at a 4 MHz bandwidth, P = 52 µA × 0.886 GHz/V at N = 30, so the code is the integer in 1 to 15 nearest to P N / (30 × 5 µA × K) with K = G / 64 MHz/V. In integers:
+
+- if G ≤ 0, the code is 15
+- otherwise the code is 1 plus the number of j in 1 to 14 for which (2 j + 1) × 150 × G ≤ 5897216 N
+
+A tie rounds up. G comes from the 128-cycle both-edge count of the mode that is closed, c256 = rising plus falling fbclk edges in 128 clk cycles (256 at the target). For example, at N = 30 with the reset table, mode 1 reading c = 249 gives Δ = 210, G = 56660 (885 MHz/V) and code 10.
+
+## Sequence
+
+| Step | Cycles | Outputs | Leaves when |
+|---|---|---|---|
+| bias and plan | 16 | bias_en 1, vco_en 0, cp_hold 1, preset 0 | the bias wait is over and the table has been judged |
+| preset | 16 | vco_en 1, cp_hold 1, preset 1, rings of the first mode | always |
+| first count | 64 + 16 to the midpoint decision, or 128 + 6 | as preset | midpoint decision or full count |
+| second count | 128 + 6 | rings of the second mode | count is in |
+| judge and trim | 16 | | code is set |
+| closed | up to 300 | cp_hold 0, preset 0 | lock condition met, or failure |
+| locked | | locked 1 | lol or restart |
+| no mode | | no_mode 1, cp_hold 1, preset 1 | restart |
+
+The plan judges the three modes by the table at N while the bias settles (after a restart it takes 13 cycles). A mode is a candidate when it reaches the target in the window. Candidates that reach it with reserve come first, and within each group the smaller |Δ| comes first (the lower mode on a tie). The first candidate is the mode counted first. With no candidate, no_mode is set at once.
+
+The first count opens two windows together, 64 and 128 cycles long. When the 64-cycle count h is in, the mode is judged with reserve on that reading. If it fails, the 128-cycle window is dropped and the neighbour toward the target (mode + 1 when Δ ≥ 0, mode − 1 when Δ < 0) is counted for 128 cycles. If there is no such neighbour, no_mode is set. At the slow corner with N = 30, the typical table predicts mode 1, which reads about 5.69 GHz at vmid there (about 310 MHz short of the target, where the table allows about 210 MHz inside the reserve), so the search moves to mode 2 after 0.80 µs.
+
+The midpoint test judges the reading against the mode's reach and not against the target count. A reading at vmid is expected to be off the target by as much as the lock voltage is off vmid (mode 1 at N = 30 reads 62.3 of 64 at typical and still locks with 230 mV of reserve), so a fixed distance from the target would reject the right mode. The reserve serves as the margin here, so that a mode which only just reaches the target by the table's gain is left after 0.8 µs for its neighbour rather than failing 3 µs after closure.
+
+A second count (a neighbour, or a next-nearest mode after a failure) must reach the target in the window by its own 128-cycle reading, or no_mode is set. It is not judged with reserve, because a count at vmid with the table's gain cannot resolve the reserve (the lock voltage is known to about 100 mV), and the reserve is checked on vctrl once the loop has settled. The 128-cycle count of the mode that is closed sets the trim.
+
+Closing the loop lowers preset and cp_hold. The lock condition is phase_ok high for 64 consecutive clk cycles with the running cycle difference within ±1.
+
+## Reserve check
+
+When the lock condition is first met in a search, in_lo and in_hi are checked. If either is low, vctrl sits within the reserve of a window edge. The logic then moves once to the mode on the reserve side (mode − 1 when in_lo is low, mode + 1 when in_hi is low) if the table says that mode reaches the target with reserve, and relocks there through preset, a 128-cycle count, trim and closure. If that mode fails, the logic returns to the first mode with its code, closes the loop after preset and sets locked without a second check. Without such a mode, locked rises at once and window_out is set.
+
+After locked, vwin leaving its window sets window_out and nothing else.
+
+## Lock and loss of lock
+
+A slip monitor compares a free-running clk count with a Gray-coded fbclk count synchronised into clk. Its baseline is taken once phase_ok has held for 8 consecutive clk cycles after closure, and is never cleared after that until the next closure. Cycles gained or lost while the loop pulls in from vmid (up to about 100 MHz off) therefore do not count, and a loop that never shows phase_ok is caught by the 3 µs timer instead. The running difference must stay within ±1. When it reaches 2, lol is set and stays set until it is cleared through the control register or by reset.
+
+The difference counts fbclk cycles, each two reference cycles, so lol needs two fbclk cycles (four reference cycles) lost or gained after the baseline, give or take one fbclk cycle for where the synchroniser samples.
+
+| Event | Before the first lock in a mode | After locked |
+|---|---|---|
+| running difference reaches 2 after the baseline | lol set, failure | lol set, locked cleared, search restarts |
+| no lock condition 300 cycles (3 µs) after closure | failure | |
+| vwin outside its window | reserve check | window_out set |
+
+A failure moves to the next candidate of the plan that has not been tried, through preset and a 128-cycle count, if only one mode has been closed so far in this search. Otherwise no_mode is set. With no_mode the loop stays parked (cp_hold and preset high) and locked never rises. A write to p or a restart through the control register starts a new search from the plan and clears no_mode.
+
+## Counter
+
+Each frequency counter has a rising-edge counter and a falling-edge counter in the fbclk domain. Each has its own two-flop window synchroniser from the clk-domain window flop. When both synchronised windows are low, the fbclk side toggles a done flag, which returns through a two-flop synchroniser. If it has not returned 8 clk cycles after the window closed, the count is taken as 0, so a stopped fbclk cannot hang the search. At 100 MHz the handshake takes 5 to 7 cycles.
+
+## Cold-start budget
+
+At the slow corner with N = 30 the typical table predicts mode 1, which tops out at 5.92 GHz there, so mode 2 is needed.
+
+| Step | µs |
+|---|---|
+| reset release and bias | 0.17 |
+| preset | 0.16 |
+| first count, abandoned at the midpoint | 0.80 |
+| neighbour count | 1.34 |
+| judge and trim | 0.16 |
+| settling from vmid (planned) | 1.6 |
+| lock detection | 0.64 |
+| total | 4.87 |
+
+The steps up to closure (2.63 µs) come from an Icarus run of the RTL in a simple behavioural loop with every mode 2.5% slow, N = 30. When the predicted mode is kept, the loop closes 1.83 µs after reset release. The trim starts from the gain at lock while the reach of a second mode is still being judged, and its code is dropped if the mode fails. The settling figure is the plan's, and the model's cold-start run gives the measured total at each corner.
+
+## Synthesis
+
+`make synth` runs rtl/synth.ys in Yosys. It reads rtl/ with read_slang, runs synth -top pll_ctrl, and fails on any latch or any problem that check reports. The RTL uses only flops with asynchronous reset and has no initial block. The generic netlist has 8705 cells, of which 1391 are flops (run of rtl/synth.ys on this RTL), and `verilator --lint-only -Wall` reports nothing.
+
+Every register-to-register path holds at most one adder or comparator of up to about 30 bits, so that the logic meets 100 MHz at the slow corner. Mapped onto the kit's slow library (1.08 V, 125 °C) by Yosys and ABC and timed by OpenSTA with a 5% late derate, ideal clocks and no wires, the worst clk path has 2.46 ns of slack (7.34 ns) and the worst fbclk path (125 MHz) has 3.06 ns. The mapped logic is 8485 cells and 0.14 mm². These are estimates before placement and do not stand for the flow's figures.
+
+Two clock domains meet in the logic. Every crossing is a two-flop synchroniser (window, done toggle, Gray-coded fbclk count, reset) or a bus that is stable while the synchronised toggle qualifies it (the counts). A timing flow must treat clk and fbclk as asynchronous. The falling-edge counters are clocked on the falling edge of fbclk.
+
+## Reset test
+
+benches/reset.py compiles tb/reset_tb.sv with rtl/ in Icarus. The testbench drives every input, runs both clocks, asserts rst_n, and checks every output bit for x or z twice during reset, just after release, and 3 and 23 cycles after it. The script compares the outputs checked with the output ports declared in rtl/pll_ctrl.sv and fails when one is missing, when the simulator fails, or when a line cannot be parsed.
+
+| Figure | Meaning | Result |
+|---|---|---|
+| reset.unknown | output bits found x or z in any check | 0 |
+| reset.checked | outputs checked | 12 |
+
+The results come from `signoff sim signoff/boltmodepll.toml reset --corner typ` on this RTL. A copy with rdata's reset removed gives reset.unknown = 8.
+
+## Logic bench
+
+The self-checking bench (benches/logic.py) runs this RTL inside the real-number block models. On the hand-written typical parameters (model/typ.params) 12 of its 14 cases pass. Cold start locks at 3.71 µs in mode 1 with code 11 at N = 30, and at 3.20 µs in mode 1 with code 12 at N = 29. With bands × 0.98 at N = 30 the search leaves mode 1 at the midpoint and locks in mode 2 at 4.47 µs.
+
+Two cases fail. With bands × 0.91 at N = 30, those parameters put the lock voltage of mode 2 at 0.7934 V, 1.6 mV inside the reserve window, so the loop locks and no_mode never rises. The slip case drops two feedback pulses (one fbclk cycle) after lock and expects lol. It was written for a baseline taken at closure, where the pull-in had already moved the difference by 1. With the baseline taken after settling, two pulses move it by 1 and lol stays low.
+
+## Logic fault
+
+tests/faults/midpoint_half_count.patch feeds the midpoint judgment the 64-cycle count as if it were a 128-cycle count. The reading then looks about half the target frequency and the first mode is abandoned whenever the oscillator runs near the target. Applied to a copy, it raises the logic bench's failures from 3 to 43, with 10 of 14 cases failing (cold start at N = 29 and 30 among them).
