@@ -1,6 +1,6 @@
 # boltmodepll
 
-CELLS := vco_core vco_buf div23_cml cml2cmos div23_tspc div2_tspc refbuf pfd cp lpf bias clkout
+CELLS := vco_core vco_buf div23_cml cml2cmos div23_tspc div2_tspc refbuf pfd cp lpf bias clkout lockdet vwin
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/boltmodepll.toml
 CORNER ?= typ
@@ -11,7 +11,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(VENV)/bin/python3
 
 .PHONY: all setup check netlist test vco divider bias cp lock_tr signoff pending check-corner check-mode check-n \
-	loop model budget layout datasheet schematics clean
+	loop model budget layout datasheet schematics synth logic reset leaves clean
 
 all: netlist
 
@@ -41,6 +41,10 @@ schematics:
 	@python3 tools/schematics/pfd_gen.py xschem/pfd.sch
 	@echo "schematic cp"
 	@python3 tools/schematics/cp_gen.py xschem/cp.sch
+	@echo "schematic lockdet"
+	@python3 tools/schematics/lockdet_gen.py xschem/lockdet.sch
+	@echo "schematic vwin"
+	@python3 tools/schematics/vwin_gen.py xschem/vwin.sch
 
 # argument checks
 check-corner:
@@ -68,8 +72,23 @@ bias: check-corner netlist
 cp: check-corner netlist
 	signoff sim $(CONFIG) cp --corner $(CORNER)
 
+leaves: check-corner netlist
+	signoff sim $(CONFIG) leaves --corner $(CORNER)
+
 lock_tr: check-corner check-n netlist
 	signoff sim $(CONFIG) lock_tr --corner $(CORNER) $(if $(N),--at n=$(N))
+
+# control logic: synthesis check, self-checking bench and reset test
+synth:
+	@mkdir -p build/rtl
+	@echo "synthesis check of pll_ctrl"
+	@yosys -q -s rtl/synth.ys -l build/rtl/synth.log
+
+logic: setup
+	signoff sim $(CONFIG) logic --out build/logic
+
+reset: setup
+	signoff sim $(CONFIG) reset --out build/reset
 
 # parts not built yet
 loop model budget layout datasheet: check-corner check-n
@@ -85,7 +104,7 @@ signoff: netlist
 	done
 
 # the project's tests, then sign-off, then the open items
-check: test signoff pending
+check: test synth signoff pending
 
 pending:
 	@echo "open items (signoff/pending):"

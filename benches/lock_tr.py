@@ -68,12 +68,15 @@ rref ref_src ref_in 50
 * control bits through kit inverters
 {controls}
 
-xpll ref_in clk_out clk fbclk vctrl {control_ports} vdd 0 pll
+xpll ref_in clk_out clk fbclk vctrl phase_ok in_lo in_hi {control_ports} vdd 0 pll
 
-* loads: output spine, logic clock and counter clock inputs
+* loads: output spine, then the logic's clock, counter clock and status inputs
 xspine clk_out 0 cparasitic c={spine}
 xclk_load clk_load clk vdd 0 sg13g2_inv_1
 xfbclk_load fbclk_load fbclk vdd 0 sg13g2_inv_1
+xphase_ok_load phase_ok_load phase_ok vdd 0 sg13g2_inv_1
+xin_lo_load in_lo_load in_lo vdd 0 sg13g2_inv_1
+xin_hi_load in_hi_load in_hi vdd 0 sg13g2_inv_1
 
 * filter and oscillator start
 .ic v(xpll.xlpf.vz)={vlock} v(vctrl)={vlock}{kick}

@@ -1,6 +1,6 @@
 * Whole PLL
 
-.subckt pll ref_in clk_out clk fbclk vctrl bias_en vco_en ring_a ring_b p0 p1 p2 p3
+.subckt pll ref_in clk_out clk fbclk vctrl phase_ok in_lo in_hi bias_en vco_en ring_a ring_b p0 p1 p2 p3
 + code3 code2 code1 code0 hold preset vdd vss
 
 * reference path
@@ -11,6 +11,10 @@ xrefhalf ref clk vdd vss div2_tspc
 xpfd ref fb hold up upb dn dnb vdd vss pfd
 xcp up upb dn dnb code3 code2 code1 code0 preset vmid iref vctrl vdd vss cp
 xlpf vctrl vss lpf
+
+* lock detector and control window
+xlockdet up dn ref phase_ok vdd vss lockdet
+xvwin vctrl bias_en in_lo in_hi vdd vss vwin
 
 * oscillator and its buffer
 xvco p1p p1n vctrl ring_a ring_b ib_xc ib_gm vco_en vdd vss vco
