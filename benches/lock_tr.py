@@ -1,6 +1,7 @@
 """Closed-loop lock bench."""
 
 import argparse
+import concurrent.futures
 import math
 import pathlib
 import re
@@ -10,7 +11,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from boltmodepll import phase, spice, tuning, waves  # noqa: E402
+from boltmodepll import fit, phase, spice, tuning, waves  # noqa: E402
 
 REFERENCE = 200e6
 PERIOD = 1 / REFERENCE
@@ -25,6 +26,11 @@ SWEEP_STOP = 8e-9
 SWEEP_MEASURE = 5e-9
 EDGE = 50e-12
 CP_CODE = 8
+SWEEP_WORKERS = 3
+
+# the logic's count: fbclk edges of both polarities over 128 cycles of the 100 MHz clk
+VMID_SHARE = 0.46
+COUNT_WINDOW = 1.28e-6
 START_KICK = 0.02
 SPINE_LOAD = 200e-15
 
@@ -256,9 +262,10 @@ def time_points(log):
 
 def choose_mode(bench, target, low, high):
     """Mode whose measured range holds the target nearest its centre."""
-    ranges = {}
+    jobs = [(mode, vctrl) for mode in MODES for vctrl in (low, high)]
+    found = sweep(bench, jobs)
+    ranges = {mode: (found[(mode, low)], found[(mode, high)]) for mode in MODES}
     for mode in MODES:
-        ranges[mode] = (bench.oscillator_frequency(mode, low), bench.oscillator_frequency(mode, high))
         print(f"lock_tr: mode {mode} spans {ranges[mode][0] / 1e9:.4f} to {ranges[mode][1] / 1e9:.4f} GHz",
               flush=True)
     inside = [mode for mode, (f_low, f_high) in ranges.items() if min(f_low, f_high) <= target <= max(f_low, f_high)]
@@ -276,16 +283,33 @@ def tune(bench, mode, target, low, high):
         ends = (bench.oscillator_frequency(mode, low), bench.oscillator_frequency(mode, high))
     print(f"lock_tr: mode {mode} chosen", flush=True)
     voltages = np.linspace(low, high, SWEEP_POINTS)
+    inner = sweep(bench, [(mode, vctrl) for vctrl in voltages[1:-1]])
     points = [(low, ends[0])]
     for vctrl in voltages[1:-1]:
-        points.append((vctrl, bench.oscillator_frequency(mode, vctrl)))
+        points.append((vctrl, inner[(mode, vctrl)]))
         print(f"lock_tr: {vctrl:.3f} V gives {points[-1][1] / 1e9:.4f} GHz", flush=True)
     points.append((high, ends[1]))
     curve = tuning.TuningCurve(points)
     vlock = curve.voltage_for(target)
     gain = curve.gain(vlock)
     print(f"lock_tr: lock voltage {vlock:.4f} V, oscillator gain {gain / 1e9:.3f} GHz/V", flush=True)
-    return mode, vlock, gain
+    return mode, vlock, gain, curve
+
+
+def sweep(bench, jobs):
+    """Oscillator frequency at each (mode, vctrl), SWEEP_WORKERS ngspice runs at a time."""
+    with concurrent.futures.ThreadPoolExecutor(SWEEP_WORKERS) as pool:
+        futures = {job: pool.submit(bench.oscillator_frequency, *job) for job in jobs}
+        return {job: future.result() for job, future in futures.items()}
+
+
+def trimmed_code(curve, mode, n, vdd):
+    """Pump code that the logic's trim picks from its 128-cycle count at vmid, with the reset table."""
+    f_vmid = curve.frequency(VMID_SHARE * vdd)
+    count256 = int(math.floor(f_vmid * COUNT_WINDOW / n + 0.5))
+    code = fit.trim_rule(fit.rtl_table(), mode, n, count256)
+    print(f"lock_tr: {f_vmid / 1e9:.4f} GHz at vmid reads {count256} of 256, trim code {code}", flush=True)
+    return code
 
 
 def align(bench, mode, vlock, half):
@@ -408,7 +432,9 @@ def main():
           f"target {target / 1e9:.3f} GHz, stand-ins: {', '.join(stand_ins) or 'none'}", flush=True)
     bench = Bench(context, stand_ins, n)
 
-    mode, vlock, _ = tune(bench, mode, target, WINDOW_LOW, context.vdd - WINDOW_HEADROOM)
+    global CP_CODE
+    mode, vlock, _, curve = tune(bench, mode, target, WINDOW_LOW, context.vdd - WINDOW_HEADROOM)
+    CP_CODE = trimmed_code(curve, mode, n, context.vdd)
     t_step, rises, start_frequency = align(bench, mode, vlock, half)
     t, error, main_stop, cpu, points = step_response(bench, mode, vlock, t_step, rises, half)
     settled = phase.settle_time(t, error, TOLERANCE, HOLD)
@@ -417,6 +443,7 @@ def main():
     print(f"initial_error_ps = {error[0] * 1e12:.2f}")
     print(f"freq_error_mhz = {(start_frequency - target) / 1e6:.3f}")
     print(f"lock_v = {vlock:.4f}")
+    print(f"cp_code = {CP_CODE}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"steps = {points}")
     print(f"main_stop_ns = {main_stop * 1e9:.2f}")
