@@ -19,8 +19,8 @@ CASES = [
     ("no_mode", "bands x 0.91 at N=30, calibration cannot succeed (R7)"),
     ("fbclk_low", "fbclk held low from reset (R8)"),
     ("fbclk_stop", "divider stalled after lock (R8)"),
-    ("slip", "one, then a second dropped fb pulse after lock (R5)"),
-    ("drift", "curves drift 105 mV while locked (V5)"),
+    ("slip", "pairs of dropped fb pulses after lock until lol (R5)"),
+    ("drift", "curves drift while locked until vctrl is 20 mV below vwin_lo (V5)"),
     ("reserve", "first mode lacks the reserve (V5)"),
     ("trim_phase", "trim count over swept start phases (V8)"),
 ]

@@ -25,19 +25,22 @@ module ctrl_registers (
 );
 
     // Set reset values from the typical table (encodings in doc/logic.md)
+    // The table is boltmodepll.fit.fitted_table of the typical fit in build/model/run_typ
+    // (signoff sim build/model/model.toml model --corner typ, schematic), which the model bench
+    // prints as its table lines. Slopes are two's complement.
     localparam logic [3:0] P_RESET = 4'd14;
-    localparam logic [7:0] F0_MODE0 = 8'd67;
-    localparam logic [7:0] F0_MODE1 = 8'd83;
-    localparam logic [7:0] F0_MODE2 = 8'd117;
-    localparam logic [7:0] GAIN0_MODE0 = 8'd96;
-    localparam logic [7:0] GAIN0_MODE1 = 8'd100;
-    localparam logic [7:0] GAIN0_MODE2 = 8'd131;
-    localparam logic [7:0] SLOPE_MODE0 = 8'd0;
-    localparam logic [7:0] SLOPE_MODE1 = 8'd26;
-    localparam logic [7:0] SLOPE_MODE2 = 8'd0;
+    localparam logic [7:0] F0_MODE0 = 8'd71;
+    localparam logic [7:0] F0_MODE1 = 8'd88;
+    localparam logic [7:0] F0_MODE2 = 8'd120;
+    localparam logic [7:0] GAIN0_MODE0 = 8'd117;
+    localparam logic [7:0] GAIN0_MODE1 = 8'd121;
+    localparam logic [7:0] GAIN0_MODE2 = 8'd171;
+    localparam logic [7:0] SLOPE_MODE0 = -8'sd67;
+    localparam logic [7:0] SLOPE_MODE1 = -8'sd66;
+    localparam logic [7:0] SLOPE_MODE2 = -8'sd10;
     localparam logic [7:0] SPAN_UP_RESET = 8'd174;
     localparam logic [7:0] SPAN_DOWN_RESET = 8'd151;
-    localparam logic [7:0] RESERVE_RESET = 8'd53;
+    localparam logic [7:0] RESERVE_RESET = 8'd54;
 
     localparam logic [3:0] ADDRESS_P = 4'h0;
     localparam logic [3:0] ADDRESS_CONTROL = 4'h1;

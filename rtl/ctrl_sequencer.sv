@@ -61,10 +61,9 @@ module ctrl_sequencer (
         PARKED
     } state_t;
 
-    typedef enum logic [1:0] {
+    typedef enum logic {
         TO_FIRST,
-        TO_SECOND,
-        TO_CLOSED
+        TO_SECOND
     } after_preset_t;
 
     state_t             state;
@@ -77,10 +76,6 @@ module ctrl_sequencer (
     logic [2:0]         plan_reserve;
     logic [2:0]         tried;
     logic [1:0]         closures;
-    logic               reserve_done;
-    logic               reserve_active;
-    logic [1:0]         fallback_mode;
-    logic [3:0]         fallback_code;
     logic               midpoint_pending;
     logic               midpoint_up;
     logic               judge_second;
@@ -207,10 +202,6 @@ module ctrl_sequencer (
             plan_reserve <= '0;
             tried <= '0;
             closures <= '0;
-            reserve_done <= 1'b0;
-            reserve_active <= 1'b0;
-            fallback_mode <= '0;
-            fallback_code <= 4'd8;
             midpoint_pending <= 1'b0;
             midpoint_up <= 1'b0;
             judge_second <= 1'b0;
@@ -251,8 +242,6 @@ module ctrl_sequencer (
                 plan_collected <= '0;
                 tried <= '0;
                 closures <= '0;
-                reserve_done <= 1'b0;
-                reserve_active <= 1'b0;
                 midpoint_pending <= 1'b0;
                 locked <= 1'b0;
                 open_a <= 1'b0;
@@ -301,14 +290,9 @@ module ctrl_sequencer (
                                     open_b <= 1'b1;
                                     state <= FIRST;
                                 end
-                                TO_SECOND: begin
+                                default: begin
                                     open_a <= 1'b1;
                                     state <= SECOND;
-                                end
-                                default: begin
-                                    phase_run <= '0;
-                                    armed <= 1'b0;
-                                    state <= CLOSED;
                                 end
                             endcase
                         end
@@ -375,16 +359,7 @@ module ctrl_sequencer (
                         end
                         if (math_valid) begin
                             if (judge_second && !math_reach) begin
-                                if (reserve_active) begin
-                                    mode <= fallback_mode;
-                                    cp_code <= fallback_code;
-                                    reserve_active <= 1'b0;
-                                    cycles <= '0;
-                                    after_preset <= TO_CLOSED;
-                                    state <= PRESET;
-                                end else begin
-                                    state <= PARKED;
-                                end
+                                state <= PARKED;
                             end else begin
                                 state <= TRIM;
                             end
@@ -417,13 +392,7 @@ module ctrl_sequencer (
                         if ((slip && slip_valid) || cycles == 9'(CLOSE_TIMEOUT - 1)) begin
                             if (slip && slip_valid) lol <= 1'b1;
                             cycles <= '0;
-                            if (reserve_active) begin
-                                mode <= fallback_mode;
-                                cp_code <= fallback_code;
-                                reserve_active <= 1'b0;
-                                after_preset <= TO_CLOSED;
-                                state <= PRESET;
-                            end else if (closures < 2'd2 && candidate_found) begin
+                            if (closures < 2'd2 && candidate_found) begin
                                 mode <= candidate_mode;
                                 tried[candidate_mode] <= 1'b1;
                                 after_preset <= TO_SECOND;
@@ -432,21 +401,18 @@ module ctrl_sequencer (
                                 state <= PARKED;
                             end
                         end else if (phase_run == 7'(LOCK_CYCLES)) begin
-                            if (!reserve_done && !(in_lo && in_hi) && reserve_found) begin
-                                reserve_done <= 1'b1;
-                                reserve_active <= 1'b1;
-                                fallback_mode <= mode;
-                                fallback_code <= cp_code;
+                            if (in_lo && in_hi) begin
+                                locked <= 1'b1;
+                                state <= LOCKED;
+                            end else if (reserve_found) begin
                                 mode <= reserve_mode;
                                 tried[reserve_mode] <= 1'b1;
                                 cycles <= '0;
                                 after_preset <= TO_SECOND;
                                 state <= PRESET;
                             end else begin
-                                reserve_done <= 1'b1;
-                                reserve_active <= 1'b0;
-                                locked <= 1'b1;
-                                state <= LOCKED;
+                                // A lock without the temperature reserve does not cover the target
+                                state <= PARKED;
                             end
                         end
                     end
@@ -462,8 +428,6 @@ module ctrl_sequencer (
                             plan_collected <= '0;
                             tried <= '0;
                             closures <= '0;
-                            reserve_done <= 1'b0;
-                            reserve_active <= 1'b0;
                             state <= PLAN;
                         end
                     end

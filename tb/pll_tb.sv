@@ -171,20 +171,42 @@ module pll_tb;
     read_value = rdata;
   endtask
 
-  // Reference running difference
-  // clk rising edges minus fbclk rising edges since the loop closed, sampled 2.5 ns after each fbclk
-  // edge. In lock every clk edge lies within a few ps of an fbclk edge or 5 ns from it, so the
-  // sample never races the halvers.
-  int clk_rises;
-  int fbclk_rises;
-  int reference_baseline;
-  int reference_running;
-  bit baseline_pending;
+  // Reference running differences
+  // Both count clk rising edges minus fbclk rising edges. The true difference is sampled 2.5 ns
+  // after each fbclk edge, which never races the halvers because in lock every clk edge lies within
+  // a few ps of an fbclk edge or 5 ns from it. The sampled difference counts at each clk edge the
+  // fbclk edges strictly before it, as the logic's synchroniser does, so it follows the logic when
+  // the two edges nearly coincide and the phase error changes sign. Both baselines follow the
+  // logic's rule, taken once phase_ok has been high at 8 consecutive clk edges after closure.
+  localparam int BASELINE_CYCLES = 8;
 
-  always @(posedge dut.clk) clk_rises++;
+  int  clk_rises;
+  int  fbclk_rises;
+  real fbclk_last_ns;
+  int  reference_baseline;
+  int  reference_running;
+  int  sampled_baseline;
+  int  sampled_running;
+  int  phase_ok_run;
+  bit  baseline_pending;
+  bit  baseline_armed;
+
+  always @(posedge dut.clk) begin
+    int sampled;
+    clk_rises++;
+    sampled = clk_rises - fbclk_rises + (fbclk_last_ns == $realtime ? 1 : 0);
+    phase_ok_run = dut.phase_ok === 1'b1 ? phase_ok_run + 1 : 0;
+    if (!baseline_armed && phase_ok_run >= BASELINE_CYCLES) begin
+      baseline_armed = 1'b1;
+      baseline_pending = 1'b1;
+      sampled_baseline = sampled;
+    end
+    sampled_running = sampled - sampled_baseline;
+  end
 
   always @(posedge dut.fbclk) begin
     fbclk_rises++;
+    fbclk_last_ns = $realtime;
     #(0.5 * period_ns);
     if (baseline_pending) begin
       reference_baseline = clk_rises - fbclk_rises;
@@ -193,13 +215,19 @@ module pll_tb;
     reference_running = clk_rises - fbclk_rises - reference_baseline;
   end
 
-  always @(negedge dut.cp_hold) baseline_pending = 1'b1;
+  // Arm the baseline at each closure
+  always @(negedge dut.cp_hold) begin
+    phase_ok_run = 0;
+    baseline_armed = 1'b0;
+  end
 
   // Record the status history of a case
   real released_ns;
   real locked_rise_ns;
   real lol_rise_ns;
   real no_mode_rise_ns;
+  real no_mode_vctrl;
+  int  no_mode_mode;
   int  locked_rises;
   int  locked_falls;
   int  closures;
@@ -212,15 +240,44 @@ module pll_tb;
   int  lock_p;
   real lock_vctrl;
 
+  // Record the modes counted before the first closure
+  // A mode counts once its rings have held for a preset's length, which skips the cycle in which
+  // vco_en rises ahead of the rings.
+  localparam int COUNTED_CYCLES = 16;
+
+  int counted_modes [4];
+  int counted;
+  int ring_mode;
+  int ring_cycles;
+
+  always @(posedge dut.clk) begin
+    if (dut.vco_en === 1'b1 && dut.cp_hold === 1'b1 && closures == 0) begin
+      ring_cycles = mode_now() == ring_mode ? ring_cycles + 1 : 1;
+      ring_mode = mode_now();
+      if (ring_cycles == COUNTED_CYCLES && counted < 4) begin
+        counted_modes[counted] = ring_mode;
+        counted++;
+      end
+    end else begin
+      ring_cycles = 0;
+    end
+  end
+
   task automatic clear_history();
     baseline_pending = 1'b0;
+    baseline_armed = 1'b1;
+    phase_ok_run = 0;
     reference_baseline = 0;
+    sampled_baseline = 0;
     locked_rise_ns = -1.0;
     lol_rise_ns = -1.0;
     no_mode_rise_ns = -1.0;
     locked_rises = 0;
     locked_falls = 0;
     closures = 0;
+    counted = 0;
+    ring_mode = -1;
+    ring_cycles = 0;
     lock_error_valid = 1'b0;
   endtask
 
@@ -244,7 +301,11 @@ module pll_tb;
     if (lol_rise_ns < 0.0) lol_rise_ns = $realtime;
 
   always @(posedge no_mode)
-    if (no_mode_rise_ns < 0.0) no_mode_rise_ns = $realtime;
+    if (no_mode_rise_ns < 0.0) begin
+      no_mode_rise_ns = $realtime;
+      no_mode_vctrl = dut.vctrl;
+      no_mode_mode = mode_now();
+    end
 
   // Count loop closures and the mode of each
   always @(negedge dut.cp_hold) begin
@@ -289,6 +350,64 @@ module pll_tb;
   task automatic wait_no_mode(real limit_ns);
     while (no_mode !== 1'b1 && $realtime < limit_ns) @(posedge dut.clk);
   endtask
+
+  // Read the search table from the registers
+  int table_f0 [3];
+  int table_gain0 [3];
+  int table_slope [3];
+  int table_span_up;
+  int table_span_down;
+  int table_reserve;
+
+  task automatic read_table();
+    for (int m = 0; m < 3; m++) begin
+      read_register(4'h4 + m);
+      table_f0[m] = read_value;
+      read_register(4'h7 + m);
+      table_gain0[m] = read_value;
+      read_register(4'hA + m);
+      table_slope[m] = $signed(read_value);
+    end
+    read_register(4'hD);
+    table_span_up = read_value;
+    read_register(4'hE);
+    table_span_down = read_value;
+    read_register(4'hF);
+    table_reserve = read_value;
+  endtask
+
+  // Reach of a mode by the table, as in doc/logic.md
+  function automatic bit table_reaches(int mode, int delta, bit with_reserve);
+    longint mean_gain;
+    longint span;
+    longint distance;
+    mean_gain = 1024 * table_gain0[mode] + table_slope[mode] * delta;
+    span = delta >= 0 ? table_span_up : table_span_down;
+    if (with_reserve) span = span > table_reserve ? span - table_reserve : 0;
+    distance = delta < 0 ? -delta : delta;
+    return mean_gain > 0 && 50000 * distance <= mean_gain * span;
+  endfunction
+
+  // First mode of the search plan at N
+  function automatic int planned_mode(int n);
+    int best;
+    int best_key;
+    int delta;
+    int key;
+    best = -1;
+    best_key = 0;
+    for (int m = 0; m < 3; m++) begin
+      delta = 256 * n - 6144 - 16 * table_f0[m];
+      if (table_reaches(m, delta, 1'b0)) begin
+        key = (delta < 0 ? -delta : delta) + (table_reaches(m, delta, 1'b1) ? 0 : 1 << 20);
+        if (best < 0 || key < best_key) begin
+          best = m;
+          best_key = key;
+        end
+      end
+    end
+    return best;
+  endfunction
 
   // Settled phase error over the last quarter of settle entries
   real settled_error_s;
@@ -345,6 +464,7 @@ module pll_tb;
   // Cold start to lock, at typical parameters
   task automatic case_cold(int n);
     real difference_ps;
+    int  planned;
     start(n);
     wait_locked(released_ns + 20000.0);
     check(locked === 1'b1, "locked rose within 20 us");
@@ -360,6 +480,16 @@ module pll_tb;
           $sformatf("phase error at lock %.2f ps within 10 ps of settled %.2f ps",
                     lock_error_s * 1.0e12, settled_error_s * 1.0e12));
     check(locked_falls == 0 && lol !== 1'b1 && no_mode !== 1'b1, "locked held 2 us, no lol, no no_mode");
+
+    // Count the table's mode first, and lock in it or in the neighbour the midpoint moved to
+    read_table();
+    planned = planned_mode(n);
+    check(planned >= 0 && counted >= 1 && counted_modes[0] == planned
+          && ((lock_mode == planned && counted == 1)
+              || (counted == 2 && closures == 1 && counted_modes[1] == lock_mode
+                  && (lock_mode == planned - 1 || lock_mode == planned + 1))),
+          $sformatf("locked in mode %0d after counting %0d mode(s) from mode %0d, the table's mode %0d",
+                    lock_mode, counted, counted >= 1 ? counted_modes[0] : -1, planned));
   endtask
 
   // Oscillator capped short of the target in every mode
@@ -424,8 +554,8 @@ module pll_tb;
     dut.u_oscillator.retune();
     start(30);
     run_until(released_ns + 10000.0);
-    $display("info %s no_mode at %s, closures %0d, locked rises %0d, vctrl %.4f V at lock", case_name,
-             when(no_mode_rise_ns), closures, locked_rises, lock_vctrl);
+    $display("info %s no_mode at %s in mode %0d at %.4f V, closures %0d, locked rises %0d", case_name,
+             when(no_mode_rise_ns), no_mode_mode, no_mode_vctrl, closures, locked_rises);
     check(locked_rises == 0, "locked low for 10 us");
     check(no_mode === 1'b1, "no_mode set at 10 us");
   endtask
@@ -459,45 +589,85 @@ module pll_tb;
     dut.u_divider.stall = 1'b0;
   endtask
 
-  // Drop fb pulses one at a time after lock
-  // Each dropped pulse loses one fb cycle, half an fbclk cycle. lol must stay low while the reference
-  // difference is within 1 and rise in the interval in which it reaches 2.
+  // Drop fb pulses in pairs after lock
+  // A pair loses one whole fbclk cycle and leaves fbclk's phase against clk as it was. The sampled
+  // difference can still lag the true one by a count, because the phase error at the baseline may
+  // have the other sign from the error after the pair, and then the third pair is the one that
+  // gives lol. The synchroniser, the comparison and the sequencer take 3 to 4 clk cycles.
+  localparam int SLIP_PAIRS = 4;
+  localparam int SLIP_WATCH_CYCLES = 100;
+  localparam int LOL_LATENCY_CYCLES = 6;
+
+  function automatic int magnitude(int value);
+    return value < 0 ? -value : value;
+  endfunction
+
   task automatic case_slip();
-    int drops;
-    bit reached;
+    int  pairs;
+    int  peak;
+    int  true_peak;
+    bit  reached;
+    real dropped_ns;
+    real reached_ns;
     start(30);
     wait_locked(released_ns + 10000.0);
-    check(locked === 1'b1, "locked before the first drop");
+    check(locked === 1'b1, "locked before the first pair");
     if (locked !== 1'b1) return;
     #(20.0 * period_ns);
-    $display("info %s reference difference %0d at lock", case_name, reference_running);
+    $display("info %s at lock: sampled difference %0d, true difference %0d", case_name, sampled_running,
+             reference_running);
+    check(sampled_running >= -1 && sampled_running <= 1, "sampled difference within 1 at lock");
     reached = 1'b0;
-    drops = 0;
-    while (!reached && drops < 8) begin
-      dut.u_divider.drop = 1;
-      drops++;
-      #1000;
-      $display("info %s drop %0d: reference difference %0d, lol %b, locked %b", case_name, drops,
-               reference_running, lol, locked);
-      if (reference_running >= 2 || reference_running <= -2) begin
+    pairs = 0;
+    while (!reached && pairs < SLIP_PAIRS) begin
+      dut.u_divider.drop = 2;
+      pairs++;
+      wait (dut.u_divider.drop == 0);
+      dropped_ns = $realtime;
+
+      // Watch the differences until lol or for 1 us
+      peak = 0;
+      true_peak = 0;
+      reached_ns = -1.0;
+      for (int k = 0; k < SLIP_WATCH_CYCLES && lol !== 1'b1; k++) begin
+        @(posedge dut.clk);
+        #(0.5 * period_ns);
+        peak = magnitude(sampled_running) > peak ? magnitude(sampled_running) : peak;
+        true_peak = magnitude(reference_running) > true_peak ? magnitude(reference_running) : true_peak;
+        if (peak >= 2 && reached_ns < 0.0) reached_ns = $realtime - 0.5 * period_ns;
+      end
+      run_until(dropped_ns + SLIP_WATCH_CYCLES * 2.0 * period_ns);
+      $display("info %s pair %0d: largest sampled difference %0d, true %0d, lol %b at %s, locked %b",
+               case_name, pairs, peak, true_peak, lol, when(lol_rise_ns), locked);
+      check(peak - true_peak >= -1 && peak - true_peak <= 1,
+            $sformatf("pair %0d: sampled difference within 1 of the true one", pairs));
+      if (peak >= 2) begin
         reached = 1'b1;
-        check(lol === 1'b1 && lol_rise_ns >= $realtime - 1000.0 && locked !== 1'b1,
-              $sformatf("lol rose and locked fell in the interval where the difference reached %0d",
-                        reference_running));
+        check(lol === 1'b1 && lol_rise_ns >= reached_ns
+              && lol_rise_ns <= reached_ns + LOL_LATENCY_CYCLES * 2.0 * period_ns && locked !== 1'b1,
+              $sformatf("pair %0d: lol within %0d clk cycles of the difference reaching 2 (%.1f ns), locked low",
+                        pairs, LOL_LATENCY_CYCLES, lol_rise_ns < 0.0 ? -1.0 : lol_rise_ns - reached_ns));
       end else begin
         check(lol !== 1'b1 && locked === 1'b1,
-              $sformatf("no lol with the difference at %0d after %0d drops", reference_running, drops));
+              $sformatf("pair %0d: no lol with the sampled difference within %0d", pairs, peak));
         if (lol === 1'b1) reached = 1'b1;
       end
     end
-    check(reached, "the difference reached 2 within 8 drops (bench sanity)");
+    check(reached, $sformatf("the sampled difference reached 2 within %0d pairs (bench sanity)", SLIP_PAIRS));
   endtask
 
-  // Drift the curves by 105 mV of lock voltage while locked
+  // Drift the curves while locked until vctrl is 20 mV below vwin_lo
+  // The shift follows the lock point, because the search can leave more reserve than the 105 mV of
+  // temperature drift, and then a fixed shift never leaves the window.
+  localparam real DRIFT_PAST_V = 0.020;
+  localparam real DRIFT_STEP_NS = 80.0;
+
   task automatic case_drift();
     int  mode;
     int  code;
     int  closures_at_lock;
+    int  steps;
+    real start_v;
     bit  window_out;
     start(29);
     wait_locked(released_ns + 10000.0);
@@ -506,8 +676,11 @@ module pll_tb;
     mode = mode_now();
     code = dut.cp_code;
     closures_at_lock = closures;
-    for (int step = 1; step <= 105; step++) begin
-      #80;
+    start_v = dut.vctrl;
+    steps = $rtoi((start_v - model_params::get("vwin_lo") + DRIFT_PAST_V) * 1.0e3) + 1;
+    $display("info %s shift %0d mV from %.4f V", case_name, steps, start_v);
+    for (int step = 1; step <= steps; step++) begin
+      #(DRIFT_STEP_NS);
       dut.u_oscillator.retune();
       dut.u_oscillator.shift_v = -1.0e-3 * step;
       dut.u_oscillator.retune();

@@ -2,6 +2,7 @@
 
 import math
 import pathlib
+import re
 import subprocess
 
 import numpy as np
@@ -64,8 +65,15 @@ def test_filter_current_step(blocks):
     times, vctrl = samples(run_blocks(blocks, case="filter", current=40e-6))
     expected = filter_reference(params, times, 40e-6, 0.0, 0.0)
     assert np.allclose(vctrl, expected, rtol=1e-6, atol=1e-9)
-    # The step through C2 alone would be five times steeper at 10 ns
-    assert 0.19 < vctrl[0] < 0.21
+
+    # Compare with the series-RC step response at 10 ns
+    r1, c1 = params["r1"], params["c1"]
+    c2 = params["c2"] + params["cvar"]
+    total = c1 + c2
+    tau = r1 * c1 * c2 / total
+    step = 40e-6 * (10e-9 / total + r1 * (c1 / total) ** 2 * (1 - math.exp(-10e-9 / tau)))
+    assert abs(vctrl[0] - step) < 0.01 * step
+    assert vctrl[0] < 0.8 * 40e-6 * 10e-9 / c2
 
 
 def test_filter_preset_drive(blocks):
@@ -90,9 +98,18 @@ def test_divider_period_follows_the_curve(blocks):
         assert np.allclose(period, n / np.interp(0.6, volts, hertz), rtol=1e-6)
 
 
+def lock_voltage(params, mode, n):
+    volts = [params[f"m{mode}_v{i}"] for i in range(int(params[f"m{mode}_points"]))]
+    hertz = [params[f"m{mode}_f{i}"] for i in range(int(params[f"m{mode}_points"]))]
+    assert hertz[0] < n * params["ref_hz"] < hertz[-1]
+    return float(np.interp(n * params["ref_hz"], hertz, volts))
+
+
 def test_step_corrects_with_the_right_sign(tmp_path):
-    print("step: 250 ps from lock at typ, mode 1, code 8")
-    result = svmodel.run(svmodel.TYPICAL, "step", 30, tmp_path, mode=1, code=8, vctrl=0.669, cycles=200)
+    params = read_params(svmodel.TYPICAL)
+    start = lock_voltage(params, 1, 30)
+    print(f"step: 250 ps from lock at typ, mode 1, code 8, {start:.4f} V")
+    result = svmodel.run(svmodel.TYPICAL, "step", 30, tmp_path, mode=1, code=8, vctrl=start, cycles=200)
     time, error, vctrl = result["time_s"], result["error_s"], result["vctrl_V"]
     assert len(time) == 200
     first = np.argmin(np.abs(time))
@@ -162,7 +179,8 @@ def test_parse_step_rejects_garbled_output(broken):
 
 
 def test_garbled_parameter_file_fails_the_run(tmp_path):
-    text = svmodel.TYPICAL.read_text().replace("cvar 1.10e-12", "cvar about one picofarad")
+    text, count = re.subn(r"^cvar .*$", "cvar about one picofarad", svmodel.TYPICAL.read_text(), flags=re.M)
+    assert count == 1
     params = tmp_path / "garbled.params"
     params.write_text(text)
     with pytest.raises(svmodel.ModelError, match="vvp failed"):

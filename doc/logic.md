@@ -35,7 +35,7 @@ pll_ctrl starts the PLL, picks the oscillator mode, trims the pump current and w
 | preset | out | 1 | dump amplifier drives vctrl to vmid |
 | locked | out | 1 | lock flag |
 | lol | out | 1 | loss of lock, sticky |
-| no_mode | out | 1 | no mode reaches the target, loop parked |
+| no_mode | out | 1 | no mode reaches the target with its reserve, loop parked |
 
 Every output is a flop with a defined reset value, so none is unknown after reset.
 
@@ -58,14 +58,14 @@ Writes take effect on the clk edge where we is high. Because the reset release i
 | 0x2 | code (read) | 3:0 | 8 | cp_code in use |
 | | | 5:4 | 0 | modes tried in the present search (0 to 3) |
 | 0x3 | count (read) | 7:0 | 0 | last 128-cycle both-edge count minus 128, clipped to 0..255 (128 at the target) |
-| 0x4, 0x5, 0x6 | f0[0..2] | 7:0 | 67, 83, 117 | frequency of mode 0, 1, 2 at vmid: 4800 MHz + 12.5 MHz × value |
-| 0x7, 0x8, 0x9 | gain0[0..2] | 7:0 | 96, 100, 131 | gain K0 of mode 0, 1, 2 at vmid: 8 MHz/V × value |
-| 0xA, 0xB, 0xC | slope[0..2] | 7:0 signed | 0, 26, 0 | gain slope K1 of mode 0, 1, 2: 2 MHz/V × value per 100 MHz above vmid |
+| 0x4, 0x5, 0x6 | f0[0..2] | 7:0 | 71, 88, 120 | frequency of mode 0, 1, 2 at vmid: 4800 MHz + 12.5 MHz × value |
+| 0x7, 0x8, 0x9 | gain0[0..2] | 7:0 | 117, 121, 171 | gain K0 of mode 0, 1, 2 at vmid: 8 MHz/V × value |
+| 0xA, 0xB, 0xC | slope[0..2] | 7:0 signed | −67, −66, −10 | gain slope K1 of mode 0, 1, 2: 2 MHz/V × value per 100 MHz above vmid |
 | 0xD | span_up | 7:0 | 174 | control window above vmid, vdd − 0.30 V − vmid: 2 mV × value |
 | 0xE | span_down | 7:0 | 151 | control window below vmid, vmid − 0.25 V: 2 mV × value |
-| 0xF | reserve | 7:0 | 53 | reserve kept from each window edge: 2 mV × value |
+| 0xF | reserve | 7:0 | 54 | reserve kept from each window edge: 2 mV × value |
 
-The reset values of addresses 0x4 to 0xF are localparams at the top of rtl/ctrl_registers.sv. They come from the first-cut typical figures: the modes span 5.40 to 5.90, 5.60 to 6.12 and 5.95 to 6.63 GHz linearly over 0.25 to 0.90 V, vmid is 0.552 V, and mode 1 has 0.886 GHz/V at its 6.0 GHz lock point. The slopes of modes 0 and 2 are 0 because the first cut gives no gain change for them. Replace all of them with the fitted typical table (the typ model run prints it).
+The reset values of addresses 0x4 to 0xF are localparams at the top of rtl/ctrl_registers.sv. They are the table that boltmodepll.fit.fitted_table derives from the typical fit of the schematic (`signoff sim build/model/model.toml model --corner typ`, run build/model/run_typ), and the model bench prints the same values as its table lines. f0 is each fitted curve's frequency at vmid (0.553 V). K0 and K1 are a least-squares line of the gain against frequency over 200 MHz either side of f0, because the gain peaks near vmid and a line through the gain at vmid would overstate it at the lock points. The spans follow from vmid and the control window of 0.25 V to vdd − 0.30 V, and the reserve from vwin_lo (0.357 V). When the fit changes, write the values of fitted_table into the localparams and rerun the logic bench.
 
 ## Arithmetic
 
@@ -86,7 +86,7 @@ The pump code aims at a 4 MHz bandwidth, P = 52 µA × 0.886 GHz/V at N = 30, so
 - if G ≤ 0, the code is 15
 - otherwise the code is 1 plus the number of j in 1 to 14 for which (2 j + 1) × 150 × G ≤ 5897216 N
 
-A tie rounds up. G comes from the 128-cycle both-edge count of the mode that is closed, c256 = rising plus falling fbclk edges in 128 clk cycles (256 at the target). For example, at N = 30 with the reset table, mode 1 reading c = 249 gives Δ = 210, G = 56660 (885 MHz/V) and code 10.
+A tie rounds up. G comes from the 128-cycle both-edge count of the mode that is closed, c256 = rising plus falling fbclk edges in 128 clk cycles (256 at the target). For example, at N = 30 with the reset table, mode 1 reading c = 252 gives Δ = 120, G = 54032 (844 MHz/V) and code 11. This is the count and the code of the typical cold start at N = 30 in the logic bench.
 
 ## Sequence
 
@@ -105,7 +105,7 @@ The plan judges the three modes by the table at N while the bias settles (after 
 
 The first count opens two windows together, 64 and 128 cycles long. When the 64-cycle count h is in, the mode is judged with reserve on that reading. If it fails, the 128-cycle window is dropped and the neighbour toward the target (mode + 1 when Δ ≥ 0, mode − 1 when Δ < 0) is counted for 128 cycles. If there is no such neighbour, no_mode is set. At the slow corner with N = 30, the typical table predicts mode 1, which reads about 5.69 GHz at vmid there (about 310 MHz short of the target, where the table allows about 210 MHz inside the reserve), so the search moves to mode 2 after 0.80 µs.
 
-The midpoint test judges the reading against the mode's reach and not against the target count. A reading at vmid is expected to be off the target by as much as the lock voltage is off vmid (mode 1 at N = 30 reads 62.3 of 64 at typical and still locks with 230 mV of reserve), so a fixed distance from the target would reject the right mode. The reserve serves as the margin here, so that a mode which only just reaches the target by the table's gain is left after 0.8 µs for its neighbour rather than failing 3 µs after closure.
+The midpoint test judges the reading against the mode's reach and not against the target count. A reading at vmid is expected to be off the target by as much as the lock voltage is off vmid (mode 1 at N = 30 reads about 62.9 of 64 at typical and locks at 0.654 V, 144 mV inside vwin_hi), so a fixed distance from the target would reject the right mode. The reserve serves as the margin here, so that a mode which only just reaches the target by the table's gain is left after 0.8 µs for its neighbour rather than failing 3 µs after closure.
 
 A second count (a neighbour, or a next-nearest mode after a failure) must reach the target in the window by its own 128-cycle reading, or no_mode is set. It is not judged with reserve, because a count at vmid with the table's gain cannot resolve the reserve (the lock voltage is known to about 100 mV), and the reserve is checked on vctrl once the loop has settled. The 128-cycle count of the mode that is closed sets the trim.
 
@@ -113,7 +113,7 @@ Closing the loop lowers preset and cp_hold. The lock condition is phase_ok high 
 
 ## Reserve check
 
-When the lock condition is first met in a search, in_lo and in_hi are checked. If either is low, vctrl sits within the reserve of a window edge. The logic then moves once to the mode on the reserve side (mode − 1 when in_lo is low, mode + 1 when in_hi is low) if the table says that mode reaches the target with reserve, and relocks there through preset, a 128-cycle count, trim and closure. If that mode fails, the logic returns to the first mode with its code, closes the loop after preset and sets locked without a second check. Without such a mode, locked rises at once and window_out is set.
+Each time the lock condition is met, in_lo and in_hi are checked. With both high, locked rises. If either is low, vctrl sits within the reserve of a window edge, and a lock there lacks the margin that temperature needs (about 105 mV of lock voltage), so it does not count as a mode that covers the target. The logic then moves to the mode on the reserve side (mode − 1 when in_lo is low, mode + 1 when in_hi is low) if that mode has not been tried in this search and the table says it reaches the target with reserve. It relocks there through preset, a 128-cycle count, trim and closure, and checks vwin again at the next lock condition. Without such a mode, no_mode is set, the loop is parked with cp_hold and preset high, and locked never rises. A mode on the reserve side that fails its count or its closure also ends in no_mode, because the mode before it has no reserve.
 
 After locked, vwin leaving its window sets window_out and nothing else.
 
@@ -127,7 +127,7 @@ The difference counts fbclk cycles, each two reference cycles, so lol needs two 
 |---|---|---|
 | running difference reaches 2 after the baseline | lol set, failure | lol set, locked cleared, search restarts |
 | no lock condition 300 cycles (3 µs) after closure | failure | |
-| vwin outside its window | reserve check | window_out set |
+| vwin outside its window at the lock condition | reserve check, a move to the reserve side or no_mode | window_out set |
 
 A failure moves to the next candidate of the plan that has not been tried, through preset and a 128-cycle count, if only one mode has been closed so far in this search. Otherwise no_mode is set. With no_mode the loop stays parked (cp_hold and preset high) and locked never rises. A write to p or a restart through the control register starts a new search from the plan and clears no_mode.
 
@@ -154,9 +154,9 @@ The steps up to closure (2.63 µs) come from an Icarus run of the RTL in a simpl
 
 ## Synthesis
 
-`make synth` runs rtl/synth.ys in Yosys. It reads rtl/ with read_slang, runs synth -top pll_ctrl, and fails on any latch or any problem that check reports. The RTL uses only flops with asynchronous reset and has no initial block. The generic netlist has 8705 cells, of which 1391 are flops (run of rtl/synth.ys on this RTL), and `verilator --lint-only -Wall` reports nothing.
+`make synth` runs rtl/synth.ys in Yosys. It reads rtl/ with read_slang, runs synth -top pll_ctrl, and fails on any latch or any problem that check reports. The RTL uses only flops with asynchronous reset and has no initial block. The generic netlist has 8598 cells, of which 1372 are flops (`make synth` on this RTL), and `verilator --lint-only -Wall` reports nothing.
 
-Every register-to-register path holds at most one adder or comparator of up to about 30 bits, so that the logic meets 100 MHz at the slow corner. Mapped onto the kit's slow library (1.08 V, 125 °C) by Yosys and ABC and timed by OpenSTA with a 5% late derate, ideal clocks and no wires, the worst clk path has 2.46 ns of slack (7.34 ns) and the worst fbclk path (125 MHz) has 3.06 ns. The mapped logic is 8485 cells and 0.14 mm². These are estimates before placement and do not stand for the flow's figures.
+Every register-to-register path holds at most one adder or comparator of up to about 30 bits, so that the logic meets 100 MHz at the slow corner. Mapped onto the kit's slow library (1.08 V, 125 °C) by Yosys and ABC and timed by OpenSTA with a 5% late derate, ideal clocks and no wires, the worst clk path has 2.46 ns of slack (7.34 ns) and the worst fbclk path (125 MHz) has 3.06 ns. The mapped logic is 8485 cells and 0.14 mm². These figures were taken before the reserve check lost its fallback to the first mode, a change that removed 19 flops, and were not rerun. They are estimates before placement and do not stand for the flow's figures.
 
 Two clock domains meet in the logic. Every crossing is a two-flop synchroniser (window, done toggle, Gray-coded fbclk count, reset) or a bus that is stable while the synchronised toggle qualifies it (the counts). A timing flow must treat clk and fbclk as asynchronous. The falling-edge counters are clocked on the falling edge of fbclk.
 
@@ -173,10 +173,8 @@ The results come from `signoff sim signoff/boltmodepll.toml reset --corner typ` 
 
 ## Logic bench
 
-The self-checking bench (benches/logic.py) runs this RTL inside the real-number block models. On the hand-written typical parameters (model/typ.params) 12 of its 14 cases pass. Cold start locks at 3.71 µs in mode 1 with code 11 at N = 30, and at 3.20 µs in mode 1 with code 12 at N = 29. With bands × 0.98 at N = 30 the search leaves mode 1 at the midpoint and locks in mode 2 at 4.47 µs.
-
-Two cases fail. With bands × 0.91 at N = 30, those parameters put the lock voltage of mode 2 at 0.7934 V, 1.6 mV inside the reserve window, so the loop locks and no_mode never rises. The slip case drops two feedback pulses (one fbclk cycle) after lock and expects lol. It was written for a baseline taken at closure, where the pull-in had already moved the difference by 1. With the baseline taken after settling, two pulses move it by 1 and lol stays low.
+The self-checking bench (benches/logic.py) runs this RTL inside the real-number block models with the typical parameters fitted to the schematic (model/typ.params). All 14 cases pass, so it prints failures = 0 (`signoff sim signoff/boltmodepll.toml logic --corner typ`). Cold start locks at 3.655 µs in mode 1 with code 11 at N = 30, and at 3.055 µs in mode 1 with code 8 at N = 29, in the mode that the reset table predicts. With the bands × 0.98 at N = 30 the search leaves mode 1 at the midpoint and locks in mode 2 at 4.415 µs. With the bands × 0.91 mode 2 reaches the lock condition at 0.815 V, beyond vwin_hi (0.798 V), and no mode lies above it, so no_mode is set at 4.945 µs and locked never rises. doc/model.md lists every case with its result.
 
 ## Logic fault
 
-tests/faults/midpoint_half_count.patch feeds the midpoint judgment the 64-cycle count as if it were a 128-cycle count. The reading then looks about half the target frequency and the first mode is abandoned whenever the oscillator runs near the target. Applied to a copy, it raises the logic bench's failures from 3 to 43, with 10 of 14 cases failing (cold start at N = 29 and 30 among them).
+tests/faults/midpoint_half_count.patch feeds the midpoint judgment the 64-cycle count as if it were a 128-cycle count. The reading then looks about half the target frequency and the first mode is abandoned whenever the oscillator runs near the target. Applied to a copy, it raises the logic bench's failures from 0 to 9, with 7 of 14 cases failing. Neither cold start locks within 20 µs, and the rewrite_p, fbclk_stop, slip, drift and reserve cases fail because the PLL never locks before their stimulus.
