@@ -6,7 +6,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from boltmodepll import spice, waves
+from boltmodepll import pump, spice, waves
 
 BENCH = pathlib.Path(__file__).resolve().parent.parent / "benches" / "cp.py"
 spec = importlib.util.spec_from_file_location("cp_bench", BENCH)
@@ -20,23 +20,23 @@ def square(time, rise, fall, vdd=1.2):
 
 def test_mismatch_sign_and_size():
     print("mismatch of 105 against 95 uA")
-    assert cp.mismatch_pct([105e-6], [95e-6])[0] == pytest.approx(10.0)
-    assert cp.mismatch_pct([95e-6], [105e-6])[0] == pytest.approx(-10.0)
+    assert pump.mismatch_pct([105e-6], [95e-6])[0] == pytest.approx(10.0)
+    assert pump.mismatch_pct([95e-6], [105e-6])[0] == pytest.approx(-10.0)
 
 
 def test_mismatch_rejects_bad_currents():
     with pytest.raises(waves.WaveformError):
-        cp.mismatch_pct([40e-6, 40e-6], [40e-6])
+        pump.mismatch_pct([40e-6, 40e-6], [40e-6])
     with pytest.raises(waves.WaveformError):
-        cp.mismatch_pct([40e-6], [-40e-6])
+        pump.mismatch_pct([40e-6], [-40e-6])
 
 
 def test_worst_keeps_sign_in_both_orders():
-    assert cp.worst_magnitude([1.0, -3.0, 2.0]) == -3.0
-    assert cp.worst_magnitude([2.0, -3.0, 1.0]) == -3.0
-    assert cp.worst_magnitude([-1.0, 4.0]) == 4.0
+    assert pump.worst_magnitude([1.0, -3.0, 2.0]) == -3.0
+    assert pump.worst_magnitude([2.0, -3.0, 1.0]) == -3.0
+    assert pump.worst_magnitude([-1.0, 4.0]) == 4.0
     with pytest.raises(waves.WaveformError):
-        cp.worst_magnitude([])
+        pump.worst_magnitude([])
 
 
 def test_overlap_of_known_pulses():
@@ -64,20 +64,20 @@ def test_overlap_needs_paired_pulses():
 
 def test_parse_points_reads_each_point():
     log = "point\ni(vctrl) = 4.1e-05\nnoise\npoint\ni(vctrl) = -3.9e-05\n"
-    assert cp.parse_points(log, 2) == [4.1e-05, -3.9e-05]
+    assert pump.parse_points(log, 2) == [4.1e-05, -3.9e-05]
 
 
 def test_parse_points_rejects_missing_or_garbled():
     with pytest.raises(spice.SimulationError):
-        cp.parse_points("point\ni(vctrl) = 4.1e-05\n", 2)
+        pump.parse_points("point\ni(vctrl) = 4.1e-05\n", 2)
     with pytest.raises(spice.SimulationError):
-        cp.parse_points("point\nerror: no such vector\n", 1)
+        pump.parse_points("point\nerror: no such vector\n", 1)
 
 
 def test_clock_pwl_levels_and_order():
-    edges = cp.clock_edges(1e-9, [0.0, 100e-12])
+    edges = pump.clock_edges(1e-9, [0.0, 100e-12])
     assert [round(t * 1e12) for t, _ in edges] == [1000, 3500, 6100, 8600]
-    text = cp.clock_pwl(edges, 1.2, stop=12e-9)
+    text = pump.clock_pwl(edges, 1.2, stop=12e-9)
     values = np.array(text.split(), dtype=float).reshape(-1, 2)
     assert np.all(np.diff(values[:, 0]) > 0)
     assert values[0, 1] == 0.0 and values[2, 1] == 1.2
@@ -85,12 +85,12 @@ def test_clock_pwl_levels_and_order():
 
 def test_parse_points_rejects_nan():
     with pytest.raises(spice.SimulationError):
-        cp.parse_points("point\ni(vctrl) = nan\n", 1)
+        pump.parse_points("point\ni(vctrl) = nan\n", 1)
 
 
 def pump_current(time, base, height, width, first=1e-9):
     """base plus a pulse of height and width at first + k * PERIOD."""
-    phase_in_cycle = np.mod(time - first, cp.PERIOD)
+    phase_in_cycle = np.mod(time - first, pump.PERIOD)
     return base + np.where((time >= first) & (phase_in_cycle < width), height, 0.0)
 
 
@@ -99,16 +99,16 @@ def test_charge_per_cycle_known_pulses():
     time = np.linspace(0, 40e-9, 400001)
     current = pump_current(time, 10e-6, 40e-6, 200e-12)
     start = 1e-9 + 2.3e-9
-    assert cp.charge_per_cycle(time, current, start, 4) == pytest.approx(58e-15, rel=2e-3)
-    assert cp.charge_per_cycle(time, -current, start, 4) == pytest.approx(-58e-15, rel=2e-3)
-    assert cp.charge_per_cycle(time, current, start, 1) == pytest.approx(58e-15, rel=2e-3)
+    assert pump.charge_per_cycle(time, current, start, 4) == pytest.approx(58e-15, rel=2e-3)
+    assert pump.charge_per_cycle(time, -current, start, 4) == pytest.approx(-58e-15, rel=2e-3)
+    assert pump.charge_per_cycle(time, current, start, 1) == pytest.approx(58e-15, rel=2e-3)
 
 
 def test_charge_per_cycle_interpolates_window_ends():
     print("a ramp on a coarse grid, window ends between points")
     time = np.linspace(0, 20e-9, 11)
     current = time * 1e3
-    charge = cp.charge_per_cycle(time, current, 1e-9, 2, period=5e-9)
+    charge = pump.charge_per_cycle(time, current, 1e-9, 2, period=5e-9)
     assert charge == pytest.approx(0.5 * 1e3 * (11e-9 ** 2 - 1e-9 ** 2) / 2, rel=1e-9)
 
 
@@ -116,19 +116,19 @@ def test_charge_per_cycle_rejects_bad_input():
     time = np.linspace(0, 20e-9, 2001)
     current = np.full_like(time, 1e-6)
     with pytest.raises(waves.WaveformError):
-        cp.charge_per_cycle(time, current, 1e-9, 4)
+        pump.charge_per_cycle(time, current, 1e-9, 4)
     with pytest.raises(waves.WaveformError):
-        cp.charge_per_cycle(time, current, -1e-9, 1)
+        pump.charge_per_cycle(time, current, -1e-9, 1)
     with pytest.raises(waves.WaveformError):
-        cp.charge_per_cycle(time, current, 1e-9, 0)
+        pump.charge_per_cycle(time, current, 1e-9, 0)
     with pytest.raises(waves.WaveformError):
-        cp.charge_per_cycle(time, current, 1e-9, 1.5)
+        pump.charge_per_cycle(time, current, 1e-9, 1.5)
     with pytest.raises(waves.WaveformError):
-        cp.charge_per_cycle(time, current[:-1], 1e-9, 1)
+        pump.charge_per_cycle(time, current[:-1], 1e-9, 1)
     garbled = current.copy()
     garbled[500] = np.nan
     with pytest.raises(waves.WaveformError):
-        cp.charge_per_cycle(time, garbled, 1e-9, 1)
+        pump.charge_per_cycle(time, garbled, 1e-9, 1)
 
 
 def test_zero_crossing_of_a_known_line():
@@ -136,29 +136,29 @@ def test_zero_crossing_of_a_known_line():
     skew = np.array([-30e-12, 0.0, 30e-12])
     charge = 40e-6 * (skew - 4.7e-12)
     for x, y in ((skew, charge), (skew[::-1], charge[::-1])):
-        offset, slope, at_zero = cp.zero_crossing(x, y)
+        offset, slope, at_zero = pump.zero_crossing(x, y)
         assert offset == pytest.approx(4.7e-12, rel=1e-6)
         assert slope == pytest.approx(40e-6, rel=1e-6)
         assert at_zero == pytest.approx(-0.188e-15, rel=1e-6)
-    offset, slope, at_zero = cp.zero_crossing(skew, -charge)
+    offset, slope, at_zero = pump.zero_crossing(skew, -charge)
     assert offset == pytest.approx(4.7e-12, rel=1e-6)
     assert slope == pytest.approx(-40e-6, rel=1e-6)
-    assert cp.zero_crossing(skew, 40e-6 * (skew + 4.7e-12))[0] == pytest.approx(-4.7e-12, rel=1e-6)
+    assert pump.zero_crossing(skew, 40e-6 * (skew + 4.7e-12))[0] == pytest.approx(-4.7e-12, rel=1e-6)
 
 
 def test_zero_crossing_rejects_bad_points():
     with pytest.raises(waves.WaveformError):
-        cp.zero_crossing([1e-12], [1e-16])
+        pump.zero_crossing([1e-12], [1e-16])
     with pytest.raises(waves.WaveformError):
-        cp.zero_crossing([1e-12, 1e-12], [1e-16, 2e-16])
+        pump.zero_crossing([1e-12, 1e-12], [1e-16, 2e-16])
     with pytest.raises(waves.WaveformError):
-        cp.zero_crossing([-30e-12, 0.0, 30e-12], [1e-16, 1e-16, 1e-16])
+        pump.zero_crossing([-30e-12, 0.0, 30e-12], [1e-16, 1e-16, 1e-16])
     with pytest.raises(waves.WaveformError):
-        cp.zero_crossing([-30e-12, 0.0, 30e-12], [0.0, 0.0, 0.0])
+        pump.zero_crossing([-30e-12, 0.0, 30e-12], [0.0, 0.0, 0.0])
     with pytest.raises(waves.WaveformError):
-        cp.zero_crossing([-30e-12, 0.0, 30e-12], [1e-16, np.nan, 2e-16])
+        pump.zero_crossing([-30e-12, 0.0, 30e-12], [1e-16, np.nan, 2e-16])
     with pytest.raises(waves.WaveformError):
-        cp.zero_crossing([-30e-12, 0.0], [1e-16, 2e-16, 3e-16])
+        pump.zero_crossing([-30e-12, 0.0], [1e-16, 2e-16, 3e-16])
 
 
 def exponential_release(time, current, start, tau):
@@ -210,8 +210,8 @@ def test_group_skew_sign_and_size():
     print("fb 20 ps after ref, then 20 ps before it")
     time = np.linspace(0, 40e-9, 400001)
     ref = clock(time, 2e-9)
-    assert cp.group_skew(time, ref, clock(time, 2.02e-9), 0.6, 6e-9, 30e-9) == pytest.approx(20e-12, abs=0.2e-12)
-    assert cp.group_skew(time, ref, clock(time, 1.98e-9), 0.6, 6e-9, 30e-9) == pytest.approx(-20e-12, abs=0.2e-12)
+    assert pump.group_skew(time, ref, clock(time, 2.02e-9), 0.6, 6e-9, 30e-9) == pytest.approx(20e-12, abs=0.2e-12)
+    assert pump.group_skew(time, ref, clock(time, 1.98e-9), 0.6, 6e-9, 30e-9) == pytest.approx(-20e-12, abs=0.2e-12)
 
 
 def test_group_skew_needs_every_feedback_edge():
@@ -220,15 +220,15 @@ def test_group_skew_needs_every_feedback_edge():
     fb = clock(time, 2e-9)
     fb[(time > 16e-9) & (time < 20e-9)] = 0.0
     with pytest.raises(waves.WaveformError):
-        cp.group_skew(time, ref, fb, 0.6, 6e-9, 30e-9)
+        pump.group_skew(time, ref, fb, 0.6, 6e-9, 30e-9)
     with pytest.raises(waves.WaveformError):
-        cp.group_skew(time, ref, np.zeros_like(time), 0.6, 6e-9, 30e-9)
+        pump.group_skew(time, ref, np.zeros_like(time), 0.6, 6e-9, 30e-9)
 
 
 def test_lock_voltage_within_each_window():
     for corner, settings in spice.CORNERS.items():
-        low, middle, top = cp.window_points(settings["vdd"])
+        low, middle, top = pump.window_points(settings["vdd"])
         print(f"{corner}: window {low} to {top} V, lock voltage {cp.LOCK_VCTRL[corner]} V")
         assert low < middle < top
         assert low <= cp.LOCK_VCTRL[corner] <= top
-    assert cp.window_points(1.2) == (0.25, 0.575, 0.9)
+    assert pump.window_points(1.2) == (0.25, 0.575, 0.9)

@@ -114,6 +114,68 @@ In release_ns, up rises about 1.2 ns after hold falls, which is the wait for the
 
 offset_gain_ua is 16 to 26% above the mean code 8 pump current in the middle of the window at the same corner. The offset depends on the edge rates at the detector inputs, not only on the skew of their 50% crossings. A design run of the same typ deck with one kit inverter of load on fb instead of two moved it by about 3 ps. In the loop, fb passes through a copy of refbuf (spice/pll.spice) and carries the same div2_tspc load as ref, so the bench and the loop see the same input edges.
 
+## Reference spur and static phase error
+
+The pfdcp bench (benches/pfdcp.py) judges the specification's reference spur and static phase error rows. Each sample is one run of the script, which makes its own oscillator, operating point and transient decks at the corner and seed that signoff sets. You run it with
+
+    signoff sim signoff/boltmodepll.toml pfdcp --corner typ --samples 4 -j 1
+
+after `make netlist`. `--at n=29` and `--at code=8` change the modulus (default 30) and the pump code (default 10, the trimmed code).
+
+### Mismatch
+
+For a sample run signoff writes a header whose `.lib` lines select the kit's mismatch sections (for example `mos_tt_mismatch`, `res_typ_mismatch`, `cap_typ_mismatch`) and adds `.option seed=N` with N = SIGNOFF_SEED. The kit draws each device's offsets with agauss when the deck is read, in the order of the instances. Every deck of one sample therefore starts with the same blocks in the same order, so that the pump in the operating point deck and in every transient deck is the same draw. The oscillator decks start with the oscillator and the bias, the pump decks with the bias, the pump and the filter. Whatever differs between decks (sources, loads, the stand-in capacitor) comes after them. The same seed gives the same figures (typ sample 1 gave mismatch_pct +1.373 and static_error_ps +31.381 in two separate signoff runs), and another seed gives others (sample 2 gave −2.024 and −2.247 twice).
+
+### Method
+
+1. Oscillator. vco_core on its transformer (spice/vco.spice) with the bias block runs 5 ns from a 50 mV kick, with vctrl fed through a 1 kΩ rppd and 15 fF (cap_cmim) on each tank node for the input of vco_buf, which is not a cell of this bench. The frequency is taken over the last 2 ns. The window's ends of each mode choose the mode whose range holds N × 200 MHz nearest its centre. A secant point and a pair 25 mV either side of the refined estimate give the lock voltage and the oscillator gain (kvco).
+2. Pump currents. Operating points with vctrl held at the lock voltage give the up and down currents at the code, their mismatch and the dump node's offset from vctrl with both currents off.
+3. Oscillator load. With the oscillator at rest at the lock voltage, an operating point gives its leakage on vctrl and a 10 MHz small-signal run its capacitance on vctrl. A cap_cmim of the same capacitance, sized against a 27 µm reference cap_cmim in the same run, stands in for the oscillator in the pump decks.
+4. Zero charge. ref and fb arrive through identical paths (50 Ω, refbuf, two kit inverters of load), as in spice/pll.spice, on the detector, the pump at the code, the filter and the stand-in. vctrl starts at the lock voltage and is free. A 0 V source between the pump's output and vctrl measures the pump's charge per reference cycle after two skipped cycles, at source skews of −20, 0 and +20 ps. The skew of zero charge (oscillator leakage included) is interpolated between the two points that bracket it, in the skew measured at the detector inputs. A fourth run at that estimate refines it.
+5. Spur. The fourth run goes on for two more cycles. The 200 MHz component V1 of vctrl over those two cycles, after a drift fitted to the mean of each cycle is taken out, gives beta = kvco × V1 / 200 MHz and spur_dbc = 20 log10(beta / 2).
+
+vctrl is left free because the pump's charge per cycle depends on how far vctrl moves during the pulses. vctrl rises by about 5 mV during each reset pulse, and the switch nodes tup and tdn (about 130 fF each) carry that change from one steering edge to the next. In design runs at slow without mismatch and with one skipped cycle, vctrl held by a source gave +11.6 ps and a slope of 44.8 µA, while vctrl free gave +30.7 ps and a slope of 28.5 µA. The cp bench's offset_ps is taken with vctrl held, so it does not show this part.
+
+The running oscillator is not part of the pump decks. It carries about 65 mV peak to peak at twice its frequency on vctrl, and it runs free of the reference, so that ripple meets each steering edge at another phase. In one design run at typ without mismatch, with the oscillator running 17 MHz above 6.0 GHz, the pump's charge per cycle moved between +0.1 and +1.8 fC over five cycles (smoothed over one oscillator period at each end of the cycle). In the locked loop that phase is fixed, so this term moves the static error over a range of about 35 ps, depending on the phase at which the loop locks. This bench does not include it (see the open points).
+
+The bench prints the following figures.
+
+| Figure | Unit | Meaning |
+|---|---|---|
+| mode, lock_v, kvco_ghz_per_v | –, V, GHz/V | chosen mode, lock voltage and oscillator gain |
+| code, icp_up_ua, icp_dn_ua, mismatch_pct | –, µA, µA, % | pump code and currents at the lock voltage |
+| dump_offset_mv | mV | dump minus vctrl with both currents off |
+| cvco_pf | pF | oscillator's capacitance on vctrl at rest |
+| slope_ua | µA | charge per cycle against skew at the crossing |
+| ripple_mv | mV | V1, the 200 MHz component of vctrl in lock |
+| static_error_ps | ps | fb minus ref skew of zero pump charge at the detector inputs, positive when fb lags |
+| spur_dbc | dBc | reference spur |
+
+### Results
+
+Every figure below comes from the schematics of refbuf, pfd, cp, lpf, bias and vco_core (with the transformer model), transistors throughout, from `signoff sim signoff/boltmodepll.toml pfdcp --corner CORNER --samples S -j 1` with S = 4 at typ and 3 at slow and fast, at N = 30 and code 10. The rows ask for 10 samples at each corner, so this is a partial set.
+
+| Corner, sample | lock_v (V) | kvco (GHz/V) | mismatch_pct | dump_offset_mv | slope_ua | ripple_mv | static_error_ps | spur_dbc |
+|---|---|---|---|---|---|---|---|---|
+| typ 1 | 0.6740 | 0.838 | +1.37 | −2.09 | 48.3 | 0.333 | +31.4 | −63.1 |
+| typ 2 | 0.6730 | 0.882 | −2.02 | +0.32 | 45.6 | 0.300 | −2.2 | −63.6 |
+| typ 3 | 0.6701 | 0.866 | −0.06 | −0.29 | 46.8 | 0.311 | +5.6 | −63.4 |
+| typ 4 | 0.6674 | 0.903 | −0.34 | −0.87 | 48.2 | 0.299 | +2.6 | −63.4 |
+| slow 1 | 0.4320 | 1.246 | +2.06 | −2.00 | 29.6 | 0.351 | +47.7 | −59.2 |
+| slow 2 | 0.4365 | 1.269 | −1.05 | −0.45 | 29.2 | 0.331 | +31.8 | −59.6 |
+| slow 3 | 0.4288 | 1.234 | +0.80 | −0.66 | 29.3 | 0.335 | +26.3 | −59.7 |
+| fast 1 | 0.5724 | 1.190 | +3.33 | −0.81 | 56.9 | 0.202 | +24.4 | −64.4 |
+| fast 2 | 0.5753 | 1.221 | −0.34 | +1.06 | 57.3 | 0.192 | +12.2 | −64.6 |
+| fast 3 | 0.5702 | 1.194 | +1.79 | +0.63 | 57.1 | 0.196 | +12.2 | −64.7 |
+
+The mode is 1 at typ and fast and 2 at slow, where mode 1 tops out at 5.91 GHz. The oscillator's capacitance on vctrl (cvco_pf) is 0.52 pF at typ, 0.82 pF at slow and 0.70 pF at fast.
+
+The spur is −59 to −65 dBc at every corner and sample, against −40 dBc and the −45 dBc stretch. V1 comes from the pulse that vctrl carries during each reset (about 5 mV high and 200 ps wide at typ), although the pump's net charge per cycle is zero.
+
+The static error misses ±25 ps at slow in every sample and at typ in sample 1. With the mismatch sections but every device's mismatch switched off (mm_ok = 0 in a copy of the netlists), the same bench gives +5.7 ps at typ, +28.8 ps at slow and +12.6 ps at fast, so the systematic part alone misses at slow. Across the samples the static error follows dump_offset_mv more than mismatch_pct. An offset of the dump buffer is charge that the switch nodes carry onto vctrl at every steering edge, about 260 fF a millivolt, which at a slope of 29 to 57 µA is 5 to 9 ps per millivolt. In design runs at typ (seed 1, one skipped cycle fewer), keeping the mismatch of the pump alone gave +24.4 ps and that of the detector alone +9.0 ps, against +5.8 ps with none.
+
+One sample took 132 to 163 s of CPU in the runs without mismatch (measured with /usr/bin/time on a shared machine), with up to two ngspice processes at once.
+
 ## Limits and open points
 
 - The reset pulse misses the 80 to 150 ps range at typ (192 ps) and slow (274 ps). The two reset-delay inverters that let both b nodes discharge before reset make it longer than in the first cut. The slow-to-fast ratio of 2.0 also leaves no room for the range, which allows 1.875. A longer pulse scales the static error that pump mismatch causes.
@@ -121,4 +183,6 @@ offset_gain_ua is 16 to 26% above the mean code 8 pump current in the middle of 
 - release_ns is 8.75 ns at typ against 10 ns, set by the dump buffer's recovery from a full 40 µA step.
 - In preset the amplifier drives vctrl directly, but vz follows through R·C1 (363 ns). After the 160 ns preset of the start-up sequence, vctrl is 19 to 31 mV below vmid. Preset must therefore stay high through the mode search (about 1.5 µs in all), after which vctrl is within 7 mV of vmid.
 - release_ns is measured at one phase of the reference only, with hold falling 1 ns before an edge.
-- The bench has no mismatch samples yet. Mismatch of the unit devices adds to the systematic up/down figures and to the offset above.
+- The static phase error misses ±25 ps with vctrl free at slow without mismatch (+28.8 ps) and in every slow sample, and at typ in sample 1 (+31.4 ps). The vctrl pulse during reset, carried by the 130 fF switch nodes, makes most of the systematic part, and the dump buffer's offset most of the spread.
+- The oscillator's second harmonic on vctrl (about 65 mV peak to peak at the varactors) changes the pump's charge with the oscillator's phase at the steering edges, by about 1.7 fC a cycle peak to peak at typ, about 35 ps of static error. The pfdcp figures leave it out, since the oscillator runs free of the reference in this bench. Only a locked run such as lock_tr includes it, at the phase where that loop locks.
+- Only 4 samples at typ and 3 at slow and fast have been run, against the rows' 10.
