@@ -1,6 +1,6 @@
 # boltmodepll
 
-CELLS := vco_core vco_buf div23_cml cml2cmos div23_tspc div2_tspc refbuf pfd cp lpf bias clkout lockdet vwin
+CELLS := vco_core vco_buf div23_cml cml2cmos div23_tspc div23_tspc_first div2_tspc refbuf pfd cp lpf bias clkout lockdet vwin
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/boltmodepll.toml
 CORNER ?= typ
@@ -41,6 +41,8 @@ schematics:
 	@python3 tools/schematics/pfd_gen.py xschem/pfd.sch
 	@echo "schematic cp"
 	@python3 tools/schematics/cp_gen.py xschem/cp.sch
+	@echo "schematic div23_tspc_first"
+	@python3 tools/schematics/div23_tspc_first_gen.py xschem/div23_tspc_first.sch
 	@echo "schematic lockdet"
 	@python3 tools/schematics/lockdet_gen.py xschem/lockdet.sch
 	@echo "schematic vwin"

@@ -3,11 +3,13 @@
 import pathlib
 import sys
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from boltmodepll import spice
 from boltmodepll.counting import count_error, cycle_counts
-from boltmodepll.waves import WaveformError, read_wrdata
+from boltmodepll.waves import WaveformError, crossings, read_wrdata
 
 MODULI = (16, 29, 30, 31)
 START_PERIODS = 2
@@ -115,13 +117,36 @@ def deck(ctx, modulus, frequency, present, settled):
     return "\n".join(lines), period
 
 
+def counting_sign(time, clock, divided, level):
+    """+1 to count rising clock crossings, -1 for falling ones, whichever lies farther from every divided edge.
+
+    A divided edge that sits on a clock crossing can land on either side of it from one period to the
+    next, which counts N + 1 and then N - 1 on a divider that divides right.
+    """
+    edges = crossings(time, divided, level, "rise")
+    if edges.size == 0:
+        raise WaveformError("no divided edges to place against the clock")
+    margins = []
+    for direction in ("rise", "fall"):
+        clock_edges = crossings(time, clock, 0.0, direction)
+        if clock_edges.size == 0:
+            raise WaveformError(f"the clock has no {direction} crossings")
+        index = np.clip(np.searchsorted(clock_edges, edges), 1, clock_edges.size - 1)
+        nearest = np.minimum(np.abs(edges - clock_edges[index - 1]), np.abs(edges - clock_edges[index]))
+        margins.append(nearest.min())
+    return 1 if margins[0] >= margins[1] else -1
+
+
 def count(ctx, modulus, frequency, present, settled):
     text, period = deck(ctx, modulus, frequency, present, settled)
     folder = ctx.folder / f"n{modulus}_{frequency / 1e6:.0f}mhz"
     spice.run(text, folder, name="divider")
     waves = read_wrdata(folder / "waves.txt", ["ckp", "ckn", "fb"])
-    counts = cycle_counts(waves["time"], waves["ckp"] - waves["ckn"], 0.0, waves["fb"], ctx.vdd / 2,
-                          start=START_PERIODS * modulus * period)
+    start = START_PERIODS * modulus * period
+    measured = waves["time"] >= start
+    clock = waves["ckp"] - waves["ckn"]
+    sign = counting_sign(waves["time"][measured], clock[measured], waves["fb"][measured], ctx.vdd / 2)
+    counts = cycle_counts(waves["time"], sign * clock, 0.0, waves["fb"], ctx.vdd / 2, start=start)
     if counts.size < MEASURED_PERIODS - 2:
         raise WaveformError(f"only {counts.size} periods counted for N = {modulus}")
     return counts

@@ -8,8 +8,9 @@ xcell0 ckp ckn p0 mod1 out0p out0n mod0 ib vdd vss div23_cml
 * window; with out0p driving it, p0 was never swallowed
 xconv out0n out0p clk1 en vdd vss cml2cmos
 
-* TSPC cells; the second one's modout is the feedback edge
-xcell1 clk1 p1 fb clk2 mod1 vdd vss div23_tspc
+* TSPC cells; the second one's modout is the feedback edge. The first one has its own
+* schematic: it runs at half the input rate and its modout feeds the CML cell
+xcell1 clk1 p1 fb clk2 mod1 vdd vss div23_tspc_first
 xcell2 clk2 p2 mod3 clk3 fb vdd vss div23_tspc
 xcell3 clk3 p3 vdd clk4 mod3 vdd vss div23_tspc
 .ends mmd

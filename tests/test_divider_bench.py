@@ -1,5 +1,8 @@
 """Tests of the divider cycle counting."""
 
+import importlib.util
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -72,3 +75,39 @@ def test_missing_input_fails(time):
     stopped = np.where(time < 100 * PERIOD, clock, -1.0)
     with pytest.raises(WaveformError):
         cycle_counts(time, stopped, 0.0, divided_pulses(time, [30] * 6), 0.6)
+
+
+BENCH = pathlib.Path(__file__).resolve().parent.parent / "benches" / "divider.py"
+spec = importlib.util.spec_from_file_location("divider_bench", BENCH)
+divider = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(divider)
+
+
+def jittered_pulses(time, phase, periods=8, modulus=16):
+    """Divided edges at a fixed phase after rising clock crossings, moved by +-0.02 cycle in turn."""
+    edges = [(k * modulus + 2 + phase + (0.02 if k % 2 else -0.02)) * PERIOD for k in range(periods)]
+    return square(time, edges, 3 * PERIOD)
+
+
+def test_edges_on_rising_crossings_count_on_falling(time):
+    print("divided edges on the rising crossings: count on the falling ones")
+    clock = np.sin(2 * np.pi * time / PERIOD)
+    divided = jittered_pulses(time, 0.01)
+    assert divider.counting_sign(time, clock, divided, 0.6) == -1
+    assert list(cycle_counts(time, -clock, 0.0, divided, 0.6)) == [16] * 7
+    assert set(cycle_counts(time, clock, 0.0, divided, 0.6)) == {15, 17}
+
+
+def test_edges_on_falling_crossings_count_on_rising(time):
+    print("divided edges on the falling crossings: count on the rising ones")
+    clock = np.sin(2 * np.pi * time / PERIOD)
+    divided = jittered_pulses(time, 0.49)
+    assert divider.counting_sign(time, clock, divided, 0.6) == 1
+    assert list(cycle_counts(time, clock, 0.0, divided, 0.6)) == [16] * 7
+
+
+def test_counting_sign_without_edges_raises(time):
+    print("a flat divided output cannot be placed against the clock")
+    clock = np.sin(2 * np.pi * time / PERIOD)
+    with pytest.raises(WaveformError):
+        divider.counting_sign(time, clock, np.zeros_like(time), 0.6)

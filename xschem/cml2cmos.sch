@@ -100,10 +100,10 @@ C {lab_pin.sym} 20 690 0 0 {name=l25 sig_type=std_logic lab=mid}
 C {lab_pin.sym} -20 660 0 0 {name=l26 sig_type=std_logic lab=amp}
 C {lab_pin.sym} 20 630 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 660 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {first inverter: threshold near mid-rail, fanout about three from amp} 40 700 0 0 0.15 0.15 {}
+T {first inverter: its threshold sits low on amp's slow rise, fanout about three from amp} 40 700 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 660 0 0 {name=MNI1
 l=0.13u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -113,7 +113,7 @@ C {lab_pin.sym} 340 630 0 0 {name=l29 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 300 660 0 0 {name=l30 sig_type=std_logic lab=amp}
 C {lab_pin.sym} 340 690 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 660 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {first inverter pull-down} 360 700 0 0 0.15 0.15 {}
+T {first inverter pull-down: 4 um, as wide as the pull-up, keeps clk1 high for about 57% of the cycle at the slow corner (39% with 2 um, which starved the TSPC evaluate phase)} 360 700 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 660 0 0 {name=MPI2
 l=0.13u
 w=8u

@@ -78,7 +78,7 @@ C {lab_pin.sym} 1220 400 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {nand pull-down, stack of two} 1240 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=MPOY
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -88,7 +88,7 @@ C {lab_pin.sym} 1520 430 0 0 {name=l21 sig_type=std_logic lab=yO}
 C {lab_pin.sym} 1480 400 0 0 {name=l22 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 1520 370 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 400 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {precharge of y on ck low, only has to beat the evaluate delay} 1540 440 0 0 0.15 0.15 {}
+T {precharge of yO on ck low: 2 um, 1 um left yO near 0.8 V after a short ck-low phase at the slow corner} 1540 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MNOYX
 l=0.13u
 w=1.5u
@@ -247,7 +247,7 @@ C {lab_pin.sym} 1520 920 0 0 {name=l72 sig_type=std_logic lab=vss}
 T {inverter pull-down, single device} 1540 960 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1180 0 0 {name=MPMY
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -257,7 +257,7 @@ C {lab_pin.sym} 20 1210 0 0 {name=l73 sig_type=std_logic lab=yM}
 C {lab_pin.sym} -20 1180 0 0 {name=l74 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 20 1150 0 0 {name=l75 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1180 0 0 {name=l76 sig_type=std_logic lab=vdd}
-T {precharge of yM on ck low} 40 1220 0 0 0.15 0.15 {}
+T {precharge of yM on ck low: 2 um, for the same reason as MPOY} 40 1220 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1180 0 0 {name=MNMYI
 l=0.13u
 w=2u
@@ -299,7 +299,7 @@ C {lab_pin.sym} 920 1180 0 0 {name=l88 sig_type=std_logic lab=vss}
 T {evaluate clock device, as wide as the stack} 940 1220 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1180 0 0 {name=MPMQ
 l=0.13u
-w=1.5u
+w=3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -309,10 +309,10 @@ C {lab_pin.sym} 1220 1210 0 0 {name=l89 sig_type=std_logic lab=modout}
 C {lab_pin.sym} 1180 1180 0 0 {name=l90 sig_type=std_logic lab=yM}
 C {lab_pin.sym} 1220 1150 0 0 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 1180 0 0 {name=l92 sig_type=std_logic lab=vdd}
-T {output pull-up: previous cell, feedback tap and the swallow gate} 1240 1220 0 0 0.15 0.15 {}
+T {output pull-up: 3 um, drives the previous cell, the feedback tap and the swallow gate} 1240 1220 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1180 0 0 {name=MNMQC
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -322,10 +322,10 @@ C {lab_pin.sym} 1520 1150 0 0 {name=l93 sig_type=std_logic lab=modout}
 C {lab_pin.sym} 1480 1180 0 0 {name=l94 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 1520 1210 0 0 {name=l95 sig_type=std_logic lab=oM}
 C {lab_pin.sym} 1520 1180 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {output clock device, stack of two} 1540 1220 0 0 0.15 0.15 {}
+T {output clock device, 2 um, stack of two so modout falls before sb is next sampled} 1540 1220 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MNMQY
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos

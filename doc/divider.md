@@ -2,7 +2,7 @@
 
 ## Structure
 
-The multi-modulus divider is a chain of four 2/3 cells with N = 16 + 8 p3 + 4 p2 + 2 p1 + p0 (16 to 31). Cell 0 (div23_cml) runs at the oscillator rate from vco_buf's CML outputs, cml2cmos turns its inverted output into a rail clock, and three div23_tspc cells follow. The last cell's modin is tied high. spice/mmd.spice wires the chain.
+The multi-modulus divider is a chain of four 2/3 cells with N = 16 + 8 p3 + 4 p2 + 2 p1 + p0 (16 to 31). Cell 0 (div23_cml) runs at the oscillator rate from vco_buf's CML outputs, cml2cmos turns its inverted output into a rail clock (clk1), and three TSPC cells follow. The first of them (div23_tspc_first) runs at half the input rate and drives the CML cell's modin, so it has its own schematic. The other two are div23_tspc. The last cell's modin is tied high. spice/mmd.spice wires the chain.
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -27,92 +27,102 @@ div23_cml has four CML latches with rppd loads and no tail devices. The clock co
 
 The swallow is a 4 µm differential pair on l4 between l1's track clock device and its data pair. modin and p are rail-level and act through a pair of switches under the l3 and l4 data pairs: with the bit high, a 4 µm pass device in triode feeds the data pair; with it low, a 2 µm device takes the whole track current and forces the latch. modout is l3's positive output, at CML level and unused in the chain. The outputs swing about 0.4 V a side (0.72 to 1.13 V at the slow corner, 0.70 to 1.21 V at typ).
 
-cml2cmos is an NMOS pair (4 µm) with a PMOS mirror load (6 µm) and two inverters (4/2 µm, then 8/4 µm into the first TSPC cell's clock). The tail is a 3 µm device gated by en, so the current follows the corner: 0.55 mA at slow, 0.8 mA at typ, 1.1 mA at fast. When en is low, a small PMOS pulls the amplifier node high so that no inverter idles at mid-rail. The mirror width sets the duty cycle at the slow corner: 8 µm stretched the high phase of the divide-by-3 output to 2.7 of 3 input cycles, 4 µm lost the divide-by-2 output, and 6 µm gives 2.2 of 3 and 0.6 of 2.
+cml2cmos is an NMOS pair (4 µm) with a PMOS mirror load (6 µm) and two inverters (4/4 µm, then 8/4 µm into clk1). The tail is a 3 µm device gated by en, so the current follows the corner: 0.55 mA at slow, 0.8 mA at typ, 1.1 mA at fast. When en is low, a small PMOS pulls the amplifier node high so that no inverter idles at mid-rail. The amplifier node rises slowly through the mirror and falls fast, so it spends more than half of each cycle low. The first inverter's 4 µm NMOS puts its threshold low on that waveform. clk1 is then high for 57% of each divide-by-2 period at the slow corner (55% at typ and fast), where the earlier 2 µm NMOS gave 39%. The TSPC cells evaluate while their clock is high, and 39% left the first one too little time.
 
 div23_tspc has two rising-edge TSPC flops (Yuan-Svensson form) and a static swallow gate, 25 MOS in all. The out flop samples nand(out, sb) with sb = nand(modout, p). modout changes just after a rising edge, so sb has the whole cycle to reach the out flop; the earlier cell took sb from a falling-edge flop and left it half a cycle, which was too short at 3.3 GHz. The modout flop samples modin and not out. Its first stage is a clocked inverter of out, and modin gates the precharged second stage in series with that inverter's output. modin rises only after this cell's out (the next cell's clock) has risen and the inverter output has fallen, so the evaluation never sees a false high; modin falls one next-cell delay after the edge that samples it, which is the hold margin. As before, out rises at the edge where modout rises, each modout is one clock wide, and the last cell's modin is tied high.
 
 | div23_tspc stage | Devices | Widths (all 0.13 µm long) |
 |---|---|---|
 | out flop, first stage | nand(out, sb), clocked pull-up | PMOS 2 µm, NMOS 1 µm |
-| out flop, second and third stage | precharge, evaluate stack, C2MOS output | 1 µm, 1.5 µm, 3 µm / 2 µm |
+| out flop, second and third stage | precharge, evaluate stack, C2MOS output | 2 µm, 1.5 µm, 3 µm / 2 µm |
 | swallow gate | nand(modout, p) | 1 µm |
 | modout flop, first stage | clocked inverter of out | 1.5 µm / 0.8 µm |
-| modout flop, second stage | precharge, evaluate stack of modin, inverter output and ck | 1 µm, 2 µm |
-| modout flop, third stage | C2MOS output | 1.5 µm / 1 µm |
+| modout flop, second stage | precharge, evaluate stack of modin, inverter output and ck | 2 µm, 2 µm |
+| modout flop, third stage | C2MOS output | 3 µm / 2 µm |
 
-The cell presents about 12 µm of gate to its clock. div2_tspc is one TSPC flop with its output fed back.
+The cell presents about 14 µm of gate to its clock.
+
+Both precharge devices (yO and yM) are 2 µm and the modout output stage is 3 µm / 2 µm. With 1 µm precharge devices the precharged nodes reached only about 0.8 V within a short clock-low phase at the slow corner, the first cell's modout fell late, sb came back high only 52 ps before the next clock edge, and the cell swallowed twice.
+
+div23_tspc_first is div23_tspc with two changes, 28 MOS in all. Its sheet is placed by tools/schematics/div23_tspc_first_gen.py, which is the source to edit. The swallow gate takes its own copy of modout (ms) from a small C2MOS stage, so sb returns high early in the next clock period whatever loads modout. The modout output stage keeps the 3 µm pull-up but has a deliberately weak pull-down (two 0.6 µm devices). modout then rises within one input cycle into the CML cell's modin and falls late, so the modin pulse lasts a little over two input cycles at every corner. The CML cell samples modin in one particular track phase, and the loop from its output through cml2cmos and this cell back to its modin takes 1.0 input cycle at the fast corner and 5.0 GHz but 2.4 cycles at the slow corner and 6.9 GHz. Only a pulse that long covers that phase over the whole range. Note that modout is a dynamic node while the clock is low. After its slow fall it floats between 0.3 and 0.45 V at the slow corner until the next clock-high phase pulls it to 0 V, which is about 0.1 V below the threshold of the CML cell's modin inverter.
+
+| div23_tspc_first stage | Widths (all 0.13 µm long) | Change from div23_tspc |
+|---|---|---|
+| swallow copy (ms) | 1.5 µm / 1 µm, 1 µm | new stage, drives the swallow gate |
+| modout output | 3 µm / 0.6 µm, 0.6 µm | pull-down 2 µm, 2 µm |
+
+div2_tspc is one TSPC flop with its output fed back.
 
 | Cell | MOS | Notes |
 |---|---|---|
 | div23_cml | 35 | plus 2 cap_cmim and 6 rppd; 1.8 mA at typical |
 | cml2cmos | 10 | 4 µm pair, 0.8 mA tail at typical |
-| div23_tspc | 25 | 0.8 to 3 µm, one schematic for all three cells |
-| mmd total | 120 | with 25 per div23_tspc |
+| div23_tspc | 25 | 0.8 to 3 µm, cells 2 and 3 |
+| div23_tspc_first | 28 | cell 1 |
+| mmd total | 123 | |
 | div2_tspc | 9 | |
 
 ## Results
 
-The bench benches/divider.py drives a 6.6 GHz sine (0.9 V common mode, 0.35 V amplitude a side) through 50 Ω into vco_buf, takes the CML current from the bias block, sets the p bits and en through sg13g2_inv_1 cells, and counts the input cycles between fb rising edges for N = 16, 29, 30 and 31 after two start-up periods. A coarse supply-ramp run settles the bias and vco_buf (its inputs at the sine's 0.9 V mean) first. Their node voltages, the CML cell's clock bias nodes at ib_cml's voltage and the TSPC clocks at 0 V go into the counting runs as .ic without uic, which holds them for the operating point only: with .nodeset alone the operating point failed at the slow corner for N = 29, with the old CML cell as well. clkout and div2_tspc load the chain when the netlist holds them; otherwise estimated capacitances stand in and the bench says so.
+The bench benches/divider.py drives a 6.6 GHz sine (0.9 V common mode, 0.35 V amplitude a side) through 50 Ω into vco_buf, takes the CML current from the bias block, sets the p bits and en through sg13g2_inv_1 cells, and counts the input cycles between fb rising edges for N = 16, 29, 30 and 31 after two start-up periods. A coarse supply-ramp run settles the bias and vco_buf (its inputs at the sine's 0.9 V mean) first. Their node voltages, the CML cell's clock bias nodes at ib_cml's voltage and the TSPC clocks at 0 V go into the counting runs as .ic without uic, which holds them for the operating point only: with .nodeset alone the operating point failed at the slow corner for N = 29, with the old CML cell as well. clkout and div2_tspc load the chain when the netlist holds them; otherwise estimated capacitances stand in and the bench says so. Each count is the number of input cycles between fb rising edges, taken on the clock's rising or falling crossings, whichever lies farther from every fb edge. A fb edge that sits on a crossing would otherwise count N + 1 and N − 1 in turn on a divider that divides right (N = 16 at the slow corner and 6.8 GHz counted 17 with fb periods of 16.00 ± 0.02 cycles).
 
-With the 25-MOS div23_tspc, the inverted clk1 and the netlists as they stand, the bench's script was run with each corner's header from a private folder rather than through signoff sim:
+You run it with `signoff sim signoff/boltmodepll.toml divider --corner slow`, and at another input frequency with `--at fin_mhz=6900`. Schematic, estimated wire loads:
 
-| Modulus | Counted at typ, 6.6 GHz | Counted at fast, 6.6 GHz |
+| Corner, input | N = 16 | N = 29 | N = 30 | N = 31 | Figure |
+|---|---|---|---|---|---|
+| slow, 6.6 GHz | 16 16 16 16 16 16 | 29 29 29 29 29 | 30 30 30 30 30 | 31 31 31 31 31 | count_error = 0 |
+| typ, 6.6 GHz | 16 16 16 16 16 | 29 29 29 29 29 29 | 30 30 30 30 30 30 | 31 31 31 31 31 31 | count_error = 0 |
+| fast, 6.6 GHz | 16 16 16 16 16 | 29 29 29 29 29 29 | 30 30 30 30 30 30 | 31 31 31 31 31 31 | count_error = 0 |
+| fast, 7.2 GHz | 16 16 16 16 16 | 29 29 29 29 29 29 | 30 30 30 30 30 30 | 31 31 31 31 31 31 | count_error_7g2 = 0 |
+| slow, 6.9 GHz | 16 16 16 16 16 16 | 29 29 29 29 29 | 30 30 30 30 30 | 31 31 31 31 31 | count_error_6900mhz = 0 |
+| fast, 5.5 GHz | 16 16 16 16 16 | 29 29 29 29 29 29 | 30 30 30 30 30 30 | 31 31 31 31 31 31 | count_error_5500mhz = 0 |
+
+Every modulus therefore divides right from the lowest to 5% above the highest frequency that any mode reaches at slow (5.29 to 6.39 GHz), typ (5.40 to 6.63 GHz) and fast (5.51 to 6.87 GHz). The same deck with the cells as built, run with each corner's models from a scratch folder, also counted right at 5.2 GHz at slow (N = 29, 31), 5.3 GHz at typ (N = 29, 31) and 5.0 GHz at fast (N = 16, 29). The highest input was not searched above 6.9 GHz at slow, and at typ every modulus also counted right at 6.96 GHz (same deck, cells as built).
+
+## Swallow timing at the slow corner
+
+The first cut miscounted every modulus at the slow corner and 6.6 GHz (N = 16 counted 3 13 8 5 11 16 16). The bench's deck was run with probes on clk1, the first TSPC cell's internal nodes (xo, yO, sb, xm, yM), its modout (mod1) and the CML cell's latches, with each corner's models, at the stated input and modulus.
+
+- clk1 was high for 119 ps of each 303 ps divide-by-2 period (39%). The converter's amplifier node rises slowly through the PMOS mirror and falls fast, and the first inverter's threshold sat high on that waveform. The TSPC cell evaluates while its clock is high, so its out (clk2) swung only 0.1 to 0.85 V and the cell lost edges even at N = 16.
+- With clk1 at 57% (attempt 1), the first cell's swallow failed next. Its 1 µm precharge devices left yO and yM near 0.8 V after a 130 ps clock-low phase, so modout fell late, sb came back high only 52 ps before the next clk1 edge, xo was still partly high at that edge, and out stalled at 0.5 V. The cell then swallowed twice (N = 30 counted 30 30 31 32 32 at 6.8 GHz). With 2 µm precharge devices sb is back 165 to 171 ps before the edge.
+- The remaining limit is the CML cell's capture of mod1. The loop from the CML output through cml2cmos (145 ps at slow), the first TSPC cell's modout (150 ps) and the CML cell's modin inverter (69 ps) is 2.5 input cycles at 6.8 GHz. The modin pulse must cover the CML cell's l3 track phase about 2.5 to 2.95 cycles after the CML output edge. At slow and high input the pulse starts too late, and at fast and low input (the same loop is 1.0 to 1.2 cycles) it ends too early unless it is longer than two input cycles. This is why div23_tspc_first's modout falls late.
+
+## Attempts
+
+Highest input at which every modulus counted right at the slow corner, and the other corners' figures, from the bench's deck at the stated inputs. Attempts 2 to 5 each add to the one before, and every cell not named is as in the first cut:
+
+| Attempt | Change | Slow | typ and fast | Outcome |
+|---|---|---|---|---|
+| 1 | cml2cmos first inverter NMOS 2 → 4 µm | 6.75 GHz; N = 29 fails at 6.8 (CML cell misses mod1) | N = 31 right at 6.96 (typ) and 7.2 GHz (fast) | kept |
+| 2 | plus div23_tspc modout output 3 µm / 2 µm | N = 29 right at 6.8, N = 30 and 31 not (first cell swallows twice) | N = 29 and 31 right at 7.2 (fast), 29 and 30 at 6.96 (typ) | kept |
+| 3 | plus 2 µm precharge devices in div23_tspc | 6.8 GHz; N = 16 and 30 right at 6.9, N = 29 and 31 not | every modulus right at 6.96 (typ) and 7.2 (fast), but N = 29 counted 28 at fast from 5.4 to 6.0 GHz (mod1 1.72 cycles wide) | kept for cells 2 and 3 |
+| 4 | plus 3 µm modout evaluate stack | N = 29 counted 33 at 6.9 (cell 2 misclocked) | not run | dropped |
+| 5 | plus a swallow copy and a 0.6 µm modout pull-down in every TSPC cell | 6.9 GHz for N = 29, 30 and 31 | every modulus right at 6.96 (typ), 7.2 and 5.0 to 6.0 GHz (fast) | dropped: fb floats near 0.58 V after its slow fall, and N = 16 at slow, 6.6 GHz counted 16 5 1 10 |
+| 6 | as 5, but the pull-down strong and gated by ck and by ck through two inverters | N = 16 fails at 6.6 (cell 2's yM no longer discharges) | right at fast 5.0 and 5.5 GHz | dropped |
+| 7 | attempt 5's modout stage in div23_tspc_first only, cells 2 and 3 as first cut | N = 30 fails at 6.75 | right at fast 5.0 and 5.5 GHz | dropped |
+| 8 | attempt 5's modout stage in div23_tspc_first, cells 2 and 3 as attempt 3 | 6.9 GHz for every modulus | every modulus right at 6.6 and 7.2 GHz (fast), 6.6 GHz (typ) and 5.5 GHz (fast) | built |
+
+A 6 µm / 4 µm first inverter in cml2cmos gave clk1 44% and N = 29 failed at 7.0 GHz; 4 µm / 3 µm with attempt 3 failed N = 30 and 31 at 6.8 GHz, so the evaluate phase wants clk1 high for more than half the period.
+
+clk1 is taken from the inverted CML output (out0n on the converter's positive input). With out0p, the first TSPC cell's modout overlapped the one l3 track phase that could capture it for only about 40 ps, and at typ N = 29 and 31 counted 28 and 30. Inverting clk1 moves the pulse by one input cycle relative to cell 0's state.
+
+The CML cell alone divides by 2 at 7.5 GHz and by 3 at 7.0 GHz at the slow corner (first-cut cell runs with ideal 100 µA bias), so it is not the limit.
+
+## Current
+
+Average supply current of the mmd alone (its own supply in the bench's deck, N = 30, 6.0 GHz input, over the last two thirds of a three-period run):
+
+| Corner | First cut | As built |
 |---|---|---|
-| 16 | 16 16 16 16 16 | 16 16 16 16 16 |
-| 29 | 29 29 29 29 29 29 | 29 29 29 29 29 29 |
-| 30 | 30 30 30 30 30 30 | 30 30 30 30 30 30 |
-| 31 | 31 31 31 31 31 31 | 31 31 31 31 31 31 |
+| typ | 2.83 mA | 2.88 mA |
+| fast | 3.18 mA | 3.24 mA |
 
-count_error = 0 at typ (4 min 24 s of CPU) and at fast (4 min 41 s). At the slow corner the same script counted N = 16 as 3 13 8 5 11 16 16 and N = 29 as 32 34 30 34 34, then failed on N = 30 because the clock ran out before the last divided edge, so the slow corner has no count_error yet. With the earlier 35-MOS cell, N = 30 and 31 counted 28 and 29 at typ because its swallow flop left sb half a cycle.
-
-Runs of three div23_tspc cells alone show the first cell's limit. The clock comes from a 50 Ω pulse source with 50 ps edges through sg13g2_inv_1 and sg13g2_inv_4; the first cell's modout drives an inverter the size of the CML cell's modin input, and the second cell's modout drives a div2_tspc and 3 fF as fb does. N = 8 + p1 + 2 p2 + 4 p3 is counted from the second cell's modout over five or six periods: N = 8 divides the first cell by 2 only, N = 9 adds one divide by 3 a period.
-
-| Corner | First-cell clock | N = 8 | N = 9 |
-|---|---|---|---|
-| typ | 3.3, 3.6, 4.2 GHz | right | right |
-| fast | 3.6, 4.5, 5.0 GHz | right | right |
-| slow | 2.8, 3.0 GHz | right | right |
-| slow | 3.3 GHz | 8 10 8 2 8 8 | 10 10 9 10 |
-
-Higher clocks were not tried at typ and fast. At the slow corner and 3.3 GHz the precharged nodes reach only about 0.9 V and out swings 0.1 to 1.1 V, so modout falls late and the first cell sometimes swallows twice.
-
-clk1 is taken from the inverted CML output (out0n on the converter's positive input). With out0p, the first TSPC cell's modout (1.7 input cycles wide) overlapped the one l3 track phase that could capture it for only about 40 ps: modout of cell 0 peaked at 0.99 V instead of 1.2 V, l4 never switched, and at typ N = 29 and 31 counted 28 and 30 (count_error = 1, signoff sim, bench divider, run before the change). Inverting clk1 moves the pulse by one input cycle relative to cell 0's state, so that a whole track phase falls inside it.
-
-Runs of the bench's decks from a scratch folder, with the inverted clk1 and the netlists of the cells as they stand (the typ signoff run was made before the change):
-
-| Corner, input | N = 16 | N = 29 | N = 30 | N = 31 |
-|---|---|---|---|---|
-| typ, 6.6 GHz | 16 16 16 16 16 | 29 29 29 29 29 29 | 30 30 30 30 30 30 | 31 31 31 31 31 31 |
-| fast, 7.2 GHz | 16 16 16 16 16 | 29 29 29 29 29 29 | 30 30 30 30 30 30 | 31 31 31 31 31 31 |
-
-At the slow corner, before the clk1 change:
-
-| Modulus | Counted at slow, 6.6 GHz |
-|---|---|
-| 16 | 16 16 16 16 16 |
-| 29 | 24 24 24 24 24 24 24 |
-| 30 | 24 24 24 24 24 24 24 |
-| 31 | 24 24 24 24 24 24 24 24 |
-
-count_error = 7 at the slow corner (signoff sim, bench divider, 7 min 6 s of CPU). A rerun of N = 29 with more probes showed the CML cell dividing by 2 throughout and clk1 a clean 3.3 GHz rail clock, while the first TSPC cell's modout (modin of the CML cell) never rose above 0.02 V; so the CML cell never swallowed. The count 24 = 16 + 8 means that only the last cell, whose modin is tied high, swallowed; the second TSPC cell did not either, which is left to the TSPC redesign.
-
-Runs of div23_cml with cml2cmos and one div23_tspc cell as load, clocked through vco_buf from a 0.9 V ± 0.35 V sine through 50 Ω, with p and modin from sg13g2_inv_1 cells and ideal 100 µA into each ib. A modulus counts as working when every CML output period and every converter output period over the last 32 input cycles is within 0.25 cycles of 2 or 3. These runs drive the converter from outp; in the chain it takes outn, so its high and low phases trade places.
-
-| Corner | Input | Divide by 2 | Divide by 3 | clk1 high time, cycles (/2, /3) |
-|---|---|---|---|---|
-| slow | 6.5, 6.6 GHz | yes | yes | 0.6, 2.2 |
-| slow | 6.8 GHz | yes | yes | 0.4, 2.2 |
-| slow | 7.0 GHz | CML yes, converter no | yes | none, 2.3 |
-| slow | 7.5 GHz | CML yes, converter no | no | |
-| typ | 6.9, 8.0 GHz | yes | yes | 0.9, 2.0 to 2.1 |
-| typ | 9.0 GHz | yes | yes | 0.6, 2.2 |
-| fast | 7.2, 8.5, 9.5 GHz | yes | yes | 0.9 to 1.0, 2.0 to 2.1 |
-
-The highest working input is therefore 6.8 GHz at the slow corner, set by cml2cmos (the CML cell alone divides by 2 at 7.5 GHz and by 3 at 7.0 GHz), and at least 9.0 GHz at typ and 9.5 GHz at fast. The slow-corner margin over the 6.5 GHz target is about 5%.
+The CML cell takes most of it. The 4 µm NMOS in cml2cmos, the larger TSPC devices and the swallow copy add about 0.05 mA.
 
 ## Open
 
-- div23_tspc at the slow corner: the first cell works to 3.0 GHz, short of the 3.3 GHz the bench needs at 6.6 GHz input (3.25 GHz in the plan), and the bench fails there.
-- Signoff runs of the divider bench with the inverted clk1: count_error at typ and count_error_7g2 at fast. Cell 0 samples mod1 with a margin of well under one input cycle, since the pulse is only 1.7 cycles wide; a modout pulse of two full cycles from the first TSPC cell would widen it.
+- The first TSPC cell's modout is dynamic while clk1 is low and, after its deliberately slow fall, floats at 0.3 to 0.45 V at the slow corner until the next clk1-high phase. That is about 0.1 V below the CML cell's modin inverter threshold. A static stretch of the pulse would remove it, but two added gate delays push the pulse start past the slow corner's limit.
+- The highest input was not searched above 6.9 GHz at slow, nor above 7.2 GHz at fast.
 - div23_cml draws 1.81 mA at typ, not the 1.5 mA budget. Its current comes from the clock devices and grows with the clock swing and the corner (1.53 mA at slow); 0.82 times the clock widths gave 1.55 mA at typ but only 1.29 mA at slow, where divide-by-3 then failed at 6.6 GHz.
-- cml2cmos sets the slow-corner limit (6.8 GHz input) and distorts the duty cycle there; its tail current is not from the bias block and spans 0.55 to 1.1 mA over the corners.
+- cml2cmos's tail current is not from the bias block and spans 0.55 to 1.1 mA over the corners.
+- div23_tspc's sheet is still the first cut's grid with resized devices; div23_tspc_first is placed by signal flow.

@@ -65,6 +65,11 @@ Each entry is a design that did not work when it was simulated, with its cause a
 - div23_tspc, modout flop with nor(modinb, out) in the first stage: the three-PMOS stack could not raise its node within the ck-low half at the slow corner (0.68 V at the sampling edge), so the first cell never swallowed at 3.3 GHz. Fix: the first stage is a clocked inverter of out, and modin gates the precharged second stage; modin can only rise after out has risen and the inverter output has fallen, so the evaluation sees no false high. This also removed the modin inverter.
 - div23_tspc, wider devices at the slow corner (first-stage pull-ups 3 to 4 um, output 5 to 6 um): the toggle got slower, not faster, because the cell clocks the next copy of itself and every width adds to its own load; the precharged nodes then stayed at 0.8 V. Not fixed; the slow corner at 3.3 GHz stays open.
 - Three-cell run, operating point: with the clock source starting low and any p = 1 past the first cell, the operating point went to NaN (every stage-3 output floats while ck is low). Starting the clock high converged. The divider bench's own start-up handled it at typ and fast.
+- cml2cmos duty at slow: clk1 was high for 39% of its period and N = 16 miscounted. Cause: the amplifier node rises slowly through the mirror and the first inverter's threshold sat high. Fix: a 4 um inverter NMOS, giving 57%. A 6u/4u inverter gave 44% and failed N = 29 at 7.0 GHz, and 4u/3u failed N = 30 and 31 at 6.8 GHz.
+- A stronger modout with 1 um precharge devices swallowed twice at slow and 6.8 GHz, because sb came back high only 52 ps before the next edge. Fix: 2 um precharge devices, which give 165 ps.
+- Fast corner, low input: N = 29 counted 28 from 5.4 to 6.0 GHz (the first cut already failed at 5.0 GHz). Cause: mod1 was 1.72 to 1.86 input cycles wide against a loop delay of only 1.0 to 1.2 cycles, so it ended before the CML cell's capture phase. Fix: a first TSPC cell of its own (div23_tspc_first) with a weak modout pull-down, so the modin pulse runs a little over two input cycles.
+- The same weak pull-down in every cell left fb floating near 0.58 V and N = 16 counted 16, 5, 1, 10 at slow. Fix: only the first cell has it. A strong pull-down gated by a delayed clock stopped cell 2 at slow and was dropped.
+- The divider bench counted N + 1 and N - 1 in turn on a divider that divides right, because an fb edge sat on a clock crossing. Fix: count on whichever clock crossing lies farther from the fb edges.
 
 ## Detector, pump and filter
 
