@@ -1,0 +1,69 @@
+* Loop with fitted oscillator and divider
+
+* Scaffolding for the loop bench's settling run only, never part of the IP. The detector,
+* pump, filter, bias and both reference buffers are the transistor cells, and the oscillator
+* and divider follow the fit at the run's corner. The run folder supplies the tuning curve
+* as .func tuning(vctrl) in Hz.
+
+* Phase-domain oscillator. Its node excess holds the phase in oscillator cycles beyond a
+* steady target frequency, so it stays small and the run makes no 6 GHz edges. The source
+* is off at the operating point, where the 1 nF would otherwise float.
+.subckt fitted_oscillator vctrl excess vss target=6e9 cvar=1p
+cvaractor vctrl vss {cvar}
+bexcess vss excess i=1e-9*(time > 0 ? 1 : 0)*(tuning(v(vctrl,vss)) - target)
+cexcess excess vss 1n
+.ends fitted_oscillator
+
+* Divider edge at each multiple of n oscillator cycles, delay later. The delay is applied
+* to first order in the frequency, which is exact at a steady frequency. sharp sets the
+* edge time from the sine's slope at its zero.
+.subckt fitted_divider vctrl excess out vdd vss n=30 reference=200e6 delay=300p sharp=18 drive=200
+bedge edge vss v=0.5*v(vdd,vss)*(1 + tanh(sharp*sin(2*pi*(reference*(time - delay)
++ + (v(excess,vss) - delay*(tuning(v(vctrl,vss)) - n*reference))/n))))
+rdrive edge out {drive}
+.ends fitted_divider
+
+.subckt fitted_loop ref_in clk fbclk vctrl bias_en code3 code2 code1 code0 hold preset vdd vss
++ n=30 reference=200e6 cvar=1p delay=300p sharp=18 drive=200
+
+* reference path
+xrefbuf ref_in ref vdd vss refbuf
+xrefhalf ref clk vdd vss div2_tspc
+
+* detector, pump and filter
+xpfd ref fb hold up upb dn dnb vdd vss pfd
+xcp up upb dn dnb code3 code2 code1 code0 preset vmid iref vctrl vdd vss cp
+xlpf vctrl vss lpf
+
+* Lock detector and window comparator loads. The whole lockdet would triple the run's CPU
+* time, so its first two stages on up and dn and its first on ref stand in, with vwin's two
+* input devices on vctrl.
+xlock_up_in lock_up_in up vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+xlock_up_in_n lock_up_in up vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+xlock_up_second lock_up_second lock_up_in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xlock_up_second_n lock_up_second lock_up_in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xlock_dn_in lock_dn_in dn vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+xlock_dn_in_n lock_dn_in dn vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+xlock_dn_second lock_dn_second lock_dn_in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xlock_dn_second_n lock_dn_second lock_dn_in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xlock_ref_in lock_ref_in ref vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xlock_ref_in_n lock_ref_in ref vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xwindow_low vdd vctrl vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1
+xwindow_high vss vctrl vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+
+* fitted oscillator and divider
+xoscillator vctrl excess vss fitted_oscillator target={n*reference} cvar={cvar}
+xdivider vctrl excess fbm vdd vss fitted_divider n={n} reference={reference} delay={delay}
++ sharp={sharp} drive={drive}
+
+* feedback path
+xfbbuf fbm fb vdd vss refbuf
+xfbhalf fb fbclk vdd vss div2_tspc
+
+* bias, with the diodes of the blocks it feeds in the whole loop
+xbias bias_en ib_xc ib_gm ib_buf ib_cml iref vmid vdd vss bias
+xdiode_xc ib_xc ib_xc vss vss sg13_lv_nmos w=4u l=0.26u ng=2 m=1
+xdiode_gm ib_gm ib_gm vss vss sg13_lv_nmos w=2u l=0.26u ng=1 m=1
+xdiode_buf ib_buf ib_buf vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+xdiode_cml ib_cml ib_cml vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+.ends fitted_loop

@@ -7,12 +7,22 @@
 | Reference | 200 MHz |
 | Modulus | N = 30 (6.0 GHz); p = N − 16 on p3..p0 |
 | Pump current | code 8, 40 µA |
-| Filter | R 11 kΩ (four rppd segments of R_ref's unit), C1 33 pF (cap_cmim), C2 0.4 pF, and 1.05 to 1.15 pF of varactor on vctrl (vco bench), against the 0.7 pF the filter was sized for |
+| Filter | R 11 kΩ (four rppd segments of R_ref's unit), C1 33 pF (cap_cmim), C2 0.4 pF as two cap_cmim (0.10 pF in lpf at the pump output, 0.30 pF as CV2 in vco_core at the varactors' vctrl pin), and 1.05 to 1.15 pF of varactor on vctrl (vco bench), against the 0.7 pF the filter was sized for |
 | Filter zero, pole | 438 kHz, 13.6 MHz |
 | Oscillator gain at lock, typical | 0.90 GHz/V in mode 1 at 0.676 V (transistors) |
 | Crossover, phase margin | 2.3 MHz and 70° at 40 µA and 1 GHz/V (linear model) |
 
-The pump code stays at 8. The oscillator gain measured at the typical lock voltage is 0.90 GHz/V, 10% below the planned 1 GHz/V, which is inside the ±20% that the trim allows; code 9 would restore the product, but a pre-run with code 9 ran about three times slower than with code 8 and was not finished, so it is not used yet.
+The pump code stays at 8 in lock_tr. The oscillator gain measured at the typical lock voltage is 0.90 GHz/V, 10% below the planned 1 GHz/V, which is inside the ±20% that the trim allows.
+
+The pump code does not change the run time. A hold-mode pre-run of the whole PLL takes the same number of time points at codes 8 to 11, because the 3.3 ps step limit sets every step, and so does the pump alone in hold. The CPU time per point follows the load of the shared machine, up to 2.5 times, and not the code. An early pre-run at code 9 was once stopped after 8 CPU-minutes, about three times the time of code 8. It predates the 1 GΩ shunt on every node, and its time went into the operating point. Rerun on the circuits of commit 66615c8 (first-cut pump with hold inside it, no shunt), dynamic gmin, true gmin and source stepping all fail at codes 8 and 9, and ngspice falls back to a transient operating point. That search failed after about 40 s at code 8 and was still running after 5 CPU-minutes at code 9. With the shunt, dynamic gmin stepping finds the operating point at every code.
+
+| Run at typ, hold, mode 1, vctrl 0.669 V | Code 8 | Code 9 | Code 10 | Code 11 |
+|---|---|---|---|---|
+| cp alone (refbuf, pfd, cp, lpf, bias), 20 ns: time points, CPU | 6114, 18.3 s | 6114, 16.2 s | 6114, 20.6 s | 6114, 17.8 s |
+| whole PLL, 20 ns: time points, CPU | 6128, 75.9 s | 6128, 76.9 s | 6128, 80.8 s | 6128, 75.2 s |
+| whole PLL, 54 ns (the bench's pre-run length): time points | 16507 | 16507 | 16507 | 16507 |
+
+These are design runs on the schematics of commit e133341, with two runs at a time on a machine loaded with 9 to 11 processes on 8 cores. The same 20 ns whole-PLL run took 39.8 s at code 8 and 41.8 s at code 9 under a lighter load, about 2 s of CPU per simulated ns, and the CI pre-run at code 8 took 113 s for 54 ns.
 
 ## The lock_tr bench
 
@@ -51,3 +61,67 @@ While the main run goes on, the bench prints the error and the CPU time after ea
 Since then the error decays by about a fifth every 50 ns (a time constant near 230 ns), and the settled error is within a few ps of zero.
 
 The other one-at-a-time swaps (detector, pump with bias, filter, reference path and divider alone, each with the other blocks as stand-ins) were not run.
+
+## The loop bench
+
+The whole transistor loop takes about 45 CPU-minutes to settle from a phase step, which is too long for every corner in CI. The loop bench therefore judges the closed loop at a corner in three shorter runs, each of which names its figures. You run it with `signoff sim signoff/boltmodepll.toml loop --corner slow --at n=29` (N defaults to 30). benches/model.py --stage loop first fits every block at that corner (doc/loopmodel.md), and boltmodepll/looprun.py then runs the loop from that fit.
+
+Every run starts where the logic would close the loop. The mode is the one that the search chooses on the fitted curves, the lock voltage is where that mode's fitted curve gives N × 200 MHz, and the pump code is the trim's choice for the count that the search reads at vmid (boltmodepll.fit.choose_mode, count_reading and trim_code). Both filter nodes start at the lock voltage by .ic, never at vmid.
+
+### Settling run
+
+The detector, pump, filter, bias and both reference buffers are the transistor cells, and the oscillator and divider are behavioural models fitted at the corner. These models are in spice/fitted/loop.spice and serve this run only. They are not part of the IP.
+
+- The oscillator works in the phase domain. A B-source current of f(vctrl) − N × 200 MHz charges 1 nF, so the node holds the phase beyond the target in oscillator cycles and the run makes no 6 GHz edges. f(vctrl) is the chosen mode's fitted curve as 25 piecewise-linear points, sampled as in the real-number model's parameter file.
+- The fitted varactor capacitance loads vctrl.
+- The divider's output rises each time the phase passes a multiple of N, one fitted divider delay later. Its edge takes 60 ps from 20 to 80% and drives a copy of refbuf through 200 Ω, as the divider drives the feedback buffer in spice/pll.spice. A second div2_tspc loads the feedback as fbclk's halver does.
+- The bias outputs drive diode loads of the sizes that the oscillator, buffer and divider present.
+- lockdet and vwin are left out, because lockdet alone would triple the run's CPU time. Copies of lockdet's first two stages load up and dn, its first stage loads ref, and vwin's two input devices load vctrl.
+
+The run follows lock_tr step by step and uses its code. A pre-run in hold gives the feedback edges at the detector. The reference then sits on six of them, hold falls 20 ns before the step, and from the step the reference leads by 250 ps. lock_tr's step_response runs the deck in 50 ns segments and stops once the error has stayed within 10 ps for 300 ns, so settle_ns is measured exactly as lock_tr measures it, against zero error. Time steps are 20 ps or less instead of 3.3 ps, because no node runs faster than the reference edges. The pre-run's phase node gives the oscillator's frequency error at the start (settle_freq_error_mhz), which includes the drift of vctrl in hold. lock_tr's check that up is high 200 ps after the step is replaced by a check on the edges (up rises first, at least 200 ps ahead of dn), because the detector takes about 280 ps to answer at the slow corner.
+
+### Ten transistor cycles
+
+The whole transistor PLL (spice/pll.spice through lock_tr's Bench, at the trimmed code) first runs lock_tr's pre-run in hold at the fitted lock voltage. The oscillator's error over the last 15 ns of that pre-run is printed as fit_freq_error_mhz. If it exceeds 1 MHz, the start moves once by that error over the fitted gain and the pre-run is repeated, because a few MHz drift the phase by several ps in every cycle and can change a count. cycles_freq_error_mhz and cycles_start_v give the start that was used.
+
+When the oscillator starts, its swing shifts vctrl through the varactors by about 17 mV at typ, and that shift decays through the filter resistor with a time constant near 15 ns. The cycles therefore start on the pre-run's last aligned feedback edge (near 45 ns), where lock_tr would step, and not earlier.
+
+Two runs share the pre-run. In both, the reference sits on the six feedback edges before that one and keeps the 200 MHz period from it, and hold falls a quarter period before it, while both detector inputs are low. The first run starts at zero phase error. In the second the reference leads by 20 ps, so the feedback is 20 ps behind. Each run stops 0.5 ns after its tenth cycle, and each fails unless the error at the first cycle is within 5 ps of its intent.
+
+| Figure | Run | Measurement |
+|---|---|---|
+| count_error | zero error | largest difference from N of the tank's rising zero crossings in one reference period at the detector, over the ten periods |
+| duty_pct | zero error | clk_out's duty cycle at vdd/2 in every oscillator period, the value furthest from 50% |
+| swing_pct | zero error | lowest high level minus highest low level of clk_out over the oscillator periods, as a share of vdd |
+| power_mw | zero error | vdd times the supply current, averaged over the ten periods |
+| dj_pp_ps | zero error | peak-to-peak deviation of clk_out's rising edges at vdd/2 from a straight line fitted against edge number |
+| ripple_2f0_mv | zero error | largest amplitude of vctrl at twice the measured oscillator frequency, taken from 1 to 4.5 ns after each reference edge so that the pump pulses stay out |
+| lock_move_mv, behind_move_mv | each | vctrl's mean over the half period before the end of the tenth cycle minus its mean over the half period before the first, positive when it speeds up the oscillator |
+| correction_mv | both | behind_move_mv minus lock_move_mv |
+
+correction_mv is taken against the zero-error run because both runs carry the same start, and whatever is left of the start-up shift or frequency error moves vctrl in both alike. The difference is the pump's answer to the 20 ps alone.
+
+At typ the settling run takes about 3 CPU-minutes (5 to 6 when it runs to its ceiling) and the ten cycles about 21, of which the two pre-runs take 8.
+
+The supply current includes the bench's control inverters and the two clock loads, which draw a few µW. The deterministic jitter comes from a noiseless run, so it holds the reference spur and any frequency drift in the ten cycles and no random jitter.
+
+### Model against transistors
+
+agreement_pct compares the real-number model's phase step (boltmodepll.svmodel.run, scenario step) with the settling run. The model starts at the same mode, code and lock voltage with the same 250 ps step and takes its parameters from the same fit. In each record the step is the first reference edge with an error of 125 ps or more. The peak is the largest error from there, and the settling time is measured as settle_ns is. agreement_pct is the larger of the two differences, as a percentage of the transistor figure. If the model cannot run, the bench fails and prints no agreement figure.
+
+### Results
+
+These are design runs of boltmodepll/looprun.py on the schematics (leaf netlists of 21:45, with lockdet, vwin and div23_tspc_first), started from the block fits that `signoff sim signoff/boltmodepll.toml model` wrote at 21:17 and 21:42 (typ, the second for N = 29) and 21:27 (slow). They ran through the same functions that the loop bench calls, not through signoff, because the fit inside the bench runs three ngspice processes at once. The fast corner and a full `signoff sim ... loop` run have not been run.
+
+| Corner, N | Start | Run | Figures |
+|---|---|---|---|
+| typ, 30 | mode 1, 0.6533 V, 0.873 GHz/V, count 251, code 11 | settling | settle_ns = 475.0, 249.5 ps at the step, overshoot to −30 ps, −2.2 ps at the end; settle_freq_error_mhz = −0.17; 44 297 steps, 193 s of CPU |
+| typ, 30 | same | model step against the settling run | agreement_pct = 24.2 (peak 249.5 against 250.1 ps, settling 475 against 590 ns); the model's tail decays with about 305 ns against 266 ns on transistors |
+| typ, 30 | same, moved to 0.6812 V | ten cycles | fit_freq_error_mhz = −24.3 at 0.6533 V, cycles_freq_error_mhz = −0.29 at 0.6812 V; count_error = 0 (30 in every cycle), duty_pct = 48.3, swing_pct = 49.1, power_mw = 16.33, dj_pp_ps = 2.06, ripple_2f0_mv = 26.3; correction_mv = 1.61 (behind_move_mv = 2.36, lock_move_mv = 0.75); error −0.19 ps at the first cycle and 8.9 ps after the tenth; 1276 s of CPU with both pre-runs |
+| typ, 29 | mode 1, 0.4704 V, code 8 | settling | fails: the error settles at +22.7 ps (feedback behind) and never comes within 10 ps; 294 s of CPU to the ceiling |
+| slow, 30 | mode 2, 0.4240 V, 1.263 GHz/V, code 7 | settling | fails: the error settles at +36.8 ps and never comes within 10 ps; 326 s of CPU to the ceiling |
+| slow, 30 | same | ten cycles | fails: the tank runs at 5.988 GHz in mode 2 with 0.33 V amplitude a side, but fb stays low through the whole pre-run, so no count can be made (the same before and after div23_tspc_first) |
+
+At typ the whole loop's oscillator runs 24 MHz below the fitted curve at the fitted lock voltage, so the cycles start 28 mV higher. With the start moved, the phase stays within 9 ps over the ten cycles.
+
+The static error of the settling runs follows the lock voltage: −2.2 ps at 0.65 V, +22.7 ps at 0.47 V (typ) and +36.8 ps at 0.42 V (slow). The pump's steady up and down currents at 0.47 V differ by under 1% in the fit, so the offset does not come from the steady currents. Its cause has not been traced, and a model with one pfd_offset, measured at N = 30, does not follow it.
