@@ -92,8 +92,15 @@ logic: setup
 reset: setup
 	signoff sim $(CONFIG) reset --out build/reset
 
+# model and loop stages of one script: block fits, loop model, real-number model, transistor runs
+model: check-corner check-n netlist
+	signoff sim $(CONFIG) model --corner $(CORNER) $(if $(N),--at n=$(N))
+
+loop: check-corner check-n netlist
+	signoff sim $(CONFIG) loop --corner $(CORNER) $(if $(N),--at n=$(N))
+
 # parts not built yet
-loop model budget layout datasheet: check-corner check-n
+budget layout datasheet: check-corner check-n
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 test: netlist

@@ -12,7 +12,9 @@ CASES = [
     (["vco", "CORNER=typ", "MODE=7"], "MODE=7 is not a mode"),
     (["lock_tr", "CORNER=typ", "N=33"], "N=33 is not a loop modulus"),
     (["divider", "CORNER=nokit"], "CORNER=nokit is not a corner"),
-    (["loop", "CORNER=fast", "N=29"], "not built yet"),
+    (["loop", "CORNER=fast", "N=31"], "N=31 is not a loop modulus"),
+    (["model", "CORNER=nokit"], "CORNER=nokit is not a corner"),
+    (["budget", "CORNER=typ"], "not built yet"),
 ]
 
 
