@@ -1,0 +1,226 @@
+"""Loop model and loop bench."""
+
+import argparse
+import math
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from boltmodepll import fit as blockfit  # noqa: E402
+from boltmodepll import loopmodel, spice, tuning, waves  # noqa: E402
+
+MODULI = (29, 30)
+LOOP_FIGURES = ("settle_ns", "count_error", "correction_mv", "duty_pct", "swing_pct", "power_mw", "dj_pp_ps",
+                "agreement_pct", "ripple_2f0_mv")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def parse_arguments(argv=None):
+    parser = argparse.ArgumentParser(description="block fit, loop model and loop runs at one corner")
+    parser.add_argument("--stage", choices=("model", "loop"), required=True)
+    return parser.parse_args(argv)
+
+
+def top_frequency(fit):
+    """Highest frequency that any mode reaches inside the control window."""
+    return max(blockfit.curve(fit, mode).frequency_points.max() for mode in blockfit.MODES)
+
+
+def div_margin_pct(fit):
+    return 100.0 * (fit.div_fmax_Hz / top_frequency(fit) - 1)
+
+
+def loop_at(fit, n, mode, code):
+    """The loop's linear model at the lock voltage of (n, mode) with the pump at code."""
+    vlock = blockfit.lock_voltage(fit, mode, n)
+    if vlock is None:
+        raise BenchError(f"mode {mode} does not reach N = {n} in the control window")
+    point = blockfit.lock_point(fit, n, mode)
+    return loopmodel.Loop(icp_A=blockfit.pump_current(fit, n, mode, code),
+                          kvco_Hz_per_V=blockfit.gain(fit, mode, vlock), n=n, r1_ohm=fit.r1_ohm,
+                          c1_F=fit.c1_F, c2_F=fit.c2_F, cvar_F=point["cvar_F"], ref_Hz=blockfit.REFERENCE)
+
+
+def trimmed_cases(fit, n, table):
+    """Bandwidth and peaking at the trim's code for the reading at vmid and one count either side."""
+    choice = blockfit.choose(fit, n, table)
+    for step in choice["steps"]:
+        print(f"model: N = {n}: {step}", flush=True)
+    mode, count = choice["mode"], choice["count256"]
+    if mode is None:
+        raise BenchError(f"the search sets no_mode at N = {n}")
+    cases = []
+    for reading in (count - 1, count, count + 1):
+        code = blockfit.trim_rule(table, mode, n, reading)
+        figures = loopmodel.figures(loop_at(fit, n, mode, code))
+        cases.append(dict(n=n, mode=mode, count256=reading, code=code, **figures))
+    return choice, cases
+
+
+def neighbour_codes(fit, n, mode, code):
+    """Figures one code step either side of the trim's choice, for information."""
+    result = []
+    for other in (code - 1, code + 1):
+        if other in blockfit.CODES:
+            result.append(dict(code=other, **loopmodel.figures(loop_at(fit, n, mode, other))))
+    return result
+
+
+def describe(case):
+    return (f"N = {case['n']}, mode {case['mode']}, count {case['count256']}, code {case['code']}: "
+            f"{case['bw_hz'] / 1e6:.3f} MHz, {case['peaking_db']:.3f} dB peaking, "
+            f"{case['phase_margin_deg']:.1f} deg margin")
+
+
+def print_fit(fit):
+    """The fitted figures, so a reader can follow the model."""
+    for mode in blockfit.MODES:
+        points = ", ".join(f"{v:.3f} V {f / 1e9:.4f}" for v, f in fit.curves[mode])
+        print(f"model: mode {mode} curve (GHz): {points}", flush=True)
+    print(f"model: filter R1 {fit.r1_ohm / 1e3:.3f} kohm, C1 {fit.c1_F * 1e12:.2f} pF, C2 {fit.c2_F * 1e12:.3f} pF; "
+          f"vctrl capacitance of the oscillator {fit.cvar_F * 1e12:.3f} pF", flush=True)
+    print(f"model: vmid {fit.vmid_V:.4f} V, bias start {fit.bias_start_s * 1e9:.1f} ns", flush=True)
+    print(f"model: pump at {fit.icp_vctrl_V:.4f} V, code 1 up {fit.icp_up_A[1] * 1e6:.2f} down "
+          f"{fit.icp_dn_A[1] * 1e6:.2f} uA, code 8 up {fit.icp_up_A[8] * 1e6:.2f} down {fit.icp_dn_A[8] * 1e6:.2f} uA, "
+          f"code 15 up {fit.icp_up_A[15] * 1e6:.2f} down {fit.icp_dn_A[15] * 1e6:.2f} uA", flush=True)
+    print(f"model: hold leakage {fit.leak_A * 1e9:+.3f} nA, reset overlap {fit.pfd_reset_s * 1e12:.1f} ps, "
+          f"static skew {fit.pfd_offset_s * 1e12:+.2f} ps", flush=True)
+    runs = ", ".join(f"{f / 1e9:.3f} GHz {'pass' if ok else 'fail'}" for f, ok in fit.div_runs)
+    print(f"model: divider {runs}; delay {fit.div_delay_s * 1e12:.1f} ps", flush=True)
+    if fit.lockdet_window_s is not None:
+        print(f"model: lockdet window {fit.lockdet_window_s * 1e12:.1f} ps, vwin {fit.vwin_lo_V:.4f} and "
+              f"{fit.vwin_hi_V:.4f} V", flush=True)
+    print(f"vmid_v = {fit.vmid_V:.4f}")
+    print(f"cvar_pf = {fit.cvar_F * 1e12:.4f}")
+    print(f"r1_kohm = {fit.r1_ohm / 1e3:.4f}")
+    print(f"c1_pf = {fit.c1_F * 1e12:.3f}")
+    print(f"c2_pf = {fit.c2_F * 1e12:.4f}")
+    print(f"div_delay_ps = {fit.div_delay_s * 1e12:.1f}")
+    print(f"div_fmax_ghz = {fit.div_fmax_Hz / 1e9:.4f}")
+    print(f"leak_na = {fit.leak_A * 1e9:.4f}")
+    print(f"pfd_reset_ps = {fit.pfd_reset_s * 1e12:.1f}")
+    print(f"pfd_offset_ps = {fit.pfd_offset_s * 1e12:.2f}")
+    print(f"bias_start_ns = {fit.bias_start_s * 1e9:.1f}")
+
+
+def print_table(fit):
+    """Register values fitted at this corner; the typical corner's are the logic's reset values."""
+    table = blockfit.fitted_table(fit)
+    for mode in blockfit.MODES:
+        print(f"model: table mode {mode}: f0 = {table.f0[mode]} "
+              f"({(blockfit.F0_BASE + blockfit.F0_STEP * table.f0[mode]) / 1e6:.1f} MHz), gain0 = {table.gain0[mode]} "
+              f"({table.gain0[mode] * blockfit.GAIN_STEP / 1e6:.0f} MHz/V), slope = {table.slope[mode]} "
+              f"({table.slope[mode] * blockfit.SLOPE_STEP / 1e6:.0f} MHz/V per 100 MHz)", flush=True)
+    print(f"model: table span_up = {table.span_up}, span_down = {table.span_down}, reserve = {table.reserve} "
+          f"(at {fit.corner}; the logic's reset values come from the typical corner)", flush=True)
+
+
+def model_stage(ctx, fit):
+    table = blockfit.rtl_table()
+    print(f"model: logic table f0 {table.f0}, gain0 {table.gain0}, slope {table.slope}, span_up {table.span_up}, "
+          f"span_down {table.span_down}, reserve {table.reserve}", flush=True)
+    print_table(fit)
+
+    # bandwidth and peaking at the trimmed code, both moduli
+    cases = []
+    for n in MODULI:
+        choice, trimmed = trimmed_cases(fit, n, table)
+        vlock = blockfit.lock_voltage(fit, choice["mode"], n)
+        print(f"model: N = {n}: mode {choice['mode']}, lock_v {vlock:.4f} V, gain at lock "
+              f"{blockfit.gain(fit, choice['mode'], vlock) / 1e9:.4f} GHz/V, vctrl capacitance "
+              f"{blockfit.lock_point(fit, n, choice['mode'])['cvar_F'] * 1e12:.3f} pF", flush=True)
+        for case in trimmed:
+            print(f"model: {describe(case)}", flush=True)
+        for other in neighbour_codes(fit, n, choice["mode"], choice["code"]):
+            print(f"model: N = {n}, code {other['code']} (information, one step from the trim): "
+                  f"{other['bw_hz'] / 1e6:.3f} MHz, {other['peaking_db']:.3f} dB peaking", flush=True)
+        cases += trimmed
+    worst_bw = loopmodel.worst_bandwidth(cases)
+    worst_peak = loopmodel.worst_peaking(cases)
+    print(f"model: worst bandwidth at {describe(worst_bw)}", flush=True)
+    print(f"model: worst peaking at {describe(worst_peak)}", flush=True)
+    print(f"bw_mhz = {worst_bw['bw_hz'] / 1e6:.3f}")
+    print(f"peaking_db = {worst_peak['peaking_db']:.3f}")
+
+    # divider against the top mode
+    print(f"model: divider {fit.div_fmax_note}; top mode reaches {top_frequency(fit) / 1e9:.4f} GHz", flush=True)
+    print(f"div_margin_pct = {div_margin_pct(fit):.2f}")
+
+    # cold start in the real-number model
+    params = blockfit.params_file(fit, ctx.folder / "model.params")
+    from boltmodepll import svmodel
+    lock, distance = {}, {}
+    for n in MODULI:
+        try:
+            result = svmodel.run(params, "cold", n, ctx.folder / f"cold_n{n}")
+        except svmodel.ModelError as error:
+            raise BenchError(f"the model's cold start at N = {n} failed: {error}")
+        lock[n], distance[n] = cold_figures(result, n)
+        print(f"model: cold start N = {n}: locked after {lock[n] * 1e6:.3f} us in mode {result['mode']} "
+              f"at code {result['code']}, error {result['error_at_lock_s'] * 1e12:.2f} ps at lock, "
+              f"{result['settled_error_s'] * 1e12:.2f} ps settled", flush=True)
+    worst = max(lock, key=lock.get)
+    print(f"model: worst cold start at N = {worst}", flush=True)
+    print(f"lock_us = {lock[worst] * 1e6:.3f}")
+    print(f"lock_error_ps = {max(distance.values()) * 1e12:.2f}")
+
+
+def cold_figures(result, n):
+    """Time to locked and the phase error's distance from its settled value when locked rose."""
+    if result.get("no_mode"):
+        raise BenchError(f"the model's cold start at N = {n} ends in no_mode")
+    values = [result.get(key) for key in ("lock_s", "error_at_lock_s", "settled_error_s")]
+    if any(value is None or not math.isfinite(value) for value in values):
+        raise BenchError(f"the model's cold start at N = {n} never set locked")
+    return values[0], abs(values[1] - values[2])
+
+
+def loop_stage(ctx, fit):
+    from boltmodepll import looprun
+    n = spice.parameter("n", 30, set(MODULI))
+    print(f"model: loop runs at N = {n}", flush=True)
+    try:
+        figures = looprun.run(ctx, fit, n)
+    except looprun.LoopError as error:
+        print_figures(error.figures)
+        raise BenchError(f"the loop runs failed: {error}")
+    missing = [name for name in LOOP_FIGURES if name not in figures]
+    if missing:
+        raise BenchError(f"the loop runs returned no {', '.join(missing)}")
+    print_figures(figures)
+
+
+def print_figures(figures):
+    """Print each figure as name = number; anything else fails the bench."""
+    for name, value in figures.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"the loop runs returned {name} = {value!r}")
+    for name, value in figures.items():
+        print(f"{name} = {value:g}")
+
+
+def main(argv=None):
+    arguments = parse_arguments(argv)
+    ctx = spice.context()
+    print(f"model bench, stage {arguments.stage}, at {ctx.corner}", flush=True)
+    fit = blockfit.measure(ctx)
+    blockfit.save(fit, ctx.folder / "fit.json")
+    print_fit(fit)
+    if fit.missing:
+        raise BenchError(fit.missing)
+    if arguments.stage == "model":
+        model_stage(ctx, fit)
+    else:
+        loop_stage(ctx, fit)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, waves.WaveformError, tuning.TuningError, blockfit.FitError,
+            loopmodel.LoopError, BenchError, ImportError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

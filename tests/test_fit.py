@@ -1,0 +1,351 @@
+"""Block fit measurements, search mirror and files."""
+
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from boltmodepll import fit
+
+R1, C1, C2 = 11e3, 33e-12, 0.4e-12
+
+# reset values of the register block when these tests were written
+TABLE = fit.Table(f0=(67, 83, 117), gain0=(96, 100, 131), slope=(0, 26, 0), span_up=174, span_down=151,
+                  reserve=53)
+
+
+def linear_curves(shift=0.0):
+    """Straight tuning curves over 0.25 to 0.90 V, the typical first-cut ranges moved by shift."""
+    ends = {0: (5.40e9, 5.90e9), 1: (5.60e9, 6.12e9), 2: (5.95e9, 6.63e9)}
+    voltages = np.linspace(0.25, 0.90, 6)
+    return {m: [(v, low + shift + (high - low) * (v - 0.25) / 0.65) for v in voltages]
+            for m, (low, high) in ends.items()}
+
+
+def synthetic_fit(curves=None, **changes):
+    curves = curves or linear_curves()
+    up = {code: 5e-6 * code * 1.02 for code in fit.CODES}
+    down = {code: 5e-6 * code * 0.98 for code in fit.CODES}
+    values = dict(corner="typ", vdd=1.2, temp=27.0, curves=curves, cvar_F=1.1e-12, div_delay_s=230e-12,
+                  div_fmax_Hz=7.0e9, icp_up_A=up, icp_dn_A=down, leak_A=-0.1e-9, pfd_reset_s=190e-12,
+                  pfd_offset_s=-1e-12, lockdet_window_s=230e-12, vwin_lo_V=0.355, vwin_hi_V=0.795,
+                  vmid_V=0.552, r1_ohm=R1, c1_F=C1, c2_F=C2, bias_start_s=63e-9, icp_vctrl_V=0.65)
+    values.update(changes)
+    result = fit.Fit(**values)
+    for n in (29, 30):
+        for mode in fit.MODES:
+            vctrl = fit.lock_voltage(result, mode, n)
+            if vctrl is not None:
+                result.lock_points[f"{n}/{mode}"] = {"vctrl_V": vctrl, "cvar_F": 1.1e-12,
+                                                     "icp_up_A": dict(up), "icp_dn_A": dict(down)}
+    return result
+
+
+# filter
+
+def test_filter_fit_recovers_the_parts():
+    print("admittance of 11 kohm, 33 pF and 0.4 pF")
+    freqs = np.array(fit.FILTER_FREQUENCIES)
+    values = fit.filter_admittance(freqs, R1, C1, C2)
+    r1, c1, c2 = fit.fit_filter(freqs, values)
+    assert r1 == pytest.approx(R1, rel=1e-4)
+    assert c1 == pytest.approx(C1, rel=1e-4)
+    assert c2 == pytest.approx(C2, rel=1e-4)
+
+
+def test_filter_admittance_lines_are_read():
+    log = "\n".join(["Circuit: loop filter admittance"]
+                    + [f"admittance {f:g} {y.real:.6e} {y.imag:.6e}"
+                       for f, y in zip(fit.FILTER_FREQUENCIES,
+                                       fit.filter_admittance(fit.FILTER_FREQUENCIES, R1, C1, C2))])
+    freqs, values = fit.parse_admittance(log)
+    print(f"{freqs.size} admittances read")
+    assert fit.fit_filter(freqs, values)[0] == pytest.approx(R1, rel=1e-4)
+
+
+def test_garbled_filter_input_raises():
+    print("a pure resistor, too few points, a missing imaginary part and a short log")
+    freqs = np.array(fit.FILTER_FREQUENCIES)
+    with pytest.raises(fit.FitError):
+        fit.fit_filter(freqs, np.full(freqs.size, 1 / R1, dtype=complex))
+    with pytest.raises(fit.FitError):
+        fit.fit_filter(freqs[:2], fit.filter_admittance(freqs[:2], R1, C1, C2))
+    with pytest.raises(fit.FitError):
+        fit.parse_admittance("admittance 1000 4.69e-10")
+    with pytest.raises(fit.FitError):
+        fit.parse_admittance("admittance 1000 4.69e-10 2.09e-07")
+
+
+def test_tagged_lines_need_their_count():
+    print("two cvar lines read, a third missing, a garbled one")
+    log = "cvar 0.45 1.1e-12\nnoise\ncvar 0.65 1.0e-12\n"
+    assert fit.parse_tagged(log, "cvar", 2) == [(0.45, 1.1e-12), (0.65, 1.0e-12)]
+    with pytest.raises(fit.FitError):
+        fit.parse_tagged(log, "cvar", 3)
+    with pytest.raises(fit.FitError):
+        fit.parse_tagged("cvar 0.45 nan-ish\n", "cvar", 1)
+
+
+# detector overlap
+
+def test_overlap_of_up_and_down_pulses():
+    print("up from 0 to 300 ps, down from 150 to 340 ps, each cycle: 150 ps of overlap")
+    time = np.arange(0, 21e-9, 1e-12)
+    phase = time % fit.PERIOD
+    up = np.where(phase < 300e-12, 1.2, 0.0)
+    down = np.where((phase >= 150e-12) & (phase < 340e-12), 1.2, 0.0)
+    assert fit.overlap_per_cycle(time, up, down, 0.6, 0.0, 4) == pytest.approx(150e-12, abs=2e-12)
+    assert fit.overlap_per_cycle(time, down, up, 0.6, 0.0, 4) == pytest.approx(150e-12, abs=2e-12)
+    with pytest.raises(fit.FitError):
+        fit.overlap_per_cycle(time, up, down, 0.6, 0.0, 6)
+    with pytest.raises(fit.FitError):
+        fit.overlap_per_cycle(time, up, down, 0.6, 0.0, 1.5)
+
+
+# divider
+
+def search(threshold):
+    """Run the search against a divider that passes below threshold (a ratio to the top mode)."""
+    results = {}
+    for _ in range(10):
+        ratio = fit.next_search_ratio(results)
+        if ratio is None:
+            return results
+        assert ratio not in results
+        results[ratio] = ratio < threshold
+    raise AssertionError("the search did not end within ten runs")
+
+
+def test_search_brackets_the_highest_input():
+    print("a divider good to 1.08 of the top mode")
+    results = search(1.08)
+    assert sorted(results) == [1.05, 1.075, 1.10]
+    fmax, note = fit.search_result(results, 6.6e9)
+    assert fmax == pytest.approx(1.075 * 6.6e9)
+    assert "fails" in note
+
+
+def test_search_steps_down_when_the_first_run_fails():
+    print("a divider good to 0.97 of the top mode")
+    results = search(0.97)
+    assert sorted(results) == [0.95, 0.975, 1.0, 1.05]
+    assert fit.search_result(results, 6.0e9)[0] == pytest.approx(0.95 * 6.0e9)
+
+
+def test_search_ends_at_its_ceiling_and_floor():
+    print("a divider that never fails, and one that always fails")
+    results = search(10.0)
+    assert max(results) == pytest.approx(fit.SEARCH_HIGHEST)
+    assert fit.search_result(results, 6.0e9)[1].startswith("at least")
+    with pytest.raises(fit.FitError):
+        fit.search_result(search(0.0), 6.0e9)
+    with pytest.raises(fit.FitError):
+        fit.next_search_ratio({1.05: False, 1.10: True})
+
+
+def switched_edges(delay_before, delay_after, modulus=30, high=6.0e9, low=5.3e9, periods=3, trigger=7):
+    """Crossings of a clock whose frequency drops once, and divided edges a delay after every 2N-th."""
+    switch = (1 + periods) * modulus / high
+    count = int(2 * ((1 + periods) * modulus + (periods + 2) * modulus)) + 20
+    phase = np.arange(count) / 2 + 0.013
+    clock = np.where(phase < high * switch, phase / high, switch + (phase - high * switch) / low)
+    triggers = trigger + 2 * modulus * np.arange(2 * periods + 2)
+    triggers = triggers[triggers < count]
+    delay = np.where(clock[triggers] < switch, delay_before, delay_after)
+    return clock, clock[triggers] + delay, switch, modulus, modulus / high
+
+
+def test_divider_delay_from_a_frequency_switch():
+    print("a 396 ps delay, over four input half-periods, before and after a 6.0 to 5.3 GHz switch")
+    assert fit.delay_from_switch(*switched_edges(396e-12, 397.5e-12)) == pytest.approx(396e-12, abs=0.01e-12)
+    assert fit.delay_from_switch(*switched_edges(150e-12, 150e-12, trigger=3)) == pytest.approx(150e-12)
+
+
+def test_divider_delay_takes_the_trigger_that_moves_least():
+    print("a delay that moves 3 ps with the frequency still finds its trigger, and a near tie is reported")
+    assert fit.delay_from_switch(*switched_edges(396e-12, 399e-12)) == pytest.approx(396e-12, abs=0.01e-12)
+    shift = 0.5 / 5.3e9 - 0.5 / 6.0e9
+    assert fit.delay_from_switch(*switched_edges(527e-12, 527e-12 + 0.45 * shift)) == pytest.approx(527e-12)
+
+
+def test_divider_delay_rejects_garbled_runs():
+    print("a miscount, edges out of order, one frequency only and too few edges")
+    clock, divided, switch, modulus, first = switched_edges(396e-12, 396e-12)
+    with pytest.raises(fit.FitError):
+        fit.delay_from_switch(clock, np.delete(divided, 2), switch, modulus, first)
+    with pytest.raises(fit.FitError):
+        fit.delay_from_switch(clock[::-1], divided, switch, modulus, first)
+    with pytest.raises(fit.FitError):
+        fit.delay_from_switch(*switched_edges(396e-12, 396e-12, low=6.0e9))
+    with pytest.raises(fit.FitError):
+        fit.delay_from_switch(clock, divided[:2], switch, modulus, first)
+
+
+# register table and search
+
+def test_table_from_localparams():
+    print("localparams with a signed slope")
+    text = {"F0_MODE0": "8'd67", "F0_MODE1": "8'd83", "F0_MODE2": "8'd117", "GAIN0_MODE0": "8'd96",
+            "GAIN0_MODE1": "8'd100", "GAIN0_MODE2": "8'h83", "SLOPE_MODE0": "8'd0", "SLOPE_MODE1": "8'd26",
+            "SLOPE_MODE2": "8'd250", "SPAN_UP_RESET": "8'd174", "SPAN_DOWN_RESET": "151", "RESERVE_RESET": "8'd53"}
+    table = fit.parse_table(text)
+    assert table.gain0 == (96, 100, 131)
+    assert table.slope == (0, 26, -6)
+    assert table.span_down == 151
+    del text["RESERVE_RESET"]
+    with pytest.raises(fit.FitError):
+        fit.parse_table(text)
+    text["RESERVE_RESET"] = "8'dz"
+    with pytest.raises(fit.FitError):
+        fit.parse_table(text)
+
+
+def test_register_block_has_the_table():
+    table = fit.rtl_table()
+    print(f"register block table: {table}")
+    assert len(table.f0) == 3
+
+
+def test_trim_rule_matches_the_worked_example_and_the_real_formula():
+    print("mode 1 reading 249 at N = 30 gives code 10; the integer rule against the real one")
+    assert fit.trim_rule(TABLE, 1, 30, 249) == 10
+    for n in (29, 30):
+        for count in range(200, 300, 3):
+            for mode in fit.MODES:
+                gain = (512 * TABLE.gain0[mode] + TABLE.slope[mode] * n * (256 - count)) / 64 * 1e6
+                ideal = 52e-6 * 0.886e9 * n / (30 * 5e-6 * gain)
+                assert fit.trim_rule(TABLE, mode, n, count) == min(15, max(1, math.floor(ideal + 0.5)))
+
+
+def test_trim_rule_takes_the_top_code_for_no_gain():
+    print("a table with no gain gives code 15")
+    table = dataclasses.replace(TABLE, gain0=(0, 0, 0))
+    assert fit.trim_rule(table, 0, 30, 256) == 15
+
+
+def test_plan_and_reach_follow_the_logic():
+    print("the typical table plans mode 1 then 2 at N = 30; slow's 5.69 GHz at vmid fails the midpoint")
+    assert fit.plan(TABLE, 30) == [1, 2]
+    assert fit.plan(TABLE, 29) == [1, 0]
+    half = int(5.69e9 * 0.64e-6 / 30 + 0.5)
+    assert not fit.reaches(TABLE, 1, fit.half_count_delta(30, half), True)
+    assert fit.reaches(TABLE, 1, fit.half_count_delta(30, 125), True)
+
+
+def test_search_closes_the_mode_that_holds_the_target():
+    print("typical straight curves: N = 30 and N = 29 close in mode 1")
+    result = fit.choose(synthetic_fit(), 30, TABLE)
+    assert result["mode"] == 1
+    assert result["count256"] == fit.count_reading(synthetic_fit(), 1, 30)
+    assert result["code"] == fit.trim_rule(TABLE, 1, 30, result["count256"])
+    assert fit.choose(synthetic_fit(), 29, TABLE)["mode"] == 1
+
+
+def test_search_moves_to_the_neighbour_at_the_slow_corner():
+    print("curves 110 MHz low: mode 1 fails its midpoint at N = 30 and mode 2 is closed")
+    slow = synthetic_fit(linear_curves(-110e6))
+    result = fit.choose(slow, 30, TABLE)
+    assert result["mode"] == 2
+    assert any("midpoint fails" in step for step in result["steps"])
+
+
+def test_reserve_check_moves_down_a_mode():
+    print("vwin's low threshold above the lock voltage moves N = 29 from mode 1 to mode 0")
+    base = synthetic_fit()
+    vlock = fit.lock_voltage(base, 1, 29)
+    moved = fit.choose(synthetic_fit(vwin_lo_V=vlock + 0.01), 29, TABLE)
+    assert moved["mode"] == 0
+    stays = fit.choose(synthetic_fit(vwin_lo_V=vlock - 0.01), 29, TABLE)
+    assert stays["mode"] == 1
+
+
+def test_search_without_vwin_raises():
+    print("the reserve check needs vwin's thresholds")
+    with pytest.raises(fit.FitError):
+        fit.choose(synthetic_fit(vwin_lo_V=None, vwin_hi_V=None), 30, TABLE)
+
+
+def test_fitted_table_of_straight_and_bent_curves():
+    print("straight curves have no slope; a bent curve has its known slope")
+    table = fit.fitted_table(synthetic_fit())
+    f_mid = 5.60e9 + 0.52e9 * (0.552 - 0.25) / 0.65
+    assert table.f0[1] == round((f_mid - 4800e6) / 12.5e6)
+    assert table.gain0[1] == round(0.52e9 / 0.65 / 8e6)
+    assert table.slope == (0, 0, 0)
+    assert table.span_up == 174 and table.span_down == 151
+
+    # gain linear in frequency, K = K0 + alpha (f - f0), so f = f0 + K0 / alpha (exp(alpha (v - vmid)) - 1)
+    k0, alpha = 0.9e9, -0.4
+    voltages = np.linspace(0.25, 0.90, 14)
+    bent = {m: [(v, 5.6e9 + 0.2e9 * m + k0 / alpha * (math.exp(alpha * (v - 0.552)) - 1)) for v in voltages]
+            for m in fit.MODES}
+    table = fit.fitted_table(synthetic_fit(bent))
+    assert table.slope == (-20, -20, -20)
+    assert table.gain0 == (112, 112, 112)
+    assert table.f0[0] == 64
+
+
+# files
+
+def test_fit_survives_a_file(tmp_path):
+    print("save and load")
+    original = synthetic_fit()
+    fit.save(original, tmp_path / "fit.json")
+    again = fit.load(tmp_path / "fit.json")
+    assert again.curves == original.curves
+    assert again.icp_up_A == original.icp_up_A
+    assert again.lock_points["30/1"]["icp_dn_A"][15] == original.lock_points["30/1"]["icp_dn_A"][15]
+
+
+def test_garbled_fit_file_raises(tmp_path):
+    print("a missing field, a stray field and broken JSON")
+    fit.save(synthetic_fit(), tmp_path / "fit.json")
+    text = (tmp_path / "fit.json").read_text()
+    (tmp_path / "broken.json").write_text(text[:-20])
+    with pytest.raises(fit.FitError):
+        fit.load(tmp_path / "broken.json")
+    (tmp_path / "stray.json").write_text(text.replace('"corner"', '"kernel"'))
+    with pytest.raises(fit.FitError):
+        fit.load(tmp_path / "stray.json")
+    with pytest.raises(fit.FitError):
+        fit.load(tmp_path / "absent.json")
+
+
+def test_parameter_file_holds_every_key(tmp_path):
+    print("parameter file keys")
+    path = fit.params_file(synthetic_fit(), tmp_path / "model.params")
+    values = {}
+    for line in path.read_text().splitlines():
+        if line and not line.startswith("#"):
+            name, value = line.split()
+            values[name] = float(value)
+    for name in ("ref_hz", "vdd", "cvar", "r1", "c1", "c2", "leak", "pfd_reset", "pfd_offset", "div_delay",
+                 "div_fmax", "lockdet_window", "vwin_lo", "vwin_hi", "vmid", "bias_start"):
+        assert name in values
+    for code in fit.CODES:
+        assert values[f"icp_up_{code}"] == pytest.approx(5e-6 * code * 1.02)
+    count = int(values["m1_points"])
+    assert values[f"m1_v{count - 1}"] == pytest.approx(0.90)
+    assert values["m1_f0"] == pytest.approx(5.60e9)
+    assert values["r1"] == pytest.approx(R1)
+
+
+def test_parameter_file_needs_the_leaves(tmp_path):
+    print("a fit without lockdet's window cannot write the model's parameters")
+    with pytest.raises(fit.FitError):
+        fit.params_file(synthetic_fit(lockdet_window_s=None, missing="leaves"), tmp_path / "model.params")
+
+
+def test_offset_from_the_charge_line():
+    print("charge crossing zero 2 ps after zero skew, in either order of the runs")
+    runs = [(-30e-12, 41e-6 * -32e-12, None), (0.0, 41e-6 * -2e-12, 190e-12), (30e-12, 41e-6 * 28e-12, None)]
+    offset, reset = fit.offset_figures(runs)
+    assert offset == pytest.approx(2e-12, abs=1e-15)
+    assert reset == pytest.approx(190e-12)
+    assert fit.offset_figures(runs[::-1])[0] == pytest.approx(2e-12, abs=1e-15)
+    flipped = [(skew, -charge, reset) for skew, charge, reset in runs]
+    with pytest.raises(fit.FitError):
+        fit.offset_figures(flipped)
+    with pytest.raises(fit.FitError):
+        fit.offset_figures([(skew, charge, None) for skew, charge, _ in runs])

@@ -1,0 +1,154 @@
+"""Model and loop bench figures."""
+
+import importlib.util
+import math
+import pathlib
+import sys
+import types
+
+import numpy as np
+import pytest
+
+from boltmodepll import fit, loopmodel
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+TABLE = fit.Table(f0=(67, 83, 117), gain0=(96, 100, 131), slope=(0, 26, 0), span_up=174, span_down=151,
+                  reserve=53)
+
+
+def straight_fit(ends=None, **changes):
+    """Straight tuning curves over the window and a 5 uA-a-code pump."""
+    ends = ends or {0: (5.40e9, 5.90e9), 1: (5.60e9, 6.12e9), 2: (5.95e9, 6.63e9)}
+    voltages = np.linspace(0.25, 0.90, 6)
+    curves = {m: [(v, low + (high - low) * (v - 0.25) / 0.65) for v in voltages] for m, (low, high) in ends.items()}
+    current = {code: 5e-6 * code for code in fit.CODES}
+    values = dict(corner="typ", vdd=1.2, temp=27.0, curves=curves, cvar_F=1.1e-12, div_delay_s=230e-12,
+                  div_fmax_Hz=7.0e9, icp_up_A=current, icp_dn_A=current, leak_A=0.0, pfd_reset_s=190e-12,
+                  pfd_offset_s=0.0, lockdet_window_s=230e-12, vwin_lo_V=0.355, vwin_hi_V=0.795, vmid_V=0.552,
+                  r1_ohm=11e3, c1_F=33e-12, c2_F=0.4e-12, bias_start_s=63e-9, icp_vctrl_V=0.65)
+    values.update(changes)
+    result = fit.Fit(**values)
+    for n in (29, 30):
+        for mode in fit.MODES:
+            vctrl = fit.lock_voltage(result, mode, n)
+            if vctrl is not None:
+                result.lock_points[f"{n}/{mode}"] = {"vctrl_V": vctrl, "cvar_F": 1.1e-12,
+                                                     "icp_up_A": dict(current), "icp_dn_A": dict(current)}
+    return result
+
+
+def test_stage_is_required():
+    print("--stage model or loop, nothing else")
+    assert bench.parse_arguments(["--stage", "loop"]).stage == "loop"
+    for argv in ([], ["--stage", "budget"]):
+        with pytest.raises(SystemExit):
+            bench.parse_arguments(argv)
+
+
+def test_divider_margin_against_the_top_mode():
+    print("7.0 GHz divided against a top mode of 6.63 GHz, and of 7.2 GHz")
+    assert bench.div_margin_pct(straight_fit()) == pytest.approx(100 * (7.0 / 6.63 - 1))
+    high = straight_fit({0: (5.40e9, 5.90e9), 1: (5.60e9, 7.2e9), 2: (5.95e9, 6.63e9)})
+    assert bench.top_frequency(high) == pytest.approx(7.2e9)
+    assert bench.div_margin_pct(high) == pytest.approx(100 * (7.0 / 7.2 - 1))
+
+
+def test_trimmed_cases_follow_the_trim_rule():
+    print("the three readings around vmid's count, each with the trim's code")
+    choice, cases = bench.trimmed_cases(straight_fit(), 30, TABLE)
+    count = choice["count256"]
+    assert [case["count256"] for case in cases] == [count - 1, count, count + 1]
+    for case in cases:
+        assert case["code"] == fit.trim_rule(TABLE, 1, 30, case["count256"])
+        assert case["mode"] == 1 and case["n"] == 30
+    assert choice["code"] == cases[1]["code"]
+
+
+def test_loop_at_uses_the_gain_and_current_at_lock():
+    print("mode 1 at N = 30, code 8: 0.8 GHz/V and 40 uA")
+    loop = bench.loop_at(straight_fit(), 30, 1, 8)
+    assert loop.kvco_Hz_per_V == pytest.approx(0.52e9 / 0.65, rel=1e-3)
+    assert loop.icp_A == pytest.approx(40e-6)
+    assert loop.shunt_F == pytest.approx(1.5e-12)
+    expected = loopmodel.bandwidth(loopmodel.Loop(40e-6, 0.8e9, 30, 11e3, 33e-12, 0.4e-12, 1.1e-12))
+    assert loopmodel.bandwidth(loop) == pytest.approx(expected, rel=1e-3)
+    with pytest.raises(bench.BenchError):
+        bench.loop_at(straight_fit(), 30, 0, 8)
+
+
+def test_cold_figures():
+    print("a cold start that locked, one that did not and one in no_mode")
+    result = {"lock_s": 3.9e-6, "error_at_lock_s": 4e-12, "settled_error_s": -2e-12, "no_mode": False}
+    lock, distance = bench.cold_figures(result, 30)
+    assert lock == pytest.approx(3.9e-6)
+    assert distance == pytest.approx(6e-12)
+    with pytest.raises(bench.BenchError):
+        bench.cold_figures(dict(result, lock_s=None), 30)
+    with pytest.raises(bench.BenchError):
+        bench.cold_figures(dict(result, no_mode=True), 30)
+
+
+class FakeLoopError(RuntimeError):
+    def __init__(self, message, figures=None):
+        super().__init__(message)
+        self.figures = dict(figures or {})
+
+
+def fake_looprun(monkeypatch, figures, failure=None):
+    module = types.ModuleType("boltmodepll.looprun")
+    module.LoopError = FakeLoopError
+
+    def run(ctx, fitted, n):
+        if failure:
+            raise FakeLoopError(failure, figures)
+        return dict(figures)
+    module.run = run
+    monkeypatch.setitem(sys.modules, "boltmodepll.looprun", module)
+    import boltmodepll
+    monkeypatch.setattr(boltmodepll, "looprun", module, raising=False)
+
+
+def test_loop_stage_prints_every_figure(monkeypatch, capsys):
+    print("a complete set of loop figures is printed as name = number")
+    figures = {name: float(index) for index, name in enumerate(bench.LOOP_FIGURES)}
+    fake_looprun(monkeypatch, figures)
+    monkeypatch.delenv("SIGNOFF_N", raising=False)
+    bench.loop_stage(None, straight_fit())
+    printed = capsys.readouterr().out
+    for name in bench.LOOP_FIGURES:
+        assert f"\n{name} = " in printed
+
+
+def test_loop_stage_fails_on_a_missing_or_garbled_figure(monkeypatch):
+    print("a figure missing, and one not a number")
+    figures = {name: 1.0 for name in bench.LOOP_FIGURES}
+    fake_looprun(monkeypatch, {k: v for k, v in figures.items() if k != "agreement_pct"})
+    with pytest.raises(bench.BenchError):
+        bench.loop_stage(None, straight_fit())
+    fake_looprun(monkeypatch, dict(figures, settle_ns=math.nan))
+    with pytest.raises(bench.BenchError):
+        bench.loop_stage(None, straight_fit())
+
+
+def test_bench_fails_without_the_leaves(monkeypatch, tmp_path):
+    print("a fit whose leaves are missing stops the bench")
+    for name, value in (("CORNER", "typ"), ("VDD", "1.2"), ("TEMP", "27"), ("HEADER", "h.spice"),
+                        ("NETLIST", "n.spice"), ("DIR", str(tmp_path))):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    monkeypatch.setattr(bench.blockfit, "measure",
+                        lambda ctx: straight_fit(lockdet_window_s=None, missing="boltmodepll.leaves is missing"))
+    with pytest.raises(bench.BenchError):
+        bench.main(["--stage", "model"])
+    assert (tmp_path / "fit.json").exists()
+
+
+def test_loop_stage_prints_what_a_failed_run_measured(monkeypatch, capsys):
+    print("a failed loop run still shows its measured figures and fails the bench")
+    fake_looprun(monkeypatch, {"settle_ns": 640.0}, failure="the model's phase step could not be compared")
+    with pytest.raises(bench.BenchError):
+        bench.loop_stage(None, straight_fit())
+    assert "settle_ns = 640" in capsys.readouterr().out

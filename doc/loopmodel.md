@@ -1,0 +1,116 @@
+# Loop model and block fit
+
+The loop model is a linear phase-domain model of the PLL in lock, written in boltmodepll/loopmodel.py so that it reads like its equations. The block fit in boltmodepll/fit.py supplies its parameters at one corner from transistor simulations of the schematics, and benches/model.py turns both into the specification's bandwidth, peaking and divider-margin figures. The same fit feeds the real-number model (doc/model.md) and the loop runs (doc/loop.md).
+
+## Equations
+
+| Part | Transfer function |
+|---|---|
+| detector and pump | Icp / 2π (A/rad) |
+| filter | Z(s) = (R1 + 1/(s C1)) ∥ 1/(s (C2 + Cvar)) |
+| oscillator | 2π Kvco / s (rad/s/V over s) |
+| divider | 1/N |
+| detector sampling | exp(−s T/2), T = 5 ns |
+
+The open-loop gain is G(s) = Icp/(2π) · Z(s) · 2π Kvco/s · 1/N · exp(−sT/2), and the closed loop from reference phase to output phase is H(s) = N G/(1 + G). Cvar is every capacitance that the oscillator puts on vctrl, so it sits in parallel with the filter's own C2.
+
+| Figure | Definition |
+|---|---|
+| bandwidth | first frequency above DC at which \|H/N\| falls through −3 dB |
+| peaking | largest \|H/N\| in dB (0 dB when there is no peak) |
+| crossover | frequency at which \|G\| falls through one |
+| phase margin | 90° + arg Z − 360° f T/2 at crossover, summed from its parts so that it never wraps |
+
+The functions search a 2000-point logarithmic grid from 1 kHz to 100 MHz and refine each answer with a root finder. tests/test_loopmodel.py checks the second-order loop (C2 and the delay set to nearly zero) against the closed forms ω−3dB = ωn (1 + 2ζ² + ((1 + 2ζ²)² + 1)^½)^½ and the peak of (1 + 4ζ²x)/((1 − x)² + 4ζ²x), and checks that the delay costs exactly 360° fc T/2 of margin.
+
+## Block fit
+
+`fit.measure(ctx)` simulates every block at the corner of ctx through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, up to three ngspice runs at a time, each on one thread. Nothing is taken from another bench's results. The decks come from the block benches (benches/vco.py, benches/divider.py, benches/bias.py and boltmodepll/pump.py), so the fit sees the same loads as those benches.
+
+| Quantity | Run |
+|---|---|
+| tuning curve of each mode | vco bench deck (real bias, vco_buf loaded by div23_cml and clkout on 200 fF) at 8 points from 0.25 V to vdd − 0.30 V, 7 ns each, frequency from the last 2 ns; a monotone cubic through the points |
+| Cvar | AC at 10 MHz into vctrl of the oscillator at its operating point, at each lock voltage |
+| R1, C1, C2 | AC admittance of the lpf cell at six frequencies from 1 kHz to 1 GHz, fitted to R1 + 1/(sC1) beside C2 |
+| pump currents, vmid | operating points of bias and cp with vctrl held at each lock voltage, up and down at every code |
+| reset overlap, static skew | detector and pump on the cp bench's identical input paths, code 8, vctrl held at the N = 30 lock voltage, fb at 0 and +30 ps, three cycles each after two; the skew of zero charge per cycle (positive when fb lags), and the time up and dn are both high at zero skew |
+| leakage | hold high at code 15 with both clocks running, current into vctrl over six cycles, positive when it charges vctrl |
+| divider | divider bench deck at modulus 31 (every cell swallows), 5 output periods a run; the delay from one run at N = 30 whose input steps from 6.0 to 5.3 GHz |
+| bias start | bias bench deck |
+| lockdet window, vwin thresholds | boltmodepll/leaves.py at the same corner |
+
+The divider search starts at 1.05 times the highest frequency any mode reaches, steps by 5% up to 1.10 while the chain divides correctly (or down to 0.90 while it fails) and halves the last step once. When it passes at 1.10 the figure is a lower bound, and the bench says so.
+
+The divider's delay runs from the clock crossing (of ckp − ckn, either direction) that triggers a divided edge to that edge at vdd/2. It comes from one run in which the input frequency steps, phase-continuously, from 6.0 to 5.3 GHz after three output periods. The chain counts 60 crossings a period straight through the step, so the trigger of every divided edge is a fixed number of crossings before it, and only the right trigger gives nearly the same delay at both frequencies. The delay also carries a part that follows the input period, which blurs the choice: at typ the right trigger moves 2 ps between the frequencies against 11 ps for its neighbours, but at slow the two best move 5 and 6 ps. The bench then takes the one that moves least and prints both. The delay enters the models only as a constant offset in the feedback path (under 1° of phase at 4 MHz), so the choice moves no figure.
+
+The single values of the interface (pump currents, Cvar) are taken at the N = 30 lock voltage of the mode whose range holds 6.0 GHz nearest its centre, and Cvar as the larger of its values at the two moduli. The loop model itself uses the pump currents and Cvar at the lock voltage of the mode and modulus it judges.
+
+## Mode search and trim
+
+fit.py mirrors the logic's plan, midpoint judgment, neighbour count, lock failure and reserve check, and its trim, in the integers of doc/logic.md, with the table's reset values read from the localparams of rtl/ctrl_registers.sv. The count is taken at vmid on the fitted curve, and a mode fails to lock when its curve does not reach the target inside the control window. vwin's thresholds from the leaves decide the reserve check.
+
+The bench judges the bandwidth and peaking at the trim's code for the count the search would read at vmid and for one count either side, over N = 29 and 30, and takes the worst. The worst bandwidth is the one nearest an end of the 2.5 to 6 MHz window on a logarithmic scale. It also prints the figures one code step either side of the trim's choice, for information.
+
+## Register table
+
+The model run prints, at each corner, the table values fitted there. The typical corner's values are the ones to put in rtl/ctrl_registers.sv.
+
+| Register | Fit |
+|---|---|
+| f0 | frequency at vmid |
+| gain0, slope | least-squares line of the gain against frequency over 200 MHz either side of the vmid frequency |
+| span_up, span_down | vdd − 0.30 V − vmid and vmid − 0.25 V |
+| reserve | vwin's lower threshold less 0.25 V |
+
+The gain peaks near vmid and falls toward both lock points, so the gain at vmid overstates the gain at lock by 5% (N = 29) and 36% (N = 30) at typ. The least-squares line comes within 3% and 5% of them.
+
+## Running
+
+`signoff sim signoff/boltmodepll.toml model --corner typ` runs the fit, the loop model and the real-number model's cold start, and prints:
+
+| Figure | Meaning |
+|---|---|
+| bw_mhz, peaking_db | worst over N = 29 and 30 and the three readings |
+| div_margin_pct | 100 × (highest correctly divided input / highest mode frequency − 1) |
+| lock_us | real-number model, reset release to locked, worst of N = 29 and 30 |
+| lock_error_ps | largest distance of the phase error from its settled value when locked rose |
+| vmid_v, cvar_pf, r1_kohm, c1_pf, c2_pf, div_delay_ps, div_fmax_ghz, leak_na, pfd_reset_ps, pfd_offset_ps, bias_start_ns | the fitted figures |
+
+`signoff sim signoff/boltmodepll.toml loop --corner fast --at n=29` runs the same fit and then the loop runs of boltmodepll/looprun.py. The run folder keeps fit.json (the whole fit) and model.params (the real-number model's parameters). Without boltmodepll/leaves.py, boltmodepll/svmodel.py or boltmodepll/looprun.py the bench fails.
+
+## Results
+
+Every figure below comes from the model stage, `signoff sim signoff/boltmodepll.toml model --corner CORNER`, on the schematics with estimated wire loads (fit at that corner, loop model, real-number model for lock_us). The table values are those of rtl/ctrl_registers.sv fitted at typ (f0 71, 88, 120; gain0 117, 121, 171; slope −67, −66, −10; reserve 54).
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| bw_mhz (limit 2.5 to 6) | 4.406 (N = 30, count 250, code 12) | 3.264 (N = 29, code 10) | 5.994 (N = 29, mode 0, count 255, code 10) |
+| peaking_db (at most 2) | 1.078 | 0.997 | 1.100 |
+| div_margin_pct (at least 0) | at least 10.00 | 7.50 (passes 6.873, fails 7.033 GHz) | at least 10.00 |
+| lock_us (at most 5) | 3.775 (N = 30) | 4.505 (N = 30) | 6.685 (N = 29) |
+| lock_error_ps | 2.48 | 9.88 | 1.18 |
+| N = 29: mode, lock_v, gain at lock, code | 1, 0.470 V, 1.125 GHz/V, 8 | 1, 0.589 V, 0.792 GHz/V, 10 | 0, 0.582 V, 1.242 GHz/V, 10 |
+| N = 30: mode, lock_v, gain at lock, code | 1, 0.653 V, 0.873 GHz/V, 11 | 2, 0.424 V, 1.263 GHz/V, 7 | 1, 0.560 V, 1.203 GHz/V, 10 |
+| R1, C1, C2 | 10.97 kΩ, 32.92 pF, 0.405 pF | 12.25 kΩ, 36.22 pF, 0.445 pF | 9.82 kΩ, 29.62 pF, 0.365 pF |
+| Cvar at the N = 29 and N = 30 lock voltages | 0.795, 0.550 pF | 0.561, 0.831 pF | 0.685, 0.711 pF |
+| pump code 8 up, down at the N = 30 lock voltage | 41.07, 41.08 µA | 35.60, 35.35 µA | 48.73, 47.89 µA |
+| vmid, bias start | 0.5529 V, 63.2 ns | 0.5248 V, 54.5 ns | 0.5811 V, 60.6 ns |
+| reset overlap, static skew | 191.6 ps, −0.85 ps | 274.1 ps, +11.95 ps | 137.0 ps, −0.42 ps |
+| hold leakage | +0.004 nA | +0.569 nA | +0.086 nA |
+| divider delay | 396.7 ps | 530.8 ps | 308.3 ps |
+| lockdet window, vwin thresholds | 25.1 ps, 0.357 and 0.798 V | 60.7 ps, 0.340 and 0.759 V | 16.2 ps, 0.375 and 0.838 V |
+| CPU of the fit | 653 s | 803 s | 639 s |
+
+With the first-cut reset table (f0 67, 83, 117; gain0 96, 100, 131; slope 0, 26, 0) the same typical fit gave 6.25 MHz at N = 29 (code 12), over the row. That table assumed straight tuning curves, while the measured gain peaks near vmid and is 1.13 GHz/V at the N = 29 lock point against 0.87 GHz/V at N = 30.
+
+The bandwidth, peaking and divider rows hold at every corner, the bandwidth at fast by 0.1%. The cold-start row fails at fast, N = 29, where the search abandons mode 1 at its midpoint and closes mode 0: the real-number model sets locked after 6.685 µs. A copy of the fast parameters with lockdet's window widened to 38 ps still takes 6.405 µs, so the window is not the cause.
+
+## Limits and open points
+
+- The fit takes 11 to 14 CPU-minutes a corner (639 to 803 s), against about 12 planned. lockdet's window sweep (four runs from boltmodepll/leaves.py) takes about a third of it.
+- The tuning curves have 8 points a mode. Going from 6 to 8 points moved the N = 30 gain at lock by 8% at typ, so the gain at lock is uncertain by a few per cent.
+- Cvar is the small-signal capacitance at the oscillator's operating point, not the average over its swing.
+- The pump currents, reset overlap and static skew come from operating points and runs with vctrl held, and the static skew is taken at the N = 30 lock voltage only.
+- The register table is fitted at typ. At fast, mode 0 at N = 29 locks at vmid, where its gain (1.24 GHz/V) is a third above the table's line, so its code gives the highest bandwidth of all cases, 5.994 MHz. A mode 0 gain0 of 130 in place of 117 would bring the worst fast case to 5.58 MHz without moving typ or slow (loop model on the same fits).
+- The static skew at slow, taken at the N = 30 lock voltage (0.424 V, mode 2), is +11.95 ps, beyond the 5 ps the plan asks of detector and pump.
+- jitter_ps is not built.
