@@ -708,7 +708,7 @@ def trim_rule(table, mode, n, count256):
     gain = 512 * table.gain0[mode] + table.slope[mode] * count_delta(n, count256)
     if gain <= 0:
         return 15
-    return 1 + sum(1 for j in range(1, 15) if (2 * j + 1) * 150 * gain <= 5897216 * n)
+    return 1 + sum(1 for j in range(1, 15) if (2 * j + 1) * 150 * gain <= 5330176 * n)
 
 
 def plan(table, n):

@@ -81,12 +81,12 @@ A mode reaches the target within a span s (in 2 mV units) when S > 0 and 50000 |
 
 ## Trim rule
 
-The pump code aims at a 4 MHz bandwidth, P = 52 µA × 0.886 GHz/V at N = 30, so the code is the integer in 1 to 15 nearest to P N / (30 × 5 µA × K) with K = G / 64 MHz/V. In integers:
+The pump code aims at a 4 MHz bandwidth, P = 47 µA × 0.886 GHz/V at N = 30 (the plan's 52 µA, a linear estimate, gave 4.41 MHz in the model bench at typ), so the code is the integer in 1 to 15 nearest to P N / (30 × 5 µA × K) with K = G / 64 MHz/V. In integers:
 
 - if G ≤ 0, the code is 15
-- otherwise the code is 1 plus the number of j in 1 to 14 for which (2 j + 1) × 150 × G ≤ 5897216 N
+- otherwise the code is 1 plus the number of j in 1 to 14 for which (2 j + 1) × 150 × G ≤ 5330176 N
 
-A tie rounds up. G comes from the 128-cycle both-edge count of the mode that is closed, c256 = rising plus falling fbclk edges in 128 clk cycles (256 at the target). For example, at N = 30 with the reset table, mode 1 reading c = 252 gives Δ = 120, G = 54032 (844 MHz/V) and code 11. This is the count and the code of the typical cold start at N = 30 in the logic bench.
+A tie rounds up. G comes from the 128-cycle both-edge count of the mode that is closed, c256 = rising plus falling fbclk edges in 128 clk cycles (256 at the target). For example, at N = 30 with the reset table, mode 1 reading c = 252 gives Δ = 120, G = 54032 (844 MHz/V) and code 10. This is the count and the code of the typical cold start at N = 30 in the logic bench.
 
 ## Sequence
 
