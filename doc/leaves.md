@@ -8,34 +8,33 @@ In the loop (`spice/pll.spice`), lockdet takes `up` and `dn` from the detector a
 
 | Port | Dir | Meaning |
 |---|---|---|
-| up, dn | in | detector outputs, each loaded by one input of the size of a kit inverter |
+| up, dn | in | detector outputs, each loaded by a NOR input, a NAND input and their wiring (table below) |
 | ref | in | squared reference, loaded by one 0.6u/0.3u inverter |
 | phase_ok | out | high while the last two reference cycles both passed |
 | vdd, vss | supply | |
 
 ### Operation
 
-Each detector output has its own path. The output's rising edge starts a copy of the detector's reset path, and a static flop samples the inverted output when that copy has finished, plus a margin of about 40 ps at typ. An output that is still high then means that its pulse was longer than the reset pulse by more than the margin, so the feedback edge came late (up) or early (dn) by more than the window. Because the detector resets both outputs together, the width of the leading output is the skew between the reference and feedback edges plus the reset pulse. Each path times only its own output, so the window does not depend on which input came first. A first cut that started one copy from the OR of up and dn gave a window that moved by 10 to 20 ps with the sign of the skew, since the OR gate's delay depends on whether one or both of its inputs switch.
+The detector resets both outputs together, one reset pulse after the later of them rose. The later output therefore rises exactly as long after the first as the feedback edge came after the reference edge (or before it), and both outputs end within the reset pulse plus the window after the first rose when the later one rose within the window. lockdet tests the rises, so it needs no copy of the detector's reset loop.
 
-The replica copies the detector's reset loop device for device. A falling node with the detector's b-node stack and load (4u PMOS through one square of rppd, two 1.5u NMOS in series, and the p and x inverters as load) drives the three reset inverters (2u/0.5u, 1u/0.5u, 1u/0.5u) and the two-NMOS reset stack of the armed node (2u each), which carries the gates of the b restore as its load. The armed node's fall then drives the sampling clock `k` and its complement `kb`. The rise of `k` closes the master of the flop. The size of the `k` inverter sets the margin.
+A NOR of up and dn pulls `nany` low on the first output to rise, and a 5u/0.5u inverter turns that fall into the sampling clock `k`. The sampler is a flop of the TSPC kind that the divider uses, with a NAND of up and dn as its input stage. Its output `bads` is high when up and dn had not both risen at the rise of `k`. The window is the delay of the NOR and the `k` inverter less that of the NAND's NMOS stacks. The stacks use 0.3u/0.3u devices, so that the data path slows with the corner about as much as the clock path does. There is one stack in each order, so either output can be the later one. The input stage's clocked PMOS keeps `sx` from rising while `k` is high, so the end of the pulses cannot reach `bads`.
 
-The two results `oku` and `okd` meet in a NAND, whose output `bad` is high for a failing cycle. Two flops of the TSPC kind that the divider uses, clocked by the inverted reference, then take `bad` at the falling reference edge, which is half a period away from the logic clock's edges. The first gives `good` for the cycle that has just ended, and the second keeps the cycle before as `badold`. phase_ok is low while either of the two cycles failed, so a single failing cycle keeps phase_ok low for two whole reference periods, and the 100 MHz logic sees it whatever its phase.
+Two more TSPC flops, clocked by the inverted reference, take the result at the falling reference edge, half a period away from the logic clock's edges. The first gives `ok`, which is low when `bads` or `k` was still high. A `k` that is still high half a period after the edge means an output that never ended, as after a lost feedback clock, so phase_ok falls even though the sampler's dynamic nodes are no longer refreshed. The input stage of the second flop is a NAND of `ok`, the result of the cycle before, and `gax`, the input stage of the first flop, which carries the cycle now ending. Its output `nok` is therefore low only when both cycles passed, and an inverter gives phase_ok. A single failing cycle keeps phase_ok low for two whole reference periods, and the 100 MHz logic sees it whatever its phase.
 
 | Part | Size | Reason |
 |---|---|---|
-| input inverters on up and dn | 1.12u/0.74u | the load of the kit inverter that the pump bench places on each of up and dn, so the detector's balance holds |
-| replica input buffer | 4u/2u | a clock edge as sharp as the detector's squared input |
-| replica b node | 4u PMOS, rppd 0.5u × 0.5u, 1.5u + 1.5u NMOS, p inverter 4u/2u as load | as in the detector |
-| replica reset delay | 2u/0.5u, 1u/0.5u, 1u/0.5u | as in the detector |
-| replica armed node | 0.5u + 0.5u PMOS, 2u + 2u NMOS, b restore as load | as in the detector |
-| sampling clock k, kb | 1u/0.5u, 2u/1u | the k inverter sets the margin, about 40 ps at typ |
-| sampling flop | 1u/0.5u gates, 0.5u/0.3u keepers | static, so a stopped output (fb lost) holds its result |
-| result NAND | 1u | |
-| reference inverters | 0.6u/0.3u, 1u/0.5u, 2u/1u | a small load on ref beside the detector, then clocks for both flops |
-| result flops | the divider's TSPC sizes (1u, 0.6u, 0.8u, 1u) | the reference runs at all times, so dynamic storage is safe |
-| output NOR | 2u PMOS, 0.5u NMOS | drives the logic's input |
+| NOR on up and dn | NMOS 1.7u on up and 2.3u on dn, PMOS 0.5u + 0.5u | Either output alone pulls `nany` down quickly. With 2u on both, the window was 8 ps wider with fb leading than with ref leading, and the unequal widths make the two sides agree. The PMOS only restore `nany` between cycles. |
+| k inverter | 5u/0.5u | a fast rise of `k` into the sampler's 3u stack |
+| sampler input stage | PMOS 0.3u, NMOS stacks 0.3u/0.3u in both orders | their delay against the clock path sets the window |
+| sampler second stage | NMOS 3u + 3u, PMOS 0.3u | a fast fall of `sy` once `k` rises, so the decision is sharp |
+| sampler output stage | 0.3u | |
+| reference inverter | 0.6u/0.3u | a small load on ref beside the detector, and the clock of both result flops |
+| result flops | 0.3u to 0.4u | the reference runs at all times, so dynamic storage for half a period is safe |
+| output inverter | 1u/0.5u | drives the logic's input |
 
-The cell has 118 transistors, 4 rppd and 65 wire loads.
+The cell has 45 transistors and 26 wire loads, and no resistor.
+
+Each of up and dn carries about twice the gate width of a kit inverter (up 0.8u PMOS, 1.7u NMOS and two 0.3u/0.3u NMOS; dn the same with 2.3u), and dn carries 0.6u more NMOS gate than up.
 
 ## vwin
 
@@ -74,15 +73,15 @@ For vwin, en rises through a kit inverter at 200 ns and vctrl then ramps from 0.
 
 ## Results
 
-Every figure below comes from one `signoff sim signoff/boltmodepll.toml leaves --corner CORNER` run at each corner on the schematics (estimated wire loads, no mismatch), run folders `build/leaves/typ`, `build/leaves/slow` and `build/leaves/fast`. A corner took 3.5 minutes at typ and fast and 5.2 minutes at slow, with two ngspice processes at a time.
+Every figure below comes from one `signoff sim signoff/boltmodepll.toml leaves --corner CORNER` run at each corner on the schematics (estimated wire loads, no mismatch), run folders `build/lockslim/typ`, `build/lockslim/slow` and `build/lockslim/fast`. A corner took 2.0 minutes at typ, 2.2 at slow and 1.4 at fast, with two ngspice processes at a time.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| window_ps, narrower side | 38.18 | 60.70 | 32.97 |
-| window_ref_ps, ref leading | 40.30 | 61.89 | 33.45 |
-| window_fb_ps, fb leading | 38.18 | 60.70 | 32.97 |
+| window_ps, narrower side | 40.15 | 53.40 | 28.16 |
+| window_ref_ps, ref leading | 40.29 | 53.40 | 28.16 |
+| window_fb_ps, fb leading | 40.15 | 53.67 | 28.25 |
 | hold_cycles after one far cycle | 2 | 2 | 2 |
-| lockdet_ua, supply at 200 MHz in lock | 95.4 | 88.9 | 98.9 |
+| lockdet_ua, supply at 200 MHz in lock | 20.66 | 19.92 | 21.69 |
 | vwin_lo_v, in_lo rises on the ramp (planned 0.355 V) | 0.3573 | 0.3397 | 0.3748 |
 | vwin_hi_v, in_hi falls on the ramp (planned vdd − 0.405 V) | 0.7980 | 0.7587 | 0.8375 |
 | planned vdd − 0.405 V | 0.795 | 0.735 | 0.855 |
@@ -95,17 +94,17 @@ Every figure below comes from one `signoff sim signoff/boltmodepll.toml leaves -
 | vwin_ua, supply | 19.24 | 16.01 | 24.09 |
 | vwin_off_na, supply with en low | 0.89 | 11.39 | 0.51 |
 
-The window follows the detector's reset pulse (192, 274 and 137 ps at typ, slow and fast, from the cp bench), as the replica should, but its margin over the reset pulse is built from gate delays too, so it grows from 33 ps at fast to 61 ps at slow. The two sides agree within 2.4 ps.
+The window is the difference between two gate paths, so it grows from 28 ps at fast to 53 ps at slow. The earlier cell, which compared each output with a copy of the reset loop, gave 33, 38 and 61 ps. The two sides agree within 0.3 ps.
 
 The ramp crossings lie 2.6 to 3.3 mV beyond the static thresholds, on the side the ramp was moving, and the hysteresis figures are about twice that. The comparators therefore lag the 0.1 mV/ns ramp by about 30 ns and have no hysteresis of their own. Charge coupled back onto vctrl is under 1 fC, which moves the 34 pF filter by less than 20 µV.
 
-Placed in the whole PLL, the two cells make a time point of the transistor deck 37% dearer. The same 8 ns oscillator run of lock_tr's deck at typ (2470 time points, mode 1 at 0.67 V) took 43.97 s of ngspice CPU with them and 32.20 s without them (design runs, `build/leaves/cost`).
+Placed in the whole PLL, the two cells make a time point of the transistor deck about 28% dearer, against about 45% with the earlier lockdet on the same netlists. These figures come from an 8 ns oscillator run of lock_tr's deck at typ (2470 time points, mode 1 at 0.67 V), run with both cells, with the earlier lockdet in place of this one and without either, two decks at a time on a loaded machine (design runs, `build/lockslim/cost`). The Newton iterations hardly change (7535 with the cells, 7528 without), but the ngspice CPU time of one deck varied by up to 40% from run to run, so each figure is the median of the ratios within pairs that ran together. This cell's deck took 0.84 of the earlier one's time (four pairs, 0.78 to 0.87), the deck with both cells 1.28 of the time without them (five pairs, 1.22 to 1.44) and the deck with the earlier lockdet 1.45 (four pairs, 1.35 to 1.66).
 
 ## Limits and open points
 
-- The window is 38 ps at typ but 61 ps at slow and 33 ps at fast, because its margin over the replica is made of gate delays. At slow, 128 reference cycles after the error first falls inside 61 ps, the slowest pole (346 ns) leaves about 9.4 ps, close to the model's 10 ps check.
+- The window is 40 ps at typ but 53 ps at slow and 28 ps at fast, because it is a difference of gate delays. At slow, 128 reference cycles after the error first falls inside 53 ps, the slowest pole (346 ns) leaves about 8.4 ps, inside the model's 10 ps check. Longer sampler stacks (0.4u) pulled slow and typ together in the probe runs, but at slow in the bench the data path then lost to the clock at zero skew and phase_ok never rose, so the stacks stay at 0.3u.
 - vwin's thresholds are fractions of vdd. Their static values leave 87 mV (low) and 85 mV (high) of reserve at the slow corner (1.14 V) instead of 105 mV, and 123 and 125 mV at the fast corner (1.26 V). Temperature does not move them.
-- lockdet puts one 0.6u/0.3u inverter on ref and nothing on fb, so the detector's inputs are loaded slightly unequally in the loop. The static offset has not been rerun with it. up and dn carry the same kit-inverter load that the pump bench already assumes.
+- lockdet puts one 0.6u/0.3u inverter on ref and nothing on fb, so the detector's inputs are loaded slightly unequally in the loop. up and dn carry about twice the gate of the kit inverter that the pump bench assumes, and dn 0.6u of NMOS gate more than up. The static offset has not been rerun with either.
 - No mismatch samples were run. The window and the thresholds are systematic figures.
-- The result flops are dynamic and rely on the reference running. The sampling flops are static, so a lost feedback clock (up held high) keeps phase_ok low.
-- The two cells add about 37% to the CPU time of every whole-transistor PLL run.
+- Every flop is dynamic. The result flops rely on the reference running. A lost feedback clock (up held high) keeps `k` high, so phase_ok stays low. While the detector is held in reset there are no pulses, the sampler is not clocked and its output leaks, so phase_ok means nothing until the loop is closed again. The logic looks at phase_ok only after closure.
+- The two cells add about 28% to the CPU time of every whole-transistor PLL run.
