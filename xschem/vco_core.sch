@@ -92,28 +92,32 @@ C {lab_pin.sym} 2180 300 0 0 {name=l_MGN_g sig_type=std_logic lab=p2n}
 C {lab_pin.sym} 2220 330 0 0 {name=l_MGN_s sig_type=std_logic lab=tailgm}
 C {lab_pin.sym} 2220 300 0 0 {name=l_MGN_b sig_type=std_logic lab=vss}
 T {MGN: matches MGP} 2140 360 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2600 300 0 0 {name=RSV model=rppd w=1e-6 l=3.6e-6 b=0 m=1 body=vss spiceprefix=X}
+C {lab_pin.sym} 2600 270 0 0 {name=l_RSV_p sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 2600 330 0 0 {name=l_RSV_m sig_type=std_logic lab=vvar}
+T {RSV: 1 kohm between vctrl and the varactors. With CV2 it returns their 2f0 current inside the cell, so vctrl keeps 3 mV of the 30 mV on vvar at typ. The pole with the largest capacitance behind it (1.42 pF) stays at 104 MHz or above at every corner, 26 times the loop bandwidth} 2540 360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 600 0 0 {name=MVPH l=0.5u w=2u ng=1 m=18 rfmode=1 model=sg13_lv_nmos}
-C {lab_pin.sym} 220 570 0 0 {name=l_MVPH_d sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 220 570 0 0 {name=l_MVPH_d sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 180 600 0 0 {name=l_MVPH_g sig_type=std_logic lab=vgph}
-C {lab_pin.sym} 220 630 0 0 {name=l_MVPH_s sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 220 630 0 0 {name=l_MVPH_s sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 220 600 0 0 {name=l_MVPH_b sig_type=std_logic lab=vss}
 T {MVPH: varactor, high-bias bank: area sets the tuning range; the two banks' steep parts sit either side of the window centre} 140 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 600 0 0 {name=MVNH l=0.5u w=2u ng=1 m=18 rfmode=1 model=sg13_lv_nmos}
-C {lab_pin.sym} 620 570 0 0 {name=l_MVNH_d sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 620 570 0 0 {name=l_MVNH_d sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 580 600 0 0 {name=l_MVNH_g sig_type=std_logic lab=vgnh}
-C {lab_pin.sym} 620 630 0 0 {name=l_MVNH_s sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 620 630 0 0 {name=l_MVNH_s sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 620 600 0 0 {name=l_MVNH_b sig_type=std_logic lab=vss}
 T {MVNH: matches MVPH} 540 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 600 0 0 {name=MVPL l=0.5u w=2u ng=1 m=18 rfmode=1 model=sg13_lv_nmos}
-C {lab_pin.sym} 1020 570 0 0 {name=l_MVPL_d sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1020 570 0 0 {name=l_MVPL_d sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 980 600 0 0 {name=l_MVPL_g sig_type=std_logic lab=vgpl}
-C {lab_pin.sym} 1020 630 0 0 {name=l_MVPL_s sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1020 630 0 0 {name=l_MVPL_s sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 1020 600 0 0 {name=l_MVPL_b sig_type=std_logic lab=vss}
 T {MVPL: varactor, low-bias bank, same size as the high one} 940 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1400 600 0 0 {name=MVNL l=0.5u w=2u ng=1 m=18 rfmode=1 model=sg13_lv_nmos}
-C {lab_pin.sym} 1420 570 0 0 {name=l_MVNL_d sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1420 570 0 0 {name=l_MVNL_d sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 1380 600 0 0 {name=l_MVNL_g sig_type=std_logic lab=vgnl}
-C {lab_pin.sym} 1420 630 0 0 {name=l_MVNL_s sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1420 630 0 0 {name=l_MVNL_s sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 1420 600 0 0 {name=l_MVNL_b sig_type=std_logic lab=vss}
 T {MVNL: matches MVPL} 1340 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 600 0 0 {name=CCPH model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
@@ -125,9 +129,9 @@ C {lab_pin.sym} 2200 570 0 0 {name=l_CCNH_p sig_type=std_logic lab=p1n}
 C {lab_pin.sym} 2200 630 0 0 {name=l_CCNH_m sig_type=std_logic lab=vgnh}
 T {CCNH: matches CCPH} 2140 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2600 600 0 0 {name=CV2 model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2600 570 0 0 {name=l_CV2_p sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 2600 570 0 0 {name=l_CV2_p sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 2600 630 0 0 {name=l_CV2_m sig_type=std_logic lab=vss}
-T {CV2: 0.30 pF of the loop filter's C2 at the varactors' vctrl pin, so that their 2f0 current returns here and not along the vctrl wire. lpf keeps the other 0.10 pF} 2540 660 0 0 0.15 0.15 {}
+T {CV2: 0.30 pF of the loop filter's C2 on the varactor side of RSV, so that their 2f0 current returns here and not through vctrl. lpf keeps the other 0.10 pF} 2540 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 200 900 0 0 {name=CCPL model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 870 0 0 {name=l_CCPL_p sig_type=std_logic lab=p1p}
 C {lab_pin.sym} 200 930 0 0 {name=l_CCPL_m sig_type=std_logic lab=vgpl}
@@ -270,3 +274,7 @@ C {sg13g2_pr/cap_cpara.sym} 1400 2400 0 0 {name=CW2N model=cparasitic C=5f spice
 C {lab_pin.sym} 1400 2370 0 0 {name=l_CW2N_p sig_type=std_logic lab=p2n}
 C {lab_pin.sym} 1400 2430 0 0 {name=l_CW2N_m sig_type=std_logic lab=vss}
 T {CW2N: wire estimate, secondary to coil} 1340 2460 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 2400 0 0 {name=CWVVAR model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1800 2370 0 0 {name=l_CWVVAR_p sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 1800 2430 0 0 {name=l_CWVVAR_m sig_type=std_logic lab=vss}
+T {CWVVAR: wire estimate, varactor node across the four banks} 1740 2460 0 0 0.15 0.15 {}

@@ -28,7 +28,8 @@ kp² was lowered from 0.08 to 0.073 because mode 2 sat too far above mode 1: the
 | MGP, MGN | 8/0.26 µm | gm pair, secondary gates, primary drains, 0.5 mA from ib_gm (20 × 25 µA) |
 | MVPH, MVNH, MVPL, MVNL | 18 × 2/0.5 µm each, rfmode=1 | varactors, two banks a side |
 | CCPH, CCNH, CCPL, CCNL | cmim 28 × 28 µm (1.18 pF) | varactor coupling |
-| CV2 | cmim 14.1 × 14.1 µm (0.30 pF), vctrl to vss | the larger part of the loop filter's C2, at the varactors' vctrl pin |
+| RSV | rppd 1 × 3.6 µm (995 Ω) | from vctrl to the varactor node vvar, keeps the varactors' 2f0 current off vctrl |
+| CV2 | cmim 14.1 × 14.1 µm (0.30 pF), vvar to vss | the larger part of the loop filter's C2, on the varactor side of RSV |
 | RGPH … RGNL | rppd 0.5 × 40 µm (21 kΩ) | varactor gate bias |
 | RTOP, RMID, RBOT | rppd 0.5 µm wide, 3.6, 14.5 and 40 µm | bank biases 1.085 V and 0.793 V at vdd = 1.2 V, 38 µA |
 | C1 | cmim 18 × 18 µm (0.49 pF) across the primary | sets the mode-0 centre |
@@ -42,17 +43,30 @@ A floating ring has no DC path, and the operating point left it near 1.1 V with 
 
 en low pulls both mirror gates to vss and opens the bias divider.
 
-The varactors draw a current at twice the oscillation frequency (2f0) from vctrl, because the two sides' currents cancel at f0 but add at 2f0. CV2 returns that current at the varactors instead of along the vctrl wire to the pump and the filter. It is 0.30 pF of the 0.40 pF C2 that the loop model counts, and lpf keeps the other 0.10 pF at the pump output. In the schematic both capacitors sit on the one vctrl net, so the split changes no simulated figure. It matters once the layout adds the wire's resistance and inductance between them, as the last three rows of the table show with an estimated wire of 5 Ω and 0.5 nH from the pump and filter to the varactors. That wire is in no netlist. With C2 whole at the pump, the wire's 0.5 nH and the 0.4 pF resonate near 11 GHz and the pump end carries more 2f0 ripple than the varactors. With the split, the 2f0 current in the wire falls about sixfold.
+The varactors draw a current at twice the oscillation frequency (2f0) from their control node, because the two sides' currents cancel at f0 but add at 2f0. Their sources and drains therefore sit on an internal node, vvar, which RSV joins to the vctrl port. CV2 on vvar returns the 2f0 current inside the cell. CV2 is 0.30 pF of the 0.40 pF C2 that the loop model counts, and lpf keeps the other 0.10 pF at the pump output. RSV and the 0.10 pF with the pump's own output capacitance divide the ripple on vvar by about ten before it reaches the pump's switches. Without RSV, that ripple moved the pump's net charge per reference cycle with the oscillator's phase at the steering edges, and in lock that phase is fixed, so the static phase error depended on where the loop happened to lock.
 
-| Run | 2f0 on vctrl at the pump | 2f0 at the varactor pin |
-|---|---|---|
-| schematic, C2 0.40 pF in lpf | 26.6 mV | same net |
-| schematic, 0.10 pF in lpf and 0.30 pF as CV2 | 26.7 mV | same net |
-| estimated wire, C2 0.40 pF in lpf | 62.0 mV | 17.0 mV |
-| estimated wire, 0.10 pF in lpf and 0.30 pF as CV2 | 37.9 mV | 24.9 mV |
-| estimated wire, all 0.40 pF at the varactors | 28.3 mV | 26.6 mV |
+RSV is as long as the loop allows. Its pole with the capacitance behind it must stay at least 25 times above the 4 MHz bandwidth at every corner. That capacitance is largest at the bottom of the control window, where the varactors and CV2 put 1.39 to 1.42 pF on vvar (AC at 10 MHz on the schematic at each corner, plus the 5 fF wire estimate). A longer resistor would take the slow corner below 100 MHz, and a shorter one leaves more ripple on vctrl (3.6 mV with 1 × 3.0 µm, 841 Ω, in a 20 ns hold run made like those below).
 
-Each row is a 20 ns hold run of the whole transistor PLL at typ (mode 1, vctrl 0.669 V, pump code 8, design runs on the schematics), with the amplitude of the 2f0 component taken over the last 10 ns. Without the wire, vctrl swings 62 mV peak to peak.
+| Corner | RSV | Capacitance behind RSV | Pole | Phase margin without and with RSV | Filter resistor jitter without and with RSV |
+|---|---|---|---|---|---|
+| typ | 995 Ω | 1.41 pF | 114 MHz | 66.1° and 64.9° | 243 and 254 fs |
+| slow | 1102 Ω | 1.39 pF | 104 MHz | 65.2° and 63.9° | 279 and 293 fs |
+| fast | 899 Ω | 1.42 pF | 124 MHz | 66.3° and 65.3° | 214 and 224 fs |
+
+RSV is the value of a 1 × 3.6 µm rppd in an operating point at each corner. The margins and jitter come from the linear loop model with the largest capacitance behind RSV, 52 µA × 0.886 GHz/V and N = 30, and R1 following the rppd corner. The jitter is an estimate from the thermal noise of R1 and RSV through the closed loop from 10 kHz to 1 GHz. RSV raises the filter's term by 0.4 dB at every corner.
+
+| Run | 2f0 at vctrl (pump end) | 2f0 at vvar | vctrl peak to peak | Pump charge per cycle against oscillator phase | Mean charge per cycle |
+|---|---|---|---|---|---|
+| without RSV (varactors and CV2 on vctrl) | 26.4 mV | same node | 61.7 mV | 0.76 fC peak to peak (19 ps at 40 µA) | −0.09 fC |
+| with RSV | 3.0 mV | 30.5 mV | 11.7 mV | 0.08 fC peak to peak (1.9 ps at 40 µA) | −0.66 fC |
+
+Each row is one 128 ns run of the whole transistor PLL at typ (design runs on the schematics, mode 1, N = 30, pump code 8, both filter nodes started at 0.669 V). The detector's fb input is fed by a second copy of the reference buffer, so the pump works at zero skew with the loop open (fb leads ref by 1.5 ps at the detector), and a 0 V probe reads the pump's output current. The 2f0 amplitudes are taken in hold over 10 to 20 ns. Hold falls at 20 ns, and the charge per cycle is taken over the 15 reference cycles from 50 ns, each averaged over one oscillator period at both ends of the cycle. The oscillator runs 12 MHz below 30 × 200 MHz, so its 2f0 phase at the detector's edges slides by about 40° a cycle and takes every value in these cycles. The phase term is the peak-to-peak value of a sine in the 2f0 phase fitted together with a slow drift.
+
+The mean charge per cycle at zero skew is the pump's systematic offset, and it moved by 0.57 fC (14 ps at 40 µA) with RSV. The two runs' vctrl differ by 1.5 mV, which at the pump's 2.2 to 2.9 ps per mV (doc/pfdcp.md) accounts for at most 0.17 fC. Most of the shift is therefore the ripple's average effect on the steering edges, which partly cancelled the pump's offset before RSV. With RSV, the loop's static error is expected to come closer to the pump's own figure in the pfdcp bench, which has no oscillator.
+
+RSV leaves the tuning curves alone. The vco bench at typ, run on the schematics with and without RSV, gives the same fmin_ghz and fmax_ghz (5.398 and 6.632) and overlap_mhz 173.3 against 173.1 (design runs). Its cvctrl_ff reads 1386 fF instead of 1401 fF, because RSV in series lowers the apparent capacitance at 10 MHz by about 1%.
+
+Before RSV, an estimated wire of 5 Ω and 0.5 nH between the pump and the varactors raised the 2f0 ripple at the pump end to 38 to 62 mV in design runs. That wire now lies in series with RSV, whose 1 kΩ outweighs the wire's 38 Ω at 12 GHz.
 
 ## Switches
 
