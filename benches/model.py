@@ -41,7 +41,8 @@ def loop_at(fit, n, mode, code):
     point = blockfit.lock_point(fit, n, mode)
     return loopmodel.Loop(icp_A=blockfit.pump_current(fit, n, mode, code),
                           kvco_Hz_per_V=blockfit.gain(fit, mode, vlock), n=n, r1_ohm=fit.r1_ohm,
-                          c1_F=fit.c1_F, c2_F=fit.c2_F, cvar_F=point["cvar_F"], ref_Hz=blockfit.REFERENCE)
+                          c1_F=fit.c1_F, c2_F=fit.c2_F, cvar_F=point["cvar_F"], r3_ohm=fit.r3_ohm,
+                          ref_Hz=blockfit.REFERENCE)
 
 
 def trimmed_cases(fit, n, table):
@@ -81,7 +82,7 @@ def print_fit(fit):
         points = ", ".join(f"{v:.3f} V {f / 1e9:.4f}" for v, f in fit.curves[mode])
         print(f"model: mode {mode} curve (GHz): {points}", flush=True)
     print(f"model: filter R1 {fit.r1_ohm / 1e3:.3f} kohm, C1 {fit.c1_F * 1e12:.2f} pF, C2 {fit.c2_F * 1e12:.3f} pF; "
-          f"vctrl capacitance of the oscillator {fit.cvar_F * 1e12:.3f} pF", flush=True)
+          f"vctrl capacitance of the oscillator {fit.cvar_F * 1e12:.3f} pF behind {fit.r3_ohm:.1f} ohm", flush=True)
     print(f"model: vmid {fit.vmid_V:.4f} V, bias start {fit.bias_start_s * 1e9:.1f} ns", flush=True)
     print(f"model: pump at {fit.icp_vctrl_V:.4f} V, code 1 up {fit.icp_up_A[1] * 1e6:.2f} down "
           f"{fit.icp_dn_A[1] * 1e6:.2f} uA, code 8 up {fit.icp_up_A[8] * 1e6:.2f} down {fit.icp_dn_A[8] * 1e6:.2f} uA, "

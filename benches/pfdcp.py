@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from boltmodepll import fit as blockfit  # noqa: E402
 from boltmodepll import pump, spice, tuning, waves  # noqa: E402
 
 REFERENCE = 200e6
@@ -88,9 +89,11 @@ op
 let leak = i(vcontrol)
 echo leak $&leak
 ac lin 1 {frequency} {frequency}
+let vctrl_g = real(i(vcontrol))
 let vctrl_b = imag(i(vcontrol))
 let unit_b = imag(i(vunit))
 echo susceptance $&vctrl_b $&unit_b
+echo conductance $&vctrl_g
 .endc
 .end
 """
@@ -132,8 +135,9 @@ print v(vmid) i(vm_iref)
 # The oscillator's capacitance stands in for it because its second harmonic on vctrl,
 # at a phase that drifts from cycle to cycle while it runs free of the reference,
 # would change the pump's charge from one cycle to the next.
-FREE = """* the oscillator's capacitance on vctrl, measured at the lock voltage
-xcvco vctrl 0 cap_cmim w={side:.3f}u l={side:.3f}u m=1
+FREE = """* the oscillator's capacitance, measured at the lock voltage, behind its own series rppd
+xrvco vctrl vco_tune 0 rppd w={series_w:.4e} l={series_l:.4e} m=1 b=0
+xcvco vco_tune 0 cap_cmim w={side:.3f}u l={side:.3f}u m=1
 
 .ic v(vctrl)={vctrl:.5f} v(xlpf.vz)={vctrl:.5f}
 .options method=trap
@@ -339,11 +343,16 @@ class Bench:
             vctrl=vlock, unit=CAP_SIDE, frequency=CAP_FREQUENCY)
 
     def varactor(self, log):
-        """The oscillator's leakage and capacitance on vctrl at rest, and the side of an equal cap_cmim."""
+        """Leakage at rest, capacitance behind the series rppd, and the side of an equal cap_cmim."""
         leak = -echo_values(log, "leak", 1)[0]
         vctrl_b, unit_b = echo_values(log, "susceptance", 2)
+        vctrl_g = echo_values(log, "conductance", 1)[0]
         omega = 2 * math.pi * CAP_FREQUENCY
-        capacitance, unit = -vctrl_b / omega, -unit_b / omega
+        try:
+            _, capacitance = blockfit.behind_series(CAP_FREQUENCY, -complex(vctrl_g, vctrl_b))
+        except blockfit.FitError as error:
+            raise BenchError(str(error))
+        unit = -unit_b / omega
         if not (0 < capacitance < 10e-12 and 0 < unit < 10e-12):
             raise BenchError(f"capacitance {capacitance:.3e} F on vctrl, {unit:.3e} F of the unit cap_cmim")
         return leak, capacitance, CAP_SIDE * math.sqrt(capacitance / unit)
@@ -374,7 +383,9 @@ class Bench:
         """Detector, pump and filter with vctrl free, fb at skew, for SKIP and then cycles reference cycles."""
         edges = SKIP + cycles
         stop = FIRST + (edges - 0.5) * PERIOD + PERIOD / 10
-        tail = FREE.format(side=side, vctrl=vlock, step=f"{STEP:.3e}", stop=f"{stop:.6e}", name=name)
+        series_w, series_l = blockfit.series_size(self.context.netlist)
+        tail = FREE.format(side=side, series_w=series_w, series_l=series_l, vctrl=vlock, step=f"{STEP:.3e}",
+                           stop=f"{stop:.6e}", name=name)
         return self.pump_deck(name, tail, [0.0] * edges, [skew] * edges, stop)
 
     def free(self, name, cycles):
@@ -412,7 +423,7 @@ def main():
     print(f"  at {vlock:.4f} V: up {up * 1e6:.3f} uA, down {down * 1e6:.3f} uA, mismatch {mismatch:+.2f} %, "
           f"{idle * 1e9:+.3f} nA into vctrl and dump {dump_offset * 1e3:+.3f} mV from vctrl with both off",
           flush=True)
-    print(f"  oscillator at rest on vctrl: {c_vco * 1e12:.4f} pF, {vco_leak * 1e9:+.4f} nA into vctrl",
+    print(f"  oscillator at rest: {c_vco * 1e12:.4f} pF behind its series rppd, {vco_leak * 1e9:+.4f} nA into vctrl",
           flush=True)
 
     # pump charge per cycle against skew

@@ -93,6 +93,7 @@ class Fit:
     c2_F: float
     bias_start_s: float
     icp_vctrl_V: float = None
+    r3_ohm: float = None
     lock_points: dict = dataclasses.field(default_factory=dict)
     div_runs: list = dataclasses.field(default_factory=list)
     div_fmax_note: str = ""
@@ -150,35 +151,49 @@ xvco p1p p1n vctrl ring_a ring_b ib_xc ib_gm en vdd 0 vco
 foreach v {voltages}
   alter vcontrol dc = $v
   ac lin 1 {f} {f}
-  let cvar = -imag(i(vcontrol)) / (2 * pi * {f})
-  echo "cvar $v" $&cvar
+  let yr = real(-i(vcontrol))
+  let yi = imag(-i(vcontrol))
+  echo "port $v" $&yr $&yi
 end
 .endc
 .end
 """
 
 
-def parse_tagged(log, tag, count):
-    """Pairs printed as 'TAG x value', in order; the count must match."""
+def parse_tagged(log, tag, count, width=2):
+    """Tuples of width numbers printed as 'TAG x value ...', in order; the count must match."""
     pairs = []
     for line in log.splitlines():
         words = line.split()
         if words and words[0] == tag:
-            if len(words) != 3:
+            if len(words) != width + 1:
                 raise FitError(f"unreadable line {line!r}")
             try:
-                pairs.append((float(words[1]), float(words[2])))
+                pairs.append(tuple(float(word) for word in words[1:]))
             except ValueError:
                 raise FitError(f"unreadable line {line!r}")
     if len(pairs) != count:
         raise FitError(f"{len(pairs)} '{tag}' lines, {count} expected")
-    if not all(math.isfinite(x) and math.isfinite(y) for x, y in pairs):
+    if not all(math.isfinite(x) for pair in pairs for x in pair):
         raise FitError(f"a '{tag}' value is not finite")
     return pairs
 
 
+def behind_series(frequency, admittance):
+    """Resistance and capacitance of R + 1/(sC) that has this admittance at one frequency."""
+    if not math.isfinite(frequency) or frequency <= 0 or not np.isfinite(admittance) or admittance == 0:
+        raise FitError(f"admittance {admittance!r} at {frequency!r} Hz cannot be read as R + 1/(sC)")
+    z = 1 / complex(admittance)
+    if z.imag >= 0:
+        raise FitError(f"admittance {admittance!r} at {frequency:g} Hz is not capacitive")
+    return z.real, -1 / (2 * math.pi * frequency * z.imag)
+
+
 def cvar_run(ctx, voltages, mode):
-    """Small-signal capacitance that the oscillator puts on vctrl, at each control voltage."""
+    """Capacitance behind the oscillator's series resistor, at each control voltage.
+
+    The port admittance is read as R3 + 1/(s Cvar), so R3 does not shrink Cvar.
+    """
     vco = bench_module("vco")
     loads, _ = vco.load_lines(vco.netlist_cells(ctx.netlist))
     ring_a, ring_b = RINGS[mode]
@@ -186,11 +201,82 @@ def cvar_run(ctx, voltages, mode):
                              ring_a_in=f"{{vdd*{1 - ring_a}}}", ring_b_in=f"{{vdd*{1 - ring_b}}}", loads=loads)
     deck += CVAR_DECK.format(first=voltages[0], voltages=" ".join(f"{v:.4f}" for v in voltages), f=CVAR_FREQUENCY)
     log = spice.run(deck, ctx.folder / "cvar", "cvar")
-    pairs = parse_tagged(log, "cvar", len(voltages))
-    for vctrl, value in pairs:
+    values = []
+    for vctrl, real, imaginary in parse_tagged(log, "port", len(voltages), width=3):
+        resistance, value = behind_series(CVAR_FREQUENCY, complex(real, imaginary))
         if not 0 < value < 1e-9:
             raise FitError(f"vctrl capacitance {value:.3e} F at {vctrl} V is not a plausible capacitance")
-    return [value for _, value in pairs]
+        print(f"fit: oscillator port at {vctrl:.4f} V: {value * 1e12:.4f} pF behind {resistance:.0f} ohm "
+              f"at {CVAR_FREQUENCY / 1e6:g} MHz", flush=True)
+        values.append(value)
+    return values
+
+
+# oscillator's series resistor
+
+R3_DECK = """series resistor of the oscillator's control input
+{includes}
+.global sub!
+vsub sub! 0 0
+vhigh high 0 {high:.5f}
+vlow low 0 {low:.5f}
+xr3 high low 0 {device}
+.control
+op
+let r3 = {step} / (-i(vhigh))
+echo "r3 {vctrl:.4f}" $&r3
+.endc
+.end
+"""
+R3_STEP = 0.01
+
+
+def series_resistor(netlist):
+    """The rppd that joins vco_core's vctrl port to its varactors, as 'rppd w=... l=...'."""
+    inside, found = False, []
+    for line in pathlib.Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "vco_core"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][:1].upper() == "X" and "rppd" in words and "vctrl" in words[1:3]:
+            found.append(words[words.index("rppd"):])
+    if len(found) != 1:
+        raise FitError(f"{len(found)} rppd on vctrl inside vco_core in {netlist}, one expected")
+    return " ".join(found[0])
+
+
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def series_size(netlist):
+    """Width and length in metres of vco_core's series rppd, which must be a single device."""
+    device = series_resistor(netlist)
+    values = {}
+    for word in device.split()[1:]:
+        name, _, text = word.partition("=")
+        match = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", text)
+        if not match:
+            raise FitError(f"unreadable value {word!r} in {device!r}")
+        values[name.lower()] = float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
+    if not ("w" in values and "l" in values) or values.get("m", 1) != 1 or values.get("b", 0) != 0:
+        raise FitError(f"{device!r} is not one plain rppd with w and l")
+    return values["w"], values["l"]
+
+
+def r3_run(ctx, vctrl):
+    """Small-signal resistance of the oscillator's series rppd at vctrl, from an operating point."""
+    deck = R3_DECK.format(includes=ctx.include_lines(), high=vctrl + R3_STEP / 2, low=vctrl - R3_STEP / 2,
+                          device=series_resistor(ctx.netlist), step=R3_STEP, vctrl=vctrl)
+    log = spice.run(deck, ctx.folder / "r3", "r3")
+    (_, value), = parse_tagged(log, "r3", 1)
+    if not 10 < value < 1e6:
+        raise FitError(f"series resistance {value:.3e} ohm at {vctrl} V is not plausible")
+    print(f"fit: oscillator series resistor {value:.1f} ohm at {vctrl:.4f} V", flush=True)
+    return value
 
 
 # loop filter
@@ -932,6 +1018,7 @@ def measure(ctx):
         cvar_job = pool.submit(cvar_run, ctx, lock_list, near[30])
         offset_jobs = [pool.submit(offset_run, ctx, index, held) for index in range(len(OFFSET_SKEWS))]
         leak_job = pool.submit(leak_run, ctx, held)
+        r3_job = pool.submit(r3_run, ctx, held)
 
         # collect
         fmax, note, div_runs = divider_job.result()
@@ -942,6 +1029,7 @@ def measure(ctx):
         leak = leak_job.result()
         bias_time = bias_job.result()
         r1, c1, c2 = filter_job.result()
+        r3 = r3_job.result()
         window_s, vwin = (lockdet_job.result(), vwin_job.result()) if leaves else (None, (None, None))
 
     lock_points = {}
@@ -952,7 +1040,7 @@ def measure(ctx):
     fit = Fit(corner=ctx.corner, vdd=vdd, temp=ctx.temp, curves=curves, cvar_F=None, div_delay_s=delay,
               div_fmax_Hz=fmax, icp_up_A=None, icp_dn_A=None, leak_A=leak, pfd_reset_s=reset,
               pfd_offset_s=offset, lockdet_window_s=window_s, vwin_lo_V=vwin[0], vwin_hi_V=vwin[1],
-              vmid_V=vmid, r1_ohm=r1, c1_F=c1, c2_F=c2, bias_start_s=bias_time, icp_vctrl_V=held,
+              vmid_V=vmid, r1_ohm=r1, c1_F=c1, c2_F=c2, r3_ohm=r3, bias_start_s=bias_time, icp_vctrl_V=held,
               lock_points=lock_points, div_runs=div_runs, div_fmax_note=note, missing=missing)
 
     # single values at N = 30 in the mode nearest its centre; cvar the larger of the two moduli
@@ -1029,7 +1117,7 @@ def params_file(fit, path):
     needed = {"lockdet_window_s": fit.lockdet_window_s, "vwin_lo_V": fit.vwin_lo_V, "vwin_hi_V": fit.vwin_hi_V,
               "cvar_F": fit.cvar_F, "div_delay_s": fit.div_delay_s, "div_fmax_Hz": fit.div_fmax_Hz,
               "leak_A": fit.leak_A, "pfd_reset_s": fit.pfd_reset_s, "pfd_offset_s": fit.pfd_offset_s,
-              "vmid_V": fit.vmid_V, "r1_ohm": fit.r1_ohm, "c1_F": fit.c1_F, "c2_F": fit.c2_F,
+              "vmid_V": fit.vmid_V, "r1_ohm": fit.r1_ohm, "c1_F": fit.c1_F, "c2_F": fit.c2_F, "r3_ohm": fit.r3_ohm,
               "bias_start_s": fit.bias_start_s}
     absent = [name for name, value in needed.items() if value is None or not math.isfinite(value)]
     if absent:
@@ -1048,7 +1136,9 @@ def params_file(fit, path):
         for index, vctrl in enumerate(voltages):
             lines.append(f"m{mode}_v{index} {vctrl:.6e}")
             lines.append(f"m{mode}_f{index} {fitted.frequency(vctrl):.9e}")
-    lines += [f"cvar {fit.cvar_F:.6e}", f"r1 {fit.r1_ohm:.6e}", f"c1 {fit.c1_F:.6e}", f"c2 {fit.c2_F:.6e}"]
+    lines += ["# c2 on the pump node; cvar behind r3, on the oscillator's tuning node",
+              f"cvar {fit.cvar_F:.6e}", f"r1 {fit.r1_ohm:.6e}", f"c1 {fit.c1_F:.6e}", f"c2 {fit.c2_F:.6e}",
+              f"r3 {fit.r3_ohm:.6e}"]
     for code in CODES:
         lines.append(f"icp_up_{code} {fit.icp_up_A[code]:.6e}")
         lines.append(f"icp_dn_{code} {fit.icp_dn_A[code]:.6e}")

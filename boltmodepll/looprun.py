@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+from boltmodepll import fit as blockfit
 from boltmodepll import phase, spice, tuning, waves
 
 sys.path.insert(0, str(spice.ROOT / "benches"))
@@ -63,7 +64,7 @@ rref ref_src ref_in 50
 {controls}
 
 xpll ref_in clk fbclk vctrl static_high {codes} hold static_low vdd 0 fitted_loop
-+ n={n} reference={frequency:.6e} cvar={cvar:.5e} delay={delay:.5e} sharp={sharp:.4f} drive={drive}
++ n={n} reference={frequency:.6e} cvar={cvar:.5e} delay={delay:.5e} sharp={sharp:.4f} drive={drive}{series}
 
 * logic clock and counter clock loads
 xclk_load clk_load clk vdd 0 sg13g2_inv_1
@@ -303,7 +304,7 @@ def code_nodes(code):
 class FittedBench:
     """Fitted-loop decks in the shape lock_tr's Bench gives, so its step_response can drive them."""
 
-    def __init__(self, context, n, code, table, cvar, delay):
+    def __init__(self, context, n, code, table, cvar, delay, series=None):
         self.context = context
         self.n = n
         self.code = code
@@ -312,15 +313,17 @@ class FittedBench:
         self.tuning.write_text(tuning_function(table))
         self.cvar = cvar
         self.delay = delay
+        self.series = series
 
     def deck(self, name, vlock, stop, reference, control, hold_release=None, max_step=FITTED_MAX_STEP):
         levels = {"hold": 1}
         sharp = 2 * math.atanh(0.6) / (2 * math.pi * REFERENCE * DIVIDER_EDGE)
+        series = "" if self.series is None else " series_w={:.4e} series_l={:.4e}".format(*self.series)
         return FITTED_DECK.format(
             title=name, tuning=self.tuning, includes=self.context.include_lines(), fitted=FITTED_SPICE,
             reference=reference, controls=lock_tr.control_lines(levels, hold_release),
             codes=code_nodes(self.code), n=self.n, frequency=REFERENCE, cvar=self.cvar, delay=self.delay,
-            sharp=sharp, drive=DIVIDER_DRIVE, vlock=vlock, stop=stop, max_step=max_step, control=control)
+            sharp=sharp, drive=DIVIDER_DRIVE, series=series, vlock=vlock, stop=stop, max_step=max_step, control=control)
 
     def run(self, name, vlock, stop, reference, vectors):
         control = lock_tr.BATCH.format(saves=" ".join(vectors.values()), data=f"{name}.dat")
@@ -388,10 +391,12 @@ def settling_run(context, n, mode, vlock, code, table, cvar, delay):
     folder = context.folder / "settling"
     local = spice.Context(context.corner, context.vdd, context.temp, context.header, context.netlist,
                           folder, context.seed)
-    bench = FittedBench(local, n, code, table, cvar, delay)
+    series = blockfit.series_size(context.netlist)
+    bench = FittedBench(local, n, code, table, cvar, delay, series=series)
     half = context.vdd / 2
     print(f"looprun: settling run in {folder}, fitted oscillator at "
-          f"{(table_frequency(table, vlock) - n * REFERENCE) / 1e6:.3f} MHz from target by its table", flush=True)
+          f"{(table_frequency(table, vlock) - n * REFERENCE) / 1e6:.3f} MHz from target by its table, "
+          f"{cvar * 1e12:.3f} pF behind an rppd of {series[0] * 1e6:g} x {series[1] * 1e6:g} um", flush=True)
     t_step, rises, frequency_error = align_fitted(bench, vlock, half)
     with swapped("MAX_STEP", FITTED_MAX_STEP), swapped("check_step", check_step_edges):
         t, error, stop, cpu, points = lock_tr.step_response(bench, mode, vlock, t_step, rises, half)

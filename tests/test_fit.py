@@ -8,7 +8,7 @@ import pytest
 
 from boltmodepll import fit
 
-R1, C1, C2 = 11e3, 33e-12, 0.4e-12
+R1, C1, C2, R3 = 11e3, 33e-12, 0.1e-12, 995.0
 
 # reset values of the register block when these tests were written
 TABLE = fit.Table(f0=(67, 83, 117), gain0=(96, 100, 131), slope=(0, 26, 0), span_up=174, span_down=151,
@@ -30,7 +30,7 @@ def synthetic_fit(curves=None, **changes):
     values = dict(corner="typ", vdd=1.2, temp=27.0, curves=curves, cvar_F=1.1e-12, div_delay_s=230e-12,
                   div_fmax_Hz=7.0e9, icp_up_A=up, icp_dn_A=down, leak_A=-0.1e-9, pfd_reset_s=190e-12,
                   pfd_offset_s=-1e-12, lockdet_window_s=230e-12, vwin_lo_V=0.355, vwin_hi_V=0.795,
-                  vmid_V=0.552, r1_ohm=R1, c1_F=C1, c2_F=C2, bias_start_s=63e-9, icp_vctrl_V=0.65)
+                  vmid_V=0.552, r1_ohm=R1, c1_F=C1, c2_F=C2, r3_ohm=R3, bias_start_s=63e-9, icp_vctrl_V=0.65)
     values.update(changes)
     result = fit.Fit(**values)
     for n in (29, 30):
@@ -85,6 +85,67 @@ def test_tagged_lines_need_their_count():
         fit.parse_tagged(log, "cvar", 3)
     with pytest.raises(fit.FitError):
         fit.parse_tagged("cvar 0.45 nan-ish\n", "cvar", 1)
+    print("three numbers a line, and a short line among them")
+    assert fit.parse_tagged("port 0.45 1e-6 8e-5\n", "port", 1, width=3) == [(0.45, 1e-6, 8e-5)]
+    with pytest.raises(fit.FitError):
+        fit.parse_tagged("port 0.45 1e-6 8e-5\nport 0.65 1e-6\n", "port", 2, width=3)
+
+
+# oscillator port
+
+def test_capacitance_behind_the_series_resistor():
+    print("1 kohm and 1.4 pF at 10 MHz read back, where -Im(Y)/w would give 1% less")
+    s = 2j * math.pi * 10e6
+    admittance = 1 / (1e3 + 1 / (s * 1.4e-12))
+    resistance, capacitance = fit.behind_series(10e6, admittance)
+    assert resistance == pytest.approx(1e3, rel=1e-9)
+    assert capacitance == pytest.approx(1.4e-12, rel=1e-9)
+    assert -admittance.imag / (2 * math.pi * 10e6) < 0.995 * 1.4e-12
+    for garbled in (0j, complex(1e-6, -8e-5), complex(float("nan"), 1e-4)):
+        with pytest.raises(fit.FitError):
+            fit.behind_series(10e6, garbled)
+    with pytest.raises(fit.FitError):
+        fit.behind_series(0.0, admittance)
+
+
+VCO_NETLIST = """* vco_core
+.subckt lpf vctrl vss
+XR1 vctrl r1 vss rppd w=1u l=10.4u m=1 b=0
+.ends
+.subckt vco_core p1p p1n vctrl ring_a vss
+XRGPH vgph vbh vss rppd w=5e-07 l=4e-05 m=1 b=0
+XRSV vctrl vvar vss rppd w=1e-6 l=3.6e-6 m=1 b=0
+XCV2 vvar vss cap_cmim w=14.1e-6 l=14.1e-6 m=1
+.ends
+"""
+
+
+def test_series_resistor_found_in_the_oscillator(tmp_path):
+    print("the rppd on vctrl inside vco_core, not lpf's or the gate bias")
+    path = tmp_path / "cells.spice"
+    path.write_text(VCO_NETLIST)
+    assert fit.series_resistor(path) == "rppd w=1e-6 l=3.6e-6 m=1 b=0"
+    print("none, and two")
+    path.write_text(VCO_NETLIST.replace("XRSV vctrl vvar", "XRSV vctrlx vvar"))
+    with pytest.raises(fit.FitError):
+        fit.series_resistor(path)
+    path.write_text(VCO_NETLIST.replace("XCV2", "XRSW vvar vctrl vss rppd w=1e-6 l=3.6e-6 m=1 b=0\nXCV2"))
+    with pytest.raises(fit.FitError):
+        fit.series_resistor(path)
+
+
+
+def test_series_resistor_size(tmp_path):
+    print("w and l in metres, in both notations; a multiplied or garbled device raises")
+    path = tmp_path / "cells.spice"
+    path.write_text(VCO_NETLIST)
+    assert fit.series_size(path) == pytest.approx((1e-6, 3.6e-6))
+    path.write_text(VCO_NETLIST.replace("w=1e-6 l=3.6e-6", "w=1u l=3.6u"))
+    assert fit.series_size(path) == pytest.approx((1e-6, 3.6e-6))
+    for garbled in ("w=1e-6 l=3.6e-6 m=2", "w=1e-6 l=3.6x", "l=3.6e-6"):
+        path.write_text(VCO_NETLIST.replace("w=1e-6 l=3.6e-6 m=1", garbled))
+        with pytest.raises(fit.FitError):
+            fit.series_size(path)
 
 
 # detector overlap
@@ -320,7 +381,7 @@ def test_parameter_file_holds_every_key(tmp_path):
         if line and not line.startswith("#"):
             name, value = line.split()
             values[name] = float(value)
-    for name in ("ref_hz", "vdd", "cvar", "r1", "c1", "c2", "leak", "pfd_reset", "pfd_offset", "div_delay",
+    for name in ("ref_hz", "vdd", "cvar", "r1", "c1", "c2", "r3", "leak", "pfd_reset", "pfd_offset", "div_delay",
                  "div_fmax", "lockdet_window", "vwin_lo", "vwin_hi", "vmid", "bias_start"):
         assert name in values
     for code in fit.CODES:
@@ -329,12 +390,23 @@ def test_parameter_file_holds_every_key(tmp_path):
     assert values[f"m1_v{count - 1}"] == pytest.approx(0.90)
     assert values["m1_f0"] == pytest.approx(5.60e9)
     assert values["r1"] == pytest.approx(R1)
+    assert values["r3"] == pytest.approx(R3)
+    assert values["c2"] == pytest.approx(C2)
 
 
 def test_parameter_file_needs_the_leaves(tmp_path):
     print("a fit without lockdet's window cannot write the model's parameters")
     with pytest.raises(fit.FitError):
         fit.params_file(synthetic_fit(lockdet_window_s=None, missing="leaves"), tmp_path / "model.params")
+
+
+def test_parameter_file_needs_the_series_resistor(tmp_path):
+    print("a fit saved before r3_ohm loads, but cannot write the model's parameters")
+    fit.save(synthetic_fit(r3_ohm=None), tmp_path / "fit.json")
+    older = fit.load(tmp_path / "fit.json")
+    assert older.r3_ohm is None
+    with pytest.raises(fit.FitError):
+        fit.params_file(older, tmp_path / "model.params")
 
 
 def test_offset_from_the_charge_line():

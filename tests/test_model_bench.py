@@ -26,7 +26,7 @@ def straight_fit(ends=None, **changes):
     voltages = np.linspace(0.25, 0.90, 6)
     curves = {m: [(v, low + (high - low) * (v - 0.25) / 0.65) for v in voltages] for m, (low, high) in ends.items()}
     current = {code: 5e-6 * code for code in fit.CODES}
-    values = dict(corner="typ", vdd=1.2, temp=27.0, curves=curves, cvar_F=1.1e-12, div_delay_s=230e-12,
+    values = dict(corner="typ", vdd=1.2, temp=27.0, curves=curves, cvar_F=1.1e-12, r3_ohm=995.0, div_delay_s=230e-12,
                   div_fmax_Hz=7.0e9, icp_up_A=current, icp_dn_A=current, leak_A=0.0, pfd_reset_s=190e-12,
                   pfd_offset_s=0.0, lockdet_window_s=230e-12, vwin_lo_V=0.355, vwin_hi_V=0.795, vmid_V=0.552,
                   r1_ohm=11e3, c1_F=33e-12, c2_F=0.4e-12, bias_start_s=63e-9, icp_vctrl_V=0.65)
@@ -74,7 +74,7 @@ def test_loop_at_uses_the_gain_and_current_at_lock():
     assert loop.kvco_Hz_per_V == pytest.approx(0.52e9 / 0.65, rel=1e-3)
     assert loop.icp_A == pytest.approx(40e-6)
     assert loop.shunt_F == pytest.approx(1.5e-12)
-    expected = loopmodel.bandwidth(loopmodel.Loop(40e-6, 0.8e9, 30, 11e3, 33e-12, 0.4e-12, 1.1e-12))
+    expected = loopmodel.bandwidth(loopmodel.Loop(40e-6, 0.8e9, 30, 11e3, 33e-12, 0.4e-12, 1.1e-12, 995.0))
     assert loopmodel.bandwidth(loop) == pytest.approx(expected, rel=1e-3)
     with pytest.raises(bench.BenchError):
         bench.loop_at(straight_fit(), 30, 0, 8)

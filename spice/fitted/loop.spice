@@ -7,10 +7,12 @@
 
 * Phase-domain oscillator. Its node excess holds the phase in oscillator cycles beyond a
 * steady target frequency, so it stays small and the run makes no 6 GHz edges. The source
-* is off at the operating point, where the 1 nF would otherwise float.
-.subckt fitted_oscillator vctrl excess vss target=6e9 cvar=1p
-cvaractor vctrl vss {cvar}
-bexcess vss excess i=1e-9*(time > 0 ? 1 : 0)*(tuning(v(vctrl,vss)) - target)
+* is off at the operating point, where the 1 nF would otherwise float. Like vco_core, it
+* puts its capacitance and its tuning behind a series rppd of vco_core's size, on node tune.
+.subckt fitted_oscillator vctrl tune excess vss target=6e9 cvar=1p series_w=1u series_l=3.6u
+xseries vctrl tune vss rppd w={series_w} l={series_l} m=1 b=0
+cvaractor tune vss {cvar}
+bexcess vss excess i=1e-9*(time > 0 ? 1 : 0)*(tuning(v(tune,vss)) - target)
 cexcess excess vss 1n
 .ends fitted_oscillator
 
@@ -24,7 +26,7 @@ rdrive edge out {drive}
 .ends fitted_divider
 
 .subckt fitted_loop ref_in clk fbclk vctrl bias_en code3 code2 code1 code0 hold preset vdd vss
-+ n=30 reference=200e6 cvar=1p delay=300p sharp=18 drive=200
++ n=30 reference=200e6 cvar=1p delay=300p sharp=18 drive=200 series_w=1u series_l=3.6u
 
 * reference path
 xrefbuf ref_in ref vdd vss refbuf
@@ -52,8 +54,9 @@ xwindow_low vdd vctrl vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1
 xwindow_high vss vctrl vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 
 * fitted oscillator and divider
-xoscillator vctrl excess vss fitted_oscillator target={n*reference} cvar={cvar}
-xdivider vctrl excess fbm vdd vss fitted_divider n={n} reference={reference} delay={delay}
+xoscillator vctrl tune excess vss fitted_oscillator target={n*reference} cvar={cvar}
++ series_w={series_w} series_l={series_l}
+xdivider tune excess fbm vdd vss fitted_divider n={n} reference={reference} delay={delay}
 + sharp={sharp} drive={drive}
 
 * feedback path

@@ -7,21 +7,24 @@ The loop model is a linear phase-domain model of the PLL in lock, written in bol
 | Part | Transfer function |
 |---|---|
 | detector and pump | Icp / 2π (A/rad) |
-| filter | Z(s) = (R1 + 1/(s C1)) ∥ 1/(s (C2 + Cvar)) |
+| filter, at the pump node | ZA(s) = (R1 + 1/(s C1)) ∥ 1/(s C2) ∥ (R3 + 1/(s Cvar)) |
+| filter, to the tuning node | Z(s) = ZA(s) / (1 + s R3 Cvar) |
 | oscillator | 2π Kvco / s (rad/s/V over s) |
 | divider | 1/N |
 | detector sampling | exp(−s T/2), T = 5 ns |
 
-The open-loop gain is G(s) = Icp/(2π) · Z(s) · 2π Kvco/s · 1/N · exp(−sT/2), and the closed loop from reference phase to output phase is H(s) = N G/(1 + G). Cvar is every capacitance that the oscillator puts on vctrl, so it sits in parallel with the filter's own C2.
+The open-loop gain is G(s) = Icp/(2π) · Z(s) · 2π Kvco/s · 1/N · exp(−sT/2), and the closed loop from reference phase to output phase is H(s) = N G/(1 + G). The filter has three nodes. The pump drives vctrl, which carries lpf's C2 and R1 to C1. The oscillator's series resistor R3 (RSV in vco_core) joins vctrl to the varactor node, and Cvar is every capacitance behind R3 (CV2 and the varactors). The oscillator tunes on the varactor node, so Z(s) is the voltage there over the pump current. With R3 = 0 the model reduces exactly to R1 + 1/(s C1) beside C2 + Cvar. At typ the pole of R3 with Cvar lies at 147 and 190 MHz at the N = 29 and N = 30 lock voltages and costs 0.7° to 0.9° of margin at crossover.
 
 | Figure | Definition |
 |---|---|
 | bandwidth | first frequency above DC at which \|H/N\| falls through −3 dB |
 | peaking | largest \|H/N\| in dB (0 dB when there is no peak) |
 | crossover | frequency at which \|G\| falls through one |
-| phase margin | 90° + arg Z − 360° f T/2 at crossover, summed from its parts so that it never wraps |
+| phase margin | 90° + arg ZA + arg 1/(1 + s R3 Cvar) − 360° f T/2 at crossover, summed from its parts so that it never wraps |
 
-The functions search a 2000-point logarithmic grid from 1 kHz to 100 MHz and refine each answer with a root finder. tests/test_loopmodel.py checks the second-order loop (C2 and the delay set to nearly zero) against the closed forms ω−3dB = ωn (1 + 2ζ² + ((1 + 2ζ²)² + 1)^½)^½ and the peak of (1 + 4ζ²x)/((1 − x)² + 4ζ²x), and checks that the delay costs exactly 360° fc T/2 of margin.
+`loopmodel.step_response` gives the phase error at each reference edge after a phase step, with the pump's pulses in full and the filter solved exactly over each pulse and the rest of the period. It shows what lumping R3 costs the real-number model (doc/model.md).
+
+The functions search a 2000-point logarithmic grid from 1 kHz to 100 MHz and refine each answer with a root finder. tests/test_loopmodel.py checks the second-order loop (C2 and the delay set to nearly zero) against the closed forms ω−3dB = ωn (1 + 2ζ² + ((1 + 2ζ²)² + 1)^½)^½ and the peak of (1 + 4ζ²x)/((1 − x)² + 4ζ²x), and checks that the delay costs exactly 360° fc T/2 of margin. It also checks the three-node filter bit for bit against the two-node one at R3 = 0, against a nodal solve of both nodes at R3 = 1 kΩ, and the −45° of the R3 pole at 1/(2π R3 Cvar).
 
 ## Block fit
 
@@ -30,8 +33,9 @@ The functions search a 2000-point logarithmic grid from 1 kHz to 100 MHz and ref
 | Quantity | Run |
 |---|---|
 | tuning curve of each mode | vco bench deck (real bias, vco_buf loaded by div23_cml and clkout on 200 fF) at 8 points from 0.25 V to vdd − 0.30 V, 7 ns each, frequency from the last 2 ns; a monotone cubic through the points |
-| Cvar | AC at 10 MHz into vctrl of the oscillator at its operating point, at each lock voltage |
-| R1, C1, C2 | AC admittance of the lpf cell at six frequencies from 1 kHz to 1 GHz, fitted to R1 + 1/(sC1) beside C2 |
+| Cvar | AC at 10 MHz into vctrl of the oscillator at its operating point, at each lock voltage, with the admittance read as R3 + 1/(s Cvar) so that R3 does not shrink Cvar |
+| R3 | operating point of one rppd of RSV's size (read from vco_core in $SIGNOFF_NETLIST) with 10 mV across it, centred on the N = 30 lock voltage |
+| R1, C1, C2 | AC admittance of the lpf cell alone at six frequencies from 1 kHz to 1 GHz, fitted to R1 + 1/(sC1) beside C2, so C2 is lpf's capacitor and CV2 is counted once, in Cvar |
 | pump currents, vmid | operating points of bias and cp with vctrl held at each lock voltage, up and down at every code |
 | reset overlap, static skew | detector and pump on the cp bench's identical input paths, code 8, vctrl held at the N = 30 lock voltage, fb at 0 and +30 ps, three cycles each after two; the skew of zero charge per cycle (positive when fb lags), and the time up and dn are both high at zero skew |
 | leakage | hold high at code 15 with both clocks running, current into vctrl over six cycles, positive when it charges vctrl |
@@ -76,7 +80,7 @@ The gain peaks near vmid and falls toward both lock points, so the gain at vmid 
 | lock_error_ps | largest distance of the phase error from its settled value when locked rose |
 | vmid_v, cvar_pf, r1_kohm, c1_pf, c2_pf, div_delay_ps, div_fmax_ghz, leak_na, pfd_reset_ps, pfd_offset_ps, bias_start_ns | the fitted figures |
 
-`signoff sim signoff/boltmodepll.toml loop --corner fast --at n=29` runs the same fit and then the loop runs of boltmodepll/looprun.py. The run folder keeps fit.json (the whole fit) and model.params (the real-number model's parameters). Without boltmodepll/leaves.py, boltmodepll/svmodel.py or boltmodepll/looprun.py the bench fails.
+`signoff sim signoff/boltmodepll.toml loop --corner fast --at n=29` runs the same fit and then the loop runs of boltmodepll/looprun.py. The run folder keeps fit.json (the whole fit) and model.params (the real-number model's parameters, which carry R3 as r3). Without boltmodepll/leaves.py, boltmodepll/svmodel.py or boltmodepll/looprun.py the bench fails.
 
 ## Results
 
@@ -105,11 +109,20 @@ With the first-cut reset table (f0 67, 83, 117; gain0 96, 100, 131; slope 0, 26,
 
 The bandwidth, peaking and divider rows hold at every corner, the bandwidth at fast by 0.1%. The cold-start row fails at fast, N = 29, where the search abandons mode 1 at its midpoint and closes mode 0: the real-number model sets locked after 6.685 µs. A copy of the fast parameters with lockdet's window widened to 38 ps still takes 6.405 µs, so the window is not the cause.
 
+The typical fit with vco_core's RSV in place gives the figures below (`signoff sim signoff/boltmodepll.toml model --corner typ`, schematic, loop model with and without R3 on the same fit).
+
+| Figure | without R3 | with R3 |
+|---|---|---|
+| bw_mhz, worst | 3.378 (N = 29, code 7) | 3.421 (N = 29, code 7) |
+| peaking_db, worst | 1.205 | 1.222 |
+| phase margin at N = 29 code 7, N = 30 code 10 | 66.7°, 68.7° | 65.9°, 68.0° |
+| R3, C2, Cvar at the N = 29 and N = 30 lock voltages | | 994.9 Ω, 0.104 pF, 1.089 and 0.844 pF |
+
 ## Limits and open points
 
 - The fit takes 11 to 14 CPU-minutes a corner (639 to 803 s), against about 12 planned. lockdet's window sweep (four runs from boltmodepll/leaves.py) takes about a third of it.
 - The tuning curves have 8 points a mode. Going from 6 to 8 points moved the N = 30 gain at lock by 8% at typ, so the gain at lock is uncertain by a few per cent.
-- Cvar is the small-signal capacitance at the oscillator's operating point, not the average over its swing.
+- Cvar is the small-signal capacitance at the oscillator's operating point, not the average over its swing. It also depends on frequency, because the varactor gates hang on CC and the 21 kΩ gate resistors: at the N = 30 lock voltage the port reads 0.886 pF behind 3.55 kΩ at 1 MHz, 0.844 pF behind 1.43 kΩ at 10 MHz and 0.835 pF behind 1.02 kΩ at 50 MHz. The fit takes Cvar at 10 MHz and R3 from the resistor alone.
 - The pump currents, reset overlap and static skew come from operating points and runs with vctrl held, and the static skew is taken at the N = 30 lock voltage only.
 - The register table is fitted at typ. At fast, mode 0 at N = 29 locks at vmid, where its gain (1.24 GHz/V) is a third above the table's line, so its code gives the highest bandwidth of all cases, 5.994 MHz. A mode 0 gain0 of 130 in place of 117 would bring the worst fast case to 5.58 MHz without moving typ or slow (loop model on the same fits).
 - The static skew at slow, taken at the N = 30 lock voltage (0.424 V, mode 2), is +11.95 ps, beyond the 5 ps the plan asks of detector and pump.
