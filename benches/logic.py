@@ -16,6 +16,7 @@ CASES = [
     ("next_mode", "capped short at N=29, next-nearest mode then no_mode (V7)"),
     ("rewrite_p", "bands x 1.025, lock at N=29, then p=14 (R7)"),
     ("slow_bands", "bands x 0.98 at N=30, mode 2 needed as at the slow corner (V4)"),
+    ("fast_bands", "bands x 1.0225 at N=29, midpoint leaves mode 1 as at the fast corner (V4)"),
     ("no_mode", "bands x 0.91 at N=30, calibration cannot succeed (R7)"),
     ("fbclk_low", "fbclk held low from reset (R8)"),
     ("fbclk_stop", "divider stalled after lock (R8)"),

@@ -857,7 +857,7 @@ def choose(fit, n, table=None):
     # first count with its midpoint judgment
     first = order[0]
     half = count_reading(fit, first, n, cycles=64)
-    delta = half_count_delta(n, half)
+    delta = half_count_delta(n, half + 1 if half > 128 else half)
     steps.append(f"mode {first}: 64-cycle count {half} (delta {delta})")
     tried = [first]
     if reaches(table, first, delta, True):

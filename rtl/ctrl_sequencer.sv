@@ -189,6 +189,15 @@ module ctrl_sequencer (
         return $signed({12'd0, modulus}) * offset;
     endfunction
 
+    // The midpoint reading is taken while preset is still raising vctrl, because vz follows
+    // through R1 C1 (about 300 ns) and the count opens 160 ns into the preset. From a cold start
+    // it reads up to half a count low, so a reading above the target is judged one count higher.
+    function automatic logic signed [16:0] midpoint_delta(input logic [4:0] modulus, input logic [9:0] half);
+        logic signed [16:0] offset;
+        offset = (half > 10'd128 ? 17'sd254 : 17'sd256) - $signed({6'd0, half, 1'b0});
+        return $signed({12'd0, modulus}) * offset;
+    endfunction
+
     // Run the sequence
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -306,8 +315,8 @@ module ctrl_sequencer (
                         if (done_a) begin
                             math_start <= 1'b1;
                             math_mode <= mode;
-                            math_delta <= count_delta(n, {count_a, 1'b0});
-                            midpoint_up <= count_delta(n, {count_a, 1'b0}) >= 0;
+                            math_delta <= midpoint_delta(n, count_a);
+                            midpoint_up <= count_a <= 10'd128;
                             midpoint_pending <= 1'b1;
                         end
                         if (math_valid && midpoint_pending) begin

@@ -546,6 +546,25 @@ module pll_tb;
     check(locked === 1'b1 && dut.in_lo === 1'b1 && dut.in_hi === 1'b1, "vctrl inside the vwin window at lock");
   endtask
 
+  // Bands x 1.0225 at N = 29, near the fast corner's curves
+  // Mode 1 then locks just below vwin_lo, and its midpoint reading comes out low while preset is still
+  // raising vctrl. The midpoint must leave it for mode 0, because a reserve move after closure costs
+  // about 3 us.
+  task automatic case_fast_bands();
+    real band_scale;
+    band_scale = option("band_scale", 1.0225);
+    for (int mode = 0; mode < 3; mode++) dut.u_oscillator.scale[mode] = band_scale;
+    dut.u_oscillator.retune();
+    start(29);
+    wait_locked(released_ns + 10000.0);
+    $display("info %s closures %0d (first in mode %0d), locked at %s in mode %0d, no_mode at %s", case_name,
+             closures, closure_modes[0], when(locked_rise_ns), lock_mode, when(no_mode_rise_ns));
+    check(locked === 1'b1 && since_release_us(locked_rise_ns) <= 5.0,
+          $sformatf("locked within 5 us (%s)", when(locked_rise_ns)));
+    check(closures == 1 && closure_modes[0] == 0 && lock_mode == 0, "closed once and locked in mode 0");
+    check(locked === 1'b1 && dut.in_lo === 1'b1 && dut.in_hi === 1'b1, "vctrl inside the vwin window at lock");
+  endtask
+
   // Bands x 0.91 at N = 30, where calibration cannot succeed
   task automatic case_no_mode();
     real band_scale;
@@ -779,6 +798,7 @@ module pll_tb;
     else if (case_name == "next_mode") case_capped(29, 46.0e6, 1'b1);
     else if (case_name == "rewrite_p") case_rewrite();
     else if (case_name == "slow_bands") case_slow_bands();
+    else if (case_name == "fast_bands") case_fast_bands();
     else if (case_name == "no_mode") case_no_mode();
     else if (case_name == "fbclk_low") case_fbclk_low();
     else if (case_name == "fbclk_stop") case_fbclk_stop();

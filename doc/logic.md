@@ -107,6 +107,8 @@ The first count opens two windows together, 64 and 128 cycles long. When the 64-
 
 The midpoint test judges the reading against the mode's reach and not against the target count. A reading at vmid is expected to be off the target by as much as the lock voltage is off vmid (mode 1 at N = 30 reads about 62.9 of 64 at typical and locks at 0.654 V, 144 mV inside vwin_hi), so a fixed distance from the target would reject the right mode. The reserve serves as the margin here, so that a mode which only just reaches the target by the table's gain is left after 0.8 µs for its neighbour rather than failing 3 µs after closure.
 
+A reading h above 128 is judged as h + 1, that is Δ = N (254 − 2 h). The count opens while preset is still raising vctrl, because the preset amplifier drives vctrl while vz follows through R1·C1 (about 300 ns). In the model's cold starts vctrl is 42 to 48 mV short of vmid when the count opens at every corner, so the reading comes out about half a count low. For a mode above the target that makes the mode look nearer than it is. One count covers this bias with half a count to spare for the count's own quantisation. A reading at or below 128 is already pessimistic and is judged as read. At the fast corner with N = 29, mode 1 runs at 6.025 GHz at vmid (132.97 of 64) and locks at 0.372 V, 3 mV below vwin_lo. Judged as read, its midpoint count of 132 passed, and the reserve move after closure put the lock at 6.7 µs. With the extra count the search leaves mode 1 at the midpoint and locks in mode 0 at 4.34 µs. The cost falls on a mode that only just keeps its reserve, which is now left for its neighbour and locks about 0.8 µs later than it would have.
+
 A second count (a neighbour, or a next-nearest mode after a failure) must reach the target in the window by its own 128-cycle reading, or no_mode is set. It is not judged with reserve, because a count at vmid with the table's gain cannot resolve the reserve (the lock voltage is known to about 100 mV), and the reserve is checked on vctrl once the loop has settled. The 128-cycle count of the mode that is closed sets the trim.
 
 Closing the loop lowers preset and cp_hold. The lock condition is phase_ok high for 64 consecutive clk cycles with the running cycle difference within ±1.
@@ -152,11 +154,28 @@ At the slow corner with N = 30 the typical table predicts mode 1, which tops out
 
 The steps up to closure (2.63 µs) come from an Icarus run of the RTL in a simple behavioural loop with every mode 2.5% slow, N = 30. When the predicted mode is kept, the loop closes 1.83 µs after reset release. The trim starts from the gain at lock while the reach of a second mode is still being judged, and its code is dropped if the mode fails. The settling figure is the plan's, and the model's cold-start run gives the measured total at each corner.
 
+The table below is the real-number model's cold start at the fast corner with N = 29 (model, parameters fitted to the schematic at fast in build/model/run_fast, run with boltmodepll.svmodel.run). Mode 1 locks there 3 mV below vwin_lo. The first column is the RTL that judged the midpoint reading as read, the second the RTL in rtl/.
+
+| Step | µs, reading as read | µs, above-target reading + 1 |
+|---|---|---|
+| reset release, bias and plan | 0.19 | 0.19 |
+| preset | 0.16 | 0.16 |
+| first count, mode 1 (reads 132 of 64) | 1.35, full count | 0.80, left at the midpoint |
+| judge and trim | 0.14 | |
+| closed in mode 1 until the lock condition at 0.372 V | 1.58 | |
+| reserve move, preset | 0.16 | |
+| count of mode 0 | 1.35 | 1.35 |
+| judge and trim | 0.14 | 0.14 |
+| closed in mode 0 until locked | 1.63 | 1.70 |
+| total | 6.70 | 4.34 |
+
+Each closed step is about 1 µs of pull-in from an arbitrary phase plus the 64-cycle lock condition.
+
 ## Synthesis
 
-`make synth` runs rtl/synth.ys in Yosys. It reads rtl/ with read_slang, runs synth -top pll_ctrl, and fails on any latch or any problem that check reports. The RTL uses only flops with asynchronous reset and has no initial block. The generic netlist has 8598 cells, of which 1372 are flops (`make synth` on this RTL), and `verilator --lint-only -Wall` reports nothing.
+`make synth` runs rtl/synth.ys in Yosys. It reads rtl/ with read_slang, runs synth -top pll_ctrl, and fails on any latch or any problem that check reports. The RTL uses only flops with asynchronous reset and has no initial block. The generic netlist has 8765 cells, of which 1363 are flops (`make synth` on this RTL), and `verilator --lint-only -Wall` reports nothing.
 
-Every register-to-register path holds at most one adder or comparator of up to about 30 bits, so that the logic meets 100 MHz at the slow corner. Mapped onto the kit's slow library (1.08 V, 125 °C) by Yosys and ABC and timed by OpenSTA with a 5% late derate, ideal clocks and no wires, the worst clk path has 2.46 ns of slack (7.34 ns) and the worst fbclk path (125 MHz) has 3.06 ns. The mapped logic is 8485 cells and 0.14 mm². These figures were taken before the reserve check lost its fallback to the first mode, a change that removed 19 flops, and were not rerun. They are estimates before placement and do not stand for the flow's figures.
+Every register-to-register path holds at most one adder or comparator of up to about 30 bits, so that the logic meets 100 MHz at the slow corner. Mapped onto the kit's slow library (1.08 V, 125 °C) by Yosys and ABC and timed by OpenSTA with a 5% late derate, ideal clocks and no wires, the worst clk path has 2.46 ns of slack (7.34 ns) and the worst fbclk path (125 MHz) has 3.06 ns. The mapped logic is 8485 cells and 0.14 mm². These figures were taken before the reserve check lost its fallback to the first mode (19 flops fewer) and before the midpoint's extra count (150 generic cells more, a 10-bit comparison and a multiplexer ahead of the subtraction), and were not rerun. They are estimates before placement and do not stand for the flow's figures.
 
 Two clock domains meet in the logic. Every crossing is a two-flop synchroniser (window, done toggle, Gray-coded fbclk count, reset) or a bus that is stable while the synchronised toggle qualifies it (the counts). A timing flow must treat clk and fbclk as asynchronous. The falling-edge counters are clocked on the falling edge of fbclk.
 
@@ -173,8 +192,8 @@ The results come from `signoff sim signoff/boltmodepll.toml reset --corner typ` 
 
 ## Logic bench
 
-The self-checking bench (benches/logic.py) runs this RTL inside the real-number block models with the typical parameters fitted to the schematic (model/typ.params). All 14 cases pass, so it prints failures = 0 (`signoff sim signoff/boltmodepll.toml logic --corner typ`). Cold start locks at 3.655 µs in mode 1 with code 11 at N = 30, and at 3.055 µs in mode 1 with code 8 at N = 29, in the mode that the reset table predicts. With the bands × 0.98 at N = 30 the search leaves mode 1 at the midpoint and locks in mode 2 at 4.415 µs. With the bands × 0.91 mode 2 reaches the lock condition at 0.815 V, beyond vwin_hi (0.798 V), and no mode lies above it, so no_mode is set at 4.945 µs and locked never rises. doc/model.md lists every case with its result.
+The self-checking bench (benches/logic.py) runs this RTL inside the real-number block models with the typical parameters fitted to the schematic (model/typ.params). All 15 cases pass, so it prints failures = 0 (`signoff sim signoff/boltmodepll.toml logic --corner typ`). Cold start locks at 3.665 µs in mode 1 with code 10 at N = 30, and at 3.055 µs in mode 1 with code 8 at N = 29, in the mode that the reset table predicts. With the bands × 0.98 at N = 30 the search leaves mode 1 at the midpoint and locks in mode 2 at 4.445 µs. With the bands × 1.0225 at N = 29 mode 1 reads 132 at the midpoint and would lock below vwin_lo, so the search leaves it for mode 0 and locks at 3.955 µs. With the bands × 0.91 mode 2 reaches the lock condition at 0.815 V, beyond vwin_hi (0.798 V), and no mode lies above it, so no_mode is set at 5.145 µs and locked never rises. doc/model.md lists every case with its result.
 
 ## Logic fault
 
-tests/faults/midpoint_half_count.patch feeds the midpoint judgment the 64-cycle count as if it were a 128-cycle count. The reading then looks about half the target frequency and the first mode is abandoned whenever the oscillator runs near the target. Applied to a copy, it raises the logic bench's failures from 0 to 9, with 7 of 14 cases failing. Neither cold start locks within 20 µs, and the rewrite_p, fbclk_stop, slip, drift and reserve cases fail because the PLL never locks before their stimulus.
+tests/faults/midpoint_half_count.patch feeds the midpoint judgment the 64-cycle count as if it were a 128-cycle count. The reading then looks about half the target frequency and the first mode is abandoned whenever the oscillator runs near the target. Applied to a copy, it raises the logic bench's failures from 0 to 12, with 8 of 15 cases failing. Neither cold start locks within 20 µs, and the rewrite_p, fast_bands, fbclk_stop, slip, drift and reserve cases fail because the PLL never locks before their stimulus.
