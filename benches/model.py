@@ -39,9 +39,14 @@ def loop_at(fit, n, mode, code):
     if vlock is None:
         raise BenchError(f"mode {mode} does not reach N = {n} in the control window")
     point = blockfit.lock_point(fit, n, mode)
-    return loopmodel.Loop(icp_A=blockfit.pump_current(fit, n, mode, code),
-                          kvco_Hz_per_V=blockfit.gain(fit, mode, vlock), n=n, r1_ohm=fit.r1_ohm,
-                          c1_F=fit.c1_F, c2_F=fit.c2_F, cvar_F=point["cvar_F"], r3_ohm=fit.r3_ohm,
+    if fit.pump_boost is None or fit.cload_F is None:
+        raise BenchError("the fit has no pump boost or pump load")
+
+    # Near lock the pump gives pump_boost more charge per ps of error than its DC current,
+    # and its output adds cload to the pump node, so both count in the small-signal loop.
+    icp = blockfit.pump_current(fit, n, mode, code) * (1 + fit.pump_boost)
+    return loopmodel.Loop(icp_A=icp, kvco_Hz_per_V=blockfit.gain(fit, mode, vlock), n=n, r1_ohm=fit.r1_ohm,
+                          c1_F=fit.c1_F, c2_F=fit.c2_F + fit.cload_F, cvar_F=point["cvar_F"], r3_ohm=fit.r3_ohm,
                           ref_Hz=blockfit.REFERENCE)
 
 

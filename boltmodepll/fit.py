@@ -52,10 +52,14 @@ DELAY_PERIODS = 2
 PERIOD = 1 / REFERENCE
 FIRST = 2e-9
 OFFSET_CODE = 8
-OFFSET_SKEWS = (0.0, 30e-12)
+# Skews of fb behind ref; the outer pair sizes the pump boost and must come last
+OFFSET_SKEWS = (0.0, 30e-12, -30e-12, 100e-12, -100e-12)
+OFFSET_INNER = 30e-12
 OFFSET_SKIP = 2
 OFFSET_CYCLES = 3
 OFFSET_STEP = "2p"
+# pump and window comparator load on vctrl
+LOAD_FREQUENCY = 1e6
 LEAK_CODE = 15
 LEAK_LEAD = 300e-12
 LEAK_SKIP = 2
@@ -94,6 +98,9 @@ class Fit:
     bias_start_s: float
     icp_vctrl_V: float = None
     r3_ohm: float = None
+    cload_F: float = None
+    pump_boost: float = None
+    pump_boost_span_s: float = None
     lock_points: dict = dataclasses.field(default_factory=dict)
     div_runs: list = dataclasses.field(default_factory=list)
     div_fmax_note: str = ""
@@ -478,13 +485,70 @@ def offset_figures(results):
     """Skew of zero net charge and the reset overlap from the offset runs."""
     skews = np.array([skew for skew, _, _ in results])
     charges = np.array([charge for _, charge, _ in results])
-    offset, gain, _ = pump.zero_crossing(skews, charges)
+    inner = np.abs(skews) <= 1.5 * OFFSET_INNER
+    offset, gain, _ = pump.zero_crossing(skews[inner], charges[inner])
     if gain <= 0:
         raise FitError(f"the net charge falls as fb lags more ({gain * 1e6:.2f} uA): the detector's sign is wrong")
     resets = [reset for _, _, reset in results if reset is not None]
     if len(resets) != 1 or not resets[0] > 0:
         raise FitError("up and dn never overlap at zero skew, so the detector has no reset pulse")
     return offset, resets[0]
+
+
+def boost_figures(results, current):
+    """Boost over the DC current near lock and the span of lone pulse it lasts.
+
+    current is the mean of the up and down DC currents at the offset runs' code. The slope of
+    charge against skew between the inner pair gives the boost, and the excess charge at the
+    outer pair, beyond the DC current's share, gives the span.
+    """
+    skews = np.array([skew for skew, _, _ in results])
+    charges = np.array([charge for _, charge, _ in results])
+    if not current > 0:
+        raise FitError(f"pump current {current!r} A: the boost needs a positive DC current")
+    order = np.argsort(skews)
+    skews, charges = skews[order], charges[order]
+    if skews.size < 4 or not (skews[0] < skews[1] < 0 < skews[-2] < skews[-1]):
+        raise FitError("the boost needs a pair of skews either side of zero, inner and outer")
+    slope = (charges[-2] - charges[1]) / (skews[-2] - skews[1])
+    boost = slope / current - 1
+    if boost < 0:
+        raise FitError(f"charge rises by {slope * 1e6:.2f} uA per skew near lock, under the DC current "
+                       f"{current * 1e6:.2f} uA, which the model's pump cannot represent")
+    excess = (charges[-1] - charges[0]) / 2 - current * (skews[-1] - skews[0]) / 2
+    span = excess / (boost * current) if boost > 0 else 0.0
+    if not 0 <= span <= skews[-1] - skews[0]:
+        raise FitError(f"excess charge {excess * 1e15:.3f} fC at the outer skews gives a boost span of "
+                       f"{span * 1e12:.1f} ps, outside 0 to {(skews[-1] - skews[0]) * 1e12:.0f} ps")
+    return float(boost), float(span)
+
+
+LOAD_DECK = """pump and window comparator load on vctrl
+{common}
+xcp up upb dn dnb code3 code2 code1 code0 preset vmid iref vctrl vdd 0 cp
+xvwin vctrl en in_lo in_hi vdd 0 vwin
+vctrl vctrl 0 dc {vctrl:.4f} ac 1
+.control
+op
+ac lin 1 {f:g} {f:g}
+let yi = imag(-i(vctrl))
+echo "load {vctrl:.4f}" $&yi
+.endc
+.end
+"""
+
+
+def load_run(ctx, vctrl):
+    """Capacitance that the pump, between pulses, and vwin put on vctrl, from their admittance."""
+    levels = pump.code_levels(OFFSET_CODE, preset=0, up=0, upb=1, dn=0, dnb=1)
+    common = pump.COMMON.format(includes=ctx.include_lines(), controls=pump.control_lines(levels, ctx.vdd))
+    log = spice.run(LOAD_DECK.format(common=common, vctrl=vctrl, f=LOAD_FREQUENCY), ctx.folder / "load", "load")
+    (_, susceptance), = parse_tagged(log, "load", 1)
+    value = susceptance / (2 * math.pi * LOAD_FREQUENCY)
+    if not 0 < value < 1e-11:
+        raise FitError(f"pump and vwin load of {value:.3e} F at {vctrl:.4f} V is not a plausible capacitance")
+    print(f"fit: pump and vwin load {value * 1e15:.1f} fF on vctrl at {vctrl:.4f} V", flush=True)
+    return value
 
 
 def leak_run(ctx, vctrl):
@@ -1019,17 +1083,20 @@ def measure(ctx):
         offset_jobs = [pool.submit(offset_run, ctx, index, held) for index in range(len(OFFSET_SKEWS))]
         leak_job = pool.submit(leak_run, ctx, held)
         r3_job = pool.submit(r3_run, ctx, held)
+        load_job = pool.submit(load_run, ctx, held)
 
         # collect
         fmax, note, div_runs = divider_job.result()
         delay = delay_job.result()
         pump_table, vmid = pump_job.result()
         cvar = dict(zip(lock_list, cvar_job.result()))
-        offset, reset = offset_figures([job.result() for job in offset_jobs])
+        offset_results = [job.result() for job in offset_jobs]
+        offset, reset = offset_figures(offset_results)
         leak = leak_job.result()
         bias_time = bias_job.result()
         r1, c1, c2 = filter_job.result()
         r3 = r3_job.result()
+        cload = load_job.result()
         window_s, vwin = (lockdet_job.result(), vwin_job.result()) if leaves else (None, (None, None))
 
     lock_points = {}
@@ -1045,6 +1112,11 @@ def measure(ctx):
 
     # single values at N = 30 in the mode nearest its centre; cvar the larger of the two moduli
     point = lock_point(fit, 30, near[30])
+    fit.cload_F = cload
+    fit.pump_boost, fit.pump_boost_span_s = boost_figures(
+        offset_results, 0.5 * (point["icp_up_A"][OFFSET_CODE] + point["icp_dn_A"][OFFSET_CODE]))
+    print(f"fit: pump boost {fit.pump_boost:.3f} over the first {fit.pump_boost_span_s * 1e12:.1f} ps "
+          f"of a lone pulse at code {OFFSET_CODE}", flush=True)
     fit.icp_up_A, fit.icp_dn_A = dict(point["icp_up_A"]), dict(point["icp_dn_A"])
     fit.cvar_F = max(lock_point(fit, n, mode)["cvar_F"] for n, mode in near.items())
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -1118,7 +1190,8 @@ def params_file(fit, path):
               "cvar_F": fit.cvar_F, "div_delay_s": fit.div_delay_s, "div_fmax_Hz": fit.div_fmax_Hz,
               "leak_A": fit.leak_A, "pfd_reset_s": fit.pfd_reset_s, "pfd_offset_s": fit.pfd_offset_s,
               "vmid_V": fit.vmid_V, "r1_ohm": fit.r1_ohm, "c1_F": fit.c1_F, "c2_F": fit.c2_F, "r3_ohm": fit.r3_ohm,
-              "bias_start_s": fit.bias_start_s}
+              "bias_start_s": fit.bias_start_s, "cload_F": fit.cload_F, "pump_boost": fit.pump_boost,
+              "pump_boost_span_s": fit.pump_boost_span_s}
     absent = [name for name, value in needed.items() if value is None or not math.isfinite(value)]
     if absent:
         raise FitError(f"the fit lacks {', '.join(absent)}" + (f" ({fit.missing})" if fit.missing else ""))
@@ -1138,7 +1211,8 @@ def params_file(fit, path):
             lines.append(f"m{mode}_f{index} {fitted.frequency(vctrl):.9e}")
     lines += ["# c2 on the pump node; cvar behind r3, on the oscillator's tuning node",
               f"cvar {fit.cvar_F:.6e}", f"r1 {fit.r1_ohm:.6e}", f"c1 {fit.c1_F:.6e}", f"c2 {fit.c2_F:.6e}",
-              f"r3 {fit.r3_ohm:.6e}"]
+              f"r3 {fit.r3_ohm:.6e}", "# cload: pump and vwin on the pump node",
+              f"cload {fit.cload_F:.6e}"]
     for code in CODES:
         lines.append(f"icp_up_{code} {fit.icp_up_A[code]:.6e}")
         lines.append(f"icp_dn_{code} {fit.icp_dn_A[code]:.6e}")
@@ -1146,6 +1220,8 @@ def params_file(fit, path):
               f"leak {fit.leak_A:.6e}", f"pfd_reset {fit.pfd_reset_s:.6e}", f"pfd_offset {fit.pfd_offset_s:.6e}",
               f"div_delay {fit.div_delay_s:.6e}", f"div_fmax {fit.div_fmax_Hz:.6e}",
               f"lockdet_window {fit.lockdet_window_s:.6e}", f"vwin_lo {fit.vwin_lo_V:.6e}",
-              f"vwin_hi {fit.vwin_hi_V:.6e}", f"vmid {fit.vmid_V:.6e}", f"bias_start {fit.bias_start_s:.6e}"]
+              f"vwin_hi {fit.vwin_hi_V:.6e}", f"vmid {fit.vmid_V:.6e}", f"bias_start {fit.bias_start_s:.6e}",
+              "# pump_boost: extra current over the first pump_boost_span of a lone up or dn pulse",
+              f"pump_boost {fit.pump_boost:.6e}", f"pump_boost_span {fit.pump_boost_span_s:.6e}"]
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
     return pathlib.Path(path)

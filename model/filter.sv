@@ -27,7 +27,7 @@ module model_filter (
   initial begin
     r1 = model_params::get("r1");
     c1 = model_params::get("c1");
-    c2 = model_params::get("c2") + model_params::get("cvar");
+    c2 = model_params::get("c2") + model_params::get("cvar") + model_params::get("cload");
     vc = 0.0;
     vz = 0.0;
     stamp_ns = 0.0;
@@ -39,7 +39,8 @@ module model_filter (
   end
 
   // Solve the filter exactly over dt seconds of constant input
-  // vc sits on C2 plus the varactors, vz on C1 behind R1, and the pump adds i and a conductance g to vt.
+  // vc sits on C2, the varactors and the load of the pump and window comparator, vz on C1 behind R1,
+  // and the pump adds i and a conductance g to vt.
   // Without g the charge grows linearly and vc - vz relaxes with one time constant. With g both
   // eigenvalues of the 2x2 system are real and negative, so the matrix exponential is taken in closed form.
   // Icarus functions take inputs only, so the result goes in end_vc and end_vz.

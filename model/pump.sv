@@ -27,6 +27,17 @@ module model_pump (
   real vdd_v;
   real preset_ohm;
 
+  // Extra charge of a lone pulse
+  // Near lock the detector and pump deliver more charge per ps of skew than the DC currents give,
+  // and the excess stops growing after a few tens of ps. The pump therefore runs boost above its
+  // DC current for the first boost_span of each stretch in which one output is high alone.
+  real boost;
+  real boost_span_ns;
+  bit  up_alone;
+  bit  dn_alone;
+  real up_alone_ns;
+  real dn_alone_ns;
+
   initial begin
     string key;
     up_a[0] = 0.0;
@@ -41,22 +52,56 @@ module model_pump (
     vmid_v = model_params::get("vmid");
     vdd_v = model_params::get("vdd");
     preset_ohm = model_params::get_or("preset_r", PRESET_OHM_DEFAULT);
+    boost = model_params::get("pump_boost");
+    boost_span_ns = model_params::get("pump_boost_span") * 1.0e9;
+    if (boost < 0.0 || boost_span_ns < 0.0)
+      $fatal(1, "model: pump_boost %g and pump_boost_span %g s must not be negative", boost, boost_span_ns * 1.0e-9);
+    up_alone = 1'b0;
+    dn_alone = 1'b0;
+    up_alone_ns = 0.0;
+    dn_alone_ns = 0.0;
     current = 0.0;
     conductance = 0.0;
     target = 0.0;
   end
 
+  // Time each output spends high alone
+  task automatic track_alone();
+    bit up_now;
+    bit dn_now;
+    up_now = up === 1'b1 && dn !== 1'b1;
+    dn_now = dn === 1'b1 && up !== 1'b1;
+    if (up_now && !up_alone) up_alone_ns = $realtime;
+    if (dn_now && !dn_alone) dn_alone_ns = $realtime;
+    up_alone = up_now;
+    dn_alone = dn_now;
+  endtask
+
+  function automatic real gain(bit alone, real since_ns);
+    return (alone && $realtime - since_ns < boost_span_ns - 1.0e-9) ? 1.0 + boost : 1.0;
+  endfunction
+
   // Sum the pump currents into vctrl
-  always @(up or dn or code or preset or enable or vctrl) begin
+  task automatic update();
     real sum;
+    track_alone();
     sum = leak_a;
     if (enable === 1'b1 && !$isunknown(code)) begin
-      if (up === 1'b1 && vctrl < vdd_v - COMPLIANCE_V) sum = sum + up_a[code];
-      if (dn === 1'b1 && vctrl > COMPLIANCE_V) sum = sum - dn_a[code];
+      if (up === 1'b1 && vctrl < vdd_v - COMPLIANCE_V) sum = sum + up_a[code] * gain(up_alone, up_alone_ns);
+      if (dn === 1'b1 && vctrl > COMPLIANCE_V) sum = sum - dn_a[code] * gain(dn_alone, dn_alone_ns);
     end
     current = sum;
     conductance = (enable === 1'b1 && preset === 1'b1) ? 1.0 / preset_ohm : 0.0;
     target = vmid_v;
+  endtask
+
+  always @(up or dn or code or preset or enable or vctrl)
+    update();
+
+  // End the boost on time
+  always @(posedge up_alone or posedge dn_alone) begin
+    #(boost_span_ns);
+    update();
   end
 
 endmodule

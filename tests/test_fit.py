@@ -30,7 +30,8 @@ def synthetic_fit(curves=None, **changes):
     values = dict(corner="typ", vdd=1.2, temp=27.0, curves=curves, cvar_F=1.1e-12, div_delay_s=230e-12,
                   div_fmax_Hz=7.0e9, icp_up_A=up, icp_dn_A=down, leak_A=-0.1e-9, pfd_reset_s=190e-12,
                   pfd_offset_s=-1e-12, lockdet_window_s=230e-12, vwin_lo_V=0.355, vwin_hi_V=0.795,
-                  vmid_V=0.552, r1_ohm=R1, c1_F=C1, c2_F=C2, r3_ohm=R3, bias_start_s=63e-9, icp_vctrl_V=0.65)
+                  vmid_V=0.552, r1_ohm=R1, c1_F=C1, c2_F=C2, r3_ohm=R3, bias_start_s=63e-9, icp_vctrl_V=0.65,
+                  cload_F=0.28e-12, pump_boost=0.17, pump_boost_span_s=64e-12)
     values.update(changes)
     result = fit.Fit(**values)
     for n in (29, 30):
@@ -421,3 +422,45 @@ def test_offset_from_the_charge_line():
         fit.offset_figures(flipped)
     with pytest.raises(fit.FitError):
         fit.offset_figures([(skew, charge, None) for skew, charge, _ in runs])
+
+
+def boosted_runs(current, boost, span, skews=(0.0, 30e-12, -30e-12, 100e-12, -100e-12)):
+    """Charge per cycle of a pump that runs boost above current for the first span of a lone pulse."""
+    return [(skew, current * skew + math.copysign(boost * current * min(abs(skew), span), skew),
+             190e-12 if skew == 0 else None) for skew in skews]
+
+
+def test_boost_from_the_charge_curve():
+    print("50 uA pump boosted by 0.2 over 60 ps, runs in two orders")
+    runs = boosted_runs(50e-6, 0.2, 60e-12)
+    for order in (runs, runs[::-1]):
+        boost, span = fit.boost_figures(order, 50e-6)
+        assert boost == pytest.approx(0.2, rel=1e-9)
+        assert span == pytest.approx(60e-12, rel=1e-9)
+    assert fit.offset_figures(runs)[0] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_boost_against_a_doubled_current():
+    print("the same charges read against twice the DC current give no boost")
+    with pytest.raises(fit.FitError, match="under the DC current"):
+        fit.boost_figures(boosted_runs(50e-6, 0.2, 60e-12), 100e-6)
+
+
+def test_boost_needs_both_sides():
+    print("runs on one side of zero skew cannot size the boost")
+    runs = boosted_runs(50e-6, 0.2, 60e-12, skews=(0.0, 30e-12, 100e-12))
+    with pytest.raises(fit.FitError):
+        fit.boost_figures(runs, 50e-6)
+    with pytest.raises(fit.FitError):
+        fit.boost_figures(boosted_runs(50e-6, 0.2, 60e-12), 0.0)
+
+
+def test_parameter_file_writes_the_load_and_boost(tmp_path):
+    print("cload, pump_boost and pump_boost_span reach the parameter file")
+    path = fit.params_file(synthetic_fit(), tmp_path / "model.params")
+    values = dict(line.split() for line in path.read_text().splitlines() if line and not line.startswith("#"))
+    assert float(values["cload"]) == pytest.approx(0.28e-12)
+    assert float(values["pump_boost"]) == pytest.approx(0.17)
+    assert float(values["pump_boost_span"]) == pytest.approx(64e-12)
+    with pytest.raises(fit.FitError, match="pump_boost"):
+        fit.params_file(synthetic_fit(pump_boost=None), tmp_path / "older.params")

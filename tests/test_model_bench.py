@@ -1,5 +1,6 @@
 """Model and loop bench figures."""
 
+import dataclasses
 import importlib.util
 import math
 import pathlib
@@ -26,7 +27,7 @@ def straight_fit(ends=None, **changes):
     voltages = np.linspace(0.25, 0.90, 6)
     curves = {m: [(v, low + (high - low) * (v - 0.25) / 0.65) for v in voltages] for m, (low, high) in ends.items()}
     current = {code: 5e-6 * code for code in fit.CODES}
-    values = dict(corner="typ", vdd=1.2, temp=27.0, curves=curves, cvar_F=1.1e-12, r3_ohm=995.0, div_delay_s=230e-12,
+    values = dict(corner="typ", vdd=1.2, temp=27.0, curves=curves, cvar_F=1.1e-12, r3_ohm=995.0, pump_boost=0.0, cload_F=0.0, div_delay_s=230e-12,
                   div_fmax_Hz=7.0e9, icp_up_A=current, icp_dn_A=current, leak_A=0.0, pfd_reset_s=190e-12,
                   pfd_offset_s=0.0, lockdet_window_s=230e-12, vwin_lo_V=0.355, vwin_hi_V=0.795, vmid_V=0.552,
                   r1_ohm=11e3, c1_F=33e-12, c2_F=0.4e-12, bias_start_s=63e-9, icp_vctrl_V=0.65)
@@ -152,3 +153,13 @@ def test_loop_stage_prints_what_a_failed_run_measured(monkeypatch, capsys):
     with pytest.raises(bench.BenchError):
         bench.loop_stage(None, straight_fit())
     assert "settle_ns = 640" in capsys.readouterr().out
+
+
+def test_loop_at_counts_the_pump_boost_and_load():
+    print("a 20% boost and 0.3 pF of pump load at code 8")
+    boosted = dataclasses.replace(straight_fit(), pump_boost=0.2, cload_F=0.3e-12)
+    loop = bench.loop_at(boosted, 30, 1, 8)
+    assert loop.icp_A == pytest.approx(48e-6)
+    assert loop.shunt_F == pytest.approx(1.8e-12)
+    with pytest.raises(bench.BenchError):
+        bench.loop_at(dataclasses.replace(straight_fit(), pump_boost=None), 30, 1, 8)

@@ -44,7 +44,7 @@ def run_blocks(image, **plusargs):
 def filter_reference(params, times, current, conductance, target):
     """vctrl from the matrix exponential of the filter's state equations, started at rest at 0 V."""
     r1, c1 = params["r1"], params["c1"]
-    c2 = params["c2"] + params["cvar"]
+    c2 = params["c2"] + params["cvar"] + params["cload"]
     system = np.array([
         [-(1 / r1 + conductance) / c2, 1 / (r1 * c2), (current + conductance * target) / c2],
         [1 / (r1 * c1), -1 / (r1 * c1), 0.0],
@@ -68,7 +68,7 @@ def test_filter_current_step(blocks):
 
     # Compare with the series-RC step response at 10 ns
     r1, c1 = params["r1"], params["c1"]
-    c2 = params["c2"] + params["cvar"]
+    c2 = params["c2"] + params["cvar"] + params["cload"]
     total = c1 + c2
     tau = r1 * c1 * c2 / total
     step = 40e-6 * (10e-9 / total + r1 * (c1 / total) ** 2 * (1 - math.exp(-10e-9 / tau)))
@@ -96,6 +96,111 @@ def test_divider_period_follows_the_curve(blocks):
         edges = np.array([float(line.split()[1]) for line in lines if line.startswith("fb ")])
         period = np.diff(edges[2:])
         assert np.allclose(period, n / np.interp(0.6, volts, hertz), rtol=1e-6)
+
+
+PUMP_TB = """`timescale 1ns/1fs
+module pump_tb;
+  logic up, dn, preset, enable;
+  logic [3:0] code;
+  real vctrl, current, conductance, target, charge, last_ns, last_current;
+  real lead_ns;
+  model_pump dut (.up(up), .dn(dn), .code(code), .preset(preset), .enable(enable), .vctrl(vctrl),
+                  .current(current), .conductance(conductance), .target(target));
+  always @(current) begin
+    charge = charge + last_current * ($realtime - last_ns) * 1.0e-9;
+    last_ns = $realtime;
+    last_current = current;
+  end
+  initial begin
+    if (!$value$plusargs("lead_ns=%f", lead_ns)) $fatal(1, "no lead_ns");
+    up = 0; dn = 0; preset = 0; enable = 1; code = 4'd11; vctrl = 0.6;
+    charge = 0.0; last_ns = 0.0; last_current = 0.0;
+    #1;
+    charge = 0.0;
+    last_ns = $realtime;
+    last_current = current;
+    if (lead_ns >= 0.0) begin
+      up = 1; #(lead_ns); dn = 1;
+    end else begin
+      dn = 1; #(-lead_ns); up = 1;
+    end
+    #0.2;
+    up = 0; dn = 0;
+    #1;
+    charge = charge + last_current * ($realtime - last_ns) * 1.0e-9;
+    $display("charge %.9e", charge);
+    $display("done");
+    $finish;
+  end
+endmodule
+"""
+
+PUMP_UP = 50e-6
+PUMP_DOWN = 52e-6
+OVERLAP = 0.2e-9
+
+
+def pump_params(path, boost, span):
+    lines = ["leak 0", "vmid 0.55", "vdd 1.2", f"pump_boost {boost}", f"pump_boost_span {span}"]
+    for code in range(1, 16):
+        lines += [f"icp_up_{code} {PUMP_UP * code / 11}", f"icp_dn_{code} {PUMP_DOWN * code / 11}"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture(scope="module")
+def pump_image(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pump")
+    bench = folder / "pump_tb.sv"
+    bench.write_text(PUMP_TB)
+    image = folder / "pump_tb.vvp"
+    files = [svmodel.MODEL / "params.sv", svmodel.MODEL / "pump.sv", bench]
+    subprocess.run(["iverilog", "-g2012", "-s", "pump_tb", "-o", str(image)] + [str(f) for f in files], check=True)
+    return image
+
+
+def pump_charge(image, params, lead):
+    command = ["vvp", "-n", str(image), f"+params={params}", f"+lead_ns={lead * 1e9}"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    lines = result.stdout.splitlines()
+    if result.returncode != 0 or "done" not in lines:
+        raise svmodel.ModelError(result.stdout + result.stderr)
+    (value,) = [float(line.split()[1]) for line in lines if line.startswith("charge ")]
+    return value
+
+
+@pytest.mark.parametrize("lead", [30e-12, 100e-12, -30e-12, -100e-12])
+def test_pump_boost_known_charge(pump_image, tmp_path, lead):
+    print(f"pump: lone pulse of {lead * 1e12:+.0f} ps, boost 0.2 for 64 ps")
+    params = pump_params(tmp_path / "pump.params", 0.2, 64e-12)
+    lone = abs(lead)
+    boosted = min(lone, 64e-12)
+    if lead > 0:
+        expected = PUMP_UP * (1.2 * boosted + lone - boosted) + (PUMP_UP - PUMP_DOWN) * OVERLAP
+    else:
+        expected = -PUMP_DOWN * (1.2 * boosted + lone - boosted) + (PUMP_UP - PUMP_DOWN) * OVERLAP
+    assert pump_charge(pump_image, params, lead) == pytest.approx(expected, rel=1e-6)
+
+
+def test_pump_without_boost_gives_the_dc_charge(pump_image, tmp_path):
+    print("pump: 100 ps lone pulse without boost")
+    params = pump_params(tmp_path / "plain.params", 0.0, 64e-12)
+    expected = PUMP_UP * 100e-12 + (PUMP_UP - PUMP_DOWN) * OVERLAP
+    assert pump_charge(pump_image, params, 100e-12) == pytest.approx(expected, rel=1e-6)
+
+
+def test_pump_negative_boost_fails(pump_image, tmp_path):
+    params = pump_params(tmp_path / "bad.params", -0.1, 64e-12)
+    with pytest.raises(svmodel.ModelError, match="pump_boost"):
+        pump_charge(pump_image, params, 30e-12)
+
+
+def test_pump_missing_boost_fails(pump_image, tmp_path):
+    params = pump_params(tmp_path / "short.params", 0.2, 64e-12)
+    params.write_text("".join(line + "\n" for line in params.read_text().splitlines()
+                              if not line.startswith("pump_boost_span")))
+    with pytest.raises(svmodel.ModelError, match="pump_boost_span"):
+        pump_charge(pump_image, params, 30e-12)
 
 
 def lock_voltage(params, mode, n):

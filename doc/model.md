@@ -30,7 +30,11 @@ The detector's static skew pfd_offset is the fb-minus-ref skew at which the net 
 
 In preset the dump amplifier drives vctrl toward vmid through preset_r (1.5 kΩ unless the file gives it), which reproduces the cp bench's preset error of −26 mV after 160 ns at typ. Each pump current stops within 0.1 V of its rail. Leakage flows at all times.
 
+Near lock the detector and pump deliver more charge per ps of skew than their DC currents give. At typ, code 11 and 0.6533 V the held runs give 65.3 µA per ps of skew between −30 and +30 ps against 55.9 µA of DC current, and the excess stops growing beyond about 100 ps (0.60 fC). The model's pump therefore runs pump_boost above its DC current for the first pump_boost_span of a lone pulse, which reproduces both (0.168 over 64 ps at typ). The fit takes both from its offset runs at skews of 0, ±30 and ±100 ps. The pump's own output capacitance (277 fF at typ, mostly the dump amplifier's input behind its transmission gate) and vwin's input (6 fF) load vctrl as cload. The Python loop model counts both as well.
+
 The filter is solved as follows. Without the preset conductance the charge on C1 plus C2 grows linearly with the current while vctrl − vz relaxes with the time constant R1·C1·C2/(C1 + C2). With it, both eigenvalues of the two-node system are real and negative, and the matrix exponential is taken in closed form. The filter publishes vctrl at every event and every 0.25 ns while it moves (every 2 ns at rest), and the oscillator integrates its phase between those samples by the trapezoid rule. The divider predicts its crossing from the latest phase and frequency and predicts again at each sample, so an fb edge is placed within about 0.1 ps.
+
+The filter lumps the oscillator's series resistor r3 (RSV, 995 Ω at typ) and puts cvar on vctrl beside c2. Its pole with cvar lies above 100 MHz, 25 times above the loop bandwidth. The sampled phase step of boltmodepll.loopmodel.step_response, with the pump's pulses into c2 alone and the oscillator tuned behind r3, moves the phase error of a 250 ps step by at most 0.98% of the step over the six cases that the model bench judges at typ (N = 29 codes 7 and 8, N = 30 codes 10 and 11, on the typical fit of `signoff sim signoff/boltmodepll.toml model --corner typ`, schematic) and leaves the settling cycle unchanged. With the fast corner's figures of doc/loopmodel.md (N = 29, code 10, C2 and cvar split as 0.09 and 0.95 pF) it reaches 1.1%. The filter therefore stays lumped, and r3 is carried in the file for a later three-node filter.
 
 ## Parameters
 
@@ -41,9 +45,12 @@ The parameter file is plain text, one `name value` pair a line in SI units, with
 | ref_hz, vdd | Hz, V | reference frequency and supply |
 | m0_points to m2_points | | number K of points of each mode's curve (2 to 32) |
 | m*M*_v*i*, m*M*_f*i* | V, Hz | point i of mode M, vctrl increasing |
-| cvar, r1, c1, c2 | F, Ω, F, F | varactor capacitance on vctrl and the filter as built |
+| cvar, r1, c1, c2 | F, Ω, F, F | oscillator capacitance behind its series resistor, and lpf as built (c2 on vctrl) |
+| r3 | Ω | oscillator's series resistor RSV, between vctrl and cvar (read by no block, see below) |
 | icp_up_*k*, icp_dn_*k* | A | pump currents at code k = 1 to 15 |
 | leak | A | current into vctrl at all times, positive charges vctrl |
+| cload | F | capacitance that the pump (between pulses) and vwin put on vctrl at the N = 30 lock voltage, added to C2 |
+| pump_boost, pump_boost_span | 1, s | extra current, as a fraction of the DC current, over the first pump_boost_span of each stretch in which up or dn is high alone |
 | pfd_reset, pfd_offset | s | reset overlap and static skew of the detector |
 | div_delay, div_fmax | s, Hz | divider delay and highest correctly divided input |
 | lockdet_window | s | largest pulse-width difference that keeps phase_ok high |
@@ -70,7 +77,7 @@ Results with model/typ.params (model, parameters fitted to the schematic at typ)
 
 | Run | Result |
 |---|---|
-| cold, N = 30 | locked 3.655 µs after release, mode 1, code 11, vctrl 0.654 V, error 4.05 ps at lock and 0.32 ps settled |
+| cold, N = 30 | locked 3.665 µs after release, mode 1, code 10, vctrl 0.654 V, error 3.50 ps at lock and −0.03 ps settled |
 | cold, N = 29 | locked 3.055 µs after release, mode 1, code 8, vctrl 0.470 V, error −4.54 ps at lock and −0.81 ps settled |
 | step, N = 30, mode 1, code 8, 0.6533 V | 250.0 ps after the step, undershoot to −37.0 ps, within 10 ps from 750 ns on |
 | step, N = 30, mode 1, code 11, 0.6533 V | 250.1 ps, undershoot to −29.7 ps, within 10 ps from 590 ns on |
@@ -94,6 +101,7 @@ Failure cases change the model through knobs that only a testbench sets: each mo
 | next_mode | V7 | capped 46 MHz below 5.8 GHz, N = 29 | as capped_46, and the second closure in another mode |
 | rewrite_p | R7 | bands × 1.025, lock at N = 29, then p = 14 | locked at N = 29, the write clears locked and restarts preset, locked again within 5 µs in mode 1 |
 | slow_bands | V4 | bands × 0.98, N = 30, near the slow corner's curves | the midpoint leaves mode 1, locked within 5 µs in mode 2, vctrl inside the window |
+| fast_bands | V4 | bands × 1.0225, N = 29, near the fast corner's curves, where mode 1 locks below vwin_lo | one closure, in mode 0, locked within 5 µs, vctrl inside the window |
 | no_mode | R7 | bands × 0.91, N = 30, where mode 2 locks only beyond vwin_hi | locked low for 10 µs and no_mode set (calibration cannot succeed) |
 | fbclk_low | R8 | fbclk held low from reset | no_mode within 3 µs, locked never |
 | fbclk_stop | R8 | divider stalled 100 ns after lock | lol and locked low within 0.5 µs |
@@ -110,28 +118,29 @@ Results on the RTL in rtl/ with model/typ.params (model, parameters fitted to th
 
 | Case | Result |
 |---|---|
-| cold_n30 | pass, locked at 3.655 µs in mode 1 (the table's), code 11 |
+| cold_n30 | pass, locked at 3.665 µs in mode 1 (the table's), code 10 |
 | cold_n29 | pass, locked at 3.055 µs in mode 1 (the table's), code 8 |
-| capped_46 | pass, two closures, each ended by the 3 µs timer, no_mode at 9.49 µs |
-| capped_70 | pass, two closures, each ended by the 3 µs timer, no_mode at 9.49 µs |
-| next_mode | pass, two closures in different modes, no_mode at 9.50 µs |
-| rewrite_p | pass, locked again 2.67 µs after the write |
-| slow_bands | pass, locked at 4.415 µs in mode 2 |
-| no_mode | pass, mode 2 reaches the lock condition at 0.815 V, beyond vwin_hi, no_mode at 4.945 µs |
+| capped_46 | pass, two closures, each ended by the 3 µs timer, no_mode at 9.485 µs |
+| capped_70 | pass, two closures, each ended by the 3 µs timer, no_mode at 9.485 µs |
+| next_mode | pass, two closures in different modes, no_mode at 9.495 µs |
+| rewrite_p | pass, locked again 2.695 µs after the write |
+| slow_bands | pass, locked at 4.445 µs in mode 2 |
+| fast_bands | pass, mode 1 left at the midpoint (132 of 64), locked at 3.955 µs in mode 0 |
+| no_mode | pass, mode 2 reaches the lock condition at 0.815 V, beyond vwin_hi, no_mode at 5.145 µs |
 | fbclk_low | pass, no_mode at 2.65 µs |
-| fbclk_stop | pass, lol at 3.825 µs |
+| fbclk_stop | pass, lol at 3.835 µs |
 | slip | pass, sampled difference 0 after the first pair and 1 after the second (true difference 1 and 2), lol 30 ns after it reached 2 in the third |
 | drift | pass, a 133 mV shift from the lock point at 0.470 V, vctrl ends at 0.337 V, window_out set |
-| reserve | pass, locked at 7.905 µs in mode 0 |
+| reserve | pass, locked at 8.045 µs in mode 0 |
 | trim_phase | pass, worst count error 0.50 |
 
-That gives failures = 0 and cases = 14.
+That gives failures = 0 and cases = 15.
 
 In the no_mode case mode 2, scaled by 0.91, still reaches 6.036 GHz at the top of the control window. It therefore runs at 6.0 GHz at 0.815 V, inside the window but 17 mV beyond vwin_hi (0.798 V), and a lock there lacks the temperature reserve. No mode lies above it, so the reserve check sets no_mode and parks the loop (doc/logic.md).
 
 The drift case sizes its shift from the vctrl at which the run locked, so that vctrl ends 20 mV below vwin_lo. A fixed shift of 105 mV, the temperature drift of the lock voltage, would not do, because the search can leave more reserve than that. At N = 29 mode 1 locks at 0.470 V, 113 mV above vwin_lo (0.357 V), so the case shifts the curves by 133 mV.
 
-Each of these slips, applied to a copy of rtl/, makes the bench fail: lol taken at a difference of 3 (slip), the slip baseline taken at closure (slip), the falling-edge counter fed from the rising-edge window synchroniser (trim_phase), the counter's timeout never taken (fbclk_low), locked after 16 cycles of phase_ok instead of 64 (cold_n30 and cold_n29, error at lock 19 to 20 ps), the reserve check skipped (reserve), and locked raised by the reserve check when no mode remains on the reserve side (no_mode, both checks).
+Each of these slips, applied to a copy of rtl/, makes the bench fail: lol taken at a difference of 3 (slip), the slip baseline taken at closure (slip), the falling-edge counter fed from the rising-edge window synchroniser (trim_phase), the counter's timeout never taken (fbclk_low), locked after 16 cycles of phase_ok instead of 64 (cold_n30 and cold_n29, error at lock 19 to 20 ps), the reserve check skipped (reserve), locked raised by the reserve check when no mode remains on the reserve side (no_mode, both checks), and the midpoint reading judged as read above the target (fast_bands, which then closes in mode 1, moves to mode 0 at the reserve check and locks at 6.545 µs).
 
 ## What the model leaves out
 
