@@ -16,6 +16,22 @@ START_PERIODS = 2
 MEASURED_PERIODS = 6
 STEPS_PER_CYCLE = 50
 SOURCE_MEAN = 0.9
+SOURCE_AMPLITUDE = 0.35
+
+# The source follows the smallest primary swing a side in the block fits: 0.15 V at the bottom of
+# mode 2 at the slow corner, and more than 0.15 V plus 0.125 V/GHz above 6.2 GHz in every mode and
+# corner. A fixed 0.35 V hid a chain that never toggles on the slow tank.
+LOW_SWING = 0.15
+LOW_SWING_TOP = 6.2e9
+SWING_SLOPE = 0.125e-9
+FREQUENCIES = (6.6e9, 6.2e9)
+
+
+def source_swing(frequency):
+    """Source amplitude a side, in volts, for an input frequency in hertz."""
+    if not frequency > 0:
+        raise ValueError(f"input frequency {frequency} Hz is not positive")
+    return LOW_SWING + SWING_SLOPE * max(0.0, frequency - LOW_SWING_TOP)
 
 
 def subcircuits(ctx):
@@ -68,12 +84,13 @@ BIAS_LOADS = ["xload_xc ib_xc ib_xc vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
               "xload_cml ib_cml ib_cml vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1"]
 
 
-def deck(ctx, modulus, frequency, present, settled):
+def deck(ctx, modulus, frequency, present, settled, amplitude=SOURCE_AMPLITUDE):
     period = 1 / frequency
     stop = (START_PERIODS + MEASURED_PERIODS + 0.5) * modulus * period
     step = period / STEPS_PER_CYCLE
     bits = [(modulus - 16) >> k & 1 for k in range(4)]
-    lines = [f"* divider bench, N = {modulus}, {frequency / 1e9:.2f} GHz", ctx.include_lines("mmd.spice"),
+    lines = [f"* divider bench, N = {modulus}, {frequency / 1e9:.2f} GHz, {amplitude:.3f} V a side",
+             ctx.include_lines("mmd.spice"),
              ".options method=trap", ".global sub!",
              "vsup vdd 0 {vdd}", "vgnd vss 0 0", "vsub sub! 0 0", ""]
 
@@ -91,7 +108,8 @@ def deck(ctx, modulus, frequency, present, settled):
                                                      "xmmd.mod1", "xmmd.mod3", "fb")), ""]
 
     # oscillator-like clock through 50 ohm into the real buffer
-    lines += [f"vsrc_p src_p 0 sin({SOURCE_MEAN} 0.35 {frequency:g})", f"vsrc_n src_n 0 sin({SOURCE_MEAN} -0.35 {frequency:g})",
+    lines += [f"vsrc_p src_p 0 sin({SOURCE_MEAN} {amplitude:.4f} {frequency:g})",
+              f"vsrc_n src_n 0 sin({SOURCE_MEAN} {-amplitude:.4f} {frequency:g})",
               "rsrc_p src_p inp 50", "rsrc_n src_n inn 50",
               "xbuf inp inn ckp ckn ib_buf vdd vss vco_buf"]
     if "clkout" in present:
@@ -137,50 +155,69 @@ def counting_sign(time, clock, divided, level):
     return 1 if margins[0] >= margins[1] else -1
 
 
-def count(ctx, modulus, frequency, present, settled):
-    text, period = deck(ctx, modulus, frequency, present, settled)
-    folder = ctx.folder / f"n{modulus}_{frequency / 1e6:.0f}mhz"
+def count(ctx, modulus, frequency, present, settled, amplitude):
+    text, period = deck(ctx, modulus, frequency, present, settled, amplitude)
+    folder = ctx.folder / f"n{modulus}_{frequency / 1e6:.0f}mhz_{amplitude * 1e3:.0f}mv"
     spice.run(text, folder, name="divider")
     waves = read_wrdata(folder / "waves.txt", ["ckp", "ckn", "fb"])
+    try:
+        return counts_from_waves(waves, modulus, period, ctx.vdd)
+    except WaveformError as error:
+        raise WaveformError(f"N = {modulus} at {frequency / 1e9:.2f} GHz and {amplitude:.3f} V a side: {error}")
+
+
+def counts_from_waves(waves, modulus, period, vdd):
+    """Input cycles between fb rising edges after the start-up periods."""
     start = START_PERIODS * modulus * period
     measured = waves["time"] >= start
+    if not np.any(measured) or np.ptp(waves["fb"][measured]) < vdd / 2:
+        raise WaveformError("fb does not toggle")
     clock = waves["ckp"] - waves["ckn"]
-    sign = counting_sign(waves["time"][measured], clock[measured], waves["fb"][measured], ctx.vdd / 2)
-    counts = cycle_counts(waves["time"], sign * clock, 0.0, waves["fb"], ctx.vdd / 2, start=start)
+    sign = counting_sign(waves["time"][measured], clock[measured], waves["fb"][measured], vdd / 2)
+
+    # drop the last input cycle, so that a fb edge just before the stop still has a clock crossing after it
+    kept = waves["time"] <= waves["time"][-1] - period
+    counts = cycle_counts(waves["time"][kept], sign * clock[kept], 0.0, waves["fb"][kept], vdd / 2, start=start)
     if counts.size < MEASURED_PERIODS - 2:
-        raise WaveformError(f"only {counts.size} periods counted for N = {modulus}")
+        raise WaveformError(f"only {counts.size} periods counted")
     return counts
 
 
 def main():
     ctx = spice.context()
-    frequency = spice.parameter("fin_mhz", 6600) * 1e6
+    chosen = spice.parameter("fin_mhz")
+    frequencies = FREQUENCIES if chosen is None else (chosen * 1e6,)
+    swing_mv = spice.parameter("swing_mv")
     present = subcircuits(ctx)
     for name in ("clkout", "div2_tspc"):
         if name not in present:
             print(f"{name} not in the netlist: an estimated capacitance stands in", flush=True)
 
-    # settle the bias, then count every modulus
+    # settle the bias, then count every modulus at each input
     settled = settle_bias(ctx)
     print(f"bias settled: ib_cml at {settled['ib_cml']:.3f} V, ib_buf at {settled['ib_buf']:.3f} V", flush=True)
-    counts = {}
-    for modulus in MODULI:
-        counts[modulus] = count(ctx, modulus, frequency, present, settled)
-        print(f"N = {modulus} at {frequency / 1e9:.2f} GHz ({ctx.corner}): counted "
-              + " ".join(str(c) for c in counts[modulus]), flush=True)
+    error = 0
+    for frequency in frequencies:
+        amplitude = source_swing(frequency) if swing_mv is None else swing_mv / 1e3
+        counts = {}
+        for modulus in MODULI:
+            counts[modulus] = count(ctx, modulus, frequency, present, settled, amplitude)
+            print(f"N = {modulus} at {frequency / 1e9:.2f} GHz, {amplitude:.3f} V a side ({ctx.corner}): counted "
+                  + " ".join(str(c) for c in counts[modulus]), flush=True)
+        error = max(error, count_error(counts))
 
-    error = count_error(counts)
-    if round(frequency) == round(6.6e9):
-        print(f"count_error = {error}")
-    elif round(frequency) == round(7.2e9):
-        print(f"count_error_7g2 = {error}")
-    else:
-        print(f"count_error_{frequency / 1e6:.0f}mhz = {error}")
+    # name the figure after any setting that differs from the row's
+    label = []
+    if chosen is not None:
+        label.append("7g2" if chosen == 7200 and swing_mv is None else f"{chosen}mhz")
+    if swing_mv is not None:
+        label.append(f"{swing_mv}mv")
+    print(f"count_error{''.join('_' + part for part in label)} = {error}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, WaveformError, OSError) as error:
+    except (spice.SimulationError, WaveformError, OSError, ValueError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
         sys.exit(1)

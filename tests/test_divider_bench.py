@@ -111,3 +111,62 @@ def test_counting_sign_without_edges_raises(time):
     clock = np.sin(2 * np.pi * time / PERIOD)
     with pytest.raises(WaveformError):
         divider.counting_sign(time, clock, np.zeros_like(time), 0.6)
+
+
+def test_source_follows_the_smallest_tank_swing():
+    print("source amplitude a side against input frequency")
+    assert divider.source_swing(5.3e9) == pytest.approx(0.15)
+    assert divider.source_swing(6.2e9) == pytest.approx(0.15)
+    assert divider.source_swing(6.6e9) == pytest.approx(0.20)
+    assert divider.source_swing(7.2e9) == pytest.approx(0.275)
+    assert divider.source_swing(6.4e9) < divider.source_swing(6.6e9)
+    with pytest.raises(ValueError):
+        divider.source_swing(0.0)
+    with pytest.raises(ValueError):
+        divider.source_swing(float("nan"))
+
+
+def test_deck_drives_both_sides_at_the_amplitude(tmp_path):
+    print("the deck's sources carry the amplitude with opposite signs")
+    ctx = divider.spice.Context("slow", 1.14, 125, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    settled = {"ib_cml": 0.63}
+    for amplitude in (0.15, 0.35):
+        text, period = divider.deck(ctx, 30, 6.2e9, set(), settled, amplitude)
+        sources = {line.split()[0]: line for line in text.splitlines() if line.startswith("vsrc_")}
+        assert f"sin({divider.SOURCE_MEAN} {amplitude:.4f} 6.2e+09)" in sources["vsrc_p"]
+        assert f"sin({divider.SOURCE_MEAN} {-amplitude:.4f} 6.2e+09)" in sources["vsrc_n"]
+        assert period == pytest.approx(1 / 6.2e9)
+    text, _ = divider.deck(ctx, 30, 6.2e9, set(), settled)
+    assert f" {divider.SOURCE_AMPLITUDE:.4f} " in text
+
+
+def bench_waves(stop_cycles, edges, modulus=31):
+    """Clock and fb as the bench's deck writes them, with fb edges at the given input cycles."""
+    time = np.arange(0, stop_cycles * PERIOD, PERIOD / 50)
+    clock = 0.15 * np.sin(2 * np.pi * time / PERIOD)
+    fb = square(time, [edge * PERIOD for edge in edges], 3 * PERIOD)
+    return {"time": time, "ckp": 0.7 + clock, "ckn": 0.7 - clock, "fb": fb}
+
+
+def test_edge_in_the_last_cycle_is_left_out():
+    print("a fb edge in the run's last input cycle does not stop the count")
+    modulus = 31
+    stop = (divider.START_PERIODS + divider.MEASURED_PERIODS + 0.5) * modulus
+    edges = [0.49 * modulus + 0.25 + k * modulus for k in range(9)]
+    assert edges[-1] > stop - 1
+    counts = divider.counts_from_waves(bench_waves(stop, edges), modulus, PERIOD, 1.2)
+    assert list(counts) == [31] * 5
+    shifted = [edge + (2 if k == 5 else 0) for k, edge in enumerate(edges)]
+    counts = divider.counts_from_waves(bench_waves(stop, shifted), modulus, PERIOD, 1.2)
+    assert list(counts) == [31, 31, 33, 29, 31]
+
+
+def test_flat_fb_fails_the_count():
+    print("a chain that never toggles fb fails")
+    modulus = 30
+    stop = (divider.START_PERIODS + divider.MEASURED_PERIODS + 0.5) * modulus
+    waves = bench_waves(stop, [])
+    with pytest.raises(WaveformError, match="does not toggle"):
+        divider.counts_from_waves(waves, modulus, PERIOD, 1.2)
+    with pytest.raises(WaveformError):
+        divider.counts_from_waves(bench_waves(stop, [70.25, 100.25]), modulus, PERIOD, 1.2)

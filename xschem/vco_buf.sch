@@ -13,24 +13,24 @@ C {iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CCP
 model=cap_cmim
-w=3.6u
-l=3.6u
+w=7.2u
+l=7.2u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=gp}
-T {19 fF: cuts the tank swing at the gate to a third and blocks its vdd common mode} 60 40 0 0 0.2 0.2 {}
+T {80 fF: passes about 70% of the tank swing to the gate, so the smallest swing (0.15 V a side, slow, mode 2) still clocks div23_cml; blocks the tank's vdd common mode} 60 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=CCN
 model=cap_cmim
-w=3.6u
-l=3.6u
+w=7.2u
+l=7.2u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 420 -30 0 0 {name=l3 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 420 30 0 0 {name=l4 sig_type=std_logic lab=gn}
-T {19 fF, same as CCP} 480 40 0 0 0.2 0.2 {}
+T {80 fF, same as CCP} 480 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=RB1
 w=0.5e-6
 l=18e-6

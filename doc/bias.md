@@ -44,7 +44,7 @@ The ib_* currents move from ×0.95 to ×1.18 over the corners. iref follows vmid
 | ib | in | 100 µA from `ib_buf` |
 | vdd, vss | supply | |
 
-The tank swings about 0.7 V per side around vdd, so a DC-coupled pair would have its tail node near 0.7 V and could not swing its outputs below that. The inputs are therefore AC-coupled through 19 fF cap_cmim onto an NMOS pair (20 µm / 0.13 µm) whose gates are biased at 0.77 vdd by an rppd divider and 20 kΩ feeds. The series capacitor also cuts the gate swing to about a third, which keeps the pair's source low enough for the outputs to reach 0.43 V. The loads are 500 Ω rppd, and the tail is 20 units of the `ib` diode (4 µm / 0.5 µm), 2 mA nominal. The cell has 4 MOS devices, 6 rppd and 2 cap_cmim.
+The tank swings about 0.7 V per side around vdd, so a DC-coupled pair would have its tail node near 0.7 V and could not swing its outputs below that. The inputs are therefore AC-coupled through 80 fF cap_cmim (7.2 × 7.2 µm) onto an NMOS pair (20 µm / 0.13 µm) whose gates are biased at 0.77 vdd by an rppd divider and 20 kΩ feeds. The series capacitor passes about 70% of the tank's swing to the gates. The first cut used 19 fF, which passed 37%, and at the slow corner in mode 2 the tank's 0.165 V a side then left div23_cml's clock too small to toggle (see doc/divider.md). The loads are 500 Ω rppd, and the tail is 20 units of the `ib` diode (4 µm / 0.5 µm), 2 mA nominal. The cell has 4 MOS devices, 6 rppd and 2 cap_cmim.
 
 Run in a scratch deck, not in signoff. The tank was a sine of 0.7 V peak per side around vdd through 50 Ω, `ib` came from the `bias` cell, each output was loaded by an equivalent `div23_cml` clock pair (6 µm / 0.13 µm, 1.5 mA tail), by `clkout` itself and by 10 fF of wire, and `clk_out` drove 200 fF. Input capacitance is per side. It was taken from an AC run at the bias point and from the fundamental of the input current in the transient.
 
@@ -73,7 +73,7 @@ Each inverter of the taper is AC-coupled and held at its own trip point by a 5.2
 
 | Stage | Devices | Size (W/L, µm) | Load |
 |---|---|---|---|
-| input coupling | CCP, CCN; RGP, RGN | 150 fF; 20.8 kΩ to the 0.9 vdd divider | |
+| input coupling | CCP, CCN; RGP, RGN | 80 fF (7.2 × 7.2 µm); 20.8 kΩ to the 0.9 vdd divider | |
 | first CML | M1P, M1N; MT1 | 10/0.13; 12 units | 600 Ω rppd (1 × 2.3 µm) |
 | second CML | M2P, M2N; MT2 | 16/0.13; 24 units | 600 Ω rppd |
 | inverter 1 | MP1/MN1 | 8/0.13, 5/0.13 | 150 fF coupling, 5.2 kΩ feedback |

@@ -64,9 +64,24 @@ div2_tspc is one TSPC flop with its output fed back.
 
 ## Results
 
-The bench benches/divider.py drives a 6.6 GHz sine (0.9 V common mode, 0.35 V amplitude a side) through 50 Ω into vco_buf, takes the CML current from the bias block, sets the p bits and en through sg13g2_inv_1 cells, and counts the input cycles between fb rising edges for N = 16, 29, 30 and 31 after two start-up periods. A coarse supply-ramp run settles the bias and vco_buf (its inputs at the sine's 0.9 V mean) first. Their node voltages, the CML cell's clock bias nodes at ib_cml's voltage and the TSPC clocks at 0 V go into the counting runs as .ic without uic, which holds them for the operating point only: with .nodeset alone the operating point failed at the slow corner for N = 29, with the old CML cell as well. clkout and div2_tspc load the chain when the netlist holds them; otherwise estimated capacitances stand in and the bench says so. Each count is the number of input cycles between fb rising edges, taken on the clock's rising or falling crossings, whichever lies farther from every fb edge. A fb edge that sits on a crossing would otherwise count N + 1 and N − 1 in turn on a divider that divides right (N = 16 at the slow corner and 6.8 GHz counted 17 with fb periods of 16.00 ± 0.02 cycles).
+The bench benches/divider.py drives a sine through 50 Ω into vco_buf, takes the CML current from the bias block, sets the p bits and en through sg13g2_inv_1 cells, and counts the input cycles between fb rising edges for N = 16, 29, 30 and 31 after two start-up periods. It counts at two inputs, 6.6 GHz at 0.20 V amplitude a side and 6.2 GHz at 0.15 V a side, and count_error is the largest miscount over both. The amplitude follows the smallest primary swing in the block fits of the model bench at each corner. That swing is 0.15 V a side at the bottom of mode 2 at the slow corner, and above 6.2 GHz it stays more than 0.15 V plus 0.125 V/GHz in every mode and corner (see Input swing). The source's 0.9 V mean differs from the tank's (vdd), which does not matter because vco_buf's coupling capacitors remove it. A coarse supply-ramp run settles the bias and vco_buf (its inputs at the sine's 0.9 V mean) first. Their node voltages, the CML cell's clock bias nodes at ib_cml's voltage and the TSPC clocks at 0 V go into the counting runs as .ic without uic, which holds them for the operating point only: with .nodeset alone the operating point failed at the slow corner for N = 29, with the old CML cell as well. clkout and div2_tspc load the chain when the netlist holds them; otherwise estimated capacitances stand in and the bench says so. Each count is the number of input cycles between fb rising edges, taken on the clock's rising or falling crossings, whichever lies farther from every fb edge. A fb edge that sits on a crossing would otherwise count N + 1 and N − 1 in turn on a divider that divides right (N = 16 at the slow corner and 6.8 GHz counted 17 with fb periods of 16.00 ± 0.02 cycles). The run's last input cycle is left out, so that a fb edge just before the stop still has a clock crossing after it (at typ, 6.6 GHz and 0.20 V a side, N = 31 put its ninth edge 24 ps after the last rising crossing).
 
-You run it with `signoff sim signoff/boltmodepll.toml divider --corner slow`, and at another input frequency with `--at fin_mhz=6900`. Schematic, estimated wire loads:
+You run it with `signoff sim signoff/boltmodepll.toml divider --corner slow`. With `--at fin_mhz=6900` it counts at that input alone, with the amplitude from the same rule, and `--at swing_mv=350` sets a fixed amplitude. The figure's name then carries the setting (count_error_6900mhz, count_error_6900mhz_350mv).
+
+The present bench on the schematics, estimated wire loads:
+
+| Corner | vco_buf | 6.6 GHz, 0.20 V a side | 6.2 GHz, 0.15 V a side | Figure |
+|---|---|---|---|---|
+| slow | as drawn | N = 16 gives no fb edge | not reached | bench fails |
+| typ | as drawn | every modulus right | N = 16 gives no fb edge | bench fails |
+| fast | as drawn | every modulus right | N = 16 gives no fb edge | bench fails |
+| slow | coupling capacitors 7.2 × 7.2 µm | every modulus right | every modulus right | count_error = 0 |
+| typ | coupling capacitors 7.2 × 7.2 µm | every modulus right | every modulus right | count_error = 0 |
+| fast | coupling capacitors 7.2 × 7.2 µm | every modulus right | every modulus right | count_error = 0 |
+
+The rows as drawn come from `signoff sim ... divider` at that corner. The rows with the larger coupling capacitors ran benches/divider.py with each corner's models on a copy of the leaf netlists that differs from build/netlist in vco_buf's two cap_cmim alone, because vco_buf's schematic belongs to the oscillator work (see Input swing).
+
+The earlier bench drove every input at 0.35 V a side. Its counts, schematic, estimated wire loads:
 
 | Corner, input | N = 16 | N = 29 | N = 30 | N = 31 | Figure |
 |---|---|---|---|---|---|
@@ -77,7 +92,27 @@ You run it with `signoff sim signoff/boltmodepll.toml divider --corner slow`, an
 | slow, 6.9 GHz | 16 16 16 16 16 16 | 29 29 29 29 29 | 30 30 30 30 30 | 31 31 31 31 31 | count_error_6900mhz = 0 |
 | fast, 5.5 GHz | 16 16 16 16 16 | 29 29 29 29 29 29 | 30 30 30 30 30 30 | 31 31 31 31 31 31 | count_error_5500mhz = 0 |
 
-Every modulus therefore divides right from the lowest to 5% above the highest frequency that any mode reaches at slow (5.29 to 6.39 GHz), typ (5.40 to 6.63 GHz) and fast (5.51 to 6.87 GHz). The same deck with the cells as built, run with each corner's models from a scratch folder, also counted right at 5.2 GHz at slow (N = 29, 31), 5.3 GHz at typ (N = 29, 31) and 5.0 GHz at fast (N = 16, 29). The highest input was not searched above 6.9 GHz at slow, and at typ every modulus also counted right at 6.96 GHz (same deck, cells as built).
+At 0.35 V a side, every modulus divided right from the lowest to 5% above the highest frequency that any mode reaches at slow (5.29 to 6.39 GHz), typ (5.40 to 6.63 GHz) and fast (5.51 to 6.87 GHz). The same deck with the cells as built, run with each corner's models from a scratch folder, also counted right at 5.2 GHz at slow (N = 29, 31), 5.3 GHz at typ (N = 29, 31) and 5.0 GHz at fast (N = 16, 29). The highest input was not searched above 6.9 GHz at slow, and at typ every modulus also counted right at 6.96 GHz (same deck, cells as built).
+
+## Input swing
+
+In the whole PLL at the slow corner, mode 2, the chain gave no feedback edge while the bench at 0.35 V a side counted right. A 25 ns hold run of spice/pll.spice (lock_tr's deck, every block as transistors, N = 30, vctrl 0.424 V, schematics) with the divider's nodes saved shows why. Its last 10 ns are compared here with the second half of the bench's deck at 5.988 GHz, N = 30, slow:
+
+| Node | Whole PLL, slow, mode 2 | Bench deck, 0.35 V a side | Bench deck, 0.165 V a side |
+|---|---|---|---|
+| tank or source, one side | 0.97 to 1.30 V | 0.55 to 1.25 V | 0.97 to 1.30 V |
+| vco_buf input gates | 0.815 to 0.937 V | not saved | not saved |
+| ckp | 0.60 to 0.76 V | 0.50 to 0.84 V | 0.60 to 0.76 V |
+| div23_cml clock bias (kp) | 0.565 to 0.695 V | 0.486 to 0.765 V | 0.565 to 0.695 V |
+| div23_cml out0p | 0.870 to 0.894 V | 0.633 to 1.032 V | 0.870 to 0.894 V |
+| clk1, fb | 0 V | full swing | 0 V |
+| ib_cml | 0.631 V | 0.631 V | 0.631 V |
+
+ib_cml, the supply, en and the p bits are the same in both decks, and the TSPC cells are never clocked. The tank's swing is the difference. vco_buf couples the tank through 19 fF of cap_cmim (3.6 × 3.6 µm) onto its 20 µm input gates, so its gates see 37% of the tank's swing and its outputs carry 0.16 V peak to peak a side. The CML cell's latches then stay in their balanced state. At 5.988 GHz and the slow corner the bench's deck gave no fb edge at 0.165 and 0.20 V a side and counted 30 in every period at 0.25 V.
+
+Mode 2 has the smallest swing because both rings are shorted. The model bench's fits give, as amplitude a side of the primary, 0.15 to 0.27 V at slow, 0.17 to 0.27 V at typ and 0.20 to 0.30 V at fast in mode 2, and 0.25 V or more in modes 0 and 1.
+
+The proposed fix is in vco_buf: coupling capacitors of 7.2 × 7.2 µm (78 fF), four times the area, so the gates see 70% of the tank's swing and ckp carries 0.29 V peak to peak. The same 25 ns run with that change divides by 30 (five fb edges, 29.99 to 30.01 input cycles apart). The added load lowers the tank from 5.988 to 5.966 GHz and its swing from 0.165 to 0.156 V a side, so the oscillator's curves and the block fits must be measured again. With the change the chain at slow also counted N = 30 right at 5.988 GHz and 0.15 V a side, and miscounted at 6.6 GHz and 0.15 V (N = 29 gave 31 35 31 33) and at 0.12 V, where the tank never runs.
 
 ## Swallow timing at the slow corner
 
@@ -120,6 +155,9 @@ Average supply current of the mmd alone (its own supply in the bench's deck, N =
 The CML cell takes most of it. The 4 µm NMOS in cml2cmos, the larger TSPC devices and the swallow copy add about 0.05 mA.
 
 ## Open
+
+- vco_buf's coupling capacitors are now 7.2 × 7.2 µm. The bench figures above at 0.15 V a side were taken with that change on a copy of the netlist (design runs); the fits' divider search still drives 0.35 V a side, so div_fmax is overstated.
+- The model bench's divider search and delay run still drive the deck at 0.35 V a side.
 
 - The first TSPC cell's modout is dynamic while clk1 is low and, after its deliberately slow fall, floats at 0.3 to 0.45 V at the slow corner until the next clk1-high phase. That is about 0.1 V below the CML cell's modin inverter threshold. A static stretch of the pulse would remove it, but two added gate delays push the pulse start past the slow corner's limit.
 - The highest input was not searched above 6.9 GHz at slow, nor above 7.2 GHz at fast.

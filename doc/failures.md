@@ -70,6 +70,7 @@ Each entry is a design that did not work when it was simulated, with its cause a
 - Fast corner, low input: N = 29 counted 28 from 5.4 to 6.0 GHz (the first cut already failed at 5.0 GHz). Cause: mod1 was 1.72 to 1.86 input cycles wide against a loop delay of only 1.0 to 1.2 cycles, so it ended before the CML cell's capture phase. Fix: a first TSPC cell of its own (div23_tspc_first) with a weak modout pull-down, so the modin pulse runs a little over two input cycles.
 - The same weak pull-down in every cell left fb floating near 0.58 V and N = 16 counted 16, 5, 1, 10 at slow. Fix: only the first cell has it. A strong pull-down gated by a delayed clock stopped cell 2 at slow and was dropped.
 - The divider bench counted N + 1 and N - 1 in turn on a divider that divides right, because an fb edge sat on a clock crossing. Fix: count on whichever clock crossing lies farther from the fb edges.
+- No feedback edge in the whole PLL at slow in mode 2, while the divider bench counted right. Cause: the bench drove 0.35 V a side, but the tank gives 0.15 to 0.165 V there, and vco_buf's 19 fF coupling passed only 37% of it, so div23_cml stayed balanced. Fix: the bench follows the smallest tank swing (0.20 V a side at 6.6 GHz, 0.15 V at 6.2 GHz), and vco_buf's coupling capacitors are 7.2 × 7.2 µm (80 fF), which pass about 70%.
 
 ## Detector, pump and filter
 
