@@ -575,7 +575,10 @@ def divider_run(ctx, frequency, settled):
     """Whether the chain divides SEARCH_MODULUS correctly at one input frequency."""
     divider = divider_bench()
     present = divider.subcircuits(ctx)
-    text, period = divider.deck(ctx, SEARCH_MODULUS, frequency, present, settled)
+    # Drive the tank's smallest swing at that frequency, as the divider bench does, so the
+    # highest input is not overstated by a stronger source than the oscillator gives.
+    text, period = divider.deck(ctx, SEARCH_MODULUS, frequency, present, settled,
+                                amplitude=divider.source_swing(frequency))
     folder = ctx.folder / "divider" / f"f{frequency / 1e6:.0f}mhz"
     spice.run(text, folder, name="divider")
     data = waves.read_wrdata(folder / "waves.txt", ["ckp", "ckn", "fb"])
