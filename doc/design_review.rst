@@ -69,9 +69,11 @@ First review
      - locked needs 64 consecutive reference cycles of phase_ok from
        lockdet and a running clk/fbclk count difference within ±1; lol is
        that difference reaching 2.
-     - Pending: ``lockdet``, ``logic`` (bench cases with the oscillator
-       capped 46 and 70 MHz short of target) and ``model`` (phase error
-       at most 10 ps when locked rises).
+     - ``logic`` bench cases ``capped_46`` and ``capped_70`` (locked never
+       rises, no_mode by a stated time) and ``slip`` (pairs of dropped
+       feedback pulses after lock give lol); cold-start cases check the
+       phase error within 10 ps of its settled value when locked rises;
+       ``model`` bench ``lock_us`` at every corner.
    * - R6
      - The cold-start budget had no settling term; an honest flag at the
        slow corner needs 4.8 to 5.1 µs against 5 µs.
@@ -79,7 +81,8 @@ First review
      - Count the predicted mode first and a neighbour only when 1.5 counts
        off, wait 50 cycles for the bias, and budget 1.6 µs of settling
        (4.0 µs in all).
-     - Pending: ``model`` (``cold_start`` at every corner, N = 29 and 30).
+     - ``model`` bench ``lock_us`` at every corner, worst of N = 29 and
+       30 (real-number model around the RTL).
    * - R7
      - A change of N from 29 to 30 while locked left the loop railed
        55 MHz short and still flagged locked; a target 0.6 count past the
@@ -88,16 +91,18 @@ First review
      - A write to p restarts preset, search and trim. no_mode when the
        target is outside the chosen mode's reach by the table, or when
        neither that mode nor the next-nearest locks within 3 µs.
-     - Pending: ``logic`` (bands × 1.025 with a change of p, and bands
-       × 0.91 at N = 30).
+     - ``logic`` bench cases ``rewrite_p`` (bands × 1.025, lock at
+       N = 29, then p = 14) and ``no_mode`` (bands × 0.91 at N = 30:
+       mode 2 still reaches 6.0 GHz, but past vwin_hi, so no_mode is set
+       and locked never rises).
    * - R8
      - A stopped fbclk left the counter's handshake waiting forever, so no
        no_mode in search and locked stuck high after lock.
      - medium
      - A time-out in the clk domain 8 cycles after the window closes sets
        the count to 0.
-     - Pending: ``logic`` (fbclk held low from reset, and stopped after
-       lock).
+     - ``logic`` bench cases ``fbclk_low`` (held low from reset) and
+       ``fbclk_stop`` (stopped after lock).
    * - R9
      - The pump current came from the beta multiplier (×0.7 to ×1.6 over
        the corners), which the count-based trim cannot see, so the
@@ -164,7 +169,11 @@ follow.
      - The search must choose the mode whose lock voltage keeps at least
        the temperature and supply drift to both window edges, and the
        overlap of adjacent modes must exceed that drift.
-     - Pending: ``mode_reserve`` (a bench that selects the mode at one
+     - ``logic`` bench cases ``reserve`` (a start whose first mode lacks
+       the reserve relocks in the other mode) and ``drift`` (a shift past
+       vwin's threshold after lock sets the status bit only); ``leaves``
+       bench prints vwin's thresholds at every corner. Still pending:
+       ``mode_reserve`` (a transistor run that selects the mode at one
        temperature end and locks at the other).
    * - S2
      - The search count is too coarse for the trim. At N = 30 one count in
@@ -176,8 +185,11 @@ follow.
      - After the mode is chosen, count again over 128 clk cycles on both
        fbclk edges and trim from that count; judge the bandwidth row at the
        worst reading the count allows.
-     - Pending: ``trim_resolution`` (logic bench and model at the worst
-       reading).
+     - ``logic`` bench case ``trim_phase`` (start phase swept, worst count
+       error within one); ``model`` bench judges ``bw_mhz`` and
+       ``peaking_db`` at the count and one either side;
+       ``tests/test_trim_rtl.py`` compares the RTL's trim with the
+       model's.
 
 Review of the first loop
 ------------------------
@@ -216,8 +228,9 @@ one finding.
      - medium
      - Print the swing as a share of vdd beside the duty; stretch row
        ``output_swing`` at 90% of vdd.
-     - Pending: ``duty_cycle`` and ``output_swing`` (the loop bench's ten
-       transistor cycles are not built yet).
+     - ``loop`` bench ``swing_pct`` and ``duty_pct`` at every corner
+       (49.1% and 48.3% at typ in a design run); ``output_swing`` stays a
+       stretch row.
    * - V3
      - lock_tr took 4164 s of CPU for 1.2 µs (11 ms a time point), not the
        planned 10 to 25 minutes, and CI took 76 minutes.
@@ -225,8 +238,11 @@ one finding.
      - lock_tr releases the pump 20 ns before the step, with the reference
        aligned to the feedback until then, and stops once the error has
        stayed within 10 ps for 300 ns or at the step plus 1320 ns.
-     - ``lock_tr`` prints ``main_stop_ns`` and ``cpu_s``; the README gives
-       the CPU time of the CI run.
+     - ``lock_tr`` prints ``main_stop_ns`` and ``cpu_s``, runs at the
+       code the trim picks and sweeps three oscillator points at a time;
+       the README gives each bench's time in the CI run. A code 9 pre-run
+       was slow only on decks from before the 1 Gohm shunt (20 ns of the
+       whole PLL in hold take 6128 time points at codes 8 to 11).
    * - V4
      - The cold-start budget charged the trim 0.05 µs, but its 128-cycle
        recount takes 1.28 µs, so slow at N = 30 needs 5.3 µs against 5 µs.
@@ -234,7 +250,8 @@ one finding.
      - The first window in the predicted mode is 128 cycles with a decision
        at 64; the chosen mode's count sets the trim; the bias wait is 15
        cycles. Budget 4.6 µs.
-     - Pending: ``cold_start`` (model at every corner, N = 29 and 30).
+     - ``model`` bench ``lock_us`` at every corner, N = 29 and 30; logic
+       bench cases ``slow_bands`` and ``fast_bands``.
    * - V5
      - One count at vmid is 94 MHz (106 mV of vctrl), so a count cannot
        judge the 105 mV of temperature reserve: a good mode can be rejected
@@ -243,7 +260,9 @@ one finding.
      - A window comparator (vwin) shows the reserve on vctrl after
        settling; the logic changes mode once before locked rises if vctrl
        lies outside it, and only sets a status bit after lock.
-     - Pending: ``vwin``, ``pll_ctrl`` and ``mode_reserve``.
+     - ``leaves`` bench (vwin thresholds at every corner); ``logic``
+       bench cases ``reserve``, ``drift`` and ``no_mode``. Pending:
+       ``mode_reserve``.
    * - V6
      - 64 reference cycles of phase_ok within ±40 ps leave 11.6 ps of error
        at typ and 15.9 ps at slow, so the model's 10 ps check fails, and the
@@ -252,7 +271,8 @@ one finding.
      - lockdet holds a failing cycle through the next; locked needs 64 clk
        cycles (128 reference cycles); the model checks the error within
        10 ps of its settled value.
-     - Pending: ``lockdet`` and ``cold_start`` (model).
+     - ``leaves`` bench (lockdet's window and hold at every corner);
+       ``model`` bench cold start (error at lock within 10 ps of settled).
    * - V7
      - With the oscillator railed 46 or 70 MHz short, the running count
        difference reaches 2 before the 3 µs timer, so lol restarts the
@@ -260,7 +280,8 @@ one finding.
      - medium
      - Before the first lock in a mode, a failure moves to the next-nearest
        mode that reaches the target, and a failure there sets no_mode.
-     - Pending: ``logic_cases`` (oscillator capped 46 and 70 MHz short).
+     - ``logic`` bench cases ``capped_46``, ``capped_70`` and
+       ``next_mode``.
    * - V8
      - The recount on both fbclk edges used one window synchronised on
        rising edges, so the falling-edge count always equalled the rising
@@ -268,8 +289,7 @@ one finding.
      - low
      - Each edge's counter has its own window synchroniser; the trim's
        ±20% is derived again from 1/256.
-     - Pending: ``trim_resolution`` (logic bench with the start phase
-       swept).
+     - ``logic`` bench case ``trim_phase``; ``tests/test_trim_rtl.py``.
    * - V9
      - At slow the divider chain miscounts every modulus at 6.6 GHz, and
        its first TSPC cell tops out near a 3.0 GHz clock, below the
@@ -278,7 +298,9 @@ one finding.
      - The chain must divide every modulus up to 5% above the highest mode
        frequency at each corner; the first TSPC cell's swallow timing is
        simulated at slow on its own first.
-     - Pending: ``divider_count`` at slow and ``divider_margin``.
+     - ``divider`` bench at every corner (6.6 GHz, moduli 16, 29, 30 and
+       31); ``model`` bench ``div_margin_pct``; ``loop`` bench
+       ``count_error`` at slow.
    * - V10
      - With the hold switch mended and nothing else changed, the loop at
        typ locks but holds the feedback 18.4 to 19.2 ps behind the
@@ -295,13 +317,78 @@ one finding.
        detector inputs see the same edge.
      - ``cp`` bench ``offset_ps`` and ``charge_fc`` (net charge per cycle
        at zero skew) at every corner; ``lock_tr`` at typ (error at the
-       end of the run). ``static_error_ps`` with mismatch is pending
-       (``static_phase_error``).
+       end of the run); ``pfdcp`` bench ``static_error_ps`` with the pump
+       driving the real filter, with and without mismatch, at every
+       corner.
    * - V11
      - vctrl carries 26.5 mV at 12 GHz, the tank's second harmonic through
        the varactors, with only C2's 0.4 pF beside them.
      - low
-     - Put part of C2 at the varactors' vctrl pin, within the C2 the loop
-       model counts, and report the ripple at 2f0.
-     - Pending: ``control_ripple`` (not changed yet; the loop bench that
-       prints the ripple is not built).
+     - A 1 kohm rppd (RSV) inside the oscillator cell between vctrl and
+       the varactor node, with all of C2 at the pump output. Moving part
+       of C2 beside the varactors, as the plan said, changed nothing in
+       the schematic (one net) and, once RSV was in, left too little
+       capacitance at the pump (C1 below). The loop model counts RSV and
+       the capacitance behind it.
+     - ``loop`` bench ``ripple_2f0_mv`` at every corner (1.37 mV at the
+       pump at typ in a 128 ns whole-PLL design run, against 26.4 mV
+       before).
+
+Review of the changes to the plan
+---------------------------------
+
+Changes made while the first loop was mended (RSV, the lock detector's rise
+test, the trim's target, the midpoint and reserve rules, the slip monitor's
+start and the first TSPC cell) were read by a reviewer who had no part in them,
+with the specification, the plan and the project's documents, by hand and
+with a small loop model. No circuit was run for the review. The slip
+monitor's start and the divider change were found sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 28 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - With RSV and only 0.10 pF of C2 at the pump, the pump's mean
+       charge per cycle at zero skew was −0.66 fC at typ, code 8 (about
+       16 ps), against −0.09 fC without RSV, and the pfdcp bench did not
+       load the pump that way.
+     - major
+     - All of C2 back at the pump output (−0.35 fC, 1.37 mV of 2f0 at the
+       pump); the pfdcp bench and the settling run put an rppd of RSV's
+       size and the capacitance behind it on vctrl.
+     - 128 ns whole-PLL design run at typ (doc/vco.md); ``pfdcp`` and
+       ``loop`` benches; ``lock_tr``.
+   * - C2
+     - Fast, N = 29: the midpoint reading of mode 1 sits on a count
+       boundary; the loop closed mode 1 3 mV below vwin_lo and moved to
+       mode 0 at the reserve check, 6.7 µs in all against 5 µs.
+     - major
+     - A midpoint reading above the target is judged one count higher,
+       because preset is still settling when the count opens (vctrl 42 to
+       48 mV below vmid).
+     - ``model`` bench ``lock_us`` at fast; ``logic`` bench case
+       ``fast_bands``.
+   * - C3
+     - lockdet loads up and dn with about twice a kit inverter, dn 0.6 µm
+       more than up, but the pump and pfdcp benches load them with one
+       kit inverter.
+     - minor
+     - Not fixed yet: load up and dn with lockdet's inputs in both
+       benches and balance the NOR widths if the offset moves.
+     - Pending: ``lockdet_window``.
+   * - C4
+     - Integer codes do not scale: at typ, N = 29 the trim picks code 7
+       and 3.5 MHz, and at slow, N = 29 the product is 21% below target,
+       outside S2's ±20%.
+     - minor
+     - The model bench judges every corner, both N and three readings
+       rather than scaled figures; S2 is held on the bandwidth row
+       itself.
+     - ``model`` bench ``bw_mhz`` and ``peaking_db`` at every corner.
+

@@ -30,16 +30,15 @@ N 400 730 400 820 {}
 T {C1: cmim 74u x 74u, m=4, 32.9 pF.
 Zero at 1/(2 pi R C1) = 0.44 MHz,
 well below the 4 MHz bandwidth.} 520 690 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 150 420 0 0 {name=C2 model=cap_cmim w=8.1u l=8.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 150 420 0 0 {name=C2 model=cap_cmim w=16.3u l=16.3u m=1 spiceprefix=X}
 N 150 0 150 390 {}
 N 150 450 150 820 {}
-T {C2: cmim 8.1u x 8.1u, 0.10 pF at
-the pump output. The other 0.30 pF
-of C2 is CV2 in vco_core, at the
-varactors' vctrl pin, where their
-2f0 current returns. With the
-varactors' 1.1 pF the ripple pole
-is near 10 MHz.} -380 100 0 0 0.3 0.3 {}
+T {C2: cmim 16.3u x 16.3u, 0.40 pF at
+the pump output. The varactors sit
+behind RSV (1 kohm) in vco_core, so
+C2 keeps the pump node's own
+capacitance and shunts what is left
+of their 2f0 ripple to 1 mV or so.} -380 100 0 0 0.3 0.3 {}
 N 400 160 1450 160 {}
 C {lab_wire.sym} 700 160 0 0 {name=l3 sig_type=std_logic lab=r1}
 C {sg13g2_pr/cap_cpara.sym} 1450 190 0 0 {name=CW0 model=cparasitic C=2f spiceprefix=X}

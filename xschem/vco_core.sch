@@ -95,7 +95,7 @@ T {MGN: matches MGP} 2140 360 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2600 300 0 0 {name=RSV model=rppd w=1e-6 l=3.6e-6 b=0 m=1 body=vss spiceprefix=X}
 C {lab_pin.sym} 2600 270 0 0 {name=l_RSV_p sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 2600 330 0 0 {name=l_RSV_m sig_type=std_logic lab=vvar}
-T {RSV: 1 kohm between vctrl and the varactors. With CV2 it returns their 2f0 current inside the cell, so vctrl keeps 3 mV of the 30 mV on vvar at typ. The pole with the largest capacitance behind it (1.42 pF) stays at 104 MHz or above at every corner, 26 times the loop bandwidth} 2540 360 0 0 0.15 0.15 {}
+T {RSV: 1 kohm between vctrl and the varactors, so the 0.40 pF of C2 at the pump output keeps their 2f0 ripple off vctrl. The pole with the varactors' largest capacitance behind it (about 1.1 pF) stays above 120 MHz at every corner, 30 times the loop bandwidth} 2540 360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 600 0 0 {name=MVPH l=0.5u w=2u ng=1 m=18 rfmode=1 model=sg13_lv_nmos}
 C {lab_pin.sym} 220 570 0 0 {name=l_MVPH_d sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 180 600 0 0 {name=l_MVPH_g sig_type=std_logic lab=vgph}
@@ -128,10 +128,6 @@ C {sg13g2_pr/cap_cmim.sym} 2200 600 0 0 {name=CCNH model=cap_cmim w=28e-6 l=28e-
 C {lab_pin.sym} 2200 570 0 0 {name=l_CCNH_p sig_type=std_logic lab=p1n}
 C {lab_pin.sym} 2200 630 0 0 {name=l_CCNH_m sig_type=std_logic lab=vgnh}
 T {CCNH: matches CCPH} 2140 660 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2600 600 0 0 {name=CV2 model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2600 570 0 0 {name=l_CV2_p sig_type=std_logic lab=vvar}
-C {lab_pin.sym} 2600 630 0 0 {name=l_CV2_m sig_type=std_logic lab=vss}
-T {CV2: 0.30 pF of the loop filter's C2 on the varactor side of RSV, so that their 2f0 current returns here and not through vctrl. lpf keeps the other 0.10 pF} 2540 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 200 900 0 0 {name=CCPL model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 870 0 0 {name=l_CCPL_p sig_type=std_logic lab=p1p}
 C {lab_pin.sym} 200 930 0 0 {name=l_CCPL_m sig_type=std_logic lab=vgpl}

@@ -108,7 +108,7 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
 - The whole transistor PLL costs about 16 ms of CPU a time point at 3.3 ps steps (matrix load is 90% of it: some 400 PSP transistors and 60 rppd), so a 1.2 us lock run is about 400 000 points, near 100 CPU-minutes, not the 10 to 25 planned. Fix not found within the block's time: the lock_tr bench needs about 150 minutes in signoff, or fewer devices on the fast nodes.
 - Whole transistor loop ran away after the step: feedback period 4.661 ns at 6.0024 GHz, so the transistor mmd divided by 28 with p3..p0 = 1110 (N = 30 expected); the loop answered correctly with DN and vctrl fell from 0.676 V to 0.48 V in 60 ns. Cause is in the divider chain (not found here). The bench now fails in its pre-run when feedback period times oscillator frequency does not round to N.
 - A hold-mode pre-run with pump code 9 (code0 high) ran about three times slower than with code 8 and was stopped after 8 CPU-minutes. Cause: the operating point of decks from before the 1 Gohm shunt. On those circuits gmin and source stepping failed at both codes and ngspice fell back to a transient operating point, which was still running after 5 CPU-minutes at code 9. The shunt (see Integration) cured it, and codes 8 to 11 now take the same 6128 time points in 20 ns of the whole PLL in hold at typ.
-- vctrl carried 26.6 mV at twice the oscillator frequency at typ in hold. Cause: the varactors' 2f0 current returned through C2 at the pump end of the control line. Fix: 0.30 pF of C2 moved into vco_core beside the varactors (CV2), the filter keeping 0.10 pF, so the total C2 is unchanged. In the schematic both sit on one net and the ripple stays 26.7 mV; with an estimated 5 ohm and 0.5 nH wire between the pump and the varactors the pump end falls from 62 to 38 mV.
+- vctrl carried 26.6 mV at twice the oscillator frequency at typ in hold, and that ripple moved the pump's net charge per cycle with the oscillator's phase by 0.76 fC peak to peak (19 ps at 40 uA), so the static error depended on the phase at which the loop locked. Moving 0.30 pF of C2 beside the varactors changed nothing in the schematic (one net). Fix: a 1 kohm rppd (RSV) inside vco_core between vctrl and the varactors, with all of C2 at the pump output: 1.37 mV of 2f0 at the pump and a phase term of 0.05 fC. With only 0.10 pF left at the pump, vctrl moved 14 to 18 mV during each reset pulse and the pump's mean charge at zero skew shifted by 0.57 fC (14 ps), so that split was dropped.
 
 ## Integration
 

@@ -7,7 +7,7 @@
 | Reference | 200 MHz |
 | Modulus | N = 30 (6.0 GHz); p = N − 16 on p3..p0 |
 | Pump current | code 8, 40 µA |
-| Filter | R 11 kΩ (four rppd segments of R_ref's unit), C1 33 pF (cap_cmim), C2 0.4 pF as two cap_cmim (0.10 pF in lpf at the pump output, 0.30 pF as CV2 in vco_core at the varactors' vctrl pin), and 1.05 to 1.15 pF of varactor on vctrl (vco bench), against the 0.7 pF the filter was sized for |
+| Filter | R 11 kΩ (four rppd segments of R_ref's unit), C1 33 pF (cap_cmim), C2 0.4 pF (cap_cmim at the pump output), and about 1.1 pF of varactor behind the 1 kΩ RSV inside vco_core (vco bench), against the 0.7 pF the filter was sized for |
 | Filter zero, pole | 438 kHz, 13.6 MHz |
 | Oscillator gain at lock, typical | 0.90 GHz/V in mode 1 at 0.676 V (transistors) |
 | Crossover, phase margin | 2.3 MHz and 70° at 40 µA and 1 GHz/V (linear model) |

@@ -13,7 +13,7 @@ The loop model is a linear phase-domain model of the PLL in lock, written in bol
 | divider | 1/N |
 | detector sampling | exp(−s T/2), T = 5 ns |
 
-The open-loop gain is G(s) = Icp/(2π) · Z(s) · 2π Kvco/s · 1/N · exp(−sT/2), and the closed loop from reference phase to output phase is H(s) = N G/(1 + G). The filter has three nodes. The pump drives vctrl, which carries lpf's C2 and R1 to C1. The oscillator's series resistor R3 (RSV in vco_core) joins vctrl to the varactor node, and Cvar is every capacitance behind R3 (CV2 and the varactors). The oscillator tunes on the varactor node, so Z(s) is the voltage there over the pump current. With R3 = 0 the model reduces exactly to R1 + 1/(s C1) beside C2 + Cvar. At typ the pole of R3 with Cvar lies at 147 and 190 MHz at the N = 29 and N = 30 lock voltages and costs 0.7° to 0.9° of margin at crossover.
+The open-loop gain is G(s) = Icp/(2π) · Z(s) · 2π Kvco/s · 1/N · exp(−sT/2), and the closed loop from reference phase to output phase is H(s) = N G/(1 + G). The filter has three nodes. The pump drives vctrl, which carries lpf's C2 and R1 to C1. The oscillator's series resistor R3 (RSV in vco_core) joins vctrl to the varactor node, and Cvar is every capacitance behind R3 (the varactors). The oscillator tunes on the varactor node, so Z(s) is the voltage there over the pump current. With R3 = 0 the model reduces exactly to R1 + 1/(s C1) beside C2 + Cvar. At typ the pole of R3 with Cvar lies at 147 and 190 MHz at the N = 29 and N = 30 lock voltages and costs 0.7° to 0.9° of margin at crossover.
 
 | Figure | Definition |
 |---|---|
@@ -35,7 +35,7 @@ The functions search a 2000-point logarithmic grid from 1 kHz to 100 MHz and ref
 | tuning curve of each mode | vco bench deck (real bias, vco_buf loaded by div23_cml and clkout on 200 fF) at 8 points from 0.25 V to vdd − 0.30 V, 7 ns each, frequency from the last 2 ns; a monotone cubic through the points |
 | Cvar | AC at 10 MHz into vctrl of the oscillator at its operating point, at each lock voltage, with the admittance read as R3 + 1/(s Cvar) so that R3 does not shrink Cvar |
 | R3 | operating point of one rppd of RSV's size (read from vco_core in $SIGNOFF_NETLIST) with 10 mV across it, centred on the N = 30 lock voltage |
-| R1, C1, C2 | AC admittance of the lpf cell alone at six frequencies from 1 kHz to 1 GHz, fitted to R1 + 1/(sC1) beside C2, so C2 is lpf's capacitor and CV2 is counted once, in Cvar |
+| R1, C1, C2 | AC admittance of the lpf cell alone at six frequencies from 1 kHz to 1 GHz, fitted to R1 + 1/(sC1) beside C2, so C2 is lpf's capacitor and the varactors are counted once, in Cvar |
 | pump currents, vmid | operating points of bias and cp with vctrl held at each lock voltage, up and down at every code |
 | reset overlap, static skew | detector and pump on the cp bench's identical input paths, code 8, vctrl held at the N = 30 lock voltage, fb at 0 and +30 ps, three cycles each after two; the skew of zero charge per cycle (positive when fb lags), and the time up and dn are both high at zero skew |
 | leakage | hold high at code 15 with both clocks running, current into vctrl over six cycles, positive when it charges vctrl |

@@ -29,7 +29,6 @@ kp² was lowered from 0.08 to 0.073 because mode 2 sat too far above mode 1: the
 | MVPH, MVNH, MVPL, MVNL | 18 × 2/0.5 µm each, rfmode=1 | varactors, two banks a side |
 | CCPH, CCNH, CCPL, CCNL | cmim 28 × 28 µm (1.18 pF) | varactor coupling |
 | RSV | rppd 1 × 3.6 µm (995 Ω) | from vctrl to the varactor node vvar, keeps the varactors' 2f0 current off vctrl |
-| CV2 | cmim 14.1 × 14.1 µm (0.30 pF), vvar to vss | the larger part of the loop filter's C2, on the varactor side of RSV |
 | RGPH … RGNL | rppd 0.5 × 40 µm (21 kΩ) | varactor gate bias |
 | RTOP, RMID, RBOT | rppd 0.5 µm wide, 3.6, 14.5 and 40 µm | bank biases 1.085 V and 0.793 V at vdd = 1.2 V, 38 µA |
 | C1 | cmim 18 × 18 µm (0.49 pF) across the primary | sets the mode-0 centre |
@@ -43,9 +42,9 @@ A floating ring has no DC path, and the operating point left it near 1.1 V with 
 
 en low pulls both mirror gates to vss and opens the bias divider.
 
-The varactors draw a current at twice the oscillation frequency (2f0) from their control node, because the two sides' currents cancel at f0 but add at 2f0. Their sources and drains therefore sit on an internal node, vvar, which RSV joins to the vctrl port. CV2 on vvar returns the 2f0 current inside the cell. CV2 is 0.30 pF of the 0.40 pF C2 that the loop model counts, and lpf keeps the other 0.10 pF at the pump output. RSV and the 0.10 pF with the pump's own output capacitance divide the ripple on vvar by about ten before it reaches the pump's switches. Without RSV, that ripple moved the pump's net charge per reference cycle with the oscillator's phase at the steering edges, and in lock that phase is fixed, so the static phase error depended on where the loop happened to lock.
+The varactors draw a current at twice the oscillation frequency (2f0) from their control node, because the two sides' currents cancel at f0 but add at 2f0. Their sources and drains therefore sit on an internal node, vvar, which RSV joins to the vctrl port. The whole 0.40 pF C2 of the loop filter sits at the pump output, so RSV and C2 divide the ripple on vvar by about twenty before it reaches the pump's switches. Without RSV, that ripple moved the pump's net charge per reference cycle with the oscillator's phase at the steering edges, and in lock that phase is fixed, so the static phase error depended on where the loop happened to lock.
 
-RSV is as long as the loop allows. Its pole with the capacitance behind it must stay at least 25 times above the 4 MHz bandwidth at every corner. That capacitance is largest at the bottom of the control window, where the varactors and CV2 put 1.39 to 1.42 pF on vvar (AC at 10 MHz on the schematic at each corner, plus the 5 fF wire estimate). A longer resistor would take the slow corner below 100 MHz, and a shorter one leaves more ripple on vctrl (3.6 mV with 1 × 3.0 µm, 841 Ω, in a 20 ns hold run made like those below).
+RSV is as long as the loop allows. Its pole with the capacitance behind it must stay at least 25 times above the 4 MHz bandwidth at every corner. That capacitance is largest at the bottom of the control window, where the varactors put about 1.1 pF on vvar (1.39 to 1.42 pF with the 0.30 pF of C2 that an earlier split placed there ; AC at 10 MHz on the schematic at each corner, plus the 5 fF wire estimate), so the table below, made with the split, is the worst case. A longer resistor would take the slow corner below 100 MHz, and a shorter one leaves more ripple on vctrl (3.6 mV with 1 × 3.0 µm, 841 Ω, in a 20 ns hold run made like those below).
 
 | Corner | RSV | Capacitance behind RSV | Pole | Phase margin without and with RSV | Filter resistor jitter without and with RSV |
 |---|---|---|---|---|---|
@@ -57,12 +56,13 @@ RSV is the value of a 1 × 3.6 µm rppd in an operating point at each corner. Th
 
 | Run | 2f0 at vctrl (pump end) | 2f0 at vvar | vctrl peak to peak | Pump charge per cycle against oscillator phase | Mean charge per cycle |
 |---|---|---|---|---|---|
-| without RSV (varactors and CV2 on vctrl) | 26.4 mV | same node | 61.7 mV | 0.76 fC peak to peak (19 ps at 40 µA) | −0.09 fC |
-| with RSV | 3.0 mV | 30.5 mV | 11.7 mV | 0.08 fC peak to peak (1.9 ps at 40 µA) | −0.66 fC |
+| without RSV (varactors and all of C2 on vctrl) | 26.4 mV | same node | 61.7 mV | 0.76 fC peak to peak (19 ps at 40 µA) | −0.09 fC |
+| with RSV, 0.10 pF of C2 at the pump and 0.30 pF on vvar | 3.0 mV | 30.5 mV | 11.7 mV | 0.08 fC peak to peak (1.9 ps at 40 µA) | −0.66 fC |
+| with RSV and all 0.40 pF of C2 at the pump (as built) | 1.37 mV | not saved | not taken | 0.05 fC peak to peak (1.2 ps at 40 µA) | −0.35 fC |
 
 Each row is one 128 ns run of the whole transistor PLL at typ (design runs on the schematics, mode 1, N = 30, pump code 8, both filter nodes started at 0.669 V). The detector's fb input is fed by a second copy of the reference buffer, so the pump works at zero skew with the loop open (fb leads ref by 1.5 ps at the detector), and a 0 V probe reads the pump's output current. The 2f0 amplitudes are taken in hold over 10 to 20 ns. Hold falls at 20 ns, and the charge per cycle is taken over the 15 reference cycles from 50 ns, each averaged over one oscillator period at both ends of the cycle. The oscillator runs 12 MHz below 30 × 200 MHz, so its 2f0 phase at the detector's edges slides by about 40° a cycle and takes every value in these cycles. The phase term is the peak-to-peak value of a sine in the 2f0 phase fitted together with a slow drift.
 
-The mean charge per cycle at zero skew is the pump's systematic offset, and it moved by 0.57 fC (14 ps at 40 µA) with RSV. The two runs' vctrl differ by 1.5 mV, which at the pump's 2.2 to 2.9 ps per mV (doc/pfdcp.md) accounts for at most 0.17 fC. Most of the shift is therefore the ripple's average effect on the steering edges, which partly cancelled the pump's offset before RSV. With RSV, the loop's static error is expected to come closer to the pump's own figure in the pfdcp bench, which has no oscillator.
+The mean charge per cycle at zero skew is the pump's systematic offset. With 0.10 pF at the pump it moved by 0.57 fC (14 ps at 40 µA), because the pump node then carried little more than the pump's own capacitance and vctrl moved 14 to 18 mV during each reset pulse. Moving all of C2 back to the pump output halved that shift (−0.35 fC, about 7 ps at 50 µA) and lowered the ripple at the pump to 1.37 mV, so that is the design as built. The two runs' vctrl differ by 1.5 mV, which at the pump's 2.2 to 2.9 ps per mV (doc/pfdcp.md) accounts for at most 0.17 fC. Most of the shift is therefore the ripple's average effect on the steering edges, which partly cancelled the pump's offset before RSV. With RSV, the loop's static error is expected to come closer to the pump's own figure in the pfdcp bench, which has no oscillator.
 
 RSV leaves the tuning curves alone. The vco bench at typ, run on the schematics with and without RSV, gives the same fmin_ghz and fmax_ghz (5.398 and 6.632) and overlap_mhz 173.3 against 173.1 (design runs). Its cvctrl_ff reads 1386 fF instead of 1401 fF, because RSV in series lowers the apparent capacitance at 10 MHz by about 1%.
 
@@ -94,7 +94,7 @@ The measured frequency runs 0.3 to 1.6% above the det(Ypas + Yact) prediction, m
 
 Started from a kick on the secondary alone, every mode at every corner oscillated on the lower root, with the secondary swinging 0.17 to 0.18 V in mode 1 and nearly nothing in modes 0 and 2, where the secondary is decoupled.
 
-The varactors put 1.05 to 1.15 pF on vctrl at 10 MHz (largest over the window), against the 0.7 pF the loop filter was sized for. These runs predate CV2, which adds its 0.30 pF to the same measurement.
+The varactors put 1.05 to 1.15 pF on vctrl at 10 MHz (largest over the window), against the 0.7 pF the loop filter was sized for. These runs predate RSV; the fit now reads the capacitance behind it.
 
 ## Temperature
 
