@@ -175,9 +175,14 @@ def counts_from_waves(waves, modulus, period, vdd):
     clock = waves["ckp"] - waves["ckn"]
     sign = counting_sign(waves["time"][measured], clock[measured], waves["fb"][measured], vdd / 2)
 
-    # drop the last input cycle, so that a fb edge just before the stop still has a clock crossing after it
-    kept = waves["time"] <= waves["time"][-1] - period
-    counts = cycle_counts(waves["time"][kept], sign * clock[kept], 0.0, waves["fb"][kept], vdd / 2, start=start)
+    # count only fb edges with a clock crossing after them, since the record can stop just after an fb edge
+    clock_edges = crossings(waves["time"], sign * clock, 0.0, "rise")
+    if clock_edges.size == 0:
+        raise WaveformError("the clock does not toggle")
+    last = clock_edges[-1]
+    kept = waves["time"] <= last
+    counts = cycle_counts(waves["time"], sign * clock, 0.0, np.where(kept, waves["fb"], 0.0), vdd / 2,
+                          start=start)
     if counts.size < MEASURED_PERIODS - 2:
         raise WaveformError(f"only {counts.size} periods counted")
     return counts

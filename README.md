@@ -3,16 +3,18 @@
 boltmodepll is a 5.8/6.0 GHz integer-N charge-pump PLL on IHP SG13G2 at transistor level. It makes the core clock of a many-core accelerator from a 200 MHz reference, with N = 29 (5.8 GHz) or N = 30 (6.0 GHz), from one 1.2 V supply (1.14 to 1.26 V) over -40 to 125 °C. The oscillator is a transformer-coupled LC design whose coarse bands are chosen by shorting floating rings around the transformer, which changes the inductance and coupling that the tank sees. MOS varactors tune within a band. The loop bandwidth is about 4 MHz.
 
 ```
- ref_in ─ refbuf ─┬─ div2_tspc ─ clk (100 MHz, logic clock)
-                  │
-                  └─ pfd ─ up/dn ─ cp ─ vctrl ─ lpf
-                      ▲                  │
-                      │        vco (vco_core + transformer) ◄ ring_a, ring_b
-                      │                  │
+ ref_in ─ refbuf ─┬─ div2_tspc ─ clk (100 MHz) ─────────────────────────────┐
+                  │                                                         │
+                  └─ pfd ─ up/dn ─┬─ cp ─ vctrl ─ lpf                       pll_ctrl (rtl/)
+                      ▲           │         └─ vwin ─ in_lo, in_hi ───────► │ sequencer, mode search,
+                      │           └─ lockdet ─ phase_ok ──────────────────► │ trim, lock, registers
+                      │                  │                                  │
+                      │        vco (vco_core + transformer) ◄ ring_a, ring_b ◄┤ p, cp_code, cp_hold,
+                      │                  │                                  │ preset, bias_en, vco_en
                       │               vco_buf ─── clkout ─ clk_out (200 fF spine)
-                      │                  │
-                      └─ fb ─ refbuf ─ mmd: div23_cml ─ cml2cmos ─ 3 × div23_tspc  (N = 16 + p)
-                          └ div2_tspc ─ fbclk (counter clock)
+                      │                  │                                  │
+                      └─ fb ─ refbuf ─ mmd: div23_cml ─ cml2cmos ─ div23_tspc_first ─ 2 × div23_tspc
+                          └ div2_tspc ─ fbclk (counter clock) ─────────────►┘     (N = 16 + p)
  bias ─ ib_xc, ib_gm, ib_buf, ib_cml, iref = vmid / R_ref, vmid
 ```
 
@@ -20,43 +22,36 @@ Every leaf cell is an xschem schematic of sg13_lv devices, the kit's rppd resist
 
 ## Results
 
-Each figure comes from the schematic (transistor level with estimated wire loads) and names its bench. The rows come from `signoff run` in CI (`.ci/run` in a fresh clone with an empty HOME) on commit 674881b, whose circuits and benches are those of this commit. The pump figures come from `signoff sim signoff/boltmodepll.toml cp` on the same circuits (design runs), because no row uses that bench yet. `signoff sim signoff/boltmodepll.toml BENCH --corner CORNER` repeats any of them.
+Every figure below comes from the schematics (transistor level with estimated wire loads) or from the models fitted to them at the same corner, and names its bench. Unless marked otherwise they were read from the bench logs of `.ci/run` in a fresh clone with an empty HOME on commit 6b11e0a, started at 23:21. That run had not finished when this text was written: lock_tr was still in its main run, so lock_typ has no figure from it, and the divider bench at typ had stopped on a bench fault (an fb edge after the record's last clock crossing), which was mended afterwards and rerun with `signoff sim` at every corner. No block is drawn yet, so no figure comes from an extracted layout.
 
-| Row (limit) | typ | slow | fast | Bench |
+| Row (limit) | typ | slow | fast | Bench, level |
 |---|---|---|---|---|
-| tuning_low, lowest frequency (at most 5.76 GHz) | 5.398 GHz | 5.294 GHz | 5.507 GHz | vco |
-| tuning_high, highest frequency (at least 6.04 GHz) | 6.633 GHz | 6.394 GHz | 6.872 GHz | vco |
-| mode_overlap, smallest adjacent overlap (at least 0) | 175 MHz | 97 MHz | 226 MHz | vco |
-| divider_count, miscount at 6.6 GHz (at most 0) | 0 | fails (open) | 0 | divider |
-| bias_start, bias within 5% (at most 500 ns) | 63 ns | 55 ns | 61 ns | bias |
-| lock_typ, whole transistor loop settling (at most 1000 ns) | 710 ns | not run | not run | lock_tr |
+| tuning_low, lowest frequency (at most 5.76 GHz) | 5.376 GHz | 5.274 GHz | 5.484 GHz | vco, schematic |
+| tuning_high, highest frequency (at least 6.04 GHz) | 6.602 GHz | 6.367 GHz | 6.839 GHz | vco, schematic |
+| mode_overlap, smallest adjacent overlap (at least 0) | 181.5 MHz | 102.4 MHz | 234.3 MHz | vco, schematic |
+| divider_count, miscount at 6.6 and 6.2 GHz at the tank's swing (at most 0) | see below | 0 | 0 | divider, schematic |
+| bias_start, bias within 5% (at most 500 ns) | 63.2 ns | 54.5 ns | 60.6 ns | bias, schematic |
+| ref_spur, worst of 10 mismatch samples (at most −40 dBc, stretch −45) | −61.6 dBc | −56.4 dBc | −62.9 dBc | pfdcp, schematic |
+| static_phase_error, worst of 10 samples (within ±25 ps) | +35.9 ps (open) | +64.9 ps (open) | +41.4 ps (open) | pfdcp, schematic |
+| bandwidth, worst of N = 29 and 30 and three readings (2.5 to 6 MHz) | 4.94 MHz | 3.22 MHz | 7.36 MHz (open) | model |
+| peaking (at most 2 dB) | 1.11 dB | 1.08 dB | 1.06 dB | model |
+| cold_start, worst of N = 29 and 30 (at most 5 µs) | 3.56 µs | 4.44 µs | 3.12 µs | model (real-number model around the RTL) |
+| divider_margin (at least 0) | ≥ 10.0% | 7.5% | ≥ 10.0% | model (divider fitted on the schematic) |
+| lock_settle (at most 1000 ns) | 465 ns | misses (open) | misses (open) | loop, settling run with fitted oscillator and divider |
+| logic_failures, logic_cases | 0 failures in 15 cases | | | logic, real-number model |
+| reset_unknown, reset_checked | 0 of 12 | | | reset, Icarus |
 
-Other figures:
+The divider bench at typ in that run stopped on N = 29 at 6.6 GHz because an fb edge fell after the record's last clock crossing; the bench now counts only fb edges with a clock crossing after them. Its reruns with `signoff sim` are in the table of doc/divider.md.
 
-| Figure | typ | slow | fast | Bench |
-|---|---|---|---|---|
-| mode 0, 1, 2 ranges over vctrl 0.25 V to vdd - 0.30 V | 5.40-5.91, 5.60-6.12, 5.95-6.63 GHz | 5.29-5.71, 5.49-5.92, 5.82-6.39 GHz | 5.51-6.08, 5.73-6.31, 6.09-6.87 GHz | vco |
-| peak oscillator gain | 1.39 GHz/V | 1.29 GHz/V | 1.58 GHz/V | vco |
-| varactor capacitance on vctrl | 1100 fF | 1054 fF | 1148 fF | vco |
-| pump current at code 8, up / down | 41.2 / 41.0 µA | 35.5 / 35.5 µA | 48.6 / 47.9 µA | cp |
-| worst up/down mismatch over the window | 5.0% | 5.4% | 5.4% | cp |
-| static offset of detector and pump, no mismatch (at most 5 ps) | −0.9 ps | +2.8 ps | −1.7 ps | cp |
-| release from hold (at most 10 ns) | 8.75 ns | 1.61 ns | 6.05 ns | cp |
-| pump leakage in hold (at most 50 nA at slow) | 0.10 nA | 0.71 nA | 0.26 nA | cp |
-| detector reset pulse (80 to 150 ps planned) | 192 ps | 274 ps | 137 ps | cp |
-| pump unit reference iref | 20.2 µA | 17.4 µA | 23.6 µA | cp |
+The settling runs at slow and fast end 64.4 ps and 31.6 ps from zero, because the detector and pump hold a static error there (the pfdcp bench's samples above). A loop bench that fails at a corner voids all its figures there, so lock_count, lock_correction, duty_cycle and model_agreement stay open for slow and fast. At typ the ten transistor cycles of the same CI run counted 30 in every cycle; the design run at 22:22 (`signoff sim ... loop --corner typ`, an earlier netlist) gave duty_pct = 48.3, swing_pct = 49.1, power_mw = 16.25, dj_pp_ps = 3.18, correction_mv = 1.45 and ripple_2f0_mv = 3.0.
 
-The lock_tr bench runs the whole PLL with every analog block as transistors at the typical corner, N = 30. It measures the oscillator's tuning in hold, sets both filter nodes by .ic to the lock voltage of the chosen mode, and aligns the reference with the feedback edges found in a pre-run. Hold is released 20 ns before the step, so the pump is live while the reference still sits on the feedback edges. At the step the reference moves 250 ps ahead. The main run goes in 50 ns segments with steps of 3.3 ps or less and stops once the error has stayed within 10 ps for 300 ns, or at the step plus 1.32 µs. It prints settle_ns, the error at the step, the oscillator's frequency error at the start, the lock voltage, the main run's CPU time, its time-point count and where it stopped. Row lock_typ is judged only at the typical corner, as the specification allows.
+The lock_tr bench runs the whole PLL, every analog block as transistors, at typ and N = 30, at the code the logic's trim picks from the count at vmid. In the CI run it chose mode 1, a lock voltage of 0.6847 V (0.847 GHz/V), code 11, and released hold 20 ns before a 250 ps step. The error fell from 225.8 ps 50 ns after the step to 77.1 ps at 250 ns, about 220 s of CPU a 50 ns segment, which puts the main run near 80 minutes of one core. The whole transistor PLL costs about 28% more a time point than last time, because lockdet and vwin are now in it. The last completed lock_tr run (design run at 21:02 on the circuits before lockdet, vwin and RSV, code 10) settled in 730 ns.
 
-In the CI run lock_tr chose mode 1, found the lock voltage at 0.669 V (0.911 GHz/V) and started the oscillator 7.95 MHz below 6.0 GHz. With the pump live before the step, the error was under 0.5 ps on the six aligned edges, 249.0 ps at the step, and it then fell by about a fifth every 50 ns. It stayed within 10 ps from 710 ns after the step, ended at 3.4 ps, and the main run stopped at 1097.6 ns. The main run took 2634 s of ngspice CPU time for 335 058 time points (7.9 ms a point), one thread. A design run of the same circuits (`signoff sim`) gave the same settle_ns, end error and time-point count, with 2844 s of CPU on a busier machine. N = 29 was not run. The CI run took 52 minutes on this machine's 8 cores, of which lock_tr took 51 minutes on one core.
-
-The slow-corner miss of divider_count and every row not built yet are listed, with their reasons, in `signoff/pending`.
-
-Figures marked "schematic" come from transistor-level simulation of the schematics with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. No figure here comes from a model.
+Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`.
 
 ## Getting started
 
-You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with OSDI, xschem, GNU make, Python 3.11 with `venv`, and `signoff`, the project's sign-off tool. The Makefile makes a Python environment in `build/venv` from `requirements.txt` on first use.
+You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with OSDI, xschem, Yosys with read_slang, Icarus Verilog 13, GNU make, Python 3.11 with `venv`, and `signoff`, the project's sign-off tool. The Makefile makes a Python environment in `build/venv` from `requirements.txt` on first use.
 
 Run the whole transistor loop at the typical corner (N = 30), from a 250 ps phase error to lock:
 
@@ -70,7 +65,7 @@ Run the tests, then `signoff run` on each configuration in `signoff/`, then prin
 make check
 ```
 
-`.ci/run` installs what it needs and calls `make check`. A whole CI run takes about 52 minutes on this machine, most of it the lock_tr bench on one core; the other benches run beside it.
+`.ci/run` installs what it needs and calls `make check`. signoff runs the benches in the order of the rows, so lock_tr starts after the pfdcp samples and the model bench, about 15 minutes in, and its main run then takes over an hour of one core; a whole CI run takes about 100 minutes on this machine, over the 90 minutes planned.
 
 ## Sign-off
 
@@ -81,15 +76,20 @@ make check
 | Target | What it does |
 |---|---|
 | `make netlist` | netlists every leaf schematic into `build/netlist/` |
-| `make schematics` | places `xschem/pfd.sch` and `xschem/cp.sch` again from their generators in `tools/schematics/`, which are the sources of those two sheets |
+| `make schematics` | places the sheets that generators in `tools/schematics/` own again (pfd, cp, div23_tspc_first, lockdet, vwin) |
 | `make vco CORNER=slow MODE=2` | oscillator bench: each mode's tuning curve beside the det(Ypas + Yact) = 0, unequal-tank and equal-tank predictions |
-| `make divider CORNER=typ` | divider chain at 6.6 GHz, moduli 16, 29, 30 and 31 |
+| `make divider CORNER=typ` | divider chain at 6.6 GHz and 6.2 GHz, moduli 16, 29, 30 and 31, driven at the tank's smallest swing |
 | `make bias CORNER=typ` | bias start-up from a supply and enable ramp |
-| `make cp CORNER=typ` | pump currents, up/down mismatch, detector reset pulse, release from hold, leakage in hold, static offset of detector and pump |
+| `make cp CORNER=typ` | pump currents, up/down mismatch, detector reset pulse, release from hold, leakage in hold, static offset with vctrl held |
+| `make leaves CORNER=typ` | lockdet's window and hold, vwin's thresholds, both cells' currents |
+| `make model CORNER=typ` | block fits at the corner, the loop model's bandwidth and peaking at N = 29 and 30 with the trimmed code, divider margin, and the real-number model's cold start |
+| `make loop CORNER=fast N=29` | the model stage, then the settling run with fitted oscillator and divider, ten transistor cycles and the model's phase step against the settling run |
 | `make lock_tr CORNER=typ N=30` | whole transistor loop from a 250 ps phase error |
+| `make synth` | Yosys synthesis check of pll_ctrl (no latches) |
+| `make logic`, `make reset` | the logic's self-checking bench around the real-number model, and its reset test in Icarus |
 | `make test` | the project's own tests (pytest) |
-| `make check` | tests, sign-off and the open items |
-| `make loop`, `make model`, `make budget`, `make layout`, `make datasheet` | not built yet; they stop with an error |
+| `make check` | tests, synthesis check, sign-off and the open items |
+| `make budget`, `make layout`, `make datasheet` | not built yet; they stop with an error |
 
 CORNER is typ, slow or fast, MODE is 0, 1 or 2 and N is 29 or 30. Any other value stops the target with an error.
 
@@ -97,12 +97,16 @@ CORNER is typ, slow or fast, MODE is 0, 1 or 2 and N is 29 or 30. Any other valu
 
 | Document | Contents |
 |---|---|
-| `doc/vco.md` | oscillator, transformer values, switch sizing, measured curves |
+| `doc/vco.md` | oscillator, transformer values, switch sizing, the control input's series resistor, measured curves |
 | `doc/divider.md` | divider chain |
-| `doc/pfdcp.md` | detector, pump, filter, reference buffer |
+| `doc/pfdcp.md` | detector, pump, filter, reference buffer, and the pfdcp bench |
+| `doc/leaves.md` | lock detector and control-window comparator |
 | `doc/bias.md` | bias, oscillator buffer, output buffer |
-| `doc/loop.md` | loop parameters and the lock_tr method |
-| `doc/design_review.rst` | faults found in the plan, their fixes and the runs that cover them |
+| `doc/logic.md` | pll_ctrl: ports, registers, sequence, trim, lock and failure rules |
+| `doc/model.md` | real-number block models and the logic bench's cases |
+| `doc/loopmodel.md` | block fits, the Python loop model and the model bench |
+| `doc/loop.md` | loop parameters, the lock_tr method and the loop bench |
+| `doc/design_review.rst` | faults found in the plan and in the changes, their fixes and the runs that cover them |
 | `doc/failures.md` | design failures met, with cause and fix |
 
 The reference documents are cited by title and section. The oscillator follows Analysis and Design of Multi-Port Oscillators for mm-Wave Imaging Systems (Chapter 3.2), whose Table 3.1 gives the shorted-ring factor with the wrong sign; `boltmodepll/modes.py` uses L(1 − kp²).

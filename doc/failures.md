@@ -71,6 +71,7 @@ Each entry is a design that did not work when it was simulated, with its cause a
 - The same weak pull-down in every cell left fb floating near 0.58 V and N = 16 counted 16, 5, 1, 10 at slow. Fix: only the first cell has it. A strong pull-down gated by a delayed clock stopped cell 2 at slow and was dropped.
 - The divider bench counted N + 1 and N - 1 in turn on a divider that divides right, because an fb edge sat on a clock crossing. Fix: count on whichever clock crossing lies farther from the fb edges.
 - No feedback edge in the whole PLL at slow in mode 2, while the divider bench counted right. Cause: the bench drove 0.35 V a side, but the tank gives 0.15 to 0.165 V there, and vco_buf's 19 fF coupling passed only 37% of it, so div23_cml stayed balanced. Fix: the bench follows the smallest tank swing (0.20 V a side at 6.6 GHz, 0.15 V at 6.2 GHz), and vco_buf's coupling capacitors are 7.2 × 7.2 µm (80 fF), which pass about 70%.
+- The divider bench stopped at typ on N = 29 at 6.6 GHz with 'the clock stops before the last divided edge' in the CI run on 6b11e0a. Cause: dropping the record's last input period did not guarantee a clock crossing after the last fb edge. Fix: only fb edges with a clock crossing after them are counted.
 
 ## Detector, pump and filter
 
