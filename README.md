@@ -43,7 +43,7 @@ Every figure below comes from the schematics (transistor level with estimated wi
 
 The divider bench at typ in that run stopped on N = 29 at 6.6 GHz because an fb edge fell after the record's last clock crossing; the bench now counts only fb edges with a clock crossing after them. Its reruns with `signoff sim` are in the table of doc/divider.md.
 
-The settling runs at slow and fast end 64.4 ps and 31.6 ps from zero, because the detector and pump hold a static error there (the pfdcp bench's samples above). A loop bench that fails at a corner voids all its figures there, so lock_count, lock_correction, duty_cycle and model_agreement stay open for slow and fast. At typ the ten transistor cycles of the same CI run counted 30 in every cycle; the design run at 22:22 (`signoff sim ... loop --corner typ`, an earlier netlist) gave duty_pct = 48.3, swing_pct = 49.1, power_mw = 16.25, dj_pp_ps = 3.18, correction_mv = 1.45 and ripple_2f0_mv = 3.0.
+The settling runs at slow and fast end 64.4 ps and 31.6 ps from zero, because the detector and pump hold a static error there (the pfdcp bench's samples above). A loop bench that fails at a corner voids all its figures there, so lock_count, lock_correction, duty_cycle and model_agreement stay open for slow and fast. At typ the same CI run's loop bench gave, on its ten transistor cycles started in lock (mode 1, 0.6794 V, code 11): count_error = 0, correction_mv = 1.69, duty_pct = 48.7, swing_pct = 61.8, power_mw = 16.9 (power row, at most 36 mW), dj_pp_ps = 2.22 (stretch, 2 ps) and ripple_2f0_mv = 1.43, and agreement_pct = 22.6 between the real-number model's phase step and the settling run (open).
 
 The lock_tr bench runs the whole PLL, every analog block as transistors, at typ and N = 30, at the code the logic's trim picks from the count at vmid. In the CI run it chose mode 1, a lock voltage of 0.6847 V (0.847 GHz/V), code 11, and released hold 20 ns before a 250 ps step. The error fell from 225.8 ps 50 ns after the step to 77.1 ps at 250 ns, about 220 s of CPU a 50 ns segment, which puts the main run near 80 minutes of one core. The whole transistor PLL costs about 28% more a time point than last time, because lockdet and vwin are now in it. The last completed lock_tr run (design run at 21:02 on the circuits before lockdet, vwin and RSV, code 10) settled in 730 ns.
 
