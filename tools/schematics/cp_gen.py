@@ -17,6 +17,7 @@ STEER_OUT = MIRROR_OUT + 300
 STEER_DUMP = STEER_OUT + 400
 DN_ARRAY = [STEER_OUT + PITCH * k for k in range(4)]
 RIGHT = DN_ARRAY[3] + 300
+GATES = RIGHT + 500
 
 # lower band columns, rails at rows 0 and 800 of each band
 BUFFER_BAND = 1300
@@ -43,6 +44,11 @@ def bulk(device, net):
     end = x - 80 if left else x + 80
     sheet.wire((x, y), (end, y))
     sheet.label(end, y, net, right=not left)
+
+
+def fingers(count):
+    """Set the finger count of the device placed last."""
+    sheet.body[-1] = sheet.body[-1].replace(' ng=1 ', f' ng={count} ')
 
 
 def load(name, x, y, value, rail=None):
@@ -229,9 +235,12 @@ def main_band():
                            'on it', width=30)
 
     # up mirror and its cascode
-    mpd = sheet.pmos('MPD', MIRROR, 100, '2.5u', '0.75u', m=15)
-    mpo = sheet.pmos('MPO', MIRROR_OUT, 100, '2.5u', '0.75u', m=15)
-    mnuu = sheet.nmos('MNUU', MIRROR, 240, '24u', '0.5u', m=15)
+    mpd = sheet.pmos('MPD', MIRROR, 100, '120u', '2.25u')
+    fingers(16)
+    mpo = sheet.pmos('MPO', MIRROR_OUT, 100, '120u', '2.25u')
+    fingers(16)
+    mnuu = sheet.nmos('MNUU', MIRROR, 240, '360u', '0.5u')
+    fingers(30)
     sheet.wire(mpd['top'], (MIRROR + 20, 0))
     sheet.wire(mpo['top'], (MIRROR_OUT + 20, 0))
     sheet.wire(mpd['bottom'], (MIRROR + 20, 150), mnuu['top'])
@@ -243,10 +252,11 @@ def main_band():
     bulk(mpo, 'vdd')
     bulk(mnuu, 'vss')
     sheet.label(*mnuu['g'], 'iref')
-    text(MIRROR_OUT + 150, 30, '2.5u/0.75u x15: a small drain on the switch node tup, and long enough to hold '
-                               'the up current within 4% over the window, diode and output matched', width=44)
-    text(MIRROR + 150, 225, '24u/0.5u x15: upper half shared by the up array, wider than the running units '
-                            'at low codes, as in the dn array', width=40)
+    text(MIRROR_OUT + 150, 30, '120u/2.25u in 16 fingers: long, because tup follows vctrl across the whole '
+                               'window; even fingers share drains, which halves the junction on tup. Diode '
+                               'and output matched', width=44)
+    text(MIRROR + 150, 225, '360u/0.5u in 30 fingers: upper half shared by the up array, wider than the '
+                            'running units at low codes, as in the dn array', width=40)
 
     # up array
     code_reason = ('8u x1: code switch, under 1 mV at 5 uA a unit, so the iref diode needs no copy of it. '
@@ -259,8 +269,8 @@ def main_band():
     load('CW5', UP_ARRAY[0] - 100, 670, '2f', rail=940)
 
     # steering switches
-    mpso = sheet.pmos('MPSO', STEER_OUT, 240, '4u', '0.13u')
-    mpsd = sheet.pmos('MPSD', STEER_DUMP, 240, '4u', '0.13u')
+    mpso = sheet.pmos('MPSO', STEER_OUT, 240, '3u', '0.13u')
+    mpsd = sheet.pmos('MPSD', STEER_DUMP, 240, '3u', '0.13u')
     mnso = sheet.nmos('MNSO', STEER_OUT, 480, '8u', '0.13u')
     mnsd = sheet.nmos('MNSD', STEER_DUMP, 480, '8u', '0.13u')
     sheet.wire(mpo['bottom'], (MIRROR_OUT + 20, 170))
@@ -281,12 +291,35 @@ def main_band():
     sheet.label(*mnsd['g'], 'dnb')
     for device, net in ((mpso, 'vdd'), (mpsd, 'vdd'), (mnso, 'vss'), (mnsd, 'vss')):
         bulk(device, net)
-    text(STEER_OUT + 150, 215, '4u: narrower than the NMOS switches, so the up and down charge per cycle '
-                               'balance', width=30)
-    text(STEER_DUMP + 150, 215, '4u: equal to MPSO', width=30)
+    text(STEER_OUT + 150, 215, '3u: PMOS half of the up transmission gate, narrower than its NMOS half, '
+                               'which sets the up and down charge per cycle in balance', width=30)
+    text(STEER_DUMP + 150, 215, '3u: equal to MPSO', width=30)
     text(STEER_OUT + 150, 455, '8u: 75 uA with about 15 mV drop at the slow corner, keeps the sink '
                                'compliant at 0.25 V', width=30)
     text(STEER_DUMP + 150, 455, '8u: equal to MNSO so the array sees the same drop either way', width=30)
+
+    # other halves of the steering transmission gates
+    halves = ((sheet.nmos, 'MNSUO', 150, 'up', 'tup', 'vctrl', '4u', 'vss'),
+              (sheet.nmos, 'MNSUD', 330, 'upb', 'tup', 'dump', '4u', 'vss'),
+              (sheet.pmos, 'MPSNO', 560, 'dnb', 'tdn', 'vctrl', '9u', 'vdd'),
+              (sheet.pmos, 'MPSND', 740, 'dn', 'tdn', 'dump', '9u', 'vdd'))
+    for kind, name, y, gate, node, side, width, body in halves:
+        device = kind(name, GATES, y, width, '0.13u')
+        sheet.label(*device['g'], gate)
+        drain, source = (side, node) if kind == sheet.nmos else (node, side)
+        top_x, top_y = device['top']
+        bottom_x, bottom_y = device['bottom']
+        sheet.wire((top_x, top_y), (top_x, top_y - 40), (top_x + 60, top_y - 40))
+        sheet.wire((bottom_x, bottom_y), (bottom_x, bottom_y + 40), (bottom_x + 60, bottom_y + 40))
+        sheet.label(top_x + 60, top_y - 40, drain, right=True)
+        sheet.label(bottom_x + 60, bottom_y + 40, source, right=True)
+        bulk(device, body)
+    text(GATES + 150, 90, '4u: NMOS half of the up switches. A PMOS switch alone is near its threshold at '
+                           'the low end of the window at slow, so tup sat about 0.26 V above vctrl and '
+                           'carried charge between the steering edges', width=36)
+    text(GATES + 150, 500, '9u: PMOS half of the dn switches, as MNSUO for the top of the window. Its width '
+                           'sets the static phase error near zero at every corner with vctrl free', width=36)
+    sheet.caption(GATES - 60, 0, 'transmission gate halves')
 
     # switch outputs
     sheet.wire((STEER_OUT + 20, 300), (RIGHT + 200, 300))
@@ -310,13 +343,14 @@ def main_band():
                            'within 8 mV', width=36)
 
     # dn cascode and array
-    mnud = sheet.nmos('MNUD', STEER_OUT, 610, '24u', '0.5u', m=15)
+    mnud = sheet.nmos('MNUD', STEER_OUT, 610, '360u', '0.5u')
+    fingers(30)
     sheet.wire(mnud['top'], (STEER_OUT + 20, 540))
     sheet.wire(mnud['bottom'], (STEER_OUT + 20, 670))
     sheet.label(*mnud['g'], 'iref')
     bulk(mnud, 'vss')
-    text(STEER_OUT + 150, 600, '24u/0.5u x15: same as MNUU, so both arrays move alike with the code',
-         width=40)
+    text(STEER_OUT + 150, 600, '360u/0.5u in 30 fingers: same as MNUU, so both arrays move alike with the '
+                               'code; shared drains keep the junction on tdn small', width=40)
     array(DN_ARRAY, 'd', 670, code_reason)
     sheet.wire((STEER_OUT + 20, 670), (STEER_OUT - 100, 670))
     sheet.wire_label(STEER_OUT + 80, 670, 'nd')

@@ -47,21 +47,21 @@ Two NMOS arrays of these units carry the same code. Their gates connect straight
 | Part | Size | Reason |
 |---|---|---|
 | NMOS unit, lower half | 3u/2u per unit | in weak inversion at typ, the iref pin sits near 0.37 V |
-| NMOS upper half | 24u/0.5u × 4 (diode), × 15 (each array) | one device per array, shared by the bits |
+| NMOS upper half | 24u/0.5u × 4 (diode), 360u/0.5u in 30 fingers (each array) | one device per array, shared by the bits; even fingers share drains, which halves the junction on `tdn` |
 | code switches | 8u/0.13u per unit, one set per array | under 1 mV of drop, so the iref diode needs no copy of them |
-| up mirror | PMOS 2.5u/0.75u × 15, diode and output alike | a small drain on `tup`, and the up current within 4% over the window |
-| steering switches | NMOS 8u/0.13u, PMOS 4u/0.13u | one pair for each polarity; the PMOS width balances the up and down charge per cycle |
+| up mirror | PMOS 120u/2.25u in 16 fingers, diode and output alike | `tup` follows vctrl over the whole window, so the output needs a long channel to keep the mismatch within 5% |
+| steering switches | transmission gates, up: NMOS 4u and PMOS 3u, dn: NMOS 8u and PMOS 7u (all 0.13u) | one pair for each polarity; the widths set the static phase error near zero with vctrl free |
 | dump buffer | NMOS pair 20u/1u on 20 µA, PMOS pair 40u/1u on 20 µA steered off above vmid, PMOS output 12u/1u × 4 on a 40 µA sink, Miller 1.9 pF with 1.75 kΩ | holds dump within 1.5 mV of vctrl from 0.35 to 0.80 V at every corner |
 | preset amplifier | NMOS pair 10u/0.5u, PMOS pair 20u/0.5u, tails of 100 µA | runs only in preset, where it drives the filter to vmid |
 | dump capacitor | cap_cmim 25u × 25u, 0.94 pF | holds the dump node through a 75 µA pulse of 100 ps |
 
 Each array has its own code switches. With one switch shared by both arrays, an idle bit's two lower halves joined the arrays' middle nodes through its floating source, and current passed from one array to the other.
 
-Each polarity is steered by two switches. When up is low the up current flows into the dump node, and when dn is low the dn current is drawn from it. The switch nodes `tup` and `tdn` carry about 130 fF, so any difference between dump and vctrl is charge that moves onto vctrl at every steering edge, 2.2 to 2.9 ps of static offset for each millivolt. The dump node is therefore held by a two-stage buffer in normal operation. Its NMOS and PMOS input pairs sum their mirror outputs at one high-impedance node `gb`, which drives a PMOS common-source output onto dump. The NMOS pair's load runs at the same current density as the output device, so its diode node and `gb` sit at the same voltage and the pair has no systematic offset. The PMOS pair works at the low end of the window, and its tail is steered away above vmid so that it does not pull against the NMOS pair there. A 1.9 pF Miller capacitor with a 1.75 kΩ rppd in series compensates the buffer into the 1 pF on dump. In operating points with the pump idle, dump is within 1.5 mV of vctrl from 0.35 to 0.80 V at typ, slow and fast, and within 8.6 mV at the window's ends (design runs, schematic).
+Each polarity is steered by two transmission gates. When up is low the up current flows into the dump node, and when dn is low the dn current is drawn from it. A PMOS switch alone on `tup` is near its threshold at the low end of the window at the slow corner, so `tup` sat about 0.26 V above vctrl and took about 1 ns to settle after each steering edge. With the NMOS half beside it, `tup` stays within about 45 mV of vctrl and dump. The switch nodes still carry a large capacitance, mostly the gate overlap and drain junction of the shared upper half on `tdn` and of the mirror output on `tup`, so any difference between dump and vctrl is charge that moves onto vctrl at every steering edge. With vctrl free this is about 6.5 ps of static phase error for each millivolt of buffer offset at the slow corner (design runs of the pfdcp decks with 2 mV in series with the buffer input). The dump node is therefore held by a two-stage buffer in normal operation. Its NMOS and PMOS input pairs sum their mirror outputs at one high-impedance node `gb`, which drives a PMOS common-source output onto dump. The NMOS pair's load runs at the same current density as the output device, so its diode node and `gb` sit at the same voltage and the pair has no systematic offset. The PMOS pair works at the low end of the window, and its tail is steered away above vmid so that it does not pull against the NMOS pair there. A 1.9 pF Miller capacitor with a 1.75 kΩ rppd in series compensates the buffer into the 1 pF on dump. In operating points with the pump idle, dump is within 1.5 mV of vctrl from 0.35 to 0.80 V at typ, slow and fast, and within 8.6 mV at the window's ends (design runs, schematic).
 
 Preset (active high) switches the amplifier input from vctrl to vmid and closes a single NMOS from the dump node onto vctrl, which drives the filter to vmid. The two-stage buffer cannot drive the filter's 33 pF stably, so in preset it is turned off (its tails and output sink open, `gb` pulled to vdd) and a one-stage amplifier with NMOS and PMOS input pairs of 100 µA each drives dump instead. Outside preset the one-stage amplifier's tails are open. A single NMOS passes vmid, which lies below vdd/2 at every corner. The vctrl input keeps a transmission gate, because it must follow vctrl across the whole window.
 
-The cell has 63 transistor instances (230 with multipliers), one rppd and two cap_cmim.
+The cell has 67 transistor instances (178 with multipliers), one rppd and two cap_cmim.
 
 ## lpf
 
@@ -88,29 +88,29 @@ The bench measures the following.
 | Figure | typ | slow | fast |
 |---|---|---|---|
 | iref from the bias block (µA) | 20.18 | 17.39 | 23.64 |
-| icp_up_ua, code 8, middle of the window | 41.23 | 35.52 | 48.64 |
-| icp_dn_ua, code 8, middle of the window | 41.03 | 35.47 | 47.93 |
-| mismatch_pct | −4.98 | −5.39 | +5.36 |
-| reset_ps | 191.5 | 274.2 | 137.1 |
-| complement_skew_ps | 14.4 | 16.7 | 9.6 |
-| ref_lead_ps, up minus dn width with ref 300 ps ahead | 302.9 | 303.0 | 302.5 |
-| fb_lead_ps, dn minus up width with fb 300 ps ahead | 304.5 | 304.7 | 304.0 |
-| preset_mv, after 1.5 µs of preset from 0.25 V | −3.31 | −5.88 | −1.20 |
-| preset_early_mv, after 160 ns | −26.1 | −32.6 | −20.1 |
-| release_ns (at most 10 ns) | 8.75 | 1.61 | 6.05 |
-| hold_leak_na (at most 50 nA at slow) | 0.101 | 0.712 | 0.258 |
-| offset_ps (at most 5 ps) | −0.93 | +2.82 | −1.72 |
-| charge_fc | +0.045 | −0.117 | +0.104 |
-| offset_gain_ua | 48.4 | 41.4 | 60.7 |
+| icp_up_ua, code 8, middle of the window | 40.95 | 35.35 | 48.07 |
+| icp_dn_ua, code 8, middle of the window | 40.57 | 35.08 | 47.39 |
+| mismatch_pct | +4.07 | −4.72 | +4.49 |
+| reset_ps | 188.5 | 271.7 | 134.8 |
+| complement_skew_ps | 16.4 | 19.1 | 11.0 |
+| ref_lead_ps, up minus dn width with ref 300 ps ahead | 304.5 | 304.5 | 303.9 |
+| fb_lead_ps, dn minus up width with fb 300 ps ahead | 303.6 | 303.9 | 303.1 |
+| preset_mv, after 1.5 µs of preset from 0.25 V | −3.09 | −5.51 | −1.21 |
+| preset_early_mv, after 160 ns | −25.8 | −32.3 | −20.1 |
+| release_ns (at most 10 ns) | 1.51 | 1.76 | 1.34 |
+| hold_leak_na (at most 50 nA at slow) | 0.106 | 1.226 | 0.272 |
+| offset_ps, vctrl held | −8.87 | −4.53 | −16.45 |
+| charge_fc | +0.464 | +0.190 | +0.988 |
+| offset_gain_ua | 52.3 | 42.0 | 60.1 |
 | lock voltage for the offset (V) | 0.67 | 0.545 | 0.605 |
 
 The pump current follows iref (vmid / R_ref), so it is lower at the slow corner, where the resistors are 10% high, and higher at the fast corner. The product with the filter's R moves only with vdd.
 
-The up current falls toward the top of the window while the down current stays nearly flat, because the mirror output works at a smaller source-drain voltage than its diode there. The worst mismatch is at the ends of the window and reaches 5.4% at slow and fast.
+The up current falls toward the top of the window while the down current rises slightly, because `tup` follows vctrl and the mirror output works at a smaller source-drain voltage than its diode there. The worst mismatch is at the ends of the window and stays within 4.8% at every corner.
 
 With identical input paths, the difference of the up and dn widths follows the input skew to within 3.2 ps either way.
 
-In release_ns, up rises about 1.2 ns after hold falls, which is the wait for the reference edge, and the current is then within a few per cent at once. At typ and fast it then wanders by about 5% for several ns (39.3 to 41.7 µA at typ), because the release moves the whole up current off the dump node at once and the dump buffer recovers from that 40 µA step over about 15 ns, coupling through its input pairs onto vctrl. The figure stays below 10 ns at every corner, but only by 1.25 ns at typ.
+In release_ns, up rises about 1.3 ns after hold falls, which is the wait for the reference edge, and the current is then within 5% at once, at every corner.
 
 offset_gain_ua is 16 to 26% above the mean code 8 pump current in the middle of the window at the same corner. The offset depends on the edge rates at the detector inputs, not only on the skew of their 50% crossings. A design run of the same typ deck with one kit inverter of load on fb instead of two moved it by about 3 ps. In the loop, fb passes through a copy of refbuf (spice/pll.spice) and carries the same div2_tspc load as ref, so the bench and the loop see the same input edges.
 
@@ -134,7 +134,7 @@ For a sample run signoff writes a header whose `.lib` lines select the kit's mis
 4. Zero charge. ref and fb arrive through identical paths (50 Ω, refbuf, two kit inverters of load), as in spice/pll.spice, on the detector, the pump at the code, the filter and the stand-in. vctrl starts at the lock voltage and is free. A 0 V source between the pump's output and vctrl measures the pump's charge per reference cycle after two skipped cycles, at source skews of −20, 0 and +20 ps. The skew of zero charge (oscillator leakage included) is interpolated between the two points that bracket it, in the skew measured at the detector inputs. A fourth run at that estimate refines it.
 5. Spur. The fourth run goes on for two more cycles. The 200 MHz component V1 of vctrl over those two cycles, after a drift fitted to the mean of each cycle is taken out, gives beta = kvco × V1 / 200 MHz and spur_dbc = 20 log10(beta / 2).
 
-vctrl is left free because the pump's charge per cycle depends on how far vctrl moves during the pulses. vctrl rises by about 5 mV during each reset pulse, and the switch nodes tup and tdn (about 130 fF each) carry that change from one steering edge to the next. In design runs at slow without mismatch and with one skipped cycle, vctrl held by a source gave +11.6 ps and a slope of 44.8 µA, while vctrl free gave +30.7 ps and a slope of 28.5 µA. The cp bench's offset_ps is taken with vctrl held, so it does not show this part.
+vctrl is left free because the pump's charge per cycle depends on how far vctrl moves during the pulses. With the oscillator's capacitance behind its series rppd, vctrl moves by 14 to 18 mV peak to peak during each reset pulse, and the switch nodes tup and tdn carry part of that change from one steering edge to the next. The cp bench's offset_ps is taken with vctrl held, so it does not show this part. With the transmission gates it reads −4.5 to −16.5 ps, while the same pump with vctrl free is within 5 ps (results below), because the widths of the gates' halves were set against the free case that the loop sees. In design runs of the first cut at slow without mismatch, vctrl held by a source gave +11.6 ps, while vctrl free gave +30.7 ps.
 
 The running oscillator is not part of the pump decks. It carries about 65 mV peak to peak at twice its frequency on vctrl, and it runs free of the reference, so that ripple meets each steering edge at another phase. In one design run at typ without mismatch, with the oscillator running 17 MHz above 6.0 GHz, the pump's charge per cycle moved between +0.1 and +1.8 fC over five cycles (smoothed over one oscillator period at each end of the cycle). In the locked loop that phase is fixed, so this term moves the static error over a range of about 35 ps, depending on the phase at which the loop locks. This bench does not include it (see the open points).
 
@@ -153,36 +153,30 @@ The bench prints the following figures.
 
 ### Results
 
-Every figure below comes from the schematics of refbuf, pfd, cp, lpf, bias and vco_core (with the transformer model), transistors throughout, from `signoff sim signoff/boltmodepll.toml pfdcp --corner CORNER --samples S -j 1` with S = 4 at typ and 3 at slow and fast, at N = 30 and code 10. The rows ask for 10 samples at each corner, so this is a partial set.
+Every figure below comes from the schematics of refbuf, pfd, cp, lpf, bias and vco_core (with the transformer model and its series rppd on vctrl), transistors throughout, from `signoff sim signoff/boltmodepll.toml pfdcp --corner CORNER --samples S -j 1` at N = 30 and code 10. The rows marked "none" are the runs with `--samples 0`, which give the systematic part. The rows ask for 10 samples at each corner, so the mismatch set is partial.
 
 | Corner, sample | lock_v (V) | kvco (GHz/V) | mismatch_pct | dump_offset_mv | slope_ua | ripple_mv | static_error_ps | spur_dbc |
 |---|---|---|---|---|---|---|---|---|
-| typ 1 | 0.6740 | 0.838 | +1.37 | −2.09 | 48.3 | 0.333 | +31.4 | −63.1 |
-| typ 2 | 0.6730 | 0.882 | −2.02 | +0.32 | 45.6 | 0.300 | −2.2 | −63.6 |
-| typ 3 | 0.6701 | 0.866 | −0.06 | −0.29 | 46.8 | 0.311 | +5.6 | −63.4 |
-| typ 4 | 0.6674 | 0.903 | −0.34 | −0.87 | 48.2 | 0.299 | +2.6 | −63.4 |
-| slow 1 | 0.4320 | 1.246 | +2.06 | −2.00 | 29.6 | 0.351 | +47.7 | −59.2 |
-| slow 2 | 0.4365 | 1.269 | −1.05 | −0.45 | 29.2 | 0.331 | +31.8 | −59.6 |
-| slow 3 | 0.4288 | 1.234 | +0.80 | −0.66 | 29.3 | 0.335 | +26.3 | −59.7 |
-| fast 1 | 0.5724 | 1.190 | +3.33 | −0.81 | 56.9 | 0.202 | +24.4 | −64.4 |
-| fast 2 | 0.5753 | 1.221 | −0.34 | +1.06 | 57.3 | 0.192 | +12.2 | −64.6 |
-| fast 3 | 0.5702 | 1.194 | +1.79 | +0.63 | 57.1 | 0.196 | +12.2 | −64.7 |
+| typ, none | 0.6788 | 0.852 | −0.21 | −0.08 | 41.6 | 0.137 | −1.8 | −70.7 |
+| slow, none | 0.4338 | 1.235 | +1.75 | −0.35 | 25.5 | 0.260 | +3.7 | −61.9 |
+| fast, none | 0.5763 | 1.173 | +1.54 | +0.81 | 45.8 | 0.123 | +1.8 | −68.8 |
+| slow 1 | 0.4331 | 1.221 | +1.54 | +0.97 | 25.9 | 0.232 | −13.3 | −63.0 |
+| slow 2 | 0.4366 | 1.246 | +0.78 | +0.43 | 26.4 | 0.234 | −16.3 | −62.8 |
+| slow 3 | 0.4274 | 1.210 | +2.24 | −1.51 | 26.0 | 0.284 | +3.0 | −61.3 |
 
-The mode is 1 at typ and fast and 2 at slow, where mode 1 tops out at 5.91 GHz. The oscillator's capacitance on vctrl (cvco_pf) is 0.52 pF at typ, 0.82 pF at slow and 0.70 pF at fast.
+The mode is 1 at typ and fast and 2 at slow, where mode 1 tops out at 5.91 GHz. The oscillator's capacitance behind its series rppd (cvco_pf) is 0.81 pF at typ, 1.15 pF at slow and 0.97 pF at fast.
 
-The spur is −59 to −65 dBc at every corner and sample, against −40 dBc and the −45 dBc stretch. V1 comes from the pulse that vctrl carries during each reset (about 5 mV high and 200 ps wide at typ), although the pump's net charge per cycle is zero.
+Without mismatch the static error is within the 5 ps that the plan allows for the systematic part at every corner. The steering transmission gates and the widths of their PMOS halves set it (see cp above). The spur is −62 to −71 dBc, against −40 dBc and the −45 dBc stretch. V1 comes from the pulse that vctrl carries during each reset, although the pump's net charge per cycle is zero.
 
-The static error misses ±25 ps at slow in every sample and at typ in sample 1. With the mismatch sections but every device's mismatch switched off (mm_ok = 0 in a copy of the netlists), the same bench gives +5.7 ps at typ, +28.8 ps at slow and +12.6 ps at fast, so the systematic part alone misses at slow. Across the samples the static error follows dump_offset_mv more than mismatch_pct. An offset of the dump buffer is charge that the switch nodes carry onto vctrl at every steering edge, about 260 fF a millivolt, which at a slope of 29 to 57 µA is 5 to 9 ps per millivolt. In design runs at typ (seed 1, one skipped cycle fewer), keeping the mismatch of the pump alone gave +24.4 ps and that of the detector alone +9.0 ps, against +5.8 ps with none.
+With mismatch the error spreads by about ±20 ps at slow. Design runs of the same pump decks with the lock voltage and oscillator capacitance fixed (one skew point each, the crossing taken with a slope of 27 µA at slow, 46 µA at typ and 56 µA at fast) gave −12.1, −14.7, +3.0, +20.4, +1.4 and −7.6 ps for seeds 1 to 6 at slow, −3.1, −13.4 and −3.9 ps for seeds 1 to 3 at typ, and −5.7, −9.2 and +1.9 ps at fast. Note that these seeds draw other offsets than the bench's samples, because the oscillator decks come first there. The spread follows the dump buffer's offset at about 6.5 ps a millivolt (cp above) and the detector's pulse-end skew. In the slow seed that gave +20.4 ps, up ended 12 ps before dn in the same cycle, while their rising edges were within 1 ps.
 
-One sample took 132 to 163 s of CPU in the runs without mismatch (measured with /usr/bin/time on a shared machine), with up to two ngspice processes at once.
+One sample took about 150 s of wall time with two ngspice processes at once.
 
 ## Limits and open points
 
-- The reset pulse misses the 80 to 150 ps range at typ (192 ps) and slow (274 ps). The two reset-delay inverters that let both b nodes discharge before reset make it longer than in the first cut. The slow-to-fast ratio of 2.0 also leaves no room for the range, which allows 1.875. A longer pulse scales the static error that pump mismatch causes.
-- The mismatch reaches 5.4% at the ends of the window at slow and fast, against 5% planned. The up mirror's drop toward the top of the window is the larger part.
-- release_ns is 8.75 ns at typ against 10 ns, set by the dump buffer's recovery from a full 40 µA step.
+- The reset pulse misses the 80 to 150 ps range at typ (189 ps) and slow (272 ps). The two reset-delay inverters that let both b nodes discharge before reset make it longer than in the first cut. The slow-to-fast ratio of 2.0 also leaves no room for the range, which allows 1.875. A longer pulse scales the static error that pump mismatch causes.
 - In preset the amplifier drives vctrl directly, but vz follows through R·C1 (363 ns). After the 160 ns preset of the start-up sequence, vctrl is 19 to 31 mV below vmid. Preset must therefore stay high through the mode search (about 1.5 µs in all), after which vctrl is within 7 mV of vmid.
 - release_ns is measured at one phase of the reference only, with hold falling 1 ns before an edge.
-- The static phase error misses ±25 ps with vctrl free at slow without mismatch (+28.8 ps) and in every slow sample, and at typ in sample 1 (+31.4 ps). The vctrl pulse during reset, carried by the 130 fF switch nodes, makes most of the systematic part, and the dump buffer's offset most of the spread.
+- The static phase error is within ±25 ps in every sample run so far, but the spread at slow reaches about ±20 ps. The dump buffer's offset (about 6.5 ps a millivolt through the switch nodes) and the detector's pulse-end skew make most of it. A buffer with less offset, smaller switch-node capacitance or a shorter reset pulse would widen the margin.
 - The oscillator's second harmonic on vctrl (about 65 mV peak to peak at the varactors) changes the pump's charge with the oscillator's phase at the steering edges, by about 1.7 fC a cycle peak to peak at typ, about 35 ps of static error. The pfdcp figures leave it out, since the oscillator runs free of the reference in this bench. Only a locked run such as lock_tr includes it, at the phase where that loop locks.
-- Only 4 samples at typ and 3 at slow and fast have been run, against the rows' 10.
+- Only 3 bench samples at slow have been run with the present pump, against the rows' 10 at each corner. The design runs at typ and fast used other draws than the bench.
