@@ -32,7 +32,7 @@ Every figure below comes from the schematics (transistor level with estimated wi
 | divider_count, miscount at 6.6 and 6.2 GHz at the tank's swing (at most 0) | see below | 0 | 0 | divider, schematic |
 | bias_start, bias within 5% (at most 500 ns) | 63.2 ns | 54.5 ns | 60.6 ns | bias, schematic |
 | ref_spur, worst of 10 mismatch samples (at most −40 dBc, stretch −45) | −61.6 dBc | −56.4 dBc | −62.9 dBc | pfdcp, schematic |
-| static_phase_error, worst of 10 samples (within ±25 ps) | +35.9 ps (open) | +64.9 ps (open) | +41.4 ps (open) | pfdcp, schematic |
+| static_phase_error, worst of 10 samples (within ±25 ps) | +35.9 ps | +64.9 ps | +41.4 ps | pfdcp, schematic, old pump (see below) |
 | bandwidth, worst of N = 29 and 30 and three readings (2.5 to 6 MHz) | 4.94 MHz | 3.22 MHz | 7.36 MHz (open) | model |
 | peaking (at most 2 dB) | 1.11 dB | 1.08 dB | 1.06 dB | model |
 | cold_start, worst of N = 29 and 30 (at most 5 µs) | 3.56 µs | 4.44 µs | 3.12 µs | model (real-number model around the RTL) |
@@ -46,6 +46,8 @@ The divider bench at typ in that run stopped on N = 29 at 6.6 GHz because an fb 
 The settling runs at slow and fast end 64.4 ps and 31.6 ps from zero, because the detector and pump hold a static error there (the pfdcp bench's samples above). A loop bench that fails at a corner voids all its figures there, so lock_count, lock_correction, duty_cycle and model_agreement stay open for slow and fast. At typ the same CI run's loop bench gave, on its ten transistor cycles started in lock (mode 1, 0.6794 V, code 11): count_error = 0, correction_mv = 1.69, duty_pct = 48.7, swing_pct = 61.8, power_mw = 16.9 (power row, at most 36 mW), dj_pp_ps = 2.22 (stretch, 2 ps) and ripple_2f0_mv = 1.43, and agreement_pct = 22.6 between the real-number model's phase step and the settling run (open).
 
 The lock_tr bench runs the whole PLL, every analog block as transistors, at typ and N = 30, at the code the logic's trim picks from the count at vmid. In the CI run it chose mode 1, a lock voltage of 0.6847 V (0.847 GHz/V), code 11, and released hold 20 ns before a 250 ps step. The error fell from 225.8 ps 50 ns after the step to 77.1 ps at 250 ns, about 220 s of CPU a 50 ns segment, which puts the main run near 80 minutes of one core. The whole transistor PLL costs about 28% more a time point than last time, because lockdet and vwin are now in it. The last completed lock_tr run (design run at 21:02 on the circuits before lockdet, vwin and RSV, code 10) settled in 730 ns.
+
+After that CI run started, the pump's steering switches became transmission gates and its up mirror longer (doc/pfdcp.md). On this commit's schematics the pfdcp bench gives a static error of −14.9 to +17.4 ps at typ, −17.8 to +24.8 ps at slow and −10.9 to +14.8 ps at fast over its 10 samples, and −60.1 dBc of spur at worst (`signoff sim ... pfdcp --samples 10`, design runs), so static_phase_error is met there, the slow corner by 0.2 ps. The model, loop and lock_tr benches have not been run with that pump.
 
 Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`.
 

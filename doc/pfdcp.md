@@ -172,6 +172,16 @@ With mismatch the error spreads by about ±20 ps at slow. Design runs of the sam
 
 One sample took about 150 s of wall time with two ngspice processes at once.
 
+With all of C2 at the pump output behind RSV, as the design now stands, the bench gives the figures below (design runs at 00:15 to 00:40 on the schematics of this commit, `--samples 0` and `--samples 10`). Every sample meets the static error row, the slow corner by only 0.2 ps.
+
+| Corner | static_error_ps, no mismatch | static_error_ps, 10 samples | spur_dbc, 10 samples |
+|---|---|---|---|
+| typ | −0.83 | −14.9 to +17.4 | −70.7 to −68.0 |
+| slow | | −17.8 to +24.8 | −62.5 to −60.1 |
+| fast | +1.98 | −10.9 to +14.8 | −68.9 to −66.7 |
+
+The cp bench at typ on the same schematics gives 40.9 µA up and 40.6 µA down at code 8, 4.1% mismatch, release from hold in 1.5 ns, 0.11 nA of hold leakage and a 188.5 ps reset pulse.
+
 ## Limits and open points
 
 - The reset pulse misses the 80 to 150 ps range at typ (189 ps) and slow (272 ps). The two reset-delay inverters that let both b nodes discharge before reset make it longer than in the first cut. The slow-to-fast ratio of 2.0 also leaves no room for the range, which allows 1.875. A longer pulse scales the static error that pump mismatch causes.
