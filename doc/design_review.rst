@@ -317,8 +317,9 @@ one finding.
        detector inputs see the same edge. At the slow lock voltage the
        PMOS-only up switches still sat near threshold with vctrl free
        (+28.8 ps), so both steering pairs became transmission gates with
-       a 120u/2.25u up mirror: −0.8, within the row at slow, and +2.0 ps
-       without mismatch (pfdcp, design runs).
+       a 120u/2.25u up mirror: −0.8 ps at typ and +2.0 ps at fast without
+       mismatch, and every slow sample within the row (pfdcp, design
+       runs).
      - ``cp`` bench ``offset_ps`` and ``charge_fc`` (net charge per cycle
        at zero skew) at every corner; ``lock_tr`` at typ (error at the
        end of the run); ``pfdcp`` bench ``static_error_ps`` with the pump
