@@ -93,6 +93,9 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
 - Source-switched sinks (switch between the array and the cascode, so vctrl never sees a switched node) were tried to remove the charge sharing on the dn side. The 360 um cascode's source node then took about 1.5 ns to discharge from 40 uA, the dn pulses spread over the whole period and the offset went to -73 ps. Dropped.
 - PMOS steering switches of 8 um left -5.5 ps with the new buffer, 16 um gave -12.4 ps and 4 um -0.4 ps; half-size dummy switches on vctrl changed nothing, so charge injection is not the cause. The switches are 4 um.
 - Unequal detector inputs: in the loop the divider's modout rises in about 63 ps (20 to 80%) against 23 ps for the reference after refbuf, while the offset deck drove both inputs through refbuf, so the deck did not describe the loop, and a design run of the deck with one kit inverter of load on fb instead of two moved the offset by about 3 ps. Fix: fb passes through a copy of refbuf in spice/pll.spice and carries the same div2_tspc load as ref, so both inputs see the same edge and load in the loop and in the cp bench. The whole loop then ended its run 3.4 ps from zero against -0.93 ps in the cp bench (lock_tr and cp at typ); before the change, with the earlier pump, it ended 2.2 ps from zero against +1.8 ps.
+- Static error of +28.6 ps at slow with vctrl free. Cause: the up steering switches were PMOS only, and near the 0.43 V lock voltage at the slow corner each sat near threshold, so the switch node stood 0.26 V above vctrl and took about 1 ns to settle after every steering edge; holding vctrl with a source (the cp bench's offset_ps) hid it. Fix: transmission gates on both polarities.
+- With the transmission gates the mirror's drain followed vctrl, and mismatch reached −7.2% at slow and +7.5% at fast. Fix: a 120u/2.25u up mirror in 16 fingers. A narrower shared upper half (180u) to cut the switch node's capacitance left dn out of saturation at 0.25 V and was dropped in favour of fingers.
+- The pump's small-signal charge gain near lock is 17% (typ) to 29% (fast) above its DC current, and it has 277 fF of output capacitance; the fit left both out at first, so the model's phase-step tail was slower than the transistors' (settling 590 against 475 ns at typ). Fix: both measured by the fit and counted in the real-number and loop models. The bandwidth row at fast then failed with the old pump (7.36 MHz), because the trim sees only the oscillator's gain.
 
 ## Instance count of pump, detector, bias and filter
 
@@ -110,6 +113,19 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
 - Whole transistor loop ran away after the step: feedback period 4.661 ns at 6.0024 GHz, so the transistor mmd divided by 28 with p3..p0 = 1110 (N = 30 expected); the loop answered correctly with DN and vctrl fell from 0.676 V to 0.48 V in 60 ns. Cause is in the divider chain (not found here). The bench now fails in its pre-run when feedback period times oscillator frequency does not round to N.
 - A hold-mode pre-run with pump code 9 (code0 high) ran about three times slower than with code 8 and was stopped after 8 CPU-minutes. Cause: the operating point of decks from before the 1 Gohm shunt. On those circuits gmin and source stepping failed at both codes and ngspice fell back to a transient operating point, which was still running after 5 CPU-minutes at code 9. The shunt (see Integration) cured it, and codes 8 to 11 now take the same 6128 time points in 20 ns of the whole PLL in hold at typ.
 - vctrl carried 26.6 mV at twice the oscillator frequency at typ in hold, and that ripple moved the pump's net charge per cycle with the oscillator's phase by 0.76 fC peak to peak (19 ps at 40 uA), so the static error depended on the phase at which the loop locked. Moving 0.30 pF of C2 beside the varactors changed nothing in the schematic (one net). Fix: a 1 kohm rppd (RSV) inside vco_core between vctrl and the varactors, with all of C2 at the pump output: 1.37 mV of 2f0 at the pump and a phase term of 0.05 fC. With only 0.10 pF left at the pump, vctrl moved 14 to 18 mV during each reset pulse and the pump's mean charge at zero skew shifted by 0.57 fC (14 ps), so that split was dropped.
+
+## Control logic and models
+
+- The fbclk counters stayed unknown after reset, so every count timed out and the search ended in no_mode. Cause: with rst_n low from time 0 and fbclk stopped, the fbclk flops never saw a reset edge. Fix: the fbclk side takes its reset from the synchronised clk-side reset.
+- A gain slope of −128 became 0 because its magnitude was held in 7 bits; found by the cross-check of the RTL's trim against the model's. Fix: 8 bits.
+- The trim's multiply-and-compare path had −2.09 ns of slack at the slow library. Fix: a 16-entry limit table, a binary search and an 8-stage mode arithmetic.
+- A second mode's count was judged with the temperature reserve, so bands × 0.98 ended in no_mode although mode 2 locked 45 mV inside the window. Fix: a second count is judged for reach in the window, and the reserve on vctrl through vwin.
+- Slips during pull-in counted toward lol. Fix: the running difference starts after 8 clk cycles of phase_ok.
+- The no_mode case (bands × 0.91) locked 17 mV beyond vwin_hi and raised locked. Fix: a lock without the reserve and no untried mode on the reserve side sets no_mode and parks the loop.
+- Cold start at fast, N = 29 took 6.7 µs: the midpoint count opens while preset is still raising vctrl and reads about half a count low, so mode 1 passed and then locked 3 mV below vwin_lo. Fix: a reading above the target is judged one count higher (4.3 µs).
+- The first trim table assumed straight tuning curves and gave 6.25 MHz at typ, N = 29. Fix: reset values from the typical fit, with K0 and K1 a least-squares line of gain against frequency around vmid.
+- With the oscillator off the divider model waited 1e30 ns, which overflows Icarus time, and the model hung at t = 0. Fix: it waits on events only.
+- lockdet with one replica started from the OR of up and dn gave a window that moved 10 to 20 ps with the skew's sign; a TSPC sampler with a slow data stack decided after its clock at slow and phase_ok never rose; equal NOR widths made the window 8 ps wider with fb leading. Fix: the rise test with a NOR-clocked sampler, 0.3u/0.3u stacks and NOR NMOS of 1.7 µm on up and 2.3 µm on dn.
 
 ## Integration
 
