@@ -47,7 +47,7 @@ The settling runs at slow and fast end 64.4 ps and 31.6 ps from zero, because th
 
 The lock_tr bench runs the whole PLL, every analog block as transistors, at typ and N = 30, at the code the logic's trim picks from the count at vmid. In the CI run it chose mode 1, a lock voltage of 0.6847 V (0.847 GHz/V), code 11, and released hold 20 ns before a 250 ps step. The error fell from 225.8 ps 50 ns after the step to 77.1 ps at 250 ns, about 220 s of CPU a 50 ns segment, which puts the main run near 80 minutes of one core. The whole transistor PLL costs about 28% more a time point than last time, because lockdet and vwin are now in it. The last completed lock_tr run (design run at 21:02 on the circuits before lockdet, vwin and RSV, code 10) settled in 730 ns.
 
-After that CI run started, the pump's steering switches became transmission gates and its up mirror longer (doc/pfdcp.md). On this commit's schematics the pfdcp bench gives a static error of −14.9 to +17.4 ps at typ, −17.8 to +24.8 ps at slow and −10.9 to +14.8 ps at fast over its 10 samples, and −60.1 dBc of spur at worst (`signoff sim ... pfdcp --samples 10`, design runs), so static_phase_error is met there, the slow corner by 0.2 ps. The model, loop and lock_tr benches have not been run with that pump.
+After that CI run started, the pump's steering switches became transmission gates and its up mirror longer (doc/pfdcp.md). On this commit's schematics the pfdcp bench gives a static error of −14.9 to +17.4 ps at typ, −17.8 to +24.8 ps at slow and −10.9 to +14.8 ps at fast over its 10 samples, and −60.1 dBc of spur at worst (`signoff sim ... pfdcp --samples 10`, design runs), so static_phase_error is met there, the slow corner by 0.2 ps. The model bench with that pump gives bw_mhz 5.34 / 3.02 / 7.09, peaking_db 1.07 / 1.12 / 1.08, lock_us 3.56 / 4.53 / 3.15 and div_margin_pct ≥ 10 / 7.5 / ≥ 10 at typ / slow / fast (design runs at 00:40), so bandwidth is still open at fast. The loop and lock_tr benches have not been run with it.
 
 Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`.
 
