@@ -126,6 +126,10 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
 - The first trim table assumed straight tuning curves and gave 6.25 MHz at typ, N = 29. Fix: reset values from the typical fit, with K0 and K1 a least-squares line of gain against frequency around vmid.
 - With the oscillator off the divider model waited 1e30 ns, which overflows Icarus time, and the model hung at t = 0. Fix: it waits on events only.
 - lockdet with one replica started from the OR of up and dn gave a window that moved 10 to 20 ps with the skew's sign; a TSPC sampler with a slow data stack decided after its clock at slow and phase_ok never rose; equal NOR widths made the window 8 ps wider with fb leading. Fix: the rise test with a NOR-clocked sampler, 0.3u/0.3u stacks and NOR NMOS of 1.7 µm on up and 2.3 µm on dn.
+- Loop bench, ten cycles: vctrl fell 4.5 mV with no phase error. Cause: the oscillator's start shifts vctrl by about 17 mV through the varactors, decaying through R with about 15 ns. Fix: the cycles start on the pre-run's last aligned edge, and correction_mv is taken against the zero-error run.
+- Loop bench: the whole transistor loop ran 15 to 24 MHz below the fit's curve at the fit's lock voltage. Cause not traced (the fit's held vctrl lacks the loop's ripple and start-up shift). Fix: the ten cycles' start moves once by the fitted gain, and both frequency errors are printed.
+- Loop bench at slow: the step check wanted up high 200 ps after the step, but the detector answers in about 280 ps there. Fix: the check compares the order of the up and dn edges.
+- Leaves bench: "timestep too small" on vctrl at a falling reference edge with the pump on an ideal voltage source. Fix: 10 ohm in series with the source. The lockdet sweep also missed its edge until the 1.4 ps path skew was subtracted.
 
 ## Integration
 
