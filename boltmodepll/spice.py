@@ -4,6 +4,7 @@ import os
 import pathlib
 import re
 import subprocess
+import threading
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -80,10 +81,23 @@ osdi '{osdi}/mosvar.osdi'
 """
 
 
+def write_once(path, text):
+    """Write path atomically unless it already holds text.
+
+    Threads of one bench share a run folder and its .spiceinit; rewriting it in place
+    let an ngspice start while the file was empty, without the OSDI models.
+    """
+    if path.exists() and path.read_text() == text:
+        return
+    partial = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}")
+    partial.write_text(text)
+    os.replace(partial, path)
+
+
 def _prepare(deck, folder, name):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=OSDI))
+    write_once(folder / ".spiceinit", SPICEINIT.format(osdi=OSDI))
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")

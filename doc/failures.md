@@ -137,3 +137,4 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
 - Whole-loop operating point: Newton from the initial guess ran into NaN in the dynamic divider loops, and with gmin stepping alone the operating point still failed once the divider cells changed. Fix: .option noopiter rshunt=1e9, a 1 Gohm shunt on every node (under 1 nA on vctrl), which found the operating point in about 3 s in every sweep.
 - Modulus in the loop: with p = 14 and p = 13 the first-cut divider divided by 28 in the whole PLL at 5.8 and 6.0 GHz, and the pre-run check stopped the bench before any closed-loop run. The first TSPC cell never divided by 3 and the CML cell never swallowed p0. Fix: the TSPC and CML redesigns above; the chain then counts right at typ and fast.
 - Pump dead after hold release, in the first whole-loop run (typ, N = 30, 1.2 us): the phase error grew by about 3 ps a cycle with up pulses up to 3.4 ns wide, and vctrl drifted down. The array gates (ng) stayed at 0 V: hold passed the iref gate voltage (about 0.4 V) onto them through a PMOS, which cannot pass a level that low, and the cp bench never saw it because its operating point was solved with hold already low. An NMOS pass device gated by holdb restarted the pump in a 330 ns run of the whole loop, but the array gates then took about 100 ns to recharge from 20 uA at every release. Fix: hold no longer touches the pump. It parks the detector in reset (a series PMOS opens each precharge path and an NMOS pulls each armed node low), so both pump currents keep flowing into the dump node, the array gates stay on iref, and a release waits for nothing but the next reference edge. The cp bench releases hold in a transient.
+- CI run on b6582ae: the loop bench at typ stopped with "incomplete or empty netlist" on one tuning point. Cause: the fit's three threads each rewrote the run folder's .spiceinit in place, so one ngspice started while it was empty, without the OSDI models (an empty .spiceinit gives the same error on the same deck). Fix: .spiceinit is written once, atomically.
