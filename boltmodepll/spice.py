@@ -1,8 +1,10 @@
 """ngspice runs for the benches."""
 
+import atexit
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import threading
 
@@ -50,9 +52,16 @@ def context():
                            "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not env.get(k)]
     if missing:
         raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+    atexit.register(print_cpu, env["SIGNOFF_CORNER"])
     return Context(env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]),
                    env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"],
                    env.get("SIGNOFF_SEED") or None)
+
+
+def print_cpu(corner):
+    """CPU time of the bench's simulators, for the README's run-time table."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu: {used.ru_utime + used.ru_stime:.0f} s in child processes at {corner}", flush=True)
 
 
 def parameter(name, default=None, allowed=None):
