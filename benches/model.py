@@ -42,7 +42,7 @@ def loop_at(fit, n, mode, code):
     if fit.pump_boost is None or fit.cload_F is None:
         raise BenchError("the fit has no pump boost or pump load")
 
-    # Near lock the pump gives pump_boost more charge per ps of error than its DC current,
+    # Near lock the pump's charge per ps of error differs from its DC current by pump_boost,
     # and its output adds cload to the pump node, so both count in the small-signal loop.
     icp = blockfit.pump_current(fit, n, mode, code) * (1 + fit.pump_boost)
     return loopmodel.Loop(icp_A=icp, kvco_Hz_per_V=blockfit.gain(fit, mode, vlock), n=n, r1_ohm=fit.r1_ohm,

@@ -48,7 +48,7 @@ DELAY_MODULUS = 30
 DELAY_FREQUENCIES = (6.0e9, 5.3e9)
 DELAY_PERIODS = 2
 
-# detector and pump runs, vctrl held at the lock voltage
+# detector and pump runs at the lock voltage
 PERIOD = 1 / REFERENCE
 FIRST = 2e-9
 OFFSET_CODE = 8
@@ -58,6 +58,8 @@ OFFSET_INNER = 30e-12
 OFFSET_SKIP = 2
 OFFSET_CYCLES = 3
 OFFSET_STEP = "2p"
+# cap_cmim per square micrometre, for the oscillator's stand-in capacitance
+CMIM_DENSITY = 1.5e-15
 # pump and window comparator load on vctrl
 LOAD_FREQUENCY = 1e6
 LEAK_CODE = 15
@@ -463,17 +465,60 @@ def overlap_per_cycle(time, up, down, level, start, cycles, period=PERIOD):
     return float(np.count_nonzero(both[:-1]) * (grid[1] - grid[0]) / cycles)
 
 
-def offset_run(ctx, index, vctrl):
-    """One skew of fb against ref: (skew at the detector, charge per cycle, overlap or None)."""
+FREE_DECK = """{title}
+{common}
+{inputs}
+xcp up upb dn dnb code3 code2 code1 code0 preset vmid iref pump_out vdd 0 cp
+vm_pump pump_out vctrl 0
+xlpf vctrl 0 lpf
+
+* the oscillator's capacitance at the lock voltage, behind its own series rppd
+xrvco vctrl vco_tune 0 rppd w={series_w:.4e} l={series_l:.4e} m=1 b=0
+xcvco vco_tune 0 cap_cmim w={side:.3f}u l={side:.3f}u m=1
+
+.ic v(vctrl)={vctrl:.5f} v(xlpf.vz)={vctrl:.5f} v(vco_tune)={vctrl:.5f}
+.options method=trap
+.tran {step} {stop:.6e} 0 {step}
+.control
+run
+wrdata {name}.dat v(ref) v(fb) v(up) v(dn) i(vm_pump)
+.endc
+.end
+"""
+
+
+def free_run(ctx, name, title, levels, ref_offsets, fb_offsets, vctrl, cvar, stop, step):
+    """Detector, pump and filter on two clocks with vctrl free, loaded as in the loop.
+
+    Holding vctrl with a source hides the charge that the pump's switch and dump nodes trade
+    with vctrl as it moves within a cycle, which changes the charge per ps of skew.
+    """
+    vdd = ctx.vdd
+    sources = [f"pwl({pump.clock_pwl(pump.clock_edges(FIRST, offsets), vdd, stop=stop)})"
+               for offsets in (ref_offsets, fb_offsets)]
+    series_w, series_l = series_size(ctx.netlist)
+    deck = FREE_DECK.format(title=title, common=pump.COMMON.format(includes=ctx.include_lines(),
+                                                                   controls=pump.control_lines(levels, vdd)),
+                            inputs=pump.INPUTS.format(ref_source=sources[0], fb_source=sources[1]),
+                            series_w=series_w, series_l=series_l, side=math.sqrt(cvar / CMIM_DENSITY) * 1e6,
+                            vctrl=vctrl, step=step, stop=stop, name=name)
+    folder = ctx.folder / name
+    spice.run(deck, folder, name)
+    return waves.read_wrdata(folder / f"{name}.dat", ["ref", "fb", "up", "dn", "ipump"])
+
+
+def offset_run(ctx, index, vctrl, cvar):
+    """One skew of fb against ref with vctrl free: (skew at the detector, charge per cycle, overlap or None)."""
     cycles = OFFSET_SKIP + OFFSET_CYCLES + 1
     stop = FIRST + cycles * PERIOD
     start = FIRST + OFFSET_SKIP * PERIOD - PERIOD / 2
     skew = OFFSET_SKEWS[index]
-    data = held_run(ctx, f"offset{index}", "static offset", pump.code_levels(OFFSET_CODE, hold=0, preset=0),
-                    [0.0] * cycles, [skew] * cycles, vctrl, stop, OFFSET_STEP)
+    data = free_run(ctx, f"offset{index}", "static offset", pump.code_levels(OFFSET_CODE, hold=0, preset=0),
+                    [0.0] * cycles, [skew] * cycles, vctrl, cvar, stop, OFFSET_STEP)
     measured = pump.group_skew(data["time"], data["ref"], data["fb"], ctx.vdd / 2, start,
                                start + OFFSET_CYCLES * PERIOD)
-    charge = pump.charge_per_cycle(data["time"], data["ivctrl"], start, OFFSET_CYCLES)
+    # the ammeter's current flows from the pump into vctrl
+    charge = pump.charge_per_cycle(data["time"], data["ipump"], start, OFFSET_CYCLES)
     reset = None
     if skew == 0.0:
         reset = overlap_per_cycle(data["time"], data["up"], data["dn"], ctx.vdd / 2, start, OFFSET_CYCLES)
@@ -511,12 +556,12 @@ def boost_figures(results, current):
     if skews.size < 4 or not (skews[0] < skews[1] < 0 < skews[-2] < skews[-1]):
         raise FitError("the boost needs a pair of skews either side of zero, inner and outer")
     slope = (charges[-2] - charges[1]) / (skews[-2] - skews[1])
+    if not slope > 0:
+        raise FitError(f"charge changes by {slope * 1e6:.2f} uA per skew near lock, so the pump does not "
+                       f"follow the skew")
     boost = slope / current - 1
-    if boost < 0:
-        raise FitError(f"charge rises by {slope * 1e6:.2f} uA per skew near lock, under the DC current "
-                       f"{current * 1e6:.2f} uA, which the model's pump cannot represent")
     excess = (charges[-1] - charges[0]) / 2 - current * (skews[-1] - skews[0]) / 2
-    span = excess / (boost * current) if boost > 0 else 0.0
+    span = excess / (boost * current) if boost != 0 else 0.0
     if not 0 <= span <= skews[-1] - skews[0]:
         raise FitError(f"excess charge {excess * 1e15:.3f} fC at the outer skews gives a boost span of "
                        f"{span * 1e12:.1f} ps, outside 0 to {(skews[-1] - skews[0]) * 1e12:.0f} ps")
@@ -1083,7 +1128,13 @@ def measure(ctx):
         divider_job = pool.submit(divider_search, ctx, f_top, settled)
         pump_job = pool.submit(pump_run, ctx, lock_list)
         cvar_job = pool.submit(cvar_run, ctx, lock_list, near[30])
-        offset_jobs = [pool.submit(offset_run, ctx, index, held) for index in range(len(OFFSET_SKEWS))]
+
+        def offset_at(index):
+            """Offset run with the oscillator's capacitance at the held voltage; cvar_job started first."""
+            cvar_held = dict(zip(lock_list, cvar_job.result()))[round(held, 4)]
+            return offset_run(ctx, index, held, cvar_held)
+
+        offset_jobs = [pool.submit(offset_at, index) for index in range(len(OFFSET_SKEWS))]
         leak_job = pool.submit(leak_run, ctx, held)
         r3_job = pool.submit(r3_run, ctx, held)
         load_job = pool.submit(load_run, ctx, held)

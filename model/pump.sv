@@ -27,10 +27,11 @@ module model_pump (
   real vdd_v;
   real preset_ohm;
 
-  // Extra charge of a lone pulse
-  // Near lock the detector and pump deliver more charge per ps of skew than the DC currents give,
-  // and the excess stops growing after a few tens of ps. The pump therefore runs boost above its
-  // DC current for the first boost_span of each stretch in which one output is high alone.
+  // Charge of a lone pulse
+  // Near lock the detector and pump deliver a charge per ps of skew that differs from the DC
+  // currents, and the difference stops growing after a few tens of ps. The pump therefore runs
+  // boost (negative for a deficit) off its DC current for the first boost_span of each stretch
+  // in which one output is high alone.
   real boost;
   real boost_span_ns;
   bit  up_alone;
@@ -54,8 +55,9 @@ module model_pump (
     preset_ohm = model_params::get_or("preset_r", PRESET_OHM_DEFAULT);
     boost = model_params::get("pump_boost");
     boost_span_ns = model_params::get("pump_boost_span") * 1.0e9;
-    if (boost < 0.0 || boost_span_ns < 0.0)
-      $fatal(1, "model: pump_boost %g and pump_boost_span %g s must not be negative", boost, boost_span_ns * 1.0e-9);
+    if (boost <= -1.0 || boost_span_ns < 0.0)
+      $fatal(1, "model: pump_boost %g must exceed -1 and pump_boost_span %g s must not be negative",
+             boost, boost_span_ns * 1.0e-9);
     up_alone = 1'b0;
     dn_alone = 1'b0;
     up_alone_ns = 0.0;

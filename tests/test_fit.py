@@ -425,8 +425,8 @@ def test_offset_from_the_charge_line():
 
 
 def boosted_runs(current, boost, span, skews=(0.0, 30e-12, -30e-12, 100e-12, -100e-12)):
-    """Charge per cycle of a pump that runs boost above current for the first span of a lone pulse."""
-    return [(skew, current * skew + math.copysign(boost * current * min(abs(skew), span), skew),
+    """Charge per cycle of a pump that runs boost off current for the first span of a lone pulse."""
+    return [(skew, current * skew + boost * current * math.copysign(min(abs(skew), span), skew),
              190e-12 if skew == 0 else None) for skew in skews]
 
 
@@ -440,10 +440,26 @@ def test_boost_from_the_charge_curve():
     assert fit.offset_figures(runs)[0] == pytest.approx(0.0, abs=1e-15)
 
 
+def test_deficit_from_the_charge_curve():
+    print("50 uA pump 0.25 short of its DC current over 40 ps, runs in two orders")
+    runs = boosted_runs(50e-6, -0.25, 40e-12)
+    for order in (runs, runs[::-1]):
+        boost, span = fit.boost_figures(order, 50e-6)
+        assert boost == pytest.approx(-0.25, rel=1e-9)
+        assert span == pytest.approx(40e-12, rel=1e-9)
+
+
 def test_boost_against_a_doubled_current():
-    print("the same charges read against twice the DC current give no boost")
-    with pytest.raises(fit.FitError, match="under the DC current"):
-        fit.boost_figures(boosted_runs(50e-6, 0.2, 60e-12), 100e-6)
+    print("the same charges read against twice the DC current give a deficit")
+    boost, _ = fit.boost_figures(boosted_runs(50e-6, 0.2, 60e-12), 100e-6)
+    assert boost == pytest.approx(0.6 - 1, rel=1e-9)
+
+
+def test_boost_needs_a_rising_charge():
+    print("charge that falls as fb lags more cannot size the boost")
+    runs = [(skew, -charge, reset) for skew, charge, reset in boosted_runs(50e-6, 0.2, 60e-12)]
+    with pytest.raises(fit.FitError, match="does not follow the skew"):
+        fit.boost_figures(runs, 50e-6)
 
 
 def test_boost_needs_both_sides():

@@ -189,8 +189,21 @@ def test_pump_without_boost_gives_the_dc_charge(pump_image, tmp_path):
     assert pump_charge(pump_image, params, 100e-12) == pytest.approx(expected, rel=1e-6)
 
 
-def test_pump_negative_boost_fails(pump_image, tmp_path):
-    params = pump_params(tmp_path / "bad.params", -0.1, 64e-12)
+@pytest.mark.parametrize("lead", [30e-12, -100e-12])
+def test_pump_deficit_known_charge(pump_image, tmp_path, lead):
+    print(f"pump: lone pulse of {lead * 1e12:+.0f} ps, boost -0.3 for 40 ps")
+    params = pump_params(tmp_path / "deficit.params", -0.3, 40e-12)
+    lone = abs(lead)
+    reduced = min(lone, 40e-12)
+    current = PUMP_UP if lead > 0 else -PUMP_DOWN
+    expected = current * (0.7 * reduced + lone - reduced) + (PUMP_UP - PUMP_DOWN) * OVERLAP
+    assert pump_charge(pump_image, params, lead) == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("boost", [-1.0, -1.5])
+def test_pump_boost_of_minus_one_or_less_fails(pump_image, tmp_path, boost):
+    print(f"pump: boost {boost} would stop or reverse a lone pulse")
+    params = pump_params(tmp_path / "bad.params", boost, 64e-12)
     with pytest.raises(svmodel.ModelError, match="pump_boost"):
         pump_charge(pump_image, params, 30e-12)
 
