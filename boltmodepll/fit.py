@@ -103,6 +103,7 @@ class Fit:
     cload_F: float = None
     pump_boost: float = None
     pump_boost_span_s: float = None
+    pump_tail: float = None
     lock_points: dict = dataclasses.field(default_factory=dict)
     div_runs: list = dataclasses.field(default_factory=list)
     div_fmax_note: str = ""
@@ -541,11 +542,11 @@ def offset_figures(results):
 
 
 def boost_figures(results, current):
-    """Boost over the DC current near lock and the span of lone pulse it lasts.
+    """Lone-pulse current near lock and beyond it, as fractions off the DC current, and the span between.
 
     current is the mean of the up and down DC currents at the offset runs' code. The slope of
-    charge against skew between the inner pair gives the boost, and the excess charge at the
-    outer pair, beyond the DC current's share, gives the span.
+    charge against skew between the inner pair gives the boost over the first span (the inner
+    skew), and the slope from the inner to the outer pair gives the tail after it.
     """
     skews = np.array([skew for skew, _, _ in results])
     charges = np.array([charge for _, charge, _ in results])
@@ -555,17 +556,16 @@ def boost_figures(results, current):
     skews, charges = skews[order], charges[order]
     if skews.size < 4 or not (skews[0] < skews[1] < 0 < skews[-2] < skews[-1]):
         raise FitError("the boost needs a pair of skews either side of zero, inner and outer")
-    slope = (charges[-2] - charges[1]) / (skews[-2] - skews[1])
-    if not slope > 0:
-        raise FitError(f"charge changes by {slope * 1e6:.2f} uA per skew near lock, so the pump does not "
-                       f"follow the skew")
-    boost = slope / current - 1
-    excess = (charges[-1] - charges[0]) / 2 - current * (skews[-1] - skews[0]) / 2
-    span = excess / (boost * current) if boost != 0 else 0.0
-    if not 0 <= span <= skews[-1] - skews[0]:
-        raise FitError(f"excess charge {excess * 1e15:.3f} fC at the outer skews gives a boost span of "
-                       f"{span * 1e12:.1f} ps, outside 0 to {(skews[-1] - skews[0]) * 1e12:.0f} ps")
-    return float(boost), float(span)
+    if not math.isclose(-skews[1], skews[-2], rel_tol=0.05) or not math.isclose(-skews[0], skews[-1], rel_tol=0.05):
+        raise FitError("the inner and the outer pair must each sit evenly about zero skew")
+    inner = (charges[-2] - charges[1]) / (skews[-2] - skews[1])
+    outer = (charges[-1] - charges[-2] + charges[1] - charges[0]) / (skews[-1] - skews[-2] + skews[1] - skews[0])
+    for name, slope in (("near lock", inner), ("beyond the inner skews", outer)):
+        if not slope > 0:
+            raise FitError(f"charge changes by {slope * 1e6:.2f} uA per skew {name}, so the pump does not "
+                           f"follow the skew")
+    span = (skews[-2] - skews[1]) / 2
+    return float(inner / current - 1), float(outer / current - 1), float(span)
 
 
 LOAD_DECK = """pump and window comparator load on vctrl
@@ -1167,10 +1167,10 @@ def measure(ctx):
     # single values at N = 30 in the mode nearest its centre; cvar the larger of the two moduli
     point = lock_point(fit, 30, near[30])
     fit.cload_F = cload
-    fit.pump_boost, fit.pump_boost_span_s = boost_figures(
+    fit.pump_boost, fit.pump_tail, fit.pump_boost_span_s = boost_figures(
         offset_results, 0.5 * (point["icp_up_A"][OFFSET_CODE] + point["icp_dn_A"][OFFSET_CODE]))
-    print(f"fit: pump boost {fit.pump_boost:.3f} over the first {fit.pump_boost_span_s * 1e12:.1f} ps "
-          f"of a lone pulse at code {OFFSET_CODE}", flush=True)
+    print(f"fit: pump boost {fit.pump_boost:+.3f} over the first {fit.pump_boost_span_s * 1e12:.1f} ps "
+          f"of a lone pulse, {fit.pump_tail:+.3f} after it, at code {OFFSET_CODE}", flush=True)
     fit.icp_up_A, fit.icp_dn_A = dict(point["icp_up_A"]), dict(point["icp_dn_A"])
     fit.cvar_F = max(lock_point(fit, n, mode)["cvar_F"] for n, mode in near.items())
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -1245,7 +1245,7 @@ def params_file(fit, path):
               "leak_A": fit.leak_A, "pfd_reset_s": fit.pfd_reset_s, "pfd_offset_s": fit.pfd_offset_s,
               "vmid_V": fit.vmid_V, "r1_ohm": fit.r1_ohm, "c1_F": fit.c1_F, "c2_F": fit.c2_F, "r3_ohm": fit.r3_ohm,
               "bias_start_s": fit.bias_start_s, "cload_F": fit.cload_F, "pump_boost": fit.pump_boost,
-              "pump_boost_span_s": fit.pump_boost_span_s}
+              "pump_boost_span_s": fit.pump_boost_span_s, "pump_tail": fit.pump_tail}
     absent = [name for name, value in needed.items() if value is None or not math.isfinite(value)]
     if absent:
         raise FitError(f"the fit lacks {', '.join(absent)}" + (f" ({fit.missing})" if fit.missing else ""))
@@ -1275,7 +1275,9 @@ def params_file(fit, path):
               f"div_delay {fit.div_delay_s:.6e}", f"div_fmax {fit.div_fmax_Hz:.6e}",
               f"lockdet_window {fit.lockdet_window_s:.6e}", f"vwin_lo {fit.vwin_lo_V:.6e}",
               f"vwin_hi {fit.vwin_hi_V:.6e}", f"vmid {fit.vmid_V:.6e}", f"bias_start {fit.bias_start_s:.6e}",
-              "# pump_boost: extra current over the first pump_boost_span of a lone up or dn pulse",
-              f"pump_boost {fit.pump_boost:.6e}", f"pump_boost_span {fit.pump_boost_span_s:.6e}"]
+              "# pump_boost and pump_tail: current off DC over the first pump_boost_span of a lone up or dn",
+              "# pulse and after it, as fractions of the DC current",
+              f"pump_boost {fit.pump_boost:.6e}", f"pump_boost_span {fit.pump_boost_span_s:.6e}",
+              f"pump_tail {fit.pump_tail:.6e}"]
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
     return pathlib.Path(path)

@@ -28,12 +28,13 @@ module model_pump (
   real preset_ohm;
 
   // Charge of a lone pulse
-  // Near lock the detector and pump deliver a charge per ps of skew that differs from the DC
-  // currents, and the difference stops growing after a few tens of ps. The pump therefore runs
-  // boost (negative for a deficit) off its DC current for the first boost_span of each stretch
-  // in which one output is high alone.
+  // The detector and pump deliver a charge per ps of skew that differs from the DC currents,
+  // by one share near lock and by another on longer pulses. The pump therefore runs boost off
+  // its DC current for the first boost_span of each stretch in which one output is high alone,
+  // and tail off it after that.
   real boost;
   real boost_span_ns;
+  real tail;
   bit  up_alone;
   bit  dn_alone;
   real up_alone_ns;
@@ -55,9 +56,10 @@ module model_pump (
     preset_ohm = model_params::get_or("preset_r", PRESET_OHM_DEFAULT);
     boost = model_params::get("pump_boost");
     boost_span_ns = model_params::get("pump_boost_span") * 1.0e9;
-    if (boost <= -1.0 || boost_span_ns < 0.0)
-      $fatal(1, "model: pump_boost %g must exceed -1 and pump_boost_span %g s must not be negative",
-             boost, boost_span_ns * 1.0e-9);
+    tail = model_params::get("pump_tail");
+    if (boost <= -1.0 || tail <= -1.0 || boost_span_ns < 0.0)
+      $fatal(1, "model: pump_boost %g and pump_tail %g must exceed -1 and pump_boost_span %g s must not be negative",
+             boost, tail, boost_span_ns * 1.0e-9);
     up_alone = 1'b0;
     dn_alone = 1'b0;
     up_alone_ns = 0.0;
@@ -80,7 +82,8 @@ module model_pump (
   endtask
 
   function automatic real gain(bit alone, real since_ns);
-    return (alone && $realtime - since_ns < boost_span_ns - 1.0e-9) ? 1.0 + boost : 1.0;
+    if (!alone) return 1.0;
+    return ($realtime - since_ns < boost_span_ns - 1.0e-9) ? 1.0 + boost : 1.0 + tail;
   endfunction
 
   // Sum the pump currents into vctrl
@@ -100,7 +103,7 @@ module model_pump (
   always @(up or dn or code or preset or enable or vctrl)
     update();
 
-  // End the boost on time
+  // Switch to the tail on time
   always @(posedge up_alone or posedge dn_alone) begin
     #(boost_span_ns);
     update();

@@ -31,7 +31,7 @@ def synthetic_fit(curves=None, **changes):
                   div_fmax_Hz=7.0e9, icp_up_A=up, icp_dn_A=down, leak_A=-0.1e-9, pfd_reset_s=190e-12,
                   pfd_offset_s=-1e-12, lockdet_window_s=230e-12, vwin_lo_V=0.355, vwin_hi_V=0.795,
                   vmid_V=0.552, r1_ohm=R1, c1_F=C1, c2_F=C2, r3_ohm=R3, bias_start_s=63e-9, icp_vctrl_V=0.65,
-                  cload_F=0.28e-12, pump_boost=0.17, pump_boost_span_s=64e-12)
+                  cload_F=0.28e-12, pump_boost=0.17, pump_boost_span_s=64e-12, pump_tail=-0.08)
     values.update(changes)
     result = fit.Fit(**values)
     for n in (29, 30):
@@ -424,59 +424,72 @@ def test_offset_from_the_charge_line():
         fit.offset_figures([(skew, charge, None) for skew, charge, _ in runs])
 
 
-def boosted_runs(current, boost, span, skews=(0.0, 30e-12, -30e-12, 100e-12, -100e-12)):
-    """Charge per cycle of a pump that runs boost off current for the first span of a lone pulse."""
-    return [(skew, current * skew + boost * current * math.copysign(min(abs(skew), span), skew),
-             190e-12 if skew == 0 else None) for skew in skews]
+def boosted_runs(current, boost, tail, span=30e-12, skews=(0.0, 30e-12, -30e-12, 100e-12, -100e-12)):
+    """Charge per cycle of a pump that runs boost off current for the first span of a lone pulse, tail after."""
+    def charge(skew):
+        early, late = min(abs(skew), span), max(abs(skew) - span, 0.0)
+        return current * skew + math.copysign(1.0, skew) * current * (boost * early + tail * late)
+    return [(skew, charge(skew), 190e-12 if skew == 0 else None) for skew in skews]
 
 
 def test_boost_from_the_charge_curve():
-    print("50 uA pump boosted by 0.2 over 60 ps, runs in two orders")
-    runs = boosted_runs(50e-6, 0.2, 60e-12)
+    print("50 uA pump 0.2 over DC for 30 ps and 0.1 under it after, runs in two orders")
+    runs = boosted_runs(50e-6, 0.2, -0.1)
     for order in (runs, runs[::-1]):
-        boost, span = fit.boost_figures(order, 50e-6)
+        boost, tail, span = fit.boost_figures(order, 50e-6)
         assert boost == pytest.approx(0.2, rel=1e-9)
-        assert span == pytest.approx(60e-12, rel=1e-9)
+        assert tail == pytest.approx(-0.1, rel=1e-9)
+        assert span == pytest.approx(30e-12, rel=1e-9)
     assert fit.offset_figures(runs)[0] == pytest.approx(0.0, abs=1e-15)
 
 
 def test_deficit_from_the_charge_curve():
-    print("50 uA pump 0.25 short of its DC current over 40 ps, runs in two orders")
-    runs = boosted_runs(50e-6, -0.25, 40e-12)
+    print("50 uA pump 0.25 short of DC near lock and 0.05 over it after, runs in two orders")
+    runs = boosted_runs(50e-6, -0.25, 0.05)
     for order in (runs, runs[::-1]):
-        boost, span = fit.boost_figures(order, 50e-6)
+        boost, tail, _ = fit.boost_figures(order, 50e-6)
         assert boost == pytest.approx(-0.25, rel=1e-9)
-        assert span == pytest.approx(40e-12, rel=1e-9)
+        assert tail == pytest.approx(0.05, rel=1e-9)
 
 
 def test_boost_against_a_doubled_current():
     print("the same charges read against twice the DC current give a deficit")
-    boost, _ = fit.boost_figures(boosted_runs(50e-6, 0.2, 60e-12), 100e-6)
+    boost, tail, _ = fit.boost_figures(boosted_runs(50e-6, 0.2, 0.0), 100e-6)
     assert boost == pytest.approx(0.6 - 1, rel=1e-9)
+    assert tail == pytest.approx(0.5 - 1, rel=1e-9)
 
 
-def test_boost_needs_a_rising_charge():
-    print("charge that falls as fb lags more cannot size the boost")
-    runs = [(skew, -charge, reset) for skew, charge, reset in boosted_runs(50e-6, 0.2, 60e-12)]
+@pytest.mark.parametrize("flip", ["all", "outer"])
+def test_boost_needs_a_rising_charge(flip):
+    print(f"charge that falls as fb lags more ({flip} points) cannot size the boost")
+    runs = boosted_runs(50e-6, 0.2, 0.0)
+    if flip == "all":
+        runs = [(skew, -charge, reset) for skew, charge, reset in runs]
+    else:
+        runs = [(skew, -charge if abs(skew) > 50e-12 else charge, reset) for skew, charge, reset in runs]
     with pytest.raises(fit.FitError, match="does not follow the skew"):
         fit.boost_figures(runs, 50e-6)
 
 
-def test_boost_needs_both_sides():
-    print("runs on one side of zero skew cannot size the boost")
-    runs = boosted_runs(50e-6, 0.2, 60e-12, skews=(0.0, 30e-12, 100e-12))
+def test_boost_needs_both_sides_evenly():
+    print("runs on one side of zero skew, or uneven pairs, cannot size the boost")
     with pytest.raises(fit.FitError):
-        fit.boost_figures(runs, 50e-6)
+        fit.boost_figures(boosted_runs(50e-6, 0.2, 0.0, skews=(0.0, 30e-12, 100e-12)), 50e-6)
+    with pytest.raises(fit.FitError, match="evenly"):
+        fit.boost_figures(boosted_runs(50e-6, 0.2, 0.0, skews=(0.0, 30e-12, -20e-12, 100e-12, -100e-12)), 50e-6)
     with pytest.raises(fit.FitError):
-        fit.boost_figures(boosted_runs(50e-6, 0.2, 60e-12), 0.0)
+        fit.boost_figures(boosted_runs(50e-6, 0.2, 0.0), 0.0)
 
 
 def test_parameter_file_writes_the_load_and_boost(tmp_path):
-    print("cload, pump_boost and pump_boost_span reach the parameter file")
+    print("cload, pump_boost, pump_boost_span and pump_tail reach the parameter file")
     path = fit.params_file(synthetic_fit(), tmp_path / "model.params")
     values = dict(line.split() for line in path.read_text().splitlines() if line and not line.startswith("#"))
     assert float(values["cload"]) == pytest.approx(0.28e-12)
     assert float(values["pump_boost"]) == pytest.approx(0.17)
     assert float(values["pump_boost_span"]) == pytest.approx(64e-12)
+    assert float(values["pump_tail"]) == pytest.approx(-0.08)
     with pytest.raises(fit.FitError, match="pump_boost"):
         fit.params_file(synthetic_fit(pump_boost=None), tmp_path / "older.params")
+    with pytest.raises(fit.FitError, match="pump_tail"):
+        fit.params_file(synthetic_fit(pump_tail=None), tmp_path / "oldest.params")

@@ -140,8 +140,9 @@ PUMP_DOWN = 52e-6
 OVERLAP = 0.2e-9
 
 
-def pump_params(path, boost, span):
-    lines = ["leak 0", "vmid 0.55", "vdd 1.2", f"pump_boost {boost}", f"pump_boost_span {span}"]
+def pump_params(path, boost, span, tail=0.0):
+    lines = ["leak 0", "vmid 0.55", "vdd 1.2", f"pump_boost {boost}", f"pump_boost_span {span}",
+             f"pump_tail {tail}"]
     for code in range(1, 16):
         lines += [f"icp_up_{code} {PUMP_UP * code / 11}", f"icp_dn_{code} {PUMP_DOWN * code / 11}"]
     path.write_text("\n".join(lines) + "\n")
@@ -189,22 +190,24 @@ def test_pump_without_boost_gives_the_dc_charge(pump_image, tmp_path):
     assert pump_charge(pump_image, params, 100e-12) == pytest.approx(expected, rel=1e-6)
 
 
-@pytest.mark.parametrize("lead", [30e-12, -100e-12])
-def test_pump_deficit_known_charge(pump_image, tmp_path, lead):
-    print(f"pump: lone pulse of {lead * 1e12:+.0f} ps, boost -0.3 for 40 ps")
-    params = pump_params(tmp_path / "deficit.params", -0.3, 40e-12)
+@pytest.mark.parametrize("lead", [30e-12, 100e-12, -100e-12])
+def test_pump_deficit_and_tail_known_charge(pump_image, tmp_path, lead):
+    print(f"pump: lone pulse of {lead * 1e12:+.0f} ps, boost -0.3 for 40 ps, tail +0.1 after")
+    params = pump_params(tmp_path / "deficit.params", -0.3, 40e-12, tail=0.1)
     lone = abs(lead)
-    reduced = min(lone, 40e-12)
+    early, late = min(lone, 40e-12), max(lone - 40e-12, 0.0)
     current = PUMP_UP if lead > 0 else -PUMP_DOWN
-    expected = current * (0.7 * reduced + lone - reduced) + (PUMP_UP - PUMP_DOWN) * OVERLAP
+    expected = current * (0.7 * early + 1.1 * late) + (PUMP_UP - PUMP_DOWN) * OVERLAP
     assert pump_charge(pump_image, params, lead) == pytest.approx(expected, rel=1e-6)
 
 
-@pytest.mark.parametrize("boost", [-1.0, -1.5])
-def test_pump_boost_of_minus_one_or_less_fails(pump_image, tmp_path, boost):
-    print(f"pump: boost {boost} would stop or reverse a lone pulse")
-    params = pump_params(tmp_path / "bad.params", boost, 64e-12)
-    with pytest.raises(svmodel.ModelError, match="pump_boost"):
+@pytest.mark.parametrize("name", ["boost", "tail"])
+@pytest.mark.parametrize("value", [-1.0, -1.5])
+def test_pump_share_of_minus_one_or_less_fails(pump_image, tmp_path, name, value):
+    print(f"pump: {name} {value} would stop or reverse a lone pulse")
+    shares = {"boost": 0.0, "tail": 0.0, name: value}
+    params = pump_params(tmp_path / "bad.params", shares["boost"], 64e-12, tail=shares["tail"])
+    with pytest.raises(svmodel.ModelError, match=f"pump_{name}|pump_boost"):
         pump_charge(pump_image, params, 30e-12)
 
 
