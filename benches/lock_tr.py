@@ -39,6 +39,8 @@ PRE_DELAY = 3e-9
 PRE_SETTLED = 14e-9
 ALIGNED_CYCLES = 6
 PRE_STOP = PRE_SETTLED + (ALIGNED_CYCLES + 2) * PERIOD
+# a second pre-run when the first runs further than this from the target
+START_TOLERANCE = 0.5e6
 RELEASE_LEAD = 20e-9
 
 # main run length after the step
@@ -312,9 +314,9 @@ def trimmed_code(curve, mode, n, vdd):
     return code
 
 
-def align(bench, mode, vlock, half):
+def align(bench, mode, vlock, half, name="pre"):
     """Pre-run in hold: step time, reference edges for the main run and the starting frequency."""
-    data, _ = bench.run("pre", mode, vlock, PRE_STOP, pulse_reference(PRE_DELAY), PRE)
+    data, _ = bench.run(name, mode, vlock, PRE_STOP, pulse_reference(PRE_DELAY), PRE)
     fb_edges = waves.crossings(data["time"], data["fb"], half, "rise")
     ref_edges = waves.crossings(data["time"], data["ref"], half, "rise")
     settled = fb_edges[fb_edges >= PRE_SETTLED][:ALIGNED_CYCLES + 1]
@@ -433,9 +435,18 @@ def main():
     bench = Bench(context, stand_ins, n)
 
     global CP_CODE
-    mode, vlock, _, curve = tune(bench, mode, target, WINDOW_LOW, context.vdd - WINDOW_HEADROOM)
+    mode, vlock, gain, curve = tune(bench, mode, target, WINDOW_LOW, context.vdd - WINDOW_HEADROOM)
     CP_CODE = trimmed_code(curve, mode, n, context.vdd)
     t_step, rises, start_frequency = align(bench, mode, vlock, half)
+
+    # The oscillator's start moves vctrl through the varactors, so the sweep's short runs miss
+    # the settled frequency. Start again from the voltage that the first pre-run's error asks.
+    if abs(start_frequency - target) > START_TOLERANCE:
+        moved = vlock - (start_frequency - target) / gain
+        print(f"lock_tr: pre-run at {(start_frequency - target) / 1e6:+.3f} MHz from the target, "
+              f"starting again at {moved:.4f} V", flush=True)
+        vlock = moved
+        t_step, rises, start_frequency = align(bench, mode, vlock, half, name="pre2")
     t, error, main_stop, cpu, points = step_response(bench, mode, vlock, t_step, rises, half)
     settled = phase.settle_time(t, error, TOLERANCE, HOLD)
 

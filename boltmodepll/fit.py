@@ -816,6 +816,8 @@ GAIN_STEP = 8e6
 SLOPE_STEP = 2e6
 SPAN_STEP = 2e-3
 REGISTERS = ROOT / "rtl" / "ctrl_registers.sv"
+# 2 x 64 x 54.5 uA x 886 MHz/V, as rtl/trim_search.sv
+TRIM_TARGET = 6180736
 
 
 @dataclasses.dataclass(frozen=True)
@@ -906,7 +908,7 @@ def trim_rule(table, mode, n, count256):
     gain = 512 * table.gain0[mode] + table.slope[mode] * count_delta(n, count256)
     if gain <= 0:
         return 15
-    return 1 + sum(1 for j in range(1, 15) if (2 * j + 1) * 150 * gain <= 5330176 * n)
+    return 1 + sum(1 for j in range(1, 15) if (2 * j + 1) * 150 * gain <= TRIM_TARGET * n)
 
 
 def plan(table, n):

@@ -13,8 +13,8 @@ module trim_search (
     output logic [3:0]         code
 );
 
-    // 2 x 64 x 47 uA x 886 MHz/V, the 4 MHz bandwidth target at N = 30 on the typical fit
-    localparam int TARGET = 5330176;
+    // 2 x 64 x 54.5 uA x 886 MHz/V, which centres the bandwidth of the three corner fits in 2.5 to 6 MHz
+    localparam int TARGET = 6180736;
 
     typedef enum logic [1:0] {
         IDLE,

@@ -138,3 +138,5 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
 - Modulus in the loop: with p = 14 and p = 13 the first-cut divider divided by 28 in the whole PLL at 5.8 and 6.0 GHz, and the pre-run check stopped the bench before any closed-loop run. The first TSPC cell never divided by 3 and the CML cell never swallowed p0. Fix: the TSPC and CML redesigns above; the chain then counts right at typ and fast.
 - Pump dead after hold release, in the first whole-loop run (typ, N = 30, 1.2 us): the phase error grew by about 3 ps a cycle with up pulses up to 3.4 ns wide, and vctrl drifted down. The array gates (ng) stayed at 0 V: hold passed the iref gate voltage (about 0.4 V) onto them through a PMOS, which cannot pass a level that low, and the cp bench never saw it because its operating point was solved with hold already low. An NMOS pass device gated by holdb restarted the pump in a 330 ns run of the whole loop, but the array gates then took about 100 ns to recharge from 20 uA at every release. Fix: hold no longer touches the pump. It parks the detector in reset (a series PMOS opens each precharge path and an NMOS pulls each armed node low), so both pump currents keep flowing into the dump node, the array gates stay on iref, and a release waits for nothing but the next reference edge. The cp bench releases hold in a transient.
 - CI run on b6582ae: the loop bench at typ stopped with "incomplete or empty netlist" on one tuning point. Cause: the fit's three threads each rewrote the run folder's .spiceinit in place, so one ngspice started while it was empty, without the OSDI models (an empty .spiceinit gives the same error on the same deck). Fix: .spiceinit is written once, atomically.
+- Model against transistors: the fit read the pump's charge per ps of skew near lock with vctrl held by a source, 26% above the DC current at typ, 25% at fast and 7% at slow, and the model bench's bandwidth followed (7.09 MHz at fast). The settling runs, with transistor detector, pump and filter, followed a loop with about 0.8 of the DC current instead, and the pfdcp bench with vctrl free read 0.80 of it at typ. Cause: the holding source takes up the charge that the pump's switch and dump nodes trade with a moving vctrl. The same held runs put the detector's static skew at −20 ps at slow and −19 ps at fast, so the model's phase step ended 26 and 21 ps from zero there and the loop bench could not compare it. Fix: the fit's offset runs leave vctrl free on the filter and a cap_cmim of the oscillator's capacitance behind an rppd of RSV's size, and the model's pump takes one share off DC over the first 30 ps of a lone pulse and another after it.
+- Pump charge per ps of skew, found with held runs of the detector and pump (code 8, skews 0 and +30 ps) and not fixed: the current is still settling when the reset pulse ends. Each steering edge kicks the switch nodes (tup by about +35 mV at typ, from the transmission gates breaking before they make and upb lagging up by 10 ps), and they relax through the switch (about 2.8 kohm) out of about 57 fF of mirror drain, about 155 ps, against reset pulses of 138 ps (fast) to 276 ps (slow). The detector adds 6 to 8% more width difference than skew. Resizing the switches and the detector's output chain in seven netlist trials only moved the pulse end along the transient (boost −0.28 to +1.25). A fix needs the pump current settled within about 90 ps of turn-on at fast: the mirror drain and cascode capacitance kept off the switch nodes, or make-before-break steering.

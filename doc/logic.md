@@ -59,13 +59,13 @@ Writes take effect on the clk edge where we is high. Because the reset release i
 | | | 5:4 | 0 | modes tried in the present search (0 to 3) |
 | 0x3 | count (read) | 7:0 | 0 | last 128-cycle both-edge count minus 128, clipped to 0..255 (128 at the target) |
 | 0x4, 0x5, 0x6 | f0[0..2] | 7:0 | 71, 88, 120 | frequency of mode 0, 1, 2 at vmid: 4800 MHz + 12.5 MHz × value |
-| 0x7, 0x8, 0x9 | gain0[0..2] | 7:0 | 117, 121, 171 | gain K0 of mode 0, 1, 2 at vmid: 8 MHz/V × value |
+| 0x7, 0x8, 0x9 | gain0[0..2] | 7:0 | 132, 121, 171 | gain K0 of mode 0, 1, 2 at vmid: 8 MHz/V × value (mode 0 above the typical fit's 117, see below) |
 | 0xA, 0xB, 0xC | slope[0..2] | 7:0 signed | −67, −66, −10 | gain slope K1 of mode 0, 1, 2: 2 MHz/V × value per 100 MHz above vmid |
 | 0xD | span_up | 7:0 | 174 | control window above vmid, vdd − 0.30 V − vmid: 2 mV × value |
 | 0xE | span_down | 7:0 | 151 | control window below vmid, vmid − 0.25 V: 2 mV × value |
 | 0xF | reserve | 7:0 | 54 | reserve kept from each window edge: 2 mV × value |
 
-The reset values of addresses 0x4 to 0xF are localparams at the top of rtl/ctrl_registers.sv. They are the table that boltmodepll.fit.fitted_table derives from the typical fit of the schematic (`signoff sim build/model/model.toml model --corner typ`, run build/model/run_typ), and the model bench prints the same values as its table lines. f0 is each fitted curve's frequency at vmid (0.553 V). K0 and K1 are a least-squares line of the gain against frequency over 200 MHz either side of f0, because the gain peaks near vmid and a line through the gain at vmid would overstate it at the lock points. The spans follow from vmid and the control window of 0.25 V to vdd − 0.30 V, and the reserve from vwin_lo (0.357 V). When the fit changes, write the values of fitted_table into the localparams and rerun the logic bench.
+The reset values of addresses 0x4 to 0xF are localparams at the top of rtl/ctrl_registers.sv. They are the table that boltmodepll.fit.fitted_table derives from the typical fit of the schematic (`signoff sim build/model/model.toml model --corner typ`, run build/model/run_typ), and the model bench prints the same values as its table lines. f0 is each fitted curve's frequency at vmid (0.553 V). K0 and K1 are a least-squares line of the gain against frequency over 200 MHz either side of f0, because the gain peaks near vmid and a line through the gain at vmid would overstate it at the lock points. The spans follow from vmid and the control window of 0.25 V to vdd − 0.30 V, and the reserve from vwin_lo (0.357 V). One value departs from the typical fit: gain0 of mode 0 is 132 where the fit gives 117. At fast, N = 29 closes mode 0 near vmid, where its gain (1.27 GHz/V) is a third above the typical line, and with 117 the trim put that case at 5.55 MHz against 2.75 MHz at slow. When the fit changes, write the values of fitted_table into the localparams, keep or revise that departure with the model bench at every corner, and rerun the logic bench.
 
 ## Arithmetic
 
@@ -81,12 +81,12 @@ A mode reaches the target within a span s (in 2 mV units) when S > 0 and 50000 |
 
 ## Trim rule
 
-The pump code aims at a 4 MHz bandwidth, P = 47 µA × 0.886 GHz/V at N = 30 (the plan's 52 µA, a linear estimate, gave 4.41 MHz in the model bench at typ), so the code is the integer in 1 to 15 nearest to P N / (30 × 5 µA × K) with K = G / 64 MHz/V. In integers:
+The pump code aims at P = 54.5 µA × 0.886 GHz/V at N = 30, so the code is the integer in 1 to 15 nearest to P N / (30 × 5 µA × K) with K = G / 64 MHz/V. With the pump's charge per ps of skew fitted with vctrl free, this target puts every corner's bandwidth at N = 29 and 30, for the reading at vmid and one count either side, between 2.75 and 5.42 MHz, inside the row's 2.5 to 6 MHz (loop model on the typical, slow and fast fits of `signoff sim signoff/boltmodepll.toml loop` on commit a411344, schematic). The former target, 47 µA × 0.886 GHz/V, was set for 4 MHz on a fit whose pump read 26% more charge per ps of skew than with vctrl free.
 
 - if G ≤ 0, the code is 15
-- otherwise the code is 1 plus the number of j in 1 to 14 for which (2 j + 1) × 150 × G ≤ 5330176 N
+- otherwise the code is 1 plus the number of j in 1 to 14 for which (2 j + 1) × 150 × G ≤ 6180736 N
 
-A tie rounds up. G comes from the 128-cycle both-edge count of the mode that is closed, c256 = rising plus falling fbclk edges in 128 clk cycles (256 at the target). For example, at N = 30 with the reset table, mode 1 reading c = 252 gives Δ = 120, G = 54032 (844 MHz/V) and code 10. This is the count and the code of the typical cold start at N = 30 in the logic bench.
+A tie rounds up. G comes from the 128-cycle both-edge count of the mode that is closed, c256 = rising plus falling fbclk edges in 128 clk cycles (256 at the target). For example, at N = 30 with the reset table, mode 1 reading c = 252 gives Δ = 120, G = 54032 (844 MHz/V) and code 11.
 
 ## Sequence
 

@@ -37,7 +37,7 @@ The functions search a 2000-point logarithmic grid from 1 kHz to 100 MHz and ref
 | R3 | operating point of one rppd of RSV's size (read from vco_core in $SIGNOFF_NETLIST) with 10 mV across it, centred on the N = 30 lock voltage |
 | R1, C1, C2 | AC admittance of the lpf cell alone at six frequencies from 1 kHz to 1 GHz, fitted to R1 + 1/(sC1) beside C2, so C2 is lpf's capacitor and the varactors are counted once, in Cvar |
 | pump currents, vmid | operating points of bias and cp with vctrl held at each lock voltage, up and down at every code |
-| reset overlap, static skew | detector and pump on the cp bench's identical input paths, code 8, vctrl held at the N = 30 lock voltage, fb at 0 and +30 ps, three cycles each after two; the skew of zero charge per cycle (positive when fb lags), and the time up and dn are both high at zero skew |
+| reset overlap, static skew, pump_boost, pump_tail | detector and pump on the cp bench's identical input paths, code 8, vctrl free on the filter and a cap_cmim of the oscillator's capacitance behind an rppd of RSV's size, starting at the N = 30 lock voltage, fb at 0, ±30 and ±100 ps, three cycles each after two; the skew of zero charge per cycle (positive when fb lags), the time up and dn are both high at zero skew, and the charge per ps of skew near lock and beyond 30 ps against the DC current |
 | leakage | hold high at code 15 with both clocks running, current into vctrl over six cycles, positive when it charges vctrl |
 | divider | divider bench deck at modulus 31 (every cell swallows), 5 output periods a run; the delay from one run at N = 30 whose input steps from 6.0 to 5.3 GHz |
 | bias start | bias bench deck |
@@ -123,7 +123,7 @@ The typical fit with vco_core's RSV in place gives the figures below (`signoff s
 - The fit takes 11 to 14 CPU-minutes a corner (639 to 803 s), against about 12 planned. lockdet's window sweep (four runs from boltmodepll/leaves.py) takes about a third of it.
 - The tuning curves have 8 points a mode. Going from 6 to 8 points moved the N = 30 gain at lock by 8% at typ, so the gain at lock is uncertain by a few per cent.
 - Cvar is the small-signal capacitance at the oscillator's operating point, not the average over its swing. It also depends on frequency, because the varactor gates hang on CC and the 21 kΩ gate resistors: at the N = 30 lock voltage the port reads 0.886 pF behind 3.55 kΩ at 1 MHz, 0.844 pF behind 1.43 kΩ at 10 MHz and 0.835 pF behind 1.02 kΩ at 50 MHz. The fit takes Cvar at 10 MHz and R3 from the resistor alone.
-- The pump currents, reset overlap and static skew come from operating points and runs with vctrl held, and the static skew is taken at the N = 30 lock voltage only.
+- The pump currents come from operating points with vctrl held. The reset overlap, static skew and the pump's charge per ps of skew come from runs with vctrl free at the N = 30 lock voltage only.
 - The register table is fitted at typ. At fast, mode 0 at N = 29 locks at vmid, where its gain (1.24 GHz/V) is a third above the table's line, so its code gives the highest bandwidth of all cases, 5.994 MHz. A mode 0 gain0 of 130 in place of 117 would bring the worst fast case to 5.58 MHz without moving typ or slow (loop model on the same fits).
 - The static skew at slow, taken at the N = 30 lock voltage (0.424 V, mode 2), is +11.95 ps, beyond the 5 ps the plan asks of detector and pump.
 - jitter_ps is not built.

@@ -30,7 +30,7 @@ The detector's static skew pfd_offset is the fb-minus-ref skew at which the net 
 
 In preset the dump amplifier drives vctrl toward vmid through preset_r (1.5 kΩ unless the file gives it), which reproduces the cp bench's preset error of −26 mV after 160 ns at typ. Each pump current stops within 0.1 V of its rail. Leakage flows at all times.
 
-Near lock the detector and pump deliver more charge per ps of skew than their DC currents give. At typ, code 11 and 0.6533 V the held runs give 65.3 µA per ps of skew between −30 and +30 ps against 55.9 µA of DC current, and the excess stops growing beyond about 100 ps (0.60 fC). The model's pump therefore runs pump_boost above its DC current for the first pump_boost_span of a lone pulse, which reproduces both (0.168 over 64 ps at typ). The fit takes both from its offset runs at skews of 0, ±30 and ±100 ps. The pump's own output capacitance (277 fF at typ, mostly the dump amplifier's input behind its transmission gate) and vwin's input (6 fF) load vctrl as cload. The Python loop model counts both as well.
+The detector and pump do not deliver their DC current's charge per ps of skew. The fit reads the charge per cycle with vctrl free, loaded by the filter and a cap_cmim of the oscillator's capacitance behind an rppd of RSV's size, as in the loop, at skews of 0, ±30 and ±100 ps at code 8. The slope between ±30 ps, against the DC current, gives pump_boost, and the slope from 30 to 100 ps gives pump_tail. The model's pump runs pump_boost off its DC current for the first pump_boost_span (30 ps) of a lone pulse and pump_tail off it after that. With vctrl held by a source, as the first fit did, the slope near lock read 7 to 26% above the DC current, because the source takes up the charge that the pump's switch and dump nodes trade with a moving vctrl. The free runs read FIGS_BOOST. The pump's own output capacitance (277 fF at typ, mostly the dump amplifier's input behind its transmission gate) and vwin's input (6 fF) load vctrl as cload. The Python loop model counts pump_boost and cload as well.
 
 The filter is solved as follows. Without the preset conductance the charge on C1 plus C2 grows linearly with the current while vctrl − vz relaxes with the time constant R1·C1·C2/(C1 + C2). With it, both eigenvalues of the two-node system are real and negative, and the matrix exponential is taken in closed form. The filter publishes vctrl at every event and every 0.25 ns while it moves (every 2 ns at rest), and the oscillator integrates its phase between those samples by the trapezoid rule. The divider predicts its crossing from the latest phase and frequency and predicts again at each sample, so an fb edge is placed within about 0.1 ps.
 
@@ -50,7 +50,7 @@ The parameter file is plain text, one `name value` pair a line in SI units, with
 | icp_up_*k*, icp_dn_*k* | A | pump currents at code k = 1 to 15 |
 | leak | A | current into vctrl at all times, positive charges vctrl |
 | cload | F | capacitance that the pump (between pulses) and vwin put on vctrl at the N = 30 lock voltage, added to C2 |
-| pump_boost, pump_boost_span | 1, s | extra current, as a fraction of the DC current, over the first pump_boost_span of each stretch in which up or dn is high alone |
+| pump_boost, pump_boost_span, pump_tail | 1, s, 1 | current off DC, as a fraction of the DC current, over the first pump_boost_span of each stretch in which up or dn is high alone (pump_boost) and after it (pump_tail); negative for a deficit |
 | pfd_reset, pfd_offset | s | reset overlap and static skew of the detector |
 | div_delay, div_fmax | s, Hz | divider delay and highest correctly divided input |
 | lockdet_window | s | largest pulse-width difference that keeps phase_ok high |
