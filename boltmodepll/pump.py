@@ -24,9 +24,9 @@ xload_fb1 nc_fb1 fb vdd 0 sg13g2_inv_1
 xload_fb2 nc_fb2 fb vdd 0 sg13g2_inv_1
 
 xpfd ref fb hold up upb dn dnb vdd 0 pfd
-* lockdet inputs
-xload_up nc_up up vdd 0 sg13g2_inv_1
-xload_dn nc_dn dn vdd 0 sg13g2_inv_1
+* lock detector on up, dn and ref, as in the PLL
+xlockdet up dn ref phase_ok vdd 0 lockdet
+xload_phase_ok nc_phase_ok phase_ok vdd 0 sg13g2_inv_1
 """
 
 LOOP = INPUTS + """

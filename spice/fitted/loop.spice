@@ -38,16 +38,16 @@ xcp up upb dn dnb code3 code2 code1 code0 preset vmid iref vctrl vdd vss cp
 xlpf vctrl vss lpf
 
 * Lock detector and window comparator loads. The whole lockdet would triple the run's CPU
-* time, so its first two stages on up and dn and its first on ref stand in, with vwin's two
-* input devices on vctrl.
-xlock_up_in lock_up_in up vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
-xlock_up_in_n lock_up_in up vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-xlock_up_second lock_up_second lock_up_in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-xlock_up_second_n lock_up_second lock_up_in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xlock_dn_in lock_dn_in dn vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
-xlock_dn_in_n lock_dn_in dn vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-xlock_dn_second lock_dn_second lock_dn_in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-xlock_dn_second_n lock_dn_second lock_dn_in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+* time, so the lockdet devices whose gates sit on up, dn and ref stand in (its NOR and the
+* sampler's stacks, drains on dummy nodes), with vwin's two input devices on vctrl.
+xlock_nor_up lock_nor up vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+xlock_nor_dn lock_nor dn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+xlock_nor_up_n lock_nor up vss vss sg13_lv_nmos w=1.7u l=0.13u ng=1 m=1
+xlock_nor_dn_n lock_nor dn vss vss sg13_lv_nmos w=2.3u l=0.13u ng=1 m=1
+xlock_sample_up lock_sample up vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+xlock_sample_dn lock_sample dn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+xlock_stack_up lock_sample up vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 m=2
+xlock_stack_dn lock_sample dn vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 m=2
 xlock_ref_in lock_ref_in ref vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 xlock_ref_in_n lock_ref_in ref vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xwindow_low vdd vctrl vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1

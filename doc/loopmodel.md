@@ -124,6 +124,6 @@ The typical fit with vco_core's RSV in place gives the figures below (`signoff s
 - The tuning curves have 8 points a mode. Going from 6 to 8 points moved the N = 30 gain at lock by 8% at typ, so the gain at lock is uncertain by a few per cent.
 - Cvar is the small-signal capacitance at the oscillator's operating point, not the average over its swing. It also depends on frequency, because the varactor gates hang on CC and the 21 kΩ gate resistors: at the N = 30 lock voltage the port reads 0.886 pF behind 3.55 kΩ at 1 MHz, 0.844 pF behind 1.43 kΩ at 10 MHz and 0.835 pF behind 1.02 kΩ at 50 MHz. The fit takes Cvar at 10 MHz and R3 from the resistor alone.
 - The pump currents come from operating points with vctrl held. The reset overlap, static skew and the pump's charge per ps of skew come from runs with vctrl free at the N = 30 lock voltage only.
-- The register table is fitted at typ. At fast, mode 0 at N = 29 locks at vmid, where its gain (1.24 GHz/V) is a third above the table's line, so its code gives the highest bandwidth of all cases, 5.994 MHz. A mode 0 gain0 of 130 in place of 117 would bring the worst fast case to 5.58 MHz without moving typ or slow (loop model on the same fits).
+- The register table is fitted at typ, except mode 0's gain0. At fast, mode 0 at N = 29 locks near vmid, where its gain (1.27 GHz/V) is a third above the typical line, so gain0 of mode 0 is 132 in place of the fit's 117 (doc/logic.md).
 - The static skew at slow, taken at the N = 30 lock voltage (0.424 V, mode 2), is +11.95 ps, beyond the 5 ps the plan asks of detector and pump.
 - jitter_ps is not built.

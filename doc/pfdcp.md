@@ -131,7 +131,7 @@ For a sample run signoff writes a header whose `.lib` lines select the kit's mis
 1. Oscillator. vco_core on its transformer (spice/vco.spice) with the bias block runs 5 ns from a 50 mV kick, with vctrl fed through a 1 kΩ rppd and 15 fF (cap_cmim) on each tank node for the input of vco_buf, which is not a cell of this bench. The frequency is taken over the last 2 ns. The window's ends of each mode choose the mode whose range holds N × 200 MHz nearest its centre. A secant point and a pair 25 mV either side of the refined estimate give the lock voltage and the oscillator gain (kvco).
 2. Pump currents. Operating points with vctrl held at the lock voltage give the up and down currents at the code, their mismatch and the dump node's offset from vctrl with both currents off.
 3. Oscillator load. With the oscillator at rest at the lock voltage, an operating point gives its leakage on vctrl and a 10 MHz small-signal run its capacitance on vctrl. A cap_cmim of the same capacitance, sized against a 27 µm reference cap_cmim in the same run, stands in for the oscillator in the pump decks.
-4. Zero charge. ref and fb arrive through identical paths (50 Ω, refbuf, two kit inverters of load), as in spice/pll.spice, on the detector, the pump at the code, the filter and the stand-in. vctrl starts at the lock voltage and is free. A 0 V source between the pump's output and vctrl measures the pump's charge per reference cycle after two skipped cycles, at source skews of −20, 0 and +20 ps. The skew of zero charge (oscillator leakage included) is interpolated between the two points that bracket it, in the skew measured at the detector inputs. A fourth run at that estimate refines it.
+4. Zero charge. ref and fb arrive through identical paths (50 Ω, refbuf, two kit inverters of load), as in spice/pll.spice, on the detector, the pump at the code, the filter and the stand-in. lockdet hangs on up, dn and ref as in the PLL. vctrl starts at the lock voltage and is free. A 0 V source between the pump's output and vctrl measures the pump's charge per reference cycle after two skipped cycles, at source skews of −20, 0 and +20 ps. The skew of zero charge (oscillator leakage included) is interpolated between the two points that bracket it, in the skew measured at the detector inputs. A fourth run at that estimate refines it.
 5. Spur. The fourth run goes on for two more cycles. The 200 MHz component V1 of vctrl over those two cycles, after a drift fitted to the mean of each cycle is taken out, gives beta = kvco × V1 / 200 MHz and spur_dbc = 20 log10(beta / 2).
 
 vctrl is left free because the pump's charge per cycle depends on how far vctrl moves during the pulses. With the oscillator's capacitance behind its series rppd, vctrl moves by 14 to 18 mV peak to peak during each reset pulse, and the switch nodes tup and tdn carry part of that change from one steering edge to the next. The cp bench's offset_ps is taken with vctrl held, so it does not show this part. With the transmission gates it reads −4.5 to −16.5 ps, while the same pump with vctrl free is within 5 ps (results below), because the widths of the gates' halves were set against the free case that the loop sees. In design runs of the first cut at slow without mismatch, vctrl held by a source gave +11.6 ps, while vctrl free gave +30.7 ps.
