@@ -546,13 +546,17 @@ module pll_tb;
     check(locked === 1'b1 && dut.in_lo === 1'b1 && dut.in_hi === 1'b1, "vctrl inside the vwin window at lock");
   endtask
 
-  // Bands x 1.0225 at N = 29, near the fast corner's curves
-  // Mode 1 then locks just below vwin_lo, and its midpoint reading comes out low while preset is still
-  // raising vctrl. The midpoint must leave it for mode 0, because a reserve move after closure costs
-  // about 3 us.
+  localparam real FAST_BANDS_BELOW_V = 0.0125;
+
+  // Bands scaled up at N = 29, near the fast corner's curves
+  // The scale puts mode 1's lock 12.5 mV below vwin_lo on the fitted curve, as at the fast corner,
+  // and its midpoint reading comes out low while preset is still raising vctrl. The midpoint must
+  // leave it for mode 0, because a reserve move after closure costs about 3 us.
   task automatic case_fast_bands();
     real band_scale;
-    band_scale = option("band_scale", 1.0225);
+    band_scale = option("band_scale", 29 * model_params::get("ref_hz")
+                        / dut.u_oscillator.curve(1, model_params::get("vwin_lo") - FAST_BANDS_BELOW_V));
+    $display("info %s bands x %.4f", case_name, band_scale);
     for (int mode = 0; mode < 3; mode++) dut.u_oscillator.scale[mode] = band_scale;
     dut.u_oscillator.retune();
     start(29);
@@ -715,11 +719,17 @@ module pll_tb;
           && dut.cp_hold === 1'b0 && dut.preset === 1'b0, "mode, code and loop unchanged");
   endtask
 
+  localparam real RESERVE_BELOW_V = 0.030;
+
   // First mode lacks the reserve
-  // Mode 1's gain is tilted to 0.4 about vmid, so its count at vmid is unchanged but it locks
-  // at N = 29 near 0.32 V, below vwin_lo.
+  // Mode 1's gain is tilted about vmid, so its count at vmid is unchanged but it locks at N = 29
+  // 30 mV below vwin_lo on the fitted curve.
   task automatic case_reserve();
-    dut.u_oscillator.gain[1] = 0.4;
+    real centre;
+    centre = dut.u_oscillator.curve(1, model_params::get("vmid"));
+    dut.u_oscillator.gain[1] = (29 * model_params::get("ref_hz") - centre)
+                               / (dut.u_oscillator.curve(1, model_params::get("vwin_lo") - RESERVE_BELOW_V) - centre);
+    $display("info %s mode 1 gain tilted to %.4f", case_name, dut.u_oscillator.gain[1]);
     dut.u_oscillator.retune();
     start(29);
     wait_locked(released_ns + 15000.0);
