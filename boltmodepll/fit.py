@@ -556,8 +556,6 @@ def boost_figures(results, current):
     skews, charges = skews[order], charges[order]
     if skews.size < 4 or not (skews[0] < skews[1] < 0 < skews[-2] < skews[-1]):
         raise FitError("the boost needs a pair of skews either side of zero, inner and outer")
-    if not math.isclose(-skews[1], skews[-2], rel_tol=0.05) or not math.isclose(-skews[0], skews[-1], rel_tol=0.05):
-        raise FitError("the inner and the outer pair must each sit evenly about zero skew")
     inner = (charges[-2] - charges[1]) / (skews[-2] - skews[1])
     outer = (charges[-1] - charges[-2] + charges[1] - charges[0]) / (skews[-1] - skews[-2] + skews[1] - skews[0])
     for name, slope in (("near lock", inner), ("beyond the inner skews", outer)):

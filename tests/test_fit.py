@@ -471,14 +471,21 @@ def test_boost_needs_a_rising_charge(flip):
         fit.boost_figures(runs, 50e-6)
 
 
-def test_boost_needs_both_sides_evenly():
-    print("runs on one side of zero skew, or uneven pairs, cannot size the boost")
+def test_boost_needs_both_sides():
+    print("runs on one side of zero skew cannot size the boost")
     with pytest.raises(fit.FitError):
         fit.boost_figures(boosted_runs(50e-6, 0.2, 0.0, skews=(0.0, 30e-12, 100e-12)), 50e-6)
-    with pytest.raises(fit.FitError, match="evenly"):
-        fit.boost_figures(boosted_runs(50e-6, 0.2, 0.0, skews=(0.0, 30e-12, -20e-12, 100e-12, -100e-12)), 50e-6)
     with pytest.raises(fit.FitError):
         fit.boost_figures(boosted_runs(50e-6, 0.2, 0.0), 0.0)
+
+
+def test_boost_from_pairs_shifted_by_the_input_paths():
+    print("skews 1.5 ps off their settings, as the detector's input loads make them, still give the shares")
+    skews = tuple(skew - 1.5e-12 for skew in (0.0, 30e-12, -30e-12, 100e-12, -100e-12))
+    boost, tail, span = fit.boost_figures(boosted_runs(50e-6, 0.2, -0.1, span=31.5e-12, skews=skews), 50e-6)
+    assert boost == pytest.approx(0.2, rel=1e-9)
+    assert tail == pytest.approx(-0.1, abs=0.01)
+    assert span == pytest.approx(30e-12, rel=1e-9)
 
 
 def test_parameter_file_writes_the_load_and_boost(tmp_path):
