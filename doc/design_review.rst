@@ -384,9 +384,12 @@ monitor's start and the divider change were found sound.
        more than up, but the pump and pfdcp benches load them with one
        kit inverter.
      - minor
-     - Not fixed yet: load up and dn with lockdet's inputs in both
-       benches and balance the NOR widths if the offset moves.
-     - Pending: ``lockdet_window``.
+     - lockdet itself now loads up, dn and ref in the pfdcp bench and in
+       the fit's detector runs, and its input devices do in the settling
+       run. The worst slow sample then reads +26.4 ps against +24.8 ps
+       before. The NOR widths are not balanced yet.
+     - ``pfdcp`` bench, 10 samples a corner (design runs on commit
+       ec6e244); pending: ``static_phase_error``.
    * - C4
      - Integer codes do not scale: at typ, N = 29 the trim picks code 7
        and 3.5 MHz, and at slow, N = 29 the product is 21% below target,

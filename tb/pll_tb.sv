@@ -120,6 +120,8 @@ module pll_tb;
     $display("step start n %0d mode %0d code %0d vctrl %.6f freq_error_hz %.6e", n, mode, code, vctrl,
              dut.freq - n * 1.0e9 / period_ns);
     repeat (lead - release_lead - 1) @(posedge dut.fb);
+    // Release between edges, as lock_tr does: at an fb edge the detector would lose that edge
+    #(0.5 * period_ns);
     forced_hold = 1'b0;
     repeat (release_lead) @(posedge dut.fb);
     last_fb_ns = $realtime;

@@ -192,7 +192,7 @@ The results come from `signoff sim signoff/boltmodepll.toml reset --corner typ` 
 
 ## Logic bench
 
-The self-checking bench (benches/logic.py) runs this RTL inside the real-number block models with the typical parameters fitted to the schematic (model/typ.params). All 15 cases pass, so it prints failures = 0 (`signoff sim signoff/boltmodepll.toml logic --corner typ`, run on the RTL of this commit). Cold start locks at 3.605 µs in mode 1 with code 10 at N = 30, and at 3.015 µs in mode 1 with code 8 at N = 29, in the mode that the reset table predicts. With the bands × 0.98 at N = 30 the search leaves mode 1 at the midpoint and locks in mode 2 at 4.385 µs, and with the bands × 1.0225 at N = 29 it leaves mode 1 and locks in mode 0 at 3.875 µs. With the bands × 0.91 mode 2 reaches the lock condition at 0.815 V, beyond vwin_hi (0.798 V), and no mode lies above it, so no_mode is set at 5.075 µs and locked never rises. doc/model.md lists every case with its result.
+The self-checking bench (benches/logic.py) runs this RTL inside the real-number block models with the typical parameters fitted to the schematic (model/typ.params). All 15 cases pass, so it prints failures = 0 (`signoff sim signoff/boltmodepll.toml logic --corner typ`, run on commit fb48ea5). Cold start locks at 3.615 µs in mode 1 with code 12 at N = 30, and at 3.275 µs in mode 1 with code 9 at N = 29, in the mode that the reset table predicts. With the bands × 0.98 at N = 30 the search leaves mode 1 at the midpoint and locks in mode 2 at 4.405 µs, and with the bands × 1.0268 at N = 29 (mode 1's lock 12.5 mV below vwin_lo) it leaves mode 1 and locks in mode 0 at 3.975 µs. With the bands × 0.91 mode 2 reaches 6.0 GHz only above the control window and no mode lies above it, so no_mode is set at 5.635 µs and locked never rises. doc/model.md lists every case with its result.
 
 ## Logic fault
 

@@ -30,7 +30,7 @@ The detector's static skew pfd_offset is the fb-minus-ref skew at which the net 
 
 In preset the dump amplifier drives vctrl toward vmid through preset_r (1.5 kΩ unless the file gives it), which reproduces the cp bench's preset error of −26 mV after 160 ns at typ. Each pump current stops within 0.1 V of its rail. Leakage flows at all times.
 
-The detector and pump do not deliver their DC current's charge per ps of skew. The fit reads the charge per cycle with vctrl free, loaded by the filter and a cap_cmim of the oscillator's capacitance behind an rppd of RSV's size, as in the loop, at skews of 0, ±30 and ±100 ps at code 8. The slope between ±30 ps, against the DC current, gives pump_boost, and the slope from 30 to 100 ps gives pump_tail. The model's pump runs pump_boost off its DC current for the first pump_boost_span (30 ps) of a lone pulse and pump_tail off it after that. With vctrl held by a source, as the first fit did, the slope near lock read 7 to 26% above the DC current, because the source takes up the charge that the pump's switch and dump nodes trade with a moving vctrl. The free runs read FIGS_BOOST. The pump's own output capacitance (277 fF at typ, mostly the dump amplifier's input behind its transmission gate) and vwin's input (6 fF) load vctrl as cload. The Python loop model counts pump_boost and cload as well.
+The detector and pump do not deliver their DC current's charge per ps of skew. The fit reads the charge per cycle with vctrl free, loaded by the filter and a cap_cmim of the oscillator's capacitance behind an rppd of RSV's size, as in the loop, at skews of 0, ±30 and ±100 ps at code 8. The slope between ±30 ps, against the DC current, gives pump_boost, and the slope from 30 to 100 ps gives pump_tail. The model's pump runs pump_boost off its DC current for the first pump_boost_span (30 ps) of a lone pulse and pump_tail off it after that. With vctrl held by a source, as the first fit did, the slope near lock read 7 to 26% above the DC current, because the source takes up the charge that the pump's switch and dump nodes trade with a moving vctrl. With vctrl free they read pump_boost +0.007, −0.193 and −0.099 and pump_tail −0.098, −0.222 and −0.203 at typ, slow and fast (code 8, `signoff sim signoff/boltmodepll.toml loop` on commit a2d5d5b, schematic), so near lock the pump delivers about its DC current at typ and a fifth less at slow. doc/failures.md gives what the held runs showed of the cause. The pump's own output capacitance (277 fF at typ, mostly the dump amplifier's input behind its transmission gate) and vwin's input (6 fF) load vctrl as cload. The Python loop model counts pump_boost and cload as well.
 
 The filter is solved as follows. Without the preset conductance the charge on C1 plus C2 grows linearly with the current while vctrl − vz relaxes with the time constant R1·C1·C2/(C1 + C2). With it, both eigenvalues of the two-node system are real and negative, and the matrix exponential is taken in closed form. The filter publishes vctrl at every event and every 0.25 ns while it moves (every 2 ns at rest), and the oscillator integrates its phase between those samples by the trapezoid rule. The divider predicts its crossing from the latest phase and frequency and predicts again at each sample, so an fb edge is placed within about 0.1 ps.
 
@@ -101,46 +101,46 @@ Failure cases change the model through knobs that only a testbench sets: each mo
 | next_mode | V7 | capped 46 MHz below 5.8 GHz, N = 29 | as capped_46, and the second closure in another mode |
 | rewrite_p | R7 | bands × 1.025, lock at N = 29, then p = 14 | locked at N = 29, the write clears locked and restarts preset, locked again within 5 µs in mode 1 |
 | slow_bands | V4 | bands × 0.98, N = 30, near the slow corner's curves | the midpoint leaves mode 1, locked within 5 µs in mode 2, vctrl inside the window |
-| fast_bands | V4 | bands × 1.0225, N = 29, near the fast corner's curves, where mode 1 locks below vwin_lo | one closure, in mode 0, locked within 5 µs, vctrl inside the window |
-| no_mode | R7 | bands × 0.91, N = 30, where mode 2 locks only beyond vwin_hi | locked low for 10 µs and no_mode set (calibration cannot succeed) |
+| fast_bands | V4 | bands scaled so that mode 1 locks 12.5 mV below vwin_lo at N = 29 on the fitted curve (× 1.0268 on model/typ.params), near the fast corner's curves | one closure, in mode 0, locked within 5 µs, vctrl inside the window |
+| no_mode | R7 | bands × 0.91, N = 30, where no mode locks inside the window with its reserve | locked low for 10 µs and no_mode set (calibration cannot succeed) |
 | fbclk_low | R8 | fbclk held low from reset | no_mode within 3 µs, locked never |
 | fbclk_stop | R8 | divider stalled 100 ns after lock | lol and locked low within 0.5 µs |
 | slip | R5 | pairs of fb pulses (one fbclk cycle each) dropped after lock, 1 µs apart | no lol while the sampled difference is within 1, lol within 6 clk cycles of its reaching 2 and locked low, sampled and true differences within 1 of each other |
 | drift | V5 | curves shifted along vctrl in 1 mV steps every 80 ns while locked at N = 29, until vctrl lies 20 mV below vwin_lo | vctrl leaves the window, window_out set, locked held, no lol, mode, code and loop unchanged |
-| reserve | V5 | mode 1's gain tilted to 0.4 about vmid at N = 29, so it locks near 0.32 V | first closure in mode 1, locked only in mode 0, vctrl inside the window at lock |
+| reserve | V5 | mode 1's gain tilted about vmid so that it locks 30 mV below vwin_lo at N = 29 on the fitted curve (0.299 on model/typ.params) | first closure in mode 1, locked only in mode 0, vctrl inside the window at lock |
 | trim_phase | V8 | 16 start phases of fbclk over one period, filter started at vmid | each 128-cycle count (register 0x3) within one count of 256 f(vmid) / (N × 200 MHz), and each code by the trim rule of doc/logic.md |
 
 The slip case keeps two running differences of its own, clk rising edges minus fbclk rising edges. Both take their baseline as the logic does, once phase_ok has been high at 8 consecutive clk edges after closure. The true difference is sampled 2.5 ns after each fbclk edge. In lock every clk edge lies within a few ps of an fbclk edge or 5 ns from it, so this sample never races the halvers. The sampled difference counts at each clk edge the fbclk edges strictly before it, as the logic's synchroniser sees them, and the case judges lol by it. The two may differ by one when the phase error changes sign between the baseline and a later sample. At typical they do, because the baseline is taken while fb still lags the reference by 1 to 3 ps and fb settles slightly ahead of it after the first pair.
 
 The case drops fb pulses in pairs. Each pair loses one fbclk cycle and leaves fbclk's phase against clk as it was. A single dropped pulse would move fbclk by half a cycle and with it the point where the synchroniser samples, so the case leaves out single pulses, which the logic resolves only to within one count. It also leaves out cycles lost during pull-in, which the baseline excludes by design. A loop that never settles is caught by the 3 µs timer instead, as in the capped cases.
 
-Results on the RTL in rtl/ with model/typ.params (model, parameters fitted to the schematic at typ, `signoff sim signoff/boltmodepll.toml logic --corner typ`):
+Results on the RTL in rtl/ with model/typ.params (model, parameters fitted to the schematic at typ, `signoff sim signoff/boltmodepll.toml logic --corner typ` on commit fb48ea5):
 
 | Case | Result |
 |---|---|
-| cold_n30 | pass, locked at 3.665 µs in mode 1 (the table's), code 10 |
-| cold_n29 | pass, locked at 3.055 µs in mode 1 (the table's), code 8 |
-| capped_46 | pass, two closures, each ended by the 3 µs timer, no_mode at 9.485 µs |
-| capped_70 | pass, two closures, each ended by the 3 µs timer, no_mode at 9.485 µs |
+| cold_n30 | pass, locked at 3.615 µs in mode 1 (the table's), code 12 |
+| cold_n29 | pass, locked at 3.275 µs in mode 1 (the table's), code 9 |
+| capped_46 | pass, two closures, each ended by the 3 µs timer, no_mode at 9.495 µs |
+| capped_70 | pass, two closures, each ended by the 3 µs timer, no_mode at 9.495 µs |
 | next_mode | pass, two closures in different modes, no_mode at 9.495 µs |
-| rewrite_p | pass, locked again 2.695 µs after the write |
-| slow_bands | pass, locked at 4.445 µs in mode 2 |
-| fast_bands | pass, mode 1 left at the midpoint (132 of 64), locked at 3.955 µs in mode 0 |
-| no_mode | pass, mode 2 reaches the lock condition at 0.815 V, beyond vwin_hi, no_mode at 5.145 µs |
-| fbclk_low | pass, no_mode at 2.65 µs |
-| fbclk_stop | pass, lol at 3.835 µs |
-| slip | pass, sampled difference 0 after the first pair and 1 after the second (true difference 1 and 2), lol 30 ns after it reached 2 in the third |
-| drift | pass, a 133 mV shift from the lock point at 0.470 V, vctrl ends at 0.337 V, window_out set |
-| reserve | pass, locked at 8.045 µs in mode 0 |
-| trim_phase | pass, worst count error 0.50 |
+| rewrite_p | pass, locked again 2.955 µs after the write |
+| slow_bands | pass, locked at 4.405 µs in mode 2 |
+| fast_bands | pass, bands × 1.0268, mode 1 left at the midpoint, locked at 3.975 µs in mode 0 |
+| no_mode | pass, mode 2 runs to 1.083 V, beyond the window, no_mode at 5.635 µs |
+| fbclk_low | pass, no_mode at 2.645 µs |
+| fbclk_stop | pass, lol at 3.775 µs |
+| slip | pass, sampled and true difference 1 after the first pair and 2 after the second, lol at 4.775 µs |
+| drift | pass, a 154 mV shift from the lock point at 0.491 V, vctrl ends at 0.337 V, window_out set |
+| reserve | pass, gain tilted to 0.299, closures in mode 1 then mode 0, locked at 8.135 µs in mode 0 |
+| trim_phase | pass, worst count error 0.51 |
 
 That gives failures = 0 and cases = 15.
 
-In the no_mode case mode 2, scaled by 0.91, still reaches 6.036 GHz at the top of the control window. It therefore runs at 6.0 GHz at 0.815 V, inside the window but 17 mV beyond vwin_hi (0.798 V), and a lock there lacks the temperature reserve. No mode lies above it, so the reserve check sets no_mode and parks the loop (doc/logic.md).
+In the no_mode case mode 2, scaled by 0.91, reaches 6.0 GHz only at 1.083 V, above the control window, and no mode lies above it, so the search sets no_mode and parks the loop (doc/logic.md).
 
-The drift case sizes its shift from the vctrl at which the run locked, so that vctrl ends 20 mV below vwin_lo. A fixed shift of 105 mV, the temperature drift of the lock voltage, would not do, because the search can leave more reserve than that. At N = 29 mode 1 locks at 0.470 V, 113 mV above vwin_lo (0.357 V), so the case shifts the curves by 133 mV.
+The drift case sizes its shift from the vctrl at which the run locked, so that vctrl ends 20 mV below vwin_lo. A fixed shift of 105 mV, the temperature drift of the lock voltage, would not do, because the search can leave more reserve than that. At N = 29 mode 1 locks at 0.491 V, 134 mV above vwin_lo (0.357 V), so the case shifts the curves by 154 mV.
 
-Each of these slips, applied to a copy of rtl/, makes the bench fail: lol taken at a difference of 3 (slip), the slip baseline taken at closure (slip), the falling-edge counter fed from the rising-edge window synchroniser (trim_phase), the counter's timeout never taken (fbclk_low), locked after 16 cycles of phase_ok instead of 64 (cold_n30 and cold_n29, error at lock 19 to 20 ps), the reserve check skipped (reserve), locked raised by the reserve check when no mode remains on the reserve side (no_mode, both checks), and the midpoint reading judged as read above the target (fast_bands, which then closes in mode 1, moves to mode 0 at the reserve check and locks at 6.545 µs).
+Each of these slips, applied to a copy of rtl/, makes the bench fail: lol taken at a difference of 3 (slip), the slip baseline taken at closure (slip), the falling-edge counter fed from the rising-edge window synchroniser (trim_phase), the counter's timeout never taken (fbclk_low), locked after 16 cycles of phase_ok instead of 64 (cold_n30 and cold_n29, error at lock 19 to 20 ps), the reserve check skipped (reserve), locked raised by the reserve check when no mode remains on the reserve side (no_mode, both checks), and the midpoint reading judged as read above the target (fast_bands). The last of these is the logic's [[fault]], tests/faults/midpoint_half_count.patch, which on commit 59eeb4a's bench also fails cold_n30, cold_n29, rewrite_p and fast_bands.
 
 ## What the model leaves out
 
