@@ -140,3 +140,6 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
 - CI run on b6582ae: the loop bench at typ stopped with "incomplete or empty netlist" on one tuning point. Cause: the fit's three threads each rewrote the run folder's .spiceinit in place, so one ngspice started while it was empty, without the OSDI models (an empty .spiceinit gives the same error on the same deck). Fix: .spiceinit is written once, atomically.
 - Model against transistors: the fit read the pump's charge per ps of skew near lock with vctrl held by a source, 26% above the DC current at typ, 25% at fast and 7% at slow, and the model bench's bandwidth followed (7.09 MHz at fast). The settling runs, with transistor detector, pump and filter, followed a loop with about 0.8 of the DC current instead, and the pfdcp bench with vctrl free read 0.80 of it at typ. Cause: the holding source takes up the charge that the pump's switch and dump nodes trade with a moving vctrl. The same held runs put the detector's static skew at −20 ps at slow and −19 ps at fast, so the model's phase step ended 26 and 21 ps from zero there and the loop bench could not compare it. Fix: the fit's offset runs leave vctrl free on the filter and a cap_cmim of the oscillator's capacitance behind an rppd of RSV's size, and the model's pump takes one share off DC over the first 30 ps of a lone pulse and another after it.
 - Pump charge per ps of skew, found with held runs of the detector and pump (code 8, skews 0 and +30 ps) and not fixed: the current is still settling when the reset pulse ends. Each steering edge kicks the switch nodes (tup by about +35 mV at typ, from the transmission gates breaking before they make and upb lagging up by 10 ps), and they relax through the switch (about 2.8 kohm) out of about 57 fF of mirror drain, about 155 ps, against reset pulses of 138 ps (fast) to 276 ps (slow). The detector adds 6 to 8% more width difference than skew. Resizing the switches and the detector's output chain in seven netlist trials only moved the pulse end along the transient (boost −0.28 to +1.25). A fix needs the pump current settled within about 90 ps of turn-on at fast: the mirror drain and cascode capacitance kept off the switch nodes, or make-before-break steering.
+- Model phase step at slow and fast: the model started 41 and 71 mV above the lock voltage and settled in 940 and 635 ns against 445 and 355 ns on transistors. Cause: the testbench released hold at an fb edge; with the free-vctrl fit the detector's static skew became positive there, the model delays ref by it, and the detector lost that fb edge and saw the delayed ref alone for a whole period. Fix: hold is released half a period after the edge, as lock_tr releases it between edges.
+- Logic bench on the current typical fit: fast_bands stayed in mode 1 and reserve locked in mode 1. Cause: their scale (× 1.0225) and tilt (0.4) were sized on an older typical fit, and on the current curves mode 1 then locks 14 mV inside vwin_lo, so neither case held its stated condition. Fix: both derive their scale and tilt from vwin_lo on the fitted curve (12.5 and 30 mV below it).
+- lock_tr at typ settled slowly, with the error at 127 ps 150 ns after the step and no undershoot. Cause: the pre-run's oscillator ran 8.3 MHz below the target at the swept lock voltage, because the 8 ns tuning runs end while the oscillator's start still moves vctrl through the varactors, so the run was a phase and a frequency step. Fix: a second pre-run at the voltage the first one's error asks (−0.8 MHz then).
