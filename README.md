@@ -22,32 +22,38 @@ Every leaf cell is an xschem schematic of sg13_lv devices, the kit's rppd resist
 
 ## Results
 
-Every figure below comes from the schematics (transistor level with estimated wire loads) or from the models fitted to them at the same corner, and names its bench. Unless marked otherwise they were read from the bench logs of `.ci/run` in a fresh clone with an empty HOME on commit 6b11e0a, started at 23:21. That run had not finished when this text was written: lock_tr was still in its main run, so lock_typ has no figure from it, and the divider bench at typ had stopped on a bench fault (an fb edge after the record's last clock crossing), which was mended afterwards and rerun with `signoff sim` at every corner. No block is drawn yet, so no figure comes from an extracted layout.
+Every figure below comes from the schematics (transistor level with estimated wire loads) or from the models fitted to them at the same corner, and names its bench. They are design runs of `signoff sim signoff/boltmodepll.toml BENCH --corner CORNER` on the commits named, whose benches and cells are those of this commit; the benches are deterministic, so `.ci/run` on this commit reruns the same figures. No block is drawn yet, so no figure comes from an extracted layout.
 
-| Row (limit) | typ | slow | fast | Bench, level |
+| Row (limit) | typ | slow | fast | Bench, level, run |
 |---|---|---|---|---|
-| tuning_low, lowest frequency (at most 5.76 GHz) | 5.376 GHz | 5.274 GHz | 5.484 GHz | vco, schematic |
-| tuning_high, highest frequency (at least 6.04 GHz) | 6.602 GHz | 6.367 GHz | 6.839 GHz | vco, schematic |
-| mode_overlap, smallest adjacent overlap (at least 0) | 181.5 MHz | 102.4 MHz | 234.3 MHz | vco, schematic |
-| divider_count, miscount at 6.6 and 6.2 GHz at the tank's swing (at most 0) | see below | 0 | 0 | divider, schematic |
-| bias_start, bias within 5% (at most 500 ns) | 63.2 ns | 54.5 ns | 60.6 ns | bias, schematic |
-| ref_spur, worst of 10 mismatch samples (at most −40 dBc, stretch −45) | −61.6 dBc | −56.4 dBc | −62.9 dBc | pfdcp, schematic |
-| static_phase_error, worst of 10 samples (within ±25 ps) | +35.9 ps | +64.9 ps | +41.4 ps | pfdcp, schematic, old pump (see below) |
-| bandwidth, worst of N = 29 and 30 and three readings (2.5 to 6 MHz) | 4.94 MHz | 3.22 MHz | 7.36 MHz (open) | model |
-| peaking (at most 2 dB) | 1.11 dB | 1.08 dB | 1.06 dB | model |
-| cold_start, worst of N = 29 and 30 (at most 5 µs) | 3.56 µs | 4.44 µs | 3.12 µs | model (real-number model around the RTL) |
-| divider_margin (at least 0) | ≥ 10.0% | 7.5% | ≥ 10.0% | model (divider fitted on the schematic) |
-| lock_settle (at most 1000 ns) | 465 ns | misses (open) | misses (open) | loop, settling run with fitted oscillator and divider |
-| logic_failures, logic_cases | 0 failures in 15 cases | | | logic, real-number model |
+| tuning_low, lowest frequency (at most 5.76 GHz) | 5.376 GHz | 5.274 GHz | 5.484 GHz | vco, schematic, 6a1cae5 |
+| tuning_high, highest frequency (at least 6.04 GHz) | 6.602 GHz | 6.367 GHz | 6.839 GHz | vco, schematic, 6a1cae5 |
+| mode_overlap, smallest adjacent overlap (at least 0) | 181.5 MHz | 102.4 MHz | 234.3 MHz | vco, schematic, 6a1cae5 |
+| divider_count, miscount at 6.6 and 6.2 GHz at the tank's swing (at most 0) | 0 | 0 | 0 | divider, schematic, 6a1cae5 |
+| bias_start, bias within 5% (at most 500 ns) | 63.2 ns | 54.5 ns | 60.6 ns | bias, schematic, 6a1cae5 |
+| ref_spur, worst of 10 mismatch samples (at most −40 dBc, stretch −45) | −68.0 dBc | −60.2 dBc | −66.8 dBc | pfdcp, schematic, ec6e244 |
+| static_phase_error, 10 mismatch samples (within ±25 ps) | −14.8 to +17.5 ps | −16.7 to +26.4 ps (open) | −10.0 to +15.8 ps | pfdcp, schematic, ec6e244 |
+| bandwidth, worst of N = 29 and 30 and three readings (2.5 to 6 MHz) | 4.74 MHz | 2.75 MHz | 5.45 MHz | model, a2d5d5b |
+| peaking (at most 2 dB) | 1.08 dB | 1.19 dB | 1.20 dB | model, a2d5d5b |
+| cold_start, worst of N = 29 and 30 (at most 5 µs) | 3.62 µs | 4.56 µs | 3.20 µs | model (real-number model around the RTL), a2d5d5b |
+| divider_margin (at least 0) | ≥ 10.0% | 7.5% | ≥ 10.0% | model (divider fitted on the schematic), a2d5d5b |
+| lock_typ, whole transistor loop from a 250 ps step (at most 1000 ns) | 210 ns (code 12, 0.6946 V) | | | lock_tr, schematic, 61a72a0 |
+| lock_settle (at most 1000 ns) | 655 ns | 445 ns | 355 ns | loop, settling run with fitted oscillator and divider, a2d5d5b |
+| lock_count (at most 0) | 0 | 0 | 0 | loop, ten transistor cycles, a2d5d5b |
+| lock_correction (at least 0.3 mV) | 1.80 mV | 0.93 mV | 1.24 mV | loop, ten transistor cycles, a2d5d5b |
+| model_agreement (at most 20%) | 5.3% | 80.9% (open) | 32.4% (open) | loop, see below |
+| duty_cycle (45 to 55%) | 48.7% | 44.1% (open) | 50.4% | loop, ten transistor cycles, a2d5d5b |
+| power (at most 36 mW, typ only) | 16.95 mW | | | loop, ten transistor cycles, a2d5d5b |
+| dj_pp (stretch, at most 2 ps) | 1.78 ps | 9.18 ps | 3.30 ps | loop, ten transistor cycles, a2d5d5b |
+| output_swing (stretch, at least 90%) | 61.8% | 11.2% | 99.9% | loop, ten transistor cycles, a2d5d5b |
+| logic_failures, logic_cases | 0 failures in 15 cases | | | logic, real-number model, fb48ea5 |
 | reset_unknown, reset_checked | 0 of 12 | | | reset, Icarus |
 
-The divider bench at typ in that run stopped on N = 29 at 6.6 GHz because an fb edge fell after the record's last clock crossing; the bench now counts only fb edges with a clock crossing after them. Its reruns with `signoff sim` are in the table of doc/divider.md.
+The fit now reads the pump's charge per ps of skew with vctrl free, as in the loop, rather than held by a source, which had overstated it by 7 to 26% (doc/model.md). Near lock the pump delivers about its DC current at typ but a fifth less at slow and a tenth less at fast, because its current is still settling when the reset pulse ends (doc/failures.md). The trim's target is now 54.5 µA × 0.886 GHz/V and mode 0's gain0 132, which puts every corner, modulus and count reading between 2.75 and 5.45 MHz (doc/logic.md).
 
-The settling runs at slow and fast end 64.4 ps and 31.6 ps from zero, because the detector and pump hold a static error there (the pfdcp bench's samples above). A loop bench that fails at a corner voids all its figures there, so lock_count, lock_correction, duty_cycle and model_agreement stay open for slow and fast. At typ the same CI run's loop bench gave, on its ten transistor cycles started in lock (mode 1, 0.6794 V, code 11): count_error = 0, correction_mv = 1.69, duty_pct = 48.7, swing_pct = 61.8, power_mw = 16.9 (power row, at most 36 mW), dj_pp_ps = 2.22 (stretch, 2 ps) and ripple_2f0_mv = 1.43, and agreement_pct = 22.6 between the real-number model's phase step and the settling run (open).
+model_agreement compares the real-number model's 250 ps phase step with the settling run. The figures in the table come from the model's step case with hold released between fb edges (commit 36dbb8b), run on the loop bench's fits and settling runs of a2d5d5b. The peaks agree within 0.2%, but at slow and fast the transistor detector and pump recover from the undershoot faster than the model and settle at a small positive error.
 
-The lock_tr bench runs the whole PLL, every analog block as transistors, at typ and N = 30, at the code the logic's trim picks from the count at vmid. In the CI run it chose mode 1, a lock voltage of 0.6847 V (0.847 GHz/V), code 11, and released hold 20 ns before a 250 ps step. The error fell from 225.8 ps 50 ns after the step to 77.1 ps at 250 ns, about 220 s of CPU a 50 ns segment, which puts the main run near 80 minutes of one core. The whole transistor PLL costs about 28% more a time point than last time, because lockdet and vwin are now in it. The last completed lock_tr run (design run at 21:02 on the circuits before lockdet, vwin and RSV, code 10) settled in 730 ns.
-
-After that CI run started, the pump's steering switches became transmission gates and its up mirror longer (doc/pfdcp.md). On this commit's schematics the pfdcp bench gives a static error of −14.9 to +17.4 ps at typ, −17.8 to +24.8 ps at slow and −10.9 to +14.8 ps at fast over its 10 samples, and −60.1 dBc of spur at worst (`signoff sim ... pfdcp --samples 10`, design runs), so static_phase_error is met there, the slow corner by 0.2 ps. The model bench with that pump gives bw_mhz 5.34 / 3.02 / 7.09, peaking_db 1.07 / 1.12 / 1.08, lock_us 3.56 / 4.53 / 3.15 and div_margin_pct ≥ 10 / 7.5 / ≥ 10 at typ / slow / fast (design runs at 00:40), so bandwidth is still open at fast. The loop and lock_tr benches have not been run with it.
+lock_tr now starts its main run from a second pre-run, so the step is a pure phase step: the first pre-run at the swept lock voltage ran 8.3 MHz below the target at typ (doc/loop.md).
 
 Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`.
 
@@ -67,7 +73,19 @@ Run the tests, then `signoff run` on each configuration in `signoff/`, then prin
 make check
 ```
 
-`.ci/run` installs what it needs and calls `make check`. signoff runs the benches in the order of the rows, so lock_tr starts after the pfdcp samples and the model bench, about 15 minutes in, and its main run then takes over an hour of one core; a whole CI run takes about 100 minutes on this machine, over the 90 minutes planned.
+`.ci/run` installs what it needs and calls `make check`. signoff starts the benches in the order of the rows, several at a time, so lock_tr starts after the pfdcp samples and the model bench, about 15 minutes in. Each bench prints the CPU time of its simulators as its last line (`cpu: ... s in child processes`). On the design runs named in the results table they were, in seconds:
+
+| Bench | typ | slow | fast |
+|---|---|---|---|
+| vco | 190 | 194 | 180 |
+| divider | 435 | 420 | 434 |
+| bias | 4 | 3 | 2 |
+| pfdcp, 10 samples | 2012 | 2091 | 1987 |
+| model | 1328 | 1360 | 1279 |
+| loop | 2705 | 2658 | 2729 |
+| lock_tr, N = 30 | 3212 | | |
+
+logic and reset run in Icarus for a few minutes and print no CPU line. The whole adds up to about 6.5 hours of CPU, and lock_tr, on one core once its sweep is done, is the longest path.
 
 ## Sign-off
 
