@@ -240,8 +240,10 @@ one finding.
        stayed within 10 ps for 300 ns or at the step plus 1320 ns.
      - ``lock_tr`` prints ``main_stop_ns`` and ``cpu_s``, runs at the
        code the trim picks and sweeps three oscillator points at a time;
-       the README gives each bench's time in the CI run. A code 9 pre-run
-       was slow only on decks from before the 1 Gohm shunt (20 ns of the
+       at typ it now stops at 597 ns after 3268 s of ngspice CPU (design
+       run on 61a72a0). Every bench prints its simulators' CPU time, and
+       the README gives it per bench and corner. A code 9 pre-run was
+       slow only on decks from before the 1 Gohm shunt (20 ns of the
        whole PLL in hold take 6128 time points at codes 8 to 11).
    * - V4
      - The cold-start budget charged the trim 0.05 µs, but its 128-cycle
@@ -318,8 +320,11 @@ one finding.
        PMOS-only up switches still sat near threshold with vctrl free
        (+28.8 ps), so both steering pairs became transmission gates with
        a 120u/2.25u up mirror: −0.8 ps at typ and +2.0 ps at fast without
-       mismatch, and every slow sample within the row (pfdcp, design
-       runs).
+       mismatch (pfdcp, design runs). With lockdet on up, dn and ref the
+       fit's free runs put the skew of zero charge at −1.3, +5.5 and
+       +2.5 ps at typ, slow and fast, so slow is 0.5 ps beyond the 5 ps
+       aim, and one slow mismatch sample reads +26.4 ps (pending:
+       static_phase_error). lock_tr at typ ends 1.0 ps from zero.
      - ``cp`` bench ``offset_ps`` and ``charge_fc`` (net charge per cycle
        at zero skew) at every corner; ``lock_tr`` at typ (error at the
        end of the run); ``pfdcp`` bench ``static_error_ps`` with the pump
