@@ -41,7 +41,7 @@ Every figure below comes from the schematics (transistor level with estimated wi
 | lock_settle (at most 1000 ns) | 655 ns | 445 ns | 355 ns | loop, settling run with fitted oscillator and divider, a2d5d5b |
 | lock_count (at most 0) | 0 | 0 | 0 | loop, ten transistor cycles, a2d5d5b |
 | lock_correction (at least 0.3 mV) | 1.80 mV | 0.93 mV | 1.24 mV | loop, ten transistor cycles, a2d5d5b |
-| model_agreement (at most 20%) | 5.3% | 80.9% (open) | 32.4% (open) | loop, see below |
+| model_agreement (at most 20%) | 5.3% | 82.0% (open) | 31.0% (open) | loop, CI run on 63d9551 |
 | duty_cycle (45 to 55%) | 48.7% | 44.1% (open) | 50.4% | loop, ten transistor cycles, a2d5d5b |
 | power (at most 36 mW, typ only) | 16.95 mW | | | loop, ten transistor cycles, a2d5d5b |
 | dj_pp (stretch, at most 2 ps) | 1.78 ps | 9.18 ps | 3.30 ps | loop, ten transistor cycles, a2d5d5b |
@@ -51,7 +51,7 @@ Every figure below comes from the schematics (transistor level with estimated wi
 
 The fit now reads the pump's charge per ps of skew with vctrl free, as in the loop, rather than held by a source, which had overstated it by 7 to 26% (doc/model.md). Near lock the pump delivers about its DC current at typ but a fifth less at slow and a tenth less at fast, because its current is still settling when the reset pulse ends (doc/failures.md). The trim's target is now 54.5 µA × 0.886 GHz/V and mode 0's gain0 132, which puts every corner, modulus and count reading between 2.75 and 5.45 MHz (doc/logic.md).
 
-model_agreement compares the real-number model's 250 ps phase step with the settling run. The figures in the table come from the model's step case with hold released between fb edges (commit 36dbb8b), run on the loop bench's fits and settling runs of a2d5d5b. The peaks agree within 0.2%, but at slow and fast the transistor detector and pump recover from the undershoot faster than the model and settle at a small positive error.
+model_agreement compares the real-number model's 250 ps phase step with the settling run. Its figures come from `.ci/run` on commit 63d9551, the first run with the model's hold released between fb edges: settling 620 against 655 ns at typ, 810 against 445 ns at slow and 465 against 355 ns at fast, model against transistors. The peaks agree within 0.2%, but at slow and fast the transistor detector and pump recover from the undershoot faster than the model and settle at a small positive error.
 
 lock_tr now starts its main run from a second pre-run, so the step is a pure phase step: the first pre-run at the swept lock voltage ran 8.3 MHz below the target at typ (doc/loop.md).
 
@@ -85,7 +85,7 @@ make check
 | loop | 2705 | 2658 | 2729 |
 | lock_tr, N = 30 | 3212 | | |
 
-logic and reset run in Icarus for a few minutes and print no CPU line. The whole adds up to about 6.5 hours of CPU, and lock_tr, on one core once its sweep is done, is the longest path.
+logic and reset run in Icarus for a few minutes and print no CPU line. The whole adds up to about 6.5 hours of CPU, and lock_tr, on one core once its sweep is done, is the longest path. `.ci/run` on commit 63d9551 in a fresh clone with an empty HOME took 73 minutes on this machine and ended SIGNOFF OPEN. lock_tr started 17 minutes in, its sweeps and pre-runs took 23 minutes beside the other benches, and its main run 2080 s of ngspice CPU.
 
 ## Sign-off
 
