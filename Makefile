@@ -9,9 +9,12 @@ export PDK := ihp-sg13g2
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(VENV)/bin/python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 .PHONY: all setup check netlist test vco divider bias cp lock_tr signoff pending check-corner check-mode check-n \
-	loop model budget layout datasheet schematics synth logic reset leaves clean
+	loop model budget layout cml datasheet schematics synth logic reset leaves clean
 
 all: netlist
 
@@ -47,6 +50,8 @@ schematics:
 	@python3 tools/schematics/lockdet_gen.py xschem/lockdet.sch
 	@echo "schematic vwin"
 	@python3 tools/schematics/vwin_gen.py xschem/vwin.sch
+	@echo "schematic div23_cml"
+	@python3 tools/schematics/div23_cml_gen.py xschem/div23_cml.sch
 
 # argument checks
 check-corner:
@@ -99,14 +104,31 @@ model: check-corner check-n netlist
 loop: check-corner check-n netlist
 	signoff sim $(CONFIG) loop --corner $(CORNER) $(if $(N),--at n=$(N))
 
+# div23_cml drawn by its Magic script, then its picture
+layout: build/layout/div23_cml.gds
+
+build/layout/div23_cml.gds: layout/div23_cml.tcl layout/extblock.py layout/snapshot.py
+	@rm -rf build/layout && mkdir -p build/layout
+	@echo "layout div23_cml"
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/div23_cml.tcl \
+		< /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
+	@test -s build/layout/div23_cml.gds || { cat build/layout/magic.log; echo "layout: no GDS written"; exit 1; }
+	@$(PYTHON_EXE) layout/extblock.py build/layout/div23_cml.gds
+	@klayout -zz -r layout/snapshot.py -rd gds=build/layout/div23_cml.gds -rd lyp=$(LYP) \
+		-rd png=build/layout/div23_cml.png
+
+# the cell's own bench through its analog configuration
+cml: check-corner netlist layout
+	signoff sim signoff/div23_cml.toml cml --corner $(CORNER)
+
 # parts not built yet
-budget layout datasheet: check-corner check-n
+budget datasheet: check-corner check-n
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 test: netlist
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		echo "signoff run $$config"; signoff run $$config || exit 1; \

@@ -4,688 +4,437 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=ckp}
-C {ipin.sym} -400 40 0 0 {name=p2 lab=ckn}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=p}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=modin}
-C {opin.sym} -400 160 0 0 {name=p5 lab=outp}
-C {opin.sym} -400 200 0 0 {name=p6 lab=outn}
-C {opin.sym} -400 240 0 0 {name=p7 lab=modout}
-C {ipin.sym} -400 280 0 0 {name=p8 lab=ib}
-C {iopin.sym} -400 320 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -400 360 0 0 {name=p10 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MND
-l=0.13u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 370 0 0 {name=l1 sig_type=std_logic lab=ib}
-C {lab_pin.sym} -20 400 0 0 {name=l2 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 20 430 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 400 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {clock bias diode: ib_cml at 25 uA/um, so the clock devices sit near 0.15 V overdrive at rest} 40 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 320 400 0 0 {name=CCP
-model=cap_cmim
-w=14u
-l=14u
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 320 370 0 0 {name=l5 sig_type=std_logic lab=ckp}
-C {lab_pin.sym} 320 430 0 0 {name=l6 sig_type=std_logic lab=kp}
-T {clock coupling, 0.3 pF: about four times the clock gate load; frees the bias from the vco_buf common mode} 360 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 640 400 0 0 {name=CCN
-model=cap_cmim
-w=14u
-l=14u
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 640 370 0 0 {name=l7 sig_type=std_logic lab=ckn}
-C {lab_pin.sym} 640 430 0 0 {name=l8 sig_type=std_logic lab=kn}
-T {clock coupling, other side} 680 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 960 400 0 0 {name=RBP
-w=0.5e-6
-l=60u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 960 370 0 0 {name=l9 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 960 430 0 0 {name=l10 sig_type=std_logic lab=kp}
-T {clock bias feed, about 30 kohm: high-pass corner near 20 MHz, far below the clock} 1000 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1280 400 0 0 {name=RBN
-w=0.5e-6
-l=60u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 1280 370 0 0 {name=l11 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1280 430 0 0 {name=l12 sig_type=std_logic lab=kn}
-T {clock bias, other side} 1320 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1600 400 0 0 {name=RLL1P
-w=0.5e-6
-l=1.6u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 1600 370 0 0 {name=l13 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1600 430 0 0 {name=l14 sig_type=std_logic lab=l1p}
-T {load, about 0.9 kohm: 0.4 V swing at 0.45 mA} 1640 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 660 0 0 {name=RLL1N
-w=0.5e-6
-l=1.6u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 0 630 0 0 {name=l15 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 0 690 0 0 {name=l16 sig_type=std_logic lab=l1n}
-T {load, about 0.9 kohm: 0.4 V swing at 0.45 mA} 40 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 660 0 0 {name=MCL1T
-l=0.13u
-w=9u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 340 630 0 0 {name=l17 sig_type=std_logic lab=sL1}
-C {lab_pin.sym} 300 660 0 0 {name=l18 sig_type=std_logic lab=kp}
-C {lab_pin.sym} 340 690 0 0 {name=l19 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 340 660 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {clock device, no tail below it: a 9 um copy of the bias diode, 0.45 mA per latch} 360 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 660 0 0 {name=MCL1H
-l=0.13u
-w=9u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 660 630 0 0 {name=l21 sig_type=std_logic lab=hL1}
-C {lab_pin.sym} 620 660 0 0 {name=l22 sig_type=std_logic lab=kn}
-C {lab_pin.sym} 660 690 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 660 660 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {clock device, hold side} 680 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 660 0 0 {name=MWL1P
-l=0.13u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 980 630 0 0 {name=l25 sig_type=std_logic lab=l1p}
-C {lab_pin.sym} 940 660 0 0 {name=l26 sig_type=std_logic lab=l4p}
-C {lab_pin.sym} 980 690 0 0 {name=l27 sig_type=std_logic lab=sL1}
-C {lab_pin.sym} 980 660 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {swallow: 4 um, takes the track current from the data pair and forces l1p low} 1000 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 660 0 0 {name=MWL1N
-l=0.13u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1300 630 0 0 {name=l29 sig_type=std_logic lab=wL1}
-C {lab_pin.sym} 1260 660 0 0 {name=l30 sig_type=std_logic lab=l4n}
-C {lab_pin.sym} 1300 690 0 0 {name=l31 sig_type=std_logic lab=sL1}
-C {lab_pin.sym} 1300 660 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {swallow pair: passes the track current to the data pair, in triode at 0.1 V} 1320 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 660 0 0 {name=MIL1P
-l=0.13u
-w=5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1620 630 0 0 {name=l33 sig_type=std_logic lab=l1p}
-C {lab_pin.sym} 1580 660 0 0 {name=l34 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1620 690 0 0 {name=l35 sig_type=std_logic lab=wL1}
-C {lab_pin.sym} 1620 660 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {data pair: 5 um, about 90 uA/um, fast enough for a half cycle at 7 GHz slow} 1640 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 920 0 0 {name=MIL1N
-l=0.13u
-w=5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 890 0 0 {name=l37 sig_type=std_logic lab=l1n}
-C {lab_pin.sym} -20 920 0 0 {name=l38 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 20 950 0 0 {name=l39 sig_type=std_logic lab=wL1}
-C {lab_pin.sym} 20 920 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {data pair, other side} 40 960 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 920 0 0 {name=MHL1P
-l=0.13u
-w=5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 340 890 0 0 {name=l41 sig_type=std_logic lab=l1p}
-C {lab_pin.sym} 300 920 0 0 {name=l42 sig_type=std_logic lab=l1n}
-C {lab_pin.sym} 340 950 0 0 {name=l43 sig_type=std_logic lab=hL1}
-C {lab_pin.sym} 340 920 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {hold pair: same as the data pair, loop gain above 1 at the swing} 360 960 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 920 0 0 {name=MHL1N
-l=0.13u
-w=5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 660 890 0 0 {name=l45 sig_type=std_logic lab=l1n}
-C {lab_pin.sym} 620 920 0 0 {name=l46 sig_type=std_logic lab=l1p}
-C {lab_pin.sym} 660 950 0 0 {name=l47 sig_type=std_logic lab=hL1}
-C {lab_pin.sym} 660 920 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {hold pair, other side} 680 960 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 960 920 0 0 {name=RLL2P
-w=0.5e-6
-l=1.6u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 960 890 0 0 {name=l49 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 960 950 0 0 {name=l50 sig_type=std_logic lab=outn}
-T {load, about 0.9 kohm: 0.4 V swing at 0.45 mA} 1000 960 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1280 920 0 0 {name=RLL2N
-w=0.5e-6
-l=1.6u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 1280 890 0 0 {name=l51 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 950 0 0 {name=l52 sig_type=std_logic lab=outp}
-T {load, about 0.9 kohm: 0.4 V swing at 0.45 mA} 1320 960 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 920 0 0 {name=MCL2T
-l=0.13u
-w=9u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1620 890 0 0 {name=l53 sig_type=std_logic lab=sL2}
-C {lab_pin.sym} 1580 920 0 0 {name=l54 sig_type=std_logic lab=kn}
-C {lab_pin.sym} 1620 950 0 0 {name=l55 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1620 920 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {clock device, no tail below it: a 9 um copy of the bias diode, 0.45 mA per latch} 1640 960 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1180 0 0 {name=MCL2H
-l=0.13u
-w=9u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 1150 0 0 {name=l57 sig_type=std_logic lab=hL2}
-C {lab_pin.sym} -20 1180 0 0 {name=l58 sig_type=std_logic lab=kp}
-C {lab_pin.sym} 20 1210 0 0 {name=l59 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1180 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {clock device, hold side} 40 1220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1180 0 0 {name=MIL2P
-l=0.13u
-w=5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 340 1150 0 0 {name=l61 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 300 1180 0 0 {name=l62 sig_type=std_logic lab=l1n}
-C {lab_pin.sym} 340 1210 0 0 {name=l63 sig_type=std_logic lab=sL2}
-C {lab_pin.sym} 340 1180 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {data pair: 5 um, about 90 uA/um, fast enough for a half cycle at 7 GHz slow} 360 1220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1180 0 0 {name=MIL2N
-l=0.13u
-w=5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 660 1150 0 0 {name=l65 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 620 1180 0 0 {name=l66 sig_type=std_logic lab=l1p}
-C {lab_pin.sym} 660 1210 0 0 {name=l67 sig_type=std_logic lab=sL2}
-C {lab_pin.sym} 660 1180 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {data pair, other side} 680 1220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1180 0 0 {name=MHL2P
-l=0.13u
-w=5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 980 1150 0 0 {name=l69 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 940 1180 0 0 {name=l70 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 980 1210 0 0 {name=l71 sig_type=std_logic lab=hL2}
-C {lab_pin.sym} 980 1180 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {hold pair: same as the data pair, loop gain above 1 at the swing} 1000 1220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1180 0 0 {name=MHL2N
-l=0.13u
-w=5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1300 1150 0 0 {name=l73 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1260 1180 0 0 {name=l74 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1300 1210 0 0 {name=l75 sig_type=std_logic lab=hL2}
-C {lab_pin.sym} 1300 1180 0 0 {name=l76 sig_type=std_logic lab=vss}
-T {hold pair, other side} 1320 1220 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1600 1180 0 0 {name=RLL3P
-w=0.5e-6
-l=2.6u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 1600 1150 0 0 {name=l77 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1600 1210 0 0 {name=l78 sig_type=std_logic lab=modout}
-T {load, about 1.4 kohm: 0.4 V swing at 0.3 mA} 1640 1220 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 1440 0 0 {name=RLL3N
-w=0.5e-6
-l=2.6u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 0 1410 0 0 {name=l79 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 0 1470 0 0 {name=l80 sig_type=std_logic lab=l3n}
-T {load, about 1.4 kohm: 0.4 V swing at 0.3 mA} 40 1480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1440 0 0 {name=MCL3T
-l=0.13u
-w=6u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 340 1410 0 0 {name=l81 sig_type=std_logic lab=sL3}
-C {lab_pin.sym} 300 1440 0 0 {name=l82 sig_type=std_logic lab=kp}
-C {lab_pin.sym} 340 1470 0 0 {name=l83 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 340 1440 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {clock device: a 6 um copy of the bias diode, 0.3 mA per latch} 360 1480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1440 0 0 {name=MCL3H
-l=0.13u
-w=6u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 660 1410 0 0 {name=l85 sig_type=std_logic lab=hL3}
-C {lab_pin.sym} 620 1440 0 0 {name=l86 sig_type=std_logic lab=kn}
-C {lab_pin.sym} 660 1470 0 0 {name=l87 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 660 1440 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {clock device, hold side} 680 1480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1440 0 0 {name=MSL3F
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 980 1410 0 0 {name=l89 sig_type=std_logic lab=modout}
-C {lab_pin.sym} 940 1440 0 0 {name=l90 sig_type=std_logic lab=modinb}
-C {lab_pin.sym} 980 1470 0 0 {name=l91 sig_type=std_logic lab=sL3}
-C {lab_pin.sym} 980 1440 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {modin low: 2 um with a full-rail gate takes the whole track current and forces l3 low} 1000 1480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1440 0 0 {name=MSL3P
-l=0.13u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1300 1410 0 0 {name=l93 sig_type=std_logic lab=gL3}
-C {lab_pin.sym} 1260 1440 0 0 {name=l94 sig_type=std_logic lab=modin}
-C {lab_pin.sym} 1300 1470 0 0 {name=l95 sig_type=std_logic lab=sL3}
-C {lab_pin.sym} 1300 1440 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {modin high: 4 um switch in triode passes the track current to the data pair} 1320 1480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1440 0 0 {name=MIL3P
-l=0.13u
-w=3.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1620 1410 0 0 {name=l97 sig_type=std_logic lab=modout}
-C {lab_pin.sym} 1580 1440 0 0 {name=l98 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1620 1470 0 0 {name=l99 sig_type=std_logic lab=gL3}
-C {lab_pin.sym} 1620 1440 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {data pair: two thirds of the prescaler pair for two thirds of the current} 1640 1480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=MIL3N
-l=0.13u
-w=3.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 1670 0 0 {name=l101 sig_type=std_logic lab=l3n}
-C {lab_pin.sym} -20 1700 0 0 {name=l102 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 20 1730 0 0 {name=l103 sig_type=std_logic lab=gL3}
-C {lab_pin.sym} 20 1700 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {data pair, other side} 40 1740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1700 0 0 {name=MHL3P
-l=0.13u
-w=3.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 340 1670 0 0 {name=l105 sig_type=std_logic lab=modout}
-C {lab_pin.sym} 300 1700 0 0 {name=l106 sig_type=std_logic lab=l3n}
-C {lab_pin.sym} 340 1730 0 0 {name=l107 sig_type=std_logic lab=hL3}
-C {lab_pin.sym} 340 1700 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {hold pair: same as the data pair} 360 1740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1700 0 0 {name=MHL3N
-l=0.13u
-w=3.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 660 1670 0 0 {name=l109 sig_type=std_logic lab=l3n}
-C {lab_pin.sym} 620 1700 0 0 {name=l110 sig_type=std_logic lab=modout}
-C {lab_pin.sym} 660 1730 0 0 {name=l111 sig_type=std_logic lab=hL3}
-C {lab_pin.sym} 660 1700 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {hold pair, other side} 680 1740 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 960 1700 0 0 {name=RLL4P
-w=0.5e-6
-l=2.6u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 960 1670 0 0 {name=l113 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 960 1730 0 0 {name=l114 sig_type=std_logic lab=l4p}
-T {load, about 1.4 kohm: 0.4 V swing at 0.3 mA} 1000 1740 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1280 1700 0 0 {name=RLL4N
-w=0.5e-6
-l=2.6u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 1280 1670 0 0 {name=l115 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 1730 0 0 {name=l116 sig_type=std_logic lab=l4n}
-T {load, about 1.4 kohm: 0.4 V swing at 0.3 mA} 1320 1740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1700 0 0 {name=MCL4T
-l=0.13u
-w=6u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1620 1670 0 0 {name=l117 sig_type=std_logic lab=sL4}
-C {lab_pin.sym} 1580 1700 0 0 {name=l118 sig_type=std_logic lab=kn}
-C {lab_pin.sym} 1620 1730 0 0 {name=l119 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1620 1700 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {clock device: a 6 um copy of the bias diode, 0.3 mA per latch} 1640 1740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1960 0 0 {name=MCL4H
-l=0.13u
-w=6u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 1930 0 0 {name=l121 sig_type=std_logic lab=hL4}
-C {lab_pin.sym} -20 1960 0 0 {name=l122 sig_type=std_logic lab=kp}
-C {lab_pin.sym} 20 1990 0 0 {name=l123 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1960 0 0 {name=l124 sig_type=std_logic lab=vss}
-T {clock device, hold side} 40 2000 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1960 0 0 {name=MSL4F
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 340 1930 0 0 {name=l125 sig_type=std_logic lab=l4p}
-C {lab_pin.sym} 300 1960 0 0 {name=l126 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 340 1990 0 0 {name=l127 sig_type=std_logic lab=sL4}
-C {lab_pin.sym} 340 1960 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {p low: 2 um with a full-rail gate takes the whole track current and forces l4 low} 360 2000 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1960 0 0 {name=MSL4P
-l=0.13u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 660 1930 0 0 {name=l129 sig_type=std_logic lab=gL4}
-C {lab_pin.sym} 620 1960 0 0 {name=l130 sig_type=std_logic lab=p}
-C {lab_pin.sym} 660 1990 0 0 {name=l131 sig_type=std_logic lab=sL4}
-C {lab_pin.sym} 660 1960 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {p high: 4 um switch in triode passes the track current to the data pair} 680 2000 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1960 0 0 {name=MIL4P
-l=0.13u
-w=3.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 980 1930 0 0 {name=l133 sig_type=std_logic lab=l4p}
-C {lab_pin.sym} 940 1960 0 0 {name=l134 sig_type=std_logic lab=l3n}
-C {lab_pin.sym} 980 1990 0 0 {name=l135 sig_type=std_logic lab=gL4}
-C {lab_pin.sym} 980 1960 0 0 {name=l136 sig_type=std_logic lab=vss}
-T {data pair: two thirds of the prescaler pair for two thirds of the current} 1000 2000 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1960 0 0 {name=MIL4N
-l=0.13u
-w=3.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1300 1930 0 0 {name=l137 sig_type=std_logic lab=l4n}
-C {lab_pin.sym} 1260 1960 0 0 {name=l138 sig_type=std_logic lab=modout}
-C {lab_pin.sym} 1300 1990 0 0 {name=l139 sig_type=std_logic lab=gL4}
-C {lab_pin.sym} 1300 1960 0 0 {name=l140 sig_type=std_logic lab=vss}
-T {data pair, other side} 1320 2000 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1960 0 0 {name=MHL4P
-l=0.13u
-w=3.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1620 1930 0 0 {name=l141 sig_type=std_logic lab=l4p}
-C {lab_pin.sym} 1580 1960 0 0 {name=l142 sig_type=std_logic lab=l4n}
-C {lab_pin.sym} 1620 1990 0 0 {name=l143 sig_type=std_logic lab=hL4}
-C {lab_pin.sym} 1620 1960 0 0 {name=l144 sig_type=std_logic lab=vss}
-T {hold pair: same as the data pair} 1640 2000 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2220 0 0 {name=MHL4N
-l=0.13u
-w=3.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 2190 0 0 {name=l145 sig_type=std_logic lab=l4n}
-C {lab_pin.sym} -20 2220 0 0 {name=l146 sig_type=std_logic lab=l4p}
-C {lab_pin.sym} 20 2250 0 0 {name=l147 sig_type=std_logic lab=hL4}
-C {lab_pin.sym} 20 2220 0 0 {name=l148 sig_type=std_logic lab=vss}
-T {hold pair, other side} 40 2260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 2220 0 0 {name=MPMI
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 340 2250 0 0 {name=l149 sig_type=std_logic lab=modinb}
-C {lab_pin.sym} 300 2220 0 0 {name=l150 sig_type=std_logic lab=modin}
-C {lab_pin.sym} 340 2190 0 0 {name=l151 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 2220 0 0 {name=l152 sig_type=std_logic lab=vdd}
-T {modin inverter: drives one 2 um gate} 360 2260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 2220 0 0 {name=MNMI
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 660 2190 0 0 {name=l153 sig_type=std_logic lab=modinb}
-C {lab_pin.sym} 620 2220 0 0 {name=l154 sig_type=std_logic lab=modin}
-C {lab_pin.sym} 660 2250 0 0 {name=l155 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 660 2220 0 0 {name=l156 sig_type=std_logic lab=vss}
-T {modin inverter pull-down} 680 2260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 2220 0 0 {name=MPPI
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 980 2250 0 0 {name=l157 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 940 2220 0 0 {name=l158 sig_type=std_logic lab=p}
-C {lab_pin.sym} 980 2190 0 0 {name=l159 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 2220 0 0 {name=l160 sig_type=std_logic lab=vdd}
-T {p inverter: static bit, small} 1000 2260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2220 0 0 {name=MNPI
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1300 2190 0 0 {name=l161 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 1260 2220 0 0 {name=l162 sig_type=std_logic lab=p}
-C {lab_pin.sym} 1300 2250 0 0 {name=l163 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1300 2220 0 0 {name=l164 sig_type=std_logic lab=vss}
-T {p inverter pull-down, small} 1320 2260 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 2220 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 2190 0 0 {name=l165 sig_type=std_logic lab=gL3}
-C {lab_pin.sym} 1600 2250 0 0 {name=l166 sig_type=std_logic lab=vss}
-T {estimated wire load} 1640 2260 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2480 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 2450 0 0 {name=l167 sig_type=std_logic lab=gL4}
-C {lab_pin.sym} 0 2510 0 0 {name=l168 sig_type=std_logic lab=vss}
-T {estimated wire load} 40 2520 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 320 2480 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 320 2450 0 0 {name=l169 sig_type=std_logic lab=hL1}
-C {lab_pin.sym} 320 2510 0 0 {name=l170 sig_type=std_logic lab=vss}
-T {estimated wire load} 360 2520 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 640 2480 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 640 2450 0 0 {name=l171 sig_type=std_logic lab=hL2}
-C {lab_pin.sym} 640 2510 0 0 {name=l172 sig_type=std_logic lab=vss}
-T {estimated wire load} 680 2520 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 960 2480 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 960 2450 0 0 {name=l173 sig_type=std_logic lab=hL3}
-C {lab_pin.sym} 960 2510 0 0 {name=l174 sig_type=std_logic lab=vss}
-T {estimated wire load} 1000 2520 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 2480 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1280 2450 0 0 {name=l175 sig_type=std_logic lab=hL4}
-C {lab_pin.sym} 1280 2510 0 0 {name=l176 sig_type=std_logic lab=vss}
-T {estimated wire load} 1320 2520 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 2480 0 0 {name=CW7 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1600 2450 0 0 {name=l177 sig_type=std_logic lab=kn}
-C {lab_pin.sym} 1600 2510 0 0 {name=l178 sig_type=std_logic lab=vss}
-T {estimated wire load} 1640 2520 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2740 0 0 {name=CW8 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 0 2710 0 0 {name=l179 sig_type=std_logic lab=kp}
-C {lab_pin.sym} 0 2770 0 0 {name=l180 sig_type=std_logic lab=vss}
-T {estimated wire load} 40 2780 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 320 2740 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 320 2710 0 0 {name=l181 sig_type=std_logic lab=l1n}
-C {lab_pin.sym} 320 2770 0 0 {name=l182 sig_type=std_logic lab=vss}
-T {estimated wire load} 360 2780 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 640 2740 0 0 {name=CW10 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 640 2710 0 0 {name=l183 sig_type=std_logic lab=l1p}
-C {lab_pin.sym} 640 2770 0 0 {name=l184 sig_type=std_logic lab=vss}
-T {estimated wire load} 680 2780 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 960 2740 0 0 {name=CW11 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 960 2710 0 0 {name=l185 sig_type=std_logic lab=l3n}
-C {lab_pin.sym} 960 2770 0 0 {name=l186 sig_type=std_logic lab=vss}
-T {estimated wire load} 1000 2780 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 2740 0 0 {name=CW12 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1280 2710 0 0 {name=l187 sig_type=std_logic lab=l4n}
-C {lab_pin.sym} 1280 2770 0 0 {name=l188 sig_type=std_logic lab=vss}
-T {estimated wire load} 1320 2780 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 2740 0 0 {name=CW13 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 2710 0 0 {name=l189 sig_type=std_logic lab=l4p}
-C {lab_pin.sym} 1600 2770 0 0 {name=l190 sig_type=std_logic lab=vss}
-T {estimated wire load} 1640 2780 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 3000 0 0 {name=CW14 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 2970 0 0 {name=l191 sig_type=std_logic lab=modinb}
-C {lab_pin.sym} 0 3030 0 0 {name=l192 sig_type=std_logic lab=vss}
-T {estimated wire load} 40 3040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 320 3000 0 0 {name=CW15 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 320 2970 0 0 {name=l193 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 320 3030 0 0 {name=l194 sig_type=std_logic lab=vss}
-T {estimated wire load} 360 3040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 640 3000 0 0 {name=CW16 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 640 2970 0 0 {name=l195 sig_type=std_logic lab=sL1}
-C {lab_pin.sym} 640 3030 0 0 {name=l196 sig_type=std_logic lab=vss}
-T {estimated wire load} 680 3040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 960 3000 0 0 {name=CW17 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 960 2970 0 0 {name=l197 sig_type=std_logic lab=sL2}
-C {lab_pin.sym} 960 3030 0 0 {name=l198 sig_type=std_logic lab=vss}
-T {estimated wire load} 1000 3040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 3000 0 0 {name=CW18 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1280 2970 0 0 {name=l199 sig_type=std_logic lab=sL3}
-C {lab_pin.sym} 1280 3030 0 0 {name=l200 sig_type=std_logic lab=vss}
-T {estimated wire load} 1320 3040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 3000 0 0 {name=CW19 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 2970 0 0 {name=l201 sig_type=std_logic lab=sL4}
-C {lab_pin.sym} 1600 3030 0 0 {name=l202 sig_type=std_logic lab=vss}
-T {estimated wire load} 1640 3040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 3260 0 0 {name=CW20 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 3230 0 0 {name=l203 sig_type=std_logic lab=wL1}
-C {lab_pin.sym} 0 3290 0 0 {name=l204 sig_type=std_logic lab=vss}
-T {estimated wire load} 40 3300 0 0 0.15 0.15 {}
+C {ipin.sym} -1100 960 0 0 {name=p0 lab=ckp}
+C {ipin.sym} -1100 1010 0 0 {name=p1 lab=ckn}
+C {ipin.sym} -1100 640 0 0 {name=p2 lab=p}
+C {ipin.sym} -1100 700 0 0 {name=p3 lab=modin}
+C {opin.sym} 6100 580 0 0 {name=p4 lab=outp}
+C {opin.sym} 6100 640 0 0 {name=p5 lab=outn}
+C {opin.sym} 6100 700 0 0 {name=p6 lab=modout}
+C {ipin.sym} -1100 380 0 0 {name=p7 lab=ib}
+C {iopin.sym} -1100 0 0 1 {name=p8 lab=vdd}
+C {iopin.sym} -1100 1100 0 1 {name=p9 lab=vss}
+N -1100 0 5900 0 {}
+N -1100 1100 5900 1100 {}
+C {sg13g2_pr/cap_cmim.sym} -900 960 3 0 {name=CCP model=cap_cmim w=14u l=14u m=1 spiceprefix=X hide_texts=true}
+T {CCP} -930 915 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -900 1010 3 0 {name=CCN model=cap_cmim w=14u l=14u m=1 spiceprefix=X hide_texts=true}
+T {CCN} -930 965 0 0 0.25 0.25 {}
+N -1100 960 -930 960 {}
+N -1100 1010 -930 1010 {}
+N -870 960 5800 960 {}
+N -870 1010 5800 1010 {}
+C {lab_wire.sym} -780 960 0 0 {name=l1 sig_type=std_logic lab=kp}
+C {lab_wire.sym} -780 1010 0 0 {name=l2 sig_type=std_logic lab=kn}
+T {CCP, CCN cmim 14u x 14u, 0.3 pF.
+About four times the clock gate
+load, and the bias no longer
+follows the vco_buf common mode} -1040 1035 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -820 520 0 0 {name=MND l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -800 520 -750 520 {}
+C {lab_pin.sym} -750 520 0 1 {name=l3 sig_type=std_logic lab=vss}
+N -1100 380 -240 380 {}
+N -800 490 -800 380 {}
+N -840 520 -840 520 {}
+N -840 520 -840 450 {}
+N -840 450 -800 450 {}
+N -800 550 -800 580 {}
+C {lab_pin.sym} -800 580 0 1 {name=l4 sig_type=std_logic lab=vss}
+T {4u: takes ib_cml at 25
+uA/um, so the clock
+devices sit near 0.15 V
+overdrive at rest} -680 440 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} -400 640 0 0 {name=RBP w=0.5e-6 l=60u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+T {RBP 60u} -380 620 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -240 640 0 0 {name=RBN w=0.5e-6 l=60u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+T {RBN 60u} -220 620 0 0 0.25 0.25 {}
+N -400 380 -400 610 {}
+N -400 670 -400 960 {}
+N -240 380 -240 610 {}
+N -240 670 -240 1010 {}
+T {RBP, RBN rppd 0.5u x
+60u. About 30 kohm, so
+the high-pass corner is
+near 20 MHz, far below
+the clock} -680 700 0 0 0.3 0.3 {}
+T {clock input and bias} -1040 -110 0 0 0.6 0.6 {layer=4}
+C {sg13g2_pr/rppd.sym} 220 130 0 0 {name=RLL1P w=0.5e-6 l=1.6u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+T {RLL1P 1.6u} 240 110 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1320 130 0 0 {name=RLL1N w=0.5e-6 l=1.6u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+T {RLL1N 1.6u} 1340 110 0 0 0.25 0.25 {}
+N 220 0 220 100 {}
+N 220 160 220 220 {}
+N 1320 0 1320 100 {}
+N 1320 160 1320 260 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 360 0 0 {name=MIL1P l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 220 360 270 360 {}
+C {lab_pin.sym} 270 360 0 1 {name=l5 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 360 0 1 {name=MIL1N l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 520 360 470 360 {}
+C {lab_pin.sym} 470 360 0 0 {name=l6 sig_type=std_logic lab=vss}
+N 220 390 220 420 {}
+N 220 420 520 420 {}
+N 520 420 520 390 {}
+C {lab_wire.sym} 320 420 0 0 {name=l7 sig_type=std_logic lab=wL1}
+N 220 330 220 220 {}
+N 520 330 520 260 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 360 0 0 {name=MHL1P l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1020 360 1070 360 {}
+C {lab_pin.sym} 1070 360 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 360 0 1 {name=MHL1N l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1320 360 1270 360 {}
+C {lab_pin.sym} 1270 360 0 0 {name=l9 sig_type=std_logic lab=vss}
+N 1020 390 1020 420 {}
+N 1020 420 1320 420 {}
+N 1320 420 1320 390 {}
+C {lab_wire.sym} 1120 420 0 0 {name=l10 sig_type=std_logic lab=hL1}
+N 1020 330 1020 220 {}
+N 1320 330 1320 260 {}
+N 980 360 960 360 {}
+N 960 360 960 260 {}
+N 1360 360 1380 360 {}
+N 1380 360 1380 220 {}
+N 220 220 1600 220 {}
+N 520 260 1540 260 {}
+C {lab_wire.sym} 1430 220 0 0 {name=l11 sig_type=std_logic lab=l1p}
+C {lab_wire.sym} 1430 260 0 0 {name=l12 sig_type=std_logic lab=l1n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 640 0 0 {name=MWL1N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 370 640 420 640 {}
+C {lab_pin.sym} 420 640 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 640 0 1 {name=MWL1P l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 620 640 570 640 {}
+C {lab_pin.sym} 570 640 0 0 {name=l14 sig_type=std_logic lab=vss}
+N 370 610 370 420 {}
+N 370 670 370 700 {}
+N 370 700 620 700 {}
+N 620 700 620 670 {}
+N 620 610 620 220 {}
+C {lab_wire.sym} 470 700 0 0 {name=l15 sig_type=std_logic lab=sL1}
+N 370 700 370 830 {}
+N 330 640 290 640 {}
+C {lab_pin.sym} 290 640 0 0 {name=l16 sig_type=std_logic lab=l4n}
+T {4u each, steered by l4. With l4p
+high MWL1P takes the track current
+from the data pair and forces l1p
+low. Otherwise MWL1N passes it on,
+in triode at about 0.1 V} 410 715 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 860 0 0 {name=MCL1T l=0.13u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 370 860 420 860 {}
+C {lab_pin.sym} 420 860 0 1 {name=l17 sig_type=std_logic lab=vss}
+N 330 860 310 860 {}
+N 310 860 310 960 {}
+N 370 890 370 1100 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 860 0 0 {name=MCL1H l=0.13u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1170 860 1220 860 {}
+C {lab_pin.sym} 1220 860 0 1 {name=l18 sig_type=std_logic lab=vss}
+N 1130 860 1110 860 {}
+N 1110 860 1110 1010 {}
+N 1170 890 1170 1100 {}
+N 1170 420 1170 830 {}
+T {RLL1P, RLL1N rppd 0.5u x 1.6u. About 0.9
+kohm, 0.4 V swing at 0.45 mA} 350 90 0 0 0.3 0.3 {}
+T {5u: about 90 uA/um, fast
+enough for a half cycle at
+7 GHz at the slow corner} 20 480 0 0 0.3 0.3 {}
+T {5u: as the data pair,
+loop gain above 1 at the
+swing} 1200 450 0 0 0.3 0.3 {}
+T {9u: track and hold clock devices,
+copies of the 4u diode, 0.45 mA
+per latch with no tail} 510 840 0 0 0.3 0.3 {}
+T {l1 with the swallow pair} 100 -110 0 0 0.6 0.6 {layer=4}
+N 180 360 140 360 {}
+C {lab_pin.sym} 140 360 0 0 {name=l19 sig_type=std_logic lab=outn}
+N 560 360 600 360 {}
+C {lab_pin.sym} 600 360 0 1 {name=l20 sig_type=std_logic lab=outp}
+N 660 640 700 640 {}
+C {lab_pin.sym} 700 640 0 1 {name=l21 sig_type=std_logic lab=l4p}
+C {sg13g2_pr/rppd.sym} 1720 130 0 0 {name=RLL2N w=0.5e-6 l=1.6u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+T {RLL2N 1.6u} 1740 110 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2820 130 0 0 {name=RLL2P w=0.5e-6 l=1.6u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+T {RLL2P 1.6u} 2840 110 0 0 0.25 0.25 {}
+N 1720 0 1720 100 {}
+N 1720 160 1720 220 {}
+N 2820 0 2820 100 {}
+N 2820 160 2820 260 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 360 0 0 {name=MIL2N l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1720 360 1770 360 {}
+C {lab_pin.sym} 1770 360 0 1 {name=l22 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 360 0 1 {name=MIL2P l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2020 360 1970 360 {}
+C {lab_pin.sym} 1970 360 0 0 {name=l23 sig_type=std_logic lab=vss}
+N 1720 390 1720 420 {}
+N 1720 420 2020 420 {}
+N 2020 420 2020 390 {}
+C {lab_wire.sym} 1820 420 0 0 {name=l24 sig_type=std_logic lab=sL2}
+N 1720 330 1720 220 {}
+N 2020 330 2020 260 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 360 0 0 {name=MHL2N l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2520 360 2570 360 {}
+C {lab_pin.sym} 2570 360 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2840 360 0 1 {name=MHL2P l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2820 360 2770 360 {}
+C {lab_pin.sym} 2770 360 0 0 {name=l26 sig_type=std_logic lab=vss}
+N 2520 390 2520 420 {}
+N 2520 420 2820 420 {}
+N 2820 420 2820 390 {}
+C {lab_wire.sym} 2620 420 0 0 {name=l27 sig_type=std_logic lab=hL2}
+N 2520 330 2520 220 {}
+N 2820 330 2820 260 {}
+N 2480 360 2460 360 {}
+N 2460 360 2460 260 {}
+N 2860 360 2880 360 {}
+N 2880 360 2880 220 {}
+N 1720 220 3100 220 {}
+N 2020 260 3040 260 {}
+C {lab_wire.sym} 2930 220 0 0 {name=l28 sig_type=std_logic lab=outp}
+C {lab_wire.sym} 2930 260 0 0 {name=l29 sig_type=std_logic lab=outn}
+N 1870 420 1870 830 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1850 860 0 0 {name=MCL2T l=0.13u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1870 860 1920 860 {}
+C {lab_pin.sym} 1920 860 0 1 {name=l30 sig_type=std_logic lab=vss}
+N 1830 860 1810 860 {}
+N 1810 860 1810 1010 {}
+N 1870 890 1870 1100 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2650 860 0 0 {name=MCL2H l=0.13u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2670 860 2720 860 {}
+C {lab_pin.sym} 2720 860 0 1 {name=l31 sig_type=std_logic lab=vss}
+N 2630 860 2610 860 {}
+N 2610 860 2610 960 {}
+N 2670 890 2670 1100 {}
+N 2670 420 2670 830 {}
+T {RLL2N, RLL2P rppd 0.5u x 1.6u. About 0.9
+kohm, 0.4 V swing at 0.45 mA} 1850 90 0 0 0.3 0.3 {}
+T {5u: about 90 uA/um, fast
+enough for a half cycle at
+7 GHz at the slow corner} 1520 480 0 0 0.3 0.3 {}
+T {5u: as the data pair,
+loop gain above 1 at the
+swing} 2700 450 0 0 0.3 0.3 {}
+T {9u: copies of the 4u diode, 0.45
+mA per latch with no tail} 2010 840 0 0 0.3 0.3 {}
+T {l2, outputs outp and outn} 1600 -110 0 0 0.6 0.6 {layer=4}
+N 1600 220 1600 360 {}
+N 1600 360 1680 360 {}
+N 1540 260 1540 460 {}
+N 1540 460 2080 460 {}
+N 2080 460 2080 360 {}
+N 2080 360 2060 360 {}
+C {sg13g2_pr/rppd.sym} 3220 130 0 0 {name=RLL3P w=0.5e-6 l=2.6u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+T {RLL3P 2.6u} 3240 110 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 4320 130 0 0 {name=RLL3N w=0.5e-6 l=2.6u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+T {RLL3N 2.6u} 4340 110 0 0 0.25 0.25 {}
+N 3220 0 3220 100 {}
+N 3220 160 3220 220 {}
+N 4320 0 4320 100 {}
+N 4320 160 4320 260 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 360 0 0 {name=MIL3P l=0.13u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3220 360 3270 360 {}
+C {lab_pin.sym} 3270 360 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3540 360 0 1 {name=MIL3N l=0.13u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3520 360 3470 360 {}
+C {lab_pin.sym} 3470 360 0 0 {name=l33 sig_type=std_logic lab=vss}
+N 3220 390 3220 420 {}
+N 3220 420 3520 420 {}
+N 3520 420 3520 390 {}
+C {lab_wire.sym} 3320 420 0 0 {name=l34 sig_type=std_logic lab=gL3}
+N 3220 330 3220 220 {}
+N 3520 330 3520 260 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 360 0 0 {name=MHL3P l=0.13u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4020 360 4070 360 {}
+C {lab_pin.sym} 4070 360 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4340 360 0 1 {name=MHL3N l=0.13u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4320 360 4270 360 {}
+C {lab_pin.sym} 4270 360 0 0 {name=l36 sig_type=std_logic lab=vss}
+N 4020 390 4020 420 {}
+N 4020 420 4320 420 {}
+N 4320 420 4320 390 {}
+C {lab_wire.sym} 4120 420 0 0 {name=l37 sig_type=std_logic lab=hL3}
+N 4020 330 4020 220 {}
+N 4320 330 4320 260 {}
+N 3980 360 3960 360 {}
+N 3960 360 3960 260 {}
+N 4360 360 4380 360 {}
+N 4380 360 4380 220 {}
+N 3220 220 4600 220 {}
+N 3520 260 4540 260 {}
+C {lab_wire.sym} 4430 220 0 0 {name=l38 sig_type=std_logic lab=modout}
+C {lab_wire.sym} 4430 260 0 0 {name=l39 sig_type=std_logic lab=l3n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3350 640 0 0 {name=MSL3P l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3370 640 3420 640 {}
+C {lab_pin.sym} 3420 640 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3640 640 0 1 {name=MSL3F l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3620 640 3570 640 {}
+C {lab_pin.sym} 3570 640 0 0 {name=l41 sig_type=std_logic lab=vss}
+N 3370 610 3370 420 {}
+N 3370 670 3370 700 {}
+N 3370 700 3620 700 {}
+N 3620 700 3620 670 {}
+N 3620 610 3620 220 {}
+C {lab_wire.sym} 3470 700 0 0 {name=l42 sig_type=std_logic lab=sL3}
+N 3370 700 3370 830 {}
+N 3330 640 3290 640 {}
+C {lab_pin.sym} 3290 640 0 0 {name=l43 sig_type=std_logic lab=modin}
+T {MSL3P 4u: with modin high it
+passes the track current to the
+data pair, in triode. MSL3F 2u:
+with modin low its full-rail gate
+takes the whole track current and
+forces modout low} 3410 715 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3350 860 0 0 {name=MCL3T l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3370 860 3420 860 {}
+C {lab_pin.sym} 3420 860 0 1 {name=l44 sig_type=std_logic lab=vss}
+N 3330 860 3310 860 {}
+N 3310 860 3310 960 {}
+N 3370 890 3370 1100 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4150 860 0 0 {name=MCL3H l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4170 860 4220 860 {}
+C {lab_pin.sym} 4220 860 0 1 {name=l45 sig_type=std_logic lab=vss}
+N 4130 860 4110 860 {}
+N 4110 860 4110 1010 {}
+N 4170 890 4170 1100 {}
+N 4170 420 4170 830 {}
+T {RLL3P, RLL3N rppd 0.5u x 2.6u. About 1.4
+kohm, 0.4 V swing at 0.3 mA} 3350 90 0 0 0.3 0.3 {}
+T {3.3u: two thirds of the
+prescaler pair for two
+thirds of the current} 3020 480 0 0 0.3 0.3 {}
+T {3.3u: as the data pair} 4200 450 0 0 0.3 0.3 {}
+T {6u: copies of the 4u diode, 0.3 mA
+per latch} 3510 840 0 0 0.3 0.3 {}
+T {l3 gated by modin, output modout} 3100 -110 0 0 0.6 0.6 {layer=4}
+N 3100 220 3100 360 {}
+N 3100 360 3180 360 {}
+N 3040 260 3040 460 {}
+N 3040 460 3580 460 {}
+N 3580 460 3580 360 {}
+N 3580 360 3560 360 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3880 580 0 1 {name=MPMI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3860 580 3810 580 {}
+C {lab_pin.sym} 3810 580 0 0 {name=l46 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3880 700 0 1 {name=MNMI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3860 700 3810 700 {}
+C {lab_pin.sym} 3810 700 0 0 {name=l47 sig_type=std_logic lab=vss}
+N 3860 610 3860 670 {}
+N 3860 640 3660 640 {}
+C {lab_wire.sym} 3800 640 0 0 {name=l48 sig_type=std_logic lab=modinb}
+N 3860 550 3860 530 {}
+C {lab_pin.sym} 3860 530 0 1 {name=l49 sig_type=std_logic lab=vdd}
+N 3860 730 3860 750 {}
+C {lab_pin.sym} 3860 750 0 1 {name=l50 sig_type=std_logic lab=vss}
+N 3900 580 3920 580 {}
+N 3920 580 3920 700 {}
+N 3920 700 3900 700 {}
+N 3920 640 3960 640 {}
+C {lab_pin.sym} 3960 640 0 1 {name=l51 sig_type=std_logic lab=modin}
+T {1u / 0.5u: drives
+one 2u gate} 3940 680 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 4720 130 0 0 {name=RLL4N w=0.5e-6 l=2.6u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+T {RLL4N 2.6u} 4740 110 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 5820 130 0 0 {name=RLL4P w=0.5e-6 l=2.6u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+T {RLL4P 2.6u} 5840 110 0 0 0.25 0.25 {}
+N 4720 0 4720 100 {}
+N 4720 160 4720 220 {}
+N 5820 0 5820 100 {}
+N 5820 160 5820 260 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 360 0 0 {name=MIL4N l=0.13u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4720 360 4770 360 {}
+C {lab_pin.sym} 4770 360 0 1 {name=l52 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5040 360 0 1 {name=MIL4P l=0.13u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 5020 360 4970 360 {}
+C {lab_pin.sym} 4970 360 0 0 {name=l53 sig_type=std_logic lab=vss}
+N 4720 390 4720 420 {}
+N 4720 420 5020 420 {}
+N 5020 420 5020 390 {}
+C {lab_wire.sym} 4820 420 0 0 {name=l54 sig_type=std_logic lab=gL4}
+N 4720 330 4720 220 {}
+N 5020 330 5020 260 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5500 360 0 0 {name=MHL4N l=0.13u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 5520 360 5570 360 {}
+C {lab_pin.sym} 5570 360 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5840 360 0 1 {name=MHL4P l=0.13u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 5820 360 5770 360 {}
+C {lab_pin.sym} 5770 360 0 0 {name=l56 sig_type=std_logic lab=vss}
+N 5520 390 5520 420 {}
+N 5520 420 5820 420 {}
+N 5820 420 5820 390 {}
+C {lab_wire.sym} 5620 420 0 0 {name=l57 sig_type=std_logic lab=hL4}
+N 5520 330 5520 220 {}
+N 5820 330 5820 260 {}
+N 5480 360 5460 360 {}
+N 5460 360 5460 260 {}
+N 5860 360 5880 360 {}
+N 5880 360 5880 220 {}
+N 4720 220 6000 220 {}
+N 5020 260 5940 260 {}
+C {lab_wire.sym} 5930 220 0 0 {name=l58 sig_type=std_logic lab=l4n}
+C {lab_wire.sym} 5930 260 0 0 {name=l59 sig_type=std_logic lab=l4p}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4850 640 0 0 {name=MSL4P l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4870 640 4920 640 {}
+C {lab_pin.sym} 4920 640 0 1 {name=l60 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5140 640 0 1 {name=MSL4F l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 5120 640 5070 640 {}
+C {lab_pin.sym} 5070 640 0 0 {name=l61 sig_type=std_logic lab=vss}
+N 4870 610 4870 420 {}
+N 4870 670 4870 700 {}
+N 4870 700 5120 700 {}
+N 5120 700 5120 670 {}
+N 5120 610 5120 260 {}
+C {lab_wire.sym} 4970 700 0 0 {name=l62 sig_type=std_logic lab=sL4}
+N 4870 700 4870 830 {}
+N 4830 640 4790 640 {}
+C {lab_pin.sym} 4790 640 0 0 {name=l63 sig_type=std_logic lab=p}
+T {MSL4P 4u: with p high it passes
+the track current to the data
+pair, in triode. MSL4F 2u: with p
+low its full-rail gate takes the
+whole track current and forces l4p
+low} 4910 715 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4850 860 0 0 {name=MCL4T l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4870 860 4920 860 {}
+C {lab_pin.sym} 4920 860 0 1 {name=l64 sig_type=std_logic lab=vss}
+N 4830 860 4810 860 {}
+N 4810 860 4810 1010 {}
+N 4870 890 4870 1100 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5650 860 0 0 {name=MCL4H l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 5670 860 5720 860 {}
+C {lab_pin.sym} 5720 860 0 1 {name=l65 sig_type=std_logic lab=vss}
+N 5630 860 5610 860 {}
+N 5610 860 5610 960 {}
+N 5670 890 5670 1100 {}
+N 5670 420 5670 830 {}
+T {RLL4N, RLL4P rppd 0.5u x 2.6u. About 1.4
+kohm, 0.4 V swing at 0.3 mA} 4850 90 0 0 0.3 0.3 {}
+T {3.3u: two thirds of the
+prescaler pair for two
+thirds of the current} 4520 480 0 0 0.3 0.3 {}
+T {3.3u: as the data pair} 5700 450 0 0 0.3 0.3 {}
+T {6u: copies of the 4u diode, 0.3 mA
+per latch} 5010 840 0 0 0.3 0.3 {}
+T {l4 gated by p, drives the swallow} 4600 -110 0 0 0.6 0.6 {layer=4}
+N 4600 220 4600 360 {}
+N 4600 360 4680 360 {}
+N 4540 260 4540 460 {}
+N 4540 460 5080 460 {}
+N 5080 460 5080 360 {}
+N 5080 360 5060 360 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5380 580 0 1 {name=MPPI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 5360 580 5310 580 {}
+C {lab_pin.sym} 5310 580 0 0 {name=l66 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5380 700 0 1 {name=MNPI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 5360 700 5310 700 {}
+C {lab_pin.sym} 5310 700 0 0 {name=l67 sig_type=std_logic lab=vss}
+N 5360 610 5360 670 {}
+N 5360 640 5160 640 {}
+C {lab_wire.sym} 5300 640 0 0 {name=l68 sig_type=std_logic lab=pb}
+N 5360 550 5360 530 {}
+C {lab_pin.sym} 5360 530 0 1 {name=l69 sig_type=std_logic lab=vdd}
+N 5360 730 5360 750 {}
+C {lab_pin.sym} 5360 750 0 1 {name=l70 sig_type=std_logic lab=vss}
+N 5400 580 5420 580 {}
+N 5420 580 5420 700 {}
+N 5420 700 5400 700 {}
+N 5420 640 5460 640 {}
+C {lab_pin.sym} 5460 640 0 1 {name=l71 sig_type=std_logic lab=p}
+T {0.5u / 0.3u: p is
+a static bit} 5440 680 0 0 0.3 0.3 {}

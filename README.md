@@ -18,11 +18,11 @@ boltmodepll is a 5.8/6.0 GHz integer-N charge-pump PLL on IHP SG13G2 at transist
  bias ─ ib_xc, ib_gm, ib_buf, ib_cml, iref = vmid / R_ref, vmid
 ```
 
-Every leaf cell is an xschem schematic of sg13_lv devices, the kit's rppd resistors and cap_cmim capacitors, with an estimated wire load (cap_cpara) on each internal net. The kit's MOS models compute junction areas and perimeters from width and finger count. The levels above the leaves are hand-written SPICE in `spice/`. The coils of the transformer are pi models with a Q of 10 at 6 GHz and stated coupling factors, outside every drawn cell, because the kit has no inductor model.
+Every leaf cell is an xschem schematic of sg13_lv devices, the kit's rppd resistors and cap_cmim capacitors, with an estimated wire load (cap_cpara) on each internal net. The exception is div23_cml, the first divider cell, which is also drawn (layout/div23_cml.tcl, doc/layout.md) and whose schematic therefore carries no wire estimate. The kit's MOS models compute junction areas and perimeters from width and finger count. The levels above the leaves are hand-written SPICE in `spice/`. The coils of the transformer are pi models with a Q of 10 at 6 GHz and stated coupling factors, outside every drawn cell, because the kit has no inductor model.
 
 ## Results
 
-Every figure below comes from the schematics (transistor level with estimated wire loads) or from the models fitted to them at the same corner, and names its bench. They are design runs of `signoff sim signoff/boltmodepll.toml BENCH --corner CORNER` on the commits named, whose benches and cells are those of this commit; the benches are deterministic, so `.ci/run` on this commit reruns the same figures. No block is drawn yet, so no figure comes from an extracted layout.
+Every figure below comes from the schematics (transistor level with estimated wire loads, div23_cml without) or from the models fitted to them at the same corner, and names its bench. They are design runs of `signoff sim signoff/boltmodepll.toml BENCH --corner CORNER` on the commits named, whose benches and cells are those of this commit; the benches are deterministic, so `.ci/run` on this commit reruns the same figures. The one drawn block, div23_cml, has its own rows in `signoff/div23_cml.toml`, marked extracted in the table. The loop's configuration still simulates its schematic, because the extracted cell misses cml_fmax (doc/layout.md).
 
 | Row (limit) | typ | slow | fast | Bench, level, run |
 |---|---|---|---|---|
@@ -48,6 +48,8 @@ Every figure below comes from the schematics (transistor level with estimated wi
 | output_swing (stretch, at least 90%) | 61.8% | 11.2% | 99.9% | loop, ten transistor cycles, a2d5d5b |
 | logic_failures, logic_cases | 0 failures in 15 cases | | | logic, real-number model, fb48ea5 |
 | reset_unknown, reset_checked | 0 of 12 | | | reset, Icarus |
+| cml_fmax, div23_cml alone (at least 6.6 GHz) | 5.6 GHz (open) | 0 (open) | 6.1 GHz (open) | cml, extracted, layout of this commit |
+| div23_cml area and wiring (reported only) | 2,103.6 µm², 291 fF | | | signoff lvs and pex, extracted |
 
 The fit now reads the pump's charge per ps of skew with vctrl free, as in the loop, rather than held by a source, which had overstated it by 7 to 26% (doc/model.md). Near lock the pump delivers about its DC current at typ but a fifth less at slow and a tenth less at fast, because its current is still settling when the reset pulse ends (doc/failures.md). The trim's target is now 54.5 µA × 0.886 GHz/V and mode 0's gain0 132, which puts every corner, modulus and count reading between 2.75 and 5.45 MHz (doc/logic.md).
 
@@ -59,7 +61,7 @@ Every row that is not met, and every part not built yet, is listed with its reas
 
 ## Getting started
 
-You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with OSDI, xschem, Yosys with read_slang, Icarus Verilog 13, GNU make, Python 3.11 with `venv`, and `signoff`, the project's sign-off tool. The Makefile makes a Python environment in `build/venv` from `requirements.txt` on first use.
+You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with OSDI, xschem, Magic, KLayout with its Python module (`$PYTHON_EXE`, default `/opt/eda/bin/python3`), Yosys with read_slang, Icarus Verilog 13, GNU make, Python 3.11 with `venv`, and `signoff`, the project's sign-off tool. The Makefile makes a Python environment in `build/venv` from `requirements.txt` on first use.
 
 Run the whole transistor loop at the typical corner (N = 30), from a 250 ps phase error to lock:
 
@@ -89,14 +91,14 @@ logic and reset run in Icarus for a few minutes and print no CPU line. The whole
 
 ## Sign-off
 
-`signoff` judges the design against the specification's limits, which are kept in `signoff/boltmodepll.limits.toml` (a locked copy). `signoff/boltmodepll.toml` adds the cells, the benches and the simulator settings. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, each row with its reason. That list also holds every part of the specification that is not built yet. `make pending` prints it.
+`signoff` judges the design against the specification's limits, which are kept in `signoff/boltmodepll.limits.toml` and `signoff/div23_cml.limits.toml` (locked copies). `signoff/boltmodepll.toml` adds the cells, the benches and the simulator settings. `signoff/div23_cml.toml` judges the drawn cell: DRC in the kit's KLayout deck, LVS, extraction and its own bench on the extracted netlist. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, each row with its reason. That list also holds every part of the specification that is not built yet. `make pending` prints it.
 
 ## Make targets
 
 | Target | What it does |
 |---|---|
 | `make netlist` | netlists every leaf schematic into `build/netlist/` |
-| `make schematics` | places the sheets that generators in `tools/schematics/` own again (pfd, cp, div23_tspc_first, lockdet, vwin) |
+| `make schematics` | places the sheets that generators in `tools/schematics/` own again (pfd, cp, div23_tspc_first, div23_cml, lockdet, vwin) |
 | `make vco CORNER=slow MODE=2` | oscillator bench: each mode's tuning curve beside the det(Ypas + Yact) = 0, unequal-tank and equal-tank predictions |
 | `make divider CORNER=typ` | divider chain at 6.6 GHz and 6.2 GHz, moduli 16, 29, 30 and 31, driven at the tank's smallest swing |
 | `make bias CORNER=typ` | bias start-up from a supply and enable ramp |
@@ -109,7 +111,9 @@ logic and reset run in Icarus for a few minutes and print no CPU line. The whole
 | `make logic`, `make reset` | the logic's self-checking bench around the real-number model, and its reset test in Icarus |
 | `make test` | the project's own tests (pytest) |
 | `make check` | tests, synthesis check, sign-off and the open items |
-| `make budget`, `make layout`, `make datasheet` | not built yet; they stop with an error |
+| `make layout` | draws div23_cml with its Magic script into `build/layout/` (GDS and a picture) |
+| `make cml CORNER=slow` | div23_cml alone, extracted, driven by vco_buf and loaded by cml2cmos: the highest input it divides by 2 and by 3 |
+| `make budget`, `make datasheet` | not built yet; they stop with an error |
 
 CORNER is typ, slow or fast, MODE is 0, 1 or 2 and N is 29 or 30. Any other value stops the target with an error.
 
@@ -128,5 +132,7 @@ CORNER is typ, slow or fast, MODE is 0, 1 or 2 and N is 29 or 30. Any other valu
 | `doc/loop.md` | loop parameters, the lock_tr method and the loop bench |
 | `doc/design_review.rst` | faults found in the plan and in the changes, their fixes and the runs that cover them |
 | `doc/failures.md` | design failures met, with cause and fix |
+| `doc/layout.md` | div23_cml's layout: floorplan, matching, what extraction changed |
+| `doc/cml.md` | div23_cml's own bench and its figures |
 
 The reference documents are cited by title and section. The oscillator follows Analysis and Design of Multi-Port Oscillators for mm-Wave Imaging Systems (Chapter 3.2), whose Table 3.1 gives the shorted-ring factor with the wrong sign; `boltmodepll/modes.py` uses L(1 − kp²).

@@ -143,3 +143,15 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
 - Model phase step at slow and fast: the model started 41 and 71 mV above the lock voltage and settled in 940 and 635 ns against 445 and 355 ns on transistors. Cause: the testbench released hold at an fb edge; with the free-vctrl fit the detector's static skew became positive there, the model delays ref by it, and the detector lost that fb edge and saw the delayed ref alone for a whole period. Fix: hold is released half a period after the edge, as lock_tr releases it between edges.
 - Logic bench on the current typical fit: fast_bands stayed in mode 1 and reserve locked in mode 1. Cause: their scale (× 1.0225) and tilt (0.4) were sized on an older typical fit, and on the current curves mode 1 then locks 14 mV inside vwin_lo, so neither case held its stated condition. Fix: both derive their scale and tilt from vwin_lo on the fitted curve (12.5 and 30 mV below it).
 - lock_tr at typ settled slowly, with the error at 127 ps 150 ns after the step and no undershoot. Cause: the pre-run's oscillator ran 8.3 MHz below the target at the swept lock voltage, because the 8 ns tuning runs end while the oscillator's start still moves vctrl through the varactors, so the run was a phase and a frequency step. Fix: a second pre-run at the voltage the first one's error asks (−0.8 MHz then).
+
+## Drawn div23_cml
+
+- Extracted first divider cell: on the drawn cell l4 toggled 0.14 to 0.18 V a side, the swallow never acted, and divide by 3 failed at 5.0 GHz at slow (cml.fmax_ghz 0 at slow against 7.4 GHz on the schematic). Cause: the drawn wiring puts 15 to 28 fF on each latch output, about ten times the 2 fF a node that the schematic's estimated wire loads carried, and the cell's 0.9 to 1.4 kohm loads were sized for the estimate. Not fixed. Attempts, on the extracted cell:
+  - All latch devices and currents doubled and loads halved (0.8 and 1.3 um): 8.5 GHz at typ and 9.0 or more at fast, but 5.6 GHz at slow, where l4 stopped at 6.2 GHz. The schematic of that cell ran on its own rate at slow below 6 GHz (its latches near 7.4 GHz input-equivalent, the 0.15 V clock too weak to pull them in), and in the divider chain at slow the smaller swing left clk1 high for 52% of its period, so N = 16 miscounted.
+  - Doubled with loads of 1.0 and 1.6 um: N = 16 counted right at slow (clk1 56% high), but N = 29 miscounted at every corner (28 at slow, 30 at typ and fast). The modin pulse from div23_tspc_first reached the cell 0.15 input cycles later and 0.12 cycles narrower than on the schematic, and l3 caught it zero times or twice. Moving clk1 to out0p, halving the modulus switches or weakening the first TSPC cell's modout pull-down each mended one corner only.
+  The first-cut sizes stay in the schematic and signoff/boltmodepll.toml still simulates it, with the drawn cell open in signoff/pending.
+- First layout, complementary tracks side by side: kp beside kn over 85 um and l4p beside l4n over 55 um put 15.7 and 17.4 fF between them, which a differential signal sees twice. Fix: each complement runs a track apart, and the l4 return runs in Metal5 over the loads (4.8 fF left between l4p and l4n).
+- Dummies tied to the tail nodes: Magic gave each dummy with drain, gate and source on one net the whole diffusion area of that net again (6.8 um² on hl1, 8.9 um² on sl2), which the extracted netlist simulates as junction capacitance on the tails. Fix: every dummy sits on vss, joined through a Metal4 drop from the rail.
+- Magic's IHP set-up writes rppd without EXTBlock, so the kit's decks see no resistor and the bodies of neighbouring loads, covered one by one, were closer than the EXTBlock spacing. Fix: layout/extblock.py covers the resistors in the top cell and merges covers closer than 0.32 um.
+- Schematic generator: while the sheet was redrawn, the netlist came out with l4p merged into l4n, because the hold device's gate wire ended exactly on the end of the lower output bus in the last latch. xschem then exited with code 10 and an empty log. Fix: that bus runs past the gate wire, and the netlist is compared device by device with the previous one.
+- Cell bench: the first version pinned ib_cml and the clock bias nodes at the operating point to the bias stand-in's voltage, which is 15 mV off on the drawn cell, and the bias then relaxed over about 10 ns (31 kohm and 0.3 pF), so the extracted cell started with a small swing. Fix: the bench leaves them to the operating point. It also counted 15 of 16 periods at 5.1 GHz when the first edge came late. Fix: two spare output periods in each run.
