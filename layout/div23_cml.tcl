@@ -1,9 +1,7 @@
 # div23_cml layout
 
-# Coordinates are in um. Rows from the bottom: vss rail, clock devices (row A), channel K,
-# swallow and modulus switches (row B), channel G, data and hold pairs (row C), channel D, loads, vdd rail.
-# Horizontal wires are Metal3, vertical jumps between rows Metal4, device stubs Metal2. The long
-# return of l4 to the swallow pair in l1 runs in Metal5 over the loads, where it couples least.
+# Coordinates are in um. Horizontal wires are Metal3 and jumps between rows Metal4; the long return
+# from l4 to the swallow pair in l1 runs in Metal5 over the loads, where it couples least.
 
 drc off
 load div23_cml -silent
@@ -26,6 +24,8 @@ proc mos {name type w x y gate {stubs 100}} {
     set top [expr {$gate eq "top"}]
     magic::gencell sg13g2::$type $name w $w l 0.13 nf 1 m 1 guard 0 topc $top botc [expr {1 - $top}] \
         viasrc $stubs viadrn $stubs
+    # offsets of the generator's single finger: half its width (with n-well for PMOS), and the
+    # diffusion 0.18 um above the cell's lower edge with the gate contact on top, 0.37 um with it below
     set half [expr {$type eq "sg13_lv_pmos" ? 0.715 : 0.405}]
     set cx [expr {$x + $half}]
     if {$top} {
@@ -164,7 +164,8 @@ set latch_x [list l1 39.0 l2 [expr {39.0 + $column + 1.0}] l3 [expr {39.0 + 2 * 
 set inv_x [expr {39.0 + 3 * $column + 2.6}]
 set width [expr {39.0 + 4 * $column + 8.8}]
 
-# latch sizes: pair finger, clock finger, load length, drain nets, data gates, clock gates
+# latch sizes (each pair device is two fingers and each clock device four, as in the schematic),
+# drain nets, data gates and clock gates
 set latches {
     l1 {pair 2.5 clock 2.25 load 1.6 dp l1p dn l1n gp outn gn outp ct kp ch kn}
     l2 {pair 2.5 clock 2.25 load 1.6 dp outn dn outp gp l1n gn l1p ct kn ch kp}

@@ -156,6 +156,8 @@ The CML cell takes most of it. The 4 µm NMOS in cml2cmos, the larger TSPC devic
 
 ## Open
 
+- div23_cml is now drawn (doc/layout.md), so its schematic no longer carries the estimated wire loads that the figures above include (2 fF a node, 4 fF on kp and kn). The drawn cell's extraction gives 15 to 28 fF on each latch output, and with it the cell misses cml_fmax (doc/cml.md). The divider rows of signoff/boltmodepll.toml still run on the schematic until a cell sized for its wiring is drawn.
+
 - vco_buf's coupling capacitors are now 7.2 × 7.2 µm. The bench figures above at 0.15 V a side were taken with that change on a copy of the netlist (design runs); the fits' divider search still drives 0.35 V a side, so div_fmax is overstated.
 - The model bench's divider search and delay run still drive the deck at 0.35 V a side.
 
