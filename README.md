@@ -26,34 +26,34 @@ Every figure below comes from the schematics (transistor level with estimated wi
 
 | Row (limit) | typ | slow | fast | Bench, level, run |
 |---|---|---|---|---|
-| tuning_low, lowest frequency (at most 5.76 GHz) | 5.376 GHz | 5.274 GHz | 5.484 GHz | vco, schematic, 6a1cae5 |
-| tuning_high, highest frequency (at least 6.04 GHz) | 6.602 GHz | 6.367 GHz | 6.839 GHz | vco, schematic, 6a1cae5 |
-| mode_overlap, smallest adjacent overlap (at least 0) | 181.5 MHz | 102.4 MHz | 234.3 MHz | vco, schematic, 6a1cae5 |
-| divider_count, miscount at 6.6 and 6.2 GHz at the tank's swing (at most 0) | 0 | 0 | 0 | divider, schematic, 6a1cae5 |
-| bias_start, bias within 5% (at most 500 ns) | 63.2 ns | 54.5 ns | 60.6 ns | bias, schematic, 6a1cae5 |
+| tuning_low, lowest frequency (at most 5.76 GHz) | 5.376 GHz | 5.274 GHz | 5.483 GHz | vco, schematic, c4647e8 |
+| tuning_high, highest frequency (at least 6.04 GHz) | 6.602 GHz | 6.367 GHz | 6.838 GHz | vco, schematic, c4647e8 |
+| mode_overlap, smallest adjacent overlap (at least 0) | 181.6 MHz | 102.5 MHz | 234.3 MHz | vco, schematic, c4647e8 |
+| divider_count, miscount at 6.6 and 6.2 GHz at the tank's swing (at most 0) | 0 | 0 | 0 | divider, schematic, c4647e8 |
+| bias_start, bias within 5% (at most 500 ns) | 63.2 ns | 54.5 ns | 60.6 ns | model (bias fit), schematic, c4647e8 |
 | ref_spur, worst of 10 mismatch samples (at most −40 dBc, stretch −45) | −68.0 dBc | −60.2 dBc | −66.8 dBc | pfdcp, schematic, ec6e244 |
 | static_phase_error, 10 mismatch samples (within ±25 ps) | −14.8 to +17.5 ps | −16.7 to +26.4 ps (open) | −10.0 to +15.8 ps | pfdcp, schematic, ec6e244 |
-| bandwidth, worst of N = 29 and 30 and three readings (2.5 to 6 MHz) | 4.74 MHz | 2.75 MHz | 5.45 MHz | model, a2d5d5b |
-| peaking (at most 2 dB) | 1.08 dB | 1.19 dB | 1.20 dB | model, a2d5d5b |
-| cold_start, worst of N = 29 and 30 (at most 5 µs) | 3.62 µs | 4.56 µs | 3.20 µs | model (real-number model around the RTL), a2d5d5b |
-| divider_margin (at least 0) | ≥ 10.0% | 7.5% | ≥ 10.0% | model (divider fitted on the schematic), a2d5d5b |
-| lock_typ, whole transistor loop from a 250 ps step (at most 1000 ns) | 210 ns (code 12, 0.6946 V) | | | lock_tr, schematic, 61a72a0 |
-| lock_settle (at most 1000 ns) | 655 ns | 445 ns | 355 ns | loop, settling run with fitted oscillator and divider, a2d5d5b |
-| lock_count (at most 0) | 0 | 0 | 0 | loop, ten transistor cycles, a2d5d5b |
-| lock_correction (at least 0.3 mV) | 1.80 mV | 0.93 mV | 1.24 mV | loop, ten transistor cycles, a2d5d5b |
-| model_agreement (at most 20%) | 5.3% | 82.0% (open) | 31.0% (open) | loop, CI run on 63d9551 |
-| duty_cycle (45 to 55%) | 48.7% | 44.1% (open) | 50.4% | loop, ten transistor cycles, a2d5d5b |
-| power (at most 36 mW, typ only) | 16.95 mW | | | loop, ten transistor cycles, a2d5d5b |
-| dj_pp (stretch, at most 2 ps) | 1.78 ps | 9.18 ps | 3.30 ps | loop, ten transistor cycles, a2d5d5b |
-| output_swing (stretch, at least 90%) | 61.8% | 11.2% | 99.9% | loop, ten transistor cycles, a2d5d5b |
+| bandwidth, worst of N = 29 and 30 and three readings (2.5 to 6 MHz) | 4.74 MHz | 2.75 MHz | 5.46 MHz | model, c4647e8 |
+| peaking (at most 2 dB) | 1.08 dB | 1.20 dB | 1.20 dB | model, c4647e8 |
+| cold_start, worst of N = 29 and 30 (at most 5 µs) | 3.61 µs | 4.57 µs | 3.19 µs | model (real-number model around the RTL), c4647e8 |
+| divider_margin (at least 0) | ≥ 10.0% | 7.5% | ≥ 10.0% | model (divider fitted on the schematic), c4647e8 |
+| lock_typ, whole transistor loop from a 250 ps step (at most 1000 ns) | 210 ns (code 12, 0.6949 V) | | | lock_tr, schematic, c4647e8 |
+| lock_settle (at most 1000 ns) | 655 ns | 445 ns | 355 ns | loop, settling run with fitted oscillator and divider, c4647e8 |
+| lock_count (at most 0) | 0 | 0 | 0 | loop, ten transistor cycles, c4647e8 |
+| lock_correction (at least 0.3 mV) | 1.81 mV | 0.93 mV | 1.24 mV | loop, ten transistor cycles, c4647e8 |
+| model_agreement (at most 20%) | 4.6% | 82.0% (open) | 31.0% (open) | loop, c4647e8 |
+| duty_cycle (45 to 55%) | 48.8% | 44.7% (open) | 50.3% | loop, ten transistor cycles, c4647e8 |
+| power (at most 36 mW, typ only) | 16.98 mW | | | loop, ten transistor cycles, c4647e8 |
+| dj_pp (stretch, at most 2 ps) | 1.76 ps | 8.16 ps | 3.29 ps | loop, ten transistor cycles, c4647e8 |
+| output_swing (stretch, at least 90%) | 62.1% | 11.5% | 100.0% | loop, ten transistor cycles, c4647e8 |
 | logic_failures, logic_cases | 0 failures in 15 cases | | | logic, real-number model, fb48ea5 |
 | reset_unknown, reset_checked | 0 of 12 | | | reset, Icarus |
 | cml_fmax, div23_cml alone (at least 6.6 GHz) | 5.6 GHz (open) | 0 (open) | 6.1 GHz (open) | cml, extracted, layout of this commit |
 | div23_cml area and wiring (reported only) | 2,103.6 µm², 291 fF | | | signoff lvs and pex, extracted |
 
-The fit now reads the pump's charge per ps of skew with vctrl free, as in the loop, rather than held by a source, which had overstated it by 7 to 26% (doc/model.md). Near lock the pump delivers about its DC current at typ but a fifth less at slow and a tenth less at fast, because its current is still settling when the reset pulse ends (doc/failures.md). The trim's target is now 54.5 µA × 0.886 GHz/V and mode 0's gain0 132, which puts every corner, modulus and count reading between 2.75 and 5.45 MHz (doc/logic.md).
+The fit now reads the pump's charge per ps of skew with vctrl free, as in the loop, rather than held by a source, which had overstated it by 7 to 26% (doc/model.md). Near lock the pump delivers about its DC current at typ but a fifth less at slow and a tenth less at fast, because its current is still settling when the reset pulse ends (doc/failures.md). The trim's target is now 54.5 µA × 0.886 GHz/V and mode 0's gain0 132, which puts every corner, modulus and count reading between 2.75 and 5.46 MHz (model bench design runs on c4647e8, doc/logic.md).
 
-model_agreement compares the real-number model's 250 ps phase step with the settling run. Its figures come from `.ci/run` on commit 63d9551, the first run with the model's hold released between fb edges: settling 620 against 655 ns at typ, 810 against 445 ns at slow and 465 against 355 ns at fast, model against transistors. The peaks agree within 0.2%, but at slow and fast the transistor detector and pump recover from the undershoot faster than the model and settle at a small positive error.
+model_agreement compares the real-number model's 250 ps phase step with the settling run: settling 625 against 655 ns at typ, 810 against 445 ns at slow and 465 against 355 ns at fast, model against transistors (loop bench design runs on c4647e8). The peaks agree within 0.2%, but at slow and fast the transistor detector and pump recover from the undershoot faster than the model and settle at a small positive error.
 
 lock_tr now starts its main run from a second pre-run, so the step is a pure phase step: the first pre-run at the swept lock voltage ran 8.3 MHz below the target at typ (doc/loop.md).
 
@@ -79,15 +79,16 @@ make check
 
 | Bench | typ | slow | fast |
 |---|---|---|---|
-| vco | 190 | 194 | 180 |
-| divider | 435 | 420 | 434 |
+| vco | 119 | 116 | 121 |
+| divider | 237 | 229 | 242 |
 | bias | 4 | 3 | 2 |
 | pfdcp, 10 samples | 2012 | 2091 | 1987 |
-| model | 1328 | 1360 | 1279 |
-| loop | 2705 | 2658 | 2729 |
-| lock_tr, N = 30 | 3212 | | |
+| model | 796 | 828 | 796 |
+| loop | 1517 | 1445 | 1521 |
+| lock_tr, N = 30 | 2250 | | |
+| cml (signoff/div23_cml.toml), extracted | 295 | 197 | 503 |
 
-logic and reset run in Icarus for a few minutes and print no CPU line. The whole adds up to about 6.5 hours of CPU, and lock_tr, on one core once its sweep is done, is the longest path. `.ci/run` on commit 63d9551 in a fresh clone with an empty HOME took 73 minutes on this machine and ended SIGNOFF OPEN. lock_tr started 17 minutes in, its sweeps and pre-runs took 23 minutes beside the other benches, and its main run 2080 s of ngspice CPU.
+logic and reset run in Icarus for a few minutes and print no CPU line. The whole adds up to about 5 hours of CPU, and lock_tr, on one core once its sweep is done, is the longest path. `.ci/run` on commit 63d9551 in a fresh clone with an empty HOME took 73 minutes on this machine and ended SIGNOFF OPEN. lock_tr started 17 minutes in, its sweeps and pre-runs took 23 minutes beside the other benches, and its main run 2080 s of ngspice CPU.
 
 ## Sign-off
 

@@ -6,7 +6,7 @@ div23_cml, the first 2/3 divider cell, is the one block of the IP that is drawn.
 
 ## Floorplan
 
-The clock enters on the left and the four latches sit side by side to its right, in the order l1, l2, l3, l4, with the two modulus inverters between l3 and l4. Each latch is one column of four rows:
+The clock enters on the left and the four latches sit side by side to its right, in the order l1, l2, l3, l4, with the two modulus inverters between l3 and l4. Each latch is one column, from the bottom up:
 
 | Row, bottom to top | Contents |
 |---|---|
@@ -51,7 +51,7 @@ Most of each output's wiring is the coupling between a device's drain stub and t
 
 ## Schematic against extracted
 
-fmax from benches/cml.py (divide by 2 and by 3 from 5.0 GHz up, source at the oscillator's smallest swing), and count_error from benches/divider.py, design runs on the working tree of this commit:
+fmax from benches/cml.py (divide by 2 and by 3 from 5.0 GHz up, source at the oscillator's smallest swing), design runs of `signoff sim signoff/div23_cml.toml cml --corner CORNER` on this commit's cell, with `--schematic` for the schematic column:
 
 | Figure | Corner | Schematic, no wire loads | Extracted |
 |---|---|---|---|
