@@ -88,7 +88,7 @@ make check
 | lock_tr, N = 30 | 2250 | | |
 | cml (signoff/div23_cml.toml), extracted | 295 | 197 | 503 |
 
-logic and reset run in Icarus for a few minutes and print no CPU line. The whole adds up to about 5 hours of CPU, and lock_tr, on one core once its sweep is done, is the longest path. `.ci/run` on commit 63d9551 in a fresh clone with an empty HOME took 73 minutes on this machine and ended SIGNOFF OPEN. lock_tr started 17 minutes in, its sweeps and pre-runs took 23 minutes beside the other benches, and its main run 2080 s of ngspice CPU.
+logic and reset run in Icarus for a few minutes and print no CPU line. The whole adds up to about 5 hours of CPU, and lock_tr, on one core once its sweep is done, is the longest path. `.ci/run` on commit a7f36b0 in a fresh clone with an empty HOME took 109 minutes on this machine, with a design exploration of four ngspice processes beside it; commit 63d9551 alone had taken 73. signoff/boltmodepll.toml ended SIGNOFF OPEN with 19 of 28 rows passed and every figure of the design runs on c4647e8 reproduced; lock_tr's main run took 2308 s of ngspice CPU there. signoff/div23_cml.toml then failed on cml_fmax's schematic item, which had no row in signoff/pending. Commit 056a3d8 adds that row, and on it `make test synth`, `make layout` and `signoff run signoff/div23_cml.toml` in a fresh clone with an empty HOME ended SIGNOFF OPEN; the whole `.ci/run` was not run again on it.
 
 ## Sign-off
 
