@@ -30,7 +30,7 @@ Every figure below comes from the schematics (transistor level with estimated wi
 | tuning_high, highest frequency (at least 6.04 GHz) | 6.602 GHz | 6.367 GHz | 6.838 GHz | vco, schematic, c4647e8 |
 | mode_overlap, smallest adjacent overlap (at least 0) | 181.6 MHz | 102.5 MHz | 234.3 MHz | vco, schematic, c4647e8 |
 | divider_count, miscount at 6.6 and 6.2 GHz at the tank's swing (at most 0) | 0 | 0 | 0 | divider, schematic, c4647e8 |
-| bias_start, bias within 5% (at most 500 ns) | 63.2 ns | 54.5 ns | 60.6 ns | model (bias fit), schematic, c4647e8 |
+| bias_start, bias within 5% (at most 500 ns) | 63.2 ns | 54.5 ns | 60.6 ns | bias, schematic, 6a1cae5 |
 | ref_spur, worst of 10 mismatch samples (at most −40 dBc, stretch −45) | −68.0 dBc | −60.2 dBc | −66.8 dBc | pfdcp, schematic, ec6e244 |
 | static_phase_error, 10 mismatch samples (within ±25 ps) | −14.8 to +17.5 ps | −16.7 to +26.4 ps (open) | −10.0 to +15.8 ps | pfdcp, schematic, ec6e244 |
 | bandwidth, worst of N = 29 and 30 and three readings (2.5 to 6 MHz) | 4.74 MHz | 2.75 MHz | 5.46 MHz | model, c4647e8 |
@@ -48,8 +48,8 @@ Every figure below comes from the schematics (transistor level with estimated wi
 | output_swing (stretch, at least 90%) | 62.1% | 11.5% | 100.0% | loop, ten transistor cycles, c4647e8 |
 | logic_failures, logic_cases | 0 failures in 15 cases | | | logic, real-number model, fb48ea5 |
 | reset_unknown, reset_checked | 0 of 12 | | | reset, Icarus |
-| cml_fmax, div23_cml alone (at least 6.6 GHz) | 5.6 GHz (open) | 0 (open) | 6.1 GHz (open) | cml, extracted, layout of this commit |
-| div23_cml area and wiring (reported only) | 2,103.6 µm², 291 fF | | | signoff lvs and pex, extracted |
+| cml_fmax, div23_cml alone (at least 6.6 GHz) | 5.6 GHz (open) | 0 (open) | 6.1 GHz (open) | cml, extracted, design runs on c4647e8, reproduced by the CI run on a7f36b0 |
+| div23_cml area and wiring (reported only) | 2,103.6 µm², 291 fF | | | signoff lvs and pex, extracted, CI run on a7f36b0 |
 
 The fit now reads the pump's charge per ps of skew with vctrl free, as in the loop, rather than held by a source, which had overstated it by 7 to 26% (doc/model.md). Near lock the pump delivers about its DC current at typ but a fifth less at slow and a tenth less at fast, because its current is still settling when the reset pulse ends (doc/failures.md). The trim's target is now 54.5 µA × 0.886 GHz/V and mode 0's gain0 132, which puts every corner, modulus and count reading between 2.75 and 5.46 MHz (model bench design runs on c4647e8, doc/logic.md).
 

@@ -31,7 +31,7 @@ The operating point pins the bias cell's nodes to the values that `settle_bias` 
 
 ## Results
 
-Design runs of `signoff sim signoff/div23_cml.toml cml --corner CORNER` on the cell of this commit (the first-cut sizes in doc/divider.md). The extracted netlist comes from build/layout/div23_cml.gds with parasitics "c" (291 fF of wiring, 2,104 µm²). The schematic has no estimated wire loads.
+Design runs of `signoff sim signoff/div23_cml.toml cml --corner CORNER` on the cell of c4647e8 (the first-cut sizes in doc/divider.md); the CI run on a7f36b0 gave the same extracted figures. The schematic column comes from `--schematic` runs on the same cells before the bench gained its two spare output periods. The extracted netlist comes from build/layout/div23_cml.gds with parasitics "c" (291 fF of wiring, 2,104 µm²). The schematic has no estimated wire loads.
 
 | Corner | Schematic | Extracted | First miscount, extracted | CPU, extracted |
 |---|---|---|---|---|

@@ -155,3 +155,6 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
 - Magic's IHP set-up writes rppd without EXTBlock, so the kit's decks see no resistor and the bodies of neighbouring loads, covered one by one, were closer than the EXTBlock spacing. Fix: layout/extblock.py covers the resistors in the top cell and merges covers closer than 0.32 um.
 - Schematic generator: while the sheet was redrawn, the netlist came out with l4p merged into l4n, because the hold device's gate wire ended exactly on the end of the lower output bus in the last latch. xschem then exited with code 10 and an empty log. Fix: that bus runs past the gate wire, and the netlist is compared device by device with the previous one.
 - Cell bench: the first version pinned ib_cml and the clock bias nodes at the operating point to the bias stand-in's voltage, which is 15 mV off on the drawn cell, and the bias then relaxed over about 10 ns (31 kohm and 0.3 pF), so the extracted cell started with a small swing. Fix: the bench leaves them to the operating point. It also counted 15 of 16 periods at 5.1 GHz when the first edge came late. Fix: two spare output periods in each run.
+- Sizing trials on copies of the cell (not landed): pairs at 0.6 to 0.7 of the doubled cell stayed balanced at 5 GHz at slow (0.02 V swing) yet divided from 6.2 to 7 GHz. Cause: the hold pair's loop gain fell below 1. Fix: the pairs stay wide (13 µm in l1 and l2). With 8 µm pass and 4 µm force devices in l3 and l4, weak one-cycle states alternated from period to period in divide by 3 at slow and clk1 lost pulses. Fix: 4 µm pass and 2 µm force devices, which moved the slow figure of that trial from 6.6 to 7.7 GHz.
+- Stale layout in a Magic run folder: the script's `load div23_cml` picked up the .mag of the previous run in the same folder and painted over it, so the bias rppd came out as 0.26 to 0.7 µm pieces, LVS still passed (resistor bodies are not compared) and extraction ran for over 15 CPU-minutes. Fix: every run starts in an empty folder, as `make layout` does.
+- Divider bench on the drawn cell, not fixed: benches/divider.py pins kp and kn at the operating point to the stand-in diode's voltage, 15 mV off the drawn cell's, and they relax over about 10 ns. It must leave them free, as benches/cml.py does, before the loop runs on the drawn cell.

@@ -51,7 +51,7 @@ Most of each output's wiring is the coupling between a device's drain stub and t
 
 ## Schematic against extracted
 
-fmax from benches/cml.py (divide by 2 and by 3 from 5.0 GHz up, source at the oscillator's smallest swing), design runs of `signoff sim signoff/div23_cml.toml cml --corner CORNER` on this commit's cell, with `--schematic` for the schematic column:
+fmax from benches/cml.py (divide by 2 and by 3 from 5.0 GHz up, source at the oscillator's smallest swing), design runs of `signoff sim signoff/div23_cml.toml cml --corner CORNER` on the cell of c4647e8 (the CI run on a7f36b0 gave the same extracted figures). The schematic column comes from `--schematic` runs on the same cells before the bench gained its two spare output periods:
 
 | Figure | Corner | Schematic, no wire loads | Extracted |
 |---|---|---|---|
