@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 .PHONY: all setup check netlist test vco divider bias cp lock_tr signoff pending check-corner check-mode check-n \
-	loop model budget layout cml datasheet schematics synth logic reset leaves clean
+	loop model budget layout cml datasheet synth logic reset leaves clean
 
 all: netlist
 
@@ -37,21 +37,6 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 		--tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $< \
 		> build/netlist/$*.xschem.log 2>&1 || { cat build/netlist/$*.xschem.log; exit 1; }
 	@grep -qi "^\.subckt $* " $@ || { echo "no .subckt $* in $@"; exit 1; }
-
-# pfd and cp sheets from their generators in tools/schematics
-schematics:
-	@echo "schematic pfd"
-	@python3 tools/schematics/pfd_gen.py xschem/pfd.sch
-	@echo "schematic cp"
-	@python3 tools/schematics/cp_gen.py xschem/cp.sch
-	@echo "schematic div23_tspc_first"
-	@python3 tools/schematics/div23_tspc_first_gen.py xschem/div23_tspc_first.sch
-	@echo "schematic lockdet"
-	@python3 tools/schematics/lockdet_gen.py xschem/lockdet.sch
-	@echo "schematic vwin"
-	@python3 tools/schematics/vwin_gen.py xschem/vwin.sch
-	@echo "schematic div23_cml"
-	@python3 tools/schematics/div23_cml_gen.py xschem/div23_cml.sch
 
 # argument checks
 check-corner:

@@ -18,7 +18,6 @@ C {iopin.sym} 60 700 0 1 {name=p10 lab=iref}
 C {iopin.sym} 5260 300 0 0 {name=p11 lab=vctrl}
 C {iopin.sym} 60 0 0 1 {name=p12 lab=vdd}
 C {iopin.sym} 60 940 0 1 {name=p13 lab=vss}
-T {Placed by tools/schematics/cp_gen.py, which is the source to edit} 60 -200 0 0 0.3 0.3 {}
 N 60 0 5060 0 {}
 N 60 940 5060 940 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 760 0 0 {name=MNUR l=0.5u w=24u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}

@@ -300,4 +300,3 @@ T {modout flop: clocked inverter of out} 1090 850 0 0 0.4 0.4 {layer=4}
 T {precharged stage gated by modin} 1690 910 0 0 0.4 0.4 {layer=4}
 T {swallow copy} 2290 850 0 0 0.4 0.4 {layer=4}
 T {output stage} 2890 910 0 0 0.4 0.4 {layer=4}
-T {Placed by tools/schematics/div23_tspc_first_gen.py, which is the source to edit} 400 -260 0 0 0.3 0.3 {}

@@ -18,7 +18,6 @@ N 0 1200 100 1200 {}
 C {lab_pin.sym} 100 1200 0 1 {name=l3 sig_type=std_logic lab=ref}
 N 6900 1200 6800 1200 {}
 C {lab_pin.sym} 6800 1200 0 0 {name=l4 sig_type=std_logic lab=phase_ok}
-T {Placed by tools/schematics/lockdet_gen.py, which is the source to edit} 600 -260 0 0 0.15 0.15 {}
 T {sampling clock} 250 -60 0 0 0.5 0.5 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 120 0 0 {name=MPO1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 90 0 1 {name=l5 sig_type=std_logic lab=vdd}

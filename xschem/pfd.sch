@@ -13,7 +13,6 @@ C {opin.sym} 3350 1570 0 0 {name=p5 lab=dn}
 C {opin.sym} 3350 1230 0 0 {name=p6 lab=dnb}
 C {iopin.sym} 60 0 0 1 {name=p7 lab=vdd}
 C {iopin.sym} 60 600 0 1 {name=p8 lab=vss}
-T {Placed by tools/schematics/pfd_gen.py, which is the source to edit} 1300 -160 0 0 0.3 0.3 {}
 N 60 0 3260 0 {}
 N 60 600 1400 600 {}
 N 2100 260 3260 260 {}

@@ -18,7 +18,6 @@ N 5200 300 5100 300 {}
 C {lab_pin.sym} 5100 300 0 0 {name=l3 sig_type=std_logic lab=in_lo}
 N 5200 1300 5100 1300 {}
 C {lab_pin.sym} 5100 1300 0 0 {name=l4 sig_type=std_logic lab=in_hi}
-T {Placed by tools/schematics/vwin_gen.py, which is the source to edit} 600 -560 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -350 0 0 {name=MPEI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -380 0 1 {name=l5 sig_type=std_logic lab=vdd}
 N 420 -350 460 -350 {}

@@ -99,7 +99,6 @@ logic and reset run in Icarus for a few minutes and print no CPU line. The whole
 | Target | What it does |
 |---|---|
 | `make netlist` | netlists every leaf schematic into `build/netlist/` |
-| `make schematics` | places the sheets that generators in `tools/schematics/` own again (pfd, cp, div23_tspc_first, div23_cml, lockdet, vwin) |
 | `make vco CORNER=slow MODE=2` | oscillator bench: each mode's tuning curve beside the det(Ypas + Yact) = 0, unequal-tank and equal-tank predictions |
 | `make divider CORNER=typ` | divider chain at 6.6 GHz and 6.2 GHz, moduli 16, 29, 30 and 31, driven at the tank's smallest swing |
 | `make bias CORNER=typ` | bias start-up from a supply and enable ramp |

@@ -44,7 +44,7 @@ The cell presents about 14 µm of gate to its clock.
 
 Both precharge devices (yO and yM) are 2 µm and the modout output stage is 3 µm / 2 µm. With 1 µm precharge devices the precharged nodes reached only about 0.8 V within a short clock-low phase at the slow corner, the first cell's modout fell late, sb came back high only 52 ps before the next clock edge, and the cell swallowed twice.
 
-div23_tspc_first is div23_tspc with two changes, 28 MOS in all. Its sheet is placed by tools/schematics/div23_tspc_first_gen.py, which is the source to edit. The swallow gate takes its own copy of modout (ms) from a small C2MOS stage, so sb returns high early in the next clock period whatever loads modout. The modout output stage keeps the 3 µm pull-up but has a deliberately weak pull-down (two 0.6 µm devices). modout then rises within one input cycle into the CML cell's modin and falls late, so the modin pulse lasts a little over two input cycles at every corner. The CML cell samples modin in one particular track phase, and the loop from its output through cml2cmos and this cell back to its modin takes 1.0 input cycle at the fast corner and 5.0 GHz but 2.4 cycles at the slow corner and 6.9 GHz. Only a pulse that long covers that phase over the whole range. Note that modout is a dynamic node while the clock is low. After its slow fall it floats between 0.3 and 0.45 V at the slow corner until the next clock-high phase pulls it to 0 V, which is about 0.1 V below the threshold of the CML cell's modin inverter.
+div23_tspc_first is div23_tspc with two changes, 28 MOS in all. The swallow gate takes its own copy of modout (ms) from a small C2MOS stage, so sb returns high early in the next clock period whatever loads modout. The modout output stage keeps the 3 µm pull-up but has a deliberately weak pull-down (two 0.6 µm devices). modout then rises within one input cycle into the CML cell's modin and falls late, so the modin pulse lasts a little over two input cycles at every corner. The CML cell samples modin in one particular track phase, and the loop from its output through cml2cmos and this cell back to its modin takes 1.0 input cycle at the fast corner and 5.0 GHz but 2.4 cycles at the slow corner and 6.9 GHz. Only a pulse that long covers that phase over the whole range. Note that modout is a dynamic node while the clock is low. After its slow fall it floats between 0.3 and 0.45 V at the slow corner until the next clock-high phase pulls it to 0 V, which is about 0.1 V below the threshold of the CML cell's modin inverter.
 
 | div23_tspc_first stage | Widths (all 0.13 µm long) | Change from div23_tspc |
 |---|---|---|

@@ -1,6 +1,6 @@
 # Lock detector and control window
 
-Two small leaf cells report the loop's state to the control logic. `lockdet` watches the detector's up and dn pulses and raises `phase_ok` for every reference cycle in which the feedback edge arrived close to the reference edge. `vwin` compares vctrl with two thresholds that sit 105 mV inside the pump's compliance window, so the logic can see whether the lock voltage leaves room for temperature drift. Both are xschem schematics of sg13_lv devices and rppd resistors with an estimated wire load on every internal net. Their sheets are placed by `tools/schematics/lockdet_gen.py` and `tools/schematics/vwin_gen.py`, which are the sources to edit. You regenerate a sheet with `python3 tools/schematics/lockdet_gen.py xschem/lockdet.sch` (or `vwin_gen.py` and `xschem/vwin.sch`) and then run `make netlist`.
+Two small leaf cells report the loop's state to the control logic. `lockdet` watches the detector's up and dn pulses and raises `phase_ok` for every reference cycle in which the feedback edge arrived close to the reference edge. `vwin` compares vctrl with two thresholds that sit 105 mV inside the pump's compliance window, so the logic can see whether the lock voltage leaves room for temperature drift. Both are xschem schematics of sg13_lv devices and rppd resistors with an estimated wire load on every internal net. Their sheets in xschem/ are the sources, and `make netlist` writes their netlists.
 
 In the loop (`spice/pll.spice`), lockdet takes `up` and `dn` from the detector and the squared reference `ref`, and vwin takes vctrl and is enabled by `bias_en`. The pll subcircuit brings `phase_ok`, `in_lo` and `in_hi` out after `vctrl`.
 
