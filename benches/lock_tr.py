@@ -39,8 +39,9 @@ PRE_DELAY = 3e-9
 PRE_SETTLED = 14e-9
 ALIGNED_CYCLES = 6
 PRE_STOP = PRE_SETTLED + (ALIGNED_CYCLES + 2) * PERIOD
-# a second pre-run when the first runs further than this from the target
+# pre-runs repeat until the oscillator starts this close to the target
 START_TOLERANCE = 0.5e6
+PRE_RUNS = 5
 RELEASE_LEAD = 20e-9
 
 # main run length after the step
@@ -345,6 +346,28 @@ def align(bench, mode, vlock, half, name="pre"):
     return t_step, rises, start_frequency
 
 
+def settle_start(bench, mode, vlock, gain, target, half):
+    """Pre-runs until the oscillator starts within START_TOLERANCE of the target."""
+    # The oscillator's start moves vctrl through the varactors, so the sweep's short runs miss
+    # the settled frequency. Each new start takes the gain from the last two pre-runs.
+    tried = []
+    for index in range(1, PRE_RUNS + 1):
+        t_step, rises, start_frequency = align(bench, mode, vlock, half, name=f"pre{index}")
+        error = start_frequency - target
+        print(f"lock_tr: pre-run {index} at {vlock:.4f} V runs {error / 1e6:+.3f} MHz from the target",
+              flush=True)
+        if abs(error) <= START_TOLERANCE:
+            return vlock, t_step, rises, start_frequency
+        tried.append((vlock, start_frequency))
+        if len(tried) >= 2 and tried[-1][0] != tried[-2][0]:
+            slope = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
+            if slope > 0:
+                gain = slope
+        vlock -= error / gain
+    raise phase.PhaseError(f"the oscillator still starts {error / 1e6:+.3f} MHz from the target after "
+                           f"{PRE_RUNS} pre-runs, more than {START_TOLERANCE / 1e6:.1f} MHz")
+
+
 def check_step(data, t_step, half):
     """The detector must be idle just before the step and see the reference leading just after it."""
     before = np.searchsorted(data["time"], t_step - EDGE)
@@ -437,16 +460,7 @@ def main():
     global CP_CODE
     mode, vlock, gain, curve = tune(bench, mode, target, WINDOW_LOW, context.vdd - WINDOW_HEADROOM)
     CP_CODE = trimmed_code(curve, mode, n, context.vdd)
-    t_step, rises, start_frequency = align(bench, mode, vlock, half)
-
-    # The oscillator's start moves vctrl through the varactors, so the sweep's short runs miss
-    # the settled frequency. Start again from the voltage that the first pre-run's error asks.
-    if abs(start_frequency - target) > START_TOLERANCE:
-        moved = vlock - (start_frequency - target) / gain
-        print(f"lock_tr: pre-run at {(start_frequency - target) / 1e6:+.3f} MHz from the target, "
-              f"starting again at {moved:.4f} V", flush=True)
-        vlock = moved
-        t_step, rises, start_frequency = align(bench, mode, vlock, half, name="pre2")
+    vlock, t_step, rises, start_frequency = settle_start(bench, mode, vlock, gain, target, half)
     t, error, main_stop, cpu, points = step_response(bench, mode, vlock, t_step, rises, half)
     settled = phase.settle_time(t, error, TOLERANCE, HOLD)
 

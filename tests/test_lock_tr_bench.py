@@ -91,3 +91,40 @@ def test_trimmed_code_follows_the_count_at_vmid():
         curve = lock_tr.tuning.TuningCurve([(0.25, f_vmid - 0.3e9), (vmid, f_vmid), (0.9, f_vmid + 0.35e9)])
         assert lock_tr.trimmed_code(curve, 1, 30, vdd) == lock_tr.fit.trim_rule(table, 1, 30, count)
 
+
+
+def pre_runs(monkeypatch, frequency):
+    """Replace the pre-run by an oscillator curve; return the voltages it was started at."""
+    starts = []
+
+    def align(bench, mode, vlock, half, name="pre"):
+        starts.append(vlock)
+        return 10e-9, np.array([5e-9]), frequency(vlock)
+
+    monkeypatch.setattr(lock_tr, "align", align)
+    return starts
+
+
+def test_pre_runs_repeat_until_close(monkeypatch):
+    print("oscillator 1.4 GHz/V at the lock point, sweep gain 1.0 GHz/V, start 8.3 MHz low")
+    target = 6.0e9
+    starts = pre_runs(monkeypatch, lambda v: target - 8.3e6 + 1.4e9 * (v - 0.7) + 2e9 * (v - 0.7) ** 2)
+    vlock, _, _, start = lock_tr.settle_start(None, 1, 0.7, 1.0e9, target, 0.6)
+    assert abs(start - target) <= lock_tr.START_TOLERANCE
+    assert len(starts) >= 3
+    assert vlock == starts[-1]
+    assert vlock > 0.7
+
+
+def test_pre_runs_stop_at_their_count(monkeypatch):
+    print("oscillator that never moves: the bench must fail after its pre-runs")
+    starts = pre_runs(monkeypatch, lambda v: 5.99e9)
+    with pytest.raises(phase.PhaseError):
+        lock_tr.settle_start(None, 1, 0.7, 1.0e9, 6.0e9, 0.6)
+    assert len(starts) == lock_tr.PRE_RUNS
+
+
+def test_first_close_pre_run_is_kept(monkeypatch):
+    starts = pre_runs(monkeypatch, lambda v: 6.0e9 + 0.2e6)
+    vlock, _, _, start = lock_tr.settle_start(None, 1, 0.65, 1.0e9, 6.0e9, 0.6)
+    assert starts == [0.65] and vlock == 0.65 and start == 6.0e9 + 0.2e6
