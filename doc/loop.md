@@ -29,7 +29,7 @@ These are design runs on the schematics of commit e133341, with two runs at a ti
 benches/lock_tr.py runs the whole PLL (spice/pll.spice) with every block as transistors. Every control bit of the PLL comes from an sg13g2_inv_1 driven by a bench source: hold has its own, and the static bits share one inverter for each level. The operating point is found with gmin stepping and a 1 GΩ shunt on every node (.option noopiter rshunt=1e9), because Newton from the initial guess ran into NaN in the dynamic divider and detector nodes. The reference source has CMOS levels and 50 ps edges and drives ref_in through 50 Ω, and clk_out drives 200 fF of spine.
 
 1. Tuning. With hold high and both filter nodes (xlpf.vz and vctrl) set by .ic, the PLL runs for 8 ns at each vctrl. The frequency comes from the last 5 ns of the differential tank voltage. Both ends of the control window (0.25 V and vdd − 0.30 V) are measured in each mode, and the mode whose range holds N × 200 MHz nearest its centre is chosen, unless SIGNOFF_MODE names one. Three more points give five across the window. boltmodepll.tuning fits a monotone cubic through them and gives the lock voltage and the gain there. The loop never starts from vmid.
-2. Pre-run. A 54 ns run at the lock voltage, still in hold, with a 200 MHz pulse reference, gives the first seven feedback edges after 14 ns at the pfd fb input. The run fails unless the feedback period times the oscillator frequency rounds to N. The oscillator frequency between the first and the seventh edge is the starting frequency. The same run gives the delay of the reference path from the source to the pfd ref input. The oscillator's start moves vctrl through the varactors, so the tuning runs' 8 ns miss the settled frequency: at typ, N = 30 the pre-run ran 8.3 MHz below the target at the swept lock voltage, which turned the phase step into a phase and frequency step. When the pre-run runs more than 0.5 MHz from the target, the lock voltage moves by that error over the swept gain and a second pre-run (pre2) replaces the first.
+2. Pre-run. A 54 ns run at the lock voltage, still in hold, with a 200 MHz pulse reference, gives the first seven feedback edges after 14 ns at the pfd fb input. The run fails unless the feedback period times the oscillator frequency rounds to N. The oscillator frequency between the first and the seventh edge is the starting frequency. The same run gives the delay of the reference path from the source to the pfd ref input. The oscillator's start moves vctrl through the varactors, so the tuning runs' 8 ns miss the settled frequency: at typ, N = 30 the pre-run ran 8.3 MHz below the target at the swept lock voltage, which turned the phase step into a phase and frequency step. While the pre-run runs more than 0.5 MHz from the target, the lock voltage moves by that error over the gain and the pre-run is repeated (pre1, pre2 and so on, five at most). The first move uses the swept gain, and each later move the gain between the last two pre-runs. If the fifth pre-run is still more than 0.5 MHz off, the bench fails.
 3. Main run. The same deck runs with a piecewise-linear reference. Its rising edges reach the pfd ref input on the first six of those feedback edges, at zero phase error, and then 250 ps ahead of the seventh (the step) and every 5 ns after it. Hold is released 20 ns before the step (RELEASE_LEAD), so the pump has run for four cycles at zero error when the step arrives. Steps are 3.3 ps or less with trap integration, and only ref, fb, vctrl, up and dn are saved. The run fails if up or dn is high 50 ps before the step, or unless up is high and dn low 200 ps after it, which shows that the detector sees the reference leading.
 4. Stopping. ngspice runs in pipe mode (ngspice -p), driven one command at a time by boltmodepll.spice.Session, which follows each command with an echo marker and reads the answer up to it. The main run pauses every 50 ns of simulated time after the step (SEGMENT, with `stop when time > T` and `resume`), writes its vectors with wrdata and checks the phase error. It stops once the error has stayed within 10 ps for 300 ns (boltmodepll.phase.has_settled), and otherwise at its ceiling, 1000 ns + 300 ns + 20 ns after the step (SETTLE_LIMIT, HOLD, STOP_MARGIN). A cycle slip fails the run at the first pause after it. So does an ngspice error, a data file that is missing or short of the pause, or an answer that the bench cannot read.
 5. Figures. boltmodepll.phase pairs each reference edge with its nearest feedback edge. settle_ns is the time from the step after which the error stays within 10 ps to the end of the run, and the run fails unless the error has held for 300 ns. The bench also prints initial_error_ps, freq_error_mhz (starting frequency minus N × 200 MHz), lock_v, cpu_s, steps (transient time points) and main_stop_ns, the simulated time at which the main run stopped. In a pipe-mode session, `rusage time` gives ngspice's analysis time summed over every segment so far (ngspice takes it from getrusage), so cpu_s is its value after the last segment. The same holds for `rusage tranpoints`.
