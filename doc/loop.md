@@ -52,6 +52,20 @@ While the main run goes on, the bench prints the error and the CPU time after ea
 | lock_tr on the final detector and pump (up mirror 2.5u/0.75u) | all transistors | locks: settle_ns = 710, error 3.4 ps at the end, lock_v = 0.6691, freq_error_mhz = −7.95, main_stop_ns = 1097.6, 335 058 steps, 2844 s of CPU (signoff sim, design run on the circuits of commit 674881b) |
 | lock_tr at pump code 10, with 0.30 pF of C2 beside the varactors (one net), before lockdet, vwin and RSV | all transistors | locks: settle_ns = 730, error 4.71 ps at the end, lock_v = 0.6691, freq_error_mhz = −7.96, main_stop_ns = 1097.6, 335 058 steps, 3125 s of CPU on a loaded machine (signoff sim, design run at 21:02 on the circuits of e082359) |
 
+### lock_tr at N = 29
+
+lock_tr at N = 29 runs outside CI, because CI holds lock_typ at N = 30 alone. You start it with `make lock_tr CORNER=typ N=29`. One design run on the schematics of commit 1a72087 (`signoff sim signoff/boltmodepll.toml lock_tr --corner typ --at n=29 -j 1`, 5171 s of ngspice CPU in all, 4311 s in the main run) gave the figures below.
+
+| Step | Result |
+|---|---|
+| Tuning | mode 1, lock voltage 0.4930 V at 1.201 GHz/V, trim code 9 (5.8690 GHz at vmid reads 259 of 256) |
+| Pre-run 1, at 0.4930 V | 14.376 MHz below the target |
+| Pre-run 2, at 0.5050 V | 1.037 MHz below the target |
+| Pre-run 3, at 0.5059 V | 0.015 MHz above the target, so the main run starts from it |
+| Main run | error 249.7 ps at the step, 81 ps at 100 ns, 20.8 ps at 200 ns, 14.8 ps at 500 ns, 11.3 ps at 950 ns and 10.3 ps at the ceiling (1.32 µs after the step), vctrl 0.512 V from 200 ns on |
+
+The repeated pre-run removed the frequency step that the earlier N = 29 run carried (1.0 MHz after its second pre-run). The loop now locks at N = 29 but holds the feedback about 10 ps behind the reference, so the error never stays within the 10 ps of settle_ns and the bench fails with "never settled". This is the static offset of the detector and pump at a lock voltage of 0.51 V, below the 0.69 V of N = 30 where the offset is near zero. It is listed as lock_tr_n29 in signoff/pending.
+
 ## Block swaps
 
 | Blocks as transistors | Outcome |
