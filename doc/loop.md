@@ -64,7 +64,7 @@ lock_tr at N = 29 runs outside CI, because CI holds lock_typ at N = 30 alone. Yo
 | Pre-run 3, at 0.5059 V | 0.015 MHz above the target, so the main run starts from it |
 | Main run | error 249.7 ps at the step, 81 ps at 100 ns, 20.8 ps at 200 ns, 14.8 ps at 500 ns, 11.3 ps at 950 ns and 10.3 ps at the ceiling (1.32 µs after the step), vctrl 0.512 V from 200 ns on |
 
-The repeated pre-run removed the frequency step that the earlier N = 29 run carried (1.0 MHz after its second pre-run). The loop now locks at N = 29 but holds the feedback about 10 ps behind the reference, so the error never stays within the 10 ps of settle_ns and the bench fails with "never settled". This is the static offset of the detector and pump at a lock voltage of 0.51 V, below the 0.69 V of N = 30 where the offset is near zero. It is listed as lock_tr_n29 in signoff/pending.
+The repeated pre-run removed the frequency step that the earlier N = 29 run carried (1.0 MHz after its second pre-run). The loop now locks at N = 29 but holds the feedback about 10 ps behind the reference, so the error never stays within the 10 ps of settle_ns and the bench fails with "never settled". No run has yet traced the cause. A systematic offset of the detector and pump at 0.51 V, well below N = 30's lock voltage of 0.69 V, would give such a held error, and the pump's up and down currents move apart as vctrl falls. It is listed as lock_tr_n29 in signoff/pending.
 
 ## Block swaps
 
