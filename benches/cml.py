@@ -27,6 +27,30 @@ LEVELS = {2: dict(p=0, modin=1), 3: dict(p=1, modin=1)}
 LATCH_NODES = ("l1p", "l1n", "outp", "outn", "modout", "l3n", "l4p", "l4n")
 
 
+def wired_cell(netlist_text, wire_ff):
+    """A copy of div23_cml's subcircuit named div23_cml_wired with wire_ff of the kit's cap_cpara on each latch output.
+
+    Design work only: it shows what wiring the latches can afford before a layout adds it.
+    """
+    if not wire_ff > 0:
+        raise ValueError(f"wire_ff = {wire_ff} is not a positive capacitance")
+    lines = netlist_text.splitlines()
+    starts = [k for k, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "div23_cml"]]
+    if len(starts) != 1:
+        raise ValueError(f"{len(starts)} div23_cml subcircuits in the netlist, not one")
+    start = starts[0]
+    ends = [k for k in range(start, len(lines)) if lines[k].lower().startswith(".ends")]
+    if not ends:
+        raise ValueError("div23_cml's subcircuit has no .ends")
+    words = lines[start].split()
+    if "vss" not in [w.lower() for w in words]:
+        raise ValueError("div23_cml has no vss port")
+    body = lines[start + 1:ends[0]]
+    body = [line for line in body if not line.lower().startswith((".subckt", ".ends"))]
+    caps = [f"xcwire_{node} {node} vss cparasitic c={wire_ff}f" for node in LATCH_NODES]
+    return "\n".join([" ".join([words[0], "div23_cml_wired", *words[2:]]), *body, *caps, ".ends", ""])
+
+
 def grid(lowest=LOWEST, highest=HIGHEST, step=STEP):
     """Input frequencies of the sweep in hertz, counted in whole steps to avoid rounding drift."""
     if not 0 < lowest <= highest or not step > 0:
@@ -66,7 +90,7 @@ def highest_passing(points):
     return top
 
 
-def deck(ctx, modulus, frequency, settled, start_cycles=START_CYCLES):
+def deck(ctx, modulus, frequency, settled, start_cycles=START_CYCLES, wire_ff=None):
     period = 1 / frequency
     amplitude = source_amplitude(frequency)
     # two spare output periods, so that a late first edge still leaves the measured count complete
@@ -77,6 +101,10 @@ def deck(ctx, modulus, frequency, settled, start_cycles=START_CYCLES):
     lines = [f"* div23_cml bench, divide by {modulus}, {frequency / 1e9:.2f} GHz, {amplitude:.3f} V a side",
              ctx.include_lines(), ".options method=trap", ".global sub!",
              "vsup vdd 0 {vdd}", "vgnd vss 0 0", "vsub sub! 0 0", ""]
+    cell = "div23_cml"
+    if wire_ff is not None:
+        lines += [f"* design run: {wire_ff} fF of cap_cpara on each latch output", wired_cell(ctx.netlist.read_text(), wire_ff)]
+        cell = "div23_cml_wired"
 
     # start the bias, unused outputs into diode loads
     lines += ["vbias_off bias_off 0 0", "xbias_en bias_en bias_off vdd vss sg13g2_inv_1",
@@ -100,7 +128,7 @@ def deck(ctx, modulus, frequency, settled, start_cycles=START_CYCLES):
               "xen en vss vdd vss sg13g2_inv_1", ""]
 
     # wire the cell, its converter and the converter's load as mmd.spice does, modout open
-    lines += ["xcell ckp ckn p modin outp outn modout ib_cml vdd vss div23_cml",
+    lines += [f"xcell ckp ckn p modin outp outn modout ib_cml vdd vss {cell}",
               "xconv outn outp clk1 en vdd vss cml2cmos",
               "xnext clk1 vss vdd next_out next_modout vdd vss div23_tspc_first", ""]
 
@@ -111,9 +139,9 @@ def deck(ctx, modulus, frequency, settled, start_cycles=START_CYCLES):
     return "\n".join(lines), period
 
 
-def count(ctx, modulus, frequency, settled, start_cycles=START_CYCLES):
+def count(ctx, modulus, frequency, settled, start_cycles=START_CYCLES, wire_ff=None):
     """Counted periods and a verdict; a cell that does not divide is a miscount, a failed run raises."""
-    text, period = deck(ctx, modulus, frequency, settled, start_cycles)
+    text, period = deck(ctx, modulus, frequency, settled, start_cycles, wire_ff)
     folder = ctx.folder / f"n{modulus}_{frequency / 1e6:.0f}mhz"
     spice.run(text, folder, name="cml")
     waves = read_wrdata(folder / "waves.txt", ["ckp", "ckn", "clk1", *LATCH_NODES])
@@ -139,12 +167,12 @@ def judge(waves, modulus, period, vdd, start_cycles=START_CYCLES):
     return counts, True, ""
 
 
-def sweep(ctx, frequencies, settled, start_cycles=START_CYCLES):
-    """Run both moduli at every point, skipping points above a known failure, in WORKERS threads."""
+def sweep(ctx, frequencies, settled, start_cycles=START_CYCLES, wire_ff=None, workers=WORKERS):
+    """Run both moduli at every point, skipping points above a known failure, in workers threads."""
     results = {}
     jobs = [(frequency, modulus) for frequency in frequencies for modulus in sorted(LEVELS)]
-    pool = concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS)
-    futures = {pool.submit(count, ctx, modulus, frequency, settled, start_cycles): (frequency, modulus)
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=workers)
+    futures = {pool.submit(count, ctx, modulus, frequency, settled, start_cycles, wire_ff): (frequency, modulus)
                for frequency, modulus in jobs}
     lowest_failure = None
     try:
@@ -191,6 +219,10 @@ def main():
     start_cycles = spice.parameter("start_cycles", START_CYCLES)
     if start_cycles < 1:
         raise ValueError(f"start_cycles = {start_cycles} leaves no start-up")
+    wire_ff = spice.parameter("wire_ff")
+    workers = spice.parameter("workers", WORKERS)
+    if workers < 1:
+        raise ValueError(f"workers = {workers} runs nothing")
     print(f"div23_cml from {ctx.netlist}", flush=True)
 
     # settle the bias and the buffer
@@ -198,7 +230,7 @@ def main():
     print(f"bias settled: ib_cml at {settled['ib_cml']:.3f} V, ib_buf at {settled['ib_buf']:.3f} V", flush=True)
 
     # sweep upward to the first miscount
-    points = sweep(ctx, frequencies, settled, start_cycles)
+    points = sweep(ctx, frequencies, settled, start_cycles, wire_ff, workers)
     top = highest_passing(points)
     failed = [frequency for frequency, passed in points if not passed]
     if top == 0:
@@ -211,6 +243,7 @@ def main():
     # name the figure after any setting that differs from the row's
     label = "" if chosen is None else f"_{chosen}mhz"
     label += "" if start_cycles == START_CYCLES else f"_start{start_cycles}"
+    label += "" if wire_ff is None else f"_wire{wire_ff}ff"
     name = f"fmax{label}_ghz"
     print(f"{name} = {top / 1e9:.2f}")
 

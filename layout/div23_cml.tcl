@@ -1,14 +1,16 @@
 # div23_cml layout
 
-# Coordinates are in um. Horizontal wires are Metal3 and jumps between rows Metal4; the long return
-# from l4 to the swallow pair in l1 runs in Metal5 over the loads, where it couples least.
+# Coordinates are in um, y from the middle of the cell. The latch ring is folded: l1 and l2 sit above
+# the middle, l4 and l3 below it, each latch in one column with its clock devices next to the middle,
+# its steering pair, its data and hold pairs and its loads outward, and a vdd rail at each edge. The
+# kp and kn tracks run along the middle. Horizontal wires are Metal3 and vertical ones Metal4.
 
 drc off
 load div23_cml -silent
 
-# paint a rectangle
+# paint a rectangle given by two corners
 proc r {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
+    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
     paint $layer
 }
 
@@ -17,37 +19,59 @@ proc via {layer x y} {
     r $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# place a single-finger MOS with its gate contact on one end
-proc mos {name type w x y gate {stubs 100}} {
+# place an NMOS of nf fingers of width w centred on x, its nearest edge d from the middle on side s
+# (1 above, -1 below), gate contacts toward the middle and joined across the fingers
+proc mos {name w nf x d s} {
     global geo
-    box ${x}um ${y}um ${x}um ${y}um
-    set top [expr {$gate eq "top"}]
-    magic::gencell sg13g2::$type $name w $w l 0.13 nf 1 m 1 guard 0 topc $top botc [expr {1 - $top}] \
-        viasrc $stubs viadrn $stubs
-    # offsets of the generator's single finger: half its width (with n-well for PMOS), and the
-    # diffusion 0.18 um above the cell's lower edge with the gate contact on top, 0.37 um with it below
-    set half [expr {$type eq "sg13_lv_pmos" ? 0.715 : 0.405}]
-    set cx [expr {$x + $half}]
-    if {$top} {
-        set bottom [expr {$y + 0.18}]
-        set pad [expr {$y + $w + 0.4}]
+    set half [expr {0.15 + $nf * 0.255}]
+    if {$s > 0} {
+        set y0 $d
+        set top 0
     } else {
-        set bottom [expr {$y + 0.37}]
-        set pad [expr {$y + 0.15}]
+        set y0 [expr {-$d - 0.55 - $w}]
+        set top 1
     }
-    set geo($name) [list $cx $bottom [expr {$bottom + $w}] $pad]
+    box [expr {$x - $half}]um ${y0}um [expr {$x - $half}]um ${y0}um
+    magic::gencell sg13g2::sg13_lv_nmos $name w $w l 0.13 nf $nf m 1 guard 0 topc $top botc [expr {1 - $top}] \
+        conn_gates 1
+    set geo($name) [list $x $nf [expr {$s * ($d + 0.37)}] $s [expr {$s * ($d + 0.15)}]]
 }
 
 proc cx {name} { global geo; lindex $geo($name) 0 }
-proc act_bottom {name} { global geo; lindex $geo($name) 1 }
-proc act_top {name} { global geo; lindex $geo($name) 2 }
-proc pad_y {name} { global geo; lindex $geo($name) 3 }
-proc source_x {name} { expr {[cx $name] - 0.255} }
-proc drain_x {name} { expr {[cx $name] + 0.255} }
+proc pad_y {name} { global geo; lindex $geo($name) 4 }
 
-# join a gate contact to a Metal3 track by a Metal2 jog
-proc gate_to {name y} {
-    set x [cx $name]
+# x of diffusion strip k (0 at the left, nf at the right); even strips are sources, odd ones drains
+proc strip {name k} {
+    global geo
+    lassign $geo($name) x nf
+    expr {$x + ($k - $nf / 2.0) * 0.51}
+}
+
+# y at distance off into the device from its edge nearest the middle
+proc over {name off} {
+    global geo
+    lassign $geo($name) x nf near s
+    expr {$near + $s * $off}
+}
+
+# drop a via from strip k onto a track at y
+proc sd {name k y} {
+    via via2 [strip $name $k] $y
+}
+
+# every source strip onto a track, or every drain strip
+proc sources {name y} {
+    global geo
+    for {set k 0} {$k <= [lindex $geo($name) 1]} {incr k 2} { sd $name $k $y }
+}
+proc drains {name y} {
+    global geo
+    for {set k 1} {$k < [lindex $geo($name) 1]} {incr k 2} { sd $name $k $y }
+}
+
+# join the gate bar to a Metal3 track by a Metal2 jog at dx from the device's centre
+proc gate_to {name y {dx 0}} {
+    set x [expr {[cx $name] + $dx}]
     set p [pad_y $name]
     set dir [expr {$y < $p ? -1 : 1}]
     set near [expr {$p - $dir * 0.145}]
@@ -57,51 +81,16 @@ proc gate_to {name y} {
     if {abs($far - $near) < 0.75} {
         set far [expr {$near + $dir * 0.75}]
     }
-    set ends [list $near $far]
-    r metal2 [expr {$x - 0.1}] [tcl::mathfunc::min {*}$ends] [expr {$x + 0.1}] [tcl::mathfunc::max {*}$ends]
+    r metal2 [expr {$x - 0.1}] $near [expr {$x + 0.1}] $far
     via via2 $x $y
-}
-
-# drop a via from a diffusion stub onto a track crossing it
-proc stub_to {name side y} {
-    via via2 [expr {$side eq "source" ? [source_x $name] : [drain_x $name]}] $y
-}
-
-# run the drain stub up to a track above the device
-proc drain_up {name y} {
-    set x [drain_x $name]
-    r metal2 [expr {$x - 0.1}] [expr {[act_top $name] - 0.3}] [expr {$x + 0.1}] [expr {$y + 0.15}]
-    via via2 $x $y
-}
-
-# run the source strip down to the vss rail in Metal1
-proc source_down {name rail} {
-    set x [source_x $name]
-    r metal1 [expr {$x - 0.13}] [expr {$rail - 0.1}] [expr {$x + 0.13}] \
-        [expr {min([act_bottom $name] + 0.3, [act_top $name] - 0.07)}]
-}
-
-# short a dummy's drain, source and gate together in Metal1
-proc dummy_short {name} {
-    set x [cx $name]
-    set p [pad_y $name]
-    r metal1 [expr {$x - 0.385}] [expr {min($p - 0.1, [act_bottom $name] + 0.07)}] \
-        [expr {$x + 0.385}] [expr {max($p + 0.1, [act_top $name] - 0.07)}]
-
-    # stretch the unused gate pad to the minimum Metal2 area, away from the device
-    if {$p < [act_bottom $name]} {
-        r metal2 [expr {$x - 0.1}] [expr {$p - 0.6}] [expr {$x + 0.1}] [expr {$p + 0.145}]
-    } else {
-        r metal2 [expr {$x - 0.1}] [expr {$p - 0.145}] [expr {$x + 0.1}] [expr {$p + 0.6}]
-    }
 }
 
 # horizontal Metal3 track
-proc track {y x1 x2 {w 0.28}} {
+proc track {y x1 x2 {w 0.2}} {
     r metal3 $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]
 }
 
-# vertical Metal4 jump with a via onto each track it joins
+# vertical Metal4 line with a via onto each track it joins
 proc jump {x ys} {
     set low [tcl::mathfunc::min {*}$ys]
     set high [tcl::mathfunc::max {*}$ys]
@@ -109,14 +98,13 @@ proc jump {x ys} {
     foreach y $ys { via via3 $x $y }
 }
 
-# tie dummies to the vss rail through a via stack and a Metal4 jump
-proc vss_drop {x ys} {
-    set y 1.0
+# via stack from Metal1 to Metal3 at a point
+proc stack13 {x y} {
+    r metal1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
     via via1 $x $y
     r metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     via via2 $x $y
     r metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    jump $x [concat $y $ys]
 }
 
 # label a port on a metal layer
@@ -126,342 +114,370 @@ proc pin {name layer x y} {
     port make
 }
 
-# rails, rows and tracks
-set vss_top 1.6
-set row_a 1.9
-set ta1 2.45
-set ta2 3.1
-set k1 5.0
-set k2 5.5
-set k3 6.0
-set k4 6.5
-set row_b 6.8
-set tb0 7.47
-set tb1 7.92
-set tb2 8.37
-set tb3 8.82
-set g1 9.75
-set g2 10.35
-set g3 10.95
-set g4 11.55
-set row_c 11.85
-set tc1 12.6
-set tc0 13.3
-set d1 15.3
-set d2 16.1
-set row_r 16.45
-set m5_l4p 17.3
-set m5_l4n 18.8
-set vdd_bottom 20.3
-set vdd_top 21.7
-set height 22.8
+# Columns: the capacitors and bias resistors at the left, then the bias diode, the l1 and l4
+# column, the l2 and l3 column, and the modulus inverters at the right
+set cap_x 1.5
+set x1 20.0
+set latch_w 6.2
+set x2 [expr {$x1 + $latch_w + 0.8}]
+set xi [expr {$x2 + $latch_w + 0.8}]
+set width [expr {$xi + 7.6}]
 
-# latch columns and the inverter column
-set pitch 1.05
-set column [expr {11 * $pitch}]
-set latch_x [list l1 39.0 l2 [expr {39.0 + $column + 1.0}] l3 [expr {39.0 + 2 * $column + 2.0}] \
-    l4 [expr {39.0 + 3 * $column + 7.2}]]
-set inv_x [expr {39.0 + 3 * $column + 2.6}]
-set width [expr {39.0 + 4 * $column + 8.8}]
+# offsets inside a latch column: data and hold devices, steering devices, clock devices
+set ia 0.775
+set ha 2.325
+set hb 3.875
+set ib_ 5.425
+set kt 1.55
+set kh 4.65
 
-# latch sizes (each pair device is two fingers and each clock device four, as in the schematic),
-# drain nets, data gates and clock gates
-set latches {
-    l1 {pair 2.5 clock 2.25 load 1.6 dp l1p dn l1n gp outn gn outp ct kp ch kn}
-    l2 {pair 2.5 clock 2.25 load 1.6 dp outn dn outp gp l1n gn l1p ct kn ch kp}
-    l3 {pair 1.65 clock 1.5 load 2.6 dp modout dn l3n gp outp gn outn ct kp ch kn}
-    l4 {pair 1.65 clock 1.5 load 2.6 dp l4p dn l4n gp l3n gn modout ct kn ch kp}
+# Metal4 lines inside a column: A the left output, B the data-pair tail, C the right output,
+# D the track clock device's drain, E the hold clock device's drain, F and G the lines between halves
+set la 2.325
+set lb 3.875
+set lc 4.65
+set ld 1.45
+set le 3.1
+set lf 0.5
+set lg 5.7
+
+# clock tracks along the middle
+set kp_y 0.3
+set kn_y -0.3
+
+# rows of one half: clock devices d_k from the middle, then the steering gate tracks, the steering
+# devices, four data gate tracks, the data and hold devices and the loads; returns a dict of heights
+proc half {s wk nsteer ws wc load} {
+    set dk 0.7
+    set kfar [expr {$dk + 0.37 + $wk}]
+    set steer {}
+    for {set i 0} {$i < $nsteer} {incr i} { lappend steer [expr {$s * ($kfar + 0.35 + 0.5 * $i)}] }
+    set ds [expr {$kfar + 0.35 + 0.5 * ($nsteer - 1) + 0.5}]
+    set sfar [expr {$ds + 0.37 + $ws}]
+    set gates {}
+    for {set i 0} {$i < 4} {incr i} { lappend gates [expr {$s * ($sfar + 0.35 + 0.5 * $i)}] }
+    set dc [expr {$sfar + 0.35 + 1.5 + 0.5}]
+    set cfar [expr {$dc + 0.37 + $wc}]
+    set rlow [expr {$cfar + 0.6}]
+    set rhigh [expr {$rlow + $load + 1.22}]
+    set rail_in [expr {$rhigh + 0.1}]
+    set rail_out [expr {$rail_in + 1.2}]
+    return [dict create s $s dk $dk ds $ds dc $dc steer $steer gates $gates rlow $rlow load $load \
+        rail_in [expr {$s * $rail_in}] rail_out [expr {$s * $rail_out}]]
 }
 
-# gate tracks in channel G and channel K by net
-array set gate_track [list l1p $g1 modout $g1 outp $g2 l4p $g2 l1n $g3 l3n $g3 outn $g4 l4n $g4]
-array set clock_track [list kp $k1 kn $k3]
+# top: l1 and l2 (9 um clock devices in four fingers, 5 um pairs in two); bottom: l4 and l3
+set top [half 1 2.25 2 2.0 2.5 1.6]
+set bot [half -1 1.5 4 2.0 1.65 2.6]
+
+# gate tracks: top half outp, outn, l1p, l1n; bottom half outp or l4p, outn or l4n, modout, l3n
+lassign [dict get $top gates] g_outp g_outn g_l1p g_l1n
+lassign [dict get $bot gates] b_0 b_1 b_modout b_l3n
+lassign [dict get $top steer] t_l4p t_l4n
+lassign [dict get $bot steer] b_modin b_modinb b_p b_pb
+
+# one latch: column x0 in half h; A and B the output nets on the left and right, gates of the data
+# and hold devices on each side, clock gates of the track and hold devices, and the steering devices
+# (force on A under the left hold device, pass under the right one) with their gate tracks
+proc latch {name x0 h wc wk A B gia gha ghb gib kt_y kh_y steer} {
+    global ia ha hb ib_ kt kh la lb lc ld le geo
+    set s [dict get $h s]
+
+    # data and hold devices, two fingers each with the drain between them: Ia Ha on A, Hb Ib on B
+    foreach {dev off} [list ${name}_ia $ia ${name}_ha $ha ${name}_hb $hb ${name}_ib $ib_] {
+        mos $dev $wc 2 [expr {$x0 + $off}] [dict get $h dc] $s
+    }
+    set yh [over ${name}_ia 0.3]
+    set yi [over ${name}_ia 0.75]
+    set yd [over ${name}_ia 1.2]
+    sources ${name}_ia $yi
+    sources ${name}_ib $yi
+    sources ${name}_ha $yh
+    sources ${name}_hb $yh
+    foreach dev [list ${name}_ia ${name}_ha ${name}_hb ${name}_ib] { drains $dev $yd }
+    track $yh [expr {$x0 + $ha - 0.71}] [expr {$x0 + $hb + 0.71}]
+    track $yi [expr {$x0 + $ia - 0.71}] [expr {$x0 + $ib_ + 0.71}]
+    track $yd [expr {$x0 + $ia - 0.25}] [expr {$x0 + $ha + 0.25}]
+    track $yd [expr {$x0 + $hb - 0.25}] [expr {$x0 + $ib_ + 0.25}]
+    gate_to ${name}_ia $gia 0.255
+    gate_to ${name}_ha $gha 0.255
+    gate_to ${name}_hb $ghb 0.255
+    gate_to ${name}_ib $gib 0.255
+
+    # loads over the hold devices' drains, a Metal2 drop from each load onto the drain strip
+    set load [dict get $h load]
+    foreach {side off} [list a $ha b $hb] {
+        set rname ${name}_r$side
+        set x [expr {$x0 + $off}]
+        set rlow [dict get $h rlow]
+        set yc [expr {$s * ($rlow + ($load + 1.22) / 2.0)}]
+        box [expr {$x - 0.25}]um [expr {$yc - ($load / 2.0 + 0.43)}]um [expr {$x - 0.25}]um \
+            [expr {$yc - ($load / 2.0 + 0.43)}]um
+        magic::gencell sg13g2::rppd $rname w 0.5 l $load bar 0 guard 0
+        set inner [expr {$yc - $s * ($load / 2.0 + 0.24)}]
+        set outer [expr {$yc + $s * ($load / 2.0 + 0.24)}]
+        set edge [expr {[over ${name}_ia $wc] - $s * 0.4}]
+        r metal2 [expr {$x - 0.1}] $edge [expr {$x + 0.1}] $inner
+        r metal1 [expr {$x - 0.145}] $outer [expr {$x + 0.145}] [expr {[dict get $h rail_in] + $s * 0.1}]
+        r metal2 [expr {$x - 0.2}] [expr {$outer - 0.2}] [expr {$x + 0.2}] [expr {$outer + 0.2}]
+    }
+
+    # clock devices, four fingers each, gates jogged to the clock tracks off their centres
+    mos ${name}_kt $wk 4 [expr {$x0 + $kt}] [dict get $h dk] $s
+    mos ${name}_kh $wk 4 [expr {$x0 + $kh}] [dict get $h dk] $s
+    set yv [over ${name}_kt 0.5]
+    set ykd [over ${name}_kt 1.2]
+    sources ${name}_kt $yv
+    sources ${name}_kh $yv
+    drains ${name}_kt $ykd
+    drains ${name}_kh $ykd
+    track $ykd [expr {$x0 + $kt - 0.71}] [expr {$x0 + $kt + 0.71}]
+    track $ykd [expr {$x0 + $le - 0.2}] [expr {$x0 + $kh + 0.71}]
+    gate_to ${name}_kt $kt_y [expr {-0.765 * $s}]
+    gate_to ${name}_kh $kh_y [expr {-0.765 * $s}]
+
+    # hold tail to its clock device
+    jump [expr {$x0 + $le}] [list $yh $ykd]
+
+    if {$steer eq ""} {
+        # no steering pair: the data pair's tail is the track clock device's drain, A joins its gate track
+        jump [expr {$x0 + $ld}] [list $yi $ykd]
+        return [list $yd $yv]
+    }
+
+    # steering devices: force (drain on A) under the left hold device, pass (drain on the data tail)
+    # under the right one, both sourced from the track clock device
+    lassign $steer wforce wpass force_gate pass_gate
+    mos ${name}_sf $wforce 2 [expr {$x0 + $ha}] [dict get $h ds] $s
+    mos ${name}_sp $wpass 2 [expr {$x0 + $hb}] [dict get $h ds] $s
+    set ys [over ${name}_sp 0.29]
+    set yf [over ${name}_sp 0.71]
+    sources ${name}_sf $ys
+    sources ${name}_sp $ys
+    drains ${name}_sf $yf
+    drains ${name}_sp $yf
+    track $ys [expr {$x0 + $ld - 0.2}] [expr {$x0 + $hb + 0.71}]
+    track $yf [expr {$x0 + $ha - 0.4}] [expr {$x0 + $ha + 0.4}]
+    track $yf [expr {$x0 + $hb - 0.4}] [expr {$x0 + $hb + 0.4}]
+    gate_to ${name}_sf $force_gate 0.255
+    gate_to ${name}_sp $pass_gate 0.255
+    jump [expr {$x0 + $lb}] [list $yf $yi]
+    jump [expr {$x0 + $ld}] [list $ys $ykd]
+    return [list $yd $yv $yf]
+}
+
+# latches: l1 and l2 above, l4 under l1 and l3 under l2
+set l1 [latch l1 $x1 $top 2.5 2.25 l1p l1n $g_outn $g_l1n $g_l1p $g_outp $kp_y $kn_y \
+    [list 2.0 2.0 $t_l4p $t_l4n]]
+set l2 [latch l2 $x2 $top 2.5 2.25 outn outp $g_l1n $g_outp $g_outn $g_l1p $kn_y $kp_y ""]
+set l4 [latch l4 $x1 $bot 1.65 1.5 l4p l4n $b_l3n $b_1 $b_0 $b_modout $kn_y $kp_y \
+    [list 1.0 2.0 $b_pb $b_p]]
+set l3 [latch l3 $x2 $bot 1.65 1.5 modout l3n $b_0 $b_l3n $b_modout $b_1 $kp_y $kn_y \
+    [list 1.0 2.0 $b_modinb $b_modin]]
+
+# outputs onto their gate tracks: A through the force drain where there is one, C on the right
+lassign $l1 yd1 yv1 yf1
+lassign $l2 yd2 yv2
+lassign $l4 yd4 yv4 yf4
+lassign $l3 yd3 yv3 yf3
+jump [expr {$x1 + $la}] [list $yf1 $g_l1p $yd1]
+jump [expr {$x1 + $lc}] [list $g_l1n $yd1]
+jump [expr {$x2 + $la}] [list $g_outn $yd2]
+jump [expr {$x2 + $lc}] [list $g_outp $yd2]
+jump [expr {$x1 + $la}] [list $yf4 $b_0 $yd4]
+jump [expr {$x1 + $lc}] [list $b_1 $yd4]
+jump [expr {$x2 + $la}] [list $yf3 $b_modout $yd3]
+jump [expr {$x2 + $lc}] [list $b_l3n $yd3]
+
+# between the halves: l4 up to l1's steering pair, l2's outputs down to l3's data pair
+jump [expr {$x1 + $lf}] [list $t_l4p $b_0 $yd4]
+jump [expr {$x1 + $lg}] [list $t_l4n $b_1 $yd4]
+jump [expr {$x2 + $lf}] [list $g_outp $b_0]
+jump [expr {$x2 + $lg}] [list $g_outn $b_1]
+
+# the two output drain tracks of l4 reach the lines between the halves
+track $yd4 [expr {$x1 + $lf - 0.25}] [expr {$x1 + $ia}]
+track $yd4 [expr {$x1 + $ib_}] [expr {$x1 + $lg + 0.25}]
+
+# gate tracks across both columns; the bottom ones split between l4 and l3
+set left [expr {$x1 + 0.3}]
+set mid [expr {$x2 - 0.4}]
+set right [expr {$x2 + $latch_w - 0.3}]
+foreach y [list $g_outp $g_outn $g_l1p $g_l1n] { track $y $left [expr {$right + 0.5}] }
+foreach y [list $b_modout $b_l3n] { track $y $left [expr {$right + 0.5}] }
+foreach y [list $b_0 $b_1] {
+    track $y $left $mid
+    track $y [expr {$mid + 0.4}] $right
+}
+track $t_l4p $left [expr {$x1 + $hb}]
+track $t_l4n $left [expr {$x1 + $lg + 0.25}]
+
+# steering gate tracks below: p and pb across l3 to l4, modin and modinb to l3
+track $b_p [expr {$x1 + $ha - 0.1}] [expr {$xi + 5.6}]
+track $b_pb [expr {$x1 + $ha - 0.1}] [expr {$xi + 5.6}]
+track $b_modin [expr {$x2 + $ha - 0.1}] [expr {$xi + 5.6}]
+track $b_modinb [expr {$x2 + $ha - 0.1}] [expr {$xi + 5.6}]
+
+# clock tracks along the middle, from the capacitors to the right end of the latches
+track $kp_y [expr {$cap_x + 1.3}] [expr {$x2 + $latch_w}] 0.28
+track $kn_y [expr {$cap_x + 1.3}] [expr {$x2 + $latch_w}] 0.28
+
+# bias diode next to l1's clock devices, drain and gate joined by a Metal4 line
+set dx [expr {$x1 - 1.2}]
+mos mnd 2.0 2 $dx [dict get $top dk] 1
+set ymd [over mnd 1.2]
+sources mnd $yv1
+drains mnd $ymd
+via via2 $dx [pad_y mnd]
+track [pad_y mnd] [expr {$dx - 0.4}] [expr {$dx + 0.4}]
+jump $dx [list [pad_y mnd] $ymd]
+
+# vss tracks over the clock devices, out to the right side of the substrate ring
+set ring_r [expr {$width - 0.3}]
+foreach y [list $yv1 $yv4] {
+    track $y 0.5 [expr {$ring_r + 0.2}] 0.6
+    stack13 0.5 $y
+    stack13 $ring_r $y
+}
+
+# vdd rails at both edges, joined by a Metal4 strap at the right
+set strap [expr {$width - 1.6}]
+foreach h [list $top $bot] {
+    set a [dict get $h rail_in]
+    set b [dict get $h rail_out]
+    r metal1 [expr {$dx - 0.8}] $a [expr {$width - 1.2}] $b
+    set yr [expr {($a + $b) / 2}]
+    stack13 $strap $yr
+    via via3 $strap $yr
+}
+r metal4 [expr {$strap - 0.15}] [dict get $bot rail_out] [expr {$strap + 0.15}] [dict get $top rail_out]
+
+# modulus inverters near the bottom rail: NMOS and PMOS side by side with their gates joined by
+# Metal2 and their drains by Metal1; dir 1 puts the NMOS on the left, -1 on the right
+proc inverter {k xn dir wn wp input output yin yout ytop yvss yrail} {
+    set xp [expr {$xn + 1.7 * $dir}]
+    box [expr {$xn - 0.405}]um [expr {$ytop - $wn - 0.18}]um [expr {$xn - 0.405}]um [expr {$ytop - $wn - 0.18}]um
+    magic::gencell sg13g2::sg13_lv_nmos inv${k}_n w $wn l 0.13 nf 1 m 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0
+    box [expr {$xp - 0.715}]um [expr {$ytop - $wp - 0.31}]um [expr {$xp - 0.715}]um [expr {$ytop - $wp - 0.31}]um
+    magic::gencell sg13g2::sg13_lv_pmos inv${k}_p w $wp l 0.13 nf 1 m 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0
+    set pad [expr {$ytop + 0.22}]
+
+    # gates: one Metal2 bar, then a Metal4 line up to the input track
+    r metal2 [expr {$xn - 0.1}] [expr {$pad - 0.1}] [expr {$xp + 0.1}] [expr {$pad + 0.1}]
+    set xg [expr {($xn + $xp) / 2}]
+    via via2 $xg $pad
+    track $pad [expr {$xg - 0.4}] [expr {$xg + 0.4}]
+    jump $xg [list $pad $yin]
+
+    # drains face each other and join under the devices in Metal1
+    set dn [expr {$xn + 0.255 * $dir}]
+    set dp [expr {$xp - 0.255 * $dir}]
+    set low [expr {$ytop - $wp - 0.5}]
+    r metal1 [expr {$dn - 0.13}] $low [expr {$dn + 0.13}] [expr {$ytop - 0.1}]
+    r metal1 [expr {$dp - 0.13}] $low [expr {$dp + 0.13}] [expr {$ytop - 0.1}]
+    r metal1 [expr {min($dn, $dp) - 0.13}] [expr {$low - 0.13}] [expr {max($dn, $dp) + 0.13}] [expr {$low + 0.13}]
+    set xo [expr {$xg - 0.45 * $dir}]
+    stack13 $xo $low
+    jump $xo [list $low $yout]
+
+    # NMOS source up to the vss track, PMOS source down to the vdd rail
+    set sn [expr {$xn - 0.255 * $dir}]
+    set ylow [expr {$ytop - $wn - 0.45}]
+    r metal1 [expr {$sn - 0.13}] $ylow [expr {$sn + 0.13}] [expr {$ytop - 0.1}]
+    stack13 $sn $ylow
+    jump $sn [list $ylow $yvss]
+    set sp [expr {$xp + 0.255 * $dir}]
+    r metal1 [expr {$sp - 0.13}] $yrail [expr {$sp + 0.13}] [expr {$ytop - 0.1}]
+}
+
+set inv_top [expr {[dict get $bot rail_in] + 2.4}]
+set yrail [expr {[dict get $bot rail_in] - 0.1}]
+inverter 0 [expr {$xi + 0.6}] 1 0.5 1.0 modin modinb $b_modin $b_modinb $inv_top $yv4 $yrail
+inverter 1 [expr {$xi + 5.2}] -1 0.3 0.5 p pb $b_p $b_pb $inv_top $yv4 $yrail
+
+# n-well round both PMOS with its tap under the vdd rail
+set nw_l [expr {$xi + 1.6}]
+set nw_r [expr {$xi + 4.2}]
+r nwell $nw_l [expr {[dict get $bot rail_out] + 0.1}] $nw_r [expr {$inv_top + 0.8}]
+r nsd [expr {$nw_l + 0.4}] [expr {[dict get $bot rail_out] + 0.4}] [expr {$nw_r - 0.4}] [expr {[dict get $bot rail_in] - 0.4}]
+r nsc [expr {$nw_l + 0.55}] [expr {[dict get $bot rail_out] + 0.5}] [expr {$nw_r - 0.55}] [expr {[dict get $bot rail_in] - 0.5}]
+
+# clock input: coupling capacitors stacked at the left, top plates are the inputs, bottom plates
+# drop to the clock tracks from their edges next to the middle
+set ccp_y 0.7
+set ccn_y -15.9
+box ${cap_x}um ${ccp_y}um ${cap_x}um ${ccp_y}um
+magic::gencell sg13g2::cap_cmim ccp w 14 l 14
+box ${cap_x}um ${ccn_y}um ${cap_x}um ${ccn_y}um
+magic::gencell sg13g2::cap_cmim ccn w 14 l 14
+foreach {x yv yt} [list [expr {$cap_x + 10.6}] [expr {$ccp_y + 0.3}] $kp_y \
+        [expr {$cap_x + 12.6}] [expr {$ccn_y + 14.9}] $kn_y] {
+    via via4 $x $yv
+    r metal4 [expr {$x - 0.15}] [expr {min($yv, $yt) - 0.15}] [expr {$x + 0.15}] [expr {max($yv, $yt) + 0.15}]
+    via via3 $x $yt
+}
+
+# bias resistors under the capacitors: five 12 um segments each, folded at alternate ends
+set seg 12.0
+foreach {name sign net_y} [list rbp 1 $kp_y rbn -1 $kn_y] {
+    set yc [expr {$sign * 8.3}]
+    for {set k 0} {$k < 5} {incr k} {
+        set x [expr {$cap_x + 1.5 + 1.2 * $k}]
+        box [expr {$x - 0.25}]um [expr {$yc - 6.43}]um [expr {$x - 0.25}]um [expr {$yc - 6.43}]um
+        magic::gencell sg13g2::rppd ${name}_$k w 0.5 l $seg bar 0 guard 0
+    }
+
+    # heads: near the middle (n) and away from it (f); segment 0 starts at the clock track
+    set n [expr {$yc - $sign * 6.24}]
+    set f [expr {$yc + $sign * 6.24}]
+    for {set k 0} {$k < 4} {incr k} {
+        set x [expr {$cap_x + 1.5 + 1.2 * $k}]
+        set y [expr {$k % 2 == 0 ? $f : $n}]
+        r metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 1.35}] [expr {$y + 0.15}]
+    }
+    set x0 [expr {$cap_x + 1.5}]
+    r metal2 [expr {$x0 - 0.1}] $n [expr {$x0 + 0.1}] [expr {$net_y - $sign * 0.15}]
+    via via2 $x0 $net_y
+
+    # the far end of segment 4 is ib
+    set x4 [expr {$cap_x + 1.5 + 4.8}]
+    via via2 $x4 $f
+    r metal2 [expr {$x4 - 0.2}] [expr {$f - 0.2}] [expr {$x4 + 0.2}] [expr {$f + 0.2}]
+    r metal3 [expr {$x4 - 0.2}] [expr {$f - 0.2}] [expr {$x4 + 0.2}] [expr {$f + 0.2}]
+}
+
+# ib from both resistors to the diode
+set x4 [expr {$cap_x + 1.5 + 4.8}]
+jump $x4 [list 14.54 -14.54 $ymd]
+track $ymd [expr {$x4 - 0.25}] [expr {$dx + 0.3}]
 
 # substrate ring tied to vss
-foreach {x1 y1 x2 y2} [list 0.2 0.2 [expr {$width - 0.2}] 0.8 \
-        0.2 [expr {$height - 0.8}] [expr {$width - 0.2}] [expr {$height - 0.2}] \
-        0.2 0.2 0.8 [expr {$height - 0.2}] [expr {$width - 0.8}] 0.2 [expr {$width - 0.2}] [expr {$height - 0.2}]] {
-    r psd $x1 $y1 $x2 $y2
-    r metal1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
-    r psc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+set ring_b [expr {[dict get $bot rail_out] - 1.0}]
+set ring_t [expr {[dict get $top rail_out] + 1.0}]
+foreach {xa ya xb yb} [list 0.2 $ring_b $width [expr {$ring_b + 0.6}] \
+        0.2 [expr {$ring_t - 0.6}] $width $ring_t \
+        0.2 $ring_b 0.8 $ring_t [expr {$width - 0.6}] $ring_b $width $ring_t] {
+    r psd $xa $ya $xb $yb
+    r metal1 [expr {$xa + 0.05}] [expr {$ya + 0.05}] [expr {$xb - 0.05}] [expr {$yb - 0.05}]
+    r psc [expr {$xa + 0.15}] [expr {$ya + 0.15}] [expr {$xb - 0.15}] [expr {$yb - 0.15}]
 }
-
-# wide vss rail along the bottom of the ring
-r metal1 0.25 0.25 [expr {$width - 0.25}] $vss_top
-
-# vdd rail over the latches and the inverters
-r metal1 [expr {[dict get $latch_x l1] - 0.5}] $vdd_bottom [expr {$width - 1.4}] $vdd_top
-
-# latches
-foreach {latch spec} $latches {
-    set x0 [dict get $latch_x $latch]
-    set wp [dict get $spec pair]
-    set wc [dict get $spec clock]
-    set dp [dict get $spec dp]
-    set dn [dict get $spec dn]
-
-    # row A: clock devices in T H H T T H H T with dummies
-    set order {dummy T H H T T H H T dummy}
-    for {set k 0} {$k < 10} {incr k} {
-        set role [lindex $order $k]
-        set name ${latch}_a$k
-        mos $name sg13_lv_nmos $wc [expr {$x0 + (0.5 + $k) * $pitch + 0.095}] $row_a top
-        if {$role eq "dummy"} {
-            dummy_short $name
-            source_down $name $vss_top
-            continue
-        }
-        source_down $name $vss_top
-        if {$role eq "T"} {
-            stub_to $name drain $ta1
-            gate_to $name $clock_track([dict get $spec ct])
-        } else {
-            stub_to $name drain $ta2
-            gate_to $name $clock_track([dict get $spec ch])
-        }
-    }
-    track $ta1 $x0 [expr {$x0 + $column}] 0.2
-    track $ta2 $x0 [expr {$x0 + $column}] 0.2
-
-    # row C: data pair and hold pair, each P N N P, dummies at the ends
-    set order {dummy IP IN IN IP dummy HP HN HN HP dummy}
-    for {set k 0} {$k < 11} {incr k} {
-        set role [lindex $order $k]
-        set name ${latch}_c$k
-        mos $name sg13_lv_nmos $wp [expr {$x0 + $k * $pitch + 0.095}] $row_c bottom
-        if {$role eq "dummy"} {
-            dummy_short $name
-            stub_to $name source $tc0
-            continue
-        }
-        stub_to $name source $tc1
-        switch $role {
-            IP { drain_up $name $d1; gate_to $name $gate_track([dict get $spec gp]) }
-            IN { drain_up $name $d2; gate_to $name $gate_track([dict get $spec gn]) }
-            HP { drain_up $name $d1; gate_to $name $gate_track($dn) }
-            HN { drain_up $name $d2; gate_to $name $gate_track($dp) }
-        }
-    }
-    track $tc1 $x0 [expr {$x0 + 5 * $pitch + 0.45}] 0.2
-    track $tc1 [expr {$x0 + 6 * $pitch + 0.05}] [expr {$x0 + $column}] 0.2
-    track $tc0 $x0 [expr {$x0 + $column}] 0.2
-    track $d1 $x0 [expr {$x0 + $column}]
-    track $d2 $x0 [expr {$x0 + $column}]
-
-    # loads side by side above the pairs
-    set length [dict get $spec load]
-    foreach {side net y} [list p $dp $d1 n $dn $d2] {
-        set name ${latch}_r$side
-        set x [expr {$x0 + ($side eq "p" ? 5.0 : 6.0) * $pitch}]
-        box ${x}um ${row_r}um ${x}um ${row_r}um
-        magic::gencell sg13g2::rppd $name w 0.5 l $length bar 0 guard 0
-        set rx [expr {$x + 0.25}]
-        set low [expr {$row_r + 0.19}]
-        set high [expr {$row_r + $length + 0.67}]
-        r metal2 [expr {$rx - 0.1}] [expr {$y - 0.15}] [expr {$rx + 0.1}] [expr {$low + 0.15}]
-        via via2 $rx $y
-        r metal1 [expr {$rx - 0.145}] [expr {$high - 0.2}] [expr {$rx + 0.145}] [expr {$vdd_bottom + 0.1}]
-        r metal2 [expr {$rx - 0.2}] [expr {$high - 0.2}] [expr {$rx + 0.2}] [expr {$high + 0.2}]
-    }
-
-    # vertical jumps between rows
-    jump [expr {$x0 + 7 * $pitch}] [list $ta2 $tc1]
-    jump [expr {$x0 + 9 * $pitch}] [list $d2 $gate_track($dn)]
-    if {$latch eq "l2"} {
-        jump [expr {$x0 + $pitch}] [list $ta1 $tc1]
-        jump [expr {$x0 + 4 * $pitch}] [list $d1 $gate_track($dp)]
-        vss_drop [expr {$x0 + 10.5 * $pitch}] [list $tc0]
-    } else {
-        vss_drop [expr {$x0 + 10.5 * $pitch}] [list $tb0 $tc0]
-        track $tb0 $x0 [expr {$x0 + $column}] 0.2
-        jump [expr {$x0 + $pitch}] [list $ta1 $tb1]
-        jump [expr {$x0 + 2 * $pitch}] [list $tb3 $tc1]
-        track $tb1 $x0 [expr {$x0 + $column}] 0.2
-        track $tb2 $x0 [expr {$x0 + $column}] 0.2
-        track $tb3 $x0 [expr {$x0 + $column}] 0.2
-    }
-}
-
-# row B of l1: swallow pair on l4, P N N P with dummies
-set x1 [dict get $latch_x l1]
-set x3 [dict get $latch_x l3]
-set x4 [dict get $latch_x l4]
-set x0 $x1
-set order {dummy WP WN WN WP dummy}
-for {set k 0} {$k < 6} {incr k} {
-    set role [lindex $order $k]
-    set name l1_b$k
-    mos $name sg13_lv_nmos 2.0 [expr {$x0 + (3.0 + $k) * $pitch + 0.095}] $row_b bottom
-    switch $role {
-        dummy { dummy_short $name; stub_to $name source $tb0; continue }
-        WP { stub_to $name drain $tb2; gate_to $name $k2 }
-        WN { stub_to $name drain $tb3; gate_to $name $k4 }
-    }
-    stub_to $name source $tb1
-}
-jump [expr {$x0 + 4 * $pitch}] [list $tb2 $g1 $d1]
-
-# l4 outputs down from Metal5 onto the swallow pair's gate tracks
-foreach {x track y} [list [expr {$x0 + 5.5 * $pitch}] $k2 $m5_l4p [expr {$x0 + 6.5 * $pitch}] $k4 $m5_l4n] {
-    jump $x [list $track]
-    r metal4 [expr {$x - 0.1}] [expr {$track - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
-    via via4 $x $y
-}
-track $k2 $x0 [expr {$x0 + $column}]
-track $k4 $x0 [expr {$x0 + $column}]
-
-# row B of l3 and l4: modulus switches, the pass device split round the forcing one
-foreach {latch force pass} {l3 modinb modin l4 pb p} {
-    set x0 [dict get $latch_x $latch]
-    set order {dummy P F P dummy}
-    for {set k 0} {$k < 5} {incr k} {
-        set role [lindex $order $k]
-        set name ${latch}_b$k
-        mos $name sg13_lv_nmos 2.0 [expr {$x0 + (3.0 + $k) * $pitch + 0.095}] $row_b bottom
-        switch $role {
-            dummy { dummy_short $name; stub_to $name source $tb0; continue }
-            F { stub_to $name drain $tb2; gate_to $name $k2 }
-            P { stub_to $name drain $tb3; gate_to $name $k4 }
-        }
-        stub_to $name source $tb1
-    }
-}
-jump [expr {$x3 + 4 * $pitch}] [list $tb2 $g1 $d1]
-jump [expr {$x4 + 4 * $pitch}] [list $tb2 $g2 $d1]
-
-# l4 outputs up to their Metal5 return
-foreach {x track y} [list [expr {$x4 + 4 * $pitch}] $d1 $m5_l4p [expr {$x4 + 9 * $pitch}] $d2 $m5_l4n] {
-    r metal4 [expr {$x - 0.1}] [expr {$track - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
-    via via4 $x $y
-}
-r metal5 [expr {$x1 + 5.5 * $pitch - 0.3}] [expr {$m5_l4p - 0.2}] [expr {$x4 + 4 * $pitch + 0.3}] [expr {$m5_l4p + 0.2}]
-r metal5 [expr {$x1 + 6.5 * $pitch - 0.3}] [expr {$m5_l4n - 0.2}] [expr {$x4 + 9 * $pitch + 0.3}] [expr {$m5_l4n + 0.2}]
-
-# gate tracks of channel G, complements a track apart
-set x2 [dict get $latch_x l2]
-track $g1 $x1 [expr {$x2 + $column}]
-track $g3 $x1 [expr {$x2 + $column}]
-track $g1 $x3 [expr {$x4 + $column}]
-track $g3 $x3 [expr {$x4 + $column}]
-track $g2 $x1 [expr {$x3 + $column}]
-track $g4 $x1 [expr {$x3 + $column}]
-track $g2 $x4 [expr {$x4 + $column}]
-track $g4 $x4 [expr {$x4 + $column}]
-
-# modulus tracks of channel K, split at the inverters
-set split [expr {$inv_x + 2.5}]
-track $k2 $x3 [expr {$split - 0.3}]
-track $k4 $x3 [expr {$split - 0.3}]
-track $k2 [expr {$split + 0.3}] [expr {$x4 + $column}]
-track $k4 [expr {$split + 0.3}] [expr {$x4 + $column}]
-
-# modulus inverters: NMOS over the vss rail, PMOS under the vdd rail
-foreach {k input output wn wp} {0 modin modinb 0.5 1.0 1 p pb 0.3 0.5} {
-    set x [expr {$inv_x + 0.6 + 2.4 * $k}]
-    set n inv${k}_n
-    set p inv${k}_p
-    mos $n sg13_lv_nmos $wn $x 2.6 top 0
-    mos $p sg13_lv_pmos $wp [expr {$x - 0.31}] [expr {$vdd_bottom - 2.3}] bottom 0
-    set c [cx $n]
-    source_down $n $vss_top
-
-    # output: drain landings below the NMOS and above the PMOS, joined by one Metal2 line
-    set dx [drain_x $n]
-    r metal1 [expr {$dx - 0.13}] 2.15 [expr {$dx + 0.13}] [expr {[act_top $n] - 0.07}]
-    via via1 $dx 2.3
-    set up [drain_x $p]
-    set landing [expr {$vdd_bottom - 0.45}]
-    r metal1 [expr {$up - 0.13}] [expr {[act_top $p] - 0.2}] [expr {$up + 0.13}] [expr {$landing + 0.15}]
-    via via1 $up $landing
-    r metal2 [expr {$dx - 0.15}] 2.2 [expr {$c + 1.0}] 2.4
-    r metal2 [expr {$up - 0.15}] [expr {$landing - 0.1}] [expr {$c + 1.0}] [expr {$landing + 0.1}]
-    r metal2 [expr {$c + 0.8}] 2.2 [expr {$c + 1.0}] [expr {$landing + 0.1}]
-    via via2 [expr {$c + 0.9}] $k2
-
-    # input: one Metal2 line from gate to gate
-    r metal2 [expr {$c - 0.1}] [expr {[pad_y $n] - 0.15}] [expr {$c + 0.1}] [expr {[pad_y $p] + 0.15}]
-    via via2 $c $k4
-
-    # PMOS source up to the vdd rail
-    set sx [source_x $p]
-    r metal1 [expr {$sx - 0.13}] [expr {[act_top $p] - 0.3}] [expr {$sx + 0.13}] [expr {$vdd_bottom + 0.1}]
-}
-
-# n-well with its tap under the vdd rail
-r nwell [expr {$inv_x - 0.2}] [expr {$vdd_bottom - 3.0}] [expr {$inv_x + 5.2}] [expr {$vdd_top - 0.3}]
-r nsd [expr {$inv_x + 0.4}] [expr {$vdd_bottom + 0.3}] [expr {$inv_x + 4.6}] [expr {$vdd_bottom + 0.8}]
-r nsc [expr {$inv_x + 0.55}] [expr {$vdd_bottom + 0.4}] [expr {$inv_x + 4.45}] [expr {$vdd_bottom + 0.7}]
-
-# clock input: coupling capacitors side by side, top plates are the inputs
-set cap_y 7.0
-foreach {name x net track} [list ccp 1.5 kp $k1 ccn 18.2 kn $k3] {
-    box ${x}um ${cap_y}um ${x}um ${cap_y}um
-    magic::gencell sg13g2::cap_cmim $name w 14 l 14
-    set bx [expr {$x + 7.6 + ($net eq "kp" ? -3.0 : 3.0)}]
-    via via4 $bx [expr {$cap_y + 0.3}]
-    r metal4 [expr {$bx - 0.1}] [expr {$track - 0.15}] [expr {$bx + 0.1}] [expr {$cap_y + 0.45}]
-    via via3 $bx $track
-    track $track [expr {$bx - 0.3}] [expr {[dict get $latch_x l4] + $column}]
-}
-
-# bias resistors folded under the capacitors, 2 x 30 um each
-set seg_x 1.6
-set seg_len 30.0
-set ib_track $k2
-foreach {name y shift} {rbp_a 2.05 0.0 rbp_b 3.25 0.8 rbn_b 4.45 1.6 rbn_a 5.65 2.4} {
-    box [expr {$seg_x + $shift}]um ${y}um [expr {$seg_x + $shift}]um ${y}um
-    magic::gencell sg13g2::rppd $name w 0.5 l $seg_len bar 0 guard 0
-    select cell $name
-    rotate 90
-    move to [expr {$seg_x + $shift}]um ${y}um
-    set left($name) [list [expr {$seg_x + $shift + 0.19}] [expr {$y + 0.25}]]
-    set right($name) [list [expr {$seg_x + $shift + $seg_len + 0.67}] [expr {$y + 0.25}]]
-}
-select clear
-
-# fold each resistor at its left end
-foreach {a b} {rbp_a rbp_b rbn_a rbn_b} {
-    lassign $left($a) xa ya
-    lassign $left($b) xb yb
-    r metal2 [expr {$xa - 0.15}] [expr {min($ya, $yb) - 0.15}] [expr {$xb + 0.15}] [expr {max($ya, $yb) + 0.15}]
-}
-
-# right ends: kp and kn to their tracks, ib to its own
-foreach {name y} [list rbp_b $k1 rbn_b $k3 rbp_a $ib_track rbn_a $ib_track] {
-    lassign $right($name) x yr
-    r metal2 [expr {$x - 0.1}] [expr {min($y, $yr) - 0.15}] [expr {$x + 0.1}] [expr {max($y, $yr) + 0.15}]
-    via via2 $x $y
-}
-
-# bias diode: two 2 um devices in parallel
-set diode_x 35.6
-for {set k 0} {$k < 2} {incr k} {
-    set name mnd$k
-    mos $name sg13_lv_nmos 2.0 [expr {$diode_x + $k * $pitch + 0.095}] $row_a top
-    source_down $name $vss_top
-    stub_to $name drain $ta1
-    gate_to $name $ib_track
-}
-track $ta1 [expr {$diode_x - 0.2}] [expr {$diode_x + 2.2}] 0.2
-jump [expr {$diode_x + 1.0}] [list $ta1 $ib_track]
-track $ib_track [expr {$seg_x + $seg_len + 0.5}] [expr {$diode_x + 2.2}]
 
 # top plates drawn in the top cell to carry the input labels
-foreach x {1.5 18.2} {
-    r metal6 [expr {$x + 0.8}] [expr {$cap_y + 0.8}] [expr {$x + 14.4}] [expr {$cap_y + 14.4}]
+foreach y [list $ccp_y $ccn_y] {
+    r metal6 [expr {$cap_x + 0.8}] [expr {$y + 0.8}] [expr {$cap_x + 14.4}] [expr {$y + 14.4}]
 }
 
 # ports
-pin ckp metal6 [expr {1.5 + 7.6}] [expr {$cap_y + 7.6}]
-pin ckn metal6 [expr {18.2 + 7.6}] [expr {$cap_y + 7.6}]
-pin ib metal3 [expr {$diode_x + 2.0}] $ib_track
-pin outp metal3 [expr {$x3 + 10.5}] $g2
-pin outn metal3 [expr {$x3 + 10.5}] $g4
-pin modout metal3 [expr {$x4 + 10.5}] $g1
-pin modin metal3 [expr {$x3 + 0.5}] $k4
-pin p metal3 [expr {$x4 + 10.5}] $k4
-pin vdd metal1 [expr {$x2 + 5.0}] [expr {($vdd_bottom + $vdd_top) / 2}]
-pin vss metal1 [expr {$x2 + 5.0}] 0.9
+pin ckp metal6 [expr {$cap_x + 7.6}] [expr {$ccp_y + 7.6}]
+pin ckn metal6 [expr {$cap_x + 7.6}] [expr {$ccn_y + 7.6}]
+pin ib metal3 [expr {$x4 + 1.0}] $ymd
+pin outp metal3 [expr {$right + 0.3}] $g_outp
+pin outn metal3 [expr {$right + 0.3}] $g_outn
+pin modout metal3 [expr {$right + 0.3}] $b_modout
+pin modin metal3 [expr {$xi + 5.4}] $b_modin
+pin p metal3 [expr {$xi + 5.4}] $b_p
+pin vdd metal1 [expr {$x2 + 3.0}] [expr {([dict get $top rail_in] + [dict get $top rail_out]) / 2}]
+pin vss metal1 [expr {$x2 + 3.0}] [expr {$ring_b + 0.3}]
 
 # write the layout
 select top cell

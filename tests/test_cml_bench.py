@@ -209,3 +209,18 @@ def test_longer_start_skips_a_slow_settling():
     assert not cml.judge(waves, 3, period, 1.2, start_cycles=24)[1]
     counts, passed, reason = cml.judge(waves, 3, period, 1.2, start_cycles=48)
     assert passed, reason
+
+
+def test_wired_cell_adds_one_wire_load_a_latch_output():
+    text = "\n".join([".subckt div23_cml ckp ckn p modin outp outn modout ib vdd vss",
+                      "XM1 l1p outn wL1 vss sg13_lv_nmos w=5u l=0.13u ng=1 m=1", ".ends", ""])
+    wired = cml.wired_cell(text, 6)
+    assert wired.splitlines()[0] == ".subckt div23_cml_wired ckp ckn p modin outp outn modout ib vdd vss"
+    caps = [line for line in wired.splitlines() if line.startswith("xcwire_")]
+    assert sorted(line.split()[1] for line in caps) == sorted(cml.LATCH_NODES)
+    assert all(line.endswith("cparasitic c=6f") for line in caps)
+
+
+def test_wired_cell_refuses_a_missing_cell():
+    with pytest.raises(ValueError):
+        cml.wired_cell(".subckt other a vss\n.ends\n", 4)
