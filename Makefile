@@ -52,10 +52,10 @@ check-n:
 	*) echo "N=$(N) is not a loop modulus: use 29 or 30"; exit 2;; esac
 
 # benches through signoff sim
-vco: check-corner check-mode netlist
+vco: check-corner check-mode netlist layout
 	signoff sim $(CONFIG) vco --corner $(CORNER) $(if $(MODE),--at mode=$(MODE))
 
-divider: check-corner netlist
+divider: check-corner netlist layout
 	signoff sim $(CONFIG) divider --corner $(CORNER)
 
 bias: check-corner netlist
@@ -67,7 +67,7 @@ cp: check-corner netlist
 leaves: check-corner netlist
 	signoff sim $(CONFIG) leaves --corner $(CORNER)
 
-lock_tr: check-corner check-n netlist
+lock_tr: check-corner check-n netlist layout
 	signoff sim $(CONFIG) lock_tr --corner $(CORNER) $(if $(N),--at n=$(N))
 
 # control logic: synthesis check, self-checking bench and reset test
@@ -83,10 +83,10 @@ reset: setup
 	signoff sim $(CONFIG) reset --out build/reset
 
 # model and loop stages of one script: block fits, loop model, real-number model, transistor runs
-model: check-corner check-n netlist
+model: check-corner check-n netlist layout
 	signoff sim $(CONFIG) model --corner $(CORNER) $(if $(N),--at n=$(N))
 
-loop: check-corner check-n netlist
+loop: check-corner check-n netlist layout
 	signoff sim $(CONFIG) loop --corner $(CORNER) $(if $(N),--at n=$(N))
 
 # div23_cml drawn by its Magic script, then its picture

@@ -5,6 +5,7 @@ import pathlib
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
+NETLISTS = HERE.parent / "build" / "netlist"
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
 
@@ -22,9 +23,44 @@ SPARE_PERIODS = 2
 STEPS_PER_CYCLE = 50
 WORKERS = 4
 
+# The cell's source and load, from their schematic netlists, so that the row judges div23_cml alone
+FIXTURES = ("vco_buf", "bias", "cml2cmos", "div23_tspc_first", "clkout")
+
 # p and modin of each modulus, p low holding l4 so that l1 never swallows
 LEVELS = {2: dict(p=0, modin=1), 3: dict(p=1, modin=1)}
 LATCH_NODES = ("l1p", "l1n", "outp", "outn", "modout", "l3n", "l4p", "l4n")
+
+
+def defined(text):
+    """Names of the subcircuits a netlist defines, in lower case."""
+    return {line.split()[1].lower() for line in text.splitlines() if line.lower().startswith(".subckt ")
+            and len(line.split()) > 1}
+
+
+def with_fixtures(ctx, folder=NETLISTS):
+    """A context whose netlist is signoff's cells followed by the fixtures it lacks, from build/netlist.
+
+    signoff gives the bench div23_cml alone (extracted, or its schematic with --schematic); the source
+    and load around it stay schematics that `make netlist` writes.
+    """
+    text = ctx.netlist.read_text()
+    if "div23_cml" not in defined(text):
+        raise ValueError(f"no div23_cml subcircuit in {ctx.netlist}")
+    parts = [text]
+    for name in FIXTURES:
+        if name in defined("\n".join(parts)):
+            continue
+        path = pathlib.Path(folder) / f"{name}.spice"
+        if not path.is_file():
+            raise ValueError(f"fixture {path} is missing: run make netlist")
+        fixture = path.read_text()
+        if name not in defined(fixture):
+            raise ValueError(f"fixture {path} defines no {name}")
+        parts.append(f"* fixture {name}, schematic, from {path}\n{fixture}")
+    combined = ctx.folder / "cells_with_fixtures.spice"
+    ctx.folder.mkdir(parents=True, exist_ok=True)
+    combined.write_text("\n".join(parts) + "\n")
+    return spice.Context(ctx.corner, ctx.vdd, ctx.temp, ctx.header, combined, ctx.folder, ctx.seed)
 
 
 def wired_cell(netlist_text, wire_ff):
@@ -213,7 +249,7 @@ def ordered_points(frequencies, results):
 
 
 def main():
-    ctx = spice.context()
+    ctx = with_fixtures(spice.context())
     chosen = spice.parameter("fin_mhz")
     frequencies = grid() if chosen is None else [chosen * 1e6]
     start_cycles = spice.parameter("start_cycles", START_CYCLES)

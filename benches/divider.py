@@ -26,6 +26,24 @@ LOW_SWING_TOP = 6.2e9
 SWING_SLOPE = 0.125e-9
 FREQUENCIES = (6.6e9, 6.2e9)
 
+# Each corner's lowest oscillator frequency, the bottom of mode 0 (vco bench, schematic, design runs
+# on c4647e8), and the point 3% below it that the chain must still divide: the cell's self-oscillation
+# and the tank's small swing there set the lowest input it divides.
+LOWEST_MODE = {"typ": 5.376e9, "slow": 5.274e9, "fast": 5.483e9}
+LOW_MARGIN = 0.03
+
+
+def low_point(corner):
+    """The lowest input the chain must divide at a corner, in hertz, rounded to 1 MHz."""
+    if corner not in LOWEST_MODE:
+        raise ValueError(f"no lowest mode frequency for corner {corner!r}")
+    return round(LOWEST_MODE[corner] * (1 - LOW_MARGIN) / 1e6) * 1e6
+
+
+def frequencies_at(corner):
+    """The row's inputs at a corner: 6.6 and 6.2 GHz, then the low point."""
+    return (*FREQUENCIES, low_point(corner))
+
 
 def source_swing(frequency):
     """Source amplitude a side, in volts, for an input frequency in hertz."""
@@ -99,9 +117,10 @@ def deck(ctx, modulus, frequency, present, settled, amplitude=SOURCE_AMPLITUDE):
               "xbias bias_en ib_xc ib_gm ib_buf ib_cml iref vmid vdd vss bias", *BIAS_LOADS[:3]]
 
     # hold the settled bias and buffer nodes during the operating point, which fails at the slow corner with
-    # .nodeset alone; .ic without uic pins them for the operating point only
-    lines += [".ic " + " ".join(f"v({n})={v:.5f}" for n, v in settled.items())]
-    lines += [".ic " + " ".join(f"v(xmmd.xcell0.{n})={settled['ib_cml']:.5f}" for n in ("kp", "kn"))]
+    # .nodeset alone; .ic without uic pins them for the operating point only. ib_cml and the CML cell's clock
+    # bias stay free: the stand-in diode of settle_bias sits 15 mV off the drawn cell's, and a pinned clock
+    # bias would relax through 31 kohm and 0.3 pF over about 10 ns, longer than a run
+    lines += [".ic " + " ".join(f"v({n})={v:.5f}" for n, v in settled.items() if n != "ib_cml")]
 
     # start the TSPC chain with its clocks low
     lines += [".ic " + " ".join(f"v({n})=0" for n in ("xmmd.clk1", "xmmd.clk2", "xmmd.clk3", "xmmd.clk4",
@@ -191,7 +210,7 @@ def counts_from_waves(waves, modulus, period, vdd):
 def main():
     ctx = spice.context()
     chosen = spice.parameter("fin_mhz")
-    frequencies = FREQUENCIES if chosen is None else (chosen * 1e6,)
+    frequencies = frequencies_at(ctx.corner) if chosen is None else (chosen * 1e6,)
     swing_mv = spice.parameter("swing_mv")
     present = subcircuits(ctx)
     for name in ("clkout", "div2_tspc"):

@@ -224,3 +224,24 @@ def test_wired_cell_adds_one_wire_load_a_latch_output():
 def test_wired_cell_refuses_a_missing_cell():
     with pytest.raises(ValueError):
         cml.wired_cell(".subckt other a vss\n.ends\n", 4)
+
+
+def test_fixtures_follow_the_cell(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt div23_cml ckp ckn p modin outp outn modout ib vdd vss\n.ends\n")
+    folder = tmp_path / "netlist"
+    folder.mkdir()
+    for name in cml.FIXTURES:
+        (folder / f"{name}.spice").write_text(f".subckt {name} a b\n.ends\n")
+    ctx = cml.spice.Context("typ", 1.2, 27, tmp_path / "header.spice", cells, tmp_path / "run")
+    text = cml.with_fixtures(ctx, folder).netlist.read_text()
+    assert cml.defined(text) == {"div23_cml", *cml.FIXTURES}
+    assert text.index("div23_cml") < text.index("vco_buf")
+
+
+def test_fixtures_refuse_a_missing_netlist(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt div23_cml a\n.ends\n")
+    ctx = cml.spice.Context("typ", 1.2, 27, tmp_path / "header.spice", cells, tmp_path / "run")
+    with pytest.raises(ValueError):
+        cml.with_fixtures(ctx, tmp_path / "nowhere")

@@ -170,3 +170,20 @@ def test_flat_fb_fails_the_count():
         divider.counts_from_waves(waves, modulus, PERIOD, 1.2)
     with pytest.raises(WaveformError):
         divider.counts_from_waves(bench_waves(stop, [70.25, 100.25]), modulus, PERIOD, 1.2)
+
+
+def test_low_point_is_three_percent_under_the_lowest_mode():
+    assert divider.low_point("slow") == 5116e6
+    assert divider.low_point("typ") == 5215e6
+    assert divider.low_point("fast") == 5319e6
+    assert divider.frequencies_at("typ") == (6.6e9, 6.2e9, 5215e6)
+    with pytest.raises(ValueError):
+        divider.low_point("hot")
+
+
+def test_deck_leaves_the_clock_bias_and_ib_cml_free(tmp_path):
+    ctx = divider.spice.Context("slow", 1.14, 125, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    text, _ = divider.deck(ctx, 30, 6.2e9, set(), {"ib_cml": 0.63, "vmid": 0.6}, 0.15)
+    ic = [line for line in text.splitlines() if line.startswith(".ic")]
+    assert not any("ib_cml" in line or ".kp" in line or ".kn" in line for line in ic)
+    assert any("v(vmid)=0.60000" in line for line in ic)
