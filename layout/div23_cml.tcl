@@ -324,7 +324,7 @@ track $kn_y [expr {$cap_x + 1.3}] [expr {$x2 + $latch_w}] 0.28
 
 # bias diode next to l1's clock devices, drain and gate joined by a Metal4 line
 set dx [expr {$x1 - 1.2}]
-mos mnd 2.0 2 $dx [dict get $top dk] 1
+mos mnd 1.7 2 $dx [dict get $top dk] 1
 set ymd [over mnd 1.2]
 sources mnd $yv1
 drains mnd $ymd

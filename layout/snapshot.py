@@ -22,5 +22,8 @@ while not layers.at_end():
     view.set_layer_properties(layers, props)
     layers.next()
 view.zoom_fit()
-view.save_image(png, 1600, 500)
+
+# 1000 pixels wide, the height from the cell's aspect ratio
+box = view.active_cellview().cell.dbbox()
+view.save_image(png, 1000, max(200, int(round(1000 * box.height() / box.width()))))
 print(f"snapshot: {png}")

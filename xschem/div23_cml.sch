@@ -30,7 +30,7 @@ T {CCP, CCN cmim 14u x 14u, 0.3 pF.
 About four times the clock gate
 load, and the bias no longer
 follows the vco_buf common mode} -1040 1035 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -820 520 0 0 {name=MND l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -820 520 0 0 {name=MND l=0.13u w=3.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -800 520 -750 520 {}
 C {lab_pin.sym} -750 520 0 1 {name=l3 sig_type=std_logic lab=vss}
 N -1100 380 -240 380 {}
@@ -40,10 +40,13 @@ N -840 520 -840 450 {}
 N -840 450 -800 450 {}
 N -800 550 -800 580 {}
 C {lab_pin.sym} -800 580 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {4u: takes ib_cml at 25
-uA/um, so the clock
-devices sit near 0.15 V
-overdrive at rest} -680 440 0 0 0.3 0.3 {}
+T {3.4u in two fingers, as
+drawn: ib_cml at 29 uA/um.
+With 4u the drawn 9u and 6u
+clock devices took 16% less
+than their share at slow
+(narrow fingers); 3.4u gives
+0.23 mA per 9u device there} -680 440 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} -400 640 0 0 {name=RBP w=0.5e-6 l=60u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 T {RBP 60u} -380 620 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -240 640 0 0 {name=RBN w=0.5e-6 l=60u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
@@ -66,10 +69,10 @@ N 220 0 220 100 {}
 N 220 160 220 220 {}
 N 1320 0 1320 100 {}
 N 1320 160 1320 260 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 360 0 0 {name=MIL1P l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 360 0 0 {name=MIL1P l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 220 360 270 360 {}
 C {lab_pin.sym} 270 360 0 1 {name=l5 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 360 0 1 {name=MIL1N l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 360 0 1 {name=MIL1N l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 520 360 470 360 {}
 C {lab_pin.sym} 470 360 0 0 {name=l6 sig_type=std_logic lab=vss}
 N 220 390 220 420 {}
@@ -78,10 +81,10 @@ N 520 420 520 390 {}
 C {lab_wire.sym} 320 420 0 0 {name=l7 sig_type=std_logic lab=wL1}
 N 220 330 220 220 {}
 N 520 330 520 260 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 360 0 0 {name=MHL1P l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 360 0 0 {name=MHL1P l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1020 360 1070 360 {}
 C {lab_pin.sym} 1070 360 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 360 0 1 {name=MHL1N l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 360 0 1 {name=MHL1N l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1320 360 1270 360 {}
 C {lab_pin.sym} 1270 360 0 0 {name=l9 sig_type=std_logic lab=vss}
 N 1020 390 1020 420 {}
@@ -98,10 +101,10 @@ N 220 220 1600 220 {}
 N 520 260 1540 260 {}
 C {lab_wire.sym} 1430 220 0 0 {name=l11 sig_type=std_logic lab=l1p}
 C {lab_wire.sym} 1430 260 0 0 {name=l12 sig_type=std_logic lab=l1n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 350 640 0 0 {name=MWL1N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 640 0 0 {name=MWL1N l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 370 640 420 640 {}
 C {lab_pin.sym} 420 640 0 1 {name=l13 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 640 0 1 {name=MWL1P l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 640 0 1 {name=MWL1P l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 620 640 570 640 {}
 C {lab_pin.sym} 570 640 0 0 {name=l14 sig_type=std_logic lab=vss}
 N 370 610 370 420 {}
@@ -118,13 +121,13 @@ high MWL1P takes the track current
 from the data pair and forces l1p
 low. Otherwise MWL1N passes it on,
 in triode at about 0.1 V} 410 715 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 350 860 0 0 {name=MCL1T l=0.13u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 860 0 0 {name=MCL1T l=0.13u w=9u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 370 860 420 860 {}
 C {lab_pin.sym} 420 860 0 1 {name=l17 sig_type=std_logic lab=vss}
 N 330 860 310 860 {}
 N 310 860 310 960 {}
 N 370 890 370 1100 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1150 860 0 0 {name=MCL1H l=0.13u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 860 0 0 {name=MCL1H l=0.13u w=9u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1170 860 1220 860 {}
 C {lab_pin.sym} 1220 860 0 1 {name=l18 sig_type=std_logic lab=vss}
 N 1130 860 1110 860 {}
@@ -139,9 +142,9 @@ enough for a half cycle at
 T {5u: as the data pair,
 loop gain above 1 at the
 swing} 1200 450 0 0 0.3 0.3 {}
-T {9u: track and hold clock devices,
-copies of the 4u diode, 0.45 mA
-per latch with no tail} 510 840 0 0 0.3 0.3 {}
+T {9u in four fingers: track and hold
+clock devices, copies of the diode,
+0.45 mA per latch with no tail} 510 840 0 0 0.3 0.3 {}
 T {l1 with the swallow pair} 100 -110 0 0 0.6 0.6 {layer=4}
 N 180 360 140 360 {}
 C {lab_pin.sym} 140 360 0 0 {name=l19 sig_type=std_logic lab=outn}
@@ -157,10 +160,10 @@ N 1720 0 1720 100 {}
 N 1720 160 1720 220 {}
 N 2820 0 2820 100 {}
 N 2820 160 2820 260 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 360 0 0 {name=MIL2N l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 360 0 0 {name=MIL2N l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1720 360 1770 360 {}
 C {lab_pin.sym} 1770 360 0 1 {name=l22 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2040 360 0 1 {name=MIL2P l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 360 0 1 {name=MIL2P l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2020 360 1970 360 {}
 C {lab_pin.sym} 1970 360 0 0 {name=l23 sig_type=std_logic lab=vss}
 N 1720 390 1720 420 {}
@@ -169,10 +172,10 @@ N 2020 420 2020 390 {}
 C {lab_wire.sym} 1820 420 0 0 {name=l24 sig_type=std_logic lab=sL2}
 N 1720 330 1720 220 {}
 N 2020 330 2020 260 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 360 0 0 {name=MHL2N l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 360 0 0 {name=MHL2N l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2520 360 2570 360 {}
 C {lab_pin.sym} 2570 360 0 1 {name=l25 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2840 360 0 1 {name=MHL2P l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2840 360 0 1 {name=MHL2P l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2820 360 2770 360 {}
 C {lab_pin.sym} 2770 360 0 0 {name=l26 sig_type=std_logic lab=vss}
 N 2520 390 2520 420 {}
@@ -190,13 +193,13 @@ N 2020 260 3040 260 {}
 C {lab_wire.sym} 2930 220 0 0 {name=l28 sig_type=std_logic lab=outp}
 C {lab_wire.sym} 2930 260 0 0 {name=l29 sig_type=std_logic lab=outn}
 N 1870 420 1870 830 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1850 860 0 0 {name=MCL2T l=0.13u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1850 860 0 0 {name=MCL2T l=0.13u w=9u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1870 860 1920 860 {}
 C {lab_pin.sym} 1920 860 0 1 {name=l30 sig_type=std_logic lab=vss}
 N 1830 860 1810 860 {}
 N 1810 860 1810 1010 {}
 N 1870 890 1870 1100 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2650 860 0 0 {name=MCL2H l=0.13u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2650 860 0 0 {name=MCL2H l=0.13u w=9u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2670 860 2720 860 {}
 C {lab_pin.sym} 2720 860 0 1 {name=l31 sig_type=std_logic lab=vss}
 N 2630 860 2610 860 {}
@@ -211,8 +214,8 @@ enough for a half cycle at
 T {5u: as the data pair,
 loop gain above 1 at the
 swing} 2700 450 0 0 0.3 0.3 {}
-T {9u: copies of the 4u diode, 0.45
-mA per latch with no tail} 2010 840 0 0 0.3 0.3 {}
+T {9u in four fingers: copies of the
+diode, 0.45 mA per latch, no tail} 2010 840 0 0 0.3 0.3 {}
 T {l2, outputs outp and outn} 1600 -110 0 0 0.6 0.6 {layer=4}
 N 1600 220 1600 360 {}
 N 1600 360 1680 360 {}
@@ -228,10 +231,10 @@ N 3220 0 3220 100 {}
 N 3220 160 3220 220 {}
 N 4320 0 4320 100 {}
 N 4320 160 4320 260 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 360 0 0 {name=MIL3P l=0.13u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 360 0 0 {name=MIL3P l=0.13u w=3.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3220 360 3270 360 {}
 C {lab_pin.sym} 3270 360 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3540 360 0 1 {name=MIL3N l=0.13u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3540 360 0 1 {name=MIL3N l=0.13u w=3.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3520 360 3470 360 {}
 C {lab_pin.sym} 3470 360 0 0 {name=l33 sig_type=std_logic lab=vss}
 N 3220 390 3220 420 {}
@@ -240,10 +243,10 @@ N 3520 420 3520 390 {}
 C {lab_wire.sym} 3320 420 0 0 {name=l34 sig_type=std_logic lab=gL3}
 N 3220 330 3220 220 {}
 N 3520 330 3520 260 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 360 0 0 {name=MHL3P l=0.13u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 360 0 0 {name=MHL3P l=0.13u w=3.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4020 360 4070 360 {}
 C {lab_pin.sym} 4070 360 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4340 360 0 1 {name=MHL3N l=0.13u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4340 360 0 1 {name=MHL3N l=0.13u w=3.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4320 360 4270 360 {}
 C {lab_pin.sym} 4270 360 0 0 {name=l36 sig_type=std_logic lab=vss}
 N 4020 390 4020 420 {}
@@ -260,10 +263,10 @@ N 3220 220 4600 220 {}
 N 3520 260 4540 260 {}
 C {lab_wire.sym} 4430 220 0 0 {name=l38 sig_type=std_logic lab=modout}
 C {lab_wire.sym} 4430 260 0 0 {name=l39 sig_type=std_logic lab=l3n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3350 640 0 0 {name=MSL3P l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3350 640 0 0 {name=MSL3P l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3370 640 3420 640 {}
 C {lab_pin.sym} 3420 640 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3640 640 0 1 {name=MSL3F l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3640 640 0 1 {name=MSL3F l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3620 640 3570 640 {}
 C {lab_pin.sym} 3570 640 0 0 {name=l41 sig_type=std_logic lab=vss}
 N 3370 610 3370 420 {}
@@ -281,13 +284,13 @@ data pair, in triode. MSL3F 2u:
 with modin low its full-rail gate
 takes the whole track current and
 forces modout low} 3410 715 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3350 860 0 0 {name=MCL3T l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3350 860 0 0 {name=MCL3T l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3370 860 3420 860 {}
 C {lab_pin.sym} 3420 860 0 1 {name=l44 sig_type=std_logic lab=vss}
 N 3330 860 3310 860 {}
 N 3310 860 3310 960 {}
 N 3370 890 3370 1100 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4150 860 0 0 {name=MCL3H l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4150 860 0 0 {name=MCL3H l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4170 860 4220 860 {}
 C {lab_pin.sym} 4220 860 0 1 {name=l45 sig_type=std_logic lab=vss}
 N 4130 860 4110 860 {}
@@ -300,8 +303,8 @@ T {3.3u: two thirds of the
 prescaler pair for two
 thirds of the current} 3020 480 0 0 0.3 0.3 {}
 T {3.3u: as the data pair} 4200 450 0 0 0.3 0.3 {}
-T {6u: copies of the 4u diode, 0.3 mA
-per latch} 3510 840 0 0 0.3 0.3 {}
+T {6u in four fingers: copies of
+the diode, 0.3 mA per latch} 3510 840 0 0 0.3 0.3 {}
 T {l3 gated by modin, output modout} 3100 -110 0 0 0.6 0.6 {layer=4}
 N 3100 220 3100 360 {}
 N 3100 360 3180 360 {}
@@ -337,10 +340,10 @@ N 4720 0 4720 100 {}
 N 4720 160 4720 220 {}
 N 5820 0 5820 100 {}
 N 5820 160 5820 260 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4700 360 0 0 {name=MIL4N l=0.13u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 360 0 0 {name=MIL4N l=0.13u w=3.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4720 360 4770 360 {}
 C {lab_pin.sym} 4770 360 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5040 360 0 1 {name=MIL4P l=0.13u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5040 360 0 1 {name=MIL4P l=0.13u w=3.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 5020 360 4970 360 {}
 C {lab_pin.sym} 4970 360 0 0 {name=l53 sig_type=std_logic lab=vss}
 N 4720 390 4720 420 {}
@@ -349,10 +352,10 @@ N 5020 420 5020 390 {}
 C {lab_wire.sym} 4820 420 0 0 {name=l54 sig_type=std_logic lab=gL4}
 N 4720 330 4720 220 {}
 N 5020 330 5020 260 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5500 360 0 0 {name=MHL4N l=0.13u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5500 360 0 0 {name=MHL4N l=0.13u w=3.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 5520 360 5570 360 {}
 C {lab_pin.sym} 5570 360 0 1 {name=l55 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5840 360 0 1 {name=MHL4P l=0.13u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5840 360 0 1 {name=MHL4P l=0.13u w=3.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 5820 360 5770 360 {}
 C {lab_pin.sym} 5770 360 0 0 {name=l56 sig_type=std_logic lab=vss}
 N 5520 390 5520 420 {}
@@ -369,10 +372,10 @@ N 4720 220 6000 220 {}
 N 5020 260 5940 260 {}
 C {lab_wire.sym} 5930 220 0 0 {name=l58 sig_type=std_logic lab=l4n}
 C {lab_wire.sym} 5930 260 0 0 {name=l59 sig_type=std_logic lab=l4p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4850 640 0 0 {name=MSL4P l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4850 640 0 0 {name=MSL4P l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4870 640 4920 640 {}
 C {lab_pin.sym} 4920 640 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5140 640 0 1 {name=MSL4F l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5140 640 0 1 {name=MSL4F l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 5120 640 5070 640 {}
 C {lab_pin.sym} 5070 640 0 0 {name=l61 sig_type=std_logic lab=vss}
 N 4870 610 4870 420 {}
@@ -390,13 +393,13 @@ pair, in triode. MSL4F 2u: with p
 low its full-rail gate takes the
 whole track current and forces l4p
 low} 4910 715 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4850 860 0 0 {name=MCL4T l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4850 860 0 0 {name=MCL4T l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4870 860 4920 860 {}
 C {lab_pin.sym} 4920 860 0 1 {name=l64 sig_type=std_logic lab=vss}
 N 4830 860 4810 860 {}
 N 4810 860 4810 1010 {}
 N 4870 890 4870 1100 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5650 860 0 0 {name=MCL4H l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5650 860 0 0 {name=MCL4H l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 5670 860 5720 860 {}
 C {lab_pin.sym} 5720 860 0 1 {name=l65 sig_type=std_logic lab=vss}
 N 5630 860 5610 860 {}
@@ -409,8 +412,8 @@ T {3.3u: two thirds of the
 prescaler pair for two
 thirds of the current} 4520 480 0 0 0.3 0.3 {}
 T {3.3u: as the data pair} 5700 450 0 0 0.3 0.3 {}
-T {6u: copies of the 4u diode, 0.3 mA
-per latch} 5010 840 0 0 0.3 0.3 {}
+T {6u in four fingers: copies of
+the diode, 0.3 mA per latch} 5010 840 0 0 0.3 0.3 {}
 T {l4 gated by p, drives the swallow} 4600 -110 0 0 0.6 0.6 {layer=4}
 N 4600 220 4600 360 {}
 N 4600 360 4680 360 {}
