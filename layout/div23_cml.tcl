@@ -170,9 +170,10 @@ proc half {s wk nsteer ws wc load} {
 set top [half 1 2.25 2 2.0 2.5 1.6]
 set bot [half -1 1.5 4 2.0 1.65 2.6]
 
-# gate tracks: top half outp, outn, l1p, l1n; bottom half outp or l4p, outn or l4n, modout, l3n
-lassign [dict get $top gates] g_outp g_outn g_l1p g_l1n
-lassign [dict get $bot gates] b_0 b_1 b_modout b_l3n
+# gate tracks, no output beside its complement: top half outp, l1p, outn, l1n; bottom half outp or l4p,
+# modout, outn or l4n, l3n
+lassign [dict get $top gates] g_outp g_l1p g_outn g_l1n
+lassign [dict get $bot gates] b_0 b_modout b_1 b_l3n
 lassign [dict get $top steer] t_l4p t_l4n
 lassign [dict get $bot steer] b_modin b_modinb b_p b_pb
 
@@ -189,7 +190,7 @@ proc latch {name x0 h wc wk A B gia gha ghb gib kt_y kh_y steer} {
     }
     set yh [over ${name}_ia 0.3]
     set yi [over ${name}_ia 0.75]
-    set yd [over ${name}_ia 1.2]
+    set yd [over ${name}_ia [expr {$wc - 0.45}]]
     sources ${name}_ia $yi
     sources ${name}_ib $yi
     sources ${name}_ha $yh
