@@ -300,18 +300,28 @@ jump [expr {$x2 + $lg}] [list $g_outn $b_1]
 track $yd4 [expr {$x1 + $lf - 0.25}] [expr {$x1 + $ia}]
 track $yd4 [expr {$x1 + $ib_}] [expr {$x1 + $lg + 0.25}]
 
-# gate tracks across both columns; the bottom ones split between l4 and l3
-set left [expr {$x1 + 0.3}]
-set mid [expr {$x2 - 0.4}]
-set right [expr {$x2 + $latch_w - 0.3}]
-foreach y [list $g_outp $g_outn $g_l1p $g_l1n] { track $y $left [expr {$right + 0.5}] }
-foreach y [list $b_modout $b_l3n] { track $y $left [expr {$right + 0.5}] }
-foreach y [list $b_0 $b_1] {
-    track $y $left $mid
-    track $y [expr {$mid + 0.4}] $right
+# gate tracks, each only as long as the jogs and lines it joins
+proc span {y xs} {
+    set low [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+    set high [expr {max([tcl::mathfunc::max {*}$xs] + 0.25, $low + 0.8)}]
+    track $y $low $high
 }
-track $t_l4p $left [expr {$x1 + $hb}]
-track $t_l4n $left [expr {$x1 + $lg + 0.25}]
+set jia [expr {$ia + 0.255}]
+set jha [expr {$ha + 0.255}]
+set jhb [expr {$hb + 0.255}]
+set jib [expr {$ib_ + 0.255}]
+span $g_outp [list [expr {$x1 + $jib}] [expr {$x2 + $jha}] [expr {$x2 + $lc}] [expr {$x2 + $lf}]]
+span $g_l1p [list [expr {$x1 + $jhb}] [expr {$x2 + $jib}] [expr {$x1 + $la}]]
+span $g_outn [list [expr {$x1 + $jia}] [expr {$x2 + $jhb}] [expr {$x2 + $la}] [expr {$x2 + $lg}]]
+span $g_l1n [list [expr {$x1 + $jha}] [expr {$x2 + $jia}] [expr {$x1 + $lc}]]
+span $b_0 [list [expr {$x1 + $jhb}] [expr {$x1 + $lf}] [expr {$x1 + $la}]]
+span $b_0 [list [expr {$x2 + $jia}] [expr {$x2 + $lf}]]
+span $b_modout [list [expr {$x1 + $jib}] [expr {$x2 + $jhb}] [expr {$x2 + $la}]]
+span $b_1 [list [expr {$x1 + $jha}] [expr {$x1 + $lg}] [expr {$x1 + $lc}]]
+span $b_1 [list [expr {$x2 + $jib}] [expr {$x2 + $lg}]]
+span $b_l3n [list [expr {$x1 + $jia}] [expr {$x2 + $jha}] [expr {$x2 + $lc}]]
+span $t_l4p [list [expr {$x1 + $lf}] [expr {$x1 + $jha}]]
+span $t_l4n [list [expr {$x1 + $jhb}] [expr {$x1 + $lg}]]
 
 # steering gate tracks below: p and pb across l3 to l4, modin and modinb to l3
 track $b_p [expr {$x1 + $ha - 0.1}] [expr {$xi + 5.6}]
@@ -472,9 +482,9 @@ foreach y [list $ccp_y $ccn_y] {
 pin ckp metal6 [expr {$cap_x + 7.6}] [expr {$ccp_y + 7.6}]
 pin ckn metal6 [expr {$cap_x + 7.6}] [expr {$ccn_y + 7.6}]
 pin ib metal3 [expr {$x4 + 1.0}] $ymd
-pin outp metal3 [expr {$right + 0.3}] $g_outp
-pin outn metal3 [expr {$right + 0.3}] $g_outn
-pin modout metal3 [expr {$right + 0.3}] $b_modout
+pin outp metal3 [expr {$x2 + 3.5}] $g_outp
+pin outn metal3 [expr {$x2 + 5.0}] $g_outn
+pin modout metal3 [expr {$x2 + 3.5}] $b_modout
 pin modin metal3 [expr {$xi + 5.4}] $b_modin
 pin p metal3 [expr {$xi + 5.4}] $b_p
 pin vdd metal1 [expr {$x2 + 3.0}] [expr {([dict get $top rail_in] + [dict get $top rail_out]) / 2}]
