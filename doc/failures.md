@@ -157,4 +157,7 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
 - Cell bench: the first version pinned ib_cml and the clock bias nodes at the operating point to the bias stand-in's voltage, which is 15 mV off on the drawn cell, and the bias then relaxed over about 10 ns (31 kohm and 0.3 pF), so the extracted cell started with a small swing. Fix: the bench leaves them to the operating point. It also counted 15 of 16 periods at 5.1 GHz when the first edge came late. Fix: two spare output periods in each run.
 - Sizing trials on copies of the cell (not landed): pairs at 0.6 to 0.7 of the doubled cell stayed balanced at 5 GHz at slow (0.02 V swing) yet divided from 6.2 to 7 GHz. Cause: the hold pair's loop gain fell below 1. Fix: the pairs stay wide (13 µm in l1 and l2). With 8 µm pass and 4 µm force devices in l3 and l4, weak one-cycle states alternated from period to period in divide by 3 at slow and clk1 lost pulses. Fix: 4 µm pass and 2 µm force devices, which moved the slow figure of that trial from 6.6 to 7.7 GHz.
 - Stale layout in a Magic run folder: the script's `load div23_cml` picked up the .mag of the previous run in the same folder and painted over it, so the bias rppd came out as 0.26 to 0.7 µm pieces, LVS still passed (resistor bodies are not compared) and extraction ran for over 15 CPU-minutes. Fix: every run starts in an empty folder, as `make layout` does.
-- Divider bench on the drawn cell, not fixed: benches/divider.py pins kp and kn at the operating point to the stand-in diode's voltage, 15 mV off the drawn cell's, and they relax over about 10 ns. It must leave them free, as benches/cml.py does, before the loop runs on the drawn cell.
+- Divider bench on the drawn cell: benches/divider.py pinned kp and kn at the operating point to the stand-in diode's voltage, 15 mV off the drawn cell's, and they relaxed over about 10 ns. Fix: the bench leaves ib_cml, kp and kn to the operating point, as benches/cml.py does.
+- Redrawn cell, placement of the loads: the first run of the compact script left four loads unconnected to vdd in LVS and put M2 slivers on their heads. Cause: Magic places an rppd PCell by its poly, which reaches 0.25 µm either side and l/2 + 0.43 µm above and below the body's centre, not by its pSD. Fix: each resistor's box corner is its centre less those amounts.
+- Redrawn cell, clock devices drawn in fingers: the first compact drawing divided only to 5.3 GHz at slow (divide by 3 lost periods from 5.4 GHz at 0.15 V a side) where the schematic with 8 fF on each output divided to 6.8 GHz. Cause: the latches ran 13 to 16% less current than on the schematic, because the schematic drew every device as one finger, and a 9 µm clock device in 2.25 µm fingers mirrors a 4 µm diode in 2 µm fingers at 194 µA against 231 µA for single fingers (operating point at slow, Vds 0.35 V). Fix: the schematic carries the drawn finger counts (ng), so it simulates the same currents, and the bias diode is 3.4 µm in two fingers, which gives 235 µA per 9 µm clock device at slow. The same run then divided to 6.1 GHz at slow.
+- Redrawn cell, outputs beside their complements: the first compact drawing ran outp beside outn, and l4p beside l4n, on neighbouring gate tracks (2.1 to 3.5 fF between complements, which a differential swing sees twice), and every gate track ran across both latch columns. Fix: the gate tracks alternate so that no output lies beside its complement, and each track ends at the last gate or line it joins. The latch outputs went from 7.3 to 14.1 fF of wiring to 6.1 to 10.7 fF.
