@@ -168,7 +168,7 @@ proc half {s wk nsteer ws wc load} {
 
 # top: l1 and l2 (9 um clock devices in four fingers, 5 um pairs in two); bottom: l4 and l3
 set top [half 1 2.25 2 2.0 2.5 1.6]
-set bot [half -1 1.5 4 2.0 1.65 2.6]
+set bot [half -1 1.8 4 2.0 1.65 2.6]
 
 # gate tracks, no output beside its complement: top half outp, l1p, outn, l1n; bottom half outp or l4p,
 # modout, outn or l4n, l3n
@@ -271,9 +271,9 @@ proc latch {name x0 h wc wk A B gia gha ghb gib kt_y kh_y steer} {
 set l1 [latch l1 $x1 $top 2.5 2.25 l1p l1n $g_outn $g_l1n $g_l1p $g_outp $kp_y $kn_y \
     [list 2.0 2.0 $t_l4p $t_l4n]]
 set l2 [latch l2 $x2 $top 2.5 2.25 outn outp $g_l1n $g_outp $g_outn $g_l1p $kn_y $kp_y ""]
-set l4 [latch l4 $x1 $bot 1.65 1.5 l4p l4n $b_l3n $b_1 $b_0 $b_modout $kn_y $kp_y \
+set l4 [latch l4 $x1 $bot 1.65 1.8 l4p l4n $b_l3n $b_1 $b_0 $b_modout $kn_y $kp_y \
     [list 1.0 2.0 $b_pb $b_p]]
-set l3 [latch l3 $x2 $bot 1.65 1.5 modout l3n $b_0 $b_l3n $b_modout $b_1 $kp_y $kn_y \
+set l3 [latch l3 $x2 $bot 1.65 1.8 modout l3n $b_0 $b_l3n $b_modout $b_1 $kp_y $kn_y \
     [list 1.0 2.0 $b_modinb $b_modin]]
 
 # outputs onto their gate tracks: A through the force drain where there is one, C on the right
