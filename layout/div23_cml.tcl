@@ -117,6 +117,7 @@ proc pin {name layer x y} {
 # Columns: the capacitors and bias resistors at the left, then the bias diode, the l1 and l4
 # column, the l2 and l3 column, and the modulus inverters at the right
 set cap_x 1.5
+proc seg_x {k} { global cap_x; expr {$cap_x + 13.5 - 1.2 * $k} }
 set x1 20.0
 set latch_w 6.2
 set x2 [expr {$x1 + $latch_w + 0.8}]
@@ -142,8 +143,8 @@ set lf 0.5
 set lg 5.7
 
 # clock tracks along the middle
-set kp_y 0.3
-set kn_y -0.3
+set kp_y 0.33
+set kn_y -0.33
 
 # rows of one half: clock devices d_k from the middle, then the steering gate tracks, the steering
 # devices, four data gate tracks, the data and hold devices and the loads; returns a dict of heights
@@ -168,7 +169,7 @@ proc half {s wk nsteer ws wc load} {
 
 # top: l1 and l2 (9 um clock devices in four fingers, 5 um pairs in two); bottom: l4 and l3
 set top [half 1 2.25 2 2.0 2.5 1.6]
-set bot [half -1 1.8 4 2.0 1.65 2.6]
+set bot [half -1 1.5 4 2.0 1.65 2.6]
 
 # gate tracks, no output beside its complement: top half outp, l1p, outn, l1n; bottom half outp or l4p,
 # modout, outn or l4n, l3n
@@ -271,9 +272,9 @@ proc latch {name x0 h wc wk A B gia gha ghb gib kt_y kh_y steer} {
 set l1 [latch l1 $x1 $top 2.5 2.25 l1p l1n $g_outn $g_l1n $g_l1p $g_outp $kp_y $kn_y \
     [list 2.0 2.0 $t_l4p $t_l4n]]
 set l2 [latch l2 $x2 $top 2.5 2.25 outn outp $g_l1n $g_outp $g_outn $g_l1p $kn_y $kp_y ""]
-set l4 [latch l4 $x1 $bot 1.65 1.8 l4p l4n $b_l3n $b_1 $b_0 $b_modout $kn_y $kp_y \
+set l4 [latch l4 $x1 $bot 1.65 1.5 l4p l4n $b_l3n $b_1 $b_0 $b_modout $kn_y $kp_y \
     [list 1.0 2.0 $b_pb $b_p]]
-set l3 [latch l3 $x2 $bot 1.65 1.8 modout l3n $b_0 $b_l3n $b_modout $b_1 $kp_y $kn_y \
+set l3 [latch l3 $x2 $bot 1.65 1.5 modout l3n $b_0 $b_l3n $b_modout $b_1 $kp_y $kn_y \
     [list 1.0 2.0 $b_modinb $b_modin]]
 
 # outputs onto their gate tracks: A through the force drain where there is one, C on the right
@@ -330,8 +331,8 @@ track $b_modin [expr {$x2 + $ha - 0.1}] [expr {$xi + 5.6}]
 track $b_modinb [expr {$x2 + $ha - 0.1}] [expr {$xi + 5.6}]
 
 # clock tracks along the middle, from the capacitors to the right end of the latches
-track $kp_y [expr {$cap_x + 1.3}] [expr {$x2 + $latch_w}] 0.28
-track $kn_y [expr {$cap_x + 1.3}] [expr {$x2 + $latch_w}] 0.28
+track $kp_y [expr {[seg_x 0] - 0.2}] [expr {$x2 + $latch_w}] 0.28
+track $kn_y [expr {[seg_x 0] - 0.2}] [expr {$x2 + $latch_w}] 0.28
 
 # bias diode next to l1's clock devices, drain and gate joined by a Metal4 line
 set dx [expr {$x1 - 1.2}]
@@ -421,19 +422,20 @@ box ${cap_x}um ${ccp_y}um ${cap_x}um ${ccp_y}um
 magic::gencell sg13g2::cap_cmim ccp w 14 l 14
 box ${cap_x}um ${ccn_y}um ${cap_x}um ${ccn_y}um
 magic::gencell sg13g2::cap_cmim ccn w 14 l 14
-foreach {x yv yt} [list [expr {$cap_x + 10.6}] [expr {$ccp_y + 0.3}] $kp_y \
-        [expr {$cap_x + 12.6}] [expr {$ccn_y + 14.9}] $kn_y] {
+foreach {x yv yt} [list [expr {$cap_x + 14.3}] [expr {$ccp_y + 0.3}] $kp_y \
+        [expr {$cap_x + 14.3}] [expr {$ccn_y + 14.9}] $kn_y] {
     via via4 $x $yv
     r metal4 [expr {$x - 0.15}] [expr {min($yv, $yt) - 0.15}] [expr {$x + 0.15}] [expr {max($yv, $yt) + 0.15}]
     via via3 $x $yt
 }
 
-# bias resistors under the capacitors: five 12 um segments each, folded at alternate ends
+# bias resistors under the capacitors: five 12 um segments each, folded at alternate ends, the clock
+# end at the right so that kp and kn start at the capacitors' right edge
 set seg 12.0
 foreach {name sign net_y} [list rbp 1 $kp_y rbn -1 $kn_y] {
     set yc [expr {$sign * 8.3}]
     for {set k 0} {$k < 5} {incr k} {
-        set x [expr {$cap_x + 1.5 + 1.2 * $k}]
+        set x [seg_x $k]
         box [expr {$x - 0.25}]um [expr {$yc - 6.43}]um [expr {$x - 0.25}]um [expr {$yc - 6.43}]um
         magic::gencell sg13g2::rppd ${name}_$k w 0.5 l $seg bar 0 guard 0
     }
@@ -442,23 +444,23 @@ foreach {name sign net_y} [list rbp 1 $kp_y rbn -1 $kn_y] {
     set n [expr {$yc - $sign * 6.24}]
     set f [expr {$yc + $sign * 6.24}]
     for {set k 0} {$k < 4} {incr k} {
-        set x [expr {$cap_x + 1.5 + 1.2 * $k}]
+        set x [seg_x $k]
         set y [expr {$k % 2 == 0 ? $f : $n}]
-        r metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 1.35}] [expr {$y + 0.15}]
+        r metal2 [expr {$x + 0.15}] [expr {$y - 0.15}] [expr {$x - 1.35}] [expr {$y + 0.15}]
     }
-    set x0 [expr {$cap_x + 1.5}]
+    set x0 [seg_x 0]
     r metal2 [expr {$x0 - 0.1}] $n [expr {$x0 + 0.1}] [expr {$net_y - $sign * 0.15}]
     via via2 $x0 $net_y
 
     # the far end of segment 4 is ib
-    set x4 [expr {$cap_x + 1.5 + 4.8}]
+    set x4 [seg_x 4]
     via via2 $x4 $f
     r metal2 [expr {$x4 - 0.2}] [expr {$f - 0.2}] [expr {$x4 + 0.2}] [expr {$f + 0.2}]
     r metal3 [expr {$x4 - 0.2}] [expr {$f - 0.2}] [expr {$x4 + 0.2}] [expr {$f + 0.2}]
 }
 
 # ib from both resistors to the diode
-set x4 [expr {$cap_x + 1.5 + 4.8}]
+set x4 [seg_x 4]
 jump $x4 [list 14.54 -14.54 $ymd]
 track $ymd [expr {$x4 - 0.25}] [expr {$dx + 0.3}]
 

@@ -284,13 +284,13 @@ data pair, in triode. MSL3F 2u:
 with modin low its full-rail gate
 takes the whole track current and
 forces modout low} 3410 715 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3350 860 0 0 {name=MCL3T l=0.13u w=7.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3350 860 0 0 {name=MCL3T l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3370 860 3420 860 {}
 C {lab_pin.sym} 3420 860 0 1 {name=l44 sig_type=std_logic lab=vss}
 N 3330 860 3310 860 {}
 N 3310 860 3310 960 {}
 N 3370 890 3370 1100 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4150 860 0 0 {name=MCL3H l=0.13u w=7.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4150 860 0 0 {name=MCL3H l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4170 860 4220 860 {}
 C {lab_pin.sym} 4220 860 0 1 {name=l45 sig_type=std_logic lab=vss}
 N 4130 860 4110 860 {}
@@ -303,11 +303,8 @@ T {3.3u: two thirds of the
 prescaler pair for two
 thirds of the current} 3020 480 0 0 0.3 0.3 {}
 T {3.3u: as the data pair} 4200 450 0 0 0.3 0.3 {}
-T {7.2u in four fingers: copies of
-the diode, about 0.36 mA per latch.
-With 6u the drawn cell began divide
-by 3 in a weak state at 6.2 GHz,
-0.15 V a side, slow, and lost a period} 3510 840 0 0 0.3 0.3 {}
+T {6u in four fingers: copies of
+the diode, 0.3 mA per latch} 3510 840 0 0 0.3 0.3 {}
 T {l3 gated by modin, output modout} 3100 -110 0 0 0.6 0.6 {layer=4}
 N 3100 220 3100 360 {}
 N 3100 360 3180 360 {}
@@ -396,13 +393,13 @@ pair, in triode. MSL4F 2u: with p
 low its full-rail gate takes the
 whole track current and forces l4p
 low} 4910 715 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4850 860 0 0 {name=MCL4T l=0.13u w=7.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4850 860 0 0 {name=MCL4T l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4870 860 4920 860 {}
 C {lab_pin.sym} 4920 860 0 1 {name=l64 sig_type=std_logic lab=vss}
 N 4830 860 4810 860 {}
 N 4810 860 4810 1010 {}
 N 4870 890 4870 1100 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5650 860 0 0 {name=MCL4H l=0.13u w=7.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5650 860 0 0 {name=MCL4H l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 5670 860 5720 860 {}
 C {lab_pin.sym} 5720 860 0 1 {name=l65 sig_type=std_logic lab=vss}
 N 5630 860 5610 860 {}
@@ -415,11 +412,8 @@ T {3.3u: two thirds of the
 prescaler pair for two
 thirds of the current} 4520 480 0 0 0.3 0.3 {}
 T {3.3u: as the data pair} 5700 450 0 0 0.3 0.3 {}
-T {7.2u in four fingers: copies of
-the diode, about 0.36 mA per latch.
-With 6u the drawn cell began divide
-by 3 in a weak state at 6.2 GHz,
-0.15 V a side, slow, and lost a period} 5010 840 0 0 0.3 0.3 {}
+T {6u in four fingers: copies of
+the diode, 0.3 mA per latch} 5010 840 0 0 0.3 0.3 {}
 T {l4 gated by p, drives the swallow} 4600 -110 0 0 0.6 0.6 {layer=4}
 N 4600 220 4600 360 {}
 N 4600 360 4680 360 {}
