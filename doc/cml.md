@@ -4,7 +4,7 @@ div23_cml is the 2/3 cell that runs at the oscillator's full rate (see doc/divid
 
 ## Testbench
 
-`benches/cml.py` drives the cell as the PLL does. A sine pair with a mean of 0.9 V feeds vco_buf through 50 Ω a side, and vco_buf's outputs drive the cell's clock and also clkout with its 200 fF spine. The bias cell supplies ib_buf and ib_cml from a settled start, as in the divider bench. cml2cmos takes the cell's outputs as `spice/mmd.spice` wires them (outn to its positive input, outp to its negative one, en high from a kit inverter), and its rail output clk1 drives div23_tspc_first, its load in the chain. modout is left open, as in mmd.spice. p and modin come from kit inverters tied to the rails.
+`benches/cml.py` drives the cell as the PLL does. signoff gives the bench div23_cml alone, extracted from build/layout/div23_cml.gds (or its schematic with `--schematic`), so the row is judged on that block. Its source and load are fixtures that the bench reads from their schematic netlists in build/netlist (vco_buf, bias, cml2cmos, div23_tspc_first and clkout, written by `make netlist`) and appends to signoff's netlist in the run folder. A missing fixture stops the bench. A sine pair with a mean of 0.9 V feeds vco_buf through 50 Ω a side, and vco_buf's outputs drive the cell's clock and also clkout with its 200 fF spine. The bias cell supplies ib_buf and ib_cml from a settled start, as in the divider bench. cml2cmos takes the cell's outputs as `spice/mmd.spice` wires them (outn to its positive input, outp to its negative one, en high from a kit inverter), and its rail output clk1 drives div23_tspc_first, its load in the chain. modout is left open, as in mmd.spice. p and modin come from kit inverters tied to the rails.
 
 | Modulus | p | modin |
 |---|---|---|
@@ -25,20 +25,10 @@ The sweep runs from 5.0 GHz to 9.0 GHz in 0.1 GHz steps, four simulations at a t
 signoff sim signoff/div23_cml.toml cml --corner typ --out build/cml/typ
 ```
 
-The corners are typ, slow and fast. Two parameters serve design work and rename the figure so that no row reads it. `--at fin_mhz=7400` runs a single point and prints `fmax_7400mhz_ghz`. `--at start_cycles=64` lengthens the start-up and prints `fmax_start64_ghz`. Every point's run folder holds `waves.txt` with the clock, clk1 and the outputs of the four latches (l1p, l1n, outp, outn, modout, l3n, l4p, l4n). The unit tests are in `tests/test_cml_bench.py`.
+The corners are typ, slow and fast. Three parameters serve design work and rename the figure so that no row reads it. `--at fin_mhz=7400` runs a single point and prints `fmax_7400mhz_ghz`. `--at start_cycles=64` lengthens the start-up and prints `fmax_start64_ghz`. `--at wire_ff=6` copies the cell's subcircuit into each deck with 6 fF of the kit's cap_cpara on each of the eight latch outputs and prints `fmax_wire6ff_ghz`, which shows what wiring the schematic affords. `--at workers=2` runs two simulations at a time instead of four and leaves the figure's name alone. Every point's run folder holds `waves.txt` with the clock, clk1 and the outputs of the four latches (l1p, l1n, outp, outn, modout, l3n, l4p, l4n). The unit tests are in `tests/test_cml_bench.py`.
 
 The operating point pins the bias cell's nodes to the values that `settle_bias` found, except ib_cml and the cell's clock bias (kp, kn). The stand-in diode of `settle_bias` sits 15 mV below the drawn cell's diode at the slow corner, and a pinned clock bias then recovers through 31 kΩ and 0.3 pF over about 10 ns, which is longer than a run.
 
 ## Results
 
-Design runs of `signoff sim signoff/div23_cml.toml cml --corner CORNER` on the cell of c4647e8 (the first-cut sizes in doc/divider.md); the CI run on a7f36b0 gave the same extracted figures. The schematic column comes from `--schematic` runs on the same cells before the bench gained its two spare output periods. The extracted netlist comes from build/layout/div23_cml.gds with parasitics "c" (291 fF of wiring, 2,104 µm²). The schematic has no estimated wire loads.
-
-| Corner | Schematic | Extracted | First miscount, extracted | CPU, extracted |
-|---|---|---|---|---|
-| typ | 9.0 (top of the sweep) | 5.6 GHz | 5.7 GHz | 295 s |
-| slow | 7.4 GHz | 0 | divide by 3 at 5.0 GHz | 197 s |
-| fast | 9.0 (top of the sweep) | 6.1 GHz | 6.2 GHz | 503 s |
-
-On the extracted cell l4 toggles only 0.14 to 0.18 V a side, so l1 never swallows and the cell divides by 2 where it should divide by 3. The row is open and listed in signoff/pending. On the schematic the limit at typ and slow is cml2cmos: in divide by 3, clk1's one-cycle high pulse peaks at 0.54 V at 7.4 GHz at slow while the latches still divide right up to 8.0 GHz.
-
-A cell with doubled devices and currents and halved loads (18 µm clock devices in l1 and l2, rppd loads of 0.5 × 0.8 µm and 0.5 × 1.3 µm) gave 8.5, 5.6 and 9.0 or more GHz extracted at typ, slow and fast. At slow its schematic free-runs: at 5.0 GHz and 0.15 V a side l1 in divide by 2 runs at 3.7 GHz instead of 2.5 GHz, because the clock no longer pulls the faster latches in, and the oscillator's range at slow starts at 5.27 GHz. That attempt and the next are in doc/failures.md.
+RESULTS_CML

@@ -146,7 +146,7 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
 
 ## Drawn div23_cml
 
-- Extracted first divider cell: on the drawn cell l4 toggled 0.14 to 0.18 V a side, the swallow never acted, and divide by 3 failed at 5.0 GHz at slow (cml.fmax_ghz 0 at slow against 7.4 GHz on the schematic). Cause: the drawn wiring puts 15 to 28 fF on each latch output, about ten times the 2 fF a node that the schematic's estimated wire loads carried, and the cell's 0.9 to 1.4 kohm loads were sized for the estimate. Not fixed. Attempts, on the extracted cell:
+- Extracted first divider cell: on the drawn cell l4 toggled 0.14 to 0.18 V a side, the swallow never acted, and divide by 3 failed at 5.0 GHz at slow (cml.fmax_ghz 0 at slow against 7.4 GHz on the schematic). Cause: the drawn wiring puts 15 to 28 fF on each latch output, about ten times the 2 fF a node that the schematic's estimated wire loads carried, and the cell's 0.9 to 1.4 kohm loads were sized for the estimate. Fixed by the compact redraw below, which keeps the loads. Attempts on the first drawing, extracted:
   - All latch devices and currents doubled and loads halved (0.8 and 1.3 um): 8.5 GHz at typ and 9.0 or more at fast, but 5.6 GHz at slow, where l4 stopped at 6.2 GHz. The schematic of that cell ran on its own rate at slow below 6 GHz (its latches near 7.4 GHz input-equivalent, the 0.15 V clock too weak to pull them in), and in the divider chain at slow the smaller swing left clk1 high for 52% of its period, so N = 16 miscounted.
   - Doubled with loads of 1.0 and 1.6 um: N = 16 counted right at slow (clk1 56% high), but N = 29 miscounted at every corner (28 at slow, 30 at typ and fast). The modin pulse from div23_tspc_first reached the cell 0.15 input cycles later and 0.12 cycles narrower than on the schematic, and l3 caught it zero times or twice. Moving clk1 to out0p, halving the modulus switches or weakening the first TSPC cell's modout pull-down each mended one corner only.
   The first-cut sizes stay in the schematic and signoff/boltmodepll.toml still simulates it, with the drawn cell open in signoff/pending.
@@ -159,5 +159,9 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
 - Stale layout in a Magic run folder: the script's `load div23_cml` picked up the .mag of the previous run in the same folder and painted over it, so the bias rppd came out as 0.26 to 0.7 µm pieces, LVS still passed (resistor bodies are not compared) and extraction ran for over 15 CPU-minutes. Fix: every run starts in an empty folder, as `make layout` does.
 - Divider bench on the drawn cell: benches/divider.py pinned kp and kn at the operating point to the stand-in diode's voltage, 15 mV off the drawn cell's, and they relaxed over about 10 ns. Fix: the bench leaves ib_cml, kp and kn to the operating point, as benches/cml.py does.
 - Redrawn cell, placement of the loads: the first run of the compact script left four loads unconnected to vdd in LVS and put M2 slivers on their heads. Cause: Magic places an rppd PCell by its poly, which reaches 0.25 µm either side and l/2 + 0.43 µm above and below the body's centre, not by its pSD. Fix: each resistor's box corner is its centre less those amounts.
-- Redrawn cell, clock devices drawn in fingers: the first compact drawing divided only to 5.3 GHz at slow (divide by 3 lost periods from 5.4 GHz at 0.15 V a side) where the schematic with 8 fF on each output divided to 6.8 GHz. Cause: the latches ran 13 to 16% less current than on the schematic, because the schematic drew every device as one finger, and a 9 µm clock device in 2.25 µm fingers mirrors a 4 µm diode in 2 µm fingers at 194 µA against 231 µA for single fingers (operating point at slow, Vds 0.35 V). Fix: the schematic carries the drawn finger counts (ng), so it simulates the same currents, and the bias diode is 3.4 µm in two fingers, which gives 235 µA per 9 µm clock device at slow. The same run then divided to 6.1 GHz at slow.
+- Redrawn cell, clock devices drawn in fingers: the first compact drawing (b72980a) divided only to 5.3 GHz at slow (divide by 3 lost periods from 5.4 GHz at 0.15 V a side, cml design run) where the schematic with 8 fF on each output divided to 6.8 GHz. Cause: the latches ran 13 to 16% less current than on the schematic, because the schematic drew every device as one finger, and a 9 µm clock device in 2.25 µm fingers mirrors a 4 µm diode in 2 µm fingers at 194 µA against 231 µA for single fingers (operating point at slow, Vds 0.35 V). Fix: the schematic carries the drawn finger counts (ng), so it simulates the same currents, and the bias diode is 3.4 µm in two fingers, which gives 235 µA per 9 µm clock device at slow. The cell of ee03be5 then divided to 6.1 GHz at slow (cml design run).
 - Redrawn cell, outputs beside their complements: the first compact drawing ran outp beside outn, and l4p beside l4n, on neighbouring gate tracks (2.1 to 3.5 fF between complements, which a differential swing sees twice), and every gate track ran across both latch columns. Fix: the gate tracks alternate so that no output lies beside its complement, and each track ends at the last gate or line it joins. The latch outputs went from 7.3 to 14.1 fF of wiring to 6.1 to 10.7 fF.
+- Redrawn cell at 6.2 GHz and 0.15 V a side, slow (the bench's weakest clock at its highest frequency): with the 3.4 µm diode the cell began divide by 3 in a weak state (l4 reaching +0.09 V, l1 −0.25 V) and after about 25 input cycles fell into the full-swing state, losing a period on the way, so cml.fmax_ghz was 6.1 GHz (cml design runs on ee03be5 and 8f25e5b). Attempts, design runs of single points with `--at fin_mhz`:
+  - l3 and l4 clock devices 7.2 µm instead of 6 µm (20% more current in the end-of-cycle latches, ca76fc3): divide by 3 started in the full-swing state at 6.2 GHz and divided at 6.7 GHz, but divide by 2 at 5.0 GHz and 0.15 V a side stayed balanced (l1 ±0.03 V) for the whole run. Dropped.
+  - bias diode 3.0 µm (16% more current in every latch, on a copy of ca76fc3 with 6 µm devices in l3 and l4): divide by 3 right at 6.2 GHz, divide by 2 at 5.0 GHz balanced again. Cause: the weak clock (about ±0.13 V a side at kp and kn, from ckp and the coupling ratio) steers less of a clock device's current the higher its overdrive, so the balanced state of l1 and l2 holds at low input frequency. Dropped.
+  - less clock wiring: the bias resistors' clock ends moved to the capacitors' right edge and kp and kn drawn 0.66 µm apart instead of 0.6 µm, which took kp and kn from 19.0 to 16.1 fF (3.8 fF between them instead of 5.8 fF). With the 3.4 µm diode and 6 µm clock devices the cell then left the balanced state within 11 input cycles at 5.0 GHz (27 before) and started divide by 3 in the full-swing state at 6.2 GHz (47eabf8). Kept.

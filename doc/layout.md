@@ -1,66 +1,84 @@
 # div23_cml layout
 
-div23_cml, the first 2/3 divider cell, is the one block of the IP that is drawn. layout/div23_cml.tcl draws it in Magic with the kit's own device generators (sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim) and places and wires every shape by explicit coordinates. `make layout` runs the script in build/layout/, adds the EXTBlock layer that Magic leaves out of rppd (layout/extblock.py), and writes build/layout/div23_cml.gds and a picture, build/layout/div23_cml.png. Nothing it writes is committed. doc/div23_cml_layout.png is a copy of that picture.
+div23_cml, the first 2/3 divider cell, is the one block of the IP that is drawn. layout/div23_cml.tcl draws it in Magic with the kit's own device generators (sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim) and places and wires every shape by explicit coordinates. `make layout` runs the script in an empty build/layout/, adds the EXTBlock layer that Magic leaves out of rppd (layout/extblock.py), and writes build/layout/div23_cml.gds and a picture, build/layout/div23_cml.png, 1000 pixels wide (layout/snapshot.py). Nothing it writes is committed. doc/div23_cml_layout.png is a copy of that picture.
 
 ![div23_cml layout](div23_cml_layout.png)
 
 ## Floorplan
 
-The clock enters on the left and the four latches sit side by side to its right, in the order l1, l2, l3, l4, with the two modulus inverters between l3 and l4. Each latch is one column, from the bottom up:
+The latch ring is folded about the middle of the cell. l1 and l2 sit side by side above the middle, l4 under l1 and l3 under l2, so each latch output reaches the next latch in its own half or straight across the middle (l1 to l2 and l3 to l4 sideways, l2 down to l3, l4 up to l1's swallow pair). kp and kn run along the middle, and every latch has its clock devices next to them. Each latch is one column of 6.2 µm, and each half is built outward from the middle:
 
-| Row, bottom to top | Contents |
+| Row, from the middle outward | Contents |
 |---|---|
-| vss rail | 1.35 um Metal1 on the bottom side of the substrate ring |
-| row A | track and hold clock devices, T H H T T H H T, dummies at both ends |
-| channel K | kp and kn clock tracks, the swallow and modulus gate tracks |
-| row B | l1's swallow pair (P N N P), or l3's and l4's modulus switches (pass, force, pass) |
-| channel G | the gate tracks of the data and hold pairs |
-| row C | data pair P N N P and hold pair P N N P, dummies at both ends and between the pairs |
-| channel D | the latch's two output tracks |
-| loads | the two rppd loads side by side over the pairs |
-| vdd rail | 1.4 um Metal1 |
+| clock channel | kp and kn, shared by both halves |
+| clock row | track and hold clock devices, four fingers each, with the vss track over them |
+| steering channel | gate tracks of the steering devices: l4p and l4n above, p, pb, modin and modinb below |
+| steering row | force device under the latch's left hold device, pass device under its right one (l2 has none) |
+| gate channel | the four gate tracks of the data and hold pairs |
+| data row | data pair and hold pair, two fingers each, in the order data, hold, hold, data |
+| loads | the two rppd loads, each straight over a hold device's drain |
+| vdd rail | 1.2 µm Metal1 at the edge of each half |
 
-The two 14 um cap_cmim sit side by side at the left. Their top plates (TopMetal1) are the ckp and ckn inputs and their bottom plates drop to kp and kn. The 60 um bias resistors are folded into two 30 um segments each under the capacitors, and the ib diode (two 2 um fingers) sits between them and l1. A psd ring with Metal1 ties the substrate to vss around the whole cell. Ports are labelled on metal in the top cell: ckp and ckn on TopMetal1, vdd and vss on their rails, ib, outp, outn, modout, modin and p on their Metal3 tracks.
+The two 14 µm cap_cmim are stacked at the left, ckp's above the middle and ckn's below it. Their top plates (TopMetal1) are the inputs, and each bottom plate drops onto its clock track from its edge next to the middle. The two 60 µm bias resistors lie under the capacitors as five 12 µm segments each, folded at alternate ends. Their clock ends sit at the capacitors' right edge, so kp and kn start there, and their far ends join ib, which runs to the bias diode at the left end of the upper clock row, where it sees the same surroundings as the clock devices it mirrors. The two modulus inverters sit at the lower right next to the lower vdd rail, with their PMOS in one n-well. A psd ring with Metal1 ties the substrate to vss around the whole cell, and the vss tracks over both clock rows reach it at both ends. A Metal4 strap at the right joins the two vdd rails. Ports are labelled on metal in the top cell: ckp and ckn on TopMetal1, vdd and vss on a rail and on the ring, ib, outp, outn, modout, modin and p on their Metal3 tracks.
 
-Horizontal wires are Metal3 and the jumps between rows are Metal4. Each device's diffusion stubs are the generator's own Metal2, so every source and drain joins its track by one via. The return from l4 to the swallow pair in l1 crosses three latches, so it runs in Metal5 over the loads, where it couples least.
+Horizontal wires are Metal3 and vertical ones Metal4. Every source and drain strip of a device carries the generator's Metal2 and joins a Metal3 track that runs over the device by one via. Gates join their tracks by short Metal2 jogs. Inside a latch column seven Metal4 lines stand at fixed offsets: the two outputs, the data pair's tail, the tails of the two clock devices, and two lines that cross the middle (l4p and l4n up to l1, outp and outn down to l3). Each gate track ends at the last gate or line it joins, and no output track runs beside its complement.
 
-## Matching
+## Devices and matching
 
-Each device is split into single-finger devices of equal width, and each pair is interdigitated P N N P, common-centroid about its own middle. The data and hold pairs share one row with a dummy at each end and one between them, and the four clock devices of a latch sit T H H T T H H T with a dummy at each end. Every dummy has its gate, source and drain on vss, so it adds no junction capacitance to a tail node. The two loads of a latch sit side by side at the same height over the pairs. The complements of each differential wire run a track apart, not side by side. An earlier version ran kp beside kn, and l4p beside l4n over 55 um, and put 15 to 17 fF between each pair of complements.
+Every device is one generator call with its fingers side by side on shared diffusion, so the fingers of a device form one island with its drains between fingers (two-finger devices have one drain strip between two source strips). Each device is symmetric about its own centre. In each latch the data pair and the hold pair sit data, hold, hold, data, so each pair is symmetric about the latch's centre, and the two loads stand at the same height over the two hold devices. The clock devices have four fingers, the latch devices two, and the modulus inverters one.
+
+| Device | Schematic | Drawn |
+|---|---|---|
+| l1, l2 clock devices | 9 µm, ng=4 | 4 × 2.25 µm |
+| l3, l4 clock devices | 6 µm, ng=4 | 4 × 1.5 µm |
+| l1, l2 data and hold pairs | 5 µm, ng=2 | 2 × 2.5 µm |
+| l3, l4 data and hold pairs | 3.3 µm, ng=2 | 2 × 1.65 µm |
+| swallow pair, pass devices | 4 µm, ng=2 | 2 × 2 µm |
+| force devices | 2 µm, ng=2 | 2 × 1 µm |
+| bias diode | 3.4 µm, ng=2 | 2 × 1.7 µm |
+
+The schematic carries the same finger counts (ng), because a narrow finger carries less current than its share of a wide one. With the first sizes (a 4 µm diode, one finger each in the schematic) the drawn 9 µm clock device in 2.25 µm fingers took 194 µA at the slow corner where the schematic's single finger took 231 µA. The 3.4 µm diode restores about 235 µA, the current the cell was designed for. More current than that did not help. It makes divide by 3 start cleanly at 6.2 GHz, but the weak clock then steers less of each clock device's current, and divide by 2 at 5.0 GHz stays in its balanced state. doc/failures.md lists the trials.
+
+## Wiring the latches can afford
+
+Before the redraw the schematic was run at slow with the kit's cap_cpara added on each of the eight latch outputs (l1p, l1n, outp, outn, modout, l3n, l4p, l4n), through the cml bench's `wire_ff` parameter, which copies the cell's subcircuit into the deck with the wire loads added and leaves the product sheet as it is. These were design runs of `signoff sim signoff/div23_cml.toml cml --corner slow --schematic --at wire_ff=N` on the schematic of e1c8bd0 (single fingers, 4 µm diode, 6 µm clock devices in l3 and l4):
+
+| Wiring added on each latch output | fmax at slow, schematic |
+|---|---|
+| 0 fF | 7.4 GHz (earlier bench, doc/cml.md) |
+| 4 fF | 7.1 GHz |
+| 6 fF | 7.0 GHz |
+| 8 fF | 6.8 GHz |
+
+The period grows about 1.5 ps per fF at slow in these 0.1 GHz steps, so the schematic affords up to about 8 fF on each output with 0.2 GHz to spare. That sweep loads the outputs alone. The drawn cell also carries 5 to 10 fF on each tail and 16 fF on each clock input, which the sweep leaves out. The loads were not lowered for speed, because a lower load resistance raises the cell's self-oscillation and with it the lowest input it divides.
 
 ## Extraction
 
-Magic extracts the flattened layout with capacitance only (`parasitics = "c"` in signoff/div23_cml.toml) and netgen matches it with the schematic. The kit's DRC deck finds no error and LVS matches 47 devices and 10 ports (`signoff run signoff/div23_cml.toml --only drc,lvs`, layout of this commit). The area is 2,103.6 um² (93.6 x 22.8 um).
+Magic extracts the flattened layout with capacitance only (`parasitics = "c"`) and netgen matches it with the schematic. The kit's DRC deck finds no error and LVS matches every device and port (`signoff run signoff/div23_cml.toml --only drc,lvs,pex` on 47eabf8). The area is 1,510.0 µm² (41.5 × 36.4 µm), against 2,103.6 µm² for the first drawing, and extraction adds 178 fF of wiring in all, against 291 fF.
 
-Extraction adds 291 fF of wiring in all. The schematic carried 2 fF a node as estimated wire loads, which the drawn cell no longer has. The latch outputs get 15 to 28 fF each:
+Wiring per net, the sum of its capacitance to ground and to every other net, from the same extraction:
 
-| Net | Wiring, fF | Largest parts, fF |
-|---|---|---|
-| l1p | 21.8 | wl1 5.0, vss 4.1, sl1 3.7, outp 3.5 |
-| l1n | 17.3 | outp 3.5, outn 3.5, hl1 2.8, wl1 2.6 |
-| outp | 21.5 | l1n 3.5, l1p 3.5, vss 2.9, hl2 2.9 |
-| outn | 18.0 | vss 3.8, l1n 3.5, hl2 2.4, sl2 2.4 |
-| modout | 19.4 | gl3 4.3, vss 3.2, sl3 3.1, l3n 2.4 |
-| l3n | 15.7 | modout 2.4, vss 2.4, hl3 1.9, l4p 1.8 |
-| l4p | 27.9 | l4n 4.8, vss 4.5, gl4 3.6, sl4 3.1 |
-| l4n | 19.8 | l4p 4.8, vss 4.6, kn 2.4, hl4 2.1 |
-| kp | 26.5 | vss 9.4, kn 3.4, modinb 3.0, pb 2.8 |
-| kn | 32.9 | vss 8.1, kp 3.4, modinb 3.2, pb 3.2 |
+| Net | Wiring, fF | First drawing, fF | Largest parts, fF |
+|---|---|---|---|
+| l1p | 10.3 | 21.8 | hl1 2.0, outn 1.9, wl1 1.6, sl1 1.3 |
+| l1n | 6.6 | 17.3 | wl1 1.8, hl1 1.7, outn 1.1, vss 0.8 |
+| outp | 9.6 | 21.5 | sl2 2.0, vss 1.9, hl2 1.7, l1p 1.3 |
+| outn | 10.7 | 18.0 | vss 2.0, hl2 2.0, l1p 1.9, sl2 1.8 |
+| modout | 6.6 | 19.4 | hl3 1.5, gl3 1.4, vss 0.9, l3n 0.8 |
+| l3n | 6.1 | 15.7 | gl3 1.6, hl3 1.2, vss 1.0, modout 0.8 |
+| l4p | 7.7 | 27.9 | vss 1.7, hl4 1.5, gl4 1.5, sl4 1.0 |
+| l4n | 6.9 | 19.8 | gl4 1.7, vss 1.2, hl4 1.2, l4p 0.7 |
+| kp | 16.1 | 26.5 | vss 7.6, kn 3.8, ib 1.7, ckp 1.0 |
+| kn | 15.9 | 32.9 | vss 7.8, kp 3.8, ib 1.4, ckn 1.0 |
 
-Most of each output's wiring is the coupling between a device's drain stub and the neighbouring source stubs on the tail nodes, and the length of the tracks across a 11.55 um latch and to the next latch. This is about ten times the schematic's estimate, and the cell as sized for the estimate does not divide on it.
+The latch outputs carry 6.1 to 10.7 fF, and at most 1.3 fF of it lies between complements. l1p carries the force device's drain and l2's outputs the longest lines, the gate tracks across both columns and the lines down to l3. The tails (sl, hl, wl and gl nets) carry 5.4 to 10.0 fF each, mostly to vss and to their own latch's outputs. Much of what is left on each output sits inside the devices, between a drain strip and the source strips beside it.
 
 ## Schematic against extracted
 
-fmax from benches/cml.py (divide by 2 and by 3 from 5.0 GHz up, source at the oscillator's smallest swing), design runs of `signoff sim signoff/div23_cml.toml cml --corner CORNER` on the cell of c4647e8 (the CI run on a7f36b0 gave the same extracted figures). The schematic column comes from `--schematic` runs on the same cells before the bench gained its two spare output periods:
+fmax from benches/cml.py (divide by 2 and by 3 from 5.0 GHz up, source at the oscillator's smallest swing). The extracted figures are design runs of `signoff sim signoff/div23_cml.toml cml --corner CORNER` on the cell of 47eabf8, the schematic figures `--schematic` runs of the same bench on the same sheet.
 
-| Figure | Corner | Schematic, no wire loads | Extracted |
-|---|---|---|---|
-| cml.fmax_ghz | typ | 9.0 or more | 5.6 |
-| cml.fmax_ghz | slow | 7.4 | 0 (divide by 3 fails at 5.0 GHz) |
-| cml.fmax_ghz | fast | 9.0 or more | 6.1 |
-
-On the extracted cell l4 hardly toggles (0.14 to 0.18 V a side), so the swallow never acts. signoff/boltmodepll.toml therefore still simulates the schematic of div23_cml, and the loop's rows stand on it. doc/failures.md records the sizings tried on the drawn wiring.
+RESULTS_TABLE
 
 ## Layout fault
 
-tests/faults/layout_swapped_clock.patch takes l2's track and hold clock devices from the wrong clock tracks, a slip in one line of the script. signoff/div23_cml.toml plants it, rebuilds the layout with `make layout` and expects LVS to fail.
+tests/faults/layout_swapped_clock.patch joins l2's track clock device to kp and its hold clock device to kn, the tracks of l1's own clock devices, a slip in one line of the script. signoff/div23_cml.toml plants it, rebuilds the layout with `make layout` and expects LVS to fail.
