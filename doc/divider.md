@@ -94,6 +94,25 @@ The earlier bench drove every input at 0.35 V a side. Its counts, schematic, est
 
 At 0.35 V a side, every modulus divided right from the lowest to 5% above the highest frequency that any mode reaches at slow (5.29 to 6.39 GHz), typ (5.40 to 6.63 GHz) and fast (5.51 to 6.87 GHz). The same deck with the cells as built, run with each corner's models from a scratch folder, also counted right at 5.2 GHz at slow (N = 29, 31), 5.3 GHz at typ (N = 29, 31) and 5.0 GHz at fast (N = 16, 29). The highest input was not searched above 6.9 GHz at slow, and at typ every modulus also counted right at 6.96 GHz (same deck, cells as built).
 
+### On the drawn div23_cml
+
+With div23_cml's layout key in signoff/boltmodepll.toml the bench runs the chain with the extracted cell (47eabf8) and the other cells as schematics. Design runs of `signoff sim signoff/boltmodepll.toml divider --corner C` on 47eabf8, and `--at fin_mhz=` for the single inputs 5% above each corner's highest mode:
+
+| Corner, input | N = 16 | N = 29 | N = 30 | N = 31 | Figure |
+|---|---|---|---|---|---|
+| slow, 6.6 GHz | 16 16 16 16 16 16 | 32 30 32 30 32 | 30 30 30 30 30 | 30 32 30 32 30 | count_error = 8 (with the rows below) |
+| slow, 6.2 GHz | 16 16 16 16 16 16 | 30 30 30 30 30 | 30 30 30 30 30 | 32 32 32 32 32 | |
+| slow, 5.116 GHz | 16 16 16 16 16 16 | 33 35 35 37 | 30 30 30 30 30 | 33 35 35 35 35 | |
+| slow, 6.69 GHz | 16 16 16 16 16 16 | 28 32 28 32 28 | 30 30 30 30 30 | 30 30 30 30 30 30 | count_error_6690mhz = 3 |
+| typ, 6.6 GHz | 16 16 16 16 16 | 30 30 30 30 30 | 30 30 30 30 30 30 | 32 32 32 32 32 | at least 1 (run stopped after 6.6 GHz) |
+| typ, 6.93 GHz | 16 16 16 16 16 | 30 30 30 30 30 | 30 30 30 30 30 30 | 32 32 32 32 32 | count_error_6930mhz = 1 |
+| fast, 6.6 GHz | 16 16 16 16 16 | 29 29 29 29 29 29 | 30 30 30 30 30 30 | 31 31 31 31 31 31 | count_error = 0 (with the rows below) |
+| fast, 6.2 GHz | 16 16 16 16 16 | 29 29 29 29 29 29 | 30 30 30 30 30 30 | 31 31 31 31 31 31 | |
+| fast, 5.319 GHz | 16 16 16 16 16 | 29 29 29 29 29 29 | 30 30 30 30 30 30 | 31 31 31 31 31 31 | |
+DIV_FAST_HI
+
+Every modulus with p0 low counts right at every input. At slow and typ every modulus with p0 high (29, 31) miscounts, and at fast every modulus counts right at all three inputs. The same bench on the schematics (`--schematic --at fin_mhz=6600`, typ, same commit) counts every modulus right, so the miss belongs to the drawn cell's timing in the chain. The CML cell divides right on its own bench up to 7.2 GHz at slow (doc/cml.md). In the chain, modin from div23_tspc_first stays high across two of l3's track phases, and l3 catches it again after the swallow it caused, because the swallow holds outp high for a second cycle. l1 then swallows twice or more in one output period. At typ and 6.6 GHz, N = 29, modout stays high for 1.78 input cycles and l4 for 1.8, and the CML output has one 4-cycle period (1 high, 3 low) in place of a 3-cycle one. The faster drawn cell closes the loop through l3, l4 and l1 sooner than the schematic whose timing the modin pulse was set for. doc/failures.md has the trial with a skewed modin inverter, which mended typ and lost the swallow at slow. The fix needs modin sampled in a fixed phase of the CML cell's clock, not a pulse width that suits one corner.
+
 ## Input swing
 
 In the whole PLL at the slow corner, mode 2, the chain gave no feedback edge while the bench at 0.35 V a side counted right. A 25 ns hold run of spice/pll.spice (lock_tr's deck, every block as transistors, N = 30, vctrl 0.424 V, schematics) with the divider's nodes saved shows why. Its last 10 ns are compared here with the second half of the bench's deck at 5.988 GHz, N = 30, slow:

@@ -165,3 +165,5 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
   - l3 and l4 clock devices 7.2 µm instead of 6 µm (20% more current in the end-of-cycle latches, ca76fc3): divide by 3 started in the full-swing state at 6.2 GHz and divided at 6.7 GHz, but divide by 2 at 5.0 GHz and 0.15 V a side stayed balanced (l1 ±0.03 V) for the whole run. Dropped.
   - bias diode 3.0 µm (16% more current in every latch, on a copy of ca76fc3 with 6 µm devices in l3 and l4): divide by 3 right at 6.2 GHz, divide by 2 at 5.0 GHz balanced again. Cause: the weak clock (about ±0.13 V a side at kp and kn, from ckp and the coupling ratio) steers less of a clock device's current the higher its overdrive, so the balanced state of l1 and l2 holds at low input frequency. Dropped.
   - less clock wiring: the bias resistors' clock ends moved to the capacitors' right edge and kp and kn drawn 0.66 µm apart instead of 0.6 µm, which took kp and kn from 19.0 to 16.1 fF (3.8 fF between them instead of 5.8 fF). With the 3.4 µm diode and 6 µm clock devices the cell then left the balanced state within 11 input cycles at 5.0 GHz (27 before) and started divide by 3 in the full-swing state at 6.2 GHz (47eabf8). Kept.
+- Divider chain on the redrawn cell (47eabf8, extracted), not fixed: every modulus with p0 high miscounts, N = 29 and 31 count 30 and 32 at typ and at slow 6.2 GHz, and 30 or 32 in turn at slow 6.6 GHz, while N = 16 and 30 count right (divider design runs). Cause, from the typ N = 29 deck at 6.6 GHz with the cell's nodes saved: modin from div23_tspc_first is above mid-rail for 1.84 input cycles and falls slowly through its weak pull-down. l3 catches it with outp high, l4 rises and l1 swallows a cycle, which holds outp high for one more cycle, and l3 still sees modin through the pass device at its next track phase. modout then stays high for 1.78 cycles and l4 for 1.8, so l1 swallows twice and the CML output has one 4-cycle period (1 high, 3 low) instead of a 3-cycle one. The faster drawn cell closes that loop sooner than the schematic it was timed on. One attempt, on a copy of the extracted netlist: the modin inverter skewed high (PMOS 2 µm, NMOS 0.3 µm instead of 1 µm and 0.5 µm), which shortens the time the force device is off at both ends of the modin pulse, counted N = 29 right at typ (modout high 1.3 cycles) but at slow 6.6 GHz l3 no longer caught modin at all (N = 29 counted 28). A fix must set the window in which l3 sees modin at every corner, for example by retiming modin to a known phase of the CML cell's clock, not by the width of div23_tspc_first's pulse.
+- Schematic of the resized cell at slow, not fixed: with the drawn finger counts and the 3.4 µm diode the schematic divides by 2 at 5.0 GHz and 0.15 V a side not at all. Its operating point is exactly balanced and l1 and l2 stay there for the whole run (l1 ±0.006 V), so cml.fmax_ghz is 0 on the schematic at slow (`--schematic` design run on 47eabf8). The extracted cell starts from its own, slightly unbalanced operating point and leaves it within 11 input cycles. The single-finger schematic of e1c8bd0 started from a latched operating point in the wire-load sweep. So at the bottom of the range with the weakest clock the balanced state is stable or nearly so, and only the drawn cell's asymmetry starts it. That is a start-up hazard for the PLL at slow, where the oscillator can start at the bottom of mode 0 with a small swing. A fix must make the balanced state unstable without the clock (the cell free-running slowly), for example more hold-pair gain in l1 and l2, and its self-oscillation must stay low enough that the clock still pulls it in at 5 GHz.

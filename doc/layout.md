@@ -77,7 +77,15 @@ The latch outputs carry 6.1 to 10.7 fF, and at most 1.3 fF of it lies between co
 
 fmax from benches/cml.py (divide by 2 and by 3 from 5.0 GHz up, source at the oscillator's smallest swing). The extracted figures are design runs of `signoff sim signoff/div23_cml.toml cml --corner CORNER` on the cell of 47eabf8, the schematic figures `--schematic` runs of the same bench on the same sheet.
 
-RESULTS_TABLE
+| Corner | Schematic, no wire loads | Extracted | First drawing, extracted |
+|---|---|---|---|
+| slow | SCH_SLOW | 7.2 GHz | 0 (divide by 3 failed at 5.0 GHz) |
+| typ | SCH_TYP | 8.8 GHz | 5.6 GHz |
+| fast | SCH_FAST | 9.0 GHz (top of the sweep) | 6.1 GHz |
+
+The extracted cell meets the row's 6.6 GHz at every corner, 0.5 GHz above the 6.69 GHz that the highest mode plus 5% reaches at slow. The first drawing's column is from design runs on c4647e8.
+
+signoff/boltmodepll.toml gives div23_cml its layout (`layout = "build/layout/div23_cml.gds"`, `parasitics = "c"`), so vco, divider, model, loop and lock_tr simulate the extracted cell, and every make target of those benches builds the layout first. In the divider chain at slow and typ the extracted cell swallows two or more cycles in an output period, so N = 29 and 31 miscount there, while fast counts every modulus right (doc/divider.md).
 
 ## Layout fault
 
