@@ -35,9 +35,9 @@ Design runs of `signoff sim signoff/div23_cml.toml cml --corner CORNER` on the c
 
 | Corner | Schematic | Extracted | First miscount, extracted | CPU, extracted |
 |---|---|---|---|---|
-| slow | SCH_SLOW | 7.2 GHz | divide by 3 at 7.3 GHz | 680 s |
-| typ | SCH_TYP | 8.8 GHz | divide by 3 at 8.9 GHz | 1374 s |
-| fast | SCH_FAST | 9.0 GHz (top of the sweep) | none | 1397 s |
+| slow | 0 (divide by 2 at 5.0 GHz stays balanced) | 7.2 GHz | divide by 3 at 7.3 GHz | 680 s |
+| typ | 9.0 GHz (top of the sweep) | 8.8 GHz | divide by 3 at 8.9 GHz | 1374 s |
+| fast | 9.0 GHz (top of the sweep) | 9.0 GHz (top of the sweep) | none | 1397 s |
 
 The row asks for 6.6 GHz, and the extracted cell meets it at every corner. Every point from 5.0 GHz up to fmax divides by 2 and by 3 in all 16 counted periods. The points that decide the slow figure lie at both ends of the source's smallest swing (0.15 V a side up to 6.2 GHz). At 5.0 GHz divide by 2 starts close to its balanced state and leaves it within 11 input cycles, and at 6.2 GHz divide by 3 starts in its full-swing state. The schematic starts exactly balanced at 5.0 GHz and stays there at slow, so the slow figure rests on the drawn cell's small asymmetry (doc/failures.md). Earlier versions of the drawing missed at those two points, as doc/failures.md records.
 

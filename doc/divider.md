@@ -104,14 +104,16 @@ With div23_cml's layout key in signoff/boltmodepll.toml the bench runs the chain
 | slow, 6.2 GHz | 16 16 16 16 16 16 | 30 30 30 30 30 | 30 30 30 30 30 | 32 32 32 32 32 | |
 | slow, 5.116 GHz | 16 16 16 16 16 16 | 33 35 35 37 | 30 30 30 30 30 | 33 35 35 35 35 | |
 | slow, 6.69 GHz | 16 16 16 16 16 16 | 28 32 28 32 28 | 30 30 30 30 30 | 30 30 30 30 30 30 | count_error_6690mhz = 3 |
-| typ, 6.6 GHz | 16 16 16 16 16 | 30 30 30 30 30 | 30 30 30 30 30 30 | 32 32 32 32 32 | at least 1 (run stopped after 6.6 GHz) |
+| typ, 6.6 GHz | 16 16 16 16 16 | 30 30 30 30 30 | 30 30 30 30 30 30 | 32 32 32 32 32 | count_error = 2 (with the rows below) |
+| typ, 6.2 GHz | 16 16 16 16 16 | 31 31 31 31 31 | 30 30 30 30 30 30 | 33 33 33 33 33 | |
+| typ, 5.215 GHz | 16 16 16 16 16 | 29 29 29 29 29 29 | 30 30 30 30 30 30 | 31 31 31 31 31 31 | |
 | typ, 6.93 GHz | 16 16 16 16 16 | 30 30 30 30 30 | 30 30 30 30 30 30 | 32 32 32 32 32 | count_error_6930mhz = 1 |
 | fast, 6.6 GHz | 16 16 16 16 16 | 29 29 29 29 29 29 | 30 30 30 30 30 30 | 31 31 31 31 31 31 | count_error = 0 (with the rows below) |
 | fast, 6.2 GHz | 16 16 16 16 16 | 29 29 29 29 29 29 | 30 30 30 30 30 30 | 31 31 31 31 31 31 | |
 | fast, 5.319 GHz | 16 16 16 16 16 | 29 29 29 29 29 29 | 30 30 30 30 30 30 | 31 31 31 31 31 31 | |
-DIV_FAST_HI
+| fast, 7.18 GHz | 16 16 16 16 16 | 29 29 29 29 29 29 | 30 30 30 30 30 30 | 31 31 31 31 31 31 | count_error_7180mhz = 0 |
 
-Every modulus with p0 low counts right at every input. At slow and typ every modulus with p0 high (29, 31) miscounts, and at fast every modulus counts right at all three inputs. The same bench on the schematics (`--schematic --at fin_mhz=6600`, typ, same commit) counts every modulus right, so the miss belongs to the drawn cell's timing in the chain. The CML cell divides right on its own bench up to 7.2 GHz at slow (doc/cml.md). In the chain, modin from div23_tspc_first stays high across two of l3's track phases, and l3 catches it again after the swallow it caused, because the swallow holds outp high for a second cycle. l1 then swallows twice or more in one output period. At typ and 6.6 GHz, N = 29, modout stays high for 1.78 input cycles and l4 for 1.8, and the CML output has one 4-cycle period (1 high, 3 low) in place of a 3-cycle one. The faster drawn cell closes the loop through l3, l4 and l1 sooner than the schematic whose timing the modin pulse was set for. doc/failures.md has the trial with a skewed modin inverter, which mended typ and lost the swallow at slow. The fix needs modin sampled in a fixed phase of the CML cell's clock, not a pulse width that suits one corner.
+Every modulus with p0 low counts right at every input. At slow and typ the moduli with p0 high (29, 31) miscount at every input above the low point (and at slow at the low point too), and at fast every modulus counts right at all four inputs. The same bench on the schematics (`--schematic --at fin_mhz=6600`, typ, same commit) counts every modulus right, so the miss belongs to the drawn cell's timing in the chain. The CML cell divides right on its own bench up to 7.2 GHz at slow (doc/cml.md). In the chain, modin from div23_tspc_first stays high across two of l3's track phases, and l3 catches it again after the swallow it caused, because the swallow holds outp high for a second cycle. l1 then swallows twice or more in one output period. At typ and 6.6 GHz, N = 29, modout stays high for 1.78 input cycles and l4 for 1.8, and the CML output has one 4-cycle period (1 high, 3 low) in place of a 3-cycle one. The faster drawn cell closes the loop through l3, l4 and l1 sooner than the schematic whose timing the modin pulse was set for. doc/failures.md has the trial with a skewed modin inverter, which mended typ and lost the swallow at slow. The fix needs modin sampled in a fixed phase of the CML cell's clock, not a pulse width that suits one corner.
 
 ## Input swing
 

@@ -79,9 +79,9 @@ fmax from benches/cml.py (divide by 2 and by 3 from 5.0 GHz up, source at the os
 
 | Corner | Schematic, no wire loads | Extracted | First drawing, extracted |
 |---|---|---|---|
-| slow | SCH_SLOW | 7.2 GHz | 0 (divide by 3 failed at 5.0 GHz) |
-| typ | SCH_TYP | 8.8 GHz | 5.6 GHz |
-| fast | SCH_FAST | 9.0 GHz (top of the sweep) | 6.1 GHz |
+| slow | 0 (divide by 2 at 5.0 GHz stays balanced) | 7.2 GHz | 0 (divide by 3 failed at 5.0 GHz) |
+| typ | 9.0 GHz (top of the sweep) | 8.8 GHz | 5.6 GHz |
+| fast | 9.0 GHz (top of the sweep) | 9.0 GHz (top of the sweep) | 6.1 GHz |
 
 The extracted cell meets the row's 6.6 GHz at every corner, 0.5 GHz above the 6.69 GHz that the highest mode plus 5% reaches at slow. The first drawing's column is from design runs on c4647e8.
 
