@@ -85,7 +85,15 @@ fmax from benches/cml.py (divide by 2 and by 3 from 5.0 GHz up, source at the os
 
 The extracted cell meets the row's 6.6 GHz at every corner, 0.5 GHz above the 6.69 GHz that the highest mode plus 5% reaches at slow. The first drawing's column is from design runs on c4647e8.
 
-signoff/boltmodepll.toml gives div23_cml its layout (`layout = "build/layout/div23_cml.gds"`, `parasitics = "c"`), so vco, divider, model, loop and lock_tr simulate the extracted cell, and every make target of those benches builds the layout first. In the divider chain at slow and typ the extracted cell swallows two or more cycles in an output period, so N = 29 and 31 miscount there, while fast counts every modulus right (doc/divider.md).
+signoff/boltmodepll.toml gives div23_cml its layout (`layout = "build/layout/div23_cml.gds"`, `parasitics = "c"`), so vco, divider, model, loop and lock_tr simulate the extracted cell, and every make target of those benches builds the layout first. The oscillator bench with the extracted cell on vco_buf (design runs of `signoff sim signoff/boltmodepll.toml vco --corner C` on 47eabf8) gives the schematic's tuning range within 1 MHz:
+
+| Figure | slow | typ | fast |
+|---|---|---|---|
+| tuning_low, extracted div23_cml | 5.2746 GHz | 5.3765 GHz | 5.4838 GHz |
+| tuning_high, extracted div23_cml | 6.3672 GHz | 6.6023 GHz | 6.8387 GHz |
+| mode_overlap, extracted div23_cml | 102.4 MHz | 181.5 MHz | 234.3 MHz |
+
+In the divider chain at slow and typ the extracted cell swallows two or more cycles in an output period, so N = 29 and 31 miscount there, while fast counts every modulus right (doc/divider.md).
 
 ## Layout fault
 
