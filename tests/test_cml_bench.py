@@ -209,3 +209,39 @@ def test_longer_start_skips_a_slow_settling():
     assert not cml.judge(waves, 3, period, 1.2, start_cycles=24)[1]
     counts, passed, reason = cml.judge(waves, 3, period, 1.2, start_cycles=48)
     assert passed, reason
+
+
+def test_wired_cell_adds_one_wire_load_a_latch_output():
+    text = "\n".join([".subckt div23_cml ckp ckn p modin outp outn modout ib vdd vss",
+                      "XM1 l1p outn wL1 vss sg13_lv_nmos w=5u l=0.13u ng=1 m=1", ".ends", ""])
+    wired = cml.wired_cell(text, 6)
+    assert wired.splitlines()[0] == ".subckt div23_cml_wired ckp ckn p modin outp outn modout ib vdd vss"
+    caps = [line for line in wired.splitlines() if line.startswith("xcwire_")]
+    assert sorted(line.split()[1] for line in caps) == sorted(cml.LATCH_NODES)
+    assert all(line.endswith("cparasitic c=6f") for line in caps)
+
+
+def test_wired_cell_refuses_a_missing_cell():
+    with pytest.raises(ValueError):
+        cml.wired_cell(".subckt other a vss\n.ends\n", 4)
+
+
+def test_fixtures_follow_the_cell(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt div23_cml ckp ckn p modin outp outn modout ib vdd vss\n.ends\n")
+    folder = tmp_path / "netlist"
+    folder.mkdir()
+    for name in cml.FIXTURES:
+        (folder / f"{name}.spice").write_text(f".subckt {name} a b\n.ends\n")
+    ctx = cml.spice.Context("typ", 1.2, 27, tmp_path / "header.spice", cells, tmp_path / "run")
+    text = cml.with_fixtures(ctx, folder).netlist.read_text()
+    assert cml.defined(text) == {"div23_cml", *cml.FIXTURES}
+    assert text.index("div23_cml") < text.index("vco_buf")
+
+
+def test_fixtures_refuse_a_missing_netlist(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt div23_cml a\n.ends\n")
+    ctx = cml.spice.Context("typ", 1.2, 27, tmp_path / "header.spice", cells, tmp_path / "run")
+    with pytest.raises(ValueError):
+        cml.with_fixtures(ctx, tmp_path / "nowhere")

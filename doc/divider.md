@@ -17,7 +17,7 @@ fb is the modout of the second TSPC cell. Every modout rises once per division p
 
 ## Cells
 
-div23_cml has four CML latches with rppd loads and no tail devices. The clock comes in through two 0.3 pF cap_cmim and is biased through 30 kΩ rppd from the diode that takes ib_cml (4 µm, 25 µA/µm). Each latch's track and hold clock devices are copies of that diode with their sources on vss, so they set the latch current and switch it. This frees the cell from vco_buf's output common mode (about 0.71 V at the slow corner, which starved the tail mirrors of the earlier cell) and gives the stacked swallow pair in l1 one more level of headroom.
+div23_cml has four CML latches with rppd loads and no tail devices. The clock comes in through two 0.3 pF cap_cmim and is biased through 30 kΩ rppd from the diode that takes ib_cml (3.4 µm in two fingers, 29 µA/µm). Every device is drawn in fingers (four in the clock devices, two in the others), and the schematic carries the same finger counts, because narrow fingers carry less current than their share of a single wide finger (doc/layout.md). Each latch's track and hold clock devices are copies of that diode with their sources on vss, so they set the latch current and switch it. This frees the cell from vco_buf's output common mode (about 0.71 V at the slow corner, which starved the tail mirrors of the earlier cell) and gives the stacked swallow pair in l1 one more level of headroom.
 
 | Latch | Clock devices | Data and hold pairs | Loads | Current (slow / typ / fast) |
 |---|---|---|---|---|
@@ -64,7 +64,7 @@ div2_tspc is one TSPC flop with its output fed back.
 
 ## Results
 
-The bench benches/divider.py drives a sine through 50 Ω into vco_buf, takes the CML current from the bias block, sets the p bits and en through sg13g2_inv_1 cells, and counts the input cycles between fb rising edges for N = 16, 29, 30 and 31 after two start-up periods. It counts at two inputs, 6.6 GHz at 0.20 V amplitude a side and 6.2 GHz at 0.15 V a side, and count_error is the largest miscount over both. The amplitude follows the smallest primary swing in the block fits of the model bench at each corner. That swing is 0.15 V a side at the bottom of mode 2 at the slow corner, and above 6.2 GHz it stays more than 0.15 V plus 0.125 V/GHz in every mode and corner (see Input swing). The source's 0.9 V mean differs from the tank's (vdd), which does not matter because vco_buf's coupling capacitors remove it. A coarse supply-ramp run settles the bias and vco_buf (its inputs at the sine's 0.9 V mean) first. Their node voltages, the CML cell's clock bias nodes at ib_cml's voltage and the TSPC clocks at 0 V go into the counting runs as .ic without uic, which holds them for the operating point only: with .nodeset alone the operating point failed at the slow corner for N = 29, with the old CML cell as well. clkout and div2_tspc load the chain when the netlist holds them; otherwise estimated capacitances stand in and the bench says so. Each count is the number of input cycles between fb rising edges, taken on the clock's rising or falling crossings, whichever lies farther from every fb edge. A fb edge that sits on a crossing would otherwise count N + 1 and N − 1 in turn on a divider that divides right (N = 16 at the slow corner and 6.8 GHz counted 17 with fb periods of 16.00 ± 0.02 cycles). Only fb edges with a clock crossing after them are counted, because the record can stop just after an fb edge (at typ, 6.6 GHz and 0.20 V a side, N = 31 put its ninth edge 24 ps after the last rising crossing, and leaving out the record's last input period was not enough for N = 29 in the CI run on 6b11e0a). With that rule the bench gives count_error = 0 at slow, typ and fast (`signoff sim signoff/boltmodepll.toml divider --corner C`, runs at 00:05 on the circuits of 6b11e0a).
+The bench benches/divider.py drives a sine through 50 Ω into vco_buf, takes the CML current from the bias block, sets the p bits and en through sg13g2_inv_1 cells, and counts the input cycles between fb rising edges for N = 16, 29, 30 and 31 after two start-up periods. It counts at three inputs, 6.6 GHz at 0.20 V amplitude a side, 6.2 GHz at 0.15 V a side, and the corner's lowest oscillator frequency less 3% at 0.15 V a side (5.116, 5.215 and 5.319 GHz at slow, typ and fast, from the bottom of mode 0 in the vco bench on the schematics of c4647e8), and count_error is the largest miscount over all three. The low point is there because the CML cell's self-oscillation and the tank's small swing set the lowest input the chain divides. The amplitude follows the smallest primary swing in the block fits of the model bench at each corner. That swing is 0.15 V a side at the bottom of mode 2 at the slow corner, and above 6.2 GHz it stays more than 0.15 V plus 0.125 V/GHz in every mode and corner (see Input swing). The source's 0.9 V mean differs from the tank's (vdd), which does not matter because vco_buf's coupling capacitors remove it. A coarse supply-ramp run settles the bias and vco_buf (its inputs at the sine's 0.9 V mean) first. Their node voltages, except ib_cml, and the TSPC clocks at 0 V go into the counting runs as .ic without uic, which holds them for the operating point only: with .nodeset alone the operating point failed at the slow corner for N = 29, with the old CML cell as well. ib_cml and the CML cell's clock bias (kp, kn) are left to the operating point, because the stand-in diode of the settle run sits 15 mV off the drawn cell's and a pinned clock bias relaxes through 31 kΩ and 0.3 pF over about 10 ns. clkout and div2_tspc load the chain when the netlist holds them; otherwise estimated capacitances stand in and the bench says so. Each count is the number of input cycles between fb rising edges, taken on the clock's rising or falling crossings, whichever lies farther from every fb edge. A fb edge that sits on a crossing would otherwise count N + 1 and N − 1 in turn on a divider that divides right (N = 16 at the slow corner and 6.8 GHz counted 17 with fb periods of 16.00 ± 0.02 cycles). Only fb edges with a clock crossing after them are counted, because the record can stop just after an fb edge (at typ, 6.6 GHz and 0.20 V a side, N = 31 put its ninth edge 24 ps after the last rising crossing, and leaving out the record's last input period was not enough for N = 29 in the CI run on 6b11e0a). With that rule the bench gives count_error = 0 at slow, typ and fast (`signoff sim signoff/boltmodepll.toml divider --corner C`, runs at 00:05 on the circuits of 6b11e0a).
 
 You run it with `signoff sim signoff/boltmodepll.toml divider --corner slow`. With `--at fin_mhz=6900` it counts at that input alone, with the amplitude from the same rule, and `--at swing_mv=350` sets a fixed amplitude. The figure's name then carries the setting (count_error_6900mhz, count_error_6900mhz_350mv).
 
@@ -93,6 +93,27 @@ The earlier bench drove every input at 0.35 V a side. Its counts, schematic, est
 | fast, 5.5 GHz | 16 16 16 16 16 | 29 29 29 29 29 29 | 30 30 30 30 30 30 | 31 31 31 31 31 31 | count_error_5500mhz = 0 |
 
 At 0.35 V a side, every modulus divided right from the lowest to 5% above the highest frequency that any mode reaches at slow (5.29 to 6.39 GHz), typ (5.40 to 6.63 GHz) and fast (5.51 to 6.87 GHz). The same deck with the cells as built, run with each corner's models from a scratch folder, also counted right at 5.2 GHz at slow (N = 29, 31), 5.3 GHz at typ (N = 29, 31) and 5.0 GHz at fast (N = 16, 29). The highest input was not searched above 6.9 GHz at slow, and at typ every modulus also counted right at 6.96 GHz (same deck, cells as built).
+
+### On the drawn div23_cml
+
+With div23_cml's layout key in signoff/boltmodepll.toml the bench runs the chain with the extracted cell (47eabf8) and the other cells as schematics. Design runs of `signoff sim signoff/boltmodepll.toml divider --corner C` on 47eabf8, and `--at fin_mhz=` for the single inputs 5% above each corner's highest mode:
+
+| Corner, input | N = 16 | N = 29 | N = 30 | N = 31 | Figure |
+|---|---|---|---|---|---|
+| slow, 6.6 GHz | 16 16 16 16 16 16 | 32 30 32 30 32 | 30 30 30 30 30 | 30 32 30 32 30 | count_error = 8 (with the rows below) |
+| slow, 6.2 GHz | 16 16 16 16 16 16 | 30 30 30 30 30 | 30 30 30 30 30 | 32 32 32 32 32 | |
+| slow, 5.116 GHz | 16 16 16 16 16 16 | 33 35 35 37 | 30 30 30 30 30 | 33 35 35 35 35 | |
+| slow, 6.69 GHz | 16 16 16 16 16 16 | 28 32 28 32 28 | 30 30 30 30 30 | 30 30 30 30 30 30 | count_error_6690mhz = 3 |
+| typ, 6.6 GHz | 16 16 16 16 16 | 30 30 30 30 30 | 30 30 30 30 30 30 | 32 32 32 32 32 | count_error = 2 (with the rows below) |
+| typ, 6.2 GHz | 16 16 16 16 16 | 31 31 31 31 31 | 30 30 30 30 30 30 | 33 33 33 33 33 | |
+| typ, 5.215 GHz | 16 16 16 16 16 | 29 29 29 29 29 29 | 30 30 30 30 30 30 | 31 31 31 31 31 31 | |
+| typ, 6.93 GHz | 16 16 16 16 16 | 30 30 30 30 30 | 30 30 30 30 30 30 | 32 32 32 32 32 | count_error_6930mhz = 1 |
+| fast, 6.6 GHz | 16 16 16 16 16 | 29 29 29 29 29 29 | 30 30 30 30 30 30 | 31 31 31 31 31 31 | count_error = 0 (with the rows below) |
+| fast, 6.2 GHz | 16 16 16 16 16 | 29 29 29 29 29 29 | 30 30 30 30 30 30 | 31 31 31 31 31 31 | |
+| fast, 5.319 GHz | 16 16 16 16 16 | 29 29 29 29 29 29 | 30 30 30 30 30 30 | 31 31 31 31 31 31 | |
+| fast, 7.18 GHz | 16 16 16 16 16 | 29 29 29 29 29 29 | 30 30 30 30 30 30 | 31 31 31 31 31 31 | count_error_7180mhz = 0 |
+
+Every modulus with p0 low counts right at every input. At slow and typ the moduli with p0 high (29, 31) miscount at every input above the low point (and at slow at the low point too), and at fast every modulus counts right at all four inputs. The same bench on the schematics (`--schematic --at fin_mhz=6600`, typ, same commit) counts every modulus right, so the miss belongs to the drawn cell's timing in the chain. The CML cell divides right on its own bench up to 7.2 GHz at slow (doc/cml.md). In the chain, modin from div23_tspc_first stays high across two of l3's track phases, and l3 catches it again after the swallow it caused, because the swallow holds outp high for a second cycle. l1 then swallows twice or more in one output period. At typ and 6.6 GHz, N = 29, modout stays high for 1.78 input cycles and l4 for 1.8, and the CML output has one 4-cycle period (1 high, 3 low) in place of a 3-cycle one. The faster drawn cell closes the loop through l3, l4 and l1 sooner than the schematic whose timing the modin pulse was set for. doc/failures.md has the trial with a skewed modin inverter, which mended typ and lost the swallow at slow. The fix needs modin sampled in a fixed phase of the CML cell's clock, not a pulse width that suits one corner.
 
 ## Input swing
 
