@@ -8,10 +8,10 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from boltmodepll import spice, waves  # noqa: E402
-from boltmodepll.pump import (COMMON, EDGE, LOOP, PERIOD, charge_per_cycle, check_bias,  # noqa: E402
+from boltmodepll.pump import (COMMON, EDGE, INPUTS, LOOP, PERIOD, charge_per_cycle, check_bias,  # noqa: E402
                               clock_edges, clock_pwl, code_levels, control_lines, group_skew,
-                              mismatch_pct, parse_points, series, window_points, worst_magnitude,
-                              zero_crossing)
+                              mismatch_pct, parse_points, series, series_rppd, window_points,
+                              worst_magnitude, zero_crossing)
 
 CODES = (1, 8, 15)
 TARGET_UA = 40.0
@@ -45,6 +45,20 @@ OFFSET_CODE = 8
 OFFSET_SKEWS = (-30e-12, 0.0, 30e-12)
 OFFSET_SKIP = 3
 OFFSET_CYCLES = 5
+
+# settling after a steering edge: a lone up pulse, then a lone dn pulse, at the lock voltage
+SETTLE_LEAD = 1.5e-9
+SETTLE_SKEWS = (0.0, 0.0, SETTLE_LEAD, 0.0, -SETTLE_LEAD, 0.0)
+SETTLE_SPAN = 1.2e-9
+SETTLE_TOLERANCE = 0.05
+
+# charge per ps of skew near lock, vctrl free on the filter and an oscillator stand-in
+GAIN_SKEWS = (-20e-12, -5e-12, 0.0, 5e-12, 20e-12)
+GAIN_SKIP = 2
+GAIN_CYCLES = 3
+# oscillator capacitance behind its series rppd, near the fitted values at the N = 30 lock voltage
+STANDIN_PF = 0.8
+CMIM_DENSITY = 1.5e-15
 
 DC_DECK = """charge pump currents
 {common}
@@ -116,6 +130,66 @@ wrdata preset.dat v(vctrl) v(vmid) v(xlpf.vz) v(preset)
 .endc
 .end
 """
+
+
+# vctrl free: the pump drives the filter and the stand-in through an ammeter
+FREE_DECK = """{title}
+{common}
+{inputs}
+xcp up upb dn dnb code3 code2 code1 code0 preset vmid iref pump_out vdd 0 cp
+vm_pump pump_out vctrl 0
+xlpf vctrl 0 lpf
+xrvco vctrl vco_tune 0 {series}
+xcvco vco_tune 0 cap_cmim w={side:.3f}u l={side:.3f}u m=1
+
+.ic v(vctrl)={vctrl:.4f} v(xlpf.vz)={vctrl:.4f} v(vco_tune)={vctrl:.4f}
+.options method=trap
+.tran {step} {stop:.6e} 0 {step}
+.control
+run
+wrdata {name}.dat v(ref) v(fb) i(vm_pump)
+.endc
+.end
+"""
+
+
+def settle_time(time, current, start, stop, final, tolerance=SETTLE_TOLERANCE):
+    """Time from start until current enters and stays within tolerance of final, up to stop."""
+    time, current = series(time, current)
+    if not time[0] <= start < stop <= time[-1]:
+        raise waves.WaveformError(f"{start:.4e} to {stop:.4e} s is not inside the record "
+                                  f"({time[0]:.4e} to {time[-1]:.4e} s)")
+    if not final > 0:
+        raise waves.WaveformError(f"the DC current {final!r} A is not positive")
+
+    # last excursion outside the band
+    inside = (time >= start) & (time <= stop)
+    t, excess = time[inside], np.abs(current[inside] - final) - tolerance * final
+    outside = np.nonzero(excess > 0)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == t.size - 1:
+        raise waves.WaveformError(f"the current is still {current[inside][-1] * 1e6:.2f} uA against "
+                                  f"{final * 1e6:.2f} uA at {stop:.4e} s")
+    t0, t1 = t[last], t[last + 1]
+    e0, e1 = excess[last], excess[last + 1]
+    return float(t0 + e0 * (t1 - t0) / (e0 - e1) - start)
+
+
+def skew_gain(skews, charges, inner, current):
+    """Charge per second of skew between the two skews nearest -inner and +inner, over current."""
+    skews = np.asarray(skews, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if skews.shape != charges.shape or not (np.all(np.isfinite(skews)) and np.all(np.isfinite(charges))):
+        raise waves.WaveformError("skews and charges must be equal, finite arrays")
+    if not current > 0:
+        raise waves.WaveformError(f"the DC current {current!r} A is not positive")
+    low = int(np.argmin(np.abs(skews + inner)))
+    high = int(np.argmin(np.abs(skews - inner)))
+    if not skews[high] - skews[low] > inner:
+        raise waves.WaveformError(f"no pair of skews about {inner * 1e12:.1f} ps either side")
+    return float((charges[high] - charges[low]) / (skews[high] - skews[low]) / current)
 
 
 def clock_source(offsets, vdd, stop):
@@ -209,6 +283,7 @@ class Bench:
         """Up and down currents into the vctrl source at each code and window point."""
         levels = code_levels(0, preset=0, up=0, upb=1, dn=0, dnb=1)
         self.dc_cases = [(code, state, v) for code in CODES for state in ("up", "dn") for v in self.window]
+        self.dc_cases += [(OFFSET_CODE, state, self.lock_vctrl()) for state in ("up", "dn")]
 
         # alter each kit inverter input and take an operating point
         steps = []
@@ -268,6 +343,34 @@ class Bench:
                           [0.0] * cycles, [skew] * cycles, LOCK_VCTRL[self.context.corner], stop, "1p",
                           ["ref", "fb", "up", "dn", "ivctrl"])
 
+    def lock_vctrl(self):
+        if self.context.corner not in LOCK_VCTRL:
+            raise spice.SimulationError(f"no lock voltage for corner {self.context.corner}")
+        return LOCK_VCTRL[self.context.corner]
+
+    def add_settle(self):
+        """A lone up pulse and a lone dn pulse, each longer than SETTLE_SPAN, at the lock voltage."""
+        stop = FIRST + len(SETTLE_SKEWS) * PERIOD
+        self.add_held("settle", "pump settling", code_levels(OFFSET_CODE, hold=0, preset=0),
+                      [0.0] * len(SETTLE_SKEWS), list(SETTLE_SKEWS), self.lock_vctrl(), stop, "1p",
+                      ["up", "dn", "ivctrl"])
+
+    def add_gain(self):
+        """One run for each skew near lock with vctrl free, loaded by the filter and an oscillator stand-in."""
+        cycles = GAIN_SKIP + GAIN_CYCLES + 1
+        stop = FIRST + cycles * PERIOD
+        levels = code_levels(OFFSET_CODE, hold=0, preset=0)
+        side = np.sqrt(STANDIN_PF * 1e-12 / CMIM_DENSITY) * 1e6
+        for index, skew in enumerate(GAIN_SKEWS):
+            sources = [clock_source(offsets, self.vdd, stop) for offsets in ([0.0] * cycles, [skew] * cycles)]
+            name = f"gain{index}"
+            self.decks[name] = FREE_DECK.format(
+                title="charge per skew with vctrl free", common=self.common(levels),
+                inputs=INPUTS.format(ref_source=sources[0], fb_source=sources[1]),
+                series=series_rppd(self.context.netlist), side=side, vctrl=self.lock_vctrl(),
+                step="2p", stop=stop, name=name)
+            self.vectors[name] = ["ref", "fb", "ipump"]
+
     def run(self):
         """Run every deck, up to WORKERS at a time; return the logs."""
         def one(name):
@@ -291,6 +394,9 @@ class Bench:
         # up current flows into the vctrl source, down current out of it
         up = {(c, v): values[(c, "up", v)] for c in CODES for v in self.window}
         down = {(c, v): -values[(c, "dn", v)] for c in CODES for v in self.window}
+        lock = self.lock_vctrl()
+        up[(OFFSET_CODE, lock)] = values[(OFFSET_CODE, "up", lock)]
+        down[(OFFSET_CODE, lock)] = -values[(OFFSET_CODE, "dn", lock)]
         return up, down
 
     def detector(self):
@@ -360,6 +466,37 @@ class Bench:
             result.append(charge / PERIOD)
         return result
 
+    def settle(self, up_dc, down_dc):
+        """Time from each lone pulse's steering edge until its current stays within the band of DC."""
+        data = self.data("settle")
+        time = data["time"]
+        half = self.vdd / 2
+        result = {}
+        for name, index, dc, sign in (("up", 2, up_dc, 1.0), ("dn", 4, down_dc, -1.0)):
+            start = FIRST + index * PERIOD + min(SETTLE_SKEWS[index], 0.0) - PERIOD / 10
+            rises = waves.crossings(time, data[name], half, "rise")
+            rises = rises[(rises > start) & (rises < start + PERIOD / 2)]
+            if rises.size != 1:
+                raise waves.WaveformError(f"{rises.size} {name} edges for the lone {name} pulse, one expected")
+            edge = float(rises[0])
+            current = sign * data["ivctrl"]
+            settled = settle_time(time, current, edge, edge + SETTLE_SPAN, dc)
+            late = float(np.mean(current[(time > edge + SETTLE_SPAN - 200e-12) & (time <= edge + SETTLE_SPAN)]))
+            result[name] = (settled, late / dc,
+                            [float(np.interp(edge + x, time, current)) / dc for x in (50e-12, 100e-12, 200e-12)])
+        return result
+
+    def gain(self):
+        """Charge per cycle into vctrl at each skew near lock, vctrl free."""
+        skews, charges = [], []
+        for index in range(len(GAIN_SKEWS)):
+            data = self.data(f"gain{index}")
+            start = FIRST + GAIN_SKIP * PERIOD - PERIOD / 2
+            stop = start + GAIN_CYCLES * PERIOD
+            skews.append(group_skew(data["time"], data["ref"], data["fb"], self.vdd / 2, start, stop))
+            charges.append(charge_per_cycle(data["time"], data["ipump"], start, GAIN_CYCLES))
+        return np.array(skews), np.array(charges)
+
     def offset(self):
         """Charge per cycle at each skew measured at the detector inputs."""
         skews, charges = [], []
@@ -387,6 +524,8 @@ def main():
     bench.add_release()
     bench.add_leak()
     bench.add_offset()
+    bench.add_settle()
+    bench.add_gain()
     logs = bench.run()
 
     # pump currents from operating points
@@ -442,6 +581,28 @@ def main():
     print(f"  lock voltage {LOCK_VCTRL[context.corner]} V, code {OFFSET_CODE}, "
           f"largest residual of the fit {np.max(np.abs(residual)) * 1e15:.4f} fC", flush=True)
 
+    # settling after a steering edge, vctrl held
+    lock = LOCK_VCTRL[context.corner]
+    up_dc, down_dc = up[(OFFSET_CODE, lock)], down[(OFFSET_CODE, lock)]
+    settle = bench.settle(up_dc, down_dc)
+    for name, dc in (("up", up_dc), ("dn", down_dc)):
+        settled, late, early = settle[name]
+        print(f"  lone {name} pulse at {lock} V, code {OFFSET_CODE}: within {SETTLE_TOLERANCE:.0%} of "
+              f"{dc * 1e6:.2f} uA after {settled * 1e12:.1f} ps; "
+              + ", ".join(f"{ratio:.3f}" for ratio in early) + " of DC at 50, 100, 200 ps; "
+              f"{late:.3f} at {SETTLE_SPAN * 1e12:.0f} ps", flush=True)
+    settle_worst = max(settle["up"][0], settle["dn"][0])
+
+    # charge per ps of skew near lock, vctrl free
+    gain_skews, gain_charges = bench.gain()
+    for skew, charge in zip(gain_skews, gain_charges):
+        print(f"  vctrl free, skew at the detector {skew * 1e12:+7.2f} ps: {charge * 1e15:+.4f} fC a cycle", flush=True)
+    dc_mean = (up_dc + down_dc) / 2
+    gain_ratio_5 = skew_gain(gain_skews, gain_charges, 5e-12, dc_mean)
+    gain_ratio_20 = skew_gain(gain_skews, gain_charges, 20e-12, dc_mean)
+    print(f"  charge per ps of skew over the DC current {dc_mean * 1e6:.2f} uA: {gain_ratio_5:.3f} within "
+          f"+-5 ps, {gain_ratio_20:.3f} within +-20 ps", flush=True)
+
     print(f"icp_code = {nearest}")
     print(f"icp_up_ua = {up_nominal:.3f}")
     print(f"icp_dn_ua = {down_nominal:.3f}")
@@ -460,6 +621,12 @@ def main():
     print(f"offset_ps = {offset * 1e12:.2f}")
     print(f"charge_fc = {charge_zero * 1e15:.4f}")
     print(f"offset_gain_ua = {gain * 1e6:.2f}")
+    print(f"settle_up_ps = {settle['up'][0] * 1e12:.1f}")
+    print(f"settle_dn_ps = {settle['dn'][0] * 1e12:.1f}")
+    print(f"settle_ps = {settle_worst * 1e12:.1f}")
+    print(f"settle_share = {settle_worst / reset.min():.3f}")
+    print(f"skew_gain_5 = {gain_ratio_5:.4f}")
+    print(f"skew_gain_20 = {gain_ratio_20:.4f}")
 
 
 if __name__ == "__main__":

@@ -261,6 +261,7 @@ class Bench:
         self.vdd = context.vdd
         self.n = n
         self.code = code
+        self.workers = WORKERS
         self.target = n * REFERENCE
         self.window = (pump.WINDOW_LOW, round(self.vdd - pump.WINDOW_HEADROOM, 4))
         self.half = self.vdd / 2
@@ -280,7 +281,7 @@ class Bench:
 
     def parallel(self, jobs):
         """Run {name: deck} up to WORKERS at a time; return the logs."""
-        with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=self.workers) as pool:
             futures = {name: pool.submit(self.run, name, deck) for name, deck in jobs.items()}
         return {name: future.result() for name, future in futures.items()}
 
@@ -405,6 +406,8 @@ def main():
     n = spice.parameter("n", 30, {29, 30})
     code = spice.parameter("code", 10, set(range(1, 16)))
     bench = Bench(context, n, code)
+    # ngspice runs at once within one sample; signoff's -j runs samples beside each other
+    bench.workers = spice.parameter("workers", WORKERS, {1, 2, 3})
     print(f"pfdcp bench at {context.corner}, sample seed {context.seed}, vdd {context.vdd} V, "
           f"{context.temp} C, N = {n}, pump code {code}", flush=True)
 

@@ -243,20 +243,10 @@ R3_STEP = 0.01
 
 def series_resistor(netlist):
     """The rppd that joins vco_core's vctrl port to its varactors, as 'rppd w=... l=...'."""
-    inside, found = False, []
-    for line in pathlib.Path(netlist).read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == "vco_core"
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0][:1].upper() == "X" and "rppd" in words and "vctrl" in words[1:3]:
-            found.append(words[words.index("rppd"):])
-    if len(found) != 1:
-        raise FitError(f"{len(found)} rppd on vctrl inside vco_core in {netlist}, one expected")
-    return " ".join(found[0])
+    try:
+        return pump.series_rppd(netlist)
+    except spice.SimulationError as error:
+        raise FitError(str(error))
 
 
 SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}

@@ -1,5 +1,6 @@
 """Pump and detector measurements shared by the benches."""
 
+import pathlib
 import re
 
 import numpy as np
@@ -209,6 +210,24 @@ def parse_points(log, count):
     if len(values) != count:
         raise spice.SimulationError(f"{len(values)} DC points read, {count} expected")
     return values
+
+
+def series_rppd(netlist):
+    """The rppd that joins vco_core's vctrl port to its varactors, as 'rppd w=... l=...'."""
+    inside, found = False, []
+    for line in pathlib.Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "vco_core"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][:1].upper() == "X" and "rppd" in words and "vctrl" in words[1:3]:
+            found.append(words[words.index("rppd"):])
+    if len(found) != 1:
+        raise spice.SimulationError(f"{len(found)} rppd on vctrl inside vco_core in {netlist}, one expected")
+    return " ".join(found[0])
 
 
 def check_bias(log):

@@ -232,3 +232,63 @@ def test_lock_voltage_within_each_window():
         assert low < middle < top
         assert low <= cp.LOCK_VCTRL[corner] <= top
     assert pump.window_points(1.2) == (0.25, 0.575, 0.9)
+
+
+def test_settle_time_of_a_decaying_overshoot():
+    print("overshoot of 60% decaying with 50 ps: 5% band reached at 50 ln 12 ps")
+    time = np.linspace(0, 1e-9, 100001)
+    current = 40e-6 * (1 + 0.6 * np.exp(-time / 50e-12))
+    settled = cp.settle_time(time, current, 0.0, 0.8e-9, 40e-6)
+    assert settled == pytest.approx(50e-12 * np.log(12), abs=0.2e-12)
+
+    # an undershoot of the same size reads the same, and a later start counts from itself
+    below = 40e-6 * (1 - 0.6 * np.exp(-time / 50e-12))
+    assert cp.settle_time(time, below, 0.0, 0.8e-9, 40e-6) == pytest.approx(settled, abs=0.2e-12)
+    assert cp.settle_time(time, current, 20e-12, 0.8e-9, 40e-6) == pytest.approx(settled - 20e-12, abs=0.2e-12)
+
+
+def test_settle_time_twice_the_constant_is_twice_the_time():
+    time = np.linspace(0, 2e-9, 200001)
+    fast = cp.settle_time(time, 1 + 0.6 * np.exp(-time / 40e-12), 0.0, 1.5e-9, 1.0)
+    slow = cp.settle_time(time, 1 + 0.6 * np.exp(-time / 80e-12), 0.0, 1.5e-9, 1.0)
+    assert slow == pytest.approx(2 * fast, rel=1e-3)
+
+
+def test_settle_time_rejects_unsettled_or_bad_records():
+    time = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(waves.WaveformError):
+        cp.settle_time(time, np.full_like(time, 2.0), 0.0, 0.9e-9, 1.0)
+    with pytest.raises(waves.WaveformError):
+        cp.settle_time(time, np.ones_like(time), 0.0, 2e-9, 1.0)
+    with pytest.raises(waves.WaveformError):
+        cp.settle_time(time, np.ones_like(time), 0.0, 0.9e-9, -1.0)
+    garbled = np.ones_like(time)
+    garbled[5] = np.nan
+    with pytest.raises(waves.WaveformError):
+        cp.settle_time(time, garbled, 0.0, 0.9e-9, 1.0)
+
+
+def test_skew_gain_of_a_known_slope():
+    print("40 uA of DC, 36 uA per skew near lock and 44 uA beyond")
+    skews = np.array([-20e-12, -5e-12, 0.0, 5e-12, 20e-12])
+    charges = np.where(np.abs(skews) <= 5e-12, 36e-6 * skews,
+                       np.sign(skews) * (36e-6 * 5e-12 + 44e-6 * (np.abs(skews) - 5e-12)))
+    assert cp.skew_gain(skews, charges, 5e-12, 40e-6) == pytest.approx(0.9)
+    assert cp.skew_gain(skews, charges, 20e-12, 40e-6) == pytest.approx((0.9 * 5 + 1.1 * 15) / 20)
+
+    # the order of the runs does not matter, and a swapped sign shows
+    order = [4, 0, 2, 3, 1]
+    assert cp.skew_gain(skews[order], charges[order], 5e-12, 40e-6) == pytest.approx(0.9)
+    assert cp.skew_gain(skews, -charges, 5e-12, 40e-6) == pytest.approx(-0.9)
+
+
+def test_skew_gain_rejects_bad_input():
+    skews = np.array([-5e-12, 0.0, 5e-12])
+    with pytest.raises(waves.WaveformError):
+        cp.skew_gain(skews, np.zeros(2), 5e-12, 40e-6)
+    with pytest.raises(waves.WaveformError):
+        cp.skew_gain(skews, np.zeros(3), 5e-12, 0.0)
+    with pytest.raises(waves.WaveformError):
+        cp.skew_gain(np.array([0.0, 1e-12, 2e-12]), np.zeros(3), 20e-12, 40e-6)
+    with pytest.raises(waves.WaveformError):
+        cp.skew_gain(skews, np.array([0.0, np.nan, 1.0]), 5e-12, 40e-6)
