@@ -2,6 +2,7 @@
 
 import contextlib
 import math
+import pathlib
 import sys
 
 import numpy as np
@@ -46,6 +47,7 @@ FITTED_PRE = {"ref": "v(xpll.ref)", "fb": "v(xpll.fb)", "excess": "v(xpll.excess
 FITTED_DECK = """loop settling {title}
 .include {tuning}
 {includes}
+.include {inputs}
 .include {fitted}
 .global sub!
 vsub sub! 0 0
@@ -282,6 +284,52 @@ def tuning_function(pairs):
     return f"* Fitted tuning curve, written by boltmodepll.looprun\n.func tuning(x) = pwl(x, {values})\n"
 
 
+# lockdet's input devices, the settling run's stand-in for the whole cell
+
+LOCKDET_INPUTS = ("up", "dn", "ref")
+LOCKDET_SUPPLIES = ("vdd", "vss")
+
+
+def lockdet_inputs(netlist):
+    """Subcircuit lockdet_inputs: the MOS devices of lockdet whose gates sit on up, dn or ref.
+
+    Each device keeps its model and sizes, its supply terminals and the nets it shares with
+    the others, so series stacks stay stacks; every other lockdet net is left out.
+    """
+    ports, devices, wires, inside = None, [], [], False
+    for line in pathlib.Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "lockdet"
+            if inside:
+                ports = words[2:]
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][:1].upper() == "X" and len(words) > 5 and words[5].startswith("sg13_lv_"):
+            devices.append(words)
+        elif inside and words[0][:1].upper() == "X" and "cparasitic" in words:
+            wires.append(words)
+    if ports is None:
+        raise LoopError(f"no lockdet subcircuit in {netlist}")
+    missing = [name for name in LOCKDET_INPUTS + LOCKDET_SUPPLIES if name not in ports]
+    if missing:
+        raise LoopError(f"lockdet in {netlist} has no port {', '.join(missing)}")
+
+    lines = [f".subckt lockdet_inputs {' '.join(LOCKDET_INPUTS + LOCKDET_SUPPLIES)}"]
+    kept = [words for words in devices if words[2] in LOCKDET_INPUTS]
+    if not kept:
+        raise LoopError(f"no lockdet device in {netlist} has its gate on {', '.join(LOCKDET_INPUTS)}")
+    lines += [" ".join([f"{words[0]}_in"] + words[1:]) for words in kept]
+
+    # wire estimates on the nets that the kept devices share
+    nets = {net for words in kept for net in words[1:5]} - set(LOCKDET_INPUTS + LOCKDET_SUPPLIES)
+    lines += [" ".join([f"{words[0]}_in"] + words[1:]) for words in wires if set(words[1:3]) <= nets | {"vss", "vdd"}]
+    lines.append(".ends lockdet_inputs")
+    return "* lockdet's input devices, written by boltmodepll.looprun from the netlist\n" + "\n".join(lines) + "\n"
+
+
 # settling run with fitted oscillator and divider
 
 @contextlib.contextmanager
@@ -311,6 +359,8 @@ class FittedBench:
         self.tuning = context.folder / "tuning.spice"
         context.folder.mkdir(parents=True, exist_ok=True)
         self.tuning.write_text(tuning_function(table))
+        self.inputs = context.folder / "lockdet_inputs.spice"
+        self.inputs.write_text(lockdet_inputs(context.netlist))
         self.cvar = cvar
         self.delay = delay
         self.series = series
@@ -320,7 +370,8 @@ class FittedBench:
         sharp = 2 * math.atanh(0.6) / (2 * math.pi * REFERENCE * DIVIDER_EDGE)
         series = "" if self.series is None else " series_w={:.4e} series_l={:.4e}".format(*self.series)
         return FITTED_DECK.format(
-            title=name, tuning=self.tuning, includes=self.context.include_lines(), fitted=FITTED_SPICE,
+            title=name, tuning=self.tuning, includes=self.context.include_lines(), inputs=self.inputs,
+            fitted=FITTED_SPICE,
             reference=reference, controls=lock_tr.control_lines(levels, hold_release),
             codes=code_nodes(self.code), n=self.n, frequency=REFERENCE, cvar=self.cvar, delay=self.delay,
             sharp=sharp, drive=DIVIDER_DRIVE, series=series, vlock=vlock, stop=stop, max_step=max_step, control=control)

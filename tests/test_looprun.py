@@ -272,6 +272,7 @@ def test_code_nodes():
 
 def test_fitted_deck_carries_the_fit(tmp_path):
     print("fitted deck at code 10 and 0.669 V")
+    (tmp_path / "cells.spice").write_text(LOCKDET)
     context = spice.Context("typ", 1.2, 27, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     bench = looprun.FittedBench(context, 30, 10, looprun.tuning_table(HAND_FIT.curves[1]), 1.1e-12, 400e-12)
     deck = bench.deck("pre", 0.669, 54e-9, "vref ref_src 0 0", ".control\n.endc", hold_release=25e-9)
@@ -282,6 +283,8 @@ def test_fitted_deck_carries_the_fit(tmp_path):
     assert ".ic v(xpll.xlpf.vz)=0.66900 v(vctrl)=0.66900 v(xpll.excess)=0" in deck
     assert "2.500000e-08" in deck
     assert f".include {looprun.FITTED_SPICE}" in deck
+    assert f".include {tmp_path / 'lockdet_inputs.spice'}" in deck
+    assert (tmp_path / "lockdet_inputs.spice").read_text().count("XMPA_in") == 1
 
 
 def detector(up_rise, dn_rise, width=200e-12):
@@ -407,3 +410,43 @@ def test_run_goes_on_after_a_failed_settling_run(staged, tmp_path, monkeypatch):
         looprun.run(context, HAND_FIT, 30)
     assert failure.value.figures["count_error"] == 0
     assert "settle_ns" not in failure.value.figures and "agreement_pct" not in failure.value.figures
+
+
+LOCKDET = """* lockdet
+.subckt lockdet up dn ref phase_ok vdd vss
+XMPA pa up vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XMPB nx dn pa vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XMNA nx up vss vss sg13_lv_nmos w=1.7u l=0.13u ng=1 m=1
+XMNK k nx vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMNR refb ref vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XCW1 pa vss cparasitic C=2f
+XCW2 k vss cparasitic C=2f
+.ends
+"""
+
+
+def test_lockdet_inputs_keeps_the_input_devices(tmp_path):
+    print("lockdet's devices with gates on up, dn and ref, sizes and shared nets kept")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(LOCKDET)
+    text = looprun.lockdet_inputs(netlist)
+    lines = [line for line in text.splitlines() if line.startswith("X")]
+    assert lines == ["XMPA_in pa up vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1",
+                     "XMPB_in nx dn pa vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1",
+                     "XMNA_in nx up vss vss sg13_lv_nmos w=1.7u l=0.13u ng=1 m=1",
+                     "XMNR_in refb ref vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1",
+                     "XCW1_in pa vss cparasitic C=2f"]
+    assert ".subckt lockdet_inputs up dn ref vdd vss" in text
+
+
+def test_lockdet_inputs_rejects_a_missing_or_garbled_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(LOCKDET.replace("lockdet up dn ref", "other up dn ref"))
+    with pytest.raises(looprun.LoopError):
+        looprun.lockdet_inputs(netlist)
+    netlist.write_text(LOCKDET.replace("up dn ref phase_ok", "up dn refin phase_ok"))
+    with pytest.raises(looprun.LoopError):
+        looprun.lockdet_inputs(netlist)
+    netlist.write_text(LOCKDET.replace(" up ", " a ").replace(" dn ", " b ").replace(" ref ", " c "))
+    with pytest.raises(looprun.LoopError):
+        looprun.lockdet_inputs(netlist)

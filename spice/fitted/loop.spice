@@ -38,18 +38,10 @@ xcp up upb dn dnb code3 code2 code1 code0 preset vmid iref vctrl vdd vss cp
 xlpf vctrl vss lpf
 
 * Lock detector and window comparator loads. The whole lockdet would triple the run's CPU
-* time, so the lockdet devices whose gates sit on up, dn and ref stand in (its NOR and the
-* sampler's stacks, drains on dummy nodes), with vwin's two input devices on vctrl.
-xlock_nor_up lock_nor up vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-xlock_nor_dn lock_nor dn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-xlock_nor_up_n lock_nor up vss vss sg13_lv_nmos w=1.7u l=0.13u ng=1 m=1
-xlock_nor_dn_n lock_nor dn vss vss sg13_lv_nmos w=2.3u l=0.13u ng=1 m=1
-xlock_sample_up lock_sample up vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-xlock_sample_dn lock_sample dn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-xlock_stack_up lock_sample up vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 m=2
-xlock_stack_dn lock_sample dn vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 m=2
-xlock_ref_in lock_ref_in ref vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-xlock_ref_in_n lock_ref_in ref vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+* time, so the run folder's lockdet_inputs, taken from lockdet's own netlist, stands in: the
+* lockdet devices whose gates sit on up, dn or ref, with the nets between them. vwin's two
+* input devices sit on vctrl.
+xlockdet_inputs up dn ref vdd vss lockdet_inputs
 xwindow_low vdd vctrl vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1
 xwindow_high vss vctrl vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 
