@@ -11,7 +11,7 @@ from boltmodepll import loopmodel, spice, tuning, waves  # noqa: E402
 
 MODULI = (29, 30)
 LOOP_FIGURES = ("settle_ns", "count_error", "correction_mv", "duty_pct", "swing_pct", "power_mw", "dj_pp_ps",
-                "agreement_pct", "ripple_2f0_mv")
+                "agreement_pct", "settled_error_ps", "model_settled_error_ps", "ripple_2f0_mv")
 
 
 class BenchError(RuntimeError):

@@ -249,6 +249,20 @@ def step_figures(t, error, tolerance=TOLERANCE, hold=HOLD):
     return peak, float(settled - t[first])
 
 
+def settled_error(t, error, span=HOLD):
+    """Mean error over the last span of the record, where a settled loop holds its static skew."""
+    t = np.asarray(t, dtype=float)
+    error = np.asarray(error, dtype=float)
+    if t.ndim != 1 or t.shape != error.shape or t.size < 2:
+        raise phase.PhaseError("time and error must be equal series of two points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(error))):
+        raise phase.PhaseError("a time or error is not finite")
+    tail = t >= t[-1] - span
+    if t[-1] - t[0] < span or np.count_nonzero(tail) < 2:
+        raise phase.PhaseError(f"the record is shorter than the {span * 1e9:.0f} ns the settled error needs")
+    return float(np.mean(error[tail]))
+
+
 def agreement(transistor, model):
     """Worst relative difference of model against transistors in peak error and settling time, percent."""
     peak_transistor, settle_transistor = step_figures(*transistor)
@@ -653,9 +667,13 @@ def run(context, fit, n):
         try:
             model = model_step(fit, mode, code, vlock, n, context.folder / "model")
             percent, (peak_tr, settle_tr, peak_model, settle_model) = agreement(transistor, model)
+            rest_tr, rest_model = settled_error(*transistor), settled_error(*model)
             print(f"looprun: peak error {peak_tr * 1e12:.1f} ps on transistors, {peak_model * 1e12:.1f} ps "
-                  f"in the model; settling {settle_tr * 1e9:.1f} and {settle_model * 1e9:.1f} ns", flush=True)
+                  f"in the model; settling {settle_tr * 1e9:.1f} and {settle_model * 1e9:.1f} ns; settled error "
+                  f"{rest_tr * 1e12:+.2f} and {rest_model * 1e12:+.2f} ps", flush=True)
             figures["agreement_pct"] = percent
+            figures["settled_error_ps"] = rest_tr * 1e12
+            figures["model_settled_error_ps"] = rest_model * 1e12
         except Exception as error:
             failures.append(f"the model's phase step could not be compared: {error}")
             print(f"looprun: {failures[-1]}", flush=True)

@@ -230,6 +230,31 @@ def test_agreement_known_answer_in_both_orders():
     assert percent == pytest.approx(10.0, rel=1e-6)
 
 
+def test_agreement_follows_a_static_skew_of_one_ps():
+    print("model tail shifted by +1 and -1 ps: settling moves to the 5 ns edge after 100 ns ln(250/9) or ln(250/11)")
+    transistor = decay(100e-9)
+    t, error = transistor
+    base = 5e-9 * np.ceil(100e-9 * np.log(25) / 5e-9)
+    for shift, remaining in ((1e-12, 9e-12), (-1e-12, 11e-12)):
+        model = (t, np.where(t >= 0, error + shift, 0.0))
+        moved = 5e-9 * np.ceil(100e-9 * np.log(250e-12 / remaining) / 5e-9)
+        percent, _ = looprun.agreement(transistor, model)
+        assert percent == pytest.approx(100 * abs(moved - base) / base, rel=1e-6)
+        assert percent > 2.0
+        assert looprun.settled_error(*model) == pytest.approx(shift, abs=1e-15)
+    assert looprun.settled_error(*transistor) == pytest.approx(0.0, abs=1e-13)
+
+
+def test_settled_error_rejects_a_short_or_garbled_record():
+    t, error = decay(100e-9)
+    with pytest.raises(phase.PhaseError):
+        looprun.settled_error(t[:40], error[:40])
+    garbled = error.copy()
+    garbled[-1] = np.nan
+    with pytest.raises(phase.PhaseError):
+        looprun.settled_error(t, garbled)
+
+
 def test_agreement_rejects_missing_step_or_unsettled_record():
     fast = decay(100e-9)
     with pytest.raises(phase.PhaseError):
