@@ -378,8 +378,9 @@ class Bench:
             print(f"  {name} run done", flush=True)
             return log
 
-        print(f"  {len(self.decks)} runs: {', '.join(self.decks)}", flush=True)
-        with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        workers = spice.parameter("workers", WORKERS, {1, 2, 3})
+        print(f"  {len(self.decks)} runs: {', '.join(self.decks)}, {workers} at a time", flush=True)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
             futures = {name: pool.submit(one, name) for name in self.decks}
         return {name: future.result() for name, future in futures.items()}
 

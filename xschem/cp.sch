@@ -445,8 +445,8 @@ C {sg13g2_pr/cap_cpara.sym} 1100 1730 0 0 {name=CW21 model=cparasitic C=2f spice
 C {lab_pin.sym} 1100 1760 0 0 {name=l103 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1410 0 1 {name=MPLAB l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2280 1410 0 0 {name=MPLBB l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1780 1740 0 0 {name=MNAB l=1u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 1740 0 1 {name=MNBB l=1u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 1740 0 0 {name=MNAB l=1u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 1740 0 1 {name=MNBB l=1u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2030 1880 0 0 {name=MNTB l=2u w=3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2030 1990 0 0 {name=MNEB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1800 1380 1800 1300 {}
@@ -489,12 +489,14 @@ so the diode node and gb sit
 at the same voltage and the
 pair has no systematic offset} 1330 1350 0 0 0.15 0.15 {}
 T {12u/1u: matches MPLAB} 2070 1330 0 0 0.15 0.15 {}
-T {20u/1u: NMOS input pair with
+T {40u/1u: NMOS input pair with
 dump on the diode side, long
 channel so the drain voltage
 difference across the pair
-moves the offset little} 1330 1700 0 0 0.15 0.15 {}
-T {20u/1u: matches MNAB,
+moves the offset little; 40 um2
+each, since every mV of offset
+is about 6.5 ps of static error} 1330 1700 0 0 0.15 0.15 {}
+T {40u/1u: matches MNAB,
 ain on the output side} 2070 1620 0 0 0.15 0.15 {}
 T {3u/2u x4: 20 uA tail of the
 NMOS pair from iref} 2230 1860 0 0 0.15 0.15 {}
@@ -504,10 +506,10 @@ C {lab_pin.sym} 1760 1740 0 0 {name=l115 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 2340 1740 0 1 {name=l116 sig_type=std_logic lab=ain}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3030 1380 0 0 {name=MPEB l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3030 1470 0 0 {name=MPTB l=2u w=8u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2780 1600 0 0 {name=MPBB l=1u w=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3320 1600 0 1 {name=MPAB l=1u w=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2820 1940 0 1 {name=MNLBB l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3280 1940 0 0 {name=MNLAB l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2780 1600 0 0 {name=MPBB l=1u w=80u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3320 1600 0 1 {name=MPAB l=1u w=80u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2820 1940 0 1 {name=MNLBB l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3280 1940 0 0 {name=MNLAB l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3050 1350 3050 1300 {}
 N 3050 1410 3050 1440 {}
 C {lab_wire.sym} 3050 1425 0 0 {name=l117 sig_type=std_logic lab=pbe}
@@ -542,17 +544,20 @@ T {4u: turns the PMOS pair tail
 off in preset} 3230 1350 0 0 0.15 0.15 {}
 T {8u/2u x4: 20 uA tail of the
 PMOS pair from pbias} 3230 1450 0 0 0.15 0.15 {}
-T {40u/1u: matches MPAB,
+T {80u/1u: matches MPAB,
 ain on the output side} 2840 1680 0 0 0.15 0.15 {}
-T {40u/1u: PMOS input pair for
+T {80u/1u: PMOS input pair for
 the low end of the control
-window, dump on the diode side} 3340 1640 0 0 0.15 0.15 {}
-T {1u/4u: matches MNLAB} 2840 1980 0 0 0.15 0.15 {}
-T {1u/4u: mirror load with a high
-Vgs, so its drain sits near gb} 3360 1980 0 0 0.15 0.15 {}
+window, dump on the diode side;
+80 um2 each for its offset} 3340 1640 0 0 0.15 0.15 {}
+T {2u/8u: matches MNLAB} 2840 1980 0 0 0.15 0.15 {}
+T {2u/8u: mirror load with a high
+Vgs, so its drain sits near gb;
+16 um2, four times the first
+cut's area, for its offset} 3360 1980 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2760 1600 0 0 {name=l127 sig_type=std_logic lab=ain}
 C {lab_pin.sym} 3340 1600 0 1 {name=l128 sig_type=std_logic lab=dump}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3720 1600 0 1 {name=MPSB l=1u w=40u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3720 1600 0 1 {name=MPSB l=1u w=80u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 N 3300 1530 3920 1530 {}
 N 3700 1570 3700 1530 {}
 N 3700 1630 3700 2100 {}
@@ -562,7 +567,7 @@ C {lab_pin.sym} 3620 1600 0 0 {name=l130 sig_type=std_logic lab=vdd}
 C {lab_wire.sym} 3820 1530 0 0 {name=l131 sig_type=std_logic lab=pb}
 C {sg13g2_pr/cap_cpara.sym} 3920 1560 0 0 {name=CWpb model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 3920 1590 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {40u/1u x2: steers the PMOS
+T {80u/1u x2: steers the PMOS
 pair's tail away above vmid,
 so only the NMOS pair works
 there} 3740 1640 0 0 0.15 0.15 {}

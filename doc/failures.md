@@ -158,3 +158,15 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
 - Sizing trials on copies of the cell (not landed): pairs at 0.6 to 0.7 of the doubled cell stayed balanced at 5 GHz at slow (0.02 V swing) yet divided from 6.2 to 7 GHz. Cause: the hold pair's loop gain fell below 1. Fix: the pairs stay wide (13 µm in l1 and l2). With 8 µm pass and 4 µm force devices in l3 and l4, weak one-cycle states alternated from period to period in divide by 3 at slow and clk1 lost pulses. Fix: 4 µm pass and 2 µm force devices, which moved the slow figure of that trial from 6.6 to 7.7 GHz.
 - Stale layout in a Magic run folder: the script's `load div23_cml` picked up the .mag of the previous run in the same folder and painted over it, so the bias rppd came out as 0.26 to 0.7 µm pieces, LVS still passed (resistor bodies are not compared) and extraction ran for over 15 CPU-minutes. Fix: every run starts in an empty folder, as `make layout` does.
 - Divider bench on the drawn cell, not fixed: benches/divider.py pins kp and kn at the operating point to the stand-in diode's voltage, 15 mV off the drawn cell's, and they relax over about 10 ns. It must leave them free, as benches/cml.py does, before the loop runs on the drawn cell.
+
+## Pump turn-on and dump buffer offset
+
+- Pump turn-on, open. The cp bench's lone pulses (vctrl held at the lock voltage, code 8) put 0.52 of the DC current into vctrl 50 ps after up's edge and 1.19 after 100 ps, and 1.44 and 1.41 after dn's edge, and the current stays outside 5% of DC for 429 ps (up) and 432 ps (dn) at slow, against a 273 ps reset pulse. With vctrl free on the filter and a 0.8 pF oscillator stand-in the charge per ps of skew is 0.835 of DC within ±5 ps and 0.855 within ±20 ps (design run of `signoff sim signoff/boltmodepll.toml cp --corner slow` on the circuits of e1c8bd0). Cause: the transmission gates break before they make, because their gates swing rail to rail around a switch node near mid-supply, and the switch halves inject charge at edges that do not coincide (up and upb 18 ps apart at slow). That charge lands on tup and tdn, which carry 100 to 250 fF (mostly the drain of the mirror output and of the shared upper half), and it flows out through the switch (0.4 to 1.1 kohm) for 100 to 300 ps. Trials on netlist copies at slow, code 10, vctrl held at 0.45 V (current at 50, 100 and 200 ps over its value 1.2 ns after the edge, up then dn), none of which was kept:
+  - first cut: 1.01, 1.33, 1.17 and 1.66, 1.53, 1.20.
+  - upper halves 180u/0.25u with the iref diode's upper half 12u/0.25u and the mirror 60u/1.125u (W/L kept, about half the drain capacitance), up switches 8u and 6u: 1.50, 1.39, 1.05 and 1.77, 1.55, 1.10; the down current then moves 8% over the window and mismatch is +8.9% at 0.25 V (code 10), since the shorter upper half leaves the self-cascode less headroom. At 94u/0.13u: 1.44, 1.42, 1.05 and 1.81, 1.44, 1.03, mismatch +19%.
+  - every steering switch three times wider: 1.60, 1.36, 1.06 and 1.08, 2.97, 1.20; the channel charge grows with the switch.
+  - every steering switch 1 to 2 um: 0.92, 1.13, 1.12 and 1.04, 1.17, 1.13, still 9 to 10% high at 300 ps, because the narrow switch's resistance slows the release.
+  - the same narrow switches with the halved upper halves above: 1.04, 1.21, 1.14 and 1.13, 1.23, 1.14.
+  - the detector's final inverters with 1.5u NMOS, so up rises before upb falls (make before break on the NMOS halves): 0.89, 0.96, 1.04 for up, but 0.75, 2.10, 1.39 for dn.
+  A fix needs the switch nodes kept nearly still through each edge: a small cascode between mirror or sink and the switch node (the window's ends, 0.25 V and vdd − 0.30 V, leave no headroom for it at slow with the present self-cascoded units), or steering gates driven make before break with the NMOS and PMOS halves switching together.
+- Dump buffer offset: about 6.5 ps of static error per mV (doc/pfdcp.md), and the worst slow sample of the pfdcp bench reached +26.4 ps. The buffer's input pairs (20u/1u NMOS, 40u/1u PMOS) and the PMOS pair's NMOS loads (1u/4u, 4 um²) were sized for speed and systematic offset. Fix: pairs of 40u/1u and 80u/1u and loads of 2u/8u. Doubling the PMOS loads and the output device with them (24u/2u) slowed the buffer, so the dn current's overshoot after its edge grew from 1.66 to 1.85 of DC, and a 24u/2u load against the 12u/1u output device put dump 31 mV above vctrl at 0.84 V; both were dropped. With the kept sizes dump stays within 0.8 mV of vctrl from 0.35 to 0.75 V at slow (operating points, netlist copy).

@@ -51,7 +51,7 @@ Two NMOS arrays of these units carry the same code. Their gates connect straight
 | code switches | 8u/0.13u per unit, one set per array | under 1 mV of drop, so the iref diode needs no copy of them |
 | up mirror | PMOS 120u/2.25u in 16 fingers, diode and output alike | `tup` follows vctrl over the whole window, so the output needs a long channel to keep the mismatch within 5% |
 | steering switches | transmission gates, up: NMOS 4u and PMOS 3u, dn: NMOS 8u and PMOS 7u (all 0.13u) | one pair for each polarity; the widths set the static phase error near zero with vctrl free |
-| dump buffer | NMOS pair 20u/1u on 20 µA, PMOS pair 40u/1u on 20 µA steered off above vmid, PMOS output 12u/1u × 4 on a 40 µA sink, Miller 1.9 pF with 1.75 kΩ | holds dump within 1.5 mV of vctrl from 0.35 to 0.80 V at every corner |
+| dump buffer | NMOS pair 40u/1u on 20 µA, PMOS pair 80u/1u on 20 µA steered off above vmid, its NMOS loads 2u/8u, PMOS output 12u/1u × 4 on a 40 µA sink, Miller 1.9 pF with 1.75 kΩ | holds dump within 0.8 mV of vctrl from 0.35 to 0.75 V at slow; the pairs and the PMOS pair's loads have the area their offset needs, since every mV of offset is about 6.5 ps of static error |
 | preset amplifier | NMOS pair 10u/0.5u, PMOS pair 20u/0.5u, tails of 100 µA | runs only in preset, where it drives the filter to vmid |
 | dump capacitor | cap_cmim 25u × 25u, 0.94 pF | holds the dump node through a 75 µA pulse of 100 ps |
 
@@ -75,7 +75,7 @@ R is 11.0 kΩ at typical (9.8 kΩ fast, 12.3 kΩ slow). The zero at 1/(2πRC1) i
 
 ## Measured figures
 
-Every figure in this section comes from the cp bench (benches/cp.py) on the schematics of refbuf, pfd, cp, lpf and bias, one `signoff sim signoff/boltmodepll.toml cp --corner CORNER` run at each of typ, slow and fast on the circuits of commit 674881b. The detector, pump, filter and bias are transistors throughout, and every control bit comes from a kit inverter. A run makes ten ngspice decks and runs up to three at a time, each on one thread. The ten runs of a corner add up to 9 to 11 minutes, and with three at a time a corner takes about 4 minutes.
+Every figure in this section comes from the cp bench (benches/cp.py) on the schematics of refbuf, pfd, cp, lpf and bias, one `signoff sim signoff/boltmodepll.toml cp --corner CORNER` run at each of typ, slow and fast on the circuits of commit 674881b. The detector, pump, filter and bias are transistors throughout, and every control bit comes from a kit inverter. A run makes sixteen ngspice decks and runs up to three at a time, each on one thread. The runs of a corner add up to about 25 CPU-minutes, and with three at a time a corner takes about 9 minutes. The bench needs lockdet and vco_core in its cells, because lockdet loads up, dn and ref as in the PLL and the stand-in takes vco_core's series rppd.
 
 The bench measures the following.
 
@@ -84,6 +84,8 @@ The bench measures the following.
 - For release_ns, hold falls through its kit inverter 1 ns before a reference edge, with fb held low and vctrl held at the middle of the window. up rises at that edge and stays high. The figure is the time from hold's 50% crossing at the pfd pin until the current into the vctrl source stays within 5% of its mean over the last 5 ns of a 30 ns run. A release at another phase of the reference waits up to one more period for its edge.
 - For hold_leak_na, hold is high at code 15 while both clocks run with ref leading by 300 ps. The current into the vctrl source is averaged over six reference cycles at each of the three window points, and the worst magnitude is printed.
 - For offset_ps, ref and fb arrive through the identical paths at code 8 with hold low and vctrl held at the lock voltage. Each of three runs holds fb at one skew against ref (−30, 0 and +30 ps at the sources), skips three cycles and integrates the vctrl current over the next five whole reference periods. A line fitted to the charge per cycle against the skew measured at the pfd inputs gives offset_ps (the fb-minus-ref skew of zero charge, positive when fb lags), charge_fc (the charge per cycle at zero skew, positive into vctrl) and offset_gain_ua (the slope). Steps are 1 ps. The lock voltage is 0.67 V at typ, where the lock_tr bench found mode 1 at 6.0 GHz (0.669 V). doc/vco.md gives no 6.0 GHz lock voltage at the slow and fast corners, so those take the middle of the window.
+- For settle_ps, one run at code 8 with vctrl held at the lock voltage gives a lone up pulse (fb 1.5 ns late) and, two periods later, a lone dn pulse (fb 1.5 ns early). settle_up_ps and settle_dn_ps are the times from the rising 50% crossing of up or dn at the pump until the current into vctrl stays within 5% of its DC value (the operating point at the same code and voltage) up to 1.2 ns after that edge. settle_ps is the larger, and settle_share is settle_ps over the shortest reset pulse of the same run. The pump settles fast enough when settle_share is at most one third at every corner.
+- For skew_gain_5 and skew_gain_20, five runs at code 8 hold fb at −20, −5, 0, +5 and +20 ps against ref at the sources, with vctrl free on the filter and a 0.8 pF cap_cmim behind an rppd of vco_core's series resistor standing in for the oscillator, starting at the lock voltage. The charge per cycle over three cycles after two, against the skew measured at the detector inputs, gives the charge per ps of skew between the ±5 ps runs and between the ±20 ps runs, each over the mean DC current at the lock voltage. The loop sees these, not the DC current, as its pump gain near lock.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
