@@ -52,7 +52,8 @@ SETTLE_SKEWS = (0.0, 0.0, SETTLE_LEAD, 0.0, -SETTLE_LEAD, 0.0)
 SETTLE_SPAN = 1.2e-9
 SETTLE_TOLERANCE = 0.05
 
-# charge per ps of skew near lock, vctrl free on the filter and an oscillator stand-in
+# Charge per ps of skew near lock, vctrl free on the filter and an oscillator stand-in. These
+# runs take 1 ps steps because at 2 ps ngspice stopped on a timestep too small at the fb edge.
 GAIN_SKEWS = (-20e-12, -5e-12, 0.0, 5e-12, 20e-12)
 GAIN_SKIP = 2
 GAIN_CYCLES = 3
@@ -368,7 +369,7 @@ class Bench:
                 title="charge per skew with vctrl free", common=self.common(levels),
                 inputs=INPUTS.format(ref_source=sources[0], fb_source=sources[1]),
                 series=series_rppd(self.context.netlist), side=side, vctrl=self.lock_vctrl(),
-                step="2p", stop=stop, name=name)
+                step="1p", stop=stop, name=name)
             self.vectors[name] = ["ref", "fb", "ipump"]
 
     def run(self):

@@ -184,11 +184,21 @@ With all of C2 at the pump output behind RSV, as the design now stands, the benc
 
 The cp bench at typ on the same schematics gives 40.9 µA up and 40.6 µA down at code 8, 4.1% mismatch, release from hold in 1.5 ns, 0.11 nA of hold leakage and a 188.5 ps reset pulse.
 
+With the dump buffer's input pairs doubled (40u/1u and 80u/1u) and the PMOS pair's loads at 2u/8u, the bench gives the figures below (`signoff sim signoff/boltmodepll.toml pfdcp --corner CORNER --samples 10 -j 2 --at workers=1`, or `-j 3` at slow, design runs on the circuits of commit 8e4a1e0, schematic level). `--at workers=1` runs each sample's decks one at a time, so that `-j` alone sets how many ngspice processes run.
+
+| Corner | lock_v (V) | mismatch_pct | dump_offset_mv | slope_ua | static_error_ps, 10 samples | spur_dbc, 10 samples | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| typ | 0.666 to 0.675 | −1.54 to +0.95 | −2.01 to +1.31 | 34.0 to 40.2 | −13.1 to +16.2 | −70.5 to −68.1 | 1663 |
+| slow | 0.427 to 0.439 | +0.57 to +2.76 | −1.26 to +0.78 | 21.3 to 24.5 | −17.2 to +22.6 | −62.6 to −60.3 | 1622 |
+| fast | 0.568 to 0.578 | −0.06 to +2.85 | −0.62 to +1.52 | 38.6 to 44.6 | −8.2 to +15.1 | −68.8 to −66.8 | 1707 |
+
+Both rows hold at every corner, the static error at slow by 2.4 ps. The pump code is 10, so the DC current is 42 to 45 µA at slow, but the slope is only about half of it. Over the ten slow samples a least-squares fit gives about 14.5 ps of static error per mV of dump offset and 2.9 ps per % of current mismatch, with 8 ps rms left to the detector's own pulse-end mismatch. Both the low slope and the large share of the dump offset come from the capacitance of the switch nodes tup and tdn, which follow vctrl while their switches are on and give the charge back to dump afterwards (doc/failures.md, pump turn-on).
+
 ## Limits and open points
 
 - The reset pulse misses the 80 to 150 ps range at typ (189 ps) and slow (272 ps). The two reset-delay inverters that let both b nodes discharge before reset make it longer than in the first cut. The slow-to-fast ratio of 2.0 also leaves no room for the range, which allows 1.875. A longer pulse scales the static error that pump mismatch causes.
 - In preset the amplifier drives vctrl directly, but vz follows through R·C1 (363 ns). After the 160 ns preset of the start-up sequence, vctrl is 19 to 31 mV below vmid. Preset must therefore stay high through the mode search (about 1.5 µs in all), after which vctrl is within 7 mV of vmid.
 - release_ns is measured at one phase of the reference only, with hold falling 1 ns before an edge.
-- The static phase error is within ±25 ps in every sample run so far, but the spread at slow reaches about ±20 ps. The dump buffer's offset (about 6.5 ps a millivolt through the switch nodes) and the detector's pulse-end skew make most of it. A buffer with less offset, smaller switch-node capacitance or a shorter reset pulse would widen the margin.
+- The static phase error is within ±25 ps in every sample of the runs above, but the spread at slow reaches −17 to +23 ps. The dump buffer's offset (about 14.5 ps a millivolt at slow) and the detector's pulse-end skew make most of it. Smaller switch-node capacitance would shrink both the offset's weight and the pump's gain deficit. A shorter reset pulse was not tried, because with the present pump it lowers the slope further at slow.
 - The oscillator's second harmonic on vctrl (about 65 mV peak to peak at the varactors) changes the pump's charge with the oscillator's phase at the steering edges, by about 1.7 fC a cycle peak to peak at typ, about 35 ps of static error. The pfdcp figures leave it out, since the oscillator runs free of the reference in this bench. Only a locked run such as lock_tr includes it, at the phase where that loop locks.
-- Only 3 bench samples at slow have been run with the present pump, against the rows' 10 at each corner. The design runs at typ and fast used other draws than the bench.
+- The static error at slow holds by 2.4 ps. The pump's switch-node capacitance halves the slope there and doubles the weight of every offset, so mending the pump's turn-on is the next step (doc/failures.md).
