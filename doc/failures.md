@@ -169,5 +169,6 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
   - the same narrow switches with the halved upper halves above: 1.04, 1.21, 1.14 and 1.13, 1.23, 1.14.
   - the detector's final inverters with 1.5u NMOS, so up rises before upb falls (make before break on the NMOS halves): 0.89, 0.96, 1.04 for up, but 0.75, 2.10, 1.39 for dn.
   With vctrl free the loss is larger than the held runs suggest, because tup and tdn follow vctrl while their switches are on. Each extra ps of up raises vctrl, and the switch nodes take their share of that charge, which they return to the dump node when they switch back, so it never reaches the filter. Near the slow lock voltage (0.43 V) the pfdcp bench's slope is 21.3 to 24.5 µA at code 10 against 42.4 to 45.1 µA of DC current (about 0.52), and the same switch-node charge makes the static error move by about 14.5 ps per mV of dump offset (least-squares over the ten slow samples below). Smaller switch-node capacitance is therefore worth more than any other single change to the pump.
+  Sizing alone cannot take the capacitance off: with the enlarged dump buffer in place, operating points at slow (code 10, window 0.25, 0.545 and 0.84 V) give mismatch of +4.05, +0.57 and −2.57% as the design stands (−4.76% at code 15, 0.84 V). Halving the shared upper halves to 180u/0.5u with the iref diode's upper half at 12u/0.5u gives +5.20% at 0.25 V (code 10) and +5.76 and −5.47% at code 15; halving the mirror to 60u/1.125u gives −6.14% at code 15, 0.84 V; both together +5.89 and −6.86%. Each breaks the 5% mismatch at an end of the window.
   A fix needs the switch nodes kept nearly still through each edge: a small cascode between mirror or sink and the switch node (the window's ends, 0.25 V and vdd − 0.30 V, leave no headroom for it at slow with the present self-cascoded units), or steering gates driven make before break with the NMOS and PMOS halves switching together.
 - Dump buffer offset: about 6.5 ps of static error per mV (doc/pfdcp.md), and the worst slow sample of the pfdcp bench reached +26.4 ps. The buffer's input pairs (20u/1u NMOS, 40u/1u PMOS) and the PMOS pair's NMOS loads (1u/4u, 4 um²) were sized for speed and systematic offset. Fix: pairs of 40u/1u and 80u/1u and loads of 2u/8u. Doubling the PMOS loads and the output device with them (24u/2u) slowed the buffer, so the dn current's overshoot after its edge grew from 1.66 to 1.85 of DC, and a 24u/2u load against the 12u/1u output device put dump 31 mV above vctrl at 0.84 V; both were dropped. With the kept sizes dump stays within 0.8 mV of vctrl from 0.35 to 0.75 V at slow (operating points, netlist copy).

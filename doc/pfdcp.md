@@ -75,7 +75,7 @@ R is 11.0 kΩ at typical (9.8 kΩ fast, 12.3 kΩ slow). The zero at 1/(2πRC1) i
 
 ## Measured figures
 
-Every figure in this section comes from the cp bench (benches/cp.py) on the schematics of refbuf, pfd, cp, lpf and bias, one `signoff sim signoff/boltmodepll.toml cp --corner CORNER` run at each of typ, slow and fast on the circuits of commit 674881b. The detector, pump, filter and bias are transistors throughout, and every control bit comes from a kit inverter. A run makes sixteen ngspice decks and runs up to three at a time, each on one thread. The runs of a corner add up to about 25 CPU-minutes, and with three at a time a corner takes about 9 minutes. The bench needs lockdet and vco_core in its cells, because lockdet loads up, dn and ref as in the PLL and the stand-in takes vco_core's series rppd.
+Every figure in this section comes from the cp bench (benches/cp.py) on the schematics of refbuf, pfd, cp, lpf and bias, one `signoff sim signoff/boltmodepll.toml cp --corner CORNER --at workers=W` run at each of typ, slow and fast on the circuits of commit 8e4a1e0 (W is 2 at typ and fast and 1 at slow; it only sets how many decks run at once). The detector, pump, filter and bias are transistors throughout, and every control bit comes from a kit inverter. A run makes sixteen ngspice decks and runs up to three at a time, each on one thread. The runs of a corner add up to about 25 CPU-minutes, and with three at a time a corner takes about 9 minutes. The bench needs lockdet and vco_core in its cells, because lockdet loads up, dn and ref as in the PLL and the stand-in takes vco_core's series rppd.
 
 The bench measures the following.
 
@@ -92,25 +92,33 @@ The bench measures the following.
 | iref from the bias block (µA) | 20.18 | 17.39 | 23.64 |
 | icp_up_ua, code 8, middle of the window | 40.95 | 35.35 | 48.07 |
 | icp_dn_ua, code 8, middle of the window | 40.57 | 35.08 | 47.39 |
-| mismatch_pct | +4.07 | −4.72 | +4.49 |
-| reset_ps | 188.5 | 271.7 | 134.8 |
-| complement_skew_ps | 16.4 | 19.1 | 11.0 |
-| ref_lead_ps, up minus dn width with ref 300 ps ahead | 304.5 | 304.5 | 303.9 |
-| fb_lead_ps, dn minus up width with fb 300 ps ahead | 303.6 | 303.9 | 303.1 |
-| preset_mv, after 1.5 µs of preset from 0.25 V | −3.09 | −5.51 | −1.21 |
-| preset_early_mv, after 160 ns | −25.8 | −32.3 | −20.1 |
-| release_ns (at most 10 ns) | 1.51 | 1.76 | 1.34 |
-| hold_leak_na (at most 50 nA at slow) | 0.106 | 1.226 | 0.272 |
-| offset_ps, vctrl held | −8.87 | −4.53 | −16.45 |
-| charge_fc | +0.464 | +0.190 | +0.988 |
-| offset_gain_ua | 52.3 | 42.0 | 60.1 |
-| lock voltage for the offset (V) | 0.67 | 0.545 | 0.605 |
+| mismatch_pct | +4.07 | −4.76 | +4.50 |
+| reset_ps | 190.5 | 272.8 | 136.2 |
+| complement_skew_ps | 15.0 | 17.8 | 9.9 |
+| ref_lead_ps, up minus dn width with ref 300 ps ahead | 302.1 | 301.6 | 302.2 |
+| fb_lead_ps, dn minus up width with fb 300 ps ahead | 305.9 | 307.0 | 304.9 |
+| preset_mv, after 1.5 µs of preset from 0.25 V | −3.09 | −5.52 | −1.21 |
+| preset_early_mv, after 160 ns | −25.97 | −32.40 | −20.21 |
+| release_ns (at most 10 ns) | 1.52 | 1.79 | 1.36 |
+| hold_leak_na (at most 50 nA at slow) | 0.196 | 1.430 | 0.467 |
+| offset_ps, vctrl held | −8.42 | −4.73 | −14.32 |
+| charge_fc | +0.437 | +0.195 | +0.869 |
+| offset_gain_ua | 51.9 | 41.2 | 60.7 |
+| settle_up_ps | 291.2 | 434.5 | 184.1 |
+| settle_dn_ps | 345.4 | 444.2 | 112.1 |
+| settle_share, settle_ps over reset_min_ps (at most 1/3) | 1.81 | 1.63 | 1.35 |
+| skew_gain_5, vctrl free | 0.955 | 0.818 | 0.885 |
+| skew_gain_20, vctrl free | 0.990 | 0.837 | 0.924 |
+| lock voltage for the offset and the pump's settling (V) | 0.67 | 0.545 | 0.605 |
+| CPU (s) | 1615 | 1751 | 1704 |
 
 The pump current follows iref (vmid / R_ref), so it is lower at the slow corner, where the resistors are 10% high, and higher at the fast corner. The product with the filter's R moves only with vdd.
 
 The up current falls toward the top of the window while the down current rises slightly, because `tup` follows vctrl and the mirror output works at a smaller source-drain voltage than its diode there. The worst mismatch is at the ends of the window and stays within 4.8% at every corner.
 
 With identical input paths, the difference of the up and dn widths follows the input skew to within 3.2 ps either way.
+
+The pump does not settle within a third of the reset pulse at any corner. After its steering edge the current into a held vctrl overshoots, by up to 1.46 times DC at slow (dn, 50 ps), and takes 110 to 440 ps to stay within 5%. With vctrl free the charge per ps of skew near lock is 0.82 of DC at slow, 0.88 at fast and 0.95 at typ. doc/failures.md gives the cause and the trials.
 
 In release_ns, up rises about 1.3 ns after hold falls, which is the wait for the reference edge, and the current is then within 5% at once, at every corner.
 
