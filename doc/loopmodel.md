@@ -118,6 +118,8 @@ The typical fit with vco_core's RSV in place gives the figures below (`signoff s
 | phase margin at N = 29 code 7, N = 30 code 10 | 66.7°, 68.7° | 65.9°, 68.0° |
 | R3, C2, Cvar at the N = 29 and N = 30 lock voltages | | 994.9 Ω, 0.104 pF, 1.089 and 0.844 pF |
 
+With the enlarged dump buffer (commit 8e4a1e0) the slow corner gives bw_mhz 2.723 (N = 29, mode 1, code 11), peaking_db 1.247, lock_us 4.575 (N = 30) and div_margin_pct 7.50, with the pump's charge per ps of skew 21.1% under its DC current near lock and 23.8% beyond 30 ps, a 273.2 ps reset overlap and +3.57 ps of static skew (design run of `signoff sim signoff/boltmodepll.toml model --corner slow`, schematic, 1155 s of CPU). The codes one step either side give 2.473 and 2.977 MHz at N = 29 and 2.542 and 3.422 MHz at N = 30, so the step below the trim's choice at N = 29 would miss the row. The model bench was not rerun at typ and fast on this commit.
+
 ## Limits and open points
 
 - The fit takes 11 to 14 CPU-minutes a corner (639 to 803 s), against about 12 planned. lockdet's window sweep (four runs from boltmodepll/leaves.py) takes about a third of it.
