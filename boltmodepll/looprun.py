@@ -2,6 +2,7 @@
 
 import contextlib
 import math
+import pathlib
 import sys
 
 import numpy as np
@@ -46,6 +47,7 @@ FITTED_PRE = {"ref": "v(xpll.ref)", "fb": "v(xpll.fb)", "excess": "v(xpll.excess
 FITTED_DECK = """loop settling {title}
 .include {tuning}
 {includes}
+.include {inputs}
 .include {fitted}
 .global sub!
 vsub sub! 0 0
@@ -247,6 +249,20 @@ def step_figures(t, error, tolerance=TOLERANCE, hold=HOLD):
     return peak, float(settled - t[first])
 
 
+def settled_error(t, error, span=HOLD):
+    """Mean error over the last span of the record, where a settled loop holds its static skew."""
+    t = np.asarray(t, dtype=float)
+    error = np.asarray(error, dtype=float)
+    if t.ndim != 1 or t.shape != error.shape or t.size < 2:
+        raise phase.PhaseError("time and error must be equal series of two points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(error))):
+        raise phase.PhaseError("a time or error is not finite")
+    tail = t >= t[-1] - span
+    if t[-1] - t[0] < span or np.count_nonzero(tail) < 2:
+        raise phase.PhaseError(f"the record is shorter than the {span * 1e9:.0f} ns the settled error needs")
+    return float(np.mean(error[tail]))
+
+
 def agreement(transistor, model):
     """Worst relative difference of model against transistors in peak error and settling time, percent."""
     peak_transistor, settle_transistor = step_figures(*transistor)
@@ -282,6 +298,52 @@ def tuning_function(pairs):
     return f"* Fitted tuning curve, written by boltmodepll.looprun\n.func tuning(x) = pwl(x, {values})\n"
 
 
+# lockdet's input devices, the settling run's stand-in for the whole cell
+
+LOCKDET_INPUTS = ("up", "dn", "ref")
+LOCKDET_SUPPLIES = ("vdd", "vss")
+
+
+def lockdet_inputs(netlist):
+    """Subcircuit lockdet_inputs: the MOS devices of lockdet whose gates sit on up, dn or ref.
+
+    Each device keeps its model and sizes, its supply terminals and the nets it shares with
+    the others, so series stacks stay stacks; every other lockdet net is left out.
+    """
+    ports, devices, wires, inside = None, [], [], False
+    for line in pathlib.Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "lockdet"
+            if inside:
+                ports = words[2:]
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][:1].upper() == "X" and len(words) > 5 and words[5].startswith("sg13_lv_"):
+            devices.append(words)
+        elif inside and words[0][:1].upper() == "X" and "cparasitic" in words:
+            wires.append(words)
+    if ports is None:
+        raise LoopError(f"no lockdet subcircuit in {netlist}")
+    missing = [name for name in LOCKDET_INPUTS + LOCKDET_SUPPLIES if name not in ports]
+    if missing:
+        raise LoopError(f"lockdet in {netlist} has no port {', '.join(missing)}")
+
+    lines = [f".subckt lockdet_inputs {' '.join(LOCKDET_INPUTS + LOCKDET_SUPPLIES)}"]
+    kept = [words for words in devices if words[2] in LOCKDET_INPUTS]
+    if not kept:
+        raise LoopError(f"no lockdet device in {netlist} has its gate on {', '.join(LOCKDET_INPUTS)}")
+    lines += [" ".join([f"{words[0]}_in"] + words[1:]) for words in kept]
+
+    # wire estimates on the nets that the kept devices share
+    nets = {net for words in kept for net in words[1:5]} - set(LOCKDET_INPUTS + LOCKDET_SUPPLIES)
+    lines += [" ".join([f"{words[0]}_in"] + words[1:]) for words in wires if set(words[1:3]) <= nets | {"vss", "vdd"}]
+    lines.append(".ends lockdet_inputs")
+    return "* lockdet's input devices, written by boltmodepll.looprun from the netlist\n" + "\n".join(lines) + "\n"
+
+
 # settling run with fitted oscillator and divider
 
 @contextlib.contextmanager
@@ -311,6 +373,8 @@ class FittedBench:
         self.tuning = context.folder / "tuning.spice"
         context.folder.mkdir(parents=True, exist_ok=True)
         self.tuning.write_text(tuning_function(table))
+        self.inputs = context.folder / "lockdet_inputs.spice"
+        self.inputs.write_text(lockdet_inputs(context.netlist))
         self.cvar = cvar
         self.delay = delay
         self.series = series
@@ -320,7 +384,8 @@ class FittedBench:
         sharp = 2 * math.atanh(0.6) / (2 * math.pi * REFERENCE * DIVIDER_EDGE)
         series = "" if self.series is None else " series_w={:.4e} series_l={:.4e}".format(*self.series)
         return FITTED_DECK.format(
-            title=name, tuning=self.tuning, includes=self.context.include_lines(), fitted=FITTED_SPICE,
+            title=name, tuning=self.tuning, includes=self.context.include_lines(), inputs=self.inputs,
+            fitted=FITTED_SPICE,
             reference=reference, controls=lock_tr.control_lines(levels, hold_release),
             codes=code_nodes(self.code), n=self.n, frequency=REFERENCE, cvar=self.cvar, delay=self.delay,
             sharp=sharp, drive=DIVIDER_DRIVE, series=series, vlock=vlock, stop=stop, max_step=max_step, control=control)
@@ -602,9 +667,13 @@ def run(context, fit, n):
         try:
             model = model_step(fit, mode, code, vlock, n, context.folder / "model")
             percent, (peak_tr, settle_tr, peak_model, settle_model) = agreement(transistor, model)
+            rest_tr, rest_model = settled_error(*transistor), settled_error(*model)
             print(f"looprun: peak error {peak_tr * 1e12:.1f} ps on transistors, {peak_model * 1e12:.1f} ps "
-                  f"in the model; settling {settle_tr * 1e9:.1f} and {settle_model * 1e9:.1f} ns", flush=True)
+                  f"in the model; settling {settle_tr * 1e9:.1f} and {settle_model * 1e9:.1f} ns; settled error "
+                  f"{rest_tr * 1e12:+.2f} and {rest_model * 1e12:+.2f} ps", flush=True)
             figures["agreement_pct"] = percent
+            figures["settled_error_ps"] = rest_tr * 1e12
+            figures["model_settled_error_ps"] = rest_model * 1e12
         except Exception as error:
             failures.append(f"the model's phase step could not be compared: {error}")
             print(f"looprun: {failures[-1]}", flush=True)

@@ -167,3 +167,17 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
   - less clock wiring: the bias resistors' clock ends moved to the capacitors' right edge and kp and kn drawn 0.66 µm apart instead of 0.6 µm, which took kp and kn from 19.0 to 16.1 fF (3.8 fF between them instead of 5.8 fF). With the 3.4 µm diode and 6 µm clock devices the cell then left the balanced state within 11 input cycles at 5.0 GHz (27 before) and started divide by 3 in the full-swing state at 6.2 GHz (47eabf8). Kept.
 - Divider chain on the redrawn cell (47eabf8, extracted), not fixed: every modulus with p0 high miscounts, N = 29 and 31 count 30 and 32 at typ and at slow 6.2 GHz, and 30 or 32 in turn at slow 6.6 GHz, while N = 16 and 30 count right (divider design runs). Cause, from the typ N = 29 deck at 6.6 GHz with the cell's nodes saved: modin from div23_tspc_first is above mid-rail for 1.84 input cycles and falls slowly through its weak pull-down. l3 catches it with outp high, l4 rises and l1 swallows a cycle, which holds outp high for one more cycle, and l3 still sees modin through the pass device at its next track phase. modout then stays high for 1.78 cycles and l4 for 1.8, so l1 swallows twice and the CML output has one 4-cycle period (1 high, 3 low) instead of a 3-cycle one. The faster drawn cell closes that loop sooner than the schematic it was timed on. One attempt, on a copy of the extracted netlist: the modin inverter skewed high (PMOS 2 µm, NMOS 0.3 µm instead of 1 µm and 0.5 µm), which shortens the time the force device is off at both ends of the modin pulse, counted N = 29 right at typ (modout high 1.3 cycles) but at slow 6.6 GHz l3 no longer caught modin at all (N = 29 counted 28). A fix must set the window in which l3 sees modin at every corner, for example by retiming modin to a known phase of the CML cell's clock, not by the width of div23_tspc_first's pulse.
 - Schematic of the resized cell at slow, not fixed: with the drawn finger counts and the 3.4 µm diode the schematic divides by 2 at 5.0 GHz and 0.15 V a side not at all. Its operating point is exactly balanced and l1 and l2 stay there for the whole run (l1 ±0.006 V), so cml.fmax_ghz is 0 on the schematic at slow (`--schematic` design run on 47eabf8). The extracted cell starts from its own, slightly unbalanced operating point and leaves it within 11 input cycles. The single-finger schematic of e1c8bd0 started from a latched operating point in the wire-load sweep. So at the bottom of the range with the weakest clock the balanced state is stable or nearly so, and only the drawn cell's asymmetry starts it. That is a start-up hazard for the PLL at slow, where the oscillator can start at the bottom of mode 0 with a small swing. A fix must make the balanced state unstable without the clock (the cell free-running slowly), for example more hold-pair gain in l1 and l2, and its self-oscillation must stay low enough that the clock still pulls it in at 5 GHz.
+
+## Pump turn-on and dump buffer offset
+
+- Pump turn-on, open. The cp bench's lone pulses (vctrl held at the lock voltage, code 8) put 0.52 of the DC current into vctrl 50 ps after up's edge and 1.19 after 100 ps, and 1.44 and 1.41 after dn's edge, and the current stays outside 5% of DC for 429 ps (up) and 432 ps (dn) at slow, against a 273 ps reset pulse. With vctrl free on the filter and a 0.8 pF oscillator stand-in the charge per ps of skew is 0.835 of DC within ±5 ps and 0.855 within ±20 ps (design run of `signoff sim signoff/boltmodepll.toml cp --corner slow` on the circuits of e1c8bd0). Cause: the transmission gates break before they make, because their gates swing rail to rail around a switch node near mid-supply, and the switch halves inject charge at edges that do not coincide (up and upb 18 ps apart at slow). That charge lands on tup and tdn, which carry 100 to 250 fF (mostly the drain of the mirror output and of the shared upper half), and it flows out through the switch (0.4 to 1.1 kohm) for 100 to 300 ps. Trials on netlist copies at slow, code 10, vctrl held at 0.45 V (current at 50, 100 and 200 ps over its value 1.2 ns after the edge, up then dn), none of which was kept:
+  - first cut: 1.01, 1.33, 1.17 and 1.66, 1.53, 1.20.
+  - upper halves 180u/0.25u with the iref diode's upper half 12u/0.25u and the mirror 60u/1.125u (W/L kept, about half the drain capacitance), up switches 8u and 6u: 1.50, 1.39, 1.05 and 1.77, 1.55, 1.10; the down current then moves 8% over the window and mismatch is +8.9% at 0.25 V (code 10), since the shorter upper half leaves the self-cascode less headroom. At 94u/0.13u: 1.44, 1.42, 1.05 and 1.81, 1.44, 1.03, mismatch +19%.
+  - every steering switch three times wider: 1.60, 1.36, 1.06 and 1.08, 2.97, 1.20; the channel charge grows with the switch.
+  - every steering switch 1 to 2 um: 0.92, 1.13, 1.12 and 1.04, 1.17, 1.13, still 9 to 10% high at 300 ps, because the narrow switch's resistance slows the release.
+  - the same narrow switches with the halved upper halves above: 1.04, 1.21, 1.14 and 1.13, 1.23, 1.14.
+  - the detector's final inverters with 1.5u NMOS, so up rises before upb falls (make before break on the NMOS halves): 0.89, 0.96, 1.04 for up, but 0.75, 2.10, 1.39 for dn.
+  With vctrl free the loss is larger than the held runs suggest, because tup and tdn follow vctrl while their switches are on. Each extra ps of up raises vctrl, and the switch nodes take their share of that charge, which they return to the dump node when they switch back, so it never reaches the filter. Near the slow lock voltage (0.43 V) the pfdcp bench's slope is 21.3 to 24.5 µA at code 10 against 42.4 to 45.1 µA of DC current (about 0.52), and the same switch-node charge makes the static error move by about 14.5 ps per mV of dump offset (least-squares over the ten slow samples below). Smaller switch-node capacitance is therefore worth more than any other single change to the pump.
+  Sizing alone cannot take the capacitance off: with the enlarged dump buffer in place, operating points at slow (code 10, window 0.25, 0.545 and 0.84 V) give mismatch of +4.05, +0.57 and −2.57% as the design stands (−4.76% at code 15, 0.84 V). Halving the shared upper halves to 180u/0.5u with the iref diode's upper half at 12u/0.5u gives +5.20% at 0.25 V (code 10) and +5.76 and −5.47% at code 15; halving the mirror to 60u/1.125u gives −6.14% at code 15, 0.84 V; both together +5.89 and −6.86%. Each breaks the 5% mismatch at an end of the window.
+  A fix needs the switch nodes kept nearly still through each edge: a small cascode between mirror or sink and the switch node (the window's ends, 0.25 V and vdd − 0.30 V, leave no headroom for it at slow with the present self-cascoded units), or steering gates driven make before break with the NMOS and PMOS halves switching together.
+- Dump buffer offset: about 6.5 ps of static error per mV (doc/pfdcp.md), and the worst slow sample of the pfdcp bench reached +26.4 ps. The buffer's input pairs (20u/1u NMOS, 40u/1u PMOS) and the PMOS pair's NMOS loads (1u/4u, 4 um²) were sized for speed and systematic offset. Fix: pairs of 40u/1u and 80u/1u and loads of 2u/8u. Doubling the PMOS loads and the output device with them (24u/2u) slowed the buffer, so the dn current's overshoot after its edge grew from 1.66 to 1.85 of DC, and a 24u/2u load against the 12u/1u output device put dump 31 mV above vctrl at 0.84 V; both were dropped. With the kept sizes dump stays within 0.8 mV of vctrl from 0.35 to 0.75 V at slow (operating points, netlist copy).

@@ -51,7 +51,7 @@ Two NMOS arrays of these units carry the same code. Their gates connect straight
 | code switches | 8u/0.13u per unit, one set per array | under 1 mV of drop, so the iref diode needs no copy of them |
 | up mirror | PMOS 120u/2.25u in 16 fingers, diode and output alike | `tup` follows vctrl over the whole window, so the output needs a long channel to keep the mismatch within 5% |
 | steering switches | transmission gates, up: NMOS 4u and PMOS 3u, dn: NMOS 8u and PMOS 7u (all 0.13u) | one pair for each polarity; the widths set the static phase error near zero with vctrl free |
-| dump buffer | NMOS pair 20u/1u on 20 µA, PMOS pair 40u/1u on 20 µA steered off above vmid, PMOS output 12u/1u × 4 on a 40 µA sink, Miller 1.9 pF with 1.75 kΩ | holds dump within 1.5 mV of vctrl from 0.35 to 0.80 V at every corner |
+| dump buffer | NMOS pair 40u/1u on 20 µA, PMOS pair 80u/1u on 20 µA steered off above vmid, its NMOS loads 2u/8u, PMOS output 12u/1u × 4 on a 40 µA sink, Miller 1.9 pF with 1.75 kΩ | holds dump within 0.8 mV of vctrl from 0.35 to 0.75 V at slow; the pairs and the PMOS pair's loads have the area their offset needs, since every mV of offset is about 6.5 ps of static error |
 | preset amplifier | NMOS pair 10u/0.5u, PMOS pair 20u/0.5u, tails of 100 µA | runs only in preset, where it drives the filter to vmid |
 | dump capacitor | cap_cmim 25u × 25u, 0.94 pF | holds the dump node through a 75 µA pulse of 100 ps |
 
@@ -75,7 +75,7 @@ R is 11.0 kΩ at typical (9.8 kΩ fast, 12.3 kΩ slow). The zero at 1/(2πRC1) i
 
 ## Measured figures
 
-Every figure in this section comes from the cp bench (benches/cp.py) on the schematics of refbuf, pfd, cp, lpf and bias, one `signoff sim signoff/boltmodepll.toml cp --corner CORNER` run at each of typ, slow and fast on the circuits of commit 674881b. The detector, pump, filter and bias are transistors throughout, and every control bit comes from a kit inverter. A run makes ten ngspice decks and runs up to three at a time, each on one thread. The ten runs of a corner add up to 9 to 11 minutes, and with three at a time a corner takes about 4 minutes.
+Every figure in this section comes from the cp bench (benches/cp.py) on the schematics of refbuf, pfd, cp, lpf and bias, one `signoff sim signoff/boltmodepll.toml cp --corner CORNER --at workers=W` run at each of typ, slow and fast on the circuits of commit 8e4a1e0 (W is 2 at typ and fast and 1 at slow; it only sets how many decks run at once). The detector, pump, filter and bias are transistors throughout, and every control bit comes from a kit inverter. A run makes sixteen ngspice decks and runs up to three at a time, each on one thread. The runs of a corner add up to about 25 CPU-minutes, and with three at a time a corner takes about 9 minutes. The bench needs lockdet and vco_core in its cells, because lockdet loads up, dn and ref as in the PLL and the stand-in takes vco_core's series rppd.
 
 The bench measures the following.
 
@@ -84,31 +84,41 @@ The bench measures the following.
 - For release_ns, hold falls through its kit inverter 1 ns before a reference edge, with fb held low and vctrl held at the middle of the window. up rises at that edge and stays high. The figure is the time from hold's 50% crossing at the pfd pin until the current into the vctrl source stays within 5% of its mean over the last 5 ns of a 30 ns run. A release at another phase of the reference waits up to one more period for its edge.
 - For hold_leak_na, hold is high at code 15 while both clocks run with ref leading by 300 ps. The current into the vctrl source is averaged over six reference cycles at each of the three window points, and the worst magnitude is printed.
 - For offset_ps, ref and fb arrive through the identical paths at code 8 with hold low and vctrl held at the lock voltage. Each of three runs holds fb at one skew against ref (−30, 0 and +30 ps at the sources), skips three cycles and integrates the vctrl current over the next five whole reference periods. A line fitted to the charge per cycle against the skew measured at the pfd inputs gives offset_ps (the fb-minus-ref skew of zero charge, positive when fb lags), charge_fc (the charge per cycle at zero skew, positive into vctrl) and offset_gain_ua (the slope). Steps are 1 ps. The lock voltage is 0.67 V at typ, where the lock_tr bench found mode 1 at 6.0 GHz (0.669 V). doc/vco.md gives no 6.0 GHz lock voltage at the slow and fast corners, so those take the middle of the window.
+- For settle_ps, one run at code 8 with vctrl held at the lock voltage gives a lone up pulse (fb 1.5 ns late) and, two periods later, a lone dn pulse (fb 1.5 ns early). settle_up_ps and settle_dn_ps are the times from the rising 50% crossing of up or dn at the pump until the current into vctrl stays within 5% of its DC value (the operating point at the same code and voltage) up to 1.2 ns after that edge. settle_ps is the larger, and settle_share is settle_ps over the shortest reset pulse of the same run. The pump settles fast enough when settle_share is at most one third at every corner.
+- For skew_gain_5 and skew_gain_20, five runs at code 8 hold fb at −20, −5, 0, +5 and +20 ps against ref at the sources, with vctrl free on the filter and a 0.8 pF cap_cmim behind an rppd of vco_core's series resistor standing in for the oscillator, starting at the lock voltage. The charge per cycle over three cycles after two, against the skew measured at the detector inputs, gives the charge per ps of skew between the ±5 ps runs and between the ±20 ps runs, each over the mean DC current at the lock voltage. The loop sees these, not the DC current, as its pump gain near lock.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
 | iref from the bias block (µA) | 20.18 | 17.39 | 23.64 |
 | icp_up_ua, code 8, middle of the window | 40.95 | 35.35 | 48.07 |
 | icp_dn_ua, code 8, middle of the window | 40.57 | 35.08 | 47.39 |
-| mismatch_pct | +4.07 | −4.72 | +4.49 |
-| reset_ps | 188.5 | 271.7 | 134.8 |
-| complement_skew_ps | 16.4 | 19.1 | 11.0 |
-| ref_lead_ps, up minus dn width with ref 300 ps ahead | 304.5 | 304.5 | 303.9 |
-| fb_lead_ps, dn minus up width with fb 300 ps ahead | 303.6 | 303.9 | 303.1 |
-| preset_mv, after 1.5 µs of preset from 0.25 V | −3.09 | −5.51 | −1.21 |
-| preset_early_mv, after 160 ns | −25.8 | −32.3 | −20.1 |
-| release_ns (at most 10 ns) | 1.51 | 1.76 | 1.34 |
-| hold_leak_na (at most 50 nA at slow) | 0.106 | 1.226 | 0.272 |
-| offset_ps, vctrl held | −8.87 | −4.53 | −16.45 |
-| charge_fc | +0.464 | +0.190 | +0.988 |
-| offset_gain_ua | 52.3 | 42.0 | 60.1 |
-| lock voltage for the offset (V) | 0.67 | 0.545 | 0.605 |
+| mismatch_pct | +4.07 | −4.76 | +4.50 |
+| reset_ps | 190.5 | 272.8 | 136.2 |
+| complement_skew_ps | 15.0 | 17.8 | 9.9 |
+| ref_lead_ps, up minus dn width with ref 300 ps ahead | 302.1 | 301.6 | 302.2 |
+| fb_lead_ps, dn minus up width with fb 300 ps ahead | 305.9 | 307.0 | 304.9 |
+| preset_mv, after 1.5 µs of preset from 0.25 V | −3.09 | −5.52 | −1.21 |
+| preset_early_mv, after 160 ns | −25.97 | −32.40 | −20.21 |
+| release_ns (at most 10 ns) | 1.52 | 1.79 | 1.36 |
+| hold_leak_na (at most 50 nA at slow) | 0.196 | 1.430 | 0.467 |
+| offset_ps, vctrl held | −8.42 | −4.73 | −14.32 |
+| charge_fc | +0.437 | +0.195 | +0.869 |
+| offset_gain_ua | 51.9 | 41.2 | 60.7 |
+| settle_up_ps | 291.2 | 434.5 | 184.1 |
+| settle_dn_ps | 345.4 | 444.2 | 112.1 |
+| settle_share, settle_ps over reset_min_ps (at most 1/3) | 1.81 | 1.63 | 1.35 |
+| skew_gain_5, vctrl free | 0.955 | 0.818 | 0.885 |
+| skew_gain_20, vctrl free | 0.990 | 0.837 | 0.924 |
+| lock voltage for the offset and the pump's settling (V) | 0.67 | 0.545 | 0.605 |
+| CPU (s) | 1615 | 1751 | 1704 |
 
 The pump current follows iref (vmid / R_ref), so it is lower at the slow corner, where the resistors are 10% high, and higher at the fast corner. The product with the filter's R moves only with vdd.
 
 The up current falls toward the top of the window while the down current rises slightly, because `tup` follows vctrl and the mirror output works at a smaller source-drain voltage than its diode there. The worst mismatch is at the ends of the window and stays within 4.8% at every corner.
 
 With identical input paths, the difference of the up and dn widths follows the input skew to within 3.2 ps either way.
+
+The pump does not settle within a third of the reset pulse at any corner. After its steering edge the current into a held vctrl overshoots, by up to 1.46 times DC at slow (dn, 50 ps), and takes 110 to 440 ps to stay within 5%. With vctrl free the charge per ps of skew near lock is 0.82 of DC at slow, 0.88 at fast and 0.95 at typ. doc/failures.md gives the cause and the trials.
 
 In release_ns, up rises about 1.3 ns after hold falls, which is the wait for the reference edge, and the current is then within 5% at once, at every corner.
 
@@ -182,11 +192,21 @@ With all of C2 at the pump output behind RSV, as the design now stands, the benc
 
 The cp bench at typ on the same schematics gives 40.9 µA up and 40.6 µA down at code 8, 4.1% mismatch, release from hold in 1.5 ns, 0.11 nA of hold leakage and a 188.5 ps reset pulse.
 
+With the dump buffer's input pairs doubled (40u/1u and 80u/1u) and the PMOS pair's loads at 2u/8u, the bench gives the figures below (`signoff sim signoff/boltmodepll.toml pfdcp --corner CORNER --samples 10 -j 2 --at workers=1`, or `-j 3` at slow, design runs on the circuits of commit 8e4a1e0, schematic level). `--at workers=1` runs each sample's decks one at a time, so that `-j` alone sets how many ngspice processes run.
+
+| Corner | lock_v (V) | mismatch_pct | dump_offset_mv | slope_ua | static_error_ps, 10 samples | spur_dbc, 10 samples | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| typ | 0.666 to 0.675 | −1.54 to +0.95 | −2.01 to +1.31 | 34.0 to 40.2 | −13.1 to +16.2 | −70.5 to −68.1 | 1663 |
+| slow | 0.427 to 0.439 | +0.57 to +2.76 | −1.26 to +0.78 | 21.3 to 24.5 | −17.2 to +22.6 | −62.6 to −60.3 | 1622 |
+| fast | 0.568 to 0.578 | −0.06 to +2.85 | −0.62 to +1.52 | 38.6 to 44.6 | −8.2 to +15.1 | −68.8 to −66.8 | 1707 |
+
+Both rows hold at every corner, the static error at slow by 2.4 ps. The pump code is 10, so the DC current is 42 to 45 µA at slow, but the slope is only about half of it. Over the ten slow samples a least-squares fit gives about 14.5 ps of static error per mV of dump offset and 2.9 ps per % of current mismatch, with 8 ps rms left to the detector's own pulse-end mismatch. Both the low slope and the large share of the dump offset come from the capacitance of the switch nodes tup and tdn, which follow vctrl while their switches are on and give the charge back to dump afterwards (doc/failures.md, pump turn-on).
+
 ## Limits and open points
 
 - The reset pulse misses the 80 to 150 ps range at typ (189 ps) and slow (272 ps). The two reset-delay inverters that let both b nodes discharge before reset make it longer than in the first cut. The slow-to-fast ratio of 2.0 also leaves no room for the range, which allows 1.875. A longer pulse scales the static error that pump mismatch causes.
 - In preset the amplifier drives vctrl directly, but vz follows through R·C1 (363 ns). After the 160 ns preset of the start-up sequence, vctrl is 19 to 31 mV below vmid. Preset must therefore stay high through the mode search (about 1.5 µs in all), after which vctrl is within 7 mV of vmid.
 - release_ns is measured at one phase of the reference only, with hold falling 1 ns before an edge.
-- The static phase error is within ±25 ps in every sample run so far, but the spread at slow reaches about ±20 ps. The dump buffer's offset (about 6.5 ps a millivolt through the switch nodes) and the detector's pulse-end skew make most of it. A buffer with less offset, smaller switch-node capacitance or a shorter reset pulse would widen the margin.
+- The static phase error is within ±25 ps in every sample of the runs above, but the spread at slow reaches −17 to +23 ps. The dump buffer's offset (about 14.5 ps a millivolt at slow) and the detector's pulse-end skew make most of it. Smaller switch-node capacitance would shrink both the offset's weight and the pump's gain deficit. A shorter reset pulse was not tried, because with the present pump it lowers the slope further at slow.
 - The oscillator's second harmonic on vctrl (about 65 mV peak to peak at the varactors) changes the pump's charge with the oscillator's phase at the steering edges, by about 1.7 fC a cycle peak to peak at typ, about 35 ps of static error. The pfdcp figures leave it out, since the oscillator runs free of the reference in this bench. Only a locked run such as lock_tr includes it, at the phase where that loop locks.
-- Only 3 bench samples at slow have been run with the present pump, against the rows' 10 at each corner. The design runs at typ and fast used other draws than the bench.
+- The static error at slow holds by 2.4 ps. The pump's switch-node capacitance halves the slope there and doubles the weight of every offset, so mending the pump's turn-on is the next step (doc/failures.md).
