@@ -3,6 +3,7 @@
 import argparse
 import concurrent.futures
 import math
+import os
 import pathlib
 import re
 import resource
@@ -26,7 +27,7 @@ SWEEP_STOP = 8e-9
 SWEEP_MEASURE = 5e-9
 EDGE = 50e-12
 CP_CODE = 8
-SWEEP_WORKERS = 3
+SWEEP_WORKERS = int(os.environ.get("BOLTMODEPLL_WORKERS", "3"))
 
 # the logic's count: fbclk edges of both polarities over 128 cycles of the 100 MHz clk
 VMID_SHARE = 0.46

@@ -5,6 +5,7 @@ import dataclasses
 import importlib.util
 import json
 import math
+import os
 import pathlib
 import re
 import resource
@@ -25,7 +26,8 @@ MODULI = (29, 30)
 CODES = tuple(range(1, 16))
 WINDOW_LOW = 0.25
 WINDOW_HEADROOM = 0.30
-WORKERS = 3
+# BOLTMODEPLL_WORKERS caps the parallel ngspice runs on a shared machine
+WORKERS = int(os.environ.get("BOLTMODEPLL_WORKERS", "3"))
 
 # oscillator
 TUNING_POINTS = 8
