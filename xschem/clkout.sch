@@ -278,7 +278,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} -140 0 2 0 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -140 30 2 0 {name=l42 sig_type=std_logic lab=vss}
-T {2.5 units, 2:1 for a trip near vdd/2} -200 50 0 0 0.2 0.2 {}
+T {MP1, MN1: 2.5 units, 2:1 puts the trip near vdd/2} -200 50 0 0 0.2 0.2 {}
 N -140 -30 -70 -30 {lab=o1}
 C {lab_pin.sym} -140 -30 2 1 {name=l167 sig_type=std_logic lab=o1}
 C {sg13g2_pr/cap_cmim.sym} -40 -30 3 0 {name=CC2
@@ -325,7 +325,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 60 0 2 0 {name=l48 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 60 30 2 0 {name=l49 sig_type=std_logic lab=vss}
-T {3.5 units} 10 50 0 0 0.2 0.2 {}
+T {MP2, MN2: 3.5 units, fanout 1.4} 10 50 0 0 0.2 0.2 {}
 N 60 -30 130 -30 {lab=o2}
 C {lab_pin.sym} 60 -30 2 1 {name=l168 sig_type=std_logic lab=o2}
 C {sg13g2_pr/cap_cmim.sym} 160 -30 3 0 {name=CC3
@@ -372,7 +372,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 260 0 2 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 260 30 2 0 {name=l56 sig_type=std_logic lab=vss}
-T {5 units} 210 50 0 0 0.2 0.2 {}
+T {MP3, MN3: 5 units, fanout 1.4} 210 50 0 0 0.2 0.2 {}
 N 260 -30 330 -30 {lab=o3}
 C {lab_pin.sym} 260 -30 2 1 {name=l169 sig_type=std_logic lab=o3}
 C {sg13g2_pr/cap_cmim.sym} 360 -30 3 0 {name=CC4
@@ -419,7 +419,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 460 0 2 0 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 460 30 2 0 {name=l63 sig_type=std_logic lab=vss}
-T {7 units} 410 50 0 0 0.2 0.2 {}
+T {MP4, MN4: 7 units, fanout 1.4} 410 50 0 0 0.2 0.2 {}
 N 460 -30 530 -30 {lab=o4}
 C {lab_pin.sym} 460 -30 2 1 {name=l170 sig_type=std_logic lab=o4}
 C {sg13g2_pr/cap_cmim.sym} 560 -30 3 0 {name=CC5
@@ -466,7 +466,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 660 0 2 0 {name=l69 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 30 2 0 {name=l70 sig_type=std_logic lab=vss}
-T {9 units} 610 50 0 0 0.2 0.2 {}
+T {MP5, MN5: 9 units, fanout 1.4} 610 50 0 0 0.2 0.2 {}
 N 660 -30 730 -30 {lab=o5}
 C {lab_pin.sym} 660 -30 2 1 {name=l171 sig_type=std_logic lab=o5}
 C {sg13g2_pr/cap_cmim.sym} 760 -30 3 0 {name=CC6
@@ -513,7 +513,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 860 0 2 0 {name=l76 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 30 2 0 {name=l77 sig_type=std_logic lab=vss}
-T {12 units} 810 50 0 0 0.2 0.2 {}
+T {MP6, MN6: 12 units, fanout 1.4} 810 50 0 0 0.2 0.2 {}
 N 860 -30 930 -30 {lab=o6}
 C {lab_pin.sym} 860 -30 2 1 {name=l172 sig_type=std_logic lab=o6}
 C {sg13g2_pr/cap_cmim.sym} 960 -30 3 0 {name=CC7
@@ -560,7 +560,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1060 0 2 0 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 30 2 0 {name=l84 sig_type=std_logic lab=vss}
-T {driver, 16 units: fanout 1.3 into the 200 fF spine} 1000 50 0 0 0.2 0.2 {}
+T {MPO, MNO: driver, 16 units, fanout 1.3 into the 200 fF spine} 1000 50 0 0 0.2 0.2 {}
 N 1060 -30 1220 -30 {lab=clk_out}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 130 0 0 {name=MTP
 l=1u
@@ -586,7 +586,7 @@ N 1020 130 1020 160 {lab=vt}
 N 1020 160 1020 190 {lab=vt}
 C {lab_pin.sym} 1020 160 0 0 {name=l90 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 1060 160 2 0 {name=l91 sig_type=std_logic lab=g7}
-T {trim: a weak inverter from vt, long devices keep its current small and its output resistance high} 900 240 0 0 0.2 0.2 {}
+T {MTP, MTN: trim, a weak inverter from vt; 1 um length keeps its current to a few uA and its output resistance high} 900 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1180 60 0 0 {name=RA
 w=0.5e-6
 l=38e-6
@@ -686,7 +686,7 @@ N 1420 180 1470 180 {lab=ta}
 N 1470 180 1520 180 {lab=ta}
 N 1520 180 1520 150 {lab=ta}
 C {lab_pin.sym} 1470 180 0 0 {name=l110 sig_type=std_logic lab=ta}
-T {error amplifier: L = 0.5 um pair and mirror for gain and matching, 10 uA a side} 1340 -20 0 0 0.2 0.2 {}
+T {MA1, MA2, MLA, MLB: error amplifier, 0.5 um length for gain and matching, 10 uA a side} 1340 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1450 210 0 0 {name=MTA
 l=0.13u
 w=0.3u
@@ -896,3 +896,28 @@ spiceprefix=X
 C {lab_pin.sym} 1620 300 0 0 {name=l165 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 1620 360 0 0 {name=l166 sig_type=std_logic lab=vss}
 T {each CW: estimated wire load on its net, larger along the taper} -1120 390 0 0 0.2 0.2 {}
+T {wire} -1090 320 0 0 0.15 0.15 {}
+T {wire} -1000 320 0 0 0.15 0.15 {}
+T {wire} -790 380 0 0 0.15 0.15 {}
+T {wire} -750 320 0 0 0.15 0.15 {}
+T {wire} -710 380 0 0 0.15 0.15 {}
+T {wire} -670 320 0 0 0.15 0.15 {}
+T {wire} -630 380 0 0 0.15 0.15 {}
+T {wire} -510 320 0 0 0.15 0.15 {}
+T {wire} -470 380 0 0 0.15 0.15 {}
+T {wire} -430 320 0 0 0.15 0.15 {}
+T {wire} -170 320 0 0 0.15 0.15 {}
+T {wire} -130 380 0 0 0.15 0.15 {}
+T {wire} 30 320 0 0 0.15 0.15 {}
+T {wire} 70 380 0 0 0.15 0.15 {}
+T {wire} 230 320 0 0 0.15 0.15 {}
+T {wire} 270 380 0 0 0.15 0.15 {}
+T {wire} 430 320 0 0 0.15 0.15 {}
+T {wire} 470 380 0 0 0.15 0.15 {}
+T {wire} 630 320 0 0 0.15 0.15 {}
+T {wire} 670 380 0 0 0.15 0.15 {}
+T {wire} 830 320 0 0 0.15 0.15 {}
+T {wire} 870 380 0 0 0.15 0.15 {}
+T {wire} 1010 320 0 0 0.15 0.15 {}
+T {wire} 1190 320 0 0 0.15 0.15 {}
+T {wire} 1630 320 0 0 0.15 0.15 {}

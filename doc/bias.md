@@ -1,6 +1,6 @@
 # Bias, VCO buffer and output buffer
 
-This note covers three leaf cells: `bias`, which supplies every analog block, `vco_buf`, which isolates the tank from the divider and the output, and `clkout`, which turns the buffered oscillator into a rail clock on the spine. All figures are from schematic simulation with estimated wire loads.
+This note covers the leaf cells `bias`, which supplies every analog block, and `vco_buf`, which isolates the tank from the divider and the output. `clkout`, which turns the buffered oscillator into a rail clock on the spine, is described in doc/clkout.md. All figures are from schematic simulation with estimated wire loads.
 
 ## bias
 
@@ -59,68 +59,10 @@ With only 0.35 V of tank swing per side the typ output is still 0.83 V peak-to-p
 
 ## clkout
 
-| Port | Dir | Meaning |
-|---|---|---|
-| inp, inn | in | from `vco_buf` outp, outn |
-| clk_out | out | clock into 200 fF of spine |
-| vdd, vss | supply | |
-
-### Design
-
-Two CML stages raise the swing, and a three-inverter taper drives the spine. The inputs are AC-coupled through 150 fF cap_cmim onto the first NMOS pair, whose gates sit at 0.9 vdd on an rppd divider with 20.8 kΩ feeds. The `vco_buf` output common mode is 0.64 V at the slow corner, which leaves a DC-coupled NMOS pair no room for its tail. The first stage's outputs sit near 0.85 V and drive the second pair directly. One output of the second stage drives the taper, and the other carries only its load resistor.
-
-Each inverter of the taper is AC-coupled and held at its own trip point by a 5.2 kΩ rppd from output to input, so no stage can drift to a rail. The paths are not cross-coupled, so nothing can latch. The driver's feedback resistor puts the average of clk_out at the driver's trip point, and the driver's 2:1 width ratio puts that point near vdd/2 at the slow corner, where the swing is smallest and the duty cycle depends most on it.
-
-| Stage | Devices | Size (W/L, µm) | Load |
-|---|---|---|---|
-| input coupling | CCP, CCN; RGP, RGN | 80 fF (7.2 × 7.2 µm); 20.8 kΩ to the 0.9 vdd divider | |
-| first CML | M1P, M1N; MT1 | 10/0.13; 12 units | 600 Ω rppd (1 × 2.3 µm) |
-| second CML | M2P, M2N; MT2 | 16/0.13; 24 units | 600 Ω rppd |
-| inverter 1 | MP1/MN1 | 8/0.13, 5/0.13 | 150 fF coupling, 5.2 kΩ feedback |
-| inverter 2 | MP2/MN2 | 16/0.13, 10/0.13 | 290 fF coupling, 5.2 kΩ feedback |
-| driver | MPO/MNO | 40/0.13, 20/0.13 | 730 fF coupling, 5.2 kΩ feedback, 200 fF spine |
-
-The cell has no bias port. Both tails mirror one 1 µm diode, which a 5.2 kΩ rppd feeds from vdd. The values below are from the operating point in the bench.
-
-| Corner | Diode current | First tail | Second tail | Gate bias | clk_out at rest |
-|---|---|---|---|---|---|
-| typ | 81 µA | 0.96 mA | 1.73 mA | 1.07 V | 0.60 V |
-| slow | 63 µA | 0.74 mA | 1.36 mA | 1.02 V | 0.57 V |
-| fast | 103 µA | 1.24 mA | 2.16 mA | 1.13 V | 0.64 V |
-
-The cell has 13 MOS devices, 12 rppd and 5 cap_cmim (980 µm² of capacitor).
-
-### Results
-
-Run in a scratch deck, not in signoff. The real `vco_buf` was driven by a 0.7 V-per-side sine around vdd through 50 Ω, and its `ib` came from the `bias` cell. Each buffer output was loaded by the real `div23_cml` clock input, with p and modin driven by kit inverters and the divider's outputs loaded by cap_cmim estimates of the `cml2cmos` input, as in the `vco` bench. clk_out drove a 200 fF cap_cmim (11.55 µm square). Each run lasts 25 ns, because the self-bias loops take about 15 ns to settle at the slow corner. Duty is measured at vdd/2 over the last 30 cycles, with the range of single cycles in brackets. The swing is the lowest and highest clk_out over those cycles, and the supply is the cell's own.
-
-| Corner | Frequency | Duty | clk_out swing | Supply |
-|---|---|---|---|---|
-| typ | 5.8 GHz | 49.2% (49.2 to 49.3) | 0.17 to 1.00 V | 4.78 mA (5.7 mW) |
-| typ | 6.0 GHz | 49.2% (49.2 to 49.2) | 0.21 to 0.97 V | 4.71 mA (5.7 mW) |
-| slow | 5.8 GHz | 48.3% (48.3 to 48.4) | 0.45 to 0.68 V | 3.08 mA (3.5 mW) |
-| slow | 6.0 GHz | 48.2% (48.2 to 48.2) | 0.46 to 0.67 V | 3.05 mA (3.5 mW) |
-| fast | 5.8 GHz | 50.3% (50.2 to 50.3) | 0.00 to 1.27 V | 6.37 mA (8.0 mW) |
-| fast | 6.0 GHz | 50.2% (50.2 to 50.2) | 0.00 to 1.26 V | 6.42 mA (8.1 mW) |
-
-At the top of the oscillator range the output still toggles. At 6.4 GHz at the slow corner the duty is 48.0% with a swing from 0.48 to 0.65 V. At 6.9 GHz at the fast corner it is 50.0% with a swing from 0.04 to 1.21 V.
-
-| Crossing | Frequency | Duty | clk_out swing | Supply |
-|---|---|---|---|---|
-| ss, 1.14 V, −40 °C | 6.0 GHz | 46.6% | 0.53 to 0.61 V | 2.53 mA |
-| ff, 1.14 V, 125 °C | 6.0 GHz | 50.5% | 0.13 to 1.01 V | 5.24 mA |
-
-### Limits
-
-The duty cycle stays within 46.6% to 50.5% at every corner and crossing, but the output is a rail clock only at the fast corner. At typ it swings 0.76 V, and at the slow corner only about 0.2 V (0.08 V at slow and cold). The limit lies in the inverters, not in the CML stages. At ss, 125 °C and 1.14 V a fanout-1 inverter has 36.5 ps of delay (26 ps at typ), measured in an 11-stage ring, and a self-biased fanout-1 inverter has unity gain at 5.7 GHz. A 6.4 GHz rail-to-rail square wave fed into a fanout-2 taper is lost within two stages at that corner. So no inverter chain amplifies at 6 GHz there, and the swing that reaches the spine is what the CML stages deliver, attenuated by the taper. A CMOS driver into 200 fF at 6 GHz needs more than 1 V at its gate at the slow corner, and a CML stage gets at most about 0.8 V within its headroom.
-
-The `vco_buf` outputs, loaded by the real `div23_cml`, swing 0.49 V per side at typ (0.52 to 0.99 V), not the 0.67 V found with the equivalent clock pair. The first cut of this cell, with cross-coupled inverter paths, stops under this load at typ as well as at slow.
-
-At the fast corner the cell takes 8.1 mW, because both tail currents grow with the fast resistor and lower thresholds.
+The output buffer has its own note, doc/clkout.md: the inverter bound at 6 GHz, the seven-stage taper and the duty loop, with their runs.
 
 ## Open items
 
-- `clkout` holds the duty cycle at every corner, but its swing at the slow corner is about 0.2 V and at typ 0.76 V, so it is a rail clock only at the fast corner.
-- `clkout` takes 5.7 mW at typ and 8.1 mW at fast. Its tails follow vdd over an rppd, not a reference current.
+- The tails of `clkout` follow vdd over an rppd, not a reference current.
 - The `vco_buf` output common mode (0.66 to 0.86 V) and its swing are the inputs of `div23_cml`, and that cell should be checked against them.
 - The `bias` outputs have no cascodes, and their output resistance at the pins was not simulated.

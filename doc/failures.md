@@ -29,13 +29,20 @@ Each entry is a design that did not work when it was simulated, with its cause a
 ## Output buffer
 
 - First cut under the real divider load: with the real `div23_cml` on the `vco_buf` outputs (instead of an equivalent clock pair) the buffer swing falls to 0.49 V per side at typ, and the cross-coupled inverter paths stop at typ as well as at slow (clk_out stuck high). Fix: two AC-coupled CML gain stages ahead of the inverters, so the first inverter sees 0.6 to 0.7 V.
-- Inverter speed at the slow corner: an 11-stage fanout-1 ring gives 36.5 ps a stage at ss, 125 C, 1.14 V (26 ps at typ), a self-biased fanout-1 inverter has unity gain at 5.7 GHz, and a 6.4 GHz rail-to-rail square into a fanout-2 taper is lost after two stages. No inverter chain amplifies at 6 GHz there, so the slow output stays at about 0.3 V peak-to-peak; only the CML stages give gain. Open.
+- Inverter speed at the slow corner: an 11-stage fanout-1 ring gives 36.5 ps a stage at ss, 125 C, 1.14 V (26 ps at typ), a self-biased fanout-1 inverter has unity gain at 5.7 GHz, and a 6.4 GHz rail-to-rail square into a fanout-2 taper is lost after two stages. No inverter chain amplifies at 6 GHz there, so the slow output stays at about 0.3 V peak-to-peak; only the CML stages give gain. Open until the seven-stage taper below, whose stages run at fanout 1.3 to 1.4.
 - Bazes self-biased amplifier as the converter: its output sat at 0.66 to 1.01 V at slow with 0.35 V of swing (the PMOS tail out-pulled the NMOS tail under large drive). Dropped.
 - DC-coupled CML pre-amplifier: with the input common mode at 0.64 V (slow) the tail node fell to 0.1 V and the pair carried 0.7 mA instead of 2 mA. Fix: AC-couple the inputs (150 fF) and bias the gates at 0.9 vdd.
 - One CML stage straight into the driver: 0.3 to 0.37 V on the spine for 6 mW, because the 36/18 driver needs more than 1 V at its gate. Replaced by a second CML stage and a three-inverter taper.
 - Every stage AC-coupled with the cross-couplers kept: the cross-coupled inverters still latch, and the coupling capacitors turn the latch into a 400 MHz relaxation oscillation at slow. Dropped the cross-coupling.
 - Complementary CML pre-drivers (NMOS pair for the driver PMOS, PMOS pair for the driver NMOS): nothing sets the output DC level, and clk_out sat at vdd at slow and typ. Dropped.
 - Slow settling of the self-bias: 20 kohm feedback resistors with 0.7 pF coupling capacitors took over 15 ns to settle at slow, and 10 ns runs showed a drifting duty (60% falling to 42%). Feedback resistors cut to 5.2 kohm, and duty is measured after 15 ns or more.
+- Swing at slow with a three-inverter taper (third design review, W1): clk_out swung 11.5% of vdd at slow in the loop bench, and its duty missed (44.7%). The inverter bench (doc/clkout.md) shows why: at ss, 1.14 V, 125 °C an sg13_lv inverter gains about 1.25 divided by its fanout at 6 GHz, so the fanout-2 to 3.5 stages and three coupling dividers shrank the swing at every stage. Fix: a taper of seven stages at fanout 1.3 to 1.4 with coupling capacitors 10 to 14 times their gates, and a duty loop.
+- DC-coupled taper with the duty loop on its first stage (draft netlist, clkout bench at slow): six DC-coupled inverters after one self-biased stage passed the 6 GHz swing at a gain near 1 but multiplied every mean offset by about 8 a stage, so clk_out sat at a rail for nanoseconds at a time and the loop relaxation-oscillated between the rails. This is the case of review item Y1. Fix: no DC-coupled stage in the taper.
+- Duty loop trimming through an rppd (draft, clkout bench at slow): a 10 kΩ rppd from the error amplifier's output to the driver's gate node loaded the amplifier to a DC gain of about 1.5, and the mean of clk_out stayed 78 mV below vdd/2 at 6.0 GHz (44.8% duty). Fix: a weak long-channel inverter from the amplifier output onto the gate node, a current source of high output resistance.
+- Pairs of one self-biased and one DC-coupled inverter (draft, clkout bench at slow): 96% swing at 5.8 GHz, but while the tank swing grew the DC-coupled inverter amplified the first one's shifting mean, c2 sat at ground and clk_out stuck high for several ns. Fix: every stage AC-coupled (80% swing at slow).
+- Duty loop without a zero (draft, clkout bench at slow): the driver's coupling node (2.2 pF with its self-bias resistor) adds a pole near 5 to 10 ns, and the integrating loop rang with a 30 ns period and had not settled after 40 ns. Fix: RZ in series with the integrating capacitor.
+- Every self-bias resistor at 2.6 kΩ (draft, clkout bench at slow): the taper settled in 17.5 ns but swung only 42% at slow, because the Miller-divided resistor loads the small gates at 6 GHz. Fix: 10.4 kΩ on the three small stages, 2.6 kΩ on the large ones.
+- Start-up of the AC-coupled taper: when the tank swing grows, each stage's output mean shifts and the coupling capacitors pass the shift on, so seven high-pass sections with a mean gain above 1 ring for about 30 ns at slow (also with the duty loop opened). The loop bench's cycles start about 45 ns after the oscillator's kick. Open: a shorter taper or smaller coupling time constants trade swing for settling.
 
 ## Divider chain
 
