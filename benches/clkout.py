@@ -16,6 +16,7 @@ WINDOW = 1e-9
 SETTLE_BAND = 1.0
 SPINE = 200e-15
 RAMP = 5e-9
+REFERENCE = 200e6
 
 # The tank swings 0.33 V a side at the slow corner's lock point (doc/loop.md), the least of the
 # three corners, so every corner runs with it unless swing_mv says otherwise.
@@ -25,14 +26,14 @@ BIAS_LOADS = ["xload_xc ib_xc ib_xc vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
               "xload_gm ib_gm ib_gm vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
               "xload_ref iref iref vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1"]
 
-SAVES = ["ckp", "ckn", "clk_out", "xclkout.vt", "xclkout.avg", "xclkout.half"]
+SAVES = ["ckp", "ckn", "clk_out", "xclkout.vt", "xclkout.avg", "xclkout.half", "fb"]
 
 
 def deck(context, frequency, amplitude):
     period = 1 / frequency
     step = period / STEPS_PER_CYCLE
     lines = [f"* clkout bench, {frequency / 1e9:.2f} GHz, {amplitude:.3f} V a side",
-             context.include_lines(), ".options method=trap", ".global sub!",
+             context.include_lines("mmd.spice"), ".options method=trap rshunt=1e9", ".global sub!",
              "vsup vdd 0 {vdd}", "vclk vdd_clk 0 {vdd}", "vgnd vss 0 0", "vsub sub! 0 0", ""]
 
     # bias on from the start
@@ -46,10 +47,14 @@ def deck(context, frequency, amplitude):
               "rsrc_p src_p inp 50", "rsrc_n src_n inn 50",
               "xbuf inp inn ckp ckn ib_buf vdd vss vco_buf", ""]
 
-    # the divider's first cell dividing by two, and its converter, on the buffer as in the loop
-    lines += ["xcell0 ckp ckn vss vss out0p out0n mod0 ib_cml vdd vss div23_cml",
-              "xconv out0n out0p clk1 vdd vdd vss cml2cmos",
-              "xclk1_load clk1_load clk1 vdd vss sg13g2_inv_1", ""]
+    # the divider at N = 30 on the buffer as in the loop, since its swallow disturbs the buffer once a cycle
+    bits = [(round(frequency / REFERENCE) - 16) >> k & 1 for k in range(4)]
+    lines += [f"vp{k} p{k} 0 {{vdd*{bit}}}" for k, bit in enumerate(bits)]
+    lines += [
+              "xmmd ckp ckn p0 p1 p2 p3 fb ib_cml vdd vdd vss mmd",
+              "xfb_load fb_load fb vdd vss sg13g2_inv_1",
+              ".ic " + " ".join(f"v(xmmd.{n})=0" for n in ("clk1", "clk2", "clk3", "clk4", "mod1", "mod3"))
+              + " v(fb)=0", ""]
 
     # the buffer under test on its own supply, into the spine
     lines += ["xclkout ckp ckn clk_out vdd_clk vss clkout",
