@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {CML pre-amplifier} -780 -300 0 0 0.3 0.3 {}
-T {AC-coupled self-biased taper, fanout 1.3 to 1.4 a stage} -280 -300 0 0 0.3 0.3 {}
+T {AC-coupled self-biased taper, fanout 1.3 to 1.4 a stage; every self-bias time constant near 1.5 ns keeps the reference-rate gain low} -280 -300 0 0 0.3 0.3 {}
 T {duty loop: mean of clk_out against vdd/2} 1100 -300 0 0 0.3 0.3 {}
 T {estimated wire loads} -1120 270 0 0 0.3 0.3 {}
 C {ipin.sym} -1160 0 0 0 {name=p1 lab=inp}
@@ -248,7 +248,7 @@ N -180 -30 -180 0 {lab=g1}
 C {lab_pin.sym} -180 -30 0 1 {name=l36 sig_type=std_logic lab=g1}
 C {sg13g2_pr/rppd.sym} -160 -150 1 0 {name=RF1
 w=0.5e-6
-l=20e-6
+l=10e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -257,7 +257,7 @@ m=1
 }
 C {lab_pin.sym} -190 -150 0 0 {name=l37 sig_type=std_logic lab=g1}
 C {lab_pin.sym} -130 -150 2 0 {name=l38 sig_type=std_logic lab=o1}
-T {10.4 kohm: holds g1 at the trip point, light load on a small gate} -200 -190 0 0 0.2 0.2 {}
+T {5.2 kohm: holds g1 at the trip point; 1.5 ns with CC1} -200 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -160 -60 0 0 {name=MP1
 l=0.13u
 w=10u
@@ -295,7 +295,7 @@ N 20 -30 20 0 {lab=g2}
 C {lab_pin.sym} 20 -30 0 1 {name=l43 sig_type=std_logic lab=g2}
 C {sg13g2_pr/rppd.sym} 40 -150 1 0 {name=RF2
 w=0.5e-6
-l=20e-6
+l=7.5e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -304,7 +304,7 @@ m=1
 }
 C {lab_pin.sym} 10 -150 0 0 {name=l44 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 70 -150 2 0 {name=l45 sig_type=std_logic lab=o2}
-T {10.4 kohm self-bias} 10 -190 0 0 0.2 0.2 {}
+T {3.9 kohm self-bias, 1.7 ns} 10 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 -60 0 0 {name=MP2
 l=0.13u
 w=14u
@@ -342,7 +342,7 @@ N 220 -30 220 0 {lab=g3}
 C {lab_pin.sym} 220 -30 0 1 {name=l50 sig_type=std_logic lab=g3}
 C {sg13g2_pr/rppd.sym} 240 -150 1 0 {name=RF3
 w=0.5e-6
-l=20e-6
+l=5e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -351,7 +351,7 @@ m=1
 }
 C {lab_pin.sym} 210 -150 0 0 {name=l51 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 270 -150 2 0 {name=l52 sig_type=std_logic lab=o3}
-T {10.4 kohm self-bias} 210 -190 0 0 0.2 0.2 {}
+T {2.6 kohm self-bias, 1.6 ns} 210 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -60 0 0 {name=MP3
 l=0.13u
 w=20u
@@ -388,8 +388,8 @@ N 420 -60 420 -30 {lab=g4}
 N 420 -30 420 0 {lab=g4}
 C {lab_pin.sym} 420 -30 0 1 {name=l57 sig_type=std_logic lab=g4}
 C {sg13g2_pr/rppd.sym} 440 -150 1 0 {name=RF4
-w=0.5e-6
-l=10e-6
+w=1e-6
+l=5e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -398,7 +398,7 @@ m=1
 }
 C {lab_pin.sym} 410 -150 0 0 {name=l58 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 470 -150 2 0 {name=l59 sig_type=std_logic lab=o4}
-T {5.2 kohm self-bias, 2 ns with CC4} 410 -190 0 0 0.2 0.2 {}
+T {1.3 kohm self-bias, 1.1 ns} 410 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 -60 0 0 {name=MP4
 l=0.13u
 w=28u
@@ -435,8 +435,8 @@ N 620 -60 620 -30 {lab=g5}
 N 620 -30 620 0 {lab=g5}
 C {lab_pin.sym} 620 -30 0 1 {name=l64 sig_type=std_logic lab=g5}
 C {sg13g2_pr/rppd.sym} 640 -150 1 0 {name=RF5
-w=0.5e-6
-l=5e-6
+w=1e-6
+l=3.8e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -445,7 +445,7 @@ m=1
 }
 C {lab_pin.sym} 610 -150 0 0 {name=l65 sig_type=std_logic lab=g5}
 C {lab_pin.sym} 670 -150 2 0 {name=l66 sig_type=std_logic lab=o5}
-T {2.6 kohm: the large stages settle in 1 to 2 ns} 610 -190 0 0 0.2 0.2 {}
+T {1 kohm self-bias, 1.1 ns} 610 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 -60 0 0 {name=MP5
 l=0.13u
 w=36u
@@ -482,8 +482,8 @@ N 820 -60 820 -30 {lab=g6}
 N 820 -30 820 0 {lab=g6}
 C {lab_pin.sym} 820 -30 0 1 {name=l71 sig_type=std_logic lab=g6}
 C {sg13g2_pr/rppd.sym} 840 -150 1 0 {name=RF6
-w=0.5e-6
-l=5e-6
+w=1e-6
+l=3e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -492,7 +492,7 @@ m=1
 }
 C {lab_pin.sym} 810 -150 0 0 {name=l72 sig_type=std_logic lab=g6}
 C {lab_pin.sym} 870 -150 2 0 {name=l73 sig_type=std_logic lab=o6}
-T {2.6 kohm self-bias} 810 -190 0 0 0.2 0.2 {}
+T {0.8 kohm self-bias, 1.2 ns} 810 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 -60 0 0 {name=MP6
 l=0.13u
 w=48u
@@ -529,8 +529,8 @@ N 1020 -60 1020 -30 {lab=g7}
 N 1020 -30 1020 0 {lab=g7}
 C {lab_pin.sym} 1020 -30 0 1 {name=l78 sig_type=std_logic lab=g7}
 C {sg13g2_pr/rppd.sym} 1040 -150 1 0 {name=RF7
-w=0.5e-6
-l=5e-6
+w=1e-6
+l=2.5e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -539,7 +539,7 @@ m=1
 }
 C {lab_pin.sym} 1010 -150 0 0 {name=l79 sig_type=std_logic lab=g7}
 C {lab_pin.sym} 1070 -150 2 0 {name=l80 sig_type=std_logic lab=clk_out}
-T {2.6 kohm: the trim current through it shifts the mean of clk_out} 1010 -190 0 0 0.2 0.2 {}
+T {0.65 kohm, 1.4 ns; the trim current through it shifts the mean of clk_out} 1010 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -60 0 0 {name=MPO
 l=0.13u
 w=64u
@@ -563,8 +563,8 @@ C {lab_pin.sym} 1060 30 2 0 {name=l84 sig_type=std_logic lab=vss}
 T {MPO, MNO: driver, 16 units, fanout 1.3 into the 200 fF spine} 1000 50 0 0 0.2 0.2 {}
 N 1060 -30 1220 -30 {lab=clk_out}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 130 0 0 {name=MTP
-l=1u
-w=2u
+l=0.5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -573,8 +573,8 @@ spiceprefix=X
 C {lab_pin.sym} 1060 100 2 0 {name=l86 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 130 2 0 {name=l87 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 190 0 0 {name=MTN
-l=1u
-w=1u
+l=0.5u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -586,7 +586,7 @@ N 1020 130 1020 160 {lab=vt}
 N 1020 160 1020 190 {lab=vt}
 C {lab_pin.sym} 1020 160 0 0 {name=l90 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 1060 160 2 0 {name=l91 sig_type=std_logic lab=g7}
-T {MTP, MTN: trim, a weak inverter from vt; 1 um length keeps its current to a few uA and its output resistance high} 900 240 0 0 0.2 0.2 {}
+T {MTP, MTN: trim, an inverter from vt of 0.5 um length: up to 0.2 mA into g7, output resistance far above RF7} 900 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1180 60 0 0 {name=RA
 w=0.5e-6
 l=38e-6
