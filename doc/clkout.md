@@ -14,7 +14,7 @@ Two CML stages raise the buffered oscillator to about 0.55 V on one output (qp).
 
 The CML stages are those of the first cut. The inputs are AC-coupled through 150 fF onto the first NMOS pair, whose gates sit at 0.9 vdd on an rppd divider with 20.8 kΩ feeds, because the `vco_buf` output common mode (0.64 V at slow) leaves no room for a tail under a DC-coupled pair. The first stage drives the second directly. Both tails mirror one 1 µm diode fed by a 5.2 kΩ rppd from vdd.
 
-The taper is sized from the inverter bound below. Every stage has a fanout of 1.3 to 1.4 (2.5, 3.5, 5, 7, 9, 12 and 16 units of 4/0.13 µm PMOS and 2/0.13 µm NMOS), and the 16-unit driver sees the 200 fF spine at about fanout 1.3. At the slow corner such a stage passes its swing at a gain near 1 and grows a large one, where a fanout-2 stage loses a fifth of it. Each coupling capacitor is 10 to 14 times the gate it drives (290 fF to 2.2 pF, 5000 µm² in all), so it passes more than 0.9 of the swing. No stage is DC-coupled to the next. A DC-coupled stage multiplies the offset between the previous output's mean and its own trip point by its DC gain of about 8 while passing the 6 GHz swing at a gain near 1, and at slow such a taper lost the clock (see doc/failures.md). The self-bias resistors are 10.4 kΩ on the three small stages, whose gates would otherwise be loaded at 6 GHz, 5.2 kΩ on the fourth and 2.6 kΩ on the three large ones, so every coupling node settles in 1 to 3 ns.
+The taper is sized from the inverter bound below. Every stage has a fanout of 1.3 to 1.4 (2.5, 3.5, 5, 7, 9, 12 and 16 units of 4/0.13 µm PMOS and 2/0.13 µm NMOS), and the 16-unit driver sees the 200 fF spine at about fanout 1.3. At the slow corner such a stage passes its swing at a gain near 1 and grows a large one, where a fanout-2 stage loses a fifth of it. Each coupling capacitor is 10 to 14 times the gate it drives (290 fF to 2.2 pF, 5000 µm² in all), so it passes more than 0.9 of the swing. No stage is DC-coupled to the next. A DC-coupled stage multiplies the offset between the previous output's mean and its own trip point by its DC gain of about 8 while passing the 6 GHz swing at a gain near 1, and at slow such a taper lost the clock (see doc/failures.md). Each self-bias resistor is sized so that its stage's coupling time constant (CC times RF) is 0.8 to 1.5 ns: 5.2, 3.9 and 2.6 kΩ on the three small stages, 1.3 kΩ, 1 kΩ, 0.8 kΩ and 0.65 kΩ on the large ones. Below the corner 1/(2π·CC·RF), a self-biased stage passes a slow change of its input mean with a gain of about 2π·f·CC·RF, and above it with its mean gain, which is 1.5 to 8 at slow where the swing is small. With 3 to 6 ns time constants every stage amplified the reference-rate content that the divider's swallow leaves on the buffer outputs (about 1% of their swing, once a reference cycle) by 4 to 7, and at slow clk_out dropped several pulses after every reference edge. At 0.8 to 1.5 ns the gain at 200 MHz is 1 to 2 a stage. The price is swing at slow, because the Miller-divided resistor also loads each gate at 6 GHz.
 
 The duty loop has four parts:
 
@@ -23,12 +23,12 @@ The duty loop has four parts:
 | averager | RA, CA | 20 kΩ, 54 fF | mean of clk_out with a 1.1 ns time constant, 20 mV of 6 GHz ripple |
 | reference | RH1, RH2, CH | 2 × 40 kΩ, 54 fF | vdd/2 from equal rppd legs, so it tracks vdd and the resistor corner cancels |
 | error amplifier | MA1, MA2, MLA, MLB, MTA | NMOS pair 4/0.5 µm, PMOS mirror 2/0.5 µm, tail 0.3/0.13 µm from the tail mirror | 20 µA five-transistor amplifier, output vt |
-| integrator | CI, RZ | 490 fF, 5 kΩ | integrates the error; RZ puts a zero near the driver's self-bias pole so the loop is not underdamped |
-| trim | MTP, MTN | 2/1 µm, 1/1 µm | weak inverter from vt onto the driver's gate node g7 |
+| integrator | CI, RZ | 490 fF, 5 kΩ | integrates the error; RZ adds a zero at 2.5 ns that keeps the loop damped |
+| trim | MTP, MTN | 4/0.5 µm, 2/0.5 µm | inverter from vt onto the driver's gate node g7, up to about 0.2 mA |
 
-The trim inverter turns vt into a current of a few µA at g7. With no DC path through the driver's gate, that current flows through the driver's 2.6 kΩ self-bias resistor RF7, so it sets the difference between the means of clk_out and g7 and thereby moves the driver's crossing. A rising vt pulls g7 down and raises the mean of clk_out, and the amplifier lowers vt when the average is above vdd/2. The trim is a current source of high output resistance because an rppd from the amplifier's output to g7, tried first, loaded the amplifier down to a DC gain of about 1.5 and left the mean of clk_out 78 mV below vdd/2 at slow.
+The trim inverter turns vt into a current at g7. With no DC path through the driver's gate, that current flows through the driver's 0.65 kΩ self-bias resistor RF7, so it sets the difference between the means of clk_out and g7 and thereby moves the driver's crossing. A rising vt pulls g7 down and raises the mean of clk_out, and the amplifier lowers vt when the average is above vdd/2. The trim is a transistor, with an output resistance far above RF7, because an rppd from the amplifier's output to g7, tried first, loaded the amplifier down to a DC gain of about 1.5 and left the mean of clk_out 78 mV below vdd/2 at slow.
 
-At the operating point there is no clock, and the loop puts clk_out itself at vdd/2, with every inverter at its trip point. That is also where the mean of a symmetric clock lies, so the loop starts near its final state, and the ten transistor cycles of the loop bench need no .ic for the cell. When the oscillator starts, the growing swing shifts the mean of every stage's output, and the coupling capacitors hand these shifts down the taper. The loop and the taper settle together within about 30 ns at slow for a tank swing that grows over 5 ns, and within 5 ns at typ and fast.
+At the operating point there is no clock, and the loop puts clk_out itself at vdd/2, with every inverter at its trip point. That is also where the mean of a symmetric clock lies, so the loop starts near its final state, and the ten transistor cycles of the loop bench need no .ic for the cell. When the oscillator starts, the growing swing shifts the mean of every stage's output, and the coupling capacitors hand these shifts down the taper. The settling is given with the results.
 
 ## Inverter bound at 6 GHz
 
@@ -45,3 +45,38 @@ Run with `signoff sim signoff/boltmodepll.toml inverter --corner <corner>` (sche
 At the slow corner a stage is a near-linear amplifier at 6 GHz whose gain is about 1.25 divided by its fanout, and it compresses only above about 0.4 V peak at its input. At fanout 1 and 450 mV peak in, the output swings 1.02 V peak-to-peak (89% of vdd), at fanout 2 only 0.74 V (65%). A taper of fanout F per stage therefore keeps the swing it is given only for F up to about 1.25 at slow, and every AC coupling multiplies the swing by its divider ratio on top. The swing at clk_out at slow is bounded by the swing at the taper's first gate times the product of 1.25/F over the stages and of the coupling ratios. At typ the same stage holds its swing up to fanout 2, and at fast up to about 2.5, so the chain reaches the rails there.
 
 At the same time the DC gain of each stage stays near 8 at every corner. A DC-coupled chain thus multiplies the offset between one stage's output mean and the next stage's trip point by about 8 a stage while passing the 6 GHz signal at a gain near 1, and at slow the clock is lost in a few stages.
+
+## Results
+
+### Loop bench
+
+The figures below are design runs of `signoff sim signoff/boltmodepll.toml loop --corner <corner>` (N = 30, schematic level with estimated wire loads, `BOLTMODEPLL_WORKERS=1` or 2) on commit a4118f9, whose netlists are those of this commit. duty_pct, swing_pct, dj_pp_ps and power_mw come from the ten transistor cycles in lock (doc/loop.md), which start about 47 ns after the operating point.
+
+| Figure | Row | slow | typ | fast |
+|---|---|---|---|---|
+| duty_pct | duty_cycle, 45 to 55% | 55.82 (missed) | 51.01 | see below |
+| swing_pct | output_swing, at least 90% (stretch) | 14.37 (missed) | 95.37 | |
+| dj_pp_ps | dj_pp, at most 2 ps (stretch) | 13.61 (missed) | 1.80 | |
+| power_mw | power, at most 36 mW at typ | 15.50 | 23.19 | |
+| settle_ns | lock_settle, at most 1000 ns | 445 | 655 | |
+| count_error | lock_count, 0 | 0 | 0 | |
+| correction_mv | lock_correction, at least 0.3 mV | 0.926 | 1.807 | |
+| agreement_pct | model_agreement, at most 20% | 82.0 (missed) | 4.58 | |
+| ripple_2f0_mv | | 0.277 | 1.398 | |
+
+The rows other than the four of clk_out follow the pump and the fit, which this change does not touch, and they equal the runs on commit c4647e8. At typ the new taper costs 6.2 mW over the first cut (23.19 against 16.98 mW).
+
+Inside the lock run clk_out settles as follows (duty of the worst period in 8 ns windows, from the run's lock.dat):
+
+| Corner | 0 to 8 ns | 8 to 16 ns | 16 ns to the end | clk_out levels |
+|---|---|---|---|---|
+| slow | start-up | 63.2% | 55.7 to 55.8% | 0.46 to 0.67 V |
+| typ | start-up | 50.6% | 50.8 to 51.0% | 0.02 to 1.17 V |
+
+So the duty loop and the taper have settled 30 ns before the first of the ten cycles at both corners, with no pulse lost after 8 ns.
+
+At slow the loop holds the mean of clk_out at vdd/2, but the crossing duty is 55.8%. The swing there is only 0.21 V, and its waveform is not symmetric about its mean, so a mean at vdd/2 does not put the crossings at 50%. A mean-sensing duty loop holds the crossings only where the output is close to a square wave, which at slow needs more swing than this taper gives under the divider's reference-rate disturbance (doc/failures.md, output buffer).
+
+### clkout bench
+
+`signoff sim signoff/boltmodepll.toml clkout --corner <corner>` drives the real `vco_buf` with a 0.33 V-a-side sine through 50 Ω whose amplitude grows over 5 ns, loads it with the whole divider at N = 29 (5.8 GHz) or 30 (6.0 GHz), and loads clk_out with the 200 fF spine. It prints duty, swing, the cell's own power and dj over the last 5 ns of 40 ns, and settle_ns, the end of the last 1 ns window whose worst duty differs from the final one by more than 1%. On the final sizes it was run only at slow and 6.0 GHz, as a scratch copy of its deck on the netlist of commit a4118f9: duty 52.3 to 53.1% in every 4 ns window from 4 ns on, clk_out 0.43 to 0.71 V. The loop bench above is the run that counts.
