@@ -10,13 +10,13 @@
 
 ## Design
 
-Two CML stages raise the buffered oscillator to about 0.55 V on one output (qp). A taper of seven inverters, each AC-coupled and held at its own trip point by an rppd from its output to its input, carries it to the spine. A duty loop compares the mean of clk_out with vdd/2 and moves the driver's bias point until the two agree, so the crossings of vdd/2 stay near 50% whatever the swing.
+Two CML stages raise the buffered oscillator to about 0.55 V on one output (qp). A taper of seven inverters, each AC-coupled and held at its own trip point by an rppd from its output to its input, carries it to the spine. A duty loop compares the mean of clk_out with vdd/2 and moves the driver's bias point until the two agree, so the crossings of vdd/2 stay near 50% as long as clk_out is close to a square wave (at typ and fast; see the results for slow).
 
 The CML stages are those of the first cut. The inputs are AC-coupled through 150 fF onto the first NMOS pair, whose gates sit at 0.9 vdd on an rppd divider with 20.8 kΩ feeds, because the `vco_buf` output common mode (0.64 V at slow) leaves no room for a tail under a DC-coupled pair. The first stage drives the second directly. Both tails mirror one 1 µm diode fed by a 5.2 kΩ rppd from vdd.
 
-The taper is sized from the inverter bound below. Every stage has a fanout of 1.3 to 1.4 (2.5, 3.5, 5, 7, 9, 12 and 16 units of 4/0.13 µm PMOS and 2/0.13 µm NMOS), and the 16-unit driver sees the 200 fF spine at about fanout 1.3. At the slow corner such a stage passes its swing at a gain near 1 and grows a large one, where a fanout-2 stage loses a fifth of it. Each coupling capacitor is 10 to 14 times the gate it drives (290 fF to 2.2 pF, 5000 µm² in all), so it passes more than 0.9 of the swing. No stage is DC-coupled to the next. A DC-coupled stage multiplies the offset between the previous output's mean and its own trip point by its DC gain of about 8 while passing the 6 GHz swing at a gain near 1, and at slow such a taper lost the clock (see doc/failures.md). Each self-bias resistor is sized so that its stage's coupling time constant (CC times RF) is 0.8 to 1.5 ns: 5.2, 3.9 and 2.6 kΩ on the three small stages, 1.3 kΩ, 1 kΩ, 0.8 kΩ and 0.65 kΩ on the large ones. Below the corner 1/(2π·CC·RF), a self-biased stage passes a slow change of its input mean with a gain of about 2π·f·CC·RF, and above it with its mean gain, which is 1.5 to 8 at slow where the swing is small. With 3 to 6 ns time constants every stage amplified the reference-rate content that the divider's swallow leaves on the buffer outputs (about 1% of their swing, once a reference cycle) by 4 to 7, and at slow clk_out dropped several pulses after every reference edge. At 0.8 to 1.5 ns the gain at 200 MHz is 1 to 2 a stage. The price is swing at slow, because the Miller-divided resistor also loads each gate at 6 GHz.
+The taper is sized from the inverter bound below. Every stage has a fanout of 1.3 to 1.4 (2.5, 3.5, 5, 7, 9, 12 and 16 units of 4/0.13 µm PMOS and 2/0.13 µm NMOS), and the 16-unit driver sees the 200 fF spine at about fanout 1.3. At the slow corner such a stage, lightly loaded, passes its swing at a gain near 1, where a fanout-2 stage loses a fifth of it. Each coupling capacitor is 10 to 14 times the gate it drives (290 fF to 2.2 pF, 5000 µm² in all), so it passes more than 0.9 of the swing. No stage is DC-coupled to the next. A DC-coupled stage multiplies the offset between the previous output's mean and its own trip point by its DC gain of about 8 while passing the 6 GHz swing at a gain near 1, and at slow such a taper lost the clock (see doc/failures.md). Each self-bias resistor is sized so that its stage's coupling time constant (CC times RF) is 0.8 to 1.5 ns: 5.2, 3.9 and 2.6 kΩ on the three small stages, 1.3 kΩ, 1 kΩ, 0.8 kΩ and 0.65 kΩ on the large ones. Below the corner 1/(2π·CC·RF), a self-biased stage passes a slow change of its input mean with a gain of about 2π·f·CC·RF, and above it with its mean gain, which is 1.5 to 8 at slow where the swing is small. With 3 to 6 ns time constants every stage amplified the reference-rate content that the divider's swallow leaves on the buffer outputs (about 1% of their swing, once a reference cycle) by 4 to 7, and at slow clk_out dropped several pulses after every reference edge. At 0.8 to 1.5 ns the gain at 200 MHz is 1 to 2 a stage. The price is swing at slow, because the Miller-divided resistor also loads each gate at 6 GHz.
 
-The duty loop has four parts:
+The duty loop has five parts:
 
 | Part | Devices | Size | Reason |
 |---|---|---|---|
@@ -30,11 +30,13 @@ The trim inverter turns vt into a current at g7. With no DC path through the dri
 
 At the operating point there is no clock, and the loop puts clk_out itself at vdd/2, with every inverter at its trip point. That is also where the mean of a symmetric clock lies, so the loop starts near its final state, and the ten transistor cycles of the loop bench need no .ic for the cell. When the oscillator starts, the growing swing shifts the mean of every stage's output, and the coupling capacitors hand these shifts down the taper. The settling is given with the results.
 
+The cell has 28 MOS devices, 20 rppd, 12 cap_cmim (5250 µm² of capacitor) and 25 wire estimates (cap_cpara, 2 to 6 fF a net, more along the taper).
+
 ## Inverter bound at 6 GHz
 
 The swing that a chain of inverters can deliver at 6 GHz is set by the gain of one stage at that frequency, so it was measured before the chain was sized. The unit is an sg13_lv inverter of 4/0.13 µm PMOS (2 fingers) and 2/0.13 µm NMOS, the 2:1 ratio of the chain. Fanout 1 loads its output with one copy of the unit, and fanout 2 with two, each of them loaded by one more copy. The delay is the mean of the rise and fall delays at vdd/2 from an input shaped by one unit inverter (50 ps source edges through 50 Ω). The small-signal gain is |vout/vin| of an AC run at 6 GHz with the input at the trip point. The large-signal gain is the fundamental of the output over that of a 6 GHz sine around the trip point, over 4 periods after 20.
 
-Run with `signoff sim signoff/boltmodepll.toml inverter --corner <corner>` (schematic level, kit devices only).
+Run with `signoff sim signoff/boltmodepll.toml inverter --corner <corner>` (schematic level, kit devices only). These are design runs on commit 081ae01.
 
 | Corner | Trip point | Delay FO1 | Delay FO2 | Small-signal gain FO1 / FO2 | Gain FO1 at 50 / 150 / 300 / 450 mV peak | Gain FO2 at 50 / 150 / 300 / 450 mV peak |
 |---|---|---|---|---|---|---|
