@@ -56,7 +56,7 @@ The figures below are design runs of `signoff sim signoff/boltmodepll.toml loop 
 
 | Figure | Row | slow | typ | fast |
 |---|---|---|---|---|
-| duty_pct | duty_cycle, 45 to 55% | 55.82 (missed) | 51.01 | see below |
+| duty_pct | duty_cycle, 45 to 55% | 55.82 (missed) | 51.01 | not finished before this commit |
 | swing_pct | output_swing, at least 90% (stretch) | 14.37 (missed) | 95.37 | |
 | dj_pp_ps | dj_pp, at most 2 ps (stretch) | 13.61 (missed) | 1.80 | |
 | power_mw | power, at most 36 mW at typ | 15.50 | 23.19 | |
@@ -81,4 +81,13 @@ At slow the loop holds the mean of clk_out at vdd/2, but the crossing duty is 55
 
 ### clkout bench
 
-`signoff sim signoff/boltmodepll.toml clkout --corner <corner>` drives the real `vco_buf` with a 0.33 V-a-side sine through 50 Ω whose amplitude grows over 5 ns, loads it with the whole divider at N = 29 (5.8 GHz) or 30 (6.0 GHz), and loads clk_out with the 200 fF spine. It prints duty, swing, the cell's own power and dj over the last 5 ns of 40 ns, and settle_ns, the end of the last 1 ns window whose worst duty differs from the final one by more than 1%. On the final sizes it was run only at slow and 6.0 GHz, as a scratch copy of its deck on the netlist of commit a4118f9: duty 52.3 to 53.1% in every 4 ns window from 4 ns on, clk_out 0.43 to 0.71 V. The loop bench above is the run that counts.
+`signoff sim signoff/boltmodepll.toml clkout --corner <corner>` drives the real `vco_buf` with a 0.33 V-a-side sine through 50 Ω whose amplitude grows over 5 ns, loads it with the whole divider at N = 29 (5.8 GHz) or 30 (6.0 GHz), and loads clk_out with the 200 fF spine. It prints duty, swing, the cell's own power and dj over the last 5 ns of 40 ns, and settle_ns, the end of the last 1 ns window whose worst duty differs from the final one by more than 1%. On the final sizes it was run at slow and 6.0 GHz only as a scratch copy of its deck on the netlist of commit a4118f9 (duty 52.3 to 53.1% in every 4 ns window from 4 ns on, clk_out 0.43 to 0.71 V), and at typ and fast as design runs on commit eeb4b53:
+
+| Corner | Frequency | duty_pct | swing_pct | power_mw (cell) | dj_pp_ps | settle_ns |
+|---|---|---|---|---|---|---|
+| typ | 5.8 GHz | 50.89 | 96.2 | 11.86 | 0.78 | 0 |
+| typ | 6.0 GHz | 50.90 | 95.6 | 11.86 | 0.55 | 0 |
+| fast | 5.8 GHz | 51.00 | 100.9 | 16.29 | 0.52 | 0 |
+| fast | 6.0 GHz | 50.90 | 100.9 | 16.43 | 0.42 | 0 |
+
+The loop bench above is the run that counts.
