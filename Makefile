@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 .PHONY: all setup check netlist test vco divider bias cp lock_tr signoff pending check-corner check-mode check-n \
-	loop model budget layout cml datasheet synth logic reset leaves clean
+	loop model budget layout cml datasheet synth logic reset leaves inverter clkout clean
 
 all: netlist
 
@@ -66,6 +66,12 @@ cp: check-corner netlist
 
 leaves: check-corner netlist
 	signoff sim $(CONFIG) leaves --corner $(CORNER)
+
+inverter: check-corner netlist
+	signoff sim $(CONFIG) inverter --corner $(CORNER)
+
+clkout: check-corner netlist
+	signoff sim $(CONFIG) clkout --corner $(CORNER)
 
 lock_tr: check-corner check-n netlist layout
 	signoff sim $(CONFIG) lock_tr --corner $(CORNER) $(if $(N),--at n=$(N))

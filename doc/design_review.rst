@@ -405,3 +405,146 @@ monitor's start and the divider change were found sound.
        itself.
      - ``model`` bench ``bw_mhz`` and ``peaking_db`` at every corner.
 
+
+Review of the corners and the drawn cell
+----------------------------------------
+
+The design was read again at the commit with the first drawing of div23_cml:
+the netlists of clkout, cp, pfd and div23_cml, the drawn cell's extraction
+table, the open items and a fresh-clone CI run. A reviewer who had no part in
+the repairs then worked them through by hand and found five faults in them
+(Y1 to Y5), whose fixes are folded into the rows of W1 to W5. Rows that are
+still open name their entry in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 28 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - clk_out swings 11.5% of vdd at slow, so the duty is 44.7% and
+       dj_pp 8.2 ps. No chain of AC-coupled inverters restores the rails
+       there, and the crossings follow the chain's mean.
+     - high
+     - Seven AC-coupled self-biased inverters tapered at fanout 1.3 to
+       1.4 into the 200 fF spine, with a duty loop that compares the mean
+       of clk_out (rppd and cap_cmim) with a vdd/2 rppd divider and trims
+       the driver's bias. Open at slow: the loop holds the mean, and the
+       0.21 V swing there is not symmetric about it.
+     - ``inverter`` bench (fanout 1 and 2 at every corner, doc/clkout.md);
+       ``loop`` bench on a4118f9: duty 55.8, 51.0 and 50.9% at slow, typ
+       and fast, swing 14.4, 95.4 and 100.5%, 23.2 mW at typ. Pending:
+       ``duty_cycle``, ``output_swing``, ``dj_pp``.
+   * - Y1
+     - A DC-coupled taper multiplies trip-point offsets at slow while
+       the clock shrinks, so it cannot hold the duty.
+     - high
+     - No DC-coupled stage in clkout. A draft with six DC-coupled stages
+       lost the clock at slow (doc/failures.md).
+     - ``clkout`` bench at slow on the draft; ``loop`` bench at every
+       corner.
+   * - W2
+     - The first drawing of div23_cml divides to 5.6, 0 and 6.1 GHz at
+       typ, slow and fast against 6.6 GHz, with 15 to 28 fF of wiring on
+       each latch output.
+     - high
+     - Redrawn compactly: the latch ring folded (l1 and l2 over l4 and
+       l3), multi-finger devices on shared diffusion, the clock pair in
+       the middle, loads over their pairs, capacitors and bias resistors
+       outside the core, no output track beside its complement. 178 fF
+       of wiring in all against 291 fF. The chain on the extracted cell
+       still miscounts N = 29 and 31 at slow and typ, so the loop's
+       configuration keeps the schematic.
+     - ``cml`` bench on the extracted cell, div23_cml alone: 7.2, 8.8
+       and 9.0 GHz at slow, typ and fast (design runs on 47eabf8).
+       ``divider`` bench with the extracted cell: count_error 8, 2 and 0.
+       Pending: ``divider_count``, ``layout``.
+   * - Y2
+     - div23_cml needs margin above 6.6 GHz, and at slow each fF of
+       output wiring costs about 3 ps of period.
+     - medium
+     - The wiring was found first on the schematic, then cut in the
+       drawing to 6.1 to 10.7 fF a latch output.
+     - ``cml`` bench at slow with 4, 6 and 8 fF on each latch output:
+       7.1, 7.0 and 6.8 GHz (schematic, e1c8bd0, doc/layout.md).
+   * - Y3
+     - Lower load resistance raises the cell's self-oscillation and the
+       lowest input it divides.
+     - medium
+     - Loads kept at their first-cut values and the speed taken from less
+       wiring. The divider bench gains each corner's lowest mode frequency
+       less 3%. The resized schematic stays balanced in divide by 2 at
+       5.0 and 5.12 GHz at slow, so this case is open.
+     - ``cml`` sweep from 5.0 GHz; ``divider`` bench low point (5.12,
+       5.22 and 5.32 GHz). Pending: ``divider_count``,
+       ``div23_cml_start``.
+   * - W3
+     - The pump's mirror and cascode drains put hundreds of fF on the
+       steering nodes, so the current still settles when the reset pulse
+       ends and the charge per ps of skew near lock is 19% low at slow
+       and 10% low at fast.
+     - high
+     - Open. Six sizings of the mirror, cascodes and switches and a
+       make-before-break trial did not bring the current within 5% in a
+       third of the pulse without breaking the 5% mismatch at the
+       window's ends (doc/failures.md). The cp bench now measures it.
+     - ``cp`` bench ``settle_share`` and ``skew_gain_5`` at every corner
+       (1.81, 1.63, 1.35 and 0.955, 0.818, 0.885 at typ, slow and fast on
+       8e4a1e0). Pending: ``pump_turn_on``.
+   * - W4
+     - static_phase_error reaches +26.4 ps at slow. The dump buffer's
+       offset adds about 6.5 ps per mV.
+     - medium
+     - The dump buffer's input pairs get twice their area and their NMOS
+       loads four times (40u/1u and 80u/1u, loads 2u/8u). The reset pulse
+       stays as it is (Y4).
+     - ``pfdcp`` bench, 10 samples a corner (8e4a1e0): −13.1 to +16.2,
+       −17.2 to +22.6 and −8.2 to +15.1 ps at typ, slow and fast; ref_spur
+       −68.1, −60.3 and −66.8 dBc.
+   * - Y4
+     - With today's pump a 150 ps reset pulse at slow would give 0.6 of
+       the DC current and about 2.0 MHz of bandwidth.
+     - medium
+     - The reset pulse is not shortened until the pump's turn-on is
+       mended.
+     - ``model`` bench at slow on 8e4a1e0: 2.72 MHz, 1.25 dB.
+   * - Y5
+     - Each ps of static skew that the model gets wrong moves its
+       settling by 5 to 7%.
+     - medium
+     - The loop bench prints both settled errors beside agreement_pct.
+       The refit of the pump model from the net charge per cycle waits for
+       the pump's turn-on.
+     - ``tests/test_looprun.py`` (a synthetic tail shifted by 1 ps moves
+       agreement by its closed-form 3.1%); ``loop`` bench. Pending:
+       ``model_agreement``.
+   * - W5
+     - Six leaf sheets were written by Python generators, so their
+       sources were programs rather than schematics.
+     - medium
+     - The generators and ``make schematics`` are removed. The sheets
+       are the sources and are edited as sheets.
+     - Every netlist from ``make netlist`` compared byte for byte before
+       and after the removal (e1c8bd0).
+   * - W6
+     - lock_tr at N = 29 did not settle, because its second pre-run
+       still left the oscillator 1.0 MHz low.
+     - low
+     - The pre-run repeats, with the gain of the last two, until the
+       oscillator starts within 0.5 MHz (five at most).
+     - ``tests/test_lock_tr_bench.py``; ``make lock_tr N=29`` on 1a72087:
+       the third pre-run starts 0.015 MHz off, and the loop then holds
+       about 10 ps behind the reference (doc/loop.md). Pending:
+       ``lock_tr_n29``.
+   * - W7
+     - The bandwidth row holds at fast only because the pump is slow
+       there, and the trim's target no longer centres the row once the
+       pump is mended.
+     - high
+     - Open until the pump's turn-on is mended; then the trim's target
+       and table are refitted to about 3.9 MHz.
+     - ``model`` bench at every corner. Pending: ``trim_refit``.
