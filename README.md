@@ -104,6 +104,8 @@ logic and reset run in Icarus for a few minutes and print no CPU line. The whole
 | `make bias CORNER=typ` | bias start-up from a supply and enable ramp |
 | `make cp CORNER=typ` | pump currents, up/down mismatch, detector reset pulse, release from hold, leakage in hold, static offset with vctrl held |
 | `make leaves CORNER=typ` | lockdet's window and hold, vwin's thresholds, both cells' currents |
+| `make inverter CORNER=slow` | delay and 6 GHz gain of an sg13_lv inverter at fanout 1 and 2, the bound on clkout's swing |
+| `make clkout CORNER=slow` | vco_buf loaded by the divider chain, driving clkout into the 200 fF spine at 5.8 and 6.0 GHz: duty, swing, power and the duty loop's settling |
 | `make model CORNER=typ` | block fits at the corner, the loop model's bandwidth and peaking at N = 29 and 30 with the trimmed code, divider margin, and the real-number model's cold start |
 | `make loop CORNER=fast N=29` | the model stage, then the settling run with fitted oscillator and divider, ten transistor cycles and the model's phase step against the settling run |
 | `make lock_tr CORNER=typ N=30` | whole transistor loop from a 250 ps phase error |
@@ -125,7 +127,8 @@ CORNER is typ, slow or fast, MODE is 0, 1 or 2 and N is 29 or 30. Any other valu
 | `doc/divider.md` | divider chain |
 | `doc/pfdcp.md` | detector, pump, filter, reference buffer, and the pfdcp bench |
 | `doc/leaves.md` | lock detector and control-window comparator |
-| `doc/bias.md` | bias, oscillator buffer, output buffer |
+| `doc/bias.md` | bias and oscillator buffer |
+| `doc/clkout.md` | output buffer: taper, duty loop, the inverter bound and measured figures |
 | `doc/logic.md` | pll_ctrl: ports, registers, sequence, trim, lock and failure rules |
 | `doc/model.md` | real-number block models and the logic bench's cases |
 | `doc/loopmodel.md` | block fits, the Python loop model and the model bench |
