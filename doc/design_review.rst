@@ -433,12 +433,13 @@ still open name their entry in ``signoff/pending``.
      - Seven AC-coupled self-biased inverters tapered at fanout 1.3 to
        1.4 into the 200 fF spine, with a duty loop that compares the mean
        of clk_out (rppd and cap_cmim) with a vdd/2 rppd divider and trims
-       the driver's bias. Open at slow: the loop holds the mean, and the
-       0.21 V swing there is not symmetric about it.
+       the driver's bias. The loop holds the mean, so at slow, where
+       clk_out swings 0.21 V and is not symmetric about its mean, the
+       duty sits near the row's edge.
      - ``inverter`` bench (fanout 1 and 2 at every corner, doc/clkout.md);
-       ``loop`` bench on a4118f9: duty 55.8, 51.0 and 50.9% at slow, typ
-       and fast, swing 14.4, 95.4 and 100.5%, 23.2 mW at typ. Pending:
-       ``duty_cycle``, ``output_swing``, ``dj_pp``.
+       ``loop`` bench in the CI run on 8c07137: duty 51.0, 54.6 and 50.9%
+       at typ, slow and fast, swing 95.4, 14.6 and 100.5%, 23.2 mW at
+       typ. Pending (stretch): ``output_swing``, ``dj_pp``.
    * - Y1
      - A DC-coupled taper multiplies trip-point offsets at slow while
        the clock shrinks, so it cannot hold the duty.

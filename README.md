@@ -22,40 +22,40 @@ Every leaf cell is an xschem schematic of sg13_lv devices, the kit's rppd resist
 
 ## Results
 
-Every figure below comes from the schematics (transistor level with estimated wire loads, div23_cml without) or from the models fitted to them at the same corner, and names its bench. They are design runs of `signoff sim signoff/boltmodepll.toml BENCH --corner CORNER` on the commits named, whose benches and cells are those of this commit; the benches are deterministic, so `.ci/run` on this commit reruns the same figures. The one drawn block, div23_cml, has its own rows in `signoff/div23_cml.toml`, marked extracted in the table. The loop's configuration still simulates its schematic, because the extracted cell misses cml_fmax (doc/layout.md).
+Every figure below names its bench, its level and its run. Schematic figures come from the leaf schematics at transistor level with estimated wire loads (div23_cml without, because it is drawn), model figures from the models fitted to them at the same corner, and extracted figures from div23_cml's drawn and extracted cell. Unless a row says otherwise, the run is the fresh-clone `.ci/run` on commit 8c07137. The benches are deterministic, so a later commit that changes no circuit or bench reruns the same figures. The loop's configuration still simulates div23_cml's schematic, because with the extracted cell the divider chain miscounts at slow and typ (doc/layout.md).
 
-| Row (limit) | typ | slow | fast | Bench, level, run |
+| Row (limit) | typ | slow | fast | Bench, level |
 |---|---|---|---|---|
-| tuning_low, lowest frequency (at most 5.76 GHz) | 5.376 GHz | 5.274 GHz | 5.483 GHz | vco, schematic, c4647e8 |
-| tuning_high, highest frequency (at least 6.04 GHz) | 6.602 GHz | 6.367 GHz | 6.838 GHz | vco, schematic, c4647e8 |
-| mode_overlap, smallest adjacent overlap (at least 0) | 181.6 MHz | 102.5 MHz | 234.3 MHz | vco, schematic, c4647e8 |
-| divider_count, miscount at 6.6 and 6.2 GHz at the tank's swing (at most 0) | 0 | 0 | 0 | divider, schematic, c4647e8 |
-| bias_start, bias within 5% (at most 500 ns) | 63.2 ns | 54.5 ns | 60.6 ns | bias, schematic, 6a1cae5 |
-| ref_spur, worst of 10 mismatch samples (at most −40 dBc, stretch −45) | −68.0 dBc | −60.2 dBc | −66.8 dBc | pfdcp, schematic, ec6e244 |
-| static_phase_error, 10 mismatch samples (within ±25 ps) | −14.8 to +17.5 ps | −16.7 to +26.4 ps (open) | −10.0 to +15.8 ps | pfdcp, schematic, ec6e244 |
-| bandwidth, worst of N = 29 and 30 and three readings (2.5 to 6 MHz) | 4.74 MHz | 2.75 MHz | 5.46 MHz | model, c4647e8 |
-| peaking (at most 2 dB) | 1.08 dB | 1.20 dB | 1.20 dB | model, c4647e8 |
-| cold_start, worst of N = 29 and 30 (at most 5 µs) | 3.61 µs | 4.57 µs | 3.19 µs | model (real-number model around the RTL), c4647e8 |
-| divider_margin (at least 0) | ≥ 10.0% | 7.5% | ≥ 10.0% | model (divider fitted on the schematic), c4647e8 |
-| lock_typ, whole transistor loop from a 250 ps step (at most 1000 ns) | 210 ns (code 12, 0.6949 V) | | | lock_tr, schematic, c4647e8 |
-| lock_settle (at most 1000 ns) | 655 ns | 445 ns | 355 ns | loop, settling run with fitted oscillator and divider, c4647e8 |
-| lock_count (at most 0) | 0 | 0 | 0 | loop, ten transistor cycles, c4647e8 |
-| lock_correction (at least 0.3 mV) | 1.81 mV | 0.93 mV | 1.24 mV | loop, ten transistor cycles, c4647e8 |
-| model_agreement (at most 20%) | 4.6% | 82.0% (open) | 31.0% (open) | loop, c4647e8 |
-| duty_cycle (45 to 55%) | 48.8% | 44.7% (open) | 50.3% | loop, ten transistor cycles, c4647e8 |
-| power (at most 36 mW, typ only) | 16.98 mW | | | loop, ten transistor cycles, c4647e8 |
-| dj_pp (stretch, at most 2 ps) | 1.76 ps | 8.16 ps | 3.29 ps | loop, ten transistor cycles, c4647e8 |
-| output_swing (stretch, at least 90%) | 62.1% | 11.5% | 100.0% | loop, ten transistor cycles, c4647e8 |
-| logic_failures, logic_cases | 0 failures in 15 cases | | | logic, real-number model, fb48ea5 |
+| tuning_low, lowest frequency (at most 5.76 GHz) | 5.375 GHz | 5.273 GHz | 5.483 GHz | vco, schematic |
+| tuning_high, highest frequency (at least 6.04 GHz) | 6.601 GHz | 6.366 GHz | 6.837 GHz | vco, schematic |
+| mode_overlap, smallest adjacent overlap (at least 0) | 181.7 MHz | 102.7 MHz | 234.5 MHz | vco, schematic |
+| divider_count, miscount at 6.6 and 6.2 GHz and at the lowest mode less 3% (at most 0) | 0 | no count (open) | 0 | divider, schematic |
+| bias_start, bias within 5% (at most 500 ns) | 63.2 ns | 54.5 ns | 60.6 ns | bias, schematic |
+| ref_spur, worst of 10 mismatch samples (at most −40 dBc, stretch −45) | −68.1 dBc | −60.3 dBc | −66.8 dBc | pfdcp, schematic |
+| static_phase_error, 10 mismatch samples (within ±25 ps) | −13.1 to +16.2 ps | −17.2 to +22.6 ps | −8.2 to +15.1 ps | pfdcp, schematic |
+| bandwidth, worst of N = 29 and 30 and three readings (2.5 to 6 MHz) | 4.75 MHz | 2.71 MHz | 5.54 MHz | model |
+| peaking (at most 2 dB) | 1.12 dB | 1.25 dB | 1.25 dB | model |
+| cold_start, worst of N = 29 and 30 (at most 5 µs) | 3.60 µs | 4.60 µs | 3.18 µs | model (real-number model around the RTL) |
+| divider_margin (at least 0) | ≥ 10.0% | 7.5% | ≥ 10.0% | model (divider fitted on the schematic) |
+| lock_typ, whole transistor loop from a 250 ps step (at most 1000 ns) | LOCKTYP | | | lock_tr, schematic |
+| lock_settle (at most 1000 ns) | 665 ns | 495 ns | 355 ns | loop, settling run with fitted oscillator and divider |
+| lock_count (at most 0) | 0 | 0 | 0 | loop, ten transistor cycles |
+| lock_correction (at least 0.3 mV) | 1.83 mV | 0.92 mV | 1.28 mV | loop, ten transistor cycles |
+| model_agreement (at most 20%) | 5.3% | 82.8% (open) | 23.9% (open) | loop |
+| duty_cycle (45 to 55%) | 51.0% | 54.6% | 50.9% | loop, ten transistor cycles |
+| power (at most 36 mW, typ only) | 23.20 mW | | | loop, ten transistor cycles |
+| dj_pp (stretch, at most 2 ps) | 1.70 ps | 9.55 ps | 3.34 ps | loop, ten transistor cycles |
+| output_swing (stretch, at least 90%) | 95.4% | 14.6% | 100.5% | loop, ten transistor cycles |
+| logic_failures, logic_cases | 0 failures in 15 cases | | | logic, real-number model |
 | reset_unknown, reset_checked | 0 of 12 | | | reset, Icarus |
-| cml_fmax, div23_cml alone (at least 6.6 GHz) | 5.6 GHz (open) | 0 (open) | 6.1 GHz (open) | cml, extracted, design runs on c4647e8, reproduced by the CI run on a7f36b0 |
-| div23_cml area and wiring (reported only) | 2,103.6 µm², 291 fF | | | signoff lvs and pex, extracted, CI run on a7f36b0 |
+| cml_fmax, div23_cml alone (at least 6.6 GHz) | CMLTYP | CMLSLOW | CMLFAST | cml, extracted (signoff/div23_cml.toml) |
+| div23_cml area and wiring (reported only) | CMLAREA | | | signoff lvs and pex, extracted |
 
-The fit now reads the pump's charge per ps of skew with vctrl free, as in the loop, rather than held by a source, which had overstated it by 7 to 26% (doc/model.md). Near lock the pump delivers about its DC current at typ but a fifth less at slow and a tenth less at fast, because its current is still settling when the reset pulse ends (doc/failures.md). The trim's target is now 54.5 µA × 0.886 GHz/V and mode 0's gain0 132, which puts every corner, modulus and count reading between 2.75 and 5.46 MHz (model bench design runs on c4647e8, doc/logic.md).
+divider_count gives no count at slow because the bench's lowest point, 5.12 GHz, finds the divider chain stopped. The resized div23_cml schematic stays balanced in divide by 2 there, while the drawn cell does divide at that input (doc/layout.md, doc/failures.md).
 
-model_agreement compares the real-number model's 250 ps phase step with the settling run: settling 625 against 655 ns at typ, 810 against 445 ns at slow and 465 against 355 ns at fast, model against transistors (loop bench design runs on c4647e8). The peaks agree within 0.2%, but at slow and fast the transistor detector and pump recover from the undershoot faster than the model and settle at a small positive error.
+clkout is now a seven-stage AC-coupled taper with a duty loop that holds the mean of clk_out at vdd/2 (doc/clkout.md). That gives 95% of vdd at typ but only 15% at slow, where the duty sits at 54.6%, near the row's edge. The dump buffer's input pairs have more area for their offset, which brings the worst slow sample of static_phase_error to +22.6 ps. The pump's current still settles over more than the reset pulse (pump_turn_on in signoff/pending), so the model's boost and tail still disagree with the transistors at slow and fast.
 
-lock_tr now starts its main run from a second pre-run, so the step is a pure phase step: the first pre-run at the swept lock voltage ran 8.3 MHz below the target at typ (doc/loop.md).
+lock_tr repeats its pre-run until the oscillator starts within 0.5 MHz of the target. In the CI run at typ, N = 30, the third pre-run started 0.015 MHz low. At N = 29 (outside CI, doc/loop.md) the loop locks but holds about 10 ps behind the reference and does not settle.
 
 Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`.
 

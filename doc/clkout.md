@@ -77,7 +77,9 @@ Inside the lock run clk_out settles as follows (duty of the worst period in 8 ns
 
 So the duty loop and the taper have settled 30 ns before the first of the ten cycles at both corners, with no pulse lost after 8 ns.
 
-At slow the loop holds the mean of clk_out at vdd/2, but the crossing duty is 55.8%. The swing there is only 0.21 V, and its waveform is not symmetric about its mean, so a mean at vdd/2 does not put the crossings at 50%. A mean-sensing duty loop holds the crossings only where the output is close to a square wave, which at slow needs more swing than this taper gives under the divider's reference-rate disturbance (doc/failures.md, output buffer).
+The fresh-clone CI run on commit 8c07137, which adds the resized div23_cml schematic and the enlarged dump buffer to these cells, gives duty_pct 50.96, 54.57 and 50.88%, swing_pct 95.4, 14.6 and 100.5%, dj_pp_ps 1.70, 9.55 and 3.34 and power_mw 23.20 at typ, slow and fast. duty_cycle is then met at every corner, at slow by 0.43%. The run has not been taken apart to show which of the two changes moved the slow duty. div23_cml's schematic now carries its drawn finger counts, so it loads vco_buf less.
+
+On a4118f9, at slow the loop holds the mean of clk_out at vdd/2, but the crossing duty is 55.8%. The swing there is only 0.21 V, and its waveform is not symmetric about its mean, so a mean at vdd/2 does not put the crossings at 50%. A mean-sensing duty loop holds the crossings only where the output is close to a square wave, which at slow needs more swing than this taper gives under the divider's reference-rate disturbance (doc/failures.md, output buffer).
 
 ### clkout bench
 

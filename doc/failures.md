@@ -43,7 +43,7 @@ Each entry is a design that did not work when it was simulated, with its cause a
 - Duty loop without a zero (draft, clkout bench at slow): the driver's coupling node (2.2 pF with its self-bias resistor) adds a pole near 5 to 10 ns, and the integrating loop rang with a 30 ns period and had not settled after 40 ns. Fix: RZ in series with the integrating capacitor.
 - Every self-bias resistor at 2.6 kΩ (draft, clkout bench at slow): the taper settled in 17.5 ns but swung only 42% at slow, because the Miller-divided resistor loads the small gates at 6 GHz. Then 10.4 kΩ on the three small stages and 2.6 kΩ on the large ones (80% swing at slow with only the first divider cell as load), which the next note replaced.
 - Reference-rate upset at slow (loop bench at slow on 8a10661): clk_out dropped 4 to 5 pulses 0.8 and 1.8 ns after every reference edge, duty_pct read 96.9% and swing_pct −44%, while typ was clean (51.0%, 106%). The divider's swallow moves the buffer outputs by about 1% once a reference cycle. Each self-biased stage, with a coupling time constant of 3 to 6 ns, passed that 200 MHz content with a gain of 4 to 7, seven times over, and the same ringing followed the oscillator's start for about 30 ns (also with the duty loop opened). The clkout bench with only the first divider cell dividing by 2 had hidden it, so the bench now loads vco_buf with the whole divider at N = 29 or 30, and it reproduced the upset at slow (duty 81% worst, swing 10% at 6.0 GHz). Tried at slow, 6.0 GHz, N = 30: a fourth 2.5-unit stage and 750 Ω CML loads for more gain (worse, duty 2 to 25% in 4 ns windows); time constants near 2 ns (swing 55%, duty 37 to 64%); 0.8 to 2.2 ns with smaller first coupling capacitors (swing 45%, duty 44 to 55%). Fix: time constants of 0.8 to 1.5 ns and a stronger trim for the 0.65 kΩ driver resistor; duty 52.3 to 53.1% in every 4 ns window from 4 ns on, but a swing of only 25% at slow.
-- Duty at slow with the mean-sensing loop (loop bench at slow on a4118f9): the loop holds the mean of clk_out at vdd/2, but with 0.21 V of swing the waveform is not symmetric about its mean, and the crossings sit at 55.8% (duty_cycle missed by 0.8%); swing_pct 14.4%, dj_pp_ps 13.6. The clkout bench with a pure sine gave 52.3 to 53.1%, so the tank's own waveform adds about 3%. Open: a mean at vdd/2 means 50% crossings only for a near-square clk_out, so the slow corner needs either more swing under the reference-rate disturbance or a loop that senses the crossings.
+- Duty at slow with the mean-sensing loop (loop bench at slow on a4118f9): the loop holds the mean of clk_out at vdd/2, but with 0.21 V of swing the waveform is not symmetric about its mean, and the crossings sit at 55.8% (duty_cycle missed by 0.8%; 54.6% in the CI run on 8c07137, with the resized div23_cml schematic and the enlarged dump buffer); swing_pct 14.4%, dj_pp_ps 13.6. The clkout bench with a pure sine gave 52.3 to 53.1%, so the tank's own waveform adds about 3%. Open: a mean at vdd/2 means 50% crossings only for a near-square clk_out, so the slow corner needs either more swing under the reference-rate disturbance or a loop that senses the crossings.
 
 ## Divider chain
 
