@@ -37,7 +37,7 @@ Every figure below names its bench, its level and its run. Schematic figures com
 | peaking (at most 2 dB) | 1.12 dB | 1.25 dB | 1.25 dB | model |
 | cold_start, worst of N = 29 and 30 (at most 5 µs) | 3.60 µs | 4.60 µs | 3.18 µs | model (real-number model around the RTL) |
 | divider_margin (at least 0) | ≥ 10.0% | 7.5% | ≥ 10.0% | model (divider fitted on the schematic) |
-| lock_typ, whole transistor loop from a 250 ps step (at most 1000 ns) | LOCKTYP | | | lock_tr, schematic |
+| lock_typ, whole transistor loop from a 250 ps step (at most 1000 ns) | 190 ns (code 12, 0.6968 V) | | | lock_tr, schematic |
 | lock_settle (at most 1000 ns) | 665 ns | 495 ns | 355 ns | loop, settling run with fitted oscillator and divider |
 | lock_count (at most 0) | 0 | 0 | 0 | loop, ten transistor cycles |
 | lock_correction (at least 0.3 mV) | 1.83 mV | 0.92 mV | 1.28 mV | loop, ten transistor cycles |
@@ -48,8 +48,8 @@ Every figure below names its bench, its level and its run. Schematic figures com
 | output_swing (stretch, at least 90%) | 95.4% | 14.6% | 100.5% | loop, ten transistor cycles |
 | logic_failures, logic_cases | 0 failures in 15 cases | | | logic, real-number model |
 | reset_unknown, reset_checked | 0 of 12 | | | reset, Icarus |
-| cml_fmax, div23_cml alone (at least 6.6 GHz) | CMLTYP | CMLSLOW | CMLFAST | cml, extracted (signoff/div23_cml.toml) |
-| div23_cml area and wiring (reported only) | CMLAREA | | | signoff lvs and pex, extracted |
+| cml_fmax, div23_cml alone (at least 6.6 GHz) | 8.8 GHz | 7.2 GHz | 9.0 GHz (top of the sweep) | cml, extracted (signoff/div23_cml.toml) |
+| div23_cml area and wiring (reported only) | 1,510 µm², 178 fF | | | signoff lvs and pex, extracted |
 
 divider_count gives no count at slow because the bench's lowest point, 5.12 GHz, finds the divider chain stopped. The resized div23_cml schematic stays balanced in divide by 2 there, while the drawn cell does divide at that input (doc/layout.md, doc/failures.md).
 
@@ -75,20 +75,20 @@ Run the tests, then `signoff run` on each configuration in `signoff/`, then prin
 make check
 ```
 
-`.ci/run` installs what it needs and calls `make check`. signoff starts the benches in the order of the rows, several at a time, so lock_tr starts after the pfdcp samples and the model bench, about 15 minutes in. Each bench prints the CPU time of its simulators as its last line (`cpu: ... s in child processes`). On the design runs named in the results table they were, in seconds:
+`.ci/run` installs what it needs and calls `make check`. signoff starts the benches in the order of the rows, several at a time, so lock_tr starts after the pfdcp samples and the model bench, about 15 minutes in. Each bench prints the CPU time of its simulators as its last line (`cpu: ... s in child processes`). In the CI run on 8c07137 they were, in seconds:
 
 | Bench | typ | slow | fast |
 |---|---|---|---|
-| vco | 119 | 116 | 121 |
-| divider | 237 | 229 | 242 |
-| bias | 4 | 3 | 2 |
-| pfdcp, 10 samples | 2012 | 2091 | 1987 |
-| model | 796 | 828 | 796 |
-| loop | 1517 | 1445 | 1521 |
-| lock_tr, N = 30 | 2250 | | |
-| cml (signoff/div23_cml.toml), extracted | 295 | 197 | 503 |
+| vco | 211 | 202 | 206 |
+| divider | 679 | 481 (stops at its low point) | 694 |
+| bias | 3 | 4 | 2 |
+| pfdcp, 10 samples | 1819 | 1778 | 1697 |
+| model | 1269 | 1317 | 1261 |
+| loop | 2659 | 2665 | 2620 |
+| lock_tr, N = 30 | 3101 (main run 2013) | | |
+| cml (signoff/div23_cml.toml), extracted | 1724 | 1195 | 1800 |
 
-logic and reset run in Icarus for a few minutes and print no CPU line. The whole adds up to about 5 hours of CPU, and lock_tr, on one core once its sweep is done, is the longest path. `.ci/run` on commit a7f36b0 in a fresh clone with an empty HOME took 109 minutes on this machine, with a design exploration of four ngspice processes beside it; commit 63d9551 alone had taken 73. signoff/boltmodepll.toml ended SIGNOFF OPEN with 19 of 28 rows passed and every figure of the design runs on c4647e8 reproduced; lock_tr's main run took 2308 s of ngspice CPU there. signoff/div23_cml.toml then failed on cml_fmax's schematic item, which had no row in signoff/pending. Commit 056a3d8 adds that row, and on it `make test synth`, `make layout` and `signoff run signoff/div23_cml.toml` in a fresh clone with an empty HOME ended SIGNOFF OPEN; the whole `.ci/run` was not run again on it.
+logic and reset run in Icarus for a few minutes and print no CPU line. These are the figures of the CI run on 8c07137, in which signoff ran up to about 20 simulator processes at once on 8 cores, so the CPU times are larger than on a quiet machine. The whole adds up to about 6 hours of CPU, and lock_tr, on one core once its sweep is done, is the longest path. `.ci/run` on commit 8c07137 in a fresh clone with an empty HOME took 88 minutes on this machine. signoff/boltmodepll.toml ended SIGNOFF OPEN with 20 of 28 rows passed, and signoff/div23_cml.toml ended SIGNOFF PASS (DRC, LVS, extraction, cml_fmax at every corner and the layout fault).
 
 ## Sign-off
 
