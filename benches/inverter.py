@@ -81,6 +81,18 @@ def delay(context, fanout, folder):
     return rise, fall
 
 
+def fundamental(grid, sample):
+    """Amplitude of the FREQUENCY component of a sample over whole periods on a uniform grid."""
+    grid = np.asarray(grid, dtype=float)
+    sample = np.asarray(sample, dtype=float)
+    if grid.ndim != 1 or grid.shape != sample.shape or grid.size < 2:
+        raise waves.WaveformError("grid and sample must be equal series of two points or more")
+    periods = (grid[-1] + (grid[1] - grid[0]) - grid[0]) * FREQUENCY
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise waves.WaveformError(f"the grid spans {periods:.4f} periods, not a whole number")
+    return 2 * abs(np.mean(sample * np.exp(-2j * np.pi * FREQUENCY * grid)))
+
+
 def gains(context, fanout, trip, folder):
     """Small-signal gain at 6 GHz and large-signal fundamental gain at each amplitude."""
     vdd = context.vdd
@@ -114,8 +126,7 @@ def gains(context, fanout, trip, folder):
         time, out = data["time"], data["out"]
         grid = np.linspace(SETTLE_PERIODS * period, stop, MEASURED_PERIODS * STEPS_PER_CYCLE, endpoint=False)
         sample = np.interp(grid, time, out)
-        fundamental = 2 * abs(np.mean(sample * np.exp(-2j * np.pi * FREQUENCY * grid)))
-        large[amplitude] = (fundamental / amplitude, float(np.ptp(sample)), float(np.mean(sample)))
+        large[amplitude] = (fundamental(grid, sample) / amplitude, float(np.ptp(sample)), float(np.mean(sample)))
     return small, large
 
 
