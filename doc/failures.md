@@ -122,7 +122,7 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
 - A hold-mode pre-run with pump code 9 (code0 high) ran about three times slower than with code 8 and was stopped after 8 CPU-minutes. Cause: the operating point of decks from before the 1 Gohm shunt. On those circuits gmin and source stepping failed at both codes and ngspice fell back to a transient operating point, which was still running after 5 CPU-minutes at code 9. The shunt (see Integration) cured it, and codes 8 to 11 now take the same 6128 time points in 20 ns of the whole PLL in hold at typ.
 - vctrl carried 26.6 mV at twice the oscillator frequency at typ in hold, and that ripple moved the pump's net charge per cycle with the oscillator's phase by 0.76 fC peak to peak (19 ps at 40 uA), so the static error depended on the phase at which the loop locked. Moving 0.30 pF of C2 beside the varactors changed nothing in the schematic (one net). Fix: a 1 kohm rppd (RSV) inside vco_core between vctrl and the varactors, with all of C2 at the pump output: 1.37 mV of 2f0 at the pump and a phase term of 0.05 fC. With only 0.10 pF left at the pump, vctrl moved 14 to 18 mV during each reset pulse and the pump's mean charge at zero skew shifted by 0.57 fC (14 ps), so that split was dropped.
 - lock_tr at N = 29, typ (design run on 1a72087): with the repeated pre-run the oscillator starts 0.015 MHz from the target, and the loop locks, but it then holds the feedback about 10 ps behind the reference (10.3 ps 1.32 us after the step), so the error never stays within the 10 ps of settle_ns. Cause not traced. The lock voltage is 0.51 V, against 0.69 V at N = 30, which settles in 190 ns, so a systematic up/down imbalance of the pump at the lower vctrl is the first suspect. Not fixed; listed as lock_tr_n29.
-- The first repeated pre-run left N = 29 1.0 MHz low after two runs, because the second start used the swept gain (1.20 GHz/V) rather than the gain the pre-runs themselves showed. Fix: each further start takes the gain between the last two pre-runs; the third then starts within 0.02 MHz at typ for both moduli.
+- lock_tr's second pre-run left N = 29 about 1.0 MHz low (−1.037 MHz in pre-run 2 of the run on 1a72087, as in the earlier run that stopped after two), because the second start used the swept gain (1.20 GHz/V) rather than the gain the pre-runs themselves showed. Fix: each further start takes the gain between the last two pre-runs; the third then starts within 0.02 MHz at typ for both moduli (N = 29 on 1a72087, N = 30 in the CI run on 8c07137).
 
 ## Control logic and models
 
