@@ -40,10 +40,10 @@ def loop_at(fit, n, mode, code):
         raise BenchError(f"mode {mode} does not reach N = {n} in the control window")
     point = blockfit.lock_point(fit, n, mode)
     if fit.pump_boost is None or fit.cload_F is None:
-        raise BenchError("the fit has no pump boost or pump load")
+        raise BenchError("the fit has no pump slope near lock or pump load")
 
-    # Near lock the pump's charge per ps of error differs from its DC current by pump_boost,
-    # and its output adds cload to the pump node, so both count in the small-signal loop.
+    # Near the static skew the pump's charge per ps of error differs from its DC current by
+    # pump_boost, and its output adds cload to the pump node, so both count in the small-signal loop.
     icp = blockfit.pump_current(fit, n, mode, code) * (1 + fit.pump_boost)
     return loopmodel.Loop(icp_A=icp, kvco_Hz_per_V=blockfit.gain(fit, mode, vlock), n=n, r1_ohm=fit.r1_ohm,
                           c1_F=fit.c1_F, c2_F=fit.c2_F + fit.cload_F, cvar_F=point["cvar_F"], r3_ohm=fit.r3_ohm,
@@ -94,6 +94,13 @@ def print_fit(fit):
           f"code 15 up {fit.icp_up_A[15] * 1e6:.2f} down {fit.icp_dn_A[15] * 1e6:.2f} uA", flush=True)
     print(f"model: hold leakage {fit.leak_A * 1e9:+.3f} nA, reset overlap {fit.pfd_reset_s * 1e12:.1f} ps, "
           f"static skew {fit.pfd_offset_s * 1e12:+.2f} ps", flush=True)
+    table = fit.charge
+    if table:
+        points = ", ".join(f"{skew * 1e12:+.1f} ps {charge * 1e15:+.4f}" for skew, charge in table["points"])
+        print(f"model: net charge per cycle (fC) at code {table['code']}, N = {table['n']}, mode {table['mode']}, "
+              f"vctrl free from {table['vctrl_V']:.4f} V: {points}", flush=True)
+        print(f"model: charge per ps of skew near the static skew {1 + fit.pump_boost:.3f} of the DC current",
+              flush=True)
     runs = ", ".join(f"{f / 1e9:.3f} GHz {'pass' if ok else 'fail'}" for f, ok in fit.div_runs)
     print(f"model: divider {runs}; delay {fit.div_delay_s * 1e12:.1f} ps", flush=True)
     if fit.lockdet_window_s is not None:

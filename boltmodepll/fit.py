@@ -54,8 +54,8 @@ DELAY_PERIODS = 2
 PERIOD = 1 / REFERENCE
 FIRST = 2e-9
 OFFSET_CODE = 8
-# Skews of fb behind ref; the outer pair sizes the pump boost and must come last
-OFFSET_SKEWS = (0.0, 30e-12, -30e-12, 100e-12, -100e-12)
+# Skews of fb behind ref on the cp bench's inputs, for the reset overlap
+OFFSET_SKEWS = (0.0, 30e-12, -30e-12)
 OFFSET_INNER = 30e-12
 OFFSET_SKIP = 2
 OFFSET_CYCLES = 3
@@ -104,8 +104,7 @@ class Fit:
     r3_ohm: float = None
     cload_F: float = None
     pump_boost: float = None
-    pump_boost_span_s: float = None
-    pump_tail: float = None
+    charge: dict = None
     lock_points: dict = dataclasses.field(default_factory=dict)
     div_runs: list = dataclasses.field(default_factory=list)
     div_fmax_note: str = ""
@@ -531,31 +530,6 @@ def offset_figures(results):
     if len(resets) != 1 or not resets[0] > 0:
         raise FitError("up and dn never overlap at zero skew, so the detector has no reset pulse")
     return offset, resets[0]
-
-
-def boost_figures(results, current):
-    """Lone-pulse current near lock and beyond it, as fractions off the DC current, and the span between.
-
-    current is the mean of the up and down DC currents at the offset runs' code. The slope of
-    charge against skew between the inner pair gives the boost over the first span (the inner
-    skew), and the slope from the inner to the outer pair gives the tail after it.
-    """
-    skews = np.array([skew for skew, _, _ in results])
-    charges = np.array([charge for _, charge, _ in results])
-    if not current > 0:
-        raise FitError(f"pump current {current!r} A: the boost needs a positive DC current")
-    order = np.argsort(skews)
-    skews, charges = skews[order], charges[order]
-    if skews.size < 4 or not (skews[0] < skews[1] < 0 < skews[-2] < skews[-1]):
-        raise FitError("the boost needs a pair of skews either side of zero, inner and outer")
-    inner = (charges[-2] - charges[1]) / (skews[-2] - skews[1])
-    outer = (charges[-1] - charges[-2] + charges[1] - charges[0]) / (skews[-1] - skews[-2] + skews[1] - skews[0])
-    for name, slope in (("near lock", inner), ("beyond the inner skews", outer)):
-        if not slope > 0:
-            raise FitError(f"charge changes by {slope * 1e6:.2f} uA per skew {name}, so the pump does not "
-                           f"follow the skew")
-    span = (skews[-2] - skews[1]) / 2
-    return float(inner / current - 1), float(outer / current - 1), float(span)
 
 
 LOAD_DECK = """pump and window comparator load on vctrl
@@ -1159,16 +1133,32 @@ def measure(ctx):
     # single values at N = 30 in the mode nearest its centre; cvar the larger of the two moduli
     point = lock_point(fit, 30, near[30])
     fit.cload_F = cload
-    fit.pump_boost, fit.pump_tail, fit.pump_boost_span_s = boost_figures(
-        offset_results, 0.5 * (point["icp_up_A"][OFFSET_CODE] + point["icp_dn_A"][OFFSET_CODE]))
-    print(f"fit: pump boost {fit.pump_boost:+.3f} over the first {fit.pump_boost_span_s * 1e12:.1f} ps "
-          f"of a lone pulse, {fit.pump_tail:+.3f} after it, at code {OFFSET_CODE}", flush=True)
     fit.icp_up_A, fit.icp_dn_A = dict(point["icp_up_A"]), dict(point["icp_dn_A"])
     fit.cvar_F = max(lock_point(fit, n, mode)["cvar_F"] for n, mode in near.items())
+    print(f"fit: static skew {offset * 1e12:+.2f} ps on the cp bench's input paths at code {OFFSET_CODE}", flush=True)
+    charge_fit(ctx, fit)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime
     print(f"fit: done in {cpu:.0f} s of ngspice CPU", flush=True)
     return fit
+
+
+def charge_fit(ctx, fit, n=30):
+    """Net charge per cycle against skew on the settling run's circuit, at the loop's start for n."""
+    from boltmodepll import charge
+    mode = choose_mode(fit, n)
+    if mode is None:
+        raise FitError(f"no mode locks at N = {n}, so the charge sweep has no lock voltage")
+    vlock = lock_voltage(fit, mode, n)
+    code = trim_code(fit, n, count_reading(fit, mode, n), mode=mode)
+    try:
+        fit.charge = charge.sweep(ctx, fit, n, mode, vlock, code, workers=WORKERS)
+    except (charge.ChargeError, waves.WaveformError) as error:
+        raise FitError(f"charge sweep: {error}")
+    fit.pfd_offset_s = fit.charge["static_s"]
+    fit.pump_boost = fit.charge["slope_A"] / pump_current(fit, n, mode, code) - 1
+    print(f"fit: static skew {fit.pfd_offset_s * 1e12:+.2f} ps, charge per ps of skew near it "
+          f"{1 + fit.pump_boost:.3f} of the DC current at code {code}", flush=True)
 
 
 def leaves_module():
@@ -1236,13 +1226,14 @@ def params_file(fit, path):
               "cvar_F": fit.cvar_F, "div_delay_s": fit.div_delay_s, "div_fmax_Hz": fit.div_fmax_Hz,
               "leak_A": fit.leak_A, "pfd_reset_s": fit.pfd_reset_s, "pfd_offset_s": fit.pfd_offset_s,
               "vmid_V": fit.vmid_V, "r1_ohm": fit.r1_ohm, "c1_F": fit.c1_F, "c2_F": fit.c2_F, "r3_ohm": fit.r3_ohm,
-              "bias_start_s": fit.bias_start_s, "cload_F": fit.cload_F, "pump_boost": fit.pump_boost,
-              "pump_boost_span_s": fit.pump_boost_span_s, "pump_tail": fit.pump_tail}
+              "bias_start_s": fit.bias_start_s, "cload_F": fit.cload_F}
     absent = [name for name, value in needed.items() if value is None or not math.isfinite(value)]
     if absent:
         raise FitError(f"the fit lacks {', '.join(absent)}" + (f" ({fit.missing})" if fit.missing else ""))
     if sorted(fit.icp_up_A) != list(CODES) or sorted(fit.icp_dn_A) != list(CODES):
         raise FitError("the fit lacks pump currents for codes 1 to 15")
+    if not fit.charge or fit.charge.get("code") not in CODES or len(fit.charge.get("points", [])) < 2:
+        raise FitError("the fit lacks the pump's charge per cycle against skew")
     lines = [f"# boltmodepll real-number model parameters at {fit.corner}, written by boltmodepll/fit.py",
              f"# from the block fit at vdd {fit.vdd} V, {fit.temp} C; pump currents at {fit.icp_vctrl_V:.4f} V",
              f"ref_hz {REFERENCE:.6e}", f"vdd {fit.vdd:.6e}"]
@@ -1267,9 +1258,9 @@ def params_file(fit, path):
               f"div_delay {fit.div_delay_s:.6e}", f"div_fmax {fit.div_fmax_Hz:.6e}",
               f"lockdet_window {fit.lockdet_window_s:.6e}", f"vwin_lo {fit.vwin_lo_V:.6e}",
               f"vwin_hi {fit.vwin_hi_V:.6e}", f"vmid {fit.vmid_V:.6e}", f"bias_start {fit.bias_start_s:.6e}",
-              "# pump_boost and pump_tail: current off DC over the first pump_boost_span of a lone up or dn",
-              "# pulse and after it, as fractions of the DC current",
-              f"pump_boost {fit.pump_boost:.6e}", f"pump_boost_span {fit.pump_boost_span_s:.6e}",
-              f"pump_tail {fit.pump_tail:.6e}"]
+              "# net charge per cycle against fb-minus-ref skew, at pump_code and vctrl free",
+              f"pump_code {fit.charge['code']}", f"pump_points {len(fit.charge['points'])}"]
+    for index, (skew, charge) in enumerate(sorted(fit.charge["points"])):
+        lines += [f"pump_skew{index} {skew:.6e}", f"pump_charge{index} {charge:.6e}"]
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
     return pathlib.Path(path)

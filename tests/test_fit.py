@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from boltmodepll import fit
+from boltmodepll import charge, fit, looprun, spice
 
 R1, C1, C2, R3 = 11e3, 33e-12, 0.1e-12, 995.0
 
@@ -23,6 +23,18 @@ def linear_curves(shift=0.0):
             for m, (low, high) in ends.items()}
 
 
+def line_charge(skew, current=41e-6, static=3e-12, deficit=0.2, knee=20e-12):
+    """Net charge per cycle of a pump whose slope falls by deficit beyond knee either side of static."""
+    lone = skew - static
+    extra = max(abs(lone) - knee, 0.0)
+    return current * (lone - math.copysign(deficit * extra, lone))
+
+
+def charge_table(skews=(-100e-12, -25e-12, -5e-12, 3e-12, 10e-12, 40e-12, 250e-12), code=8):
+    return {"n": 30, "mode": 1, "vctrl_V": 0.65, "code": code, "static_s": 3e-12, "slope_A": 41e-6,
+            "path_s": 18e-12, "points": [[skew, line_charge(skew)] for skew in skews]}
+
+
 def synthetic_fit(curves=None, **changes):
     curves = curves or linear_curves()
     up = {code: 5e-6 * code * 1.02 for code in fit.CODES}
@@ -31,7 +43,7 @@ def synthetic_fit(curves=None, **changes):
                   div_fmax_Hz=7.0e9, icp_up_A=up, icp_dn_A=down, leak_A=-0.1e-9, pfd_reset_s=190e-12,
                   pfd_offset_s=-1e-12, lockdet_window_s=230e-12, vwin_lo_V=0.355, vwin_hi_V=0.795,
                   vmid_V=0.552, r1_ohm=R1, c1_F=C1, c2_F=C2, r3_ohm=R3, bias_start_s=63e-9, icp_vctrl_V=0.65,
-                  cload_F=0.28e-12, pump_boost=0.17, pump_boost_span_s=64e-12, pump_tail=-0.08)
+                  cload_F=0.28e-12, pump_boost=0.17, charge=charge_table())
     values.update(changes)
     result = fit.Fit(**values)
     for n in (29, 30):
@@ -424,79 +436,119 @@ def test_offset_from_the_charge_line():
         fit.offset_figures([(skew, charge, None) for skew, charge, _ in runs])
 
 
-def boosted_runs(current, boost, tail, span=30e-12, skews=(0.0, 30e-12, -30e-12, 100e-12, -100e-12)):
-    """Charge per cycle of a pump that runs boost off current for the first span of a lone pulse, tail after."""
-    def charge(skew):
-        early, late = min(abs(skew), span), max(abs(skew) - span, 0.0)
-        return current * skew + math.copysign(1.0, skew) * current * (boost * early + tail * late)
-    return [(skew, charge(skew), 190e-12 if skew == 0 else None) for skew in skews]
+# charge per cycle against skew
+
+def test_zero_of_the_charge_between_its_bracketing_points():
+    print("charge crossing zero 3 ps behind, from points in any order")
+    points = [(skew, line_charge(skew)) for skew in (-40e-12, -5e-12, 10e-12, 40e-12)]
+    assert charge.zero_skew(points) == pytest.approx(3e-12, abs=1e-16)
+    assert charge.zero_skew(points[::-1]) == pytest.approx(3e-12, abs=1e-16)
 
 
-def test_boost_from_the_charge_curve():
-    print("50 uA pump 0.2 over DC for 30 ps and 0.1 under it after, runs in two orders")
-    runs = boosted_runs(50e-6, 0.2, -0.1)
-    for order in (runs, runs[::-1]):
-        boost, tail, span = fit.boost_figures(order, 50e-6)
-        assert boost == pytest.approx(0.2, rel=1e-9)
-        assert tail == pytest.approx(-0.1, rel=1e-9)
-        assert span == pytest.approx(30e-12, rel=1e-9)
-    assert fit.offset_figures(runs)[0] == pytest.approx(0.0, abs=1e-15)
+def test_zero_needs_a_rising_charge_of_both_signs():
+    print("charge that falls, keeps one sign or repeats a skew has no single zero")
+    points = [(skew, line_charge(skew)) for skew in (-40e-12, -5e-12, 10e-12, 40e-12)]
+    with pytest.raises(charge.ChargeError, match="negative to positive"):
+        charge.zero_skew([(skew, -value) for skew, value in points])
+    with pytest.raises(charge.ChargeError, match="negative to positive"):
+        charge.zero_skew([(skew, value) for skew, value in points if skew > 5e-12])
+    with pytest.raises(charge.ChargeError, match="3 times"):
+        charge.zero_skew(points[:2] + [(0.0, 1e-16), (2e-12, -1e-16)] + points[2:])
+    with pytest.raises(charge.ChargeError, match="same skew"):
+        charge.zero_skew(points + [points[0]])
+    with pytest.raises(charge.ChargeError):
+        charge.zero_skew([(0.0, float("nan")), (1e-12, 1.0)])
 
 
-def test_deficit_from_the_charge_curve():
-    print("50 uA pump 0.25 short of DC near lock and 0.05 over it after, runs in two orders")
-    runs = boosted_runs(50e-6, -0.25, 0.05)
-    for order in (runs, runs[::-1]):
-        boost, tail, _ = fit.boost_figures(order, 50e-6)
-        assert boost == pytest.approx(-0.25, rel=1e-9)
-        assert tail == pytest.approx(0.05, rel=1e-9)
+def test_zero_through_a_stall():
+    print("charge that rests for a few ps beyond the zero still has its one zero")
+    points = [(-10e-12, -0.8e-15), (1e-12, -0.43e-15), (11e-12, 0.32e-15), (15e-12, 0.736e-15),
+              (21e-12, 0.7376e-15), (31e-12, 1.41e-15)]
+    assert charge.zero_skew(points) == pytest.approx(1e-12 + 0.43 * 10e-12 / 0.75, rel=1e-9)
 
 
-def test_boost_against_a_doubled_current():
-    print("the same charges read against twice the DC current give a deficit")
-    boost, tail, _ = fit.boost_figures(boosted_runs(50e-6, 0.2, 0.0), 100e-6)
-    assert boost == pytest.approx(0.6 - 1, rel=1e-9)
-    assert tail == pytest.approx(0.5 - 1, rel=1e-9)
+def test_monotone_holds_a_dip_at_its_inner_neighbour():
+    print("a dip on either side of the zero is held at the level nearer the zero")
+    points = [(-50e-12, -2.0e-15), (-30e-12, -0.9e-15), (-10e-12, -1.0e-15), (10e-12, 0.5e-15),
+              (20e-12, 0.45e-15), (40e-12, 1.5e-15)]
+    held = charge.monotone(points, 0.0)
+    assert [skew for skew, _ in held] == [skew for skew, _ in points]
+    assert held[1][1] == pytest.approx(-1.0e-15)
+    assert held[4][1] == pytest.approx(0.5e-15)
+    assert held[0][1] == pytest.approx(-2.0e-15) and held[5][1] == pytest.approx(1.5e-15)
+    assert all(b[1] >= a[1] for a, b in zip(held, held[1:]))
+    assert charge.monotone(points[::-1], 0.0) == held
 
 
-@pytest.mark.parametrize("flip", ["all", "outer"])
-def test_boost_needs_a_rising_charge(flip):
-    print(f"charge that falls as fb lags more ({flip} points) cannot size the boost")
-    runs = boosted_runs(50e-6, 0.2, 0.0)
-    if flip == "all":
-        runs = [(skew, -charge, reset) for skew, charge, reset in runs]
-    else:
-        runs = [(skew, -charge if abs(skew) > 50e-12 else charge, reset) for skew, charge, reset in runs]
-    with pytest.raises(fit.FitError, match="does not follow the skew"):
-        fit.boost_figures(runs, 50e-6)
+def test_slope_near_the_zero_ignores_the_far_points():
+    print("slope within 20 ps of the zero is the current near lock, not the deficit beyond the knee")
+    points = [(skew, line_charge(skew)) for skew in (-100e-12, -15e-12, -5e-12, 3e-12, 10e-12, 20e-12, 250e-12)]
+    assert charge.near_slope(points, 3e-12) == pytest.approx(41e-6, rel=1e-9)
+    with pytest.raises(charge.ChargeError, match="either side"):
+        charge.near_slope([p for p in points if p[0] >= 3e-12], 3e-12)
 
 
-def test_boost_needs_both_sides():
-    print("runs on one side of zero skew cannot size the boost")
-    with pytest.raises(fit.FitError):
-        fit.boost_figures(boosted_runs(50e-6, 0.2, 0.0, skews=(0.0, 30e-12, 100e-12)), 50e-6)
-    with pytest.raises(fit.FitError):
-        fit.boost_figures(boosted_runs(50e-6, 0.2, 0.0), 0.0)
+def synthetic_run(skew, per_cycle, cload_move=0.0, vdd=1.2):
+    """Record of ref, fb, vctrl and the ammeter: one rectangular pulse a cycle of per_cycle charge."""
+    time = np.arange(0.0, charge.FIRST + (charge.SKIP + charge.CYCLES + 1) * charge.PERIOD, 1e-12)
+    phase = (time - charge.FIRST) % charge.PERIOD
+    ref = np.where((phase >= 0) & (phase < charge.PERIOD / 2), vdd, 0.0)
+    fb = np.where(((time - charge.FIRST - skew) % charge.PERIOD) < charge.PERIOD / 2, vdd, 0.0)
+    ref[time < charge.FIRST - 1e-12] = 0.0
+    fb[time < charge.FIRST + skew - 1e-12] = 0.0
+    width = 200e-12
+    sense = np.where((phase >= 0) & (phase < width), per_cycle / width, 0.0)
+    vctrl = 0.6 + cload_move * (time - time[0]) / charge.PERIOD
+    return {"time": time, "ref": ref, "fb": fb, "sense": sense, "vctrl": vctrl}
 
 
-def test_boost_from_pairs_shifted_by_the_input_paths():
-    print("skews 1.5 ps off their settings, as the detector's input loads make them, still give the shares")
-    skews = tuple(skew - 1.5e-12 for skew in (0.0, 30e-12, -30e-12, 100e-12, -100e-12))
-    boost, tail, span = fit.boost_figures(boosted_runs(50e-6, 0.2, -0.1, span=31.5e-12, skews=skews), 50e-6)
-    assert boost == pytest.approx(0.2, rel=1e-9)
-    assert tail == pytest.approx(-0.1, abs=0.01)
-    assert span == pytest.approx(30e-12, rel=1e-9)
+@pytest.mark.parametrize("skew", [-40e-12, 0.0, 25e-12])
+def test_charge_in_a_run(skew):
+    print(f"1 fC a cycle read back at {skew * 1e12:+.0f} ps of skew")
+    measured, value = charge.charge_in_run(synthetic_run(skew, 1e-15), 1.2, 0.0)
+    assert measured == pytest.approx(skew, abs=2e-12)
+    assert value == pytest.approx(1e-15, rel=2e-3)
 
 
-def test_parameter_file_writes_the_load_and_boost(tmp_path):
-    print("cload, pump_boost, pump_boost_span and pump_tail reach the parameter file")
-    path = fit.params_file(synthetic_fit(), tmp_path / "model.params")
+def test_charge_adds_back_the_pump_output_capacitance():
+    print("vctrl rising 1 mV a cycle on 0.5 pF of pump output adds 0.5 fC a cycle")
+    measured, value = charge.charge_in_run(synthetic_run(10e-12, 1e-15, cload_move=1e-3), 1.2, 0.5e-12)
+    assert value == pytest.approx(1.5e-15, rel=2e-3)
+
+
+def test_flat_table_holds_the_target():
+    print("the sweep's tuning table holds the oscillator at N x 200 MHz at any vctrl")
+    pairs = charge.flat_table(30)
+    assert looprun.table_frequency(pairs, 0.25) == pytest.approx(6e9)
+    assert looprun.table_frequency(pairs, 0.95) == pytest.approx(6e9)
+
+
+def test_skew_deck_sets_the_divider_delay(tmp_path):
+    print("the divider's delay places fb at the skew after the reference's first edge, hold released before it")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt lockdet up dn ref phase_ok vdd vss\n"
+                       "xn1 a up vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1\n.ends\n")
+    context = spice.Context("typ", 1.2, 27.0, tmp_path / "header.spice", netlist, tmp_path / "run")
+    bench = looprun.FittedBench(context, 30, 8, charge.flat_table(30), 1e-12, 0.0)
+    deck = charge.skew_deck(bench, "skew0", 0.65, 40e-12)
+    assert f"delay={charge.FIRST + 40e-12:.5e}" in deck
+    assert "i(v.xpll.vsense)" in deck
+    assert f"{charge.RELEASE:.6e} 0" in deck
+
+
+def test_parameter_file_writes_the_load_and_charge_table(tmp_path):
+    print("cload, the pump's code and its charge table reach the parameter file, sorted by skew")
+    table = charge_table()
+    table["points"] = table["points"][::-1]
+    path = fit.params_file(synthetic_fit(charge=table), tmp_path / "model.params")
     values = dict(line.split() for line in path.read_text().splitlines() if line and not line.startswith("#"))
     assert float(values["cload"]) == pytest.approx(0.28e-12)
-    assert float(values["pump_boost"]) == pytest.approx(0.17)
-    assert float(values["pump_boost_span"]) == pytest.approx(64e-12)
-    assert float(values["pump_tail"]) == pytest.approx(-0.08)
-    with pytest.raises(fit.FitError, match="pump_boost"):
-        fit.params_file(synthetic_fit(pump_boost=None), tmp_path / "older.params")
-    with pytest.raises(fit.FitError, match="pump_tail"):
-        fit.params_file(synthetic_fit(pump_tail=None), tmp_path / "oldest.params")
+    assert int(values["pump_code"]) == 8
+    count = int(values["pump_points"])
+    assert count == 7
+    skews = [float(values[f"pump_skew{k}"]) for k in range(count)]
+    assert skews == sorted(skews)
+    assert float(values["pump_charge0"]) == pytest.approx(line_charge(-100e-12), rel=1e-6)
+    assert "pump_boost" not in values and "pump_tail" not in values
+    with pytest.raises(fit.FitError, match="charge per cycle"):
+        fit.params_file(synthetic_fit(charge=None), tmp_path / "older.params")

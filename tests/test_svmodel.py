@@ -140,13 +140,41 @@ PUMP_DOWN = 52e-6
 OVERLAP = 0.2e-9
 
 
-def pump_params(path, boost, span, tail=0.0):
-    lines = ["leak 0", "vmid 0.55", "vdd 1.2", f"pump_boost {boost}", f"pump_boost_span {span}",
-             f"pump_tail {tail}"]
+PUMP_OFFSET = 2e-12
+PUMP_SKEWS = (-100e-12, -30e-12, -5e-12, 10e-12, 40e-12, 150e-12)
+TABLE_CODE = 8
+
+
+def table_charge(skew):
+    """A pump at 0.8 of 40 uA within 20 ps of its zero and 0.95 of it beyond."""
+    lone = skew - PUMP_OFFSET
+    return 40e-6 * (0.8 * lone + 0.15 * np.sign(lone) * max(abs(lone) - 20e-12, 0.0))
+
+
+def pump_params(path, points=None, offset=PUMP_OFFSET, code=TABLE_CODE):
+    points = [(skew, table_charge(skew)) for skew in PUMP_SKEWS] if points is None else points
+    lines = ["leak 0", "vmid 0.55", "vdd 1.2", f"pfd_offset {offset}", f"pump_code {code}",
+             f"pump_points {len(points)}"]
+    for index, (skew, value) in enumerate(points):
+        lines += [f"pump_skew{index} {skew}", f"pump_charge{index} {value}"]
     for code in range(1, 16):
         lines += [f"icp_up_{code} {PUMP_UP * code / 11}", f"icp_dn_{code} {PUMP_DOWN * code / 11}"]
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def expected_charge(lead, code=11):
+    """The table's charge at the offset plus the lone time, straight on past its ends, scaled to code."""
+    skews = np.array(sorted(PUMP_SKEWS + (PUMP_OFFSET,)))
+    values = np.array([table_charge(skew) for skew in skews])
+    skew = PUMP_OFFSET + lead
+    if skew > skews[-1]:
+        value = values[-1] + (skew - skews[-1]) * (values[-1] - values[-2]) / (skews[-1] - skews[-2])
+    elif skew < skews[0]:
+        value = values[0] - (skews[0] - skew) * (values[1] - values[0]) / (skews[1] - skews[0])
+    else:
+        value = float(np.interp(skew, skews, values))
+    return value * code / TABLE_CODE
 
 
 @pytest.fixture(scope="module")
@@ -170,52 +198,54 @@ def pump_charge(image, params, lead):
     return value
 
 
-@pytest.mark.parametrize("lead", [30e-12, 100e-12, -30e-12, -100e-12])
-def test_pump_boost_known_charge(pump_image, tmp_path, lead):
-    print(f"pump: lone pulse of {lead * 1e12:+.0f} ps, boost 0.2 for 64 ps")
-    params = pump_params(tmp_path / "pump.params", 0.2, 64e-12)
-    lone = abs(lead)
-    boosted = min(lone, 64e-12)
-    if lead > 0:
-        expected = PUMP_UP * (1.2 * boosted + lone - boosted) + (PUMP_UP - PUMP_DOWN) * OVERLAP
-    else:
-        expected = -PUMP_DOWN * (1.2 * boosted + lone - boosted) + (PUMP_UP - PUMP_DOWN) * OVERLAP
-    assert pump_charge(pump_image, params, lead) == pytest.approx(expected, rel=1e-6)
+@pytest.mark.parametrize("lead", [5e-12, 30e-12, 100e-12, -3e-12, -30e-12, -100e-12])
+def test_pump_table_known_charge(pump_image, tmp_path, lead):
+    print(f"pump: lone pulse of {lead * 1e12:+.0f} ps at code 11 against a table at code 8")
+    params = pump_params(tmp_path / "pump.params")
+    assert pump_charge(pump_image, params, lead) == pytest.approx(expected_charge(lead), rel=1e-6)
 
 
-def test_pump_without_boost_gives_the_dc_charge(pump_image, tmp_path):
-    print("pump: 100 ps lone pulse without boost")
-    params = pump_params(tmp_path / "plain.params", 0.0, 64e-12)
-    expected = PUMP_UP * 100e-12 + (PUMP_UP - PUMP_DOWN) * OVERLAP
-    assert pump_charge(pump_image, params, 100e-12) == pytest.approx(expected, rel=1e-6)
+@pytest.mark.parametrize("lead", [300e-12, -150e-12])
+def test_pump_table_goes_on_past_its_ends(pump_image, tmp_path, lead):
+    print(f"pump: lone pulse of {lead * 1e12:+.0f} ps, beyond the table, on its last slope")
+    params = pump_params(tmp_path / "pump.params")
+    assert pump_charge(pump_image, params, lead) == pytest.approx(expected_charge(lead), rel=1e-6)
 
 
-@pytest.mark.parametrize("lead", [30e-12, 100e-12, -100e-12])
-def test_pump_deficit_and_tail_known_charge(pump_image, tmp_path, lead):
-    print(f"pump: lone pulse of {lead * 1e12:+.0f} ps, boost -0.3 for 40 ps, tail +0.1 after")
-    params = pump_params(tmp_path / "deficit.params", -0.3, 40e-12, tail=0.1)
-    lone = abs(lead)
-    early, late = min(lone, 40e-12), max(lone - 40e-12, 0.0)
-    current = PUMP_UP if lead > 0 else -PUMP_DOWN
-    expected = current * (0.7 * early + 1.1 * late) + (PUMP_UP - PUMP_DOWN) * OVERLAP
-    assert pump_charge(pump_image, params, lead) == pytest.approx(expected, rel=1e-6)
+def test_pump_overlap_adds_nothing(pump_image, tmp_path):
+    print("pump: up and dn together, the reset pulse alone, deliver no charge: the table holds it")
+    params = pump_params(tmp_path / "pump.params")
+    assert pump_charge(pump_image, params, 0.0) == pytest.approx(0.0, abs=1e-21)
 
 
-@pytest.mark.parametrize("name", ["boost", "tail"])
-@pytest.mark.parametrize("value", [-1.0, -1.5])
-def test_pump_share_of_minus_one_or_less_fails(pump_image, tmp_path, name, value):
-    print(f"pump: {name} {value} would stop or reverse a lone pulse")
-    shares = {"boost": 0.0, "tail": 0.0, name: value}
-    params = pump_params(tmp_path / "bad.params", shares["boost"], 64e-12, tail=shares["tail"])
-    with pytest.raises(svmodel.ModelError, match=f"pump_{name}|pump_boost"):
+def test_pump_table_must_rise(pump_image, tmp_path):
+    points = [(skew, table_charge(skew)) for skew in PUMP_SKEWS]
+    points[3] = (points[3][0], points[2][1] - 1e-16)
+    params = pump_params(tmp_path / "falling.params", points)
+    with pytest.raises(svmodel.ModelError, match="falls in charge"):
         pump_charge(pump_image, params, 30e-12)
 
 
-def test_pump_missing_boost_fails(pump_image, tmp_path):
-    params = pump_params(tmp_path / "short.params", 0.2, 64e-12)
+def test_pump_table_may_stall(pump_image, tmp_path):
+    print("pump: a table that rests for one segment delivers no current there")
+    points = [(skew, table_charge(skew)) for skew in PUMP_SKEWS]
+    points[4] = (points[4][0], points[3][1])
+    params = pump_params(tmp_path / "stall.params", points)
+    assert pump_charge(pump_image, params, 30e-12) == pytest.approx(points[3][1] * 11 / TABLE_CODE, rel=1e-6)
+
+
+def test_pump_table_needs_both_sides(pump_image, tmp_path):
+    points = [(skew, table_charge(skew) + 1e-14) for skew in PUMP_SKEWS]
+    params = pump_params(tmp_path / "one_sided.params", points)
+    with pytest.raises(svmodel.ModelError, match="each sign"):
+        pump_charge(pump_image, params, 30e-12)
+
+
+def test_pump_missing_code_fails(pump_image, tmp_path):
+    params = pump_params(tmp_path / "short.params")
     params.write_text("".join(line + "\n" for line in params.read_text().splitlines()
-                              if not line.startswith("pump_boost_span")))
-    with pytest.raises(svmodel.ModelError, match="pump_boost_span"):
+                              if not line.startswith("pump_code")))
+    with pytest.raises(svmodel.ModelError, match="pump_code"):
         pump_charge(pump_image, params, 30e-12)
 
 

@@ -32,9 +32,10 @@ rdrive edge out {drive}
 xrefbuf ref_in ref vdd vss refbuf
 xrefhalf ref clk vdd vss div2_tspc
 
-* detector, pump and filter
+* detector, pump and filter; vsense reads the pump's charge for the fit
 xpfd ref fb hold up upb dn dnb vdd vss pfd
-xcp up upb dn dnb code3 code2 code1 code0 preset vmid iref vctrl vdd vss cp
+xcp up upb dn dnb code3 code2 code1 code0 preset vmid iref pump_out vdd vss cp
+vsense pump_out vctrl 0
 xlpf vctrl vss lpf
 
 * Lock detector and window comparator loads. The whole lockdet would triple the run's CPU
