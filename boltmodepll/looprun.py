@@ -263,6 +263,25 @@ def settled_error(t, error, span=HOLD):
     return float(np.mean(error[tail]))
 
 
+def same_span(model, transistor):
+    """The model's record cut to the transistor record's length after the step.
+
+    The settling run stops once it has held, while the model runs its full count of cycles,
+    so their settled errors compare only over the same time after the step.
+    """
+    steps = []
+    for t, error in (transistor, model):
+        t = np.asarray(t, dtype=float)
+        stepped = np.nonzero(np.abs(np.asarray(error, dtype=float)) >= STEP_ERROR / 2)[0]
+        if t.size < 2 or stepped.size == 0:
+            raise phase.PhaseError("a record without a step has no span after it")
+        steps.append(t[stepped[0]])
+    t, error = np.asarray(model[0], dtype=float), np.asarray(model[1], dtype=float)
+    end = steps[1] + (np.asarray(transistor[0], dtype=float)[-1] - steps[0])
+    keep = t <= end + 1e-12
+    return t[keep], error[keep]
+
+
 def agreement(transistor, model):
     """Worst relative difference of model against transistors in peak error and settling time, percent."""
     peak_transistor, settle_transistor = step_figures(*transistor)
@@ -667,7 +686,7 @@ def run(context, fit, n):
         try:
             model = model_step(fit, mode, code, vlock, n, context.folder / "model")
             percent, (peak_tr, settle_tr, peak_model, settle_model) = agreement(transistor, model)
-            rest_tr, rest_model = settled_error(*transistor), settled_error(*model)
+            rest_tr, rest_model = settled_error(*transistor), settled_error(*same_span(model, transistor))
             print(f"looprun: peak error {peak_tr * 1e12:.1f} ps on transistors, {peak_model * 1e12:.1f} ps "
                   f"in the model; settling {settle_tr * 1e9:.1f} and {settle_model * 1e9:.1f} ns; settled error "
                   f"{rest_tr * 1e12:+.2f} and {rest_model * 1e12:+.2f} ps", flush=True)

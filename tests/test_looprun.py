@@ -245,6 +245,19 @@ def test_agreement_follows_a_static_skew_of_one_ps():
     assert looprun.settled_error(*transistor) == pytest.approx(0.0, abs=1e-13)
 
 
+def test_model_cut_to_the_transistor_span():
+    print("a model record twice as long, stepped 10 ns later, is cut at the transistor record's span")
+    t, error = decay(100e-9)
+    model_t = np.arange(t[0], t[0] + 2 * (t[-1] - t[0]), 5e-9) + 10e-9
+    model_error = np.interp(model_t - 10e-9, t, error, right=3e-12)
+    cut_t, cut_error = looprun.same_span((model_t, model_error), (t, error))
+    assert cut_t[-1] == pytest.approx(t[-1] + 10e-9, abs=1e-12)
+    assert looprun.settled_error(cut_t, cut_error) == pytest.approx(looprun.settled_error(t, error), abs=1e-15)
+    assert looprun.settled_error(model_t, model_error) == pytest.approx(3e-12, abs=1e-15)
+    with pytest.raises(phase.PhaseError):
+        looprun.same_span((model_t, np.zeros_like(model_t)), (t, error))
+
+
 def test_settled_error_rejects_a_short_or_garbled_record():
     t, error = decay(100e-9)
     with pytest.raises(phase.PhaseError):
