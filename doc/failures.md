@@ -191,3 +191,8 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
   Sizing alone cannot take the capacitance off: with the enlarged dump buffer in place, operating points at slow (code 10, window 0.25, 0.545 and 0.84 V) give mismatch of +4.05, +0.57 and −2.57% as the design stands (−4.76% at code 15, 0.84 V). Halving the shared upper halves to 180u/0.5u with the iref diode's upper half at 12u/0.5u gives +5.20% at 0.25 V (code 10) and +5.76 and −5.47% at code 15; halving the mirror to 60u/1.125u gives −6.14% at code 15, 0.84 V; both together +5.89 and −6.86%. Each breaks the 5% mismatch at an end of the window.
   A fix needs the switch nodes kept nearly still through each edge: a small cascode between mirror or sink and the switch node (the window's ends, 0.25 V and vdd − 0.30 V, leave no headroom for it at slow with the present self-cascoded units), or steering gates driven make before break with the NMOS and PMOS halves switching together.
 - Dump buffer offset: about 6.5 ps of static error per mV (doc/pfdcp.md), and the worst slow sample of the pfdcp bench reached +26.4 ps. The buffer's input pairs (20u/1u NMOS, 40u/1u PMOS) and the PMOS pair's NMOS loads (1u/4u, 4 um²) were sized for speed and systematic offset. Fix: pairs of 40u/1u and 80u/1u and loads of 2u/8u. Doubling the PMOS loads and the output device with them (24u/2u) slowed the buffer, so the dn current's overshoot after its edge grew from 1.66 to 1.85 of DC, and a 24u/2u load against the 12u/1u output device put dump 31 mV above vctrl at 0.84 V; both were dropped. With the kept sizes dump stays within 0.8 mV of vctrl from 0.35 to 0.75 V at slow (operating points, netlist copy).
+
+## Model against transistors
+
+- model_agreement missed at slow (82.8%) and fast (23.9%), 5.3% at typ (loop bench in the CI run on 8c07137), with the pump model fitted from lone pulses with a boost over the first 30 ps and a tail after it. At slow the transistors settled in 495 ns and the model in 905 ns, and at fast the model's error ended at +0.8 ps against +1.8 ps. Cause, found by measuring the net charge per cycle on the settling run's own circuit (boltmodepll/charge.py, design runs on the CI run's fits and netlists): the static skew there is +6.7, +8.0 and −2.5 ps at slow, fast and typ, against +3.6, +3.4 and −1.3 ps on the cp bench's input paths at code 8, and the model added the pump's DC up/down mismatch during the reset overlap on top of a static skew that already held it (0.6 µA for 273 ps at slow, about 6 ps), so its zero sat near −5 ps at slow. The fit's runs also measured two cycles after hold fell, while the pump's charge per pulse is still rising (about 0.55 of its final value in the first cycle, within 3% after ten), so the charge per ps of skew read 0.79 of the DC current at slow where the periodic state gives 0.84, and 0.91 at fast against 0.96. Fix: the model takes the net charge per cycle against skew, measured fifteen cycles after hold on the settling run's circuit at the loop's code, with its zero as the static skew, and the overlap adds nothing.
+- A slow rise of the pump's charge after hold was suspected of slowing the transistors' first cycles after the step, since the settling run releases hold four cycles before it. A settling run at slow with hold released sixteen cycles before the step (eighteen aligned cycles, on the CI run's fit) settled in the same 495.0 ns, within 3.2 ps of the first run at every 50 ns segment end, so the step response does not depend on it and the bench keeps its four cycles.

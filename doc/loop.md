@@ -91,6 +91,7 @@ The detector, pump, filter, bias and both reference buffers are the transistor c
 - The fitted varactor capacitance loads vctrl.
 - The divider's output rises each time the phase passes a multiple of N, one fitted divider delay later. Its edge takes 60 ps from 20 to 80% and drives a copy of refbuf through 200 Ω, as the divider drives the feedback buffer in spice/pll.spice. A second div2_tspc loads the feedback as fbclk's halver does.
 - The bias outputs drive diode loads of the sizes that the oscillator, buffer and divider present.
+- A 0 V source (vsense) between the pump's output and vctrl is the ammeter through which the fit's charge sweep reads the pump's net charge per cycle on this same circuit (doc/loopmodel.md). It changes nothing in the settling run.
 - lockdet and vwin are left out, because lockdet alone would triple the run's CPU time. boltmodepll/looprun.py writes lockdet_inputs into the run folder from lockdet's own netlist: every lockdet device whose gate sits on up, dn or ref, with the nets and wire estimates they share, so the stand-in follows any change to lockdet. vwin's two input devices load vctrl. With it, the settling run at slow (N = 30, mode 2, code 7, 0.4444 V) settled 495.0 ns after the step in 207.7 s of CPU (design run of `signoff sim signoff/boltmodepll.toml loop --corner slow` on the circuits of 8e4a1e0, stopped during its ten transistor cycles, so that run printed no agreement_pct). The loop bench was not run at typ and fast.
 
 The run follows lock_tr step by step and uses its code. A pre-run in hold gives the feedback edges at the detector. The reference then sits on six of them, hold falls 20 ns before the step, and from the step the reference leads by 250 ps. lock_tr's step_response runs the deck in 50 ns segments and stops once the error has stayed within 10 ps for 300 ns, so settle_ns is measured exactly as lock_tr measures it, against zero error. Time steps are 20 ps or less instead of 3.3 ps, because no node runs faster than the reference edges. The pre-run's phase node gives the oscillator's frequency error at the start (settle_freq_error_mhz), which includes the drift of vctrl in hold. lock_tr's check that up is high 200 ps after the step is replaced by a check on the edges (up rises first, at least 200 ps ahead of dn), because the detector takes about 280 ps to answer at the slow corner.

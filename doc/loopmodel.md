@@ -37,7 +37,8 @@ The functions search a 2000-point logarithmic grid from 1 kHz to 100 MHz and ref
 | R3 | operating point of one rppd of RSV's size (read from vco_core in $SIGNOFF_NETLIST) with 10 mV across it, centred on the N = 30 lock voltage |
 | R1, C1, C2 | AC admittance of the lpf cell alone at six frequencies from 1 kHz to 1 GHz, fitted to R1 + 1/(sC1) beside C2, so C2 is lpf's capacitor and the varactors are counted once, in Cvar |
 | pump currents, vmid | operating points of bias and cp with vctrl held at each lock voltage, up and down at every code |
-| reset overlap, static skew, pump_boost, pump_tail | detector and pump on the cp bench's identical input paths, code 8, vctrl free on the filter and a cap_cmim of the oscillator's capacitance behind an rppd of RSV's size, starting at the N = 30 lock voltage, fb at 0, ±30 and ±100 ps, three cycles each after two; the skew of zero charge per cycle (positive when fb lags), the time up and dn are both high at zero skew, and the charge per ps of skew near lock and beyond 30 ps against the DC current |
+| reset overlap | detector and pump on the cp bench's identical input paths, code 8, vctrl free on the filter and a cap_cmim of the oscillator's capacitance behind an rppd of RSV's size, starting at the N = 30 lock voltage, fb at 0 and ±30 ps, three cycles each after two; the time up and dn are both high at zero skew (the static skew of these runs is printed for information only) |
+| static skew, net charge per cycle against skew, pump_boost | the settling run's own circuit (spice/fitted/loop.spice: detector, pump, filter, bias, both reference buffers, lockdet's input devices, vwin's input devices and the oscillator's capacitance behind RSV) at the loop's mode, lock voltage and code for N = 30, with the fitted oscillator held at 6.0 GHz so that fb keeps the skew set by the divider's delay, vctrl free from the lock voltage; twelve skews from about −85 to +270 ps at the detector, then one at the zero they give; fifteen cycles each after hold falls, the charge through vsense (the ammeter at the pump's output) over the last three, plus cload times vctrl's move; the static skew is the zero between the bracketing points, and pump_boost the least-squares slope within 20 ps of it over the DC current, less one |
 | leakage | hold high at code 15 with both clocks running, current into vctrl over six cycles, positive when it charges vctrl |
 | divider | divider bench deck at modulus 31 (every cell swallows), 5 output periods a run; the delay from one run at N = 30 whose input steps from 6.0 to 5.3 GHz |
 | bias start | bias bench deck |

@@ -30,7 +30,7 @@ The detector's static skew pfd_offset is the fb-minus-ref skew at which the net 
 
 In preset the dump amplifier drives vctrl toward vmid through preset_r (1.5 kΩ unless the file gives it), which reproduces the cp bench's preset error of −26 mV after 160 ns at typ. Each pump current stops within 0.1 V of its rail. Leakage flows at all times.
 
-The detector and pump do not deliver their DC current's charge per ps of skew. The fit reads the charge per cycle with vctrl free, loaded by the filter and a cap_cmim of the oscillator's capacitance behind an rppd of RSV's size, as in the loop, at skews of 0, ±30 and ±100 ps at code 8. The slope between ±30 ps, against the DC current, gives pump_boost, and the slope from 30 to 100 ps gives pump_tail. The model's pump runs pump_boost off its DC current for the first pump_boost_span (30 ps) of a lone pulse and pump_tail off it after that. With vctrl held by a source, as the first fit did, the slope near lock read 7 to 26% above the DC current, because the source takes up the charge that the pump's switch and dump nodes trade with a moving vctrl. With vctrl free they read pump_boost +0.007, −0.193 and −0.099 and pump_tail −0.098, −0.222 and −0.203 at typ, slow and fast (code 8, `signoff sim signoff/boltmodepll.toml loop` on commit a2d5d5b, schematic), so near lock the pump delivers about its DC current at typ and a fifth less at slow. doc/failures.md gives what the held runs showed of the cause. The pump's own output capacitance (277 fF at typ, mostly the dump amplifier's input behind its transmission gate) and vwin's input (6 fF) load vctrl as cload. The Python loop model counts pump_boost and cload as well.
+The detector and pump do not deliver their DC current's charge per ps of skew, and their static skew comes from the reset pulse, the pump's mismatch and the charge its switch nodes trade with vctrl together. The model therefore takes the pump from one measured characteristic, the net charge delivered to the filter per reference cycle against the fb-minus-ref skew at the detector inputs (boltmodepll/charge.py, described in doc/loopmodel.md). The table is measured at the loop's code (pump_code) and its zero is pfd_offset. A stretch in which up is high alone for w delivers the table's charge at pfd_offset + w, and a stretch of dn alone the charge at pfd_offset − w, with the table's segments run one after another as constant currents and its last segment carried on past its ends. The overlap of up and dn adds nothing, because the table already holds the reset pulse and the pump's mismatch. At another code every current scales by the sum of the up and down DC currents at that code over their sum at pump_code. The pump's own output capacitance (about 0.5 pF, mostly the dump amplifier's input behind its transmission gate) and vwin's input load vctrl as cload. The Python loop model takes the table's slope within 20 ps of the static skew as the pump's gain (pump_boost in the fit, the slope over the DC current less one) and counts cload as well.
 
 The filter is solved as follows. Without the preset conductance the charge on C1 plus C2 grows linearly with the current while vctrl − vz relaxes with the time constant R1·C1·C2/(C1 + C2). With it, both eigenvalues of the two-node system are real and negative, and the matrix exponential is taken in closed form. The filter publishes vctrl at every event and every 0.25 ns while it moves (every 2 ns at rest), and the oscillator integrates its phase between those samples by the trapezoid rule. The divider predicts its crossing from the latest phase and frequency and predicts again at each sample, so an fb edge is placed within about 0.1 ps.
 
@@ -50,8 +50,10 @@ The parameter file is plain text, one `name value` pair a line in SI units, with
 | icp_up_*k*, icp_dn_*k* | A | pump currents at code k = 1 to 15 |
 | leak | A | current into vctrl at all times, positive charges vctrl |
 | cload | F | capacitance that the pump (between pulses) and vwin put on vctrl at the N = 30 lock voltage, added to C2 |
-| pump_boost, pump_boost_span, pump_tail | 1, s, 1 | current off DC, as a fraction of the DC current, over the first pump_boost_span of each stretch in which up or dn is high alone (pump_boost) and after it (pump_tail); negative for a deficit |
-| pfd_reset, pfd_offset | s | reset overlap and static skew of the detector |
+| pump_code | | code at which the charge table was measured |
+| pump_points | | number K of points of the charge table (2 to 32) |
+| pump_skew*k*, pump_charge*k* | s, C | point k of the net charge per reference cycle against fb-minus-ref skew, skew increasing, charge never falling |
+| pfd_reset, pfd_offset | s | reset overlap of the detector, and the static skew, the zero of the charge table |
 | div_delay, div_fmax | s, Hz | divider delay and highest correctly divided input |
 | lockdet_window | s | largest pulse-width difference that keeps phase_ok high |
 | vwin_lo, vwin_hi, vmid | V | window comparator thresholds and the preset voltage |
@@ -135,6 +137,8 @@ Results on the RTL in rtl/ with model/typ.params (model, parameters fitted to th
 | trim_phase | pass, worst count error 0.51 |
 
 That gives failures = 0 and cases = 15.
+
+With model/typ.params regenerated from the typical fit of commit 7c67540, whose pump runs from the charge table, the same bench gives failures = 0 and cases = 15 again (`signoff sim signoff/boltmodepll.toml logic` on commit 7c67540 with that file): cold_n30 locks at 3.555 µs in mode 1 at code 13 and cold_n29 at 3.315 µs in mode 1 at code 9, and the worst trim_phase count error is 0.56.
 
 In the no_mode case mode 2, scaled by 0.91, reaches 6.0 GHz only at 1.083 V, above the control window, and no mode lies above it, so the search sets no_mode and parks the loop (doc/logic.md).
 
