@@ -123,7 +123,7 @@ The supply current includes the bench's control inverters and the two clock load
 
 ### Model against transistors
 
-agreement_pct compares the real-number model's phase step (boltmodepll.svmodel.run, scenario step) with the settling run. The model starts at the same mode, code and lock voltage with the same 250 ps step and takes its parameters from the same fit. In each record the step is the first reference edge with an error of 125 ps or more. The peak is the largest error from there, and the settling time is measured as settle_ns is. agreement_pct is the larger of the two differences, as a percentage of the transistor figure. If the model cannot run, the bench fails and prints no agreement figure.
+agreement_pct compares the real-number model's phase step (boltmodepll.svmodel.run, scenario step) with the settling run. The model starts at the same mode, code and lock voltage with the same 250 ps step and takes its parameters from the same fit. In each record the step is the first reference edge with an error of 125 ps or more. The peak is the largest error from there, and the settling time is measured as settle_ns is. agreement_pct is the larger of the two differences, as a percentage of the transistor figure. If the model cannot run, the bench fails and prints no agreement figure. settled_error_ps is the settling run's mean error over the last 300 ns of its record, and model_settled_error_ps the model's over the same span after its step. With the pump model taken from the net charge per cycle against skew (doc/model.md), the bench gives agreement_pct 1.50, 8.08 and 0.30 at typ, slow and fast (design runs of `signoff sim signoff/boltmodepll.toml loop --corner C` on commit 7c67540, schematic).
 
 ### Results
 

@@ -146,6 +146,30 @@ The drift case sizes its shift from the vctrl at which the run locked, so that v
 
 Each of these slips, applied to a copy of rtl/, makes the bench fail: lol taken at a difference of 3 (slip), the slip baseline taken at closure (slip), the falling-edge counter fed from the rising-edge window synchroniser (trim_phase), the counter's timeout never taken (fbclk_low), locked after 16 cycles of phase_ok instead of 64 (cold_n30 and cold_n29, error at lock 19 to 20 ps), the reserve check skipped (reserve), locked raised by the reserve check when no mode remains on the reserve side (no_mode, both checks), and the midpoint reading judged as read above the target (fast_bands). The last of these is the logic's [[fault]], tests/faults/midpoint_half_count.patch, which on commit 59eeb4a's bench also fails cold_n30, cold_n29, rewrite_p and fast_bands.
 
+## Pump characteristic and agreement with the transistors
+
+The charge tables below come from the fit inside the loop bench (design runs of `signoff sim signoff/boltmodepll.toml loop --corner C` on commit 7c67540, schematic, one ngspice run at a time). Each point is the net charge into the filter per reference cycle, averaged over three cycles after twelve, with the skew measured at the detector inputs. The divider's path runs 15.7 to 18.7 ps later than the reference's, so the set skews land that much later.
+
+| Corner | Start of the table | Static skew | Slope within 20 ps of it | Charge per cycle (fC) against skew (ps) |
+|---|---|---|---|---|
+| typ | N = 30, mode 1, code 12, 0.6808 V | −2.46 ps | 0.963 of the DC current | −82.8: −4.824, −33.4: −1.962, −6.5: −0.287, −2.6: −0.008, +2.5: +0.391, +13.3: +0.869, +17.6: +1.142, +22.2: +1.565, +33.6: +2.236, +58.1: +3.731, +117.9: +6.929, +188.3: +10.721, +268.3: +15.023 |
+| slow | N = 30, mode 2, code 7, 0.4452 V | +6.69 ps | 0.836 | −81.4: −2.452, −31.5: −1.097, −6.3: −0.350, +3.8: −0.070, +6.9: +0.005, +13.4: +0.157, +18.3: +0.283, +23.8: +0.442, +33.7: +0.763, +58.8: +1.458, +118.5: +2.998, +188.9: +4.810, +268.9: +6.924 |
+| fast | N = 30, mode 1, code 10, 0.5816 V | +7.98 ps | 0.962 | −84.8: −4.709, −34.8: −2.213, −9.3: −0.800, +0.8: −0.428, +7.6: −0.038, +11.1: +0.319, +15.3: +0.736, +20.8: +0.738, +30.9: +1.414, +55.5: +2.730, +115.2: +5.400, +186.7: +8.963, +266.7: +13.061 |
+
+Beyond 30 ps the pump delivers 0.85 (slow), 0.91 (typ) and 0.83 (fast) of its DC current per ps of skew. Just above the static skew the table is steeper than that at typ and fast (0.078 and 0.10 fC a ps against a DC current of 0.060 fC a ps), and at fast it rests at 0.74 fC from 15 to 21 ps before it climbs again. The runs at the static skew itself read +0.005, −0.008 and −0.038 fC. On the cp bench's input paths at code 8 the same fit reads static skews of +3.59, −1.25 and +3.36 ps, so the input paths and the code move the zero by up to 4.6 ps.
+
+Each run needs its first dozen cycles. After hold falls the pump's charge per pulse starts at about 0.55 of its final value and comes within 3% of it after about ten cycles (design runs of boltmodepll.charge at slow on the CI run's fit, 30 cycles at −1, +19 and +119 ps). A settling run with hold released sixteen cycles before the step instead of four settles exactly as before (doc/failures.md, "Model against transistors"), so this slow rise plays no part in the step response.
+
+With the pump taken from the table, the model follows the settling run at every corner (the same loop bench runs):
+
+| Corner | Peak, transistors and model | Settling, transistors and model | Settled error over the same span, transistors and model | agreement_pct |
+|---|---|---|---|---|
+| typ | 250.1 and 249.9 ps | 665.0 and 675.0 ns | −5.41 and −6.56 ps | 1.50 |
+| slow | 250.0 and 250.3 ps | 495.0 and 535.0 ns | −4.21 and −6.15 ps | 8.08 |
+| fast | 249.8 and 250.6 ps | 355.0 and 355.0 ns | +1.89 and +0.40 ps | 0.30 |
+
+The settled errors are means over the last 300 ns of the settling run's record and over the same span after the step in the model. Both loops are still on their slow tail there (the error heads for the static skew with the time constant of R1 and C1), so these figures are not the static skew. Moving the table by −1 and +1 ps moved the model's settling from 530 to 560 and 505 ns at slow, from 350 to 365 and 330 ns at fast and from 675 to 715 and 640 ns at typ, 4 to 6% a ps (model steps on the CI run's fits from 8c07137 with the tables of the charge sweep, against that run's transistor records), so a static skew wrong by 3 ps would take most of the row's 20%. The transistor run's CPU at each corner was 1488, 1496 and 1506 s (slow, typ, fast) for the whole bench.
+
 ## What the model leaves out
 
 - Noise of any kind. Every edge is exact, so the model gives no jitter.
