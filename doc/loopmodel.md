@@ -121,6 +121,22 @@ The typical fit with vco_core's RSV in place gives the figures below (`signoff s
 
 With the enlarged dump buffer (commit 8e4a1e0) the slow corner gives bw_mhz 2.723 (N = 29, mode 1, code 11), peaking_db 1.247, lock_us 4.575 (N = 30) and div_margin_pct 7.50, with the pump's charge per ps of skew 21.1% under its DC current near lock and 23.8% beyond 30 ps, a 273.2 ps reset overlap and +3.57 ps of static skew (design run of `signoff sim signoff/boltmodepll.toml model --corner slow`, schematic, 1155 s of CPU). The codes one step either side give 2.473 and 2.977 MHz at N = 29 and 2.542 and 3.422 MHz at N = 30, so the step below the trim's choice at N = 29 would miss the row. The model bench was not rerun at typ and fast on this commit.
 
+With the pump taken from the net charge per cycle against skew on the settling run's circuit (doc/model.md), the model stage gives the figures below (design runs of `signoff sim signoff/boltmodepll.toml model --corner C` on commit 76c4de8, schematic, one ngspice run at a time). The small-signal loop takes the table's slope within 20 ps of the static skew as the pump's gain, 0.963, 0.836 and 0.962 of the DC current at typ, slow and fast, where the lone-pulse fit read 1.005, 0.789 and 0.911.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| bw_mhz (limit 2.5 to 6) | 4.541 (N = 29, mode 1, code 9) | 2.888 (N = 29, mode 1, code 11) | 5.865 (N = 30, mode 1, code 10) |
+| peaking_db (at most 2) | 1.149 (N = 30, code 12) | 1.202 (N = 29, code 11) | 1.216 (N = 29, mode 0, code 9) |
+| other modulus, trimmed code | N = 30, code 12: 3.968 MHz | N = 30, mode 2, code 7: 3.170 MHz | N = 29, mode 0, code 9: 5.395 MHz |
+| one code step either side, worst case (information) | 4.019 and 5.056 MHz | 2.620 and 3.160 MHz | 5.273 and 6.441 MHz |
+| div_margin_pct (at least 0) | at least 10.00 | 7.50 | at least 10.00 |
+| lock_us (at most 5) | 3.555 (N = 30, mode 1, code 13) | 4.515 (N = 30, mode 2, code 7) | 3.205 (N = 29, mode 1, code 8) |
+| lock_error_ps | 3.31 | 8.49 | 0.93 |
+| static skew, reset overlap | −2.46 ps, 190.2 ps | +6.69 ps, 273.2 ps | +7.98 ps, 136.3 ps |
+| CPU of the bench | 701 s | 730 s | 704 s |
+
+Bandwidth and peaking hold at every corner and both moduli, and the cold start now meets its row at fast too, where the real-number model closes N = 29 in mode 1 at code 8. At fast the worst case sits 2.3% under the 6 MHz limit, and the code one step above the trim's choice would give 6.441 MHz, so the trim's refit (W7 of the third review) still matters there.
+
 ## Limits and open points
 
 - The fit takes 11 to 14 CPU-minutes a corner (639 to 803 s), against about 12 planned. lockdet's window sweep (four runs from boltmodepll/leaves.py) takes about a third of it.
