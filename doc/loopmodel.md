@@ -142,7 +142,8 @@ Bandwidth and peaking hold at every corner and both moduli, and the cold start n
 - The fit takes 11 to 14 CPU-minutes a corner (639 to 803 s), against about 12 planned. lockdet's window sweep (four runs from boltmodepll/leaves.py) takes about a third of it.
 - The tuning curves have 8 points a mode. Going from 6 to 8 points moved the N = 30 gain at lock by 8% at typ, so the gain at lock is uncertain by a few per cent.
 - Cvar is the small-signal capacitance at the oscillator's operating point, not the average over its swing. It also depends on frequency, because the varactor gates hang on CC and the 21 kΩ gate resistors: at the N = 30 lock voltage the port reads 0.886 pF behind 3.55 kΩ at 1 MHz, 0.844 pF behind 1.43 kΩ at 10 MHz and 0.835 pF behind 1.02 kΩ at 50 MHz. The fit takes Cvar at 10 MHz and R3 from the resistor alone.
-- The pump currents come from operating points with vctrl held. The reset overlap, static skew and the pump's charge per ps of skew come from runs with vctrl free at the N = 30 lock voltage only.
+- The pump currents come from operating points with vctrl held. The reset overlap, the static skew and the charge table come from runs with vctrl free at the N = 30 lock voltage and the loop's N = 30 code only. The loop bench at N = 29 and the model's cold start use that one table, scaled to their code by the DC currents, although the static skew moves with the lock voltage (lock_tr at N = 29 holds about +10 ps at 0.51 V, doc/loop.md).
+- The charge sweep adds 13 short runs to the fit, 159 to 166 s of ngspice analysis time a corner (the loop bench runs on 7c67540).
 - The register table is fitted at typ, except mode 0's gain0. At fast, mode 0 at N = 29 locks near vmid, where its gain (1.27 GHz/V) is a third above the typical line, so gain0 of mode 0 is 132 in place of the fit's 117 (doc/logic.md).
-- The static skew at slow, taken at the N = 30 lock voltage (0.424 V, mode 2), is +11.95 ps, beyond the 5 ps the plan asks of detector and pump.
+- The static skew on the settling run's circuit is +6.69 ps at slow and +7.98 ps at fast (N = 30 lock voltages, loop codes), beyond the 5 ps the plan asks of detector and pump.
 - jitter_ps is not built.
