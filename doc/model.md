@@ -75,14 +75,16 @@ In the cold scenario the model starts with every node at 0 V. rst_n is released 
 
 The step scenario bypasses pll_ctrl. It holds the logic in reset and forces its outputs from the testbench to the given mode, code and p, with the bias up and preset low. Both filter nodes start at vctrl. As in the lock_tr bench, the reference follows the fb edges for `lead` cycles, hold is released `release_lead` cycles before the step, and the next reference edge then comes error_s ahead of the next fb edge, after which the reference keeps its nominal period. time_s is measured from the step, so the first entry (at −5 ns) is the last aligned edge. An entry without an fb edge within half a period of its reference edge has NaN for its error.
 
-Results with model/typ.params (model, parameters fitted to the schematic at typ):
+Results with model/typ.params (model, parameters of the typical fit that the loop bench wrote on commit 7c67540, schematic, pump from the charge table; boltmodepll.svmodel.run on that file):
 
 | Run | Result |
 |---|---|
-| cold, N = 30 | locked 3.665 µs after release, mode 1, code 10, vctrl 0.654 V, error 3.50 ps at lock and −0.03 ps settled |
-| cold, N = 29 | locked 3.055 µs after release, mode 1, code 8, vctrl 0.470 V, error −4.54 ps at lock and −0.81 ps settled |
-| step, N = 30, mode 1, code 8, 0.6533 V | 250.0 ps after the step, undershoot to −37.0 ps, within 10 ps from 750 ns on |
-| step, N = 30, mode 1, code 11, 0.6533 V | 250.1 ps, undershoot to −29.7 ps, within 10 ps from 590 ns on |
+| cold, N = 30 | locked 3.555 µs after release, mode 1, code 13, error 0.47 ps at lock and −2.45 ps settled |
+| cold, N = 29 | locked 3.315 µs after release, mode 1, code 9, error −5.78 ps at lock and −2.47 ps settled |
+| step, N = 30, mode 1, code 12, 0.6810 V | 249.8 ps after the step, undershoot to −36.3 ps, within 10 ps from 680 ns on |
+| step, N = 30, mode 1, code 8, 0.6810 V | 249.9 ps, undershoot to −43.6 ps, within 10 ps from 830 ns on |
+
+Both cold starts settle near the table's static skew of −2.46 ps.
 
 ## Logic bench
 
