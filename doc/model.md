@@ -15,7 +15,7 @@ The oscillator works in the phase domain and makes no 6 GHz edges. Its phase adv
 | model/oscillator.sv | model_oscillator | piecewise-linear f(vctrl) of the selected mode, held flat beyond the curve's ends, zero unless vco_en and the bias are up |
 | model/divider.sv | model_divider | modulus 16 + p, taken at each output edge, output delayed by div_delay, a pulse four input cycles wide |
 | model/pfd.sv | model_pfd | precharged detector, both outputs reset pfd_reset after the later edge, pfd_offset as a delay on one input, parked in reset by cp_hold |
-| model/pump.sv | model_pump | up and down currents per code, leakage, preset through the dump amplifier's resistance |
+| model/pump.sv | model_pump | charge of each lone up or dn stretch from the net charge per cycle against skew, scaled to the code by the DC currents, leakage, preset through the dump amplifier's resistance |
 | model/filter.sv | model_filter | R1 in series with C1, with C2 plus cvar on vctrl, solved exactly between events |
 | model/lockdet.sv | model_lockdet | phase_ok from each pulse pair, a failing cycle held through the next |
 | model/vwin.sv | model_vwin | in_lo above vwin_lo and in_hi below vwin_hi, both low without the bias |
@@ -175,7 +175,8 @@ The settled errors are means over the last 300 ns of the settling run's record a
 ## What the model leaves out
 
 - Noise of any kind. Every edge is exact, so the model gives no jitter.
-- Pump mismatch over vctrl. The currents are those of the file at every vctrl, up to the 0.1 V compliance limit.
+- Pump mismatch and static skew over vctrl. The currents and the charge table are those of the file at every vctrl, up to the 0.1 V compliance limit, and the table is measured at the N = 30 lock voltage only.
+- The pump's memory of its recent pulses. After hold falls its charge per pulse takes about ten cycles to settle, and the model delivers the settled charge from the first pulse.
 - The oscillator's amplitude and start-up. A mode change or enable takes effect at once, with continuous phase.
 - The divider's erratic counts above div_fmax, which become a division by 16.
 - Metastability. The halvers and the logic see clean edges with fixed delays.
