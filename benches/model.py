@@ -195,6 +195,12 @@ def loop_stage(ctx, fit):
     from boltmodepll import looprun
     n = spice.parameter("n", 30, set(MODULI))
     print(f"model: loop runs at N = {n}", flush=True)
+
+    # The static skew moves with the lock voltage, so the model's charge table is measured
+    # again at this modulus's start when the fit took it at another.
+    if fit.charge and fit.charge["n"] != n:
+        blockfit.charge_fit(ctx, fit, n)
+        blockfit.save(fit, ctx.folder / "fit.json")
     try:
         figures = looprun.run(ctx, fit, n)
     except looprun.LoopError as error:

@@ -119,7 +119,7 @@ def near_slope(points, zero, near=NEAR):
 
 def sweep(ctx, fit, n, mode, vlock, code, workers=1):
     """Net charge per cycle at each of SKEWS and at the static skew; a dict for the fit."""
-    folder = ctx.folder / "charge"
+    folder = ctx.folder / f"charge_n{n}"
     series = looprun.blockfit.series_size(ctx.netlist)
     cload = fit.cload_F or 0.0
     print(f"charge: N = {n}, mode {mode}, code {code}, vctrl free from {vlock:.4f} V, {len(SKEWS)} skews "

@@ -124,6 +124,25 @@ def test_loop_stage_prints_every_figure(monkeypatch, capsys):
         assert f"\n{name} = " in printed
 
 
+@pytest.mark.parametrize("n, again", [(30, False), (29, True)])
+def test_loop_stage_measures_the_charge_at_its_modulus(monkeypatch, tmp_path, n, again):
+    print(f"a charge table taken at N = 30 serves the loop at N = {n}" + (" only after a new sweep" if again else ""))
+    figures = {name: 1.0 for name in bench.LOOP_FIGURES}
+    fake_looprun(monkeypatch, figures)
+    monkeypatch.setenv("SIGNOFF_N", str(n))
+    calls = []
+
+    def sweep(ctx, fitted, modulus):
+        calls.append(modulus)
+        fitted.charge = dict(fitted.charge, n=modulus)
+    monkeypatch.setattr(bench.blockfit, "charge_fit", sweep)
+    fitted = straight_fit(charge={"n": 30, "code": 8, "points": [[-1e-11, -1e-16], [1e-11, 1e-16]]})
+    bench.loop_stage(types.SimpleNamespace(folder=tmp_path), fitted)
+    assert calls == ([n] if again else [])
+    assert fitted.charge["n"] == n
+    assert (tmp_path / "fit.json").exists() == again
+
+
 def test_loop_stage_fails_on_a_missing_or_garbled_figure(monkeypatch):
     print("a figure missing, and one not a number")
     figures = {name: 1.0 for name in bench.LOOP_FIGURES}
