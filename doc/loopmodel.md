@@ -38,7 +38,7 @@ The functions search a 2000-point logarithmic grid from 1 kHz to 100 MHz and ref
 | R1, C1, C2 | AC admittance of the lpf cell alone at six frequencies from 1 kHz to 1 GHz, fitted to R1 + 1/(sC1) beside C2, so C2 is lpf's capacitor and the varactors are counted once, in Cvar |
 | pump currents, vmid | operating points of bias and cp with vctrl held at each lock voltage, up and down at every code |
 | reset overlap | detector and pump on the cp bench's identical input paths, code 8, vctrl free on the filter and a cap_cmim of the oscillator's capacitance behind an rppd of RSV's size, starting at the N = 30 lock voltage, fb at 0 and ±30 ps, three cycles each after two; the time up and dn are both high at zero skew (the static skew of these runs is printed for information only) |
-| static skew, net charge per cycle against skew, pump_boost | the settling run's own circuit (spice/fitted/loop.spice: detector, pump, filter, bias, both reference buffers, lockdet's input devices, vwin's input devices and the oscillator's capacitance behind RSV) at the loop's mode, lock voltage and code for N = 30, with the fitted oscillator held at 6.0 GHz so that fb keeps the skew set by the divider's delay, vctrl free from the lock voltage; twelve skews from about −85 to +270 ps at the detector, then one at the zero they give; fifteen cycles each after hold falls, the charge through vsense (the ammeter at the pump's output) over the last three, plus cload times vctrl's move; the static skew is the zero between the bracketing points, and pump_boost the least-squares slope within 20 ps of it over the DC current, less one |
+| static skew, net charge per cycle against skew, pump_boost | the settling run's own circuit (spice/fitted/loop.spice: detector, pump, filter, bias, both reference buffers, lockdet's input devices, vwin's input devices and the oscillator's capacitance behind RSV) at the loop's mode, lock voltage and code for N = 30 (the loop bench at N = 29 repeats the sweep at that modulus's start before its runs), with the fitted oscillator held at 6.0 GHz so that fb keeps the skew set by the divider's delay, vctrl free from the lock voltage; twelve skews from about −85 to +270 ps at the detector, then one at the zero they give; fifteen cycles each after hold falls, the charge through vsense (the ammeter at the pump's output) over the last three, plus cload times vctrl's move; the static skew is the zero between the bracketing points, and pump_boost the least-squares slope within 20 ps of it over the DC current, less one |
 | leakage | hold high at code 15 with both clocks running, current into vctrl over six cycles, positive when it charges vctrl |
 | divider | divider bench deck at modulus 31 (every cell swallows), 5 output periods a run; the delay from one run at N = 30 whose input steps from 6.0 to 5.3 GHz |
 | bias start | bias bench deck |
@@ -142,7 +142,7 @@ Bandwidth and peaking hold at every corner and both moduli, and the cold start n
 - The fit takes 11 to 14 CPU-minutes a corner (639 to 803 s), against about 12 planned. lockdet's window sweep (four runs from boltmodepll/leaves.py) takes about a third of it.
 - The tuning curves have 8 points a mode. Going from 6 to 8 points moved the N = 30 gain at lock by 8% at typ, so the gain at lock is uncertain by a few per cent.
 - Cvar is the small-signal capacitance at the oscillator's operating point, not the average over its swing. It also depends on frequency, because the varactor gates hang on CC and the 21 kΩ gate resistors: at the N = 30 lock voltage the port reads 0.886 pF behind 3.55 kΩ at 1 MHz, 0.844 pF behind 1.43 kΩ at 10 MHz and 0.835 pF behind 1.02 kΩ at 50 MHz. The fit takes Cvar at 10 MHz and R3 from the resistor alone.
-- The pump currents come from operating points with vctrl held. The reset overlap, the static skew and the charge table come from runs with vctrl free at the N = 30 lock voltage and the loop's N = 30 code only. The loop bench at N = 29 and the model's cold start use that one table, scaled to their code by the DC currents, although the static skew moves with the lock voltage (lock_tr at N = 29 holds about +10 ps at 0.51 V, doc/loop.md).
+- The pump currents come from operating points with vctrl held. The reset overlap, the static skew and the charge table come from runs with vctrl free at the N = 30 lock voltage and the loop's N = 30 code only. The model stage's N = 29 figures (bandwidth, peaking, cold start) use that one table, scaled to their code by the DC currents, although the static skew moves with the lock voltage (lock_tr at N = 29 holds about +10 ps at 0.51 V, doc/loop.md). The loop bench at N = 29 measures its own table.
 - The charge sweep adds 13 short runs to the fit, 159 to 166 s of ngspice analysis time a corner (the loop bench runs on 7c67540).
 - The register table is fitted at typ, except mode 0's gain0. At fast, mode 0 at N = 29 locks near vmid, where its gain (1.27 GHz/V) is a third above the typical line, so gain0 of mode 0 is 132 in place of the fit's 117 (doc/logic.md).
 - The static skew on the settling run's circuit is +6.69 ps at slow and +7.98 ps at fast (N = 30 lock voltages, loop codes), beyond the 5 ps the plan asks of detector and pump.
