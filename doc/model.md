@@ -170,6 +170,16 @@ With the pump taken from the table, the model follows the settling run at every 
 | slow | 250.0 and 250.3 ps | 495.0 and 535.0 ns | −4.21 and −6.15 ps | 8.08 |
 | fast | 249.8 and 250.6 ps | 355.0 and 355.0 ns | +1.89 and +0.40 ps | 0.30 |
 
+At N = 29 the loop bench measures its own table at that modulus's start, and the static skew moves with the lock voltage: +8.11 ps at typ (mode 1, code 9, 0.4923 V, 0.953 of the DC current near it), +1.72 ps at slow (mode 1, code 11, 0.6162 V, 1.030) and +8.37 ps at fast (mode 0, code 9, 0.6021 V, 0.960). Design runs of `signoff sim signoff/boltmodepll.toml loop --corner C --at n=29` on commit 3905911 (schematic) give:
+
+| Corner, N = 29 | Peak, transistors and model | Settling, transistors and model | Settled error over the same span, transistors and model | agreement_pct |
+|---|---|---|---|---|
+| typ | 250.8 and 250.5 ps | 435.0 and 450.0 ns | −1.46 and −2.60 ps | 3.45 |
+| slow | 249.8 and 250.1 ps | 645.0 and 665.0 ns | −5.54 and −6.83 ps | 3.10 |
+| fast | 249.8 and 250.6 ps | 395.0 and 405.0 ns | +2.75 and +0.94 ps | 2.53 |
+
+With the N = 30 table the same runs gave 39.1% at typ, where the table's zero sat 10.6 ps from N = 29's (doc/failures.md).
+
 The settled errors are means over the last 300 ns of the settling run's record and over the same span after the step in the model. Both loops are still on their slow tail there (the error heads for the static skew with the time constant of R1 and C1), so these figures are not the static skew. Moving the table by −1 and +1 ps moved the model's settling from 530 to 560 and 505 ns at slow, from 350 to 365 and 330 ns at fast and from 675 to 715 and 640 ns at typ, 4 to 6% a ps (model steps on the CI run's fits from 8c07137 with the tables of the charge sweep, against that run's transistor records), so a static skew wrong by 3 ps would take most of the row's 20%. The transistor run's CPU at each corner was 1488, 1496 and 1506 s (slow, typ, fast) for the whole bench.
 
 ## What the model leaves out
