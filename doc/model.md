@@ -162,7 +162,7 @@ Beyond 30 ps the pump delivers 0.85 (slow), 0.91 (typ) and 0.83 (fast) of its DC
 
 Each run needs its first dozen cycles. After hold falls the pump's charge per pulse starts at about 0.55 of its final value and comes within 3% of it after about ten cycles (design runs of boltmodepll.charge at slow on the CI run's fit, 30 cycles at −1, +19 and +119 ps). A settling run with hold released sixteen cycles before the step instead of four settles exactly as before (doc/failures.md, "Model against transistors"), so this slow rise plays no part in the step response.
 
-With the pump taken from the table, the model follows the settling run at every corner (the same loop bench runs):
+With the pump taken from the table, the model follows the settling run at every corner (the same loop bench runs, repeated on commit 65909b9 with every figure of this table unchanged):
 
 | Corner | Peak, transistors and model | Settling, transistors and model | Settled error over the same span, transistors and model | agreement_pct |
 |---|---|---|---|---|
