@@ -186,9 +186,9 @@ C {lab_wire.sym} 1480 670 0 0 {name=l33 sig_type=std_logic lab=nu}
 C {sg13g2_pr/cap_cpara.sym} 1300 700 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
 N 1300 730 1300 940 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3410 240 0 0 {name=MPSO l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3810 240 0 0 {name=MPSD l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3810 240 0 0 {name=MPSD l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3410 480 0 0 {name=MNSO l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3810 480 0 0 {name=MNSD l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3810 480 0 0 {name=MNSD l=0.13u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3130 130 3130 170 {}
 N 3130 170 3830 170 {}
 N 3430 210 3430 170 {}
@@ -222,12 +222,17 @@ transmission gate, narrower
 than its NMOS half, which sets
 the up and down charge per
 cycle in balance} 3560 215 0 0 0.15 0.15 {}
-T {3u: equal to MPSO} 3960 215 0 0 0.15 0.15 {}
+T {2.6u: 0.87 of MPSO. Dump halves
+as wide as the output halves took the
+current over late at one edge, and
+detector and pump held +5.3 ps at
+0.51 V (N = 29) and -3.5 ps at 0.70 V
+(N = 30) at typ; 0.87 holds +1.4 and
+-0.6 ps} 3960 215 0 0 0.15 0.15 {}
 T {8u: 75 uA with about 15 mV
 drop at the slow corner, keeps
 the sink compliant at 0.25 V} 3560 455 0 0 0.15 0.15 {}
-T {8u: equal to MNSO so the array
-sees the same drop either way} 3960 455 0 0 0.15 0.15 {}
+T {7u: 0.87 of MNSO, as MPSD} 3960 455 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5560 150 0 0 {name=MNSUO l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5540 150 0 0 {name=l46 sig_type=std_logic lab=up}
 N 5580 120 5580 80 {}
@@ -238,7 +243,7 @@ C {lab_pin.sym} 5640 80 0 1 {name=l47 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 5640 220 0 1 {name=l48 sig_type=std_logic lab=tup}
 N 5580 150 5660 150 {}
 C {lab_pin.sym} 5660 150 0 1 {name=l49 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5560 330 0 0 {name=MNSUD l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5560 330 0 0 {name=MNSUD l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5540 330 0 0 {name=l50 sig_type=std_logic lab=upb}
 N 5580 300 5580 260 {}
 N 5580 260 5640 260 {}
@@ -258,7 +263,7 @@ C {lab_pin.sym} 5640 490 0 1 {name=l55 sig_type=std_logic lab=tdn}
 C {lab_pin.sym} 5640 630 0 1 {name=l56 sig_type=std_logic lab=vctrl}
 N 5580 560 5660 560 {}
 C {lab_pin.sym} 5660 560 0 1 {name=l57 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5560 740 0 0 {name=MPSND l=0.13u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5560 740 0 0 {name=MPSND l=0.13u w=7.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5540 740 0 0 {name=l58 sig_type=std_logic lab=dn}
 N 5580 710 5580 670 {}
 N 5580 670 5640 670 {}
@@ -280,6 +285,8 @@ width sets the static phase error
 near zero at every corner with vctrl
 free} 5710 500 0 0 0.15 0.15 {}
 T {transmission gate halves} 5500 0 0 0 0.4 0.4 {layer=4}
+T {3.5u: 0.87 of MNSUO, as MPSD} 5710 300 0 0 0.15 0.15 {}
+T {7.8u: 0.87 of MPSNO, as MPSD} 5710 710 0 0 0.15 0.15 {}
 N 3430 300 5260 300 {}
 N 3830 420 4960 420 {}
 C {lab_pin.sym} 4960 420 0 1 {name=l62 sig_type=std_logic lab=dump}
