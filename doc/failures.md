@@ -100,6 +100,7 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
 - Dump amplifier offset: the two one-stage amplifiers in parallel (NMOS and PMOS input) held dump -10.5 mV from vctrl at 0.67 V, +13 mV at 0.3 V and -43 mV at 0.85 V (operating points, typ), because each input pair sees a drain-voltage difference of about 0.2 V and each pushes against the other near the ends of its input range. Every millivolt moved the offset by 2.2 to 2.9 ps (charge sharing on the switch nodes tup and tdn, about 130 fF). Longer channels, wider loads and steering the PMOS pair's tail at vmid left the offset near -7 mV at 0.67 V. Fix: a two-stage buffer holds dump in normal operation (NMOS and PMOS input pairs summed at one high-impedance node, the PMOS pair's tail steered away above vmid, a PMOS common-source output matched in current density to the NMOS pair's load, Miller capacitor with a series rppd); the one-stage pair now runs only in preset, where it drives the filter. dump - vctrl is within 1.5 mV from 0.35 to 0.80 V at typ, slow and fast.
 - Source-switched sinks (switch between the array and the cascode, so vctrl never sees a switched node) were tried to remove the charge sharing on the dn side. The 360 um cascode's source node then took about 1.5 ns to discharge from 40 uA, the dn pulses spread over the whole period and the offset went to -73 ps. Dropped.
 - PMOS steering switches of 8 um left -5.5 ps with the new buffer, 16 um gave -12.4 ps and 4 um -0.4 ps; half-size dummy switches on vctrl changed nothing, so charge injection is not the cause. The switches are 4 um.
+- Static skew moving with vctrl, by modulus. With vctrl free on the filter and no mismatch (pfdcp's free decks at typ), zero charge fell at +5.3 ps at 0.512 V with code 9 (N = 29's lock), +6.9 ps at 0.60 V with code 10, and −3.5 ps at 0.697 V with code 12 (N = 30's). Each polarity hands its current from the dump switch to the output switch and back at every steering edge. Either polarity's hand-over alone is worth tens of ps, and the two nearly cancel. Trials on netlist copies (zero-charge skew at 0.512 V, then at 0.697 V where run): every steering switch twice as wide +20.3 and −4.6 ps; the PMOS halves twice as wide −49.6 ps; the output NMOS halves at half width +42.2 ps; every NMOS half at half width −15.8 ps; the output switches twice as wide, dump switches kept, −23.2 ps; the up dump switches at 0.8 −16.7 and −21.7 ps; the dn dump switches at 0.8 +19.5 and +19.9 ps; both dump switches at 0.9 +1.5 and −1.7 ps. Fix: every dump switch at 0.87 of its output switch (up 2.6u PMOS and 3.5u NMOS, dn 7u NMOS and 7.8u PMOS), which gives +1.4 ps at 0.512 V, +4.2 ps at 0.60 V and −0.6 ps at 0.697 V at typ, −1.4 ps at slow (0.431 V, code 10, was +3.1) and +1.3 ps at fast (0.571 V, code 10, was +3.5). The cancelling terms remain, so mismatch still spreads the static error by about ±20 ps at slow.
 - Unequal detector inputs: in the loop the divider's modout rises in about 63 ps (20 to 80%) against 23 ps for the reference after refbuf, while the offset deck drove both inputs through refbuf, so the deck did not describe the loop, and a design run of the deck with one kit inverter of load on fb instead of two moved the offset by about 3 ps. Fix: fb passes through a copy of refbuf in spice/pll.spice and carries the same div2_tspc load as ref, so both inputs see the same edge and load in the loop and in the cp bench. The whole loop then ended its run 3.4 ps from zero against -0.93 ps in the cp bench (lock_tr and cp at typ); before the change, with the earlier pump, it ended 2.2 ps from zero against +1.8 ps.
 - Static error of +28.6 ps at slow with vctrl free. Cause: the up steering switches were PMOS only, and near the 0.43 V lock voltage at the slow corner each sat near threshold, so the switch node stood 0.26 V above vctrl and took about 1 ns to settle after every steering edge; holding vctrl with a source (the cp bench's offset_ps) hid it. Fix: transmission gates on both polarities.
 - With the transmission gates the mirror's drain followed vctrl, and mismatch reached −7.2% at slow and +7.5% at fast. Fix: a 120u/2.25u up mirror in 16 fingers. A narrower shared upper half (180u) to cut the switch node's capacitance left dn out of saturation at 0.25 V and was dropped in favour of fingers.
@@ -121,7 +122,7 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
 - Whole transistor loop ran away after the step: feedback period 4.661 ns at 6.0024 GHz, so the transistor mmd divided by 28 with p3..p0 = 1110 (N = 30 expected); the loop answered correctly with DN and vctrl fell from 0.676 V to 0.48 V in 60 ns. Cause is in the divider chain (not found here). The bench now fails in its pre-run when feedback period times oscillator frequency does not round to N.
 - A hold-mode pre-run with pump code 9 (code0 high) ran about three times slower than with code 8 and was stopped after 8 CPU-minutes. Cause: the operating point of decks from before the 1 Gohm shunt. On those circuits gmin and source stepping failed at both codes and ngspice fell back to a transient operating point, which was still running after 5 CPU-minutes at code 9. The shunt (see Integration) cured it, and codes 8 to 11 now take the same 6128 time points in 20 ns of the whole PLL in hold at typ.
 - vctrl carried 26.6 mV at twice the oscillator frequency at typ in hold, and that ripple moved the pump's net charge per cycle with the oscillator's phase by 0.76 fC peak to peak (19 ps at 40 uA), so the static error depended on the phase at which the loop locked. Moving 0.30 pF of C2 beside the varactors changed nothing in the schematic (one net). Fix: a 1 kohm rppd (RSV) inside vco_core between vctrl and the varactors, with all of C2 at the pump output: 1.37 mV of 2f0 at the pump and a phase term of 0.05 fC. With only 0.10 pF left at the pump, vctrl moved 14 to 18 mV during each reset pulse and the pump's mean charge at zero skew shifted by 0.57 fC (14 ps), so that split was dropped.
-- lock_tr at N = 29, typ (design run on 1a72087): with the repeated pre-run the oscillator starts 0.015 MHz from the target, and the loop locks, but it then holds the feedback about 10 ps behind the reference (10.3 ps 1.32 us after the step), so the error never stays within the 10 ps of settle_ns. Cause not traced. The lock voltage is 0.51 V, against 0.69 V at N = 30, which settles in 190 ns, so a systematic up/down imbalance of the pump at the lower vctrl is the first suspect. Not fixed; listed as lock_tr_n29.
+- lock_tr at N = 29, typ (design run on 1a72087): with the repeated pre-run the oscillator starts 0.015 MHz from the target, and the loop locks, but it then holds the feedback about 10 ps behind the reference (10.3 ps 1.32 us after the step), so the error never stays within the 10 ps of settle_ns. Cause: the static skew of detector and pump at N = 29's lock voltage. The loop bench's settling run (transistor detector, pump, filter and bias, fitted oscillator and divider, 5.8 GHz moved to 0.512 V, code 9) held the same offset, 10.2 ps 1.34 us after the step and still rising by 0.1 ps in 50 ns, so neither the oscillator's ripple nor the divider's swallow causes it. The error is measured between the detector inputs, which the loop itself aligns, so a divider delay that changes with the modulus cannot appear in it. With vctrl free at 0.512 V, code 9, pfdcp's decks without mismatch put zero pump charge at +5.3 ps, against −3.5 ps at N = 30's 0.697 V, code 12. The suspect named first, the DC currents, points the other way: up is 1.46% above dn at 0.512 V, which would make the feedback lead, and the dump buffer is within 0.3 mV. The skew comes from the steering edges (see Static offset of detector and pump). Fix: the four dump switches at 0.87 of the output switches, +1.4 ps at 0.512 V and −0.6 ps at 0.697 V in the same decks, and 5.8 ps at the end of the same loop-bench settling run.
 - lock_tr's second pre-run left N = 29 about 1.0 MHz low (−1.037 MHz in pre-run 2 of the run on 1a72087, as in the earlier run that stopped after two), because the second start used the swept gain (1.20 GHz/V) rather than the gain the pre-runs themselves showed. Fix: each further start takes the gain between the last two pre-runs; the third then starts within 0.02 MHz at typ for both moduli (N = 29 on 1a72087, N = 30 in the CI run on 8c07137).
 
 ## Control logic and models

@@ -50,7 +50,7 @@ Two NMOS arrays of these units carry the same code. Their gates connect straight
 | NMOS upper half | 24u/0.5u × 4 (diode), 360u/0.5u in 30 fingers (each array) | one device per array, shared by the bits; even fingers share drains, which halves the junction on `tdn` |
 | code switches | 8u/0.13u per unit, one set per array | under 1 mV of drop, so the iref diode needs no copy of them |
 | up mirror | PMOS 120u/2.25u in 16 fingers, diode and output alike | `tup` follows vctrl over the whole window, so the output needs a long channel to keep the mismatch within 5% |
-| steering switches | transmission gates, up: NMOS 4u and PMOS 3u, dn: NMOS 8u and PMOS 7u (all 0.13u) | one pair for each polarity; the widths set the static phase error near zero with vctrl free |
+| steering switches | transmission gates, output side up: NMOS 4u and PMOS 3u, dn: NMOS 8u and PMOS 9u; dump side 0.87 of these, up: NMOS 3.5u and PMOS 2.6u, dn: NMOS 7u and PMOS 7.8u (all 0.13u) | the output widths set the static phase error near zero with vctrl free; the narrower dump side keeps it near zero from N = 29's lock voltage (0.51 V at typ) to N = 30's (0.70 V) |
 | dump buffer | NMOS pair 40u/1u on 20 µA, PMOS pair 80u/1u on 20 µA steered off above vmid, its NMOS loads 2u/8u, PMOS output 12u/1u × 4 on a 40 µA sink, Miller 1.9 pF with 1.75 kΩ | holds dump within 0.8 mV of vctrl from 0.35 to 0.75 V at slow; the pairs and the PMOS pair's loads have the area their offset needs, since every mV of offset is about 6.5 ps of static error |
 | preset amplifier | NMOS pair 10u/0.5u, PMOS pair 20u/0.5u, tails of 100 µA | runs only in preset, where it drives the filter to vmid |
 | dump capacitor | cap_cmim 25u × 25u, 0.94 pF | holds the dump node through a 75 µA pulse of 100 ps |
