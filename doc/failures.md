@@ -122,7 +122,7 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
 - Whole transistor loop ran away after the step: feedback period 4.661 ns at 6.0024 GHz, so the transistor mmd divided by 28 with p3..p0 = 1110 (N = 30 expected); the loop answered correctly with DN and vctrl fell from 0.676 V to 0.48 V in 60 ns. Cause is in the divider chain (not found here). The bench now fails in its pre-run when feedback period times oscillator frequency does not round to N.
 - A hold-mode pre-run with pump code 9 (code0 high) ran about three times slower than with code 8 and was stopped after 8 CPU-minutes. Cause: the operating point of decks from before the 1 Gohm shunt. On those circuits gmin and source stepping failed at both codes and ngspice fell back to a transient operating point, which was still running after 5 CPU-minutes at code 9. The shunt (see Integration) cured it, and codes 8 to 11 now take the same 6128 time points in 20 ns of the whole PLL in hold at typ.
 - vctrl carried 26.6 mV at twice the oscillator frequency at typ in hold, and that ripple moved the pump's net charge per cycle with the oscillator's phase by 0.76 fC peak to peak (19 ps at 40 uA), so the static error depended on the phase at which the loop locked. Moving 0.30 pF of C2 beside the varactors changed nothing in the schematic (one net). Fix: a 1 kohm rppd (RSV) inside vco_core between vctrl and the varactors, with all of C2 at the pump output: 1.37 mV of 2f0 at the pump and a phase term of 0.05 fC. With only 0.10 pF left at the pump, vctrl moved 14 to 18 mV during each reset pulse and the pump's mean charge at zero skew shifted by 0.57 fC (14 ps), so that split was dropped.
-- lock_tr at N = 29, typ (design run on 1a72087): with the repeated pre-run the oscillator starts 0.015 MHz from the target, and the loop locks, but it then holds the feedback about 10 ps behind the reference (10.3 ps 1.32 us after the step), so the error never stays within the 10 ps of settle_ns. Cause: the static skew of detector and pump at N = 29's lock voltage. The loop bench's settling run (transistor detector, pump, filter and bias, fitted oscillator and divider, 5.8 GHz moved to 0.512 V, code 9) held the same offset, 10.2 ps 1.34 us after the step and still rising by 0.1 ps in 50 ns, so neither the oscillator's ripple nor the divider's swallow causes it. The error is measured between the detector inputs, which the loop itself aligns, so a divider delay that changes with the modulus cannot appear in it. With vctrl free at 0.512 V, code 9, pfdcp's decks without mismatch put zero pump charge at +5.3 ps, against −3.5 ps at N = 30's 0.697 V, code 12. The suspect named first, the DC currents, points the other way: up is 1.46% above dn at 0.512 V, which would make the feedback lead, and the dump buffer is within 0.3 mV. The skew comes from the steering edges (see Static offset of detector and pump). Fix: the four dump switches at 0.87 of the output switches, +1.4 ps at 0.512 V and −0.6 ps at 0.697 V in the same decks, and 5.8 ps at the end of the same loop-bench settling run.
+- lock_tr at N = 29, typ (design run on 1a72087): with the repeated pre-run the oscillator starts 0.015 MHz from the target, and the loop locks, but it then holds the feedback about 10 ps behind the reference (10.3 ps 1.32 us after the step), so the error never stays within the 10 ps of settle_ns. Cause: the static skew of detector and pump at N = 29's lock voltage. The loop bench's settling run (transistor detector, pump, filter and bias, fitted oscillator and divider, 5.8 GHz moved to 0.512 V, code 9) held the same offset, 10.2 ps 1.34 us after the step and still rising by 0.1 ps in 50 ns, so neither the oscillator's ripple nor the divider's swallow causes it. The error is measured between the detector inputs, which the loop itself aligns, so a divider delay that changes with the modulus cannot appear in it. With vctrl free at 0.512 V, code 9, pfdcp's decks without mismatch put zero pump charge at +5.3 ps, against −3.5 ps at N = 30's 0.697 V, code 12. The suspect named first, the DC currents, points the other way: up is 1.46% above dn at 0.512 V, which would make the feedback lead, and the dump buffer is within 0.3 mV. The skew comes from the steering edges (see Static offset of detector and pump). Fix: the four dump switches at 0.87 of the output switches, +1.4 ps at 0.512 V and −0.6 ps at 0.697 V in the same decks, and 5.8 ps at the end of the same loop-bench settling run. lock_tr at N = 29 then settles in 640 ns and ends 7.5 ps behind, still falling (design run on 7f3ff80, doc/loop.md).
 - lock_tr's second pre-run left N = 29 about 1.0 MHz low (−1.037 MHz in pre-run 2 of the run on 1a72087, as in the earlier run that stopped after two), because the second start used the swept gain (1.20 GHz/V) rather than the gain the pre-runs themselves showed. Fix: each further start takes the gain between the last two pre-runs; the third then starts within 0.02 MHz at typ for both moduli (N = 29 on 1a72087, N = 30 in the CI run on 8c07137).
 
 ## Control logic and models

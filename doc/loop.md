@@ -64,7 +64,26 @@ lock_tr at N = 29 runs outside CI, because CI holds lock_typ at N = 30 alone. Yo
 | Pre-run 3, at 0.5059 V | 0.015 MHz above the target, so the main run starts from it |
 | Main run | error 249.7 ps at the step, 81 ps at 100 ns, 20.8 ps at 200 ns, 14.8 ps at 500 ns, 11.3 ps at 950 ns and 10.3 ps at the ceiling (1.32 µs after the step), vctrl 0.512 V from 200 ns on |
 
-The repeated pre-run removed the frequency step that the earlier N = 29 run carried (1.0 MHz after its second pre-run). The loop now locks at N = 29 but holds the feedback about 10 ps behind the reference, so the error never stays within the 10 ps of settle_ns and the bench fails with "never settled". No run has yet traced the cause. A systematic offset of the detector and pump at 0.51 V, well below N = 30's lock voltage of 0.69 V, would give such a held error, and the pump's up and down currents move apart as vctrl falls. It is listed as lock_tr_n29 in signoff/pending.
+The repeated pre-run removed the frequency step that the earlier N = 29 run carried (1.0 MHz after its second pre-run). The loop then locked at N = 29 but held the feedback about 10 ps behind the reference, so the error never stayed within the 10 ps of settle_ns and the bench failed with "never settled".
+
+The held error is the static skew of detector and pump at N = 29's lock voltage. The trace took three steps, each far cheaper than a lock_tr run.
+
+1. The loop bench's settling run (transistor detector, pump, filter and bias with the fitted oscillator and divider, fit of the CI run on 8c07137 at typ with the curve moved so that 5.8 GHz falls on 0.512 V, code 9, run to 1.32 µs) ended 10.2 ps behind and was still rising by 0.1 ps in 50 ns. Its oscillator makes no ripple on vctrl and its divider has a fixed delay, so neither the oscillator's second harmonic nor the divider's swallow is the cause. The error is taken between the detector inputs, which the loop aligns, so a divider delay that changes with the modulus cannot appear in it either.
+2. pfdcp's free decks without mismatch (vctrl free on the filter, the oscillator's capacitance behind its rppd) put zero pump charge at +5.3 ps at 0.512 V, code 9 and at −3.5 ps at 0.697 V, code 12 (N = 30's lock voltage and code in CI). The DC currents at 0.512 V are 46.07 µA up and 45.41 µA down, 1.46% more up, which would make the feedback lead, and dump is within 0.3 mV of vctrl, so neither explains a feedback that lags. The idle leakage into vctrl (0.09 nA) and the 1 GΩ shunts (about 1 nA on the filter) account for under 0.3 ps.
+3. The skew comes from the steering edges. Each polarity hands its current from the dump switch to the output switch and back, and either polarity's hand-over alone is worth tens of ps, so the skew is a small difference that moves with vctrl (trials in doc/failures.md, Static offset of detector and pump).
+
+Fix: each dump switch is 0.87 of its output switch (doc/pfdcp.md, cp). pfdcp's decks then give +1.4 ps at 0.512 V and −0.6 ps at 0.697 V, and the loop bench's settling run at 0.512 V ends at 5.8 ps. The slope stays at 27.6 µA (was 26.9 µA) at 0.512 V and 46.0 µA (was 45.2 µA) at 0.697 V.
+
+With the fix the bench settles. This is a design run of `signoff sim signoff/boltmodepll.toml lock_tr --corner typ --at n=29 -j 1` on the schematics of commit 7f3ff80, 2665 s of ngspice CPU in all and 2146 s in the main run.
+
+| Step | Result |
+|---|---|
+| Tuning | mode 1, lock voltage 0.4945 V at 1.199 GHz/V, trim code 9 (5.8672 GHz at vmid reads 259 of 256) |
+| Pre-runs | 13.417 MHz below the target at 0.4945 V, 0.922 MHz below at 0.5057 V, 0.021 MHz above at 0.5065 V |
+| Main run | error 249.2 ps at the step, 74.5 ps at 100 ns, 14.2 ps at 200 ns, a slow rise to 15.7 ps near 350 ns, then 11.2 ps at 500 ns and 7.5 ps at 950 ns; vctrl 0.512 to 0.513 V from 200 ns on |
+| Figures | settle_ns = 640, initial_error_ps = 249.16, freq_error_mhz = 0.021, lock_v = 0.5065, cp_code = 9, steps = 304 330, main_stop_ns = 996.93 |
+
+The error alternates by about 1.2 ps from one reference edge to the next, as at N = 30, and its slow part decays with about 290 ns, so 7.5 ps at the end is not yet the static value. An exponential fitted to the edges after 500 ns levels out at 6.1 ps on the later of the two alternate edges and 4.9 ps on the other. The margin to 10 ps is therefore about 4 ps. lock_tr at N = 30 has not been rerun on the new switches. The same decks move its pump skew from −3.5 to −0.6 ps, and the CI run on 8c07137 ended at about −1 ps.
 
 ## Block swaps
 
