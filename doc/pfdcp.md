@@ -202,6 +202,16 @@ With the dump buffer's input pairs doubled (40u/1u and 80u/1u) and the PMOS pair
 
 Both rows hold at every corner, the static error at slow by 2.4 ps. The pump code is 10, so the DC current is 42 to 45 µA at slow, but the slope is only about half of it. Over the ten slow samples a least-squares fit gives about 14.5 ps of static error per mV of dump offset and 2.9 ps per % of current mismatch, with 8 ps rms left to the detector's own pulse-end mismatch. Both the low slope and the large share of the dump offset come from the capacitance of the switch nodes tup and tdn, which follow vctrl while their switches are on and give the charge back to dump afterwards (doc/failures.md, pump turn-on).
 
+With every dump switch at 0.87 of its output switch, the bench gives the figures below (the same command with `-j 1`, design runs on the schematics of commit 7f3ff80). The systematic part comes from the bench's own free decks without mismatch, run at a fixed vctrl and code (trace runs with the kit's nominal sections, not `--samples 0`).
+
+| Corner | static_error_ps, no mismatch, before and after | static_error_ps, 10 samples | spur_dbc, 10 samples | slope_ua | CPU (s) |
+|---|---|---|---|---|---|
+| typ | +5.3 → +1.4 at 0.512 V, code 9; +6.9 → +4.2 at 0.60 V, code 10; −3.5 → −0.6 at 0.697 V, code 12 | −11.7 to +18.2 | −70.3 to −67.7 | 35.7 to 42.0 | 1155 |
+| slow | +3.1 → −1.4 at 0.431 V, code 10 | −21.9 to +19.5 | −62.9 to −60.6 | 22.7 to 24.8 | 1137 |
+| fast | +3.5 → +1.3 at 0.571 V, code 10 | −11.3 to +13.5 | −68.9 to −67.0 | 40.3 to 45.5 | 1070 |
+
+Each sample moved by about as much as the systematic part. Against the CI run on 8c07137 (same seeds) the ten slow samples shifted by −3.1 to −6.6 ps, so the worst sample is now sample 8 at −21.9 ps, 3.1 ps inside the row, where sample 10 held +22.6 ps before.
+
 ## Limits and open points
 
 - The reset pulse misses the 80 to 150 ps range at typ (189 ps) and slow (272 ps). The two reset-delay inverters that let both b nodes discharge before reset make it longer than in the first cut. The slow-to-fast ratio of 2.0 also leaves no room for the range, which allows 1.875. A longer pulse scales the static error that pump mismatch causes.
