@@ -72,7 +72,7 @@ The held error is the static skew of detector and pump at N = 29's lock voltage.
 2. pfdcp's free decks without mismatch (vctrl free on the filter, the oscillator's capacitance behind its rppd) put zero pump charge at +5.3 ps at 0.512 V, code 9 and at −3.5 ps at 0.697 V, code 12 (N = 30's lock voltage and code in CI). The DC currents at 0.512 V are 46.07 µA up and 45.41 µA down, 1.46% more up, which would make the feedback lead, and dump is within 0.3 mV of vctrl, so neither explains a feedback that lags. The idle leakage into vctrl (0.09 nA) and the 1 GΩ shunts (about 1 nA on the filter) account for under 0.3 ps.
 3. The skew comes from the steering edges. Each polarity hands its current from the dump switch to the output switch and back, and either polarity's hand-over alone is worth tens of ps, so the skew is a small difference that moves with vctrl (trials in doc/failures.md, Static offset of detector and pump).
 
-Fix: each dump switch is 0.87 of its output switch (doc/pfdcp.md, cp). pfdcp's decks then give +1.4 ps at 0.512 V and −0.6 ps at 0.697 V, and the loop bench's settling run at 0.512 V ends at 5.8 ps. The slope stays at 27.6 µA (was 26.9 µA) at 0.512 V and 46.0 µA (was 45.2 µA) at 0.697 V.
+Fix: each dump switch is 0.87 of its output switch (doc/pfdcp.md, cp). pfdcp's decks then give +1.4 ps at 0.512 V and −0.6 ps at 0.697 V, and the loop bench's settling run at 0.512 V ends at 5.8 ps. The slope stays at 27.6 µA (was 26.9 µA) at 0.512 V and 46.0 µA (was 45.2 µA) at 0.697 V. At N = 30 the same loop-bench settling run (fitted lock voltage 0.6808 V, code 12) ends 1.32 µs after the step at −0.8 ps with the new switches and −2.9 ps with the old ones, both still rising slowly.
 
 With the fix the bench settles. This is a design run of `signoff sim signoff/boltmodepll.toml lock_tr --corner typ --at n=29 -j 1` on the schematics of commit 7f3ff80, 2665 s of ngspice CPU in all and 2146 s in the main run.
 
