@@ -83,7 +83,7 @@ With the fix the bench settles. This is a design run of `signoff sim signoff/bol
 | Main run | error 249.2 ps at the step, 74.5 ps at 100 ns, 14.2 ps at 200 ns, a slow rise to 15.7 ps near 350 ns, then 11.2 ps at 500 ns and 7.5 ps at 950 ns; vctrl 0.512 to 0.513 V from 200 ns on |
 | Figures | settle_ns = 640, initial_error_ps = 249.16, freq_error_mhz = 0.021, lock_v = 0.5065, cp_code = 9, steps = 304 330, main_stop_ns = 996.93 |
 
-The error alternates by about 1.2 ps from one reference edge to the next, as at N = 30, and its slow part decays with about 290 ns, so 7.5 ps at the end is not yet the static value. An exponential fitted to the edges after 500 ns levels out at 6.1 ps on the later of the two alternate edges and 4.9 ps on the other. The margin to 10 ps is therefore about 4 ps. lock_tr at N = 30 has not been rerun on the new switches. The same decks move its pump skew from −3.5 to −0.6 ps, and the CI run on 8c07137 ended at about −1 ps.
+The error alternates by about 1.2 ps from one reference edge to the next, as at N = 30, and its slow part decays with about 290 ns, so 7.5 ps at the end is not yet the static value. An exponential fitted to the edges after 500 ns levels out at 6.1 ps on the later of the two alternate edges and 4.9 ps on the other. The margin to 10 ps is therefore about 4 ps. lock_tr at N = 30 on the new switches (design run of `signoff sim signoff/boltmodepll.toml lock_tr --corner typ --at n=30 -j 1` on 7f3ff80, BOLTMODEPLL_WORKERS=1, 1719 s of CPU in all) gives settle_ns = 190 as in the CI run on 8c07137, with lock_v = 0.6968, cp_code = 12, freq_error_mhz = −0.016, initial_error_ps = 248.95, 166 941 steps and main_stop_ns = 546.87. The error is 9.1 ps at 190 ns and 1.5 ps at 300 ns, then rises slowly to 3.4 ps at 500 ns, against about −1 ps at the end of the CI run, so N = 30's held error moved by about +4 ps, close to the +2.9 ps that the pump decks give.
 
 ## Block swaps
 
