@@ -100,7 +100,7 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
 - Dump amplifier offset: the two one-stage amplifiers in parallel (NMOS and PMOS input) held dump -10.5 mV from vctrl at 0.67 V, +13 mV at 0.3 V and -43 mV at 0.85 V (operating points, typ), because each input pair sees a drain-voltage difference of about 0.2 V and each pushes against the other near the ends of its input range. Every millivolt moved the offset by 2.2 to 2.9 ps (charge sharing on the switch nodes tup and tdn, about 130 fF). Longer channels, wider loads and steering the PMOS pair's tail at vmid left the offset near -7 mV at 0.67 V. Fix: a two-stage buffer holds dump in normal operation (NMOS and PMOS input pairs summed at one high-impedance node, the PMOS pair's tail steered away above vmid, a PMOS common-source output matched in current density to the NMOS pair's load, Miller capacitor with a series rppd); the one-stage pair now runs only in preset, where it drives the filter. dump - vctrl is within 1.5 mV from 0.35 to 0.80 V at typ, slow and fast.
 - Source-switched sinks (switch between the array and the cascode, so vctrl never sees a switched node) were tried to remove the charge sharing on the dn side. The 360 um cascode's source node then took about 1.5 ns to discharge from 40 uA, the dn pulses spread over the whole period and the offset went to -73 ps. Dropped.
 - PMOS steering switches of 8 um left -5.5 ps with the new buffer, 16 um gave -12.4 ps and 4 um -0.4 ps; half-size dummy switches on vctrl changed nothing, so charge injection is not the cause. The switches are 4 um.
-- Static skew moving with vctrl, by modulus. With vctrl free on the filter and no mismatch (pfdcp's free decks at typ), zero charge fell at +5.3 ps at 0.512 V with code 9 (N = 29's lock), +6.9 ps at 0.60 V with code 10, and −3.5 ps at 0.697 V with code 12 (N = 30's). Each polarity hands its current from the dump switch to the output switch and back at every steering edge. Either polarity's hand-over alone is worth tens of ps, and the two nearly cancel. Trials on netlist copies (zero-charge skew at 0.512 V, then at 0.697 V where run): every steering switch twice as wide +20.3 and −4.6 ps; the PMOS halves twice as wide −49.6 ps; the output NMOS halves at half width +42.2 ps; every NMOS half at half width −15.8 ps; the output switches twice as wide, dump switches kept, −23.2 ps; the up dump switches at 0.8 −16.7 and −21.7 ps; the dn dump switches at 0.8 +19.5 and +19.9 ps; both dump switches at 0.9 +1.5 and −1.7 ps. Fix: every dump switch at 0.87 of its output switch (up 2.6u PMOS and 3.5u NMOS, dn 7u NMOS and 7.8u PMOS), which gives +1.4 ps at 0.512 V, +4.2 ps at 0.60 V and −0.6 ps at 0.697 V at typ, −1.4 ps at slow (0.431 V, code 10, was +3.1) and +1.3 ps at fast (0.571 V, code 10, was +3.5). The cancelling terms remain, so mismatch still spreads the static error by about ±20 ps at slow.
+- Static skew moving with vctrl, by modulus. With vctrl free on the filter and no mismatch (pfdcp's free decks at typ), zero charge fell at +5.3 ps at 0.512 V with code 9 (N = 29's lock), +6.9 ps at 0.60 V with code 10, and −3.5 ps at 0.697 V with code 12 (N = 30's). Each polarity hands its current from the dump switch to the output switch and back at every steering edge. Either polarity's hand-over alone is worth tens of ps, and the two nearly cancel. Trials on netlist copies (zero-charge skew at 0.512 V, then at 0.697 V where run): every steering switch twice as wide +20.3 and −4.6 ps; the PMOS halves twice as wide −49.6 ps; the output NMOS halves at half width +42.2 ps; every NMOS half at half width −15.8 ps; the output switches twice as wide, dump switches kept, −23.2 ps; the up dump switches at 0.8 −16.7 and −21.7 ps; the dn dump switches at 0.8 +19.5 and +19.9 ps; both dump switches at 0.9 +1.5 and −1.7 ps. Fix: every dump switch at 0.87 of its output switch (up 2.6u PMOS and 3.5u NMOS, dn 7u NMOS and 7.8u PMOS), which gives +1.4 ps at 0.512 V, +4.2 ps at 0.60 V and −0.6 ps at 0.697 V at typ, −1.4 ps at slow (0.431 V, code 10, was +3.1) and +1.3 ps at fast (0.571 V, code 10, was +3.5). The cancelling terms remain, so mismatch still spreads the static error by about ±20 ps at slow (−21.9 to +19.5 ps over the ten pfdcp samples). The cost is a slower turn-on: after a lone up edge at slow the current stays outside 5% of DC for 554 ps instead of 435 ps (cp bench, vctrl held), which the pump turn-on note below leaves open.
 - Unequal detector inputs: in the loop the divider's modout rises in about 63 ps (20 to 80%) against 23 ps for the reference after refbuf, while the offset deck drove both inputs through refbuf, so the deck did not describe the loop, and a design run of the deck with one kit inverter of load on fb instead of two moved the offset by about 3 ps. Fix: fb passes through a copy of refbuf in spice/pll.spice and carries the same div2_tspc load as ref, so both inputs see the same edge and load in the loop and in the cp bench. The whole loop then ended its run 3.4 ps from zero against -0.93 ps in the cp bench (lock_tr and cp at typ); before the change, with the earlier pump, it ended 2.2 ps from zero against +1.8 ps.
 - Static error of +28.6 ps at slow with vctrl free. Cause: the up steering switches were PMOS only, and near the 0.43 V lock voltage at the slow corner each sat near threshold, so the switch node stood 0.26 V above vctrl and took about 1 ns to settle after every steering edge; holding vctrl with a source (the cp bench's offset_ps) hid it. Fix: transmission gates on both polarities.
 - With the transmission gates the mirror's drain followed vctrl, and mismatch reached −7.2% at slow and +7.5% at fast. Fix: a 120u/2.25u up mirror in 16 fingers. A narrower shared upper half (180u) to cut the switch node's capacitance left dn out of saturation at 0.25 V and was dropped in favour of fingers.

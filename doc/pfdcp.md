@@ -212,6 +212,22 @@ With every dump switch at 0.87 of its output switch, the bench gives the figures
 
 Each sample moved by about as much as the systematic part. Against the CI run on 8c07137 (same seeds) the ten slow samples shifted by −3.1 to −6.6 ps, so the worst sample is now sample 8 at −21.9 ps, 3.1 ps inside the row, where sample 10 held +22.6 ps before.
 
+The cp bench on the same schematics (`signoff sim signoff/boltmodepll.toml cp --corner CORNER -j 1 --at workers=1`, design runs on 7f3ff80) gives the figures below. The slow column before the change is benches/cp.py run on the same header with the old pump swapped into the netlist (trace run, not through signoff).
+
+| Figure | typ | slow, before | slow | fast |
+|---|---|---|---|---|
+| icp_up_ua, icp_dn_ua (code 8) | 40.95, 40.57 | 35.35, 35.08 | 35.35, 35.08 | 48.07, 47.39 |
+| mismatch_pct, worst over the window | +4.07 | −4.76 | −4.76 | +4.50 |
+| reset_ps | 191.0 | 272.8 | 273.5 | 136.6 |
+| release_ns | 1.588 | 1.791 | 1.908 | 1.381 |
+| hold_leak_na | 0.196 | 1.430 | 1.430 | 0.467 |
+| offset_ps, vctrl held by a source | −7.39 | −4.73 | −9.76 | −16.04 |
+| offset_gain_ua | 54.57 | 41.16 | 43.07 | 62.48 |
+| settle_up_ps, settle_dn_ps | 344.2, 405.2 | 434.5, 444.2 | 553.5, 480.0 | 208.8, 149.1 |
+| skew_gain_5, skew_gain_20 | 1.001, 1.038 | 0.818, 0.837 | 0.853, 0.874 | 0.908, 0.949 |
+
+The DC currents do not change. The narrower dump switches raise the charge per ps of skew at slow by about 4%, but the up current now stays outside 5% of DC for 554 ps after a lone edge at slow, 119 ps longer than before, and dn for 36 ps longer. offset_ps holds vctrl with a source, which takes up the charge that the switch nodes trade with vctrl, so it does not describe the locked loop (doc/failures.md, Model against transistors). The pfdcp figures above do.
+
 ## Limits and open points
 
 - The reset pulse misses the 80 to 150 ps range at typ (189 ps) and slow (272 ps). The two reset-delay inverters that let both b nodes discharge before reset make it longer than in the first cut. The slow-to-fast ratio of 2.0 also leaves no room for the range, which allows 1.875. A longer pulse scales the static error that pump mismatch causes.
