@@ -50,7 +50,7 @@ Two NMOS arrays of these units carry the same code. Their gates connect straight
 | NMOS upper half | 24u/0.5u × 4 (diode), 360u/0.5u in 30 fingers (each array) | one device per array, shared by the bits; even fingers share drains, which halves the junction on `tdn` |
 | code switches | 8u/0.13u per unit, one set per array | under 1 mV of drop, so the iref diode needs no copy of them |
 | up mirror | PMOS 120u/2.25u in 16 fingers, diode and output alike | `tup` follows vctrl over the whole window, so the output needs a long channel to keep the mismatch within 5% |
-| steering switches | transmission gates, up: NMOS 4u and PMOS 3u, dn: NMOS 8u and PMOS 7u (all 0.13u) | one pair for each polarity; the widths set the static phase error near zero with vctrl free |
+| steering switches | transmission gates, output side up: NMOS 4u and PMOS 3u, dn: NMOS 8u and PMOS 9u; dump side 0.87 of these, up: NMOS 3.5u and PMOS 2.6u, dn: NMOS 7u and PMOS 7.8u (all 0.13u) | the output widths set the static phase error near zero with vctrl free; the narrower dump side keeps it near zero from N = 29's lock voltage (0.51 V at typ) to N = 30's (0.70 V) |
 | dump buffer | NMOS pair 40u/1u on 20 µA, PMOS pair 80u/1u on 20 µA steered off above vmid, its NMOS loads 2u/8u, PMOS output 12u/1u × 4 on a 40 µA sink, Miller 1.9 pF with 1.75 kΩ | holds dump within 0.8 mV of vctrl from 0.35 to 0.75 V at slow; the pairs and the PMOS pair's loads have the area their offset needs, since every mV of offset is about 6.5 ps of static error |
 | preset amplifier | NMOS pair 10u/0.5u, PMOS pair 20u/0.5u, tails of 100 µA | runs only in preset, where it drives the filter to vmid |
 | dump capacitor | cap_cmim 25u × 25u, 0.94 pF | holds the dump node through a 75 µA pulse of 100 ps |
@@ -201,6 +201,32 @@ With the dump buffer's input pairs doubled (40u/1u and 80u/1u) and the PMOS pair
 | fast | 0.568 to 0.578 | −0.06 to +2.85 | −0.62 to +1.52 | 38.6 to 44.6 | −8.2 to +15.1 | −68.8 to −66.8 | 1707 |
 
 Both rows hold at every corner, the static error at slow by 2.4 ps. The pump code is 10, so the DC current is 42 to 45 µA at slow, but the slope is only about half of it. Over the ten slow samples a least-squares fit gives about 14.5 ps of static error per mV of dump offset and 2.9 ps per % of current mismatch, with 8 ps rms left to the detector's own pulse-end mismatch. Both the low slope and the large share of the dump offset come from the capacitance of the switch nodes tup and tdn, which follow vctrl while their switches are on and give the charge back to dump afterwards (doc/failures.md, pump turn-on).
+
+With every dump switch at 0.87 of its output switch, the bench gives the figures below (the same command with `-j 1`, design runs on the schematics of commit 7f3ff80). The systematic part comes from the bench's own free decks without mismatch, run at a fixed vctrl and code (trace runs with the kit's nominal sections, not `--samples 0`).
+
+| Corner | static_error_ps, no mismatch, before and after | static_error_ps, 10 samples | spur_dbc, 10 samples | slope_ua | CPU (s) |
+|---|---|---|---|---|---|
+| typ | +5.3 → +1.4 at 0.512 V, code 9; +6.9 → +4.2 at 0.60 V, code 10; −3.5 → −0.6 at 0.697 V, code 12 | −11.7 to +18.2 | −70.3 to −67.7 | 35.7 to 42.0 | 1155 |
+| slow | +3.1 → −1.4 at 0.431 V, code 10 | −21.9 to +19.5 | −62.9 to −60.6 | 22.7 to 24.8 | 1137 |
+| fast | +3.5 → +1.3 at 0.571 V, code 10 | −11.3 to +13.5 | −68.9 to −67.0 | 40.3 to 45.5 | 1070 |
+
+Each sample moved by about as much as the systematic part. Against the CI run on 8c07137 (same seeds) the ten slow samples shifted by −3.1 to −6.6 ps, so the worst sample is now sample 8 at −21.9 ps, 3.1 ps inside the row, where sample 10 held +22.6 ps before.
+
+The cp bench on the same schematics (`signoff sim signoff/boltmodepll.toml cp --corner CORNER -j 1 --at workers=1`, design runs on 7f3ff80) gives the figures below. The slow column before the change is benches/cp.py run on the same header with the old pump swapped into the netlist (trace run, not through signoff).
+
+| Figure | typ | slow, before | slow | fast |
+|---|---|---|---|---|
+| icp_up_ua, icp_dn_ua (code 8) | 40.95, 40.57 | 35.35, 35.08 | 35.35, 35.08 | 48.07, 47.39 |
+| mismatch_pct, worst over the window | +4.07 | −4.76 | −4.76 | +4.50 |
+| reset_ps | 191.0 | 272.8 | 273.5 | 136.6 |
+| release_ns | 1.588 | 1.791 | 1.908 | 1.381 |
+| hold_leak_na | 0.196 | 1.430 | 1.430 | 0.467 |
+| offset_ps, vctrl held by a source | −7.39 | −4.73 | −9.76 | −16.04 |
+| offset_gain_ua | 54.57 | 41.16 | 43.07 | 62.48 |
+| settle_up_ps, settle_dn_ps | 344.2, 405.2 | 434.5, 444.2 | 553.5, 480.0 | 208.8, 149.1 |
+| skew_gain_5, skew_gain_20 | 1.001, 1.038 | 0.818, 0.837 | 0.853, 0.874 | 0.908, 0.949 |
+
+The DC currents do not change. The narrower dump switches raise the charge per ps of skew at slow by about 4%, but the up current now stays outside 5% of DC for 554 ps after a lone edge at slow, 119 ps longer than before, and dn for 36 ps longer. offset_ps holds vctrl with a source, which takes up the charge that the switch nodes trade with vctrl, so it does not describe the locked loop (doc/failures.md, Model against transistors). The pfdcp figures above do.
 
 ## Limits and open points
 
