@@ -212,6 +212,8 @@ def main():
     chosen = spice.parameter("fin_mhz")
     frequencies = frequencies_at(ctx.corner) if chosen is None else (chosen * 1e6,)
     swing_mv = spice.parameter("swing_mv")
+    single = spice.parameter("n", allowed=MODULI)
+    moduli = MODULI if single is None else (single,)
     present = subcircuits(ctx)
     for name in ("clkout", "div2_tspc"):
         if name not in present:
@@ -224,7 +226,7 @@ def main():
     for frequency in frequencies:
         amplitude = source_swing(frequency) if swing_mv is None else swing_mv / 1e3
         counts = {}
-        for modulus in MODULI:
+        for modulus in moduli:
             counts[modulus] = count(ctx, modulus, frequency, present, settled, amplitude)
             print(f"N = {modulus} at {frequency / 1e9:.2f} GHz, {amplitude:.3f} V a side ({ctx.corner}): counted "
                   + " ".join(str(c) for c in counts[modulus]), flush=True)
@@ -236,6 +238,8 @@ def main():
         label.append("7g2" if chosen == 7200 and swing_mv is None else f"{chosen}mhz")
     if swing_mv is not None:
         label.append(f"{swing_mv}mv")
+    if single is not None:
+        label.append(f"n{single}")
     print(f"count_error{''.join('_' + part for part in label)} = {error}")
 
 
