@@ -167,8 +167,8 @@ proc half {s wk nsteer ws wc load} {
         rail_in [expr {$s * $rail_in}] rail_out [expr {$s * $rail_out}]]
 }
 
-# top: l1 and l2 (9 um clock devices in four fingers, 5 um pairs in two); bottom: l4 and l3
-set top [half 1 2.25 2 2.0 2.5 1.6]
+# top: l1 and l2 (9 um clock devices in four fingers, 5 um pairs in two, 2 um loads); bottom: l4 and l3
+set top [half 1 2.25 2 2.0 2.5 2.0]
 set bot [half -1 1.5 4 2.0 1.65 2.6]
 
 # gate tracks, no output beside its complement: top half outp, l1p, outn, l1n; bottom half outp or l4p,

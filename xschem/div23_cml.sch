@@ -61,10 +61,10 @@ the high-pass corner is
 near 20 MHz, far below
 the clock} -680 700 0 0 0.3 0.3 {}
 T {clock input and bias} -1040 -110 0 0 0.6 0.6 {layer=4}
-C {sg13g2_pr/rppd.sym} 220 130 0 0 {name=RLL1P w=0.5e-6 l=1.6u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
-T {RLL1P 1.6u} 240 110 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1320 130 0 0 {name=RLL1N w=0.5e-6 l=1.6u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
-T {RLL1N 1.6u} 1340 110 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 220 130 0 0 {name=RLL1P w=0.5e-6 l=2.0u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+T {RLL1P 2.0u} 240 110 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1320 130 0 0 {name=RLL1N w=0.5e-6 l=2.0u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+T {RLL1N 2.0u} 1340 110 0 0 0.25 0.25 {}
 N 220 0 220 100 {}
 N 220 160 220 220 {}
 N 1320 0 1320 100 {}
@@ -134,8 +134,11 @@ N 1130 860 1110 860 {}
 N 1110 860 1110 1010 {}
 N 1170 890 1170 1100 {}
 N 1170 420 1170 830 {}
-T {RLL1P, RLL1N rppd 0.5u x 1.6u. About 0.9
-kohm, 0.4 V swing at 0.45 mA} 350 90 0 0 0.3 0.3 {}
+T {RLL1P, RLL1N rppd 0.5u x 2.0u. About 1.1
+kohm, 0.5 V swing at 0.45 mA: with
+1.6u the hold pairs' gain stayed below
+one at slow and the latches sat balanced
+at 5 GHz with the weakest clock} 350 90 0 0 0.3 0.3 {}
 T {5u: about 90 uA/um, fast
 enough for a half cycle at
 7 GHz at the slow corner} 20 480 0 0 0.3 0.3 {}
@@ -152,10 +155,10 @@ N 560 360 600 360 {}
 C {lab_pin.sym} 600 360 0 1 {name=l20 sig_type=std_logic lab=outp}
 N 660 640 700 640 {}
 C {lab_pin.sym} 700 640 0 1 {name=l21 sig_type=std_logic lab=l4p}
-C {sg13g2_pr/rppd.sym} 1720 130 0 0 {name=RLL2N w=0.5e-6 l=1.6u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
-T {RLL2N 1.6u} 1740 110 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2820 130 0 0 {name=RLL2P w=0.5e-6 l=1.6u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
-T {RLL2P 1.6u} 2840 110 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1720 130 0 0 {name=RLL2N w=0.5e-6 l=2.0u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+T {RLL2N 2.0u} 1740 110 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2820 130 0 0 {name=RLL2P w=0.5e-6 l=2.0u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+T {RLL2P 2.0u} 2840 110 0 0 0.25 0.25 {}
 N 1720 0 1720 100 {}
 N 1720 160 1720 220 {}
 N 2820 0 2820 100 {}
@@ -206,8 +209,11 @@ N 2630 860 2610 860 {}
 N 2610 860 2610 960 {}
 N 2670 890 2670 1100 {}
 N 2670 420 2670 830 {}
-T {RLL2N, RLL2P rppd 0.5u x 1.6u. About 0.9
-kohm, 0.4 V swing at 0.45 mA} 1850 90 0 0 0.3 0.3 {}
+T {RLL2N, RLL2P rppd 0.5u x 2.0u. About 1.1
+kohm, 0.5 V swing at 0.45 mA: with
+1.6u the hold pairs' gain stayed below
+one at slow and the latches sat balanced
+at 5 GHz with the weakest clock} 1850 90 0 0 0.3 0.3 {}
 T {5u: about 90 uA/um, fast
 enough for a half cycle at
 7 GHz at the slow corner} 1520 480 0 0 0.3 0.3 {}
