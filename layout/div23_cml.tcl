@@ -172,11 +172,12 @@ set top [half 1 2.25 2 2.0 2.5 2.0]
 set bot [half -1 1.5 4 2.0 1.65 2.6]
 
 # gate tracks, no output beside its complement: top half outp, l1p, outn, l1n; bottom half outp or l4p,
-# modout, outn or l4n, l3n
+# modout, outn or l4n, l3n. The static pb lies between modin and modinb, which would otherwise couple
+# across their inverter
 lassign [dict get $top gates] g_outp g_l1p g_outn g_l1n
 lassign [dict get $bot gates] b_0 b_modout b_1 b_l3n
 lassign [dict get $top steer] t_l4p t_l4n
-lassign [dict get $bot steer] b_modin b_modinb b_p b_pb
+lassign [dict get $bot steer] b_p b_modin b_pb b_modinb
 
 # one latch: column x0 in half h; A and B the output nets on the left and right, gates of the data
 # and hold devices on each side, clock gates of the track and hold devices, and the steering devices
@@ -402,9 +403,9 @@ proc inverter {k xn dir wn wp input output yin yout ytop yvss yrail} {
     r metal1 [expr {$sp - 0.13}] $yrail [expr {$sp + 0.13}] [expr {$ytop - 0.1}]
 }
 
-set inv_top [expr {[dict get $bot rail_in] + 2.4}]
+set inv_top [expr {[dict get $bot rail_in] + 4.0}]
 set yrail [expr {[dict get $bot rail_in] - 0.1}]
-inverter 0 [expr {$xi + 0.6}] 1 0.5 1.0 modin modinb $b_modin $b_modinb $inv_top $yv4 $yrail
+inverter 0 [expr {$xi + 0.6}] 1 1.0 3.0 modin modinb $b_modin $b_modinb $inv_top $yv4 $yrail
 inverter 1 [expr {$xi + 5.2}] -1 0.3 0.5 p pb $b_p $b_pb $inv_top $yv4 $yrail
 
 # n-well round both PMOS with its tap under the vdd rail
