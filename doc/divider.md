@@ -21,11 +21,11 @@ div23_cml has four CML latches with rppd loads and no tail devices. The clock co
 
 | Latch | Clock devices | Data and hold pairs | Loads | Current (slow / typ / fast) |
 |---|---|---|---|---|
-| l1, l2 (prescaler loop) | 9 µm | 5 µm | 0.5 × 1.6 µm rppd, about 0.9 kΩ | 0.45 mA each at typ |
+| l1, l2 (prescaler loop) | 9 µm | 5 µm | 0.5 × 2.0 µm rppd, about 1.1 kΩ | 0.45 mA each at typ |
 | l3, l4 (end of cycle) | 6 µm | 3.3 µm | 0.5 × 2.6 µm rppd, about 1.4 kΩ | 0.3 mA each at typ |
 | whole cell | | | | 1.53 / 1.81 / 1.97 mA |
 
-The swallow is a 4 µm differential pair on l4 between l1's track clock device and its data pair. modin and p are rail-level and act through a pair of switches under the l3 and l4 data pairs: with the bit high, a 4 µm pass device in triode feeds the data pair; with it low, a 2 µm device takes the whole track current and forces the latch. modout is l3's positive output, at CML level and unused in the chain. The outputs swing about 0.4 V a side (0.72 to 1.13 V at the slow corner, 0.70 to 1.21 V at typ).
+The swallow is a 4 µm differential pair on l4 between l1's track clock device and its data pair. modin and p are rail-level and act through a pair of switches under the l3 and l4 data pairs: with the bit high, a 4 µm pass device in triode feeds the data pair; with it low, a 2 µm device takes the whole track current and forces the latch. The force device of l3 is driven by a 3 µm / 1 µm inverter of modin inside the cell. It must follow modin within a fraction of an input cycle both ways: late on the rising edge, it holds modout low through l3's capture phase, and late on the falling edge, it leaves l3 without current at its reset, so l3 keeps its state and l1 swallows twice. Its threshold, 0.60 V at slow (DC sweep with the slow models), stays above the 0.50 to 0.56 V at which modin floats after div23_tspc_first's slow fall. In the drawing the static pb track runs between the modin and modinb tracks, which leaves 1.8 fF between them, against 3.8 fF when they ran side by side. modout is l3's positive output, at CML level and unused in the chain. l3 and l4 swing about 0.4 V a side (0.72 to 1.13 V at the slow corner, 0.70 to 1.21 V at typ), and l1 and l2 about 0.5 V. The l1 and l2 loads set the gain of their hold pairs, which must exceed one at the bias point with no clock, so that the balanced state of the prescaler loop is unstable. With 1.6 µm loads the schematic sat balanced at 5.0 GHz and 0.15 V a side at slow and also with the source off. With 2.0 µm loads and the source off it free-runs at slow, its outputs at about 4.5 GHz (9 GHz input equivalent), and the clock still pulls it in at the low point.
 
 cml2cmos is an NMOS pair (4 µm) with a PMOS mirror load (6 µm) and two inverters (4/4 µm, then 8/4 µm into clk1). The tail is a 3 µm device gated by en, so the current follows the corner: 0.55 mA at slow, 0.8 mA at typ, 1.1 mA at fast. When en is low, a small PMOS pulls the amplifier node high so that no inverter idles at mid-rail. The amplifier node rises slowly through the mirror and falls fast, so it spends more than half of each cycle low. The first inverter's 4 µm NMOS puts its threshold low on that waveform. clk1 is then high for 57% of each divide-by-2 period at the slow corner (55% at typ and fast), where the earlier 2 µm NMOS gave 39%. The TSPC cells evaluate while their clock is high, and 39% left the first one too little time.
 
@@ -96,24 +96,26 @@ At 0.35 V a side, every modulus divided right from the lowest to 5% above the hi
 
 ### On the drawn div23_cml
 
-With div23_cml's layout key in signoff/boltmodepll.toml the bench runs the chain with the extracted cell (47eabf8) and the other cells as schematics. Design runs of `signoff sim signoff/boltmodepll.toml divider --corner C` on 47eabf8, and `--at fin_mhz=` for the single inputs 5% above each corner's highest mode:
+signoff/boltmodepll.toml carries div23_cml's layout key, so the bench runs the chain with the extracted cell and the other cells as schematics. Design runs of `signoff sim signoff/boltmodepll.toml divider --corner C` on the cell of d796fb3 (every modulus counted in every period):
 
-| Corner, input | N = 16 | N = 29 | N = 30 | N = 31 | Figure |
-|---|---|---|---|---|---|
-| slow, 6.6 GHz | 16 16 16 16 16 16 | 32 30 32 30 32 | 30 30 30 30 30 | 30 32 30 32 30 | count_error = 8 (with the rows below) |
-| slow, 6.2 GHz | 16 16 16 16 16 16 | 30 30 30 30 30 | 30 30 30 30 30 | 32 32 32 32 32 | |
-| slow, 5.116 GHz | 16 16 16 16 16 16 | 33 35 35 37 | 30 30 30 30 30 | 33 35 35 35 35 | |
-| slow, 6.69 GHz | 16 16 16 16 16 16 | 28 32 28 32 28 | 30 30 30 30 30 | 30 30 30 30 30 30 | count_error_6690mhz = 3 |
-| typ, 6.6 GHz | 16 16 16 16 16 | 30 30 30 30 30 | 30 30 30 30 30 30 | 32 32 32 32 32 | count_error = 2 (with the rows below) |
-| typ, 6.2 GHz | 16 16 16 16 16 | 31 31 31 31 31 | 30 30 30 30 30 30 | 33 33 33 33 33 | |
-| typ, 5.215 GHz | 16 16 16 16 16 | 29 29 29 29 29 29 | 30 30 30 30 30 30 | 31 31 31 31 31 31 | |
-| typ, 6.93 GHz | 16 16 16 16 16 | 30 30 30 30 30 | 30 30 30 30 30 30 | 32 32 32 32 32 | count_error_6930mhz = 1 |
-| fast, 6.6 GHz | 16 16 16 16 16 | 29 29 29 29 29 29 | 30 30 30 30 30 30 | 31 31 31 31 31 31 | count_error = 0 (with the rows below) |
-| fast, 6.2 GHz | 16 16 16 16 16 | 29 29 29 29 29 29 | 30 30 30 30 30 30 | 31 31 31 31 31 31 | |
-| fast, 5.319 GHz | 16 16 16 16 16 | 29 29 29 29 29 29 | 30 30 30 30 30 30 | 31 31 31 31 31 31 | |
-| fast, 7.18 GHz | 16 16 16 16 16 | 29 29 29 29 29 29 | 30 30 30 30 30 30 | 31 31 31 31 31 31 | count_error_7180mhz = 0 |
+| Corner | 6.6 GHz, 0.20 V a side | 6.2 GHz, 0.15 V a side | Low point, 0.15 V a side | 5% above the highest mode | Figure | CPU |
+|---|---|---|---|---|---|---|
+| slow | every modulus right | every modulus right | 5.116 GHz, every modulus right | 6.69 GHz, every modulus right | count_error = 0 | 559 s |
+| typ | every modulus right | every modulus right | 5.215 GHz, every modulus right | 6.93 GHz, every modulus right | count_error = 0 | 563 s |
+| fast | every modulus right | every modulus right | 5.319 GHz, every modulus right | 7.18 GHz, every modulus right | count_error = 0 | 553 s |
 
-Every modulus with p0 low counts right at every input. At slow and typ the moduli with p0 high (29, 31) miscount at every input above the low point (and at slow at the low point too), and at fast every modulus counts right at all four inputs. The same bench on the schematics (`--schematic --at fin_mhz=6600`, typ, same commit) counts every modulus right, so the miss belongs to the drawn cell's timing in the chain. The CML cell divides right on its own bench up to 7.2 GHz at slow (doc/cml.md). In the chain, modin from div23_tspc_first stays high across two of l3's track phases, and l3 catches it again after the swallow it caused, because the swallow holds outp high for a second cycle. l1 then swallows twice or more in one output period. At typ and 6.6 GHz, N = 29, modout stays high for 1.78 input cycles and l4 for 1.8, and the CML output has one 4-cycle period (1 high, 3 low) in place of a 3-cycle one. The faster drawn cell closes the loop through l3, l4 and l1 sooner than the schematic whose timing the modin pulse was set for. doc/failures.md has the trial with a skewed modin inverter, which mended typ and lost the swallow at slow. The fix needs modin sampled in a fixed phase of the CML cell's clock, not a pulse width that suits one corner.
+The inputs 5% above each corner's highest mode are `--at fin_mhz=6690`, `6930` and `7180` runs of the same bench on the same cell, each giving count_error_6690mhz (and so on) = 0.
+
+On the cell of 47eabf8 the same bench counted N = 29 and 31 wrong at slow and typ (count_error 8 at slow, 2 at typ, 0 at fast). The schematic of that cell also failed at slow, where fb never toggled at the low point. Two changes mended them, both in doc/failures.md under Drawn div23_cml with the trials that did not:
+
+| Change | Cause | Extracted, before | Extracted, after |
+|---|---|---|---|
+| l1 and l2 loads 2.0 µm instead of 1.6 µm (4218c8e) | hold-pair gain below one without the clock, the latches sat balanced at 5.12 GHz at slow (schematic) | count_error 8 / 2 / 0 at slow / typ / fast | 3 / 2 / 0 (N = 29 and 31 at 6.6 GHz and N = 29 at 5.116 GHz miss at slow) |
+| modin inverter 3 µm / 1 µm with pb between the modin and modinb tracks (d796fb3) | modinb lagged modin by 0.3 to 0.8 input cycles at slow, so l3 lost its current at the reset after a capture (double swallow) and its capture phase at slow | 3 / 2 / 0 | 0 / 0 / 0 |
+
+With the 4218c8e loads alone the bench on the schematic (no layout key) counted every modulus right at every input at slow, typ and fast (count_error = 0, design runs on 4218c8e, 433 to 455 s of CPU each), which the CI run on 8c07137 failed at slow.
+
+Two hazards remain at slow, where the chain is closest to its limits. modin from div23_tspc_first floats at 0.50 to 0.56 V for about three cycles after its slow fall, about 0.05 to 0.1 V under the 0.60 V threshold of the cell's modin inverter (a 2 µm / 1.5 µm inverter with a 0.56 V threshold swallowed twice at slow). And at 6.2 to 6.6 GHz modin reaches the cell about 1.6 input cycles after outp falls, while l3's track phase starts about 2.25 cycles after it, so a further half cycle of delay in cml2cmos or div23_tspc_first would lose the swallow.
 
 ## Input swing
 
@@ -177,7 +179,7 @@ The CML cell takes most of it. The 4 µm NMOS in cml2cmos, the larger TSPC devic
 
 ## Open
 
-- div23_cml is now drawn (doc/layout.md), so its schematic no longer carries the estimated wire loads that the figures above include (2 fF a node, 4 fF on kp and kn). The drawn cell's extraction gives 15 to 28 fF on each latch output, and with it the cell misses cml_fmax (doc/cml.md). The divider rows of signoff/boltmodepll.toml still run on the schematic until a cell sized for its wiring is drawn.
+- div23_cml is drawn (doc/layout.md) and the divider rows of signoff/boltmodepll.toml run on its extracted cell. The figures above the section On the drawn div23_cml come from the schematics with estimated wire loads (2 fF a node, 4 fF on kp and kn) and from earlier cells.
 
 - vco_buf's coupling capacitors are now 7.2 × 7.2 µm. The bench figures above at 0.15 V a side were taken with that change on a copy of the netlist (design runs); the fits' divider search still drives 0.35 V a side, so div_fmax is overstated.
 - The model bench's divider search and delay run still drive the deck at 0.35 V a side.

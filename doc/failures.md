@@ -177,6 +177,14 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
   - less clock wiring: the bias resistors' clock ends moved to the capacitors' right edge and kp and kn drawn 0.66 µm apart instead of 0.6 µm, which took kp and kn from 19.0 to 16.1 fF (3.8 fF between them instead of 5.8 fF). With the 3.4 µm diode and 6 µm clock devices the cell then left the balanced state within 11 input cycles at 5.0 GHz (27 before) and started divide by 3 in the full-swing state at 6.2 GHz (47eabf8). Kept.
 - Divider chain on the redrawn cell (47eabf8, extracted), not fixed: every modulus with p0 high miscounts, N = 29 and 31 count 30 and 32 at typ and at slow 6.2 GHz, and 30 or 32 in turn at slow 6.6 GHz, while N = 16 and 30 count right (divider design runs). Cause, from the typ N = 29 deck at 6.6 GHz with the cell's nodes saved: modin from div23_tspc_first is above mid-rail for 1.84 input cycles and falls slowly through its weak pull-down. l3 catches it with outp high, l4 rises and l1 swallows a cycle, which holds outp high for one more cycle, and l3 still sees modin through the pass device at its next track phase. modout then stays high for 1.78 cycles and l4 for 1.8, so l1 swallows twice and the CML output has one 4-cycle period (1 high, 3 low) instead of a 3-cycle one. The faster drawn cell closes that loop sooner than the schematic it was timed on. One attempt, on a copy of the extracted netlist: the modin inverter skewed high (PMOS 2 µm, NMOS 0.3 µm instead of 1 µm and 0.5 µm), which shortens the time the force device is off at both ends of the modin pulse, counted N = 29 right at typ (modout high 1.3 cycles) but at slow 6.6 GHz l3 no longer caught modin at all (N = 29 counted 28). A fix must set the window in which l3 sees modin at every corner, for example by retiming modin to a known phase of the CML cell's clock, not by the width of div23_tspc_first's pulse.
 - Schematic of the resized cell at slow, not fixed: with the drawn finger counts and the 3.4 µm diode the schematic divides by 2 at 5.0 GHz and 0.15 V a side not at all. Its operating point is exactly balanced and l1 and l2 stay there for the whole run (l1 ±0.006 V), so cml.fmax_ghz is 0 on the schematic at slow (`--schematic` design run on 47eabf8). The extracted cell starts from its own, slightly unbalanced operating point and leaves it within 11 input cycles. The single-finger schematic of e1c8bd0 started from a latched operating point in the wire-load sweep. So at the bottom of the range with the weakest clock the balanced state is stable or nearly so, and only the drawn cell's asymmetry starts it. That is a start-up hazard for the PLL at slow, where the oscillator can start at the bottom of mode 0 with a small swing. A fix must make the balanced state unstable without the clock (the cell free-running slowly), for example more hold-pair gain in l1 and l2, and its self-oscillation must stay low enough that the clock still pulls it in at 5 GHz.
+- Schematic of the resized cell at slow, fixed: l1 and l2 loads of 0.5 × 2.0 µm rppd (about 1.1 kΩ, 0.5 V swing a side) instead of 1.6 µm. Copies of the schematic netlist run with the cml bench's decks at slow (5.0 and 5.12 GHz, 0.15 V a side, divide by 2) and with the source off: 1.6 µm loads (as drawn on 47eabf8) stay balanced with and without the clock (outp − outn +0.011 V for 13 ns). 7 µm hold pairs and 11 µm hold clock devices in l1 and l2 each divided at 5.0 and 5.12 GHz, but without the clock they stayed balanced or grew only slowly (±0.03 V after 13 ns). 1.8 µm loads stayed balanced without the clock. 2.0 µm loads, and 7 µm hold pairs with 1.8 µm loads, free-run at 4.5 and 3.6 GHz output (±0.10 to 0.14 V and ±0.2 V a side), and divide at 5.0 and 5.12 GHz. 9 µm hold pairs also free-run, but they add about 6 fF to each output. The loads are the one change of the drawing (the upper half grows by 0.4 µm). The 1.6 µm, 2.0 µm and 7 µm with 1.8 µm variants all divided by 2 and by 3 at 7.6 GHz on the schematic at slow and lost divide by 3 at 8.0 GHz. On the extracted cell with 2.0 µm loads the latches leave the balanced state at 5.0 GHz within 2.5 input cycles (11 before) and cml.fmax_ghz at slow is 7.1 GHz (7.2 before).
+- Divider chain on the extracted cell, modin capture (47eabf8 and 4218c8e, extracted). Every trial below ran the divider bench's decks (N = 29 and 31 at the row's inputs) on a copy of the extracted netlist with the cell's nodes saved. At typ (N = 29, 6.6 GHz) the double swallow comes from l3's reset: after the first capture l1 swallows and outp stays high, so at l3's next track phase its data pair must pull modout low. modin is falling through 0.46 to 0.28 V then, and modinb is still at 0.07 V, so neither the pass nor the force device conducts and l3 has no current. modout stays at +0.1 V, l4 at +0.2 V, and l1 swallows again. At slow the modin inverter (1 µm / 0.5 µm, driving the 2 µm force device and 3.8 fF of coupling to the modin track beside it) lets modinb cross mid-rail 0.3 to 0.8 input cycles after modin, so the force device holds modout through most of the capture phase, and l3 reaches only −0.02 to +0.2 V from −0.55 V. Attempts:
+  - l3's outp device sourced from the track clock device's drain (sL3), so that the reset bypasses the modin switches: typ counts N = 29 and 31 right at 6.6, 6.2 and 5.215 GHz, but at slow l3 never captures (N = 29 counts 28, N = 31 counts 30 at every input). The pass device's drop puts the outp device's source below the outn device's, and it takes much of the set current. Adding a 2 µm inverter NMOS, a 9 µm track clock device, a 4 µm hold clock device, or 3.4 µm loads with 5 µm hold pairs in l3 and l4 did not mend slow (28 at every input, or 28 30 40 30 32 at 6.6 GHz). Half of the outp device on sL3, or a 0.5 µm copy of it there, counted 28 and 32 in turn at 6.6 GHz.
+  - The data pair on the track clock device with the pass and force devices above it on the outn side (the usual order of a CML AND gate): at slow l4 stays below zero after a capture, and N = 29 counts 33 29 31 29 31 at 6.6 GHz and 30 at 6.2 and 5.116 GHz. A 0.5 µm force device, 3.2 µm loads or 5 µm hold pairs in l3 and l4 each left 28 to 37.
+  - A force device gated from vdd instead of modinb, with the inverter out of the path: the pass device, gated by modin at 1.0 to 1.1 V, never overcomes it (N = 29 counts 28).
+  - div23_tspc_first's modout pull-down at 2 µm (a sharp modin fall): typ right at 6.6 and 6.2 GHz, but the pulse is then 1.25 input cycles wide at slow and ends before l3's track phase at the fast low point (N = 29 counts 28 at 5.319 GHz, fast), which is why that pull-down is weak.
+  - The modin inverter at 2 µm / 1.5 µm and the static pb track laid between modin and modinb (1.9 fF between them instead of 3.8 fF): every modulus right at typ and fast at all three inputs, but at slow N = 31 counted 31 33 at 6.6 GHz and 31 35 at 6.2 GHz. modin floats at 0.50 to 0.56 V for three cycles after its slow fall, the inverter's threshold sits near 0.5 V, and l3 starts a second capture (divider design runs with the layout key, that inverter drawn on the tree of 4218c8e).
+  Fix: the modin inverter at 3 µm / 1 µm. Its NMOS is twice the first one, so modinb falls within the capture phase, its PMOS three times, so the force device takes l3's current back as soon as modin falls, and the 3:1 ratio keeps the threshold above the level at which modin floats. N = 31 then counts right at 6.6 and 6.2 GHz at slow, and N = 29 at every slow input (copy of the extracted netlist), and the divider bench with the drawn inverter counts every modulus right at every corner (doc/divider.md). The threshold is 0.60 V at slow (0.59 V for the first 1 µm / 0.5 µm inverter, 0.56 V for 2 µm / 1.5 µm), so the floating modin keeps only 0.05 to 0.1 V of margin there. This mends the count without the retiming latch that would remove the dependence on div23_tspc_first's pulse: the capture window is still l3's track phase, about 2.25 input cycles after outp falls, against modin's arrival about 1.6 cycles after it at slow.
 
 ## Pump turn-on and dump buffer offset
 
