@@ -336,18 +336,15 @@ N 3920 580 3920 700 {}
 N 3920 700 3900 700 {}
 N 3920 640 3960 640 {}
 C {lab_pin.sym} 3960 640 0 1 {name=l51 sig_type=std_logic lab=modin}
-T {3u / 1u: modinb must follow
-modin within a fraction of a cycle
-both ways. With 1u / 0.5u it lagged
-0.3 to 0.8 cycles at slow: the force
-device held modout through the
-capture, and as modin fell the
-latch had no current at its reset
-and swallowed twice. The threshold
-stays near 0.6 V, above the 0.5 V
-at which modin floats after its
-slow fall (2u / 1.5u read it as
-high and swallowed twice at slow)} 3940 680 0 0 0.3 0.3 {}
+T {3u / 1u: modinb
+follows modin in
+a fraction of a
+cycle at slow (1u /
+0.5u lagged up to
+0.8). Threshold
+0.6 V, above the
+0.5 V at which
+modin floats} 3940 665 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 4720 130 0 0 {name=RLL4N w=0.5e-6 l=2.6u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 T {RLL4N 2.6u} 4740 110 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 5820 130 0 0 {name=RLL4P w=0.5e-6 l=2.6u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
