@@ -31,14 +31,14 @@ The operating point pins the bias cell's nodes to the values that `settle_bias` 
 
 ## Results
 
-Design runs of `signoff sim signoff/div23_cml.toml cml --corner CORNER` on the cell of 47eabf8, extracted from build/layout/div23_cml.gds with parasitics "c" (178 fF of wiring, 1,510 µm², doc/layout.md). The schematic column comes from `--schematic` runs of the same bench on the same sheet, which carries the drawn finger counts and no wire estimate.
+Design runs of `signoff sim signoff/div23_cml.toml cml --corner CORNER`, extracted from build/layout/div23_cml.gds with parasitics "c" (179 fF of wiring, 1,526.6 µm², doc/layout.md). The cell of d796fb3 has 2.0 µm loads in l1 and l2 and a 3 µm / 1 µm modin inverter. Its runs used `--at workers=2` (one worker at slow), which leaves the figure as it is. The 47eabf8 column is the cell before both changes.
 
-| Corner | Schematic | Extracted | First miscount, extracted | CPU, extracted |
-|---|---|---|---|---|
-| slow | 0 (divide by 2 at 5.0 GHz stays balanced) | 7.2 GHz | divide by 3 at 7.3 GHz | 680 s |
-| typ | 9.0 GHz (top of the sweep) | 8.8 GHz | divide by 3 at 8.9 GHz | 1374 s |
-| fast | 9.0 GHz (top of the sweep) | 9.0 GHz (top of the sweep) | none | 1397 s |
+| Corner | Extracted | First miscount | CPU | Extracted, 47eabf8 | Schematic |
+|---|---|---|---|---|---|
+| slow | 7.1 GHz (d796fb3) | divide by 3 at 7.2 GHz | 578 s | 7.2 GHz | divides at 5.0 GHz (d796fb3, `--at fin_mhz=5000`); 0 on 47eabf8 |
+| typ | 8.8 GHz (d796fb3) | divide by 3 at 8.9 GHz | 951 s | 8.8 GHz | 9.0 GHz on 47eabf8 (top of the sweep) |
+| fast | 9.0 GHz (d796fb3, top of the sweep) | none | 1008 s | 9.0 GHz (top of the sweep) | 9.0 GHz on 47eabf8 (top of the sweep) |
 
-The row asks for 6.6 GHz, and the extracted cell meets it at every corner. Every point from 5.0 GHz up to fmax divides by 2 and by 3 in all 16 counted periods. The points that decide the slow figure lie at both ends of the source's smallest swing (0.15 V a side up to 6.2 GHz). At 5.0 GHz divide by 2 starts close to its balanced state and leaves it within 11 input cycles, and at 6.2 GHz divide by 3 starts in its full-swing state. The schematic starts exactly balanced at 5.0 GHz and stays there at slow, so the slow figure rests on the drawn cell's small asymmetry (doc/failures.md). Earlier versions of the drawing missed at those two points, as doc/failures.md records.
+The row asks for 6.6 GHz, and the extracted cell meets it at every corner. Every point from 5.0 GHz up to fmax divides by 2 and by 3 in all 16 counted periods. The points that decide the slow figure lie at both ends of the source's smallest swing (0.15 V a side up to 6.2 GHz). At 5.0 GHz divide by 2 leaves its balanced state within 2.5 input cycles on the extracted cell and on the schematic alike. With the 1.6 µm loads of 47eabf8 the extracted cell took 11 cycles, only through its own small asymmetry, and the schematic started exactly balanced and stayed there, so l1 and l2 now have the hold-pair gain to leave that state without the clock (doc/failures.md).
 
 The first drawing (every device in single fingers, the four latches in one row) gave 5.6 GHz at typ, 0 at slow (divide by 3 failed at 5.0 GHz) and 6.1 GHz at fast, in design runs on c4647e8 reproduced by the CI run on a7f36b0.

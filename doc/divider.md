@@ -66,7 +66,7 @@ div2_tspc is one TSPC flop with its output fed back.
 
 The bench benches/divider.py drives a sine through 50 Ω into vco_buf, takes the CML current from the bias block, sets the p bits and en through sg13g2_inv_1 cells, and counts the input cycles between fb rising edges for N = 16, 29, 30 and 31 after two start-up periods. It counts at three inputs, 6.6 GHz at 0.20 V amplitude a side, 6.2 GHz at 0.15 V a side, and the corner's lowest oscillator frequency less 3% at 0.15 V a side (5.116, 5.215 and 5.319 GHz at slow, typ and fast, from the bottom of mode 0 in the vco bench on the schematics of c4647e8), and count_error is the largest miscount over all three. The low point is there because the CML cell's self-oscillation and the tank's small swing set the lowest input the chain divides. The amplitude follows the smallest primary swing in the block fits of the model bench at each corner. That swing is 0.15 V a side at the bottom of mode 2 at the slow corner, and above 6.2 GHz it stays more than 0.15 V plus 0.125 V/GHz in every mode and corner (see Input swing). The source's 0.9 V mean differs from the tank's (vdd), which does not matter because vco_buf's coupling capacitors remove it. A coarse supply-ramp run settles the bias and vco_buf (its inputs at the sine's 0.9 V mean) first. Their node voltages, except ib_cml, and the TSPC clocks at 0 V go into the counting runs as .ic without uic, which holds them for the operating point only: with .nodeset alone the operating point failed at the slow corner for N = 29, with the old CML cell as well. ib_cml and the CML cell's clock bias (kp, kn) are left to the operating point, because the stand-in diode of the settle run sits 15 mV off the drawn cell's and a pinned clock bias relaxes through 31 kΩ and 0.3 pF over about 10 ns. clkout and div2_tspc load the chain when the netlist holds them; otherwise estimated capacitances stand in and the bench says so. Each count is the number of input cycles between fb rising edges, taken on the clock's rising or falling crossings, whichever lies farther from every fb edge. A fb edge that sits on a crossing would otherwise count N + 1 and N − 1 in turn on a divider that divides right (N = 16 at the slow corner and 6.8 GHz counted 17 with fb periods of 16.00 ± 0.02 cycles). Only fb edges with a clock crossing after them are counted, because the record can stop just after an fb edge (at typ, 6.6 GHz and 0.20 V a side, N = 31 put its ninth edge 24 ps after the last rising crossing, and leaving out the record's last input period was not enough for N = 29 in the CI run on 6b11e0a). With that rule the bench gives count_error = 0 at slow, typ and fast (`signoff sim signoff/boltmodepll.toml divider --corner C`, runs at 00:05 on the circuits of 6b11e0a).
 
-You run it with `signoff sim signoff/boltmodepll.toml divider --corner slow`. With `--at fin_mhz=6900` it counts at that input alone, with the amplitude from the same rule, and `--at swing_mv=350` sets a fixed amplitude. The figure's name then carries the setting (count_error_6900mhz, count_error_6900mhz_350mv).
+You run it with `signoff sim signoff/boltmodepll.toml divider --corner slow`. With `--at fin_mhz=6900` it counts at that input alone, with the amplitude from the same rule, and `--at swing_mv=350` sets a fixed amplitude. `--at n=29` counts that modulus alone. The figure's name then carries the setting (count_error_6900mhz, count_error_6900mhz_350mv).
 
 The present bench on the schematics, estimated wire loads:
 

@@ -36,6 +36,9 @@ Every device is one generator call with its fingers side by side on shared diffu
 | swallow pair, pass devices | 4 µm, ng=2 | 2 × 2 µm |
 | force devices | 2 µm, ng=2 | 2 × 1 µm |
 | bias diode | 3.4 µm, ng=2 | 2 × 1.7 µm |
+| modin inverter | 3 µm / 1 µm | one finger each |
+| l1, l2 loads | rppd 0.5 × 2.0 µm | as drawn |
+| l3, l4 loads | rppd 0.5 × 2.6 µm | as drawn |
 
 The schematic carries the same finger counts (ng), because a narrow finger carries less current than its share of a wide one. With the first sizes (a 4 µm diode, one finger each in the schematic) the drawn 9 µm clock device in 2.25 µm fingers took 194 µA at the slow corner where the schematic's single finger took 231 µA. The 3.4 µm diode restores about 235 µA, the current the cell was designed for. More current than that did not help. It makes divide by 3 start cleanly at 6.2 GHz, but the weak clock then steers less of each clock device's current, and divide by 2 at 5.0 GHz stays in its balanced state. doc/failures.md lists the trials.
 
@@ -54,9 +57,9 @@ The period grows about 1.5 ps per fF at slow in these 0.1 GHz steps, so the sche
 
 ## Extraction
 
-Magic extracts the flattened layout with capacitance only (`parasitics = "c"`) and netgen matches it with the schematic. The kit's DRC deck finds no error and LVS matches every device and port (`signoff run signoff/div23_cml.toml --only drc,lvs,pex` on 47eabf8). The area is 1,510.0 µm² (41.5 × 36.4 µm), against 2,103.6 µm² for the first drawing, and extraction adds 178 fF of wiring in all, against 291 fF.
+Magic extracts the flattened layout with capacitance only (`parasitics = "c"`) and netgen matches it with the schematic. The kit's DRC deck finds no error and LVS matches every device and port (`signoff run signoff/div23_cml.toml --only drc,lvs,pex` on d796fb3). The area is 1,526.6 µm² (41.5 × 36.8 µm), against 2,103.6 µm² for the first drawing, and extraction adds 179 fF of wiring in all, against 291 fF. The cell of 47eabf8 was 1,510.0 µm². The upper half has since grown by 0.4 µm for the 2.0 µm loads of l1 and l2, and the modin inverter sits 1.6 µm further from the lower rail for its wider devices. The steering gate tracks under l3 and l4 run p, modin, pb, modinb from the middle outward, so that a static track lies between modin and modinb.
 
-Wiring per net, the sum of its capacitance to ground and to every other net, from the same extraction:
+Wiring per net, the sum of its capacitance to ground and to every other net, from the same extraction (the latch and clock nets are as on 47eabf8 within 0.1 fF):
 
 | Net | Wiring, fF | First drawing, fF | Largest parts, fF |
 |---|---|---|---|
@@ -70,22 +73,24 @@ Wiring per net, the sum of its capacitance to ground and to every other net, fro
 | l4n | 6.9 | 19.8 | gl4 1.7, vss 1.2, hl4 1.2, l4p 0.7 |
 | kp | 16.1 | 26.5 | vss 7.6, kn 3.8, ib 1.7, ckp 1.0 |
 | kn | 15.9 | 32.9 | vss 7.8, kp 3.8, ib 1.4, ckn 1.0 |
+| modin | 6.6 | | modinb 1.8, p 1.7, pb 1.6, vss 0.9 |
+| modinb | 6.9 | | vss 2.2, modin 1.8, pb 1.6, vdd 0.8 |
 
 The latch outputs carry 6.1 to 10.7 fF, and at most 1.3 fF of it lies between complements. l1p carries the force device's drain and l2's outputs the longest lines, the gate tracks across both columns and the lines down to l3. The tails (sl, hl, wl and gl nets) carry 5.4 to 10.0 fF each, mostly to vss and to their own latch's outputs. Much of what is left on each output sits inside the devices, between a drain strip and the source strips beside it.
 
 ## Schematic against extracted
 
-fmax from benches/cml.py (divide by 2 and by 3 from 5.0 GHz up, source at the oscillator's smallest swing). The extracted figures are design runs of `signoff sim signoff/div23_cml.toml cml --corner CORNER` on the cell of 47eabf8, the schematic figures `--schematic` runs of the same bench on the same sheet.
+fmax from benches/cml.py (divide by 2 and by 3 from 5.0 GHz up, source at the oscillator's smallest swing). The extracted figures are design runs of `signoff sim signoff/div23_cml.toml cml --corner CORNER`, the schematic figures `--schematic` runs of the same bench on the same sheet.
 
-| Corner | Schematic, no wire loads | Extracted | First drawing, extracted |
-|---|---|---|---|
-| slow | 0 (divide by 2 at 5.0 GHz stays balanced) | 7.2 GHz | 0 (divide by 3 failed at 5.0 GHz) |
-| typ | 9.0 GHz (top of the sweep) | 8.8 GHz | 5.6 GHz |
-| fast | 9.0 GHz (top of the sweep) | 9.0 GHz (top of the sweep) | 6.1 GHz |
+| Corner | Schematic, no wire loads | Extracted | Extracted, 47eabf8 | First drawing, extracted |
+|---|---|---|---|---|
+| slow | divides at 5.0 GHz (d796fb3; 0 on 47eabf8, divide by 2 stayed balanced) | 7.1 GHz (d796fb3, 578 s of CPU) | 7.2 GHz | 0 (divide by 3 failed at 5.0 GHz) |
+| typ | 9.0 GHz on 47eabf8 (top of the sweep) | 8.8 GHz (d796fb3, 951 s of CPU) | 8.8 GHz | 5.6 GHz |
+| fast | 9.0 GHz on 47eabf8 (top of the sweep) | 9.0 GHz (d796fb3, top of the sweep, 1008 s of CPU) | 9.0 GHz (top of the sweep) | 6.1 GHz |
 
-The extracted cell meets the row's 6.6 GHz at every corner, 0.5 GHz above the 6.69 GHz that the highest mode plus 5% reaches at slow. The first drawing's column is from design runs on c4647e8.
+The extracted cell meets the row's 6.6 GHz at every corner, 0.4 GHz above the 6.69 GHz that the highest mode plus 5% reaches at slow. The slow schematic run is a single point (`--at fin_mhz=5000`): divide by 2 leaves its balanced state within 2.5 input cycles, as the extracted cell does, where the schematic of 47eabf8 stayed within ±0.06 V for the whole run. The first drawing's column is from design runs on c4647e8.
 
-signoff/boltmodepll.toml gives div23_cml its layout (`layout = "build/layout/div23_cml.gds"`, `parasitics = "c"`), so vco, divider, model, loop and lock_tr simulate the extracted cell, and every make target of those benches builds the layout first. The oscillator bench with the extracted cell on vco_buf (design runs of `signoff sim signoff/boltmodepll.toml vco --corner C` on 47eabf8) gives the schematic's tuning range within 1 MHz:
+signoff/boltmodepll.toml gives div23_cml its layout (`layout = "build/layout/div23_cml.gds"`, `parasitics = "c"`), so vco, divider, model, loop and lock_tr simulate the extracted cell, and every make target of those benches builds the layout first. The oscillator bench with the extracted cell on vco_buf gives the schematic's tuning range within 1 MHz (design runs of `signoff sim signoff/boltmodepll.toml vco --corner C`, at slow on d796fb3, at typ and fast on 47eabf8; the CI run on 8c07137 gave 6.366 GHz and 102.7 MHz at slow on the schematic):
 
 | Figure | slow | typ | fast |
 |---|---|---|---|
@@ -93,7 +98,22 @@ signoff/boltmodepll.toml gives div23_cml its layout (`layout = "build/layout/div
 | tuning_high, extracted div23_cml | 6.3672 GHz | 6.6023 GHz | 6.8387 GHz |
 | mode_overlap, extracted div23_cml | 102.4 MHz | 181.5 MHz | 234.3 MHz |
 
-In the divider chain at slow and typ the extracted cell swallows two or more cycles in an output period, so N = 29 and 31 miscount there, while fast counts every modulus right (doc/divider.md).
+With the cell of d796fb3 the divider chain counts every modulus right at every corner, from the low point to 5% above the highest mode (doc/divider.md). On the cell of 47eabf8 it swallowed two or more cycles in an output period at slow and typ, so N = 29 and 31 miscounted there.
+
+The loop bench at slow, ten transistor cycles at N = 30 (code 7), with the extracted cell against its schematic. Extracted: design run of `signoff sim signoff/boltmodepll.toml loop --corner slow` on d796fb3 (1540 s of CPU). Schematic: `--schematic` design run of the same bench on the same commit (1281 s of CPU).
+
+| Row | Schematic | Extracted |
+|---|---|---|
+| lock_count | 0 (30 in every cycle) | 0 (30 in every cycle) |
+| lock_correction (feedback 20 ps behind) | 0.918 mV toward a faster oscillator | 0.924 mV toward a faster oscillator |
+| duty_cycle (45 to 55%) | 54.0% | 56.4% (missed) |
+| dj_pp (stretch, 2 ps) | 9.30 ps | 14.97 ps |
+| output_swing (stretch, 90%) | 15.4% | 12.3% |
+| model_agreement (20%) | 82.8% | 83.8% |
+| lock_settle | 495 ns | 495 ns |
+| div_fmax_ghz of the fit (0.35 V a side) | 7.002 GHz, 10.0% above it | 6.686 GHz, 5.0% above the 6.367 GHz highest mode |
+
+With the extracted cell the duty of clk_out at slow moves from 54.0% to 56.4% and leaves the row's 45 to 55%, and dj_pp and output_swing move the wrong way too. clkout takes the same vco_buf outputs as div23_cml, so the drawn cell's load on them (its clock tracks carry 16 fF each behind the 0.3 pF coupling capacitors, where the schematic carries none) reaches clk_out. That path has not been measured yet. The fit's divider search, which still drives 0.35 V a side, finds 6.686 GHz on the extracted cell against 7.002 GHz on the schematic, so divider_margin falls from 10.0% to 5.0% at slow. The loop bench was not run at typ and fast with the extracted cell, nor the model bench or lock_tr at any corner.
 
 ## Layout fault
 
