@@ -185,7 +185,7 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
   - div23_tspc_first's modout pull-down at 2 µm (a sharp modin fall): typ right at 6.6 and 6.2 GHz, but the pulse is then 1.25 input cycles wide at slow and ends before l3's track phase at the fast low point (N = 29 counts 28 at 5.319 GHz, fast), which is why that pull-down is weak.
   - The modin inverter at 2 µm / 1.5 µm and the static pb track laid between modin and modinb (1.9 fF between them instead of 3.8 fF): every modulus right at typ and fast at all three inputs, but at slow N = 31 counted 31 33 at 6.6 GHz and 31 35 at 6.2 GHz. modin floats at 0.50 to 0.56 V for three cycles after its slow fall, the inverter's threshold sits near 0.5 V, and l3 starts a second capture (divider design runs with the layout key, that inverter drawn on the tree of 4218c8e).
   Fix: the modin inverter at 3 µm / 1 µm. Its NMOS is twice the first one, so modinb falls within the capture phase, its PMOS three times, so the force device takes l3's current back as soon as modin falls, and the 3:1 ratio keeps the threshold above the level at which modin floats. N = 31 then counts right at 6.6 and 6.2 GHz at slow, and N = 29 at every slow input (copy of the extracted netlist), and the divider bench with the drawn inverter counts every modulus right at every corner (doc/divider.md). The threshold is 0.60 V at slow (0.59 V for the first 1 µm / 0.5 µm inverter, 0.56 V for 2 µm / 1.5 µm), so the floating modin keeps only 0.05 to 0.1 V of margin there. This mends the count without the retiming latch that would remove the dependence on div23_tspc_first's pulse: the capture window is still l3's track phase, about 2.25 input cycles after outp falls, against modin's arrival about 1.6 cycles after it at slow.
-- Loop bench at slow on the extracted cell of d796fb3, not fixed: duty_cycle 56.4% against 45 to 55% (54.0% with the same commit's schematic), dj_pp 14.97 ps against 9.30 ps and output_swing 12.3% against 15.4% (loop design runs with and without `--schematic`). lock_count, lock_correction (0.924 mV) and lock_settle (495 ns) are unchanged. clkout shares vco_buf's outputs with div23_cml, so the drawn cell's load (16 fF on each clock track behind the 0.3 pF coupling capacitors) is the likely path. It has not been measured; a clkout bench run with and without the layout key would show it.
+- Loop bench at slow on the extracted cell of d796fb3, not fixed: duty_cycle 56.4% against 45 to 55% (54.0% with the same commit's schematic), dj_pp 14.97 ps against 9.30 ps and output_swing 12.3% against 15.4% (loop design runs with and without `--schematic`). lock_count, lock_correction (0.924 mV) and lock_settle (495 ns) are unchanged. clkout shares vco_buf's outputs with div23_cml, so the drawn cell's load (16 fF on each clock track behind the 0.3 pF coupling capacitors) is the likely path. The clkout bench at slow (vco_buf loaded by the chain, 0.33 V a side, design runs on d796fb3 with and without `--schematic`) shows it: at 6.0 GHz the duty is 53.4% with the extracted cell against 52.0% with the schematic and dj_pp 5.04 against 3.19 ps, and at 5.8 GHz 52.2% against 51.0% and 2.61 against 1.27 ps. A fix must make div23_cml's clock input load vco_buf as the schematic does, or give clkout's duty loop the margin at slow.
 
 ## Pump turn-on and dump buffer offset
 
