@@ -61,10 +61,10 @@ the high-pass corner is
 near 20 MHz, far below
 the clock} -680 700 0 0 0.3 0.3 {}
 T {clock input and bias} -1040 -110 0 0 0.6 0.6 {layer=4}
-C {sg13g2_pr/rppd.sym} 220 130 0 0 {name=RLL1P w=0.5e-6 l=1.6u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
-T {RLL1P 1.6u} 240 110 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1320 130 0 0 {name=RLL1N w=0.5e-6 l=1.6u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
-T {RLL1N 1.6u} 1340 110 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 220 130 0 0 {name=RLL1P w=0.5e-6 l=2.0u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+T {RLL1P 2.0u} 240 110 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1320 130 0 0 {name=RLL1N w=0.5e-6 l=2.0u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+T {RLL1N 2.0u} 1340 110 0 0 0.25 0.25 {}
 N 220 0 220 100 {}
 N 220 160 220 220 {}
 N 1320 0 1320 100 {}
@@ -134,8 +134,11 @@ N 1130 860 1110 860 {}
 N 1110 860 1110 1010 {}
 N 1170 890 1170 1100 {}
 N 1170 420 1170 830 {}
-T {RLL1P, RLL1N rppd 0.5u x 1.6u. About 0.9
-kohm, 0.4 V swing at 0.45 mA} 350 90 0 0 0.3 0.3 {}
+T {RLL1P, RLL1N rppd 0.5u x 2.0u. About 1.1
+kohm, 0.5 V swing at 0.45 mA: with
+1.6u the hold pairs' gain stayed below
+one at slow and the latches sat balanced
+at 5 GHz with the weakest clock} 350 90 0 0 0.3 0.3 {}
 T {5u: about 90 uA/um, fast
 enough for a half cycle at
 7 GHz at the slow corner} 20 480 0 0 0.3 0.3 {}
@@ -152,10 +155,10 @@ N 560 360 600 360 {}
 C {lab_pin.sym} 600 360 0 1 {name=l20 sig_type=std_logic lab=outp}
 N 660 640 700 640 {}
 C {lab_pin.sym} 700 640 0 1 {name=l21 sig_type=std_logic lab=l4p}
-C {sg13g2_pr/rppd.sym} 1720 130 0 0 {name=RLL2N w=0.5e-6 l=1.6u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
-T {RLL2N 1.6u} 1740 110 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2820 130 0 0 {name=RLL2P w=0.5e-6 l=1.6u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
-T {RLL2P 1.6u} 2840 110 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1720 130 0 0 {name=RLL2N w=0.5e-6 l=2.0u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+T {RLL2N 2.0u} 1740 110 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2820 130 0 0 {name=RLL2P w=0.5e-6 l=2.0u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+T {RLL2P 2.0u} 2840 110 0 0 0.25 0.25 {}
 N 1720 0 1720 100 {}
 N 1720 160 1720 220 {}
 N 2820 0 2820 100 {}
@@ -206,8 +209,11 @@ N 2630 860 2610 860 {}
 N 2610 860 2610 960 {}
 N 2670 890 2670 1100 {}
 N 2670 420 2670 830 {}
-T {RLL2N, RLL2P rppd 0.5u x 1.6u. About 0.9
-kohm, 0.4 V swing at 0.45 mA} 1850 90 0 0 0.3 0.3 {}
+T {RLL2N, RLL2P rppd 0.5u x 2.0u. About 1.1
+kohm, 0.5 V swing at 0.45 mA: with
+1.6u the hold pairs' gain stayed below
+one at slow and the latches sat balanced
+at 5 GHz with the weakest clock} 1850 90 0 0 0.3 0.3 {}
 T {5u: about 90 uA/um, fast
 enough for a half cycle at
 7 GHz at the slow corner} 1520 480 0 0 0.3 0.3 {}
@@ -312,10 +318,10 @@ N 3040 260 3040 460 {}
 N 3040 460 3580 460 {}
 N 3580 460 3580 360 {}
 N 3580 360 3560 360 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3880 580 0 1 {name=MPMI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3880 580 0 1 {name=MPMI l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3860 580 3810 580 {}
 C {lab_pin.sym} 3810 580 0 0 {name=l46 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3880 700 0 1 {name=MNMI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3880 700 0 1 {name=MNMI l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3860 700 3810 700 {}
 C {lab_pin.sym} 3810 700 0 0 {name=l47 sig_type=std_logic lab=vss}
 N 3860 610 3860 670 {}
@@ -330,8 +336,15 @@ N 3920 580 3920 700 {}
 N 3920 700 3900 700 {}
 N 3920 640 3960 640 {}
 C {lab_pin.sym} 3960 640 0 1 {name=l51 sig_type=std_logic lab=modin}
-T {1u / 0.5u: drives
-one 2u gate} 3940 680 0 0 0.3 0.3 {}
+T {3u / 1u: modinb
+follows modin in
+a fraction of a
+cycle at slow (1u /
+0.5u lagged up to
+0.8). Threshold
+0.6 V, above the
+0.5 V at which
+modin floats} 3940 665 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 4720 130 0 0 {name=RLL4N w=0.5e-6 l=2.6u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
 T {RLL4N 2.6u} 4740 110 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 5820 130 0 0 {name=RLL4P w=0.5e-6 l=2.6u model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
