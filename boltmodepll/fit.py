@@ -780,8 +780,8 @@ GAIN_STEP = 8e6
 SLOPE_STEP = 2e6
 SPAN_STEP = 2e-3
 REGISTERS = ROOT / "rtl" / "ctrl_registers.sv"
-# 2 x 64 x 54.5 uA x 886 MHz/V, as rtl/trim_search.sv
-TRIM_TARGET = 6180736
+# 2 x 64 x 49.8 uA x 886 MHz/V, as rtl/trim_search.sv
+TRIM_TARGET = 5647718
 
 
 @dataclasses.dataclass(frozen=True)

@@ -456,14 +456,20 @@ still open name their entry in ``signoff/pending``.
      - Redrawn compactly: the latch ring folded (l1 and l2 over l4 and
        l3), multi-finger devices on shared diffusion, the clock pair in
        the middle, loads over their pairs, capacitors and bias resistors
-       outside the core, no output track beside its complement. 178 fF
-       of wiring in all against 291 fF. The chain on the extracted cell
-       still miscounts N = 29 and 31 at slow and typ, so the loop's
-       configuration keeps the schematic.
-     - ``cml`` bench on the extracted cell, div23_cml alone: 7.2, 8.8
-       and 9.0 GHz at slow, typ and fast (design runs on 47eabf8).
-       ``divider`` bench with the extracted cell: count_error 8, 2 and 0.
-       Pending: ``divider_count``, ``layout``.
+       outside the core, no output track beside its complement. 178.7 fF
+       of wiring in all against 291 fF. The chain on that drawing
+       miscounted N = 29 and 31 at slow and typ, because modinb lagged
+       modin and l1 swallowed twice; the modin inverter is now 3u/1u and
+       the static pb track runs between the modin and modinb tracks.
+       signoff/boltmodepll.toml simulates the extracted cell.
+     - ``cml`` bench on the extracted cell, div23_cml alone: 7.1, 8.8
+       and 9.0 GHz at slow, typ and fast; ``divider`` bench on the
+       extracted cell: count_error 0 at every corner, from the low point
+       to 6.69, 6.93 and 7.18 GHz (design runs on d796fb3; 8, 2 and 0 on
+       47eabf8). Every row of vco, divider, model, loop and lock_tr is
+       judged on it in the CI run. duty_cycle at slow moves from 54.0%
+       (schematic) to 56.4% (extracted) in the loop design runs on
+       d796fb3. Pending: ``boltmodepll:spec:duty_cycle``.
    * - Y2
      - div23_cml needs margin above 6.6 GHz, and at slow each fF of
        output wiring costs about 3 ps of period.
@@ -476,13 +482,16 @@ still open name their entry in ``signoff/pending``.
      - Lower load resistance raises the cell's self-oscillation and the
        lowest input it divides.
      - medium
-     - Loads kept at their first-cut values and the speed taken from less
-       wiring. The divider bench gains each corner's lowest mode frequency
-       less 3%. The resized schematic stays balanced in divide by 2 at
-       5.0 and 5.12 GHz at slow, so this case is open.
-     - ``cml`` sweep from 5.0 GHz; ``divider`` bench low point (5.12,
-       5.22 and 5.32 GHz). Pending: ``divider_count``,
-       ``div23_cml_start``.
+     - The speed is taken from less wiring. l1 and l2 loads are raised
+       to 0.5 x 2.0 um (from 1.6 um), so their hold pairs have the gain
+       to make the balanced state unstable: the cell free-runs at about
+       4.5 GHz at slow with no clock and the clock pulls it in from the
+       low point. The divider bench gains each corner's lowest mode
+       frequency less 3%.
+     - ``divider`` bench low point (5.12, 5.22 and 5.32 GHz), count 0 on
+       the schematic (4218c8e) and on the extracted cell (d796fb3);
+       ``cml`` at 5.0 GHz at slow, schematic and extracted, out of the
+       balanced state within 2.5 input cycles (d796fb3).
    * - W3
      - The pump's mirror and cascode drains put hundreds of fF on the
        steering nodes, so the current still settles when the reset pulse
@@ -493,9 +502,13 @@ still open name their entry in ``signoff/pending``.
        make-before-break trial did not bring the current within 5% in a
        third of the pulse without breaking the 5% mismatch at the
        window's ends (doc/failures.md). The cp bench now measures it.
+       The dump switches at 0.87 of the output switches (for the static
+       skew at N = 29, W6) raise the charge per ps of skew at slow and
+       lengthen the turn-on there.
      - ``cp`` bench ``settle_share`` and ``skew_gain_5`` at every corner
        (1.81, 1.63, 1.35 and 0.955, 0.818, 0.885 at typ, slow and fast on
-       8e4a1e0). Pending: ``pump_turn_on``.
+       8e4a1e0; settle_up_ps 344.2, 553.5, 208.8 and skew_gain_5 1.001,
+       0.853, 0.908 on 7f3ff80). Pending: ``pump_turn_on``.
    * - W4
      - static_phase_error reaches +26.4 ps at slow. The dump buffer's
        offset adds about 6.5 ps per mV.
@@ -517,12 +530,19 @@ still open name their entry in ``signoff/pending``.
      - Each ps of static skew that the model gets wrong moves its
        settling by 5 to 7%.
      - medium
-     - The loop bench prints both settled errors beside agreement_pct.
-       The refit of the pump model from the net charge per cycle waits for
-       the pump's turn-on.
-     - ``tests/test_looprun.py`` (a synthetic tail shifted by 1 ps moves
-       agreement by its closed-form 3.1%); ``loop`` bench. Pending:
-       ``model_agreement``.
+     - The pump model takes the net charge per reference cycle against
+       skew, measured on the settling run's own detector, pump and filter
+       with vctrl free at the loop's lock voltage and code (thirteen
+       skews from about -85 to +270 ps, the static skew among them, each
+       read after twelve cycles from hold). Its zero is that static skew
+       and the reset overlap adds no mismatch of its own. The loop bench
+       prints both settled errors over the same span beside
+       agreement_pct.
+     - ``loop`` bench at typ, slow and fast: agreement_pct 1.50, 8.08 and
+       0.30 (design runs on 7c67540, schematic), 3.45, 3.10 and 2.53 at
+       N = 29 (3905911); the CI run repeats it on the drawn cell.
+       ``tests/test_fit.py``, ``tests/test_svmodel.py``,
+       ``tests/test_looprun.py`` (a synthetic tail shifted by 1 ps).
    * - W5
      - Six leaf sheets were written by Python generators, so their
        sources were programs rather than schematics.
@@ -537,15 +557,25 @@ still open name their entry in ``signoff/pending``.
      - low
      - The pre-run repeats, with the gain of the last two, until the
        oscillator starts within 0.5 MHz (five at most).
+       The loop then held about 10 ps behind, the static skew of
+       detector and pump at N = 29's lock voltage (+5.3 ps nominal at
+       0.512 V). Every dump switch is now 0.87 of its output switch,
+       which gives +1.4 ps there and -0.6 ps at N = 30's.
      - ``tests/test_lock_tr_bench.py``; ``make lock_tr N=29`` on 1a72087:
-       the third pre-run starts 0.015 MHz off, and the loop then holds
-       about 10 ps behind the reference (doc/loop.md). Pending:
-       ``lock_tr_n29``.
+       the third pre-run starts 0.015 MHz off and the loop holds 10.3 ps
+       behind; on 7f3ff80 it settles in 640 ns (code 9, 2665 s of CPU),
+       N = 30 in 190 ns (doc/loop.md). Pending: ``lock_tr_n29`` (not
+       rerun with the refitted trim).
    * - W7
      - The bandwidth row holds at fast only because the pump is slow
        there, and the trim's target no longer centres the row once the
        pump is mended.
      - high
-     - Open until the pump's turn-on is mended; then the trim's target
-       and table are refitted to about 3.9 MHz.
-     - ``model`` bench at every corner. Pending: ``trim_refit``.
+     - The pump model now carries the pump's real charge per ps of skew,
+       and the narrower dump switches put the fast corner at 6.09 MHz
+       with the old target. The trim's target is lowered from
+       54.5 uA x 0.886 GHz/V to 49.8 uA x 0.886 GHz/V, so that the
+       worst bandwidths sit either side of the row's logarithmic centre
+       (3.87 MHz). The table is kept: it is the typical fit's.
+     - ``model`` bench at every corner in the CI run; the target sweep
+       on the model bench's fits is in doc/logic.md.

@@ -779,7 +779,7 @@ module pll_tb;
       code_gain = 512 * gain0 + slope * delta;
       expected_code = 1;
       for (int j = 1; j <= 14; j++)
-        if (code_gain > 0 && (2 * j + 1) * 150 * code_gain <= 6180736 * 30) expected_code++;
+        if (code_gain > 0 && (2 * j + 1) * 150 * code_gain <= 5647718 * 30) expected_code++;
       if (code_gain <= 0) expected_code = 15;
       check(closures > 0 && (reading - ideal) <= 1.0 && (ideal - reading) <= 1.0,
             $sformatf("phase %0d: count %0d within one of %.2f", k, reading, ideal));

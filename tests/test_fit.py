@@ -282,13 +282,13 @@ def test_register_block_has_the_table():
 
 
 def test_trim_rule_matches_the_worked_example_and_the_real_formula():
-    print("mode 1 reading 249 at N = 30 gives code 11; the integer rule against the real one")
-    assert fit.trim_rule(TABLE, 1, 30, 249) == 11
+    print("mode 1 reading 249 at N = 30 gives code 10; the integer rule against the real one")
+    assert fit.trim_rule(TABLE, 1, 30, 249) == 10
     for n in (29, 30):
         for count in range(200, 300, 3):
             for mode in fit.MODES:
                 gain = (512 * TABLE.gain0[mode] + TABLE.slope[mode] * n * (256 - count)) / 64 * 1e6
-                ideal = 54.5e-6 * 0.886e9 * n / (30 * 5e-6 * gain)
+                ideal = 49.8e-6 * 0.886e9 * n / (30 * 5e-6 * gain)
                 assert fit.trim_rule(TABLE, mode, n, count) == min(15, max(1, math.floor(ideal + 0.5)))
 
 
