@@ -141,6 +141,7 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
 - Loop bench: the whole transistor loop ran 15 to 24 MHz below the fit's curve at the fit's lock voltage. Cause not traced (the fit's held vctrl lacks the loop's ripple and start-up shift). Fix: the ten cycles' start moves once by the fitted gain, and both frequency errors are printed.
 - Loop bench at slow: the step check wanted up high 200 ps after the step, but the detector answers in about 280 ps there. Fix: the check compares the order of the up and dn edges.
 - Leaves bench: "timestep too small" on vctrl at a falling reference edge with the pump on an ideal voltage source. Fix: 10 ohm in series with the source. The lockdet sweep also missed its edge until the 1.4 ps path skew was subtracted.
+- Bandwidth at fast over the row after the dump switch change (model design run of `signoff sim signoff/boltmodepll.toml model --corner fast` on b4f5a5f, the merge of the charge-table fit, the narrower dump switches and the drawn div23_cml): 6.094 MHz at N = 30, mode 1, code 10, against at most 6 MHz. Cause: the trim's target, 54.5 µA × 0.886 GHz/V, had been set when the pump model read less charge per ps of skew at fast, and the narrower dump switches raise it further; the codes step by 9 to 14%, so one code decides the row. Fix: the target is lowered to 49.8 µA × 0.886 GHz/V, the middle of the span (5.61 to 5.68 million) that keeps slow at or above 2.631 MHz and fast at or below 5.611 MHz on the same fits (tools/trim_sweep.py), with typ at 3.674 to 4.041 MHz.
 
 ## Integration
 

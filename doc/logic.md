@@ -81,7 +81,7 @@ A mode reaches the target within a span s (in 2 mV units) when S > 0 and 50000 |
 
 ## Trim rule
 
-The pump code aims at P = 49.8 µA × 0.886 GHz/V at N = 30, so the code is the integer in 1 to 15 nearest to P N / (30 × 5 µA × K) with K = G / 64 MHz/V. With the pump model taken from the net charge per cycle against skew and every dump switch at 0.87 of its output switch, this target puts every corner's bandwidth at N = 29 and 30, for the reading at vmid and one count either side, between 2.631 and 5.611 MHz (typ 3.674 to 4.041, slow 2.631 to 2.700, fast 4.974 to 5.611 MHz, peaking at most 1.32 dB), either side of the row's logarithmic centre of 3.87 MHz. These come from the model bench's loop model on the fits of `signoff sim signoff/boltmodepll.toml model --corner C` at typ, slow and fast on the merge of the charge-table fit, the narrower dump switches and the drawn div23_cml (design runs, schematic but for the extracted div23_cml), with the target swept on those fits in steps of 10 000 by tools/trim_sweep.py: every target from 5.61 to 5.68 million (49.5 to 50.1 µA) gives these figures at slow and fast, while 5.50 million leaves slow at 2.367 MHz and 5.70 million puts fast at 6.094 MHz. The former target, 54.5 µA × 0.886 GHz/V, gave 2.901 to 6.094 MHz on the same fits, over the row at fast; before it, 47 µA × 0.886 GHz/V was set for 4 MHz on a fit whose pump read 26% more charge per ps of skew than with vctrl free.
+The pump code aims at P = 49.8 µA × 0.886 GHz/V at N = 30, so the code is the integer in 1 to 15 nearest to P N / (30 × 5 µA × K) with K = G / 64 MHz/V. With the pump model taken from the net charge per cycle against skew and every dump switch at 0.87 of its output switch, this target puts every corner's bandwidth at N = 29 and 30, for the reading at vmid and one count either side, between 2.631 and 5.611 MHz (typ 3.674 to 4.041, slow 2.631 to 2.700, fast 4.974 to 5.611 MHz, peaking at most 1.32 dB), either side of the row's logarithmic centre of 3.87 MHz. These come from the model bench's loop model on the fits of `signoff sim signoff/boltmodepll.toml model --corner C` at typ, slow and fast on b4f5a5f, the merge of the charge-table fit, the narrower dump switches and the drawn div23_cml (design runs, schematic but for the extracted div23_cml), with the target swept on those fits in steps of 10 000 by tools/trim_sweep.py: every target from 5.61 to 5.68 million (49.5 to 50.1 µA) gives these figures at slow and fast, while 5.50 million leaves slow at 2.367 MHz and 5.70 million puts fast at 6.094 MHz. The former target, 54.5 µA × 0.886 GHz/V, gave 2.901 to 6.094 MHz on the same fits, over the row at fast; before it, 47 µA × 0.886 GHz/V was set for 4 MHz on a fit whose pump read 26% more charge per ps of skew than with vctrl free.
 
 - if G ≤ 0, the code is 15
 - otherwise the code is 1 plus the number of j in 1 to 14 for which (2 j + 1) × 150 × G ≤ 5647718 N
