@@ -439,7 +439,10 @@ still open name their entry in ``signoff/pending``.
      - ``inverter`` bench (fanout 1 and 2 at every corner, doc/clkout.md);
        ``loop`` bench in the CI run on 8c07137: duty 51.0, 54.6 and 50.9%
        at typ, slow and fast, swing 95.4, 14.6 and 100.5%, 23.2 mW at
-       typ. Pending (stretch): ``output_swing``, ``dj_pp``.
+       typ. With the extracted div23_cml in the loop (CI run on 2b0e404):
+       duty 51.0, 56.4 and 50.9%, swing 95.4, 12.3 and 100.5%, 22.99 mW.
+       Pending: ``boltmodepll:spec:duty_cycle``; stretch ``output_swing``,
+       ``dj_pp``.
    * - Y1
      - A DC-coupled taper multiplies trip-point offsets at slow while
        the clock shrinks, so it cannot hold the duty.
@@ -467,7 +470,8 @@ still open name their entry in ``signoff/pending``.
        extracted cell: count_error 0 at every corner, from the low point
        to 6.69, 6.93 and 7.18 GHz (design runs on d796fb3; 8, 2 and 0 on
        47eabf8). Every row of vco, divider, model, loop and lock_tr is
-       judged on it in the CI run. duty_cycle at slow moves from 54.0%
+       judged on it in the CI run on 2b0e404 (divider count_error 0 at
+       every corner, lock_typ 210 ns). duty_cycle at slow moves from 54.0%
        (schematic) to 56.4% (extracted) in the loop design runs on
        d796fb3. Pending: ``boltmodepll:spec:duty_cycle``.
    * - Y2
@@ -540,7 +544,9 @@ still open name their entry in ``signoff/pending``.
        agreement_pct.
      - ``loop`` bench at typ, slow and fast: agreement_pct 1.50, 8.08 and
        0.30 (design runs on 7c67540, schematic), 3.45, 3.10 and 2.53 at
-       N = 29 (3905911); the CI run repeats it on the drawn cell.
+       N = 29 (3905911); 2.56, 7.41 and 0.24 in the CI run on 2b0e404,
+       with the drawn cell, the narrower dump switches and the lower trim
+       target.
        ``tests/test_fit.py``, ``tests/test_svmodel.py``,
        ``tests/test_looprun.py`` (a synthetic tail shifted by 1 ps).
    * - W5
@@ -577,5 +583,7 @@ still open name their entry in ``signoff/pending``.
        54.5 uA x 0.886 GHz/V to 49.8 uA x 0.886 GHz/V, so that the
        worst bandwidths sit either side of the row's logarithmic centre
        (3.87 MHz). The table is kept: it is the typical fit's.
-     - ``model`` bench at every corner in the CI run; the target sweep
-       on the model bench's fits is in doc/logic.md.
+     - ``model`` bench in the CI run on 2b0e404: bw_mhz 3.684, 2.641 and
+       5.641, peaking_db 1.203, 1.316 and 1.264 at typ, slow and fast
+       (worst of N = 29 and 30 and three readings); the target sweep on
+       the model bench's fits is in doc/logic.md.

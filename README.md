@@ -22,40 +22,40 @@ Every leaf cell is an xschem schematic of sg13_lv devices, the kit's rppd resist
 
 ## Results
 
-Every figure below names its bench, its level and its run. Schematic figures come from the leaf schematics at transistor level with estimated wire loads (div23_cml without, because it is drawn), model figures from the models fitted to them at the same corner, and extracted figures from div23_cml's drawn and extracted cell. Unless a row says otherwise, the run is the fresh-clone `.ci/run` on commit 8c07137. The benches are deterministic, so a later commit that changes no circuit or bench reruns the same figures. The loop's configuration still simulates div23_cml's schematic, because with the extracted cell the divider chain miscounts at slow and typ (doc/layout.md).
+Every figure below names its bench, its level and its run. Schematic figures come from the leaf schematics at transistor level with estimated wire loads, model figures from the models fitted to them at the same corner, and extracted figures from div23_cml's drawn and extracted cell, which the loop's configuration now simulates in place of its schematic: every bench that lists div23_cml (vco, divider, model, loop, lock_tr) runs the extracted cell with its wiring capacitance. Unless a row says otherwise, the run is the fresh-clone `.ci/run` on commit 2b0e404. The benches are deterministic, so a later commit that changes no circuit or bench reruns the same figures.
 
 | Row (limit) | typ | slow | fast | Bench, level |
 |---|---|---|---|---|
-| tuning_low, lowest frequency (at most 5.76 GHz) | 5.375 GHz | 5.273 GHz | 5.483 GHz | vco, schematic |
-| tuning_high, highest frequency (at least 6.04 GHz) | 6.601 GHz | 6.366 GHz | 6.837 GHz | vco, schematic |
-| mode_overlap, smallest adjacent overlap (at least 0) | 181.7 MHz | 102.7 MHz | 234.5 MHz | vco, schematic |
-| divider_count, miscount at 6.6 and 6.2 GHz and at the lowest mode less 3% (at most 0) | 0 | no count (open) | 0 | divider, schematic |
+| tuning_low, lowest frequency (at most 5.76 GHz) | 5.377 GHz | 5.275 GHz | 5.484 GHz | vco, schematic with extracted div23_cml |
+| tuning_high, highest frequency (at least 6.04 GHz) | 6.602 GHz | 6.367 GHz | 6.839 GHz | vco, schematic with extracted div23_cml |
+| mode_overlap, smallest adjacent overlap (at least 0) | 181.5 MHz | 102.4 MHz | 234.3 MHz | vco, schematic with extracted div23_cml |
+| divider_count, miscount at 6.6 and 6.2 GHz and at the lowest mode less 3% (at most 0) | 0 | 0 | 0 | divider, schematic with extracted div23_cml |
 | bias_start, bias within 5% (at most 500 ns) | 63.2 ns | 54.5 ns | 60.6 ns | bias, schematic |
-| ref_spur, worst of 10 mismatch samples (at most −40 dBc, stretch −45) | −68.1 dBc | −60.3 dBc | −66.8 dBc | pfdcp, schematic |
-| static_phase_error, 10 mismatch samples (within ±25 ps) | −13.1 to +16.2 ps | −17.2 to +22.6 ps | −8.2 to +15.1 ps | pfdcp, schematic |
-| bandwidth, worst of N = 29 and 30 and three readings (2.5 to 6 MHz) | 4.75 MHz | 2.71 MHz | 5.54 MHz | model |
-| peaking (at most 2 dB) | 1.12 dB | 1.25 dB | 1.25 dB | model |
-| cold_start, worst of N = 29 and 30 (at most 5 µs) | 3.60 µs | 4.60 µs | 3.18 µs | model (real-number model around the RTL) |
-| divider_margin (at least 0) | ≥ 10.0% | 7.5% | ≥ 10.0% | model (divider fitted on the schematic) |
-| lock_typ, whole transistor loop from a 250 ps step (at most 1000 ns) | 190 ns (code 12, 0.6968 V) | | | lock_tr, schematic |
-| lock_settle (at most 1000 ns) | 665 ns | 495 ns | 355 ns | loop, settling run with fitted oscillator and divider |
+| ref_spur, worst of 10 mismatch samples (at most −40 dBc, stretch −45) | −67.7 dBc | −60.6 dBc | −67.0 dBc | pfdcp, schematic |
+| static_phase_error, 10 mismatch samples (within ±25 ps) | −11.7 to +18.2 ps | −21.9 to +19.5 ps | −11.3 to +13.5 ps | pfdcp, schematic |
+| bandwidth, worst of N = 29 and 30 and three readings (2.5 to 6 MHz) | 3.68 MHz | 2.64 MHz | 5.64 MHz | model |
+| peaking (at most 2 dB) | 1.20 dB | 1.32 dB | 1.26 dB | model |
+| cold_start, worst of N = 29 and 30 (at most 5 µs) | 3.60 µs | 4.49 µs | 3.20 µs | model (real-number model around the RTL) |
+| divider_margin (at least 0) | ≥ 10.0% | 5.0% | ≥ 10.0% | model (divider fitted on the extracted div23_cml) |
+| lock_typ, whole transistor loop from a 250 ps step (at most 1000 ns) | 210 ns (code 11, 0.6950 V) | | | lock_tr, schematic with extracted div23_cml |
+| lock_settle (at most 1000 ns) | 585 ns | 675 ns | 425 ns | loop, settling run with fitted oscillator and divider |
 | lock_count (at most 0) | 0 | 0 | 0 | loop, ten transistor cycles |
-| lock_correction (at least 0.3 mV) | 1.83 mV | 0.92 mV | 1.28 mV | loop, ten transistor cycles |
-| model_agreement (at most 20%) | 5.3% | 82.8% (open) | 23.9% (open) | loop |
-| duty_cycle (45 to 55%) | 51.0% | 54.6% | 50.9% | loop, ten transistor cycles |
-| power (at most 36 mW, typ only) | 23.20 mW | | | loop, ten transistor cycles |
-| dj_pp (stretch, at most 2 ps) | 1.70 ps | 9.55 ps | 3.34 ps | loop, ten transistor cycles |
-| output_swing (stretch, at least 90%) | 95.4% | 14.6% | 100.5% | loop, ten transistor cycles |
+| lock_correction (at least 0.3 mV) | 1.76 mV | 0.83 mV | 1.23 mV | loop, ten transistor cycles |
+| model_agreement (at most 20%) | 2.6% | 7.4% | 0.2% | loop |
+| duty_cycle (45 to 55%) | 51.0% | 56.4% (open) | 50.9% | loop, ten transistor cycles |
+| power (at most 36 mW, typ only) | 22.99 mW | | | loop, ten transistor cycles |
+| dj_pp (stretch, at most 2 ps) | 1.88 ps | 14.76 ps | 3.21 ps | loop, ten transistor cycles |
+| output_swing (stretch, at least 90%) | 95.4% | 12.3% | 100.5% | loop, ten transistor cycles |
 | logic_failures, logic_cases | 0 failures in 15 cases | | | logic, real-number model |
 | reset_unknown, reset_checked | 0 of 12 | | | reset, Icarus |
-| cml_fmax, div23_cml alone (at least 6.6 GHz) | 8.8 GHz | 7.2 GHz | 9.0 GHz (top of the sweep) | cml, extracted (signoff/div23_cml.toml) |
-| div23_cml area and wiring (reported only) | 1,510 µm², 178 fF | | | signoff lvs and pex, extracted |
+| cml_fmax, div23_cml alone (at least 6.6 GHz) | 8.8 GHz | 7.1 GHz | 9.0 GHz (top of the sweep) | cml, extracted (signoff/div23_cml.toml, design runs on d796fb3) |
+| div23_cml area and wiring (reported only) | 1,526.6 µm², 178.7 fF | | | signoff lvs and pex, extracted (d796fb3) |
 
-divider_count gives no count at slow because the bench's lowest point, 5.12 GHz, finds the divider chain stopped. The resized div23_cml schematic stays balanced in divide by 2 there, while the drawn cell does divide at that input (doc/layout.md, doc/failures.md).
+div23_cml's latches l1 and l2 have longer loads (0.5 × 2.0 µm), so the cell is no longer balanced in divide by 2 at the bottom of its range, and its modin inverter is 3u/1u so that modinb follows modin within a fraction of a cycle at slow; the chain then counts every modulus right on the extracted cell at every corner (doc/divider.md, doc/layout.md). With the drawn cell in the loop the duty of clk_out at slow moves from 54.0% to 56.4% (loop design runs at slow on d796fb3), past the row: clk_out swings only 12% of vdd there, and the duty loop holds the mean of clk_out, not its crossings (doc/clkout.md).
 
-clkout is now a seven-stage AC-coupled taper with a duty loop that holds the mean of clk_out at vdd/2 (doc/clkout.md). That gives 95% of vdd at typ but only 15% at slow, where the duty sits at 54.6%, near the row's edge. The dump buffer's input pairs have more area for their offset, which brings the worst slow sample of static_phase_error to +22.6 ps. The pump's current still settles over more than the reset pulse (pump_turn_on in signoff/pending), so the model's boost and tail still disagree with the transistors at slow and fast.
+The pump model now takes the net charge per reference cycle against skew, measured on the settling run's own detector, pump and filter with vctrl free, and the model's phase step agrees with the transistors within 7.4% at every corner (doc/model.md). Every dump switch of the pump is 0.87 of its output switch, which removes most of the static skew that held the N = 29 loop 10 ps behind (doc/loop.md), and the trim aims at 49.8 µA × 0.886 GHz/V so that the worst bandwidths sit either side of the row's logarithmic centre (doc/logic.md). The pump's current still settles over more than the reset pulse (pump_turn_on in signoff/pending).
 
-lock_tr repeats its pre-run until the oscillator starts within 0.5 MHz of the target. In the CI run at typ, N = 30, the third pre-run started 0.015 MHz low. At N = 29 (outside CI, doc/loop.md) the loop locks but holds about 10 ps behind the reference and does not settle.
+lock_tr repeats its pre-run until the oscillator starts within 0.5 MHz of the target. In the CI run at typ, N = 30, the third pre-run started 0.013 MHz low. At N = 29 (outside CI, design run on 7f3ff80, code 9) the loop settles in 640 ns and ends 7.5 ps behind; it has not been run again with the lower trim target.
 
 Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`.
 
@@ -75,20 +75,20 @@ Run the tests, then `signoff run` on each configuration in `signoff/`, then prin
 make check
 ```
 
-`.ci/run` installs what it needs and calls `make check`. signoff starts the benches in the order of the rows, several at a time, so lock_tr starts after the pfdcp samples and the model bench, about 15 minutes in. Each bench prints the CPU time of its simulators as its last line (`cpu: ... s in child processes`). In the CI run on 8c07137 they were, in seconds:
+`.ci/run` installs what it needs and calls `make check`. signoff starts the benches in the order of the rows, several at a time, so lock_tr starts after the pfdcp samples and the model bench, about 15 minutes in. Each bench prints the CPU time of its simulators as its last line (`cpu: ... s in child processes`). In the CI run on 2b0e404 they were, in seconds:
 
 | Bench | typ | slow | fast |
 |---|---|---|---|
-| vco | 211 | 202 | 206 |
-| divider | 679 | 481 (stops at its low point) | 694 |
-| bias | 3 | 4 | 2 |
-| pfdcp, 10 samples | 1819 | 1778 | 1697 |
-| model | 1269 | 1317 | 1261 |
-| loop | 2659 | 2665 | 2620 |
-| lock_tr, N = 30 | 3101 (main run 2013) | | |
-| cml (signoff/div23_cml.toml), extracted | 1724 | 1195 | 1800 |
+| vco | 189 | 183 | 193 |
+| divider | 530 | 531 | 543 |
+| bias | 2 | 2 | 2 |
+| pfdcp, 10 samples | 1086 | 1060 | 1075 |
+| model | 793 | 817 | 781 |
+| loop | 1612 | 1634 | 1658 |
+| lock_tr, N = 30 | 2090 (main run 1476) | | |
+| cml (signoff/div23_cml.toml), extracted, CI run on 8c07137 | 1724 | 1195 | 1800 |
 
-logic and reset run in Icarus for a few minutes and print no CPU line. These are the figures of the CI run on 8c07137, in which signoff ran up to about 20 simulator processes at once on 8 cores, so the CPU times are larger than on a quiet machine. The whole adds up to about 6 hours of CPU, and lock_tr, on one core once its sweep is done, is the longest path. `.ci/run` on commit 8c07137 in a fresh clone with an empty HOME took 88 minutes on this machine. signoff/boltmodepll.toml ended SIGNOFF OPEN with 20 of 28 rows passed, and signoff/div23_cml.toml ended SIGNOFF PASS (DRC, LVS, extraction, cml_fmax at every corner and the layout fault).
+logic and reset run in Icarus for a few minutes and print no CPU line. signoff ran up to about 20 simulator processes at once on 8 cores, so the CPU times are larger than on a quiet machine. `.ci/run` on commit 2b0e404 in a fresh clone with an empty HOME ran the tests (360 passed), the synthesis check and signoff/boltmodepll.toml in 52 minutes, which ended SIGNOFF FAIL with 21 of 29 rows passed: every failing row was listed in signoff/pending, but the pending row model_agreement had nothing failing under it, and signoff fails such a row. The row was removed (d9f7432, a change to signoff/pending alone), and make check stopped there, so signoff/div23_cml.toml did not run in that CI run.
 
 ## Sign-off
 
