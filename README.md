@@ -48,8 +48,8 @@ Every figure below names its bench, its level and its run. Schematic figures com
 | output_swing (stretch, at least 90%) | 95.4% | 12.3% | 100.5% | loop, ten transistor cycles |
 | logic_failures, logic_cases | 0 failures in 15 cases | | | logic, real-number model |
 | reset_unknown, reset_checked | 0 of 12 | | | reset, Icarus |
-| cml_fmax, div23_cml alone (at least 6.6 GHz) | 8.8 GHz | 7.1 GHz | 9.0 GHz (top of the sweep) | cml, extracted (signoff/div23_cml.toml, design runs on d796fb3) |
-| div23_cml area and wiring (reported only) | 1,526.6 µm², 178.7 fF | | | signoff lvs and pex, extracted (d796fb3) |
+| cml_fmax, div23_cml alone (at least 6.6 GHz) | 8.8 GHz | 7.1 GHz | 9.0 GHz (top of the sweep) | cml, extracted (signoff run signoff/div23_cml.toml on d9f7432 in the same clone) |
+| div23_cml area and wiring (reported only) | 1,526.6 µm², 178.7 fF | | | signoff lvs and pex, extracted (area from the run on d9f7432, wiring from the design runs on d796fb3) |
 
 div23_cml's latches l1 and l2 have longer loads (0.5 × 2.0 µm), so the cell is no longer balanced in divide by 2 at the bottom of its range, and its modin inverter is 3u/1u so that modinb follows modin within a fraction of a cycle at slow; the chain then counts every modulus right on the extracted cell at every corner (doc/divider.md, doc/layout.md). With the drawn cell in the loop the duty of clk_out at slow moves from 54.0% to 56.4% (loop design runs at slow on d796fb3), past the row: clk_out swings only 12% of vdd there, and the duty loop holds the mean of clk_out, not its crossings (doc/clkout.md).
 
@@ -86,9 +86,9 @@ make check
 | model | 793 | 817 | 781 |
 | loop | 1612 | 1634 | 1658 |
 | lock_tr, N = 30 | 2090 (main run 1476) | | |
-| cml (signoff/div23_cml.toml), extracted, CI run on 8c07137 | 1724 | 1195 | 1800 |
+| cml (signoff/div23_cml.toml on d9f7432), extracted | 1240 | 801 | 1241 |
 
-logic and reset run in Icarus for a few minutes and print no CPU line. signoff ran up to about 20 simulator processes at once on 8 cores, so the CPU times are larger than on a quiet machine. `.ci/run` on commit 2b0e404 in a fresh clone with an empty HOME ran the tests (360 passed), the synthesis check and signoff/boltmodepll.toml in 52 minutes, which ended SIGNOFF FAIL with 21 of 29 rows passed: every failing row was listed in signoff/pending, but the pending row model_agreement had nothing failing under it, and signoff fails such a row. The row was removed (d9f7432, a change to signoff/pending alone), and make check stopped there, so signoff/div23_cml.toml did not run in that CI run.
+logic and reset run in Icarus for a few minutes and print no CPU line. signoff ran up to about 20 simulator processes at once on 8 cores, so the CPU times are larger than on a quiet machine. `.ci/run` on commit 2b0e404 in a fresh clone with an empty HOME ran the tests (360 passed), the synthesis check and signoff/boltmodepll.toml in 52 minutes, which ended SIGNOFF FAIL with 21 of 29 rows passed: every failing row was listed in signoff/pending, but the pending row model_agreement had nothing failing under it, and signoff fails such a row. The row was removed (d9f7432, a change to signoff/pending alone). make check stopped at that failure, so signoff/div23_cml.toml was then run on its own in the same clone on d9f7432 (empty HOME): SIGNOFF PASS, with DRC, LVS, extraction, cml_fmax at every corner and the layout fault, in 22 minutes.
 
 ## Sign-off
 
