@@ -88,7 +88,7 @@ make check
 | lock_tr, N = 30 | 2090 (main run 1476) | | |
 | cml (signoff/div23_cml.toml on d9f7432), extracted | 1240 | 801 | 1241 |
 
-logic and reset run in Icarus for a few minutes and print no CPU line. signoff ran up to about 20 simulator processes at once on 8 cores, so the CPU times are larger than on a quiet machine. `.ci/run` on commit 2b0e404 in a fresh clone with an empty HOME ran the tests (360 passed), the synthesis check and signoff/boltmodepll.toml in 52 minutes, which ended SIGNOFF FAIL with 21 of 29 rows passed: every failing row was listed in signoff/pending, but the pending row model_agreement had nothing failing under it, and signoff fails such a row. The row was removed (d9f7432, a change to signoff/pending alone). make check stopped at that failure, so signoff/div23_cml.toml was then run on its own in the same clone on d9f7432 (empty HOME): SIGNOFF PASS, with DRC, LVS, extraction, cml_fmax at every corner and the layout fault, in 22 minutes.
+logic and reset run in Icarus for a few minutes and print no CPU line. signoff ran up to about 20 simulator processes at once on 8 cores, so the CPU times are larger than on a quiet machine. `.ci/run` on commit 2b0e404 in a fresh clone with an empty HOME ran the tests (360 passed), the synthesis check and signoff/boltmodepll.toml in 52 minutes, which ended SIGNOFF FAIL with 21 of 29 rows passed: every failing row was listed in signoff/pending, but the pending row model_agreement had nothing failing under it, and signoff fails such a row. The row was removed (d9f7432, a change to signoff/pending alone). make check stopped at that failure, so signoff/div23_cml.toml was then run on its own in the same clone on d9f7432 (empty HOME): SIGNOFF PASS, with DRC, LVS, extraction, cml_fmax at every corner and the layout fault, in 22 minutes. A second `.ci/run` on d9f7432 in a new fresh clone ran the tests (360 passed), the synthesis check and signoff/boltmodepll.toml, which ended SIGNOFF OPEN after 56 minutes, with 21 of 28 rows passed and every figure equal to the run on 2b0e404; its signoff/div23_cml.toml step had not ended when this was written.
 
 ## Sign-off
 
