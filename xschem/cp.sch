@@ -280,10 +280,10 @@ window at slow, so tup sat about
 0.26 V above vctrl and carried
 charge between the steering edges} 5710 90 0 0 0.15 0.15 {}
 T {9u: PMOS half of the dn switches, as
-MNSUO for the top of the window. Its
-width sets the static phase error
-near zero at every corner with vctrl
-free} 5710 500 0 0 0.15 0.15 {}
+MNSUO for the top of the window. With
+the dump halves at 0.87 of the output
+halves, its width sets the static
+phase error near zero with vctrl free} 5710 500 0 0 0.15 0.15 {}
 T {transmission gate halves} 5500 0 0 0 0.4 0.4 {layer=4}
 T {3.5u: 0.87 of MNSUO, as MPSD} 5710 300 0 0 0.15 0.15 {}
 T {7.8u: 0.87 of MPSNO, as MPSD} 5710 710 0 0 0.15 0.15 {}

@@ -113,7 +113,7 @@ The loop bench at slow, ten transistor cycles at N = 30 (code 7), with the extra
 | lock_settle | 495 ns | 495 ns |
 | div_fmax_ghz of the fit (0.35 V a side) | 7.002 GHz, 10.0% above it | 6.686 GHz, 5.0% above the 6.367 GHz highest mode |
 
-With the extracted cell the duty of clk_out at slow moves from 54.0% to 56.4% and leaves the row's 45 to 55%, and dj_pp and output_swing move the wrong way too. clkout takes the same vco_buf outputs as div23_cml, so the drawn cell's load on them (its clock tracks carry 16 fF each behind the 0.3 pF coupling capacitors, where the schematic carries none) reaches clk_out. The clkout bench at slow shows the same move (design runs of `signoff sim signoff/boltmodepll.toml clkout --corner slow` on d796fb3, with and without `--schematic`): at 6.0 GHz the duty is 53.4% extracted against 52.0% schematic and dj_pp 5.04 against 3.19 ps, at 5.8 GHz 52.2% against 51.0% and 2.61 against 1.27 ps. The fit's divider search, which still drives 0.35 V a side, finds 6.686 GHz on the extracted cell against 7.002 GHz on the schematic, so divider_margin falls from 10.0% to 5.0% at slow. The loop bench was not run at typ and fast with the extracted cell, nor the model bench or lock_tr at any corner.
+With the extracted cell the duty of clk_out at slow moves from 54.0% to 56.4% and leaves the row's 45 to 55%, and dj_pp and output_swing move the wrong way too. clkout takes the same vco_buf outputs as div23_cml, so the drawn cell's load on them (its clock tracks carry 16 fF each behind the 0.3 pF coupling capacitors, where the schematic carries none) reaches clk_out. The clkout bench at slow shows the same move (design runs of `signoff sim signoff/boltmodepll.toml clkout --corner slow` on d796fb3, with and without `--schematic`): at 6.0 GHz the duty is 53.4% extracted against 52.0% schematic and dj_pp 5.04 against 3.19 ps, at 5.8 GHz 52.2% against 51.0% and 2.61 against 1.27 ps. The fit's divider search, which still drives 0.35 V a side, finds 6.686 GHz on the extracted cell against 7.002 GHz on the schematic, so divider_margin falls from 10.0% to 5.0% at slow. The loop bench was not run at typ and fast with the extracted cell in these design runs, nor the model bench or lock_tr at any corner, and model_agreement in the table above still comes from the lone-pulse pump model. The fresh-clone CI run on 2b0e404, which adds the charge-table pump model, the narrower dump switches and the lower trim target, runs every one of them on the extracted cell: duty_cycle 51.0, 56.4 and 50.9%, model_agreement 2.56, 7.41 and 0.24%, lock_count 0, divider_margin at least 10.0, 5.0 and at least 10.0% at typ, slow and fast, and lock_typ 210 ns (README).
 
 ## Layout fault
 

@@ -135,14 +135,14 @@ With the pump taken from the net charge per cycle against skew on the settling r
 | static skew, reset overlap | −2.46 ps, 190.2 ps | +6.69 ps, 273.2 ps | +7.98 ps, 136.3 ps |
 | CPU of the bench | 701 s | 730 s | 704 s |
 
-Bandwidth and peaking hold at every corner and both moduli, and the cold start now meets its row at fast too, where the real-number model closes N = 29 in mode 1 at code 8. At fast the worst case sits 2.3% under the 6 MHz limit, and the code one step above the trim's choice would give 6.441 MHz, so the trim's refit (W7 of the third review) still matters there.
+Bandwidth and peaking hold at every corner and both moduli, and the cold start now meets its row at fast too, where the real-number model closes N = 29 in mode 1 at code 8. At fast the worst case sits 2.3% under the 6 MHz limit, and the code one step above the trim's choice would give 6.441 MHz, so the trim's refit (W7 of the third review) still matters there. With the narrower dump switches the old target gave 6.094 MHz there (doc/failures.md), so the trim now aims at 49.8 µA × 0.886 GHz/V (doc/logic.md), and the fresh-clone CI run on 2b0e404 gives bw_mhz 3.684, 2.641 and 5.641 and peaking_db 1.203, 1.316 and 1.264 at typ, slow and fast, with the extracted div23_cml.
 
 ## Limits and open points
 
 - The fit takes 11 to 14 CPU-minutes a corner (639 to 803 s), against about 12 planned. lockdet's window sweep (four runs from boltmodepll/leaves.py) takes about a third of it.
 - The tuning curves have 8 points a mode. Going from 6 to 8 points moved the N = 30 gain at lock by 8% at typ, so the gain at lock is uncertain by a few per cent.
 - Cvar is the small-signal capacitance at the oscillator's operating point, not the average over its swing. It also depends on frequency, because the varactor gates hang on CC and the 21 kΩ gate resistors: at the N = 30 lock voltage the port reads 0.886 pF behind 3.55 kΩ at 1 MHz, 0.844 pF behind 1.43 kΩ at 10 MHz and 0.835 pF behind 1.02 kΩ at 50 MHz. The fit takes Cvar at 10 MHz and R3 from the resistor alone.
-- The pump currents come from operating points with vctrl held. The reset overlap, the static skew and the charge table come from runs with vctrl free at the N = 30 lock voltage and the loop's N = 30 code only. The model stage's N = 29 figures (bandwidth, peaking, cold start) use that one table, scaled to their code by the DC currents, although the static skew moves with the lock voltage (lock_tr at N = 29 holds about +10 ps at 0.51 V, doc/loop.md). The loop bench at N = 29 measures its own table.
+- The pump currents come from operating points with vctrl held. The reset overlap, the static skew and the charge table come from runs with vctrl free at the N = 30 lock voltage and the loop's N = 30 code only. The model stage's N = 29 figures (bandwidth, peaking, cold start) use that one table, scaled to their code by the DC currents, although the static skew moves with the lock voltage (with the dump halves as wide as the output halves, lock_tr at N = 29 held about +10 ps at 0.51 V; doc/loop.md). The loop bench at N = 29 measures its own table.
 - The charge sweep adds 13 short runs to the fit, 159 to 166 s of ngspice analysis time a corner (the loop bench runs on 7c67540).
 - The register table is fitted at typ, except mode 0's gain0. At fast, mode 0 at N = 29 locks near vmid, where its gain (1.27 GHz/V) is a third above the typical line, so gain0 of mode 0 is 132 in place of the fit's 117 (doc/logic.md).
 - The static skew on the settling run's circuit is +6.69 ps at slow and +7.98 ps at fast (N = 30 lock voltages, loop codes), beyond the 5 ps the plan asks of detector and pump.
