@@ -1,5 +1,6 @@
 """Oscillator tuning bench."""
 
+import csv
 import math
 import pathlib
 import re
@@ -25,6 +26,7 @@ KICK = 0.05
 MIN_SWING = 0.05
 F_EXTRACT = 5.8e9
 F_VCTRL = 10e6
+CURVES = "tuning.csv"
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15}
@@ -271,6 +273,15 @@ def predictions(transformer, values, mode, r_on, c_off, frequency):
     return det, unequal, equal, roots
 
 
+def write_curves(path, points):
+    """Tuning points as mode, vctrl_v, frequency_ghz, swing_v for the datasheet plot."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["mode", "vctrl_v", "frequency_ghz", "swing_v"])
+        for mode, vctrl, frequency, swing in points:
+            writer.writerow([mode, f"{vctrl:.4f}", f"{frequency / 1e9:.5f}", f"{swing:.4f}"])
+
+
 def main():
     ctx = spice.context()
     only = spice.parameter("mode", None, allowed=set(MODES))
@@ -312,6 +323,7 @@ def main():
     # Sweep each mode
     ranges = {}
     gains = []
+    points = []
     for mode in run_modes:
         ring_a, ring_b = RINGS[mode]
         frequencies = []
@@ -326,9 +338,11 @@ def main():
             values = extracted[vctrl]
             det, unequal, equal, _ = predictions(transformer, values, mode, r_on, c_off_ring, frequency)
             frequencies.append(frequency)
+            points.append((mode, vctrl, frequency, swing))
             print(f"mode {mode} vctrl {vctrl:.3f} V: {frequency / 1e9:.3f} GHz (det {det / 1e9:.2f}, "
                   f"unequal {unequal / 1e9:.2f}, equal {equal / 1e9:.2f}), swing {swing:.2f} V, "
                   f"C1 {values['c1'] * 1e15:.0f} fF, C2 {values['c2'] * 1e15:.0f} fF", flush=True)
+        write_curves(pathlib.Path(ctx.folder) / CURVES, points)
         ranges[mode] = (min(frequencies), max(frequencies))
         gains.append(peak_gain(vctrl_list, frequencies))
         print(f"mode {mode}: {ranges[mode][0] / 1e9:.3f} to {ranges[mode][1] / 1e9:.3f} GHz, "
