@@ -113,8 +113,14 @@ cml: check-corner netlist layout
 	signoff sim signoff/div23_cml.toml cml --corner $(CORNER)
 
 # parts not built yet
-budget datasheet: check-corner check-n
+budget: check-corner check-n
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
+
+# datasheet from the last sign-off run
+RUN ?= build/signoff/boltmodepll/spec
+OUT ?= doc/datasheet.md
+datasheet:
+	python3 tools/datasheet.py $(RUN) --out $(OUT) $(if $(COMMIT),--commit $(COMMIT))
 
 test: netlist
 	$(PYTHON) -m pytest -q tests
