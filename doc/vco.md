@@ -80,7 +80,7 @@ c_off includes the ring's own capacitance to substrate. Both aims (Q of at least
 
 ## Measured curves
 
-Run by benches/vco.py at each corner with the real bias, vco_buf, div23_cml and clkout, the buffer loaded by the clock inputs of div23_cml and clkout, and clkout by 200 fF of spine. Each point starts from a 100 mV kick on the primary, runs 7 ns with 3 ps steps and is measured over the last 2 ns. The predictions use the core's small-signal capacitances from an AC run at each vctrl, the switch's r_on and c_off, and the gm pair's transconductance.
+Run by benches/vco.py at each corner with the real bias, vco_buf, div23_cml and clkout, the buffer loaded by the clock inputs of div23_cml and clkout, and clkout by 200 fF of spine. Each point starts from a 100 mV kick on the primary, runs 7 ns with 3 ps steps and is measured over the last 2 ns. The predictions use the core's small-signal capacitances from an AC run at each vctrl, the switch's r_on and c_off, and the gm pair's transconductance. The bench also writes every measured point to tuning.csv in its run folder (mode, vctrl_v, frequency_ghz, swing_v, the swing being half the primary's differential peak to peak), and `tools/plots.py tuning` draws doc/tuning.png for the datasheet from the three corners' files.
 
 | Corner | Mode 0 (GHz) | Mode 1 (GHz) | Mode 2 (GHz) | Overlap 0-1, 1-2 (MHz) | Peak gain (GHz/V) |
 |---|---|---|---|---|---|
