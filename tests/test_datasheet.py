@@ -2,6 +2,7 @@
 
 import importlib.util
 import pathlib
+import re
 import shutil
 import subprocess
 import tomllib
@@ -179,3 +180,20 @@ def test_make_datasheet_without_a_run_fails(tmp_path):
     assert result.returncode != 0
     assert "datasheet failed" in result.stderr
     assert not (tmp_path / "datasheet.md").exists()
+
+
+def test_area_and_fmax_from_the_cell_run(run, tmp_path):
+    cell = tmp_path / "div23_cml"
+    (cell / "spec").mkdir(parents=True)
+    (cell / "report.json").write_text('{"verdict": "PASS", "figures": {"div23_cml.area_um2": 1526.6, '
+                                      '"div23_cml.wiring_fF": 178.7}}')
+    (cell / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ncml_fmax,typ,8.8,GHz,extracted\n"
+                                              "cml_fmax,slow,7.1,GHz,extracted\ncml_fmax,fast,9.0,GHz,extracted\n")
+    text = datasheet.build(run, cell)
+    assert "covers 1,526.6 µm² (signoff run of signoff/div23_cml.toml in" in text
+    assert "adds 178.7 fF of wiring" in text
+    assert "up to 8.8 GHz at typ, 7.1 GHz at slow, 9 GHz at fast (cml_fmax" in text
+
+
+def test_area_from_the_layout_notes_without_a_cell_run(run, tmp_path):
+    assert re.search(r"covers [\d,]+\.\d µm² \(doc/layout.md, since this run has no report", build(run, tmp_path))

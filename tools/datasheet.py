@@ -433,6 +433,8 @@ def area_text(folder):
         source = "doc/layout.md, since this run has no report of signoff/div23_cml.toml"
     lines.append(f"div23_cml, the one drawn analog cell, covers {area:,.1f} µm² ({source}). Area is reported "
                  f"only. The other analog cells are schematics with no layout yet.")
+    if "wiring" in found:
+        lines.append(f"Extraction adds {number(found['wiring'])} fF of wiring to the cell.")
     if found.get("fmax"):
         figures = ", ".join(f"{number(entry['value'])} GHz at {entry['where']}" for entry in found["fmax"])
         lines.append(f"On its own, extracted, it divides by 2 and by 3 up to {figures} (cml_fmax, at least "
@@ -475,7 +477,7 @@ def plot_section(doc):
     return "\n".join(lines).rstrip()
 
 
-def open_items(specs, pending, design):
+def open_items(pending):
     lines = ["| Item | Reason |", "|---|---|"]
     for key, reason in pending:
         lines.append(f"| {key} | {reason.replace('|', '/')} |")
@@ -547,7 +549,7 @@ def build(folder, cell_folder, commit=None):
         "ROWS": row_table(specs, corners, values, table, pending, bench_cells, drawn_cells(folder), design),
         "POWER": power_text(specs, values),
         "AREA": area_text(cell_folder),
-        "OPEN": open_items(specs, pending, design),
+        "OPEN": open_items(pending),
         "PLOTS": plot_section(OUTPUT.parent),
     }
     text = read_text(TEMPLATE, "template")
