@@ -6,6 +6,7 @@ import math
 import pathlib
 import re
 import sys
+import textwrap
 
 import numpy as np
 
@@ -19,6 +20,7 @@ CURVE_HEADER = ["mode", "vctrl_v", "frequency_ghz", "swing_v"]
 MAIN_VECTORS = ["ref", "fb", "vctrl", "up", "dn"]
 TOLERANCE_PS = 10
 DPI = 100
+TITLE_WIDTH = 110
 
 
 class PlotError(RuntimeError):
@@ -113,7 +115,7 @@ def plot_tuning(folders, run, out):
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("frequency (GHz)")
     axes[-1].legend(fontsize=8)
-    figure.suptitle(f"Tuning curves, {run}", fontsize=8)
+    figure.suptitle(textwrap.fill(f"Tuning curves, {run}", TITLE_WIDTH), fontsize=8)
     figure.tight_layout()
     save(figure, out, f"Tuning curves of every band at the three corners; dashed lines at 5.8 and 6.0 GHz. {run}.")
     plt.close(figure)
@@ -138,7 +140,7 @@ def plot_lock(folder, run, out):
     bottom.set_xlabel("time from the step (ns)")
     bottom.grid(alpha=0.3)
     title = f"lock_tr at {lock['corner']}, N = {lock['n']}"
-    figure.suptitle(f"{title}, {run}", fontsize=8)
+    figure.suptitle(textwrap.fill(f"{title}, {run}", TITLE_WIDTH), fontsize=8)
     figure.tight_layout()
     save(figure, out, f"Control voltage and phase error of the whole transistor loop after a 250 ps phase step, "
          f"{title}; settled within ±{TOLERANCE_PS} ps at {lock['settle'] * 1e9:.0f} ns (dashed line). {run}.")
