@@ -167,6 +167,10 @@ def test_png_caption_read_back(tmp_path):
     figure.savefig(path, metadata={"Description": "vco bench, design runs on abc1234"})
     plt.close(figure)
     assert datasheet.png_text(path)["Description"] == "vco bench, design runs on abc1234"
+    figure = plt.figure(figsize=(1, 1))
+    figure.savefig(path, metadata={"Description": "error within ±10 ps, −40 °C"})
+    plt.close(figure)
+    assert datasheet.png_text(path)["Description"] == "error within ±10 ps, −40 °C"
     path.write_bytes(b"not a png")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.png_text(path)

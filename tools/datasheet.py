@@ -446,7 +446,7 @@ def area_text(folder):
 
 
 def png_text(path):
-    """tEXt chunks of a PNG as a dict."""
+    """Uncompressed text chunks of a PNG as a dict (matplotlib writes iTXt for text beyond latin-1)."""
     data = path.read_bytes()
     if data[:8] != b"\x89PNG\r\n\x1a\n":
         raise DatasheetError(f"{path} is not a PNG")
@@ -459,6 +459,11 @@ def png_text(path):
         if kind == b"tEXt" and b"\0" in body:
             key, _, text = body.partition(b"\0")
             chunks[key.decode("latin-1")] = text.decode("latin-1")
+        elif kind == b"iTXt" and b"\0" in body:
+            key, _, rest = body.partition(b"\0")
+            if rest[:1] == b"\0":
+                text = rest[2:].split(b"\0", 2)[-1]
+                chunks[key.decode("latin-1")] = text.decode("utf-8")
         if kind == b"IEND":
             break
         position += 12 + length
