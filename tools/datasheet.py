@@ -322,7 +322,7 @@ def pin_tables():
              "| Pin | Direction | Function |", "|---|---|---|"]
     lines += [f"| {port} | {PLL_PINS[port][0]} | {PLL_PINS[port][1]} |" for port in ports]
 
-    # logic ports
+    # Describe the logic's ports
     ports = module_ports(read_text(RTL, "RTL"))
     names = [name for _, _, name in ports]
     missing = [name for name in names if name not in CTRL_PINS]
@@ -357,7 +357,7 @@ def row_table(specs, corners, values, table, pending, bench_cells, drawn, design
         elif entries:
             raise DatasheetError(f"values.csv has {spec['name']} but table.md does not list it")
 
-        # status: the run's word, then the project's open item
+        # Take the run's status, then the open item
         if table_row is None:
             status = "not in this run"
         else:
@@ -532,6 +532,7 @@ def drawn_cells(folder):
 
 
 def build(folder, cell_folder, commit=None):
+    # Read the specification, then the run against it
     folder = pathlib.Path(folder)
     limits = read_toml(LIMITS)
     config = read_toml(CONFIG)
@@ -547,6 +548,7 @@ def build(folder, cell_folder, commit=None):
     pending = read_pending(PENDING)
     bench_cells = {bench["name"]: bench.get("cell", []) for bench in config.get("bench", [])}
 
+    # Fill the template
     parts = {
         "PROVENANCE": provenance(folder, commit),
         "PINS": pin_tables(),
