@@ -134,6 +134,9 @@ def plot_lock(folder, run, out):
     top.grid(alpha=0.3)
     bottom.plot(lock["edge_time"] * 1e9, lock["error"] * 1e12, marker=".", markersize=3, linewidth=0.8)
     bottom.axhspan(-TOLERANCE_PS, TOLERANCE_PS, color="green", alpha=0.15)
+
+    # Keep the last tens of ps readable beside the 250 ps step
+    bottom.set_yscale("symlog", linthresh=2 * TOLERANCE_PS)
     for axis in (top, bottom):
         axis.axvline(lock["settle"] * 1e9, color="grey", linestyle="--", linewidth=0.8)
     bottom.set_ylabel("feedback − reference (ps)")
@@ -142,8 +145,8 @@ def plot_lock(folder, run, out):
     title = f"lock_tr at {lock['corner']}, N = {lock['n']}"
     figure.suptitle(textwrap.fill(f"{title}, {run}", TITLE_WIDTH), fontsize=8)
     figure.tight_layout()
-    save(figure, out, f"Control voltage and phase error of the whole transistor loop after a 250 ps phase step, "
-         f"{title}; settled within ±{TOLERANCE_PS} ps at {lock['settle'] * 1e9:.0f} ns (dashed line). {run}.")
+    save(figure, out, f"Control voltage and phase error of the whole transistor loop after a 250 ps phase step "
+         f"(linear scale within ±{2 * TOLERANCE_PS} ps, logarithmic beyond), {title}; settled within ±{TOLERANCE_PS} ps at {lock['settle'] * 1e9:.0f} ns (dashed line). {run}.")
     plt.close(figure)
 
 

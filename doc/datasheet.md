@@ -89,7 +89,7 @@ Every row below is judged at these three corners, with the kit's resistor, capac
 
 ## Performance
 
-Each figure is the worst at its corner over the benches' cases (both moduli where the row says so, and every mismatch sample where it has samples). The level says what was simulated:
+Every figure in the table comes from the run named at the top, through the bench in its row. Each is the worst at its corner over the bench's cases (both moduli where the row says so, and every mismatch sample where it has samples). The level says what was simulated:
 
 - schematic: the leaf schematics at transistor level with estimated wire loads, and div23_cml's drawn and extracted cell wherever the run lists it as extracted;
 - model: the loop model and the real-number block models fitted to the schematics at the same corner;
@@ -175,7 +175,7 @@ Tuning curves of every band at the three corners; dashed lines at 5.8 and 6.0 GH
 
 ![Lock transient](lock_tr.png)
 
-Control voltage and phase error of the whole transistor loop after a 250 ps phase step. Not in this tree yet.
+Control voltage and phase error of the whole transistor loop after a 250 ps phase step (linear scale within ±20 ps, logarithmic beyond), lock_tr at typ, N = 29; settled within ±10 ps at 630 ns (dashed line). design run of signoff sim signoff/boltmodepll.toml lock_tr --corner typ --at n=29 on 143d154, schematic with div23_cml extracted.
 
 ### Phase noise by source
 
@@ -201,6 +201,6 @@ The oscillator and the loop follow Analysis and Design of Multi-Port Oscillators
 
 | Part | Published design | boltmodepll | Reason |
 |---|---|---|---|
-| Dividers | eight divide-by-2 stages for a fixed ratio of 256: a direct injection-locked divider with a switched capacitor, a Miller divider, CML flip-flops and four TSPC stages (Section 3.4) | a multi-modulus chain of four 2/3 cells, N = 16 to 31: a CML 2/3 cell at the oscillator rate (drawn in layout/div23_cml.tcl and simulated extracted), a CML-to-CMOS converter, then three TSPC 2/3 cells | The 200 MHz reference needs N = 29 and 30, which no chain of divide-by-2 stages gives. At 6 GHz a static CML latch ring divides across all three bands at every corner without the locking range of an injection-locked divider, and it needs no coil, for which the kit has no model. TSPC cells carry the chain from half the oscillator rate down. |
-| Transformer | windings and rings drawn and characterised by full-wave EM simulation, with primary and secondary Q above 15 and ring Q about 12 (Section 3.2.1) | stated values in spice/transformer.spice: L1 = L2 = 1 nH, rings 0.5 nH, kp = 0.27 from each ring to each winding, no direct coupling between the windings, Q = 10 at 6 GHz in pi models with substrate capacitance | The kit has no inductor model and the flow has no field solver, so the coils are pi models with stated coupling outside every drawn cell. Q = 10 lies below the published figures, so the start-up margin is not flattered. A shorted ring lowers each winding to L(1 − kp²), where the published Table 3.1 gives 1 + kp². |
+| Dividers | eight divide-by-2 stages for a fixed ratio of 256: a direct injection-locked divider with a switched capacitor, a Miller divider, CML flip-flop stages and four TSPC stages (Section 3.4) | a multi-modulus chain of four 2/3 cells, N = 16 to 31: a CML 2/3 cell at the oscillator rate (drawn in layout/div23_cml.tcl and simulated extracted), a CML-to-CMOS converter, then three TSPC 2/3 cells | The 200 MHz reference needs N = 29 and 30, which no chain of divide-by-2 stages gives. At 6 GHz a static CML latch ring divides across all three bands at every corner without the locking range of an injection-locked divider, and it needs no coil, for which the kit has no model. TSPC cells carry the chain from half the oscillator rate down. |
+| Transformer | windings and rings drawn and characterised by full-wave EM simulation, with primary and secondary Q above 15 and ring Q about 12 (Section 3.2.1) | stated values in spice/transformer.spice: L1 = L2 = 1 nH, rings 0.5 nH, kp = 0.27 from each ring to each winding, no direct coupling between the windings, Q = 10 at 6 GHz in pi models with substrate capacitance | The kit has no inductor model, so the specification asks for pi models with Q = 10 and stated coupling, outside every drawn cell. Q = 10 lies below the published figures, so the start-up margin is not flattered. A shorted ring lowers each winding to L(1 − kp²), where the published Table 3.1 gives 1 + kp². |
 | Ring switches | NMOS in deep n-well with a floating body, sized for the lowest on-resistance that lets the ring inductance resonate out the off capacitance (Section 3.2.1) | sg13_lv_nmos 1600/0.13 µm in 320 fingers, each ring held at vss by 10.5 kΩ rppd, and three of the four ring states used | An open ring is not open, because its switch capacitance reflects a reactance into the tank that moves the bands by 2 to 3.5%. The switch is therefore sized for a shorted-ring Q of at least 8 while the open ring's own resonance stays above 9 GHz, well clear of the band (Q 8.3, 7.8 and 8.5 and resonance 9.96, 9.83 and 9.99 GHz at typ, slow and fast, doc/vco.md). Without the resistors a floating ring settled near 1.1 V with its switch almost off. |
