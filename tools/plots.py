@@ -92,6 +92,10 @@ def lock_run(folder):
                 settle=float(settle[-1]) * 1e-9, n=int(modulus[0]), corner=corner[0])
 
 
+def sentence(text):
+    return text[0].upper() + text[1:].rstrip(".") + "."
+
+
 def save(figure, path, description):
     figure.savefig(path, dpi=DPI, metadata={"Description": description})
     print(f"plots: wrote {path}", flush=True)
@@ -117,7 +121,8 @@ def plot_tuning(folders, run, out):
     axes[-1].legend(fontsize=8)
     figure.suptitle(textwrap.fill(f"Tuning curves, {run}", TITLE_WIDTH), fontsize=8)
     figure.tight_layout()
-    save(figure, out, f"Tuning curves of every band at the three corners; dashed lines at 5.8 and 6.0 GHz. {run}.")
+    save(figure, out, f"Tuning curves of every band at the three corners; dashed lines at 5.8 and 6.0 GHz. "
+         f"{sentence(run)}")
     plt.close(figure)
 
 
@@ -146,7 +151,8 @@ def plot_lock(folder, run, out):
     figure.suptitle(textwrap.fill(f"{title}, {run}", TITLE_WIDTH), fontsize=8)
     figure.tight_layout()
     save(figure, out, f"Control voltage and phase error of the whole transistor loop after a 250 ps phase step "
-         f"(linear scale within ±{2 * TOLERANCE_PS} ps, logarithmic beyond), {title}; settled within ±{TOLERANCE_PS} ps at {lock['settle'] * 1e9:.0f} ns (dashed line). {run}.")
+         f"(linear scale within ±{2 * TOLERANCE_PS} ps, logarithmic beyond), {title}; settled within "
+         f"±{TOLERANCE_PS} ps at {lock['settle'] * 1e9:.0f} ns (dashed line). {sentence(run)}")
     plt.close(figure)
 
 

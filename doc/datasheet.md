@@ -169,13 +169,13 @@ These items stand in signoff/pending, the project's list of what is not met or n
 
 ![Tuning curves](tuning.png)
 
-Tuning curves of every band at the three corners; dashed lines at 5.8 and 6.0 GHz. vco bench, schematic with div23_cml extracted, design runs of signoff sim signoff/boltmodepll.toml vco --corner C on the bench and circuits of 5289e15.
+Tuning curves of every band at the three corners; dashed lines at 5.8 and 6.0 GHz. Design runs of signoff sim signoff/boltmodepll.toml vco --corner C on the bench and circuits of 5289e15, schematic with div23_cml extracted.
 
 ### Lock transient
 
 ![Lock transient](lock_tr.png)
 
-Control voltage and phase error of the whole transistor loop after a 250 ps phase step (linear scale within ±20 ps, logarithmic beyond), lock_tr at typ, N = 29; settled within ±10 ps at 630 ns (dashed line). design run of signoff sim signoff/boltmodepll.toml lock_tr --corner typ --at n=29 on 143d154, schematic with div23_cml extracted.
+Control voltage and phase error of the whole transistor loop after a 250 ps phase step (linear scale within ±20 ps, logarithmic beyond), lock_tr at typ, N = 29; settled within ±10 ps at 630 ns (dashed line). Design run of signoff sim signoff/boltmodepll.toml lock_tr --corner typ --at n=29 on 143d154, schematic with div23_cml extracted.
 
 ### Phase noise by source
 
