@@ -36,7 +36,7 @@ BENCH_LEVELS = {
     "flow": "routed layout of pll_ctrl",
 }
 FIGURE_LEVELS = {
-    "loop.settle_ns": "model oscillator and divider, schematic detector, pump and filter",
+    "loop.settle_ns": "fitted oscillator and divider (model), schematic detector, pump, filter and bias",
     "loop.agreement_pct": "model against schematic",
 }
 

@@ -113,7 +113,7 @@ A row that this run did not measure, or that the project lists as open, is print
 | cold_start: reset release to lock flag, including bias start and mode search, N = 29 and N = 30 | at most 5 us | 3.595 | 4.485 | 3.195 | model | model | met |
 | divider_margin: highest correctly divided input over the highest frequency any mode reaches | at least 0 % | 10 | 5 | 10 | model | model | met |
 | lock_typ: whole transistor loop from a 250 ps phase error to within 10 ps, held to the end | at most 1000 ns, at typ only | 210 |  |  | lock_tr | schematic, div23_cml extracted | met |
-| lock_settle: transistor detector, pump, filter and bias with fitted oscillator and divider, from a 250 ps phase error to within 10 ps, held to the end | at most 1000 ns | 585 | 675 | 425 | loop | model oscillator and divider, schematic detector, pump and filter | met |
+| lock_settle: transistor detector, pump, filter and bias with fitted oscillator and divider, from a 250 ps phase error to within 10 ps, held to the end | at most 1000 ns | 585 | 675 | 425 | loop | fitted oscillator and divider (model), schematic detector, pump, filter and bias | met |
 | lock_count: ten reference cycles on transistors started in lock, largest miscount of oscillator cycles per reference cycle | at most 0 cycles | 0 | 0 | 0 | loop | schematic, div23_cml extracted | met |
 | lock_correction: ten reference cycles on transistors started 20 ps behind, control voltage moved in the correcting direction | at least 0.3 mV | 1.76 | 0.828 | 1.234 | loop | schematic, div23_cml extracted | met |
 | model_agreement: model against transistors on the phase-step response, worst of peak deviation and settling time | at most 20 % | 2.564 | 7.408 | 0.2365 | loop | model against schematic | met |
@@ -130,6 +130,8 @@ A row that this run did not measure, or that the project lists as open, is print
 | flow_hold_fast: worst hold slack, fast library | at least 0 ns, at typ only | not measured |  |  | flow |  | not measured, open item |
 | flow_violations: routing and antenna violations after detailed routing | at most 0 violations, at typ only | not measured |  |  | flow |  | not measured, open item |
 | output_swing: output clock swing at the stated spine load as a share of vdd, ten transistor cycles | at least 90 % | 95.38 | 12.27 | 100.5 | loop | schematic, div23_cml extracted | missed (stretch), open item |
+
+The jitter row is an estimate from device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. It leaves out the reference's own noise, so you must add that of your reference through the loop's low-pass response. dj_pp comes from a noiseless run and is deterministic jitter only. The output swing (output_swing, a share of vdd) is stated at every corner beside the duty cycle, because the duty loop holds the mean of clk_out at vdd/2 whatever the swing.
 
 ## Power and area
 
@@ -203,4 +205,4 @@ The oscillator and the loop follow Analysis and Design of Multi-Port Oscillators
 |---|---|---|---|
 | Dividers | eight divide-by-2 stages for a fixed ratio of 256: a direct injection-locked divider with a switched capacitor, a Miller divider, CML flip-flop stages and four TSPC stages (Section 3.4) | a multi-modulus chain of four 2/3 cells, N = 16 to 31: a CML 2/3 cell at the oscillator rate (drawn in layout/div23_cml.tcl and simulated extracted), a CML-to-CMOS converter, then three TSPC 2/3 cells | The 200 MHz reference needs N = 29 and 30, which no chain of divide-by-2 stages gives. At 6 GHz a static CML latch ring divides across all three bands at every corner without the locking range of an injection-locked divider, and it needs no coil, for which the kit has no model. TSPC cells carry the chain from half the oscillator rate down. |
 | Transformer | windings and rings drawn and characterised by full-wave EM simulation, with primary and secondary Q above 15 and ring Q about 12 (Section 3.2.1) | stated values in spice/transformer.spice: L1 = L2 = 1 nH, rings 0.5 nH, kp = 0.27 from each ring to each winding, no direct coupling between the windings, Q = 10 at 6 GHz in pi models with substrate capacitance | The kit has no inductor model, so the specification asks for pi models with Q = 10 and stated coupling, outside every drawn cell. Q = 10 lies below the published figures, so the start-up margin is not flattered. A shorted ring lowers each winding to L(1 − kp²), where the published Table 3.1 gives 1 + kp². |
-| Ring switches | NMOS in deep n-well with a floating body, sized for the lowest on-resistance that lets the ring inductance resonate out the off capacitance (Section 3.2.1) | sg13_lv_nmos 1600/0.13 µm in 320 fingers, each ring held at vss by 10.5 kΩ rppd, and three of the four ring states used | An open ring is not open, because its switch capacitance reflects a reactance into the tank that moves the bands by 2 to 3.5%. The switch is therefore sized for a shorted-ring Q of at least 8 while the open ring's own resonance stays above 9 GHz, well clear of the band (Q 8.3, 7.8 and 8.5 and resonance 9.96, 9.83 and 9.99 GHz at typ, slow and fast, doc/vco.md). Without the resistors a floating ring settled near 1.1 V with its switch almost off. |
+| Ring switches | NMOS in deep n-well with a floating body, sized for the lowest on-resistance that lets the ring inductance resonate out the off capacitance (Section 3.2.1) | sg13_lv_nmos 1600/0.13 µm in 320 fingers, each ring held at vss by 10.5 kΩ rppd, and three of the four ring states used | An open ring is not open, because its switch capacitance reflects a reactance into the tank that moves the bands by 2 to 3.5%. The switch is therefore sized for a shorted-ring Q of at least 8 while the open ring's own resonance stays above 9 GHz, well clear of the band (Q 8.3 and 8.5 at typ and fast and 7.8 at slow, 2.5% short of the aim, with the resonance at 9.96, 9.83 and 9.99 GHz at typ, slow and fast, doc/vco.md). Without the resistors a floating ring settled near 1.1 V with its switch almost off. |
