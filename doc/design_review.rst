@@ -570,8 +570,9 @@ still open name their entry in ``signoff/pending``.
      - ``tests/test_lock_tr_bench.py``; ``make lock_tr N=29`` on 1a72087:
        the third pre-run starts 0.015 MHz off and the loop holds 10.3 ps
        behind; on 7f3ff80 it settles in 640 ns (code 9, 2665 s of CPU),
-       N = 30 in 190 ns (doc/loop.md). Pending: ``lock_tr_n29`` (not
-       rerun with the refitted trim).
+       N = 30 in 190 ns; with the refitted trim, on 143d154 with the
+       extracted div23_cml, it settles in 630 ns and ends 6.85 ps
+       behind (code 8, 2924 s of CPU; doc/loop.md).
    * - W7
      - The bandwidth row holds at fast only because the pump is slow
        there, and the trim's target no longer centres the row once the

@@ -55,7 +55,7 @@ div23_cml's latches l1 and l2 have longer loads (0.5 × 2.0 µm), so the cell is
 
 The pump model now takes the net charge per reference cycle against skew, measured on the settling run's own detector, pump and filter with vctrl free, and the model's phase step agrees with the transistors within 7.4% at every corner (doc/model.md). Every dump switch of the pump is 0.87 of its output switch, which removes most of the static skew that held the N = 29 loop 10 ps behind (doc/loop.md), and the trim aims at 49.8 µA × 0.886 GHz/V so that the worst bandwidths sit either side of the row's logarithmic centre (doc/logic.md). The pump's current still settles over more than the reset pulse (pump_turn_on in signoff/pending).
 
-lock_tr repeats its pre-run until the oscillator starts within 0.5 MHz of the target. In the CI run at typ, N = 30, the third pre-run started 0.013 MHz low. At N = 29 (outside CI, design run on 7f3ff80, code 9) the loop settles in 640 ns and ends 7.5 ps behind; it has not been run again with the lower trim target.
+lock_tr repeats its pre-run until the oscillator starts within 0.5 MHz of the target. In the CI run at typ, N = 30, the third pre-run started 0.013 MHz low. At N = 29 (outside CI, design run on 143d154 with the lower trim target, code 8) the loop settles in 630 ns and ends 6.85 ps behind (doc/loop.md, doc/lock_tr.png).
 
 Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`.
 

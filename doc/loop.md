@@ -85,6 +85,17 @@ With the fix the bench settles. This is a design run of `signoff sim signoff/bol
 
 The error alternates by about 1.2 ps from one reference edge to the next, as at N = 30, and its slow part decays with about 290 ns, so 7.5 ps at the end is not yet the static value. An exponential fitted to the edges after 500 ns levels out at 6.1 ps on the later of the two alternate edges and 4.9 ps on the other. The margin to 10 ps is therefore about 4 ps. lock_tr at N = 30 on the new switches (design run of `signoff sim signoff/boltmodepll.toml lock_tr --corner typ --at n=30 -j 1` on 7f3ff80, BOLTMODEPLL_WORKERS=1, 1719 s of CPU in all) gives settle_ns = 190 as in the CI run on 8c07137, with lock_v = 0.6968, cp_code = 12, freq_error_mhz = −0.016, initial_error_ps = 248.95, 166 941 steps and main_stop_ns = 546.87. The error is 9.1 ps at 190 ns and 1.5 ps at 300 ns, then rises slowly to 3.4 ps at 500 ns, against about −1 ps at the end of the CI run, so N = 30's held error moved by about +4 ps, close to the +2.9 ps that the pump decks give.
 
+With the lower trim target (49.8 µA × 0.886 GHz/V) the code at N = 29 falls from 9 to 8, and lock_tr at N = 29 was run again: a design run of `signoff sim signoff/boltmodepll.toml lock_tr --corner typ --at n=29 --out build/locktr29` on the schematics of commit 143d154 with div23_cml's extracted cell, BOLTMODEPLL_WORKERS=1, 2924 s of ngspice CPU in all and 2338 s in the main run. doc/lock_tr.png plots it.
+
+| Step | Result |
+|---|---|
+| Tuning | mode 1, trim code 8 (5.8685 GHz at vmid reads 259 of 256) |
+| Pre-runs | 13.334 MHz below the target at 0.4934 V, 0.948 MHz below at 0.5045 V, 0.016 MHz above at 0.5054 V |
+| Main run | error 249.1 ps at the step, 92.8 ps at 100 ns, 22.0 ps at 200 ns, 14.7 ps at 300 ns, 11.2 ps at 500 ns, 8.7 ps at 630 ns and 6.85 ps at 997 ns; vctrl 0.5121 to 0.5125 V from 200 ns on |
+| Figures | settle_ns = 630, initial_error_ps = 249.07, freq_error_mhz = 0.016, lock_v = 0.5054, cp_code = 8, steps = 304 336, main_stop_ns = 996.95 |
+
+The error stays within 10 ps from 630 ns on (9.85 ps at worst after it), against lock_typ's 1000 ns. Its slow part still decays at the end, as in the run on 7f3ff80, so the margin to 10 ps is about 3 ps. N = 29 is not in CI, which holds lock_typ at N = 30 alone.
+
 ## Block swaps
 
 | Blocks as transistors | Outcome |
