@@ -112,8 +112,16 @@ build/layout/div23_cml.gds: layout/div23_cml.tcl layout/extblock.py layout/snaps
 cml: check-corner netlist layout
 	signoff sim signoff/div23_cml.toml cml --corner $(CORNER)
 
+# noise budget through the model bench, then the phase noise plot (doc/phase_noise.png from typ)
+BUDGET_DIR = build/budget_$(CORNER)
+budget: check-corner netlist layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --out $(BUDGET_DIR)
+	$(PYTHON) tools/phase_noise_plot.py $(BUDGET_DIR)/spec/model/$(CORNER)/budget.json \
+		$(if $(filter typ,$(CORNER)),doc/phase_noise.png,$(BUDGET_DIR)/phase_noise.png) \
+		--run "design run of make budget CORNER=$(CORNER) on $$(git rev-parse --short HEAD), schematic"
+
 # parts not built yet
-budget datasheet: check-corner check-n
+datasheet: check-corner check-n
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 test: netlist

@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from boltmodepll import fit as blockfit  # noqa: E402
-from boltmodepll import loopmodel, spice, tuning, waves  # noqa: E402
+from boltmodepll import budget, loopmodel, spice, tuning, waves  # noqa: E402
 
 MODULI = (29, 30)
 LOOP_FIGURES = ("settle_ns", "count_error", "correction_mv", "duty_pct", "swing_pct", "power_mw", "dj_pp_ps",
@@ -179,6 +179,32 @@ def model_stage(ctx, fit):
     print(f"model: worst cold start at N = {worst}", flush=True)
     print(f"lock_us = {lock[worst] * 1e6:.3f}")
     print(f"lock_error_ps = {max(distance.values()) * 1e12:.2f}")
+
+    budget_stage(ctx, fit, table)
+
+
+def budget_stage(ctx, fit, table):
+    """Noise budget at the trimmed lock point of each modulus; the worst total is the jitter row."""
+    points = []
+    for n in MODULI:
+        choice = blockfit.choose(fit, n, table)
+        if choice["mode"] is None:
+            raise BenchError(f"the search sets no_mode at N = {n}")
+        vlock = blockfit.lock_voltage(fit, choice["mode"], n)
+        points.append(dict(n=n, mode=choice["mode"], code=choice["code"], vctrl=vlock,
+                           loop=loop_at(fit, n, choice["mode"], choice["code"])))
+    try:
+        result = budget.run(ctx, fit, points)
+    except (budget.BudgetError, loopmodel.LoopError) as error:
+        raise BenchError(f"the noise budget failed: {error}")
+    budget.save(result, ctx, ctx.folder / "budget.json")
+    worst = result["worst"]
+    print(f"model: worst jitter at N = {worst['n']}; every jitter figure is an estimate from device noise "
+          f"(.noise and the impulse sensitivity function), the reference's own noise left out", flush=True)
+    print(f"model: budget CPU {result['cpu_s']:.0f} s", flush=True)
+    for name in budget.TERMS:
+        print(f"budget_{name}_ps = {worst['figures'][name] * 1e12:.4f}")
+    print(f"jitter_ps = {worst['figures']['total'] * 1e12:.4f}")
 
 
 def cold_figures(result, n):

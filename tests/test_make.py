@@ -14,7 +14,8 @@ CASES = [
     (["divider", "CORNER=nokit"], "CORNER=nokit is not a corner"),
     (["loop", "CORNER=fast", "N=31"], "N=31 is not a loop modulus"),
     (["model", "CORNER=nokit"], "CORNER=nokit is not a corner"),
-    (["budget", "CORNER=typ"], "not built yet"),
+    (["budget", "CORNER=nokit"], "CORNER=nokit is not a corner"),
+    (["datasheet", "CORNER=typ"], "not built yet"),
 ]
 
 
