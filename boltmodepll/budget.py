@@ -440,7 +440,7 @@ def oscillator_noise(points_raw):
     Returns white[device][point], flicker[device][point][frequency] and the tail current noise
     referred to ib_xc per frequency (mean over the bias points).
     """
-    white, flicker, tail = {}, {}, []
+    white, flicker, tail, block = {}, {}, [], []
     for j, raw in enumerate(points_raw):
         totals, _ = device_densities(raw["white"])
         for device, value in totals.items():
@@ -454,7 +454,11 @@ def oscillator_noise(points_raw):
                         positive=True)
         chosen = sum(value for device, value in tail_totals.items() if is_tail(device))
         tail.append(chosen / gain2)
-    return white, flicker, frequencies, np.mean(tail, axis=0)
+        block.append(sum(value for device, value in tail_totals.items()
+                         if instance(device).startswith("xbias.")) / gain2)
+    middle = int(np.argmin(np.abs(np.log(frequencies / 1e6))))
+    share = float(np.mean(block, axis=0)[middle] / np.mean(tail, axis=0)[middle])
+    return white, flicker, frequencies, np.mean(tail, axis=0), share
 
 
 def is_tail(device):
@@ -817,7 +821,10 @@ def run(ctx, fit, points, workers=None):
               f"{result['coefficients'][0] * 1e-12:+.4f} rad/pC, fit residual {100 * result['residual']:.1f}%, "
               f"swing {result['swing']:.3f} V, pushing {result['pushing'] * 1e-6 * 1e-6:+.2f} MHz/uA into ib_xc",
               flush=True)
-        white, flicker, low, tail = oscillator_noise([held[(n, j)] for j in range(BIAS_POINTS)])
+        white, flicker, low, tail, share = oscillator_noise([held[(n, j)] for j in range(BIAS_POINTS)])
+        print(f"budget: N = {n}: tail current noise referred to ib_xc {math.sqrt(tail[0]) * 1e12:.1f} pA/rtHz at "
+              f"{low[0] / 1e3:.0f} kHz, {math.sqrt(tail[-1]) * 1e12:.2f} pA/rtHz at {low[-1] / 1e6:.0f} MHz, "
+              f"{100 * share:.0f}% of it from the bias block at 1 MHz", flush=True)
         vco_open, white_term, flicker_dc = oscillator_phase_noise(result["coefficients"], white, flicker, low, grid)
         at_1mhz = 10 * math.log10(float(np.interp(1e6, grid, vco_open)) / 2)
         print(f"budget: N = {n}: free-running L(1 MHz) {at_1mhz:.1f} dBc/Hz (estimate from device noise)",
