@@ -1,6 +1,7 @@
 """Noise budget from device noise."""
 
 import concurrent.futures
+import json
 import math
 import os
 import resource
@@ -36,7 +37,7 @@ PUSH_CURRENT = 2e-6
 PUSH_SETTLE = 1.5e-9
 PUSH_MEASURE = 2.0e-9
 
-# bias points across the cycle and the noise frequencies
+# bias points across the cycle
 BIAS_POINTS = 8
 PHASE_GRID = 720
 
@@ -851,7 +852,6 @@ def run(ctx, fit, points, workers=None):
 
 def save(result, ctx, path):
     """Each case's output phase noise by term, for the plot."""
-    import json
     cases = []
     for case in result["cases"]:
         cases.append(dict(n=case["n"], mode=case["mode"], code=case["code"], vctrl_V=case["vctrl"],

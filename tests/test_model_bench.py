@@ -10,7 +10,7 @@ import types
 import numpy as np
 import pytest
 
-from boltmodepll import fit, loopmodel
+from boltmodepll import budget, fit, loopmodel
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
@@ -182,3 +182,36 @@ def test_loop_at_counts_the_pump_boost_and_load():
     assert loop.shunt_F == pytest.approx(1.8e-12)
     with pytest.raises(bench.BenchError):
         bench.loop_at(dataclasses.replace(straight_fit(), pump_boost=None), 30, 1, 8)
+
+
+def fake_budget(n, total):
+    terms = {name: total / math.sqrt(len(budget.TERMS)) for name in budget.TERMS}
+    return {"n": n, "figures": dict(terms, total=total)}
+
+
+def test_budget_stage_prints_the_worse_modulus(monkeypatch, capsys, tmp_path):
+    print("the jitter row takes the modulus with the larger total, and every term is printed")
+    seen = []
+
+    def run(ctx, fitted, points):
+        seen.extend((p["n"], p["mode"], p["code"]) for p in points)
+        cases = [fake_budget(29, 0.9e-12), fake_budget(30, 0.5e-12)]
+        return {"cases": cases, "worst": budget.worst(cases), "cpu_s": 1.0}
+
+    monkeypatch.setattr(budget, "run", run)
+    monkeypatch.setattr(budget, "save", lambda result, ctx, path: None)
+    bench.budget_stage(types.SimpleNamespace(folder=tmp_path), straight_fit(), TABLE)
+    printed = capsys.readouterr().out
+    assert [n for n, _, _ in seen] == [29, 30]
+    assert "\njitter_ps = 0.9000" in printed
+    for name in budget.TERMS:
+        assert f"\nbudget_{name}_ps = " in printed
+
+
+def test_budget_stage_fails_when_the_budget_fails(monkeypatch):
+    def run(ctx, fitted, points):
+        raise budget.BudgetError("pump density is not finite: nan")
+
+    monkeypatch.setattr(budget, "run", run)
+    with pytest.raises(bench.BenchError, match="not finite"):
+        bench.budget_stage(None, straight_fit(), TABLE)
