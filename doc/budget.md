@@ -23,7 +23,7 @@ runs the model bench through `signoff sim` into `build/budget_typ`, prints every
 
 ## Results
 
-Design runs of `make budget CORNER=C` (the model bench, `signoff sim signoff/boltmodepll.toml model --corner C`), schematic level, typ on commit aedc8b1, slow and fast on commit 7d93bdd (the budget's arithmetic is the same on both). All figures are estimates from device noise, rms jitter from 10 kHz to 100 MHz.
+Design runs of `make budget CORNER=C` (the model bench, `signoff sim signoff/boltmodepll.toml model --corner C`), schematic level, typ on commit 8b34eb1 (the same figures as its first run on aedc8b1), slow and fast on commit 7d93bdd (the budget's arithmetic is the same on all three). All figures are estimates from device noise, rms jitter from 10 kHz to 100 MHz.
 
 | Corner, N | Mode, lock voltage, code | Oscillator | Pump | Resistors | Detector and divider | Bias | Total |
 |---|---|---|---|---|---|---|---|
@@ -38,16 +38,16 @@ The row `jitter` (at most 1.5 ps) is met at every corner: model.jitter_ps is 0.9
 
 | Corner, N | Free-running L(1 MHz) | Γrms/q_max | Γdc/q_max | Pushing into ib_xc | Budget CPU | Whole bench CPU |
 |---|---|---|---|---|---|---|
-| typ, 29 | −111.4 dBc/Hz | 1.74 rad/pC | −0.106 rad/pC | 0.89 MHz/µA | 332 s (both moduli) | 1074 s |
+| typ, 29 | −111.4 dBc/Hz | 1.74 rad/pC | −0.106 rad/pC | 0.89 MHz/µA | 322 s (both moduli) | 1049 s |
 | typ, 30 | −113.0 dBc/Hz | 1.46 rad/pC | −0.081 rad/pC | 0.33 MHz/µA | | |
 | slow, 29 | −112.4 dBc/Hz | 1.38 rad/pC | −0.062 rad/pC | 0.27 MHz/µA | 313 s | 1071 s |
 | slow, 30 | −105.5 dBc/Hz | 2.87 rad/pC | −0.099 rad/pC | 0.68 MHz/µA | | |
 | fast, 29 | −113.9 dBc/Hz | 1.50 rad/pC | −0.134 rad/pC | 0.89 MHz/µA | 326 s | 1088 s |
 | fast, 30 | −113.0 dBc/Hz | 1.63 rad/pC | −0.124 rad/pC | 0.96 MHz/µA | | |
 
-The free-running oscillator meets the plan's L(1 MHz) ≤ −105 dBc/Hz in these runs, by 0.5 dB at slow in mode 2, where the primary swings only 0.32 V. The budget adds about 5.5 CPU-minutes to the model bench at each corner (four 46 ns oscillator transients and 22 small `.noise` runs), against 12.3 to 12.6 for the fit, so the whole bench takes about 18 CPU-minutes a corner (1071 to 1088 s).
+The free-running oscillator meets the plan's L(1 MHz) ≤ −105 dBc/Hz in these runs, by 0.5 dB at slow in mode 2, where the primary swings only 0.32 V. The budget adds about 5.5 CPU-minutes to the model bench at each corner (four 46 ns oscillator transients and 22 small `.noise` runs), against 12.1 to 12.6 for the fit, so the whole bench takes about 18 CPU-minutes a corner (1049 to 1088 s).
 
-doc/phase_noise.png shows each term's output phase noise and the total at typ, N = 29.
+doc/phase_noise.png shows each term's output phase noise and the total at typ, N = 29 (the run on 8b34eb1).
 
 ## Against the plan
 
