@@ -60,7 +60,7 @@ doc/phase_noise.png shows each term's output phase noise and the total at typ, N
 | Bias | 0.2 ps | 0.820 ps (slow, 30) |
 | Total | 0.8 ps against 1.5 ps | 1.158 ps (slow, 30) |
 
-The total stays under the specification's 1.5 ps, but it is above the plan's 0.8 ps at slow, because the bias term is four times its planned 0.2 ps and the pump and resistor terms exceed theirs at slow, N = 30, where the loop runs at the lowest code (6) with the highest oscillator gain (1.27 GHz/V). The bias term is the largest one at the worse modulus of every corner. About 91% of the oscillator's tail current noise at 1 MHz comes from the bias block's ib_xc output, which the 30:1 tail mirror passes on unfiltered, and the tail's pushing reaches 0.9 MHz per µA into ib_xc at typ, N = 29. A low-pass filter on the tail mirror's gate (an rppd and a cap_cmim inside vco_core) or a smaller mirror ratio would cut the largest term. Neither was tried here.
+The total stays under the specification's 1.5 ps, but it is above the plan's 0.8 ps at slow, because the bias term is four times its planned 0.2 ps and the pump and resistor terms exceed theirs at slow, N = 30, where the loop runs at the lowest code (6) with the highest oscillator gain (1.27 GHz/V). The bias term is the largest one at the worse modulus of every corner. About 91% of the oscillator's tail current noise at 1 MHz comes from the bias block's ib_xc output, which the 30:1 tail mirror passes on unfiltered, and the tail's pushing reaches 0.9 MHz per µA into ib_xc at typ, N = 29. A low-pass filter on the tail mirror's gate (an rppd and a cap_cmim inside vco_core) or a smaller mirror ratio would cut the largest term. Neither was tried here. As a hand estimate (not simulated), removing the bias block's share would leave about 0.3 of the bias term, and the total at slow, N = 30, would fall from 1.16 to about 0.86 ps.
 
 The resistor term spans 0.25 to 0.56 ps over the corners and moduli, inside the 0.23 to 0.64 ps that the design review estimated (its item R12) for 4kT·R1 through the oscillator gain.
 
