@@ -15,7 +15,7 @@ CASES = [
     (["loop", "CORNER=fast", "N=31"], "N=31 is not a loop modulus"),
     (["model", "CORNER=nokit"], "CORNER=nokit is not a corner"),
     (["budget", "CORNER=nokit"], "CORNER=nokit is not a corner"),
-    (["datasheet", "CORNER=typ"], "not built yet"),
+    (["datasheet", "RUN=build/no_such_run", "OUT=build/no_such_run.md"], "table build/no_such_run/table.md is missing"),
 ]
 
 
