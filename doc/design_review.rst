@@ -137,8 +137,14 @@ First review
        the first budget's terms did not add up to its total.
      - low
      - Resistor term 0.45 ps; total 0.8 ps against 1.5 ps.
-     - Pending: ``budget`` (every term printed; a known-answer test of
-       white resistor noise through the closed loop).
+     - ``tests/test_budget.py``: the kit's resistor noise through the
+       closed loop matches the closed form 4π²kT·Kvco·N/Icp within 1%,
+       and halving Icp doubles the variance. The model bench prints
+       every term (doc/budget.md): the resistor term is 0.25 to 0.56 ps
+       over corners and moduli, and model.jitter_ps is 0.922, 1.158 and
+       0.748 ps at typ, slow and fast, estimates from device noise
+       (design runs on 8b34eb1 and 7d93bdd). The bias block's noise
+       through the tail mirror is the largest term, not planned.
 
 Second review
 -------------
