@@ -112,6 +112,17 @@ build/layout/div23_cml.gds: layout/div23_cml.tcl layout/extblock.py layout/snaps
 cml: check-corner netlist layout
 	signoff sim signoff/div23_cml.toml cml --corner $(CORNER)
 
+# pll_ctrl through the ORFS flow into FLOW_WORK, then its picture
+FLOW_WORK ?= build/flow
+.PHONY: flow flow-picture
+flow:
+	sh flow/run.sh $(FLOW_WORK)
+	@$(MAKE) --no-print-directory flow-picture FLOW_WORK=$(FLOW_WORK)
+
+flow-picture:
+	klayout -zz -r flow/snapshot.py -rd gds=$(FLOW_WORK)/results/ihp-sg13g2/pll_ctrl/base/6_final.gds \
+		-rd lyp=$(LYP) -rd png=doc/pll_ctrl_layout.png
+
 # parts not built yet
 budget datasheet: check-corner check-n
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
