@@ -208,3 +208,9 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
 - model_agreement missed at slow (82.8%) and fast (23.9%), 5.3% at typ (loop bench in the CI run on 8c07137), with the pump model fitted from lone pulses with a boost over the first 30 ps and a tail after it. At slow the transistors settled in 495 ns and the model in 905 ns, and at fast the model's error ended at +0.8 ps against +1.8 ps. Cause, found by measuring the net charge per cycle on the settling run's own circuit (boltmodepll/charge.py, design runs on the CI run's fits and netlists): the static skew there is +6.7, +8.0 and −2.5 ps at slow, fast and typ, against +3.6, +3.4 and −1.3 ps on the cp bench's input paths at code 8, and the model added the pump's DC up/down mismatch during the reset overlap on top of a static skew that already held it (0.6 µA for 273 ps at slow, about 6 ps), so its zero sat near −5 ps at slow. The fit's runs also measured two cycles after hold fell, while the pump's charge per pulse is still rising (about 0.55 of its final value in the first cycle, within 3% after ten), so the charge per ps of skew read 0.79 of the DC current at slow where the periodic state gives 0.84, and 0.91 at fast against 0.96. Fix: the model takes the net charge per cycle against skew, measured fifteen cycles after hold on the settling run's circuit at the loop's code, with its zero as the static skew, and the overlap adds nothing. The loop bench then gives agreement_pct 1.50, 8.08 and 0.30 at typ, slow and fast (design runs of `signoff sim signoff/boltmodepll.toml loop --corner C` on commit 7c67540, schematic).
 - A slow rise of the pump's charge after hold was suspected of slowing the transistors' first cycles after the step, since the settling run releases hold four cycles before it. A settling run at slow with hold released sixteen cycles before the step (eighteen aligned cycles, on the CI run's fit) settled in the same 495.0 ns, within 3.2 ps of the first run at every 50 ns segment end, so the step response does not depend on it and the bench keeps its four cycles.
 - model_agreement at N = 29 with the table measured at N = 30 (design runs of `signoff sim signoff/boltmodepll.toml loop --corner C --at n=29` on commit 86d784a, schematic): 39.1% at typ (settling 435 ns on transistors against 605 ns in the model, settled errors −1.46 and −10.63 ps), 9.30% at slow and 1.27% at fast. Cause: the table and its static skew were taken at the N = 30 lock voltage (0.681 V at typ) and code 12, while N = 29 locks at 0.492 V at code 9, and the static skew moves with the lock voltage (lock_tr at N = 29 holds about +10 ps at 0.51 V). Fix: the loop bench measures the table again at its own modulus's lock voltage and code when that is not N = 30. With it the static skew at N = 29 reads +8.11, +1.72 and +8.37 ps at typ, slow and fast, and agreement_pct is 3.45, 3.10 and 2.53 (design runs of the same command on commit 3905911).
+
+## Flow
+
+- Count bus held to the synchroniser bound. A first constraint set bounded every clk and fbclk crossing by 4 ns (half an fbclk period). The counter's adder of the rising and falling counts sits between the fbclk count registers and the clk result register, so that bus crossing carried 3.7 ns of logic and had 0.31 ns of slack at slow after the clock tree and 0.55 ns after routing (flow/run.sh with the speed-mapped netlist at 45% utilisation, otherwise the files of 85c11a8). The RTL takes the result at least two clk cycles after the done toggle, which changes after the last count. Fix: a 10 ns bound from the edge counts to the result registers alone. The worst setup slack at slow is now 2.21 ns, on another path.
+- Long routing. The same run took 24.1 min on two cores, 19.4 min of it in detailed routing (4,852 violations after the first iteration, then one antenna repair pass), with 12,457 cells and 389 mm of wire in a core that the placement left a fifth empty. Fix: area mapping (ABC_AREA) and 55% utilisation at a placement density of 0.62, which give 11,341 cells, 281 mm of wire and 13.6 min (9.9 min of detailed routing) in the design run on 85c11a8. That is still over the few minutes planned for CI, and detailed routing remains most of it.
+- No slack for each corner. With CORNERS = slow fast the flow reports only the worst slack over both libraries, and its final report prints no hold slack. Fix: flow/corner_report.tcl runs after the final report and writes each corner's worst setup and hold slack, and the bench checks them against the flow's own worst slacks.
