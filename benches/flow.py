@@ -14,7 +14,7 @@ RUN_SCRIPT = ROOT / "flow" / "run.sh"
 STAGE_PATH = pathlib.Path("ihp-sg13g2") / "pll_ctrl" / "base"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
-STEP_LIMIT = 50 * 60
+STEP_LIMIT = 38 * 60
 
 # Slacks past this are the timer's "no path", not a figure
 UNCONSTRAINED_NS = 1e3

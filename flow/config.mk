@@ -27,23 +27,26 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # Floorplan and placement
-export CORE_UTILIZATION = 55
+# A site either side of every cell eases pin access, so detailed routing converges sooner.
+export CORE_UTILIZATION = 45
 export PLACE_DENSITY = 0.62
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Clock tree within the Liberty fanout limit of 8
 export CTS_CLUSTER_SIZE = 8
 export CTS_CLUSTER_DIAMETER = 60
 export CTS_BUF_DISTANCE = 100
 
-# Repair after the tree with the port budgets of the built tree
+# Repair timing after the tree, with the clocks propagated
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_ROOT)/post_cts.tcl
 
-# Tracks on the cells' grid and a lighter global route
+# Tracks on the cells' grid, and the global router's layers
 export MAKE_TRACKS = $(FLOW_ROOT)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_ROOT)/fastroute.tcl
 
-# Fill without decaps, placed before detailed routing
+# Fill with the kit's fillers only, no decaps
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # Per-corner slacks for the bench
