@@ -212,5 +212,5 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
 ## Flow
 
 - Count bus held to the synchroniser bound. A first constraint set bounded every clk and fbclk crossing by 4 ns (half an fbclk period). The counter's adder of the rising and falling counts sits between the fbclk count registers and the clk result register, so that bus crossing carried 3.7 ns of logic and had 0.31 ns of slack at slow after the clock tree and 0.55 ns after routing (flow/run.sh with the speed-mapped netlist at 45% utilisation, otherwise the files of 85c11a8). The RTL takes the result at least two clk cycles after the done toggle, which changes after the last count. Fix: a 10 ns bound from the edge counts to the result registers alone. The worst setup slack at slow is now 2.21 ns, on another path.
-- Long routing. The same run took 24.1 min on two cores, 19.4 min of it in detailed routing (4,852 violations after the first iteration, then one antenna repair pass), with 12,457 cells and 389 mm of wire in a core that the placement left a fifth empty. Fix: area mapping (ABC_AREA) and 55% utilisation at a placement density of 0.62, which give 11,341 cells, 281 mm of wire and 13.6 min (9.9 min of detailed routing) in the design run on 85c11a8. That is still over the few minutes planned for CI, and detailed routing remains most of it.
+- Long routing. The same run took 24.1 min on two cores, 19.4 min of it in detailed routing (4,852 violations after the first iteration, then one antenna repair pass), with 12,457 cells and 389 mm of wire in a core that the placement left a fifth empty. Area mapping (ABC_AREA) and 55% utilisation at a placement density of 0.62 gave 11,341 cells, 281 mm of wire and 13.6 min (9.9 min of detailed routing) in the design run on 85c11a8, and 12.7 min in a second run. 65% utilisation at a density of 0.70 was slower (14.5 min, 11.0 min of detailed routing, trial run of flow/run.sh's make call with those two values changed). Fix: one site of padding either side of every cell in global and detailed placement, at 45% utilisation, which eases pin access on Metal2 (2,519 violations after the first iteration against 3,028) and gave 10.9 min with 8.5 min of detailed routing in a trial run, and the same figures in 10.9 min in the design run on db49adc. That is still over the few minutes planned for CI, and detailed routing remains most of it.
 - No slack for each corner. With CORNERS = slow fast the flow reports only the worst slack over both libraries, and its final report prints no hold slack. Fix: flow/corner_report.tcl runs after the final report and writes each corner's worst setup and hold slack, and the bench checks them against the flow's own worst slacks.

@@ -4,17 +4,17 @@ pll_ctrl (doc/logic.md) is placed and routed by the stock OpenROAD-flow-scripts 
 
 ![Routed pll_ctrl, Metal1 to Metal5 and TopMetal1](pll_ctrl_layout.png)
 
-The picture is the routed block of the design run below (557.5 µm square), drawn by `make flow-picture FLOW_WORK=build/flow_run/spec/flow/typ/orfs` with flow/snapshot.py in KLayout. Metal1 to Metal5 and the TopMetal1 power stripes are shown. The flow placed the ports on the left and bottom edges.
+The picture is the routed block of the design run below (612.6 µm square), drawn by `make flow-picture FLOW_WORK=build/flow_run2/spec/flow/typ/orfs` with flow/snapshot.py in KLayout. Metal1 to Metal5 and the TopMetal1 power stripes are shown. The flow placed most ports on the bottom edge and a few on the left.
 
 ## Running
 
 ```
 make flow                       # flow into build/flow, then doc/pll_ctrl_layout.png
 sh flow/run.sh build/flow_try   # flow alone, into any folder
-signoff sim signoff/boltmodepll.toml flow --out build/flow_run
+signoff sim signoff/boltmodepll.toml flow --out build/flow_run2
 ```
 
-flow/run.sh clears the work folder's logs, objects, reports and results first, so every report is from one run. It runs on two cores. Set FLOW_CORES to use more, but note that the detailed router's result can then differ from the runs quoted here.
+flow/run.sh needs FLOW_HOME, and it clears the work folder's logs, objects, reports and results first, so every report is from one run. It runs on two cores. Set FLOW_CORES to use more, but note that the detailed router's result may then differ from the runs quoted here, which were made on two cores only. On two cores the flow is repeatable. A second run of flow/run.sh on 85c11a8 wrote the same final DEF, byte for byte, and the trial run of the padded placement gave the same figures as the design run below.
 
 | File | Contents |
 |---|---|
@@ -37,7 +37,8 @@ The sources are read with read_slang (SYNTH_HDL_FRONTEND = slang), which is buil
 | CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow fast, the kit's 1.08 V 125 °C and 1.32 V −40 °C libraries | the flow repairs and reports both corners in one session, not only the typical library |
 | HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.1 ns | repair leaves room for the change from estimated to extracted wiring |
 | ABC_AREA | 1 | area mapping gives 10,940 cells against 12,682 from the speed script, and the routing time falls with the cell count |
-| CORE_UTILIZATION, PLACE_DENSITY | 55%, 0.62 | at 45% and 0.60 the cells left about a fifth of the core empty, with 389 mm of routed wire against 281 mm here |
+| CORE_UTILIZATION, PLACE_DENSITY | 45%, 0.62 | room for the padding below |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1, 1 | a site either side of every cell eases pin access on Metal2, and the flow took 10.9 min against 13.6 min without it at 55% (doc/failures.md, "Flow") |
 | CTS_CLUSTER_SIZE, CTS_CLUSTER_DIAMETER, CTS_BUF_DISTANCE | 8, 60 µm, 100 µm | the libraries' fanout limit of 8 binds the clock tree too (`signoff help closing`, ihp-sg13g2) |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | the hook sets clock_tree_built, reads the SDC again so that the clocks are propagated, then repairs timing and legalises |
 | MAKE_TRACKS | 0.48 µm in x and 0.42 µm in y on Metal1 to Metal5 | the platform's tracks miss the cells' grid, which slows detailed routing (`signoff help closing`, ihp-sg13g2) |
@@ -71,28 +72,32 @@ The count bus needs its own bound. The adder of the rising and falling counts li
 
 ## Results
 
-Design run of `signoff sim signoff/boltmodepll.toml flow --out build/flow_run` on commit 85c11a8, run folder build/flow_run/spec/flow/typ, on two cores. The slacks are from OpenSTA in the flow's final step, with parasitics extracted by OpenRCX from the routed layout using the platform's rules.
+Design run of `signoff sim signoff/boltmodepll.toml flow --out build/flow_run2` on commit db49adc, run folder build/flow_run2/spec/flow/typ, on two cores. The slacks are from OpenSTA in the flow's final step, with parasitics extracted by OpenRCX from the routed layout using the platform's rules.
 
 | Figure | Value |
 |---|---|
-| cells (no fill) | 11,341 |
+| cells after synthesis | 10,940 |
+| cells after routing (no fill) | 11,357 |
 | flops | 1,373 |
-| cell area | 163,982 µm² |
-| core area | 270,447 µm² (die 557.5 µm square) |
-| utilisation | 60.6% |
-| run time | 13.6 min (detailed routing 9.9 min, global routing 1.4 min) |
+| cell area | 164,239 µm² |
+| core area | 331,498 µm² (die 612.6 µm square) |
+| utilisation | 49.5% |
+| routed wire | 316 mm |
+| run time | 10.9 min (detailed routing 8.4 min, global routing 0.4 min, placement 0.7 min) |
 
 | Row | Figure | Value | Limit | Met |
 |---|---|---|---|---|
-| flow_setup_slow | flow.setup_slack_slow_ns | 2.213 ns | at least 0 | yes |
-| flow_hold_slow | flow.hold_slack_slow_ns | 0.228 ns | at least 0 | yes |
-| flow_setup_fast | flow.setup_slack_fast_ns | 3.300 ns | at least 0 | yes |
-| flow_hold_fast | flow.hold_slack_fast_ns | 0.095 ns | at least 0 | yes |
+| flow_setup_slow | flow.setup_slack_slow_ns | 2.363 ns | at least 0 | yes |
+| flow_hold_slow | flow.hold_slack_slow_ns | 0.245 ns | at least 0 | yes |
+| flow_setup_fast | flow.setup_slack_fast_ns | 3.364 ns | at least 0 | yes |
+| flow_hold_fast | flow.hold_slack_fast_ns | 0.101 ns | at least 0 | yes |
 | flow_violations | flow.violations | 0 | at most 0 | yes |
 
-The worst setup path at slow is the recovery check of the fbclk reset on a falling-edge counter flop, a half-period path. The worst clk register path has 3.68 ns of slack at slow. The worst hold path at fast is a clk register path with 0.10 ns, which is the repair margin less the change at extraction. The router finished with no DRC violation after five iterations, and the antenna check found no violating net or pin.
+The design run of the same command on 85c11a8, at 55% utilisation without padding, met the five rows too (2.213, 0.228, 3.300 and 0.095 ns, no violation) with 11,341 cells in 13.6 min.
 
-OpenSTA's vectorless power estimate of this layout at the typical library (1.2 V, 25 °C, extracted parasitics, fbclk at 125 MHz) is 29.7 mW with its default input activity. With every data input held and only the clocks running it is 13.3 mW, of which the flops' clock pins and the clock tree take all but a little. These are estimates with assumed activity and were not simulated.
+The worst setup path at slow is the recovery check of the fbclk reset on a falling-edge counter flop, a half-period path. The worst clk register path, from a count into the sequencer's offset arithmetic, has 3.13 ns of slack at slow. The worst hold path at fast is a clk register path with 0.10 ns, which is the repair margin. The router finished with no DRC violation, after one antenna repair pass that placed 7 diodes, and the final antenna check found no violating net or pin.
+
+OpenSTA's vectorless power estimate of this layout at the typical library (1.2 V, 25 °C, extracted parasitics, fbclk at 125 MHz) is 30.1 mW with its default input activity. With every data input held and only the clocks running it is 13.4 mW, of which the flops' clock pins and the clock tree take all but a little. These are estimates with assumed activity and were not simulated.
 
 ## Bench
 
