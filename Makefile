@@ -126,6 +126,17 @@ OUT ?= doc/datasheet.md
 datasheet:
 	python3 tools/datasheet.py $(RUN) --out $(OUT) $(if $(COMMIT),--commit $(COMMIT))
 
+# pll_ctrl through the ORFS flow into FLOW_WORK, then its picture
+FLOW_WORK ?= build/flow
+.PHONY: flow flow-picture
+flow:
+	sh flow/run.sh $(FLOW_WORK)
+	@$(MAKE) --no-print-directory flow-picture FLOW_WORK=$(FLOW_WORK)
+
+flow-picture:
+	klayout -zz -r flow/snapshot.py -rd gds=$(FLOW_WORK)/results/ihp-sg13g2/pll_ctrl/base/6_final.gds \
+		-rd lyp=$(LYP) -rd png=doc/pll_ctrl_layout.png
+
 test: netlist
 	$(PYTHON) -m pytest -q tests
 
