@@ -154,6 +154,17 @@ wrdata {name}.dat v(ref) v(fb) i(vm_pump)
 """
 
 
+def lock_voltage(corner, lock_mv=None):
+    """Lock voltage of a corner in volts; a corner outside LOCK_VCTRL needs lock_mv."""
+    if lock_mv is not None:
+        if not 0 < lock_mv < 1500:
+            raise spice.SimulationError(f"lock_mv = {lock_mv} is not a control voltage in mV")
+        return lock_mv / 1e3
+    if corner not in LOCK_VCTRL:
+        raise spice.SimulationError(f"no lock voltage for corner {corner}: give one as lock_mv")
+    return LOCK_VCTRL[corner]
+
+
 def settle_time(time, current, start, stop, final, tolerance=SETTLE_TOLERANCE):
     """Time from start until current enters and stays within tolerance of final, up to stop."""
     time, current = series(time, current)
@@ -335,19 +346,15 @@ class Bench:
 
     def add_offset(self):
         """One run for each skew of fb against ref, at the lock voltage."""
-        if self.context.corner not in LOCK_VCTRL:
-            raise spice.SimulationError(f"no lock voltage for corner {self.context.corner}")
         cycles = OFFSET_SKIP + OFFSET_CYCLES + 1
         stop = FIRST + cycles * PERIOD
         for index, skew in enumerate(OFFSET_SKEWS):
             self.add_held(f"offset{index}", "static offset", code_levels(OFFSET_CODE, hold=0, preset=0),
-                          [0.0] * cycles, [skew] * cycles, LOCK_VCTRL[self.context.corner], stop, "1p",
+                          [0.0] * cycles, [skew] * cycles, self.lock_vctrl(), stop, "1p",
                           ["ref", "fb", "up", "dn", "ivctrl"])
 
     def lock_vctrl(self):
-        if self.context.corner not in LOCK_VCTRL:
-            raise spice.SimulationError(f"no lock voltage for corner {self.context.corner}")
-        return LOCK_VCTRL[self.context.corner]
+        return lock_voltage(self.context.corner, spice.parameter("lock_mv"))
 
     def add_settle(self):
         """A lone up pulse and a lone dn pulse, each longer than SETTLE_SPAN, at the lock voltage."""
@@ -580,11 +587,11 @@ def main():
     if gain <= 0:
         raise waves.WaveformError(f"charge falls as fb lags more ({gain * 1e6:.2f} uA): the detector's sign is wrong")
     residual = charges - (gain * offset_skews + charge_zero)
-    print(f"  lock voltage {LOCK_VCTRL[context.corner]} V, code {OFFSET_CODE}, "
+    print(f"  lock voltage {bench.lock_vctrl()} V, code {OFFSET_CODE}, "
           f"largest residual of the fit {np.max(np.abs(residual)) * 1e15:.4f} fC", flush=True)
 
     # settling after a steering edge, vctrl held
-    lock = LOCK_VCTRL[context.corner]
+    lock = bench.lock_vctrl()
     up_dc, down_dc = up[(OFFSET_CODE, lock)], down[(OFFSET_CODE, lock)]
     settle = bench.settle(up_dc, down_dc)
     for name, dc in (("up", up_dc), ("dn", down_dc)):

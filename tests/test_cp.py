@@ -292,3 +292,15 @@ def test_skew_gain_rejects_bad_input():
         cp.skew_gain(np.array([0.0, 1e-12, 2e-12]), np.zeros(3), 20e-12, 40e-6)
     with pytest.raises(waves.WaveformError):
         cp.skew_gain(skews, np.array([0.0, np.nan, 1.0]), 5e-12, 40e-6)
+
+
+def test_lock_voltage_of_a_crossing():
+    print("table corners keep their voltage; a crossing takes lock_mv and fails without it")
+    assert cp.lock_voltage("slow") == 0.545
+    assert cp.lock_voltage("typ", 545) == 0.545
+    assert cp.lock_voltage("slow_cold", 545) == 0.545
+    assert cp.lock_voltage("fast_wcs", 605) == 0.605
+    with pytest.raises(spice.SimulationError):
+        cp.lock_voltage("slow_cold")
+    with pytest.raises(spice.SimulationError):
+        cp.lock_voltage("slow_cold", -545)
