@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 .PHONY: all setup check netlist test vco divider bias cp lock_tr signoff pending check-corner check-mode check-n \
-	loop model budget layout cml datasheet synth logic reset leaves inverter clkout clean
+	loop model budget layout cml datasheet synth logic reset leaves inverter clkout crossings clean
 
 all: netlist
 
@@ -111,6 +111,39 @@ build/layout/div23_cml.gds: layout/div23_cml.tcl layout/extblock.py layout/snaps
 # the cell's own bench through its analog configuration
 cml: check-corner netlist layout
 	signoff sim signoff/div23_cml.toml cml --corner $(CORNER)
+
+# each block's shortest bench once at the crossings of the specification's ranges, outside CI
+CROSSINGS := slow_cold fast_hot slow_bcs fast_wcs
+CROSSING_BENCHES := bias leaves inverter clkout cp pfdcp vco divider cml
+CROSSING_LOGS := $(foreach crossing,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/%-$(crossing).log))
+CROSSING_DIVIDER := $(filter build/crossings/divider-%,$(CROSSING_LOGS))
+
+crossings: $(CROSSING_LOGS)
+	@grep -h "^row \|runs failed\|exited with" $(CROSSING_LOGS) || true
+	@broken=$$(grep -L "^Not a sign-off" $(CROSSING_LOGS)); broken="$$broken $$(grep -l "runs failed\|exited with" $(CROSSING_LOGS))"; \
+	if [ -n "$${broken// }" ]; then echo "crossing runs that gave no figures:" $$broken; exit 1; fi
+
+# A run's log is kept whether its rows pass or miss, so that every crossing runs. The divider's
+# lowest input is 3% under the bottom of mode 0 that the vco bench finds at the same crossing.
+$(CROSSING_DIVIDER): build/crossings/divider-%.log: build/crossings/vco-%.log
+	@low=$$(awk -F, '$$1 == "tuning_low" {printf "%.0f", $$3 * 970}' build/crossings/vco-$*/spec/values.csv); \
+	if [ -z "$$low" ]; then echo "divider at $*: no fmin_ghz from the vco run" > $@; exit 0; fi; \
+	echo "crossing run divider at $*, inputs 6600, 6200 and $$low MHz"; \
+	signoff sim crossings/boltmodepll.toml divider --corner $* --out build/crossings/divider-$* \
+		--at fin_mhz=6600,6200,$$low > $@.part 2>&1 || true; mv $@.part $@
+
+$(filter-out $(CROSSING_DIVIDER),$(CROSSING_LOGS)): build/crossings/%.log: | netlist layout
+	@mkdir -p build/crossings
+	@stem=$*; bench=$${stem%%-*}; crossing=$${stem#*-}; config=crossings/boltmodepll.toml; extra=""; \
+	case $$bench in \
+	cp) extra="--at lock_mv=$$(case $$crossing in fast_wcs) echo 605;; *) echo 545;; esac) --at workers=1";; \
+	leaves) extra="--at workers=1";; \
+	pfdcp) extra="--samples 0 --at workers=1";; \
+	cml) config=crossings/div23_cml.toml; extra="--at workers=1";; \
+	esac; \
+	echo "crossing run $$bench at $$crossing $$extra"; \
+	signoff sim $$config $$bench --corner $$crossing --out build/crossings/$* $$extra > $@.part 2>&1 || true; \
+	mv $@.part $@
 
 # parts not built yet
 budget datasheet: check-corner check-n

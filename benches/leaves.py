@@ -16,8 +16,9 @@ def main():
     ramp = leaves.vwin_sweep(context)
 
     # lock detector on the real detector, pump and filter
-    print("leaves: lockdet sweeps with ref leading and with fb leading", flush=True)
-    window = leaves.lockdet_sweep(context)
+    workers = spice.parameter("workers", 2, {1, 2})
+    print(f"leaves: lockdet sweeps with ref leading and with fb leading, {workers} at a time", flush=True)
+    window = leaves.lockdet_sweep(context, workers)
 
     print(f"window_ps = {window['window_s'] * 1e12:.2f}")
     print(f"window_ref_ps = {window['window_ref_s'] * 1e12:.2f}")
