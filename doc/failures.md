@@ -208,3 +208,8 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
 - model_agreement missed at slow (82.8%) and fast (23.9%), 5.3% at typ (loop bench in the CI run on 8c07137), with the pump model fitted from lone pulses with a boost over the first 30 ps and a tail after it. At slow the transistors settled in 495 ns and the model in 905 ns, and at fast the model's error ended at +0.8 ps against +1.8 ps. Cause, found by measuring the net charge per cycle on the settling run's own circuit (boltmodepll/charge.py, design runs on the CI run's fits and netlists): the static skew there is +6.7, +8.0 and −2.5 ps at slow, fast and typ, against +3.6, +3.4 and −1.3 ps on the cp bench's input paths at code 8, and the model added the pump's DC up/down mismatch during the reset overlap on top of a static skew that already held it (0.6 µA for 273 ps at slow, about 6 ps), so its zero sat near −5 ps at slow. The fit's runs also measured two cycles after hold fell, while the pump's charge per pulse is still rising (about 0.55 of its final value in the first cycle, within 3% after ten), so the charge per ps of skew read 0.79 of the DC current at slow where the periodic state gives 0.84, and 0.91 at fast against 0.96. Fix: the model takes the net charge per cycle against skew, measured fifteen cycles after hold on the settling run's circuit at the loop's code, with its zero as the static skew, and the overlap adds nothing. The loop bench then gives agreement_pct 1.50, 8.08 and 0.30 at typ, slow and fast (design runs of `signoff sim signoff/boltmodepll.toml loop --corner C` on commit 7c67540, schematic).
 - A slow rise of the pump's charge after hold was suspected of slowing the transistors' first cycles after the step, since the settling run releases hold four cycles before it. A settling run at slow with hold released sixteen cycles before the step (eighteen aligned cycles, on the CI run's fit) settled in the same 495.0 ns, within 3.2 ps of the first run at every 50 ns segment end, so the step response does not depend on it and the bench keeps its four cycles.
 - model_agreement at N = 29 with the table measured at N = 30 (design runs of `signoff sim signoff/boltmodepll.toml loop --corner C --at n=29` on commit 86d784a, schematic): 39.1% at typ (settling 435 ns on transistors against 605 ns in the model, settled errors −1.46 and −10.63 ps), 9.30% at slow and 1.27% at fast. Cause: the table and its static skew were taken at the N = 30 lock voltage (0.681 V at typ) and code 12, while N = 29 locks at 0.492 V at code 9, and the static skew moves with the lock voltage (lock_tr at N = 29 holds about +10 ps at 0.51 V). Fix: the loop bench measures the table again at its own modulus's lock voltage and code when that is not N = 30. With it the static skew at N = 29 reads +8.11, +1.72 and +8.37 ps at typ, slow and fast, and agreement_pct is 3.45, 3.10 and 2.53 (design runs of the same command on commit 3905911).
+
+## Crossings
+
+- lockdet never raises phase_ok at fast_hot (ff, 1.14 V, 125 °C, passives bcs): the leaves bench stops with "phase_ok was already low before the failing cycle" (design run of `make crossings` on 2e86051, schematic). A probe run of the bench's ref-leading deck with lockdet's inner nodes saved shows `k` rising while `sx` is still half discharged, which leaves the dynamic node `sy` at 0.47 V and `bads` high in every cycle, aligned edges included. Cause: the window is the delay of the NOR and the `k` inverter less that of the 0.3u/0.3u NMOS stacks, and at ff, 125 °C and 1.14 V the stacks lose their lead, while at slow_cold the same difference gives 68 ps. Not mended: the stack length sets the window at every corner, and the 0.4u trial of doc/leaves.md already lost phase_ok at slow. A window that tracks the corner (a replica of the stacks in the clock path, or a delay of the same devices) is the next step.
+- clk_out does not toggle at slow_cold (ss, 1.14 V, −40 °C, passives wcs): the clkout bench gives swing_pct 0.92 and 0.41 at 5.8 and 6.0 GHz (design run of `make crossings` on 2e86051). Cause: a kit-length sg13_lv inverter there has a small-signal gain at 6 GHz of 0.73 at fanout 1 and 0.44 at fanout 2 (inverter bench at the same crossing), so the AC-coupled seven-stage taper loses the signal stage by stage. It is the slow corner's swing problem (output_swing and duty_cycle in the open items) taken further by the cold threshold. Not mended: an output chain with gain at 6 GHz at ss and −40 °C is a redesign of clkout, not a crossing fix, and it must be judged at slow and slow_cold together.
