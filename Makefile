@@ -120,8 +120,8 @@ CROSSING_DIVIDER := $(filter build/crossings/divider-%,$(CROSSING_LOGS))
 
 crossings: $(CROSSING_LOGS)
 	@grep -h "^row \|runs failed\|exited with" $(CROSSING_LOGS) || true
-	@broken=$$(grep -L "^Not a sign-off" $(CROSSING_LOGS)); broken="$$broken $$(grep -l "runs failed\|exited with" $(CROSSING_LOGS))"; \
-	if [ -n "$${broken// }" ]; then echo "crossing runs that gave no figures:" $$broken; exit 1; fi
+	@broken="$$(grep -L "^Not a sign-off" $(CROSSING_LOGS)) $$(grep -l "runs failed\|exited with" $(CROSSING_LOGS))"; \
+	if [ -n "$$(echo $$broken)" ]; then echo "crossing runs that gave no figures:" $$broken; exit 1; fi
 
 # A run's log is kept whether its rows pass or miss, so that every crossing runs. The divider's
 # lowest input is 3% under the bottom of mode 0 that the vco bench finds at the same crossing.
