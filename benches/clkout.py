@@ -27,6 +27,7 @@ BIAS_LOADS = ["xload_xc ib_xc ib_xc vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
               "xload_ref iref iref vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1"]
 
 SAVES = ["ckp", "ckn", "clk_out", "xclkout.vt", "xclkout.avg", "xclkout.half", "fb"]
+CURRENTS = ["vsense_p", "vsense_n"]
 
 
 def deck(context, frequency, amplitude):
@@ -50,8 +51,8 @@ def deck(context, frequency, amplitude):
     # the divider at N = 30 on the buffer as in the loop, since its swallow disturbs the buffer once a cycle
     bits = [(round(frequency / REFERENCE) - 16) >> k & 1 for k in range(4)]
     lines += [f"vp{k} p{k} 0 {{vdd*{bit}}}" for k, bit in enumerate(bits)]
-    lines += [
-              "xmmd ckp ckn p0 p1 p2 p3 fb ib_cml vdd vdd vss mmd",
+    lines += ["vsense_p ckp dp 0", "vsense_n ckn dn 0",
+              "xmmd dp dn p0 p1 p2 p3 fb ib_cml vdd vdd vss mmd",
               "xfb_load fb_load fb vdd vss sg13g2_inv_1",
               ".ic " + " ".join(f"v(xmmd.{n})=0" for n in ("clk1", "clk2", "clk3", "clk4", "mod1", "mod3"))
               + " v(fb)=0", ""]
@@ -61,7 +62,8 @@ def deck(context, frequency, amplitude):
               f"xspine clk_out 0 cparasitic c={SPINE:g}", "",
               f".tran {step:.4g} {STOP:.4g} 0 {step:.4g}",
               ".control", "run",
-              "wrdata waves.txt " + " ".join(f"v({name})" for name in SAVES) + " i(vclk)",
+              "wrdata waves.txt " + " ".join(f"v({name})" for name in SAVES) + " i(vclk) "
+              + " ".join(f"i({name})" for name in CURRENTS),
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -81,10 +83,50 @@ def settle_time(time, value, level, period):
     return late
 
 
+def duty_mean(time, value, level, start, stop):
+    """Mean duty cycle in percent of the periods from rise to rise in the span."""
+    rises = waves.crossings(time, value, level, "rise")
+    falls = waves.crossings(time, value, level, "fall")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < 2:
+        raise waves.WaveformError(f"{rises.size} rising edges in the span, need two or more")
+    duties = [(falls[falls > begin][0] - begin) / (end - begin) for begin, end in zip(rises[:-1], rises[1:])]
+    return 100 * float(np.mean(duties))
+
+
+def phasor(time, value, frequency, start, stop, harmonic=1):
+    """Complex amplitude of value's harmonic over whole periods from start."""
+    periods = int(np.floor((stop - start) * frequency + 1e-6))
+    grid = start + np.arange(periods * STEPS_PER_CYCLE) / (STEPS_PER_CYCLE * frequency)
+    sampled = np.interp(grid, time, value)
+    return 2 * np.mean(sampled * np.exp(-2j * np.pi * harmonic * frequency * (grid - start)))
+
+
+def buffer_figures(data, frequency, start, stop):
+    """vco_buf's outputs and the divider's clock input capacitance on each phase."""
+    time = data["time"]
+    omega = 2 * np.pi * frequency
+    figures = {}
+    voltage = {side: phasor(time, data[f"ck{side}"], frequency, start, stop) for side in "pn"}
+    for side in "pn":
+        current = phasor(time, data[f"vsense_{side}"], frequency, start, stop)
+        figures[f"cin_{side}_ff"] = 1e15 * (current / voltage[side]).imag / omega
+    for side in "pn":
+        figures[f"buf_amp_{side}_mv"] = 1e3 * abs(voltage[side])
+    common = (data["ckp"] + data["ckn"]) / 2
+    figures["buf_cm_v"] = looprun.level(time, common, start, stop)
+    figures["buf_cm2_mv"] = 1e3 * abs(phasor(time, common, 2 * frequency, start, stop))
+    # time by which ckp leads the inverse of ckn
+    lead = np.angle(voltage["p"] / -voltage["n"])
+    figures["buf_skew_ps"] = 1e12 * lead / omega
+    figures["buf_duty_pct"] = duty_mean(time, data["ckp"] - data["ckn"], 0.0, start, stop)
+    return figures
+
+
 def measure(context, frequency, amplitude):
     folder = context.folder / f"f{frequency / 1e6:.0f}mhz_{amplitude * 1e3:.0f}mv"
     spice.run(deck(context, frequency, amplitude), folder, name="clkout")
-    names = SAVES + ["supply"]
+    names = SAVES + ["supply"] + CURRENTS
     data = waves.read_wrdata(folder / "waves.txt", names)
     time, clock = data["time"], data["clk_out"]
     half = context.vdd / 2
@@ -95,6 +137,7 @@ def measure(context, frequency, amplitude):
     late = time >= start
     return {
         "duty_pct": looprun.duty_worst(time, clock, half, start, stop),
+        "duty_mean_pct": duty_mean(time, clock, half, start, stop),
         "swing_pct": looprun.swing_share(time, clock, context.vdd, start, stop, period),
         "power_mw": 1e3 * looprun.average_power(time, data["supply"], context.vdd, start, stop),
         "dj_pp_ps": 1e12 * looprun.edge_deviation_pp(edges),
@@ -102,6 +145,7 @@ def measure(context, frequency, amplitude):
         "mean_v": looprun.level(time, clock, start, stop),
         "vt_v": float(np.mean(data["xclkout.vt"][late])),
         "avg_ripple_mv": 1e3 * float(np.ptp(data["xclkout.avg"][late])),
+        **buffer_figures(data, frequency, start, STOP),
     }
 
 
