@@ -1,6 +1,6 @@
 # boltmodepll
 
-CELLS := vco_core vco_buf div23_cml cml2cmos div23_tspc div23_tspc_first div2_tspc refbuf pfd cp lpf bias clkout lockdet vwin
+CELLS := vco_core vco_buf div_buf div23_cml cml2cmos div23_tspc div23_tspc_first div2_tspc refbuf pfd cp lpf bias clkout lockdet vwin
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/boltmodepll.toml
 CORNER ?= typ

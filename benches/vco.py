@@ -224,14 +224,17 @@ def load_lines(cells):
     """Loads on the buffer: the real next stages where their netlists exist."""
     lines = []
     if "div23_cml" in cells:
+        if "div_buf" not in cells:
+            raise BenchError("div23_cml is in the netlist without div_buf, its clock buffer")
         lines += ["vlogic_p p_in 0 {vdd}", "xinv_p div_p p_in vdd 0 sg13g2_inv_1",
                   "vlogic_mod mod_in 0 {vdd}", "xinv_mod div_mod mod_in vdd 0 sg13g2_inv_1",
-                  "xdiv outp outn div_p div_mod divp divn divmod ib_cml vdd 0 div23_cml",
+                  "xdivbuf outp outn dkp dkn vdd 0 div_buf",
+                  "xdiv dkp dkn div_p div_mod divp divn divmod ib_cml vdd 0 div23_cml",
                   "* estimated cml2cmos input on the divider outputs",
                   "xcdivp divp 0 cap_cmim w=5u l=5u m=1",
                   "xcdivn divn 0 cap_cmim w=5u l=5u m=1",
                   "xcdivmod divmod 0 cap_cmim w=3u l=3u m=1"]
-        source = "div23_cml"
+        source = "div_buf and div23_cml"
     else:
         side = math.sqrt(DIV23_CML_ESTIMATE_FF / 1.5)
         lines += ["xd_cml ib_cml ib_cml 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1",

@@ -1,8 +1,10 @@
 * Multi-modulus divider, N = 16 + 8 p3 + 4 p2 + 2 p1 + p0
 
 .subckt mmd ckp ckn p0 p1 p2 p3 fb ib en vdd vss
-* CML first cell at the oscillator rate
-xcell0 ckp ckn p0 mod1 out0p out0n mod0 ib vdd vss div23_cml
+* CML first cell at the oscillator rate, clocked through its own buffer so that the swallow's
+* kick on its clock input stays off vco_buf's outputs, which clkout shares
+xclkbuf ckp ckn dkp dkn vdd vss div_buf
+xcell0 dkp dkn p0 mod1 out0p out0n mod0 ib vdd vss div23_cml
 
 * take clk1 from the inverted CML output, so that mod1 returns inside cell 0's sampling
 * window; with out0p driving it, p0 was never swallowed
