@@ -48,9 +48,51 @@ At the slow corner a stage is a near-linear amplifier at 6 GHz whose gain is abo
 
 At the same time the DC gain of each stage stays near 8 at every corner. A DC-coupled chain thus multiplies the offset between one stage's output mean and the next stage's trip point by about 8 a stage while passing the 6 GHz signal at a gain near 1, and at slow the clock is lost in a few stages.
 
+## Divider load on vco_buf
+
+clkout shares vco_buf's outputs (ckp, ckn) with the divider. The clkout bench measures that load on each phase: a 0 V source sits in each clock line to the divider, and the capacitance is Im(I/V)/ω of the fundamentals of its current and of the line's voltage over the last 5 ns. The bench also prints vco_buf's output amplitude a side (fundamental), their common mode and its second harmonic, the time by which ckp leads the inverse of ckn, and the duty cycle of ckp − ckn. duty_mean_pct, the mean duty of clk_out's periods, stands beside duty_pct, the period furthest from 50%.
+
+Design runs of `signoff sim signoff/boltmodepll.toml clkout --corner slow` at 6.0 GHz (N = 30), the first two on commit 87ebf0c with and without `--schematic`, the third on commit 1f76f9a:
+
+| Figure | div23_cml schematic on vco_buf | div23_cml extracted on vco_buf | div23_cml extracted behind div_buf |
+|---|---|---|---|
+| divider clock input, ckp / ckn | 44.8 / 45.6 fF | 58.2 / 58.9 fF | 28.2 / 28.2 fF |
+| vco_buf amplitude, ckp / ckn | 269 / 268 mV | 246 / 245 mV | 295 / 295 mV |
+| common mode, its 12 GHz part | 0.655 V, 23.6 mV | 0.652 V, 21.1 mV | 0.660 V, 21.5 mV |
+| ckp lead, duty of ckp − ckn | −0.02 ps, 50.02% | −0.07 ps, 50.00% | −0.11 ps, 49.99% |
+| duty_pct, duty_mean_pct | 52.03, 50.91% | 53.42, 50.96% | 50.98, 50.87% |
+| swing_pct | 22.4 | 20.8 | 24.5 |
+| dj_pp_ps | 3.19 | 5.04 | 0.18 |
+| settle_ns | 38.5 | 39.5 | 8.5 |
+
+At 5.8 GHz (N = 29) the same runs give 44.9, 58.3 and 28.3 fF on ckp, duty_pct 50.99, 52.16 and 50.75%, and dj_pp_ps 1.27, 2.61 and 0.15.
+
+The drawn cell adds 13 fF to each phase, and the two phases stay within 0.7 fF of each other. vco_buf's amplitude falls 9% under that load, but its phases stay balanced to 0.1 ps and 0.02% of duty, so a matching dummy load on one phase has nothing to correct. The mean duty of clk_out does not move either (50.91 against 50.96%). What grows is the spread from one period to the next. Once a reference cycle the swallow changes div23_cml's clock load, vco_buf's outputs move by about 1.4 mV of common mode and 0.5% of amplitude for a few cycles, and within the next 2 ns clk_out's duty runs from 47.7 to 53.4% before it relaxes (per-period duty from the extracted run's waveforms). Two scratch copies of that deck show where this happens. With the taper's nodes saved, every stage down to g7 crosses its own mean within 49.1 to 50.9% of each period, so the spread appears at clk_out, where the swing is smallest and the crossing is at vdd/2. With the divider fed from a second vco_buf on the same 50 Ω sources (and its own bias cell), clk_out's duty stayed within 50.79 to 50.82% in every period. The extracted cell therefore moves the duty_cycle row through a larger kick on the shared lines, and the loop bench reports the worst of about 300 periods.
+
+div_buf, a copy of vco_buf's output stage between vco_buf and div23_cml (doc/divider.md), now takes the divider's clock load. vco_buf drives 28 fF a side into it, and the kick has to cross div_buf's gate-drain capacitance to reach the shared lines.
+
 ## Results
 
-### Loop bench
+### Loop bench with div_buf
+
+Design runs of `signoff sim signoff/boltmodepll.toml loop --corner <corner>` on commit 1f76f9a (N = 30, div23_cml extracted, every other cell at schematic level with estimated wire loads, `BOLTMODEPLL_WORKERS=1`), against the fresh-clone CI run on 2b0e404, which had div23_cml's extracted cell directly on vco_buf:
+
+| Figure | Row | slow | typ | fast | slow, CI run on 2b0e404 |
+|---|---|---|---|---|---|
+| duty_pct | duty_cycle, 45 to 55% | 51.45 | TYP_DUTY | FAST_DUTY | 56.4 (missed) |
+| swing_pct | output_swing, at least 90% (stretch) | 17.9 (missed) | TYP_SWING | FAST_SWING | 12.3 (missed) |
+| dj_pp_ps | dj_pp, at most 2 ps (stretch) | 2.79 (missed) | TYP_DJ | FAST_DJ | 14.76 (missed) |
+| power_mw | power, at most 36 mW at typ | 17.19 | TYP_POWER | FAST_POWER | |
+| settle_ns | lock_settle, at most 1000 ns | 665 | TYP_SETTLE | FAST_SETTLE | |
+| count_error | lock_count, 0 | 0 | TYP_COUNT | FAST_COUNT | |
+| correction_mv | lock_correction, at least 0.3 mV | 0.840 | TYP_CORR | FAST_CORR | |
+| agreement_pct | model_agreement, at most 20% | 8.27 | TYP_AGREE | FAST_AGREE | |
+| div_fmax_ghz | (fit) | 6.681 | TYP_FMAX | FAST_FMAX | |
+| CPU | | 1624 s | TYP_CPU | FAST_CPU | |
+
+Inside the slow run's lock transient the worst period of each 8 ns window is 60.0% from 8 to 16 ns, then 51.7% and from 24 ns on 51.4 to 51.45%, with clk_out between 0.47 and 0.68 V, so the duty loop has settled before the ten cycles, which start 47 ns after the operating point. The mean duty of those periods rises from 51.27 to 51.39% over that time, and each window's worst period lies within 0.1% of its mean.
+
+### Loop bench on a4118f9
 
 The figures below are design runs of `signoff sim signoff/boltmodepll.toml loop --corner <corner>` (N = 30, schematic level with estimated wire loads, `BOLTMODEPLL_WORKERS=1` or 2) on commit a4118f9, whose netlists are those of this commit. duty_pct, swing_pct, dj_pp_ps and power_mw come from the ten transistor cycles in lock (doc/loop.md), which start about 47 ns after the operating point.
 

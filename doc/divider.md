@@ -2,7 +2,7 @@
 
 ## Structure
 
-The multi-modulus divider is a chain of four 2/3 cells with N = 16 + 8 p3 + 4 p2 + 2 p1 + p0 (16 to 31). Cell 0 (div23_cml) runs at the oscillator rate from vco_buf's CML outputs, cml2cmos turns its inverted output into a rail clock (clk1), and three TSPC cells follow. The first of them (div23_tspc_first) runs at half the input rate and drives the CML cell's modin, so it has its own schematic. The other two are div23_tspc. The last cell's modin is tied high. spice/mmd.spice wires the chain.
+The multi-modulus divider is a chain of four 2/3 cells with N = 16 + 8 p3 + 4 p2 + 2 p1 + p0 (16 to 31). Cell 0 (div23_cml) runs at the oscillator rate from div_buf, a CML buffer on vco_buf's outputs, cml2cmos turns its inverted output into a rail clock (clk1), and three TSPC cells follow. The first of them (div23_tspc_first) runs at half the input rate and drives the CML cell's modin, so it has its own schematic. The other two are div23_tspc. The last cell's modin is tied high. spice/mmd.spice wires the chain.
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -16,6 +16,8 @@ The multi-modulus divider is a chain of four 2/3 cells with N = 16 + 8 p3 + 4 p2
 fb is the modout of the second TSPC cell. Every modout rises once per division period, but the first TSPC cell's modout is the one most exposed to a glitch when its latches are slow (a latch-level model with delays showed it first), while the second cell's stays clean and gives a pulse about four input cycles wide, long enough for the detector and the feedback halver.
 
 ## Cells
+
+div_buf is a copy of vco_buf's output stage. Its 150 fF cap_cmim couple vco_buf's outputs onto a 20 µm NMOS pair whose gates sit at 0.77 vdd on an rppd divider, and the pair switches 2 mA into 500 Ω rppd loads. The tail mirrors a 4/0.5 µm diode fed from vdd through a 6.2 kΩ rppd, so the buffer needs no bias line of its own. Its purpose is isolation. When div23_cml hung directly on vco_buf, the swallow's kick on its clock input reached clkout, which shares vco_buf's outputs (doc/clkout.md, Divider load on vco_buf). Behind div_buf the kick has to cross the buffer pair's gate-drain capacitance. vco_buf now drives 28 fF a side into div_buf instead of the 58 fF of the drawn div23_cml, and div23_cml gets the drive it had from vco_buf. signoff/div23_cml.toml still drives the cell from vco_buf in its own bench, because the two stages are the same.
 
 div23_cml has four CML latches with rppd loads and no tail devices. The clock comes in through two 0.3 pF cap_cmim and is biased through 30 kΩ rppd from the diode that takes ib_cml (3.4 µm in two fingers, 29 µA/µm). Every device is drawn in fingers (four in the clock devices, two in the others), and the schematic carries the same finger counts, because narrow fingers carry less current than their share of a single wide finger (doc/layout.md). Each latch's track and hold clock devices are copies of that diode with their sources on vss, so they set the latch current and switch it. This frees the cell from vco_buf's output common mode (about 0.71 V at the slow corner, which starved the tail mirrors of the earlier cell) and gives the stacked swallow pair in l1 one more level of headroom.
 
@@ -55,11 +57,12 @@ div2_tspc is one TSPC flop with its output fed back.
 
 | Cell | MOS | Notes |
 |---|---|---|
+| div_buf | 4 | 20 µm pair, tail of 20 diode units (m = 20), plus 2 cap_cmim and 7 rppd; about 2 mA |
 | div23_cml | 35 | plus 2 cap_cmim and 6 rppd; 1.8 mA at typical |
 | cml2cmos | 10 | 4 µm pair, 0.8 mA tail at typical |
 | div23_tspc | 25 | 0.8 to 3 µm, cells 2 and 3 |
 | div23_tspc_first | 28 | cell 1 |
-| mmd total | 123 | |
+| mmd total | 127 | |
 | div2_tspc | 9 | |
 
 ## Results
@@ -103,6 +106,8 @@ signoff/boltmodepll.toml carries div23_cml's layout key, so the bench runs the c
 | slow | every modulus right | every modulus right | 5.116 GHz, every modulus right | 6.69 GHz, every modulus right | count_error = 0 | 559 s |
 | typ | every modulus right | every modulus right | 5.215 GHz, every modulus right | 6.93 GHz, every modulus right | count_error = 0 | 563 s |
 | fast | every modulus right | every modulus right | 5.319 GHz, every modulus right | 7.18 GHz, every modulus right | count_error = 0 | 553 s |
+
+With div_buf between vco_buf and div23_cml, the same bench at slow counted every modulus right at 6.6 GHz (0.20 V a side), 6.2 GHz and the 5.116 GHz low point (0.15 V a side), count_error = 0 (design run on 1f76f9a, 542 s of CPU). It was not run at typ and fast with div_buf, nor 5% above the highest mode.
 
 The inputs 5% above each corner's highest mode are `--at fin_mhz=6690`, `6930` and `7180` runs of the same bench on the same cell, each giving count_error_6690mhz (and so on) = 0.
 

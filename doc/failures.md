@@ -44,6 +44,7 @@ Each entry is a design that did not work when it was simulated, with its cause a
 - Every self-bias resistor at 2.6 kΩ (draft, clkout bench at slow): the taper settled in 17.5 ns but swung only 42% at slow, because the Miller-divided resistor loads the small gates at 6 GHz. Then 10.4 kΩ on the three small stages and 2.6 kΩ on the large ones (80% swing at slow with only the first divider cell as load), which the next note replaced.
 - Reference-rate upset at slow (loop bench at slow on 8a10661): clk_out dropped 4 to 5 pulses 0.8 and 1.8 ns after every reference edge, duty_pct read 96.9% and swing_pct −44%, while typ was clean (51.0%, 106%). The divider's swallow moves the buffer outputs by about 1% once a reference cycle. Each self-biased stage, with a coupling time constant of 3 to 6 ns, passed that 200 MHz content with a gain of 4 to 7, seven times over, and the same ringing followed the oscillator's start for about 30 ns (also with the duty loop opened). The clkout bench with only the first divider cell dividing by 2 had hidden it, so the bench now loads vco_buf with the whole divider at N = 29 or 30, and it reproduced the upset at slow (duty 81% worst, swing 10% at 6.0 GHz). Tried at slow, 6.0 GHz, N = 30: a fourth 2.5-unit stage and 750 Ω CML loads for more gain (worse, duty 2 to 25% in 4 ns windows); time constants near 2 ns (swing 55%, duty 37 to 64%); 0.8 to 2.2 ns with smaller first coupling capacitors (swing 45%, duty 44 to 55%). Fix: time constants of 0.8 to 1.5 ns and a stronger trim for the 0.65 kΩ driver resistor; duty 52.3 to 53.1% in every 4 ns window from 4 ns on, but a swing of only 25% at slow.
 - Duty at slow with the mean-sensing loop (loop bench at slow on a4118f9): the loop holds the mean of clk_out at vdd/2, but with 0.21 V of swing the waveform is not symmetric about its mean, and the crossings sit at 55.8% (duty_cycle missed by 0.8%; 54.6% in the CI run on 8c07137, with the resized div23_cml schematic and the enlarged dump buffer); swing_pct 14.4%, dj_pp_ps 13.6. The clkout bench with a pure sine gave 52.3 to 53.1%, so the tank's own waveform adds about 3%. Open: a mean at vdd/2 means 50% crossings only for a near-square clk_out, so the slow corner needs either more swing under the reference-rate disturbance or a loop that senses the crossings.
+- Worst-period duty with the drawn div23_cml (clkout bench at slow, 6.0 GHz, design runs on 87ebf0c with and without `--schematic`): the drawn cell's clock input is 58 fF a side against 45 fF on the schematic, equal on both phases within 0.7 fF, and vco_buf's phases stay balanced (0.07 ps, 50.00% differential duty). The mean duty of clk_out stayed at 50.96% (50.91% on the schematic), but once a reference cycle the swallow's kick on the divider's clock input moved vco_buf's outputs by about 1.4 mV of common mode and 0.5% of amplitude, and clk_out's duty ran from 47.7 to 53.4% within 2 ns (duty_pct 53.42 against 52.03, dj_pp_ps 5.04 against 3.19). A scratch copy with the divider on its own vco_buf gave 50.79 to 50.82% in every period. Fix: div_buf, a copy of vco_buf's output stage, between vco_buf and div23_cml (1f76f9a). The clkout bench at slow then gives duty_pct 50.98 (mean 50.87), dj_pp_ps 0.18 and swing_pct 24.5 at 6.0 GHz (design run on 1f76f9a). The loop bench at slow then gives duty_pct 51.45 against 56.4% in the CI run on 2b0e404, swing_pct 17.9 against 12.3 and dj_pp_ps 2.79 against 14.76 (design run on 1f76f9a, div23_cml extracted).
 
 ## Divider chain
 
@@ -187,7 +188,7 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
   - div23_tspc_first's modout pull-down at 2 µm (a sharp modin fall): typ right at 6.6 and 6.2 GHz, but the pulse is then 1.25 input cycles wide at slow and ends before l3's track phase at the fast low point (N = 29 counts 28 at 5.319 GHz, fast), which is why that pull-down is weak.
   - The modin inverter at 2 µm / 1.5 µm and the static pb track laid between modin and modinb (1.9 fF between them instead of 3.8 fF): every modulus right at typ and fast at all three inputs, but at slow N = 31 counted 31 33 at 6.6 GHz and 31 35 at 6.2 GHz. modin floats at 0.50 to 0.56 V for three cycles after its slow fall, the inverter's threshold sits near 0.5 V, and l3 starts a second capture (divider design runs with the layout key, that inverter drawn on the tree of 4218c8e).
   Fix: the modin inverter at 3 µm / 1 µm. Its NMOS is twice the first one, so modinb falls within the capture phase, its PMOS three times, so the force device takes l3's current back as soon as modin falls, and the 3:1 ratio keeps the threshold above the level at which modin floats. N = 31 then counts right at 6.6 and 6.2 GHz at slow, and N = 29 at every slow input (copy of the extracted netlist), and the divider bench with the drawn inverter counts every modulus right at every corner (doc/divider.md). The threshold is 0.60 V at slow (0.59 V for the first 1 µm / 0.5 µm inverter, 0.56 V for 2 µm / 1.5 µm), so the floating modin keeps only 0.05 to 0.1 V of margin there. This mends the count without the retiming latch that would remove the dependence on div23_tspc_first's pulse: the capture window is still l3's track phase, about 2.25 input cycles after outp falls, against modin's arrival about 1.6 cycles after it at slow.
-- Loop bench at slow on the extracted cell of d796fb3, not fixed: duty_cycle 56.4% against 45 to 55% (54.0% with the same commit's schematic), dj_pp 14.97 ps against 9.30 ps and output_swing 12.3% against 15.4% (loop design runs with and without `--schematic`). lock_count, lock_correction (0.924 mV) and lock_settle (495 ns) are unchanged. clkout shares vco_buf's outputs with div23_cml, so the drawn cell's load (16 fF on each clock track behind the 0.3 pF coupling capacitors) is the likely path. The clkout bench at slow (vco_buf loaded by the chain, 0.33 V a side, design runs on d796fb3 with and without `--schematic`) shows it: at 6.0 GHz the duty is 53.4% with the extracted cell against 52.0% with the schematic and dj_pp 5.04 against 3.19 ps, and at 5.8 GHz 52.2% against 51.0% and 2.61 against 1.27 ps. A fix must make div23_cml's clock input load vco_buf as the schematic does, or give clkout's duty loop the margin at slow.
+- Loop bench at slow on the extracted cell of d796fb3, not fixed: duty_cycle 56.4% against 45 to 55% (54.0% with the same commit's schematic), dj_pp 14.97 ps against 9.30 ps and output_swing 12.3% against 15.4% (loop design runs with and without `--schematic`). lock_count, lock_correction (0.924 mV) and lock_settle (495 ns) are unchanged. clkout shares vco_buf's outputs with div23_cml, so the drawn cell's load (16 fF on each clock track behind the 0.3 pF coupling capacitors) is the likely path. The clkout bench at slow (vco_buf loaded by the chain, 0.33 V a side, design runs on d796fb3 with and without `--schematic`) shows it: at 6.0 GHz the duty is 53.4% with the extracted cell against 52.0% with the schematic and dj_pp 5.04 against 3.19 ps, and at 5.8 GHz 52.2% against 51.0% and 2.61 against 1.27 ps. A fix must make div23_cml's clock input load vco_buf as the schematic does, or give clkout's duty loop the margin at slow. Measured and mended under Output buffer (div_buf between vco_buf and div23_cml).
 
 ## Pump turn-on and dump buffer offset
 

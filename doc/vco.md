@@ -80,7 +80,7 @@ c_off includes the ring's own capacitance to substrate. Both aims (Q of at least
 
 ## Measured curves
 
-Run by benches/vco.py at each corner with the real bias, vco_buf, div23_cml and clkout, the buffer loaded by the clock inputs of div23_cml and clkout, and clkout by 200 fF of spine. Each point starts from a 100 mV kick on the primary, runs 7 ns with 3 ps steps and is measured over the last 2 ns. The predictions use the core's small-signal capacitances from an AC run at each vctrl, the switch's r_on and c_off, and the gm pair's transconductance.
+Run by benches/vco.py at each corner with the real bias, vco_buf, div_buf, div23_cml and clkout, the buffer loaded by the clock inputs of div_buf (which drives div23_cml) and clkout, and clkout by 200 fF of spine. Putting div_buf between vco_buf and div23_cml moved mode 2 at slow from 5.7979 to 5.7947 GHz at the bottom and from 6.3672 to 6.3631 GHz at the top (design runs of `signoff sim signoff/boltmodepll.toml vco --corner slow --at mode=2` on commits 87ebf0c and 1f76f9a), and modes 0 and 1 and the other corners were not run again. Each point starts from a 100 mV kick on the primary, runs 7 ns with 3 ps steps and is measured over the last 2 ns. The predictions use the core's small-signal capacitances from an AC run at each vctrl, the switch's r_on and c_off, and the gm pair's transconductance.
 
 | Corner | Mode 0 (GHz) | Mode 1 (GHz) | Mode 2 (GHz) | Overlap 0-1, 1-2 (MHz) | Peak gain (GHz/V) |
 |---|---|---|---|---|---|
