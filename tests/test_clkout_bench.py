@@ -40,3 +40,30 @@ def test_late_step_is_not_missed():
     print("duty 50% until 30 ns, then 56%: settling after 30 ns, not before")
     time, value = clock(lambda t: 50.0 if t < 30e-9 else 56.0)
     assert clkout.settle_time(time, value, 0.6, PERIOD) >= 30e-9
+
+
+def test_mean_duty_averages_the_periods():
+    print("duty alternating 48% and 54%: mean 51%")
+    time, value = clock(lambda t: 48.0 if round(t / PERIOD) % 2 else 54.0)
+    mean = clkout.duty_mean(time, value, 0.6, 10e-9, 30e-9)
+    assert abs(mean - 51.0) < 0.1
+
+
+def test_buffer_figures_read_a_known_load():
+    print("50 fF on ckp, 30 fF on ckn, ckp 2 ps ahead: capacitances, amplitudes and lead")
+    frequency = 6e9
+    omega = 2 * np.pi * frequency
+    time = np.linspace(0, 40e-9, 80001)
+    lead = 2e-12
+    data = {"time": time,
+            "ckp": 0.65 + 0.30 * np.sin(omega * (time + lead)),
+            "ckn": 0.65 - 0.25 * np.sin(omega * time)}
+    data["vsense_p"] = 50e-15 * 0.30 * omega * np.cos(omega * (time + lead))
+    data["vsense_n"] = -30e-15 * 0.25 * omega * np.cos(omega * time)
+    figures = clkout.buffer_figures(data, frequency, 35e-9, 40e-9)
+    assert abs(figures["cin_p_ff"] - 50) < 0.5
+    assert abs(figures["cin_n_ff"] - 30) < 0.5
+    assert abs(figures["buf_amp_p_mv"] - 300) < 1
+    assert abs(figures["buf_amp_n_mv"] - 250) < 1
+    assert abs(figures["buf_cm_v"] - 0.65) < 1e-3
+    assert abs(figures["buf_skew_ps"] - 2.0) < 0.05
