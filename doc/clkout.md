@@ -75,22 +75,24 @@ div_buf, a copy of vco_buf's output stage between vco_buf and div23_cml (doc/div
 
 ### Loop bench with div_buf
 
-Design runs of `signoff sim signoff/boltmodepll.toml loop --corner <corner>` on commit 1f76f9a (N = 30, div23_cml extracted, every other cell at schematic level with estimated wire loads, `BOLTMODEPLL_WORKERS=1`), against the fresh-clone CI run on 2b0e404, which had div23_cml's extracted cell directly on vco_buf:
+Design runs of `signoff sim signoff/boltmodepll.toml loop --corner <corner>` on commit 1f76f9a (N = 30, div23_cml extracted, every other cell at schematic level with estimated wire loads, `BOLTMODEPLL_WORKERS=1`), against the fresh-clone CI run on 2b0e404, which had div23_cml's extracted cell directly on vco_buf. The power at typ grows by 2.5 mW, about div_buf's 2 mA at 1.2 V.
 
-| Figure | Row | slow | typ | fast | slow, CI run on 2b0e404 |
+| Figure | Row | slow | typ | fast | CI run on 2b0e404, slow / typ / fast |
 |---|---|---|---|---|---|
-| duty_pct | duty_cycle, 45 to 55% | 51.45 | TYP_DUTY | FAST_DUTY | 56.4 (missed) |
-| swing_pct | output_swing, at least 90% (stretch) | 17.9 (missed) | TYP_SWING | FAST_SWING | 12.3 (missed) |
-| dj_pp_ps | dj_pp, at most 2 ps (stretch) | 2.79 (missed) | TYP_DJ | FAST_DJ | 14.76 (missed) |
-| power_mw | power, at most 36 mW at typ | 17.19 | TYP_POWER | FAST_POWER | |
-| settle_ns | lock_settle, at most 1000 ns | 665 | TYP_SETTLE | FAST_SETTLE | |
-| count_error | lock_count, 0 | 0 | TYP_COUNT | FAST_COUNT | |
-| correction_mv | lock_correction, at least 0.3 mV | 0.840 | TYP_CORR | FAST_CORR | |
-| agreement_pct | model_agreement, at most 20% | 8.27 | TYP_AGREE | FAST_AGREE | |
-| div_fmax_ghz | (fit) | 6.681 | TYP_FMAX | FAST_FMAX | |
-| CPU | | 1624 s | TYP_CPU | FAST_CPU | |
+| duty_pct | duty_cycle, 45 to 55% | 51.45 | 50.88 | 50.83 | 56.4 (missed) / 51.0 / 50.9 |
+| swing_pct | output_swing, at least 90% (stretch) | 17.9 (missed) | 95.5 | 100.5 | 12.3 (missed) / 95.4 / 100.5 |
+| dj_pp_ps | dj_pp, at most 2 ps (stretch) | 2.79 (missed) | 1.75 | 3.04 (missed) | 14.76 (missed) / 1.88 / 3.21 |
+| power_mw | power, at most 36 mW at typ | 17.19 | 25.53 | 32.15 | typ 22.99 |
+| settle_ns | lock_settle, at most 1000 ns | 665 | 625 | 425 | 675 / 585 / 425 |
+| count_error | lock_count, 0 | 0 | 0 | 0 | 0 / 0 / 0 |
+| correction_mv | lock_correction, at least 0.3 mV | 0.840 | 1.785 | 1.219 | 0.83 / 1.76 / 1.23 |
+| agreement_pct | model_agreement, at most 20% | 8.27 | 1.60 | 0.03 | 7.4 / 2.6 / 0.2 |
+| div_fmax_ghz | (fit) | 6.681 | 7.258 | 7.518 | |
+| CPU | | 1624 s | 1594 s | 1576 s | |
 
-Inside the slow run's lock transient the worst period of each 8 ns window is 60.0% from 8 to 16 ns, then 51.7% and from 24 ns on 51.4 to 51.45%, with clk_out between 0.47 and 0.68 V, so the duty loop has settled before the ten cycles, which start 47 ns after the operating point. The mean duty of those periods rises from 51.27 to 51.39% over that time, and each window's worst period lies within 0.1% of its mean.
+duty_cycle is met at every corner, by 3.55% at slow. At fast dj_pp misses by 1.04 ps while the worst period of every 8 ns window of the lock transient lies within 0.02% of the window's mean duty, so both edges move together there and the deviation follows the oscillator's phase over the ten cycles rather than clkout. It was not taken apart further. At typ and fast every period from 8 ns on lies between 50.25 and 50.88%, and over the ten cycles between 50.81 and 50.88%.
+
+Inside the slow run's lock transient the worst period of each 8 ns window is 60.0% from 8 to 16 ns, then 51.7% and from 24 ns on 51.4 to 51.45%, with clk_out between 0.47 and 0.68 V. So the duty loop has settled before the ten cycles, which start 47 ns after the operating point and whose periods lie between 51.27 and 51.45%.
 
 ### Loop bench on a4118f9
 
@@ -134,4 +136,15 @@ On a4118f9, at slow the loop holds the mean of clk_out at vdd/2, but the crossin
 | fast | 5.8 GHz | 51.00 | 100.9 | 16.29 | 0.52 | 0 |
 | fast | 6.0 GHz | 50.90 | 100.9 | 16.43 | 0.42 | 0 |
 
-The loop bench above is the run that counts.
+With div_buf in the chain (design runs on dfb85c0, whose circuits are those of 1f76f9a) the same bench gives:
+
+| Corner | Frequency | duty_pct | duty_mean_pct | swing_pct | power_mw (cell) | dj_pp_ps | settle_ns | divider clock input |
+|---|---|---|---|---|---|---|---|---|
+| slow | 5.8 GHz | 50.75 | 50.67 | 29.9 | 5.79 | 0.15 | 8.5 | 28.3 fF |
+| slow | 6.0 GHz | 50.98 | 50.87 | 24.5 | 5.59 | 0.18 | 8.5 | 28.2 fF |
+| typ | 5.8 GHz | 50.79 | 50.77 | 96.2 | 11.90 | 0.02 | 0 | 31.1 fF |
+| typ | 6.0 GHz | 50.80 | 50.78 | 95.7 | 11.91 | 0.01 | 0 | 30.9 fF |
+| fast | 5.8 GHz | 50.81 | 50.81 | 100.9 | 16.30 | 0.02 | 0 | 34.3 fF |
+| fast | 6.0 GHz | 50.82 | 50.81 | 100.9 | 16.44 | 0.01 | 0 | 34.1 fF |
+
+The slow rows are the run on 1f76f9a in Divider load on vco_buf. The loop bench above is the run that counts.
