@@ -17,7 +17,7 @@ fb is the modout of the second TSPC cell. Every modout rises once per division p
 
 ## Cells
 
-div_buf is a copy of vco_buf's output stage. Its 150 fF cap_cmim couple vco_buf's outputs onto a 20 µm NMOS pair whose gates sit at 0.77 vdd on an rppd divider, and the pair switches 2 mA into 500 Ω rppd loads. The tail mirrors a 4/0.5 µm diode fed from vdd through a 6.2 kΩ rppd, so the buffer needs no bias line of its own. Its purpose is isolation. When div23_cml hung directly on vco_buf, the swallow's kick on its clock input reached clkout, which shares vco_buf's outputs (doc/clkout.md, Divider load on vco_buf). Behind div_buf the kick has to cross the buffer pair's gate-drain capacitance. vco_buf now drives 28 fF a side into div_buf instead of the 58 fF of the drawn div23_cml, and div23_cml gets the drive it had from vco_buf. signoff/div23_cml.toml still drives the cell from vco_buf in its own bench, because the two stages are the same.
+div_buf is a copy of vco_buf's output stage. Its 150 fF cap_cmim couple vco_buf's outputs onto a 20 µm NMOS pair whose gates sit at 0.77 vdd on an rppd divider, and the pair switches 2 mA into 500 Ω rppd loads. The tail mirrors a 4/0.5 µm diode fed from vdd through a 6.2 kΩ rppd, so the buffer needs no bias line of its own. Its purpose is isolation. When div23_cml hung directly on vco_buf, the swallow's kick on its clock input reached clkout, which shares vco_buf's outputs (doc/clkout.md, Divider load on vco_buf). Behind div_buf the kick has to cross the buffer pair's gate-drain capacitance. vco_buf now drives 28 fF a side into div_buf instead of the 58 fF of the drawn div23_cml, and div23_cml is driven by a stage equal to the one that drove it before. signoff/div23_cml.toml still drives the cell from vco_buf in its own bench, because the two stages are the same.
 
 div23_cml has four CML latches with rppd loads and no tail devices. The clock comes in through two 0.3 pF cap_cmim and is biased through 30 kΩ rppd from the diode that takes ib_cml (3.4 µm in two fingers, 29 µA/µm). Every device is drawn in fingers (four in the clock devices, two in the others), and the schematic carries the same finger counts, because narrow fingers carry less current than their share of a single wide finger (doc/layout.md). Each latch's track and hold clock devices are copies of that diode with their sources on vss, so they set the latch current and switch it. This frees the cell from vco_buf's output common mode (about 0.71 V at the slow corner, which starved the tail mirrors of the earlier cell) and gives the stacked swallow pair in l1 one more level of headroom.
 
@@ -107,7 +107,7 @@ signoff/boltmodepll.toml carries div23_cml's layout key, so the bench runs the c
 | typ | every modulus right | every modulus right | 5.215 GHz, every modulus right | 6.93 GHz, every modulus right | count_error = 0 | 563 s |
 | fast | every modulus right | every modulus right | 5.319 GHz, every modulus right | 7.18 GHz, every modulus right | count_error = 0 | 553 s |
 
-With div_buf between vco_buf and div23_cml, the same bench at slow counted every modulus right at 6.6 GHz (0.20 V a side), 6.2 GHz and the 5.116 GHz low point (0.15 V a side), count_error = 0 (design run on 1f76f9a, 542 s of CPU). It was not run at typ and fast with div_buf, nor 5% above the highest mode.
+With div_buf between vco_buf and div23_cml, the same bench counted every modulus right at 6.6 GHz (0.20 V a side), 6.2 GHz and the low point (0.15 V a side) at every corner, count_error = 0 (design runs on 1f76f9a at slow, 542 s of CPU, and on dfb85c0, whose circuits are the same, at typ and fast, 528 and 546 s). The inputs 5% above the highest mode were not run with div_buf.
 
 The inputs 5% above each corner's highest mode are `--at fin_mhz=6690`, `6930` and `7180` runs of the same bench on the same cell, each giving count_error_6690mhz (and so on) = 0.
 
