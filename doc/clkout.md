@@ -10,7 +10,7 @@
 
 ## Design
 
-Two CML stages raise the buffered oscillator to about 0.55 V on one output (qp). A taper of seven inverters, each AC-coupled and held at its own trip point by an rppd from its output to its input, carries it to the spine. A duty loop compares the mean of clk_out with vdd/2 and moves the driver's bias point until the two agree, so the crossings of vdd/2 stay near 50% as long as clk_out is close to a square wave (at typ and fast; see the results for slow).
+Two CML stages raise the buffered oscillator to about 0.55 V on one output (qp). A taper of seven inverters, each AC-coupled and held at its own trip point by an rppd from its output to its input, carries it to the spine. A duty loop compares the mean of clk_out with vdd/2 and moves the driver's bias point until the two agree, so the crossings of vdd/2 stay near 50% as long as clk_out is close to a square wave (at typ and fast; at slow the waveform's shape leaves the crossings about 1.4% off, see the results). clkout shares vco_buf's outputs only with div_buf, the divider's clock buffer, so the divider's swallow hardly reaches them (see Divider load on vco_buf).
 
 The CML stages are those of the first cut. The inputs are AC-coupled through 150 fF onto the first NMOS pair, whose gates sit at 0.9 vdd on an rppd divider with 20.8 kΩ feeds, because the `vco_buf` output common mode (0.64 V at slow) leaves no room for a tail under a DC-coupled pair. The first stage drives the second directly. Both tails mirror one 1 µm diode fed by a 5.2 kΩ rppd from vdd.
 
