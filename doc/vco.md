@@ -80,7 +80,7 @@ c_off includes the ring's own capacitance to substrate. Both aims (Q of at least
 
 ## Measured curves
 
-Run by benches/vco.py at each corner with the real bias, vco_buf, div_buf, div23_cml and clkout, the buffer loaded by the clock inputs of div_buf (which drives div23_cml) and clkout, and clkout by 200 fF of spine. Putting div_buf between vco_buf and div23_cml moved mode 2 at slow from 5.7979 to 5.7947 GHz at the bottom and from 6.3672 to 6.3631 GHz at the top (design runs of `signoff sim signoff/boltmodepll.toml vco --corner slow --at mode=2` on commits 87ebf0c and 1f76f9a), and modes 0 and 1 and the other corners were not run again. Each point starts from a 100 mV kick on the primary, runs 7 ns with 3 ps steps and is measured over the last 2 ns. The predictions use the core's small-signal capacitances from an AC run at each vctrl, the switch's r_on and c_off, and the gm pair's transconductance.
+Run by benches/vco.py at each corner with the real bias, vco_buf, div_buf, div23_cml and clkout, the buffer loaded by the clock inputs of div_buf (which drives div23_cml) and clkout, and clkout by 200 fF of spine. Putting div_buf between vco_buf and div23_cml moved mode 2 at slow from 5.7979 to 5.7947 GHz at the bottom and from 6.3672 to 6.3631 GHz at the top (design runs of `signoff sim signoff/boltmodepll.toml vco --corner slow --at mode=2` on commits 87ebf0c and 1f76f9a). With div_buf the whole bench gives tuning_low 5.2721, 5.3742 and 5.4818 GHz, tuning_high 6.3631, 6.598 and 6.8349 GHz and mode_overlap 102.6, 181.4 and 234.1 MHz at slow, typ and fast (design runs on 0fb3b9c and 84dda67, which differ from 1f76f9a in docs only). Each point starts from a 100 mV kick on the primary, runs 7 ns with 3 ps steps and is measured over the last 2 ns. The predictions use the core's small-signal capacitances from an AC run at each vctrl, the switch's r_on and c_off, and the gm pair's transconductance.
 
 | Corner | Mode 0 (GHz) | Mode 1 (GHz) | Mode 2 (GHz) | Overlap 0-1, 1-2 (MHz) | Peak gain (GHz/V) |
 |---|---|---|---|---|---|
