@@ -107,7 +107,7 @@ signoff/boltmodepll.toml carries div23_cml's layout key, so the bench runs the c
 | typ | every modulus right | every modulus right | 5.215 GHz, every modulus right | 6.93 GHz, every modulus right | count_error = 0 | 563 s |
 | fast | every modulus right | every modulus right | 5.319 GHz, every modulus right | 7.18 GHz, every modulus right | count_error = 0 | 553 s |
 
-With div_buf between vco_buf and div23_cml, the same bench counted every modulus right at 6.6 GHz (0.20 V a side), 6.2 GHz and the low point (0.15 V a side) at every corner, count_error = 0 (design runs on 1f76f9a at slow, 542 s of CPU, and on dfb85c0, whose circuits are the same, at typ and fast, 528 and 546 s). The inputs 5% above the highest mode were not run with div_buf.
+With div_buf between vco_buf and div23_cml, the same bench counted every modulus right at 6.6 GHz (0.20 V a side), 6.2 GHz and the low point (0.15 V a side) at every corner, count_error = 0 (design runs on 1f76f9a at slow, 542 s of CPU, and on dfb85c0, whose circuits are the same, at typ and fast, 528 and 546 s). The inputs 5% above the highest mode were not run with div_buf. The model bench at slow with div_buf fits div_fmax at 6.681 GHz and gives div_margin_pct 5.0 over the 6.363 GHz top of mode 2, bandwidth 2.613 MHz, peaking 1.311 dB and cold_start 4.575 µs (design run of `signoff sim signoff/boltmodepll.toml model --corner slow` on 0fb3b9c, whose circuits are those of 1f76f9a, 745 s of CPU).
 
 The inputs 5% above each corner's highest mode are `--at fin_mhz=6690`, `6930` and `7180` runs of the same bench on the same cell, each giving count_error_6690mhz (and so on) = 0.
 
