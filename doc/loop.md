@@ -51,6 +51,7 @@ While the main run goes on, the bench prints the error and the CPU time after ea
 | lock_tr with the dump buffer and the feedback buffer, up mirror 1.2u/0.36u | all transistors | locks: settle_ns = 660, lock_v = 0.6691, freq_error_mhz = −7.95, main_stop_ns = 1047.6, 319 800 steps, 2658 s of CPU (signoff sim, design run) |
 | lock_tr on the final detector and pump (up mirror 2.5u/0.75u) | all transistors | locks: settle_ns = 710, error 3.4 ps at the end, lock_v = 0.6691, freq_error_mhz = −7.95, main_stop_ns = 1097.6, 335 058 steps, 2844 s of CPU (signoff sim, design run on the circuits of commit 674881b) |
 | lock_tr at pump code 10, with 0.30 pF of C2 beside the varactors (one net), before lockdet, vwin and RSV | all transistors | locks: settle_ns = 730, error 4.71 ps at the end, lock_v = 0.6691, freq_error_mhz = −7.96, main_stop_ns = 1097.6, 335 058 steps, 3125 s of CPU on a loaded machine (signoff sim, design run at 21:02 on the circuits of e082359) |
+| lock_tr with div_buf between vco_buf and the extracted div23_cml | all transistors, div23_cml extracted | locks: settle_ns = 220, error 2.06 ps at the end, lock_v = 0.699, cp_code = 11, freq_error_mhz = −0.016, main_stop_ns = 596.58, 182 113 steps, 1891 s of CPU (signoff sim, design run on ccb50de, whose circuits are those of 1f76f9a, BOLTMODEPLL_WORKERS=2) |
 
 ### lock_tr at N = 29
 
