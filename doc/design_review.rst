@@ -447,8 +447,16 @@ still open name their entry in ``signoff/pending``.
        at typ, slow and fast, swing 95.4, 14.6 and 100.5%, 23.2 mW at
        typ. With the extracted div23_cml in the loop (CI run on 2b0e404):
        duty 51.0, 56.4 and 50.9%, swing 95.4, 12.3 and 100.5%, 22.99 mW.
-       Pending: ``boltmodepll:spec:duty_cycle``; stretch ``output_swing``,
-       ``dj_pp``.
+       The miss at slow came from the swallow's kick on the vco_buf
+       outputs that clkout shares with div23_cml (58 fF a side on the
+       extracted cell against 45 fF): once a reference cycle it moves
+       their common mode by about 1.4 mV, which clk_out at its smallest
+       swing turns into 47.7 to 53.4% within 2 ns. div_buf, a copy of
+       vco_buf's output stage, now clocks div23_cml: ``loop`` bench
+       design runs on 1f76f9a give duty 50.88, 51.45 and 50.83% at typ,
+       slow and fast, swing 95.5, 17.9 and 100.5%, 25.53 mW at typ; the
+       ``clkout`` bench prints the divider's clock load and vco_buf's
+       balance. Pending: stretch ``output_swing``, ``dj_pp``.
    * - Y1
      - A DC-coupled taper multiplies trip-point offsets at slow while
        the clock shrinks, so it cannot hold the duty.
@@ -456,7 +464,9 @@ still open name their entry in ``signoff/pending``.
      - No DC-coupled stage in clkout. A draft with six DC-coupled stages
        lost the clock at slow (doc/failures.md).
      - ``clkout`` bench at slow on the draft; ``loop`` bench at every
-       corner.
+       corner: with the swallow's kick kept off clkout's input by
+       div_buf, the mean-sensing loop holds the duty at slow (worst
+       period 51.45%, mean 51.3 to 51.4%, design run on 1f76f9a).
    * - W2
      - The first drawing of div23_cml divides to 5.6, 0 and 6.1 GHz at
        typ, slow and fast against 6.6 GHz, with 15 to 28 fF of wiring on
