@@ -13,7 +13,7 @@ boltmodepll is a 5.8/6.0 GHz integer-N charge-pump PLL on IHP SG13G2 at transist
                       │                  │                                  │ preset, bias_en, vco_en
                       │               vco_buf ─── clkout ─ clk_out (200 fF spine)
                       │                  │                                  │
-                      └─ fb ─ refbuf ─ mmd: div23_cml ─ cml2cmos ─ div23_tspc_first ─ 2 × div23_tspc
+                      └─ fb ─ refbuf ─ mmd: div_buf ─ div23_cml ─ cml2cmos ─ div23_tspc_first ─ 2 × div23_tspc
                           └ div2_tspc ─ fbclk (counter clock) ─────────────►┘     (N = 16 + p)
  bias ─ ib_xc, ib_gm, ib_buf, ib_cml, iref = vmid / R_ref, vmid
 ```
