@@ -134,7 +134,7 @@ flow:
 	@$(MAKE) --no-print-directory flow-picture FLOW_WORK=$(FLOW_WORK)
 
 flow-picture:
-	klayout -zz -r flow/snapshot.py -rd gds=$(FLOW_WORK)/results/ihp-sg13g2/pll_ctrl/base/6_final.gds \
+	klayout -zz -r layout/snapshot.py -rd layers=routing -rd width=800 -rd gds=$(FLOW_WORK)/results/ihp-sg13g2/pll_ctrl/base/6_final.gds \
 		-rd lyp=$(LYP) -rd png=doc/pll_ctrl_layout.png
 
 # each block's shortest bench once at the crossings of the specification's ranges, outside CI

@@ -1,11 +1,17 @@
-"""Layout picture."""
+"""Layout picture of a drawn cell or a routed block."""
 
 import pya
 
-# drawing layers shown: Activ, GatPoly, PolyRes, NWell, Metal1 to Metal5, MIM, TopMetal1
-SHOWN = {(1, 0), (5, 0), (128, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (36, 0), (126, 0)}
+# Layers shown: a drawn cell's drawing layers (Activ, GatPoly, PolyRes, NWell, Metal1 to Metal5,
+# MIM, TopMetal1), or a routed block's Metal1 to Metal5 and TopMetal1 alone
+ROUTING = {(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)}
+DRAWING = ROUTING | {(1, 0), (5, 0), (128, 0), (31, 0), (36, 0)}
 
-# load the layout with the kit's colours (variables from the command line: gds, lyp, png)
+# Variables from the command line: gds, lyp, png, and optionally layers ("routing") and width
+shown = ROUTING if globals().get("layers") == "routing" else DRAWING
+pixels = int(globals().get("width", 1000))
+
+# Load the layout with the kit's colours
 view = pya.LayoutView()
 view.load_layout(gds, 0)
 view.load_layer_props(lyp)
@@ -14,16 +20,16 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 
-# hide implants, markers and texts
-layers = view.begin_layers()
-while not layers.at_end():
-    props = layers.current()
-    props.visible = (props.source_layer, props.source_datatype) in SHOWN
-    view.set_layer_properties(layers, props)
-    layers.next()
+# Hide implants, markers and texts
+props_iter = view.begin_layers()
+while not props_iter.at_end():
+    props = props_iter.current()
+    props.visible = (props.source_layer, props.source_datatype) in shown
+    view.set_layer_properties(props_iter, props)
+    props_iter.next()
 view.zoom_fit()
 
-# 1000 pixels wide, the height from the cell's aspect ratio
+# The height from the cell's aspect ratio
 box = view.active_cellview().cell.dbbox()
-view.save_image(png, 1000, max(200, int(round(1000 * box.height() / box.width()))))
+view.save_image(png, pixels, max(200, int(round(pixels * box.height() / box.width()))))
 print(f"snapshot: {png}")

@@ -4,7 +4,7 @@ pll_ctrl (doc/logic.md) is placed and routed by the stock OpenROAD-flow-scripts 
 
 ![Routed pll_ctrl, Metal1 to Metal5 and TopMetal1](pll_ctrl_layout.png)
 
-The picture is the routed block of the design run below (612.6 µm square), drawn by `make flow-picture FLOW_WORK=build/flow_run2/spec/flow/typ/orfs` with flow/snapshot.py in KLayout. Metal1 to Metal5 and the TopMetal1 power stripes are shown. The flow placed most ports on the bottom edge and a few on the left.
+The picture is the routed block of the design run below (612.6 µm square), drawn by `make flow-picture FLOW_WORK=build/flow_run2/spec/flow/typ/orfs` with layout/snapshot.py in KLayout (its routing layers, 800 pixels wide). Metal1 to Metal5 and the TopMetal1 power stripes are shown. The flow placed most ports on the bottom edge and a few on the left.
 
 ## Running
 
@@ -25,7 +25,6 @@ flow/run.sh needs FLOW_HOME, and it clears the work folder's logs, objects, repo
 | flow/fastroute.tcl | global routing layers and capacity (FASTROUTE_TCL) |
 | flow/corner_report.tcl | worst setup and hold slack at each corner (POST_FINAL_REPORT_TCL) |
 | flow/run.sh | the make call |
-| flow/snapshot.py | the layout picture |
 | benches/flow.py | the flow bench |
 
 ## Settings
