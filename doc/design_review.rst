@@ -604,3 +604,79 @@ still open name their entry in ``signoff/pending``.
        5.641, peaking_db 1.203, 1.316 and 1.264 at typ, slow and fast
        (worst of N = 29 and 30 and three readings); the target sweep on
        the model bench's fits is in doc/logic.md.
+
+Review of the divider's clock buffer
+------------------------------------
+
+div_buf, added between vco_buf and div23_cml so that the swallow's kick stays
+off the vco_buf outputs that clkout shares (W1), was read by a reviewer who had
+no part in it: the sheet, spice/mmd.spice, the benches and the documents, with
+small operating-point, AC and transient decks of div_buf, vco_buf and their
+loads written by hand on the kit's corner libraries (div23_cml's clock input
+taken as the drawn cell's 58 fF a side, clkout as its first stage). The
+wiring, the pair's headroom, the swing it gives div23_cml at every corner and
+crossing, its kick-back (1.0% of a current into its output reaches its input
+at 6 GHz), the spread of its bias, its power (2.30 mW at typ) and the
+oscillator's load in the tuning and noise decks were found sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 28 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - div_buf's tail is not saturated: at slow it sits at 0.209 V
+       against a 0.299 V saturation voltage over the whole 6 GHz cycle
+       and carries 1.32 mA, 66% of the 2 mA the sheet states, so the
+       stage's current follows the pair's gate bias and it runs as a
+       linear stage with a gain of 1.1 at 6 GHz, not as a switch. The
+       same holds at typ, slow_cold, fast_hot and slow_bcs. vco_buf has
+       the same bias (0.177 V against 0.342 V at slow).
+     - medium
+     - Not yet applied: raise the pair's gate bias to about 0.85 vdd and
+       double the tail on a two-unit diode (a hand trial gives 0.248 V
+       against 0.249 V at slow, 1.66 mA, 2.70 mW at typ), or keep the
+       stage and state its real current and gain.
+     - Pending: ``div_buf_tail``. An operating point of div_buf at every
+       corner and crossing printing each tail's voltage and saturation
+       voltage, then the divider, clkout and loop benches at slow.
+   * - D2
+     - The sheet's figures are not the circuit's: its pole with 58 fF is
+       near 5.5 GHz (AC: −3 dB at 4.8 GHz at slow, 6.0 GHz at typ, gain
+       1.11 and 1.46 at 6 GHz), not 8 GHz; its pair sees 0.13 V a side
+       at the tank's smallest swing, not 0.25 V; it swings 0.64 V
+       differential at slow, not 1 V; doc/divider.md and doc/clkout.md
+       give 2 mA.
+     - low
+     - With D1's change. The README's diagram now shows div_buf.
+     - Pending: ``div_buf_tail``.
+   * - D3
+     - The cml bench of signoff/div23_cml.toml still drives div23_cml
+       straight from vco_buf. Its drive is 0.64 to 0.94 of what the cell
+       sees behind div_buf in the loop (0.26 V against 0.32 V peak
+       differential at slow, 6.0 GHz), which errs on the safe side for
+       swing but does not measure the cell as it is used.
+     - low
+     - Not yet applied: put div_buf between vco_buf and the cell in
+       benches/cml.py and its fixtures.
+     - Pending: ``cml_bench_source``.
+   * - D4
+     - The noise budget's detector and divider term counts ten stages on
+       the feedback edge, not eleven with div_buf (3.5% of a 0.052 ps
+       term), and doc/budget.md's figures predate div_buf.
+     - low
+     - Not yet applied: eleven stages. The model bench with div_buf
+       gives model.jitter_ps 0.9155 ps at typ (design run on 7446938).
+     - Pending: ``budget_stages``; ``model`` bench at every corner in the
+       fresh-clone CI run on 7446938.
+   * - D5
+     - Only design runs back duty_cycle at slow with div_buf (51.45%).
+     - low
+     - The row leaves signoff/pending on those runs; the fresh-clone CI
+       run judges it.
+     - ``loop`` bench at every corner in the fresh-clone CI run on
+       7446938.
