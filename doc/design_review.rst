@@ -670,13 +670,15 @@ oscillator's load in the tuning and noise decks were found sound.
        term), and doc/budget.md's figures predate div_buf.
      - low
      - Not yet applied: eleven stages. The model bench with div_buf
-       gives model.jitter_ps 0.9155 ps at typ (design run on 7446938).
+       gives model.jitter_ps 0.916, 1.160 and 0.746 ps at typ, slow and
+       fast (fresh-clone CI run on 7446938).
      - Pending: ``budget_stages``; ``model`` bench at every corner in the
        fresh-clone CI run on 7446938.
    * - D5
      - Only design runs back duty_cycle at slow with div_buf (51.45%).
      - low
-     - The row leaves signoff/pending on those runs; the fresh-clone CI
-       run judges it.
+     - The row left signoff/pending on those runs, and the fresh-clone
+       CI run on 7446938 judged it: 50.88, 51.45 and 50.83% at typ, slow
+       and fast, SIGNOFF PASS.
      - ``loop`` bench at every corner in the fresh-clone CI run on
        7446938.

@@ -22,40 +22,50 @@ Every leaf cell is an xschem schematic of sg13_lv devices, the kit's rppd resist
 
 ## Results
 
-Every figure below names its bench, its level and its run. Schematic figures come from the leaf schematics at transistor level with estimated wire loads, model figures from the models fitted to them at the same corner, and extracted figures from div23_cml's drawn and extracted cell, which the loop's configuration now simulates in place of its schematic: every bench that lists div23_cml (vco, divider, model, loop, lock_tr) runs the extracted cell with its wiring capacitance. Unless a row says otherwise, the run is the fresh-clone `.ci/run` on commit 2b0e404. The benches are deterministic, so a later commit that changes no circuit or bench reruns the same figures.
+Every figure below names its bench, its level and its run. Schematic figures come from the leaf schematics at transistor level with estimated wire loads, model figures from the models fitted to them at the same corner, and extracted figures from div23_cml's drawn and extracted cell, which the loop's configuration simulates in place of its schematic: every bench that lists div23_cml (vco, divider, model, loop, lock_tr) runs the extracted cell with its wiring capacitance. Unless a row says otherwise, the run is the fresh-clone `.ci/run` on commit 7446938, which ended SIGNOFF PASS on both configurations. The benches are deterministic, so a later commit that changes no circuit or bench reruns the same figures. doc/datasheet.md holds the same run's figures, generated from its table.
 
 | Row (limit) | typ | slow | fast | Bench, level |
 |---|---|---|---|---|
-| tuning_low, lowest frequency (at most 5.76 GHz) | 5.377 GHz | 5.275 GHz | 5.484 GHz | vco, schematic with extracted div23_cml |
-| tuning_high, highest frequency (at least 6.04 GHz) | 6.602 GHz | 6.367 GHz | 6.839 GHz | vco, schematic with extracted div23_cml |
-| mode_overlap, smallest adjacent overlap (at least 0) | 181.5 MHz | 102.4 MHz | 234.3 MHz | vco, schematic with extracted div23_cml |
+| tuning_low, lowest frequency (at most 5.76 GHz) | 5.374 GHz | 5.272 GHz | 5.482 GHz | vco, schematic with extracted div23_cml |
+| tuning_high, highest frequency (at least 6.04 GHz) | 6.598 GHz | 6.363 GHz | 6.835 GHz | vco, schematic with extracted div23_cml |
+| mode_overlap, smallest adjacent overlap (at least 0) | 181.4 MHz | 102.6 MHz | 234.1 MHz | vco, schematic with extracted div23_cml |
 | divider_count, miscount at 6.6 and 6.2 GHz and at the lowest mode less 3% (at most 0) | 0 | 0 | 0 | divider, schematic with extracted div23_cml |
 | bias_start, bias within 5% (at most 500 ns) | 63.2 ns | 54.5 ns | 60.6 ns | bias, schematic |
 | ref_spur, worst of 10 mismatch samples (at most −40 dBc, stretch −45) | −67.7 dBc | −60.6 dBc | −67.0 dBc | pfdcp, schematic |
 | static_phase_error, 10 mismatch samples (within ±25 ps) | −11.7 to +18.2 ps | −21.9 to +19.5 ps | −11.3 to +13.5 ps | pfdcp, schematic |
-| bandwidth, worst of N = 29 and 30 and three readings (2.5 to 6 MHz) | 3.68 MHz | 2.64 MHz | 5.64 MHz | model |
-| peaking (at most 2 dB) | 1.20 dB | 1.32 dB | 1.26 dB | model |
-| cold_start, worst of N = 29 and 30 (at most 5 µs) | 3.60 µs | 4.49 µs | 3.20 µs | model (real-number model around the RTL) |
+| bandwidth, worst of N = 29 and 30 and three readings (2.5 to 6 MHz) | 3.62 MHz | 2.61 MHz | 5.63 MHz | model |
+| peaking (at most 2 dB) | 1.21 dB | 1.31 dB | 1.27 dB | model |
+| jitter, 10 kHz to 100 MHz, worst of N = 29 and 30 (at most 1.5 ps) | 0.916 ps | 1.160 ps | 0.746 ps | model, an estimate from device noise (noise budget, doc/budget.md); the reference's own noise is left out |
+| cold_start, worst of N = 29 and 30 (at most 5 µs) | 3.71 µs | 4.58 µs | 3.25 µs | model (real-number model around the RTL) |
 | divider_margin (at least 0) | ≥ 10.0% | 5.0% | ≥ 10.0% | model (divider fitted on the extracted div23_cml) |
-| lock_typ, whole transistor loop from a 250 ps step (at most 1000 ns) | 210 ns (code 11, 0.6950 V) | | | lock_tr, schematic with extracted div23_cml |
-| lock_settle (at most 1000 ns) | 585 ns | 675 ns | 425 ns | loop, settling run with fitted oscillator and divider |
+| lock_typ, whole transistor loop from a 250 ps step (at most 1000 ns) | 220 ns (code 11, 0.6990 V) | | | lock_tr, schematic with extracted div23_cml |
+| lock_settle (at most 1000 ns) | 625 ns | 665 ns | 425 ns | loop, settling run with fitted oscillator and divider |
 | lock_count (at most 0) | 0 | 0 | 0 | loop, ten transistor cycles |
-| lock_correction (at least 0.3 mV) | 1.76 mV | 0.83 mV | 1.23 mV | loop, ten transistor cycles |
-| model_agreement (at most 20%) | 2.6% | 7.4% | 0.2% | loop |
-| duty_cycle (45 to 55%) | 51.0% | 56.4% (open) | 50.9% | loop, ten transistor cycles |
-| power (at most 36 mW, typ only) | 22.99 mW | | | loop, ten transistor cycles |
-| dj_pp (stretch, at most 2 ps) | 1.88 ps | 14.76 ps | 3.21 ps | loop, ten transistor cycles |
-| output_swing (stretch, at least 90%) | 95.4% | 12.3% | 100.5% | loop, ten transistor cycles |
+| lock_correction (at least 0.3 mV) | 1.78 mV | 0.84 mV | 1.22 mV | loop, ten transistor cycles |
+| model_agreement (at most 20%) | 1.6% | 8.3% | 0.03% | loop |
+| duty_cycle (45 to 55%) | 50.9% | 51.5% | 50.8% | loop, ten transistor cycles |
+| power (at most 36 mW, typ only) | 25.53 mW | | | loop, ten transistor cycles (the analog loop; pll_ctrl is not in it) |
+| dj_pp (stretch, at most 2 ps) | 1.75 ps | 2.79 ps | 3.04 ps | loop, ten transistor cycles |
+| output_swing (stretch, at least 90%) | 95.5% | 17.9% | 100.5% | loop, ten transistor cycles |
 | logic_failures, logic_cases | 0 failures in 15 cases | | | logic, real-number model |
 | reset_unknown, reset_checked | 0 of 12 | | | reset, Icarus |
-| cml_fmax, div23_cml alone (at least 6.6 GHz) | 8.8 GHz | 7.1 GHz | 9.0 GHz (top of the sweep) | cml, extracted (signoff run signoff/div23_cml.toml on d9f7432 in the same clone) |
+| flow_setup_slow, flow_hold_slow (at least 0) | 2.363 ns, 0.245 ns | | | flow, pll_ctrl routed, the flow's own timing of the slow library with a 5% derate |
+| flow_setup_fast, flow_hold_fast (at least 0) | 3.364 ns, 0.101 ns | | | flow, the same for the fast library |
+| flow_violations, routing and antenna (at most 0) | 0 | | | flow |
+| cml_fmax, div23_cml alone (at least 6.6 GHz) | 8.8 GHz | 7.1 GHz | 9.0 GHz (top of the sweep) | cml, extracted (signoff/div23_cml.toml) |
 | div23_cml area and wiring (reported only) | 1,526.6 µm², 178.7 fF | | | signoff lvs and pex, extracted (area from the run on d9f7432, wiring from the design runs on d796fb3) |
 
-div23_cml's latches l1 and l2 have longer loads (0.5 × 2.0 µm), so the cell is no longer balanced in divide by 2 at the bottom of its range, and its modin inverter is 3u/1u so that modinb follows modin within a fraction of a cycle at slow; the chain then counts every modulus right on the extracted cell at every corner (doc/divider.md, doc/layout.md). With the drawn cell in the loop the duty of clk_out at slow moves from 54.0% to 56.4% (loop design runs at slow on d796fb3), past the row: clk_out swings only 12% of vdd there, and the duty loop holds the mean of clk_out, not its crossings (doc/clkout.md).
+Four faults, each planted by a patch to a copy, are caught in the same run: midpoint_half_count in the logic (logic_failures), filter_c1_single (lpf's C1 placed with m = 1, caught by peaking), bias_compensation_copied (the bias block's compensation capacitor given the filter's sizes, caught by bias_start), and layout_swapped_clock in div23_cml's layout (LVS).
 
-The pump model now takes the net charge per reference cycle against skew, measured on the settling run's own detector, pump and filter with vctrl free, and the model's phase step agrees with the transistors within 7.4% at every corner (doc/model.md). Every dump switch of the pump is 0.87 of its output switch, which removes most of the static skew that held the N = 29 loop 10 ps behind (doc/loop.md), and the trim aims at 49.8 µA × 0.886 GHz/V so that the worst bandwidths sit either side of the row's logarithmic centre (doc/logic.md). The pump's current still settles over more than the reset pulse (pump_turn_on in signoff/pending).
+div_buf, a copy of vco_buf's output stage, now clocks div23_cml. The divider's swallow kicked the vco_buf outputs that clkout shares, once each reference cycle, and at slow, where clk_out swings least, that alone moved the duty to 56.4% in the CI run on 2b0e404 (doc/clkout.md). It costs about 2.5 mW at typ. A review of div_buf found its tail below saturation (doc/design_review.rst, D1 to D5; open rows in signoff/pending).
 
-lock_tr repeats its pre-run until the oscillator starts within 0.5 MHz of the target. In the CI run at typ, N = 30, the third pre-run started 0.013 MHz low. At N = 29 (outside CI, design run on 143d154 with the lower trim target, code 8) the loop settles in 630 ns and ends 6.85 ps behind (doc/loop.md, doc/lock_tr.png).
+The noise budget puts the oscillator's impulse sensitivity, from charge kicks in one transient of the transistor oscillator, and the kit's .noise of the pump, filter, detector and divider, and bias through the fitted loop; every jitter figure is an estimate from device noise, since ngspice's devices are silent in a transient (doc/budget.md, doc/phase_noise.png). The bias block's noise through the oscillator's tail mirror is its largest term.
+
+pll_ctrl goes through the kit's stock OpenROAD flow (flow/, doc/flow.md): 11,357 cells after routing, 1,373 of them flops, 164,239 µm² of cells in a 612.6 µm square, in about 11 minutes on two cores (design run on db49adc, the same figures as the CI run). OpenSTA's vectorless estimate of its power at the typical library is 13.4 mW with only the clocks running; that was not simulated, and the power row counts the analog loop alone.
+
+`make crossings` ran each block's shortest bench at slow and cold, fast and hot at 1.14 V, and passives against transistors (design runs on 2e86051, before div_buf; doc/crossings.md). The divider chain gives no feedback edge at slow and cold, lockdet never raises phase_ok at fast and hot, clk_out does not toggle at slow and cold, and the pump's mismatch passes 5% at two crossings. None of these is mended yet; each is a row in signoff/pending.
+
+lock_tr repeats its pre-run until the oscillator starts within 0.5 MHz of the target. In the CI run at typ, N = 30, the third pre-run started 0.016 MHz low. At N = 29 (outside CI, design run on 143d154 with the lower trim target, code 8) the loop settles in 630 ns and ends 6.85 ps behind (doc/loop.md, doc/lock_tr.png).
 
 Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`.
 
@@ -75,20 +85,20 @@ Run the tests, then `signoff run` on each configuration in `signoff/`, then prin
 make check
 ```
 
-`.ci/run` installs what it needs and calls `make check`. signoff starts the benches in the order of the rows, several at a time, so lock_tr starts after the pfdcp samples and the model bench, about 15 minutes in. Each bench prints the CPU time of its simulators as its last line (`cpu: ... s in child processes`). In the CI run on 2b0e404 they were, in seconds:
+`.ci/run` installs what it needs and calls `make check`. signoff starts the benches in the order of the rows, several at a time, so lock_tr starts after the pfdcp samples and the model bench, about 15 minutes in. Each bench prints the CPU time of its simulators as its last line (`cpu: ... s in child processes`). In the CI run on 7446938 they were, in seconds:
 
 | Bench | typ | slow | fast |
 |---|---|---|---|
-| vco | 189 | 183 | 193 |
-| divider | 530 | 531 | 543 |
-| bias | 2 | 2 | 2 |
-| pfdcp, 10 samples | 1086 | 1060 | 1075 |
-| model | 793 | 817 | 781 |
-| loop | 1612 | 1634 | 1658 |
-| lock_tr, N = 30 | 2090 (main run 1476) | | |
-| cml (signoff/div23_cml.toml on d9f7432), extracted | 1240 | 801 | 1241 |
+| vco | 189 | 181 | 192 |
+| divider | 550 | 540 | 571 |
+| bias | 2 | 3 | 2 |
+| pfdcp, 10 samples | 1109 | 1110 | 1103 |
+| model, with the noise budget | 1292 | 1279 | 1267 |
+| loop | 1704 | 1720 | 1706 |
+| lock_tr, N = 30 | 2107 | | |
+| cml (signoff/div23_cml.toml), extracted | 978 | 615 | 981 |
 
-logic and reset run in Icarus for a few minutes and print no CPU line. signoff ran up to about 20 simulator processes at once on 8 cores, so the CPU times are larger than on a quiet machine. `.ci/run` on commit 2b0e404 in a fresh clone with an empty HOME ran the tests (360 passed), the synthesis check and signoff/boltmodepll.toml in 52 minutes, which ended SIGNOFF FAIL with 21 of 29 rows passed: every failing row was listed in signoff/pending, but the pending row model_agreement had nothing failing under it, and signoff fails such a row. The row was removed (d9f7432, a change to signoff/pending alone). make check stopped at that failure, so signoff/div23_cml.toml was then run on its own in the same clone on d9f7432 (empty HOME): SIGNOFF PASS, with DRC, LVS, extraction, cml_fmax at every corner and the layout fault, in 22 minutes. A second `.ci/run` on d9f7432 in a new fresh clone ran the tests (360 passed), the synthesis check and signoff/boltmodepll.toml, which ended SIGNOFF OPEN after 56 minutes, with 21 of 28 rows passed and every figure equal to the run on 2b0e404; its signoff/div23_cml.toml step had not ended when this was written.
+logic and reset run in Icarus for a few minutes and print no CPU line, and the flow bench runs OpenROAD on two cores for about 11 minutes. signoff ran up to about 20 simulator processes at once on 8 cores, so the CPU times are larger than on a quiet machine. `.ci/run` on commit 7446938 in a fresh clone with an empty HOME ran the tests (461 passed), the synthesis check, signoff/boltmodepll.toml (28 of 28 rows in 53 minutes, then the three faults in 15 minutes: SIGNOFF PASS) and signoff/div23_cml.toml (DRC, LVS, extraction, cml_fmax and the layout fault: SIGNOFF PASS), in 74 minutes in all. The open items it printed are the project's own rows in signoff/pending; none is a row of the specification.
 
 ## Sign-off
 

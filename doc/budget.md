@@ -36,6 +36,16 @@ Design runs of `make budget CORNER=C` (the model bench, `signoff sim signoff/bol
 
 The row `jitter` (at most 1.5 ps) is met at every corner: model.jitter_ps is 0.922 ps at typ, 1.158 ps at slow and 0.748 ps at fast, the worst being slow at N = 30.
 
+With div_buf between vco_buf and div23_cml (the oscillator's load changes a little), the fresh-clone CI run on 7446938 gives, at the worse modulus of each corner (the modulus is not printed by the bench):
+
+| Corner | Oscillator | Pump | Resistors | Detector and divider | Bias | Total |
+|---|---|---|---|---|---|---|
+| typ | 0.096 ps | 0.359 ps | 0.349 ps | 0.037 ps | 0.760 ps | **0.916 ps** |
+| slow | 0.215 ps | 0.555 ps | 0.555 ps | 0.053 ps | 0.825 ps | **1.160 ps** |
+| fast | 0.066 ps | 0.286 ps | 0.301 ps | 0.024 ps | 0.615 ps | **0.746 ps** |
+
+The detector and divider term still counts ten stages on the feedback edge, not eleven with div_buf (design review D4).
+
 | Corner, N | Free-running L(1 MHz) | Γrms/q_max | Γdc/q_max | Pushing into ib_xc | Budget CPU | Whole bench CPU |
 |---|---|---|---|---|---|---|
 | typ, 29 | −111.4 dBc/Hz | 1.74 rad/pC | −0.106 rad/pC | 0.89 MHz/µA | 322 s (both moduli) | 1049 s |
