@@ -145,8 +145,8 @@ These items stand in signoff/pending, the project's list of what is not met or n
 
 | Item | Reason |
 |---|---|
-| dj_pp | stretch row: 1.75 ps at typ (met), 2.79 ps at slow and 3.04 ps at fast over the ten transistor cycles (loop bench design runs on 1f76f9a, div_buf and extracted div23_cml) against 2 ps. clkout's own share at slow fell from 5.04 to 0.18 ps in the clkout bench once div_buf took the divider's clock load; at fast every period's duty stays within 0.02% of its window's mean, so the rest follows the oscillator's phase over the ten cycles (not taken apart) |
-| output_swing | stretch row: clk_out swings 95.5% of vdd at typ and 100.5% at fast (met), 17.9% at slow (loop bench design runs on 1f76f9a, div_buf and extracted div23_cml) against 90%: at slow the seven-stage taper's coupling time constants, cut to 0.8 to 1.5 ns so that the divider's reference-rate disturbance is not amplified, cost swing, and a sg13_lv inverter's small-signal gain at 6 GHz is only 1.17 at fanout 1 and 0.70 at fanout 2 there (inverter bench, doc/clkout.md) |
+| dj_pp | stretch row: 1.75 ps at typ (met), 2.79 ps at slow and 3.04 ps at fast over the ten transistor cycles (loop bench in the fresh-clone CI run on 7446938, div_buf and extracted div23_cml) against 2 ps. clkout's own share at slow fell from 5.04 to 0.18 ps in the clkout bench once div_buf took the divider's clock load; at fast every period's duty stays within 0.02% of its window's mean, so the rest follows the oscillator's phase over the ten cycles (not taken apart) |
+| output_swing | stretch row: clk_out swings 95.5% of vdd at typ and 100.5% at fast (met), 17.9% at slow (loop bench in the fresh-clone CI run on 7446938, div_buf and extracted div23_cml) against 90%: at slow the seven-stage taper's coupling time constants, cut to 0.8 to 1.5 ns so that the divider's reference-rate disturbance is not amplified, cost swing, and a sg13_lv inverter's small-signal gain at 6 GHz is only 1.17 at fanout 1 and 0.70 at fanout 2 there (inverter bench, doc/clkout.md) |
 | pump_turn_on | the current is not within 5% of its DC value within a third of the shortest reset pulse: settle_share 1.81/1.63/1.35 and charge per ps of skew within 5 ps 0.955/0.818/0.885 of the DC current at typ/slow/fast (cp bench design runs on 8e4a1e0); with every dump switch at 0.87 of its output switch (for the static skew at N = 29) the up current stays outside 5% for 344.2/553.5/208.8 ps after a lone edge against reset pulses of 191.0/273.5/136.6 ps, and skew_gain_5 is 1.001/0.853/0.908 (cp design runs on 7f3ff80). The switch nodes tup and tdn carry 100 to 250 fF of mirror and sink drain, and with vctrl free they take a share of the charge per ps of skew. Six sizings and a make-before-break trial are recorded in doc/failures.md; sizing alone breaks the 5% mismatch at the window's ends, so a cascode or make-before-break steering is next. The pump model takes the pump as it is (net charge per cycle against skew) |
 | mode_reserve | no transistor run yet selects the mode at one temperature end and locks at the other; the logic bench's reserve and drift cases cover the rule on the real-number model |
 | lockdet_window | lockdet's window is 36.3 ps at typ, 46.8 ps at slow and 26.2 ps at fast (fit in the model bench design runs on a2d5d5b, schematic) against 40 ps planned, and its NOR loads dn 0.6 um more than up |
