@@ -30,7 +30,7 @@ Some benches need a setting at a corner they do not know:
 | pfdcp | `--samples 0` | One run without mismatch in place of ten samples. signoff sim takes no single sample (0, or 2 and more), so the run is the nominal device set. |
 | cp, leaves, pfdcp, cml | `--at workers=1` | one ngspice process a run, so that `-j` alone sets the load |
 
-Every figure below is from the design runs of `make crossings` on commit 2e86051, which has the circuits of 143d154. The runs were made target by target with the same rules, two at a time. The extra divider and cml runs at single inputs are `signoff sim` runs on the same commit with the `--at` settings given beside them. Blocks are schematics with estimated wire loads, except div23_cml, which is its extracted layout in the vco, divider, clkout and cml benches. The typ, slow and fast columns are the figures of the block documents, for comparison.
+Every figure below is from the design runs of `make crossings` on commit 2e86051, which has the circuits of 143d154. The runs were made target by target with the same rules, two at a time. The extra divider and cml runs at single inputs are `signoff sim` runs on the same commit with the `--at` settings given beside them. Blocks are schematics with estimated wire loads, except div23_cml, which is its extracted layout in the vco, divider, clkout and cml benches. These runs predate div_buf, the divider's clock buffer that now sits between vco_buf and div23_cml, so the vco, divider and clkout benches at the crossings have not been run with it. The typ, slow and fast columns are the figures of the block documents, for comparison.
 
 ## Results
 
