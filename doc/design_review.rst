@@ -682,3 +682,11 @@ oscillator's load in the tuning and noise decks were found sound.
        and fast, SIGNOFF PASS.
      - ``loop`` bench at every corner in the fresh-clone CI run on
        7446938.
+   * - D6
+     - div_buf has no enable: its diode is fed from vdd through an rppd,
+       so it draws about 2 mA with bias_en and vco_en low (read from the
+       sheet after the review; not simulated).
+     - low
+     - Not yet applied: its current from the bias block, as vco_buf's,
+       or its diode gated by vco_en.
+     - Pending: ``div_buf_enable``.

@@ -23,7 +23,7 @@ runs the model bench through `signoff sim` into `build/budget_typ`, prints every
 
 ## Results
 
-Design runs of `make budget CORNER=C` (the model bench, `signoff sim signoff/boltmodepll.toml model --corner C`), schematic level, typ on commit 8b34eb1 (the same figures as its first run on aedc8b1), slow and fast on commit 7d93bdd (the budget's arithmetic is the same on all three). All figures are estimates from device noise, rms jitter from 10 kHz to 100 MHz.
+Design runs of `make budget CORNER=C` (the model bench, `signoff sim signoff/boltmodepll.toml model --corner C`), schematic level with div23_cml's extracted cell as the oscillator buffer's load (the configuration's layout key), typ on commit 8b34eb1 (the same figures as its first run on aedc8b1), slow and fast on commit 7d93bdd (the budget's arithmetic is the same on all three). All figures are estimates from device noise, rms jitter from 10 kHz to 100 MHz.
 
 | Corner, N | Mode, lock voltage, code | Oscillator | Pump | Resistors | Detector and divider | Bias | Total |
 |---|---|---|---|---|---|---|---|
@@ -57,7 +57,7 @@ The detector and divider term still counts ten stages on the feedback edge, not 
 
 The free-running oscillator meets the plan's L(1 MHz) ≤ −105 dBc/Hz in these runs, by 0.5 dB at slow in mode 2, where the primary swings only 0.32 V. The budget adds about 5.5 CPU-minutes to the model bench at each corner (four 46 ns oscillator transients and 22 small `.noise` runs), against 12.1 to 12.6 for the fit, so the whole bench takes about 18 CPU-minutes a corner (1049 to 1088 s).
 
-doc/phase_noise.png shows each term's output phase noise and the total at typ, N = 29 (the run on 8b34eb1).
+doc/phase_noise.png shows each term's output phase noise and the total at typ, N = 29 (the run on 8b34eb1; its caption says schematic, and div23_cml was its extracted cell there, as above).
 
 ## Against the plan
 

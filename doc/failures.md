@@ -210,6 +210,11 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
 - A slow rise of the pump's charge after hold was suspected of slowing the transistors' first cycles after the step, since the settling run releases hold four cycles before it. A settling run at slow with hold released sixteen cycles before the step (eighteen aligned cycles, on the CI run's fit) settled in the same 495.0 ns, within 3.2 ps of the first run at every 50 ns segment end, so the step response does not depend on it and the bench keeps its four cycles.
 - model_agreement at N = 29 with the table measured at N = 30 (design runs of `signoff sim signoff/boltmodepll.toml loop --corner C --at n=29` on commit 86d784a, schematic): 39.1% at typ (settling 435 ns on transistors against 605 ns in the model, settled errors −1.46 and −10.63 ps), 9.30% at slow and 1.27% at fast. Cause: the table and its static skew were taken at the N = 30 lock voltage (0.681 V at typ) and code 12, while N = 29 locks at 0.492 V at code 9, and the static skew moves with the lock voltage (lock_tr at N = 29 holds about +10 ps at 0.51 V). Fix: the loop bench measures the table again at its own modulus's lock voltage and code when that is not N = 30. With it the static skew at N = 29 reads +8.11, +1.72 and +8.37 ps at typ, slow and fast, and agreement_pct is 3.45, 3.10 and 2.53 (design runs of the same command on commit 3905911).
 
+## Divider clock buffer
+
+- div_buf's tail is not saturated (review of div_buf with hand-written operating-point and transient decks on the kit's corner libraries, design review D1): at slow it sits at 0.209 V against a 0.299 V saturation voltage over the whole 6 GHz cycle and carries 1.32 mA, 66% of the 2 mA its sheet states; the same holds at typ, slow_cold, fast_hot and slow_bcs. Cause: its pair's gate bias (0.77 vdd from an rppd string) leaves the tail too little headroom for a 20 µm pair at 0.13 µm, copied from vco_buf, which has the same fault (0.177 V against 0.342 V at slow). The stage still gives div23_cml more drive than the cml bench does at every corner, so no row fails. Fix, not yet applied: the gates near 0.85 vdd and the tail doubled on a two-unit diode (a hand trial: 0.248 V against 0.249 V at slow, 1.66 mA), or the stated current and gain made the measured ones. Pending: `div_buf_tail`.
+- div_buf has no enable: its diode is fed from vdd through an rppd, not from the bias block, so it draws about 2 mA whenever the supply is up, with bias_en and vco_en low (read from the sheet; not simulated). Fix, not yet applied: take its current from the bias block, as vco_buf takes ib_buf, or gate its diode with vco_en. Pending: `div_buf_enable`.
+
 ## Noise budget
 
 - Charge kicks 0.7 ns apart (dev runs at typ, mode 1, 0.60 V): the phase kept moving for about 1.5 ns after each kick, because the amplitude that the kick disturbs relaxes slowly and pulls the frequency through the varactors meanwhile, and a ringing near 1.5 GHz rides on it. Windows without a kick moved by 7 to 12% of the typical shift. A fit of one settling exponential per kick over the whole run did not converge on a settling time. Fix: one kick every 1.6 ns, the shift read from 0.9 ns after it; windows without a kick now move by up to 11.7% (slow, N = 30, model bench design run on 7d93bdd), and the bench fails above 15%.
