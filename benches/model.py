@@ -163,6 +163,11 @@ def model_stage(ctx, fit):
     print(f"div_margin_pct = {div_margin_pct(fit):.2f}")
 
     # cold start in the real-number model
+    if fit.lockdet_window_s is None:
+        print(f"model: cold start not run at {ctx.corner}: lockdet gives no window, so the model has no lock flag "
+              f"and lock_us is not printed", flush=True)
+        budget_stage(ctx, fit, table)
+        return
     params = blockfit.params_file(fit, ctx.folder / "model.params")
     from boltmodepll import svmodel
     lock, distance = {}, {}

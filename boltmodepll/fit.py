@@ -1173,7 +1173,14 @@ def leaves_module():
 def lockdet_run(ctx):
     """lockdet's window, its decks one at a time so that the fit keeps to WORKERS runs."""
     leaves, _ = leaves_module()
-    window_s = leaves.lockdet_sweep(subcontext(ctx, "lockdet"), workers=1)["window_s"]
+
+    # A lockdet that never raises phase_ok leaves the model without a lock flag, not the loop without
+    # its other figures: the window stays unset and only the cold start, which needs it, fails.
+    try:
+        window_s = leaves.lockdet_sweep(subcontext(ctx, "lockdet"), workers=1)["window_s"]
+    except leaves.LeavesError as error:
+        print(f"fit: lockdet gives no window at {ctx.corner}: {error}", flush=True)
+        return None
     print(f"fit: lockdet window {window_s * 1e12:.1f} ps", flush=True)
     return window_s
 

@@ -690,3 +690,142 @@ oscillator's load in the tuning and noise decks were found sound.
      - Not yet applied: its current from the bias block, as vco_buf's,
        or its diode gated by vco_en.
      - Pending: ``div_buf_enable``.
+
+Review of the whole range and the controller
+--------------------------------------------
+
+The design was read again at the commit where both configurations first ended
+SIGNOFF PASS, with the crossings' runs, the sheets of bias, vco_core, div_buf,
+cml2cmos, lockdet and clkout, the noise budget, the RTL and its synthesis. A
+second reader then worked the resulting plan through and added Z11 to Z15. The
+lock now has five corners (slow_cold and fast_hot added) and the rows
+lock_window, osc_swing, osc_phase_noise and logic_power. Rows whose fix is not
+built yet name their entry in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 28 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Z1
+     - At slow_cold the beta multiplier gives 63 µA per 100 µA and the
+       tank swings 0.07 to 0.14 V a side, so the divider gives no
+       feedback edge and clk_out does not toggle. At fast_hot the same
+       current is 167 µA. The old corners paired cold with the low
+       resistor, so the two terms cancelled.
+     - high
+     - Five sign-off corners. An amplitude calibration sets the
+       oscillator's tail, a current DAC, at start-up from a peak
+       detector read by pll_ctrl, on a temperature-compensated
+       reference, for at least 0.30 V a side (osc_swing).
+     - Pending: ``Z1``, ``crossings_divider_cold``. osc_swing, tuning
+       and overlap at five corners.
+   * - Z2
+     - The CML tails follow the same current, so div23_cml swings about
+       0.27 V a side at slow_cold and the edge is lost behind it.
+     - high
+     - Swing-referenced CML tails (I = V_sw/R_L on a replica rppd).
+     - Pending: ``Z2``. divider_count at five corners, cml_fmax at
+       slow_cold.
+   * - Z3
+     - lockdet never raises phase_ok at fast_hot: its window is the
+       difference of two unlike delays and reaches zero.
+     - high
+     - Data path of the clock path's kind, the window set by an explicit
+       delay, and a static regenerative sampler.
+     - Pending: ``Z3``, ``crossings_lockdet_hot``. lock_window at five
+       corners, cold_start at fast_hot.
+   * - Z4
+     - clk_out swings 17.9% of vdd at slow and 0.4% at slow_cold, and
+       the chain draws 11.9 mW at typ.
+     - high
+     - Regenerate to rail levels early, then a taper of fanout 1.6 or
+       less, with the duty loop kept.
+     - Pending: ``Z4``, ``crossings_clkout_cold``. loop bench at four
+       corners, clkout bench at five.
+   * - Z5
+     - pll_ctrl has about 1,380 flops and draws about 8 mW with its own
+       activity, which no row counted.
+     - high
+     - Serial arithmetic, constant tables, a clock gate after lock, and
+       power from the routed netlist's activity (logic_power).
+     - Pending: ``Z5``, ``boltmodepll:spec:logic_power``. flow bench.
+   * - Z6
+     - Four logic faults: a table write neither restarts nor waits, a
+       timed-out first count reads 0, a write to p reaches the divider a
+       cycle early, and vwin is sampled once.
+     - medium
+     - Table writes restart, a timed-out count fails the mode, p moves
+       with the restart, and vwin is judged over several samples.
+     - Pending: ``Z6``. A logic case for each.
+   * - Z7
+     - The budget refers the tail's noise through a static pushing
+       figure, leaves out the tail path of the free-running oscillator,
+       the varactors' bias resistors and the supply, and charges the
+       divider and detector stages by formula.
+     - high
+     - The budget is its own bench and prints the free-running phase
+       noise at 1 MHz (osc_phase_noise). An RC on the tail mirror's
+       gate, the tail referred by its DC gain, and the missing sources
+       are not built yet.
+     - Pending: ``Z7``. budget bench at five corners,
+       tests/test_budget.py.
+   * - Z8
+     - The pump's charge per ps of skew is 0.818 of its DC current at
+       slow, and its currents part by −7.3% and +5.6% at two crossings.
+     - medium
+     - Cascoded or make-before-break steering and the pump and filter
+       rescaled for noise.
+     - Pending: ``Z8``, ``pump_turn_on``, ``crossings_pump_mismatch``.
+   * - Z9
+     - div_buf's tail is not saturated and the stage has no enable.
+     - medium
+     - As D1 and D6.
+     - Pending: ``div_buf_tail``, ``div_buf_enable``.
+   * - Z10
+     - The datasheet named a folder of the machine it was made on, and
+       the cml bench drives div23_cml from vco_buf.
+     - low
+     - The datasheet names its run by commit and configuration; the cml
+       bench takes its source as the loop does.
+     - Pending: ``Z10``, ``cml_bench_source``.
+   * - Z11
+     - Serial arithmetic and a calibration would push cold start at
+       slow, N = 30, past 5 µs.
+     - high
+     - A constant plan, two bits a cycle, and the calibration once in
+       preset, with a cold-start table in doc/logic.md.
+     - Pending: ``Z11``. cold_start at five corners.
+   * - Z12
+     - With five corners and the peaking fault rerunning the model bench
+       at each, CI comes to about 586 CPU-minutes, past its time.
+     - high
+     - The noise budget is its own bench, so the model bench and its
+       fault no longer run it, and the stages fit only what they use.
+     - Pending: ``Z12`` until a fresh-clone CI run under 100 minutes.
+   * - Z13
+     - A code calibrated in mode 1 lets mode 2 fail its count at
+       slow_cold, and a good part gets no_mode.
+     - high
+     - Calibrate in mode 2, with a margin for temperature drift.
+     - Pending: ``Z13``. osc_swing, a logic case.
+   * - Z14
+     - osc_swing's 0.30 V floor and osc_phase_noise's −105 dBc/Hz
+       conflict at slow, N = 30, mode 2, before the tail and the
+       varactors' bias resistors are counted.
+     - high
+     - The detector's threshold is set from the phase-noise row (about
+       0.4 V a side), and the varactors' bias network is redesigned.
+     - Pending: ``Z14``. osc_phase_noise at five corners.
+   * - Z15
+     - A 25 to 60 ps window against ±25 ps of static error leaves about
+       2 ps, so phase_ok chatters and no_mode follows on a good part.
+     - high
+     - Window 40 to 80 ps at five corners (lock_window) with ten
+       mismatch samples recorded, and a model cold start with a forced
+       ±25 ps static error.
+     - Pending: ``Z15``, ``lockdet_window``. lock_window.

@@ -552,3 +552,29 @@ def test_parameter_file_writes_the_load_and_charge_table(tmp_path):
     assert "pump_boost" not in values and "pump_tail" not in values
     with pytest.raises(fit.FitError, match="charge per cycle"):
         fit.params_file(synthetic_fit(charge=None), tmp_path / "older.params")
+
+
+def test_lockdet_without_a_window_leaves_it_unset(tmp_path, monkeypatch):
+    from boltmodepll import leaves
+    ctx = spice.Context("fast_hot", 1.14, 125, tmp_path / "h.spice", tmp_path / "n.spice", tmp_path)
+
+    def never_low(context, workers):
+        raise leaves.LeavesError("phase_ok was already low before the failing cycle")
+
+    monkeypatch.setattr(leaves, "lockdet_sweep", never_low)
+    assert fit.lockdet_run(ctx) is None
+
+    monkeypatch.setattr(leaves, "lockdet_sweep", lambda context, workers: {"window_s": 41e-12})
+    assert fit.lockdet_run(ctx) == pytest.approx(41e-12)
+
+
+def test_lockdet_other_errors_still_raise(tmp_path, monkeypatch):
+    from boltmodepll import leaves
+    ctx = spice.Context("typ", 1.2, 27, tmp_path / "h.spice", tmp_path / "n.spice", tmp_path)
+
+    def crash(context, workers):
+        raise spice.SimulationError("ngspice exited with 1")
+
+    monkeypatch.setattr(leaves, "lockdet_sweep", crash)
+    with pytest.raises(spice.SimulationError):
+        fit.lockdet_run(ctx)
