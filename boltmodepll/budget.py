@@ -729,6 +729,24 @@ def terms(loop, grid, parts):
     return output
 
 
+def free_running_dbc(grid, vco_open, tail_A2, pushing_Hz_per_A, offset_Hz=1e6):
+    """Free-running L(offset) in dBc/Hz: the oscillator's own devices plus its tail and bias path.
+
+    The tail's current noise moves the frequency by the pushing, so its phase noise is
+    pushing^2 S_i / f^2; both parts are one-sided S_phi, and L is half of S_phi.
+    """
+    _finite("free-running grid", grid, positive=True)
+    _finite("vco_open", vco_open, positive=True)
+    _finite("tail_A2", tail_A2, positive=True)
+    if not math.isfinite(pushing_Hz_per_A):
+        raise BudgetError(f"pushing is {pushing_Hz_per_A!r}")
+    if not grid[0] <= offset_Hz <= grid[-1]:
+        raise BudgetError(f"{offset_Hz:g} Hz lies outside the budget's grid")
+    own = float(np.interp(offset_Hz, grid, vco_open))
+    tail = pushing_Hz_per_A ** 2 * float(np.interp(offset_Hz, grid, tail_A2)) / offset_Hz ** 2
+    return 10 * math.log10((own + tail) / 2)
+
+
 def summary(loop, grid, output):
     """Jitter of each term and their root sum of squares, in seconds."""
     f_out = loop.n * loop.ref_Hz
@@ -828,8 +846,9 @@ def run(ctx, fit, points, workers=None):
               f"{100 * share:.0f}% of it from the bias block at 1 MHz", flush=True)
         vco_open, white_term, flicker_dc = oscillator_phase_noise(result["coefficients"], white, flicker, low, grid)
         at_1mhz = 10 * math.log10(float(np.interp(1e6, grid, vco_open)) / 2)
-        print(f"budget: N = {n}: free-running L(1 MHz) {at_1mhz:.1f} dBc/Hz (estimate from device noise)",
-              flush=True)
+        with_tail = free_running_dbc(grid, vco_open, on_grid(low, tail, grid), result["pushing"])
+        print(f"budget: N = {n}: free-running L(1 MHz) {at_1mhz:.1f} dBc/Hz from the oscillator's own devices, "
+              f"{with_tail:.1f} dBc/Hz with its tail and bias path (estimates from device noise)", flush=True)
 
         off_f, off_rest, off_bias = split_bias(pump_raw[(n, "off")])
         on_f, on_rest, on_bias = split_bias(pump_raw[(n, "on")])
@@ -842,7 +861,8 @@ def run(ctx, fit, points, workers=None):
         output = terms(p["loop"], grid, parts)
         figures = summary(p["loop"], grid, output)
         cases.append(dict(n=n, mode=p["mode"], code=p["code"], vctrl=p["vctrl"], figures=figures, output=output,
-                          vco_white=white_term, vco_flicker=flicker_dc.tolist(), l_1mhz=at_1mhz))
+                          vco_white=white_term, vco_flicker=flicker_dc.tolist(), l_1mhz=at_1mhz,
+                          l_1mhz_total=with_tail))
         print(f"budget: N = {n}, mode {p['mode']}, code {p['code']}: " + ", ".join(
             f"{name} {figures[name] * 1e12:.3f} ps" for name in TERMS) + f", total {figures['total'] * 1e12:.3f} ps",
             flush=True)
@@ -855,7 +875,7 @@ def save(result, ctx, path):
     cases = []
     for case in result["cases"]:
         cases.append(dict(n=case["n"], mode=case["mode"], code=case["code"], vctrl_V=case["vctrl"],
-                          l_1mhz_dbc=case["l_1mhz"], jitter_ps={k: v * 1e12 for k, v in case["figures"].items()},
+                          l_1mhz_dbc=case["l_1mhz"], l_1mhz_total_dbc=case["l_1mhz_total"], jitter_ps={k: v * 1e12 for k, v in case["figures"].items()},
                           phase_noise={k: v.tolist() for k, v in case["output"].items()}))
     document = dict(corner=ctx.corner, vdd=ctx.vdd, temp=ctx.temp, grid_hz=result["grid"].tolist(),
                     worst_n=result["worst"]["n"], cpu_s=result["cpu_s"], reset_duty=result["duty"], cases=cases)

@@ -226,3 +226,32 @@ def test_kicks_are_timed_on_the_kick_free_crossings():
     assert sorted(round(p[0] * budget.KICKS - 0.5, 6) for p in phases.values()) == list(range(budget.KICKS))
     for single in budget.DOUBLED:
         assert phases[single][1] == pytest.approx(phases[single][0], abs=1e-9)
+
+
+def test_free_running_adds_the_tail_path():
+    grid = np.logspace(4, 8, 81)
+    own = 2 * 10 ** (-11.5) * (1e6 / grid) ** 2          # L(1 MHz) = -115 dBc/Hz from the devices alone
+    assert budget.free_running_dbc(grid, own, np.full_like(grid, 1e-40), 0.0) == pytest.approx(-115, abs=0.01)
+
+    # a tail of 10 pA/rtHz with 1 MHz/uA of pushing gives S_f = 100 Hz^2/Hz, S_phi(1 MHz) = 1e-10
+    tail = np.full_like(grid, 1e-22)
+    pushing = 1e6 / 1e-6
+    expected = 10 * math.log10((2 * 10 ** (-11.5) + 1e-10) / 2)
+    assert budget.free_running_dbc(grid, own, tail, pushing) == pytest.approx(expected, abs=0.01)
+    assert budget.free_running_dbc(grid, own, tail, 2 * pushing) > expected + 4
+
+
+@pytest.mark.parametrize("bad", [float("nan"), -1.0])
+def test_free_running_rejects_garbled_densities(bad):
+    grid = np.logspace(4, 8, 11)
+    own = np.full_like(grid, 1e-12)
+    tail = np.full_like(grid, 1e-22)
+    tail[5] = bad
+    with pytest.raises(budget.BudgetError):
+        budget.free_running_dbc(grid, own, tail, 1e12)
+
+
+def test_free_running_needs_its_offset_on_the_grid():
+    grid = np.logspace(4, 5, 11)
+    with pytest.raises(budget.BudgetError):
+        budget.free_running_dbc(grid, np.full_like(grid, 1e-12), np.full_like(grid, 1e-22), 1e12)
