@@ -13,6 +13,9 @@ RTL = ROOT / "rtl"
 TESTBENCH = ROOT / "tb" / "pll_tb.sv"
 TYPICAL = MODEL / "typ.params"
 
+# Oscillator cycles added to its phase when it starts, across one count interval at N = 30
+START_CYCLES = (0, 5, 10, 15, 20, 25)
+
 COLD_KEYS = ("lock_s", "mode", "code", "error_at_lock_s", "settled_error_s", "no_mode", "lol",
              "locked_falls")
 INTEGER_KEYS = ("mode", "code", "no_mode", "lol", "locked_falls")
@@ -46,7 +49,7 @@ def compile_model(folder):
     return image
 
 
-def simulate(image, params_path, case, folder, **plusargs):
+def simulate(image, params_path, case, folder, log_name=None, **plusargs):
     """Run one case of the testbench and return its output lines."""
     params_path = pathlib.Path(params_path).resolve()
     if not params_path.is_file():
@@ -55,7 +58,7 @@ def simulate(image, params_path, case, folder, **plusargs):
     command += [f"+{name}={value}" for name, value in plusargs.items()]
     result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
     text = result.stdout + result.stderr
-    (pathlib.Path(folder) / f"{case}.log").write_text(text)
+    (pathlib.Path(folder) / f"{log_name or case}.log").write_text(text)
     lines = text.splitlines()
     fatal = [line for line in lines if "FATAL" in line or "ERROR" in line]
     if result.returncode != 0 or fatal:
@@ -136,22 +139,37 @@ def parse_step(lines, cycles):
             "step_s": step_s, "freq_error_hz": freq_error}
 
 
+def check_modulus(n):
+    if not isinstance(n, int) or not 16 <= n <= 31:
+        raise ModelError(f"N = {n!r} is not a modulus from 16 to 31")
+
+
+def cold_plusargs(n, options):
+    """Plusargs of a cold start; start_cycles is the oscillator's phase in cycles when it starts."""
+    plusargs = {"n": n, "limit_cycles": options.pop("limit_cycles", 4000),
+                "settle_cycles": options.pop("settle_cycles", 400)}
+    start = options.pop("start_cycles", 0)
+    if isinstance(start, bool) or not isinstance(start, (int, float)) or not 0 <= start < n:
+        raise ModelError(f"start_cycles = {start!r} is not a phase within one count interval (0 to {n})")
+    plusargs["start_cycles"] = start
+    if options:
+        raise ModelError("unknown cold options: " + ", ".join(options))
+    return plusargs
+
+
 def run(params_path, scenario, n, folder, **options):
     """Run the model in its own folder.
 
-    cold: reset release to locked; options limit_cycles (4000) and settle_cycles (400).
+    cold: reset release to locked; options limit_cycles (4000), settle_cycles (400) and
+    start_cycles (0), the oscillator's phase in cycles when it starts.
     step: from lock with mode, code and vctrl (required), error_s (250 ps, fb lagging),
     cycles (300), lead (6) and release_lead (4) aligned cycles before the step.
     """
-    if not isinstance(n, int) or not 16 <= n <= 31:
-        raise ModelError(f"N = {n!r} is not a modulus from 16 to 31")
+    check_modulus(n)
     folder = pathlib.Path(folder)
     image = compile_model(folder)
     if scenario == "cold":
-        plusargs = {"n": n, "limit_cycles": options.pop("limit_cycles", 4000),
-                    "settle_cycles": options.pop("settle_cycles", 400)}
-        if options:
-            raise ModelError("unknown cold options: " + ", ".join(options))
+        plusargs = cold_plusargs(n, options)
         return parse_cold(simulate(image, params_path, "cold", folder, **plusargs))
     if scenario == "step":
         try:
@@ -168,6 +186,21 @@ def run(params_path, scenario, n, folder, **options):
             raise ModelError("unknown step options: " + ", ".join(options))
         return parse_step(simulate(image, params_path, "step", folder, **plusargs), cycles)
     raise ModelError(f"unknown scenario {scenario!r}")
+
+
+def cold_starts(params_path, n, folder, starts=START_CYCLES, **options):
+    """Cold starts at each oscillator start phase, compiled once; one result a start."""
+    check_modulus(n)
+    if not starts:
+        raise ModelError("no start phase given")
+    runs = [(start, cold_plusargs(n, dict(options, start_cycles=start))) for start in starts]
+    folder = pathlib.Path(folder)
+    image = compile_model(folder)
+    results = []
+    for start, plusargs in runs:
+        lines = simulate(image, params_path, "cold", folder, log_name=f"cold_start{start}", **plusargs)
+        results.append(dict(parse_cold(lines), start_cycles=start))
+    return results
 
 
 CASE_LINE = re.compile(r"^case (\S+) failures (\d+) checks (\d+)$")

@@ -27,6 +27,10 @@ module model_oscillator (
   real shift_v;
   real pivot_v;
 
+  // Phase in cycles added when the oscillator starts, which sets where the divider's edges fall
+  // against the logic's count windows
+  real start_cycles;
+
   int last_mode;
   bit last_enable;
 
@@ -39,6 +43,7 @@ module model_oscillator (
     end
     cap_hz = 1.0e30;
     shift_v = 0.0;
+    start_cycles = 0.0;
     pivot_v = model_params::get("vmid");
     for (int mode = 0; mode < 3; mode++) begin
       $sformat(key, "m%0d_points", mode);
@@ -98,6 +103,7 @@ module model_oscillator (
     end_freq = frequency(last_mode, last_enable, vctrl);
     phase = phase + 0.5 * (freq + end_freq) * (now_s - stamp);
     stamp = now_s;
+    if (!last_enable && enable === 1'b1) phase = phase + start_cycles;
     last_mode = mode_of(ring_a, ring_b);
     last_enable = enable === 1'b1;
     freq = frequency(last_mode, last_enable, vctrl);

@@ -71,6 +71,8 @@ module blocks_tb;
     ring_b = mode >= 2;
     p = $rtoi(option("n", 30)) - 16;
     fixed_vctrl = option("vctrl", 0.6);
+    #0;
+    u_oscillator.start_cycles = option("start_cycles", 0.0);
     enable = 1'b1;
     fixed_tick = 1;
     repeat (12) begin

@@ -241,6 +241,8 @@ module pll_tb;
   int  lock_code;
   int  lock_p;
   real lock_vctrl;
+  bit  lock_in_window;
+  int  midpoint_reading;
 
   // Record the modes counted before the first closure
   // A mode counts once its rings have held for a preset's length, which skips the cycle in which
@@ -281,6 +283,7 @@ module pll_tb;
     ring_mode = -1;
     ring_cycles = 0;
     lock_error_valid = 1'b0;
+    midpoint_reading = -1;
   endtask
 
   always @(posedge locked) begin
@@ -293,8 +296,14 @@ module pll_tb;
       lock_code = dut.cp_code;
       lock_p = dut.p;
       lock_vctrl = dut.vctrl;
+      lock_in_window = dut.in_lo === 1'b1 && dut.in_hi === 1'b1;
     end
   end
+
+  // Record the first midpoint reading, the 64-cycle count that arrives while the full count runs
+  always @(posedge dut.clk)
+    if (midpoint_reading < 0 && dut.u_ctrl.done_a === 1'b1 && dut.u_ctrl.open_b === 1'b1)
+      midpoint_reading = dut.u_ctrl.count_a;
 
   always @(negedge locked)
     if (locked_rises > 0) locked_falls++;
@@ -585,6 +594,88 @@ module pll_tb;
     check(no_mode === 1'b1, "no_mode set at 10 us");
   endtask
 
+  // Lock voltage of a mode on the model's curve, -1 where it does not reach the target in the pump window
+  localparam real PUMP_LOW_V = 0.25;
+  localparam real PUMP_HEADROOM_V = 0.30;
+
+  function automatic real lock_point(int mode, real target_hz);
+    real low;
+    real high;
+    real middle;
+    low = PUMP_LOW_V;
+    high = model_params::get("vdd") - PUMP_HEADROOM_V;
+    if (dut.u_oscillator.frequency(mode, 1'b1, low) > target_hz
+        || dut.u_oscillator.frequency(mode, 1'b1, high) < target_hz) return -1.0;
+    repeat (40) begin
+      middle = 0.5 * (low + high);
+      if (dut.u_oscillator.frequency(mode, 1'b1, middle) < target_hz) low = middle;
+      else high = middle;
+    end
+    return 0.5 * (low + high);
+  endfunction
+
+  // Cold start at a band position, judged against the lock points on the model's curves
+  // Locked must rise wherever a mode locks inside the pump window, and inside vwin where a mode
+  // locks there.
+  task automatic cold_at_bands(int n);
+    real lock_v [3];
+    bit  covered;
+    bit  settles_inside;
+    real vwin_lo_v;
+    real vwin_hi_v;
+    vwin_lo_v = model_params::get("vwin_lo");
+    vwin_hi_v = model_params::get("vwin_hi");
+    covered = 1'b0;
+    settles_inside = 1'b0;
+    for (int mode = 0; mode < 3; mode++) begin
+      lock_v[mode] = lock_point(mode, n * model_params::get("ref_hz"));
+      covered |= lock_v[mode] >= 0.0;
+      settles_inside |= lock_v[mode] > vwin_lo_v && lock_v[mode] < vwin_hi_v;
+    end
+    $display("info %s N = %0d, start %.1f cycles, lock points %.4f, %.4f, %.4f V, vwin %.4f to %.4f V", case_name,
+             n, dut.u_oscillator.start_cycles, lock_v[0], lock_v[1], lock_v[2], vwin_lo_v, vwin_hi_v);
+    start(n);
+    wait_locked(released_ns + 20000.0);
+    $display("info %s midpoint reading %0d, counted %0d (first mode %0d), closures %0d (modes %0d, %0d, %0d), locked at %s in mode %0d at %.4f V, no_mode at %s",
+             case_name, midpoint_reading, counted, counted_modes[0], closures, closure_modes[0], closure_modes[1],
+             closure_modes[2], when(locked_rise_ns), lock_mode, lock_vctrl, when(no_mode_rise_ns));
+    check(covered, "a mode locks inside the pump window (bench sanity)");
+    check(locked === 1'b1, $sformatf("locked rose within 20 us (%s)", when(locked_rise_ns)));
+    check(no_mode !== 1'b1, "no_mode low");
+    if (settles_inside)
+      check(locked === 1'b1 && lock_in_window, $sformatf("locked inside the vwin window (mode %0d at %.4f V)",
+                                                        lock_mode, lock_vctrl));
+  endtask
+
+  // Bands where tt silicon at 125 C puts them, about x 0.988 at N = 30 on the typical fit
+  task automatic case_hot_bands();
+    real band_scale;
+    band_scale = option("band_scale", 0.988);
+    $display("info %s bands x %.4f", case_name, band_scale);
+    for (int mode = 0; mode < 3; mode++) dut.u_oscillator.scale[mode] = band_scale;
+    dut.u_oscillator.retune();
+    cold_at_bands(30);
+  endtask
+
+  // Bands as at tt, 125 C and 1.14 V: mode 1 locks inside vwin, mode 2 below vwin_lo
+  // Each mode is scaled on its own so that mode 1 locks 15 mV inside vwin_hi and mode 2 15 mV
+  // below vwin_lo at N = 30.
+  localparam real HOT_LOW_VDD_MARGIN_V = 0.015;
+
+  task automatic case_hot_low_vdd();
+    real target_hz;
+    target_hz = 30 * model_params::get("ref_hz");
+    dut.u_oscillator.scale[1] = target_hz
+                                / dut.u_oscillator.curve(1, model_params::get("vwin_hi") - HOT_LOW_VDD_MARGIN_V);
+    dut.u_oscillator.scale[2] = target_hz
+                                / dut.u_oscillator.curve(2, model_params::get("vwin_lo") - HOT_LOW_VDD_MARGIN_V);
+    dut.u_oscillator.scale[0] = dut.u_oscillator.scale[1];
+    $display("info %s bands x %.4f, %.4f, %.4f", case_name, dut.u_oscillator.scale[0], dut.u_oscillator.scale[1],
+             dut.u_oscillator.scale[2]);
+    dut.u_oscillator.retune();
+    cold_at_bands(30);
+  endtask
+
   // fbclk held low from reset
   task automatic case_fbclk_low();
     forced_zero = 1'b0;
@@ -801,6 +892,7 @@ module pll_tb;
     if (!$value$plusargs("case=%s", case_name))
       $fatal(1, "pll_tb: give +case=NAME");
     #0;
+    dut.u_oscillator.start_cycles = option("start_cycles", 0.0);
     if (case_name == "step") run_step();
     else if (case_name == "cold") run_cold();
     else if (case_name == "cold_n30") case_cold(30);
@@ -818,6 +910,9 @@ module pll_tb;
     else if (case_name == "drift") case_drift();
     else if (case_name == "reserve") case_reserve();
     else if (case_name == "trim_phase") case_trim_phase();
+    else if (case_name == "hot_bands") case_hot_bands();
+    else if (case_name == "hot_low_vdd") case_hot_low_vdd();
+    else if (case_name == "hot_fit") cold_at_bands(30);
     else $fatal(1, "pll_tb: unknown case %s", case_name);
     $display("case %s failures %0d checks %0d", case_name, failures, checks);
     $display("done");

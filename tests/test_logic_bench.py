@@ -37,40 +37,66 @@ def test_every_case_exists_in_the_testbench():
     text = (svmodel.ROOT / "tb" / "pll_tb.sv").read_text()
     names = set(re.findall(r'case_name == "(\w+)"', text))
     assert len(logic.CASES) >= 6
-    for name, _ in logic.CASES:
+    for name, _, starts, params in logic.CASES:
         assert name in names
+        assert starts and all(0 <= start < 29 for start in starts)
+        assert params is None or params.parent == svmodel.ROOT / "tests" / "cases"
 
 
 def fake_run(monkeypatch, outcome):
     monkeypatch.setattr(svmodel, "compile_model", lambda folder: folder)
+    runs = []
 
-    def simulate(image, params, case, folder):
-        return outcome(case)
+    def simulate(image, params, case, folder, log_name=None, start_cycles=None):
+        runs.append((case, start_cycles, log_name))
+        return outcome(case, start_cycles)
 
     monkeypatch.setattr(svmodel, "simulate", simulate)
+    return runs
 
 
 def test_bench_sums_failures_over_cases(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     first = logic.CASES[0][0]
 
-    def outcome(case):
+    def outcome(case, start):
         verdict = "FAIL" if case == first else "pass"
         return [f"check {case} {verdict} one", f"check {case} pass two",
                 f"case {case} failures {int(case == first)} checks 2", "done"]
 
-    fake_run(monkeypatch, outcome)
+    runs = fake_run(monkeypatch, outcome)
+    assert logic.main() == 0
+    out = capsys.readouterr().out.splitlines()
+    starts = dict((name, starts) for name, _, starts, _ in logic.CASES)
+    assert f"failures = {len(starts[first])}" in out
+    assert f"cases = {len(logic.CASES)}" in out
+    assert len(runs) == sum(len(value) for value in starts.values())
+
+
+def test_bench_runs_each_start_phase(monkeypatch, tmp_path, capsys):
+    print("one failing start phase of six in hot_bands counts its failures once")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    def outcome(case, start):
+        failed = case == "hot_bands" and start == 5
+        return [f"check {case} {'FAIL' if failed else 'pass'} locked rose",
+                f"case {case} failures {int(failed)} checks 1", "done"]
+
+    runs = fake_run(monkeypatch, outcome)
     assert logic.main() == 0
     out = capsys.readouterr().out.splitlines()
     assert "failures = 1" in out
-    assert f"cases = {len(logic.CASES)}" in out
+    hot = [(start, log) for case, start, log in runs if case == "hot_bands"]
+    assert [start for start, _ in hot] == list(svmodel.START_CYCLES)
+    assert len(set(log for _, log in hot)) == len(hot)
+    assert "logic: case hot_bands start 5: 1 of 1 checks failed" in out
 
 
 def test_bench_fails_when_a_case_cannot_run(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     last = logic.CASES[-1][0]
 
-    def outcome(case):
+    def outcome(case, start):
         if case == last:
             raise svmodel.ModelError("vvp failed")
         return [f"check {case} pass one", f"case {case} failures 0 checks 1", "done"]

@@ -98,6 +98,22 @@ def test_divider_period_follows_the_curve(blocks):
         assert np.allclose(period, n / np.interp(0.6, volts, hertz), rtol=1e-6)
 
 
+@pytest.mark.parametrize("start", [10, 25])
+def test_start_phase_moves_the_divider_edges(blocks, start):
+    print(f"divider: oscillator started {start} cycles on, fb edges that much earlier")
+    params = read_params(svmodel.TYPICAL)
+    volts = [params[f"m1_v{i}"] for i in range(int(params["m1_points"]))]
+    hertz = [params[f"m1_f{i}"] for i in range(int(params["m1_points"]))]
+    frequency = np.interp(0.6, volts, hertz)
+
+    def edges(cycles):
+        lines = run_blocks(blocks, case="divider", mode=1, n=30, vctrl=0.6, start_cycles=cycles)
+        return np.array([float(line.split()[1]) for line in lines if line.startswith("fb ")])
+
+    shift = edges(0)[2:8] - edges(start)[2:8]
+    assert np.allclose(shift, start / frequency, rtol=1e-6)
+
+
 PUMP_TB = """`timescale 1ns/1fs
 module pump_tb;
   logic up, dn, preset, enable;
@@ -283,6 +299,24 @@ def test_cold_start_locks(tmp_path):
 COLD_LINES = ["result lock_s 3.7e-06", "result mode 1", "result code 11", "result error_at_lock_s 2e-12",
               "result settled_error_s -1e-12", "result locked_falls 0", "result no_mode 0",
               "result lol 0", "done"]
+
+
+def test_cold_starts_over_start_phases(tmp_path):
+    print("cold: typ, N = 29, started 0 and 15 oscillator cycles on")
+    results = svmodel.cold_starts(svmodel.TYPICAL, 29, tmp_path, starts=(0, 15))
+    assert [result["start_cycles"] for result in results] == [0, 15]
+    for result in results:
+        assert 1e-6 < result["lock_s"] < 5e-6 and not result["no_mode"]
+    assert results[0]["lock_s"] != results[1]["lock_s"]
+    assert (tmp_path / "cold_start0.log").is_file() and (tmp_path / "cold_start15.log").is_file()
+
+
+@pytest.mark.parametrize("start", [-1, 30, "5", True])
+def test_bad_start_phase_raises(tmp_path, start):
+    with pytest.raises(svmodel.ModelError, match="start_cycles"):
+        svmodel.run(svmodel.TYPICAL, "cold", 30, tmp_path, start_cycles=start)
+    with pytest.raises(svmodel.ModelError):
+        svmodel.cold_starts(svmodel.TYPICAL, 30, tmp_path, starts=(0, start))
 
 
 def test_parse_cold_known_answer():
