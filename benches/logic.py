@@ -23,15 +23,19 @@ CASES = [
     ("rewrite_p", "bands x 1.025, lock at N=29, then p=14 (R7)", ONE_START, None),
     ("slow_bands", "bands x 0.98 at N=30, mode 2 needed as at the slow corner (V4)", ONE_START, None),
     ("fast_bands", "bands x 1.0268 at N=29, midpoint leaves mode 1 as at the fast corner (V4)", ONE_START, None),
-    ("no_mode", "bands x 0.91 at N=30, calibration cannot succeed (R7)", ONE_START, None),
+    ("no_mode", "bands x 0.900 at N=30, no mode reaches the target, calibration cannot succeed (R7)", ONE_START,
+     None),
+    ("window_edge", "bands x 0.913 at N=30, only mode 2 locks, above vwin_hi (R7)", ONE_START, None),
     ("fbclk_low", "fbclk held low from reset (R8)", ONE_START, None),
     ("fbclk_stop", "divider stalled after lock (R8)", ONE_START, None),
     ("slip", "pairs of dropped fb pulses after lock until lol (R5)", ONE_START, None),
     ("drift", "curves drift while locked until vctrl is 20 mV below vwin_lo (V5)", ONE_START, None),
     ("reserve", "first mode lacks the reserve (V5)", ONE_START, None),
+    ("reserve_back", "mode on the reserve side ruled out by its count, mode 1 kept (V5)", STARTS, None),
     ("trim_phase", "trim count over swept start phases (V8)", ONE_START, None),
     ("hot_bands", "bands x 0.988 at N=30, where tt silicon at 125 C puts them", STARTS, None),
     ("hot_low_vdd", "mode 1 inside vwin, mode 2 below it at N=30, as at tt, 1.14 V, 125 C", STARTS, None),
+    ("hot_fit", "fit at tt, 1.20 V, 125 C, N=30", STARTS, HOT_FIT),
 ]
 
 

@@ -162,21 +162,28 @@ def model_stage(ctx, fit):
     print(f"model: divider {fit.div_fmax_note}; top mode reaches {top_frequency(fit) / 1e9:.4f} GHz", flush=True)
     print(f"div_margin_pct = {div_margin_pct(fit):.2f}")
 
-    # cold start in the real-number model
+    # cold start in the real-number model at each of the oscillator's start phases
     params = blockfit.params_file(fit, ctx.folder / "model.params")
     from boltmodepll import svmodel
-    lock, distance = {}, {}
+    lock, distance, slowest = {}, {}, {}
     for n in MODULI:
         try:
-            result = svmodel.run(params, "cold", n, ctx.folder / f"cold_n{n}")
+            results = svmodel.cold_starts(params, n, ctx.folder / f"cold_n{n}")
         except svmodel.ModelError as error:
             raise BenchError(f"the model's cold start at N = {n} failed: {error}")
-        lock[n], distance[n] = cold_figures(result, n)
-        print(f"model: cold start N = {n}: locked after {lock[n] * 1e6:.3f} us in mode {result['mode']} "
-              f"at code {result['code']}, error {result['error_at_lock_s'] * 1e12:.2f} ps at lock, "
-              f"{result['settled_error_s'] * 1e12:.2f} ps settled", flush=True)
+        distances = []
+        for result in results:
+            lock_s, gap = cold_figures(result, n)
+            distances.append(gap)
+            print(f"model: cold start N = {n}, start {result['start_cycles']} cycles: locked after "
+                  f"{lock_s * 1e6:.3f} us in mode {result['mode']} at code {result['code']}, error "
+                  f"{result['error_at_lock_s'] * 1e12:.2f} ps at lock, {result['settled_error_s'] * 1e12:.2f} ps "
+                  f"settled", flush=True)
+        worst_start = svmodel.slowest(results)
+        lock[n], distance[n], slowest[n] = worst_start["lock_s"], max(distances), worst_start["start_cycles"]
+        print(f"model: cold start N = {n}: slowest at start {slowest[n]} cycles, {lock[n] * 1e6:.3f} us", flush=True)
     worst = max(lock, key=lock.get)
-    print(f"model: worst cold start at N = {worst}", flush=True)
+    print(f"model: worst cold start at N = {worst}, start {slowest[worst]} cycles", flush=True)
     print(f"lock_us = {lock[worst] * 1e6:.3f}")
     print(f"lock_error_ps = {max(distance.values()) * 1e12:.2f}")
 
@@ -209,11 +216,12 @@ def budget_stage(ctx, fit, table):
 
 def cold_figures(result, n):
     """Time to locked and the phase error's distance from its settled value when locked rose."""
+    where = f"N = {n}" if result.get("start_cycles") is None else f"N = {n}, start {result['start_cycles']} cycles,"
     if result.get("no_mode"):
-        raise BenchError(f"the model's cold start at N = {n} ends in no_mode")
+        raise BenchError(f"the model's cold start at {where} ends in no_mode")
     values = [result.get(key) for key in ("lock_s", "error_at_lock_s", "settled_error_s")]
     if any(value is None or not math.isfinite(value) for value in values):
-        raise BenchError(f"the model's cold start at N = {n} never set locked")
+        raise BenchError(f"the model's cold start at {where} never set locked")
     return values[0], abs(values[1] - values[2])
 
 

@@ -203,6 +203,16 @@ def cold_starts(params_path, n, folder, starts=START_CYCLES, **options):
     return results
 
 
+def slowest(results):
+    """The cold start that took longest to lock; a start that never locked fails."""
+    if not results:
+        raise ModelError("no cold start to judge")
+    for result in results:
+        if result.get("lock_s") is None or not math.isfinite(result["lock_s"]):
+            raise ModelError(f"the cold start at {result.get('start_cycles')} cycles never set locked")
+    return max(results, key=lambda result: result["lock_s"])
+
+
 CASE_LINE = re.compile(r"^case (\S+) failures (\d+) checks (\d+)$")
 CHECK_LINE = re.compile(r"^check (\S+) (pass|FAIL) (.+)$")
 

@@ -61,13 +61,15 @@ module ctrl_sequencer (
         PARKED
     } state_t;
 
-    typedef enum logic {
+    typedef enum logic [1:0] {
         TO_FIRST,
-        TO_SECOND
+        TO_SECOND,
+        TO_CLOSE
     } after_preset_t;
 
     state_t             state;
     after_preset_t      after_preset;
+    after_preset_t      backup_next;
     logic [8:0]         cycles;
     logic               bias_done;
     logic [1:0]         plan_issued;
@@ -75,7 +77,13 @@ module ctrl_sequencer (
     logic [2:0]         plan_reach;
     logic [2:0]         plan_reserve;
     logic [2:0]         tried;
-    logic [1:0]         closures;
+    logic [2:0]         spent;
+    logic [2:0]         closures;
+    logic               backup_valid;
+    logic [1:0]         backup_mode;
+    logic               backup_locked;
+    logic [3:0]         backup_code;
+    logic               accept_lock;
     logic               midpoint_pending;
     logic               midpoint_up;
     logic               judge_second;
@@ -145,12 +153,16 @@ module ctrl_sequencer (
         end
     end
 
-    // Find the mode on the reserve side of vctrl
+    // Find the mode on the reserve side of vctrl, unless it has been closed or its own count ruled it out
     always_comb begin
         reserve_mode = in_lo ? mode + 2'd1 : mode - 2'd1;
-        reserve_found = (in_lo ? mode != 2'd2 && !in_hi : mode != 2'd0 && in_hi)
-                        && plan_reserve[reserve_mode] && plan_reach[reserve_mode]
-                        && !tried[reserve_mode];
+        reserve_found = (in_lo ? mode != 2'd2 && !in_hi : mode != 2'd0 && in_hi) && !spent[reserve_mode];
+    end
+
+    // Close a backup that has locked at once with its code, and count one that has not
+    always_comb begin
+        if (backup_locked) backup_next = TO_CLOSE;
+        else backup_next = TO_SECOND;
     end
 
     mode_math math (
@@ -210,7 +222,13 @@ module ctrl_sequencer (
             plan_reach <= '0;
             plan_reserve <= '0;
             tried <= '0;
+            spent <= '0;
             closures <= '0;
+            backup_valid <= 1'b0;
+            backup_mode <= '0;
+            backup_locked <= 1'b0;
+            backup_code <= '0;
+            accept_lock <= 1'b0;
             midpoint_pending <= 1'b0;
             midpoint_up <= 1'b0;
             judge_second <= 1'b0;
@@ -250,7 +268,10 @@ module ctrl_sequencer (
                 plan_issued <= '0;
                 plan_collected <= '0;
                 tried <= '0;
+                spent <= '0;
                 closures <= '0;
+                backup_valid <= 1'b0;
+                accept_lock <= 1'b0;
                 midpoint_pending <= 1'b0;
                 locked <= 1'b0;
                 open_a <= 1'b0;
@@ -299,9 +320,15 @@ module ctrl_sequencer (
                                     open_b <= 1'b1;
                                     state <= FIRST;
                                 end
-                                default: begin
+                                TO_SECOND: begin
                                     open_a <= 1'b1;
                                     state <= SECOND;
+                                end
+                                default: begin
+                                    closures <= closures + 3'd1;
+                                    phase_run <= '0;
+                                    armed <= 1'b0;
+                                    state <= CLOSED;
                                 end
                             endcase
                         end
@@ -322,14 +349,20 @@ module ctrl_sequencer (
                         if (math_valid && midpoint_pending) begin
                             midpoint_pending <= 1'b0;
                             if (!math_reach_reserve) begin
+                                // A mode left here stays the backup when its reading reaches the
+                                // target in the window, and is ruled out when it does not
                                 if (neighbour_found) begin
+                                    spent[mode] <= !math_reach;
+                                    backup_valid <= math_reach;
+                                    backup_mode <= mode;
+                                    backup_locked <= 1'b0;
                                     mode <= neighbour_mode;
                                     tried[neighbour_mode] <= 1'b1;
                                     open_b <= 1'b0;
                                     open_a <= 1'b1;
                                     cycles <= '0;
                                     state <= SECOND;
-                                end else begin
+                                end else if (!math_reach) begin
                                     open_b <= 1'b0;
                                     state <= PARKED;
                                 end
@@ -368,7 +401,18 @@ module ctrl_sequencer (
                         end
                         if (math_valid) begin
                             if (judge_second && !math_reach) begin
-                                state <= PARKED;
+                                spent[mode] <= 1'b1;
+                                if (backup_valid) begin
+                                    mode <= backup_mode;
+                                    backup_valid <= 1'b0;
+                                    if (backup_locked) cp_code <= backup_code;
+                                    accept_lock <= backup_locked;
+                                    after_preset <= backup_next;
+                                    cycles <= '0;
+                                    state <= PRESET;
+                                end else begin
+                                    state <= PARKED;
+                                end
                             end else begin
                                 state <= TRIM;
                             end
@@ -379,7 +423,8 @@ module ctrl_sequencer (
                     TRIM: begin
                         if (trim_done || trim_ready) begin
                             cp_code <= trim_code;
-                            closures <= closures + 2'd1;
+                            spent[mode] <= 1'b1;
+                            closures <= closures + 3'd1;
                             cycles <= '0;
                             phase_run <= '0;
                             armed <= 1'b0;
@@ -401,7 +446,15 @@ module ctrl_sequencer (
                         if ((slip && slip_valid) || cycles == 9'(CLOSE_TIMEOUT - 1)) begin
                             if (slip && slip_valid) lol <= 1'b1;
                             cycles <= '0;
-                            if (closures < 2'd2 && candidate_found) begin
+                            accept_lock <= 1'b0;
+                            if (backup_valid) begin
+                                mode <= backup_mode;
+                                backup_valid <= 1'b0;
+                                if (backup_locked) cp_code <= backup_code;
+                                accept_lock <= backup_locked;
+                                after_preset <= backup_next;
+                                state <= PRESET;
+                            end else if (closures < 3'd2 && candidate_found) begin
                                 mode <= candidate_mode;
                                 tried[candidate_mode] <= 1'b1;
                                 after_preset <= TO_SECOND;
@@ -410,18 +463,21 @@ module ctrl_sequencer (
                                 state <= PARKED;
                             end
                         end else if (phase_run == 7'(LOCK_CYCLES)) begin
-                            if (in_lo && in_hi) begin
+                            if ((in_lo && in_hi) || accept_lock || !reserve_found) begin
+                                // A lock outside vwin stands when no mode on its reserve side is left
                                 locked <= 1'b1;
                                 state <= LOCKED;
-                            end else if (reserve_found) begin
+                            end else begin
+                                // Keep this lock as the backup while the reserve side is counted and closed
+                                backup_valid <= 1'b1;
+                                backup_mode <= mode;
+                                backup_locked <= 1'b1;
+                                backup_code <= cp_code;
                                 mode <= reserve_mode;
                                 tried[reserve_mode] <= 1'b1;
                                 cycles <= '0;
                                 after_preset <= TO_SECOND;
                                 state <= PRESET;
-                            end else begin
-                                // A lock without the temperature reserve does not cover the target
-                                state <= PARKED;
                             end
                         end
                     end
@@ -436,7 +492,10 @@ module ctrl_sequencer (
                             plan_issued <= '0;
                             plan_collected <= '0;
                             tried <= '0;
+                            spent <= '0;
                             closures <= '0;
+                            backup_valid <= 1'b0;
+                            accept_lock <= 1'b0;
                             state <= PLAN;
                         end
                     end

@@ -182,6 +182,10 @@ module pll_tb;
   // logic's rule, taken once phase_ok has been high at 8 consecutive clk edges after closure.
   localparam int BASELINE_CYCLES = 8;
 
+  // Pump window
+  localparam real PUMP_LOW_V = 0.25;
+  localparam real PUMP_HEADROOM_V = 0.30;
+
   int  clk_rises;
   int  fbclk_rises;
   real fbclk_last_ns;
@@ -491,6 +495,7 @@ module pll_tb;
           $sformatf("phase error at lock %.2f ps within 10 ps of settled %.2f ps",
                     lock_error_s * 1.0e12, settled_error_s * 1.0e12));
     check(locked_falls == 0 && lol !== 1'b1 && no_mode !== 1'b1, "locked held 2 us, no lol, no no_mode");
+    check(lock_in_window, $sformatf("vctrl inside the vwin window at lock (%.4f V)", lock_vctrl));
 
     // Count the table's mode first, and lock in it or in the neighbour the midpoint moved to
     read_table();
@@ -580,12 +585,24 @@ module pll_tb;
     check(locked === 1'b1 && dut.in_lo === 1'b1 && dut.in_hi === 1'b1, "vctrl inside the vwin window at lock");
   endtask
 
-  // Bands x 0.91 at N = 30, where calibration cannot succeed
+  // Bands scaled at N = 30 so that no mode reaches the target inside the pump window
+  // The top mode ends 1% short of 6.0 GHz at the top of the pump window, where calibration cannot
+  // succeed.
+  localparam real NO_MODE_SHORT = 0.01;
+
   task automatic case_no_mode();
     real band_scale;
-    band_scale = option("band_scale", 0.91);
+    real target_hz;
+    bit  covered;
+    target_hz = 30 * model_params::get("ref_hz");
+    band_scale = option("band_scale", (1.0 - NO_MODE_SHORT) * target_hz
+                        / dut.u_oscillator.curve(2, model_params::get("vdd") - PUMP_HEADROOM_V));
     for (int mode = 0; mode < 3; mode++) dut.u_oscillator.scale[mode] = band_scale;
     dut.u_oscillator.retune();
+    covered = 1'b0;
+    for (int mode = 0; mode < 3; mode++) covered |= lock_point(mode, target_hz) >= 0.0;
+    $display("info %s bands x %.4f", case_name, band_scale);
+    check(!covered, "no mode reaches 6.0 GHz inside the pump window (bench sanity)");
     start(30);
     run_until(released_ns + 10000.0);
     $display("info %s no_mode at %s in mode %0d at %.4f V, closures %0d, locked rises %0d", case_name,
@@ -594,10 +611,33 @@ module pll_tb;
     check(no_mode === 1'b1, "no_mode set at 10 us");
   endtask
 
-  // Lock voltage of a mode on the model's curve, -1 where it does not reach the target in the pump window
-  localparam real PUMP_LOW_V = 0.25;
-  localparam real PUMP_HEADROOM_V = 0.30;
+  // Only mode 2 reaches the target, 30 mV above vwin_hi at N = 30
+  // With no mode above it the lock stands without its reserve, and window_out reports it.
+  localparam real WINDOW_EDGE_ABOVE_V = 0.030;
 
+  task automatic case_window_edge();
+    real band_scale;
+    bit  window_out;
+    band_scale = option("band_scale", 30 * model_params::get("ref_hz")
+                        / dut.u_oscillator.curve(2, model_params::get("vwin_hi") + WINDOW_EDGE_ABOVE_V));
+    for (int mode = 0; mode < 3; mode++) dut.u_oscillator.scale[mode] = band_scale;
+    dut.u_oscillator.retune();
+    $display("info %s bands x %.4f, lock points %.4f, %.4f, %.4f V", case_name, band_scale,
+             lock_point(0, 30 * model_params::get("ref_hz")), lock_point(1, 30 * model_params::get("ref_hz")),
+             lock_point(2, 30 * model_params::get("ref_hz")));
+    start(30);
+    wait_locked(released_ns + 15000.0);
+    if (locked === 1'b1) #1000;
+    read_register(4'h1);
+    window_out = read_value[3];
+    $display("info %s closures %0d (modes %0d, %0d), locked at %s in mode %0d at %.4f V, status %b", case_name,
+             closures, closure_modes[0], closure_modes[1], when(locked_rise_ns), lock_mode, lock_vctrl, read_value);
+    check(locked === 1'b1 && lock_mode == 2 && no_mode !== 1'b1, "locked in mode 2, no_mode low");
+    check(locked === 1'b1 && lock_vctrl > model_params::get("vwin_hi"), "vctrl above vwin_hi at lock");
+    check(window_out === 1'b1 && locked_falls == 0, "window_out set, locked held");
+  endtask
+
+  // Lock voltage of a mode on the model's curve, -1 where it does not reach the target in the pump window
   function automatic real lock_point(int mode, real target_hz);
     real low;
     real high;
@@ -834,6 +874,39 @@ module pll_tb;
     check(dut.in_lo === 1'b1 && dut.in_hi === 1'b1, "vctrl inside the vwin window at lock");
   endtask
 
+  // The mode on the reserve side fails its own count
+  // The bands sit as in hot_bands (x 0.988 at N = 30), where mode 1 locks above vwin_hi, and mode 2
+  // is moved up until its lowest point lies 3% above 6.0 GHz. Its count rules it out before a
+  // closure, so the loop keeps mode 1: closed again with its code when it had locked, or counted
+  // again when the midpoint left it.
+  localparam real RESERVE_BACK_ABOVE = 0.03;
+
+  task automatic case_reserve_back();
+    real target_hz;
+    bit  window_out;
+    target_hz = 30 * model_params::get("ref_hz");
+    dut.u_oscillator.scale[0] = 0.988;
+    dut.u_oscillator.scale[1] = 0.988;
+    dut.u_oscillator.scale[2] = (1.0 + RESERVE_BACK_ABOVE) * target_hz / dut.u_oscillator.curve(2, PUMP_LOW_V);
+    dut.u_oscillator.retune();
+    $display("info %s bands x %.4f, %.4f, %.4f, start %.1f cycles, lock points %.4f, %.4f, %.4f V", case_name,
+             dut.u_oscillator.scale[0], dut.u_oscillator.scale[1], dut.u_oscillator.scale[2],
+             dut.u_oscillator.start_cycles, lock_point(0, target_hz), lock_point(1, target_hz),
+             lock_point(2, target_hz));
+    start(30);
+    wait_locked(released_ns + 20000.0);
+    if (locked === 1'b1) #1000;
+    read_register(4'h1);
+    window_out = read_value[3];
+    $display("info %s midpoint reading %0d, closures %0d (modes %0d, %0d, %0d), locked at %s in mode %0d at %.4f V, status %b",
+             case_name, midpoint_reading, closures, closure_modes[0], closure_modes[1], closure_modes[2],
+             when(locked_rise_ns), lock_mode, lock_vctrl, read_value);
+    check(locked === 1'b1 && lock_mode == 1 && no_mode !== 1'b1, "locked in mode 1, no_mode low");
+    check(closures >= 1 && closure_modes[0] == 1 && (closures == 1 || closure_modes[1] == 1), "mode 2 never closed");
+    check(locked === 1'b1 && lock_vctrl > model_params::get("vwin_hi") && window_out === 1'b1 && locked_falls == 0,
+          "vctrl above vwin_hi at lock, window_out set, locked held");
+  endtask
+
   // Trim count over swept start phases
   // The filter starts at vmid, so the oscillator runs at exactly f(vmid) during the count.
   task automatic case_trim_phase();
@@ -909,6 +982,8 @@ module pll_tb;
     else if (case_name == "slip") case_slip();
     else if (case_name == "drift") case_drift();
     else if (case_name == "reserve") case_reserve();
+    else if (case_name == "reserve_back") case_reserve_back();
+    else if (case_name == "window_edge") case_window_edge();
     else if (case_name == "trim_phase") case_trim_phase();
     else if (case_name == "hot_bands") case_hot_bands();
     else if (case_name == "hot_low_vdd") case_hot_low_vdd();

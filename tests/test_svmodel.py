@@ -311,6 +311,21 @@ def test_cold_starts_over_start_phases(tmp_path):
     assert (tmp_path / "cold_start0.log").is_file() and (tmp_path / "cold_start15.log").is_file()
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_start_known_answer(order):
+    print("starts locked after 3.9, 4.6 and 3.2 us: the slowest is 4.6 us at 10 cycles")
+    results = [{"start_cycles": 0, "lock_s": 3.9e-6}, {"start_cycles": 10, "lock_s": 4.6e-6},
+               {"start_cycles": 20, "lock_s": 3.2e-6}]
+    assert svmodel.slowest(results[::order]) == {"start_cycles": 10, "lock_s": 4.6e-6}
+
+
+@pytest.mark.parametrize("broken", [[], [{"start_cycles": 0, "lock_s": 3.9e-6}, {"start_cycles": 5, "lock_s": None}],
+                                    [{"start_cycles": 5, "lock_s": float("nan")}], [{"start_cycles": 5}]])
+def test_slowest_start_fails_without_a_lock(broken):
+    with pytest.raises(svmodel.ModelError):
+        svmodel.slowest(broken)
+
+
 @pytest.mark.parametrize("start", [-1, 30, "5", True])
 def test_bad_start_phase_raises(tmp_path, start):
     with pytest.raises(svmodel.ModelError, match="start_cycles"):
