@@ -35,7 +35,7 @@ pll_ctrl starts the PLL, picks the oscillator mode, trims the pump current and w
 | preset | out | 1 | dump amplifier drives vctrl to vmid |
 | locked | out | 1 | lock flag |
 | lol | out | 1 | loss of lock, sticky |
-| no_mode | out | 1 | no mode reaches the target with its reserve, loop parked |
+| no_mode | out | 1 | no mode reaches the target and locks inside the pump window, loop parked |
 
 Every output is a flop with a defined reset value, so none is unknown after reset.
 
@@ -51,7 +51,7 @@ Writes take effect on the clk edge where we is high. Because the reset release i
 | 0x1 | status (read) | 0 | 0 | locked |
 | | | 1 | 0 | lol (sticky) |
 | | | 2 | 0 | no_mode |
-| | | 3 | 0 | window_out (sticky): vctrl left the vwin window while locked |
+| | | 3 | 0 | window_out (sticky): vctrl outside the vwin window while locked, a lock that stands without its reserve included |
 | | | 4 | 0 | in_lo, synchronised |
 | | | 5 | 0 | in_hi, synchronised |
 | | | 7:6 | 0 | mode in use |
@@ -93,7 +93,7 @@ A tie rounds up. G comes from the 128-cycle both-edge count of the mode that is 
 | Step | Cycles | Outputs | Leaves when |
 |---|---|---|---|
 | bias and plan | 16 | bias_en 1, vco_en 0, cp_hold 1, preset 0 | the bias wait is over and the table has been judged |
-| preset | 16 | vco_en 1, cp_hold 1, preset 1, rings of the first mode | always |
+| preset | 16 | vco_en 1, cp_hold 1, preset 1, rings of the mode to be counted | always, to a count, or straight to closed for a backup that has locked |
 | first count | 64 + 16 to the midpoint decision, or 128 + 6 | as preset | midpoint decision or full count |
 | second count | 128 + 6 | rings of the second mode | count is in |
 | judge and trim | 16 | | code is set |
@@ -103,19 +103,25 @@ A tie rounds up. G comes from the 128-cycle both-edge count of the mode that is 
 
 The plan judges the three modes by the table at N while the bias settles (after a restart it takes 13 cycles). A mode is a candidate when it reaches the target in the window. Candidates that reach it with reserve come first, and within each group the smaller |Δ| comes first (the lower mode on a tie). The first candidate is the mode counted first. With no candidate, no_mode is set at once.
 
-The first count opens two windows together, 64 and 128 cycles long. When the 64-cycle count h is in, the mode is judged with reserve on that reading. If it fails, the 128-cycle window is dropped and the neighbour toward the target (mode + 1 when Δ ≥ 0, mode − 1 when Δ < 0) is counted for 128 cycles. If there is no such neighbour, no_mode is set. At the slow corner with N = 30, the typical table predicts mode 1, which reads about 5.69 GHz at vmid there (about 310 MHz short of the target, where the table allows about 210 MHz inside the reserve), so the search moves to mode 2 after 0.80 µs.
+The first count opens two windows together, 64 and 128 cycles long. When the 64-cycle count h is in, the mode is judged with reserve on that reading. If it fails, the 128-cycle window is dropped and the neighbour toward the target (mode + 1 when Δ ≥ 0, mode − 1 when Δ < 0) is counted for 128 cycles. The mode that is left becomes the backup when its reading still reaches the target in the window, and is ruled out for this search when it does not. If there is no such neighbour, the mode keeps its 128-cycle count and is closed when its reading reaches the target in the window, and no_mode is set when it does not. At the slow corner with N = 30, the typical table predicts mode 1, which reads about 5.69 GHz at vmid there (about 310 MHz short of the target, where the table allows about 210 MHz inside the reserve), so the search moves to mode 2 after 0.80 µs.
 
 The midpoint test judges the reading against the mode's reach and not against the target count. A reading at vmid is expected to be off the target by as much as the lock voltage is off vmid (mode 1 at N = 30 reads about 62.9 of 64 at typical and locks at 0.654 V, 144 mV inside vwin_hi), so a fixed distance from the target would reject the right mode. The reserve serves as the margin here, so that a mode which only just reaches the target by the table's gain is left after 0.8 µs for its neighbour rather than failing 3 µs after closure.
 
 A reading h above 128 is judged as h + 1, that is Δ = N (254 − 2 h). The count opens while preset is still raising vctrl, because the preset amplifier drives vctrl while vz follows through R1·C1 (about 300 ns). In the model's cold starts vctrl is 42 to 48 mV short of vmid when the count opens at every corner, so the reading comes out about half a count low. For a mode above the target that makes the mode look nearer than it is. One count covers this bias with half a count to spare for the count's own quantisation. A reading at or below 128 is already pessimistic and is judged as read. At the fast corner with N = 29, mode 1 runs at 6.025 GHz at vmid (132.97 of 64) and locks at 0.372 V, 3 mV below vwin_lo. Judged as read, its midpoint count of 132 passed, and the reserve move after closure put the lock at 6.7 µs. With the extra count the search leaves mode 1 at the midpoint and locks in mode 0 at 4.34 µs. The cost falls on a mode that only just keeps its reserve, which is now left for its neighbour and locks about 0.8 µs later than it would have.
 
-A second count (a neighbour, or a next-nearest mode after a failure) must reach the target in the window by its own 128-cycle reading, or no_mode is set. It is not judged with reserve, because a count at vmid with the table's gain cannot resolve the reserve (the lock voltage is known to about 100 mV), and the reserve is checked on vctrl once the loop has settled. The 128-cycle count of the mode that is closed sets the trim.
+A second count (a neighbour, a mode on the reserve side, a backup, or a next-nearest mode after a failure) must reach the target in the window by its own 128-cycle reading. A mode that does not is ruled out for this search, and the search returns to the backup if there is one, or sets no_mode if not. A second count is not judged with reserve, because a count at vmid with the table's gain cannot resolve the reserve (the lock voltage is known to about 100 mV), and the reserve is checked on vctrl once the loop has settled. The 128-cycle count of the mode that is closed sets the trim.
 
 Closing the loop lowers preset and cp_hold. The lock condition is phase_ok high for 64 consecutive clk cycles with the running cycle difference within ±1.
 
 ## Reserve check
 
-Each time the lock condition is met, in_lo and in_hi are checked. With both high, locked rises. If either is low, vctrl sits within the reserve of a window edge, and a lock there lacks the margin that temperature needs (about 105 mV of lock voltage), so it does not count as a mode that covers the target. The logic then moves to the mode on the reserve side (mode − 1 when in_lo is low, mode + 1 when in_hi is low) if that mode has not been tried in this search and the table says it reaches the target with reserve. It relocks there through preset, a 128-cycle count, trim and closure, and checks vwin again at the next lock condition. Without such a mode, no_mode is set, the loop is parked with cp_hold and preset high, and locked never rises. A mode on the reserve side that fails its count or its closure also ends in no_mode, because the mode before it has no reserve.
+Each time the lock condition is met, in_lo and in_hi are checked. With both high, locked rises. If either is low, vctrl sits within the reserve of a window edge, and a lock there lacks the margin that temperature needs (about 105 mV of lock voltage). A lock inside vwin is preferred, so the logic keeps this lock as the backup, with its mode and code, and moves to the mode on the reserve side (mode − 1 when in_lo is low, mode + 1 when in_hi is low). That mode is judged by its own count and lock alone, and the table plays no part. It relocks through preset, a 128-cycle count, trim and closure, and vwin is checked again at its lock condition. Its count must reach the target in the window, or the mode is ruled out and the loop returns to the backup without closing it. A failed closure there also returns to the backup.
+
+A mode is spent once it has been closed in this search or ruled out by its own count, and the logic never moves to a spent mode on the reserve side. A mode that was only left at the midpoint is not spent, so it can be closed later. When the mode on the reserve side is spent or does not exist, the lock stands without its reserve: locked rises and window_out is set at once.
+
+A return to a backup that has locked skips the count and trim. After preset the loop closes at once with the backup's code, and its lock condition raises locked whatever vwin shows. A backup left at the midpoint is counted, trimmed and closed like any second mode.
+
+no_mode therefore rises only when no mode reaches the target and locks: the plan finds no candidate, a count leaves no mode that reaches the target in the window and no backup, or closures fail with no backup left (see the failure rule below).
 
 After locked, vwin leaving its window sets window_out and nothing else.
 
@@ -129,9 +135,9 @@ The difference counts fbclk cycles, each two reference cycles, so lol needs two 
 |---|---|---|
 | running difference reaches 2 after the baseline | lol set, failure | lol set, locked cleared, search restarts |
 | no lock condition 300 cycles (3 µs) after closure | failure | |
-| vwin outside its window at the lock condition | reserve check, a move to the reserve side or no_mode | window_out set |
+| vwin outside its window at the lock condition | reserve check: a move to the reserve side, or locked with window_out | window_out set |
 
-A failure moves to the next candidate of the plan that has not been tried, through preset and a 128-cycle count, if only one mode has been closed so far in this search. Otherwise no_mode is set. With no_mode the loop stays parked (cp_hold and preset high) and locked never rises. A write to p or a restart through the control register starts a new search from the plan and clears no_mode.
+A failure returns to the backup when there is one. Otherwise it moves to the next candidate of the plan that has not been counted, through preset and a 128-cycle count, if only one mode has been closed so far in this search, and sets no_mode if not. With no_mode the loop stays parked (cp_hold and preset high) and locked never rises. A write to p or a restart through the control register starts a new search from the plan and clears no_mode.
 
 ## Counter
 
@@ -171,11 +177,25 @@ The table below is the real-number model's cold start at the fast corner with N 
 
 Each closed step is about 1 µs of pull-in from an arbitrary phase plus the 64-cycle lock condition.
 
+### Start phase
+
+The oscillator's phase when the first count opens is not set by the logic, and a reading that falls near a count boundary comes out one count apart for different phases. The model's cold start therefore runs six start phases, with 0, 5, 10, 15, 20 and 25 cycles added to the oscillator's phase when it starts (one count interval at N = 30), and the model bench's lock_us is the slowest of them. The table gives the slowest start at each corner and N from design runs of boltmodepll.svmodel.cold_starts on the RTL of commit b788be2 (model, parameters of the model bench's fits on commit e6650a8, schematic with the extracted div23_cml). The model bench made no parameters at fast_hot, where lockdet gives no window, so that corner has no cold start.
+
+| Corner | N = 29, slowest start | N = 30, slowest start | Modes locked |
+|---|---|---|---|
+| typ | 3.455 µs (25 cycles) | 3.705 µs (0 cycles) | mode 1 at both N |
+| slow | 3.925 µs (10) | 4.575 µs (0) | mode 1 at N = 29, mode 2 at N = 30 |
+| fast | 4.315 µs (15) | 3.515 µs (25) | at N = 29 mode 1 from starts 0 and 5 (midpoint 131), mode 0 from the others (midpoint 132); mode 1 at N = 30 |
+| slow_cold | 3.755 µs (10) | 4.605 µs (15) | mode 1 at N = 29, mode 2 at N = 30 |
+| typ_hot (tt, 1.20 V, 125 °C) | 3.895 µs (0) | 3.575 µs (0) | mode 1 at both N |
+
+Every start at these corners locks with one closure (a second one would take it past 6 µs), in a mode whose lock point on the fit's curve lies inside vwin. On typical silicon at 125 °C the bands sit about 70 MHz under their 27 °C position, and at N = 30 mode 1 and mode 2 can both lock within about 20 mV of a vwin threshold. On the typ_hot fit mode 1 reads 124 at every start and locks at 0.783 V, 15 mV inside vwin_hi. Where the reading falls on a count boundary instead (the logic bench's hot_bands and hot_low_vdd cases on the typical fit), a start that closes a mode outside vwin first needs a move to the reserve side and a second closure, and locks 7.08 to 7.75 µs after release, over the 5 µs of the cold-start row. A count cannot settle the choice before closure there: a 128-cycle count resolves 23 MHz, about 25 mV of lock voltage on the table's gain, and the reset table's gain of mode 1 is 19% above the typ_hot fit's (gain0 121 against 102).
+
 ## Synthesis
 
-`make synth` runs rtl/synth.ys in Yosys. It reads rtl/ with read_slang, runs synth -top pll_ctrl, and fails on any latch or any problem that check reports. The RTL uses only flops with asynchronous reset and has no initial block. The generic netlist has 8765 cells, of which 1363 are flops (`make synth` on this RTL), and `verilator --lint-only -Wall` reports nothing.
+`make synth` runs rtl/synth.ys in Yosys. It reads rtl/ with read_slang, runs synth -top pll_ctrl, and fails on any latch or any problem that check reports. The RTL uses only flops with asynchronous reset and has no initial block. The generic netlist has 8994 cells, of which 1387 are flops (`make synth` on commit b788be2), and `verilator --lint-only -Wall` reports nothing.
 
-Every register-to-register path holds at most one adder or comparator of up to about 30 bits, so that the logic meets 100 MHz at the slow corner. Mapped onto the kit's slow library (1.08 V, 125 °C) by Yosys and ABC and timed by OpenSTA with a 5% late derate, ideal clocks and no wires, the worst clk path has 2.46 ns of slack (7.34 ns) and the worst fbclk path (125 MHz) has 3.06 ns. The mapped logic is 8485 cells and 0.14 mm². These figures were taken before the reserve check lost its fallback to the first mode (19 flops fewer) and before the midpoint's extra count (150 generic cells more, a 10-bit comparison and a multiplexer ahead of the subtraction), and were not rerun. They are estimates before placement and do not stand for the flow's figures.
+Every register-to-register path holds at most one adder or comparator of up to about 30 bits, so that the logic meets 100 MHz at the slow corner. Mapped onto the kit's slow library (1.08 V, 125 °C) by Yosys and ABC and timed by OpenSTA with a 5% late derate, ideal clocks and no wires, the worst clk path has 2.46 ns of slack (7.34 ns) and the worst fbclk path (125 MHz) has 3.06 ns. The mapped logic is 8485 cells and 0.14 mm². These figures were taken before the reserve check lost its fallback to the first mode (19 flops fewer), before the midpoint's extra count (150 generic cells more, a 10-bit comparison and a multiplexer ahead of the subtraction) and before the backup and the spent modes of the reserve check (64 generic cells and 4 flops more), and were not rerun. They are estimates before placement and do not stand for the flow's figures.
 
 Two clock domains meet in the logic. Every crossing is a two-flop synchroniser (window, done toggle, Gray-coded fbclk count, reset) or a bus that is stable while the synchronised toggle qualifies it (the counts). A timing flow must treat clk and fbclk as asynchronous. The falling-edge counters are clocked on the falling edge of fbclk.
 
@@ -192,8 +212,12 @@ The results come from `signoff sim signoff/boltmodepll.toml reset --corner typ` 
 
 ## Logic bench
 
-The self-checking bench (benches/logic.py) runs this RTL inside the real-number block models with the typical parameters fitted to the schematic (model/typ.params). All 15 cases pass, so it prints failures = 0 (`signoff sim signoff/boltmodepll.toml logic --corner typ`, run on commit fb48ea5). Cold start locks at 3.615 µs in mode 1 with code 12 at N = 30, and at 3.275 µs in mode 1 with code 9 at N = 29, in the mode that the reset table predicts. With the bands × 0.98 at N = 30 the search leaves mode 1 at the midpoint and locks in mode 2 at 4.405 µs, and with the bands × 1.0268 at N = 29 (mode 1's lock 12.5 mV below vwin_lo) it leaves mode 1 and locks in mode 0 at 3.975 µs. With the bands × 0.91 mode 2 reaches 6.0 GHz only above the control window and no mode lies above it, so no_mode is set at 5.635 µs and locked never rises. doc/model.md lists every case with its result.
+The self-checking bench (benches/logic.py) runs this RTL inside the real-number block models with the typical parameters fitted to the schematic (model/typ.params), and one case on the fit at tt, 1.20 V, 125 °C (tests/cases/typ_hot.params). The cold starts and the cases at the 125 °C band position run at six start phases each. All 20 cases pass, so it prints failures = 0 (`signoff sim signoff/boltmodepll.toml logic --out build/runs/logic` on commit b788be2, 147 s of CPU).
+
+Cold start at N = 30 locks in mode 1 at 3.565 to 3.695 µs over the six start phases, and at N = 29 in mode 1 at 2.795 to 3.425 µs, in the mode that the reset table predicts and inside vwin. With the bands × 0.98 at N = 30 the search leaves mode 1 at the midpoint and locks in mode 2 at 4.435 µs, and with the bands × 1.0270 at N = 29 (mode 1's lock 12.5 mV below vwin_lo) it leaves mode 1 and locks in mode 0 at 3.995 µs. With the bands × 0.900 no mode reaches 6.0 GHz inside the pump window, so no_mode is set at 5.635 µs and locked never rises. With the bands × 0.913 only mode 2 reaches the target, 30 mV above vwin_hi, and with no mode above it that lock stands (locked at 5.255 µs, window_out set).
+
+At the 125 °C band position every start locks. With the bands × 0.988 (hot_bands) five starts read 123 at the midpoint and lock in mode 2 at 4.325 to 4.575 µs, and the start at 5 cycles reads 124, closes mode 1, finds it above vwin_hi and moves to mode 2 (7.075 µs). With mode 1 locking 15 mV inside vwin_hi and mode 2 15 mV below vwin_lo (hot_low_vdd) two starts lock in mode 1 at once (3.505 and 3.515 µs) and four close mode 2 first and return to mode 1, which the midpoint had left (7.575 to 7.745 µs). On the typ_hot fit every start locks in mode 1 at 3.535 to 3.575 µs. doc/model.md lists every case with its result.
 
 ## Logic fault
 
-tests/faults/midpoint_half_count.patch feeds the midpoint judgment the 64-cycle count as if it were a 128-cycle count. The reading then looks about half the target frequency and the first mode is abandoned whenever the oscillator runs near the target. Applied to a copy, it raises the logic bench's failures from 0 to 12, with 8 of 15 cases failing. Neither cold start locks within 20 µs, and the rewrite_p, fast_bands, fbclk_stop, slip, drift and reserve cases fail because the PLL never locks before their stimulus.
+tests/faults/midpoint_half_count.patch feeds the midpoint judgment the 64-cycle count as if it were a 128-cycle count. The reading then looks about half the target frequency and the first mode is abandoned, and ruled out, whenever the oscillator runs near the target. Applied to a copy of commit b788be2, it raises the logic bench's failures from 0 to 50, with 9 of 20 cases failing (benches/logic.py in that copy, 199 s of CPU). At N = 30 every start closes mode 2 and locks below vwin_lo, with mode 1 ruled out, so cold_n30 fails its vwin check and hot_low_vdd, hot_fit and reserve_back fail at every start. At N = 29 the search counts mode 2 and parks, so cold_n29 never locks, and rewrite_p, fast_bands, drift and reserve fail because the PLL does not lock as they need before their stimulus.
