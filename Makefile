@@ -40,8 +40,8 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 
 # argument checks
 check-corner:
-	@case "$(CORNER)" in typ|slow|fast) ;; \
-	*) echo "CORNER=$(CORNER) is not a corner: use typ, slow or fast"; exit 2;; esac
+	@case "$(CORNER)" in typ|slow|fast|slow_cold|fast_hot) ;; \
+	*) echo "CORNER=$(CORNER) is not a corner: use typ, slow, fast, slow_cold or fast_hot"; exit 2;; esac
 
 check-mode:
 	@case "$(MODE)" in ""|0|1|2) ;; \
@@ -112,11 +112,11 @@ build/layout/div23_cml.gds: layout/div23_cml.tcl layout/extblock.py layout/snaps
 cml: check-corner netlist layout
 	signoff sim signoff/div23_cml.toml cml --corner $(CORNER)
 
-# noise budget through the model bench, then the phase noise plot (doc/phase_noise.png from typ)
+# noise budget through its own bench, then the phase noise plot (doc/phase_noise.png from typ)
 BUDGET_DIR = build/budget_$(CORNER)
 budget: check-corner netlist layout
-	signoff sim $(CONFIG) model --corner $(CORNER) --out $(BUDGET_DIR)
-	$(PYTHON) tools/phase_noise_plot.py $(BUDGET_DIR)/spec/model/$(CORNER)/budget.json \
+	signoff sim $(CONFIG) budget --corner $(CORNER) --out $(BUDGET_DIR)
+	$(PYTHON) tools/phase_noise_plot.py $(BUDGET_DIR)/spec/budget/$(CORNER)/budget.json \
 		$(if $(filter typ,$(CORNER)),doc/phase_noise.png,$(BUDGET_DIR)/phase_noise.png) \
 		--run "design run of make budget CORNER=$(CORNER) on $$(git rev-parse --short HEAD), schematic"
 

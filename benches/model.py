@@ -1,4 +1,4 @@
-"""Loop model and loop bench."""
+"""Loop model, loop bench and noise budget."""
 
 import argparse
 import math
@@ -10,6 +10,10 @@ from boltmodepll import fit as blockfit  # noqa: E402
 from boltmodepll import budget, loopmodel, spice, tuning, waves  # noqa: E402
 
 MODULI = (29, 30)
+
+# Parts of the block fit that a stage leaves out because it never reads them. The loop stage's
+# model step reads a complete parameter file, so it keeps every part.
+SKIPPED = {"model": (), "loop": (), "budget": ("divider", "bias", "lockdet", "leak")}
 LOOP_FIGURES = ("settle_ns", "count_error", "correction_mv", "duty_pct", "swing_pct", "power_mw", "dj_pp_ps",
                 "agreement_pct", "settled_error_ps", "model_settled_error_ps", "ripple_2f0_mv")
 
@@ -19,8 +23,9 @@ class BenchError(RuntimeError):
 
 
 def parse_arguments(argv=None):
-    parser = argparse.ArgumentParser(description="block fit, loop model and loop runs at one corner")
-    parser.add_argument("--stage", choices=("model", "loop"), required=True)
+    parser = argparse.ArgumentParser(description="block fit, then the loop model, the loop runs or the noise budget "
+                                                 "at one corner")
+    parser.add_argument("--stage", choices=("model", "loop", "budget"), required=True)
     return parser.parse_args(argv)
 
 
@@ -82,18 +87,20 @@ def describe(case):
 
 
 def print_fit(fit):
-    """The fitted figures, so a reader can follow the model."""
+    """The fitted figures, so a reader can follow the model; parts a stage left out are not printed."""
     for mode in blockfit.MODES:
         points = ", ".join(f"{v:.3f} V {f / 1e9:.4f}" for v, f in fit.curves[mode])
         print(f"model: mode {mode} curve (GHz): {points}", flush=True)
     print(f"model: filter R1 {fit.r1_ohm / 1e3:.3f} kohm, C1 {fit.c1_F * 1e12:.2f} pF, C2 {fit.c2_F * 1e12:.3f} pF; "
           f"vctrl capacitance of the oscillator {fit.cvar_F * 1e12:.3f} pF behind {fit.r3_ohm:.1f} ohm", flush=True)
-    print(f"model: vmid {fit.vmid_V:.4f} V, bias start {fit.bias_start_s * 1e9:.1f} ns", flush=True)
+    print(f"model: vmid {fit.vmid_V:.4f} V" + (f", bias start {fit.bias_start_s * 1e9:.1f} ns"
+                                                if fit.bias_start_s is not None else ""), flush=True)
     print(f"model: pump at {fit.icp_vctrl_V:.4f} V, code 1 up {fit.icp_up_A[1] * 1e6:.2f} down "
           f"{fit.icp_dn_A[1] * 1e6:.2f} uA, code 8 up {fit.icp_up_A[8] * 1e6:.2f} down {fit.icp_dn_A[8] * 1e6:.2f} uA, "
           f"code 15 up {fit.icp_up_A[15] * 1e6:.2f} down {fit.icp_dn_A[15] * 1e6:.2f} uA", flush=True)
-    print(f"model: hold leakage {fit.leak_A * 1e9:+.3f} nA, reset overlap {fit.pfd_reset_s * 1e12:.1f} ps, "
-          f"static skew {fit.pfd_offset_s * 1e12:+.2f} ps", flush=True)
+    print((f"model: hold leakage {fit.leak_A * 1e9:+.3f} nA, " if fit.leak_A is not None else "model: ")
+          + f"reset overlap {fit.pfd_reset_s * 1e12:.1f} ps, static skew {fit.pfd_offset_s * 1e12:+.2f} ps",
+          flush=True)
     table = fit.charge
     if table:
         points = ", ".join(f"{skew * 1e12:+.1f} ps {charge * 1e15:+.4f}" for skew, charge in table["points"])
@@ -101,22 +108,21 @@ def print_fit(fit):
               f"vctrl free from {table['vctrl_V']:.4f} V: {points}", flush=True)
         print(f"model: charge per ps of skew near the static skew {1 + fit.pump_boost:.3f} of the DC current",
               flush=True)
-    runs = ", ".join(f"{f / 1e9:.3f} GHz {'pass' if ok else 'fail'}" for f, ok in fit.div_runs)
-    print(f"model: divider {runs}; delay {fit.div_delay_s * 1e12:.1f} ps", flush=True)
-    if fit.lockdet_window_s is not None:
-        print(f"model: lockdet window {fit.lockdet_window_s * 1e12:.1f} ps, vwin {fit.vwin_lo_V:.4f} and "
-              f"{fit.vwin_hi_V:.4f} V", flush=True)
-    print(f"vmid_v = {fit.vmid_V:.4f}")
-    print(f"cvar_pf = {fit.cvar_F * 1e12:.4f}")
-    print(f"r1_kohm = {fit.r1_ohm / 1e3:.4f}")
-    print(f"c1_pf = {fit.c1_F * 1e12:.3f}")
-    print(f"c2_pf = {fit.c2_F * 1e12:.4f}")
-    print(f"div_delay_ps = {fit.div_delay_s * 1e12:.1f}")
-    print(f"div_fmax_ghz = {fit.div_fmax_Hz / 1e9:.4f}")
-    print(f"leak_na = {fit.leak_A * 1e9:.4f}")
-    print(f"pfd_reset_ps = {fit.pfd_reset_s * 1e12:.1f}")
-    print(f"pfd_offset_ps = {fit.pfd_offset_s * 1e12:.2f}")
-    print(f"bias_start_ns = {fit.bias_start_s * 1e9:.1f}")
+    if fit.div_fmax_Hz is not None:
+        runs = ", ".join(f"{f / 1e9:.3f} GHz {'pass' if ok else 'fail'}" for f, ok in fit.div_runs)
+        print(f"model: divider {runs}; delay {fit.div_delay_s * 1e12:.1f} ps", flush=True)
+    if fit.vwin_lo_V is not None:
+        print("model: " + (f"lockdet window {fit.lockdet_window_s * 1e12:.1f} ps, "
+                           if fit.lockdet_window_s is not None else "")
+              + f"vwin {fit.vwin_lo_V:.4f} and {fit.vwin_hi_V:.4f} V", flush=True)
+    figures = [("vmid_v", fit.vmid_V, 1, 4), ("cvar_pf", fit.cvar_F, 1e12, 4), ("r1_kohm", fit.r1_ohm, 1e-3, 4),
+               ("c1_pf", fit.c1_F, 1e12, 3), ("c2_pf", fit.c2_F, 1e12, 4), ("div_delay_ps", fit.div_delay_s, 1e12, 1),
+               ("div_fmax_ghz", fit.div_fmax_Hz, 1e-9, 4), ("leak_na", fit.leak_A, 1e9, 4),
+               ("pfd_reset_ps", fit.pfd_reset_s, 1e12, 1), ("pfd_offset_ps", fit.pfd_offset_s, 1e12, 2),
+               ("bias_start_ns", fit.bias_start_s, 1e9, 1)]
+    for name, value, scale, digits in figures:
+        if value is not None:
+            print(f"{name} = {value * scale:.{digits}f}")
 
 
 def print_table(fit):
@@ -180,11 +186,12 @@ def model_stage(ctx, fit):
     print(f"lock_us = {lock[worst] * 1e6:.3f}")
     print(f"lock_error_ps = {max(distance.values()) * 1e12:.2f}")
 
-    budget_stage(ctx, fit, table)
-
 
 def budget_stage(ctx, fit, table):
-    """Noise budget at the trimmed lock point of each modulus; the worst total is the jitter row."""
+    """Noise budget at the trimmed lock point of each modulus.
+
+    The worst total is the jitter row, and the worst free-running L(1 MHz) the oscillator's row.
+    """
     points = []
     for n in MODULI:
         choice = blockfit.choose(fit, n, table)
@@ -199,12 +206,18 @@ def budget_stage(ctx, fit, table):
         raise BenchError(f"the noise budget failed: {error}")
     budget.save(result, ctx, ctx.folder / "budget.json")
     worst = result["worst"]
-    print(f"model: worst jitter at N = {worst['n']}; every jitter figure is an estimate from device noise "
+    print(f"budget: worst jitter at N = {worst['n']}; every jitter figure is an estimate from device noise "
           f"(.noise and the impulse sensitivity function), the reference's own noise left out", flush=True)
-    print(f"model: budget CPU {result['cpu_s']:.0f} s", flush=True)
+    print(f"budget: budget CPU {result['cpu_s']:.0f} s", flush=True)
     for name in budget.TERMS:
         print(f"budget_{name}_ps = {worst['figures'][name] * 1e12:.4f}")
     print(f"jitter_ps = {worst['figures']['total'] * 1e12:.4f}")
+
+    # free-running oscillator at the lock points of both moduli
+    noisiest = budget.worst_phase_noise(result["cases"])
+    print(f"budget: highest free-running L(1 MHz) at N = {noisiest['n']}, mode {noisiest['mode']}, "
+          f"{noisiest['vctrl']:.4f} V (estimate from device noise)", flush=True)
+    print(f"osc_pn_dbc = {noisiest['l_1mhz']:.2f}")
 
 
 def cold_figures(result, n):
@@ -251,13 +264,15 @@ def main(argv=None):
     arguments = parse_arguments(argv)
     ctx = spice.context()
     print(f"model bench, stage {arguments.stage}, at {ctx.corner}", flush=True)
-    fit = blockfit.measure(ctx)
+    fit = blockfit.measure(ctx, skip=SKIPPED[arguments.stage])
     blockfit.save(fit, ctx.folder / "fit.json")
     print_fit(fit)
     if fit.missing:
         raise BenchError(fit.missing)
     if arguments.stage == "model":
         model_stage(ctx, fit)
+    elif arguments.stage == "budget":
+        budget_stage(ctx, fit, blockfit.rtl_table())
     else:
         loop_stage(ctx, fit)
 

@@ -27,6 +27,7 @@ MIN_SWING = 0.05
 F_EXTRACT = 5.8e9
 F_VCTRL = 10e6
 CURVES = "tuning.csv"
+SWING_TARGETS = (5.8e9, 6.0e9)
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15}
@@ -264,6 +265,43 @@ def measure(path):
     return waves.differential_frequency(time, data["p1p"], data["p1n"], start=start), swing, secondary
 
 
+def side_swing(path):
+    """Smaller of the primary's two sides' peak swings (half peak to peak) over the measured window."""
+    data = waves.read_wrdata(path, ["p1p", "p1n", "p2p", "p2n"])
+    window = data["time"] >= data["time"][-1] - MEASURE
+    return float(min(np.ptp(data[side][window]) / 2 for side in ("p1p", "p1n")))
+
+
+def swing_crossings(points, targets=SWING_TARGETS):
+    """Side swing wherever a mode's measured curve reaches a target frequency.
+
+    points holds (mode, vctrl, frequency, side swing) tuples. Between the two tuning points that
+    bracket a target the swing is interpolated linearly in frequency. Returns (mode, target, vctrl,
+    swing) tuples, one for each crossing.
+    """
+    found = []
+    by_mode = {}
+    for mode, vctrl, frequency, swing in points:
+        if not all(math.isfinite(value) for value in (vctrl, frequency, swing)) or swing < 0:
+            raise BenchError(f"mode {mode} at {vctrl} V holds {frequency} Hz and a swing of {swing} V")
+        by_mode.setdefault(mode, []).append((vctrl, frequency, swing))
+    for mode, rows in sorted(by_mode.items()):
+        rows.sort()
+        for (v0, f0, s0), (v1, f1, s1) in zip(rows, rows[1:]):
+            for target in targets:
+                if min(f0, f1) <= target <= max(f0, f1) and f0 != f1:
+                    share = (target - f0) / (f1 - f0)
+                    found.append((mode, target, v0 + share * (v1 - v0), s0 + share * (s1 - s0)))
+    return found
+
+
+def smallest_swing(crossings):
+    """The crossing with the smallest side swing; no crossing fails."""
+    if not crossings:
+        raise BenchError("no mode reaches 5.8 or 6.0 GHz inside the control window, so the swing there is unknown")
+    return min(crossings, key=lambda crossing: crossing[3])
+
+
 def predictions(transformer, values, mode, r_on, c_off, frequency):
     roots = modes.multiport_roots(transformer, values["c1"], values["c2"], mode, r_on, c_off,
                                   values["gm_pair"])
@@ -277,12 +315,12 @@ def predictions(transformer, values, mode, r_on, c_off, frequency):
 
 
 def write_curves(path, points):
-    """Tuning points as mode, vctrl_v, frequency_ghz, swing_v for the datasheet plot."""
+    """Tuning points as mode, vctrl_v, frequency_ghz, swing_v, side_swing_v for the datasheet plot."""
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["mode", "vctrl_v", "frequency_ghz", "swing_v"])
-        for mode, vctrl, frequency, swing in points:
-            writer.writerow([mode, f"{vctrl:.4f}", f"{frequency / 1e9:.5f}", f"{swing:.4f}"])
+        writer.writerow(["mode", "vctrl_v", "frequency_ghz", "swing_v", "side_swing_v"])
+        for mode, vctrl, frequency, swing, side in points:
+            writer.writerow([mode, f"{vctrl:.4f}", f"{frequency / 1e9:.5f}", f"{swing:.4f}", f"{side:.4f}"])
 
 
 def main():
@@ -338,13 +376,15 @@ def main():
                                 stop=STOP, data=f"{name}.dat")
             spice.run(deck, ctx.folder, name)
             frequency, swing, _ = measure(pathlib.Path(ctx.folder) / f"{name}.dat")
+            side = side_swing(pathlib.Path(ctx.folder) / f"{name}.dat")
             values = extracted[vctrl]
             det, unequal, equal, _ = predictions(transformer, values, mode, r_on, c_off_ring, frequency)
             frequencies.append(frequency)
-            points.append((mode, vctrl, frequency, swing))
+            points.append((mode, vctrl, frequency, swing, side))
             print(f"mode {mode} vctrl {vctrl:.3f} V: {frequency / 1e9:.3f} GHz (det {det / 1e9:.2f}, "
                   f"unequal {unequal / 1e9:.2f}, equal {equal / 1e9:.2f}), swing {swing:.2f} V, "
-                  f"C1 {values['c1'] * 1e15:.0f} fF, C2 {values['c2'] * 1e15:.0f} fF", flush=True)
+                  f"{side:.3f} V a side, C1 {values['c1'] * 1e15:.0f} fF, C2 {values['c2'] * 1e15:.0f} fF",
+                  flush=True)
         write_curves(pathlib.Path(ctx.folder) / CURVES, points)
         ranges[mode] = (min(frequencies), max(frequencies))
         gains.append(peak_gain(vctrl_list, frequencies))
@@ -367,6 +407,11 @@ def main():
               f"root {nearest + 1} of {len(roots)} oscillated ({listed}); swing {swing:.2f} V "
               f"primary, {secondary:.2f} V secondary", flush=True)
 
+    # swing a side where the loop locks, interpolated between the tuning points
+    crossings = swing_crossings([(mode, vctrl, frequency, side) for mode, vctrl, frequency, _, side in points])
+    for mode, target, vctrl, side in crossings:
+        print(f"mode {mode} reaches {target / 1e9:.1f} GHz at {vctrl:.3f} V with {side:.3f} V a side", flush=True)
+
     c_vctrl = max(values["c_vctrl"] for values in extracted.values())
     print(f"fmin_ghz = {min(r[0] for r in ranges.values()) / 1e9:.4f}")
     print(f"fmax_ghz = {max(r[1] for r in ranges.values()) / 1e9:.4f}")
@@ -374,6 +419,9 @@ def main():
         print(f"overlap_mhz = {overlap(ranges) / 1e6:.1f}")
     print(f"kvco_peak_ghz_per_v = {max(gains) / 1e9:.3f}")
     print(f"cvctrl_ff = {c_vctrl * 1e15:.1f}")
+    lowest = smallest_swing(crossings)
+    print(f"vco: smallest swing a side in mode {lowest[0]} at {lowest[1] / 1e9:.1f} GHz", flush=True)
+    print(f"swing_v = {lowest[3]:.4f}")
 
 
 if __name__ == "__main__":

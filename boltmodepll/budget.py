@@ -748,6 +748,17 @@ def worst(cases):
     return max(cases, key=lambda case: case["figures"]["total"])
 
 
+def worst_phase_noise(cases):
+    """The case with the highest free-running L(1 MHz); cases carry 'l_1mhz' in dBc/Hz."""
+    if not cases:
+        raise BudgetError("no case to pick the worst phase noise from")
+    for case in cases:
+        value = case.get("l_1mhz")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BudgetError(f"case N = {case.get('n')} has L(1 MHz) {value!r}")
+    return max(cases, key=lambda case: case["l_1mhz"])
+
+
 # the whole budget at one corner
 
 def cpu_seconds():

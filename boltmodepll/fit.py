@@ -1047,27 +1047,45 @@ def pump_current(fit, n, mode, code):
 
 # the whole fit
 
-def measure(ctx):
-    """Fit every block at ctx's corner, up to WORKERS ngspice runs at a time."""
+# Parts of the fit that a stage may leave out: the divider's bias start, delay and highest input,
+# the bias block's start-up time, lockdet's window and the pump's leakage in hold
+PARTS = ("divider", "bias", "lockdet", "leak")
+
+
+def measure(ctx, skip=()):
+    """Fit every block at ctx's corner, up to WORKERS ngspice runs at a time.
+
+    The parts named in skip are not run, and their fields stay None.
+    """
+    unknown = sorted(set(skip) - set(PARTS))
+    if unknown:
+        raise FitError(f"{', '.join(unknown)} is not a part of the fit that can be left out")
+    runs = [part for part in PARTS if part not in skip]
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     vdd = ctx.vdd
     low, high = window(vdd)
     voltages = [round(v, 4) for v in np.linspace(low, high, TUNING_POINTS)]
     print(f"fit at {ctx.corner}: vdd {vdd} V, {ctx.temp} C, window {low} to {high} V, "
-          f"{TUNING_POINTS} points a mode, up to {WORKERS} runs at a time", flush=True)
+          f"{TUNING_POINTS} points a mode, up to {WORKERS} runs at a time"
+          + (f"; {', '.join(sorted(skip))} left out" if skip else ""), flush=True)
 
+    jobs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         # independent runs first
-        settled_job = pool.submit(bench_module("divider").settle_bias, subcontext(ctx, "divider"))
+        if "divider" in runs:
+            settled_job = pool.submit(bench_module("divider").settle_bias, subcontext(ctx, "divider"))
         points = {(m, v): pool.submit(tuning_point, ctx, m, v) for m in MODES for v in voltages}
-        bias_job = pool.submit(bias_start, ctx)
+        if "bias" in runs:
+            jobs["bias"] = pool.submit(bias_start, ctx)
         filter_job = pool.submit(filter_run, ctx)
         leaves, missing = leaves_module()
         if leaves:
-            lockdet_job = pool.submit(lockdet_run, ctx)
+            if "lockdet" in runs:
+                jobs["lockdet"] = pool.submit(lockdet_run, ctx)
             vwin_job = pool.submit(vwin_run, ctx)
-        settled = settled_job.result()
-        delay_job = pool.submit(delay_run, ctx, settled)
+        if "divider" in runs:
+            settled = settled_job.result()
+            jobs["delay"] = pool.submit(delay_run, ctx, settled)
         curves = {m: [(v, points[(m, v)].result()) for v in voltages] for m in MODES}
         for mode in MODES:
             frequencies = [f for _, f in curves[mode]]
@@ -1091,7 +1109,8 @@ def measure(ctx):
               flush=True)
 
         # runs at the lock voltages and the divider search
-        divider_job = pool.submit(divider_search, ctx, f_top, settled)
+        if "divider" in runs:
+            jobs["divider"] = pool.submit(divider_search, ctx, f_top, settled)
         pump_job = pool.submit(pump_run, ctx, lock_list)
         cvar_job = pool.submit(cvar_run, ctx, lock_list, near[30])
 
@@ -1101,23 +1120,25 @@ def measure(ctx):
             return offset_run(ctx, index, held, cvar_held)
 
         offset_jobs = [pool.submit(offset_at, index) for index in range(len(OFFSET_SKEWS))]
-        leak_job = pool.submit(leak_run, ctx, held)
+        if "leak" in runs:
+            jobs["leak"] = pool.submit(leak_run, ctx, held)
         r3_job = pool.submit(r3_run, ctx, held)
         load_job = pool.submit(load_run, ctx, held)
 
         # collect
-        fmax, note, div_runs = divider_job.result()
-        delay = delay_job.result()
+        fmax, note, div_runs = jobs["divider"].result() if "divider" in jobs else (None, "", [])
+        delay = jobs["delay"].result() if "delay" in jobs else None
         pump_table, vmid = pump_job.result()
         cvar = dict(zip(lock_list, cvar_job.result()))
         offset_results = [job.result() for job in offset_jobs]
         offset, reset = offset_figures(offset_results)
-        leak = leak_job.result()
-        bias_time = bias_job.result()
+        leak = jobs["leak"].result() if "leak" in jobs else None
+        bias_time = jobs["bias"].result() if "bias" in jobs else None
         r1, c1, c2 = filter_job.result()
         r3 = r3_job.result()
         cload = load_job.result()
-        window_s, vwin = (lockdet_job.result(), vwin_job.result()) if leaves else (None, (None, None))
+        window_s = jobs["lockdet"].result() if "lockdet" in jobs else None
+        vwin = vwin_job.result() if leaves else (None, None)
 
     lock_points = {}
     for (n, mode), vctrl in lock.items():

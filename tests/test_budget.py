@@ -123,6 +123,28 @@ def test_worst_modulus_in_either_order(order):
     assert budget.worst(cases)["n"] == 29
 
 
+@pytest.mark.parametrize("order", [(29, 30), (30, 29)])
+def test_highest_phase_noise_in_either_order(order):
+    print("the free-running row takes the higher L(1 MHz): -105.5 dBc/Hz against -112.4 dBc/Hz")
+    levels = {29: -112.4, 30: -105.5}
+    cases = [dict(n=n, mode=1, l_1mhz=levels[n]) for n in order]
+    assert budget.worst_phase_noise(cases)["n"] == 30
+    levels = {29: -104.9, 30: -113.0}
+    cases = [dict(n=n, mode=1, l_1mhz=levels[n]) for n in order]
+    assert budget.worst_phase_noise(cases)["n"] == 29
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), "-110"])
+def test_missing_phase_noise_fails(value):
+    cases = [dict(n=29, l_1mhz=-112.0), dict(n=30, l_1mhz=value)]
+    if value is None:
+        del cases[1]["l_1mhz"]
+    with pytest.raises(budget.BudgetError):
+        budget.worst_phase_noise(cases)
+    with pytest.raises(budget.BudgetError):
+        budget.worst_phase_noise([])
+
+
 def parts():
     grid = budget.frequency_grid()
     flat = np.full(grid.size, 1e-24)

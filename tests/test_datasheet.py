@@ -16,15 +16,17 @@ datasheet = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(datasheet)
 
 TUNING_LOW = ("| tuning_low: lowest frequency that any mode reaches inside the control window | at most 5.76 GHz "
-              "| 5.377 | 5.275 | 5.484 | vco | schematic, div23_cml extracted | met |")
-STATIC_ERROR = ("| static_phase_error: static phase error at the detector inputs in lock, before trim | −25 to 25 ps "
+              "| 5.377 | 5.275 | 5.484 | not measured | not measured | vco | schematic, div23_cml extracted | met |")
+STATIC_ERROR = ("| static_phase_error: static phase error at the detector inputs in lock, before trim | −25 to 25 ps, "
+                "at typ and slow and fast and slow_cold only "
                 "| −11.68 to −0.057 (2 samples) | −21.92 to 19.46 (2 samples) | −11.28 to 13.52 (2 samples) "
-                "| pfdcp | schematic | met |")
+                "| not measured |  | pfdcp | schematic | met |")
 BANDWIDTH = ("| bandwidth: closed-loop -3 dB bandwidth with the trimmed pump current, N = 29 and N = 30 "
-             "| 2.5 to 6 MHz | 3.684 | 2.641 | 5.641 | model | model | met |")
-JITTER = "| not measured | not measured | not measured | model |  | not measured, open item |"
-DUTY = "| 45 to 55 % | 51.03 | 56.4 | 50.85 | loop | schematic, div23_cml extracted | missed, open item |"
-LOCK_TYP = "| at most 1000 ns, at typ only | 210 |  |  | lock_tr | schematic, div23_cml extracted | met |"
+             "| 2.5 to 6 MHz | 3.684 | 2.641 | 5.641 | not measured | not measured | model | model | met |")
+JITTER = "| not measured | not measured | not measured | not measured | not measured | budget |  | not measured, open item |"
+DUTY = ("| 45 to 55 %, at typ and slow and fast and slow_cold only | 51.03 | 56.4 | 50.85 | not measured |  | loop "
+        "| schematic, div23_cml extracted | missed, open item |")
+LOCK_TYP = "| at most 1000 ns, at typ only | 210 |  |  |  |  | lock_tr | schematic, div23_cml extracted | met |"
 
 
 @pytest.fixture

@@ -43,9 +43,10 @@ def straight_fit(ends=None, **changes):
 
 
 def test_stage_is_required():
-    print("--stage model or loop, nothing else")
+    print("--stage model, loop or budget, nothing else")
     assert bench.parse_arguments(["--stage", "loop"]).stage == "loop"
-    for argv in ([], ["--stage", "budget"]):
+    assert bench.parse_arguments(["--stage", "budget"]).stage == "budget"
+    for argv in ([], ["--stage", "noise"]):
         with pytest.raises(SystemExit):
             bench.parse_arguments(argv)
 
@@ -160,7 +161,7 @@ def test_bench_fails_without_the_leaves(monkeypatch, tmp_path):
                         ("NETLIST", "n.spice"), ("DIR", str(tmp_path))):
         monkeypatch.setenv(f"SIGNOFF_{name}", value)
     monkeypatch.setattr(bench.blockfit, "measure",
-                        lambda ctx: straight_fit(lockdet_window_s=None, missing="boltmodepll.leaves is missing"))
+                        lambda ctx, skip=(): straight_fit(lockdet_window_s=None, missing="boltmodepll.leaves is missing"))
     with pytest.raises(bench.BenchError):
         bench.main(["--stage", "model"])
     assert (tmp_path / "fit.json").exists()
@@ -184,9 +185,9 @@ def test_loop_at_counts_the_pump_boost_and_load():
         bench.loop_at(dataclasses.replace(straight_fit(), pump_boost=None), 30, 1, 8)
 
 
-def fake_budget(n, total):
+def fake_budget(n, total, level=-110.0):
     terms = {name: total / math.sqrt(len(budget.TERMS)) for name in budget.TERMS}
-    return {"n": n, "figures": dict(terms, total=total)}
+    return {"n": n, "mode": 1, "vctrl": 0.6, "figures": dict(terms, total=total), "l_1mhz": level}
 
 
 def test_budget_stage_prints_the_worse_modulus(monkeypatch, capsys, tmp_path):
@@ -195,7 +196,7 @@ def test_budget_stage_prints_the_worse_modulus(monkeypatch, capsys, tmp_path):
 
     def run(ctx, fitted, points):
         seen.extend((p["n"], p["mode"], p["code"]) for p in points)
-        cases = [fake_budget(29, 0.9e-12), fake_budget(30, 0.5e-12)]
+        cases = [fake_budget(29, 0.9e-12, -112.4), fake_budget(30, 0.5e-12, -105.5)]
         return {"cases": cases, "worst": budget.worst(cases), "cpu_s": 1.0}
 
     monkeypatch.setattr(budget, "run", run)
@@ -204,6 +205,7 @@ def test_budget_stage_prints_the_worse_modulus(monkeypatch, capsys, tmp_path):
     printed = capsys.readouterr().out
     assert [n for n, _, _ in seen] == [29, 30]
     assert "\njitter_ps = 0.9000" in printed
+    assert "\nosc_pn_dbc = -105.50" in printed
     for name in budget.TERMS:
         assert f"\nbudget_{name}_ps = " in printed
 
@@ -215,3 +217,53 @@ def test_budget_stage_fails_when_the_budget_fails(monkeypatch):
     monkeypatch.setattr(budget, "run", run)
     with pytest.raises(bench.BenchError, match="not finite"):
         bench.budget_stage(None, straight_fit(), TABLE)
+
+
+def signoff_environment(monkeypatch, folder):
+    for name, value in (("CORNER", "typ"), ("VDD", "1.2"), ("TEMP", "27"), ("HEADER", "h.spice"),
+                        ("NETLIST", "n.spice"), ("DIR", str(folder))):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+
+
+def test_budget_stage_leaves_out_the_parts_it_never_reads(monkeypatch, capsys, tmp_path):
+    print("the budget fits no divider, bias start, lockdet window or leakage, and prints only what it fitted")
+    signoff_environment(monkeypatch, tmp_path)
+    asked = []
+
+    def measure(ctx, skip=()):
+        asked.append(tuple(sorted(skip)))
+        return straight_fit(div_delay_s=None, div_fmax_Hz=None, bias_start_s=None, lockdet_window_s=None, leak_A=None)
+
+    def run(ctx, fitted, points):
+        cases = [fake_budget(29, 0.9e-12), fake_budget(30, 0.5e-12)]
+        return {"cases": cases, "worst": budget.worst(cases), "cpu_s": 1.0}
+
+    monkeypatch.setattr(bench.blockfit, "measure", measure)
+    monkeypatch.setattr(budget, "run", run)
+    monkeypatch.setattr(budget, "save", lambda result, ctx, path: None)
+    bench.main(["--stage", "budget"])
+    printed = capsys.readouterr().out
+    assert asked == [("bias", "divider", "leak", "lockdet")]
+    assert set(asked[0]) <= set(fit.PARTS)
+    assert "\njitter_ps = 0.9000" in printed and "\nosc_pn_dbc = -110.00" in printed
+    for name in ("div_fmax_ghz", "div_delay_ps", "leak_na", "bias_start_ns", "lock_us", "bw_mhz"):
+        assert f"\n{name} = " not in printed
+
+
+@pytest.mark.parametrize("stage", ["model", "loop"])
+def test_model_and_loop_stages_fit_everything_and_run_no_budget(monkeypatch, tmp_path, stage):
+    print(f"the {stage} stage fits every part and never calls the budget")
+    signoff_environment(monkeypatch, tmp_path)
+    asked, called = [], []
+    monkeypatch.setattr(bench.blockfit, "measure", lambda ctx, skip=(): asked.append(tuple(skip)) or straight_fit())
+    monkeypatch.setattr(bench, "model_stage", lambda ctx, fitted: called.append("model"))
+    monkeypatch.setattr(bench, "loop_stage", lambda ctx, fitted: called.append("loop"))
+    monkeypatch.setattr(bench, "budget_stage", lambda ctx, fitted, table: called.append("budget"))
+    bench.main(["--stage", stage])
+    assert asked == [()]
+    assert called == [stage]
+
+
+def test_fit_refuses_an_unknown_part():
+    with pytest.raises(fit.FitError, match="tuning"):
+        fit.measure(types.SimpleNamespace(vdd=1.2, corner="typ", temp=27.0), skip=("tuning",))

@@ -57,8 +57,24 @@ def test_every_corner_once(tmp_path):
     with pytest.raises(plots.PlotError, match="two runs at slow"):
         plots.find_curves([tmp_path / "a", tmp_path / "b"])
     write_corners(tmp_path / "c", ["fast"])
-    found = plots.find_curves([tmp_path / "a", tmp_path / "c"])
+    with pytest.raises(plots.PlotError, match="slow_cold, fast_hot"):
+        plots.find_curves([tmp_path / "a", tmp_path / "c"])
+    found = plots.find_curves([tmp_path / "a", tmp_path / "c"], ("typ", "slow", "fast"))
     assert found["fast"].parent.name == "fast" and found["typ"].parent.name == "typ"
+    write_corners(tmp_path / "d", ["slow_cold", "fast_hot"])
+    found = plots.find_curves([tmp_path / "a", tmp_path / "c", tmp_path / "d"])
+    assert sorted(found) == sorted(plots.CORNERS)
+
+
+def test_curves_with_the_side_swing_column(tmp_path):
+    lines = CURVES.splitlines()
+    text = "\n".join([lines[0] + ",side_swing_v"] + [line + ",0.2500" for line in lines[1:]]) + "\n"
+    write_corners(tmp_path, ["slow_cold"], text)
+    curves = plots.read_curves(tmp_path / "spec" / "vco" / "slow_cold" / "tuning.csv")
+    assert curves[2][:, 1].tolist() == [5.92, 6.6]
+    write_corners(tmp_path / "short", ["slow_cold"], text.replace("0.9000,6.60000,0.7000,0.2500", "0.9000,6.60000,0.7000"))
+    with pytest.raises(plots.PlotError):
+        plots.read_curves(tmp_path / "short" / "spec" / "vco" / "slow_cold" / "tuning.csv")
 
 
 def lock_folder(folder, log):

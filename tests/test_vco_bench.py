@@ -121,3 +121,36 @@ def test_measure_fails_without_oscillation_or_file(tmp_path):
     (tmp_path / "bad.dat").write_text("0 1.2 x\n")
     with pytest.raises(vco.waves.WaveformError):
         vco.measure(tmp_path / "bad.dat")
+
+
+def test_side_swing_takes_the_smaller_side(tmp_path):
+    time = np.arange(0, 7e-9, 2e-12)
+    wave = np.sin(2 * np.pi * 5.8e9 * time)
+    columns = []
+    for side in (1.2 + 0.35 * wave, 1.2 - 0.25 * wave, np.full_like(time, 1.2), np.full_like(time, 1.2)):
+        columns += [time, side]
+    np.savetxt(tmp_path / "w.dat", np.column_stack(columns))
+    assert vco.side_swing(tmp_path / "w.dat") == pytest.approx(0.25, rel=1e-3)
+    write_waves(tmp_path / "even.dat", 6.0e9, 0.6)
+    assert vco.side_swing(tmp_path / "even.dat") == pytest.approx(0.3, rel=1e-3)
+
+
+def test_swing_interpolated_where_each_mode_reaches_a_target():
+    print("mode 1 crosses 5.8 GHz halfway from 0.30 to 0.40 V, 6.0 GHz a quarter of the way from 0.50 to 0.60 V")
+    points = [(1, 0.3, 5.7e9, 0.40), (1, 0.4, 5.9e9, 0.30), (1, 0.5, 5.96e9, 0.20), (1, 0.6, 6.12e9, 0.40),
+              (0, 0.3, 5.5e9, 0.10), (0, 0.4, 5.7e9, 0.12)]
+    crossings = vco.swing_crossings(points)
+    assert [(mode, target) for mode, target, _, _ in crossings] == [(1, 5.8e9), (1, 6.0e9)]
+    assert crossings[0][2:] == pytest.approx((0.35, 0.35))
+    assert crossings[1][2:] == pytest.approx((0.525, 0.25))
+    assert vco.smallest_swing(crossings)[3] == pytest.approx(0.25)
+
+
+def test_smallest_swing_in_both_orders_and_none_fails():
+    low, high = (2, 6.0e9, 0.45, 0.12), (1, 5.8e9, 0.60, 0.31)
+    assert vco.smallest_swing([low, high]) == low
+    assert vco.smallest_swing([high, low]) == low
+    with pytest.raises(vco.BenchError):
+        vco.smallest_swing(vco.swing_crossings([(0, 0.3, 5.5e9, 0.1), (0, 0.4, 5.7e9, 0.1)]))
+    with pytest.raises(vco.BenchError):
+        vco.swing_crossings([(0, 0.3, 5.5e9, float("nan")), (0, 0.4, 5.9e9, 0.1)])

@@ -25,7 +25,7 @@ OUTPUT = ROOT / "doc" / "datasheet.md"
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-CORNER_ORDER = ("typ", "slow", "fast")
+CORNER_ORDER = ("typ", "slow", "fast", "slow_cold", "fast_hot")
 
 # Benches whose figures come from models or logic, not from transistors
 BENCH_LEVELS = {

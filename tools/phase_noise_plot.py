@@ -1,4 +1,4 @@
-"""Phase noise by source from the model bench's budget."""
+"""Phase noise by source from the budget bench."""
 
 import argparse
 import json
@@ -12,7 +12,7 @@ NAMES = {"vco": "oscillator", "pump": "charge pump", "resistor": "filter and ser
 
 def parse_arguments(argv=None):
     parser = argparse.ArgumentParser(description="plot the output phase noise of each budget term")
-    parser.add_argument("budget", type=pathlib.Path, help="budget.json from the model bench's run folder")
+    parser.add_argument("budget", type=pathlib.Path, help="budget.json from the budget bench's run folder")
     parser.add_argument("png", type=pathlib.Path)
     parser.add_argument("--run", required=True, help="the run that made the budget, for the plot's caption")
     return parser.parse_args(argv)

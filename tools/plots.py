@@ -13,10 +13,12 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from boltmodepll import waves  # noqa: E402
 
-CORNERS = ("typ", "slow", "fast")
+CORNERS = ("typ", "slow", "fast", "slow_cold", "fast_hot")
 MODES = (0, 1, 2)
 TARGETS_GHZ = (5.8, 6.0)
 CURVE_HEADER = ["mode", "vctrl_v", "frequency_ghz", "swing_v"]
+# later vco runs add each point's swing a side
+SIDE_HEADER = CURVE_HEADER + ["side_swing_v"]
 MAIN_VECTORS = ["ref", "fb", "vctrl", "up", "dn"]
 TOLERANCE_PS = 10
 DPI = 100
@@ -31,11 +33,11 @@ def read_curves(path):
     """Points of one tuning.csv by mode, each a (vctrl, frequency) array sorted by vctrl."""
     with open(path, newline="") as handle:
         rows = list(csv.reader(handle))
-    if not rows or rows[0] != CURVE_HEADER:
+    if not rows or rows[0] not in (CURVE_HEADER, SIDE_HEADER):
         raise PlotError(f"{path} does not start with {','.join(CURVE_HEADER)}")
     curves = {}
     for number, row in enumerate(rows[1:], start=2):
-        if len(row) != len(CURVE_HEADER):
+        if len(row) != len(rows[0]):
             raise PlotError(f"{path} line {number} has {len(row)} fields")
         try:
             mode, vctrl, frequency = int(row[0]), float(row[1]), float(row[2])
@@ -50,18 +52,20 @@ def read_curves(path):
     return {mode: np.array(sorted(points)) for mode, points in curves.items()}
 
 
-def find_curves(folders):
-    """tuning.csv of each corner under the given run folders, one per corner."""
+def find_curves(folders, corners=CORNERS):
+    """tuning.csv of each of corners under the given run folders, one per corner."""
     found = {}
     for folder in folders:
         for path in sorted(pathlib.Path(folder).rglob("tuning.csv")):
             corner = path.parent.name
             if corner not in CORNERS:
                 raise PlotError(f"{path} lies in no corner's folder")
+            if corner not in corners:
+                continue
             if corner in found:
                 raise PlotError(f"two runs at {corner}: {found[corner]} and {path}")
             found[corner] = path
-    missing = [corner for corner in CORNERS if corner not in found]
+    missing = [corner for corner in corners if corner not in found]
     if missing:
         raise PlotError(f"no tuning.csv at {', '.join(missing)} under {', '.join(map(str, folders))}")
     return found
@@ -101,14 +105,15 @@ def save(figure, path, description):
     print(f"plots: wrote {path}", flush=True)
 
 
-def plot_tuning(folders, run, out):
+def plot_tuning(folders, run, out, corners=CORNERS):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    paths = find_curves(folders)
-    figure, axes = plt.subplots(1, len(CORNERS), figsize=(9, 3.3), sharey=True)
-    for axis, corner in zip(axes, CORNERS):
+    paths = find_curves(folders, corners)
+    figure, axes = plt.subplots(1, len(corners), figsize=(3 * len(corners), 3.3), sharey=True, squeeze=False)
+    axes = axes[0]
+    for axis, corner in zip(axes, corners):
         print(f"plots: {corner} from {paths[corner]}", flush=True)
         for mode, points in read_curves(paths[corner]).items():
             axis.plot(points[:, 0], points[:, 1], marker="o", markersize=3, label=f"mode {mode}")
@@ -121,7 +126,7 @@ def plot_tuning(folders, run, out):
     axes[-1].legend(fontsize=8)
     figure.suptitle(textwrap.fill(f"Tuning curves, {run}", TITLE_WIDTH), fontsize=8)
     figure.tight_layout()
-    save(figure, out, f"Tuning curves of every band at the three corners; dashed lines at 5.8 and 6.0 GHz. "
+    save(figure, out, f"Tuning curves of every band at {', '.join(corners)}; dashed lines at 5.8 and 6.0 GHz. "
          f"{sentence(run)}")
     plt.close(figure)
 
@@ -161,6 +166,7 @@ def main():
     commands = parser.add_subparsers(dest="plot", required=True)
     tuning = commands.add_parser("tuning", help="tuning curves from vco bench run folders")
     tuning.add_argument("folders", nargs="+")
+    tuning.add_argument("--corners", default=",".join(CORNERS), help="comma-separated corners, one panel each")
     lock = commands.add_parser("lock", help="lock transient from a lock_tr run folder")
     lock.add_argument("folder")
     for command in (tuning, lock):
@@ -169,7 +175,11 @@ def main():
     arguments = parser.parse_args()
     try:
         if arguments.plot == "tuning":
-            plot_tuning(arguments.folders, arguments.run, arguments.out)
+            corners = tuple(arguments.corners.split(","))
+            unknown = [corner for corner in corners if corner not in CORNERS]
+            if unknown or len(set(corners)) != len(corners):
+                raise PlotError(f"--corners {arguments.corners} is not a list of distinct corners of {CORNERS}")
+            plot_tuning(arguments.folders, arguments.run, arguments.out, corners)
         else:
             plot_lock(arguments.folder, arguments.run, arguments.out)
     except (PlotError, waves.WaveformError, OSError, ValueError) as error:

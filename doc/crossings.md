@@ -19,7 +19,7 @@ make -j 2 crossings
 
 runs every bench at every crossing and writes each run's log to `build/crossings/BENCH-CROSSING.log` and its folder to `build/crossings/BENCH-CROSSING/`. A run whose rows miss is kept, and the target prints every row line at the end. It fails where a run gave no figures, which on 2e86051 are the divider at slow_cold and slow_bcs and the leaves bench at fast_hot (below). The set took about two and a half CPU-hours here, most of it in the cp bench (930 to 1010 s a crossing), the cml bench (up to 970 s) and the divider bench (about 400 s).
 
-The corners come from crossings/boltmodepll.toml and crossings/div23_cml.toml. Each includes the project's configuration of the same name and adds the four crossings as `[[corner]]` entries, and `signoff validate` accepts both. They are outside signoff/, so `make signoff` and CI never run them, and the locked limits are unchanged. A bench is run at a crossing with `signoff sim crossings/boltmodepll.toml BENCH --corner slow_cold`.
+The corners come from crossings/boltmodepll.toml and crossings/div23_cml.toml. Each includes the project's configuration of the same name and adds, as `[[corner]]` entries, the crossings that its locked limits lack: slow_bcs and fast_wcs for the loop, whose limits now hold slow_cold and fast_hot, and fast_hot, slow_bcs and fast_wcs for div23_cml, whose limits hold slow_cold. `signoff validate` accepts both. They are outside signoff/, so `make signoff` and CI never run them, and the locked limits are unchanged. A bench is run at a crossing with `signoff sim crossings/boltmodepll.toml BENCH --corner slow_cold`.
 
 Some benches need a setting at a corner they do not know:
 
