@@ -29,6 +29,12 @@ F_VCTRL = 10e6
 CURVES = "tuning.csv"
 SWING_TARGETS = (5.8e9, 6.0e9)
 
+# A swing that still moves by more than SWING_DRIFT a ns over the last two ns of a tuning run is run
+# again to LONG_STOP, at the points next to a 5.8 or 6.0 GHz crossing only.
+SETTLE_WINDOW = 1e-9
+SWING_DRIFT = 0.02
+LONG_STOP = 28e-9
+
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15}
 
@@ -266,39 +272,77 @@ def measure(path):
 
 
 def side_swing(path):
-    """Smaller of the primary's two sides' peak swings (half peak to peak) over the measured window."""
+    """Smaller of the primary's two sides' peak swings (half peak to peak) over the measured window,
+    and its drift: the change from the nanosecond before the last to the last, as a share per ns."""
     data = waves.read_wrdata(path, ["p1p", "p1n", "p2p", "p2n"])
-    window = data["time"] >= data["time"][-1] - MEASURE
-    return float(min(np.ptp(data[side][window]) / 2 for side in ("p1p", "p1n")))
+    time = data["time"]
+
+    def swing(start, stop):
+        window = (time >= start) & (time <= stop)
+        if np.count_nonzero(window) < 2:
+            raise BenchError(f"{path}: no samples from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+        return float(min(np.ptp(data[side][window]) / 2 for side in ("p1p", "p1n")))
+
+    end = time[-1]
+    last, before = swing(end - SETTLE_WINDOW, end), swing(end - 2 * SETTLE_WINDOW, end - SETTLE_WINDOW)
+    if not before > 0:
+        raise BenchError(f"{path}: the primary does not swing")
+    return swing(end - MEASURE, end), (last - before) / before / (SETTLE_WINDOW * 1e9)
+
+
+def crossing_brackets(points, targets=SWING_TARGETS):
+    """Pairs of neighbouring tuning points of one mode whose frequencies bracket a target.
+
+    points holds (mode, vctrl, frequency) tuples; returns (mode, target, lower point, upper point),
+    each point a (vctrl, frequency) tuple in rising vctrl.
+    """
+    by_mode = {}
+    for mode, vctrl, frequency in points:
+        if not (math.isfinite(vctrl) and math.isfinite(frequency)):
+            raise BenchError(f"mode {mode} at {vctrl} V holds {frequency} Hz")
+        by_mode.setdefault(mode, []).append((vctrl, frequency))
+    found = []
+    for mode, rows in sorted(by_mode.items()):
+        rows.sort()
+        for low, high in zip(rows, rows[1:]):
+            for target in targets:
+                if min(low[1], high[1]) <= target <= max(low[1], high[1]) and low[1] != high[1]:
+                    found.append((mode, target, low, high))
+    return found
 
 
 def swing_crossings(points, targets=SWING_TARGETS):
     """Side swing wherever a mode's measured curve reaches a target frequency.
 
-    points holds (mode, vctrl, frequency, side swing) tuples. Between the two tuning points that
+    points holds (mode, vctrl, frequency, side swing, drift) tuples. Between the two tuning points that
     bracket a target the swing is interpolated linearly in frequency. Returns (mode, target, vctrl,
-    swing) tuples, one for each crossing.
+    swing, drift) tuples, one for each crossing, the drift being the larger of the two points'.
     """
+    swings = {}
+    for mode, vctrl, frequency, swing, drift in points:
+        if not all(math.isfinite(value) for value in (swing, drift)) or swing < 0:
+            raise BenchError(f"mode {mode} at {vctrl} V holds a swing of {swing} V drifting {drift} a ns")
+        swings[(mode, vctrl)] = (swing, drift)
     found = []
-    by_mode = {}
-    for mode, vctrl, frequency, swing in points:
-        if not all(math.isfinite(value) for value in (vctrl, frequency, swing)) or swing < 0:
-            raise BenchError(f"mode {mode} at {vctrl} V holds {frequency} Hz and a swing of {swing} V")
-        by_mode.setdefault(mode, []).append((vctrl, frequency, swing))
-    for mode, rows in sorted(by_mode.items()):
-        rows.sort()
-        for (v0, f0, s0), (v1, f1, s1) in zip(rows, rows[1:]):
-            for target in targets:
-                if min(f0, f1) <= target <= max(f0, f1) and f0 != f1:
-                    share = (target - f0) / (f1 - f0)
-                    found.append((mode, target, v0 + share * (v1 - v0), s0 + share * (s1 - s0)))
+    for mode, target, (v0, f0), (v1, f1) in crossing_brackets([p[:3] for p in points], targets):
+        (s0, d0), (s1, d1) = swings[(mode, v0)], swings[(mode, v1)]
+        share = (target - f0) / (f1 - f0)
+        found.append((mode, target, v0 + share * (v1 - v0), s0 + share * (s1 - s0), max(d0, d1, key=abs)))
     return found
 
 
-def smallest_swing(crossings):
-    """The crossing with the smallest side swing; no crossing fails."""
+def smallest_swing(crossings, tolerance=SWING_DRIFT):
+    """The crossing with the smallest side swing.
+
+    No crossing fails, and so does any crossing whose swing still moves by more than tolerance a ns,
+    because the smallest settled swing is then unknown.
+    """
     if not crossings:
         raise BenchError("no mode reaches 5.8 or 6.0 GHz inside the control window, so the swing there is unknown")
+    moving = [c for c in crossings if abs(c[4]) > tolerance]
+    if moving:
+        raise BenchError("the swing is still moving at " + ", ".join(
+            f"mode {c[0]} {c[1] / 1e9:.1f} GHz ({c[3]:.3f} V a side, {100 * c[4]:+.1f}% a ns)" for c in moving))
     return min(crossings, key=lambda crossing: crossing[3])
 
 
@@ -376,16 +420,16 @@ def main():
                                 stop=STOP, data=f"{name}.dat")
             spice.run(deck, ctx.folder, name)
             frequency, swing, _ = measure(pathlib.Path(ctx.folder) / f"{name}.dat")
-            side = side_swing(pathlib.Path(ctx.folder) / f"{name}.dat")
+            side, drift = side_swing(pathlib.Path(ctx.folder) / f"{name}.dat")
             values = extracted[vctrl]
             det, unequal, equal, _ = predictions(transformer, values, mode, r_on, c_off_ring, frequency)
             frequencies.append(frequency)
-            points.append((mode, vctrl, frequency, swing, side))
+            points.append((mode, vctrl, frequency, swing, side, drift))
             print(f"mode {mode} vctrl {vctrl:.3f} V: {frequency / 1e9:.3f} GHz (det {det / 1e9:.2f}, "
                   f"unequal {unequal / 1e9:.2f}, equal {equal / 1e9:.2f}), swing {swing:.2f} V, "
-                  f"{side:.3f} V a side, C1 {values['c1'] * 1e15:.0f} fF, C2 {values['c2'] * 1e15:.0f} fF",
-                  flush=True)
-        write_curves(pathlib.Path(ctx.folder) / CURVES, points)
+                  f"{side:.3f} V a side ({100 * drift:+.1f}% a ns), C1 {values['c1'] * 1e15:.0f} fF, "
+                  f"C2 {values['c2'] * 1e15:.0f} fF", flush=True)
+        write_curves(pathlib.Path(ctx.folder) / CURVES, [point[:5] for point in points])
         ranges[mode] = (min(frequencies), max(frequencies))
         gains.append(peak_gain(vctrl_list, frequencies))
         print(f"mode {mode}: {ranges[mode][0] / 1e9:.3f} to {ranges[mode][1] / 1e9:.3f} GHz, "
@@ -407,10 +451,28 @@ def main():
               f"root {nearest + 1} of {len(roots)} oscillated ({listed}); swing {swing:.2f} V "
               f"primary, {secondary:.2f} V secondary", flush=True)
 
-    # swing a side where the loop locks, interpolated between the tuning points
-    crossings = swing_crossings([(mode, vctrl, frequency, side) for mode, vctrl, frequency, _, side in points])
-    for mode, target, vctrl, side in crossings:
-        print(f"mode {mode} reaches {target / 1e9:.1f} GHz at {vctrl:.3f} V with {side:.3f} V a side", flush=True)
+    # swing a side where the loop locks, from longer runs where a neighbouring point still moves
+    sides = {(mode, vctrl): (side, drift) for mode, vctrl, _, _, side, drift in points}
+    longer = set()
+    for mode, target, low, high in crossing_brackets([(mode, vctrl, f) for mode, vctrl, f, *_ in points]):
+        for vctrl, _ in (low, high):
+            if abs(sides[(mode, vctrl)][1]) <= SWING_DRIFT or (mode, vctrl) in longer:
+                continue
+            longer.add((mode, vctrl))
+            ring_a, ring_b = RINGS[mode]
+            name = f"mode{mode}_{vctrl:.3f}_long"
+            deck = HEADER.format(name=name, includes=includes, ring_a_in=f"{{vdd*{1 - ring_a}}}",
+                                 ring_b_in=f"{{vdd*{1 - ring_b}}}", loads=loads)
+            deck += TRAN.format(vctrl=vctrl, kick_p="p1p", kick_n="p1n", kick=KICK, step=STEP,
+                                stop=LONG_STOP, data=f"{name}.dat")
+            spice.run(deck, ctx.folder, name)
+            sides[(mode, vctrl)] = side_swing(pathlib.Path(ctx.folder) / f"{name}.dat")
+            print(f"mode {mode} vctrl {vctrl:.3f} V run to {LONG_STOP * 1e9:.0f} ns: "
+                  f"{sides[(mode, vctrl)][0]:.3f} V a side ({100 * sides[(mode, vctrl)][1]:+.1f}% a ns)", flush=True)
+    crossings = swing_crossings([(mode, vctrl, f, *sides[(mode, vctrl)]) for mode, vctrl, f, *_ in points])
+    for mode, target, vctrl, side, drift in crossings:
+        print(f"mode {mode} reaches {target / 1e9:.1f} GHz at {vctrl:.3f} V with {side:.3f} V a side "
+              f"({100 * drift:+.1f}% a ns)", flush=True)
 
     c_vctrl = max(values["c_vctrl"] for values in extracted.values())
     print(f"fmin_ghz = {min(r[0] for r in ranges.values()) / 1e9:.4f}")
@@ -419,7 +481,14 @@ def main():
         print(f"overlap_mhz = {overlap(ranges) / 1e6:.1f}")
     print(f"kvco_peak_ghz_per_v = {max(gains) / 1e9:.3f}")
     print(f"cvctrl_ff = {c_vctrl * 1e15:.1f}")
-    lowest = smallest_swing(crossings)
+
+    # An unknown swing leaves swing_v out, so that its row reads not measured while the other
+    # figures of the run still count.
+    try:
+        lowest = smallest_swing(crossings)
+    except BenchError as error:
+        print(f"vco: swing_v is not printed: {error}", flush=True)
+        return
     print(f"vco: smallest swing a side in mode {lowest[0]} at {lowest[1] / 1e9:.1f} GHz", flush=True)
     print(f"swing_v = {lowest[3]:.4f}")
 

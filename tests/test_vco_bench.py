@@ -123,34 +123,67 @@ def test_measure_fails_without_oscillation_or_file(tmp_path):
         vco.measure(tmp_path / "bad.dat")
 
 
-def test_side_swing_takes_the_smaller_side(tmp_path):
-    time = np.arange(0, 7e-9, 2e-12)
-    wave = np.sin(2 * np.pi * 5.8e9 * time)
+def write_sides(path, p_amplitude, n_amplitude, growth=0.0, stop=7e-9):
+    time = np.arange(0, stop, 2e-12)
+    wave = np.sin(2 * np.pi * 5.8e9 * time) * (1 + growth * time / 1e-9)
     columns = []
-    for side in (1.2 + 0.35 * wave, 1.2 - 0.25 * wave, np.full_like(time, 1.2), np.full_like(time, 1.2)):
+    for side in (1.2 + p_amplitude * wave, 1.2 - n_amplitude * wave, np.full_like(time, 1.2), np.full_like(time, 1.2)):
         columns += [time, side]
-    np.savetxt(tmp_path / "w.dat", np.column_stack(columns))
-    assert vco.side_swing(tmp_path / "w.dat") == pytest.approx(0.25, rel=1e-3)
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_side_swing_takes_the_smaller_side(tmp_path):
+    print("0.35 V and 0.25 V a side give 0.25 V, still; a differential 0.6 V gives 0.3 V a side")
+    write_sides(tmp_path / "w.dat", 0.35, 0.25)
+    swing, drift = vco.side_swing(tmp_path / "w.dat")
+    assert swing == pytest.approx(0.25, rel=1e-3)
+    assert drift == pytest.approx(0.0, abs=1e-3)
+    write_sides(tmp_path / "w.dat", 0.25, 0.35)
+    assert vco.side_swing(tmp_path / "w.dat")[0] == pytest.approx(0.25, rel=1e-3)
     write_waves(tmp_path / "even.dat", 6.0e9, 0.6)
-    assert vco.side_swing(tmp_path / "even.dat") == pytest.approx(0.3, rel=1e-3)
+    assert vco.side_swing(tmp_path / "even.dat")[0] == pytest.approx(0.3, rel=1e-3)
+
+
+def test_side_swing_drift_of_a_growing_swing(tmp_path):
+    print("a swing growing by 0.05 of its start each ns ends its two last ns at 1.30 and 1.35 times the start")
+    write_sides(tmp_path / "w.dat", 0.2, 0.2, growth=0.05)
+    _, drift = vco.side_swing(tmp_path / "w.dat")
+    assert drift == pytest.approx(0.05 / 1.30, rel=0.06)
+    write_sides(tmp_path / "w.dat", 0.2, 0.2, growth=-0.05)
+    _, drift = vco.side_swing(tmp_path / "w.dat")
+    assert drift == pytest.approx(-0.05 / 0.70, rel=0.06)
+    with pytest.raises(vco.waves.WaveformError):
+        vco.side_swing(tmp_path / "missing.dat")
 
 
 def test_swing_interpolated_where_each_mode_reaches_a_target():
     print("mode 1 crosses 5.8 GHz halfway from 0.30 to 0.40 V, 6.0 GHz a quarter of the way from 0.50 to 0.60 V")
-    points = [(1, 0.3, 5.7e9, 0.40), (1, 0.4, 5.9e9, 0.30), (1, 0.5, 5.96e9, 0.20), (1, 0.6, 6.12e9, 0.40),
-              (0, 0.3, 5.5e9, 0.10), (0, 0.4, 5.7e9, 0.12)]
+    points = [(1, 0.3, 5.7e9, 0.40, 0.0), (1, 0.4, 5.9e9, 0.30, -0.01), (1, 0.5, 5.96e9, 0.20, 0.0),
+              (1, 0.6, 6.12e9, 0.40, 0.005), (0, 0.3, 5.5e9, 0.10, 0.0), (0, 0.4, 5.7e9, 0.12, 0.0)]
     crossings = vco.swing_crossings(points)
-    assert [(mode, target) for mode, target, _, _ in crossings] == [(1, 5.8e9), (1, 6.0e9)]
-    assert crossings[0][2:] == pytest.approx((0.35, 0.35))
-    assert crossings[1][2:] == pytest.approx((0.525, 0.25))
+    assert [(mode, target) for mode, target, *_ in crossings] == [(1, 5.8e9), (1, 6.0e9)]
+    assert crossings[0][2:] == pytest.approx((0.35, 0.35, -0.01))
+    assert crossings[1][2:] == pytest.approx((0.525, 0.25, 0.005))
     assert vco.smallest_swing(crossings)[3] == pytest.approx(0.25)
+    assert [(low[0], high[0]) for _, _, low, high in vco.crossing_brackets([p[:3] for p in points])] == \
+        [(0.3, 0.4), (0.5, 0.6)]
 
 
 def test_smallest_swing_in_both_orders_and_none_fails():
-    low, high = (2, 6.0e9, 0.45, 0.12), (1, 5.8e9, 0.60, 0.31)
+    low, high = (2, 6.0e9, 0.45, 0.12, 0.0), (1, 5.8e9, 0.60, 0.31, 0.0)
     assert vco.smallest_swing([low, high]) == low
     assert vco.smallest_swing([high, low]) == low
     with pytest.raises(vco.BenchError):
-        vco.smallest_swing(vco.swing_crossings([(0, 0.3, 5.5e9, 0.1), (0, 0.4, 5.7e9, 0.1)]))
+        vco.smallest_swing(vco.swing_crossings([(0, 0.3, 5.5e9, 0.1, 0.0), (0, 0.4, 5.7e9, 0.1, 0.0)]))
     with pytest.raises(vco.BenchError):
-        vco.swing_crossings([(0, 0.3, 5.5e9, float("nan")), (0, 0.4, 5.9e9, 0.1)])
+        vco.swing_crossings([(0, 0.3, 5.5e9, float("nan"), 0.0), (0, 0.4, 5.9e9, 0.1, 0.0)])
+
+
+def test_a_swing_still_moving_is_not_a_figure():
+    print("a crossing whose swing still falls 5% a ns leaves the smallest swing unknown")
+    settled, falling = (1, 5.8e9, 0.60, 0.31, 0.01), (2, 5.8e9, 0.27, 0.04, -0.05)
+    with pytest.raises(vco.BenchError, match="still moving"):
+        vco.smallest_swing([settled, falling])
+    with pytest.raises(vco.BenchError, match="still moving"):
+        vco.smallest_swing([falling, settled])
+    assert vco.smallest_swing([settled, (2, 6.0e9, 0.4, 0.2, -0.019)])[3] == pytest.approx(0.2)
