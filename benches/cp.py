@@ -39,8 +39,10 @@ LEAK_CYCLES = 6
 
 # static offset
 # doc/vco.md gives the 6.0 GHz lock voltage at the typical corner only, so slow and fast
-# take the middle of their control windows.
-LOCK_VCTRL = {"typ": 0.67, "slow": 0.545, "fast": 0.605}
+# take the middle of their control windows. slow_cold and fast_hot take the 6.0 GHz point of the
+# mode whose range is centred nearest it, as the block fit holds it, on the vco bench's curves
+# there (design runs on 6587a1b: mode 2 at 0.412 V and mode 1 at 0.561 V).
+LOCK_VCTRL = {"typ": 0.67, "slow": 0.545, "fast": 0.605, "slow_cold": 0.41, "fast_hot": 0.56}
 OFFSET_CODE = 8
 OFFSET_SKEWS = (-30e-12, 0.0, 30e-12)
 OFFSET_SKIP = 3

@@ -27,9 +27,10 @@ SWING_SLOPE = 0.125e-9
 FREQUENCIES = (6.6e9, 6.2e9)
 
 # Each corner's lowest oscillator frequency, the bottom of mode 0 (vco bench, schematic, design runs
-# on c4647e8), and the point 3% below it that the chain must still divide: the cell's self-oscillation
-# and the tank's small swing there set the lowest input it divides.
-LOWEST_MODE = {"typ": 5.376e9, "slow": 5.274e9, "fast": 5.483e9}
+# on c4647e8 for typ, slow and fast, on 6587a1b for slow_cold and fast_hot), and the point 3% below
+# it that the chain must still divide: the cell's self-oscillation and the tank's small swing there
+# set the lowest input it divides.
+LOWEST_MODE = {"typ": 5.376e9, "slow": 5.274e9, "fast": 5.483e9, "slow_cold": 5.2588e9, "fast_hot": 5.5055e9}
 LOW_MARGIN = 0.03
 
 

@@ -297,10 +297,11 @@ def test_skew_gain_rejects_bad_input():
 def test_lock_voltage_of_a_crossing():
     print("table corners keep their voltage; a crossing takes lock_mv and fails without it")
     assert cp.lock_voltage("slow") == 0.545
+    assert cp.lock_voltage("slow_cold") == 0.41
     assert cp.lock_voltage("typ", 545) == 0.545
-    assert cp.lock_voltage("slow_cold", 545) == 0.545
+    assert cp.lock_voltage("slow_bcs", 545) == 0.545
     assert cp.lock_voltage("fast_wcs", 605) == 0.605
     with pytest.raises(spice.SimulationError):
-        cp.lock_voltage("slow_cold")
+        cp.lock_voltage("slow_bcs")
     with pytest.raises(spice.SimulationError):
-        cp.lock_voltage("slow_cold", -545)
+        cp.lock_voltage("slow_bcs", -545)

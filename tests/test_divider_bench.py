@@ -176,6 +176,8 @@ def test_low_point_is_three_percent_under_the_lowest_mode():
     assert divider.low_point("slow") == 5116e6
     assert divider.low_point("typ") == 5215e6
     assert divider.low_point("fast") == 5319e6
+    assert divider.low_point("slow_cold") == 5101e6
+    assert divider.low_point("fast_hot") == 5340e6
     assert divider.frequencies_at("typ") == (6.6e9, 6.2e9, 5215e6)
     with pytest.raises(ValueError):
         divider.low_point("hot")
