@@ -29,8 +29,8 @@ F_VCTRL = 10e6
 CURVES = "tuning.csv"
 SWING_TARGETS = (5.8e9, 6.0e9)
 
-# A swing that still moves by more than SWING_DRIFT a ns over the last two ns of a tuning run is run
-# again to LONG_STOP, at the points next to a 5.8 or 6.0 GHz crossing only.
+# A tuning point whose swing still moves by more than SWING_DRIFT a ns over the last two ns of its
+# run is run again to LONG_STOP for its swing.
 SETTLE_WINDOW = 1e-9
 SWING_DRIFT = 0.02
 LONG_STOP = 28e-9
@@ -290,6 +290,13 @@ def side_swing(path):
     return swing(end - MEASURE, end), (last - before) / before / (SETTLE_WINDOW * 1e9)
 
 
+def dies(drift, tolerance=SWING_DRIFT):
+    """Whether a swing falling by drift a ns (after the long run) is a ring-down, not an oscillation."""
+    if not math.isfinite(drift):
+        raise BenchError(f"a drift of {drift} a ns is not a number")
+    return drift < -tolerance
+
+
 def crossing_brackets(points, targets=SWING_TARGETS):
     """Pairs of neighbouring tuning points of one mode whose frequencies bracket a target.
 
@@ -409,9 +416,27 @@ def main():
     ranges = {}
     gains = []
     points = []
+
+    def long_run(mode, vctrl):
+        """Swing a side and drift of one point run to LONG_STOP; a swing that dies drifts by -1 a ns."""
+        ring_a, ring_b = RINGS[mode]
+        name = f"mode{mode}_{vctrl:.3f}_long"
+        deck = HEADER.format(name=name, includes=includes, ring_a_in=f"{{vdd*{1 - ring_a}}}",
+                             ring_b_in=f"{{vdd*{1 - ring_b}}}", loads=loads)
+        deck += TRAN.format(vctrl=vctrl, kick_p="p1p", kick_n="p1n", kick=KICK, step=STEP,
+                            stop=LONG_STOP, data=f"{name}.dat")
+        spice.run(deck, ctx.folder, name)
+        try:
+            side, drift = side_swing(pathlib.Path(ctx.folder) / f"{name}.dat")
+        except BenchError:
+            side, drift = 0.0, -1.0
+        print(f"mode {mode} vctrl {vctrl:.3f} V run to {LONG_STOP * 1e9:.0f} ns: {side:.3f} V a side "
+              f"({100 * drift:+.1f}% a ns)", flush=True)
+        return side, drift
+
     for mode in run_modes:
         ring_a, ring_b = RINGS[mode]
-        frequencies = []
+        kept = []
         for vctrl in vctrl_list:
             name = f"mode{mode}_{vctrl:.3f}"
             deck = HEADER.format(name=name, includes=includes, ring_a_in=f"{{vdd*{1 - ring_a}}}",
@@ -423,17 +448,29 @@ def main():
             side, drift = side_swing(pathlib.Path(ctx.folder) / f"{name}.dat")
             values = extracted[vctrl]
             det, unequal, equal, _ = predictions(transformer, values, mode, r_on, c_off_ring, frequency)
-            frequencies.append(frequency)
-            points.append((mode, vctrl, frequency, swing, side, drift))
             print(f"mode {mode} vctrl {vctrl:.3f} V: {frequency / 1e9:.3f} GHz (det {det / 1e9:.2f}, "
                   f"unequal {unequal / 1e9:.2f}, equal {equal / 1e9:.2f}), swing {swing:.2f} V, "
                   f"{side:.3f} V a side ({100 * drift:+.1f}% a ns), C1 {values['c1'] * 1e15:.0f} fF, "
                   f"C2 {values['c2'] * 1e15:.0f} fF", flush=True)
+
+            # A swing still moving at 7 ns is run longer; one still falling then does not oscillate,
+            # so its frequency is a ring-down's and stays out of the mode's range.
+            if abs(drift) > SWING_DRIFT:
+                side, drift = long_run(mode, vctrl)
+                if dies(drift):
+                    print(f"mode {mode} vctrl {vctrl:.3f} V: the oscillation dies, so the point is left out",
+                          flush=True)
+                    continue
+            kept.append((mode, vctrl, frequency, swing, side, drift))
+        if len(kept) < 2:
+            raise BenchError(f"mode {mode} oscillates at {len(kept)} of its {len(vctrl_list)} points")
+        points += kept
         write_curves(pathlib.Path(ctx.folder) / CURVES, [point[:5] for point in points])
+        frequencies = [point[2] for point in kept]
         ranges[mode] = (min(frequencies), max(frequencies))
-        gains.append(peak_gain(vctrl_list, frequencies))
-        print(f"mode {mode}: {ranges[mode][0] / 1e9:.3f} to {ranges[mode][1] / 1e9:.3f} GHz, "
-              f"peak gain {gains[-1] / 1e9:.2f} GHz/V", flush=True)
+        gains.append(peak_gain([point[1] for point in kept], frequencies))
+        print(f"mode {mode}: {ranges[mode][0] / 1e9:.3f} to {ranges[mode][1] / 1e9:.3f} GHz over {len(kept)} "
+              f"points, peak gain {gains[-1] / 1e9:.2f} GHz/V", flush=True)
 
         # Start once from the secondary
         name = f"mode{mode}_secondary"
@@ -451,25 +488,8 @@ def main():
               f"root {nearest + 1} of {len(roots)} oscillated ({listed}); swing {swing:.2f} V "
               f"primary, {secondary:.2f} V secondary", flush=True)
 
-    # swing a side where the loop locks, from longer runs where a neighbouring point still moves
-    sides = {(mode, vctrl): (side, drift) for mode, vctrl, _, _, side, drift in points}
-    longer = set()
-    for mode, target, low, high in crossing_brackets([(mode, vctrl, f) for mode, vctrl, f, *_ in points]):
-        for vctrl, _ in (low, high):
-            if abs(sides[(mode, vctrl)][1]) <= SWING_DRIFT or (mode, vctrl) in longer:
-                continue
-            longer.add((mode, vctrl))
-            ring_a, ring_b = RINGS[mode]
-            name = f"mode{mode}_{vctrl:.3f}_long"
-            deck = HEADER.format(name=name, includes=includes, ring_a_in=f"{{vdd*{1 - ring_a}}}",
-                                 ring_b_in=f"{{vdd*{1 - ring_b}}}", loads=loads)
-            deck += TRAN.format(vctrl=vctrl, kick_p="p1p", kick_n="p1n", kick=KICK, step=STEP,
-                                stop=LONG_STOP, data=f"{name}.dat")
-            spice.run(deck, ctx.folder, name)
-            sides[(mode, vctrl)] = side_swing(pathlib.Path(ctx.folder) / f"{name}.dat")
-            print(f"mode {mode} vctrl {vctrl:.3f} V run to {LONG_STOP * 1e9:.0f} ns: "
-                  f"{sides[(mode, vctrl)][0]:.3f} V a side ({100 * sides[(mode, vctrl)][1]:+.1f}% a ns)", flush=True)
-    crossings = swing_crossings([(mode, vctrl, f, *sides[(mode, vctrl)]) for mode, vctrl, f, *_ in points])
+    # swing a side where the loop locks, interpolated between the oscillating points
+    crossings = swing_crossings([(mode, vctrl, f, side, drift) for mode, vctrl, f, _, side, drift in points])
     for mode, target, vctrl, side, drift in crossings:
         print(f"mode {mode} reaches {target / 1e9:.1f} GHz at {vctrl:.3f} V with {side:.3f} V a side "
               f"({100 * drift:+.1f}% a ns)", flush=True)

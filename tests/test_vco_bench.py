@@ -187,3 +187,14 @@ def test_a_swing_still_moving_is_not_a_figure():
     with pytest.raises(vco.BenchError, match="still moving"):
         vco.smallest_swing([falling, settled])
     assert vco.smallest_swing([settled, (2, 6.0e9, 0.4, 0.2, -0.019)])[3] == pytest.approx(0.2)
+
+
+def test_a_ring_down_is_told_from_a_settled_swing(tmp_path):
+    print("a swing falling 5% of its start a ns dies; one within 2% a ns either way oscillates")
+    write_sides(tmp_path / "falling.dat", 0.1, 0.1, growth=-0.05, stop=14e-9)
+    assert vco.dies(vco.side_swing(tmp_path / "falling.dat")[1])
+    write_sides(tmp_path / "steady.dat", 0.1, 0.1, growth=0.0, stop=14e-9)
+    assert not vco.dies(vco.side_swing(tmp_path / "steady.dat")[1])
+    assert not vco.dies(0.05) and not vco.dies(-0.019) and vco.dies(-0.021)
+    with pytest.raises(vco.BenchError):
+        vco.dies(float("nan"))
