@@ -216,7 +216,7 @@ def budget_stage(ctx, fit, table):
     # free-running oscillator at the lock points of both moduli
     noisiest = budget.worst_phase_noise(result["cases"])
     print(f"budget: highest free-running L(1 MHz) at N = {noisiest['n']}, mode {noisiest['mode']}, "
-          f"{noisiest['vctrl']:.4f} V (estimate from device noise)", flush=True)
+          f"{noisiest['vctrl']:.4f} V, with the tail and bias path (estimate from device noise)", flush=True)
     print(f"osc_pn_dbc = {noisiest['l_1mhz']:.2f}")
 
 

@@ -496,6 +496,24 @@ def oscillator_phase_noise(coefficients, white, flicker, frequencies, grid):
     return (white_term + flicker_on_grid) / omega2, white_term, flicker_dc
 
 
+def free_running_dbc(grid, vco_open, tail_A2, pushing_Hz_per_A, offset=1e6):
+    """Free-running L(offset) in dBc/Hz with and without the tail path.
+
+    The tail and bias path moves the frequency by pushing times the tail current referred to ib_xc,
+    a phase noise of pushing^2 S_ib,xc / f^2; the core's part is vco_open. Both are one-sided S_phi
+    on grid, and L = S_phi / 2.
+    """
+    grid = _finite("grid", grid, positive=True)
+    vco_open = _finite("oscillator phase noise", vco_open, positive=True)
+    tail_A2 = _finite("tail current noise", tail_A2, positive=True)
+    _finite("pushing", pushing_Hz_per_A)
+    if not grid.size == vco_open.size == tail_A2.size or not grid[0] <= offset <= grid[-1]:
+        raise BudgetError(f"the phase noise does not cover {offset:.0f} Hz on one grid")
+    core = float(np.exp(np.interp(math.log(offset), np.log(grid), np.log(vco_open))))
+    tail = pushing_Hz_per_A ** 2 * float(np.exp(np.interp(math.log(offset), np.log(grid), np.log(tail_A2)))) / offset ** 2
+    return 10 * math.log10((core + tail) / 2), 10 * math.log10(core / 2)
+
+
 # pump, filter and gate noise
 
 PUMP_NOISE_DECK = """charge pump output noise at the lock voltage
@@ -838,9 +856,10 @@ def run(ctx, fit, points, workers=None):
               f"{low[0] / 1e3:.0f} kHz, {math.sqrt(tail[-1]) * 1e12:.2f} pA/rtHz at {low[-1] / 1e6:.0f} MHz, "
               f"{100 * share:.0f}% of it from the bias block at 1 MHz", flush=True)
         vco_open, white_term, flicker_dc = oscillator_phase_noise(result["coefficients"], white, flicker, low, grid)
-        at_1mhz = 10 * math.log10(float(np.interp(1e6, grid, vco_open)) / 2)
-        print(f"budget: N = {n}: free-running L(1 MHz) {at_1mhz:.1f} dBc/Hz (estimate from device noise)",
-              flush=True)
+        tail_A2 = on_grid(low, tail, grid)
+        at_1mhz, core_1mhz = free_running_dbc(grid, vco_open, tail_A2, result["pushing"])
+        print(f"budget: N = {n}: free-running L(1 MHz) {at_1mhz:.1f} dBc/Hz with the tail and bias path, "
+              f"{core_1mhz:.1f} dBc/Hz from the core's sources alone (estimates from device noise)", flush=True)
 
         off_f, off_rest, off_bias = split_bias(pump_raw[(n, "off")])
         on_f, on_rest, on_bias = split_bias(pump_raw[(n, "on")])
@@ -848,12 +867,13 @@ def run(ctx, fit, points, workers=None):
         pump_bias_A2 = on_grid(on_f, duty * on_bias + (1 - duty) * off_bias, grid)
         parts = dict(vco_open=vco_open, pump_A2=pump_A2, pump_bias_A2=pump_bias_A2,
                      resistor_V2=on_grid(frequencies, resistor_V2, grid), series_V2=on_grid(frequencies, series_V2, grid),
-                     tail_A2=on_grid(low, tail, grid), pushing_Hz_per_A=result["pushing"],
+                     tail_A2=tail_A2, pushing_Hz_per_A=result["pushing"],
                      edge_jitter2_s2=edge_jitter2)
         output = terms(p["loop"], grid, parts)
         figures = summary(p["loop"], grid, output)
         cases.append(dict(n=n, mode=p["mode"], code=p["code"], vctrl=p["vctrl"], figures=figures, output=output,
-                          vco_white=white_term, vco_flicker=flicker_dc.tolist(), l_1mhz=at_1mhz))
+                          vco_white=white_term, vco_flicker=flicker_dc.tolist(), l_1mhz=at_1mhz,
+                          l_1mhz_core=core_1mhz))
         print(f"budget: N = {n}, mode {p['mode']}, code {p['code']}: " + ", ".join(
             f"{name} {figures[name] * 1e12:.3f} ps" for name in TERMS) + f", total {figures['total'] * 1e12:.3f} ps",
             flush=True)
@@ -866,7 +886,8 @@ def save(result, ctx, path):
     cases = []
     for case in result["cases"]:
         cases.append(dict(n=case["n"], mode=case["mode"], code=case["code"], vctrl_V=case["vctrl"],
-                          l_1mhz_dbc=case["l_1mhz"], jitter_ps={k: v * 1e12 for k, v in case["figures"].items()},
+                          l_1mhz_dbc=case["l_1mhz"], l_1mhz_core_dbc=case["l_1mhz_core"],
+                          jitter_ps={k: v * 1e12 for k, v in case["figures"].items()},
                           phase_noise={k: v.tolist() for k, v in case["output"].items()}))
     document = dict(corner=ctx.corner, vdd=ctx.vdd, temp=ctx.temp, grid_hz=result["grid"].tolist(),
                     worst_n=result["worst"]["n"], cpu_s=result["cpu_s"], reset_duty=result["duty"], cases=cases)

@@ -145,6 +145,22 @@ def test_missing_phase_noise_fails(value):
         budget.worst_phase_noise([])
 
 
+def test_free_running_with_the_tail_path():
+    print("core 1e-2/f^2 rad^2/Hz and 1 MHz/uA pushing of 0.01 pA/rtHz: 1e-14 and 1e-16 rad^2/Hz at 1 MHz")
+    grid = budget.frequency_grid()
+    core = 1e-2 / grid ** 2
+    tail = np.full(grid.size, 1e-28)
+    with_tail, alone = budget.free_running_dbc(grid, core, tail, 1e12)
+    assert alone == pytest.approx(10 * math.log10(1e-14 / 2), abs=0.01)
+    assert with_tail == pytest.approx(10 * math.log10((1e-14 + 1e-16) / 2), abs=0.01)
+    loud, _ = budget.free_running_dbc(grid, core, tail * 1e4, 1e12)
+    assert loud == pytest.approx(10 * math.log10((1e-14 + 1e-12) / 2), abs=0.01)
+    with pytest.raises(budget.BudgetError):
+        budget.free_running_dbc(grid, core, np.where(grid > 5e5, np.nan, tail), 1e12)
+    with pytest.raises(budget.BudgetError):
+        budget.free_running_dbc(grid, core, tail, 1e12, offset=1e9)
+
+
 def parts():
     grid = budget.frequency_grid()
     flat = np.full(grid.size, 1e-24)
