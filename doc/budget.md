@@ -2,16 +2,19 @@
 
 The noise budget estimates the PLL's integrated rms jitter from 10 kHz to 100 MHz from device noise. ngspice devices are silent in a transient, so no transient run of boltmodepll shows random jitter. Every jitter and phase noise figure in this document is therefore an estimate from the kit's `.noise` densities and the oscillator's measured impulse sensitivity, passed through the fitted loop. The reference's own noise is left out.
 
-The budget is part of the model bench (`benches/model.py --stage model`, code in `boltmodepll/budget.py`). At each corner it takes the lock point and trimmed pump code of N = 29 and of N = 30 from the bench's own fit (the same loop as `model.bw_mhz`), computes five terms for each, and prints the modulus with the larger total as the jitter row.
+The budget is its own bench, `budget` (`benches/model.py --stage budget`, code in `boltmodepll/budget.py`), so that the model bench, which a fault on a model row reruns at every corner, no longer carries it. The bench fits the blocks at its corner as the model bench does, but leaves out the four parts of the fit that the budget never reads: the divider's runs (bias start, delay and highest input), the bias block's start-up, lockdet's window and the pump's leakage in hold. At each corner it takes the lock point and trimmed pump code of N = 29 and of N = 30 from that fit (the same loop as `model.bw_mhz`), computes five terms for each, and prints the modulus with the larger total as the jitter row and the larger free-running L(1 MHz) as the oscillator's row.
 
 | Figure | Meaning |
 |---|---|
-| `model.jitter_ps` | root sum of squares of the five terms at the worse modulus (row `jitter`, at most 1.5 ps) |
-| `model.budget_vco_ps` | oscillator |
-| `model.budget_pump_ps` | charge pump, without its bias |
-| `model.budget_resistor_ps` | filter resistor R1 and the oscillator's series resistor R3 |
-| `model.budget_detdiv_ps` | detector and divider |
-| `model.budget_bias_ps` | bias currents into the oscillator's tail and the pump |
+| `budget.jitter_ps` | root sum of squares of the five terms at the worse modulus (row `jitter`, at most 1.5 ps) |
+| `budget.osc_pn_dbc` | free-running oscillator L(1 MHz) with the tail and bias path, the higher of the lock points of N = 29 and N = 30 (row `osc_phase_noise`, at most −105 dBc/Hz) |
+| `budget.budget_vco_ps` | oscillator |
+| `budget.budget_pump_ps` | charge pump, without its bias |
+| `budget.budget_resistor_ps` | filter resistor R1 and the oscillator's series resistor R3 |
+| `budget.budget_detdiv_ps` | detector and divider |
+| `budget.budget_bias_ps` | bias currents into the oscillator's tail and the pump |
+
+The fitted figures that the budget uses (vmid_v, cvar_pf, r1_kohm, c1_pf, c2_pf, pfd_reset_ps, pfd_offset_ps) are printed too, and are the model bench's at the same corner, because the runs behind them are the same.
 
 To run it:
 
@@ -19,11 +22,11 @@ To run it:
 make budget CORNER=typ
 ```
 
-runs the model bench through `signoff sim` into `build/budget_typ`, prints every term at both moduli, and draws the phase noise by source (doc/phase_noise.png from typ, build/budget_CORNER/phase_noise.png otherwise) with `tools/phase_noise_plot.py` from the bench's `budget.json`.
+runs the budget bench through `signoff sim` into `build/budget_typ`, prints every term at both moduli, and draws the phase noise by source (doc/phase_noise.png from typ, build/budget_CORNER/phase_noise.png otherwise) with `tools/phase_noise_plot.py` from the bench's `budget.json`.
 
 ## Results
 
-Design runs of `make budget CORNER=C` (the model bench, `signoff sim signoff/boltmodepll.toml model --corner C`), schematic level with div23_cml's extracted cell as the oscillator buffer's load (the configuration's layout key), typ on commit 8b34eb1 (the same figures as its first run on aedc8b1), slow and fast on commit 7d93bdd (the budget's arithmetic is the same on all three). All figures are estimates from device noise, rms jitter from 10 kHz to 100 MHz.
+The runs below were made while the budget was still part of the model bench (design runs of `make budget CORNER=C`, which then ran `signoff sim signoff/boltmodepll.toml model --corner C`), schematic level with div23_cml's extracted cell as the oscillator buffer's load (the configuration's layout key), typ on commit 8b34eb1 (the same figures as its first run on aedc8b1), slow and fast on commit 7d93bdd (the budget's arithmetic is the same on all three). All figures are estimates from device noise, rms jitter from 10 kHz to 100 MHz.
 
 | Corner, N | Mode, lock voltage, code | Oscillator | Pump | Resistors | Detector and divider | Bias | Total |
 |---|---|---|---|---|---|---|---|
@@ -34,7 +37,7 @@ Design runs of `make budget CORNER=C` (the model bench, `signoff sim signoff/bol
 | fast, 29 | 0, 0.601 V, 8 | 0.067 ps | 0.286 ps | 0.302 ps | 0.024 ps | 0.618 ps | **0.748 ps** |
 | fast, 30 | 1, 0.581 V, 9 | 0.069 ps | 0.278 ps | 0.282 ps | 0.025 ps | 0.610 ps | 0.731 ps |
 
-The row `jitter` (at most 1.5 ps) is met at every corner: model.jitter_ps is 0.922 ps at typ, 1.158 ps at slow and 0.748 ps at fast, the worst being slow at N = 30.
+The row `jitter` (at most 1.5 ps) was met at every corner: the jitter figure was 0.922 ps at typ, 1.158 ps at slow and 0.748 ps at fast, the worst being slow at N = 30.
 
 With div_buf between vco_buf and div23_cml (the oscillator's load changes a little), the fresh-clone CI run on 7446938 gives, at the worse modulus of each corner (the modulus is not printed by the bench):
 
@@ -130,7 +133,7 @@ The oscillator's tail current noise is read at the bias points as the common-mod
 
 ## Integration and the worst modulus
 
-Every term is computed at N = 29 and at N = 30, each at its own lock point (mode, lock voltage, oscillator gain, trimmed pump code and pump current as the model bench's bandwidth figures use them), on 400 offsets spaced logarithmically from 10 kHz to 100 MHz. A term's jitter is its own integral, the total is the integral of the sum (the root sum of squares of the terms, since the sources are independent), and the modulus with the larger total is printed as `model.jitter_ps` with its terms. A nan, a negative density or a missing input fails the bench, never a zero.
+Every term is computed at N = 29 and at N = 30, each at its own lock point (mode, lock voltage, oscillator gain, trimmed pump code and pump current as the model bench's bandwidth figures use them), on 400 offsets spaced logarithmically from 10 kHz to 100 MHz. A term's jitter is its own integral, the total is the integral of the sum (the root sum of squares of the terms, since the sources are independent), and the modulus with the larger total is printed as `budget.jitter_ps` with its terms. A nan, a negative density or a missing input fails the bench, never a zero.
 
 tests/test_budget.py checks the arithmetic against closed forms. With C2, Cvar, R3 and the detector delay at zero, the output phase over R1's EMF is 2π Kvco s/(s² + a R1 s + a/C1) with a = Icp Kvco/N, and the white 4kT R1 through it integrates to σ_φ² = 4π² k T Kvco N / Icp over all frequencies, independent of R1. The budget's transfer and integration match it within 1% for three values of R1, and halving Icp doubles the variance. The tests also recover a known Γ(x) from synthetic kicks, fail a kick response that grows with the square of the charge, pick the worse modulus whichever order the cases come in, and fail on a missing term, a nan or negative density and a garbled or truncated ngspice raw file.
 

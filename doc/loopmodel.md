@@ -81,7 +81,27 @@ The gain peaks near vmid and falls toward both lock points, so the gain at vmid 
 | lock_error_ps | largest distance of the phase error from its settled value when locked rose |
 | vmid_v, cvar_pf, r1_kohm, c1_pf, c2_pf, div_delay_ps, div_fmax_ghz, leak_na, pfd_reset_ps, pfd_offset_ps, bias_start_ns | the fitted figures |
 
-`signoff sim signoff/boltmodepll.toml loop --corner fast --at n=29` runs the same fit and then the loop runs of boltmodepll/looprun.py. The run folder keeps fit.json (the whole fit) and model.params (the real-number model's parameters, which carry R3 as r3). Without boltmodepll/leaves.py, boltmodepll/svmodel.py or boltmodepll/looprun.py the bench fails.
+`signoff sim signoff/boltmodepll.toml loop --corner fast --at n=29` runs the same fit and then the loop runs of boltmodepll/looprun.py. `signoff sim signoff/boltmodepll.toml budget --corner typ` runs the fit without the parts the noise budget never reads, then the budget (doc/budget.md). The run folder keeps fit.json (the whole fit) and model.params (the real-number model's parameters, which carry R3 as r3). Without boltmodepll/leaves.py, boltmodepll/svmodel.py or boltmodepll/looprun.py the bench fails.
+
+## Cost of the fit
+
+The fit is shared by the model, loop and budget stages. Its runs cost the following at typ, from the CPU time of each ngspice process in the model bench's design run on commit e6650a8 (schematic, three runs at a time on a machine running other simulations, so the times are larger than on a quiet one).
+
+| Part | Runs | CPU | Read by |
+|---|---|---|---|
+| tuning curves | 24 | 209 s | every stage |
+| charge sweep | 13 | 195 s | every stage (pump_boost in the loop model, the model's pump table) |
+| reset overlap runs | 3 | 136 s | every stage (the budget's pump duty) |
+| lockdet window | 4 | 123 s | model and loop (real-number model) |
+| divider search | 2 | 72 s | model (div_margin_pct) and loop (real-number model) |
+| divider delay | 1 | 46 s | model and loop |
+| pump currents, vmid | 1 | 30 s | every stage |
+| leakage in hold | 1 | 24 s | model and loop (real-number model) |
+| vwin thresholds | 2 | 7 s | every stage (the search's reserve check) |
+| bias start, load, Cvar, divider bias, R3, filter | 6 | 7 s | bias start and divider bias model and loop only, the rest every stage |
+| whole fit | 57 | 849 s | |
+
+The budget stage leaves out the divider, bias start, lockdet and leakage runs (about 268 s at typ); its figures are the same as when the model stage ran it (jitter_ps 0.9155 ps at typ on both). The loop stage keeps every part: its model step writes the real-number model's whole parameter file, which needs lockdet's window, the bias start and the divider's highest input although the step holds pll_ctrl in reset. Leaving them out would need placeholder values in that file, so it is not done. Those runs cost about 125 s of the loop bench's CPU at typ.
 
 ## Results
 
@@ -146,4 +166,4 @@ Bandwidth and peaking hold at every corner and both moduli, and the cold start n
 - The charge sweep adds 13 short runs to the fit, 159 to 166 s of ngspice analysis time a corner (the loop bench runs on 7c67540).
 - The register table is fitted at typ, except mode 0's gain0. At fast, mode 0 at N = 29 locks near vmid, where its gain (1.27 GHz/V) is a third above the typical line, so gain0 of mode 0 is 132 in place of the fit's 117 (doc/logic.md).
 - The static skew on the settling run's circuit is +6.69 ps at slow and +7.98 ps at fast (N = 30 lock voltages, loop codes), beyond the 5 ps the plan asks of detector and pump.
-- jitter_ps is not built.
+- The jitter row and the free-running oscillator's row come from the budget bench (doc/budget.md), which runs its own fit.

@@ -80,7 +80,7 @@ c_off includes the ring's own capacitance to substrate. Both aims (Q of at least
 
 ## Measured curves
 
-Run by benches/vco.py at each corner with the real bias, vco_buf, div_buf, div23_cml and clkout, the buffer loaded by the clock inputs of div_buf (which drives div23_cml) and clkout, and clkout by 200 fF of spine. Putting div_buf between vco_buf and div23_cml moved mode 2 at slow from 5.7979 to 5.7947 GHz at the bottom and from 6.3672 to 6.3631 GHz at the top (design runs of `signoff sim signoff/boltmodepll.toml vco --corner slow --at mode=2` on commits 87ebf0c and 1f76f9a). With div_buf the whole bench gives tuning_low 5.2721, 5.3742 and 5.4818 GHz, tuning_high 6.3631, 6.598 and 6.8349 GHz and mode_overlap 102.6, 181.4 and 234.1 MHz at slow, typ and fast (design runs on 0fb3b9c and 84dda67, which differ from 1f76f9a in docs only). Each point starts from a 100 mV kick on the primary, runs 7 ns with 3 ps steps and is measured over the last 2 ns. The predictions use the core's small-signal capacitances from an AC run at each vctrl, the switch's r_on and c_off, and the gm pair's transconductance. The bench also writes every measured point to tuning.csv in its run folder (mode, vctrl_v, frequency_ghz, swing_v, the swing being half the primary's differential peak to peak), and `tools/plots.py tuning` draws doc/tuning.png for the datasheet from the three corners' files (its runs predate div_buf and are named in its caption).
+Run by benches/vco.py at each corner with the real bias, vco_buf, div_buf, div23_cml and clkout, the buffer loaded by the clock inputs of div_buf (which drives div23_cml) and clkout, and clkout by 200 fF of spine. Putting div_buf between vco_buf and div23_cml moved mode 2 at slow from 5.7979 to 5.7947 GHz at the bottom and from 6.3672 to 6.3631 GHz at the top (design runs of `signoff sim signoff/boltmodepll.toml vco --corner slow --at mode=2` on commits 87ebf0c and 1f76f9a). With div_buf the whole bench gives tuning_low 5.2721, 5.3742 and 5.4818 GHz, tuning_high 6.3631, 6.598 and 6.8349 GHz and mode_overlap 102.6, 181.4 and 234.1 MHz at slow, typ and fast (design runs on 0fb3b9c and 84dda67, which differ from 1f76f9a in docs only). Each point starts from a 100 mV kick on the primary, runs 7 ns with 3 ps steps and is measured over the last 2 ns. A point whose swing a side still moves by more than 2% a ns between the last two nanoseconds is run again to 28 ns for its swing, and a point whose swing still falls by more than 2% a ns at 28 ns is a ring-down, not an oscillation, so it is left out of its mode's range, gain and curve. The predictions use the core's small-signal capacitances from an AC run at each vctrl, the switch's r_on and c_off, and the gm pair's transconductance. The bench also writes every oscillating point to tuning.csv in its run folder (mode, vctrl_v, frequency_ghz, swing_v, the swing being half the primary's differential peak to peak, and side_swing_v, the smaller side's swing), and `tools/plots.py tuning` draws doc/tuning.png for the datasheet from the three corners' files (its runs predate div_buf and are named in its caption).
 
 | Corner | Mode 0 (GHz) | Mode 1 (GHz) | Mode 2 (GHz) | Overlap 0-1, 1-2 (MHz) | Peak gain (GHz/V) |
 |---|---|---|---|---|---|
@@ -96,6 +96,28 @@ Started from a kick on the secondary alone, every mode at every corner oscillate
 
 The varactors put 1.05 to 1.15 pF on vctrl at 10 MHz (largest over the window), against the 0.7 pF the loop filter was sized for. These runs predate RSV; the fit now reads the capacitance behind it.
 
+## Crossings slow_cold and fast_hot
+
+The locked limits add slow_cold (ss, 1.14 V, −40 °C, passives wcs) and fast_hot (ff, 1.14 V, 125 °C, passives bcs). Design runs of `signoff sim signoff/boltmodepll.toml vco --corner C` on commit 5a8c7a9 (slow_cold, 272 CPU-s) and 777d49c (fast_hot, 204 CPU-s), schematic with the extracted div23_cml, give the following. At fast_hot no point moved by more than 0.3% a ns, so the later commit's ring-down rule leaves that run's figures as they are.
+
+| Corner | Mode 0 (GHz) | Mode 1 (GHz) | Mode 2 (GHz) | Overlap 0-1, 1-2 (MHz) | Peak gain (GHz/V) |
+|---|---|---|---|---|---|
+| slow_cold | 5.259 to 5.734 | 5.450 to 5.926 | 5.931 to 6.364 (0.348 to 0.840 V) | 284, −4.1 | 1.49 |
+| fast_hot | 5.506 to 5.944 | 5.732 to 6.185 | 6.114 to 6.718 | 212, 70.2 | 1.58 |
+
+tuning_low (5.2588 and 5.5055 GHz) and tuning_high (6.3643 and 6.718 GHz) are met at both. mode_overlap is missed at slow_cold by 4.1 MHz. There the tail runs at 63% of its current (ib_xc 63 µA, bias bench at slow_cold), and mode 2, which needs the most conductance (4.0 mS by the mode solver at 0.545 V), does not sustain at the bottom of the window: at 0.25 V its swing fell from 41 mV to 3 mV a side over 28 ns, so its 5.775 GHz was a ring-down's frequency, and mode 2 starts at 0.348 V (5.931 GHz, 32 mV a side after 28 ns), above mode 1's top (5.926 GHz). The first run of the same bench on 6587a1b, before the ring-down rule, read 151.5 MHz from that point.
+
+## Swing at the lock points
+
+The vco bench prints swing_v, the smallest peak swing a side at the primary wherever a mode reaches 5.8 or 6.0 GHz inside the control window (row osc_swing, at least 0.30 V). A side's peak swing is half the peak to peak of p1p or of p1n over the last 2 ns of a tuning run, the smaller side counting. At a crossing the swing is interpolated linearly in frequency between the two oscillating tuning points that bracket it, so the figure costs no run of its own. A crossing whose bracketing points still move by more than 2% a ns (after the 28 ns run where one was needed) leaves swing_v unprinted, and the row then reads not measured. The tail is the circuit's as drawn, a mirror of ib_xc: there is no amplitude calibration yet, so no bench sets the tail from the swing.
+
+| Corner | Crossings (mode, frequency, vctrl, swing a side) | swing_v | Run |
+|---|---|---|---|
+| slow_cold | mode 1 at 5.8 GHz, 0.566 V, 0.157 V; mode 2 at 6.0 GHz, 0.412 V, 0.056 V (its upper point still fell 1.9% a ns) | **0.0565 V**, missed | vco on 5a8c7a9 |
+| fast_hot | mode 0 at 5.8 GHz, 0.601 V, 0.475 V; mode 1 at 5.8 GHz, 0.355 V, 0.398 V; mode 1 at 6.0 GHz, 0.562 V, 0.431 V | **0.3976 V**, met | vco on 777d49c |
+
+typ, slow and fast were not run with swing_v. The noise budget's runs on 7d93bdd found the primary at slow, N = 30 (mode 2), swinging 0.32 V as half its differential peak to peak, about 0.16 V a side, so osc_swing is expected to miss at slow as well.
+
 ## Temperature
 
 Mode 1 at the tt process and vdd = 1.2 V was simulated at −40, 27 and 125 °C with the same bench (SIGNOFF_MODE=1, headers of the tt corner with .temp changed).
@@ -110,6 +132,6 @@ A loop locked at 6.0 GHz at 27 °C moves vctrl by −15 mV when cooled to −40 
 
 ## Open points
 
-- Phase noise is not measured in this bench.
+- Phase noise is not measured in this bench. The budget bench estimates the free-running L(1 MHz) at the lock points (doc/budget.md).
 - The predictions should take the varactors' large-signal capacitance to come within 1% at the low end of the window.
 - The secondary-dominant root is not listed by the mode solver, so the secondary-kick check compares against the lower root only.
