@@ -97,6 +97,17 @@ The earlier bench drove every input at 0.35 V a side. Its counts, schematic, est
 
 At 0.35 V a side, every modulus divided right from the lowest to 5% above the highest frequency that any mode reaches at slow (5.29 to 6.39 GHz), typ (5.40 to 6.63 GHz) and fast (5.51 to 6.87 GHz). The same deck with the cells as built, run with each corner's models from a scratch folder, also counted right at 5.2 GHz at slow (N = 29, 31), 5.3 GHz at typ (N = 29, 31) and 5.0 GHz at fast (N = 16, 29). The highest input was not searched above 6.9 GHz at slow, and at typ every modulus also counted right at 6.96 GHz (same deck, cells as built).
 
+### slow_cold and fast_hot
+
+At the two crossings that the locked limits add, the low point is 5.101 GHz at slow_cold and 5.340 GHz at fast_hot, 3% under the bottom of mode 0 in the vco bench there (5.2588 and 5.5055 GHz, design runs on 6587a1b). Design runs of `signoff sim signoff/boltmodepll.toml divider --corner C` on commit 5a8c7a9 (schematic with the extracted div23_cml) give:
+
+| Corner | 6.6 GHz, 0.20 V a side | 6.2 GHz, 0.15 V a side | low point, 0.15 V a side | count_error | CPU |
+|---|---|---|---|---|---|
+| slow_cold | N = 29 counts 31 to 35, N = 31 counts 35 once; 16 and 30 right | N = 29 counts 33 and 29 in turn; 16, 30 and 31 right | every modulus right at 5.10 GHz | **6**, missed | 635 s |
+| fast_hot | every modulus right | every modulus right | every modulus right at 5.34 GHz | 0, met | 601 s |
+
+At slow_cold the chain now gives a feedback edge at every input (before div_buf it gave none at 6.2 and 6.6 GHz, doc/crossings.md), but the moduli that swallow on the first cell's divide-by-3 miscount above 6 GHz, where div23_cml alone divides up to 6.1 GHz (cml bench at that crossing). The tank gives less than the bench's source there: 0.157 V a side at 5.8 GHz in mode 1 and 0.056 V at 6.0 GHz in mode 2 (doc/vco.md).
+
 ### On the drawn div23_cml
 
 signoff/boltmodepll.toml carries div23_cml's layout key, so the bench runs the chain with the extracted cell and the other cells as schematics. Design runs of `signoff sim signoff/boltmodepll.toml divider --corner C` on the cell of d796fb3 (every modulus counted in every period):

@@ -112,6 +112,8 @@ The bench measures the following.
 | lock voltage for the offset and the pump's settling (V) | 0.67 | 0.545 | 0.605 |
 | CPU (s) | 1615 | 1751 | 1704 |
 
+At slow_cold and fast_hot the cp bench takes 0.41 V and 0.56 V, the 6.0 GHz points of mode 2 and mode 1, the modes whose ranges are centred nearest 6.0 GHz there in the vco bench's curves (design runs on 6587a1b). The cp bench was not run at those corners with them.
+
 The pump current follows iref (vmid / R_ref), so it is lower at the slow corner, where the resistors are 10% high, and higher at the fast corner. The product with the filter's R moves only with vdd.
 
 The up current falls toward the top of the window while the down current rises slightly, because `tup` follows vctrl and the mirror output works at a smaller source-drain voltage than its diode there. The worst mismatch is at the ends of the window and stays within 4.8% at every corner.
