@@ -49,7 +49,7 @@ With div_buf between vco_buf and div23_cml (the oscillator's load changes a litt
 
 The detector and divider term still counts ten stages on the feedback edge, not eleven with div_buf (design review D4).
 
-| Corner, N | Free-running L(1 MHz) | Γrms/q_max | Γdc/q_max | Pushing into ib_xc | Budget CPU | Whole bench CPU |
+| Corner, N | Free-running L(1 MHz), core's sources only | Γrms/q_max | Γdc/q_max | Pushing into ib_xc | Budget CPU | Whole bench CPU |
 |---|---|---|---|---|---|---|
 | typ, 29 | −111.4 dBc/Hz | 1.74 rad/pC | −0.106 rad/pC | 0.89 MHz/µA | 322 s (both moduli) | 1049 s |
 | typ, 30 | −113.0 dBc/Hz | 1.46 rad/pC | −0.081 rad/pC | 0.33 MHz/µA | | |
@@ -58,7 +58,24 @@ The detector and divider term still counts ten stages on the feedback edge, not 
 | fast, 29 | −113.9 dBc/Hz | 1.50 rad/pC | −0.134 rad/pC | 0.89 MHz/µA | 326 s | 1088 s |
 | fast, 30 | −113.0 dBc/Hz | 1.63 rad/pC | −0.124 rad/pC | 0.96 MHz/µA | | |
 
-The free-running oscillator meets the plan's L(1 MHz) ≤ −105 dBc/Hz in these runs, by 0.5 dB at slow in mode 2, where the primary swings only 0.32 V. The budget adds about 5.5 CPU-minutes to the model bench at each corner (four 46 ns oscillator transients and 22 small `.noise` runs), against 12.1 to 12.6 for the fit, so the whole bench takes about 18 CPU-minutes a corner (1049 to 1088 s).
+Those L(1 MHz) figures count only the sources that reach the held primary (the core's devices, the transformer's losses through the gm pair, the buffer and its loads). They leave out the tail and bias path, which the budget counts in its bias term, so they are not the osc_phase_noise row's figure (below).
+
+### The budget bench
+
+The budget bench's design run at typ (`signoff sim signoff/boltmodepll.toml budget --corner typ` on commit d2695c2, schematic with the extracted div23_cml, one ngspice run at a time) gives the same terms as the model bench's run on e6650a8, because its fit runs the same decks for every figure it uses:
+
+| Figure | Budget bench, d2695c2 | Model bench with the budget, e6650a8 |
+|---|---|---|
+| jitter_ps (at most 1.5) | **0.9155** (N = 29) | 0.9155 |
+| budget_vco_ps, pump, resistor, detdiv, bias | 0.0955, 0.3586, 0.3487, 0.0367, 0.7599 | the same |
+| osc_pn_dbc (at most −105) | **−91.58** (N = 29, mode 1, 0.4935 V), missed | not printed |
+| L(1 MHz) with the tail and bias path, N = 30 | −100.6 dBc/Hz (mode 1) | |
+| L(1 MHz) from the core's sources, N = 29 and 30 | −111.5 and −113.1 dBc/Hz | −111.5 and −113.1 dBc/Hz |
+| CPU | 973 s (fit 563 s, budget 410 s) | 1259 s (fit 849 s, budget 406 s, cold start the rest) |
+
+osc_pn_dbc adds to the core's phase noise the tail and bias path as a free-running oscillator sees it: the tail current noise referred to ib_xc (the tail devices and the bias block, 91% of it from the bias block at 1 MHz), times the square of the measured pushing, over f², so L = (S_φ,core + pushing² S_ib,xc / f²) / 2. At typ, N = 29, the pushing is 0.89 MHz/µA, and that path sets the figure 20 dB above the core's own. It is the same path that makes the bias term the largest in the jitter, which the loop suppresses below its bandwidth. The row misses by 13.4 dB at typ. Design review Z7 proposes an RC on the tail mirror's gates (a corner near 200 kHz) to cut it. The budget bench was run at typ only here.
+
+The first form of osc_pn_dbc (commit 6587a1b) printed the core-only figure, −111.47 dBc/Hz at typ (design run of the budget bench on 6587a1b, 972 CPU-s), which leaves out the tail path that the row names.
 
 doc/phase_noise.png shows each term's output phase noise and the total at typ, N = 29 (the run on 8b34eb1; its caption says schematic, and div23_cml was its extracted cell there, as above).
 
@@ -140,6 +157,7 @@ tests/test_budget.py checks the arithmetic against closed forms. With C2, Cvar, 
 ## What is estimated and left out
 
 - The reference's own noise is left out, and so is supply noise.
+- osc_pn_dbc leaves out the varactors' gate-bias resistors (four 21 kΩ with 1.18 pF, a pole near 5 MHz), the bank-bias string and the supply, which also move the frequency (design review Z14 estimates the resistors alone at about −96 to −100 dBc/Hz by hand), so it errs on the optimistic side.
 - clkout's own noise after the oscillator, which adds to the jitter at clk_out, is left out.
 - The oscillator's noise is taken as a differential current into the primary. The secondary's loss noise reaches it only through the gm pair at the held secondary, and the common-mode sensitivity is not measured.
 - The kick response keeps settling after the 0.9 to 1.7 ns it is read in (the windows without a kick moved by up to 11.7% of the typical shift), so Γ is uncertain by about 10%. The doubled kicks came within 1 to 13% of twice their single's shift (of twice the typical shift).

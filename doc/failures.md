@@ -9,6 +9,8 @@ Each entry is a design that did not work when it was simulated, with its cause a
 - One varactor bank still gave a 2.5 GHz/V peak in mode 2, because the curve stays steep over about 0.2 V. Fix: two equal banks with gate biases 0.29 V apart, which spreads the transition over the window (peak 1.39 GHz/V at typ, 1.58 at fast).
 - A 24 um cross-coupled pair at 1.5 mA a side barely cancelled the tank loss (swing under 0.25 V, still growing after 16 ns): its overdrive was near 0.3 V. Fix: 64 um, which starts every mode at every corner.
 - With kp^2 = 0.08 mode 2 sat 8% above mode 1 and their overlap at the slow corner was only 64 MHz (predicted). Fix: kp^2 = 0.073, which lowers mode 2 and also reduces the open rings' pull on modes 0 and 1; slow overlap 97 MHz measured.
+- Mode 2 does not oscillate at the bottom of the window at slow_cold (ss, 1.14 V, −40 °C, passives wcs): at 0.25 V its swing a side fell from 41 mV at 4 ns to 3 mV at 28 ns, at 0.348 V it settled near 32 mV (vco design run on 5a8c7a9). The vco bench had measured the frequency of that ring-down (5.775 GHz) and read mode_overlap 151.5 MHz from it (design run on 6587a1b). Cause: the beta multiplier gives ib_xc 63 µA there (bias bench at slow_cold), so the tail runs at 63% of its current while mode 2 needs the most conductance (4.0 mS by the mode solver at 0.545 V). Fix of the bench: a point whose swing still falls by more than 2% a ns after a 28 ns run stays out of its mode's range, and mode_overlap now reads −4.1 MHz at slow_cold (missed). Not mended in the circuit: a tail set from the swing (the amplitude calibration) rather than from the beta multiplier's current.
+- osc_swing misses at slow_cold: 0.0565 V a side at 6.0 GHz in mode 2 and 0.157 V at 5.8 GHz in mode 1, against at least 0.30 V (vco design run on 5a8c7a9); at fast_hot it reads 0.3976 V (met, run on 777d49c). Same cause as the line above, and the tail is the circuit's mirror of ib_xc, since there is no amplitude calibration yet.
 
 ## Mode predictions
 
@@ -220,6 +222,8 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
 - Charge kicks 0.7 ns apart (dev runs at typ, mode 1, 0.60 V): the phase kept moving for about 1.5 ns after each kick, because the amplitude that the kick disturbs relaxes slowly and pulls the frequency through the varactors meanwhile, and a ringing near 1.5 GHz rides on it. Windows without a kick moved by 7 to 12% of the typical shift. A fit of one settling exponential per kick over the whole run did not converge on a settling time. Fix: one kick every 1.6 ns, the shift read from 0.9 ns after it; windows without a kick now move by up to 11.7% (slow, N = 30, model bench design run on 7d93bdd), and the bench fails above 15%.
 - Doubled kicks timed on the nominal period landed 0.3 to 0.9 rad from the phase of their single, because the oscillator's period differs from its nominal 1/(N × 200 MHz) by up to 1.4% and drifts by about 0.7% over the run while the varactor gate bias settles. Where Γ is steep the doubled kicks then missed twice the single's shift by up to 30%. Fix: a kick-free run first, whose zero crossings time the kicked run's kicks, and each doubled kick in the window right after its single; the doubled kicks now come within 1 to 13% of twice their single (model bench design runs at typ, slow and fast).
 
+- The budget bench's first osc_pn_dbc (commit 6587a1b) took the free-running L(1 MHz) of the core's sources alone, −111.47 dBc/Hz at typ, while the osc_phase_noise row names the tail and bias path, which the budget counted only in the closed-loop bias term. Fix: the tail current noise referred to ib_xc times the measured pushing squared, over f², is added; the figure is −91.58 dBc/Hz at typ, N = 29 (budget design run on d2695c2), and the row misses. Not mended in the circuit: the tail path needs the filter on the tail mirror of design review Z7.
+
 ## Flow
 
 - Count bus held to the synchroniser bound. A first constraint set bounded every clk and fbclk crossing by 4 ns (half an fbclk period). The counter's adder of the rising and falling counts sits between the fbclk count registers and the clk result register, so that bus crossing carried 3.7 ns of logic and had 0.31 ns of slack at slow after the clock tree and 0.55 ns after routing (flow/run.sh with the speed-mapped netlist at 45% utilisation, otherwise the files of 85c11a8). The RTL takes the result at least two clk cycles after the done toggle, which changes after the last count. Fix: a 10 ns bound from the edge counts to the result registers alone. The worst setup slack at slow is now 2.21 ns, on another path.
@@ -228,8 +232,8 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
 
 ## Crossings
 
-- lockdet never raises phase_ok at fast_hot (ff, 1.14 V, 125 °C, passives bcs): the leaves bench stops with "phase_ok was already low before the failing cycle" (design run of `make crossings` on 2e86051, schematic). A probe run of the bench's ref-leading deck with lockdet's inner nodes saved shows `k` rising while `sx` is still half discharged, which leaves the dynamic node `sy` at 0.47 V and `bads` high in every cycle, aligned edges included. Cause: the window is the delay of the NOR and the `k` inverter less that of the 0.3u/0.3u NMOS stacks, and at ff, 125 °C and 1.14 V the stacks lose their lead, while at slow_cold the same difference gives 68 ps. Not mended: the stack length sets the window at every corner, and the 0.4u trial of doc/leaves.md already lost phase_ok at slow. A window that tracks the corner (a replica of the stacks in the clock path, or a delay of the same devices) is the next step.
+- lockdet never raises phase_ok at fast_hot (ff, 1.14 V, 125 °C, passives bcs): the leaves bench stops with "phase_ok was already low before the failing cycle" (design run of `make crossings` on 2e86051, schematic). A probe run of the bench's ref-leading deck with lockdet's inner nodes saved shows `k` rising while `sx` is still half discharged, which leaves the dynamic node `sy` at 0.47 V and `bads` high in every cycle, aligned edges included. Cause: the window is the delay of the NOR and the `k` inverter less that of the 0.3u/0.3u NMOS stacks, and at ff, 125 °C and 1.14 V the stacks lose their lead, while at slow_cold the same difference gives 68 ps. Not mended: the stack length sets the window at every corner, and the 0.4u trial of doc/leaves.md already lost phase_ok at slow. A window that tracks the corner (a replica of the stacks in the clock path, or a delay of the same devices) is the next step. The leaves bench still stops the same way at fast_hot, now a corner of the locked limits (design run on 9ea5085, row lock_window not measured), while slow_cold gives 68.25 ps (met).
 - clk_out does not toggle at slow_cold (ss, 1.14 V, −40 °C, passives wcs): the clkout bench gives swing_pct 0.92 and 0.41 at 5.8 and 6.0 GHz (design run of `make crossings` on 2e86051). Cause: a kit-length sg13_lv inverter there has a small-signal gain at 6 GHz of 0.73 at fanout 1 and 0.44 at fanout 2 (inverter bench at the same crossing), so the AC-coupled seven-stage taper loses the signal stage by stage. It is the slow corner's swing problem (output_swing and duty_cycle in the open items) taken further by the cold threshold. Not mended: an output chain with gain at 6 GHz at ss and −40 °C is a redesign of clkout, not a crossing fix, and it must be judged at slow and slow_cold together.
-- The divider chain gives no feedback edge at slow_cold (ss, 1.14 V, −40 °C, passives wcs) at 6.2 and 6.6 GHz with the bench's source (0.15 and 0.2 V a side) and at 6.0 GHz with the 0.12 V a side that the tank gives there in mode 2, and miscounts N = 29 as 31 and N = 31 as 33 at 5.1 GHz; at 5.8 GHz and 0.30 V (mode 1) it counts right (divider design runs of `make crossings` and `signoff sim crossings/boltmodepll.toml divider --corner slow_cold --at fin_mhz=...` on 2e86051). div23_cml alone (cml bench) divides up to 6.1 GHz there, below the cml_fmax row's 6.6 GHz. Cause, in part: the bias's beta multiplier gives ib_cml and ib_buf of 63 µA at slow_cold against 118 µA at slow, because the wcs resistor and the cold mobility both lower its current, so div23_cml, vco_buf and the oscillator's tail run at about half the slow corner's current. The stage behind div23_cml that loses the edge was not found. Not mended: tails that follow a swing rather than the beta multiplier's current change every corner's figures.
+- The divider chain gives no feedback edge at slow_cold (ss, 1.14 V, −40 °C, passives wcs) at 6.2 and 6.6 GHz with the bench's source (0.15 and 0.2 V a side) and at 6.0 GHz with the 0.12 V a side that the tank gives there in mode 2, and miscounts N = 29 as 31 and N = 31 as 33 at 5.1 GHz; at 5.8 GHz and 0.30 V (mode 1) it counts right (divider design runs of `make crossings` and `signoff sim crossings/boltmodepll.toml divider --corner slow_cold --at fin_mhz=...` on 2e86051). div23_cml alone (cml bench) divides up to 6.1 GHz there, below the cml_fmax row's 6.6 GHz. Cause, in part: the bias's beta multiplier gives ib_cml and ib_buf of 63 µA at slow_cold against 118 µA at slow, because the wcs resistor and the cold mobility both lower its current, so div23_cml, vco_buf and the oscillator's tail run at about half the slow corner's current. The stage behind div23_cml that loses the edge was not found. Not mended: tails that follow a swing rather than the beta multiplier's current change every corner's figures. With div_buf in the chain the feedback edges come at every input, but N = 29 counts 31 to 35 at 6.6 GHz and 33 and 29 in turn at 6.2 GHz, and N = 31 counts 35 once at 6.6 GHz, while every modulus counts right at 5.10 GHz (count_error 6, divider design run at slow_cold on 5a8c7a9); divider_count misses there.
 - The pump's up and down currents part by 7.31% at slow_bcs (ss, 1.14 V, 125 °C, passives bcs) and by 5.63% at fast_hot at an end of the window, against the 5% it was sized for (cp design runs of `make crossings` on 2e86051). At slow_bcs the bcs resistors raise iref, and with it the pump current at code 8, to 43.2 µA against 35.4 µA at slow. Not taken apart further, and not mended.
 - cml_fmax reads 0 at slow_bcs and at fast_hot (cml design runs of `make crossings` on 2e86051). At slow_bcs div23_cml gives no output at 5.0 GHz with the bench's 0.15 V a side, and the divider chain none at 5.47 and 6.2 GHz at that swing, while the tank swings at least 0.55 V a side there in every mode and the chain counts every modulus right at 0.55 V. At fast_hot the cell counts 3 and 4 for divide by 2 at 5.0 GHz, below the tank's 5.51 GHz bottom there, and divides right at 5.5, 6.0 and 6.6 GHz (`--at fin_mhz=5500,6000,6600`). Both are the bench's fixed drive and lowest point against a crossing it was not set for, not a miss at the tank's own swing and range. Left as they are, since the bench's swing and lowest point are set from the slow corner's tank.
