@@ -39,6 +39,8 @@ Design runs of `signoff sim signoff/div23_cml.toml cml --corner CORNER`, extract
 | typ | 8.8 GHz (d796fb3) | divide by 3 at 8.9 GHz | 951 s | 8.8 GHz | 9.0 GHz on 47eabf8 (top of the sweep) |
 | fast | 9.0 GHz (d796fb3, top of the sweep) | none | 1008 s | 9.0 GHz (top of the sweep) | 9.0 GHz on 47eabf8 (top of the sweep) |
 
-The row asks for 6.6 GHz, and the extracted cell meets it at every corner. Every point from 5.0 GHz up to fmax divides by 2 and by 3 in all 16 counted periods. The points that decide the slow figure lie at both ends of the source's smallest swing (0.15 V a side up to 6.2 GHz). At 5.0 GHz divide by 2 leaves its balanced state within 2.5 input cycles on the extracted cell and on the schematic alike. With the 1.6 µm loads of 47eabf8 the extracted cell took 11 cycles, only through its own small asymmetry, and the schematic started exactly balanced and stayed there, so l1 and l2 now have the hold-pair gain to leave that state without the clock (doc/failures.md).
+At slow_cold, a corner of the cell's locked limits, the extracted cell divides up to 6.1 GHz (design run of `signoff sim signoff/div23_cml.toml cml --corner slow_cold --at workers=2` on d2695c2, 415 CPU-s): divide by 3 counts nothing at 6.2 GHz with 0.15 V a side, while divide by 2 still counts right at 6.4 GHz. cml_fmax misses there by 0.5 GHz. The bias gives ib_cml 63 µA at slow_cold against 118 µA at slow (bias bench), so the cell's latches run at about half the slow corner's current.
+
+The row asks for 6.6 GHz, and the extracted cell meets it at typ, slow and fast. Every point from 5.0 GHz up to fmax divides by 2 and by 3 in all 16 counted periods. The points that decide the slow figure lie at both ends of the source's smallest swing (0.15 V a side up to 6.2 GHz). At 5.0 GHz divide by 2 leaves its balanced state within 2.5 input cycles on the extracted cell and on the schematic alike. With the 1.6 µm loads of 47eabf8 the extracted cell took 11 cycles, only through its own small asymmetry, and the schematic started exactly balanced and stayed there, so l1 and l2 now have the hold-pair gain to leave that state without the clock (doc/failures.md).
 
 The first drawing (every device in single fingers, the four latches in one row) gave 5.6 GHz at typ, 0 at slow (divide by 3 failed at 5.0 GHz) and 6.1 GHz at fast, in design runs on c4647e8 reproduced by the CI run on a7f36b0.

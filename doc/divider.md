@@ -106,7 +106,7 @@ At the two crossings that the locked limits add, the low point is 5.101 GHz at s
 | slow_cold | N = 29 counts 31 to 35, N = 31 counts 35 once; 16 and 30 right | N = 29 counts 33 and 29 in turn; 16, 30 and 31 right | every modulus right at 5.10 GHz | **6**, missed | 635 s |
 | fast_hot | every modulus right | every modulus right | every modulus right at 5.34 GHz | 0, met | 601 s |
 
-At slow_cold the chain now gives a feedback edge at every input (before div_buf it gave none at 6.2 and 6.6 GHz, doc/crossings.md), but the moduli that swallow on the first cell's divide-by-3 miscount above 6 GHz, where div23_cml alone divides up to 6.1 GHz (cml bench at that crossing). The tank gives less than the bench's source there: 0.157 V a side at 5.8 GHz in mode 1 and 0.056 V at 6.0 GHz in mode 2 (doc/vco.md).
+At slow_cold the chain now gives a feedback edge at every input (before div_buf it gave none at 6.2 and 6.6 GHz, doc/crossings.md), but the moduli that swallow on the first cell's divide-by-3 miscount above 6 GHz, where div23_cml alone divides up to 6.1 GHz (cml design run at slow_cold on d2695c2, doc/cml.md). The tank gives less than the bench's source there: 0.157 V a side at 5.8 GHz in mode 1 and 0.056 V at 6.0 GHz in mode 2 (doc/vco.md).
 
 ### On the drawn div23_cml
 

@@ -234,6 +234,6 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
 
 - lockdet never raises phase_ok at fast_hot (ff, 1.14 V, 125 °C, passives bcs): the leaves bench stops with "phase_ok was already low before the failing cycle" (design run of `make crossings` on 2e86051, schematic). A probe run of the bench's ref-leading deck with lockdet's inner nodes saved shows `k` rising while `sx` is still half discharged, which leaves the dynamic node `sy` at 0.47 V and `bads` high in every cycle, aligned edges included. Cause: the window is the delay of the NOR and the `k` inverter less that of the 0.3u/0.3u NMOS stacks, and at ff, 125 °C and 1.14 V the stacks lose their lead, while at slow_cold the same difference gives 68 ps. Not mended: the stack length sets the window at every corner, and the 0.4u trial of doc/leaves.md already lost phase_ok at slow. A window that tracks the corner (a replica of the stacks in the clock path, or a delay of the same devices) is the next step. The leaves bench still stops the same way at fast_hot, now a corner of the locked limits (design run on 9ea5085, row lock_window not measured), while slow_cold gives 68.25 ps (met).
 - clk_out does not toggle at slow_cold (ss, 1.14 V, −40 °C, passives wcs): the clkout bench gives swing_pct 0.92 and 0.41 at 5.8 and 6.0 GHz (design run of `make crossings` on 2e86051). Cause: a kit-length sg13_lv inverter there has a small-signal gain at 6 GHz of 0.73 at fanout 1 and 0.44 at fanout 2 (inverter bench at the same crossing), so the AC-coupled seven-stage taper loses the signal stage by stage. It is the slow corner's swing problem (output_swing and duty_cycle in the open items) taken further by the cold threshold. Not mended: an output chain with gain at 6 GHz at ss and −40 °C is a redesign of clkout, not a crossing fix, and it must be judged at slow and slow_cold together.
-- The divider chain gives no feedback edge at slow_cold (ss, 1.14 V, −40 °C, passives wcs) at 6.2 and 6.6 GHz with the bench's source (0.15 and 0.2 V a side) and at 6.0 GHz with the 0.12 V a side that the tank gives there in mode 2, and miscounts N = 29 as 31 and N = 31 as 33 at 5.1 GHz; at 5.8 GHz and 0.30 V (mode 1) it counts right (divider design runs of `make crossings` and `signoff sim crossings/boltmodepll.toml divider --corner slow_cold --at fin_mhz=...` on 2e86051). div23_cml alone (cml bench) divides up to 6.1 GHz there, below the cml_fmax row's 6.6 GHz. Cause, in part: the bias's beta multiplier gives ib_cml and ib_buf of 63 µA at slow_cold against 118 µA at slow, because the wcs resistor and the cold mobility both lower its current, so div23_cml, vco_buf and the oscillator's tail run at about half the slow corner's current. The stage behind div23_cml that loses the edge was not found. Not mended: tails that follow a swing rather than the beta multiplier's current change every corner's figures. With div_buf in the chain the feedback edges come at every input, but N = 29 counts 31 to 35 at 6.6 GHz and 33 and 29 in turn at 6.2 GHz, and N = 31 counts 35 once at 6.6 GHz, while every modulus counts right at 5.10 GHz (count_error 6, divider design run at slow_cold on 5a8c7a9); divider_count misses there.
+- The divider chain gives no feedback edge at slow_cold (ss, 1.14 V, −40 °C, passives wcs) at 6.2 and 6.6 GHz with the bench's source (0.15 and 0.2 V a side) and at 6.0 GHz with the 0.12 V a side that the tank gives there in mode 2, and miscounts N = 29 as 31 and N = 31 as 33 at 5.1 GHz; at 5.8 GHz and 0.30 V (mode 1) it counts right (divider design runs of `make crossings` and `signoff sim crossings/boltmodepll.toml divider --corner slow_cold --at fin_mhz=...` on 2e86051). div23_cml alone (cml bench) divides up to 6.1 GHz there, below the cml_fmax row's 6.6 GHz, and still does in the cml design run at slow_cold on d2695c2, now a corner of its locked limits. Cause, in part: the bias's beta multiplier gives ib_cml and ib_buf of 63 µA at slow_cold against 118 µA at slow, because the wcs resistor and the cold mobility both lower its current, so div23_cml, vco_buf and the oscillator's tail run at about half the slow corner's current. The stage behind div23_cml that loses the edge was not found. Not mended: tails that follow a swing rather than the beta multiplier's current change every corner's figures. With div_buf in the chain the feedback edges come at every input, but N = 29 counts 31 to 35 at 6.6 GHz and 33 and 29 in turn at 6.2 GHz, and N = 31 counts 35 once at 6.6 GHz, while every modulus counts right at 5.10 GHz (count_error 6, divider design run at slow_cold on 5a8c7a9); divider_count misses there.
 - The pump's up and down currents part by 7.31% at slow_bcs (ss, 1.14 V, 125 °C, passives bcs) and by 5.63% at fast_hot at an end of the window, against the 5% it was sized for (cp design runs of `make crossings` on 2e86051). At slow_bcs the bcs resistors raise iref, and with it the pump current at code 8, to 43.2 µA against 35.4 µA at slow. Not taken apart further, and not mended.
 - cml_fmax reads 0 at slow_bcs and at fast_hot (cml design runs of `make crossings` on 2e86051). At slow_bcs div23_cml gives no output at 5.0 GHz with the bench's 0.15 V a side, and the divider chain none at 5.47 and 6.2 GHz at that swing, while the tank swings at least 0.55 V a side there in every mode and the chain counts every modulus right at 0.55 V. At fast_hot the cell counts 3 and 4 for divide by 2 at 5.0 GHz, below the tank's 5.51 GHz bottom there, and divides right at 5.5, 6.0 and 6.6 GHz (`--at fin_mhz=5500,6000,6600`). Both are the bench's fixed drive and lowest point against a crossing it was not set for, not a miss at the tank's own swing and range. Left as they are, since the bench's swing and lowest point are set from the slow corner's tank.
