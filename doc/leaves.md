@@ -94,6 +94,8 @@ Every figure below comes from one `signoff sim signoff/boltmodepll.toml leaves -
 | vwin_ua, supply | 19.24 | 16.01 | 24.09 |
 | vwin_off_na, supply with en low | 0.89 | 11.39 | 0.51 |
 
+At the two corners that the locked limits add, design runs of `signoff sim signoff/boltmodepll.toml leaves --corner C --at workers=1` on commit 9ea5085 (schematic) give, at slow_cold, window_ps 68.25 (68.25 with ref leading, 76.45 with fb leading), hold_cycles 2, lockdet_ua 19.07, vwin_lo_v 0.3397, vwin_hi_v 0.7587, vwin_ua 14.64 and vwin_off_na 0.02 (144 CPU-s). At fast_hot the bench stops with "phase_ok was already low before the failing cycle" and prints no figure (93 CPU-s), as in the crossings' run (doc/failures.md), so lock_window (40 to 80 ps) is met at slow_cold and not measured at fast_hot.
+
 The window is the difference between two gate paths, so it grows from 28 ps at fast to 53 ps at slow. The earlier cell, which compared each output with a copy of the reset loop, gave 33, 38 and 61 ps. The two sides agree within 0.3 ps.
 
 The ramp crossings lie 2.6 to 3.3 mV beyond the static thresholds, on the side the ramp was moving, and the hysteresis figures are about twice that. The comparators therefore lag the 0.1 mV/ns ramp by about 30 ns and have no hysteresis of their own. Charge coupled back onto vctrl is under 1 fC, which moves the 34 pF filter by less than 20 µV.

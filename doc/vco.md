@@ -98,7 +98,7 @@ The varactors put 1.05 to 1.15 pF on vctrl at 10 MHz (largest over the window), 
 
 ## Crossings slow_cold and fast_hot
 
-The locked limits add slow_cold (ss, 1.14 V, −40 °C, passives wcs) and fast_hot (ff, 1.14 V, 125 °C, passives bcs). Design runs of `signoff sim signoff/boltmodepll.toml vco --corner C` on commit 5a8c7a9 (slow_cold, 272 CPU-s) and 777d49c (fast_hot, 204 CPU-s), schematic with the extracted div23_cml, give the following. At fast_hot no point moved by more than 0.3% a ns, so the later commit's ring-down rule leaves that run's figures as they are.
+The locked limits add slow_cold (ss, 1.14 V, −40 °C, passives wcs) and fast_hot (ff, 1.14 V, 125 °C, passives bcs). Design runs of `signoff sim signoff/boltmodepll.toml vco --corner C` on commit 5a8c7a9 (slow_cold, 272 CPU-s) and 777d49c (fast_hot, 201 CPU-s), schematic with the extracted div23_cml, give the following. At fast_hot no point moved by more than 0.3% a ns, so the later commit's ring-down rule leaves that run's figures as they are.
 
 | Corner | Mode 0 (GHz) | Mode 1 (GHz) | Mode 2 (GHz) | Overlap 0-1, 1-2 (MHz) | Peak gain (GHz/V) |
 |---|---|---|---|---|---|
