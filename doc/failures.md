@@ -10,7 +10,7 @@ Each entry is a design that did not work when it was simulated, with its cause a
 - A 24 um cross-coupled pair at 1.5 mA a side barely cancelled the tank loss (swing under 0.25 V, still growing after 16 ns): its overdrive was near 0.3 V. Fix: 64 um, which starts every mode at every corner.
 - With kp^2 = 0.08 mode 2 sat 8% above mode 1 and their overlap at the slow corner was only 64 MHz (predicted). Fix: kp^2 = 0.073, which lowers mode 2 and also reduces the open rings' pull on modes 0 and 1; slow overlap 97 MHz measured.
 - Mode 2 does not oscillate at the bottom of the window at slow_cold (ss, 1.14 V, −40 °C, passives wcs): at 0.25 V its swing a side fell from 41 mV at 4 ns to 3 mV at 28 ns, at 0.348 V it settled near 32 mV (vco design run on 5a8c7a9). The vco bench had measured the frequency of that ring-down (5.775 GHz) and read mode_overlap 151.5 MHz from it (design run on 6587a1b). Cause: the beta multiplier gives ib_xc 63 µA there (bias bench at slow_cold), so the tail runs at 63% of its current while mode 2 needs the most conductance (4.0 mS by the mode solver at 0.545 V). Fix of the bench: a point whose swing still falls by more than 2% a ns after a 28 ns run stays out of its mode's range, and mode_overlap now reads −4.1 MHz at slow_cold (missed). Not mended in the circuit: a tail set from the swing (the amplitude calibration) rather than from the beta multiplier's current.
-- osc_swing misses at slow_cold: 0.0565 V a side at 6.0 GHz in mode 2 and 0.157 V at 5.8 GHz in mode 1, against at least 0.30 V (vco design run on 5a8c7a9); at fast_hot it reads 0.3976 V (met, run on 777d49c). Same cause as the line above, and the tail is the circuit's mirror of ib_xc, since there is no amplitude calibration yet.
+- osc_swing misses at slow_cold: 0.0565 V a side at 6.0 GHz in mode 2 and 0.157 V at 5.8 GHz in mode 1, against at least 0.30 V (vco design run on 5a8c7a9); at fast_hot it reads 0.3976 V (met, run on 4f06e9d). Same cause as the line above, and the tail is the circuit's mirror of ib_xc, since there is no amplitude calibration yet.
 
 ## Mode predictions
 

@@ -98,7 +98,7 @@ The varactors put 1.05 to 1.15 pF on vctrl at 10 MHz (largest over the window), 
 
 ## Crossings slow_cold and fast_hot
 
-The locked limits add slow_cold (ss, 1.14 V, −40 °C, passives wcs) and fast_hot (ff, 1.14 V, 125 °C, passives bcs). Design runs of `signoff sim signoff/boltmodepll.toml vco --corner C` on commit 5a8c7a9 (slow_cold, 272 CPU-s) and 777d49c (fast_hot, 201 CPU-s), schematic with the extracted div23_cml, give the following. At fast_hot no point moved by more than 0.3% a ns, so the later commit's ring-down rule leaves that run's figures as they are.
+The locked limits add slow_cold (ss, 1.14 V, −40 °C, passives wcs) and fast_hot (ff, 1.14 V, 125 °C, passives bcs). Design runs of `signoff sim signoff/boltmodepll.toml vco --corner C` on commit 5a8c7a9 (slow_cold, 272 CPU-s) and 4f06e9d (fast_hot, 191 CPU-s, the same bench), schematic with the extracted div23_cml, give the following. At fast_hot no point moved by more than 0.3% a ns, so no point was run longer.
 
 | Corner | Mode 0 (GHz) | Mode 1 (GHz) | Mode 2 (GHz) | Overlap 0-1, 1-2 (MHz) | Peak gain (GHz/V) |
 |---|---|---|---|---|---|
@@ -114,7 +114,7 @@ The vco bench prints swing_v, the smallest peak swing a side at the primary wher
 | Corner | Crossings (mode, frequency, vctrl, swing a side) | swing_v | Run |
 |---|---|---|---|
 | slow_cold | mode 1 at 5.8 GHz, 0.566 V, 0.157 V; mode 2 at 6.0 GHz, 0.412 V, 0.056 V (its upper point still fell 1.9% a ns) | **0.0565 V**, missed | vco on 5a8c7a9 |
-| fast_hot | mode 0 at 5.8 GHz, 0.601 V, 0.475 V; mode 1 at 5.8 GHz, 0.355 V, 0.398 V; mode 1 at 6.0 GHz, 0.562 V, 0.431 V | **0.3976 V**, met | vco on 777d49c |
+| fast_hot | mode 0 at 5.8 GHz, 0.601 V, 0.475 V; mode 1 at 5.8 GHz, 0.355 V, 0.398 V; mode 1 at 6.0 GHz, 0.562 V, 0.431 V | **0.3976 V**, met | vco on 4f06e9d |
 
 typ, slow and fast were not run with swing_v. The noise budget's runs on 7d93bdd found the primary at slow, N = 30 (mode 2), swinging 0.32 V as half its differential peak to peak, about 0.16 V a side, so osc_swing is expected to miss at slow as well.
 
