@@ -100,6 +100,22 @@ make check
 
 logic and reset run in Icarus for a few minutes and print no CPU line, and the flow bench runs OpenROAD on two cores for about 11 minutes. signoff ran up to about 20 simulator processes at once on 8 cores, so the CPU times are larger than on a quiet machine. `.ci/run` on commit 7446938 in a fresh clone with an empty HOME ran the tests (461 passed), the synthesis check, signoff/boltmodepll.toml (28 of 28 rows in 53 minutes, then the three faults in 15 minutes: SIGNOFF PASS) and signoff/div23_cml.toml (DRC, LVS, extraction, cml_fmax and the layout fault: SIGNOFF PASS), in 74 minutes in all. The open items it printed are the project's own rows in signoff/pending; none is a row of the specification.
 
+The noise budget has since moved from the model bench to its own bench, budget, and the locked limits add slow_cold and fast_hot, so the model row of that table no longer holds. Design runs of single benches, three ngspice runs at a time on a machine shared with other simulations, gave these CPU times in seconds (commit in parentheses):
+
+| Bench | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| vco | | 272 (5a8c7a9) | 191 (4f06e9d) |
+| divider | | 635 (5a8c7a9) | 601 (5a8c7a9) |
+| bias | | 3 (9ea5085) | 2 (9ea5085) |
+| leaves | | 144 (9ea5085) | 93, stopped (9ea5085) |
+| model, with the noise budget | 1259 (e6650a8) | | |
+| model | 861 (3896073) | | |
+| budget | 973 (d2695c2) | | |
+| loop | 1784 (b4a6739) | | |
+| cml (signoff/div23_cml.toml), extracted | | 415 (d2695c2) | |
+
+The fit that the model, loop and budget benches share took 843 to 855 s of that at typ. The budget bench leaves out its divider, bias start, lockdet and leakage runs (about 270 s); doc/loopmodel.md gives the cost of each part of the fit.
+
 ## Sign-off
 
 `signoff` judges the design against the specification's limits, which are kept in `signoff/boltmodepll.limits.toml` and `signoff/div23_cml.limits.toml` (locked copies). `signoff/boltmodepll.toml` adds the cells, the benches and the simulator settings. `signoff/div23_cml.toml` judges the drawn cell: DRC in the kit's KLayout deck, LVS, extraction and its own bench on the extracted netlist. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, each row with its reason. That list also holds every part of the specification that is not built yet. `make pending` prints it.
