@@ -103,7 +103,7 @@ The fit is shared by the model, loop and budget stages. Its runs cost the follow
 
 The budget stage leaves out the divider, bias start, lockdet and leakage runs (about 268 s at typ); its figures are the same as when the model stage ran it (jitter_ps 0.9155 ps at typ on both). The loop stage keeps every part: its model step writes the real-number model's whole parameter file, which needs lockdet's window, the bias start and the divider's highest input although the step holds pll_ctrl in reset. Leaving them out would need placeholder values in that file, so it is not done. Those runs cost about 125 s of the loop bench's CPU at typ.
 
-With the budget moved out, design runs at typ took 861 s for the model bench (fit 855 s, on 3896073) against 1259 s with the budget (e6650a8), 973 s for the budget bench (fit 563 s, budget 410 s, on d2695c2) and 1784 s for the loop bench (fit 843 s, settling run 148 s, the ten-cycle runs 792 s, on b4a6739; its stage is unchanged). Each printed the same figures as before the change.
+With the budget moved out, design runs at typ took 861 s for the model bench (fit 855 s, on 3896073) against 1259 s with the budget (e6650a8), 973 s for the budget bench (fit 563 s, budget 410 s, on d2695c2) and 1784 s for the loop bench (fit 843 s, settling run 148 s, the ten-cycle runs 792 s, on b4a6739; its stage is unchanged). The model and budget benches printed the same figures as the model bench on e6650a8, and the loop bench the same as the CI run on 7446938.
 
 ## Results
 
