@@ -208,13 +208,16 @@ def budget_stage(ctx, fit, table):
     worst = result["worst"]
     print(f"budget: worst jitter at N = {worst['n']}; every jitter figure is an estimate from device noise "
           f"(.noise and the impulse sensitivity function), the reference's own noise left out", flush=True)
-    print(f"budget: budget CPU {result['cpu_s']:.0f} s", flush=True)
+    print(f"budget: the budget's own runs took {result['cpu_s']:.0f} s of CPU", flush=True)
     for name in budget.TERMS:
         print(f"budget_{name}_ps = {worst['figures'][name] * 1e12:.4f}")
     print(f"jitter_ps = {worst['figures']['total'] * 1e12:.4f}")
 
     # free-running oscillator at the lock points of both moduli
-    noisiest = budget.worst_phase_noise(result["cases"])
+    try:
+        noisiest = budget.worst_phase_noise(result["cases"])
+    except budget.BudgetError as error:
+        raise BenchError(f"the free-running phase noise failed: {error}")
     print(f"budget: highest free-running L(1 MHz) at N = {noisiest['n']}, mode {noisiest['mode']}, "
           f"{noisiest['vctrl']:.4f} V, with the tail and bias path (estimate from device noise)", flush=True)
     print(f"osc_pn_dbc = {noisiest['l_1mhz']:.2f}")

@@ -267,3 +267,17 @@ def test_model_and_loop_stages_fit_everything_and_run_no_budget(monkeypatch, tmp
 def test_fit_refuses_an_unknown_part():
     with pytest.raises(fit.FitError, match="tuning"):
         fit.measure(types.SimpleNamespace(vdd=1.2, corner="typ", temp=27.0), skip=("tuning",))
+
+
+def test_budget_stage_fails_without_a_free_running_figure(monkeypatch, tmp_path):
+    print("a case without its L(1 MHz) stops the bench after the jitter figures")
+
+    def run(ctx, fitted, points):
+        cases = [fake_budget(29, 0.9e-12), fake_budget(30, 0.5e-12)]
+        del cases[1]["l_1mhz"]
+        return {"cases": cases, "worst": budget.worst(cases), "cpu_s": 1.0}
+
+    monkeypatch.setattr(budget, "run", run)
+    monkeypatch.setattr(budget, "save", lambda result, ctx, path: None)
+    with pytest.raises(bench.BenchError, match="free-running"):
+        bench.budget_stage(types.SimpleNamespace(folder=tmp_path), straight_fit(), TABLE)
