@@ -109,7 +109,7 @@ tuning_low (5.2588 and 5.5055 GHz) and tuning_high (6.3643 and 6.718 GHz) are me
 
 ## Swing at the lock points
 
-The vco bench prints swing_v, the smallest peak swing a side at the primary wherever a mode reaches 5.8 or 6.0 GHz inside the control window (row osc_swing, at least 0.30 V). A side's peak swing is half the peak to peak of p1p or of p1n over the last 2 ns of a tuning run, the smaller side counting. At a crossing the swing is interpolated linearly in frequency between the two oscillating tuning points that bracket it, so the figure costs no run of its own. A crossing whose bracketing points still move by more than 2% a ns (after the 28 ns run where one was needed) leaves swing_v unprinted, and the row then reads not measured. The tail is the circuit's as drawn, a mirror of ib_xc: there is no amplitude calibration yet, so no bench sets the tail from the swing.
+The vco bench prints swing_v, the smallest peak swing a side at the primary wherever a mode reaches 5.8 or 6.0 GHz inside the control window (row osc_swing, at least 0.30 V). A side's peak swing is half the peak to peak of p1p or of p1n over the last 2 ns of a tuning run, the smaller side counting. At a crossing the swing is interpolated linearly in frequency between the two oscillating tuning points that bracket it, so the figure needs no run of its own where the swings have settled. A crossing whose bracketing points still move by more than 2% a ns (after the 28 ns run where one was needed) leaves swing_v unprinted, and the row then reads not measured. The tail is the circuit's as drawn, a mirror of ib_xc: there is no amplitude calibration yet, so no bench sets the tail from the swing.
 
 | Corner | Crossings (mode, frequency, vctrl, swing a side) | swing_v | Run |
 |---|---|---|---|
