@@ -75,6 +75,8 @@ The budget bench's design run at typ (`signoff sim signoff/boltmodepll.toml budg
 
 osc_pn_dbc adds to the core's phase noise the tail and bias path as a free-running oscillator sees it: the tail current noise referred to ib_xc (the tail devices and the bias block, 91% of it from the bias block at 1 MHz), times the square of the measured pushing, over f², so L = (S_φ,core + pushing² S_ib,xc / f²) / 2. At typ, N = 29, the pushing is 0.89 MHz/µA, and that path sets the figure 20 dB above the core's own. It is the same path that makes the bias term the largest in the jitter, which the loop suppresses below its bandwidth. The row misses by 13.4 dB at typ. Design review Z7 proposes an RC on the tail mirror's gates (a corner near 200 kHz) to cut it. The budget bench was run at typ only here.
 
+At slow_cold the budget bench stops (design run on 4f06e9d, 916 CPU-s, one ngspice run at a time): N = 30 locks in mode 2 at 0.406 V, where the primary swings 0.050 V a side, and there the impulse sensitivity run's doubled kick 9 shifted the phase by 23.2 mrad against the 11.7 mrad that twice its single gives at its phase, so the 4 fC kicks are not small against the swing and the bench fails rather than print a figure. N = 29 (mode 1 at 0.561 V, 0.157 V a side) passes the same checks. jitter and osc_phase_noise are therefore not measured at slow_cold. fast_hot, slow and fast were not run with the budget bench.
+
 The first form of osc_pn_dbc (commit 6587a1b) printed the core-only figure, −111.47 dBc/Hz at typ (design run of the budget bench on 6587a1b, 972 CPU-s), which leaves out the tail path that the row names.
 
 doc/phase_noise.png shows each term's output phase noise and the total at typ, N = 29 (the run on 8b34eb1; its caption says schematic, and div23_cml was its extracted cell there, as above).

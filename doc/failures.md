@@ -224,6 +224,8 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
 
 - The budget bench's first osc_pn_dbc (commit 6587a1b) took the free-running L(1 MHz) of the core's sources alone, −111.47 dBc/Hz at typ, while the osc_phase_noise row names the tail and bias path, which the budget counted only in the closed-loop bias term. Fix: the tail current noise referred to ib_xc times the measured pushing squared, over f², is added; the figure is −91.58 dBc/Hz at typ, N = 29 (budget design run on d2695c2), and the row misses. Not mended in the circuit: the tail path needs the filter on the tail mirror of design review Z7.
 
+- The budget bench stops at slow_cold: at N = 30 the loop locks in mode 2 at 0.406 V, where the primary swings 0.050 V a side, and the impulse sensitivity run's doubled kick shifted the phase 23.2 mrad against the 11.7 mrad that twice its single gives (budget design run on 4f06e9d), so jitter and osc_phase_noise are not measured there. Cause: the same small mode-2 swing at slow_cold as osc_swing's (doc/vco.md); 4 fC kicks are small only against a swing several times larger. Not mended: a kick scaled to the swing would let the bench measure, but the swing itself is the fault.
+
 ## Flow
 
 - Count bus held to the synchroniser bound. A first constraint set bounded every clk and fbclk crossing by 4 ns (half an fbclk period). The counter's adder of the rising and falling counts sits between the fbclk count registers and the clk result register, so that bus crossing carried 3.7 ns of logic and had 0.31 ns of slack at slow after the clock tree and 0.55 ns after routing (flow/run.sh with the speed-mapped netlist at 45% utilisation, otherwise the files of 85c11a8). The RTL takes the result at least two clk cycles after the done toggle, which changes after the last count. Fix: a 10 ns bound from the edge counts to the result registers alone. The worst setup slack at slow is now 2.21 ns, on another path.
