@@ -110,7 +110,7 @@ The noise budget has since moved from the model bench to its own bench, budget, 
 | leaves | | 144 (9ea5085) | 93, stopped (9ea5085) |
 | model, with the noise budget | 1259 (e6650a8) | | |
 | model | 861 (3896073) | | |
-| budget | 973 (d2695c2) | | |
+| budget | 973 (d2695c2) | 916, stopped (4f06e9d) | |
 | loop | 1784 (b4a6739) | | |
 | cml (signoff/div23_cml.toml), extracted | | 415 (d2695c2) | |
 
