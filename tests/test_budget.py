@@ -123,6 +123,44 @@ def test_worst_modulus_in_either_order(order):
     assert budget.worst(cases)["n"] == 29
 
 
+@pytest.mark.parametrize("order", [(29, 30), (30, 29)])
+def test_highest_phase_noise_in_either_order(order):
+    print("the free-running row takes the higher L(1 MHz): -105.5 dBc/Hz against -112.4 dBc/Hz")
+    levels = {29: -112.4, 30: -105.5}
+    cases = [dict(n=n, mode=1, l_1mhz=levels[n]) for n in order]
+    assert budget.worst_phase_noise(cases)["n"] == 30
+    levels = {29: -104.9, 30: -113.0}
+    cases = [dict(n=n, mode=1, l_1mhz=levels[n]) for n in order]
+    assert budget.worst_phase_noise(cases)["n"] == 29
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), "-110"])
+def test_missing_phase_noise_fails(value):
+    cases = [dict(n=29, l_1mhz=-112.0), dict(n=30, l_1mhz=value)]
+    if value is None:
+        del cases[1]["l_1mhz"]
+    with pytest.raises(budget.BudgetError):
+        budget.worst_phase_noise(cases)
+    with pytest.raises(budget.BudgetError):
+        budget.worst_phase_noise([])
+
+
+def test_free_running_with_the_tail_path():
+    print("core 1e-2/f^2 rad^2/Hz and 1 MHz/uA pushing of 0.01 pA/rtHz: 1e-14 and 1e-16 rad^2/Hz at 1 MHz")
+    grid = budget.frequency_grid()
+    core = 1e-2 / grid ** 2
+    tail = np.full(grid.size, 1e-28)
+    with_tail, alone = budget.free_running_dbc(grid, core, tail, 1e12)
+    assert alone == pytest.approx(10 * math.log10(1e-14 / 2), abs=0.01)
+    assert with_tail == pytest.approx(10 * math.log10((1e-14 + 1e-16) / 2), abs=0.01)
+    loud, _ = budget.free_running_dbc(grid, core, tail * 1e4, 1e12)
+    assert loud == pytest.approx(10 * math.log10((1e-14 + 1e-12) / 2), abs=0.01)
+    with pytest.raises(budget.BudgetError):
+        budget.free_running_dbc(grid, core, np.where(grid > 5e5, np.nan, tail), 1e12)
+    with pytest.raises(budget.BudgetError):
+        budget.free_running_dbc(grid, core, tail, 1e12, offset=1e9)
+
+
 def parts():
     grid = budget.frequency_grid()
     flat = np.full(grid.size, 1e-24)
@@ -226,32 +264,3 @@ def test_kicks_are_timed_on_the_kick_free_crossings():
     assert sorted(round(p[0] * budget.KICKS - 0.5, 6) for p in phases.values()) == list(range(budget.KICKS))
     for single in budget.DOUBLED:
         assert phases[single][1] == pytest.approx(phases[single][0], abs=1e-9)
-
-
-def test_free_running_adds_the_tail_path():
-    grid = np.logspace(4, 8, 81)
-    own = 2 * 10 ** (-11.5) * (1e6 / grid) ** 2          # L(1 MHz) = -115 dBc/Hz from the devices alone
-    assert budget.free_running_dbc(grid, own, np.full_like(grid, 1e-40), 0.0) == pytest.approx(-115, abs=0.01)
-
-    # a tail of 10 pA/rtHz with 1 MHz/uA of pushing gives S_f = 100 Hz^2/Hz, S_phi(1 MHz) = 1e-10
-    tail = np.full_like(grid, 1e-22)
-    pushing = 1e6 / 1e-6
-    expected = 10 * math.log10((2 * 10 ** (-11.5) + 1e-10) / 2)
-    assert budget.free_running_dbc(grid, own, tail, pushing) == pytest.approx(expected, abs=0.01)
-    assert budget.free_running_dbc(grid, own, tail, 2 * pushing) > expected + 4
-
-
-@pytest.mark.parametrize("bad", [float("nan"), -1.0])
-def test_free_running_rejects_garbled_densities(bad):
-    grid = np.logspace(4, 8, 11)
-    own = np.full_like(grid, 1e-12)
-    tail = np.full_like(grid, 1e-22)
-    tail[5] = bad
-    with pytest.raises(budget.BudgetError):
-        budget.free_running_dbc(grid, own, tail, 1e12)
-
-
-def test_free_running_needs_its_offset_on_the_grid():
-    grid = np.logspace(4, 5, 11)
-    with pytest.raises(budget.BudgetError):
-        budget.free_running_dbc(grid, np.full_like(grid, 1e-12), np.full_like(grid, 1e-22), 1e12)

@@ -100,6 +100,22 @@ make check
 
 logic and reset run in Icarus for a few minutes and print no CPU line, and the flow bench runs OpenROAD on two cores for about 11 minutes. signoff ran up to about 20 simulator processes at once on 8 cores, so the CPU times are larger than on a quiet machine. `.ci/run` on commit 7446938 in a fresh clone with an empty HOME ran the tests (461 passed), the synthesis check, signoff/boltmodepll.toml (28 of 28 rows in 53 minutes, then the three faults in 15 minutes: SIGNOFF PASS) and signoff/div23_cml.toml (DRC, LVS, extraction, cml_fmax and the layout fault: SIGNOFF PASS), in 74 minutes in all. The open items it printed are the project's own rows in signoff/pending; none is a row of the specification.
 
+The noise budget has since moved from the model bench to its own bench, budget, and the locked limits add slow_cold and fast_hot, so the model row of that table no longer holds. Design runs of single benches, three ngspice runs at a time on a machine shared with other simulations, gave these CPU times in seconds (commit in parentheses):
+
+| Bench | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| vco | | 272 (5a8c7a9) | 191 (4f06e9d) |
+| divider | | 635 (5a8c7a9) | 601 (5a8c7a9) |
+| bias | | 3 (9ea5085) | 2 (9ea5085) |
+| leaves | | 144 (9ea5085) | 93, stopped (9ea5085) |
+| model, with the noise budget | 1259 (e6650a8) | | |
+| model | 861 (3896073) | | |
+| budget | 973 (d2695c2) | 916, stopped (4f06e9d) | |
+| loop | 1784 (b4a6739) | | |
+| cml (signoff/div23_cml.toml), extracted | | 415 (d2695c2) | |
+
+The fit that the model, loop and budget benches share took 843 to 855 s of that at typ. The budget bench leaves out its divider, bias start, lockdet and leakage runs (about 270 s); doc/loopmodel.md gives the cost of each part of the fit.
+
 ## Sign-off
 
 `signoff` judges the design against the specification's limits, which are kept in `signoff/boltmodepll.limits.toml` and `signoff/div23_cml.limits.toml` (locked copies). `signoff/boltmodepll.toml` adds the cells, the benches and the simulator settings. `signoff/div23_cml.toml` judges the drawn cell: DRC in the kit's KLayout deck, LVS, extraction and its own bench on the extracted netlist. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, each row with its reason. That list also holds every part of the specification that is not built yet. `make pending` prints it.
@@ -109,7 +125,7 @@ logic and reset run in Icarus for a few minutes and print no CPU line, and the f
 | Target | What it does |
 |---|---|
 | `make netlist` | netlists every leaf schematic into `build/netlist/` |
-| `make vco CORNER=slow MODE=2` | oscillator bench: each mode's tuning curve beside the det(Ypas + Yact) = 0, unequal-tank and equal-tank predictions |
+| `make vco CORNER=slow MODE=2` | oscillator bench: each mode's tuning curve beside the det(Ypas + Yact) = 0, unequal-tank and equal-tank predictions, and the smallest swing a side where a mode reaches 5.8 or 6.0 GHz |
 | `make divider CORNER=typ` | divider chain at 6.6 GHz and 6.2 GHz, moduli 16, 29, 30 and 31, driven at the tank's smallest swing |
 | `make bias CORNER=typ` | bias start-up from a supply and enable ramp |
 | `make cp CORNER=typ` | pump currents, up/down mismatch, detector reset pulse, release from hold, leakage in hold, static offset with vctrl held |
@@ -117,7 +133,7 @@ logic and reset run in Icarus for a few minutes and print no CPU line, and the f
 | `make inverter CORNER=slow` | delay and 6 GHz gain of an sg13_lv inverter at fanout 1 and 2, the bound on clkout's swing |
 | `make clkout CORNER=slow` | vco_buf loaded by the divider chain, driving clkout into the 200 fF spine at 5.8 and 6.0 GHz: duty, swing, power and the duty loop's settling |
 | `make model CORNER=typ` | block fits at the corner, the loop model's bandwidth and peaking at N = 29 and 30 with the trimmed code, divider margin, and the real-number model's cold start |
-| `make loop CORNER=fast N=29` | the model stage, then the settling run with fitted oscillator and divider, ten transistor cycles and the model's phase step against the settling run |
+| `make loop CORNER=fast N=29` | the block fits, then the settling run with fitted oscillator and divider, ten transistor cycles and the model's phase step against the settling run |
 | `make lock_tr CORNER=typ N=30` | whole transistor loop from a 250 ps phase error (doc/lock_tr.png plots the N = 29 run) |
 | `make synth` | Yosys synthesis check of pll_ctrl (no latches) |
 | `make logic`, `make reset` | the logic's self-checking bench around the real-number model, and its reset test in Icarus |
@@ -125,12 +141,12 @@ logic and reset run in Icarus for a few minutes and print no CPU line, and the f
 | `make check` | tests, synthesis check, sign-off and the open items |
 | `make layout` | draws div23_cml with its Magic script into `build/layout/` (GDS and a picture) |
 | `make cml CORNER=slow` | div23_cml alone, extracted, driven by vco_buf and loaded by cml2cmos: the highest input it divides by 2 and by 3 |
-| `make budget CORNER=typ` | the model bench with its noise budget (estimates from device noise), then the phase noise by source (doc/phase_noise.png from typ) |
+| `make budget CORNER=typ` | the budget bench: block fits without the divider, bias start, lockdet and leakage runs, then the noise budget (estimates from device noise), then the phase noise by source (doc/phase_noise.png from typ) |
 | `make flow` | pll_ctrl through the kit's stock OpenROAD flow (flow/), with the slack of each library corner, then doc/pll_ctrl_layout.png |
 | `make crossings` | each block's shortest bench once at the crossings of the ranges (slow and cold, fast and hot at 1.14 V, passives against transistors) through crossings/, outside CI; it exits 1 while a crossing run gives no figures |
 | `make datasheet [RUN=folder] [COMMIT=sha]` | doc/datasheet.md from a sign-off run's spec/table.md and spec/values.csv (default build/signoff/boltmodepll/spec) |
 
-CORNER is typ, slow or fast, MODE is 0, 1 or 2 and N is 29 or 30. Any other value stops the target with an error.
+CORNER is typ, slow, fast, slow_cold or fast_hot, MODE is 0, 1 or 2 and N is 29 or 30. Any other value stops the target with an error.
 
 ## Documents
 
@@ -150,7 +166,7 @@ CORNER is typ, slow or fast, MODE is 0, 1 or 2 and N is 29 or 30. Any other valu
 | `doc/failures.md` | design failures met, with cause and fix |
 | `doc/layout.md` | div23_cml's layout: floorplan, matching, what extraction changed |
 | `doc/cml.md` | div23_cml's own bench and its figures |
-| `doc/budget.md` | the noise budget: impulse sensitivity, .noise terms, transfer functions and the jitter estimate |
+| `doc/budget.md` | the noise budget bench: impulse sensitivity, .noise terms, transfer functions, the jitter estimate and the free-running oscillator's phase noise |
 | `doc/flow.md` | pll_ctrl through the OpenROAD flow: constraints, cell count, area, slacks and run time |
 | `doc/crossings.md` | each block's shortest bench at the crossings of the ranges, failures too |
 | `doc/datasheet.md` | the datasheet, generated by tools/datasheet.py from a sign-off run |

@@ -2,16 +2,19 @@
 
 The noise budget estimates the PLL's integrated rms jitter from 10 kHz to 100 MHz from device noise. ngspice devices are silent in a transient, so no transient run of boltmodepll shows random jitter. Every jitter and phase noise figure in this document is therefore an estimate from the kit's `.noise` densities and the oscillator's measured impulse sensitivity, passed through the fitted loop. The reference's own noise is left out.
 
-The budget is part of the model bench (`benches/model.py --stage model`, code in `boltmodepll/budget.py`). At each corner it takes the lock point and trimmed pump code of N = 29 and of N = 30 from the bench's own fit (the same loop as `model.bw_mhz`), computes five terms for each, and prints the modulus with the larger total as the jitter row.
+The budget is its own bench, `budget` (`benches/model.py --stage budget`, code in `boltmodepll/budget.py`), so that the model bench, which a fault on a model row reruns at every corner, no longer carries it. The bench fits the blocks at its corner as the model bench does, but leaves out the four parts of the fit that the budget never reads: the divider's runs (bias start, delay and highest input), the bias block's start-up, lockdet's window and the pump's leakage in hold. At each corner it takes the lock point and trimmed pump code of N = 29 and of N = 30 from that fit (the same loop as `model.bw_mhz`), computes five terms for each, and prints the modulus with the larger total as the jitter row and the larger free-running L(1 MHz) as the oscillator's row.
 
 | Figure | Meaning |
 |---|---|
-| `model.jitter_ps` | root sum of squares of the five terms at the worse modulus (row `jitter`, at most 1.5 ps) |
-| `model.budget_vco_ps` | oscillator |
-| `model.budget_pump_ps` | charge pump, without its bias |
-| `model.budget_resistor_ps` | filter resistor R1 and the oscillator's series resistor R3 |
-| `model.budget_detdiv_ps` | detector and divider |
-| `model.budget_bias_ps` | bias currents into the oscillator's tail and the pump |
+| `budget.jitter_ps` | root sum of squares of the five terms at the worse modulus (row `jitter`, at most 1.5 ps) |
+| `budget.osc_pn_dbc` | free-running oscillator L(1 MHz) with the tail and bias path, the higher of the lock points of N = 29 and N = 30 (row `osc_phase_noise`, at most −105 dBc/Hz) |
+| `budget.budget_vco_ps` | oscillator |
+| `budget.budget_pump_ps` | charge pump, without its bias |
+| `budget.budget_resistor_ps` | filter resistor R1 and the oscillator's series resistor R3 |
+| `budget.budget_detdiv_ps` | detector and divider |
+| `budget.budget_bias_ps` | bias currents into the oscillator's tail and the pump |
+
+The fitted figures that the budget uses (vmid_v, cvar_pf, r1_kohm, c1_pf, c2_pf, pfd_reset_ps, pfd_offset_ps) are printed too, and are the model bench's at the same corner, because the runs behind them are the same.
 
 To run it:
 
@@ -19,11 +22,11 @@ To run it:
 make budget CORNER=typ
 ```
 
-runs the model bench through `signoff sim` into `build/budget_typ`, prints every term at both moduli, and draws the phase noise by source (doc/phase_noise.png from typ, build/budget_CORNER/phase_noise.png otherwise) with `tools/phase_noise_plot.py` from the bench's `budget.json`.
+runs the budget bench through `signoff sim` into `build/budget_typ`, prints every term at both moduli, and draws the phase noise by source (doc/phase_noise.png from typ, build/budget_CORNER/phase_noise.png otherwise) with `tools/phase_noise_plot.py` from the bench's `budget.json`.
 
 ## Results
 
-Design runs of `make budget CORNER=C` (the model bench, `signoff sim signoff/boltmodepll.toml model --corner C`), schematic level with div23_cml's extracted cell as the oscillator buffer's load (the configuration's layout key), typ on commit 8b34eb1 (the same figures as its first run on aedc8b1), slow and fast on commit 7d93bdd (the budget's arithmetic is the same on all three). All figures are estimates from device noise, rms jitter from 10 kHz to 100 MHz.
+The runs below were made while the budget was still part of the model bench (design runs of `make budget CORNER=C`, which then ran `signoff sim signoff/boltmodepll.toml model --corner C`), schematic level with div23_cml's extracted cell as the oscillator buffer's load (the configuration's layout key), typ on commit 8b34eb1 (the same figures as its first run on aedc8b1), slow and fast on commit 7d93bdd (the budget's arithmetic is the same on all three). All figures are estimates from device noise, rms jitter from 10 kHz to 100 MHz.
 
 | Corner, N | Mode, lock voltage, code | Oscillator | Pump | Resistors | Detector and divider | Bias | Total |
 |---|---|---|---|---|---|---|---|
@@ -34,7 +37,7 @@ Design runs of `make budget CORNER=C` (the model bench, `signoff sim signoff/bol
 | fast, 29 | 0, 0.601 V, 8 | 0.067 ps | 0.286 ps | 0.302 ps | 0.024 ps | 0.618 ps | **0.748 ps** |
 | fast, 30 | 1, 0.581 V, 9 | 0.069 ps | 0.278 ps | 0.282 ps | 0.025 ps | 0.610 ps | 0.731 ps |
 
-The row `jitter` (at most 1.5 ps) is met at every corner: model.jitter_ps is 0.922 ps at typ, 1.158 ps at slow and 0.748 ps at fast, the worst being slow at N = 30.
+The row `jitter` (at most 1.5 ps) was met at every corner: the jitter figure was 0.922 ps at typ, 1.158 ps at slow and 0.748 ps at fast, the worst being slow at N = 30.
 
 With div_buf between vco_buf and div23_cml (the oscillator's load changes a little), the fresh-clone CI run on 7446938 gives, at the worse modulus of each corner (the modulus is not printed by the bench):
 
@@ -46,7 +49,7 @@ With div_buf between vco_buf and div23_cml (the oscillator's load changes a litt
 
 The detector and divider term still counts ten stages on the feedback edge, not eleven with div_buf (design review D4).
 
-| Corner, N | Free-running L(1 MHz) | Γrms/q_max | Γdc/q_max | Pushing into ib_xc | Budget CPU | Whole bench CPU |
+| Corner, N | Free-running L(1 MHz), core's sources only | Γrms/q_max | Γdc/q_max | Pushing into ib_xc | Budget CPU | Whole bench CPU |
 |---|---|---|---|---|---|---|
 | typ, 29 | −111.4 dBc/Hz | 1.74 rad/pC | −0.106 rad/pC | 0.89 MHz/µA | 322 s (both moduli) | 1049 s |
 | typ, 30 | −113.0 dBc/Hz | 1.46 rad/pC | −0.081 rad/pC | 0.33 MHz/µA | | |
@@ -55,7 +58,26 @@ The detector and divider term still counts ten stages on the feedback edge, not 
 | fast, 29 | −113.9 dBc/Hz | 1.50 rad/pC | −0.134 rad/pC | 0.89 MHz/µA | 326 s | 1088 s |
 | fast, 30 | −113.0 dBc/Hz | 1.63 rad/pC | −0.124 rad/pC | 0.96 MHz/µA | | |
 
-The free-running oscillator meets the plan's L(1 MHz) ≤ −105 dBc/Hz in these runs, by 0.5 dB at slow in mode 2, where the primary swings only 0.32 V. The budget adds about 5.5 CPU-minutes to the model bench at each corner (four 46 ns oscillator transients and 22 small `.noise` runs), against 12.1 to 12.6 for the fit, so the whole bench takes about 18 CPU-minutes a corner (1049 to 1088 s).
+Those L(1 MHz) figures count only the sources that reach the held primary (the core's devices, the transformer's losses through the gm pair, the buffer and its loads). They leave out the tail and bias path, which the budget counts in its bias term, so they are not the osc_phase_noise row's figure (below).
+
+### The budget bench
+
+The budget bench's design run at typ (`signoff sim signoff/boltmodepll.toml budget --corner typ` on commit d2695c2, schematic with the extracted div23_cml, one ngspice run at a time) gives the same terms as the model bench's run on e6650a8, because its fit runs the same decks for every figure it uses:
+
+| Figure | Budget bench, d2695c2 | Model bench with the budget, e6650a8 |
+|---|---|---|
+| jitter_ps (at most 1.5) | **0.9155** (N = 29) | 0.9155 |
+| budget_vco_ps, pump, resistor, detdiv, bias | 0.0955, 0.3586, 0.3487, 0.0367, 0.7599 | the same |
+| osc_pn_dbc (at most −105) | **−91.58** (N = 29, mode 1, 0.4935 V), missed | not printed |
+| L(1 MHz) with the tail and bias path, N = 30 | −100.6 dBc/Hz (mode 1) | |
+| L(1 MHz) from the core's sources, N = 29 and 30 | −111.5 and −113.1 dBc/Hz | −111.5 and −113.1 dBc/Hz |
+| CPU | 973 s (fit 563 s, budget 410 s) | 1259 s (fit 849 s, budget 406 s, cold start the rest) |
+
+osc_pn_dbc adds to the core's phase noise the tail and bias path as a free-running oscillator sees it: the tail current noise referred to ib_xc (the tail devices and the bias block, 91% of it from the bias block at 1 MHz), times the square of the measured pushing, over f², so L = (S_φ,core + pushing² S_ib,xc / f²) / 2. At typ, N = 29, the pushing is 0.89 MHz/µA, and that path sets the figure 20 dB above the core's own. It is the same path that makes the bias term the largest in the jitter, which the loop suppresses below its bandwidth. The row misses by 13.4 dB at typ. Design review Z7 proposes an RC on the tail mirror's gates (a corner near 200 kHz) to cut it. The budget bench was run at typ only here.
+
+At slow_cold the budget bench stops (design run on 4f06e9d, 916 CPU-s, one ngspice run at a time): N = 30 locks in mode 2 at 0.406 V, where the primary swings 0.050 V a side, and there the impulse sensitivity run's doubled kick 9 shifted the phase by 23.2 mrad against the 11.7 mrad that twice its single gives at its phase, so the 4 fC kicks are not small against the swing and the bench fails rather than print a figure. N = 29 (mode 1 at 0.561 V, 0.157 V a side) passes the same checks. jitter and osc_phase_noise are therefore not measured at slow_cold. fast_hot, slow and fast were not run with the budget bench.
+
+The first form of osc_pn_dbc (commit 6587a1b) printed the core-only figure, −111.47 dBc/Hz at typ (design run of the budget bench on 6587a1b, 972 CPU-s), which leaves out the tail path that the row names.
 
 doc/phase_noise.png shows each term's output phase noise and the total at typ, N = 29 (the run on 8b34eb1; its caption says schematic, and div23_cml was its extracted cell there, as above).
 
@@ -130,13 +152,14 @@ The oscillator's tail current noise is read at the bias points as the common-mod
 
 ## Integration and the worst modulus
 
-Every term is computed at N = 29 and at N = 30, each at its own lock point (mode, lock voltage, oscillator gain, trimmed pump code and pump current as the model bench's bandwidth figures use them), on 400 offsets spaced logarithmically from 10 kHz to 100 MHz. A term's jitter is its own integral, the total is the integral of the sum (the root sum of squares of the terms, since the sources are independent), and the modulus with the larger total is printed as `model.jitter_ps` with its terms. A nan, a negative density or a missing input fails the bench, never a zero.
+Every term is computed at N = 29 and at N = 30, each at its own lock point (mode, lock voltage, oscillator gain, trimmed pump code and pump current as the model bench's bandwidth figures use them), on 400 offsets spaced logarithmically from 10 kHz to 100 MHz. A term's jitter is its own integral, the total is the integral of the sum (the root sum of squares of the terms, since the sources are independent), and the modulus with the larger total is printed as `budget.jitter_ps` with its terms. A nan, a negative density or a missing input fails the bench, never a zero.
 
 tests/test_budget.py checks the arithmetic against closed forms. With C2, Cvar, R3 and the detector delay at zero, the output phase over R1's EMF is 2π Kvco s/(s² + a R1 s + a/C1) with a = Icp Kvco/N, and the white 4kT R1 through it integrates to σ_φ² = 4π² k T Kvco N / Icp over all frequencies, independent of R1. The budget's transfer and integration match it within 1% for three values of R1, and halving Icp doubles the variance. The tests also recover a known Γ(x) from synthetic kicks, fail a kick response that grows with the square of the charge, pick the worse modulus whichever order the cases come in, and fail on a missing term, a nan or negative density and a garbled or truncated ngspice raw file.
 
 ## What is estimated and left out
 
 - The reference's own noise is left out, and so is supply noise.
+- osc_pn_dbc leaves out the varactors' gate-bias resistors (four 21 kΩ with 1.18 pF, a pole near 5 MHz), the bank-bias string and the supply, which also move the frequency (design review Z14 estimates the resistors alone at about −96 to −100 dBc/Hz by hand), so it errs on the optimistic side.
 - clkout's own noise after the oscillator, which adds to the jitter at clk_out, is left out.
 - The oscillator's noise is taken as a differential current into the primary. The secondary's loss noise reaches it only through the gm pair at the held secondary, and the common-mode sensitivity is not measured.
 - The kick response keeps settling after the 0.9 to 1.7 ns it is read in (the windows without a kick moved by up to 11.7% of the typical shift), so Γ is uncertain by about 10%. The doubled kicks came within 1 to 13% of twice their single's shift (of twice the typical shift).
