@@ -51,18 +51,26 @@ def loop_at(fit, n, mode, code):
 
 
 def trimmed_cases(fit, n, table):
-    """Bandwidth and peaking at the trim's code for the reading at vmid and one count either side."""
+    """Bandwidth and peaking at the trim's code in every mode the search can close at n.
+
+    A mode can be closed when its lock point lies in the pump window. Each is judged for the
+    reading at vmid and one count either side. The choice is the search as the logic runs it.
+    """
     choice = blockfit.choose(fit, n, table)
     for step in choice["steps"]:
         print(f"model: N = {n}: {step}", flush=True)
-    mode, count = choice["mode"], choice["count256"]
-    if mode is None:
+    if choice["mode"] is None:
         raise BenchError(f"the search sets no_mode at N = {n}")
+    modes = blockfit.closable_modes(fit, n)
+    if choice["mode"] not in modes:
+        raise BenchError(f"the search closes mode {choice['mode']} at N = {n}, whose lock point is outside the window")
     cases = []
-    for reading in (count - 1, count, count + 1):
-        code = blockfit.trim_rule(table, mode, n, reading)
-        figures = loopmodel.figures(loop_at(fit, n, mode, code))
-        cases.append(dict(n=n, mode=mode, count256=reading, code=code, **figures))
+    for mode in modes:
+        count = blockfit.count_reading(fit, mode, n)
+        for reading in (count - 1, count, count + 1):
+            code = blockfit.trim_rule(table, mode, n, reading)
+            figures = loopmodel.figures(loop_at(fit, n, mode, code))
+            cases.append(dict(n=n, mode=mode, count256=reading, code=code, chosen=mode == choice["mode"], **figures))
     return choice, cases
 
 
@@ -76,7 +84,8 @@ def neighbour_codes(fit, n, mode, code):
 
 
 def describe(case):
-    return (f"N = {case['n']}, mode {case['mode']}, count {case['count256']}, code {case['code']}: "
+    role = "" if case.get("chosen", True) else " (not the search's choice)"
+    return (f"N = {case['n']}, mode {case['mode']}{role}, count {case['count256']}, code {case['code']}: "
             f"{case['bw_hz'] / 1e6:.3f} MHz, {case['peaking_db']:.3f} dB peaking, "
             f"{case['phase_margin_deg']:.1f} deg margin")
 
@@ -137,19 +146,21 @@ def model_stage(ctx, fit):
           f"span_down {table.span_down}, reserve {table.reserve}", flush=True)
     print_table(fit)
 
-    # bandwidth and peaking at the trimmed code, both moduli
+    # bandwidth and peaking at the trimmed code, both moduli, every mode that can be closed
     cases = []
     for n in MODULI:
         choice, trimmed = trimmed_cases(fit, n, table)
-        vlock = blockfit.lock_voltage(fit, choice["mode"], n)
-        print(f"model: N = {n}: mode {choice['mode']}, lock_v {vlock:.4f} V, gain at lock "
-              f"{blockfit.gain(fit, choice['mode'], vlock) / 1e9:.4f} GHz/V, vctrl capacitance "
-              f"{blockfit.lock_point(fit, n, choice['mode'])['cvar_F'] * 1e12:.3f} pF", flush=True)
+        for mode in sorted({case["mode"] for case in trimmed}):
+            vlock = blockfit.lock_voltage(fit, mode, n)
+            role = "the search's choice" if mode == choice["mode"] else "closable"
+            print(f"model: N = {n}: mode {mode} ({role}), lock_v {vlock:.4f} V, gain at lock "
+                  f"{blockfit.gain(fit, mode, vlock) / 1e9:.4f} GHz/V, vctrl capacitance "
+                  f"{blockfit.lock_point(fit, n, mode)['cvar_F'] * 1e12:.3f} pF", flush=True)
         for case in trimmed:
             print(f"model: {describe(case)}", flush=True)
         for other in neighbour_codes(fit, n, choice["mode"], choice["code"]):
-            print(f"model: N = {n}, code {other['code']} (information, one step from the trim): "
-                  f"{other['bw_hz'] / 1e6:.3f} MHz, {other['peaking_db']:.3f} dB peaking", flush=True)
+            print(f"model: N = {n}, mode {choice['mode']}, code {other['code']} (information, one step from the "
+                  f"trim): {other['bw_hz'] / 1e6:.3f} MHz, {other['peaking_db']:.3f} dB peaking", flush=True)
         cases += trimmed
     worst_bw = loopmodel.worst_bandwidth(cases)
     worst_peak = loopmodel.worst_peaking(cases)

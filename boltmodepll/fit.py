@@ -898,6 +898,11 @@ def lock_voltage(fit, mode, n):
         return None
 
 
+def closable_modes(fit, n):
+    """Modes whose lock point at n lies in the pump window, each of which the search can close."""
+    return [mode for mode in MODES if lock_voltage(fit, mode, n) is not None]
+
+
 def gain(fit, mode, vctrl):
     """Oscillator gain in Hz/V."""
     return curve(fit, mode).gain(vctrl)

@@ -59,14 +59,32 @@ def test_divider_margin_against_the_top_mode():
 
 
 def test_trimmed_cases_follow_the_trim_rule():
-    print("the three readings around vmid's count, each with the trim's code")
-    choice, cases = bench.trimmed_cases(straight_fit(), 30, TABLE)
-    count = choice["count256"]
-    assert [case["count256"] for case in cases] == [count - 1, count, count + 1]
+    print("every closable mode at N = 30, the three readings around each vmid count, each with the trim's code")
+    fitted = straight_fit()
+    choice, cases = bench.trimmed_cases(fitted, 30, TABLE)
+    assert fit.closable_modes(fitted, 30) == [1, 2]
+    assert [(case["mode"], case["count256"]) for case in cases] == [
+        (mode, fit.count_reading(fitted, mode, 30) + step) for mode in (1, 2) for step in (-1, 0, 1)]
     for case in cases:
-        assert case["code"] == fit.trim_rule(TABLE, 1, 30, case["count256"])
-        assert case["mode"] == 1 and case["n"] == 30
-    assert choice["code"] == cases[1]["code"]
+        assert case["code"] == fit.trim_rule(TABLE, case["mode"], 30, case["count256"])
+        assert case["n"] == 30
+        assert case["chosen"] == (case["mode"] == choice["mode"])
+    assert choice["mode"] == 1
+    assert choice["code"] == next(case["code"] for case in cases
+                                  if case["mode"] == 1 and case["count256"] == choice["count256"])
+
+
+def test_trimmed_cases_judge_a_closable_mode_the_search_passes_over():
+    print("mode 2 at N = 30 with a weak pump at its lock point sets the worst bandwidth, though mode 1 is closed")
+    fitted = straight_fit()
+    weak = {code: 0.2e-6 * code for code in fit.CODES}
+    fitted.lock_points["30/2"] = dict(fitted.lock_points["30/2"], icp_up_A=weak, icp_dn_A=weak)
+    choice, cases = bench.trimmed_cases(fitted, 30, TABLE)
+    worst = loopmodel.worst_bandwidth(cases)
+    assert choice["mode"] == 1
+    assert worst["mode"] == 2 and not worst["chosen"]
+    assert worst["bw_hz"] < loopmodel.BANDWIDTH_MIN
+    assert "not the search's choice" in bench.describe(worst)
 
 
 def test_loop_at_uses_the_gain_and_current_at_lock():
