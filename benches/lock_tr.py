@@ -308,10 +308,10 @@ def sweep(bench, jobs):
 
 
 def trimmed_code(curve, mode, n, vdd):
-    """Pump code that the logic's trim picks from its 128-cycle count at vmid, with the reset table."""
+    """Pump code that the logic's trim picks from its 128-cycle count at vmid, with its trim line."""
     f_vmid = curve.frequency(VMID_SHARE * vdd)
     count256 = int(math.floor(f_vmid * COUNT_WINDOW / n + 0.5))
-    code = fit.trim_rule(fit.rtl_table(), mode, n, count256)
+    code = fit.trim_rule(fit.rtl_trim_line(), mode, n, count256)
     print(f"lock_tr: {f_vmid / 1e9:.4f} GHz at vmid reads {count256} of 256, trim code {code}", flush=True)
     return code
 

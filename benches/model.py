@@ -50,13 +50,15 @@ def loop_at(fit, n, mode, code):
                           ref_Hz=blockfit.REFERENCE)
 
 
-def trimmed_cases(fit, n, table):
+def trimmed_cases(fit, n, table, line=None):
     """Bandwidth and peaking at the trim's code in every mode the search can close at n.
 
     A mode can be closed when its lock point lies in the pump window. Each is judged for the
     reading at vmid and one count either side. The choice is the search as the logic runs it.
+    line is the trim line, mode_math's by default.
     """
-    choice = blockfit.choose(fit, n, table)
+    line = line or blockfit.rtl_trim_line()
+    choice = blockfit.choose(fit, n, table, line)
     for step in choice["steps"]:
         print(f"model: N = {n}: {step}", flush=True)
     if choice["mode"] is None:
@@ -68,7 +70,7 @@ def trimmed_cases(fit, n, table):
     for mode in modes:
         count = blockfit.count_reading(fit, mode, n)
         for reading in (count - 1, count, count + 1):
-            code = blockfit.trim_rule(table, mode, n, reading)
+            code = blockfit.trim_rule(line, mode, n, reading)
             figures = loopmodel.figures(loop_at(fit, n, mode, code))
             cases.append(dict(n=n, mode=mode, count256=reading, code=code, chosen=mode == choice["mode"], **figures))
     return choice, cases
@@ -147,6 +149,8 @@ def model_stage(ctx, fit):
     print_table(fit)
 
     # bandwidth and peaking at the trimmed code, both moduli, every mode that can be closed
+    line = blockfit.rtl_trim_line()
+    print(f"model: trim line gain0 {line.gain0}, slope above vmid {line.up}, below {line.down}", flush=True)
     cases = []
     for n in MODULI:
         choice, trimmed = trimmed_cases(fit, n, table)

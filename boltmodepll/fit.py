@@ -780,8 +780,11 @@ GAIN_STEP = 8e6
 SLOPE_STEP = 2e6
 SPAN_STEP = 2e-3
 REGISTERS = ROOT / "rtl" / "ctrl_registers.sv"
+MODE_MATH = ROOT / "rtl" / "mode_math.sv"
 # 2 x 64 x 49.8 uA x 886 MHz/V, as rtl/trim_search.sv
 TRIM_TARGET = 5647718
+# trim slopes beyond this would overflow mode_math's 26-bit gain
+TRIM_SLOPE_LIMIT = 400
 
 
 @dataclasses.dataclass(frozen=True)
@@ -808,16 +811,60 @@ class Table:
                 raise FitError(f"{name} = {value!r} does not fit its 8-bit register")
 
 
-def rtl_table(path=REGISTERS):
-    """Reset values of the table, read from the localparams of the register block."""
+@dataclasses.dataclass(frozen=True)
+class TrimLine:
+    """Gain the trim assumes at lock, 512 gain0 + slope x delta in 1/64 MHz/V, per mode.
+
+    The slope is up[mode] for a delta at or above zero and down[mode] below it.
+    """
+    gain0: tuple
+    up: tuple
+    down: tuple
+
+    def __post_init__(self):
+        for name, low, high in (("gain0", 0, 255), ("up", -TRIM_SLOPE_LIMIT, TRIM_SLOPE_LIMIT),
+                                ("down", -TRIM_SLOPE_LIMIT, TRIM_SLOPE_LIMIT)):
+            values = getattr(self, name)
+            if len(values) != len(MODES) or not all(isinstance(v, int) and low <= v <= high for v in values):
+                raise FitError(f"trim {name} must hold one whole number from {low} to {high} a mode, got {values!r}")
+
+
+def localparams(path):
+    """Every localparam of a SystemVerilog file as NAME: text of its value."""
     path = pathlib.Path(path)
     if not path.exists():
-        raise FitError(f"{path} is missing, so the table's reset values are unknown")
+        raise FitError(f"{path} is missing")
     text = re.sub(r"//.*", "", path.read_text())
     values = {}
     for name, body in re.findall(r"localparam\b[^;=]*?\b(\w+)\s*=\s*([^;]+);", text):
         values[name.upper()] = body
-    return parse_table(values, path)
+    return values
+
+
+def rtl_table(path=REGISTERS):
+    """Reset values of the table, read from the localparams of the register block."""
+    if not pathlib.Path(path).exists():
+        raise FitError(f"{path} is missing, so the table's reset values are unknown")
+    return parse_table(localparams(path), path)
+
+
+def rtl_trim_line(path=MODE_MATH):
+    """The trim line, read from the localparams of mode_math."""
+    if not pathlib.Path(path).exists():
+        raise FitError(f"{path} is missing, so the trim line is unknown")
+    return parse_trim_line(localparams(path), path)
+
+
+def parse_trim_line(values, source="mode_math"):
+    """Trim line from localparams TRIM_GAIN0_MODEm, TRIM_UP_MODEm and TRIM_DOWN_MODEm."""
+    def one(name):
+        if name not in values:
+            raise FitError(f"{source} has no localparam {name}")
+        return _register_number(values[name])
+
+    return TrimLine(gain0=tuple(one(f"TRIM_GAIN0_MODE{m}") for m in MODES),
+                    up=tuple(one(f"TRIM_UP_MODE{m}") for m in MODES),
+                    down=tuple(one(f"TRIM_DOWN_MODE{m}") for m in MODES))
 
 
 def _register_number(text):
@@ -867,12 +914,22 @@ def reaches(table, mode, delta, reserve):
     return mean_gain > 0 and 50000 * abs(delta) <= mean_gain * span
 
 
-def trim_rule(table, mode, n, count256):
-    """Pump code from a 128-cycle both-edge count, in the register block's integers."""
-    gain = 512 * table.gain0[mode] + table.slope[mode] * count_delta(n, count256)
+def trim_gain(line, mode, delta):
+    """Gain the trim assumes at lock for an offset delta, in units of 1/64 MHz/V."""
+    slope = line.up[mode] if delta >= 0 else line.down[mode]
+    return 512 * line.gain0[mode] + slope * delta
+
+
+def code_for_gain(gain, n):
+    """The integer in 1 to 15 nearest to TRIM_TARGET n / (150 gain), a tie rounding up; 15 for no gain."""
     if gain <= 0:
         return 15
     return 1 + sum(1 for j in range(1, 15) if (2 * j + 1) * 150 * gain <= TRIM_TARGET * n)
+
+
+def trim_rule(line, mode, n, count256):
+    """Pump code from a 128-cycle both-edge count, in the logic's integers."""
+    return code_for_gain(trim_gain(line, mode, count_delta(n, count256)), n)
 
 
 def plan(table, n):
@@ -918,7 +975,7 @@ def count_reading(fit, mode, n, cycles=128):
     return int(math.floor(vmid_count(fit, mode, n) * cycles / 128 + 0.5))
 
 
-def choose(fit, n, table=None):
+def choose(fit, n, table=None, line=None):
     """The search as the logic runs it, on the fitted curves at vmid.
 
     Returns a dict with the mode closed (None for no_mode), its 128-cycle count, the code and the
@@ -926,6 +983,7 @@ def choose(fit, n, table=None):
     control window.
     """
     table = table or rtl_table()
+    line = line or rtl_trim_line()
     steps = []
     result = {"mode": None, "count256": None, "code": None, "steps": steps}
     order = plan(table, n)
@@ -987,7 +1045,7 @@ def choose(fit, n, table=None):
                 steps.append(f"vctrl {vlock:.3f} V outside vwin: mode {other} fails, back to mode {mode}")
         else:
             steps.append(f"vctrl {vlock:.3f} V outside vwin with no mode on that side: window_out")
-    result.update(mode=mode, count256=count, code=trim_rule(table, mode, n, count))
+    result.update(mode=mode, count256=count, code=trim_rule(line, mode, n, count))
     return result
 
 
@@ -996,17 +1054,17 @@ def choose_mode(fit, n):
     return choose(fit, n)["mode"]
 
 
-def trim_code(fit_or_table, n, count256, mode=None):
-    """The logic's pump code for a 128-cycle count; a Fit uses the register block's reset table."""
-    if isinstance(fit_or_table, Table):
+def trim_code(fit_or_line, n, count256, mode=None):
+    """The logic's pump code for a 128-cycle count; a Fit uses mode_math's trim line."""
+    if isinstance(fit_or_line, TrimLine):
         if mode is None:
-            raise FitError("a table alone needs the mode")
-        return trim_rule(fit_or_table, mode, n, count256)
+            raise FitError("a trim line alone needs the mode")
+        return trim_rule(fit_or_line, mode, n, count256)
     if mode is None:
-        mode = choose_mode(fit_or_table, n)
+        mode = choose_mode(fit_or_line, n)
         if mode is None:
             raise FitError(f"no mode locks at N = {n}")
-    return trim_rule(rtl_table(), mode, n, count256)
+    return trim_rule(rtl_trim_line(), mode, n, count256)
 
 
 def fitted_table(fit, reserve=None):

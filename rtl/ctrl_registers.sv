@@ -27,14 +27,13 @@ module ctrl_registers (
     // Set reset values from the typical table (encodings in doc/logic.md)
     // The table is boltmodepll.fit.fitted_table of the typical fit in build/model/run_typ
     // (signoff sim build/model/model.toml model --corner typ, schematic), which the model bench
-    // prints as its table lines. Slopes are two's complement. GAIN0_MODE0 is 132 where that
-    // fit gives 117: at fast, N = 29 closes mode 0 near vmid, where its gain is a third above
-    // the typical line, and 117 put that case's bandwidth at the top of the row.
+    // prints as its table lines. Slopes are two's complement. The search alone uses the table;
+    // the trim takes its gain from mode_math's own line.
     localparam logic [3:0] P_RESET = 4'd14;
     localparam logic [7:0] F0_MODE0 = 8'd71;
     localparam logic [7:0] F0_MODE1 = 8'd88;
     localparam logic [7:0] F0_MODE2 = 8'd120;
-    localparam logic [7:0] GAIN0_MODE0 = 8'd132;
+    localparam logic [7:0] GAIN0_MODE0 = 8'd117;
     localparam logic [7:0] GAIN0_MODE1 = 8'd121;
     localparam logic [7:0] GAIN0_MODE2 = 8'd171;
     localparam logic [7:0] SLOPE_MODE0 = -8'sd67;

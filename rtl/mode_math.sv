@@ -23,13 +23,32 @@ module mode_math (
 
     localparam int STAGES = 7;
 
+    // Gain the trim assumes at lock, 512 x TRIM_GAIN0 + slope x delta in 1/64 MHz/V, with the slope
+    // taken by the sign of delta (TRIM_UP at or above vmid's frequency, TRIM_DOWN below). Fitted for
+    // bandwidth over every corner's closable modes, not to the typical gain line of the registers
+    // (doc/logic.md, trim rule). Slopes must stay within +-400 so that the gain fits its width.
+    localparam logic [7:0] TRIM_GAIN0_MODE0 = 8'd178;
+    localparam logic [7:0] TRIM_GAIN0_MODE1 = 8'd130;
+    localparam logic [7:0] TRIM_GAIN0_MODE2 = 8'd96;
+    localparam logic signed [9:0] TRIM_UP_MODE0 = -10'sd308;
+    localparam logic signed [9:0] TRIM_UP_MODE1 = -10'sd168;
+    localparam logic signed [9:0] TRIM_UP_MODE2 = 10'sd0;
+    localparam logic signed [9:0] TRIM_DOWN_MODE0 = 10'sd0;
+    localparam logic signed [9:0] TRIM_DOWN_MODE1 = 10'sd20;
+    localparam logic signed [9:0] TRIM_DOWN_MODE2 = 10'sd0;
+
     logic [STAGES-1:0] stage_valid;
     logic [7:0]        slope_mode;
     logic [7:0]        span_side;
     logic [8:0]        span_margin;
+    logic [7:0]        trim_gain0_mode;
+    logic signed [9:0] trim_slope_mode;
 
     // Stage 1: magnitudes, signs and spans
     logic [7:0]  gain0_1;
+    logic [7:0]  trim_gain0_1;
+    logic [8:0]  trim_slope_1;
+    logic        trim_negative_1;
     logic [7:0]  slope_1;
     logic [15:0] delta_1;
     logic        negative_1;
@@ -38,6 +57,10 @@ module mode_math (
 
     // Stage 2: partial products
     logic [7:0]  gain0_2;
+    logic [7:0]  trim_gain0_2;
+    logic [19:0] trim_low_2;
+    logic [20:0] trim_high_2;
+    logic        trim_negative_2;
     logic [19:0] product_low_2;
     logic [19:0] product_high_2;
     logic [17:0] delta_x3_2;
@@ -46,8 +69,11 @@ module mode_math (
     logic [7:0]  span_2;
     logic [7:0]  span_reserve_2;
 
-    // Stage 3: slope term and most of 50000 x |delta|
+    // Stage 3: slope terms and most of 50000 x |delta|
     logic [7:0]  gain0_3;
+    logic [7:0]  trim_gain0_3;
+    logic [24:0] trim_product_3;
+    logic        trim_negative_3;
     logic [23:0] product_3;
     logic [31:0] needed_part_3;
     logic [22:0] needed_rest_3;
@@ -82,6 +108,24 @@ module mode_math (
     assign span_margin = {1'b0, span_side} - {1'b0, reserve};
     assign sum_magnitude = sum_4 > 0 ? sum_4[24:0] : '0;
 
+    // Select the trim line of the mode and the side of vmid
+    always_comb begin
+        case (mode)
+            2'd0: begin
+                trim_gain0_mode = TRIM_GAIN0_MODE0;
+                trim_slope_mode = delta < 0 ? TRIM_DOWN_MODE0 : TRIM_UP_MODE0;
+            end
+            2'd1: begin
+                trim_gain0_mode = TRIM_GAIN0_MODE1;
+                trim_slope_mode = delta < 0 ? TRIM_DOWN_MODE1 : TRIM_UP_MODE1;
+            end
+            default: begin
+                trim_gain0_mode = TRIM_GAIN0_MODE2;
+                trim_slope_mode = delta < 0 ? TRIM_DOWN_MODE2 : TRIM_UP_MODE2;
+            end
+        endcase
+    end
+
     // Times S by two bits of the span
     function automatic logic [26:0] times_two_bits(input logic [24:0] value, input logic [1:0] bits);
         return (bits[0] ? 27'(value) : 27'd0) + (bits[1] ? 27'(value) << 1 : 27'd0);
@@ -92,12 +136,19 @@ module mode_math (
             stage_valid <= '0;
             valid <= 1'b0;
             gain0_1 <= '0;
+            trim_gain0_1 <= '0;
+            trim_slope_1 <= '0;
+            trim_negative_1 <= 1'b0;
             slope_1 <= '0;
             delta_1 <= '0;
             negative_1 <= 1'b0;
             span_1 <= '0;
             span_reserve_1 <= '0;
             gain0_2 <= '0;
+            trim_gain0_2 <= '0;
+            trim_low_2 <= '0;
+            trim_high_2 <= '0;
+            trim_negative_2 <= 1'b0;
             product_low_2 <= '0;
             product_high_2 <= '0;
             delta_x3_2 <= '0;
@@ -106,6 +157,9 @@ module mode_math (
             span_2 <= '0;
             span_reserve_2 <= '0;
             gain0_3 <= '0;
+            trim_gain0_3 <= '0;
+            trim_product_3 <= '0;
+            trim_negative_3 <= 1'b0;
             product_3 <= '0;
             needed_part_3 <= '0;
             needed_rest_3 <= '0;
@@ -140,6 +194,9 @@ module mode_math (
 
             // Take magnitudes so that every product is unsigned
             gain0_1 <= gain0[mode];
+            trim_gain0_1 <= trim_gain0_mode;
+            trim_slope_1 <= trim_slope_mode[9] ? 9'(-trim_slope_mode) : 9'(trim_slope_mode);
+            trim_negative_1 <= trim_slope_mode[9] ^ delta[16];
             slope_1 <= slope_mode[7] ? -slope_mode : slope_mode;
             delta_1 <= delta < 0 ? 16'(-delta) : 16'(delta);
             negative_1 <= slope_mode[7] ^ delta[16];
@@ -148,6 +205,10 @@ module mode_math (
 
             // Multiply by each half of the slope, and form 3 and 5 times |delta|
             gain0_2 <= gain0_1;
+            trim_gain0_2 <= trim_gain0_1;
+            trim_low_2 <= 20'(trim_slope_1[3:0]) * 20'(delta_1);
+            trim_high_2 <= 21'(trim_slope_1[8:4]) * 21'(delta_1);
+            trim_negative_2 <= trim_negative_1;
             product_low_2 <= 20'(slope_1[3:0]) * 20'(delta_1);
             product_high_2 <= 20'(slope_1[7:4]) * 20'(delta_1);
             delta_x3_2 <= {1'b0, delta_1, 1'b0} + 18'(delta_1);
@@ -158,6 +219,9 @@ module mode_math (
 
             // Join the halves, 50000 = (3 << 14) + (3 << 8) + (5 << 4)
             gain0_3 <= gain0_2;
+            trim_gain0_3 <= trim_gain0_2;
+            trim_product_3 <= {trim_high_2, 4'd0} + 25'(trim_low_2);
+            trim_negative_3 <= trim_negative_2;
             product_3 <= {product_high_2, 4'd0} + 24'(product_low_2);
             needed_part_3 <= {delta_x3_2, 14'd0} + {6'd0, delta_x3_2, 8'd0};
             needed_rest_3 <= {delta_x5_2, 4'd0};
@@ -165,10 +229,10 @@ module mode_math (
             span_3 <= span_2;
             span_reserve_3 <= span_reserve_2;
 
-            // Add the slope term to the gain at vmid, which leaves four stages early
+            // Add the slope terms to the gains at vmid; the trim's gain leaves four stages early
             gain <= gain_4;
-            gain_4 <= negative_3 ? $signed({9'd0, gain0_3, 9'd0}) - $signed({2'd0, product_3})
-                                 : $signed({9'd0, gain0_3, 9'd0}) + $signed({2'd0, product_3});
+            gain_4 <= trim_negative_3 ? $signed({9'd0, trim_gain0_3, 9'd0}) - $signed({1'd0, trim_product_3})
+                                      : $signed({9'd0, trim_gain0_3, 9'd0}) + $signed({1'd0, trim_product_3});
             sum_4 <= negative_3 ? $signed({8'd0, gain0_3, 10'd0}) - $signed({2'd0, product_3})
                                 : $signed({8'd0, gain0_3, 10'd0}) + $signed({2'd0, product_3});
             needed_4 <= needed_part_3 + 32'(needed_rest_3);

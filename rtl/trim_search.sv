@@ -13,8 +13,8 @@ module trim_search (
     output logic [3:0]         code
 );
 
-    // 2 x 64 x 49.8 uA x 886 MHz/V, which puts the worst bandwidths of the three corner fits near the
-    // logarithmic centre of 2.5 to 6 MHz (doc/logic.md, trim rule)
+    // 2 x 64 x 49.8 uA x 886 MHz/V, the aim against which mode_math's trim line is fitted
+    // (doc/logic.md, trim rule)
     localparam int TARGET = 5647718;
 
     typedef enum logic [1:0] {

@@ -6,6 +6,7 @@ module trim_check_tb;
     localparam int SOURCE_TABLE = 0;
     localparam int SOURCE_FULL = 1;
     localparam int SOURCE_HALF = 2;
+    localparam int SOURCE_GAIN = 3;
     localparam int WAIT_CYCLES = 40;
 
     logic clk;
@@ -65,7 +66,27 @@ module trim_check_tb;
         end
     endtask
 
-    // Run one vector through the sequencer's offsets, mode_math and trim_search
+    // Search the pump code from a gain
+    task automatic run_trim(int line, logic signed [25:0] value, int expect_code);
+        int waited;
+
+        @(negedge clk);
+        trim_gain = value;
+        trim_start = 1'b1;
+        @(negedge clk);
+        trim_start = 1'b0;
+        waited = 0;
+        while (!trim_done && waited < WAIT_CYCLES) begin
+            @(posedge clk);
+            #1;
+            waited++;
+        end
+        if (!trim_done) $fatal(1, "line %0d: trim_search gave no code", line);
+        compare(line, "code", code, expect_code);
+    endtask
+
+    // Run one vector through the sequencer's offsets, mode_math and trim_search, or a gain
+    // through trim_search alone
     task automatic run_case(int line, int mode, int source, int count, int delta, int expect_gain,
                             int expect_reach, int expect_reserve, int expect_code);
         logic signed [16:0] rtl_delta;
@@ -74,6 +95,11 @@ module trim_check_tb;
         int                 waited;
 
         #1;
+        if (source == SOURCE_GAIN) begin
+            run_trim(line, 26'(expect_gain), expect_code);
+            cases++;
+            return;
+        end
         case (source)
             SOURCE_TABLE: rtl_delta = sequencer.table_delta[mode];
             SOURCE_FULL:  rtl_delta = sequencer.count_delta(sequencer.n, {1'b0, 10'(count)});
@@ -105,21 +131,7 @@ module trim_check_tb;
         compare(line, "reach_reserve", reach_reserve, expect_reserve);
 
         // Search the pump code from the gain
-        if (expect_code >= 0) begin
-            @(negedge clk);
-            trim_gain = rtl_gain;
-            trim_start = 1'b1;
-            @(negedge clk);
-            trim_start = 1'b0;
-            waited = 0;
-            while (!trim_done && waited < WAIT_CYCLES) begin
-                @(posedge clk);
-                #1;
-                waited++;
-            end
-            if (!trim_done) $fatal(1, "line %0d: trim_search gave no code", line);
-            compare(line, "code", code, expect_code);
-        end
+        if (expect_code >= 0) run_trim(line, rtl_gain, expect_code);
         cases++;
     endtask
 
@@ -154,7 +166,8 @@ module trim_check_tb;
         rst_n = 1'b1;
 
         // Read p, f0[3], gain0[3], slope[3], span_up, span_down, reserve, mode, source, count,
-        // then the expected delta, gain, reach, reach with reserve and code (-1 when unchecked)
+        // then the expected delta, gain, reach, reach with reserve and code (-1 when unchecked).
+        // A gain line (source 3) gives the gain that trim_search is fed and the code alone.
         line = 0;
         while (!$feof(file)) begin
             fields = $fscanf(file, "%d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d\n",
@@ -165,7 +178,7 @@ module trim_check_tb;
             if (fields != 21)
                 $fatal(1, "trim_check_tb: line %0d of %s has %0d of 21 numbers", line, path, fields);
             if (value[0] < 0 || value[0] > 15 || value[13] < 0 || value[13] > 2 || value[14] < 0
-                || value[14] > 2 || value[15] < 0 || value[15] > 1023)
+                || value[14] > 3 || value[15] < 0 || value[15] > 1023)
                 $fatal(1, "trim_check_tb: line %0d of %s is out of range", line, path);
             p = 4'(value[0]);
             for (int m = 0; m < 3; m++) begin

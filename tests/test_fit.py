@@ -281,21 +281,75 @@ def test_register_block_has_the_table():
     assert len(table.f0) == 3
 
 
+# a trim line with unequal slopes on the two sides of vmid
+LINE = fit.TrimLine(gain0=(178, 130, 96), up=(-308, -168, 0), down=(0, 20, 0))
+
+
+def test_trim_line_from_localparams():
+    print("trim localparams with signed slopes, one missing and one garbled")
+    text = {"TRIM_GAIN0_MODE0": "8'd178", "TRIM_GAIN0_MODE1": "8'd130", "TRIM_GAIN0_MODE2": "96",
+            "TRIM_UP_MODE0": "-10'sd308", "TRIM_UP_MODE1": "-10'sd168", "TRIM_UP_MODE2": "10'sd0",
+            "TRIM_DOWN_MODE0": "10'sd0", "TRIM_DOWN_MODE1": "10'sd20", "TRIM_DOWN_MODE2": "0"}
+    assert fit.parse_trim_line(text) == LINE
+    for name, value in (("TRIM_UP_MODE1", None), ("TRIM_UP_MODE1", "10'sdx"), ("TRIM_DOWN_MODE0", "-10'sd401")):
+        garbled = dict(text)
+        if value is None:
+            del garbled[name]
+        else:
+            garbled[name] = value
+        with pytest.raises(fit.FitError):
+            fit.parse_trim_line(garbled)
+
+
+def test_mode_math_has_the_trim_line():
+    line = fit.rtl_trim_line()
+    print(f"mode_math trim line: {line}")
+    assert line == LINE
+
+
+def test_trim_gain_takes_the_slope_of_its_side():
+    print("the slope above vmid for delta 0 and up, the one below for negative delta, both orders")
+    line = fit.TrimLine(gain0=(100, 100, 100), up=(-50, 30, 0), down=(30, -50, 0))
+    assert fit.trim_gain(line, 0, 10) == 51200 - 500
+    assert fit.trim_gain(line, 0, -10) == 51200 - 300
+    assert fit.trim_gain(line, 1, 10) == 51200 + 300
+    assert fit.trim_gain(line, 1, -10) == 51200 + 500
+    assert fit.trim_gain(line, 0, 0) == fit.trim_gain(line, 1, 0) == 51200
+
+
 def test_trim_rule_matches_the_worked_example_and_the_real_formula():
-    print("mode 1 reading 249 at N = 30 gives code 10; the integer rule against the real one")
-    assert fit.trim_rule(TABLE, 1, 30, 249) == 10
+    print("mode 1 reading 252 at N = 30 gives code 12; the integer rule against the real one")
+    assert fit.count_delta(30, 252) == 120
+    assert fit.trim_gain(LINE, 1, 120) == 46400
+    assert fit.trim_rule(LINE, 1, 30, 252) == 12
     for n in (29, 30):
         for count in range(200, 300, 3):
             for mode in fit.MODES:
-                gain = (512 * TABLE.gain0[mode] + TABLE.slope[mode] * n * (256 - count)) / 64 * 1e6
-                ideal = 49.8e-6 * 0.886e9 * n / (30 * 5e-6 * gain)
-                assert fit.trim_rule(TABLE, mode, n, count) == min(15, max(1, math.floor(ideal + 0.5)))
+                gain = fit.trim_gain(LINE, mode, fit.count_delta(n, count)) / 64 * 1e6
+                ideal = 49.8e-6 * 0.886e9 * n / (30 * 5e-6 * gain) if gain > 0 else 15
+                assert fit.trim_rule(LINE, mode, n, count) == min(15, max(1, math.floor(ideal + 0.5)))
 
 
 def test_trim_rule_takes_the_top_code_for_no_gain():
-    print("a table with no gain gives code 15")
-    table = dataclasses.replace(TABLE, gain0=(0, 0, 0))
-    assert fit.trim_rule(table, 0, 30, 256) == 15
+    print("a line with no gain gives code 15, and a gain below zero too")
+    line = dataclasses.replace(LINE, gain0=(0, 0, 0))
+    assert fit.trim_rule(line, 0, 30, 256) == 15
+    assert fit.code_for_gain(-1, 30) == 15
+    assert fit.code_for_gain(1, 30) == 15
+    assert fit.code_for_gain(10 ** 7, 30) == 1
+
+
+def test_trim_code_needs_the_mode_with_a_line_alone():
+    with pytest.raises(fit.FitError):
+        fit.trim_code(LINE, 30, 252)
+    assert fit.trim_code(LINE, 30, 252, mode=1) == 12
+
+
+def test_closable_modes_are_those_locking_in_the_window():
+    print("straight curves: N = 30 locks in modes 1 and 2, N = 29 in modes 0 and 1")
+    assert fit.closable_modes(synthetic_fit(), 30) == [1, 2]
+    assert fit.closable_modes(synthetic_fit(), 29) == [0, 1]
+    assert fit.closable_modes(synthetic_fit(linear_curves(-1e9)), 30) == []
 
 
 def test_plan_and_reach_follow_the_logic():
@@ -312,7 +366,7 @@ def test_search_closes_the_mode_that_holds_the_target():
     result = fit.choose(synthetic_fit(), 30, TABLE)
     assert result["mode"] == 1
     assert result["count256"] == fit.count_reading(synthetic_fit(), 1, 30)
-    assert result["code"] == fit.trim_rule(TABLE, 1, 30, result["count256"])
+    assert result["code"] == fit.trim_rule(fit.rtl_trim_line(), 1, 30, result["count256"])
     assert fit.choose(synthetic_fit(), 29, TABLE)["mode"] == 1
 
 

@@ -83,13 +83,13 @@ def test_figures_from_rusage():
 
 def test_trimmed_code_follows_the_count_at_vmid():
     print("a curve that sits on target at vmid, then one 2% low")
-    table = lock_tr.fit.rtl_table()
+    line = lock_tr.fit.rtl_trim_line()
     vdd = 1.2
     vmid = lock_tr.VMID_SHARE * vdd
     for share, count in ((1.0, 256), (0.98, 251)):
         f_vmid = share * 30 * lock_tr.REFERENCE
         curve = lock_tr.tuning.TuningCurve([(0.25, f_vmid - 0.3e9), (vmid, f_vmid), (0.9, f_vmid + 0.35e9)])
-        assert lock_tr.trimmed_code(curve, 1, 30, vdd) == lock_tr.fit.trim_rule(table, 1, 30, count)
+        assert lock_tr.trimmed_code(curve, 1, 30, vdd) == lock_tr.fit.trim_rule(line, 1, 30, count)
 
 
 

@@ -19,6 +19,10 @@ spec.loader.exec_module(bench)
 
 TABLE = fit.Table(f0=(67, 83, 117), gain0=(96, 100, 131), slope=(0, 26, 0), span_up=174, span_down=151,
                   reserve=53)
+SAVED_FITS = ROOT / "tests" / "cases" / "trim"
+CORNERS = ("typ", "slow", "fast", "slow_cold", "fast_hot", "typ_hot")
+# the trim before it had its own line: the register table's gain line on both sides of vmid
+REGISTER_LINE = fit.TrimLine(gain0=(132, 121, 171), up=(-67, -66, -10), down=(-67, -66, -10))
 
 
 def straight_fit(ends=None, **changes):
@@ -66,7 +70,7 @@ def test_trimmed_cases_follow_the_trim_rule():
     assert [(case["mode"], case["count256"]) for case in cases] == [
         (mode, fit.count_reading(fitted, mode, 30) + step) for mode in (1, 2) for step in (-1, 0, 1)]
     for case in cases:
-        assert case["code"] == fit.trim_rule(TABLE, case["mode"], 30, case["count256"])
+        assert case["code"] == fit.trim_rule(fit.rtl_trim_line(), case["mode"], 30, case["count256"])
         assert case["n"] == 30
         assert case["chosen"] == (case["mode"] == choice["mode"])
     assert choice["mode"] == 1
@@ -233,3 +237,83 @@ def test_budget_stage_fails_when_the_budget_fails(monkeypatch):
     monkeypatch.setattr(budget, "run", run)
     with pytest.raises(bench.BenchError, match="not finite"):
         bench.budget_stage(None, straight_fit(), TABLE)
+
+
+def saved_cases(corner, line=None):
+    fitted = fit.load(SAVED_FITS / f"{corner}.json")
+    table = fit.rtl_table()
+    return [case for n in bench.MODULI for case in bench.trimmed_cases(fitted, n, table, line)[1]]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_trim_holds_the_rows_on_the_saved_fits(corner):
+    print(f"every closable mode at {corner}, N = 29 and 30, three readings: 2.5 to 6 MHz, at most 2 dB")
+    cases = saved_cases(corner)
+    assert {case["n"] for case in cases} == {29, 30}
+    for case in cases:
+        assert loopmodel.BANDWIDTH_MIN <= case["bw_hz"] <= loopmodel.BANDWIDTH_MAX, bench.describe(case)
+        assert case["peaking_db"] <= 2.0, bench.describe(case)
+
+
+@pytest.mark.parametrize("corner, n, mode, code, mhz", [("slow", 29, 2, 11, 2.503), ("typ_hot", 29, 0, 15, 2.574),
+                                                        ("slow_cold", 29, 2, 11, 5.862)])
+def test_worst_cases_on_the_saved_fits(corner, n, mode, code, mhz):
+    print(f"{corner}: the worst case is N = {n}, mode {mode}, code {code} at {mhz} MHz")
+    worst = loopmodel.worst_bandwidth(saved_cases(corner))
+    assert (worst["n"], worst["mode"], worst["code"]) == (n, mode, code)
+    assert worst["bw_hz"] / 1e6 == pytest.approx(mhz, abs=5e-4)
+
+
+@pytest.mark.parametrize("corner, n, mode, code, mhz", [("slow_cold", 30, 2, 6, 2.089), ("typ_hot", 29, 0, 10, 1.784),
+                                                        ("slow", 29, 2, 6, 1.415)])
+def test_register_line_misses_the_row_on_the_saved_fits(corner, n, mode, code, mhz):
+    print(f"the register table's line puts {corner}, N = {n}, mode {mode} at code {code}, {mhz} MHz")
+    worst = loopmodel.worst_bandwidth(saved_cases(corner, REGISTER_LINE))
+    assert (worst["n"], worst["mode"], worst["code"]) == (n, mode, code)
+    assert worst["bw_hz"] / 1e6 == pytest.approx(mhz, abs=5e-4)
+
+
+def sweep_tool():
+    spec = importlib.util.spec_from_file_location("trim_sweep", ROOT / "tools" / "trim_sweep.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_sweep_codes_follow_the_trim_rule():
+    print("the sweep's array of codes against fit.code_for_gain, zero and negative gains included")
+    tool = sweep_tool()
+    gains = np.array([-5, 0, 1, 30000, 46400, 60000, 10 ** 7], dtype=np.int64)
+    for n in (29, 30):
+        assert list(tool.codes_for(gains, n)) == [fit.code_for_gain(int(gain), n) for gain in gains]
+
+
+def test_sweep_margin_takes_the_nearer_end_and_the_peaking():
+    print("2.8 MHz and 5 MHz in both orders, and a peaking over 2 dB")
+    tool = sweep_tool()
+    assert tool.margin(2.8, 1.0) == pytest.approx(math.log(2.8 / 2.5))
+    assert tool.margin(5.0, 1.0) == pytest.approx(math.log(6.0 / 5.0))
+    assert min([2.8, 5.0], key=lambda bw: tool.margin(bw, 1.0)) == 2.8
+    assert min([5.0, 2.8], key=lambda bw: tool.margin(bw, 1.0)) == 2.8
+    assert tool.margin(4.0, 2.1) <= -1.0
+
+
+@pytest.mark.parametrize("argv", [["report"], ["report", "typ"],
+                                  ["fit", "--point", "typ:29:1", f"typ={SAVED_FITS}/typ.json"],
+                                  ["fit", "--point", "slow:29:1:7:2.1", f"typ={SAVED_FITS}/typ.json"],
+                                  ["report", f"typ={SAVED_FITS}/missing.json"]])
+def test_sweep_refuses_garbled_arguments(argv):
+    tool = sweep_tool()
+    with pytest.raises((SystemExit, fit.FitError)):
+        tool.parse_arguments(argv)
+
+
+def test_sweep_fit_finds_the_line_of_one_saved_corner(capsys):
+    print("on the typ fit alone, mode 2's line keeps N = 30 inside the row")
+    tool = sweep_tool()
+    fits = {"typ": fit.load(SAVED_FITS / "typ.json")}
+    (worst, _, _, _), gain0, up, down = tool.fit_mode(fits, [], 2)
+    assert worst > 0 and up == 0
+    line = fit.TrimLine(gain0=(178, 130, gain0), up=(-308, -168, up), down=(0, 20, down))
+    cases = [case for case in bench.trimmed_cases(fits["typ"], 30, fit.rtl_table(), line)[1] if case["mode"] == 2]
+    assert min(loopmodel.bandwidth_margin(case["bw_hz"]) for case in cases) == pytest.approx(worst, abs=1e-3)

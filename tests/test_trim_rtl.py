@@ -9,7 +9,7 @@ from boltmodepll import fit
 
 ROOT = fit.ROOT
 TESTBENCH = ROOT / "tb" / "trim_check_tb.sv"
-TABLE, FULL, HALF = 0, 1, 2
+TABLE, FULL, HALF, GAIN = 0, 1, 2, 3
 TARGET = 5647718
 SEED = 20261220
 
@@ -19,18 +19,23 @@ class TrimCheckError(RuntimeError):
 
 
 def expected(table, n, mode, source, count=0):
-    """One vector line: the register inputs, then what fit.py's rule gives."""
+    """One vector line: the register inputs, then what fit.py's rules give."""
     if source == TABLE:
         delta = fit.table_delta(table, mode, n)
     elif source == FULL:
         delta = fit.count_delta(n, count)
     else:
         delta = fit.half_count_delta(n, count)
-    gain = 512 * table.gain0[mode] + table.slope[mode] * delta
-    code = fit.trim_code(table, n, count, mode=mode) if source == FULL else -1
+    gain = fit.trim_gain(fit.rtl_trim_line(), mode, delta)
+    code = fit.trim_code(fit.rtl_trim_line(), n, count, mode=mode) if source == FULL else -1
     return ([n - 16, *table.f0, *table.gain0, *table.slope, table.span_up, table.span_down, table.reserve,
              mode, source, count, delta, gain, int(fit.reaches(table, mode, delta, False)),
              int(fit.reaches(table, mode, delta, True)), code])
+
+
+def gain_line(n, gain):
+    """A vector that feeds trim_search the gain alone."""
+    return [n - 16, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, GAIN, 0, 0, gain, 0, 0, fit.code_for_gain(gain, n)]
 
 
 def table_with(mode, gain0=100, slope=0, span_up=174, span_down=151, reserve=53, f0=(67, 83, 117)):
@@ -45,21 +50,6 @@ def table_with(mode, gain0=100, slope=0, span_up=174, span_down=151, reserve=53,
 def threshold_gain(n, j):
     """Largest gain for which threshold j still counts toward the code."""
     return TARGET * n // (150 * (2 * j + 1))
-
-
-def gain_solutions(target, n):
-    """(gain0, slope, count) with 512 gain0 + slope n (256 - count) equal to target, one each slope sign."""
-    found = {}
-    for slope in list(range(-128, 0)) + list(range(1, 128)):
-        sign = slope < 0
-        if sign in found:
-            continue
-        for count in range(0, 1024):
-            rest = target - slope * n * (256 - count)
-            if rest % 512 == 0 and 0 <= rest // 512 <= 255:
-                found[sign] = (rest // 512, slope, count)
-                break
-    return list(found.values())
 
 
 def reach_boundary(n, count, source):
@@ -92,24 +82,22 @@ def vectors():
                 lines.append(expected(reset, n, mode, FULL, count))
             lines.append(expected(reset, n, mode, HALF, 124))
 
-    # Gains either side of every code threshold
+    # Gains either side of every code threshold, and at or below zero
     for n in (16, 29, 30, 31):
         for j in range(1, 15):
-            for target in (threshold_gain(n, j), threshold_gain(n, j) + 1):
-                for gain0, slope, count in gain_solutions(target, n):
-                    mode = rng.randrange(3)
-                    lines.append(expected(table_with(mode, gain0, slope), n, mode, FULL, count))
+            for gain in (threshold_gain(n, j), threshold_gain(n, j) + 1):
+                lines.append(gain_line(n, gain))
+        for gain in (0, -1, -(1 << 25), 1, (1 << 25) - 1):
+            lines.append(gain_line(n, gain))
 
-    # Gain at or below zero, and far-off counts at the slope limits
-    for n in (16, 30, 31):
+    # The trim line on both sides of vmid in every mode, and far-off counts
+    for n in (16, 29, 30, 31):
         for mode in fit.MODES:
-            lines.append(expected(table_with(mode, 0, 0), n, mode, FULL, 256))
-            lines.append(expected(table_with(mode, 10, -100), n, mode, FULL, 100))
-            for gain0 in (0, 255):
-                for slope in (-128, 127):
-                    for count in (0, 1023):
-                        lines.append(expected(table_with(mode, gain0, slope), n, mode, FULL, count))
-                        lines.append(expected(table_with(mode, gain0, slope), n, mode, HALF, count))
+            for count in range(236, 281, 3):
+                lines.append(expected(reset, n, mode, FULL, count))
+            for count in (0, 1023):
+                lines.append(expected(reset, n, mode, FULL, count))
+                lines.append(expected(reset, n, mode, HALF, count))
 
     # Reach exactly at the span, one below, and through the reserve
     for n, count, source in ((30, 250, FULL), (29, 262, FULL), (31, 120, HALF), (16, 140, HALF),
@@ -196,15 +184,20 @@ def on_boundary(line):
 
 def test_vectors_cover_every_code_and_edge():
     lines = vectors()
-    codes = {line[-1] for line in lines if line[14] == FULL}
-    assert codes == set(range(1, 16))
-    assert any(line[7 + line[13]] < 0 and line[16] > 0 for line in lines)
-    assert any(line[7 + line[13]] < 0 and line[16] < 0 for line in lines)
-    assert any(line[17] <= 0 for line in lines)
-    assert {line[15] for line in lines if line[14] == FULL} >= {0, 1023}
-    assert {line[15] for line in lines if line[14] == HALF} >= {0, 1023}
-    assert {(line[18], line[19]) for line in lines} == {(0, 0), (1, 0), (1, 1)}
-    assert {(line[18], line[19]) for line in lines if on_boundary(line)} == {(1, 0), (1, 1)}
+    line = fit.rtl_trim_line()
+    assert {entry[-1] for entry in lines if entry[14] == GAIN} == set(range(1, 16))
+    full_codes = {entry[-1] for entry in lines if entry[14] == FULL}
+    assert 15 in full_codes and len(full_codes) >= 10
+    for mode in fit.MODES:
+        full = [entry for entry in lines if entry[14] == FULL and entry[13] == mode]
+        assert any(entry[16] > 0 for entry in full) and any(entry[16] < 0 for entry in full)
+    assert any(slope < 0 for slope in line.up + line.down) and any(slope > 0 for slope in line.up + line.down)
+    assert any(entry[17] <= 0 for entry in lines if entry[14] == FULL)
+    assert {entry[15] for entry in lines if entry[14] == FULL} >= {0, 1023}
+    assert {entry[15] for entry in lines if entry[14] == HALF} >= {0, 1023}
+    assert {(entry[18], entry[19]) for entry in lines if entry[14] != GAIN} == {(0, 0), (1, 0), (1, 1)}
+    assert ({(entry[18], entry[19]) for entry in lines if entry[14] != GAIN and on_boundary(entry)}
+            == {(1, 0), (1, 1)})
     assert 300 <= len(lines) <= 1000
 
 
@@ -217,10 +210,9 @@ def test_rtl_follows_fit_rule(image, tmp_path):
 
 
 def test_known_answer_from_doc(image, tmp_path):
-    # Mode 1 of the first-cut table reading 249 at N = 30 gives G = 56660 and code 10
-    table = table_with(1, 100, 26)
-    line = expected(table, 30, 1, FULL, 249)
-    assert line[16:] == [210, 56660, 1, 1, 10]
+    # Mode 1 reading 252 at N = 30 gives delta 120, G = 512 x 130 - 168 x 120 = 46400 and code 12
+    line = expected(fit.rtl_table(), 30, 1, FULL, 252)
+    assert line[16:18] == [120, 46400] and line[-1] == 12
     cases, details = run_check(image, [line], tmp_path)
     assert (cases, details) == (1, [])
 
@@ -233,6 +225,7 @@ def test_wrong_expectations_are_caught(image, tmp_path):
     lines[50][18] = 1 - lines[50][18]
     full = next(k for k, line in enumerate(lines) if line[14] == FULL and line[-1] < 15)
     lines[full][-1] += 1
+    assert lines[3][14] == TABLE and lines[50][14] in (FULL, HALF)
     cases, details = run_check(image, lines, tmp_path)
     assert cases == 60
     fields = sorted((int(line.split()[2]), line.split()[3]) for line in details)
