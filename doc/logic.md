@@ -59,13 +59,15 @@ Writes take effect on the clk edge where we is high. Because the reset release i
 | | | 5:4 | 0 | modes tried in the present search (0 to 3) |
 | 0x3 | count (read) | 7:0 | 0 | last 128-cycle both-edge count minus 128, clipped to 0..255 (128 at the target) |
 | 0x4, 0x5, 0x6 | f0[0..2] | 7:0 | 71, 88, 120 | frequency of mode 0, 1, 2 at vmid: 4800 MHz + 12.5 MHz × value |
-| 0x7, 0x8, 0x9 | gain0[0..2] | 7:0 | 132, 121, 171 | gain K0 of mode 0, 1, 2 at vmid: 8 MHz/V × value (mode 0 above the typical fit's 117, see below) |
+| 0x7, 0x8, 0x9 | gain0[0..2] | 7:0 | 117, 121, 171 | gain K0 of mode 0, 1, 2 at vmid: 8 MHz/V × value |
 | 0xA, 0xB, 0xC | slope[0..2] | 7:0 signed | −67, −66, −10 | gain slope K1 of mode 0, 1, 2: 2 MHz/V × value per 100 MHz above vmid |
 | 0xD | span_up | 7:0 | 174 | control window above vmid, vdd − 0.30 V − vmid: 2 mV × value |
 | 0xE | span_down | 7:0 | 151 | control window below vmid, vmid − 0.25 V: 2 mV × value |
 | 0xF | reserve | 7:0 | 54 | reserve kept from each window edge: 2 mV × value |
 
-The reset values of addresses 0x4 to 0xF are localparams at the top of rtl/ctrl_registers.sv. They are the table that boltmodepll.fit.fitted_table derives from the typical fit of the schematic (`signoff sim build/model/model.toml model --corner typ`, run build/model/run_typ), and the model bench prints the same values as its table lines. f0 is each fitted curve's frequency at vmid (0.553 V). K0 and K1 are a least-squares line of the gain against frequency over 200 MHz either side of f0, because the gain peaks near vmid and a line through the gain at vmid would overstate it at the lock points. The spans follow from vmid and the control window of 0.25 V to vdd − 0.30 V, and the reserve from vwin_lo (0.357 V). One value departs from the typical fit: gain0 of mode 0 is 132 where the fit gives 117. At fast, N = 29 closes mode 0 near vmid, where its gain (1.27 GHz/V) is a third above the typical line, and with 117 the trim put that case at 5.55 MHz against 2.75 MHz at slow. When the fit changes, write the values of fitted_table into the localparams, keep or revise that departure with the model bench at every corner, and rerun the logic bench.
+The reset values of addresses 0x4 to 0xF are localparams at the top of rtl/ctrl_registers.sv. They are the table that boltmodepll.fit.fitted_table derives from the typical fit of the schematic (`signoff sim build/model/model.toml model --corner typ`, run build/model/run_typ), and the model bench prints the same values as its table lines. f0 is each fitted curve's frequency at vmid (0.553 V). K0 and K1 are a least-squares line of the gain against frequency over 200 MHz either side of f0, because the gain peaks near vmid and a line through the gain at vmid would overstate it at the lock points. The spans follow from vmid and the control window of 0.25 V to vdd − 0.30 V, and the reserve from vwin_lo (0.357 V). When the fit changes, write the values of fitted_table into the localparams and rerun the logic bench.
+
+The table serves the search alone. The trim takes its gain from a line of its own, which is not a register (see Trim rule).
 
 ## Arithmetic
 
@@ -75,18 +77,64 @@ All decisions use integers in the frequency unit u = 100/128 MHz (0.78125 MHz), 
 - from a 128-cycle both-edge count c: Δ = N (256 − c)
 - from a 64-cycle both-edge count h: Δ = N (256 − 2 h)
 
-The gain at lock, in units of 1/64 MHz/V, is G = 512 K0 + K1 Δ, with K0 and K1 the register values of the mode. The mean gain between vmid and the lock point, in units of 1/128 MHz/V, is S = 1024 K0 + K1 Δ.
+The mean gain between vmid and the lock point, in units of 1/128 MHz/V, is S = 1024 K0 + K1 Δ, with K0 and K1 the register values of the mode. The gain that the trim assumes at lock, in units of 1/64 MHz/V, is G = 512 T0 + T Δ, with T0 and T from the trim line of the mode (T = T_up when Δ ≥ 0 and T_down when Δ < 0).
 
 A mode reaches the target within a span s (in 2 mV units) when S > 0 and 50000 |Δ| ≤ S s. The span is span_up when Δ ≥ 0 and span_down when Δ < 0. It reaches the target in the window when this holds with s = span, and with reserve when it holds with s = span − reserve (0 if negative). The test is the trapezoid rule on a gain that moves linearly with frequency.
 
 ## Trim rule
 
-The pump code aims at P = 49.8 µA × 0.886 GHz/V at N = 30, so the code is the integer in 1 to 15 nearest to P N / (30 × 5 µA × K) with K = G / 64 MHz/V. With the pump model taken from the net charge per cycle against skew and every dump switch at 0.87 of its output switch, this target puts every corner's bandwidth at N = 29 and 30, for the reading at vmid and one count either side, between 2.631 and 5.611 MHz (typ 3.674 to 4.041, slow 2.631 to 2.700, fast 4.974 to 5.611 MHz, peaking at most 1.32 dB), either side of the row's logarithmic centre of 3.87 MHz. These come from the model bench's loop model on the fits of `signoff sim signoff/boltmodepll.toml model --corner C` at typ, slow and fast on b4f5a5f, the merge of the charge-table fit, the narrower dump switches and the drawn div23_cml (design runs, schematic but for the extracted div23_cml), with the target swept on those fits in steps of 10 000 by tools/trim_sweep.py: every target from 5.61 to 5.68 million (49.5 to 50.1 µA) gives these figures at slow and fast, while 5.50 million leaves slow at 2.367 MHz and 5.70 million puts fast at 6.094 MHz. The former target, 54.5 µA × 0.886 GHz/V, gave 2.901 to 6.094 MHz on the same fits, over the row at fast; before it, 47 µA × 0.886 GHz/V was set for 4 MHz on a fit whose pump read 26% more charge per ps of skew than with vctrl free.
+The trim sets the pump code from the gain it assumes at lock, G = 512 T0 + T Δ, where Δ comes from the 128-cycle both-edge count of the mode that is closed, c256 = rising plus falling fbclk edges in 128 clk cycles (256 at the target). The code is the integer in 1 to 15 nearest to P N / (30 × 5 µA × K), with K = G / 64 MHz/V and the aim P = 49.8 µA × 0.886 GHz/V:
 
 - if G ≤ 0, the code is 15
 - otherwise the code is 1 plus the number of j in 1 to 14 for which (2 j + 1) × 150 × G ≤ 5647718 N
 
-A tie rounds up. G comes from the 128-cycle both-edge count of the mode that is closed, c256 = rising plus falling fbclk edges in 128 clk cycles (256 at the target). For example, at N = 30 with the reset table, mode 1 reading c = 252 gives Δ = 120, G = 54032 (844 MHz/V) and code 10.
+A tie rounds up. The trim line is a set of localparams in rtl/mode_math.sv, with one slope above vmid's frequency and one below:
+
+| Mode | T0 | T_up | T_down | G at vmid | G 100 MHz above vmid | G 100 MHz below vmid |
+|---|---|---|---|---|---|---|
+| 0 | 178 | −308 | 0 | 1424 MHz/V | 808 MHz/V | 1424 MHz/V |
+| 1 | 130 | −168 | 20 | 1040 MHz/V | 704 MHz/V | 1000 MHz/V |
+| 2 | 96 | 0 | 0 | 768 MHz/V | 768 MHz/V | 768 MHz/V |
+
+For example, at N = 30 mode 1 reading c = 252 gives Δ = 120, G = 46400 (725 MHz/V) and code 12. The slopes must stay within ±400, so that G fits mode_math's 26 bits.
+
+G is the gain for which the aim gives a good code, not the oscillator's gain. The oscillator's gain at lock falls toward both ends of the pump window, and how far it falls depends on temperature: mode 0 at N = 29 locks at 0.841 V with 0.356 GHz/V at typ_hot (tt, 1.20 V, 125 °C) and at 0.705 V with 0.660 GHz/V at typ, where the register table's line, as the trim used it, gives 0.81 and 0.87 GHz/V. The pump's charge per ps of skew moves too, from 0.76 of its DC current at slow_cold to 1.16 at fast_hot. No line in Δ follows the gain at every corner, so the trim line is fitted for the bandwidth itself. The loop model's pump and filter at each corner are these:
+
+| Corner | Charge per ps of skew over the DC current (where measured) | Code 8 at the N = 30 lock point | R1, C1, C2 |
+|---|---|---|---|
+| typ | 0.977 (0.683 V, code 11) | 40.7 µA | 10.97 kΩ, 32.9 pF, 0.405 pF |
+| slow | 0.842 (0.447 V, code 6) | 35.3 µA | 12.25 kΩ, 36.2 pF, 0.445 pF |
+| fast | 1.003 (0.583 V, code 9) | 47.7 µA | 9.82 kΩ, 29.6 pF, 0.365 pF |
+| slow_cold | 0.762 (0.406 V, code 6) | 34.7 µA | 11.94 kΩ, 36.2 pF, 0.445 pF |
+| fast_hot | 1.164 (0.561 V, code 10) | 44.4 µA | 10.07 kΩ, 29.6 pF, 0.365 pF |
+| typ_hot | 1.105 (0.783 V, code 12) | 41.1 µA | 11.16 kΩ, 32.9 pF, 0.405 pF |
+
+`build/venv/bin/python tools/trim_sweep.py fit` searched T0, T_up and T_down of each mode on the fits in tests/cases/trim, for the largest worst-case distance of the bandwidth from 2.5 and 6 MHz (peaking above 2 dB counting as a miss), then over two counts either side, then for the largest mean distance. It judged every mode whose lock point lies in the pump window (0.25 V to vdd − 0.30 V) at N = 29 and 30, each with the count at vmid and one count either side, so it covers every mode that the search can close, whether it is the first, a neighbour, a backup or a move to the reserve side. With `--point fast_hot:29:1:7:2.11 --point slow_cold:30:2:6:1.77` it also took the two transistor-level bandwidths below, each scaled to the other codes by the loop model. Without them it gives 126, −144 and 0 for mode 1 at the same worst case, and the same lines for modes 0 and 2.
+
+The next table gives the loop model (boltmodepll.loopmodel, pump gain from the net charge per cycle against skew) on those fits, which come from the model bench design runs on e6650a8 and 861c9da (schematic, extracted div23_cml), from `tools/trim_sweep.py report` on 58464c2. The worst case is the one nearest an end of 2.5 to 6 MHz on a logarithmic scale. The figures before are the same judgement with the register table's line, which the trim used until 58464c2.
+
+| Corner | Bandwidth | Worst case | Inside the row by | Peaking at most | Worst case before |
+|---|---|---|---|---|---|
+| typ | 3.394 to 5.351 MHz | N = 30, mode 2 at 0.357 V, code 11 | 10.8% under 6 MHz | 1.249 dB | 2.544 MHz, N = 29, mode 0, code 9 |
+| slow | 2.503 to 5.039 MHz | N = 29, mode 2 at 0.259 V, code 11 | 0.1% over 2.5 MHz | 1.447 dB | 1.415 MHz, 2.107 dB, N = 29, mode 2, code 6 |
+| fast | 3.565 to 5.513 MHz | N = 30, mode 1 at 0.583 V, code 9 | 8.1% under 6 MHz | 1.497 dB | 2.643 MHz, N = 30, mode 0, code 11 |
+| slow_cold | 3.341 to 5.862 MHz | N = 29, mode 2 at 0.265 V, code 11 | 2.3% under 6 MHz | 1.119 dB | 2.089 MHz, N = 30, mode 2, code 6 |
+| fast_hot | 3.155 to 5.725 MHz | N = 30, mode 1 at 0.561 V, code 11 (count 253) | 4.6% under 6 MHz | 1.612 dB | 5.209 MHz, N = 30, mode 1, code 10 |
+| typ_hot | 2.574 to 4.590 MHz | N = 29, mode 0 at 0.841 V, code 15 | 3.0% over 2.5 MHz | 1.440 dB | 1.784 MHz, N = 29, mode 0, code 10 |
+
+In the modes and codes that the model's cold starts lock with (below), the bandwidth is 3.15 to 5.51 MHz. Two cases set the margin, and no trim that reads only the count can widen it. At slow and at slow_cold, mode 2 at N = 29 locks 9 and 15 mV above the bottom of the pump window, and they read 269 and 270 at vmid, but their gains at lock are 0.627 and 1.691 GHz/V. Code 11 is the only code that holds both (2.503 and 5.862 MHz). At typ_hot, mode 0 at N = 29 locks 59 mV under the top of the window, and even code 15 gives only 2.574 MHz there. Both cases lie outside vwin, so the reserve check moves such a lock to the neighbouring mode unless that mode is spent, and the lock then stands with window_out set.
+
+The loop model has errors of its own, which exceed these margins. A transistor-level check of the linear loop at the lock point (pump gain from the net charge per cycle against skew after 24 reference cycles on refbuf, pfd, cp, lpf, lockdet, vwin and bias as the top level wires them, oscillator gain from tuning points 20 mV apart, impedance from an AC run of everything on vctrl; not one of this project's benches, and not rerun here) gave the figures below for the register line's codes.
+
+| Case | Transistor check | Loop model | Oscillator gain, transistor and model | Pump gain, transistor and model |
+|---|---|---|---|---|
+| fast_hot, N = 29, mode 1, code 7 | 2.11 MHz at 0.368 V | 2.998 MHz at 0.357 V | 0.74 and 0.792 GHz/V | 36.1 and 45.4 µA |
+| slow_cold, N = 30, mode 2, code 6 | 1.77 MHz at 0.394 V | 2.089 MHz at 0.406 V | 0.92 and 1.139 GHz/V | 21.8 and 20.0 µA |
+| slow, N = 30, mode 2, code 6 | 2.64 MHz | 2.721 MHz at 0.447 V | | |
+
+The model sits 3% above the check where the lock point is well inside the window (slow, 0.447 V), and 18% and 42% above it near the window's ends. Its oscillator gain at lock at slow_cold is 24% above the check's, a slope that its 8-point tuning curve cannot resolve near the window's end. Its pump gain at fast_hot is 26% high at 0.357 V, because it takes the pump's charge per ps of skew at one lock point and code (0.561 V and code 10 there) for every lock point. The check's own error is about 5%. Scaled by the loop model from the check's figures, the trim's codes give 2.70 MHz at fast_hot, N = 29, mode 1 (code 9) and 3.28 MHz at slow_cold, N = 30, mode 2 (code 11). The worst cases at slow, slow_cold, typ_hot and fast_hot lie within the model's error of the row, so the row holds on the model and not with margin on transistors.
+
+Two counts either side of the count at vmid, fast_hot at N = 30 reading 252 gets code 12 and 6.23 MHz, and fast reading 254 gets code 10 and 6.13 MHz, because mode 1's slope above vmid moves the code by about one step a count. The trim adds no measurement, and the model's cold starts (boltmodepll.svmodel.cold_starts on the RTL of 58464c2, six start phases, parameters of the same fits) lock at most 3.455 and 3.685 µs at typ (N = 29 and 30), 3.905 and 4.415 µs at slow, 4.325 and 3.515 µs at fast, 3.725 and 4.485 µs at slow_cold and 3.875 and 3.765 µs at typ_hot. fast_hot has no cold start, because lockdet gives no window there.
 
 ## Sequence
 

@@ -52,9 +52,9 @@ The single values of the interface (pump currents, Cvar) are taken at the N = 30
 
 ## Mode search and trim
 
-fit.py mirrors the logic's plan, midpoint judgment, neighbour count, lock failure and reserve check, and its trim, in the integers of doc/logic.md, with the table's reset values read from the localparams of rtl/ctrl_registers.sv. The count is taken at vmid on the fitted curve, and a mode fails to lock when its curve does not reach the target inside the control window. vwin's thresholds from the leaves decide the reserve check.
+fit.py mirrors the logic's plan, midpoint judgment, neighbour count, lock failure and reserve check, and its trim, in the integers of doc/logic.md, with the table's reset values read from the localparams of rtl/ctrl_registers.sv and the trim line from those of rtl/mode_math.sv. The count is taken at vmid on the fitted curve, and a mode fails to lock when its curve does not reach the target inside the control window. vwin's thresholds from the leaves decide the reserve check.
 
-The bench judges the bandwidth and peaking at the trim's code for the count the search would read at vmid and for one count either side, over N = 29 and 30, and takes the worst. The worst bandwidth is the one nearest an end of the 2.5 to 6 MHz window on a logarithmic scale. It also prints the figures one code step either side of the trim's choice, for information.
+The bench judges the bandwidth and peaking at the trim's code in every mode whose lock point lies in the pump window (0.25 V to vdd − 0.30 V) at N = 29 and 30, for the count that mode reads at vmid and for one count either side, and takes the worst. These are the modes that the search can close, as the first mode, a neighbour, a backup or a move to the reserve side, and the bench marks those that fit.choose does not pick. The worst bandwidth is the one nearest an end of the 2.5 to 6 MHz window on a logarithmic scale. It also prints the figures one code step either side of the trim's choice in the picked mode, for information.
 
 ## Register table
 
@@ -137,6 +137,8 @@ With the pump taken from the net charge per cycle against skew on the settling r
 
 Bandwidth and peaking hold at every corner and both moduli, and the cold start now meets its row at fast too, where the real-number model closes N = 29 in mode 1 at code 8. At fast the worst case sits 2.3% under the 6 MHz limit, and the code one step above the trim's choice would give 6.441 MHz, so the trim's refit (W7 of the third review) still matters there. With the narrower dump switches the old target gave 6.094 MHz there (doc/failures.md), so the trim now aims at 49.8 µA × 0.886 GHz/V (doc/logic.md), and the fresh-clone CI run on 2b0e404 gives bw_mhz 3.684, 2.641 and 5.641 and peaking_db 1.203, 1.316 and 1.264 at typ, slow and fast, with the extracted div23_cml.
 
+With every closable mode judged, the trim as it was missed the row at slow, slow_cold and typ_hot (1.415 MHz and 2.107 dB at slow, N = 29, mode 2, and 1.784 MHz at typ_hot), where the modes that fit.choose picks missed it at slow_cold and typ_hot alone. With the trim's own line (58464c2) every corner holds, from 2.503 MHz at slow to 5.862 MHz at slow_cold, with peaking of at most 1.612 dB (loop model on the fits of the model bench design runs on e6650a8 and 861c9da, by `tools/trim_sweep.py report`; doc/logic.md gives each corner).
+
 ## Limits and open points
 
 - The fit takes 11 to 14 CPU-minutes a corner (639 to 803 s), against about 12 planned. lockdet's window sweep (four runs from boltmodepll/leaves.py) takes about a third of it.
@@ -144,6 +146,7 @@ Bandwidth and peaking hold at every corner and both moduli, and the cold start n
 - Cvar is the small-signal capacitance at the oscillator's operating point, not the average over its swing. It also depends on frequency, because the varactor gates hang on CC and the 21 kΩ gate resistors: at the N = 30 lock voltage the port reads 0.886 pF behind 3.55 kΩ at 1 MHz, 0.844 pF behind 1.43 kΩ at 10 MHz and 0.835 pF behind 1.02 kΩ at 50 MHz. The fit takes Cvar at 10 MHz and R3 from the resistor alone.
 - The pump currents come from operating points with vctrl held. The reset overlap, the static skew and the charge table come from runs with vctrl free at the N = 30 lock voltage and the loop's N = 30 code only. The model stage's N = 29 figures (bandwidth, peaking, cold start) use that one table, scaled to their code by the DC currents, although the static skew moves with the lock voltage (with the dump halves as wide as the output halves, lock_tr at N = 29 held about +10 ps at 0.51 V; doc/loop.md). The loop bench at N = 29 measures its own table.
 - The charge sweep adds 13 short runs to the fit, 159 to 166 s of ngspice analysis time a corner (the loop bench runs on 7c67540).
-- The register table is fitted at typ, except mode 0's gain0. At fast, mode 0 at N = 29 locks near vmid, where its gain (1.27 GHz/V) is a third above the typical line, so gain0 of mode 0 is 132 in place of the fit's 117 (doc/logic.md).
+- The register table is fitted at typ and serves the search alone. The trim's own line is fitted for bandwidth over six corners' fits (doc/logic.md, trim rule).
+- The charge table is taken at N = 30's lock point and code and serves every lock point. At fast_hot it puts the pump gain at mode 1's N = 29 lock point (0.357 V) 26% above a transistor-level check, and at slow_cold the 8-point curve puts the gain at mode 2's N = 30 lock point 24% above it, so the bandwidth near the window's ends is 18 to 42% high against that check (doc/logic.md, trim rule).
 - The static skew on the settling run's circuit is +6.69 ps at slow and +7.98 ps at fast (N = 30 lock voltages, loop codes), beyond the 5 ps the plan asks of detector and pump.
 - jitter_ps is not built.
