@@ -829,3 +829,29 @@ built yet name their entry in ``signoff/pending``.
        mismatch samples recorded, and a model cold start with a forced
        ±25 ps static error.
      - Pending: ``Z15``, ``lockdet_window``. lock_window.
+
+Hot silicon and the trim
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 28 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - tt, 125 °C, N = 30: some start phases end in no_mode though modes
+       1 and 2 both lock.
+     - high
+     - Reserve move judged by the neighbour's own count and lock; a
+       midpoint-left mode kept as backup.
+     - logic bench: hot_bands, hot_low_vdd, hot_fit, reserve_back.
+   * - H2
+     - Trim's gain from the typical table: 2.09 MHz at slow_cold, N = 30.
+     - high
+     - The trim has its own gain line, fitted over every corner's
+       closable modes.
+     - model bench bandwidth and peaking at five corners.

@@ -88,7 +88,7 @@ CTRL_PINS = {
     "preset": "to pll preset",
     "locked": "lock flag",
     "lol": "loss of lock, sticky",
-    "no_mode": "no band reaches the target with its reserve, loop parked",
+    "no_mode": "no band reaches the target and locks inside the pump window, loop parked",
 }
 
 # Plots, each with the caption used when its PNG names no run of its own

@@ -24,6 +24,8 @@ Every leaf cell is an xschem schematic of sg13_lv devices, the kit's rppd resist
 
 Every figure below names its bench, its level and its run. Schematic figures come from the leaf schematics at transistor level with estimated wire loads, model figures from the models fitted to them at the same corner, and extracted figures from div23_cml's drawn and extracted cell, which the loop's configuration simulates in place of its schematic: every bench that lists div23_cml (vco, divider, model, loop, lock_tr) runs the extracted cell with its wiring capacitance. Unless a row says otherwise, the run is the fresh-clone `.ci/run` on commit 7446938, which ended SIGNOFF PASS on both configurations. The benches are deterministic, so a later commit that changes no circuit or bench reruns the same figures. doc/datasheet.md holds the same run's figures, generated from its table.
 
+The specification's limits now hold five corners, with slow_cold (ss, 1.14 V, −40 °C, passives wcs) and fast_hot (ff, 1.14 V, 125 °C, passives bcs) added, and four new rows: lock_window, osc_swing, osc_phase_noise and logic_power. The jitter row now reads the budget bench. The table below is still the run on 7446938 at the three old corners, before the mode search and the trim were changed, and the design runs at the new corners are in doc/crossings.md, doc/logic.md and signoff/pending. At the new corners the oscillator swings too little at slow_cold for the divider and the output clock, and lockdet gives no window at fast_hot. osc_swing misses at four corners and osc_phase_noise at typ, because the oscillator has no amplitude calibration and its tail carries the bias block's noise (design review Z1, Z7 and Z14). Each miss is a row of signoff/pending with its figure and run.
+
 | Row (limit) | typ | slow | fast | Bench, level |
 |---|---|---|---|---|
 | tuning_low, lowest frequency (at most 5.76 GHz) | 5.374 GHz | 5.272 GHz | 5.482 GHz | vco, schematic with extracted div23_cml |

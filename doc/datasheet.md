@@ -75,7 +75,7 @@ Control logic `pll_ctrl`:
 | preset | out | 1 | to pll preset |
 | locked | out | 1 | lock flag |
 | lol | out | 1 | loss of lock, sticky |
-| no_mode | out | 1 | no band reaches the target with its reserve, loop parked |
+| no_mode | out | 1 | no band reaches the target and locks inside the pump window, loop parked |
 
 ## Operating conditions
 
