@@ -935,11 +935,22 @@ module pll_tb;
       ideal = 256.0 * closure_freq / (30 * 200.0e6);
       if ((reading - ideal > worst) || (ideal - reading > worst))
         worst = reading > ideal ? reading - ideal : ideal - reading;
-      read_register(4'h7 + closure_modes[0]);
-      gain0 = read_value;
-      read_register(4'hA + closure_modes[0]);
-      slope = $signed(read_value);
       delta = 30 * (256 - reading);
+      // take the trim's own line from mode_math, not the register table
+      case (closure_modes[0])
+        0: begin
+          gain0 = dut.u_ctrl.sequencer.math.TRIM_GAIN0_MODE0;
+          slope = delta < 0 ? dut.u_ctrl.sequencer.math.TRIM_DOWN_MODE0 : dut.u_ctrl.sequencer.math.TRIM_UP_MODE0;
+        end
+        1: begin
+          gain0 = dut.u_ctrl.sequencer.math.TRIM_GAIN0_MODE1;
+          slope = delta < 0 ? dut.u_ctrl.sequencer.math.TRIM_DOWN_MODE1 : dut.u_ctrl.sequencer.math.TRIM_UP_MODE1;
+        end
+        default: begin
+          gain0 = dut.u_ctrl.sequencer.math.TRIM_GAIN0_MODE2;
+          slope = delta < 0 ? dut.u_ctrl.sequencer.math.TRIM_DOWN_MODE2 : dut.u_ctrl.sequencer.math.TRIM_UP_MODE2;
+        end
+      endcase
       code_gain = 512 * gain0 + slope * delta;
       expected_code = 1;
       for (int j = 1; j <= 14; j++)
