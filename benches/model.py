@@ -69,6 +69,7 @@ def trimmed_cases(fit, n, table, line=None):
     if choice["mode"] is None:
         raise BenchError(f"the search sets no_mode at N = {n}")
     modes = blockfit.closable_modes(fit, n)
+    standing = blockfit.standing_modes(fit, n)
     if choice["mode"] not in modes:
         raise BenchError(f"the search closes mode {choice['mode']} at N = {n}, whose lock point is outside the window")
     cases = []
@@ -77,7 +78,8 @@ def trimmed_cases(fit, n, table, line=None):
         for reading in (count - 1, count, count + 1):
             code = blockfit.trim_rule(line, mode, n, reading)
             figures = loopmodel.figures(loop_at(fit, n, mode, code))
-            cases.append(dict(n=n, mode=mode, count256=reading, code=code, chosen=mode == choice["mode"], **figures))
+            cases.append(dict(n=n, mode=mode, count256=reading, code=code, chosen=mode == choice["mode"],
+                              stands=mode in standing, **figures))
     return choice, cases
 
 
@@ -92,6 +94,8 @@ def neighbour_codes(fit, n, mode, code):
 
 def describe(case):
     role = "" if case.get("chosen", True) else " (not the search's choice)"
+    if not case.get("stands", True):
+        role += " (closed only on the way to the mode on its reserve side)"
     return (f"N = {case['n']}, mode {case['mode']}{role}, count {case['count256']}, code {case['code']}: "
             f"{case['bw_hz'] / 1e6:.3f} MHz, {case['peaking_db']:.3f} dB peaking, "
             f"{case['phase_margin_deg']:.1f} deg margin")
@@ -172,7 +176,13 @@ def model_stage(ctx, fit):
             print(f"model: N = {n}, mode {choice['mode']}, code {other['code']} (information, one step from the "
                   f"trim): {other['bw_hz'] / 1e6:.3f} MHz, {other['peaking_db']:.3f} dB peaking", flush=True)
         cases += trimmed
-    worst_bw = loopmodel.worst_bandwidth(cases)
+
+    # A mode that the search closes only on its way to the mode on its reserve side must still settle
+    # stably, so peaking is judged in every closable mode; the bandwidth row holds where the lock stands.
+    standing = [case for case in cases if case["stands"]]
+    if not standing:
+        raise BenchError("no mode's lock can stand at N = 29 or 30")
+    worst_bw = loopmodel.worst_bandwidth(standing)
     worst_peak = loopmodel.worst_peaking(cases)
     print(f"model: worst bandwidth at {describe(worst_bw)}", flush=True)
     print(f"model: worst peaking at {describe(worst_peak)}", flush=True)

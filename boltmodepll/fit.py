@@ -960,6 +960,34 @@ def closable_modes(fit, n):
     return [mode for mode in MODES if lock_voltage(fit, mode, n) is not None]
 
 
+def standing_modes(fit, n):
+    """Closable modes at n whose lock the search can leave standing.
+
+    A lock inside vwin stands. A lock outside it stands only when the mode on its reserve side
+    (mode - 1 below vwin_lo, mode + 1 above vwin_hi) does not lock inside vwin, because the search
+    moves to that mode otherwise. Without vwin's thresholds every closable mode counts.
+    """
+    closable = closable_modes(fit, n)
+    low, high = fit.vwin_lo_V, fit.vwin_hi_V
+    if low is None or high is None:
+        return closable
+
+    def inside(mode):
+        vlock = lock_voltage(fit, mode, n) if mode in MODES else None
+        return vlock is not None and low <= vlock <= high
+
+    standing = []
+    for mode in closable:
+        vlock = lock_voltage(fit, mode, n)
+        if low <= vlock <= high:
+            standing.append(mode)
+            continue
+        neighbour = mode - 1 if vlock < low else mode + 1
+        if not inside(neighbour):
+            standing.append(mode)
+    return standing
+
+
 def gain(fit, mode, vctrl):
     """Oscillator gain in Hz/V."""
     return curve(fit, mode).gain(vctrl)

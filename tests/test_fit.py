@@ -632,3 +632,19 @@ def test_lockdet_other_errors_still_raise(tmp_path, monkeypatch):
     monkeypatch.setattr(leaves, "lockdet_sweep", crash)
     with pytest.raises(spice.SimulationError):
         fit.lockdet_run(ctx)
+
+
+def test_standing_modes_drop_a_lock_whose_reserve_side_locks_inside_vwin():
+    print("N = 30: mode 2 locks at 0.298 V under vwin_lo, mode 1 at 0.75 V inside, so only mode 1 stands")
+    assert fit.standing_modes(synthetic_fit(), 30) == [1]
+    assert fit.standing_modes(synthetic_fit(), 29) == [0, 1]
+
+
+def test_standing_modes_keep_both_when_neither_lies_inside_vwin():
+    print("vwin_hi under mode 1's lock: both locks lie outside vwin, so either can stand")
+    assert fit.standing_modes(synthetic_fit(vwin_hi_V=0.70), 30) == [1, 2]
+    assert fit.standing_modes(synthetic_fit(vwin_lo_V=0.20, vwin_hi_V=0.70), 30) == [2]
+
+
+def test_standing_modes_without_vwin_are_the_closable_ones():
+    assert fit.standing_modes(synthetic_fit(vwin_lo_V=None, vwin_hi_V=None), 30) == [1, 2]

@@ -383,3 +383,14 @@ def test_sweep_fit_finds_the_line_of_one_saved_corner(capsys):
     line = fit.TrimLine(gain0=(178, 130, gain0), up=(-308, -168, up), down=(0, 20, down))
     cases = [case for case in bench.trimmed_cases(fits["typ"], 30, fit.rtl_table(), line)[1] if case["mode"] == 2]
     assert min(loopmodel.bandwidth_margin(case["bw_hz"]) for case in cases) == pytest.approx(worst, abs=1e-3)
+
+
+def test_trimmed_cases_mark_the_modes_whose_lock_can_stand():
+    print("each case says whether its mode's lock can stand, as fit.standing_modes decides")
+    fitted = straight_fit()
+    for n in (29, 30):
+        standing = fit.standing_modes(fitted, n)
+        _, cases = bench.trimmed_cases(fitted, n, TABLE)
+        assert cases and all(case["stands"] == (case["mode"] in standing) for case in cases)
+        moved_on = [case for case in cases if not case["stands"]]
+        assert all("on the way to the mode on its reserve side" in bench.describe(case) for case in moved_on)
