@@ -122,6 +122,8 @@ The next table gives the loop model (boltmodepll.loopmodel, pump gain from the n
 | fast_hot | 3.155 to 5.725 MHz | N = 30, mode 1 at 0.561 V, code 11 (count 253) | 4.6% under 6 MHz | 1.612 dB | 5.209 MHz, N = 30, mode 1, code 10 |
 | typ_hot | 2.574 to 4.590 MHz | N = 29, mode 0 at 0.841 V, code 15 | 3.0% over 2.5 MHz | 1.440 dB | 1.784 MHz, N = 29, mode 0, code 10 |
 
+The table judges every closable mode. The model bench judges the bandwidth row only in the modes whose lock can stand, a lock inside vwin or one outside it whose reserve-side neighbour does not lock inside vwin, and judges peaking in every closable mode (doc/loopmodel.md). The difference matters at slow. The bench measures the pump's charge table at the code the trim gives, and at code 11 the slow fit puts mode 2 at N = 29 (0.259 V, under vwin_lo) at 2.478 MHz. That lock is passed through on the way to mode 1, which locks at 0.619 V inside vwin. In the modes whose lock can stand, the fits of the fresh-clone CI run on 2366ddf give 3.337 to 4.936 MHz at typ, 2.851 to 4.991 MHz at slow, 3.585 to 5.545 MHz at fast, 3.155 to 5.725 MHz at fast_hot and 2.923 to 3.602 MHz at slow_cold (loop model on those fit.json files).
+
 In the modes and codes that the model's cold starts lock with (below), the bandwidth is 3.15 to 5.51 MHz. Two cases set the margin, and no trim that reads only the count can widen it. At slow and at slow_cold, mode 2 at N = 29 locks 9 and 15 mV above the bottom of the pump window, and they read 269 and 270 at vmid, but their gains at lock are 0.627 and 1.691 GHz/V. Code 11 is the only code that holds both (2.503 and 5.862 MHz). At typ_hot, mode 0 at N = 29 locks 59 mV under the top of the window, and even code 15 gives only 2.574 MHz there. Both cases lie outside vwin, so the reserve check moves such a lock to the neighbouring mode unless that mode is spent, and the lock then stands with window_out set.
 
 The loop model has errors of its own, which exceed these margins. A transistor-level check of the linear loop at the lock point (pump gain from the net charge per cycle against skew after 24 reference cycles on refbuf, pfd, cp, lpf, lockdet, vwin and bias as the top level wires them, oscillator gain from tuning points 20 mV apart, impedance from an AC run of everything on vctrl; not one of this project's benches, and not rerun here) gave the figures below for the register line's codes.
