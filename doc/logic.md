@@ -122,7 +122,7 @@ The next table gives the loop model (boltmodepll.loopmodel, pump gain from the n
 | fast_hot | 3.155 to 5.725 MHz | N = 30, mode 1 at 0.561 V, code 11 (count 253) | 4.6% under 6 MHz | 1.612 dB | 5.209 MHz, N = 30, mode 1, code 10 |
 | typ_hot | 2.574 to 4.590 MHz | N = 29, mode 0 at 0.841 V, code 15 | 3.0% over 2.5 MHz | 1.440 dB | 1.784 MHz, N = 29, mode 0, code 10 |
 
-The table judges every closable mode. The model bench judges the bandwidth row only in the modes whose lock can stand, a lock inside vwin or one outside it whose reserve-side neighbour does not lock inside vwin, and judges peaking in every closable mode (doc/loopmodel.md). The difference matters at slow. The bench measures the pump's charge table at the code the trim gives, and at code 11 the slow fit puts mode 2 at N = 29 (0.259 V, under vwin_lo) at 2.478 MHz. That lock is passed through on the way to mode 1, which locks at 0.619 V inside vwin. In the modes whose lock can stand, the fits of the fresh-clone CI run on 2366ddf give 3.337 to 4.936 MHz at typ, 2.851 to 4.991 MHz at slow, 3.585 to 5.545 MHz at fast, 3.155 to 5.725 MHz at fast_hot and 2.923 to 3.602 MHz at slow_cold (loop model on those fit.json files).
+The table judges every closable mode. The model bench judges the bandwidth row only in the modes whose lock can stand, a lock inside vwin or one outside it whose reserve-side neighbour does not lock inside vwin, and judges peaking in every closable mode (doc/loopmodel.md). The difference matters at slow. The bench measures the pump's charge table at the code the trim gives, and at code 11 the slow fit puts mode 2 at N = 29 (0.259 V, under vwin_lo) at 2.478 MHz. That lock is passed through on the way to mode 1, which locks at 0.619 V inside vwin. In the modes whose lock can stand, the fits of the fresh-clone CI run on 2366ddf (stopped before its end) give 3.337 to 4.936 MHz at typ, 2.851 to 4.991 MHz at slow, 3.585 to 5.545 MHz at fast, 3.155 to 5.725 MHz at fast_hot and 2.923 to 3.602 MHz at slow_cold (loop model on those fit.json files).
 
 In the modes and codes that the model's cold starts lock with (below), the bandwidth is 3.15 to 5.51 MHz. Two cases set the margin, and no trim that reads only the count can widen it. At slow and at slow_cold, mode 2 at N = 29 locks 9 and 15 mV above the bottom of the pump window, and they read 269 and 270 at vmid, but their gains at lock are 0.627 and 1.691 GHz/V. Code 11 is the only code that holds both (2.503 and 5.862 MHz). At typ_hot, mode 0 at N = 29 locks 59 mV under the top of the window, and even code 15 gives only 2.574 MHz there. Both cases lie outside vwin, so the reserve check moves such a lock to the neighbouring mode unless that mode is spent, and the lock then stands with window_out set.
 
@@ -243,7 +243,7 @@ Every start at these corners locks with one closure (a second one would take it 
 
 ## Synthesis
 
-`make synth` runs rtl/synth.ys in Yosys. It reads rtl/ with read_slang, runs synth -top pll_ctrl, and fails on any latch or any problem that check reports. The RTL uses only flops with asynchronous reset and has no initial block. The generic netlist has 8994 cells, of which 1387 are flops (`make synth` on commit b788be2), and `verilator --lint-only -Wall` reports nothing.
+`make synth` runs rtl/synth.ys in Yosys. It reads rtl/ with read_slang, runs synth -top pll_ctrl, and fails on any latch or any problem that check reports. The RTL uses only flops with asynchronous reset and has no initial block. The generic netlist has 9636 cells, of which 1446 are flops (`make synth` on commit b788be2), and `verilator --lint-only -Wall` reports nothing.
 
 Every register-to-register path holds at most one adder or comparator of up to about 30 bits, so that the logic meets 100 MHz at the slow corner. Mapped onto the kit's slow library (1.08 V, 125 °C) by Yosys and ABC and timed by OpenSTA with a 5% late derate, ideal clocks and no wires, the worst clk path has 2.46 ns of slack (7.34 ns) and the worst fbclk path (125 MHz) has 3.06 ns. The mapped logic is 8485 cells and 0.14 mm². These figures were taken before the reserve check lost its fallback to the first mode (19 flops fewer), before the midpoint's extra count (150 generic cells more, a 10-bit comparison and a multiplexer ahead of the subtraction) and before the backup and the spent modes of the reserve check (64 generic cells and 4 flops more), and were not rerun. They are estimates before placement and do not stand for the flow's figures.
 
@@ -262,9 +262,9 @@ The results come from `signoff sim signoff/boltmodepll.toml reset --corner typ` 
 
 ## Logic bench
 
-The self-checking bench (benches/logic.py) runs this RTL inside the real-number block models with the typical parameters fitted to the schematic (model/typ.params), and one case on the fit at tt, 1.20 V, 125 °C (tests/cases/typ_hot.params). The cold starts and the cases at the 125 °C band position run at six start phases each. All 20 cases pass, so it prints failures = 0 (`signoff sim signoff/boltmodepll.toml logic --out build/runs/logic` on commit b788be2, 147 s of CPU).
+The self-checking bench (benches/logic.py) runs this RTL inside the real-number block models with the typical parameters fitted to the schematic (model/typ.params), and one case on the fit at tt, 1.20 V, 125 °C (tests/cases/typ_hot.params). The cold starts and the cases at the 125 °C band position run at six start phases each. All 20 cases pass, so it prints failures = 0 (`signoff sim signoff/boltmodepll.toml logic --out build/runs/logic` on commit 2366ddf, with the trim's own line).
 
-Cold start at N = 30 locks in mode 1 at 3.565 to 3.695 µs over the six start phases, and at N = 29 in mode 1 at 2.795 to 3.425 µs, in the mode that the reset table predicts and inside vwin. With the bands × 0.98 at N = 30 the search leaves mode 1 at the midpoint and locks in mode 2 at 4.435 µs, and with the bands × 1.0270 at N = 29 (mode 1's lock 12.5 mV below vwin_lo) it leaves mode 1 and locks in mode 0 at 3.995 µs. With the bands × 0.900 no mode reaches 6.0 GHz inside the pump window, so no_mode is set at 5.635 µs and locked never rises. With the bands × 0.913 only mode 2 reaches the target, 30 mV above vwin_hi, and with no mode above it that lock stands (locked at 5.255 µs, window_out set).
+Cold start at N = 30 locks in mode 1 with code 15 at 3.545 to 3.685 µs over the six start phases, and at N = 29 in mode 1 with code 8 at 2.795 to 3.425 µs, in the mode that the reset table predicts and inside vwin. With the bands × 0.98 at N = 30 the search leaves mode 1 at the midpoint and locks in mode 2 at 4.335 µs, and with the bands × 1.0270 at N = 29 (mode 1's lock 12.5 mV below vwin_lo) it leaves mode 1 and locks in mode 0 at 4.115 µs. With the bands × 0.900 no mode reaches 6.0 GHz inside the pump window, so no_mode is set at 5.635 µs and locked never rises. With the bands × 0.913 only mode 2 reaches the target, 30 mV above vwin_hi, and with no mode above it that lock stands (locked at 5.255 µs, window_out set).
 
 At the 125 °C band position every start locks. With the bands × 0.988 (hot_bands) five starts read 123 at the midpoint and lock in mode 2 at 4.325 to 4.575 µs, and the start at 5 cycles reads 124, closes mode 1, finds it above vwin_hi and moves to mode 2 (7.075 µs). With mode 1 locking 15 mV inside vwin_hi and mode 2 15 mV below vwin_lo (hot_low_vdd) two starts lock in mode 1 at once (3.505 and 3.515 µs) and four close mode 2 first and return to mode 1, which the midpoint had left (7.575 to 7.745 µs). On the typ_hot fit every start locks in mode 1 at 3.535 to 3.575 µs. doc/model.md lists every case with its result.
 
