@@ -806,7 +806,8 @@ built yet name their entry in ``signoff/pending``.
      - high
      - The noise budget is its own bench, so the model bench and its
        fault no longer run it, and the stages fit only what they use.
-     - Pending: ``Z12`` until a fresh-clone CI run under 100 minutes.
+     - Fresh-clone CI run on b80b7f7: 84 minutes. Pending: ``Z12`` for
+       the loop stage's fit.
    * - Z13
      - A code calibrated in mode 1 lets mode 2 fail its count at
        slow_cold, and a good part gets no_mode.

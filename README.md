@@ -22,40 +22,44 @@ Every leaf cell is an xschem schematic of sg13_lv devices, the kit's rppd resist
 
 ## Results
 
-Every figure below names its bench, its level and its run. Schematic figures come from the leaf schematics at transistor level with estimated wire loads, model figures from the models fitted to them at the same corner, and extracted figures from div23_cml's drawn and extracted cell, which the loop's configuration simulates in place of its schematic: every bench that lists div23_cml (vco, divider, model, loop, lock_tr) runs the extracted cell with its wiring capacitance. Unless a row says otherwise, the run is the fresh-clone `.ci/run` on commit 7446938, which ended SIGNOFF PASS on both configurations. The benches are deterministic, so a later commit that changes no circuit or bench reruns the same figures. doc/datasheet.md holds the same run's figures, generated from its table.
+Every figure below names its bench, its level and its run. Schematic figures come from the leaf schematics at transistor level with estimated wire loads, model figures from the models fitted to them at the same corner, and extracted figures from div23_cml's drawn and extracted cell, which the loop's configuration simulates in place of its schematic: every bench that lists div23_cml (vco, divider, model, budget, loop, lock_tr) runs the extracted cell with its wiring capacitance. Unless a row says otherwise, the run is the fresh-clone `.ci/run` on commit b80b7f7 with an empty HOME, which ended SIGNOFF OPEN on both configurations: every row it missed stands in signoff/pending with its reason. The benches are deterministic, so a later commit that changes no circuit or bench reruns the same figures. doc/datasheet.md is generated from the same run's table, which leaves a row's figures out at every corner when one corner gave no value.
 
-The specification's limits now hold five corners, with slow_cold (ss, 1.14 V, −40 °C, passives wcs) and fast_hot (ff, 1.14 V, 125 °C, passives bcs) added, and four new rows: lock_window, osc_swing, osc_phase_noise and logic_power. The jitter row now reads the budget bench. The table below is still the run on 7446938 at the three old corners, before the mode search and the trim were changed, and the design runs at the new corners are in doc/crossings.md, doc/logic.md and signoff/pending. At the new corners the oscillator swings too little at slow_cold for the divider and the output clock, and lockdet gives no window at fast_hot. osc_swing misses at four corners and osc_phase_noise at typ, because the oscillator has no amplitude calibration and its tail carries the bias block's noise (design review Z1, Z7 and Z14). Each miss is a row of signoff/pending with its figure and run.
+The corners are typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs), fast (ff, 1.26 V, −40 °C, passives bcs), slow_cold (ss, 1.14 V, −40 °C, passives wcs) and fast_hot (ff, 1.14 V, 125 °C, passives bcs). At slow_cold the beta multiplier gives 63 µA per 100 µA, so the oscillator swings too little for the divider and the output clock, and at fast_hot lockdet gives no window. osc_swing misses at four corners and osc_phase_noise at three, because the oscillator has no amplitude calibration and its tail carries the bias block's noise (design review Z1, Z3, Z7 and Z14).
 
-| Row (limit) | typ | slow | fast | Bench, level |
-|---|---|---|---|---|
-| tuning_low, lowest frequency (at most 5.76 GHz) | 5.374 GHz | 5.272 GHz | 5.482 GHz | vco, schematic with extracted div23_cml |
-| tuning_high, highest frequency (at least 6.04 GHz) | 6.598 GHz | 6.363 GHz | 6.835 GHz | vco, schematic with extracted div23_cml |
-| mode_overlap, smallest adjacent overlap (at least 0) | 181.4 MHz | 102.6 MHz | 234.1 MHz | vco, schematic with extracted div23_cml |
-| divider_count, miscount at 6.6 and 6.2 GHz and at the lowest mode less 3% (at most 0) | 0 | 0 | 0 | divider, schematic with extracted div23_cml |
-| bias_start, bias within 5% (at most 500 ns) | 63.2 ns | 54.5 ns | 60.6 ns | bias, schematic |
-| ref_spur, worst of 10 mismatch samples (at most −40 dBc, stretch −45) | −67.7 dBc | −60.6 dBc | −67.0 dBc | pfdcp, schematic |
-| static_phase_error, 10 mismatch samples (within ±25 ps) | −11.7 to +18.2 ps | −21.9 to +19.5 ps | −11.3 to +13.5 ps | pfdcp, schematic |
-| bandwidth, worst of N = 29 and 30 and three readings (2.5 to 6 MHz) | 3.62 MHz | 2.61 MHz | 5.63 MHz | model |
-| peaking (at most 2 dB) | 1.21 dB | 1.31 dB | 1.27 dB | model |
-| jitter, 10 kHz to 100 MHz, worst of N = 29 and 30 (at most 1.5 ps) | 0.916 ps | 1.160 ps | 0.746 ps | model, an estimate from device noise (noise budget, doc/budget.md); the reference's own noise is left out |
-| cold_start, worst of N = 29 and 30 (at most 5 µs) | 3.71 µs | 4.58 µs | 3.25 µs | model (real-number model around the RTL) |
-| divider_margin (at least 0) | ≥ 10.0% | 5.0% | ≥ 10.0% | model (divider fitted on the extracted div23_cml) |
-| lock_typ, whole transistor loop from a 250 ps step (at most 1000 ns) | 220 ns (code 11, 0.6990 V) | | | lock_tr, schematic with extracted div23_cml |
-| lock_settle (at most 1000 ns) | 625 ns | 665 ns | 425 ns | loop, settling run with fitted oscillator and divider |
-| lock_count (at most 0) | 0 | 0 | 0 | loop, ten transistor cycles |
-| lock_correction (at least 0.3 mV) | 1.78 mV | 0.84 mV | 1.22 mV | loop, ten transistor cycles |
-| model_agreement (at most 20%) | 1.6% | 8.3% | 0.03% | loop |
-| duty_cycle (45 to 55%) | 50.9% | 51.5% | 50.8% | loop, ten transistor cycles |
-| power (at most 36 mW, typ only) | 25.53 mW | | | loop, ten transistor cycles (the analog loop; pll_ctrl is not in it) |
-| dj_pp (stretch, at most 2 ps) | 1.75 ps | 2.79 ps | 3.04 ps | loop, ten transistor cycles |
-| output_swing (stretch, at least 90%) | 95.5% | 17.9% | 100.5% | loop, ten transistor cycles |
-| logic_failures, logic_cases | 0 failures in 15 cases | | | logic, real-number model |
-| reset_unknown, reset_checked | 0 of 12 | | | reset, Icarus |
-| flow_setup_slow, flow_hold_slow (at least 0) | 2.363 ns, 0.245 ns | | | flow, pll_ctrl routed, the flow's own timing of the slow library with a 5% derate |
-| flow_setup_fast, flow_hold_fast (at least 0) | 3.364 ns, 0.101 ns | | | flow, the same for the fast library |
-| flow_violations, routing and antenna (at most 0) | 0 | | | flow |
-| cml_fmax, div23_cml alone (at least 6.6 GHz) | 8.8 GHz | 7.1 GHz | 9.0 GHz (top of the sweep) | cml, extracted (signoff/div23_cml.toml) |
-| div23_cml area and wiring (reported only) | 1,526.6 µm², 178.7 fF | | | signoff lvs and pex, extracted (area from the run on d9f7432, wiring from the design runs on d796fb3) |
+| Row (limit) | typ | slow | fast | slow_cold | fast_hot | Bench, level |
+|---|---|---|---|---|---|---|
+| tuning_low (at most 5.76 GHz) | 5.374 GHz | 5.272 | 5.482 | 5.259 | 5.506 | vco, schematic |
+| tuning_high (at least 6.04 GHz) | 6.598 GHz | 6.363 | 6.835 | 6.364 | 6.718 | vco, schematic |
+| mode_overlap (at least 0) | 181.4 MHz | 102.6 | 234.1 | −4.1, missed | 70.2 | vco, schematic |
+| osc_swing (at least 0.30 V) | 0.164 V, missed | 0.141, missed | 0.271, missed | 0.057, missed | 0.398 | vco, schematic |
+| divider_count (at most 0) | 0 | 0 | 0 | 6, missed | 0 | divider, schematic |
+| bias_start (at most 500 ns) | 63.2 ns | 54.5 | 60.6 | 87.9 | 42.5 | bias, schematic |
+| lock_window (40 to 80 ps) | 36.26 ps, missed | 48.28 | 26.20, missed | 68.25 | no window | leaves, schematic |
+| ref_spur, worst of 10 samples (at most −40 dBc) | −67.7 dBc | −60.6 | −67.0 | −60.6 | | pfdcp, schematic |
+| static_phase_error, 10 samples (±25 ps) | −11.7 to +18.2 ps | −21.9 to +19.5 | −11.3 to +13.5 | −17.8 to +24.4 | | pfdcp, schematic |
+| bandwidth, modes whose lock can stand (2.5 to 6 MHz) | 4.936 MHz | 2.851 | 5.545 | 2.923 | 5.725 | model |
+| peaking, every closable mode (at most 2 dB) | 1.263 dB | 1.456 | 1.492 | 1.205 | 1.612 | model |
+| cold_start, slowest of six start phases (at most 5 µs) | 3.695 µs | 4.425 | 4.325 | 4.465 | not run | model |
+| divider_margin (at least 0) | 10.0% | 5.0 | 10.0 | −2.5, missed | −2.5, missed | model |
+| jitter (at most 1.5 ps) | 0.924 ps | 0.905 | 0.794 | bench stops | 0.426 | budget, estimate from device noise |
+| osc_phase_noise at 1 MHz (at most −105 dBc/Hz) | −91.6, missed | −92.6, missed | −91.8, missed | bench stops | −107.0 | budget, estimate from device noise |
+| lock_typ (at most 1000 ns) | 140 ns (code 15) | | | | | lock_tr, schematic |
+| lock_settle (at most 1000 ns) | 495 ns | 475 | 455 | bench stops | | loop |
+| lock_count (at most 0) | 0 | 0 | 0 | bench stops | | loop, ten transistor cycles |
+| lock_correction (at least 0.3 mV) | 2.14 mV | 1.32 | 1.14 | bench stops | | loop, ten transistor cycles |
+| model_agreement (at most 20%) | 0.46% | 7.37 | 1.10 | bench stops | | loop |
+| duty_cycle (45 to 55%) | 50.88% | 51.45 | 50.83 | bench stops | | loop, ten transistor cycles |
+| power (at most 34 mW, typ only) | 25.58 mW | | | | | loop, ten transistor cycles |
+| dj_pp (stretch, at most 2 ps) | 1.58 ps | 2.58 | 3.09 | bench stops | | loop |
+| output_swing (stretch, at least 90%) | 95.5% | 17.9 | 100.5 | bench stops | | loop |
+| logic_failures, logic_cases | 0 in 20 cases | | | | | logic, real-number model |
+| reset_unknown, reset_checked | 0 of 12 | | | | | reset, Icarus |
+| flow slack, setup and hold (at least 0) | slow library 2.211 and 0.241 ns, fast library 3.305 and 0.095 ns | | | | | flow, pll_ctrl routed |
+| flow_violations (at most 0) | 0 | | | | | flow |
+| logic_power (at most 2 mW) | not built | | | | | flow |
+| cml_fmax, div23_cml alone (at least 6.6 GHz) | | | | 6.1 GHz, missed | | cml, extracted (signoff/div23_cml.toml; the other corners are met) |
+
+"bench stops" means that the bench exits at that corner and gives no figure: at slow_cold the loop bench's transistor cycles see no feedback edge, and the budget bench's impulse-sensitivity kicks are not linear against a 0.05 V swing.
 
 Four faults, each planted by a patch to a copy, are caught in the same run: midpoint_half_count in the logic (logic_failures), filter_c1_single (lpf's C1 placed with m = 1, caught by peaking), bias_compensation_copied (the bias block's compensation capacitor given the filter's sizes, caught by bias_start), and layout_swapped_clock in div23_cml's layout (LVS).
 
@@ -63,11 +67,13 @@ div_buf, a copy of vco_buf's output stage, now clocks div23_cml. The divider's s
 
 The noise budget puts the oscillator's impulse sensitivity, from charge kicks in one transient of the transistor oscillator, and the kit's .noise of the pump, filter, detector and divider, and bias through the fitted loop; every jitter figure is an estimate from device noise, since ngspice's devices are silent in a transient (doc/budget.md, doc/phase_noise.png). The bias block's noise through the oscillator's tail mirror is its largest term.
 
-pll_ctrl goes through the kit's stock OpenROAD flow (flow/, doc/flow.md): 11,357 cells after routing, 1,373 of them flops, 164,239 µm² of cells in a 612.6 µm square, in about 11 minutes on two cores (design run on db49adc, the same figures as the CI run). OpenSTA's vectorless estimate of its power at the typical library is 13.4 mW with only the clocks running; that was not simulated, and the power row counts the analog loop alone.
+pll_ctrl goes through the kit's stock OpenROAD flow (flow/, doc/flow.md): 11,357 cells after routing, 1,373 of them flops, 164,239 µm² of cells in a 612.6 µm square, in about 11 minutes on two cores (design run on db49adc, before the mode search and the trim changed; the CI run on b80b7f7 gives the slacks in the table). OpenSTA's vectorless estimate of its power at the typical library is 13.4 mW with only the clocks running; that was not simulated, and the power row counts the analog loop alone.
 
 `make crossings` ran each block's shortest bench at slow and cold, fast and hot at 1.14 V, and passives against transistors (design runs on 2e86051, before div_buf; doc/crossings.md). The divider chain gives no feedback edge at slow and cold, lockdet never raises phase_ok at fast and hot, clk_out does not toggle at slow and cold, and the pump's mismatch passes 5% at two crossings. None of these is mended yet; each is a row in signoff/pending.
 
-lock_tr repeats its pre-run until the oscillator starts within 0.5 MHz of the target. In the CI run at typ, N = 30, the third pre-run started 0.016 MHz low. At N = 29 (outside CI, design run on 143d154 with the lower trim target, code 8) the loop settles in 630 ns and ends 6.85 ps behind (doc/loop.md, doc/lock_tr.png).
+lock_tr repeats its pre-run until the oscillator starts within 0.5 MHz of the target. In the CI run at typ, N = 30, the third pre-run started 0.009 MHz low, and the trim gave code 15. At N = 29 (outside CI, design run on 143d154 with the lower trim target, code 8) the loop settles in 630 ns and ends 6.85 ps behind (doc/loop.md, doc/lock_tr.png).
+
+The mode search keeps a backup: a mode left at the midpoint whose reading still reaches the target, or a mode that locked outside vwin. A move to the reserve side is judged by that mode's own count and lock, and a lock outside vwin stands when no unspent mode is left on its reserve side, so no_mode rises only when no mode reaches the target and locks inside the pump window (doc/logic.md). On typical silicon at 125 °C the starts that need a second closure take 7.1 to 7.7 µs in the logic bench, over the 5 µs row (cold_start_hot in signoff/pending). The trim takes the gain at lock from a line of its own in mode_math, fitted for bandwidth over every corner's closable modes, not from the register table. Its margin is thin on the model's own error near the pump window's ends (trim_margin).
 
 Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`.
 
@@ -87,36 +93,22 @@ Run the tests, then `signoff run` on each configuration in `signoff/`, then prin
 make check
 ```
 
-`.ci/run` installs what it needs and calls `make check`. signoff starts the benches in the order of the rows, several at a time, so lock_tr starts after the pfdcp samples and the model bench, about 15 minutes in. Each bench prints the CPU time of its simulators as its last line (`cpu: ... s in child processes`). In the CI run on 7446938 they were, in seconds:
+`.ci/run` installs what it needs and calls `make check`. signoff starts the benches in the order of the rows, eight at a time, so lock_tr, the longest, starts first. Each bench prints the CPU time of its simulators as its last line (`cpu: ... s in child processes`). In the fresh-clone CI run on b80b7f7 they were, in seconds:
 
-| Bench | typ | slow | fast |
-|---|---|---|---|
-| vco | 189 | 181 | 192 |
-| divider | 550 | 540 | 571 |
-| bias | 2 | 3 | 2 |
-| pfdcp, 10 samples | 1109 | 1110 | 1103 |
-| model, with the noise budget | 1292 | 1279 | 1267 |
-| loop | 1704 | 1720 | 1706 |
-| lock_tr, N = 30 | 2107 | | |
-| cml (signoff/div23_cml.toml), extracted | 978 | 615 | 981 |
+| Bench | typ | slow | fast | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| vco | 198 | 177 | 195 | 260 | 192 |
+| divider | 555 | 542 | 575 | 595 | 561 |
+| bias | 2 | 2 | 2 | 2 | 2 |
+| leaves | 124 | 128 | 118 | 132 | 76, stops |
+| pfdcp, 10 samples | 1080 | 1098 | 1081 | 1154 | |
+| model | 895 | 911 | 888 | 977 | 816 |
+| budget | 964 | 915 | 945 | 948, stops | 874 |
+| loop | 1792 | 1786 | 1825 | 1268, stops | |
+| lock_tr, N = 30 | 1983 | | | | |
+| cml (signoff/div23_cml.toml), extracted | 1126 | 734 | 1134 | 461 | |
 
-logic and reset run in Icarus for a few minutes and print no CPU line, and the flow bench runs OpenROAD on two cores for about 11 minutes. signoff ran up to about 20 simulator processes at once on 8 cores, so the CPU times are larger than on a quiet machine. `.ci/run` on commit 7446938 in a fresh clone with an empty HOME ran the tests (461 passed), the synthesis check, signoff/boltmodepll.toml (28 of 28 rows in 53 minutes, then the three faults in 15 minutes: SIGNOFF PASS) and signoff/div23_cml.toml (DRC, LVS, extraction, cml_fmax and the layout fault: SIGNOFF PASS), in 74 minutes in all. The open items it printed are the project's own rows in signoff/pending; none is a row of the specification.
-
-The noise budget has since moved from the model bench to its own bench, budget, and the locked limits add slow_cold and fast_hot, so the model row of that table no longer holds. Design runs of single benches, three ngspice runs at a time on a machine shared with other simulations, gave these CPU times in seconds (commit in parentheses):
-
-| Bench | typ | slow_cold | fast_hot |
-|---|---|---|---|
-| vco | | 272 (5a8c7a9) | 191 (4f06e9d) |
-| divider | | 635 (5a8c7a9) | 601 (5a8c7a9) |
-| bias | | 3 (9ea5085) | 2 (9ea5085) |
-| leaves | | 144 (9ea5085) | 93, stopped (9ea5085) |
-| model, with the noise budget | 1259 (e6650a8) | | |
-| model | 861 (3896073) | | |
-| budget | 973 (d2695c2) | 916, stopped (4f06e9d) | |
-| loop | 1784 (b4a6739) | | |
-| cml (signoff/div23_cml.toml), extracted | | 415 (d2695c2) | |
-
-The fit that the model, loop and budget benches share took 843 to 855 s of that at typ. The budget bench leaves out its divider, bias start, lockdet and leakage runs (about 270 s); doc/loopmodel.md gives the cost of each part of the fit.
+The model, budget and loop benches each fit the blocks first (about 850 s at typ); the budget bench leaves out the divider, bias start, lockdet and leakage runs. logic and reset run in Icarus for a few minutes, and the flow bench runs OpenROAD on two cores for about 11 minutes. That run, with an empty HOME, took 84 minutes and 590 CPU-minutes on 8 cores: the tests (525 passed), the synthesis check, signoff/boltmodepll.toml (the rows in 62 minutes, then the three faults in 14 minutes: SIGNOFF OPEN) and signoff/div23_cml.toml (DRC, LVS, extraction, cml_fmax and the layout fault: SIGNOFF OPEN, cml_fmax missed at slow_cold). Every item it missed is a row of signoff/pending.
 
 ## Sign-off
 
