@@ -147,6 +147,7 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
 - Bandwidth at fast over the row after the dump switch change (model design run of `signoff sim signoff/boltmodepll.toml model --corner fast` on b4f5a5f, the merge of the charge-table fit, the narrower dump switches and the drawn div23_cml): 6.094 MHz at N = 30, mode 1, code 10, against at most 6 MHz. Cause: the trim's target, 54.5 µA × 0.886 GHz/V, had been set when the pump model read less charge per ps of skew at fast, and the narrower dump switches raise it further; the codes step by 9 to 14%, so one code decides the row. Fix: the target is lowered to 49.8 µA × 0.886 GHz/V, the middle of the span (5.61 to 5.68 million) that keeps slow at or above 2.631 MHz and fast at or below 5.611 MHz on the same fits (tools/trim_sweep.py), with typ at 3.674 to 4.041 MHz.
 - Mode search parked with no_mode at 6.0 GHz on typical silicon at 125 °C although modes 1 and 2 both lock there. The bands sit about 70 MHz under their 27 °C position, mode 1's midpoint count reads 123 or 124 with the oscillator's start phase, and both outcomes parked: at 124 mode 1 locked above vwin_hi and the reset table denied mode 2 the reserve, at 123 mode 2 locked below vwin_lo and mode 1, left at the midpoint, counted as tried. The logic bench's cases at six start phases showed it on commit 2aaf1de: failures = 15, hot_bands (bands × 0.988) parked at the start of 5 cycles and hot_low_vdd (mode 1 15 mV inside vwin_hi, mode 2 15 mV below vwin_lo) at four starts. Fix: the mode on the reserve side is judged by its own count and lock, a mode left at the midpoint or a lock outside vwin is kept as a backup, and a lock outside vwin stands when no mode is left on its reserve side (commit b788be2, failures = 0 in 20 cases). This reverses the earlier fix that parked such a lock, so no_mode now marks a target that no mode reaches and locks at, and the no_mode case moved from bands × 0.91, where mode 2 reaches 6.0 GHz at 0.880 V inside the pump window, to × 0.900. Starts that need the second closure lock in 7.1 to 7.7 µs, over the 5 µs row; open.
 - Bandwidth under 2.5 MHz at slow_cold (2.089 MHz, N = 30, mode 2, code 6) and typ_hot (2.387 MHz, N = 30, mode 1, code 11) in the modes the search picks, and at slow (1.415 MHz, 2.107 dB, N = 29, mode 2, code 6) and typ_hot (1.784 MHz, N = 29, mode 0, code 10) in modes it can close (loop model on the fits of the model bench design runs on e6650a8 and 861c9da; the bench had judged only the picked mode). A transistor-level check of the loop at the lock point gave 2.11 MHz at fast_hot, N = 29, mode 1, code 7, where the loop model gives 2.998 MHz. Cause: the trim took the gain at lock from the register table's line, fitted on typical silicon at 27 °C, while the gain falls toward the window's ends by an amount that follows temperature (0.356 GHz/V at typ_hot, mode 0, 0.841 V, against 0.81 on the line), and its aim was swept on typ, slow and fast alone. Fix: the bench judges every mode whose lock point lies in the pump window, and the trim takes its gain from a line of its own in mode_math, one slope each side of vmid, fitted on six corners' fits for bandwidth (commit 58464c2): 2.503 to 5.862 MHz, peaking at most 1.612 dB. Open: slow and slow_cold at N = 29, mode 2 (both 9 to 15 mV above the window's bottom, reading 269 and 270, gains 0.627 and 1.691 GHz/V) leave one code that holds both, 0.1% inside the row at slow, and the loop model reads 18 to 42% above the transistor check near the window's ends. Measured with the charge table at the new code, as the bench does, the slow fit then put that case at 2.478 MHz (fresh-clone CI run on 2366ddf, stopped). That lock lies under vwin_lo beside mode 1, which locks inside vwin, so the reserve check passes through it. Fix: the bench judges the bandwidth row in the modes whose lock can stand and peaking in every closable mode (b80b7f7: 2.851 to 5.725 MHz in the CI run).
+- trim_phase failed 16 of 32 checks once the trim's own line was merged (logic bench on the merge of 9a0c7d2): the testbench computed its expected code from the register table's gain0 and slope, a copy of the old trim rule. Fix: it reads the trim line from mode_math's localparams (2366ddf), so the case checks the rule the RTL carries and no second copy can drift.
 
 ## Integration
 
