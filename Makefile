@@ -140,7 +140,10 @@ flow-picture:
 # each block's shortest bench once at the crossings of the specification's ranges, outside CI
 CROSSINGS := slow_cold fast_hot slow_bcs fast_wcs
 CROSSING_BENCHES := bias leaves inverter clkout cp pfdcp vco divider cml
-CROSSING_LOGS := $(foreach crossing,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/%-$(crossing).log))
+# the trim's bandwidth on fast silicon at 125 C over the supply, and on typical silicon at 125 C
+CROSSING_MODEL := fast_hot_mid fast_hot_high typ_hot
+CROSSING_LOGS := $(foreach crossing,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/%-$(crossing).log)) \
+	$(CROSSING_MODEL:%=build/crossings/model-%.log)
 CROSSING_DIVIDER := $(filter build/crossings/divider-%,$(CROSSING_LOGS))
 
 crossings: $(CROSSING_LOGS)

@@ -39,20 +39,31 @@ def div_margin_pct(fit):
 
 
 def loop_at(fit, n, mode, code):
-    """The loop's linear model at the lock voltage of (n, mode) with the pump at code."""
-    vlock = blockfit.lock_voltage(fit, mode, n)
-    if vlock is None:
+    """The loop's linear model at the lock point of (n, mode) with the pump at code.
+
+    The oscillator's gain and the pump's charge per ps of skew are the lock point's own runs
+    (fit.local_fit), and the pump's output adds cload to the pump node.
+    """
+    if blockfit.lock_voltage(fit, mode, n) is None:
         raise BenchError(f"mode {mode} does not reach N = {n} in the control window")
     point = blockfit.lock_point(fit, n, mode)
-    if fit.pump_boost is None or fit.cload_F is None:
-        raise BenchError("the fit has no pump slope near lock or pump load")
-
-    # Near the static skew the pump's charge per ps of error differs from its DC current by
-    # pump_boost, and its output adds cload to the pump node, so both count in the small-signal loop.
-    icp = blockfit.pump_current(fit, n, mode, code) * (1 + fit.pump_boost)
-    return loopmodel.Loop(icp_A=icp, kvco_Hz_per_V=blockfit.gain(fit, mode, vlock), n=n, r1_ohm=fit.r1_ohm,
+    if fit.cload_F is None:
+        raise BenchError("the fit has no pump load")
+    try:
+        local = blockfit.local_point(fit, n, mode)
+        icp = blockfit.local_pump_gain(fit, n, mode, code)
+    except blockfit.FitError as error:
+        raise BenchError(str(error))
+    return loopmodel.Loop(icp_A=icp, kvco_Hz_per_V=local["gain_Hz_per_V"], n=n, r1_ohm=fit.r1_ohm,
                           c1_F=fit.c1_F, c2_F=fit.c2_F + fit.cload_F, cvar_F=point["cvar_F"], r3_ohm=fit.r3_ohm,
                           ref_Hz=blockfit.REFERENCE)
+
+
+def local_cases(fit, line=None):
+    """(n, mode, code) of every closable mode at both moduli, the code the trim gives at vmid's reading."""
+    line = line or blockfit.rtl_trim_line()
+    return [(n, mode, blockfit.trim_rule(line, mode, n, blockfit.count_reading(fit, mode, n)))
+            for n in MODULI for mode in blockfit.closable_modes(fit, n)]
 
 
 def trimmed_cases(fit, n, table, line=None):
@@ -160,15 +171,19 @@ def model_stage(ctx, fit):
 
     # bandwidth and peaking at the trimmed code, both moduli, every mode that can be closed
     line = blockfit.rtl_trim_line()
-    print(f"model: trim line gain0 {line.gain0}, slope above vmid {line.up}, below {line.down}", flush=True)
+    print(f"model: trim line above vmid gain0 {line.gain0_up}, slope {line.up}; below vmid gain0 {line.gain0_down}, "
+          f"slope {line.down}", flush=True)
+    blockfit.local_fit(ctx, fit, local_cases(fit, line))
+    blockfit.save(fit, ctx.folder / "fit.json")
     cases = []
     for n in MODULI:
         choice, trimmed = trimmed_cases(fit, n, table)
         for mode in sorted({case["mode"] for case in trimmed}):
-            vlock = blockfit.lock_voltage(fit, mode, n)
+            local = blockfit.local_point(fit, n, mode)
             role = "the search's choice" if mode == choice["mode"] else "closable"
-            print(f"model: N = {n}: mode {mode} ({role}), lock_v {vlock:.4f} V, gain at lock "
-                  f"{blockfit.gain(fit, mode, vlock) / 1e9:.4f} GHz/V, vctrl capacitance "
+            print(f"model: N = {n}: mode {mode} ({role}), lock_v {local['vctrl_V']:.4f} V, gain at lock "
+                  f"{local['gain_Hz_per_V'] / 1e9:.4f} GHz/V, charge per ps of skew {local['charge_A'] * 1e6:.2f} uA "
+                  f"at code {local['code']}, vctrl capacitance "
                   f"{blockfit.lock_point(fit, n, mode)['cvar_F'] * 1e12:.3f} pF", flush=True)
         for case in trimmed:
             print(f"model: {describe(case)}", flush=True)
@@ -233,9 +248,11 @@ def budget_stage(ctx, fit, table):
         choice = blockfit.choose(fit, n, table)
         if choice["mode"] is None:
             raise BenchError(f"the search sets no_mode at N = {n}")
-        vlock = blockfit.lock_voltage(fit, choice["mode"], n)
-        points.append(dict(n=n, mode=choice["mode"], code=choice["code"], vctrl=vlock,
-                           loop=loop_at(fit, n, choice["mode"], choice["code"])))
+        points.append(dict(n=n, mode=choice["mode"], code=choice["code"]))
+    blockfit.local_fit(ctx, fit, [(point["n"], point["mode"], point["code"]) for point in points])
+    for point in points:
+        point.update(vctrl=blockfit.local_point(fit, point["n"], point["mode"])["vctrl_V"],
+                     loop=loop_at(fit, point["n"], point["mode"], point["code"]))
     try:
         result = budget.run(ctx, fit, points)
     except (budget.BudgetError, loopmodel.LoopError) as error:

@@ -64,10 +64,17 @@ xbuf p1p p1n outp outn ib_buf vdd 0 vco_buf
 {loads}
 """
 
-TRAN = """
-* control voltage through a resistor standing in for the loop filter
+# The bench's control: a resistor standing in for the loop filter
+RESISTOR_CONTROL = """* control voltage through a resistor standing in for the loop filter
 vcontrol control 0 {vctrl}
-xrcontrol control vctrl sub! rppd w=0.5e-6 l=20e-6 m=1 b=0
+xrcontrol control vctrl sub! rppd w=0.5e-6 l=20e-6 m=1 b=0"""
+
+# The block fit's control: vctrl held at the source, as the loop filter's capacitors hold it
+DIRECT_CONTROL = """* control voltage held at vctrl, as the loop filter's capacitors hold it
+vcontrol vctrl 0 {vctrl}"""
+
+TRAN = """
+{control}
 
 xvco p1p p1n vctrl ring_a ring_b ib_xc ib_gm en vdd 0 vco
 
@@ -423,7 +430,7 @@ def main():
         name = f"mode{mode}_{vctrl:.3f}_long"
         deck = HEADER.format(name=name, includes=includes, ring_a_in=f"{{vdd*{1 - ring_a}}}",
                              ring_b_in=f"{{vdd*{1 - ring_b}}}", loads=loads)
-        deck += TRAN.format(vctrl=vctrl, kick_p="p1p", kick_n="p1n", kick=KICK, step=STEP,
+        deck += TRAN.format(control=RESISTOR_CONTROL.format(vctrl=vctrl), kick_p="p1p", kick_n="p1n", kick=KICK, step=STEP,
                             stop=LONG_STOP, data=f"{name}.dat")
         spice.run(deck, ctx.folder, name)
         try:
@@ -441,7 +448,7 @@ def main():
             name = f"mode{mode}_{vctrl:.3f}"
             deck = HEADER.format(name=name, includes=includes, ring_a_in=f"{{vdd*{1 - ring_a}}}",
                                  ring_b_in=f"{{vdd*{1 - ring_b}}}", loads=loads)
-            deck += TRAN.format(vctrl=vctrl, kick_p="p1p", kick_n="p1n", kick=KICK, step=STEP,
+            deck += TRAN.format(control=RESISTOR_CONTROL.format(vctrl=vctrl), kick_p="p1p", kick_n="p1n", kick=KICK, step=STEP,
                                 stop=STOP, data=f"{name}.dat")
             spice.run(deck, ctx.folder, name)
             frequency, swing, _ = measure(pathlib.Path(ctx.folder) / f"{name}.dat")
@@ -476,7 +483,7 @@ def main():
         name = f"mode{mode}_secondary"
         deck = HEADER.format(name=name, includes=includes, ring_a_in=f"{{vdd*{1 - ring_a}}}",
                              ring_b_in=f"{{vdd*{1 - ring_b}}}", loads=loads)
-        deck += TRAN.format(vctrl=centre, kick_p="xvco.p2p", kick_n="xvco.p2n", kick=KICK,
+        deck += TRAN.format(control=RESISTOR_CONTROL.format(vctrl=centre), kick_p="xvco.p2p", kick_n="xvco.p2n", kick=KICK,
                             step=STEP, stop=STOP, data=f"{name}.dat")
         spice.run(deck, ctx.folder, name)
         frequency, swing, secondary = measure(pathlib.Path(ctx.folder) / f"{name}.dat")

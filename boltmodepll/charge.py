@@ -23,6 +23,13 @@ MAX_STEP = looprun.FITTED_MAX_STEP
 # Skews within this of the static skew size the slope near lock
 NEAR = 20e-12
 
+# Runs whose skews at the detector differ by less than this are the same run
+SAME_SKEW = 0.05e-12
+
+# A run must start with vctrl this near its initial condition
+START_TOLERANCE = 5e-3
+RETRY_SKEW = 0.5e-12
+
 VECTORS = {"ref": "v(xpll.ref)", "fb": "v(xpll.fb)", "vctrl": "v(vctrl)", "sense": "i(v.xpll.vsense)"}
 
 
@@ -59,12 +66,33 @@ def charge_in_run(data, vdd, cload):
 
 
 def skew_run(bench, index, vlock, skew, cload):
-    name = f"skew{index}"
-    spice.run(skew_deck(bench, name, vlock, skew), bench.context.folder, name)
-    data = waves.read_wrdata(bench.context.folder / f"{name}.dat", list(VECTORS))
+    """Skew at the detector and net charge per cycle of one run.
+
+    ngspice's operating point sometimes fails on these decks and the transient then starts with
+    vctrl far from its initial condition. Such a run is repeated once with the skew moved by
+    RETRY_SKEW, which changes the numerics and not the figure.
+    """
+    for attempt, offset in enumerate((0.0, RETRY_SKEW)):
+        name = f"skew{index}" if attempt == 0 else f"skew{index}_again"
+        spice.run(skew_deck(bench, name, vlock, skew + offset), bench.context.folder, name)
+        data = waves.read_wrdata(bench.context.folder / f"{name}.dat", list(VECTORS))
+        start = float(data["vctrl"][0])
+        if abs(start - vlock) <= START_TOLERANCE:
+            break
+        print(f"charge: run {name} starts with vctrl at {start:.4f} V, not {vlock:.4f} V", flush=True)
+    else:
+        raise ChargeError(f"the runs at {skew * 1e12:+.2f} ps never start with vctrl at {vlock:.4f} V")
     measured, charge = charge_in_run(data, bench.context.vdd, cload)
     print(f"charge: fb {measured * 1e12:+.2f} ps behind ref gives {charge * 1e15:+.4f} fC a cycle", flush=True)
     return measured, charge
+
+
+def added(points, point):
+    """points with point added, sorted; a run that lands on a skew already run adds nothing."""
+    if any(abs(point[0] - skew) < SAME_SKEW for skew, _ in points):
+        print(f"charge: {point[0] * 1e12:+.2f} ps was already run", flush=True)
+        return sorted(points)
+    return sorted(points + [point])
 
 
 def zero_skew(points):
@@ -137,8 +165,7 @@ def sweep(ctx, fit, n, mode, vlock, code, workers=1):
     # The feedback path adds its own delay, so the run at the static skew aims through it.
     path = float(np.median([measured - skew for (measured, _), skew in zip(points, SKEWS)]))
     guess = zero_skew(points)
-    points.append(one(len(SKEWS), guess - path))
-    points = sorted(points)
+    points = added(points, one(len(SKEWS), guess - path))
     static = zero_skew(points)
     slope = near_slope(points, static)
     held = monotone(points, static)
@@ -150,3 +177,45 @@ def sweep(ctx, fit, n, mode, vlock, code, workers=1):
           f"near it", flush=True)
     return {"n": n, "mode": mode, "vctrl_V": vlock, "code": code, "points": [list(p) for p in held],
             "measured": [list(p) for p in points], "static_s": static, "slope_A": slope, "path_s": path}
+
+
+# Skews either side of the fit's static skew, then either side of the zero they point to
+FIRST_SPREAD = 10e-12
+SECOND_SPREAD = 12e-12
+
+
+def slope_at(ctx, fit, n, mode, vlock, code, cvar):
+    """Static skew and charge per second of skew near it at one lock point, vctrl free from vlock.
+
+    The runs aim through the feedback path's delay that the fit's sweep found. Each runs one after
+    another, so a caller can run several lock points side by side.
+    """
+    if not fit.charge:
+        raise ChargeError("the lock-point runs need the fit's charge sweep for their first skews")
+    folder = ctx.folder / f"local_n{n}_mode{mode}"
+    series = looprun.blockfit.series_size(ctx.netlist)
+    cload = fit.cload_F or 0.0
+    guess, path = fit.charge["static_s"], fit.charge["path_s"]
+    print(f"charge: N = {n}, mode {mode}, code {code}, vctrl free from {vlock:.4f} V, skews near the zero",
+          flush=True)
+
+    def one(index, skew):
+        sub = spice.Context(ctx.corner, ctx.vdd, ctx.temp, ctx.header, ctx.netlist, folder / f"skew{index}",
+                            ctx.seed)
+        bench = looprun.FittedBench(sub, n, code, flat_table(n), cvar, FIRST, series=series)
+        return skew_run(bench, index, vlock, skew - path, cload)
+
+    # find the zero from two runs, then bracket it
+    points = sorted([one(0, guess - FIRST_SPREAD), one(1, guess + FIRST_SPREAD)])
+    (low_skew, low_charge), (high_skew, high_charge) = points
+    if not (high_skew > low_skew and high_charge > low_charge):
+        raise ChargeError(f"the net charge does not rise with skew at N = {n}, mode {mode}, {vlock:.4f} V")
+    first = low_skew - low_charge * (high_skew - low_skew) / (high_charge - low_charge)
+    for index, step in enumerate((-SECOND_SPREAD, 0.0, SECOND_SPREAD)):
+        points = added(points, one(2 + index, first + step))
+    static = zero_skew(points)
+    slope = near_slope(points, static)
+    print(f"charge: N = {n}, mode {mode}: zero net charge at {static * 1e12:+.2f} ps, {slope * 1e3:.4f} fC a cycle "
+          f"per ps of skew near it", flush=True)
+    return {"n": n, "mode": mode, "vctrl_V": vlock, "code": code, "static_s": static, "slope_A": slope,
+            "measured": [list(point) for point in points]}

@@ -137,8 +137,13 @@ def window(vdd):
 
 # tuning curves
 
-def tuning_point(ctx, mode, vctrl):
-    """Oscillator frequency with the real bias, buffer and loads at one control voltage."""
+def tuning_point(ctx, mode, vctrl, folder="tuning"):
+    """Oscillator frequency with the real bias, buffer and loads at one control voltage.
+
+    vctrl is held at the source. Behind the vco bench's resistor, with no capacitor, the varactors'
+    rectified charge lifts vctrl by about 20 mV as the swing builds, and it falls back over about
+    10 ns, so a 7 ns run there reads about 10 MHz high and its gain up to 14% high.
+    """
     vco = bench_module("vco")
     cells = vco.netlist_cells(ctx.netlist)
     loads, _ = vco.load_lines(cells)
@@ -146,9 +151,9 @@ def tuning_point(ctx, mode, vctrl):
     name = f"mode{mode}_{vctrl:.4f}"
     deck = vco.HEADER.format(name=name, includes=ctx.include_lines("transformer.spice", "vco.spice"),
                              ring_a_in=f"{{vdd*{1 - ring_a}}}", ring_b_in=f"{{vdd*{1 - ring_b}}}", loads=loads)
-    deck += vco.TRAN.format(vctrl=vctrl, kick_p="p1p", kick_n="p1n", kick=vco.KICK, step=vco.STEP,
-                            stop=vco.STOP, data=f"{name}.dat")
-    folder = ctx.folder / "tuning"
+    deck += vco.TRAN.format(control=vco.DIRECT_CONTROL.format(vctrl=vctrl), kick_p="p1p", kick_n="p1n",
+                            kick=vco.KICK, step=vco.STEP, stop=vco.STOP, data=f"{name}.dat")
+    folder = ctx.folder / folder
     spice.run(deck, folder, name)
     frequency, swing, _ = vco.measure(folder / f"{name}.dat")
     print(f"fit: mode {mode} at {vctrl:.4f} V runs at {frequency / 1e9:.4f} GHz, swing {swing:.2f} V", flush=True)
@@ -815,14 +820,17 @@ class Table:
 class TrimLine:
     """Gain the trim assumes at lock, 512 gain0 + slope x delta in 1/64 MHz/V, per mode.
 
-    The slope is up[mode] for a delta at or above zero and down[mode] below it.
+    A delta at or above zero takes gain0_up[mode] and up[mode], one below zero gain0_down[mode] and
+    down[mode], so each side of vmid's frequency has a line of its own.
     """
-    gain0: tuple
+    gain0_up: tuple
+    gain0_down: tuple
     up: tuple
     down: tuple
 
     def __post_init__(self):
-        for name, low, high in (("gain0", 0, 255), ("up", -TRIM_SLOPE_LIMIT, TRIM_SLOPE_LIMIT),
+        for name, low, high in (("gain0_up", 0, 255), ("gain0_down", 0, 255),
+                                ("up", -TRIM_SLOPE_LIMIT, TRIM_SLOPE_LIMIT),
                                 ("down", -TRIM_SLOPE_LIMIT, TRIM_SLOPE_LIMIT)):
             values = getattr(self, name)
             if len(values) != len(MODES) or not all(isinstance(v, int) and low <= v <= high for v in values):
@@ -856,13 +864,14 @@ def rtl_trim_line(path=MODE_MATH):
 
 
 def parse_trim_line(values, source="mode_math"):
-    """Trim line from localparams TRIM_GAIN0_MODEm, TRIM_UP_MODEm and TRIM_DOWN_MODEm."""
+    """Trim line from localparams TRIM_GAIN0_UP_MODEm, TRIM_GAIN0_DOWN_MODEm, TRIM_UP_MODEm and TRIM_DOWN_MODEm."""
     def one(name):
         if name not in values:
             raise FitError(f"{source} has no localparam {name}")
         return _register_number(values[name])
 
-    return TrimLine(gain0=tuple(one(f"TRIM_GAIN0_MODE{m}") for m in MODES),
+    return TrimLine(gain0_up=tuple(one(f"TRIM_GAIN0_UP_MODE{m}") for m in MODES),
+                    gain0_down=tuple(one(f"TRIM_GAIN0_DOWN_MODE{m}") for m in MODES),
                     up=tuple(one(f"TRIM_UP_MODE{m}") for m in MODES),
                     down=tuple(one(f"TRIM_DOWN_MODE{m}") for m in MODES))
 
@@ -916,8 +925,9 @@ def reaches(table, mode, delta, reserve):
 
 def trim_gain(line, mode, delta):
     """Gain the trim assumes at lock for an offset delta, in units of 1/64 MHz/V."""
-    slope = line.up[mode] if delta >= 0 else line.down[mode]
-    return 512 * line.gain0[mode] + slope * delta
+    if delta >= 0:
+        return 512 * line.gain0_up[mode] + line.up[mode] * delta
+    return 512 * line.gain0_down[mode] + line.down[mode] * delta
 
 
 def code_for_gain(gain, n):
@@ -989,7 +999,7 @@ def standing_modes(fit, n):
 
 
 def gain(fit, mode, vctrl):
-    """Oscillator gain in Hz/V."""
+    """Oscillator gain in Hz/V, from the fitted curve."""
     return curve(fit, mode).gain(vctrl)
 
 
@@ -1271,6 +1281,106 @@ def charge_fit(ctx, fit, n=30):
     fit.pump_boost = fit.charge["slope_A"] / pump_current(fit, n, mode, code) - 1
     print(f"fit: static skew {fit.pfd_offset_s * 1e12:+.2f} ps, charge per ps of skew near it "
           f"{1 + fit.pump_boost:.3f} of the DC current at code {code}", flush=True)
+
+
+# each lock point's own gains
+
+# tuning points 5 mV apart about the lock voltage, moved once when the lock lies outside them
+LOCAL_STEP = 5e-3
+LOCAL_OFFSETS = (-2, -1, 0, 1, 2)
+LOCAL_MOVES = 1
+
+
+def local_quadratic(points, target):
+    """Voltage at which a quadratic through (vctrl, frequency) points reaches target, and its slope there."""
+    voltages = np.array([v for v, _ in points], dtype=float)
+    frequencies = np.array([f for _, f in points], dtype=float)
+    if voltages.size < 3 or not np.all(np.isfinite(frequencies)):
+        raise FitError("a lock point's gain needs three or more finite tuning points")
+    centre = float(voltages.mean())
+    a, b, c = np.polyfit(voltages - centre, frequencies - target, 2)
+    if abs(a) * LOCAL_STEP < 1e-6 * abs(b):
+        roots = [-c / b] if b else []
+    else:
+        discriminant = b * b - 4 * a * c
+        roots = [] if discriminant < 0 else [(-b + sign * math.sqrt(discriminant)) / (2 * a) for sign in (1, -1)]
+    if not roots:
+        raise FitError(f"the tuning points near {centre:.4f} V never reach {target / 1e9:.4f} GHz")
+    root = min(roots, key=abs)
+    slope = 2 * a * root + b
+    if not slope > 0:
+        raise FitError(f"the tuning points near {centre:.4f} V give a gain of {slope / 1e9:.3f} GHz/V")
+    return centre + root, float(slope)
+
+
+def local_fit(ctx, fit, cases):
+    """Lock voltage, oscillator gain and pump gain at each (n, mode, code) of cases.
+
+    The oscillator's gain comes from a quadratic through tuning points 5 mV apart, and the pump's
+    from its net charge per cycle against skew near the zero at the fitted curve's lock voltage,
+    with the pump at code. The results go into the lock points as "local".
+    """
+    from boltmodepll import charge
+    target = {(n, mode): n * REFERENCE for n, mode, _ in cases}
+    centres = {(n, mode): lock_point(fit, n, mode)["vctrl_V"] for n, mode, _ in cases}
+    codes = {(n, mode): code for n, mode, code in cases}
+    tuned = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        charges = {key: pool.submit(charge.slope_at, ctx, fit, key[0], key[1], centres[key], codes[key],
+                                    lock_point(fit, *key)["cvar_F"]) for key in centres}
+        pending = dict(centres)
+        for move in range(LOCAL_MOVES + 1):
+            jobs = {key: [(round(centre + step * LOCAL_STEP, 4),
+                           pool.submit(tuning_point, ctx, key[1], round(centre + step * LOCAL_STEP, 4),
+                                       f"local_n{key[0]}")) for step in LOCAL_OFFSETS]
+                    for key, centre in pending.items()}
+            moved = {}
+            for key, runs in jobs.items():
+                points = [(v, job.result()) for v, job in runs]
+                vlock, slope = local_quadratic(points, target[key])
+                low, high = points[0][0], points[-1][0]
+                if low <= vlock <= high:
+                    tuned[key] = (vlock, slope, points)
+                elif move < LOCAL_MOVES:
+                    print(f"fit: N = {key[0]}, mode {key[1]} locks at {vlock:.4f} V, outside {low:.4f} to "
+                          f"{high:.4f} V, so its points move there", flush=True)
+                    moved[key] = round(vlock, 4)
+                else:
+                    raise FitError(f"N = {key[0]}, mode {key[1]} locks at {vlock:.4f} V, outside the tuning points "
+                                   f"{low:.4f} to {high:.4f} V after {LOCAL_MOVES} move")
+            pending = moved
+            if not pending:
+                break
+        try:
+            slopes = {key: job.result() for key, job in charges.items()}
+        except (charge.ChargeError, waves.WaveformError) as error:
+            raise FitError(f"lock-point charge runs: {error}")
+    for key in centres:
+        vlock, kvco, points = tuned[key]
+        result = slopes[key]
+        lock_point(fit, *key)["local"] = {
+            "vctrl_V": vlock, "gain_Hz_per_V": kvco, "tuning": [list(point) for point in points],
+            "code": result["code"], "charge_vctrl_V": result["vctrl_V"], "charge_A": result["slope_A"],
+            "static_s": result["static_s"], "charge_measured": result["measured"]}
+        print(f"fit: N = {key[0]}, mode {key[1]}: lock {vlock:.4f} V (curve {centres[key]:.4f}), gain "
+              f"{kvco / 1e9:.4f} GHz/V (curve {gain(fit, key[1], centres[key]) / 1e9:.4f}), charge per ps "
+              f"of skew {result['slope_A'] * 1e6:.2f} uA at code {result['code']} "
+              f"({result['slope_A'] / pump_current(fit, key[0], key[1], result['code']):.3f} of the DC current)",
+              flush=True)
+
+
+def local_point(fit, n, mode):
+    """The lock point's own runs, from local_fit."""
+    point = lock_point(fit, n, mode)
+    if "local" not in point:
+        raise FitError(f"the fit has no lock-point runs for N = {n} in mode {mode}")
+    return point["local"]
+
+
+def local_pump_gain(fit, n, mode, code):
+    """Charge per second of skew at code, scaled from the lock point's run by the DC currents."""
+    local = local_point(fit, n, mode)
+    return local["charge_A"] * pump_current(fit, n, mode, code) / pump_current(fit, n, mode, local["code"])
 
 
 def leaves_module():

@@ -23,19 +23,23 @@ module mode_math (
 
     localparam int STAGES = 7;
 
-    // Gain the trim assumes at lock, 512 x TRIM_GAIN0 + slope x delta in 1/64 MHz/V, with the slope
-    // taken by the sign of delta (TRIM_UP at or above vmid's frequency, TRIM_DOWN below). Fitted for
-    // bandwidth over every corner's closable modes, not to the typical gain line of the registers
-    // (doc/logic.md, trim rule). Slopes must stay within +-400 so that the gain fits its width.
-    localparam logic [7:0] TRIM_GAIN0_MODE0 = 8'd178;
-    localparam logic [7:0] TRIM_GAIN0_MODE1 = 8'd130;
-    localparam logic [7:0] TRIM_GAIN0_MODE2 = 8'd96;
-    localparam logic signed [9:0] TRIM_UP_MODE0 = -10'sd308;
-    localparam logic signed [9:0] TRIM_UP_MODE1 = -10'sd168;
+    // Gain the trim assumes at lock, 512 x gain0 + slope x delta in 1/64 MHz/V, with a line of its own
+    // on each side of vmid's frequency (UP at or above it, DOWN below). Fitted for bandwidth over
+    // every corner's closable modes, not to the typical gain line of the registers (doc/logic.md,
+    // trim rule). Slopes must stay within +-400 so that the gain fits its width. Mode 0 never locks
+    // below vmid's frequency and mode 2 never above it, so those sides keep the other side's gain0.
+    localparam logic [7:0] TRIM_GAIN0_UP_MODE0 = 8'd175;
+    localparam logic [7:0] TRIM_GAIN0_UP_MODE1 = 8'd141;
+    localparam logic [7:0] TRIM_GAIN0_UP_MODE2 = 8'd127;
+    localparam logic [7:0] TRIM_GAIN0_DOWN_MODE0 = 8'd175;
+    localparam logic [7:0] TRIM_GAIN0_DOWN_MODE1 = 8'd107;
+    localparam logic [7:0] TRIM_GAIN0_DOWN_MODE2 = 8'd127;
+    localparam logic signed [9:0] TRIM_UP_MODE0 = -10'sd188;
+    localparam logic signed [9:0] TRIM_UP_MODE1 = -10'sd92;
     localparam logic signed [9:0] TRIM_UP_MODE2 = 10'sd0;
     localparam logic signed [9:0] TRIM_DOWN_MODE0 = 10'sd0;
-    localparam logic signed [9:0] TRIM_DOWN_MODE1 = 10'sd20;
-    localparam logic signed [9:0] TRIM_DOWN_MODE2 = 10'sd0;
+    localparam logic signed [9:0] TRIM_DOWN_MODE1 = 10'sd28;
+    localparam logic signed [9:0] TRIM_DOWN_MODE2 = -10'sd4;
 
     logic [STAGES-1:0] stage_valid;
     logic [7:0]        slope_mode;
@@ -112,15 +116,15 @@ module mode_math (
     always_comb begin
         case (mode)
             2'd0: begin
-                trim_gain0_mode = TRIM_GAIN0_MODE0;
+                trim_gain0_mode = delta < 0 ? TRIM_GAIN0_DOWN_MODE0 : TRIM_GAIN0_UP_MODE0;
                 trim_slope_mode = delta < 0 ? TRIM_DOWN_MODE0 : TRIM_UP_MODE0;
             end
             2'd1: begin
-                trim_gain0_mode = TRIM_GAIN0_MODE1;
+                trim_gain0_mode = delta < 0 ? TRIM_GAIN0_DOWN_MODE1 : TRIM_GAIN0_UP_MODE1;
                 trim_slope_mode = delta < 0 ? TRIM_DOWN_MODE1 : TRIM_UP_MODE1;
             end
             default: begin
-                trim_gain0_mode = TRIM_GAIN0_MODE2;
+                trim_gain0_mode = delta < 0 ? TRIM_GAIN0_DOWN_MODE2 : TRIM_GAIN0_UP_MODE2;
                 trim_slope_mode = delta < 0 ? TRIM_DOWN_MODE2 : TRIM_UP_MODE2;
             end
         endcase

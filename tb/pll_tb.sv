@@ -939,15 +939,15 @@ module pll_tb;
       // take the trim's own line from mode_math, not the register table
       case (closure_modes[0])
         0: begin
-          gain0 = dut.u_ctrl.sequencer.math.TRIM_GAIN0_MODE0;
+          gain0 = delta < 0 ? dut.u_ctrl.sequencer.math.TRIM_GAIN0_DOWN_MODE0 : dut.u_ctrl.sequencer.math.TRIM_GAIN0_UP_MODE0;
           slope = delta < 0 ? dut.u_ctrl.sequencer.math.TRIM_DOWN_MODE0 : dut.u_ctrl.sequencer.math.TRIM_UP_MODE0;
         end
         1: begin
-          gain0 = dut.u_ctrl.sequencer.math.TRIM_GAIN0_MODE1;
+          gain0 = delta < 0 ? dut.u_ctrl.sequencer.math.TRIM_GAIN0_DOWN_MODE1 : dut.u_ctrl.sequencer.math.TRIM_GAIN0_UP_MODE1;
           slope = delta < 0 ? dut.u_ctrl.sequencer.math.TRIM_DOWN_MODE1 : dut.u_ctrl.sequencer.math.TRIM_UP_MODE1;
         end
         default: begin
-          gain0 = dut.u_ctrl.sequencer.math.TRIM_GAIN0_MODE2;
+          gain0 = delta < 0 ? dut.u_ctrl.sequencer.math.TRIM_GAIN0_DOWN_MODE2 : dut.u_ctrl.sequencer.math.TRIM_GAIN0_UP_MODE2;
           slope = delta < 0 ? dut.u_ctrl.sequencer.math.TRIM_DOWN_MODE2 : dut.u_ctrl.sequencer.math.TRIM_UP_MODE2;
         end
       endcase

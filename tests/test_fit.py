@@ -2,6 +2,7 @@
 
 import dataclasses
 import math
+import types
 
 import numpy as np
 import pytest
@@ -281,17 +282,19 @@ def test_register_block_has_the_table():
     assert len(table.f0) == 3
 
 
-# a trim line with unequal slopes on the two sides of vmid
-LINE = fit.TrimLine(gain0=(178, 130, 96), up=(-308, -168, 0), down=(0, 20, 0))
+# a trim line with a gain0 and a slope of its own on each side of vmid
+LINE = fit.TrimLine(gain0_up=(175, 141, 127), gain0_down=(175, 107, 127), up=(-188, -92, 0), down=(0, 28, -4))
 
 
 def test_trim_line_from_localparams():
     print("trim localparams with signed slopes, one missing and one garbled")
-    text = {"TRIM_GAIN0_MODE0": "8'd178", "TRIM_GAIN0_MODE1": "8'd130", "TRIM_GAIN0_MODE2": "96",
-            "TRIM_UP_MODE0": "-10'sd308", "TRIM_UP_MODE1": "-10'sd168", "TRIM_UP_MODE2": "10'sd0",
-            "TRIM_DOWN_MODE0": "10'sd0", "TRIM_DOWN_MODE1": "10'sd20", "TRIM_DOWN_MODE2": "0"}
+    text = {"TRIM_GAIN0_UP_MODE0": "8'd175", "TRIM_GAIN0_UP_MODE1": "8'd141", "TRIM_GAIN0_UP_MODE2": "127",
+            "TRIM_GAIN0_DOWN_MODE0": "8'd175", "TRIM_GAIN0_DOWN_MODE1": "8'd107", "TRIM_GAIN0_DOWN_MODE2": "127",
+            "TRIM_UP_MODE0": "-10'sd188", "TRIM_UP_MODE1": "-10'sd92", "TRIM_UP_MODE2": "10'sd0",
+            "TRIM_DOWN_MODE0": "10'sd0", "TRIM_DOWN_MODE1": "10'sd28", "TRIM_DOWN_MODE2": "-4"}
     assert fit.parse_trim_line(text) == LINE
-    for name, value in (("TRIM_UP_MODE1", None), ("TRIM_UP_MODE1", "10'sdx"), ("TRIM_DOWN_MODE0", "-10'sd401")):
+    for name, value in (("TRIM_UP_MODE1", None), ("TRIM_GAIN0_DOWN_MODE1", None), ("TRIM_UP_MODE1", "10'sdx"),
+                        ("TRIM_DOWN_MODE0", "-10'sd401"), ("TRIM_GAIN0_UP_MODE2", "9'd256")):
         garbled = dict(text)
         if value is None:
             del garbled[name]
@@ -307,21 +310,24 @@ def test_mode_math_has_the_trim_line():
     assert line == LINE
 
 
-def test_trim_gain_takes_the_slope_of_its_side():
-    print("the slope above vmid for delta 0 and up, the one below for negative delta, both orders")
-    line = fit.TrimLine(gain0=(100, 100, 100), up=(-50, 30, 0), down=(30, -50, 0))
+def test_trim_gain_takes_the_line_of_its_side():
+    print("gain0 and slope above vmid for delta 0 and up, those below for negative delta")
+    line = fit.TrimLine(gain0_up=(100, 100, 100), gain0_down=(100, 90, 100), up=(-50, 30, 0), down=(30, -50, 0))
     assert fit.trim_gain(line, 0, 10) == 51200 - 500
     assert fit.trim_gain(line, 0, -10) == 51200 - 300
     assert fit.trim_gain(line, 1, 10) == 51200 + 300
-    assert fit.trim_gain(line, 1, -10) == 51200 + 500
+    assert fit.trim_gain(line, 1, -10) == 46080 + 500
     assert fit.trim_gain(line, 0, 0) == fit.trim_gain(line, 1, 0) == 51200
 
 
 def test_trim_rule_matches_the_worked_example_and_the_real_formula():
-    print("mode 1 reading 252 at N = 30 gives code 12; the integer rule against the real one")
+    print("mode 1 reading 252 at N = 30 gives code 9 and 261 at N = 29 code 11; the integer rule against the real one")
     assert fit.count_delta(30, 252) == 120
-    assert fit.trim_gain(LINE, 1, 120) == 46400
-    assert fit.trim_rule(LINE, 1, 30, 252) == 12
+    assert fit.trim_gain(LINE, 1, 120) == 61152
+    assert fit.trim_rule(LINE, 1, 30, 252) == 9
+    assert fit.count_delta(29, 261) == -145
+    assert fit.trim_gain(LINE, 1, -145) == 50724
+    assert fit.trim_rule(LINE, 1, 29, 261) == 11
     for n in (29, 30):
         for count in range(200, 300, 3):
             for mode in fit.MODES:
@@ -332,7 +338,7 @@ def test_trim_rule_matches_the_worked_example_and_the_real_formula():
 
 def test_trim_rule_takes_the_top_code_for_no_gain():
     print("a line with no gain gives code 15, and a gain below zero too")
-    line = dataclasses.replace(LINE, gain0=(0, 0, 0))
+    line = dataclasses.replace(LINE, gain0_up=(0, 0, 0), gain0_down=(0, 0, 0))
     assert fit.trim_rule(line, 0, 30, 256) == 15
     assert fit.code_for_gain(-1, 30) == 15
     assert fit.code_for_gain(1, 30) == 15
@@ -342,7 +348,7 @@ def test_trim_rule_takes_the_top_code_for_no_gain():
 def test_trim_code_needs_the_mode_with_a_line_alone():
     with pytest.raises(fit.FitError):
         fit.trim_code(LINE, 30, 252)
-    assert fit.trim_code(LINE, 30, 252, mode=1) == 12
+    assert fit.trim_code(LINE, 30, 252, mode=1) == 9
 
 
 def test_closable_modes_are_those_locking_in_the_window():
@@ -648,3 +654,45 @@ def test_standing_modes_keep_both_when_neither_lies_inside_vwin():
 
 def test_standing_modes_without_vwin_are_the_closable_ones():
     assert fit.standing_modes(synthetic_fit(vwin_lo_V=None, vwin_hi_V=None), 30) == [1, 2]
+
+
+def test_local_quadratic_finds_the_lock_and_its_gain():
+    print("a bent curve through 5 mV points: the lock at 0.450 V with 0.70 GHz/V, one outside the points, none")
+    def frequency(v):
+        return 5.8e9 + 0.7e9 * (v - 0.45) - 3e9 * (v - 0.45) ** 2
+    points = [(0.44 + 0.005 * k, frequency(0.44 + 0.005 * k)) for k in range(5)]
+    vlock, gain = fit.local_quadratic(points, 5.8e9)
+    assert vlock == pytest.approx(0.45, abs=1e-6)
+    assert gain == pytest.approx(0.7e9, rel=1e-6)
+    vlock, _ = fit.local_quadratic(points, frequency(0.47))
+    assert vlock == pytest.approx(0.47, abs=1e-6)
+    with pytest.raises(fit.FitError, match="never reach"):
+        fit.local_quadratic(points, 7e9)
+
+
+def test_a_run_on_a_skew_already_run_adds_nothing():
+    print("the aimed run lands 0.01 ps from a swept skew and is dropped; one 1 ps away is kept in order")
+    points = [(-10e-12, -1e-15), (0.0, 0.1e-15), (10e-12, 1e-15)]
+    assert charge.added(points, (0.01e-12, 0.1e-15)) == sorted(points)
+    assert charge.added(points, (-1e-12, -0.05e-15)) == sorted(points + [(-1e-12, -0.05e-15)])
+
+
+def test_a_skew_run_whose_operating_point_failed_runs_again(monkeypatch, tmp_path):
+    print("the first run starts with vctrl at 0.16 V, its repeat at 0.565 V; two such runs fail")
+    starts = []
+    monkeypatch.setattr(charge, "skew_deck", lambda bench, name, vlock, skew: name)
+    monkeypatch.setattr(charge.spice, "run", lambda deck, folder, name: starts.append(name))
+    levels = iter([0.16, 0.565, 0.16, 0.16])
+
+    def read(path, names):
+        level = next(levels)
+        time = np.linspace(0, 80e-9, 801)
+        return {"time": time, "ref": time * 0, "fb": time * 0, "vctrl": time * 0 + level, "sense": time * 0}
+
+    monkeypatch.setattr(charge.waves, "read_wrdata", read)
+    monkeypatch.setattr(charge, "charge_in_run", lambda data, vdd, cload: (float(data["vctrl"][0]), 0.0))
+    bench = types.SimpleNamespace(context=types.SimpleNamespace(folder=tmp_path, vdd=1.14))
+    assert charge.skew_run(bench, 4, 0.565, 28e-12, 0.0) == (0.565, 0.0)
+    assert starts == ["skew4", "skew4_again"]
+    with pytest.raises(charge.ChargeError, match="never start"):
+        charge.skew_run(bench, 5, 0.565, 28e-12, 0.0)

@@ -20,13 +20,16 @@ spec.loader.exec_module(bench)
 TABLE = fit.Table(f0=(67, 83, 117), gain0=(96, 100, 131), slope=(0, 26, 0), span_up=174, span_down=151,
                   reserve=53)
 SAVED_FITS = ROOT / "tests" / "cases" / "trim"
-CORNERS = ("typ", "slow", "fast", "slow_cold", "fast_hot", "typ_hot")
-# the trim before it had its own line: the register table's gain line on both sides of vmid
-REGISTER_LINE = fit.TrimLine(gain0=(132, 121, 171), up=(-67, -66, -10), down=(-67, -66, -10))
+CORNERS = ("typ", "slow", "fast", "slow_cold", "fast_hot", "typ_hot", "fast_hot_mid", "fast_hot_high")
+# the trim before each side of vmid had a gain0 of its own
+SHARED_LINE = fit.TrimLine(gain0_up=(178, 130, 96), gain0_down=(178, 130, 96), up=(-308, -168, 0), down=(0, 20, 0))
 
 
-def straight_fit(ends=None, **changes):
-    """Straight tuning curves over the window and a 5 uA-a-code pump."""
+def straight_fit(ends=None, charge_ratio=1.0, **changes):
+    """Straight tuning curves over the window and a 5 uA-a-code pump.
+
+    Each lock point's own runs give the curve's gain and charge_ratio times the DC current at code 8.
+    """
     ends = ends or {0: (5.40e9, 5.90e9), 1: (5.60e9, 6.12e9), 2: (5.95e9, 6.63e9)}
     voltages = np.linspace(0.25, 0.90, 6)
     curves = {m: [(v, low + (high - low) * (v - 0.25) / 0.65) for v in voltages] for m, (low, high) in ends.items()}
@@ -41,8 +44,10 @@ def straight_fit(ends=None, **changes):
         for mode in fit.MODES:
             vctrl = fit.lock_voltage(result, mode, n)
             if vctrl is not None:
-                result.lock_points[f"{n}/{mode}"] = {"vctrl_V": vctrl, "cvar_F": 1.1e-12,
-                                                     "icp_up_A": dict(current), "icp_dn_A": dict(current)}
+                local = {"vctrl_V": vctrl, "gain_Hz_per_V": fit.gain(result, mode, vctrl), "code": 8,
+                         "charge_A": charge_ratio * current[8]}
+                result.lock_points[f"{n}/{mode}"] = {"vctrl_V": vctrl, "cvar_F": 1.1e-12, "icp_up_A": dict(current),
+                                                     "icp_dn_A": dict(current), "local": local}
     return result
 
 
@@ -83,7 +88,8 @@ def test_trimmed_cases_judge_a_closable_mode_the_search_passes_over():
     print("mode 2 at N = 30 with a weak pump at its lock point sets the worst bandwidth, though mode 1 is closed")
     fitted = straight_fit()
     weak = {code: 0.2e-6 * code for code in fit.CODES}
-    fitted.lock_points["30/2"] = dict(fitted.lock_points["30/2"], icp_up_A=weak, icp_dn_A=weak)
+    local = dict(fitted.lock_points["30/2"]["local"], charge_A=weak[8])
+    fitted.lock_points["30/2"] = dict(fitted.lock_points["30/2"], icp_up_A=weak, icp_dn_A=weak, local=local)
     choice, cases = bench.trimmed_cases(fitted, 30, TABLE)
     worst = loopmodel.worst_bandwidth(cases)
     assert choice["mode"] == 1
@@ -197,14 +203,17 @@ def test_loop_stage_prints_what_a_failed_run_measured(monkeypatch, capsys):
     assert "settle_ns = 640" in capsys.readouterr().out
 
 
-def test_loop_at_counts_the_pump_boost_and_load():
-    print("a 20% boost and 0.3 pF of pump load at code 8")
-    boosted = dataclasses.replace(straight_fit(), pump_boost=0.2, cload_F=0.3e-12)
-    loop = bench.loop_at(boosted, 30, 1, 8)
-    assert loop.icp_A == pytest.approx(48e-6)
+def test_loop_at_takes_the_lock_points_own_runs_and_the_load():
+    print("charge per ps of skew 1.2 of the DC current at code 8, scaled to code 4, and 0.3 pF of pump load")
+    fitted = dataclasses.replace(straight_fit(charge_ratio=1.2), cload_F=0.3e-12)
+    fitted.lock_points["30/1"]["local"]["gain_Hz_per_V"] = 0.6e9
+    loop = bench.loop_at(fitted, 30, 1, 4)
+    assert loop.icp_A == pytest.approx(24e-6)
+    assert loop.kvco_Hz_per_V == pytest.approx(0.6e9)
     assert loop.shunt_F == pytest.approx(1.8e-12)
-    with pytest.raises(bench.BenchError):
-        bench.loop_at(dataclasses.replace(straight_fit(), pump_boost=None), 30, 1, 8)
+    del fitted.lock_points["30/1"]["local"]
+    with pytest.raises(bench.BenchError, match="no lock-point runs"):
+        bench.loop_at(fitted, 30, 1, 8)
 
 
 def fake_budget(n, total, level=-110.0):
@@ -223,7 +232,10 @@ def test_budget_stage_prints_the_worse_modulus(monkeypatch, capsys, tmp_path):
 
     monkeypatch.setattr(budget, "run", run)
     monkeypatch.setattr(budget, "save", lambda result, ctx, path: None)
+    monkeypatch.setattr(bench.blockfit, "local_fit", lambda ctx, fitted, cases: seen_local.extend(cases))
+    seen_local = []
     bench.budget_stage(types.SimpleNamespace(folder=tmp_path), straight_fit(), TABLE)
+    assert seen_local == seen
     printed = capsys.readouterr().out
     assert [n for n, _, _ in seen] == [29, 30]
     assert "\njitter_ps = 0.9000" in printed
@@ -237,6 +249,7 @@ def test_budget_stage_fails_when_the_budget_fails(monkeypatch):
         raise budget.BudgetError("pump density is not finite: nan")
 
     monkeypatch.setattr(budget, "run", run)
+    monkeypatch.setattr(bench.blockfit, "local_fit", lambda ctx, fitted, cases: None)
     with pytest.raises(bench.BenchError, match="not finite"):
         bench.budget_stage(None, straight_fit(), TABLE)
 
@@ -261,6 +274,7 @@ def test_budget_stage_leaves_out_the_parts_it_never_reads(monkeypatch, capsys, t
         return {"cases": cases, "worst": budget.worst(cases), "cpu_s": 1.0}
 
     monkeypatch.setattr(bench.blockfit, "measure", measure)
+    monkeypatch.setattr(bench.blockfit, "local_fit", lambda ctx, fitted, cases: None)
     monkeypatch.setattr(budget, "run", run)
     monkeypatch.setattr(budget, "save", lambda result, ctx, path: None)
     bench.main(["--stage", "budget"])
@@ -301,6 +315,7 @@ def test_budget_stage_fails_without_a_free_running_figure(monkeypatch, tmp_path)
 
     monkeypatch.setattr(budget, "run", run)
     monkeypatch.setattr(budget, "save", lambda result, ctx, path: None)
+    monkeypatch.setattr(bench.blockfit, "local_fit", lambda ctx, fitted, cases: None)
     with pytest.raises(bench.BenchError, match="free-running"):
         bench.budget_stage(types.SimpleNamespace(folder=tmp_path), straight_fit(), TABLE)
 
@@ -313,28 +328,30 @@ def saved_cases(corner, line=None):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_trim_holds_the_rows_on_the_saved_fits(corner):
-    print(f"every closable mode at {corner}, N = 29 and 30, three readings: 2.5 to 6 MHz, at most 2 dB")
+    print(f"every closable mode at {corner}, N = 29 and 30, three readings: 2.5 to 6 MHz where the lock can stand, "
+          f"at most 2 dB everywhere")
     cases = saved_cases(corner)
     assert {case["n"] for case in cases} == {29, 30}
     for case in cases:
-        assert loopmodel.BANDWIDTH_MIN <= case["bw_hz"] <= loopmodel.BANDWIDTH_MAX, bench.describe(case)
+        if case["stands"]:
+            assert loopmodel.BANDWIDTH_MIN <= case["bw_hz"] <= loopmodel.BANDWIDTH_MAX, bench.describe(case)
         assert case["peaking_db"] <= 2.0, bench.describe(case)
 
 
-@pytest.mark.parametrize("corner, n, mode, code, mhz", [("slow", 29, 2, 11, 2.503), ("typ_hot", 29, 0, 15, 2.574),
-                                                        ("slow_cold", 29, 2, 11, 5.862)])
+@pytest.mark.parametrize("corner, n, mode, code, mhz", [("fast", 30, 1, 8, 5.370), ("fast_hot_mid", 29, 1, 11, 2.984),
+                                                        ("slow_cold", 30, 2, 9, 3.094)])
 def test_worst_cases_on_the_saved_fits(corner, n, mode, code, mhz):
-    print(f"{corner}: the worst case is N = {n}, mode {mode}, code {code} at {mhz} MHz")
-    worst = loopmodel.worst_bandwidth(saved_cases(corner))
+    print(f"{corner}: the worst standing case is N = {n}, mode {mode}, code {code} at {mhz} MHz")
+    worst = loopmodel.worst_bandwidth([case for case in saved_cases(corner) if case["stands"]])
     assert (worst["n"], worst["mode"], worst["code"]) == (n, mode, code)
     assert worst["bw_hz"] / 1e6 == pytest.approx(mhz, abs=5e-4)
 
 
-@pytest.mark.parametrize("corner, n, mode, code, mhz", [("slow_cold", 30, 2, 6, 2.089), ("typ_hot", 29, 0, 10, 1.784),
-                                                        ("slow", 29, 2, 6, 1.415)])
-def test_register_line_misses_the_row_on_the_saved_fits(corner, n, mode, code, mhz):
-    print(f"the register table's line puts {corner}, N = {n}, mode {mode} at code {code}, {mhz} MHz")
-    worst = loopmodel.worst_bandwidth(saved_cases(corner, REGISTER_LINE))
+@pytest.mark.parametrize("corner, n, mode, code, mhz", [("fast_hot_mid", 29, 1, 8, 2.218), ("fast", 30, 1, 10, 6.703),
+                                                        ("fast_hot_high", 30, 1, 14, 7.124)])
+def test_shared_line_misses_the_row_on_the_saved_fits(corner, n, mode, code, mhz):
+    print(f"with one gain0 for both sides, {corner}, N = {n}, mode {mode} gets code {code}, {mhz} MHz")
+    worst = loopmodel.worst_bandwidth([case for case in saved_cases(corner, SHARED_LINE) if case["stands"]])
     assert (worst["n"], worst["mode"], worst["code"]) == (n, mode, code)
     assert worst["bw_hz"] / 1e6 == pytest.approx(mhz, abs=5e-4)
 
@@ -375,12 +392,13 @@ def test_sweep_refuses_garbled_arguments(argv):
 
 
 def test_sweep_fit_finds_the_line_of_one_saved_corner(capsys):
-    print("on the typ fit alone, mode 2's line keeps N = 30 inside the row")
+    print("on the typ fit alone, mode 2's line below vmid keeps N = 30 inside the row")
     tool = sweep_tool()
     fits = {"typ": fit.load(SAVED_FITS / "typ.json")}
-    (worst, _, _, _), gain0, up, down = tool.fit_mode(fits, [], 2)
-    assert worst > 0 and up == 0
-    line = fit.TrimLine(gain0=(178, 130, gain0), up=(-308, -168, up), down=(0, 20, down))
+    assert tool.fit_side(fits, [], 2, "up") is None
+    (worst, _, _, _), gain0, down = tool.fit_side(fits, [], 2, "down")
+    assert worst > 0
+    line = dataclasses.replace(fit.rtl_trim_line(), gain0_down=(175, 107, gain0), down=(0, 28, down))
     cases = [case for case in bench.trimmed_cases(fits["typ"], 30, fit.rtl_table(), line)[1] if case["mode"] == 2]
     assert min(loopmodel.bandwidth_margin(case["bw_hz"]) for case in cases) == pytest.approx(worst, abs=1e-3)
 

@@ -210,9 +210,9 @@ def test_rtl_follows_fit_rule(image, tmp_path):
 
 
 def test_known_answer_from_doc(image, tmp_path):
-    # Mode 1 reading 252 at N = 30 gives delta 120, G = 512 x 130 - 168 x 120 = 46400 and code 12
+    # Mode 1 reading 252 at N = 30 gives delta 120, G = 512 x 141 - 92 x 120 = 61152 and code 9
     line = expected(fit.rtl_table(), 30, 1, FULL, 252)
-    assert line[16:18] == [120, 46400] and line[-1] == 12
+    assert line[16:18] == [120, 61152] and line[-1] == 9
     cases, details = run_check(image, [line], tmp_path)
     assert (cases, details) == (1, [])
 

@@ -6,10 +6,11 @@ Usage:
 
 Each FIT_JSON is the fit.json of a `signoff sim signoff/boltmodepll.toml model --corner CORNER` run.
 report prints the model bench's bandwidth judgement with mode_math's trim line: every mode whose lock
-point lies in the pump window at N = 29 and 30, for the reading at vmid and one count either side.
-fit searches each mode's trim line (gain0, slope above and below vmid) for the largest worst-case
-distance from 2.5 and 6 MHz over those readings, then over two counts either side, then for the best
-mean distance. A --point adds a bandwidth measured elsewhere at one code, scaled to the other codes
+point lies in the pump window at N = 29 and 30, for the reading at vmid and one count either side, with
+the bandwidth judged where the lock can stand and the peaking everywhere.
+fit searches the line of each mode on each side of vmid (gain0 and slope) for the largest worst-case
+distance from 2.5 and 6 MHz over the readings on that side, then over two counts either side, then
+for the best mean distance. A --point adds a bandwidth measured elsewhere at one code, scaled to the other codes
 by the loop model. No simulation is run.
 """
 
@@ -29,8 +30,8 @@ from boltmodepll import fit as blockfit  # noqa: E402
 from boltmodepll import loopmodel  # noqa: E402
 import model as bench  # noqa: E402
 
-GAIN0_RANGE = range(60, 220)
-SLOPE_RANGE = range(-320, 321, 4)
+GAIN0_RANGE = range(40, 256)
+SLOPE_RANGE = range(-400, 401, 4)
 # a margin above the log-centre of 2.5 to 6 MHz counts no further
 CENTRE = 0.5 * math.log(loopmodel.BANDWIDTH_MAX / loopmodel.BANDWIDTH_MIN)
 
@@ -60,31 +61,36 @@ def parse_arguments(argv):
     return arguments.action, fits, points
 
 
-def margin(bw_mhz, peaking_db):
-    """Log distance from the nearer end of 2.5 to 6 MHz; a peaking over 2 dB counts as far outside."""
-    value = loopmodel.bandwidth_margin(bw_mhz * 1e6)
+def margin(bw_mhz, peaking_db, stands=True):
+    """Log distance from the nearer end of 2.5 to 6 MHz; a peaking over 2 dB counts as far outside.
+
+    A lock that cannot stand is judged by its peaking alone, as the model bench judges it.
+    """
+    value = loopmodel.bandwidth_margin(bw_mhz * 1e6) if stands else CENTRE
     return value if peaking_db <= 2 else min(value, -1.0)
 
 
 def report(fits):
     table = blockfit.rtl_table()
     line = blockfit.rtl_trim_line()
-    print(f"trim line gain0 {line.gain0}, up {line.up}, down {line.down}")
+    print(f"trim line above vmid gain0 {line.gain0_up}, slope {line.up}; below vmid gain0 {line.gain0_down}, "
+          f"slope {line.down}")
     for corner, fit in fits.items():
         cases = []
         for n in bench.MODULI:
             with contextlib.redirect_stdout(io.StringIO()):
                 choice, trimmed = bench.trimmed_cases(fit, n, table, line)
             for mode in sorted({case["mode"] for case in trimmed}):
-                vlock = blockfit.lock_voltage(fit, mode, n)
+                local = blockfit.local_point(fit, n, mode)
                 readings = "; ".join(f"{case['count256']}: code {case['code']} {case['bw_hz'] / 1e6:.3f} MHz "
                                      f"{case['peaking_db']:.2f} dB" for case in trimmed if case["mode"] == mode)
                 role = "chosen" if mode == choice["mode"] else "closable"
-                print(f"{corner} N = {n} mode {mode} ({role}) at {vlock:.3f} V, "
-                      f"{blockfit.gain(fit, mode, vlock) / 1e9:.3f} GHz/V: {readings}")
+                role += "" if mode in blockfit.standing_modes(fit, n) else ", peaking alone"
+                print(f"{corner} N = {n} mode {mode} ({role}) at {local['vctrl_V']:.3f} V, "
+                      f"{local['gain_Hz_per_V'] / 1e9:.3f} GHz/V: {readings}")
             cases += trimmed
-        bandwidths = [case["bw_hz"] / 1e6 for case in cases]
-        worst = loopmodel.worst_bandwidth(cases)
+        bandwidths = [case["bw_hz"] / 1e6 for case in cases if case["stands"]]
+        worst = loopmodel.worst_bandwidth([case for case in cases if case["stands"]])
         peak = loopmodel.worst_peaking(cases)
         print(f"{corner}: {min(bandwidths):.3f} to {max(bandwidths):.3f} MHz, worst {bench.describe(worst)}; "
               f"peaking at most {peak['peaking_db']:.3f} dB")
@@ -110,8 +116,9 @@ def mode_cases(fits, points, mode, spread):
                 continue
             figures = code_figures(fit, n, mode)
             count = blockfit.count_reading(fit, mode, n)
+            stands = mode in blockfit.standing_modes(fit, n)
             deltas = [blockfit.count_delta(n, count + step) for step in range(-spread, spread + 1)]
-            margins = [margin(figures[code]["bw_hz"] / 1e6, figures[code]["peaking_db"])
+            margins = [margin(figures[code]["bw_hz"] / 1e6, figures[code]["peaking_db"], stands)
                        for code in blockfit.CODES]
             groups.append((n, deltas, margins))
             for point_corner, point_n, point_mode, point_code, point_mhz in points:
@@ -129,42 +136,47 @@ def codes_for(gains, n):
     return np.where(gains <= 0, 15, codes)
 
 
-def worst_margins(groups, gain0, ups, downs):
-    """Worst margin of each group for every (up, down) pair, shape (groups, ups, downs)."""
-    result = []
-    for n, deltas, margins in groups:
-        table = np.array(margins)
-        worst = None
-        for delta in deltas:
-            slopes = ups[:, None] if delta >= 0 else downs[None, :]
-            gains = 512 * gain0 + slopes * delta + np.zeros((ups.size, downs.size), dtype=np.int64)
-            value = table[codes_for(gains, n) - 1]
-            worst = value if worst is None else np.minimum(worst, value)
-        result.append(worst)
-    return np.array(result)
+def side_readings(groups, side):
+    """(modulus, offset, margin by code) of every reading on one side of vmid's frequency."""
+    return [(n, delta, margins) for n, deltas, margins in groups for delta in deltas
+            if (delta >= 0) == (side == "up")]
 
 
-def fit_mode(fits, points, mode):
-    near, wide = mode_cases(fits, points, mode, 1), mode_cases(fits, points, mode, 2)
+def worst_margins(readings, gain0, slopes):
+    """Worst margin over the readings for each slope, with gain0 on the side's line."""
+    if not readings:
+        return np.full(slopes.size, np.inf)
+    worst = None
+    for n, delta, margins in readings:
+        gains = 512 * gain0 + slopes * delta
+        value = np.array(margins)[codes_for(gains, n) - 1]
+        worst = value if worst is None else np.minimum(worst, value)
+    return worst
+
+
+def mean_margins(readings, gain0, slopes):
+    total = np.zeros(slopes.size)
+    for n, delta, margins in readings:
+        total += np.minimum(np.array(margins)[codes_for(512 * gain0 + slopes * delta, n) - 1], CENTRE)
+    return total / max(len(readings), 1)
+
+
+def fit_side(fits, points, mode, side):
+    """Best (gain0, slope) of one side of one mode's line, or None when no reading lies on that side."""
+    near = side_readings(mode_cases(fits, points, mode, 1), side)
+    wide = side_readings(mode_cases(fits, points, mode, 2), side)
     if not near:
         return None
-    deltas = [delta for _, values, _ in wide for delta in values]
-    ups = np.array(SLOPE_RANGE if max(deltas) >= 0 else [0], dtype=np.int64)
-    downs = np.array(SLOPE_RANGE if min(deltas) < 0 else [0], dtype=np.int64)
+    slopes = np.array(SLOPE_RANGE, dtype=np.int64)
     best = None
     for gain0 in GAIN0_RANGE:
-        first = worst_margins(near, gain0, ups, downs)
-        second = worst_margins(wide, gain0, ups, downs)
-
-        # rank by the worst case, then two counts out, then the mean, then the smaller slopes
-        keys = (np.round(first.min(axis=0), 3), np.round(second.min(axis=0), 3),
-                np.round(np.minimum(first, CENTRE).mean(axis=0), 3),
-                -(np.abs(ups)[:, None] + np.abs(downs)[None, :]))
-        order = np.lexsort(tuple(reversed([key.ravel() for key in keys])))
-        index = np.unravel_index(order[-1], first.shape[1:])
+        # rank by the worst case, then two counts out, then the mean, then the smaller slope
+        keys = (np.round(worst_margins(near, gain0, slopes), 3), np.round(worst_margins(wide, gain0, slopes), 3),
+                np.round(mean_margins(near, gain0, slopes), 3), -np.abs(slopes))
+        index = np.lexsort(tuple(reversed(keys)))[-1]
         key = tuple(float(k[index]) for k in keys)
         if best is None or key > best[0]:
-            best = (key, gain0, int(ups[index[0]]), int(downs[index[1]]))
+            best = (key, gain0, int(slopes[index]))
     return best
 
 
@@ -174,14 +186,15 @@ def main(argv):
         report(fits)
         return
     for mode in blockfit.MODES:
-        print(f"trim_sweep: fitting mode {mode}", flush=True)
-        best = fit_mode(fits, points, mode)
-        if best is None:
-            print(f"mode {mode}: no fit closes it at N = 29 or 30")
-            continue
-        (worst, wide, mean, _), gain0, up, down = best
-        print(f"mode {mode}: gain0 {gain0}, up {up}, down {down}: worst {100 * (math.exp(worst) - 1):+.1f}% "
-              f"inside the row, {100 * (math.exp(wide) - 1):+.1f}% two counts out, mean margin {mean:.3f}")
+        for side in ("up", "down"):
+            print(f"trim_sweep: fitting mode {mode} {side}", flush=True)
+            best = fit_side(fits, points, mode, side)
+            if best is None:
+                print(f"mode {mode} {side}: no reading on this side of vmid")
+                continue
+            (worst, wide, mean, _), gain0, slope = best
+            print(f"mode {mode} {side}: gain0 {gain0}, slope {slope}: worst {100 * (math.exp(worst) - 1):+.1f}% "
+                  f"inside the row, {100 * (math.exp(wide) - 1):+.1f}% two counts out, mean margin {mean:.3f}")
 
 
 if __name__ == "__main__":

@@ -77,7 +77,7 @@ All decisions use integers in the frequency unit u = 100/128 MHz (0.78125 MHz), 
 - from a 128-cycle both-edge count c: Δ = N (256 − c)
 - from a 64-cycle both-edge count h: Δ = N (256 − 2 h)
 
-The mean gain between vmid and the lock point, in units of 1/128 MHz/V, is S = 1024 K0 + K1 Δ, with K0 and K1 the register values of the mode. The gain that the trim assumes at lock, in units of 1/64 MHz/V, is G = 512 T0 + T Δ, with T0 and T from the trim line of the mode (T = T_up when Δ ≥ 0 and T_down when Δ < 0).
+The mean gain between vmid and the lock point, in units of 1/128 MHz/V, is S = 1024 K0 + K1 Δ, with K0 and K1 the register values of the mode. The gain that the trim assumes at lock, in units of 1/64 MHz/V, is G = 512 T0 + T Δ, with T0 and T from the trim line of the mode on the side of Δ (T0_up and T_up when Δ ≥ 0, T0_down and T_down when Δ < 0).
 
 A mode reaches the target within a span s (in 2 mV units) when S > 0 and 50000 |Δ| ≤ S s. The span is span_up when Δ ≥ 0 and span_down when Δ < 0. It reaches the target in the window when this holds with s = span, and with reserve when it holds with s = span − reserve (0 if negative). The test is the trapezoid rule on a gain that moves linearly with frequency.
 
@@ -88,55 +88,36 @@ The trim sets the pump code from the gain it assumes at lock, G = 512 T0 + T Δ,
 - if G ≤ 0, the code is 15
 - otherwise the code is 1 plus the number of j in 1 to 14 for which (2 j + 1) × 150 × G ≤ 5647718 N
 
-A tie rounds up. The trim line is a set of localparams in rtl/mode_math.sv, with one slope above vmid's frequency and one below:
+A tie rounds up. The trim lines are localparams in rtl/mode_math.sv. Each mode has one line at and above vmid's frequency (Δ ≥ 0) and one below it (Δ < 0), each with its own T0 and slope:
 
-| Mode | T0 | T_up | T_down | G at vmid | G 100 MHz above vmid | G 100 MHz below vmid |
-|---|---|---|---|---|---|---|
-| 0 | 178 | −308 | 0 | 1424 MHz/V | 808 MHz/V | 1424 MHz/V |
-| 1 | 130 | −168 | 20 | 1040 MHz/V | 704 MHz/V | 1000 MHz/V |
-| 2 | 96 | 0 | 0 | 768 MHz/V | 768 MHz/V | 768 MHz/V |
+| Mode | T0_up | T_up | T0_down | T_down | G at vmid | G 100 MHz above vmid | G 100 MHz below vmid |
+|---|---|---|---|---|---|---|---|
+| 0 | 175 | −188 | 175 | 0 | 1400 MHz/V | 1024 MHz/V | 1400 MHz/V |
+| 1 | 141 | −92 | 107 | 28 | 1128 MHz/V (856 just below) | 944 MHz/V | 800 MHz/V |
+| 2 | 127 | 0 | 127 | −4 | 1016 MHz/V | 1016 MHz/V | 1024 MHz/V |
 
-For example, at N = 30 mode 1 reading c = 252 gives Δ = 120, G = 46400 (725 MHz/V) and code 12. The slopes must stay within ±400, so that G fits mode_math's 26 bits.
+Mode 0 never locks below vmid's frequency and mode 2 never above it at any fitted corner, so those sides keep the other side's T0 with no slope. For example, at N = 30 mode 1 reading c = 252 gives Δ = 120, G = 61152 (956 MHz/V) and code 9, and at N = 29 mode 1 reading 261 gives Δ = −145, G = 50724 (793 MHz/V) and code 11. The slopes must stay within ±400, so that G fits mode_math's 26 bits.
 
-G is the gain for which the aim gives a good code, not the oscillator's gain. The oscillator's gain at lock falls toward both ends of the pump window, and how far it falls depends on temperature: mode 0 at N = 29 locks at 0.841 V with 0.356 GHz/V at typ_hot (tt, 1.20 V, 125 °C) and at 0.705 V with 0.660 GHz/V at typ, where the register table's line, as the trim used it, gives 0.81 and 0.87 GHz/V. The pump's charge per ps of skew moves too, from 0.76 of its DC current at slow_cold to 1.16 at fast_hot. No line in Δ follows the gain at every corner, so the trim line is fitted for the bandwidth itself. The loop model's pump and filter at each corner are these:
+G is the gain for which the aim gives a good code, not the oscillator's gain. Both the oscillator's gain at lock and the pump's charge per ps of skew move with the lock point and the corner, and a count does not tell them apart. At ff, 125 °C and 1.20 V, mode 1 at N = 29 locks at 0.408 V with 0.714 GHz/V, and the pump there gives 0.79 of its DC current per ps of skew. At ff, −40 °C and 1.26 V (fast) the same mode and modulus lock at 0.407 V with 0.921 GHz/V and 0.91 of the DC current. A T0 of its own on each side lets mode 1's lower line sit near 0.8 GHz/V, where mode 1 locks below vmid's frequency on fast silicon at 125 °C, without moving the codes above vmid.
 
-| Corner | Charge per ps of skew over the DC current (where measured) | Code 8 at the N = 30 lock point | R1, C1, C2 |
-|---|---|---|---|
-| typ | 0.977 (0.683 V, code 11) | 40.7 µA | 10.97 kΩ, 32.9 pF, 0.405 pF |
-| slow | 0.842 (0.447 V, code 6) | 35.3 µA | 12.25 kΩ, 36.2 pF, 0.445 pF |
-| fast | 1.003 (0.583 V, code 9) | 47.7 µA | 9.82 kΩ, 29.6 pF, 0.365 pF |
-| slow_cold | 0.762 (0.406 V, code 6) | 34.7 µA | 11.94 kΩ, 36.2 pF, 0.445 pF |
-| fast_hot | 1.164 (0.561 V, code 10) | 44.4 µA | 10.07 kΩ, 29.6 pF, 0.365 pF |
-| typ_hot | 1.105 (0.783 V, code 12) | 41.1 µA | 11.16 kΩ, 32.9 pF, 0.405 pF |
+`build/venv/bin/python tools/trim_sweep.py fit` searched T0 and the slope of each side of each mode on the fits in tests/cases/trim, for the largest worst-case distance of the bandwidth from 2.5 and 6 MHz (peaking above 2 dB counting as a miss), then over two counts either side, then for the largest mean distance. It judges every mode whose lock point lies in the pump window (0.25 V to vdd − 0.30 V) at N = 29 and 30, each with the count at vmid and one count either side, which covers the start phases (a phase moves the reading by about half a count). The bandwidth counts where the lock can stand (fit.standing_modes) and the peaking everywhere, as in the model bench. The fits hold the five corners, typ_hot (tt, 1.20 V, 125 °C) and fast silicon at 125 °C with the passives at bcs at 1.20 and 1.26 V (fast_hot_mid, fast_hot_high), so that fast_hot, fast_hot_mid and fast_hot_high span the supply range at ff and 125 °C.
 
-`build/venv/bin/python tools/trim_sweep.py fit` searched T0, T_up and T_down of each mode on the fits in tests/cases/trim, for the largest worst-case distance of the bandwidth from 2.5 and 6 MHz (peaking above 2 dB counting as a miss), then over two counts either side, then for the largest mean distance. It judged every mode whose lock point lies in the pump window (0.25 V to vdd − 0.30 V) at N = 29 and 30, each with the count at vmid and one count either side, so it covers every mode that the search can close, whether it is the first, a neighbour, a backup or a move to the reserve side. With `--point fast_hot:29:1:7:2.11 --point slow_cold:30:2:6:1.77` it also took the two transistor-level bandwidths below, each scaled to the other codes by the loop model. Without them it gives 126, −144 and 0 for mode 1 at the same worst case, and the same lines for modes 0 and 2.
+The next table gives the loop model on those fits (boltmodepll.loopmodel, each lock point with its own oscillator gain and pump gain, doc/loopmodel.md), from `tools/trim_sweep.py report` with the lines above, against the line with one T0 a mode (T0 178, 130, 96, T_up −308, −168, 0, T_down 0, 20, 0) that the trim used before. The worst case is the standing case nearest an end of 2.5 to 6 MHz on a logarithmic scale.
 
-The next table gives the loop model (boltmodepll.loopmodel, pump gain from the net charge per cycle against skew) on those fits, which come from the model bench design runs on e6650a8 and 861c9da (schematic, extracted div23_cml), from `tools/trim_sweep.py report` on 58464c2. The worst case is the one nearest an end of 2.5 to 6 MHz on a logarithmic scale. The figures before are the same judgement with the register table's line, which the trim used until 58464c2.
-
-| Corner | Bandwidth | Worst case | Inside the row by | Peaking at most | Worst case before |
+| Corner | Bandwidth where the lock can stand | Worst case | Inside the row by | Peaking at most | Worst case before |
 |---|---|---|---|---|---|
-| typ | 3.394 to 5.351 MHz | N = 30, mode 2 at 0.357 V, code 11 | 10.8% under 6 MHz | 1.249 dB | 2.544 MHz, N = 29, mode 0, code 9 |
-| slow | 2.503 to 5.039 MHz | N = 29, mode 2 at 0.259 V, code 11 | 0.1% over 2.5 MHz | 1.447 dB | 1.415 MHz, 2.107 dB, N = 29, mode 2, code 6 |
-| fast | 3.565 to 5.513 MHz | N = 30, mode 1 at 0.583 V, code 9 | 8.1% under 6 MHz | 1.497 dB | 2.643 MHz, N = 30, mode 0, code 11 |
-| slow_cold | 3.341 to 5.862 MHz | N = 29, mode 2 at 0.265 V, code 11 | 2.3% under 6 MHz | 1.119 dB | 2.089 MHz, N = 30, mode 2, code 6 |
-| fast_hot | 3.155 to 5.725 MHz | N = 30, mode 1 at 0.561 V, code 11 (count 253) | 4.6% under 6 MHz | 1.612 dB | 5.209 MHz, N = 30, mode 1, code 10 |
-| typ_hot | 2.574 to 4.590 MHz | N = 29, mode 0 at 0.841 V, code 15 | 3.0% over 2.5 MHz | 1.440 dB | 1.784 MHz, N = 29, mode 0, code 10 |
+| typ | 3.010 to 4.750 MHz | N = 29, mode 0, code 10 | 20.4% over 2.5 MHz | 1.337 dB | 5.133 MHz, N = 30, mode 2, code 11 |
+| slow | 2.865 to 4.407 MHz | N = 29, mode 1, code 9 | 14.6% over 2.5 MHz | 1.771 dB | 5.351 MHz, N = 30, mode 2, code 11 |
+| fast | 3.529 to 5.370 MHz | N = 30, mode 1, code 8 | 11.7% under 6 MHz | 1.467 dB | 6.703 MHz, N = 30, mode 1, code 10 |
+| slow_cold | 3.094 to 4.409 MHz | N = 30, mode 2, code 9 | 23.7% over 2.5 MHz | 1.207 dB | 5.427 MHz, N = 29, mode 1, code 11 |
+| fast_hot | 2.963 to 4.248 MHz | N = 29, mode 0, code 7 | 18.5% over 2.5 MHz | 1.686 dB | 5.690 MHz, N = 30, mode 1, code 12 |
+| typ_hot | 3.044 to 3.828 MHz | N = 29, mode 1, code 8 | 21.8% over 2.5 MHz | 1.751 dB | 3.044 MHz, N = 29, mode 1, code 8 |
+| fast_hot_mid | 2.984 to 4.478 MHz | N = 29, mode 1, code 11 | 19.4% over 2.5 MHz | 1.782 dB | 2.218 MHz and 2.150 dB, N = 29, mode 1, code 8 |
+| fast_hot_high | 3.416 to 5.109 MHz | N = 30, mode 1, code 10 | 17.4% under 6 MHz | 1.643 dB | 7.124 MHz, N = 30, mode 1, code 14 |
 
-The table judges every closable mode. The model bench judges the bandwidth row only in the modes whose lock can stand, a lock inside vwin or one outside it whose reserve-side neighbour does not lock inside vwin, and judges peaking in every closable mode (doc/loopmodel.md). The difference matters at slow. The bench measures the pump's charge table at the code the trim gives, and at code 11 the slow fit puts mode 2 at N = 29 (0.259 V, under vwin_lo) at 2.478 MHz. That lock is passed through on the way to mode 1, which locks at 0.619 V inside vwin. In the modes whose lock can stand, the fits of the fresh-clone CI run on 2366ddf (stopped before its end) give 3.337 to 4.936 MHz at typ, 2.851 to 4.991 MHz at slow, 3.585 to 5.545 MHz at fast, 3.155 to 5.725 MHz at fast_hot and 2.923 to 3.602 MHz at slow_cold (loop model on those fit.json files).
+Two counts either side of the count at vmid, mode 1 reaches 0.8% outside the row above vmid and 10.5% outside it below vmid, so the margin covers one count of reading error and not two.
 
-In the modes and codes that the model's cold starts lock with (below), the bandwidth is 3.15 to 5.51 MHz. Two cases set the margin, and no trim that reads only the count can widen it. At slow and at slow_cold, mode 2 at N = 29 locks 9 and 15 mV above the bottom of the pump window, and they read 269 and 270 at vmid, but their gains at lock are 0.627 and 1.691 GHz/V. Code 11 is the only code that holds both (2.503 and 5.862 MHz). At typ_hot, mode 0 at N = 29 locks 59 mV under the top of the window, and even code 15 gives only 2.574 MHz there. Both cases lie outside vwin, so the reserve check moves such a lock to the neighbouring mode unless that mode is spent, and the lock then stands with window_out set.
-
-The loop model has errors of its own, which exceed these margins. A transistor-level check of the linear loop at the lock point (pump gain from the net charge per cycle against skew after 24 reference cycles on refbuf, pfd, cp, lpf, lockdet, vwin and bias as the top level wires them, oscillator gain from tuning points 20 mV apart, impedance from an AC run of everything on vctrl; not one of this project's benches, and not rerun here) gave the figures below for the register line's codes.
-
-| Case | Transistor check | Loop model | Oscillator gain, transistor and model | Pump gain, transistor and model |
-|---|---|---|---|---|
-| fast_hot, N = 29, mode 1, code 7 | 2.11 MHz at 0.368 V | 2.998 MHz at 0.357 V | 0.74 and 0.792 GHz/V | 36.1 and 45.4 µA |
-| slow_cold, N = 30, mode 2, code 6 | 1.77 MHz at 0.394 V | 2.089 MHz at 0.406 V | 0.92 and 1.139 GHz/V | 21.8 and 20.0 µA |
-| slow, N = 30, mode 2, code 6 | 2.64 MHz | 2.721 MHz at 0.447 V | | |
-
-The model sits 3% above the check where the lock point is well inside the window (slow, 0.447 V), and 18% and 42% above it near the window's ends. Its oscillator gain at lock at slow_cold is 24% above the check's, a slope that its 8-point tuning curve cannot resolve near the window's end. Its pump gain at fast_hot is 26% high at 0.357 V, because it takes the pump's charge per ps of skew at one lock point and code (0.561 V and code 10 there) for every lock point. The check's own error is about 5%. Scaled by the loop model from the check's figures, the trim's codes give 2.70 MHz at fast_hot, N = 29, mode 1 (code 9) and 3.28 MHz at slow_cold, N = 30, mode 2 (code 11). The worst cases at slow, slow_cold, typ_hot and fast_hot lie within the model's error of the row, so the row holds on the model and not with margin on transistors.
-
-Two counts either side of the count at vmid, fast_hot at N = 30 reading 252 gets code 12 and 6.23 MHz, and fast reading 254 gets code 10 and 6.13 MHz, because mode 1's slope above vmid moves the code by about one step a count. The trim adds no measurement, and the model's cold starts (boltmodepll.svmodel.cold_starts on the RTL of 58464c2, six start phases, parameters of the same fits) lock at most 3.455 and 3.685 µs at typ (N = 29 and 30), 3.905 and 4.415 µs at slow, 4.325 and 3.515 µs at fast, 3.725 and 4.485 µs at slow_cold and 3.875 and 3.765 µs at typ_hot. fast_hot has no cold start, because lockdet gives no window there.
+No count-only line holds mode 0 at slow_bcs (ss, 1.14 V, 125 °C, bcs) as well. There mode 0 at N = 30 locks at 0.739 V with 0.428 GHz/V and reads 249 to 251, the counts at which mode 0 at N = 29 at fast_hot_high locks at 0.730 V with 0.767 GHz/V, and the two need codes that no one line gives: code 15 gives 2.741 MHz at slow_bcs and 6.595 MHz at fast_hot_high. With the lines above slow_bcs gives 1.772 to 2.090 MHz and up to 2.264 dB there (mode 0 is its search's backup, not its choice, since mode 1 locks inside vwin), and 2.401 MHz in mode 0 at N = 29 (crossings_trim in signoff/pending).
 
 ## Sequence
 

@@ -32,13 +32,15 @@ The functions search a 2000-point logarithmic grid from 1 kHz to 100 MHz and ref
 
 | Quantity | Run |
 |---|---|
-| tuning curve of each mode | vco bench deck (real bias, vco_buf loaded by div23_cml and clkout on 200 fF) at 8 points from 0.25 V to vdd − 0.30 V, 7 ns each, frequency from the last 2 ns; a monotone cubic through the points |
+| tuning curve of each mode | vco bench deck (real bias, vco_buf loaded by div23_cml and clkout on 200 fF) with vctrl held at the source, at 8 points from 0.25 V to vdd − 0.30 V, 7 ns each, frequency from the last 2 ns; a monotone cubic through the points |
+| lock voltage and oscillator gain at each lock point | the same deck at five points 5 mV apart about the curve's lock voltage (moved once when the lock lies outside them), with a quadratic through them solved for N × 200 MHz and its slope there |
+| pump gain at each lock point | the settling run's circuit (next row) at the lock voltage, with the pump at the code the trim gives for the count at vmid and the oscillator's capacitance at that lock point: two skews 10 ps either side of the sweep's static skew, then three 12 ps apart about the zero they point to; the least-squares slope of the net charge per cycle within 20 ps of its zero. The loop model scales it to other codes by the DC currents at the lock point |
 | Cvar | AC at 10 MHz into vctrl of the oscillator at its operating point, at each lock voltage, with the admittance read as R3 + 1/(s Cvar) so that R3 does not shrink Cvar |
 | R3 | operating point of one rppd of RSV's size (read from vco_core in $SIGNOFF_NETLIST) with 10 mV across it, centred on the N = 30 lock voltage |
 | R1, C1, C2 | AC admittance of the lpf cell alone at six frequencies from 1 kHz to 1 GHz, fitted to R1 + 1/(sC1) beside C2, so C2 is lpf's capacitor and the varactors are counted once, in Cvar |
 | pump currents, vmid | operating points of bias and cp with vctrl held at each lock voltage, up and down at every code |
 | reset overlap | detector and pump on the cp bench's identical input paths, code 8, vctrl free on the filter and a cap_cmim of the oscillator's capacitance behind an rppd of RSV's size, starting at the N = 30 lock voltage, fb at 0 and ±30 ps, three cycles each after two; the time up and dn are both high at zero skew (the static skew of these runs is printed for information only) |
-| static skew, net charge per cycle against skew, pump_boost | the settling run's own circuit (spice/fitted/loop.spice: detector, pump, filter, bias, both reference buffers, lockdet's input devices, vwin's input devices and the oscillator's capacitance behind RSV) at the loop's mode, lock voltage and code for N = 30 (the loop bench at N = 29 repeats the sweep at that modulus's start before its runs), with the fitted oscillator held at 6.0 GHz so that fb keeps the skew set by the divider's delay, vctrl free from the lock voltage; twelve skews from about −85 to +270 ps at the detector, then one at the zero they give; fifteen cycles each after hold falls, the charge through vsense (the ammeter at the pump's output) over the last three, plus cload times vctrl's move; the static skew is the zero between the bracketing points, and pump_boost the least-squares slope within 20 ps of it over the DC current, less one |
+| static skew, net charge per cycle against skew | the settling run's own circuit (spice/fitted/loop.spice: detector, pump, filter, bias, both reference buffers, lockdet's input devices, vwin's input devices and the oscillator's capacitance behind RSV) at the loop's mode, lock voltage and code for N = 30 (the loop bench at N = 29 repeats the sweep at that modulus's start before its runs), with the fitted oscillator held at 6.0 GHz so that fb keeps the skew set by the divider's delay, vctrl free from the lock voltage; twelve skews from about −85 to +270 ps at the detector, then one at the zero they give; fifteen cycles each after hold falls, the charge through vsense (the ammeter at the pump's output) over the last three, plus cload times vctrl's move; the static skew is the zero between the bracketing points. A run whose operating point misses the initial vctrl by more than 5 mV is repeated once 0.5 ps away |
 | leakage | hold high at code 15 with both clocks running, current into vctrl over six cycles, positive when it charges vctrl |
 | divider | divider bench deck at modulus 31 (every cell swallows), 5 output periods a run; the delay from one run at N = 30 whose input steps from 6.0 to 5.3 GHz |
 | bias start | bias bench deck |
@@ -48,7 +50,9 @@ The divider search starts at 1.05 times the highest frequency any mode reaches, 
 
 The divider's delay runs from the clock crossing (of ckp − ckn, either direction) that triggers a divided edge to that edge at vdd/2. It comes from one run in which the input frequency steps, phase-continuously, from 6.0 to 5.3 GHz after three output periods. The chain counts 60 crossings a period straight through the step, so the trigger of every divided edge is a fixed number of crossings before it, and only the right trigger gives nearly the same delay at both frequencies. The delay also carries a part that follows the input period, which blurs the choice: at typ the right trigger moves 2 ps between the frequencies against 11 ps for its neighbours, but at slow the two best move 5 and 6 ps. The bench then takes the one that moves least and prints both. The delay enters the models only as a constant offset in the feedback path (under 1° of phase at 4 MHz), so the choice moves no figure.
 
-The single values of the interface (pump currents, Cvar) are taken at the N = 30 lock voltage of the mode whose range holds 6.0 GHz nearest its centre, and Cvar as the larger of its values at the two moduli. The loop model itself uses the pump currents and Cvar at the lock voltage of the mode and modulus it judges.
+The single values of the interface (pump currents, Cvar) are taken at the N = 30 lock voltage of the mode whose range holds 6.0 GHz nearest its centre, and Cvar as the larger of its values at the two moduli. The loop model itself takes Cvar, the oscillator's gain and the pump's gain at the lock point of the mode and modulus it judges.
+
+The vco bench's deck feeds vctrl through an rppd with no capacitor. There the varactors' rectified charge lifts vctrl by about 20 mV as the swing builds, and vctrl falls back over about 10 ns, so a 7 ns point read about 10 MHz high and its gain up to 14% high (mode 1 at N = 29, fast_hot_high, against 28 ns runs and runs with vctrl held). In the loop C2 and C1 hold vctrl, so the fit holds it at the source. A held point at 7 ns reads within 1.3 MHz of one at 14 ns. The pump gain at a lock point differs from the sweep's: the charge per ps of skew is 0.79 to 0.91 of the DC current at mode 1's N = 29 lock points near 0.4 V on fast silicon and 1.12 to 1.21 at N = 30 near 0.6 to 0.7 V (model bench design runs, doc/logic.md).
 
 ## Mode search and trim
 
@@ -90,7 +94,9 @@ The fit is shared by the model, loop and budget stages. Its runs cost the follow
 | Part | Runs | CPU | Read by |
 |---|---|---|---|
 | tuning curves | 24 | 209 s | every stage |
-| charge sweep | 13 | 195 s | every stage (pump_boost in the loop model, the model's pump table) |
+| lock-point tuning points | 5 a lock point | about 12 s each | model (all closable lock points) and budget (its two lock points) |
+| lock-point charge runs | 5 a lock point | about 13 s each | model and budget |
+| charge sweep | 13 | 195 s | every stage (the real-number model's pump table, the first skews of the lock-point runs) |
 | reset overlap runs | 3 | 136 s | every stage (the budget's pump duty) |
 | lockdet window | 4 | 123 s | model and loop (real-number model) |
 | divider search | 2 | 72 s | model (div_margin_pct) and loop (real-number model) |
@@ -164,11 +170,11 @@ With every closable mode judged, the trim as it was missed the row at slow, slow
 ## Limits and open points
 
 - The fit takes 11 to 14 CPU-minutes a corner (639 to 803 s), against about 12 planned. lockdet's window sweep (four runs from boltmodepll/leaves.py) takes about a third of it.
-- The tuning curves have 8 points a mode. Going from 6 to 8 points moved the N = 30 gain at lock by 8% at typ, so the gain at lock is uncertain by a few per cent.
+- The tuning curves have 8 points a mode, and near the window's ends the cubic through them reads the gain at a lock point up to 22% high and its lock voltage 6 mV off (mode 2 at N = 29, slow_cold: 1.683 against 1.383 GHz/V, 0.264 against 0.270 V). The loop model takes the lock point's own gain.
 - Cvar is the small-signal capacitance at the oscillator's operating point, not the average over its swing. It also depends on frequency, because the varactor gates hang on CC and the 21 kΩ gate resistors: at the N = 30 lock voltage the port reads 0.886 pF behind 3.55 kΩ at 1 MHz, 0.844 pF behind 1.43 kΩ at 10 MHz and 0.835 pF behind 1.02 kΩ at 50 MHz. The fit takes Cvar at 10 MHz and R3 from the resistor alone.
-- The pump currents come from operating points with vctrl held. The reset overlap, the static skew and the charge table come from runs with vctrl free at the N = 30 lock voltage and the loop's N = 30 code only. The model stage's N = 29 figures (bandwidth, peaking, cold start) use that one table, scaled to their code by the DC currents, although the static skew moves with the lock voltage (with the dump halves as wide as the output halves, lock_tr at N = 29 held about +10 ps at 0.51 V; doc/loop.md). The loop bench at N = 29 measures its own table.
+- The pump currents come from operating points with vctrl held. The reset overlap, the static skew and the charge table come from runs with vctrl free at the N = 30 lock voltage and the loop's N = 30 code only. The model stage's cold start at N = 29 uses that one table, scaled to its code by the DC currents, although the static skew moves with the lock voltage (with the dump halves as wide as the output halves, lock_tr at N = 29 held about +10 ps at 0.51 V; doc/loop.md). The loop bench at N = 29 measures its own table.
 - The charge sweep adds 13 short runs to the fit, 159 to 166 s of ngspice analysis time a corner (the loop bench runs on 7c67540).
 - The register table is fitted at typ and serves the search alone. The trim's own line is fitted for bandwidth over six corners' fits (doc/logic.md, trim rule).
-- The charge table is taken at N = 30's lock point and code and serves every lock point. At fast_hot it puts the pump gain at mode 1's N = 29 lock point (0.357 V) 26% above a transistor-level check, and at slow_cold the 8-point curve puts the gain at mode 2's N = 30 lock point 24% above it, so the bandwidth near the window's ends is 18 to 42% high against that check (doc/logic.md, trim rule).
+- The charge table is taken at N = 30's lock point and code and serves the real-number model at every lock point. The loop model takes each lock point's own pump gain.
 - The static skew on the settling run's circuit is +6.69 ps at slow and +7.98 ps at fast (N = 30 lock voltages, loop codes), beyond the 5 ps the plan asks of detector and pump.
 - The jitter row and the free-running oscillator's row come from the budget bench (doc/budget.md), which runs its own fit.
