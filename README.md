@@ -73,7 +73,7 @@ pll_ctrl goes through the kit's stock OpenROAD flow (flow/, doc/flow.md): 11,357
 
 lock_tr repeats its pre-run until the oscillator starts within 0.5 MHz of the target. In the CI run at typ, N = 30, the third pre-run started 0.009 MHz low, and the trim gave code 15. At N = 29 (outside CI, design run on 143d154 with the lower trim target, code 8) the loop settles in 630 ns and ends 6.85 ps behind (doc/loop.md, doc/lock_tr.png).
 
-The mode search keeps a backup: a mode left at the midpoint whose reading still reaches the target, or a mode that locked outside vwin. A move to the reserve side is judged by that mode's own count and lock, and a lock outside vwin stands when no unspent mode is left on its reserve side, so no_mode rises only when no mode reaches the target and locks inside the pump window (doc/logic.md). On typical silicon at 125 °C the starts that need a second closure take 7.1 to 7.7 µs in the logic bench, over the 5 µs row (cold_start_hot in signoff/pending). The trim takes the gain at lock from a line of its own in mode_math, fitted for bandwidth over every corner's closable modes, not from the register table. Its margin is thin on the model's own error near the pump window's ends (trim_margin).
+The mode search keeps a backup: a mode left at the midpoint whose reading still reaches the target, or a mode that locked outside vwin. A move to the reserve side is judged by that mode's own count and lock, and a lock outside vwin stands when no unspent mode is left on its reserve side, so no_mode rises only when no mode reaches the target and locks inside the pump window (doc/logic.md). On typical silicon at 125 °C the starts that need a second closure take 7.1 to 7.7 µs in the logic bench, over the 5 µs row (cold_start_hot in signoff/pending). The trim takes the gain at lock from two lines a mode in mode_math, one on each side of vmid's frequency, fitted for bandwidth over every closable mode of eight corners' fits (the five, tt at 125 °C, and ff at 125 °C at 1.20 and 1.26 V), not from the register table. The model bench judges each lock point with its own oscillator gain and pump gain. The margin covers one count of reading error, not two (trim_margin), and no count-only line holds mode 0 at slow_bcs as well (crossings_trim).
 
 Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`.
 
@@ -137,7 +137,7 @@ The model, budget and loop benches each fit the blocks first (about 850 s at typ
 | `make cml CORNER=slow` | div23_cml alone, extracted, driven by vco_buf and loaded by cml2cmos: the highest input it divides by 2 and by 3 |
 | `make budget CORNER=typ` | the budget bench: block fits without the divider, bias start, lockdet and leakage runs, then the noise budget (estimates from device noise), then the phase noise by source (doc/phase_noise.png from typ) |
 | `make flow` | pll_ctrl through the kit's stock OpenROAD flow (flow/), with the slack of each library corner, then doc/pll_ctrl_layout.png |
-| `make crossings` | each block's shortest bench once at the crossings of the ranges (slow and cold, fast and hot at 1.14 V, passives against transistors) through crossings/, outside CI; it exits 1 while a crossing run gives no figures |
+| `make crossings` | each block's shortest bench once at the crossings of the ranges (slow and cold, fast and hot at 1.14 V, passives against transistors), and the model bench at ff and 125 °C at 1.20 and 1.26 V and at tt and 125 °C, through crossings/, outside CI; it exits 1 while a crossing run gives no figures |
 | `make datasheet [RUN=folder] [COMMIT=sha]` | doc/datasheet.md from a sign-off run's spec/table.md and spec/values.csv (default build/signoff/boltmodepll/spec) |
 
 CORNER is typ, slow, fast, slow_cold or fast_hot, MODE is 0, 1 or 2 and N is 29 or 30. Any other value stops the target with an error.

@@ -167,6 +167,19 @@ The up and down currents part by 7.3% at slow_bcs and by 5.6% at fast_hot at an 
 
 The pfdcp rows, which the loop sees, still hold without mismatch at slow_bcs and fast_hot (pfdcp above, 1.94 and 1.19% of mismatch at the lock voltage and code 10).
 
+### model
+
+The model bench runs at fast silicon and 125 °C across the supply (fast_hot at 1.14 V, fast_hot_mid at 1.20 V, fast_hot_high at 1.26 V, passives at bcs) and at typ_hot (tt, 1.20 V, 125 °C), because the trim's bandwidth is set by the oscillator's and the pump's gains at the lock point, which move most with temperature and supply. `make crossings` runs it at fast_hot_mid, fast_hot_high and typ_hot with the crossings configuration. The bandwidth is judged where the lock can stand and the peaking in every closable mode, as at the five corners (doc/loopmodel.md).
+
+| Crossing | bw_mhz, worst | Worst case | peaking_db | Source |
+|---|---|---|---|---|
+| fast_hot_mid | 2.979 (2.979 to 4.491) | N = 29, mode 1, code 11 | 1.784 | model bench design run on this commit's RTL |
+| fast_hot_high | 5.076 (3.437 to 5.076) | N = 30, mode 1, code 10 | 1.637 | model bench design run on this commit's RTL |
+| typ_hot | 3.044 (3.044 to 3.828) | N = 29, mode 1, code 8 | 1.751 | tools/trim_sweep.py report on the saved fit |
+| slow_bcs | 1.772 (1.772 to 4.212) | N = 30, mode 0, code 9 | 2.264 | tools/trim_sweep.py report on the fit of a model bench design run |
+
+With one T0 a mode for both sides of vmid, the trim before this one, the same bench gave 2.218 MHz and 2.150 dB at fast_hot_mid (N = 29, mode 1, code 8) and 7.124 MHz at fast_hot_high (N = 30, mode 1, code 14). At slow_bcs mode 0 at N = 30 needs the codes that mode 0 at N = 29 at fast_hot_high cannot take at the same counts, so no count-only line holds both (doc/logic.md, trim rule, and crossings_trim in the open items). typ_hot's cold start at N = 30 (with the trim before this one) takes 7.415 to 7.455 µs at three of its six start phases, where mode 1 locks 8 mV above vwin_hi and the search moves on to mode 2 (cold_start_hot). No crossing has a lockdet window at fast and 125 °C, so their cold starts are not run. Each model run took about 1230 s of CPU at three runs at a time.
+
 ## Findings
 
 Every row that a crossing bench judges holds at every crossing for the bias, the oscillator and the detector and pump with the oscillator's gain (bias_start, tuning_low, tuning_high, mode_overlap, ref_spur and static_phase_error without mismatch, and with ten samples at slow_cold, where the static error holds by 0.65 ps). The blocks that stop working or miss are listed below. None was mended here, because each needs a change that moves the block at every corner.
@@ -185,6 +198,6 @@ The divider and div23_cml cases at slow_cold follow from the bias. Its unit curr
 
 ## Not run
 
-- lock_tr, the loop bench and the model bench at any crossing: they are not the blocks' shortest benches, and the divider failure above already stops N = 30 at slow_cold.
+- lock_tr and the loop bench at any crossing, and the model bench at slow_bcs and fast_wcs through `make crossings`: they are not the blocks' shortest benches, and the divider failure above already stops N = 30 at slow_cold.
 - pfdcp with mismatch samples at fast_hot, slow_bcs and fast_wcs: one nominal run each.
 - vco with one mode at a time: every run covered all three modes.
