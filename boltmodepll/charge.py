@@ -68,20 +68,26 @@ def charge_in_run(data, vdd, cload):
 def skew_run(bench, index, vlock, skew, cload):
     """Skew at the detector and net charge per cycle of one run.
 
-    ngspice's operating point sometimes fails on these decks and the transient then starts with
-    vctrl far from its initial condition. Such a run is repeated once with the skew moved by
-    RETRY_SKEW, which changes the numerics and not the figure.
+    ngspice's operating point sometimes fails on these decks: the run stops, or its transient
+    starts with vctrl far from its initial condition. Such a run is repeated once with the skew
+    moved by RETRY_SKEW, which changes the numerics and not the figure.
     """
     for attempt, offset in enumerate((0.0, RETRY_SKEW)):
         name = f"skew{index}" if attempt == 0 else f"skew{index}_again"
-        spice.run(skew_deck(bench, name, vlock, skew + offset), bench.context.folder, name)
+        try:
+            spice.run(skew_deck(bench, name, vlock, skew + offset), bench.context.folder, name)
+        except spice.SimulationError:
+            print(f"charge: ngspice stopped run {name} (its log is in {bench.context.folder}), so it runs again "
+                  f"{RETRY_SKEW * 1e12:.1f} ps away", flush=True)
+            continue
         data = waves.read_wrdata(bench.context.folder / f"{name}.dat", list(VECTORS))
         start = float(data["vctrl"][0])
         if abs(start - vlock) <= START_TOLERANCE:
             break
-        print(f"charge: run {name} starts with vctrl at {start:.4f} V, not {vlock:.4f} V", flush=True)
+        print(f"charge: run {name} starts with vctrl at {start:.4f} V, not {vlock:.4f} V, so it runs again "
+              f"{RETRY_SKEW * 1e12:.1f} ps away", flush=True)
     else:
-        raise ChargeError(f"the runs at {skew * 1e12:+.2f} ps never start with vctrl at {vlock:.4f} V")
+        raise ChargeError(f"the runs at {skew * 1e12:+.2f} ps failed or never started with vctrl at {vlock:.4f} V")
     measured, charge = charge_in_run(data, bench.context.vdd, cload)
     print(f"charge: fb {measured * 1e12:+.2f} ps behind ref gives {charge * 1e15:+.4f} fC a cycle", flush=True)
     return measured, charge
@@ -181,7 +187,7 @@ def sweep(ctx, fit, n, mode, vlock, code, workers=1):
 
 # Skews either side of the fit's static skew, then either side of the zero they point to
 FIRST_SPREAD = 10e-12
-SECOND_SPREAD = 12e-12
+SECOND_SPREAD = 8e-12
 
 
 def slope_at(ctx, fit, n, mode, vlock, code, cvar):
@@ -211,7 +217,7 @@ def slope_at(ctx, fit, n, mode, vlock, code, cvar):
     if not (high_skew > low_skew and high_charge > low_charge):
         raise ChargeError(f"the net charge does not rise with skew at N = {n}, mode {mode}, {vlock:.4f} V")
     first = low_skew - low_charge * (high_skew - low_skew) / (high_charge - low_charge)
-    for index, step in enumerate((-SECOND_SPREAD, 0.0, SECOND_SPREAD)):
+    for index, step in enumerate((-SECOND_SPREAD, SECOND_SPREAD)):
         points = added(points, one(2 + index, first + step))
     static = zero_skew(points)
     slope = near_slope(points, static)

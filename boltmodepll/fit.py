@@ -1287,7 +1287,7 @@ def charge_fit(ctx, fit, n=30):
 
 # tuning points 5 mV apart about the lock voltage, moved once when the lock lies outside them
 LOCAL_STEP = 5e-3
-LOCAL_OFFSETS = (-2, -1, 0, 1, 2)
+LOCAL_OFFSETS = (-1, 0, 1)
 LOCAL_MOVES = 1
 
 
@@ -1316,8 +1316,8 @@ def local_quadratic(points, target):
 def local_fit(ctx, fit, cases):
     """Lock voltage, oscillator gain and pump gain at each (n, mode, code) of cases.
 
-    The oscillator's gain comes from a quadratic through tuning points 5 mV apart, and the pump's
-    from its net charge per cycle against skew near the zero at the fitted curve's lock voltage,
+    The oscillator's gain comes from a quadratic through three tuning points 5 mV apart, and the
+    pump's from its net charge per cycle against skew near the zero at the fitted curve's lock voltage,
     with the pump at code. The results go into the lock points as "local".
     """
     from boltmodepll import charge

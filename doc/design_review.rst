@@ -857,7 +857,7 @@ Hot silicon and the trim
        closable modes.
      - model bench bandwidth and peaking at five corners.
    * - H3
-     - ff, 125 °C, 1.20 V: 2.22 MHz, 2.15 dB at N = 29, mode 1, code 8.
+     - ff, 125 °C, 1.20 V: 2.10 MHz, 2.23 dB at N = 29, mode 1, code 8.
      - medium
      - Lock-point gains in the bench; a trim line each side of vmid.
      - make crossings: model bench at fast_hot_mid and fast_hot_high.

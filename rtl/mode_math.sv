@@ -30,15 +30,15 @@ module mode_math (
     // below vmid's frequency and mode 2 never above it, so those sides keep the other side's gain0.
     localparam logic [7:0] TRIM_GAIN0_UP_MODE0 = 8'd175;
     localparam logic [7:0] TRIM_GAIN0_UP_MODE1 = 8'd141;
-    localparam logic [7:0] TRIM_GAIN0_UP_MODE2 = 8'd127;
+    localparam logic [7:0] TRIM_GAIN0_UP_MODE2 = 8'd114;
     localparam logic [7:0] TRIM_GAIN0_DOWN_MODE0 = 8'd175;
-    localparam logic [7:0] TRIM_GAIN0_DOWN_MODE1 = 8'd107;
-    localparam logic [7:0] TRIM_GAIN0_DOWN_MODE2 = 8'd127;
+    localparam logic [7:0] TRIM_GAIN0_DOWN_MODE1 = 8'd98;
+    localparam logic [7:0] TRIM_GAIN0_DOWN_MODE2 = 8'd114;
     localparam logic signed [9:0] TRIM_UP_MODE0 = -10'sd188;
     localparam logic signed [9:0] TRIM_UP_MODE1 = -10'sd92;
     localparam logic signed [9:0] TRIM_UP_MODE2 = 10'sd0;
     localparam logic signed [9:0] TRIM_DOWN_MODE0 = 10'sd0;
-    localparam logic signed [9:0] TRIM_DOWN_MODE1 = 10'sd28;
+    localparam logic signed [9:0] TRIM_DOWN_MODE1 = 10'sd24;
     localparam logic signed [9:0] TRIM_DOWN_MODE2 = -10'sd4;
 
     logic [STAGES-1:0] stage_valid;

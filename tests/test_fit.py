@@ -283,15 +283,15 @@ def test_register_block_has_the_table():
 
 
 # a trim line with a gain0 and a slope of its own on each side of vmid
-LINE = fit.TrimLine(gain0_up=(175, 141, 127), gain0_down=(175, 107, 127), up=(-188, -92, 0), down=(0, 28, -4))
+LINE = fit.TrimLine(gain0_up=(175, 141, 114), gain0_down=(175, 98, 114), up=(-188, -92, 0), down=(0, 24, -4))
 
 
 def test_trim_line_from_localparams():
     print("trim localparams with signed slopes, one missing and one garbled")
-    text = {"TRIM_GAIN0_UP_MODE0": "8'd175", "TRIM_GAIN0_UP_MODE1": "8'd141", "TRIM_GAIN0_UP_MODE2": "127",
-            "TRIM_GAIN0_DOWN_MODE0": "8'd175", "TRIM_GAIN0_DOWN_MODE1": "8'd107", "TRIM_GAIN0_DOWN_MODE2": "127",
+    text = {"TRIM_GAIN0_UP_MODE0": "8'd175", "TRIM_GAIN0_UP_MODE1": "8'd141", "TRIM_GAIN0_UP_MODE2": "114",
+            "TRIM_GAIN0_DOWN_MODE0": "8'd175", "TRIM_GAIN0_DOWN_MODE1": "8'd98", "TRIM_GAIN0_DOWN_MODE2": "114",
             "TRIM_UP_MODE0": "-10'sd188", "TRIM_UP_MODE1": "-10'sd92", "TRIM_UP_MODE2": "10'sd0",
-            "TRIM_DOWN_MODE0": "10'sd0", "TRIM_DOWN_MODE1": "10'sd28", "TRIM_DOWN_MODE2": "-4"}
+            "TRIM_DOWN_MODE0": "10'sd0", "TRIM_DOWN_MODE1": "10'sd24", "TRIM_DOWN_MODE2": "-4"}
     assert fit.parse_trim_line(text) == LINE
     for name, value in (("TRIM_UP_MODE1", None), ("TRIM_GAIN0_DOWN_MODE1", None), ("TRIM_UP_MODE1", "10'sdx"),
                         ("TRIM_DOWN_MODE0", "-10'sd401"), ("TRIM_GAIN0_UP_MODE2", "9'd256")):
@@ -321,13 +321,13 @@ def test_trim_gain_takes_the_line_of_its_side():
 
 
 def test_trim_rule_matches_the_worked_example_and_the_real_formula():
-    print("mode 1 reading 252 at N = 30 gives code 9 and 261 at N = 29 code 11; the integer rule against the real one")
+    print("mode 1 reading 252 at N = 30 gives code 9 and 261 at N = 29 code 12; the integer rule against the real one")
     assert fit.count_delta(30, 252) == 120
     assert fit.trim_gain(LINE, 1, 120) == 61152
     assert fit.trim_rule(LINE, 1, 30, 252) == 9
     assert fit.count_delta(29, 261) == -145
-    assert fit.trim_gain(LINE, 1, -145) == 50724
-    assert fit.trim_rule(LINE, 1, 29, 261) == 11
+    assert fit.trim_gain(LINE, 1, -145) == 46696
+    assert fit.trim_rule(LINE, 1, 29, 261) == 12
     for n in (29, 30):
         for count in range(200, 300, 3):
             for mode in fit.MODES:
@@ -694,5 +694,25 @@ def test_a_skew_run_whose_operating_point_failed_runs_again(monkeypatch, tmp_pat
     bench = types.SimpleNamespace(context=types.SimpleNamespace(folder=tmp_path, vdd=1.14))
     assert charge.skew_run(bench, 4, 0.565, 28e-12, 0.0) == (0.565, 0.0)
     assert starts == ["skew4", "skew4_again"]
-    with pytest.raises(charge.ChargeError, match="never start"):
+    with pytest.raises(charge.ChargeError, match="never started"):
         charge.skew_run(bench, 5, 0.565, 28e-12, 0.0)
+
+
+def test_a_skew_run_that_ngspice_stops_runs_again(monkeypatch, tmp_path):
+    print("ngspice stops the first run with 'timestep too small'; its repeat 0.5 ps away is taken")
+    calls = []
+    monkeypatch.setattr(charge, "skew_deck", lambda bench, name, vlock, skew: (name, skew))
+
+    def run(deck, folder, name):
+        calls.append(deck)
+        if len(calls) == 1:
+            raise charge.spice.SimulationError("Transient op failed, timestep too small")
+
+    monkeypatch.setattr(charge.spice, "run", run)
+    time = np.linspace(0, 80e-9, 801)
+    monkeypatch.setattr(charge.waves, "read_wrdata", lambda path, names: {
+        "time": time, "ref": time * 0, "fb": time * 0, "vctrl": time * 0 + 0.6, "sense": time * 0})
+    monkeypatch.setattr(charge, "charge_in_run", lambda data, vdd, cload: (1e-12, 2e-16))
+    bench = types.SimpleNamespace(context=types.SimpleNamespace(folder=tmp_path, vdd=1.26))
+    assert charge.skew_run(bench, 1, 0.6, 10e-12, 0.0) == (1e-12, 2e-16)
+    assert calls == [("skew1", 10e-12), ("skew1_again", pytest.approx(10.5e-12))]

@@ -338,8 +338,8 @@ def test_trim_holds_the_rows_on_the_saved_fits(corner):
         assert case["peaking_db"] <= 2.0, bench.describe(case)
 
 
-@pytest.mark.parametrize("corner, n, mode, code, mhz", [("fast", 30, 1, 8, 5.370), ("fast_hot_mid", 29, 1, 11, 2.984),
-                                                        ("slow_cold", 30, 2, 9, 3.094)])
+@pytest.mark.parametrize("corner, n, mode, code, mhz", [("fast", 30, 1, 8, 5.526), ("fast_hot_mid", 29, 1, 12, 3.050),
+                                                        ("slow_cold", 30, 2, 10, 3.049)])
 def test_worst_cases_on_the_saved_fits(corner, n, mode, code, mhz):
     print(f"{corner}: the worst standing case is N = {n}, mode {mode}, code {code} at {mhz} MHz")
     worst = loopmodel.worst_bandwidth([case for case in saved_cases(corner) if case["stands"]])
@@ -347,8 +347,8 @@ def test_worst_cases_on_the_saved_fits(corner, n, mode, code, mhz):
     assert worst["bw_hz"] / 1e6 == pytest.approx(mhz, abs=5e-4)
 
 
-@pytest.mark.parametrize("corner, n, mode, code, mhz", [("fast_hot_mid", 29, 1, 8, 2.218), ("fast", 30, 1, 10, 6.703),
-                                                        ("fast_hot_high", 30, 1, 14, 7.124)])
+@pytest.mark.parametrize("corner, n, mode, code, mhz", [("fast_hot_mid", 29, 1, 8, 2.095), ("fast", 30, 1, 10, 6.886),
+                                                        ("fast_hot_high", 30, 1, 14, 7.086)])
 def test_shared_line_misses_the_row_on_the_saved_fits(corner, n, mode, code, mhz):
     print(f"with one gain0 for both sides, {corner}, N = {n}, mode {mode} gets code {code}, {mhz} MHz")
     worst = loopmodel.worst_bandwidth([case for case in saved_cases(corner, SHARED_LINE) if case["stands"]])
@@ -398,7 +398,7 @@ def test_sweep_fit_finds_the_line_of_one_saved_corner(capsys):
     assert tool.fit_side(fits, [], 2, "up") is None
     (worst, _, _, _), gain0, down = tool.fit_side(fits, [], 2, "down")
     assert worst > 0
-    line = dataclasses.replace(fit.rtl_trim_line(), gain0_down=(175, 107, gain0), down=(0, 28, down))
+    line = dataclasses.replace(fit.rtl_trim_line(), gain0_down=(175, 98, gain0), down=(0, 24, down))
     cases = [case for case in bench.trimmed_cases(fits["typ"], 30, fit.rtl_table(), line)[1] if case["mode"] == 2]
     assert min(loopmodel.bandwidth_margin(case["bw_hz"]) for case in cases) == pytest.approx(worst, abs=1e-3)
 

@@ -175,10 +175,10 @@ The model bench runs at fast silicon and 125 °C across the supply (fast_hot at 
 |---|---|---|---|---|
 | fast_hot_mid | 2.979 (2.979 to 4.491) | N = 29, mode 1, code 11 | 1.784 | model bench design run on this commit's RTL |
 | fast_hot_high | 5.076 (3.437 to 5.076) | N = 30, mode 1, code 10 | 1.637 | model bench design run on this commit's RTL |
-| typ_hot | 3.044 (3.044 to 3.828) | N = 29, mode 1, code 8 | 1.751 | tools/trim_sweep.py report on the saved fit |
-| slow_bcs | 1.772 (1.772 to 4.212) | N = 30, mode 0, code 9 | 2.264 | tools/trim_sweep.py report on the fit of a model bench design run |
+| typ_hot | 2.985 (2.985 to 4.139) | N = 29, mode 1, code 8 | 1.720 | tools/trim_sweep.py report on the saved fit |
+| slow_bcs | 1.796 (1.796 to 4.635) | N = 30, mode 0, code 9 | 2.240 | tools/trim_sweep.py report on the fit of a model bench design run |
 
-With one T0 a mode for both sides of vmid, the trim before this one, the same bench gave 2.218 MHz and 2.150 dB at fast_hot_mid (N = 29, mode 1, code 8) and 7.124 MHz at fast_hot_high (N = 30, mode 1, code 14). At slow_bcs mode 0 at N = 30 needs the codes that mode 0 at N = 29 at fast_hot_high cannot take at the same counts, so no count-only line holds both (doc/logic.md, trim rule, and crossings_trim in the open items). typ_hot's cold start at N = 30 (with the trim before this one) takes 7.415 to 7.455 µs at three of its six start phases, where mode 1 locks 8 mV above vwin_hi and the search moves on to mode 2 (cold_start_hot). No crossing has a lockdet window at fast and 125 °C, so their cold starts are not run. Each model run took about 1230 s of CPU at three runs at a time.
+With one T0 a mode for both sides of vmid, the trim before this one, the same fits give 2.095 MHz and 2.234 dB at fast_hot_mid (N = 29, mode 1, code 8) and 7.086 MHz at fast_hot_high (N = 30, mode 1, code 14). At slow_bcs mode 0 at N = 30 needs the codes that mode 0 at N = 29 at fast_hot_high cannot take at the same counts, so no count-only line holds both (doc/logic.md, trim rule, and crossings_trim in the open items). typ_hot's cold start at N = 30 takes 7.225 to 7.695 µs at three of its six start phases, where mode 1 locks 8 mV above vwin_hi and the search moves on to mode 2 (cold_start_hot; the run that saved the typ_hot fit, whose RTL had the first fit of the two-sided lines, mode 1 below vmid at T0 107 and slope 28). No crossing has a lockdet window at fast and 125 °C, so their cold starts are not run. Each model run took 970 to 1240 s of CPU.
 
 ## Findings
 

@@ -93,12 +93,12 @@ A tie rounds up. The trim lines are localparams in rtl/mode_math.sv. Each mode h
 | Mode | T0_up | T_up | T0_down | T_down | G at vmid | G 100 MHz above vmid | G 100 MHz below vmid |
 |---|---|---|---|---|---|---|---|
 | 0 | 175 | −188 | 175 | 0 | 1400 MHz/V | 1024 MHz/V | 1400 MHz/V |
-| 1 | 141 | −92 | 107 | 28 | 1128 MHz/V (856 just below) | 944 MHz/V | 800 MHz/V |
-| 2 | 127 | 0 | 127 | −4 | 1016 MHz/V | 1016 MHz/V | 1024 MHz/V |
+| 1 | 141 | −92 | 98 | 24 | 1128 MHz/V (784 just below) | 944 MHz/V | 736 MHz/V |
+| 2 | 114 | 0 | 114 | −4 | 912 MHz/V | 912 MHz/V | 920 MHz/V |
 
-Mode 0 never locks below vmid's frequency and mode 2 never above it at any fitted corner, so those sides keep the other side's T0 with no slope. For example, at N = 30 mode 1 reading c = 252 gives Δ = 120, G = 61152 (956 MHz/V) and code 9, and at N = 29 mode 1 reading 261 gives Δ = −145, G = 50724 (793 MHz/V) and code 11. The slopes must stay within ±400, so that G fits mode_math's 26 bits.
+Mode 0 never locks below vmid's frequency and mode 2 never above it at any fitted corner, so those sides keep the other side's T0 with no slope. For example, at N = 30 mode 1 reading c = 252 gives Δ = 120, G = 61152 (956 MHz/V) and code 9, and at N = 29 mode 1 reading 261 gives Δ = −145, G = 46696 (730 MHz/V) and code 12. The slopes must stay within ±400, so that G fits mode_math's 26 bits.
 
-G is the gain for which the aim gives a good code, not the oscillator's gain. Both the oscillator's gain at lock and the pump's charge per ps of skew move with the lock point and the corner, and a count does not tell them apart. At ff, 125 °C and 1.20 V, mode 1 at N = 29 locks at 0.408 V with 0.714 GHz/V, and the pump there gives 0.79 of its DC current per ps of skew. At ff, −40 °C and 1.26 V (fast) the same mode and modulus lock at 0.407 V with 0.921 GHz/V and 0.91 of the DC current. A T0 of its own on each side lets mode 1's lower line sit near 0.8 GHz/V, where mode 1 locks below vmid's frequency on fast silicon at 125 °C, without moving the codes above vmid.
+G is the gain for which the aim gives a good code, not the oscillator's gain. Both the oscillator's gain at lock and the pump's charge per ps of skew move with the lock point and the corner, and a count does not tell them apart. At ff, 125 °C and 1.20 V, mode 1 at N = 29 locks at 0.408 V with 0.713 GHz/V, and the pump there gives 0.75 of its DC current per ps of skew at code 11. At ff, −40 °C and 1.26 V (fast) the same mode and modulus lock at 0.407 V with 0.921 GHz/V and 0.95 of the DC current. A T0 of its own on each side lets mode 1's lower line sit near 0.75 GHz/V, where mode 1 locks below vmid's frequency on fast silicon at 125 °C, without moving the codes above vmid.
 
 `build/venv/bin/python tools/trim_sweep.py fit` searched T0 and the slope of each side of each mode on the fits in tests/cases/trim, for the largest worst-case distance of the bandwidth from 2.5 and 6 MHz (peaking above 2 dB counting as a miss), then over two counts either side, then for the largest mean distance. It judges every mode whose lock point lies in the pump window (0.25 V to vdd − 0.30 V) at N = 29 and 30, each with the count at vmid and one count either side, which covers the start phases (a phase moves the reading by about half a count). The bandwidth counts where the lock can stand (fit.standing_modes) and the peaking everywhere, as in the model bench. The fits hold the five corners, typ_hot (tt, 1.20 V, 125 °C) and fast silicon at 125 °C with the passives at bcs at 1.20 and 1.26 V (fast_hot_mid, fast_hot_high), so that fast_hot, fast_hot_mid and fast_hot_high span the supply range at ff and 125 °C.
 
@@ -106,18 +106,18 @@ The next table gives the loop model on those fits (boltmodepll.loopmodel, each l
 
 | Corner | Bandwidth where the lock can stand | Worst case | Inside the row by | Peaking at most | Worst case before |
 |---|---|---|---|---|---|
-| typ | 3.010 to 4.750 MHz | N = 29, mode 0, code 10 | 20.4% over 2.5 MHz | 1.337 dB | 5.133 MHz, N = 30, mode 2, code 11 |
-| slow | 2.865 to 4.407 MHz | N = 29, mode 1, code 9 | 14.6% over 2.5 MHz | 1.771 dB | 5.351 MHz, N = 30, mode 2, code 11 |
-| fast | 3.529 to 5.370 MHz | N = 30, mode 1, code 8 | 11.7% under 6 MHz | 1.467 dB | 6.703 MHz, N = 30, mode 1, code 10 |
-| slow_cold | 3.094 to 4.409 MHz | N = 30, mode 2, code 9 | 23.7% over 2.5 MHz | 1.207 dB | 5.427 MHz, N = 29, mode 1, code 11 |
-| fast_hot | 2.963 to 4.248 MHz | N = 29, mode 0, code 7 | 18.5% over 2.5 MHz | 1.686 dB | 5.690 MHz, N = 30, mode 1, code 12 |
-| typ_hot | 3.044 to 3.828 MHz | N = 29, mode 1, code 8 | 21.8% over 2.5 MHz | 1.751 dB | 3.044 MHz, N = 29, mode 1, code 8 |
-| fast_hot_mid | 2.984 to 4.478 MHz | N = 29, mode 1, code 11 | 19.4% over 2.5 MHz | 1.782 dB | 2.218 MHz and 2.150 dB, N = 29, mode 1, code 8 |
-| fast_hot_high | 3.416 to 5.109 MHz | N = 30, mode 1, code 10 | 17.4% under 6 MHz | 1.643 dB | 7.124 MHz, N = 30, mode 1, code 14 |
+| typ | 3.182 to 4.705 MHz | N = 29, mode 0, code 10 | 27.3% over 2.5 MHz | 1.289 dB | 5.403 MHz, N = 30, mode 1, code 15 |
+| slow | 2.782 to 4.921 MHz | N = 29, mode 1, code 9 | 11.3% over 2.5 MHz | 1.586 dB | 5.385 MHz, N = 30, mode 2, code 11 |
+| fast | 3.483 to 5.526 MHz | N = 30, mode 1, code 8 | 8.6% under 6 MHz | 1.434 dB | 6.886 MHz, N = 30, mode 1, code 10 |
+| slow_cold | 3.049 to 4.206 MHz | N = 30, mode 2, code 10 | 22.0% over 2.5 MHz | 1.218 dB | 5.185 MHz, N = 29, mode 1, code 11 |
+| fast_hot | 2.964 to 4.333 MHz | N = 29, mode 0, code 7 | 18.6% over 2.5 MHz | 1.660 dB | 5.800 MHz, N = 30, mode 1, code 12 |
+| typ_hot | 2.985 to 4.139 MHz | N = 29, mode 1, code 8 | 19.4% over 2.5 MHz | 1.720 dB | 2.985 MHz, N = 29, mode 1, code 8 |
+| fast_hot_mid | 3.050 to 4.475 MHz | N = 29, mode 1, code 12 | 22.0% over 2.5 MHz | 1.759 dB | 2.095 MHz and 2.234 dB, N = 29, mode 1, code 8 |
+| fast_hot_high | 3.895 to 5.080 MHz | N = 30, mode 1, code 10 | 18.1% under 6 MHz | 1.523 dB | 7.086 MHz, N = 30, mode 1, code 14 |
 
-Two counts either side of the count at vmid, mode 1 reaches 0.8% outside the row above vmid and 10.5% outside it below vmid, so the margin covers one count of reading error and not two.
+Two counts either side of the count at vmid, mode 1 reaches 3.5% outside the row above vmid and 20.3% outside it below vmid, so the margin covers one count of reading error and not two.
 
-No count-only line holds mode 0 at slow_bcs (ss, 1.14 V, 125 °C, bcs) as well. There mode 0 at N = 30 locks at 0.739 V with 0.428 GHz/V and reads 249 to 251, the counts at which mode 0 at N = 29 at fast_hot_high locks at 0.730 V with 0.767 GHz/V, and the two need codes that no one line gives: code 15 gives 2.741 MHz at slow_bcs and 6.595 MHz at fast_hot_high. With the lines above slow_bcs gives 1.772 to 2.090 MHz and up to 2.264 dB there (mode 0 is its search's backup, not its choice, since mode 1 locks inside vwin), and 2.401 MHz in mode 0 at N = 29 (crossings_trim in signoff/pending).
+No count-only line holds mode 0 at slow_bcs (ss, 1.14 V, 125 °C, bcs) as well. There mode 0 at N = 30 locks at 0.739 V with 0.428 GHz/V and reads 249 to 251, the counts at which mode 0 at N = 29 at fast_hot_high locks at 0.730 V with 0.768 GHz/V, and the two need codes that no one line gives: code 15 gives 2.78 MHz at slow_bcs and 6.56 MHz at fast_hot_high. With the lines above slow_bcs gives 1.796 to 2.121 MHz and up to 2.240 dB there (mode 0 is its search's backup, not its choice, since mode 1 locks inside vwin), and 2.429 MHz in mode 0 at N = 29 (crossings_trim in signoff/pending).
 
 ## Sequence
 

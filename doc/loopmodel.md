@@ -33,8 +33,8 @@ The functions search a 2000-point logarithmic grid from 1 kHz to 100 MHz and ref
 | Quantity | Run |
 |---|---|
 | tuning curve of each mode | vco bench deck (real bias, vco_buf loaded by div23_cml and clkout on 200 fF) with vctrl held at the source, at 8 points from 0.25 V to vdd − 0.30 V, 7 ns each, frequency from the last 2 ns; a monotone cubic through the points |
-| lock voltage and oscillator gain at each lock point | the same deck at five points 5 mV apart about the curve's lock voltage (moved once when the lock lies outside them), with a quadratic through them solved for N × 200 MHz and its slope there |
-| pump gain at each lock point | the settling run's circuit (next row) at the lock voltage, with the pump at the code the trim gives for the count at vmid and the oscillator's capacitance at that lock point: two skews 10 ps either side of the sweep's static skew, then three 12 ps apart about the zero they point to; the least-squares slope of the net charge per cycle within 20 ps of its zero. The loop model scales it to other codes by the DC currents at the lock point |
+| lock voltage and oscillator gain at each lock point | the same deck at three points 5 mV apart about the curve's lock voltage (moved once when the lock lies outside them), with the quadratic through them solved for N × 200 MHz and its slope there |
+| pump gain at each lock point | the settling run's circuit (next row) at the lock voltage, with the pump at the code the trim gives for the count at vmid and the oscillator's capacitance at that lock point: two skews 10 ps either side of the sweep's static skew, then two 8 ps either side of the zero they point to; the least-squares slope of the net charge per cycle within 20 ps of its zero. The loop model scales it to other codes by the DC currents at the lock point |
 | Cvar | AC at 10 MHz into vctrl of the oscillator at its operating point, at each lock voltage, with the admittance read as R3 + 1/(s Cvar) so that R3 does not shrink Cvar |
 | R3 | operating point of one rppd of RSV's size (read from vco_core in $SIGNOFF_NETLIST) with 10 mV across it, centred on the N = 30 lock voltage |
 | R1, C1, C2 | AC admittance of the lpf cell alone at six frequencies from 1 kHz to 1 GHz, fitted to R1 + 1/(sC1) beside C2, so C2 is lpf's capacitor and the varactors are counted once, in Cvar |
@@ -52,7 +52,7 @@ The divider's delay runs from the clock crossing (of ckp − ckn, either directi
 
 The single values of the interface (pump currents, Cvar) are taken at the N = 30 lock voltage of the mode whose range holds 6.0 GHz nearest its centre, and Cvar as the larger of its values at the two moduli. The loop model itself takes Cvar, the oscillator's gain and the pump's gain at the lock point of the mode and modulus it judges.
 
-The vco bench's deck feeds vctrl through an rppd with no capacitor. There the varactors' rectified charge lifts vctrl by about 20 mV as the swing builds, and vctrl falls back over about 10 ns, so a 7 ns point read about 10 MHz high and its gain up to 14% high (mode 1 at N = 29, fast_hot_high, against 28 ns runs and runs with vctrl held). In the loop C2 and C1 hold vctrl, so the fit holds it at the source. A held point at 7 ns reads within 1.3 MHz of one at 14 ns. The pump gain at a lock point differs from the sweep's: the charge per ps of skew is 0.79 to 0.91 of the DC current at mode 1's N = 29 lock points near 0.4 V on fast silicon and 1.12 to 1.21 at N = 30 near 0.6 to 0.7 V (model bench design runs, doc/logic.md).
+The vco bench's deck feeds vctrl through an rppd with no capacitor. There the varactors' rectified charge lifts vctrl by about 20 mV as the swing builds, and vctrl falls back over about 10 ns, so a 7 ns point read about 10 MHz high and its gain up to 14% high (mode 1 at N = 29, fast_hot_high, against 28 ns runs and runs with vctrl held). In the loop C2 and C1 hold vctrl, so the fit holds it at the source. A held point at 7 ns reads within 1.3 MHz of one at 14 ns. The pump gain at a lock point differs from the sweep's: the charge per ps of skew is 0.75 to 0.95 of the DC current at mode 1's N = 29 lock points near 0.4 V on fast silicon and 1.15 to 1.20 at N = 30 near 0.6 to 0.7 V (model bench design runs, doc/logic.md).
 
 ## Mode search and trim
 
@@ -94,8 +94,8 @@ The fit is shared by the model, loop and budget stages. Its runs cost the follow
 | Part | Runs | CPU | Read by |
 |---|---|---|---|
 | tuning curves | 24 | 209 s | every stage |
-| lock-point tuning points | 5 a lock point | about 12 s each | model (all closable lock points) and budget (its two lock points) |
-| lock-point charge runs | 5 a lock point | about 13 s each | model and budget |
+| lock-point tuning points | 3 a lock point | about 12 s each | model (all closable lock points) and budget (its two lock points) |
+| lock-point charge runs | 4 a lock point | about 13 s each | model and budget |
 | charge sweep | 13 | 195 s | every stage (the real-number model's pump table, the first skews of the lock-point runs) |
 | reset overlap runs | 3 | 136 s | every stage (the budget's pump duty) |
 | lockdet window | 4 | 123 s | model and loop (real-number model) |
