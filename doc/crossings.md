@@ -173,8 +173,8 @@ The model bench runs at fast silicon and 125 °C across the supply (fast_hot at 
 
 | Crossing | bw_mhz, worst | Worst case | peaking_db | Source |
 |---|---|---|---|---|
-| fast_hot_mid | 2.979 (2.979 to 4.491) | N = 29, mode 1, code 11 | 1.784 | model bench design run on this commit's RTL |
-| fast_hot_high | 5.076 (3.437 to 5.076) | N = 30, mode 1, code 10 | 1.637 | model bench design run on this commit's RTL |
+| fast_hot_mid | 3.052 (3.052 to 4.475) | N = 29, mode 1, code 12 | 1.758 | model bench design run of `make crossings`'s command on 256d4f6 |
+| fast_hot_high | 5.080 (3.895 to 5.080) | N = 30, mode 1, code 10 | 1.524 | model bench design run of `make crossings`'s command on 256d4f6 |
 | typ_hot | 2.985 (2.985 to 4.139) | N = 29, mode 1, code 8 | 1.720 | tools/trim_sweep.py report on the saved fit |
 | slow_bcs | 1.796 (1.796 to 4.635) | N = 30, mode 0, code 9 | 2.240 | tools/trim_sweep.py report on the fit of a model bench design run |
 
