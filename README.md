@@ -22,7 +22,7 @@ Every leaf cell is an xschem schematic of sg13_lv devices, the kit's rppd resist
 
 ## Results
 
-Every figure below names its bench, its level and its run. Schematic figures come from the leaf schematics at transistor level with estimated wire loads, model figures from the models fitted to them at the same corner, and extracted figures from div23_cml's drawn and extracted cell, which the loop's configuration simulates in place of its schematic: every bench that lists div23_cml (vco, divider, model, budget, loop, lock_tr) runs the extracted cell with its wiring capacitance. Unless a row says otherwise, the run is the fresh-clone `.ci/run` on commit b80b7f7 with an empty HOME, which ended SIGNOFF OPEN on both configurations: every row it missed stands in signoff/pending with its reason. The benches are deterministic, so a later commit that changes no circuit or bench reruns the same figures. doc/datasheet.md is generated from the same run's table, which leaves a row's figures out at every corner when one corner gave no value.
+Every figure below names its bench, its level and its run. Schematic figures come from the leaf schematics at transistor level with estimated wire loads, model figures from the models fitted to them at the same corner, and extracted figures from div23_cml's drawn and extracted cell, which the loop's configuration simulates in place of its schematic: every bench that lists div23_cml (vco, divider, model, budget, loop, lock_tr) runs the extracted cell with its wiring capacitance. Unless a row says otherwise, the run is the fresh-clone `.ci/run` on commit bfc9b66 with an empty HOME, which ended SIGNOFF OPEN on both configurations: every row it missed stands in signoff/pending with its reason. The benches are deterministic, so a later commit that changes no circuit or bench reruns the same figures. doc/datasheet.md is generated from the same run's table, which leaves a row's figures out at every corner when one corner gave no value.
 
 The corners are typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs), fast (ff, 1.26 V, −40 °C, passives bcs), slow_cold (ss, 1.14 V, −40 °C, passives wcs) and fast_hot (ff, 1.14 V, 125 °C, passives bcs). At slow_cold the beta multiplier gives 63 µA per 100 µA, so the oscillator swings too little for the divider and the output clock, and at fast_hot lockdet gives no window. osc_swing misses at four corners and osc_phase_noise at three, because the oscillator has no amplitude calibration and its tail carries the bias block's noise (design review Z1, Z3, Z7 and Z14).
 
@@ -37,20 +37,20 @@ The corners are typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wc
 | lock_window (40 to 80 ps) | 36.26 ps, missed | 48.28 | 26.20, missed | 68.25 | no window | leaves, schematic |
 | ref_spur, worst of 10 samples (at most −40 dBc) | −67.7 dBc | −60.6 | −67.0 | −60.6 | | pfdcp, schematic |
 | static_phase_error, 10 samples (±25 ps) | −11.7 to +18.2 ps | −21.9 to +19.5 | −11.3 to +13.5 | −17.8 to +24.4 | | pfdcp, schematic |
-| bandwidth, modes whose lock can stand (2.5 to 6 MHz) | 4.936 MHz | 2.851 | 5.545 | 2.923 | 5.725 | model |
-| peaking, every closable mode (at most 2 dB) | 1.263 dB | 1.456 | 1.492 | 1.205 | 1.612 | model |
-| cold_start, slowest of six start phases (at most 5 µs) | 3.695 µs | 4.425 | 4.325 | 4.465 | not run | model |
+| bandwidth, modes whose lock can stand (2.5 to 6 MHz) | 3.182 MHz | 2.783 | 5.526 | 5.484 | 2.964 | model |
+| peaking, every closable mode (at most 2 dB) | 1.289 dB | 1.525 | 1.434 | 1.154 | 1.660 | model |
+| cold_start, slowest of six start phases (at most 5 µs) | 3.715 µs | 4.455 | 4.355 | 4.535 | not run | model |
 | divider_margin (at least 0) | 10.0% | 5.0 | 10.0 | −2.5, missed | −2.5, missed | model |
-| jitter (at most 1.5 ps) | 0.924 ps | 0.905 | 0.794 | bench stops | 0.426 | budget, estimate from device noise |
-| osc_phase_noise at 1 MHz (at most −105 dBc/Hz) | −91.6, missed | −92.6, missed | −91.8, missed | bench stops | −107.0 | budget, estimate from device noise |
-| lock_typ (at most 1000 ns) | 140 ns (code 15) | | | | | lock_tr, schematic |
-| lock_settle (at most 1000 ns) | 495 ns | 475 | 455 | bench stops | | loop |
+| jitter (at most 1.5 ps) | 0.864 ps | 0.913 | 0.738 | bench stops | 0.415 | budget, estimate from device noise |
+| osc_phase_noise at 1 MHz (at most −105 dBc/Hz) | −91.7, missed | −92.2, missed | −91.5, missed | bench stops | −108.4 | budget, estimate from device noise |
+| lock_typ (at most 1000 ns) | 250 ns (code 10) | | | | | lock_tr, schematic |
+| lock_settle (at most 1000 ns) | 655 ns | 515 | 465 | bench stops | | loop |
 | lock_count (at most 0) | 0 | 0 | 0 | bench stops | | loop, ten transistor cycles |
-| lock_correction (at least 0.3 mV) | 2.14 mV | 1.32 | 1.14 | bench stops | | loop, ten transistor cycles |
-| model_agreement (at most 20%) | 0.46% | 7.37 | 1.10 | bench stops | | loop |
+| lock_correction (at least 0.3 mV) | 1.68 mV | 1.23 | 1.14 | bench stops | | loop, ten transistor cycles |
+| model_agreement (at most 20%) | 2.29% | 5.83 | 2.15 | bench stops | | loop |
 | duty_cycle (45 to 55%) | 50.88% | 51.45 | 50.83 | bench stops | | loop, ten transistor cycles |
-| power (at most 34 mW, typ only) | 25.58 mW | | | | | loop, ten transistor cycles |
-| dj_pp (stretch, at most 2 ps) | 1.58 ps | 2.58 | 3.09 | bench stops | | loop |
+| power (at most 34 mW, typ only) | 25.52 mW | | | | | loop, ten transistor cycles |
+| dj_pp (stretch, at most 2 ps) | 1.94 ps | 2.64 | 3.09 | bench stops | | loop |
 | output_swing (stretch, at least 90%) | 95.5% | 17.9 | 100.5 | bench stops | | loop |
 | logic_failures, logic_cases | 0 in 20 cases | | | | | logic, real-number model |
 | reset_unknown, reset_checked | 0 of 12 | | | | | reset, Icarus |
@@ -108,7 +108,7 @@ make check
 | lock_tr, N = 30 | 1983 | | | | |
 | cml (signoff/div23_cml.toml), extracted | 1126 | 734 | 1134 | 461 | |
 
-The model, budget and loop benches each fit the blocks first (about 850 s at typ); the budget bench leaves out the divider, bias start, lockdet and leakage runs. logic and reset run in Icarus for a few minutes, and the flow bench runs OpenROAD on two cores for about 11 minutes. That run, with an empty HOME, took 84 minutes and 590 CPU-minutes on 8 cores: the tests (525 passed), the synthesis check, signoff/boltmodepll.toml (the rows in 62 minutes, then the three faults in 14 minutes: SIGNOFF OPEN) and signoff/div23_cml.toml (DRC, LVS, extraction, cml_fmax and the layout fault: SIGNOFF OPEN, cml_fmax missed at slow_cold). Every item it missed is a row of signoff/pending.
+The model, budget and loop benches each fit the blocks first (about 850 s at typ); the budget bench leaves out the divider, bias start, lockdet and leakage runs. logic and reset run in Icarus for a few minutes, and the flow bench runs OpenROAD on two cores for about 11 minutes. The run on b80b7f7, with an empty HOME, took 84 minutes and 590 CPU-minutes on 8 cores (the table's CPU figures are from it); the run on bfc9b66, with the model and budget benches' lock-point runs (model 1090 to 1329 s, budget 1103 to 1168 s a corner), took 97 minutes: the tests (525 passed), the synthesis check, signoff/boltmodepll.toml (the rows in 62 minutes, then the three faults in 14 minutes: SIGNOFF OPEN) and signoff/div23_cml.toml (DRC, LVS, extraction, cml_fmax and the layout fault: SIGNOFF OPEN, cml_fmax missed at slow_cold). Every item it missed is a row of signoff/pending.
 
 ## Sign-off
 

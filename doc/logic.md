@@ -243,7 +243,7 @@ The results come from `signoff sim signoff/boltmodepll.toml reset --corner typ` 
 
 ## Logic bench
 
-The self-checking bench (benches/logic.py) runs this RTL inside the real-number block models with the typical parameters fitted to the schematic (model/typ.params), and one case on the fit at tt, 1.20 V, 125 °C (tests/cases/typ_hot.params). The cold starts and the cases at the 125 °C band position run at six start phases each. All 20 cases pass, so it prints failures = 0 (`signoff sim signoff/boltmodepll.toml logic --out build/runs/logic` on commit 2366ddf, with the trim's own line).
+The self-checking bench (benches/logic.py) runs this RTL inside the real-number block models with the typical parameters fitted to the schematic (model/typ.params), and one case on the fit at tt, 1.20 V, 125 °C (tests/cases/typ_hot.params). The cold starts and the cases at the 125 °C band position run at six start phases each. All 20 cases pass, so it prints failures = 0 (`signoff sim signoff/boltmodepll.toml logic --out build/runs/logic` on the tree of commit 256d4f6, with the two-sided trim lines).
 
 Cold start at N = 30 locks in mode 1 with code 15 at 3.545 to 3.685 µs over the six start phases, and at N = 29 in mode 1 with code 8 at 2.795 to 3.425 µs, in the mode that the reset table predicts and inside vwin. With the bands × 0.98 at N = 30 the search leaves mode 1 at the midpoint and locks in mode 2 at 4.335 µs, and with the bands × 1.0270 at N = 29 (mode 1's lock 12.5 mV below vwin_lo) it leaves mode 1 and locks in mode 0 at 4.115 µs. With the bands × 0.900 no mode reaches 6.0 GHz inside the pump window, so no_mode is set at 5.635 µs and locked never rises. With the bands × 0.913 only mode 2 reaches the target, 30 mV above vwin_hi, and with no mode above it that lock stands (locked at 5.255 µs, window_out set).
 

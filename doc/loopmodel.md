@@ -58,7 +58,7 @@ The vco bench's deck feeds vctrl through an rppd with no capacitor. There the va
 
 fit.py mirrors the logic's plan, midpoint judgment, neighbour count, lock failure and reserve check, and its trim, in the integers of doc/logic.md, with the table's reset values read from the localparams of rtl/ctrl_registers.sv and the trim line from those of rtl/mode_math.sv. The count is taken at vmid on the fitted curve, and a mode fails to lock when its curve does not reach the target inside the control window. vwin's thresholds from the leaves decide the reserve check.
 
-The bench evaluates the trim's code in every mode whose lock point lies in the pump window (0.25 V to vdd − 0.30 V) at N = 29 and 30, for the count that mode reads at vmid and for one count either side. These are the modes that the search can close, as the first mode, a neighbour, a backup or a move to the reserve side, and the bench marks those that fit.choose does not pick. Peaking is judged in all of them, because every closure must settle stably. The bandwidth row is judged in the modes whose lock can stand (fit.standing_modes): a lock inside vwin, or a lock outside it whose reserve-side neighbour does not lock inside vwin. A lock outside vwin next to a mode that locks inside it is only passed through, because the reserve check moves the loop on, and the bench prints its bandwidth marked as such. At slow, N = 29, mode 2 locks at 0.259 V, under vwin_lo, and reads 2.478 MHz at code 11, while mode 1 locks at 0.619 V inside vwin (model bench in the fresh-clone CI run on 2366ddf, stopped before its end); that case is printed and not judged. The worst bandwidth is the one nearest an end of the 2.5 to 6 MHz window on a logarithmic scale. It also prints the figures one code step either side of the trim's choice in the picked mode, for information.
+The bench evaluates the trim's code in every mode whose lock point lies in the pump window (0.25 V to vdd − 0.30 V) at N = 29 and 30, for the count that mode reads at vmid and for one count either side. These are the modes that the search can close, as the first mode, a neighbour, a backup or a move to the reserve side, and the bench marks those that fit.choose does not pick. Peaking is judged in all of them, because every closure must settle stably. The bandwidth row is judged in the modes whose lock can stand (fit.standing_modes): a lock inside vwin, or a lock outside it whose reserve-side neighbour does not lock inside vwin. A lock outside vwin next to a mode that locks inside it is only passed through, because the reserve check moves the loop on, and the bench prints its bandwidth marked as such. At slow, N = 29, mode 2 locks at 0.259 V, under vwin_lo, while mode 1 locks at 0.634 V inside vwin, so mode 2 there is printed and judged by its peaking alone. The worst bandwidth is the one nearest an end of the 2.5 to 6 MHz window on a logarithmic scale. It also prints the figures one code step either side of the trim's choice in the picked mode, for information.
 
 ## Register table
 
@@ -165,7 +165,7 @@ With the pump taken from the net charge per cycle against skew on the settling r
 
 Bandwidth and peaking hold at every corner and both moduli, and the cold start now meets its row at fast too, where the real-number model closes N = 29 in mode 1 at code 8. At fast the worst case sits 2.3% under the 6 MHz limit, and the code one step above the trim's choice would give 6.441 MHz, so the trim's refit (W7 of the third review) still matters there. With the narrower dump switches the old target gave 6.094 MHz there (doc/failures.md), so the trim now aims at 49.8 µA × 0.886 GHz/V (doc/logic.md), and the fresh-clone CI run on 2b0e404 gives bw_mhz 3.684, 2.641 and 5.641 and peaking_db 1.203, 1.316 and 1.264 at typ, slow and fast, with the extracted div23_cml.
 
-With every closable mode judged, the trim as it was missed the row at slow, slow_cold and typ_hot (1.415 MHz and 2.107 dB at slow, N = 29, mode 2, and 1.784 MHz at typ_hot), where the modes that fit.choose picks missed it at slow_cold and typ_hot alone. With the trim's own line (58464c2) every corner held, from 2.503 MHz at slow to 5.862 MHz at slow_cold, with peaking of at most 1.612 dB (loop model on the fits of the model bench design runs on e6650a8 and 861c9da, by `tools/trim_sweep.py report`; doc/logic.md gives each corner). Those fits took the pump's charge table at the old trim's code. Measured at the new code, as the model bench now does, the slow fit gives 2.478 MHz in mode 2 at N = 29 (code 11, 0.259 V), under the row, and that lock is the one that only stands on the way to mode 1. In the modes whose lock can stand, the fresh-clone CI run's fits on 2366ddf give 3.337 to 4.936 MHz at typ, 2.851 to 4.991 at slow, 3.585 to 5.545 at fast, 3.155 to 5.725 at fast_hot and 2.923 to 3.602 at slow_cold, with peaking of at most 1.612 dB in every closable mode (loop model, evaluated on those fit.json files without simulation).
+With the two-sided trim lines the fresh-clone CI run on bfc9b66 gives bw_mhz 3.182, 2.783, 5.526, 5.484 and 2.964 and peaking_db 1.289, 1.525, 1.434, 1.154 and 1.660 at typ, slow, fast, slow_cold and fast_hot (model, schematic with the extracted div23_cml); doc/logic.md gives each corner's range on the saved fits.
 
 ## Limits and open points
 
@@ -176,5 +176,6 @@ With every closable mode judged, the trim as it was missed the row at slow, slow
 - The charge sweep adds 13 short runs to the fit, 159 to 166 s of ngspice analysis time a corner (the loop bench runs on 7c67540).
 - The register table is fitted at typ and serves the search alone. The trim's own line is fitted for bandwidth over six corners' fits (doc/logic.md, trim rule).
 - The charge table is taken at N = 30's lock point and code and serves the real-number model at every lock point. The loop model takes each lock point's own pump gain.
+- The net charge per cycle bends at its zero (at slow_cold, N = 29, mode 1 about 0.023 fC a ps below it and 0.046 above), so the lock point's pump gain depends on where its runs fall about the zero: two runs whose first skews started from different sweeps read 34.26 and 43.74 µA there (lock_point_pump_gain in signoff/pending).
 - The static skew on the settling run's circuit is +6.69 ps at slow and +7.98 ps at fast (N = 30 lock voltages, loop codes), beyond the 5 ps the plan asks of detector and pump.
 - The jitter row and the free-running oscillator's row come from the budget bench (doc/budget.md), which runs its own fit.
