@@ -54,7 +54,7 @@ The corners are typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wc
 | output_swing (stretch, at least 90%) | 95.5% | 17.9 | 100.5 | bench stops | | loop |
 | logic_failures, logic_cases | 0 in 20 cases | | | | | logic, real-number model |
 | reset_unknown, reset_checked | 0 of 12 | | | | | reset, Icarus |
-| flow slack, setup and hold (at least 0) | slow library 2.211 and 0.241 ns, fast library 3.305 and 0.095 ns | | | | | flow, pll_ctrl routed |
+| flow slack, setup and hold (at least 0) | slow library 2.385 and 0.237 ns, fast library 3.366 and 0.096 ns | | | | | flow, pll_ctrl routed |
 | flow_violations (at most 0) | 0 | | | | | flow |
 | logic_power (at most 2 mW) | not built | | | | | flow |
 | cml_fmax, div23_cml alone (at least 6.6 GHz) | | | | 6.1 GHz, missed | | cml, extracted (signoff/div23_cml.toml; the other corners are met) |
@@ -67,7 +67,7 @@ div_buf, a copy of vco_buf's output stage, now clocks div23_cml. The divider's s
 
 The noise budget puts the oscillator's impulse sensitivity, from charge kicks in one transient of the transistor oscillator, and the kit's .noise of the pump, filter, detector and divider, and bias through the fitted loop; every jitter figure is an estimate from device noise, since ngspice's devices are silent in a transient (doc/budget.md, doc/phase_noise.png). The bias block's noise through the oscillator's tail mirror is its largest term.
 
-pll_ctrl goes through the kit's stock OpenROAD flow (flow/, doc/flow.md): 11,357 cells after routing, 1,373 of them flops, 164,239 µm² of cells in a 612.6 µm square, in about 11 minutes on two cores (design run on db49adc, before the mode search and the trim changed; the CI run on b80b7f7 gives the slacks in the table). OpenSTA's vectorless estimate of its power at the typical library is 13.4 mW with only the clocks running; that was not simulated, and the power row counts the analog loop alone.
+pll_ctrl goes through the kit's stock OpenROAD flow (flow/, doc/flow.md): 11,357 cells after routing, 1,373 of them flops, 164,239 µm² of cells in a 612.6 µm square, in about 11 minutes on two cores (design run on db49adc, before the mode search and the trim changed; the CI run on bfc9b66 gives the slacks in the table, with 12,239 cells after routing in 15.6 minutes). OpenSTA's vectorless estimate of its power at the typical library is 13.4 mW with only the clocks running; that was not simulated, and the power row counts the analog loop alone.
 
 `make crossings` ran each block's shortest bench at slow and cold, fast and hot at 1.14 V, and passives against transistors (design runs on 2e86051, before div_buf; doc/crossings.md). The divider chain gives no feedback edge at slow and cold, lockdet never raises phase_ok at fast and hot, clk_out does not toggle at slow and cold, and the pump's mismatch passes 5% at two crossings. None of these is mended yet; each is a row in signoff/pending.
 
@@ -108,7 +108,7 @@ make check
 | lock_tr, N = 30 | 1983 | | | | |
 | cml (signoff/div23_cml.toml), extracted | 1126 | 734 | 1134 | 461 | |
 
-The model, budget and loop benches each fit the blocks first (about 850 s at typ); the budget bench leaves out the divider, bias start, lockdet and leakage runs. logic and reset run in Icarus for a few minutes, and the flow bench runs OpenROAD on two cores for about 11 minutes. The run on b80b7f7, with an empty HOME, took 84 minutes and 590 CPU-minutes on 8 cores (the table's CPU figures are from it); the run on bfc9b66, with the model and budget benches' lock-point runs (model 1090 to 1329 s, budget 1103 to 1168 s a corner), took 97 minutes: the tests (525 passed), the synthesis check, signoff/boltmodepll.toml (the rows in 62 minutes, then the three faults in 14 minutes: SIGNOFF OPEN) and signoff/div23_cml.toml (DRC, LVS, extraction, cml_fmax and the layout fault: SIGNOFF OPEN, cml_fmax missed at slow_cold). Every item it missed is a row of signoff/pending.
+The model, budget and loop benches each fit the blocks first (about 850 s at typ); the budget bench leaves out the divider, bias start, lockdet and leakage runs. logic and reset run in Icarus for a few minutes, and the flow bench runs OpenROAD on two cores for about 11 minutes. The run on b80b7f7, with an empty HOME, took 84 minutes and 590 CPU-minutes on 8 cores (the table's CPU figures are from it); the run on bfc9b66, with the model and budget benches' lock-point runs (model 1090 to 1329 s, budget 1103 to 1168 s a corner), took 97 minutes: the tests (531 passed), the synthesis check, signoff/boltmodepll.toml (the rows in 71 minutes, then the three faults in 19 minutes: SIGNOFF OPEN) and signoff/div23_cml.toml (DRC, LVS, extraction, cml_fmax and the layout fault: SIGNOFF OPEN, cml_fmax missed at slow_cold). Every item it missed is a row of signoff/pending.
 
 ## Sign-off
 

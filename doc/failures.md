@@ -151,6 +151,8 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
 - Bandwidth 2.218 MHz and peaking 2.150 dB at ff, 1.20 V, 125 °C, bcs (fast_hot_mid), N = 29, mode 1, code 8, and 7.124 MHz at ff, 1.26 V, 125 °C, bcs (fast_hot_high), N = 30, mode 1, code 14 (model bench design runs of `signoff sim crossings/boltmodepll.toml model`, schematic). The same bench put fast at 6.703 MHz (N = 30, mode 1, code 10). Cause, bench: the model bench had passed these, because its tuning points fed vctrl through the vco bench's rppd, which lets the varactors' rectified charge lift vctrl by about 20 mV for some 10 ns (a 7 ns point read about 10 MHz high and its gain up to 14% high), and because it took the pump's charge per ps of skew at N = 30's lock point and code for every lock point (1.23 of the DC current there at fast_hot_high, against 0.89 at N = 29's lock point). Fix, bench: vctrl held at the source in the fit's tuning decks, and each lock point's own gain (quadratic through three points 5 mV apart) and pump gain (charge runs about its zero at the trim's code). At fast_hot_high it then gave 0.698 GHz/V and 48.4 µA at 0.448 V and code 9 (with five tuning points and five charge runs a lock point, since cut to three and four to save CI time), against 0.682 GHz/V and 49.5 µA at 0.451 V from a transistor check of the linear loop outside this project's benches; its bandwidth there, 2.811 MHz at code 9 and 2.516 MHz at code 8, reads 7% above that check's 2.62 and 2.36 MHz, which took the impedance from an AC run of everything on vctrl. Cause, trim: one T0 a mode served both sides of vmid's frequency, and mode 1's line below it assumed about 1.0 GHz/V where fast silicon at 125 °C gives 0.70 to 0.73 GHz/V with 0.79 to 0.90 of the DC current per ps of skew, while its line above vmid read the count too steeply for fast (one code a count). Fix: each side of each mode has its own T0 and slope, fitted by tools/trim_sweep.py on eight corners' fits (five, typ_hot, fast_hot_mid and fast_hot_high, with three tuning points and four charge runs a lock point): 2.782 to 5.526 MHz where the lock can stand, peaking at most 1.759 dB, at least 8.5% inside the row within one count of the reading. On those fits the line with one T0 a mode gives 2.095 MHz and 2.234 dB at fast_hot_mid, 7.086 MHz at fast_hot_high and 6.886 MHz at fast. A crossing stays open: at slow_bcs mode 0 needs at N = 30 the codes that mode 0 at N = 29 at fast_hot_high cannot take at the same counts (crossings_trim).
 - The charge sweep stopped at fast_hot with "two runs gave the same skew" once the tuning points held vctrl: the zero that the swept points gave fell on a swept skew, so the aimed run repeated it. Fix: a run that lands within 0.05 ps of a skew already run adds nothing.
 - A lock-point charge run at slow_cold (N = 29, mode 1, +28 ps) started with vctrl at 0.16 V instead of 0.565 V: ngspice's gmin and source stepping had failed, and the run's charge per cycle (−0.28 fC) broke the sign order of the characteristic. Fix: a run that starts more than 5 mV from its initial vctrl is repeated once 0.5 ps away, and a second such start fails the fit. In the rerun the same run started at 0.161 V again and its repeat started right; none of the other 266 charge runs of the nine fits started off its initial vctrl.
+- A lock-point charge run at fast (N = 29, mode 0) stopped in ngspice with "timestep too small" at its operating point, which failed the model bench. Fix: such a run is also repeated once 0.5 ps away, as a run that starts off its initial vctrl.
+- The retry's first note printed "run skew1 failed: ngspice failed on ...", and signoff read that line as the bench's failure, so the rows at fast gave no value although the bench printed every figure. Fix: the note says the run stopped and runs again, and names no error.
 
 ## Integration
 
