@@ -141,7 +141,7 @@ flow-picture:
 CROSSINGS := slow_cold fast_hot slow_bcs fast_wcs
 CROSSING_BENCHES := bias leaves inverter clkout cp pfdcp vco divider cml
 # the trim's bandwidth on fast silicon at 125 C over the supply, and on typical silicon at 125 C
-CROSSING_MODEL := fast_hot_mid fast_hot_high typ_hot
+CROSSING_MODEL := fast_hot_mid fast_hot_high typ_hot typ_hot_1v14 typ_hot_1v17 typ_120c
 CROSSING_LOGS := $(foreach crossing,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/%-$(crossing).log)) \
 	$(CROSSING_MODEL:%=build/crossings/model-%.log)
 CROSSING_DIVIDER := $(filter build/crossings/divider-%,$(CROSSING_LOGS))

@@ -58,7 +58,10 @@ LOCKDET_DECK = """lockdet window {name}
 .global sub!
 vsub sub! 0 0
 vsupply vdd 0 {vdd}
-vsupply_lockdet vdd_lockdet 0 {vdd}
+* lockdet's own supply, for its current. Without the 1 ohm in series the step size collapsed on
+* the source's branch at a falling reference edge (tt, 1.17 V, 125 C, 54.5 ns).
+vsupply_lockdet vdd_lockdet_source 0 {vdd}
+rsupply_lockdet vdd_lockdet_source vdd_lockdet 1
 
 * bias and pump, as in the loop, with vctrl held by a source
 vlogic_en logic_en 0 0
