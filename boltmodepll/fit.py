@@ -816,22 +816,37 @@ class Table:
                 raise FitError(f"{name} = {value!r} does not fit its 8-bit register")
 
 
+# a knee no delta reaches: the up line holds at every offset above vmid
+NO_KNEE = 65535
+
+
 @dataclasses.dataclass(frozen=True)
 class TrimLine:
     """Gain the trim assumes at lock, 512 gain0 + slope x delta in 1/64 MHz/V, per mode.
 
-    A delta at or above zero takes gain0_up[mode] and up[mode], one below zero gain0_down[mode] and
-    down[mode], so each side of vmid's frequency has a line of its own.
+    A delta below zero takes gain0_down[mode] and down[mode], one from zero up to knee[mode] gain0_up[mode]
+    and up[mode], and one at or above knee[mode] gain0_far[mode] and far[mode]. Without a far line a mode
+    keeps its up line throughout (knee NO_KNEE).
     """
     gain0_up: tuple
     gain0_down: tuple
     up: tuple
     down: tuple
+    gain0_far: tuple = None
+    far: tuple = None
+    knee: tuple = None
 
     def __post_init__(self):
-        for name, low, high in (("gain0_up", 0, 255), ("gain0_down", 0, 255),
+        if self.knee is None:
+            object.__setattr__(self, "knee", (NO_KNEE,) * len(MODES))
+        if self.gain0_far is None:
+            object.__setattr__(self, "gain0_far", self.gain0_up)
+        if self.far is None:
+            object.__setattr__(self, "far", self.up)
+        for name, low, high in (("gain0_up", 0, 255), ("gain0_down", 0, 255), ("gain0_far", 0, 255),
                                 ("up", -TRIM_SLOPE_LIMIT, TRIM_SLOPE_LIMIT),
-                                ("down", -TRIM_SLOPE_LIMIT, TRIM_SLOPE_LIMIT)):
+                                ("down", -TRIM_SLOPE_LIMIT, TRIM_SLOPE_LIMIT),
+                                ("far", -TRIM_SLOPE_LIMIT, TRIM_SLOPE_LIMIT), ("knee", 0, NO_KNEE)):
             values = getattr(self, name)
             if len(values) != len(MODES) or not all(isinstance(v, int) and low <= v <= high for v in values):
                 raise FitError(f"trim {name} must hold one whole number from {low} to {high} a mode, got {values!r}")
@@ -864,16 +879,18 @@ def rtl_trim_line(path=MODE_MATH):
 
 
 def parse_trim_line(values, source="mode_math"):
-    """Trim line from localparams TRIM_GAIN0_UP_MODEm, TRIM_GAIN0_DOWN_MODEm, TRIM_UP_MODEm and TRIM_DOWN_MODEm."""
+    """Trim line from localparams TRIM_GAIN0_{UP,DOWN,FAR}_MODEm, TRIM_{UP,DOWN,FAR}_MODEm and TRIM_KNEE_MODEm."""
     def one(name):
         if name not in values:
             raise FitError(f"{source} has no localparam {name}")
         return _register_number(values[name])
 
-    return TrimLine(gain0_up=tuple(one(f"TRIM_GAIN0_UP_MODE{m}") for m in MODES),
-                    gain0_down=tuple(one(f"TRIM_GAIN0_DOWN_MODE{m}") for m in MODES),
-                    up=tuple(one(f"TRIM_UP_MODE{m}") for m in MODES),
-                    down=tuple(one(f"TRIM_DOWN_MODE{m}") for m in MODES))
+    def each(name):
+        return tuple(one(f"{name}_MODE{m}") for m in MODES)
+
+    return TrimLine(gain0_up=each("TRIM_GAIN0_UP"), gain0_down=each("TRIM_GAIN0_DOWN"), up=each("TRIM_UP"),
+                    down=each("TRIM_DOWN"), gain0_far=each("TRIM_GAIN0_FAR"), far=each("TRIM_FAR"),
+                    knee=each("TRIM_KNEE"))
 
 
 def _register_number(text):
@@ -925,6 +942,8 @@ def reaches(table, mode, delta, reserve):
 
 def trim_gain(line, mode, delta):
     """Gain the trim assumes at lock for an offset delta, in units of 1/64 MHz/V."""
+    if delta >= line.knee[mode]:
+        return 512 * line.gain0_far[mode] + line.far[mode] * delta
     if delta >= 0:
         return 512 * line.gain0_up[mode] + line.up[mode] * delta
     return 512 * line.gain0_down[mode] + line.down[mode] * delta
@@ -970,12 +989,19 @@ def closable_modes(fit, n):
     return [mode for mode in MODES if lock_voltage(fit, mode, n) is not None]
 
 
+# A lock this close outside a vwin threshold is taken as one that can stand: vwin's thresholds move
+# with its offset and the fitted lock voltage has its own error, so such a lock stands on some
+# silicon. An allowance, not a measured offset.
+VWIN_ALLOWANCE_V = 0.010
+
+
 def standing_modes(fit, n):
     """Closable modes at n whose lock the search can leave standing.
 
-    A lock inside vwin stands. A lock outside it stands only when the mode on its reserve side
-    (mode - 1 below vwin_lo, mode + 1 above vwin_hi) does not lock inside vwin, because the search
-    moves to that mode otherwise. Without vwin's thresholds every closable mode counts.
+    A lock inside vwin, or within VWIN_ALLOWANCE_V outside it, stands. A lock further outside stands
+    only when the mode on its reserve side (mode - 1 below vwin_lo, mode + 1 above vwin_hi) does not
+    lock inside vwin, because the search moves to that mode otherwise. Without vwin's thresholds
+    every closable mode counts.
     """
     closable = closable_modes(fit, n)
     low, high = fit.vwin_lo_V, fit.vwin_hi_V
@@ -989,7 +1015,7 @@ def standing_modes(fit, n):
     standing = []
     for mode in closable:
         vlock = lock_voltage(fit, mode, n)
-        if low <= vlock <= high:
+        if low - VWIN_ALLOWANCE_V <= vlock <= high + VWIN_ALLOWANCE_V:
             standing.append(mode)
             continue
         neighbour = mode - 1 if vlock < low else mode + 1

@@ -861,3 +861,8 @@ Hot silicon and the trim
      - medium
      - Lock-point gains in the bench; a trim line each side of vmid.
      - make crossings: model bench at fast_hot_mid and fast_hot_high.
+   * - H4
+     - tt, 125 °C, 1.17 V: 2.48 MHz at N = 30, mode 1, code 11.
+     - medium
+     - Mode 1 gets a far trim line past Δ = 160; locks near vwin count.
+     - make crossings: model bench at typ_hot_1v14, typ_hot_1v17, typ_120c.

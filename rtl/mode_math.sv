@@ -24,22 +24,34 @@ module mode_math (
     localparam int STAGES = 7;
 
     // Gain the trim assumes at lock, 512 x gain0 + slope x delta in 1/64 MHz/V, with a line of its own
-    // on each side of vmid's frequency (UP at or above it, DOWN below). Fitted for bandwidth over
-    // every corner's closable modes, not to the typical gain line of the registers (doc/logic.md,
-    // trim rule). Slopes must stay within +-400 so that the gain fits its width. Mode 0 never locks
-    // below vmid's frequency and mode 2 never above it, so those sides keep the other side's gain0.
+    // below vmid's frequency (DOWN), from it up to the knee (UP) and from the knee on (FAR). Fitted for
+    // bandwidth over every corner's closable modes, not to the typical gain line of the registers
+    // (doc/logic.md, trim rule). Slopes must stay within +-400 so that the gain fits its width. Mode 0
+    // never locks below vmid's frequency and mode 2 never above it, so those sides keep the other
+    // side's gain0. Mode 1's gain falls fastest toward the top of its curve, where it locks on hot
+    // silicon, so it alone has a far line; the others' knee is never reached.
     localparam logic [7:0] TRIM_GAIN0_UP_MODE0 = 8'd175;
     localparam logic [7:0] TRIM_GAIN0_UP_MODE1 = 8'd141;
     localparam logic [7:0] TRIM_GAIN0_UP_MODE2 = 8'd114;
     localparam logic [7:0] TRIM_GAIN0_DOWN_MODE0 = 8'd175;
     localparam logic [7:0] TRIM_GAIN0_DOWN_MODE1 = 8'd98;
     localparam logic [7:0] TRIM_GAIN0_DOWN_MODE2 = 8'd114;
+    localparam logic [7:0] TRIM_GAIN0_FAR_MODE0 = 8'd175;
+    localparam logic [7:0] TRIM_GAIN0_FAR_MODE1 = 8'd132;
+    localparam logic [7:0] TRIM_GAIN0_FAR_MODE2 = 8'd114;
     localparam logic signed [9:0] TRIM_UP_MODE0 = -10'sd188;
     localparam logic signed [9:0] TRIM_UP_MODE1 = -10'sd92;
     localparam logic signed [9:0] TRIM_UP_MODE2 = 10'sd0;
     localparam logic signed [9:0] TRIM_DOWN_MODE0 = 10'sd0;
     localparam logic signed [9:0] TRIM_DOWN_MODE1 = 10'sd24;
     localparam logic signed [9:0] TRIM_DOWN_MODE2 = -10'sd4;
+    localparam logic signed [9:0] TRIM_FAR_MODE0 = -10'sd188;
+    localparam logic signed [9:0] TRIM_FAR_MODE1 = -10'sd124;
+    localparam logic signed [9:0] TRIM_FAR_MODE2 = 10'sd0;
+    // delta from which the far line holds; 65535 is beyond any delta (30 x 256)
+    localparam logic [15:0] TRIM_KNEE_MODE0 = 16'd65535;
+    localparam logic [15:0] TRIM_KNEE_MODE1 = 16'd160;
+    localparam logic [15:0] TRIM_KNEE_MODE2 = 16'd65535;
 
     logic [STAGES-1:0] stage_valid;
     logic [7:0]        slope_mode;
@@ -112,20 +124,26 @@ module mode_math (
     assign span_margin = {1'b0, span_side} - {1'b0, reserve};
     assign sum_magnitude = sum_4 > 0 ? sum_4[24:0] : '0;
 
-    // Select the trim line of the mode and the side of vmid
+    // Select the trim line of the mode and of delta's place: below vmid, up to the knee, or beyond it
     always_comb begin
         case (mode)
             2'd0: begin
-                trim_gain0_mode = delta < 0 ? TRIM_GAIN0_DOWN_MODE0 : TRIM_GAIN0_UP_MODE0;
-                trim_slope_mode = delta < 0 ? TRIM_DOWN_MODE0 : TRIM_UP_MODE0;
+                trim_gain0_mode = delta < 0 ? TRIM_GAIN0_DOWN_MODE0
+                                : delta[15:0] >= TRIM_KNEE_MODE0 ? TRIM_GAIN0_FAR_MODE0 : TRIM_GAIN0_UP_MODE0;
+                trim_slope_mode = delta < 0 ? TRIM_DOWN_MODE0
+                                : delta[15:0] >= TRIM_KNEE_MODE0 ? TRIM_FAR_MODE0 : TRIM_UP_MODE0;
             end
             2'd1: begin
-                trim_gain0_mode = delta < 0 ? TRIM_GAIN0_DOWN_MODE1 : TRIM_GAIN0_UP_MODE1;
-                trim_slope_mode = delta < 0 ? TRIM_DOWN_MODE1 : TRIM_UP_MODE1;
+                trim_gain0_mode = delta < 0 ? TRIM_GAIN0_DOWN_MODE1
+                                : delta[15:0] >= TRIM_KNEE_MODE1 ? TRIM_GAIN0_FAR_MODE1 : TRIM_GAIN0_UP_MODE1;
+                trim_slope_mode = delta < 0 ? TRIM_DOWN_MODE1
+                                : delta[15:0] >= TRIM_KNEE_MODE1 ? TRIM_FAR_MODE1 : TRIM_UP_MODE1;
             end
             default: begin
-                trim_gain0_mode = delta < 0 ? TRIM_GAIN0_DOWN_MODE2 : TRIM_GAIN0_UP_MODE2;
-                trim_slope_mode = delta < 0 ? TRIM_DOWN_MODE2 : TRIM_UP_MODE2;
+                trim_gain0_mode = delta < 0 ? TRIM_GAIN0_DOWN_MODE2
+                                : delta[15:0] >= TRIM_KNEE_MODE2 ? TRIM_GAIN0_FAR_MODE2 : TRIM_GAIN0_UP_MODE2;
+                trim_slope_mode = delta < 0 ? TRIM_DOWN_MODE2
+                                : delta[15:0] >= TRIM_KNEE_MODE2 ? TRIM_FAR_MODE2 : TRIM_UP_MODE2;
             end
         endcase
     end

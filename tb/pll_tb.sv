@@ -939,16 +939,40 @@ module pll_tb;
       // take the trim's own line from mode_math, not the register table
       case (closure_modes[0])
         0: begin
-          gain0 = delta < 0 ? dut.u_ctrl.sequencer.math.TRIM_GAIN0_DOWN_MODE0 : dut.u_ctrl.sequencer.math.TRIM_GAIN0_UP_MODE0;
-          slope = delta < 0 ? dut.u_ctrl.sequencer.math.TRIM_DOWN_MODE0 : dut.u_ctrl.sequencer.math.TRIM_UP_MODE0;
+          if (delta < 0) begin
+            gain0 = dut.u_ctrl.sequencer.math.TRIM_GAIN0_DOWN_MODE0;
+            slope = dut.u_ctrl.sequencer.math.TRIM_DOWN_MODE0;
+          end else if (delta >= dut.u_ctrl.sequencer.math.TRIM_KNEE_MODE0) begin
+            gain0 = dut.u_ctrl.sequencer.math.TRIM_GAIN0_FAR_MODE0;
+            slope = dut.u_ctrl.sequencer.math.TRIM_FAR_MODE0;
+          end else begin
+            gain0 = dut.u_ctrl.sequencer.math.TRIM_GAIN0_UP_MODE0;
+            slope = dut.u_ctrl.sequencer.math.TRIM_UP_MODE0;
+          end
         end
         1: begin
-          gain0 = delta < 0 ? dut.u_ctrl.sequencer.math.TRIM_GAIN0_DOWN_MODE1 : dut.u_ctrl.sequencer.math.TRIM_GAIN0_UP_MODE1;
-          slope = delta < 0 ? dut.u_ctrl.sequencer.math.TRIM_DOWN_MODE1 : dut.u_ctrl.sequencer.math.TRIM_UP_MODE1;
+          if (delta < 0) begin
+            gain0 = dut.u_ctrl.sequencer.math.TRIM_GAIN0_DOWN_MODE1;
+            slope = dut.u_ctrl.sequencer.math.TRIM_DOWN_MODE1;
+          end else if (delta >= dut.u_ctrl.sequencer.math.TRIM_KNEE_MODE1) begin
+            gain0 = dut.u_ctrl.sequencer.math.TRIM_GAIN0_FAR_MODE1;
+            slope = dut.u_ctrl.sequencer.math.TRIM_FAR_MODE1;
+          end else begin
+            gain0 = dut.u_ctrl.sequencer.math.TRIM_GAIN0_UP_MODE1;
+            slope = dut.u_ctrl.sequencer.math.TRIM_UP_MODE1;
+          end
         end
         default: begin
-          gain0 = delta < 0 ? dut.u_ctrl.sequencer.math.TRIM_GAIN0_DOWN_MODE2 : dut.u_ctrl.sequencer.math.TRIM_GAIN0_UP_MODE2;
-          slope = delta < 0 ? dut.u_ctrl.sequencer.math.TRIM_DOWN_MODE2 : dut.u_ctrl.sequencer.math.TRIM_UP_MODE2;
+          if (delta < 0) begin
+            gain0 = dut.u_ctrl.sequencer.math.TRIM_GAIN0_DOWN_MODE2;
+            slope = dut.u_ctrl.sequencer.math.TRIM_DOWN_MODE2;
+          end else if (delta >= dut.u_ctrl.sequencer.math.TRIM_KNEE_MODE2) begin
+            gain0 = dut.u_ctrl.sequencer.math.TRIM_GAIN0_FAR_MODE2;
+            slope = dut.u_ctrl.sequencer.math.TRIM_FAR_MODE2;
+          end else begin
+            gain0 = dut.u_ctrl.sequencer.math.TRIM_GAIN0_UP_MODE2;
+            slope = dut.u_ctrl.sequencer.math.TRIM_UP_MODE2;
+          end
         end
       endcase
       code_gain = 512 * gain0 + slope * delta;

@@ -282,8 +282,9 @@ def test_register_block_has_the_table():
     assert len(table.f0) == 3
 
 
-# a trim line with a gain0 and a slope of its own on each side of vmid
-LINE = fit.TrimLine(gain0_up=(175, 141, 114), gain0_down=(175, 98, 114), up=(-188, -92, 0), down=(0, 24, -4))
+# a trim line with a gain0 and a slope of its own below vmid, up to the knee and beyond it
+LINE = fit.TrimLine(gain0_up=(175, 141, 114), gain0_down=(175, 98, 114), up=(-188, -92, 0), down=(0, 24, -4),
+                    gain0_far=(175, 132, 114), far=(-188, -124, 0), knee=(65535, 160, 65535))
 
 
 def test_trim_line_from_localparams():
@@ -291,10 +292,14 @@ def test_trim_line_from_localparams():
     text = {"TRIM_GAIN0_UP_MODE0": "8'd175", "TRIM_GAIN0_UP_MODE1": "8'd141", "TRIM_GAIN0_UP_MODE2": "114",
             "TRIM_GAIN0_DOWN_MODE0": "8'd175", "TRIM_GAIN0_DOWN_MODE1": "8'd98", "TRIM_GAIN0_DOWN_MODE2": "114",
             "TRIM_UP_MODE0": "-10'sd188", "TRIM_UP_MODE1": "-10'sd92", "TRIM_UP_MODE2": "10'sd0",
-            "TRIM_DOWN_MODE0": "10'sd0", "TRIM_DOWN_MODE1": "10'sd24", "TRIM_DOWN_MODE2": "-4"}
+            "TRIM_DOWN_MODE0": "10'sd0", "TRIM_DOWN_MODE1": "10'sd24", "TRIM_DOWN_MODE2": "-4",
+            "TRIM_GAIN0_FAR_MODE0": "8'd175", "TRIM_GAIN0_FAR_MODE1": "8'd132", "TRIM_GAIN0_FAR_MODE2": "114",
+            "TRIM_FAR_MODE0": "-10'sd188", "TRIM_FAR_MODE1": "-10'sd124", "TRIM_FAR_MODE2": "10'sd0",
+            "TRIM_KNEE_MODE0": "16'd65535", "TRIM_KNEE_MODE1": "16'd160", "TRIM_KNEE_MODE2": "16'd65535"}
     assert fit.parse_trim_line(text) == LINE
     for name, value in (("TRIM_UP_MODE1", None), ("TRIM_GAIN0_DOWN_MODE1", None), ("TRIM_UP_MODE1", "10'sdx"),
-                        ("TRIM_DOWN_MODE0", "-10'sd401"), ("TRIM_GAIN0_UP_MODE2", "9'd256")):
+                        ("TRIM_DOWN_MODE0", "-10'sd401"), ("TRIM_GAIN0_UP_MODE2", "9'd256"),
+                        ("TRIM_KNEE_MODE1", None), ("TRIM_FAR_MODE1", "10'sd401"), ("TRIM_KNEE_MODE0", "17'd65536")):
         garbled = dict(text)
         if value is None:
             del garbled[name]
@@ -318,6 +323,11 @@ def test_trim_gain_takes_the_line_of_its_side():
     assert fit.trim_gain(line, 1, 10) == 51200 + 300
     assert fit.trim_gain(line, 1, -10) == 46080 + 500
     assert fit.trim_gain(line, 0, 0) == fit.trim_gain(line, 1, 0) == 51200
+    print("a far line from the knee on; without one the up line holds at every offset")
+    far = dataclasses.replace(line, gain0_far=(100, 80, 100), far=(-50, -60, 0), knee=(fit.NO_KNEE, 200, fit.NO_KNEE))
+    assert fit.trim_gain(far, 1, 199) == 51200 + 30 * 199
+    assert fit.trim_gain(far, 1, 200) == 40960 - 60 * 200
+    assert fit.trim_gain(far, 0, 5000) == fit.trim_gain(line, 0, 5000) == 51200 - 50 * 5000
 
 
 def test_trim_rule_matches_the_worked_example_and_the_real_formula():
@@ -650,6 +660,13 @@ def test_standing_modes_keep_both_when_neither_lies_inside_vwin():
     print("vwin_hi under mode 1's lock: both locks lie outside vwin, so either can stand")
     assert fit.standing_modes(synthetic_fit(vwin_hi_V=0.70), 30) == [1, 2]
     assert fit.standing_modes(synthetic_fit(vwin_lo_V=0.20, vwin_hi_V=0.70), 30) == [2]
+
+
+def test_standing_modes_keep_a_lock_just_outside_vwin():
+    vlock = fit.lock_voltage(synthetic_fit(), 2, 30)
+    print(f"N = 30: mode 2 locks at {vlock:.3f} V; vwin_lo 5 mV above it stands, 15 mV above it does not")
+    assert fit.standing_modes(synthetic_fit(vwin_lo_V=vlock + 0.005), 30) == [1, 2]
+    assert fit.standing_modes(synthetic_fit(vwin_lo_V=vlock + 0.015), 30) == [1]
 
 
 def test_standing_modes_without_vwin_are_the_closable_ones():

@@ -20,9 +20,12 @@ spec.loader.exec_module(bench)
 TABLE = fit.Table(f0=(67, 83, 117), gain0=(96, 100, 131), slope=(0, 26, 0), span_up=174, span_down=151,
                   reserve=53)
 SAVED_FITS = ROOT / "tests" / "cases" / "trim"
-CORNERS = ("typ", "slow", "fast", "slow_cold", "fast_hot", "typ_hot", "fast_hot_mid", "fast_hot_high")
+CORNERS = ("typ", "slow", "fast", "slow_cold", "fast_hot", "typ_hot", "fast_hot_mid", "fast_hot_high", "typ_hot_1v14",
+           "typ_hot_1v17", "typ_120c")
 # the trim before each side of vmid had a gain0 of its own
 SHARED_LINE = fit.TrimLine(gain0_up=(178, 130, 96), gain0_down=(178, 130, 96), up=(-308, -168, 0), down=(0, 20, 0))
+# the trim before mode 1 had a far line
+TWO_SIDED_LINE = fit.TrimLine(gain0_up=(175, 141, 114), gain0_down=(175, 98, 114), up=(-188, -92, 0), down=(0, 24, -4))
 
 
 def straight_fit(ends=None, charge_ratio=1.0, **changes):
@@ -356,6 +359,22 @@ def test_shared_line_misses_the_row_on_the_saved_fits(corner, n, mode, code, mhz
     assert worst["bw_hz"] / 1e6 == pytest.approx(mhz, abs=5e-4)
 
 
+@pytest.mark.parametrize("corner, n, mode, code, mhz", [("typ_hot_1v17", 30, 1, 11, 2.477),
+                                                        ("typ_hot_1v14", 30, 1, 11, 2.529)])
+def test_two_sided_line_reads_low_on_hot_typical_silicon(corner, n, mode, code, mhz):
+    print(f"without mode 1's far line, {corner}, N = {n}, mode {mode} gets code {code}, {mhz} MHz")
+    worst = loopmodel.worst_bandwidth([case for case in saved_cases(corner, TWO_SIDED_LINE) if case["stands"]])
+    assert (worst["n"], worst["mode"], worst["code"]) == (n, mode, code)
+    assert worst["bw_hz"] / 1e6 == pytest.approx(mhz, abs=5e-4)
+
+
+def test_far_line_gives_hot_typical_silicon_its_codes():
+    print("typ_hot_1v17, N = 30, mode 1 (0.778 V, 0.484 GHz/V): codes 14 and 15 at the readings 247 to 249")
+    cases = [case for case in saved_cases("typ_hot_1v17") if (case["n"], case["mode"]) == (30, 1)]
+    assert sorted(case["code"] for case in cases) == [14, 15, 15]
+    assert all(case["stands"] and case["bw_hz"] >= 3.1e6 for case in cases)
+
+
 def sweep_tool():
     spec = importlib.util.spec_from_file_location("trim_sweep", ROOT / "tools" / "trim_sweep.py")
     module = importlib.util.module_from_spec(spec)
@@ -395,8 +414,9 @@ def test_sweep_fit_finds_the_line_of_one_saved_corner(capsys):
     print("on the typ fit alone, mode 2's line below vmid keeps N = 30 inside the row")
     tool = sweep_tool()
     fits = {"typ": fit.load(SAVED_FITS / "typ.json")}
-    assert tool.fit_side(fits, [], 2, "up") is None
-    (worst, _, _, _), gain0, down = tool.fit_side(fits, [], 2, "down")
+    assert tool.fit_side(fits, [], 2, "up", fit.NO_KNEE) is None
+    assert tool.fit_side(fits, [], 2, "far", fit.NO_KNEE) is None
+    (worst, _, _, _), gain0, down = tool.fit_side(fits, [], 2, "down", fit.NO_KNEE)
     assert worst > 0
     line = dataclasses.replace(fit.rtl_trim_line(), gain0_down=(175, 98, gain0), down=(0, 24, down))
     cases = [case for case in bench.trimmed_cases(fits["typ"], 30, fit.rtl_table(), line)[1] if case["mode"] == 2]

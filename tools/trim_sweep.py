@@ -8,9 +8,9 @@ Each FIT_JSON is the fit.json of a `signoff sim signoff/boltmodepll.toml model -
 report prints the model bench's bandwidth judgement with mode_math's trim line: every mode whose lock
 point lies in the pump window at N = 29 and 30, for the reading at vmid and one count either side, with
 the bandwidth judged where the lock can stand and the peaking everywhere.
-fit searches the line of each mode on each side of vmid (gain0 and slope) for the largest worst-case
-distance from 2.5 and 6 MHz over the readings on that side, then over two counts either side, then
-for the best mean distance. A --point adds a bandwidth measured elsewhere at one code, scaled to the other codes
+fit searches each line of each mode (gain0 and slope) below vmid, from vmid up to the mode's knee in
+mode_math and from the knee on, for the largest worst-case distance from 2.5 and 6 MHz over the
+readings on that part, then over two counts either side, then for the best mean distance. A --point adds a bandwidth measured elsewhere at one code, scaled to the other codes
 by the loop model. No simulation is run.
 """
 
@@ -74,7 +74,7 @@ def report(fits):
     table = blockfit.rtl_table()
     line = blockfit.rtl_trim_line()
     print(f"trim line above vmid gain0 {line.gain0_up}, slope {line.up}; below vmid gain0 {line.gain0_down}, "
-          f"slope {line.down}")
+          f"slope {line.down}; from the knee {line.knee} gain0 {line.gain0_far}, slope {line.far}")
     for corner, fit in fits.items():
         cases = []
         for n in bench.MODULI:
@@ -136,10 +136,12 @@ def codes_for(gains, n):
     return np.where(gains <= 0, 15, codes)
 
 
-def side_readings(groups, side):
-    """(modulus, offset, margin by code) of every reading on one side of vmid's frequency."""
-    return [(n, delta, margins) for n, deltas, margins in groups for delta in deltas
-            if (delta >= 0) == (side == "up")]
+def side_readings(groups, side, knee):
+    """(modulus, offset, margin by code) of every reading on one part: down, up (below the knee) or far."""
+    def part(delta):
+        return "down" if delta < 0 else ("up" if delta < knee else "far")
+
+    return [(n, delta, margins) for n, deltas, margins in groups for delta in deltas if part(delta) == side]
 
 
 def worst_margins(readings, gain0, slopes):
@@ -161,10 +163,10 @@ def mean_margins(readings, gain0, slopes):
     return total / max(len(readings), 1)
 
 
-def fit_side(fits, points, mode, side):
-    """Best (gain0, slope) of one side of one mode's line, or None when no reading lies on that side."""
-    near = side_readings(mode_cases(fits, points, mode, 1), side)
-    wide = side_readings(mode_cases(fits, points, mode, 2), side)
+def fit_side(fits, points, mode, side, knee):
+    """Best (gain0, slope) of one part of one mode's line, or None when no reading lies on that part."""
+    near = side_readings(mode_cases(fits, points, mode, 1), side, knee)
+    wide = side_readings(mode_cases(fits, points, mode, 2), side, knee)
     if not near:
         return None
     slopes = np.array(SLOPE_RANGE, dtype=np.int64)
@@ -185,12 +187,13 @@ def main(argv):
     if action == "report":
         report(fits)
         return
+    knees = blockfit.rtl_trim_line().knee
     for mode in blockfit.MODES:
-        for side in ("up", "down"):
-            print(f"trim_sweep: fitting mode {mode} {side}", flush=True)
-            best = fit_side(fits, points, mode, side)
+        for side in ("down", "up", "far"):
+            print(f"trim_sweep: fitting mode {mode} {side} (knee {knees[mode]})", flush=True)
+            best = fit_side(fits, points, mode, side, knees[mode])
             if best is None:
-                print(f"mode {mode} {side}: no reading on this side of vmid")
+                print(f"mode {mode} {side}: no reading on this part of the line")
                 continue
             (worst, wide, mean, _), gain0, slope = best
             print(f"mode {mode} {side}: gain0 {gain0}, slope {slope}: worst {100 * (math.exp(worst) - 1):+.1f}% "

@@ -169,16 +169,23 @@ The pfdcp rows, which the loop sees, still hold without mismatch at slow_bcs and
 
 ### model
 
-The model bench runs at fast silicon and 125 °C across the supply (fast_hot at 1.14 V, fast_hot_mid at 1.20 V, fast_hot_high at 1.26 V, passives at bcs) and at typ_hot (tt, 1.20 V, 125 °C), because the trim's bandwidth is set by the oscillator's and the pump's gains at the lock point, which move most with temperature and supply. `make crossings` runs it at fast_hot_mid, fast_hot_high and typ_hot with the crossings configuration. The bandwidth is judged where the lock can stand and the peaking in every closable mode, as at the five corners (doc/loopmodel.md).
+The model bench runs at fast silicon and 125 °C across the supply (fast_hot at 1.14 V, fast_hot_mid at 1.20 V, fast_hot_high at 1.26 V, passives at bcs) and at typical silicon hot (typ_hot, tt, 1.20 V, 125 °C; typ_hot_1v14 and typ_hot_1v17, tt, 125 °C, 1.14 and 1.17 V; typ_120c, tt, 1.20 V, 120 °C), because the trim's bandwidth is set by the oscillator's and the pump's gains at the lock point, which move most with temperature and supply. `make crossings` runs it at fast_hot_mid, fast_hot_high, typ_hot, typ_hot_1v14, typ_hot_1v17 and typ_120c with the crossings configuration. The bandwidth is judged where the lock can stand and the peaking in every closable mode, as at the five corners (doc/loopmodel.md).
 
 | Crossing | bw_mhz, worst | Worst case | peaking_db | Source |
 |---|---|---|---|---|
 | fast_hot_mid | 3.052 (3.052 to 4.475) | N = 29, mode 1, code 12 | 1.758 | model bench design run of `make crossings`'s command on 256d4f6 |
 | fast_hot_high | 5.080 (3.895 to 5.080) | N = 30, mode 1, code 10 | 1.524 | model bench design run of `make crossings`'s command on 256d4f6 |
 | typ_hot | 2.985 (2.985 to 4.139) | N = 29, mode 1, code 8 | 1.720 | tools/trim_sweep.py report on the saved fit |
+| typ_hot_1v14 | 4.755 (3.209 to 4.755) | N = 29, mode 1, code 11 | 1.701 | tools/trim_sweep.py report on the saved fit |
+| typ_hot_1v17 | 3.071 (3.071 to 4.269) | N = 30, mode 1, code 14 | 1.695 | model bench design run of `make crossings`'s command on the tree of mode 1's far trim line |
+| typ_120c | 2.997 (2.997 to 4.158) | N = 29, mode 1, code 8 | 1.655 | tools/trim_sweep.py report on the saved fit |
 | slow_bcs | 1.796 (1.796 to 4.635) | N = 30, mode 0, code 9 | 2.240 | tools/trim_sweep.py report on the fit of a model bench design run |
 
-With one T0 a mode for both sides of vmid, the trim before this one, the same fits give 2.095 MHz and 2.234 dB at fast_hot_mid (N = 29, mode 1, code 8) and 7.086 MHz at fast_hot_high (N = 30, mode 1, code 14). At slow_bcs mode 0 at N = 30 needs the codes that mode 0 at N = 29 at fast_hot_high cannot take at the same counts, so no count-only line holds both (doc/logic.md, trim rule, and crossings_trim in the open items). typ_hot's cold start at N = 30 takes 7.225 to 7.695 µs at three of its six start phases, where mode 1 locks 8 mV above vwin_hi and the search moves on to mode 2 (cold_start_hot; the run that saved the typ_hot fit, whose RTL had the first fit of the two-sided lines, mode 1 below vmid at T0 107 and slope 28). No crossing has a lockdet window at fast and 125 °C, so their cold starts are not run. Each model run took 970 to 1240 s of CPU.
+At typ_hot_1v14, typ_hot_1v17 and typ_120c mode 1 at N = 30 reads 247 to 249 and locks at 0.749, 0.778 and 0.798 V (vwin_hi 0.758, 0.778 and 0.798 V) with 0.502, 0.484 and 0.481 GHz/V, and takes codes 14 and 15 (3.07 to 3.44 MHz). Without mode 1's far trim line it took code 11 at two of those three readings: 2.529, 2.477 and 2.486 MHz, below the row (model bench design runs at typ_hot_1v14 and typ_hot_1v17 with the trim of cff3dfa, report on the saved fit at typ_120c). A transistor check of the linear loop outside this project's benches gave 2.49 MHz at typ_hot_1v14 and 2.45 MHz at typ_hot_1v17 at code 11, so the loop model reads 1 to 2% above it there; at fast_hot_high, N = 29 it read 7% above such a check (trim_margin in the open items). At typ_hot_1v17 the model bench ran the cold start with the far line: every start at N = 30 closes mode 1 with code 15.
+
+With one T0 a mode for both sides of vmid, the trim before the two-sided lines, the same fits give 2.095 MHz and 2.234 dB at fast_hot_mid (N = 29, mode 1, code 8) and 7.086 MHz at fast_hot_high (N = 30, mode 1, code 14). At slow_bcs mode 0 at N = 30 needs the codes that mode 0 at N = 29 at fast_hot_high cannot take at the same counts, so no count-only line holds both (doc/logic.md, trim rule, and crossings_trim in the open items).
+
+The cold start at N = 30 misses 5 µs on typical silicon hot at one to three of six start phases: 7.225 to 7.695 µs at typ_hot (the run that saved its fit, whose RTL had the first fit of the two-sided lines), 7.855 µs at typ_hot_1v14 and 7.495 µs at typ_120c (runs with the trim of cff3dfa), 8.415 µs at typ_hot_1v17 (run with the far line), where mode 1 or mode 2 locks just outside vwin and the search moves to the other (cold_start_hot). No crossing has a lockdet window at fast and 125 °C, so their cold starts are not run. Each model run took 970 to 1640 s of CPU.
 
 ## Findings
 

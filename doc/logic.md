@@ -77,7 +77,7 @@ All decisions use integers in the frequency unit u = 100/128 MHz (0.78125 MHz), 
 - from a 128-cycle both-edge count c: Δ = N (256 − c)
 - from a 64-cycle both-edge count h: Δ = N (256 − 2 h)
 
-The mean gain between vmid and the lock point, in units of 1/128 MHz/V, is S = 1024 K0 + K1 Δ, with K0 and K1 the register values of the mode. The gain that the trim assumes at lock, in units of 1/64 MHz/V, is G = 512 T0 + T Δ, with T0 and T from the trim line of the mode on the side of Δ (T0_up and T_up when Δ ≥ 0, T0_down and T_down when Δ < 0).
+The mean gain between vmid and the lock point, in units of 1/128 MHz/V, is S = 1024 K0 + K1 Δ, with K0 and K1 the register values of the mode. The gain that the trim assumes at lock, in units of 1/64 MHz/V, is G = 512 T0 + T Δ, with T0 and T from the part of the mode's trim line that holds Δ (T0_down and T_down when Δ < 0, T0_up and T_up from 0 up to the knee, T0_far and T_far from the knee on).
 
 A mode reaches the target within a span s (in 2 mV units) when S > 0 and 50000 |Δ| ≤ S s. The span is span_up when Δ ≥ 0 and span_down when Δ < 0. It reaches the target in the window when this holds with s = span, and with reserve when it holds with s = span − reserve (0 if negative). The test is the trapezoid rule on a gain that moves linearly with frequency.
 
@@ -88,34 +88,39 @@ The trim sets the pump code from the gain it assumes at lock, G = 512 T0 + T Δ,
 - if G ≤ 0, the code is 15
 - otherwise the code is 1 plus the number of j in 1 to 14 for which (2 j + 1) × 150 × G ≤ 5647718 N
 
-A tie rounds up. The trim lines are localparams in rtl/mode_math.sv. Each mode has one line at and above vmid's frequency (Δ ≥ 0) and one below it (Δ < 0), each with its own T0 and slope:
+A tie rounds up. The trim lines are localparams in rtl/mode_math.sv. Each mode has a line below vmid's frequency (Δ < 0), one from vmid's frequency up to its knee (0 ≤ Δ < knee) and one from the knee on (Δ ≥ knee), each with its own T0 and slope. Only mode 1 has a far line; the knee of modes 0 and 2 (65535) is beyond any Δ, so their up line holds at every offset above vmid.
 
-| Mode | T0_up | T_up | T0_down | T_down | G at vmid | G 100 MHz above vmid | G 100 MHz below vmid |
-|---|---|---|---|---|---|---|---|
-| 0 | 175 | −188 | 175 | 0 | 1400 MHz/V | 1024 MHz/V | 1400 MHz/V |
-| 1 | 141 | −92 | 98 | 24 | 1128 MHz/V (784 just below) | 944 MHz/V | 736 MHz/V |
-| 2 | 114 | 0 | 114 | −4 | 912 MHz/V | 912 MHz/V | 920 MHz/V |
+| Mode | T0_down | T_down | T0_up | T_up | Knee | T0_far | T_far | G 100 MHz below vmid | G at vmid | G 100 MHz above vmid | G 200 MHz above vmid |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 175 | 0 | 175 | −188 | none | | | 1400 MHz/V | 1400 MHz/V | 1024 MHz/V | 648 MHz/V |
+| 1 | 98 | 24 | 141 | −92 | 160 (125 MHz) | 132 | −124 | 736 MHz/V | 1128 MHz/V (784 just below) | 944 MHz/V | 560 MHz/V |
+| 2 | 114 | −4 | 114 | 0 | none | | | 920 MHz/V | 912 MHz/V | 912 MHz/V | 912 MHz/V |
 
-Mode 0 never locks below vmid's frequency and mode 2 never above it at any fitted corner, so those sides keep the other side's T0 with no slope. For example, at N = 30 mode 1 reading c = 252 gives Δ = 120, G = 61152 (956 MHz/V) and code 9, and at N = 29 mode 1 reading 261 gives Δ = −145, G = 46696 (730 MHz/V) and code 12. The slopes must stay within ±400, so that G fits mode_math's 26 bits.
+Mode 0 never locks below vmid's frequency and mode 2 never above it at any fitted corner, so those sides keep the other side's T0 with no slope. For example, at N = 30 mode 1 reading c = 252 gives Δ = 120, G = 61152 (956 MHz/V) and code 9; reading 248 gives Δ = 240, past the knee, G = 37824 (591 MHz/V) and code 15; and at N = 29 mode 1 reading 261 gives Δ = −145, G = 46696 (730 MHz/V) and code 12. The slopes must stay within ±400, so that G fits mode_math's 26 bits.
 
 G is the gain for which the aim gives a good code, not the oscillator's gain. Both the oscillator's gain at lock and the pump's charge per ps of skew move with the lock point and the corner, and a count does not tell them apart. At ff, 125 °C and 1.20 V, mode 1 at N = 29 locks at 0.408 V with 0.713 GHz/V, and the pump there gives 0.75 of its DC current per ps of skew at code 11. At ff, −40 °C and 1.26 V (fast) the same mode and modulus lock at 0.407 V with 0.921 GHz/V and 0.95 of the DC current. A T0 of its own on each side lets mode 1's lower line sit near 0.75 GHz/V, where mode 1 locks below vmid's frequency on fast silicon at 125 °C, without moving the codes above vmid.
 
-`build/venv/bin/python tools/trim_sweep.py fit` searched T0 and the slope of each side of each mode on the fits in tests/cases/trim, for the largest worst-case distance of the bandwidth from 2.5 and 6 MHz (peaking above 2 dB counting as a miss), then over two counts either side, then for the largest mean distance. It judges every mode whose lock point lies in the pump window (0.25 V to vdd − 0.30 V) at N = 29 and 30, each with the count at vmid and one count either side, which covers the start phases (a phase moves the reading by about half a count). The bandwidth counts where the lock can stand (fit.standing_modes) and the peaking everywhere, as in the model bench. The fits hold the five corners, typ_hot (tt, 1.20 V, 125 °C) and fast silicon at 125 °C with the passives at bcs at 1.20 and 1.26 V (fast_hot_mid, fast_hot_high), so that fast_hot, fast_hot_mid and fast_hot_high span the supply range at ff and 125 °C.
+Mode 1's far line serves typical silicon at 120 to 125 °C. There the bands sit about 70 MHz under their 27 °C position, mode 1 at N = 30 reads 247 to 249 and locks near vwin_hi, at the top of its curve, where its gain has fallen to 0.47 to 0.50 GHz/V (tt, 125 °C: 0.749 V and 0.502 GHz/V at 1.14 V, 0.778 V and 0.484 GHz/V at 1.17 V; 0.798 V and 0.481 GHz/V at 1.20 V and 120 °C). Fast silicon at 125 °C and 1.26 V reads mode 1 at N = 30 as 251 to 253 (Δ 90 to 150) with 0.863 GHz/V and needs code 11 or less there (5.60 MHz at 251). The up line, fitted to hold both, assumes 740 to 830 MHz/V at the hot typical counts and gives codes 11 and 12 (2.48 to 2.53 MHz at code 11); the far line gives codes 14 and 15 (3.10 to 3.44 MHz). The knee lies between the two: no fitted corner reads mode 1 from Δ = 160 on except typical silicon, which at 27 °C reads 249 to 251 at N = 30 (Δ 150 to 210) with 0.744 GHz/V and gets codes 11 to 14 (3.89 to 5.03 MHz).
 
-The next table gives the loop model on those fits (boltmodepll.loopmodel, each lock point with its own oscillator gain and pump gain, doc/loopmodel.md), from `tools/trim_sweep.py report` with the lines above, against the line with one T0 a mode (T0 178, 130, 96, T_up −308, −168, 0, T_down 0, 20, 0) that the trim used before. The worst case is the standing case nearest an end of 2.5 to 6 MHz on a logarithmic scale.
+`build/venv/bin/python tools/trim_sweep.py fit` searched T0 and the slope of each part of each mode's line on the fits in tests/cases/trim, with the knees of mode_math, for the largest worst-case distance of the bandwidth from 2.5 and 6 MHz (peaking above 2 dB counting as a miss), then over two counts either side, then for the largest mean distance. It judges every mode whose lock point lies in the pump window (0.25 V to vdd − 0.30 V) at N = 29 and 30, each with the count at vmid and one count either side, which covers the start phases (a phase moves the reading by about half a count). The bandwidth counts where the lock can stand (fit.standing_modes: inside vwin or within 10 mV outside it, an allowance for vwin's offset and the fit's lock voltage, or outside it with no mode on its reserve side that locks inside) and the peaking everywhere, as in the model bench. The fits hold the five corners; typ_hot (tt, 1.20 V, 125 °C), typ_hot_1v14 and typ_hot_1v17 (tt, 125 °C, 1.14 and 1.17 V) and typ_120c (tt, 1.20 V, 120 °C); and fast silicon at 125 °C with the passives at bcs at 1.20 and 1.26 V (fast_hot_mid, fast_hot_high), so that fast_hot, fast_hot_mid and fast_hot_high span the supply range at ff and 125 °C. The search kept the lines below vmid and up to the knee as they were (the fit's mode 2 line below vmid, T0 111 and slope −8, has the same worst case and was not taken).
 
-| Corner | Bandwidth where the lock can stand | Worst case | Inside the row by | Peaking at most | Worst case before |
+The next table gives the loop model on those fits (boltmodepll.loopmodel, each lock point with its own oscillator gain and pump gain, doc/loopmodel.md), from `tools/trim_sweep.py report` with the lines above, against mode 1 without its far line, the trim before it. The worst case is the standing case nearest an end of 2.5 to 6 MHz on a logarithmic scale.
+
+| Corner | Bandwidth where the lock can stand | Worst case | Inside the row by | Peaking at most | Worst case without the far line |
 |---|---|---|---|---|---|
-| typ | 3.182 to 4.705 MHz | N = 29, mode 0, code 10 | 27.3% over 2.5 MHz | 1.289 dB | 5.403 MHz, N = 30, mode 1, code 15 |
-| slow | 2.782 to 4.921 MHz | N = 29, mode 1, code 9 | 11.3% over 2.5 MHz | 1.586 dB | 5.385 MHz, N = 30, mode 2, code 11 |
-| fast | 3.483 to 5.526 MHz | N = 30, mode 1, code 8 | 8.6% under 6 MHz | 1.434 dB | 6.886 MHz, N = 30, mode 1, code 10 |
-| slow_cold | 3.049 to 4.206 MHz | N = 30, mode 2, code 10 | 22.0% over 2.5 MHz | 1.218 dB | 5.185 MHz, N = 29, mode 1, code 11 |
-| fast_hot | 2.964 to 4.333 MHz | N = 29, mode 0, code 7 | 18.6% over 2.5 MHz | 1.660 dB | 5.800 MHz, N = 30, mode 1, code 12 |
-| typ_hot | 2.985 to 4.139 MHz | N = 29, mode 1, code 8 | 19.4% over 2.5 MHz | 1.720 dB | 2.985 MHz, N = 29, mode 1, code 8 |
-| fast_hot_mid | 3.050 to 4.475 MHz | N = 29, mode 1, code 12 | 22.0% over 2.5 MHz | 1.759 dB | 2.095 MHz and 2.234 dB, N = 29, mode 1, code 8 |
-| fast_hot_high | 3.895 to 5.080 MHz | N = 30, mode 1, code 10 | 18.1% under 6 MHz | 1.523 dB | 7.086 MHz, N = 30, mode 1, code 14 |
+| typ | 3.182 to 5.026 MHz | N = 30, mode 1, code 14 | 19.4% under 6 MHz | 1.289 dB | 3.182 MHz, N = 29, mode 0, code 10 |
+| slow | 2.782 to 4.921 MHz | N = 29, mode 1, code 9 | 11.3% over 2.5 MHz | 1.586 dB | the same |
+| fast | 3.483 to 5.526 MHz | N = 30, mode 1, code 8 | 8.6% under 6 MHz | 1.434 dB | the same |
+| slow_cold | 3.049 to 4.206 MHz | N = 30, mode 2, code 10 | 22.0% over 2.5 MHz | 1.218 dB | the same |
+| fast_hot | 2.964 to 4.333 MHz | N = 29, mode 0, code 7 | 18.6% over 2.5 MHz | 1.660 dB | the same |
+| typ_hot | 2.985 to 4.139 MHz | N = 29, mode 1, code 8 | 19.4% over 2.5 MHz | 1.720 dB | 2.448 MHz, N = 30, mode 1, code 11 |
+| fast_hot_mid | 3.050 to 4.475 MHz | N = 29, mode 1, code 12 | 22.0% over 2.5 MHz | 1.759 dB | the same |
+| fast_hot_high | 3.895 to 5.080 MHz | N = 30, mode 1, code 10 | 18.1% under 6 MHz | 1.523 dB | the same |
+| typ_hot_1v14 | 3.209 to 4.755 MHz | N = 29, mode 1, code 11 | 26.2% under 6 MHz | 1.701 dB | 2.529 MHz, N = 30, mode 1, code 11 |
+| typ_hot_1v17 | 3.040 to 4.216 MHz | N = 29, mode 1, code 8 | 21.6% over 2.5 MHz | 1.685 dB | 2.477 MHz, N = 30, mode 1, code 11 |
+| typ_120c | 2.997 to 4.158 MHz | N = 29, mode 1, code 8 | 19.9% over 2.5 MHz | 1.655 dB | 2.486 MHz, N = 30, mode 1, code 11 |
 
-Two counts either side of the count at vmid, mode 1 reaches 3.5% outside the row above vmid and 20.3% outside it below vmid, so the margin covers one count of reading error and not two.
+Two counts either side of the count at vmid, mode 1 reaches 3.5% outside the row up to the knee, 1.8% outside it beyond the knee and 20.3% outside it below vmid, so the margin covers one count of reading error and not two.
 
 No count-only line holds mode 0 at slow_bcs (ss, 1.14 V, 125 °C, bcs) as well. There mode 0 at N = 30 locks at 0.739 V with 0.428 GHz/V and reads 249 to 251, the counts at which mode 0 at N = 29 at fast_hot_high locks at 0.730 V with 0.768 GHz/V, and the two need codes that no one line gives: code 15 gives 2.78 MHz at slow_bcs and 6.56 MHz at fast_hot_high. With the lines above slow_bcs gives 1.796 to 2.121 MHz and up to 2.240 dB there (mode 0 is its search's backup, not its choice, since mode 1 locks inside vwin), and 2.429 MHz in mode 0 at N = 29 (crossings_trim in signoff/pending).
 
@@ -243,11 +248,11 @@ The results come from `signoff sim signoff/boltmodepll.toml reset --corner typ` 
 
 ## Logic bench
 
-The self-checking bench (benches/logic.py) runs this RTL inside the real-number block models with the typical parameters fitted to the schematic (model/typ.params), and one case on the fit at tt, 1.20 V, 125 °C (tests/cases/typ_hot.params). The cold starts and the cases at the 125 °C band position run at six start phases each. All 20 cases pass, so it prints failures = 0 (`signoff sim signoff/boltmodepll.toml logic --out build/runs/logic` on the tree of commit 256d4f6, with the two-sided trim lines).
+The self-checking bench (benches/logic.py) runs this RTL inside the real-number block models with the typical parameters fitted to the schematic (model/typ.params), and one case on the fit at tt, 1.20 V, 125 °C (tests/cases/typ_hot.params). The cold starts and the cases at the 125 °C band position run at six start phases each. All 20 cases pass, so it prints failures = 0 (`signoff sim signoff/boltmodepll.toml logic --out build/runs/logic` on the tree of this change, with mode 1's far trim line).
 
-Cold start at N = 30 locks in mode 1 with code 15 at 3.545 to 3.685 µs over the six start phases, and at N = 29 in mode 1 with code 8 at 2.795 to 3.425 µs, in the mode that the reset table predicts and inside vwin. With the bands × 0.98 at N = 30 the search leaves mode 1 at the midpoint and locks in mode 2 at 4.335 µs, and with the bands × 1.0270 at N = 29 (mode 1's lock 12.5 mV below vwin_lo) it leaves mode 1 and locks in mode 0 at 4.115 µs. With the bands × 0.900 no mode reaches 6.0 GHz inside the pump window, so no_mode is set at 5.635 µs and locked never rises. With the bands × 0.913 only mode 2 reaches the target, 30 mV above vwin_hi, and with no mode above it that lock stands (locked at 5.255 µs, window_out set).
+Cold start at N = 30 locks in mode 1 with code 12 or 14 (readings 250 and 249) at 3.555 to 3.685 µs over the six start phases, and at N = 29 in mode 1 with code 11 at 2.675 to 3.365 µs, in the mode that the reset table predicts and inside vwin. With the bands × 0.98 at N = 30 the search leaves mode 1 at the midpoint and locks in mode 2 at 4.355 µs, and with the bands × 1.0270 at N = 29 (mode 1's lock 12.5 mV below vwin_lo) it leaves mode 1 and locks in mode 0 at 4.115 µs. With the bands × 0.900 no mode reaches 6.0 GHz inside the pump window, so no_mode is set at 5.635 µs and locked never rises. With the bands × 0.913 only mode 2 reaches the target, 30 mV above vwin_hi, and with no mode above it that lock stands (locked at 5.255 µs, window_out set).
 
-At the 125 °C band position every start locks. With the bands × 0.988 (hot_bands) five starts read 123 at the midpoint and lock in mode 2 at 4.325 to 4.575 µs, and the start at 5 cycles reads 124, closes mode 1, finds it above vwin_hi and moves to mode 2 (7.075 µs). With mode 1 locking 15 mV inside vwin_hi and mode 2 15 mV below vwin_lo (hot_low_vdd) two starts lock in mode 1 at once (3.505 and 3.515 µs) and four close mode 2 first and return to mode 1, which the midpoint had left (7.575 to 7.745 µs). On the typ_hot fit every start locks in mode 1 at 3.535 to 3.575 µs. doc/model.md lists every case with its result.
+At the 125 °C band position every start locks. With the bands × 0.988 (hot_bands) five starts read 123 at the midpoint and lock in mode 2 at 3.865 to 4.505 µs, and one start reads 124, closes mode 1, finds it above vwin_hi and moves to mode 2 (7.035 µs). With mode 1 locking 15 mV inside vwin_hi and mode 2 15 mV below vwin_lo (hot_low_vdd) two starts lock in mode 1 at once (3.565 and 3.575 µs) and four close mode 2 first and return to mode 1, which the midpoint had left (7.655 to 7.905 µs). On the typ_hot fit every start locks in mode 1 at 3.685 to 3.745 µs. doc/model.md lists every case with its result.
 
 ## Logic fault
 
