@@ -58,10 +58,7 @@ LOCKDET_DECK = """lockdet window {name}
 .global sub!
 vsub sub! 0 0
 vsupply vdd 0 {vdd}
-* lockdet's own supply, for its current. Without the 1 ohm in series the step size collapsed on
-* the source's branch at a falling reference edge (tt, 1.17 V, 125 C, 54.5 ns).
-vsupply_lockdet vdd_lockdet_source 0 {vdd}
-rsupply_lockdet vdd_lockdet_source vdd_lockdet 1
+vsupply_lockdet vdd_lockdet 0 {vdd}
 
 * bias and pump, as in the loop, with vctrl held by a source
 vlogic_en logic_en 0 0
@@ -201,13 +198,31 @@ def window_edge(skews, levels):
 def run_decks(context, decks, workers=2):
     """Run named decks, up to workers at a time, each in its own folder; return their data."""
     def one(name):
-        spice.run(decks[name], context.folder / name, name)
+        try:
+            spice.run(decks[name], context.folder / name, name)
+        except spice.SimulationError:
+            # At tt, 1.17 V, 125 C the step size collapsed on the lockdet supply source's branch at a
+            # falling reference edge (54.5 ns); 1 ohm in series lets the run through. Kept to a repeat,
+            # since at slow_cold the same resistor stopped the operating point instead.
+            print(f"leaves: ngspice stopped run {name}, so it runs again with 1 ohm behind lockdet's supply",
+                  flush=True)
+            spice.run(series_supply(decks[name]), context.folder / name, name)
         print(f"leaves: {name} run done", flush=True)
         return waves.read_wrdata(context.folder / name / f"{name}.dat", LOCKDET_VECTORS)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {name: pool.submit(one, name) for name in decks}
     return {name: future.result() for name, future in futures.items()}
+
+
+def series_supply(deck):
+    """The lockdet deck with 1 ohm between lockdet's supply source and its supply node."""
+    line = next((line for line in deck.splitlines() if line.startswith("vsupply_lockdet vdd_lockdet 0 ")), None)
+    if line is None:
+        raise LeavesError("the deck has no lockdet supply source to put a resistor behind")
+    value = line.split()[-1]
+    return deck.replace(line, f"vsupply_lockdet vdd_lockdet_source 0 {value}\n"
+                              f"rsupply_lockdet vdd_lockdet_source vdd_lockdet 1", 1)
 
 
 def lockdet_sweep(context, workers=2):

@@ -169,3 +169,38 @@ def test_offsets_take_off_the_path_skew():
     assert offsets[leaves.SETTLE] == pytest.approx(-leaves.HOLD_SKEW)
     assert offsets[-2:] == pytest.approx([-28.6e-12, -29.6e-12])
     assert leaves.lockdet_offsets(1.0, [30e-12])[-1] == pytest.approx(30e-12)
+
+
+def test_series_supply_puts_one_ohm_behind_lockdets_source():
+    deck = "title\nvsupply vdd 0 1.1700\nvsupply_lockdet vdd_lockdet 0 1.1700\nxlockdet up dn ref ok vdd_lockdet 0 lockdet\n"
+    print("the lockdet supply source moves to its own node, 1 ohm from lockdet's; nothing else changes")
+    changed = leaves.series_supply(deck)
+    assert "vsupply_lockdet vdd_lockdet_source 0 1.1700\nrsupply_lockdet vdd_lockdet_source vdd_lockdet 1\n" in changed
+    assert "vsupply vdd 0 1.1700\n" in changed and "xlockdet up dn ref ok vdd_lockdet 0 lockdet" in changed
+    with pytest.raises(leaves.LeavesError):
+        leaves.series_supply("title\nvsupply vdd 0 1.2\n")
+
+
+def test_a_stopped_lockdet_run_repeats_once_with_the_resistor(tmp_path, monkeypatch):
+    from types import SimpleNamespace
+    from boltmodepll import spice
+    decks, calls = [], []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        if len(decks) == 1 or "rsupply_lockdet" not in deck:
+            raise spice.SimulationError("timestep too small")
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(leaves.waves, "read_wrdata", lambda path, vectors: calls.append(path) or {})
+    deck = "title\nvsupply_lockdet vdd_lockdet 0 1.1700\n"
+    print("the first run stops, the repeat with 1 ohm behind the supply goes through")
+    leaves.run_decks(SimpleNamespace(folder=tmp_path), {"lockdet_ref": deck}, workers=1)
+    assert len(decks) == 2 and "rsupply_lockdet" in decks[1] and len(calls) == 1
+    print("a repeat that stops as well stops the sweep")
+    decks.clear()
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: decks.append(deck) or (_ for _ in ()).throw(
+        spice.SimulationError("stopped")))
+    with pytest.raises(spice.SimulationError):
+        leaves.run_decks(SimpleNamespace(folder=tmp_path), {"lockdet_ref": deck}, workers=1)
+    assert len(decks) == 2

@@ -150,7 +150,7 @@ Each figure below is the skew of fb against ref at the detector inputs at which 
 - trim_phase failed 16 of 32 checks once the trim's own line was merged (logic bench on the merge of 9a0c7d2): the testbench computed its expected code from the register table's gain0 and slope, a copy of the old trim rule. Fix: it reads the trim line from mode_math's localparams (2366ddf), so the case checks the rule the RTL carries and no second copy can drift.
 - Bandwidth 2.218 MHz and peaking 2.150 dB at ff, 1.20 V, 125 °C, bcs (fast_hot_mid), N = 29, mode 1, code 8, and 7.124 MHz at ff, 1.26 V, 125 °C, bcs (fast_hot_high), N = 30, mode 1, code 14 (model bench design runs of `signoff sim crossings/boltmodepll.toml model`, schematic). The same bench put fast at 6.703 MHz (N = 30, mode 1, code 10). Cause, bench: the model bench had passed these, because its tuning points fed vctrl through the vco bench's rppd, which lets the varactors' rectified charge lift vctrl by about 20 mV for some 10 ns (a 7 ns point read about 10 MHz high and its gain up to 14% high), and because it took the pump's charge per ps of skew at N = 30's lock point and code for every lock point (1.23 of the DC current there at fast_hot_high, against 0.89 at N = 29's lock point). Fix, bench: vctrl held at the source in the fit's tuning decks, and each lock point's own gain (quadratic through three points 5 mV apart) and pump gain (charge runs about its zero at the trim's code). At fast_hot_high it then gave 0.698 GHz/V and 48.4 µA at 0.448 V and code 9 (with five tuning points and five charge runs a lock point, since cut to three and four to save CI time), against 0.682 GHz/V and 49.5 µA at 0.451 V from a transistor check of the linear loop outside this project's benches; its bandwidth there, 2.811 MHz at code 9 and 2.516 MHz at code 8, reads 7% above that check's 2.62 and 2.36 MHz, which took the impedance from an AC run of everything on vctrl. Cause, trim: one T0 a mode served both sides of vmid's frequency, and mode 1's line below it assumed about 1.0 GHz/V where fast silicon at 125 °C gives 0.70 to 0.73 GHz/V with 0.79 to 0.90 of the DC current per ps of skew, while its line above vmid read the count too steeply for fast (one code a count). Fix: each side of each mode has its own T0 and slope, fitted by tools/trim_sweep.py on eight corners' fits (five, typ_hot, fast_hot_mid and fast_hot_high, with three tuning points and four charge runs a lock point): 2.782 to 5.526 MHz where the lock can stand, peaking at most 1.759 dB, at least 8.5% inside the row within one count of the reading. On those fits the line with one T0 a mode gives 2.095 MHz and 2.234 dB at fast_hot_mid, 7.086 MHz at fast_hot_high and 6.886 MHz at fast. A crossing stays open: at slow_bcs mode 0 needs at N = 30 the codes that mode 0 at N = 29 at fast_hot_high cannot take at the same counts (crossings_trim).
 - Bandwidth 2.477 MHz at tt, 1.17 V, 125 °C (typ_hot_1v17), N = 30, mode 1, code 11, and 2.529 MHz at 1.14 V (model bench design runs of `signoff sim crossings/boltmodepll.toml model` on the trim with two lines a mode, schematic); a transistor check of the linear loop outside this project's benches gave 2.45 and 2.49 MHz, so the model reads 1 to 2% above it there. Cause: mode 1 at N = 30 reads 247 to 249 on hot typical silicon and locks near vwin_hi with 0.48 to 0.50 GHz/V, while its line above vmid, held by fast silicon at 125 °C and 1.26 V one count away (0.863 GHz/V, code 11 at most), assumed 740 to 830 MHz/V there. No fit had mode 1 standing near vwin_hi on hot typical silicon: typ_hot's lock lies 8 mV above it, so its bandwidth was not counted. Fix: mode 1 has a third line from Δ = 160 on (T0 132, slope −124), codes 14 and 15 there (3.10 to 3.44 MHz on the loop model); a lock within 10 mV outside vwin now counts as standing; the fits of typ_hot_1v14, typ_hot_1v17 and typ_120c join the trim's fits. One line with a steeper slope (T0 150, −172) held them too, but with 4.4% of margin at typ_hot, N = 29.
-- The lockdet run of the model bench stopped at typ_hot_1v17 with "timestep too small" on its own supply source's branch at 54.5 ns, a falling reference edge. Fix: 1 ohm in series with that source, as the vctrl source already had 10 ohm.
+- The lockdet run of the model bench stopped at typ_hot_1v17 with "timestep too small" on its own supply source's branch at 54.5 ns, a falling reference edge. A first fix, 1 ohm in series with that source in every lockdet deck, stopped the same deck's operating point at slow_cold ("Transient op failed, timestep too small"), so the model, loop and budget rows at slow_cold gave no value in the fresh-clone CI run on 87bcb4c. Fix: the deck runs as before, and a run that ngspice stops is repeated once with the 1 ohm; the slow_cold deck without it ran through.
 - The charge sweep stopped at fast_hot with "two runs gave the same skew" once the tuning points held vctrl: the zero that the swept points gave fell on a swept skew, so the aimed run repeated it. Fix: a run that lands within 0.05 ps of a skew already run adds nothing.
 - A lock-point charge run at slow_cold (N = 29, mode 1, +28 ps) started with vctrl at 0.16 V instead of 0.565 V: ngspice's gmin and source stepping had failed, and the run's charge per cycle (−0.28 fC) broke the sign order of the characteristic. Fix: a run that starts more than 5 mV from its initial vctrl is repeated once 0.5 ps away, and a second such start fails the fit. In the rerun the same run started at 0.161 V again and its repeat started right; none of the other 266 charge runs of the nine fits started off its initial vctrl.
 - A lock-point charge run at fast (N = 29, mode 0) stopped in ngspice with "timestep too small" at its operating point, which failed the model bench. Fix: such a run is also repeated once 0.5 ps away, as a run that starts off its initial vctrl.
