@@ -22,7 +22,7 @@ Every leaf cell is an xschem schematic of sg13_lv devices, the kit's rppd resist
 
 ## Results
 
-Every figure below names its bench, its level and its run. Schematic figures come from the leaf schematics at transistor level with estimated wire loads, model figures from the models fitted to them at the same corner, and extracted figures from div23_cml's drawn and extracted cell, which the loop's configuration simulates in place of its schematic: every bench that lists div23_cml (vco, divider, model, budget, loop, lock_tr) runs the extracted cell with its wiring capacitance. Unless a row says otherwise, the run is the fresh-clone `.ci/run` on commit bfc9b66 with an empty HOME, which ended SIGNOFF OPEN on both configurations: every row it missed stands in signoff/pending with its reason. The benches are deterministic, so a later commit that changes no circuit or bench reruns the same figures. doc/datasheet.md is generated from the same run's table, which leaves a row's figures out at every corner when one corner gave no value.
+Every figure below names its bench, its level and its run. Schematic figures come from the leaf schematics at transistor level with estimated wire loads, model figures from the models fitted to them at the same corner, and extracted figures from div23_cml's drawn and extracted cell, which the loop's configuration simulates in place of its schematic: every bench that lists div23_cml (vco, divider, model, budget, loop, lock_tr) runs the extracted cell with its wiring capacitance. Unless a row says otherwise, the run is the fresh-clone `.ci/run` on commit 32b7190 with an empty HOME, which ended SIGNOFF OPEN on both configurations: every row it missed stands in signoff/pending with its reason. The benches are deterministic, so a later commit that changes no circuit or bench reruns the same figures. doc/datasheet.md is generated from the same run's table, which leaves a row's figures out at every corner when one corner gave no value.
 
 The corners are typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wcs), fast (ff, 1.26 V, −40 °C, passives bcs), slow_cold (ss, 1.14 V, −40 °C, passives wcs) and fast_hot (ff, 1.14 V, 125 °C, passives bcs). At slow_cold the beta multiplier gives 63 µA per 100 µA, so the oscillator swings too little for the divider and the output clock, and at fast_hot lockdet gives no window. osc_swing misses at four corners and osc_phase_noise at three, because the oscillator has no amplitude calibration and its tail carries the bias block's noise (design review Z1, Z3, Z7 and Z14).
 
@@ -37,24 +37,24 @@ The corners are typ (tt, 1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C, passives wc
 | lock_window (40 to 80 ps) | 36.26 ps, missed | 48.28 | 26.20, missed | 68.25 | no window | leaves, schematic |
 | ref_spur, worst of 10 samples (at most −40 dBc) | −67.7 dBc | −60.6 | −67.0 | −60.6 | | pfdcp, schematic |
 | static_phase_error, 10 samples (±25 ps) | −11.7 to +18.2 ps | −21.9 to +19.5 | −11.3 to +13.5 | −17.8 to +24.4 | | pfdcp, schematic |
-| bandwidth, modes whose lock can stand (2.5 to 6 MHz) | 3.182 MHz | 2.783 | 5.526 | 5.484 | 2.964 | model |
+| bandwidth, modes whose lock can stand (2.5 to 6 MHz) | 5.066 MHz | 2.783 | 5.526 | 5.484 | 2.964 | model |
 | peaking, every closable mode (at most 2 dB) | 1.289 dB | 1.525 | 1.434 | 1.154 | 1.660 | model |
 | cold_start, slowest of six start phases (at most 5 µs) | 3.715 µs | 4.455 | 4.355 | 4.535 | not run | model |
 | divider_margin (at least 0) | 10.0% | 5.0 | 10.0 | −2.5, missed | −2.5, missed | model |
-| jitter (at most 1.5 ps) | 0.864 ps | 0.913 | 0.738 | bench stops | 0.415 | budget, estimate from device noise |
+| jitter (at most 1.5 ps) | 0.863 ps | 0.913 | 0.738 | bench stops | 0.415 | budget, estimate from device noise |
 | osc_phase_noise at 1 MHz (at most −105 dBc/Hz) | −91.7, missed | −92.2, missed | −91.5, missed | bench stops | −108.4 | budget, estimate from device noise |
-| lock_typ (at most 1000 ns) | 250 ns (code 10) | | | | | lock_tr, schematic |
-| lock_settle (at most 1000 ns) | 655 ns | 515 | 465 | bench stops | | loop |
+| lock_typ (at most 1000 ns) | 190 ns (code 12) | | | | | lock_tr, schematic |
+| lock_settle (at most 1000 ns) | 585 ns | 515 | 465 | bench stops | | loop |
 | lock_count (at most 0) | 0 | 0 | 0 | bench stops | | loop, ten transistor cycles |
-| lock_correction (at least 0.3 mV) | 1.68 mV | 1.23 | 1.14 | bench stops | | loop, ten transistor cycles |
-| model_agreement (at most 20%) | 2.29% | 5.83 | 2.15 | bench stops | | loop |
+| lock_correction (at least 0.3 mV) | 1.88 mV | 1.23 | 1.14 | bench stops | | loop, ten transistor cycles |
+| model_agreement (at most 20%) | 1.71% | 5.83 | 2.15 | bench stops | | loop |
 | duty_cycle (45 to 55%) | 50.88% | 51.45 | 50.83 | bench stops | | loop, ten transistor cycles |
-| power (at most 34 mW, typ only) | 25.52 mW | | | | | loop, ten transistor cycles |
-| dj_pp (stretch, at most 2 ps) | 1.94 ps | 2.64 | 3.09 | bench stops | | loop |
+| power (at most 34 mW, typ only) | 25.55 mW | | | | | loop, ten transistor cycles |
+| dj_pp (stretch, at most 2 ps) | 1.86 ps | 2.64 | 3.09 | bench stops | | loop |
 | output_swing (stretch, at least 90%) | 95.5% | 17.9 | 100.5 | bench stops | | loop |
 | logic_failures, logic_cases | 0 in 20 cases | | | | | logic, real-number model |
 | reset_unknown, reset_checked | 0 of 12 | | | | | reset, Icarus |
-| flow slack, setup and hold (at least 0) | slow library 2.385 and 0.237 ns, fast library 3.366 and 0.096 ns | | | | | flow, pll_ctrl routed |
+| flow slack, setup and hold (at least 0) | slow library 2.218 and 0.228 ns, fast library 3.312 and 0.095 ns | | | | | flow, pll_ctrl routed |
 | flow_violations (at most 0) | 0 | | | | | flow |
 | logic_power (at most 2 mW) | not built | | | | | flow |
 | cml_fmax, div23_cml alone (at least 6.6 GHz) | | | | 6.1 GHz, missed | | cml, extracted (signoff/div23_cml.toml; the other corners are met) |
@@ -67,11 +67,11 @@ div_buf, a copy of vco_buf's output stage, now clocks div23_cml. The divider's s
 
 The noise budget puts the oscillator's impulse sensitivity, from charge kicks in one transient of the transistor oscillator, and the kit's .noise of the pump, filter, detector and divider, and bias through the fitted loop; every jitter figure is an estimate from device noise, since ngspice's devices are silent in a transient (doc/budget.md, doc/phase_noise.png). The bias block's noise through the oscillator's tail mirror is its largest term.
 
-pll_ctrl goes through the kit's stock OpenROAD flow (flow/, doc/flow.md): 11,357 cells after routing, 1,373 of them flops, 164,239 µm² of cells in a 612.6 µm square, in about 11 minutes on two cores (design run on db49adc, before the mode search and the trim changed; the CI run on bfc9b66 gives the slacks in the table, with 12,239 cells after routing in 15.6 minutes). OpenSTA's vectorless estimate of its power at the typical library is 13.4 mW with only the clocks running; that was not simulated, and the power row counts the analog loop alone.
+pll_ctrl goes through the kit's stock OpenROAD flow (flow/, doc/flow.md): 11,357 cells after routing, 1,373 of them flops, 164,239 µm² of cells in a 612.6 µm square, in about 11 minutes on two cores (design run on db49adc, before the mode search and the trim changed; the CI run on 32b7190 gives the slacks in the table, with 12,279 cells after routing in 14.8 minutes). OpenSTA's vectorless estimate of its power at the typical library is 13.4 mW with only the clocks running; that was not simulated, and the power row counts the analog loop alone.
 
 `make crossings` ran each block's shortest bench at slow and cold, fast and hot at 1.14 V, and passives against transistors (design runs on 2e86051, before div_buf; doc/crossings.md). The divider chain gives no feedback edge at slow and cold, lockdet never raises phase_ok at fast and hot, clk_out does not toggle at slow and cold, and the pump's mismatch passes 5% at two crossings. None of these is mended yet; each is a row in signoff/pending.
 
-lock_tr repeats its pre-run until the oscillator starts within 0.5 MHz of the target. In the CI run at typ, N = 30, the third pre-run started 0.009 MHz low, and the trim gave code 15. At N = 29 (outside CI, design run on 143d154 with the lower trim target, code 8) the loop settles in 630 ns and ends 6.85 ps behind (doc/loop.md, doc/lock_tr.png).
+lock_tr repeats its pre-run until the oscillator starts within 0.5 MHz of the target. In the CI run at typ, N = 30, the count read 250 of 256, the third pre-run started 0.016 MHz low, and the trim gave code 12. At N = 29 (outside CI, design run on 143d154 with the lower trim target, code 8) the loop settles in 630 ns and ends 6.85 ps behind (doc/loop.md, doc/lock_tr.png).
 
 The mode search keeps a backup: a mode left at the midpoint whose reading still reaches the target, or a mode that locked outside vwin. A move to the reserve side is judged by that mode's own count and lock, and a lock outside vwin stands when no unspent mode is left on its reserve side, so no_mode rises only when no mode reaches the target and locks inside the pump window (doc/logic.md). On typical silicon at 125 °C the starts that need a second closure take 7.1 to 7.7 µs in the logic bench, over the 5 µs row (cold_start_hot in signoff/pending). The trim takes the gain at lock from two lines a mode in mode_math, one on each side of vmid's frequency, fitted for bandwidth over every closable mode of eight corners' fits (the five, tt at 125 °C, and ff at 125 °C at 1.20 and 1.26 V), not from the register table. The model bench judges each lock point with its own oscillator gain and pump gain. The margin covers one count of reading error, not two (trim_margin), and no count-only line holds mode 0 at slow_bcs as well (crossings_trim).
 
@@ -108,7 +108,7 @@ make check
 | lock_tr, N = 30 | 1983 | | | | |
 | cml (signoff/div23_cml.toml), extracted | 1126 | 734 | 1134 | 461 | |
 
-The model, budget and loop benches each fit the blocks first (about 850 s at typ); the budget bench leaves out the divider, bias start, lockdet and leakage runs. logic and reset run in Icarus for a few minutes, and the flow bench runs OpenROAD on two cores for about 11 minutes. The run on b80b7f7, with an empty HOME, took 84 minutes and 590 CPU-minutes on 8 cores (the table's CPU figures are from it); the run on bfc9b66, with the model and budget benches' lock-point runs (model 1090 to 1329 s, budget 1103 to 1168 s a corner), took 97 minutes: the tests (531 passed), the synthesis check, signoff/boltmodepll.toml (the rows in 71 minutes, then the three faults in 19 minutes: SIGNOFF OPEN) and signoff/div23_cml.toml (DRC, LVS, extraction, cml_fmax and the layout fault: SIGNOFF OPEN, cml_fmax missed at slow_cold). Every item it missed is a row of signoff/pending.
+The model, budget and loop benches each fit the blocks first (about 850 s at typ); the budget bench leaves out the divider, bias start, lockdet and leakage runs. logic and reset run in Icarus for a few minutes, and the flow bench runs OpenROAD on two cores for about 11 minutes. The run on b80b7f7, with an empty HOME, took 84 minutes and 590 CPU-minutes on 8 cores (the table's CPU figures are from it); the run on bfc9b66, with the model and budget benches' lock-point runs (model 1090 to 1329 s, budget 1103 to 1168 s a corner), took 97 minutes: the tests (531 passed), the synthesis check, signoff/boltmodepll.toml (the rows in 71 minutes, then the three faults in 19 minutes: SIGNOFF OPEN) and signoff/div23_cml.toml (DRC, LVS, extraction, cml_fmax and the layout fault: SIGNOFF OPEN, cml_fmax missed at slow_cold). The run on 32b7190 took 106 minutes, over the 100-minute target: the tests (540 passed), the synthesis check, signoff/boltmodepll.toml (the rows in 77 minutes, with the model bench at 1294 to 1556 s of CPU a corner and lock_tr at 2510 s, then the three faults in 21 minutes: SIGNOFF OPEN) and signoff/div23_cml.toml (SIGNOFF OPEN, cml_fmax missed at slow_cold). Every item it missed is a row of signoff/pending.
 
 ## Sign-off
 

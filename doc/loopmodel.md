@@ -165,7 +165,7 @@ With the pump taken from the net charge per cycle against skew on the settling r
 
 Bandwidth and peaking hold at every corner and both moduli, and the cold start now meets its row at fast too, where the real-number model closes N = 29 in mode 1 at code 8. At fast the worst case sits 2.3% under the 6 MHz limit, and the code one step above the trim's choice would give 6.441 MHz, so the trim's refit (W7 of the third review) still matters there. With the narrower dump switches the old target gave 6.094 MHz there (doc/failures.md), so the trim now aims at 49.8 µA × 0.886 GHz/V (doc/logic.md), and the fresh-clone CI run on 2b0e404 gives bw_mhz 3.684, 2.641 and 5.641 and peaking_db 1.203, 1.316 and 1.264 at typ, slow and fast, with the extracted div23_cml.
 
-With the two-sided trim lines the fresh-clone CI run on bfc9b66 gives bw_mhz 3.182, 2.783, 5.526, 5.484 and 2.964 and peaking_db 1.289, 1.525, 1.434, 1.154 and 1.660 at typ, slow, fast, slow_cold and fast_hot (model, schematic with the extracted div23_cml); doc/logic.md gives each corner's range on the saved fits.
+With mode 1's far trim line the fresh-clone CI run on 32b7190 gives bw_mhz 5.066, 2.783, 5.526, 5.484 and 2.964 and peaking_db 1.289, 1.525, 1.434, 1.154 and 1.660 at typ, slow, fast, slow_cold and fast_hot (model, schematic with the extracted div23_cml); at typ the worst case is now the upper end, N = 30, mode 1, code 14, where the two-sided lines gave 3.182 MHz at N = 29, mode 0. doc/logic.md gives each corner's range on the saved fits.
 
 ## Limits and open points
 
