@@ -10,8 +10,9 @@ point lies in the pump window at N = 29 and 30, for the reading at vmid and one 
 the bandwidth judged where the lock can stand and the peaking everywhere.
 fit searches each line of each mode (gain0 and slope) below vmid, from vmid up to the mode's knee in
 mode_math and from the knee on, for the largest worst-case distance from 2.5 and 6 MHz over the
-readings on that part, then over two counts either side, then for the best mean distance. A --point adds a bandwidth measured elsewhere at one code, scaled to the other codes
-by the loop model. No simulation is run.
+readings on that part, then over two counts either side, then for the best mean distance. A --point
+adds a bandwidth measured elsewhere at one code, scaled to the other codes by the loop model. No
+simulation is run.
 """
 
 import argparse

@@ -163,7 +163,7 @@ These items stand in signoff/pending, the project's list of what is not met or n
 | cml_bench_source | the cml bench of signoff/div23_cml.toml drives div23_cml straight from vco_buf, not through div_buf as in the loop (0.64 to 0.94 of the loop's drive; design review D3) |
 | budget_stages | the noise budget counts ten stages on the feedback edge, not eleven with div_buf (3.5% of the 0.052 ps detector and divider term; design review D4) |
 | div_buf_enable | div_buf's diode is fed from vdd through an rppd, not from the bias block, so the stage draws about 2 mA whenever the supply is up, with bias_en and vco_en low (read from xschem/div_buf.sch; not simulated); no row measures the disabled current |
-| cold_start_hot | on typical silicon at 125 C the bands sit where a mode's lock point lies within about 20 mV of a vwin threshold, and a cold start that closes a mode outside vwin first moves to the reserve side and locks in 7.08 to 7.75 us (logic bench cases hot_bands and hot_low_vdd, model, on b788be2) against 5 us; on the typ_hot fit (tt, 1.20 V, 125 C, the model bench design run that saved tests/cases/trim/typ_hot.json, whose RTL had the first fit of the two-sided trim lines) three of six starts at N = 30 lock in mode 2 after 7.225 to 7.695 us, the others after 4.625 to 4.695 us, and N = 29 within 3.865 us. One 64-cycle count is about 25 mV of lock voltage, so a count cannot choose between the two modes before closure there; not mended |
+| cold_start_hot | on typical silicon at 125 C the bands sit where a mode's lock point lies within about 20 mV of a vwin threshold, and a cold start that closes a mode outside vwin first moves to the reserve side and locks in 7.08 to 7.75 us (logic bench cases hot_bands and hot_low_vdd, model, on b788be2) against 5 us; on the typ_hot fit (tt, 1.20 V, 125 C, the model bench design run that saved tests/cases/trim/typ_hot.json, whose RTL had the first fit of the two-sided trim lines) three of six starts at N = 30 lock in mode 2 after 7.225 to 7.695 us, the others after 4.625 to 4.695 us, and N = 29 within 3.865 us. The model bench's cold start at N = 30 takes 7.855 us at tt, 1.14 V, 125 C and 7.495 us at tt, 1.20 V, 120 C (trim of cff3dfa) and 8.415 us at tt, 1.17 V, 125 C (mode 1's far trim line), one or two of six starts each (design runs of `signoff sim crossings/boltmodepll.toml model`). One 64-cycle count is about 25 mV of lock voltage, so a count cannot choose between the two modes before closure there; not mended |
 | boltmodepll:spec:osc_swing | the oscillator's primary swings 0.164 V a side at typ, 0.141 V at slow, 0.271 V at fast and 0.0565 V at slow_cold against at least 0.30 V, and 0.398 V at fast_hot (met) (vco design runs on 69b0312 at typ, slow and fast, on 5a8c7a9 at slow_cold and 4f06e9d at fast_hot, schematic). The tail mirrors ib_xc, which follows the beta multiplier, and there is no amplitude calibration yet (design review Z1, Z13, Z14) |
 | boltmodepll:spec:osc_phase_noise | -91.70, -92.18 and -91.53 dBc/Hz at 1 MHz at typ, slow and fast against at most -105, and -108.41 at fast_hot (met) (budget bench in the fresh-clone CI run on bfc9b66, an estimate from device noise): the tail and bias path (0.89 MHz/uA of pushing, 91% of the tail's noise from the bias block) lies 20 dB above the core's own -111.5; not measured at slow_cold, where the budget bench stops (see jitter). The varactors' gate-bias resistors, the bank-bias string and the supply are still left out, so the figure is optimistic; the planned fix is the RC on the tail mirror's gate (design review Z7, Z14) |
 | boltmodepll:spec:jitter | not measured at slow_cold: the budget bench stops because the oscillator's phase moves 7.59 mrad in a window without a kick, against 38.2 mrad for a kick, at mode 2's N = 30 lock point (0.4025 V), where the primary swings about 0.05 V a side (fresh-clone CI run on bfc9b66; before the lock-point runs it stopped on the kicks' linearity); 0.864, 0.913, 0.738 and 0.415 ps at typ, slow, fast and fast_hot are met. The swing itself is the fault (osc_swing, design review Z1) |

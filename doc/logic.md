@@ -231,7 +231,7 @@ Every start at these corners locks with one closure (a second one would take it 
 
 `make synth` runs rtl/synth.ys in Yosys. It reads rtl/ with read_slang, runs synth -top pll_ctrl, and fails on any latch or any problem that check reports. The RTL uses only flops with asynchronous reset and has no initial block. The generic netlist has 9636 cells, of which 1446 are flops (`make synth` on commit b788be2), and `verilator --lint-only -Wall` reports nothing.
 
-Every register-to-register path holds at most one adder or comparator of up to about 30 bits, so that the logic meets 100 MHz at the slow corner. Mapped onto the kit's slow library (1.08 V, 125 °C) by Yosys and ABC and timed by OpenSTA with a 5% late derate, ideal clocks and no wires, the worst clk path has 2.46 ns of slack (7.34 ns) and the worst fbclk path (125 MHz) has 3.06 ns. The mapped logic is 8485 cells and 0.14 mm². These figures were taken before the reserve check lost its fallback to the first mode (19 flops fewer), before the midpoint's extra count (150 generic cells more, a 10-bit comparison and a multiplexer ahead of the subtraction) and before the backup and the spent modes of the reserve check (64 generic cells and 4 flops more), and were not rerun. They are estimates before placement and do not stand for the flow's figures.
+Every register-to-register path holds at most one adder or comparator of up to about 30 bits, so that the logic meets 100 MHz at the slow corner. Mapped onto the kit's slow library (1.08 V, 125 °C) by Yosys and ABC and timed by OpenSTA with a 5% late derate, ideal clocks and no wires, the worst clk path has 2.46 ns of slack (7.34 ns) and the worst fbclk path (125 MHz) has 3.06 ns. The mapped logic is 8485 cells and 0.14 mm². These figures were taken before the reserve check lost its fallback to the first mode (19 flops fewer), before the midpoint's extra count (150 generic cells more, a 10-bit comparison and a multiplexer ahead of the subtraction) before the backup and the spent modes of the reserve check (64 generic cells and 4 flops more) and before mode 1's far trim line (a 16-bit comparison with the knee ahead of each mode's line select; `make synth` passes its latch and check tests, cell count not read), and were not rerun. They are estimates before placement and do not stand for the flow's figures.
 
 Two clock domains meet in the logic. Every crossing is a two-flop synchroniser (window, done toggle, Gray-coded fbclk count, reset) or a bus that is stable while the synchronised toggle qualifies it (the counts). A timing flow must treat clk and fbclk as asynchronous. The falling-edge counters are clocked on the falling edge of fbclk.
 

@@ -58,7 +58,7 @@ The vco bench's deck feeds vctrl through an rppd with no capacitor. There the va
 
 fit.py mirrors the logic's plan, midpoint judgment, neighbour count, lock failure and reserve check, and its trim, in the integers of doc/logic.md, with the table's reset values read from the localparams of rtl/ctrl_registers.sv and the trim line from those of rtl/mode_math.sv. The count is taken at vmid on the fitted curve, and a mode fails to lock when its curve does not reach the target inside the control window. vwin's thresholds from the leaves decide the reserve check.
 
-The bench evaluates the trim's code in every mode whose lock point lies in the pump window (0.25 V to vdd − 0.30 V) at N = 29 and 30, for the count that mode reads at vmid and for one count either side. These are the modes that the search can close, as the first mode, a neighbour, a backup or a move to the reserve side, and the bench marks those that fit.choose does not pick. Peaking is judged in all of them, because every closure must settle stably. The bandwidth row is judged in the modes whose lock can stand (fit.standing_modes): a lock inside vwin, or a lock outside it whose reserve-side neighbour does not lock inside vwin. A lock outside vwin next to a mode that locks inside it is only passed through, because the reserve check moves the loop on, and the bench prints its bandwidth marked as such. At slow, N = 29, mode 2 locks at 0.259 V, under vwin_lo, while mode 1 locks at 0.634 V inside vwin, so mode 2 there is printed and judged by its peaking alone. The worst bandwidth is the one nearest an end of the 2.5 to 6 MHz window on a logarithmic scale. It also prints the figures one code step either side of the trim's choice in the picked mode, for information.
+The bench evaluates the trim's code in every mode whose lock point lies in the pump window (0.25 V to vdd − 0.30 V) at N = 29 and 30, for the count that mode reads at vmid and for one count either side. These are the modes that the search can close, as the first mode, a neighbour, a backup or a move to the reserve side, and the bench marks those that fit.choose does not pick. Peaking is judged in all of them, because every closure must settle stably. The bandwidth row is judged in the modes whose lock can stand (fit.standing_modes): a lock inside vwin or within 10 mV outside it (an allowance for vwin's offset and the fit's lock voltage, not a measured offset), or a lock further outside whose reserve-side neighbour does not lock inside vwin. A lock outside vwin next to a mode that locks inside it is only passed through, because the reserve check moves the loop on, and the bench prints its bandwidth marked as such. At slow, N = 29, mode 2 locks at 0.259 V, under vwin_lo, while mode 1 locks at 0.634 V inside vwin, so mode 2 there is printed and judged by its peaking alone. The worst bandwidth is the one nearest an end of the 2.5 to 6 MHz window on a logarithmic scale. It also prints the figures one code step either side of the trim's choice in the picked mode, for information.
 
 ## Register table
 
